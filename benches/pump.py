@@ -1,0 +1,386 @@
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+from model import measure, spice
+
+POINTS = 9
+GROUPS = {  # group: (pump copy, first unit, drain net, source net)
+    "sink": ("up", "nsink001", "sink_node", "sink_tail"),
+    "feed": ("up", "nfeed001", "pdiode", "feed_tail"),
+    "pdiode": ("dn", "npdio001", "pdiode", "pdio_tail"),
+    "source": ("dn", "nsrc001", "source_node", "src_tail"),
+}
+CODE_BITS = 5
+NOMINAL_CODE = 16
+
+
+# DRIVE
+# Every control reaches the blocks through a kit inverter, so each source carries the inverse level.
+
+def driver(net, level):
+    """A kit inverter driving net; level is True, False or a PWL list of (seconds, logic level)."""
+    if level is True or level is False:
+        source = "0" if level else "{vdd}"
+    else:
+        points = " ".join(f"{time:g} {{{'0' if high else 'vdd'}}}" for time, high in level)
+        source = f"pwl({points})"
+    return [f"V{net} {net}_in 0 {source}", f"X{net} 0 vdd {net}_in {net} INVx2_ASAP7_75t_R"]
+
+
+def stage(name, out, up=False, dn=False, enable=True, power_down=False, code=NOMINAL_CODE,
+          pump="pump", bias="bias"):
+    """One bias and pump pair, with its own drivers, whose output reaches out through a 0 V meter."""
+    lines = [f"* {name.upper()}"]
+    lines += driver(f"{name}_up", up) + driver(f"{name}_dn", dn)
+    lines += driver(f"{name}_en", enable) + driver(f"{name}_pd", power_down)
+    bits = []
+    for bit in range(CODE_BITS):
+        bits.append(f"{name}_code{bit}")
+        lines += driver(bits[-1], bool(code >> bit & 1))
+    lines += [f"X{name}_bias vdd 0 {name}_pd {' '.join(bits)} {name}_iref {bias}",
+              f"X{name}_pump vdd 0 {name}_up {name}_dn {name}_iref {name}_en {name}_out {pump}",
+              f"Vm_{name} {name}_out {out} 0", ""]
+    return lines
+
+
+# POWER-UP
+# Every deck starts with the supply ramping from 0 V and reads its figures from the transient, never from an
+# operating point. The kit's FinFET cards need gmin stepping for any operating point of these cells, and at
+# ff_cold its steps report singular matrices at the devices' internal nodes, which fail the run.
+
+RAMP = 2e-9
+SETTLED = 15e-9  # the bias has started and every current is steady by then
+CHECK_BEFORE = 1e-9
+EDGE = 20e-12
+SUPPLY = ["Vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})".format(RAMP=RAMP), ""]
+
+
+def transient(name, title, body, stop, probes, max_step=50e-12):
+    """Run body from power-up to stop and return the probed columns."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
+               f"tran 5p {stop:g} 0 {max_step:g} uic", f"wrdata {name}.txt {' '.join(probes)}", ".endc"]
+    spice.run(name, title, "\n".join(body + control))
+    return measure.read_wrdata(spice.work_folder() / f"{name}.txt")
+
+
+def sample(columns, probe, time):
+    """The probe at time, which must have settled to 0.1% (or 10 pA, 0.1 mV) over the preceding CHECK_BEFORE."""
+    trace = columns[probe]
+    now = np.interp(time, columns["time"], trace)
+    before = np.interp(time - CHECK_BEFORE, columns["time"], trace)
+    floor = 10e-12 if probe.startswith("i(") else 1e-4
+    if abs(now - before) > max(1e-3 * abs(now), floor):
+        raise spice.SimulationError(f"{probe} had not settled at {time * 1e9:g} ns ({before:.6g} then {now:.6g})")
+    return now
+
+
+def current(columns, name):
+    """Current out of the pump into the held node, from the meter's branch."""
+    return columns[f"i(vm_{name})"]
+
+
+# WINDOW
+
+STEP = 6e-9  # the pump bias node settles with a time constant near 1 ns
+
+
+def window():
+    """UP and DN current over the window, at mid-rail and Vds - Vdsat of each group at both edges."""
+    shape = ["0 {mid_fraction}", f"{SETTLED:g} {{mid_fraction}}"]
+    for index in range(POINTS):
+        shape += [f"{SETTLED + index * STEP + EDGE:g} {index / (POINTS - 1):g}",
+                  f"{SETTLED + (index + 1) * STEP:g} {index / (POINTS - 1):g}"]
+    body = SUPPLY + [
+        "* OUTPUT HELD AT MID-RAIL, THEN STEPPED ACROSS THE WINDOW",
+        ".param mid_fraction = {(vdd/2 - window_lo)/(window_hi - window_lo)}",
+        f"Vfraction fraction 0 pwl({' '.join(shape)})",
+        "Bhold hold 0 v = {window_lo} + v(fraction)*({window_hi} - {window_lo})",
+        "",
+        *stage("up", "hold", up=True),
+        *stage("dn", "hold", dn=True),
+        *stage("up31", "hold", up=True, code=31),
+        *stage("dn31", "hold", dn=True, code=31),
+    ]
+    copies = ("up", "dn", "up31", "dn31")
+    probes = ["v(hold)"] + [f"i(vm_{copy})" for copy in copies]
+    for copy, unit, drain, source in GROUPS.values():
+        probes += [f"v(x{copy}_pump.{drain})", f"v(x{copy}_pump.{source})", f"@n.x{copy}_pump.{unit}[vdssat]"]
+    columns = transient("window", "pump window: UP and DN current over the control window", body,
+                        SETTLED + POINTS * STEP, probes)
+
+    def at(probe, time):
+        return sample(columns, probe, time)
+
+    ends = [SETTLED + (index + 1) * STEP for index in range(POINTS)]
+    held = np.array([at("v(hold)", time) for time in ends])
+    sweep = {copy: np.array([at(f"i(vm_{copy})", time) for time in ends]) for copy in copies}
+    middle = {copy: at(f"i(vm_{copy})", SETTLED) for copy in copies}
+
+    up, dn = -sweep["up"], sweep["dn"]  # UP sinks current from out
+    up_mid, dn_mid = -middle["up"], middle["dn"]
+    if min(up_mid, dn_mid) <= 0 or min(up.min(), dn.min()) <= 0:
+        raise spice.SimulationError("UP or DN current has the wrong sign: check the pump's polarity")
+
+    figures = {}
+    for index in range(POINTS):
+        figures[f"out_v_{index}"] = held[index]
+        figures[f"up_ua_{index}"] = up[index] * 1e6
+        figures[f"dn_ua_{index}"] = dn[index] * 1e6
+    figures["up_mid_ua"] = up_mid * 1e6
+    figures["dn_mid_ua"] = dn_mid * 1e6
+    figures["window_current_min_pct"] = 100 * min(up.min() / up_mid, dn.min() / dn_mid)
+    # the top trim code, where the degeneration takes the most headroom
+    figures["window_current_min_code31_pct"] = 100 * min((-sweep["up31"]).min() / -middle["up31"],
+                                                        sweep["dn31"].min() / middle["dn31"])
+    figures["mismatch_nominal_pct"] = 100 * abs(up_mid - dn_mid) / ((up_mid + dn_mid) / 2)
+    for group, (copy, unit, drain, source) in GROUPS.items():
+        for edge, time in (("lo", ends[0]), ("hi", ends[-1])):
+            vds = abs(at(f"v(x{copy}_pump.{drain})", time) - at(f"v(x{copy}_pump.{source})", time))
+            figures[f"vdsat_margin_{group}_{edge}_mv"] = 1000 * (vds - abs(at(f"@n.x{copy}_pump.{unit}[vdssat]", time)))
+    return figures
+
+
+# TRIM CODES
+
+def codes():
+    """UP current at mid-rail for the ends of the code range and around the nominal code."""
+    chosen = (0, NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1, 31)
+    body = SUPPLY + ["Vhold hold 0 {vdd/2}", ""]
+    for code in chosen:
+        body += stage(f"code{code}", "hold", up=True, code=code)
+    columns = transient("codes", "pump codes: UP current against the trim code", body, SETTLED,
+                        [f"i(vm_code{code})" for code in chosen], max_step=100e-12)
+    icp = {code: -sample(columns, f"i(vm_code{code})", SETTLED) * 1e6 for code in chosen}
+    return {
+        "icp_code0_ua": icp[0],
+        "icp_code16_ua": icp[NOMINAL_CODE],
+        "icp_code31_ua": icp[31],
+        "icp_step_code16_pct": 100 * (icp[NOMINAL_CODE + 1] - icp[NOMINAL_CODE - 1]) / 2 / icp[NOMINAL_CODE],
+    }
+
+
+# ENABLE AND POWER-UP
+
+GATE_STEPS = (  # (start after SETTLED, up, dn, pump_en)
+    (0, False, True, False),
+    (10e-9, True, False, False),
+    (20e-9, True, False, True),
+    (30e-9, False, True, True),
+)
+GATE_STEP = 10e-9
+# The power-up copy holds pd high for PD_HOLD and then releases it.
+PD_HOLD = 15e-9
+RUN = 40e-9
+
+
+def levels(column):
+    """PWL points of one control over the gate sequence."""
+    points, previous = [(0, GATE_STEPS[0][column + 1])], GATE_STEPS[0][column + 1]
+    for start, *state in GATE_STEPS[1:]:
+        high = state[column]
+        if high != previous:
+            points += [(SETTLED + start - EDGE, previous), (SETTLED + start, high)]
+        previous = high
+    return points
+
+
+def average(time, signal, start, stop):
+    return measure.net_charge(time, signal, start, stop) / (stop - start)
+
+
+def enable(up_mid, dn_mid):
+    """Output current with pump_en low and UP or DN high, its return when pump_en rises, and the time that the
+    output current takes to settle after pd falls."""
+    release = SETTLED + PD_HOLD
+    body = SUPPLY + ["Vhold hold 0 {vdd/2}", ""]
+    body += stage("gate", "hold", up=levels(0), dn=levels(1), enable=levels(2))
+    body += stage("wake", "hold", up=True, power_down=[(0, False), (SETTLED, False), (SETTLED + EDGE, True),
+                                                    (release - EDGE, True), (release, False)])
+    columns = transient("enable", "pump enable: gating by pump_en and power-up after pd", body, SETTLED + RUN,
+                        ["i(vm_gate)", "i(vm_wake)"], max_step=20e-12)
+    time = columns["time"]
+    gate = columns["i(vm_gate)"]
+
+    def settled(step):
+        # the second half of each step
+        start = SETTLED + GATE_STEPS[step][0]
+        return average(time, gate, start + GATE_STEP / 2, start + GATE_STEP)
+
+    disabled_dn = settled(0)
+    disabled_up = settled(1)
+    released_up = -settled(2)
+    released_dn = settled(3)
+    release_ok = abs(released_up / up_mid - 1) < 0.05 and abs(released_dn / dn_mid - 1) < 0.05
+
+    wake = -columns["i(vm_wake)"]
+    asleep = average(time, wake, release - PD_HOLD / 2, release)
+    final = wake[-1]
+    if final < 0.9 * up_mid:
+        raise spice.SimulationError(f"the pump gives {final * 1e6:.2f} uA at the end of the power-up run")
+    outside = np.nonzero((time > release) & (np.abs(wake - final) > 0.01 * final))[0]
+    if not len(outside):
+        raise spice.SimulationError("the pump current never left its final value after pd fell")
+    if time[outside[-1]] > release + 0.75 * (SETTLED + RUN - release):
+        raise spice.SimulationError("the pump current had not settled within the power-up run")
+    settle = time[outside[-1] + 1] - release
+
+    return {
+        "disabled_dn_current_na": abs(disabled_dn) * 1e9,
+        "disabled_up_current_na": abs(disabled_up) * 1e9,
+        "disabled_current_na": max(abs(disabled_dn), abs(disabled_up)) * 1e9,
+        "released_up_ua": released_up * 1e6,
+        "released_dn_ua": released_dn * 1e6,
+        "release_ok": int(release_ok),
+        "pd_current_na": abs(asleep) * 1e9,
+        "pd_settle_ns": settle * 1e9,
+    }
+
+
+# SHORT PULSES
+# A 20 ps pulse on UP, then on DN, each from a kit inverter with 15 ps edges. The charge that each delivers,
+# divided by the mid-rail current, is the pulse width that the pump acts on.
+
+PULSE = 20e-12
+PULSE_STARTS = (SETTLED + 1e-9, SETTLED + 2e-9)  # UP, DN
+PULSE_WINDOW = 0.9e-9
+
+
+def pulses(up_mid, dn_mid):
+    body = SUPPLY + ["Vhold hold 0 {vdd/2}", ""]
+    shapes = []
+    for start in PULSE_STARTS:
+        shapes.append([(0, False), (start, False), (start + 15e-12, True), (start + PULSE, True),
+                       (start + PULSE + 15e-12, False)])
+    body += stage("pulse", "hold", up=shapes[0], dn=shapes[1])
+    columns = transient("pulses", "pump pulses: charge of a 20 ps UP and DN pulse", body,
+                        PULSE_STARTS[1] + PULSE_WINDOW, ["i(vm_pulse)"], max_step=5e-12)
+    time, flow = columns["time"], columns["i(vm_pulse)"]
+    up = -measure.net_charge(time, flow, PULSE_STARTS[0] - 0.1e-9, PULSE_STARTS[0] + PULSE_WINDOW)
+    dn = measure.net_charge(time, flow, PULSE_STARTS[1] - 0.1e-9, PULSE_STARTS[1] + PULSE_WINDOW)
+    return {"pulse20_up_fc": up * 1e15, "pulse20_dn_fc": dn * 1e15,
+            "pulse20_up_ps": up / up_mid * 1e12, "pulse20_dn_ps": dn / dn_mid * 1e12}
+
+
+# MISMATCH
+# The copy carries a drawn delvtrand on every transistor of pump and bias. Its cells are renamed, because
+# ngspice keeps the first definition of a subcircuit and the signed-off netlist comes first.
+
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(pump|bias)\b.*?^\.ends\s+\1\b[^\n]*$", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+
+def cells(text):
+    found = {match.group(1).lower(): match.group(0) for match in SUBCIRCUIT.finditer(text)}
+    if set(found) != {"pump", "bias"}:
+        raise spice.SimulationError(f"the netlist holds {sorted(found)} of the cells pump and bias")
+    return found["pump"], found["bias"]
+
+
+def with_offsets(cell, rename, offsets):
+    """The cell under a new name with delvtrand on each device line, drawn in order from offsets."""
+    lines = cell.splitlines()
+    head = lines[0].split()
+    head[1] = rename
+    lines[0] = " ".join(head)
+    lines[-1] = f".ends {rename}"
+    for index, line in enumerate(lines):
+        if line[:1].lower() == "n":
+            if "delvtrand" in line.lower():
+                raise spice.SimulationError(f"{line.split()[0]} already carries delvtrand")
+            lines[index] = f"{line} delvtrand={next(offsets):.6g}"
+    return "\n".join(lines) + "\n"
+
+
+def device_count(cell):
+    return sum(1 for line in cell.splitlines() if line[:1].lower() == "n")
+
+
+def mismatch_netlist(seed, sigma):
+    pump, bias = cells(spice.environment_file("SIGNOFF_NETLIST").read_text())
+    draws = np.random.default_rng(seed).normal(0.0, sigma, device_count(pump) + device_count(bias))
+    offsets = iter(draws)
+    path = spice.work_folder() / f"cells_seed{seed}.sp"
+    path.write_text(with_offsets(pump, "pump_mismatch", offsets) + with_offsets(bias, "bias_mismatch", offsets))
+    return path
+
+
+def shifted_netlist(sigma):
+    """Nominal cells but every sink unit shifted by one sigma, to show that delvtrand reaches the model."""
+    pump, bias = cells(spice.environment_file("SIGNOFF_NETLIST").read_text())
+    devices = [line.lower() for line in pump.splitlines() if line[:1].lower() == "n"]
+    offsets = iter([sigma if line.startswith("nsink") else 0.0 for line in devices] + [0.0] * device_count(bias))
+    path = spice.work_folder() / "cells_shifted.sp"
+    path.write_text(with_offsets(pump, "pump_shifted", offsets) + with_offsets(bias, "bias_shifted", offsets))
+    return path
+
+
+def mismatch(seed, sigma, check=True):
+    netlist = mismatch_netlist(seed, sigma)
+    body = SUPPLY + [f'.include "{netlist}"', "Vhold hold 0 {vdd/2}", ""]
+    body += stage("up", "hold", up=True, pump="pump_mismatch", bias="bias_mismatch")
+    body += stage("dn", "hold", dn=True, pump="pump_mismatch", bias="bias_mismatch")
+    names = ["up", "dn"]
+    if check:
+        body += [f'.include "{shifted_netlist(sigma)}"']
+        body += stage("nominal", "hold", up=True)
+        body += stage("shifted", "hold", up=True, pump="pump_shifted", bias="bias_shifted")
+        names += ["nominal", "shifted"]
+    columns = transient(f"mismatch_seed{seed}", f"pump mismatch: seed {seed}, {sigma * 1e3:g} mV sigma", body,
+                        SETTLED, [f"i(vm_{name})" for name in names], max_step=100e-12)
+    found = {name: sample(columns, f"i(vm_{name})", SETTLED) for name in names}
+    up, dn = -found["up"], found["dn"]
+    signed = 100 * (up - dn) / ((up + dn) / 2)
+    figures = {"mismatch_pct": abs(signed), "mismatch_signed_pct": signed, "mismatch_up_ua": up * 1e6,
+               "mismatch_dn_ua": dn * 1e6}
+    if check:
+        shift = 100 * abs(found["shifted"] / found["nominal"] - 1)
+        if shift < 2:
+            raise spice.SimulationError(f"one sigma of delvtrand on the sink moved its current by only {shift:.2f}%")
+        figures["delvtrand_sink_shift_pct"] = shift
+    return figures
+
+
+# MAIN
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, help="print the spread of mismatch_pct over seeds 1..SEEDS")
+    arguments = parser.parse_args()
+
+    if arguments.seeds:
+        sigma = float(os.environ.get("SIGNOFF_SIGMA_MV", 20)) / 1000
+        signed = [mismatch(seed, sigma, check=seed == 1)["mismatch_signed_pct"]
+                  for seed in range(1, arguments.seeds + 1)]
+        show({"mismatch_seeds": len(signed), "device_sigma_mv": sigma * 1e3,
+              "mismatch_mean_pct": np.mean(signed), "mismatch_sigma_pct": np.std(signed, ddof=1),
+              "mismatch_max_pct": np.max(np.abs(signed))})
+        return
+
+    if os.environ.get("SIGNOFF_MISMATCH_SEED"):
+        seed = int(spice.corner_value("mismatch_seed"))
+        sigma = spice.corner_value("sigma_mv") / 1000
+        show(mismatch(seed, sigma))
+        return
+
+    figures = window()
+    show(figures)
+    show(codes())
+    show(pulses(figures["up_mid_ua"] * 1e-6, figures["dn_mid_ua"] * 1e-6))
+    show(enable(figures["up_mid_ua"] * 1e-6, figures["dn_mid_ua"] * 1e-6))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,80 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+ERROR = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|unable to open input file|^undefined parameter|too (few|many) parameters for subcircuit|"
+    r"could not find a valid|failed!",
+    re.IGNORECASE | re.MULTILINE,
+)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment_file(name):
+    """A path that signoff hands a command bench, which must exist."""
+    value = os.environ.get(name)
+    if not value or not Path(value).is_file():
+        raise SimulationError(f"{name} is not set to a file: run this bench through signoff")
+    return Path(value)
+
+
+def work_folder():
+    value = os.environ.get("SIGNOFF_DIR")
+    if not value or not Path(value).is_dir():
+        raise SimulationError("SIGNOFF_DIR is not set to a folder: run this bench through signoff")
+    return Path(value)
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "")
+
+
+def corner_value(name):
+    """A corner parameter that signoff sets, such as VDD, TEMP or WIRE_FF."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None or value == "":
+        raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def preamble(top=False):
+    """Models, corner parameters and the blocks, then the top if asked for. The netlist comes first so its
+    definitions win."""
+    lines = [f'.include "{environment_file("SIGNOFF_HEADER")}"', f'.include "{environment_file("SIGNOFF_NETLIST")}"']
+    if top:
+        lines.append(f'.include "{ROOT / "spice" / "isslo.sp"}"')
+    return "\n".join(lines) + "\n"
+
+
+def errors(log):
+    return [line.strip() for line in log.splitlines() if ERROR.search(line)]
+
+
+def run(name, title, body, top=False, folder=None):
+    """Write NAME.sp in the bench folder, run it in batch mode and return its log. Any error line raises, because
+    an aborted ngspice run still exits 0."""
+    folder = Path(folder) if folder else work_folder()
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(f"{title}\n{preamble(top)}{body}\n.end\n")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = errors(text)
+    if done.returncode != 0 or found:
+        shown = "; ".join(found[:3]) or f"exit code {done.returncode}"
+        raise SimulationError(f"{deck.name}: {shown} (see {log})")
+    return text
+
+
+def values(log):
+    """{name: last value} of the 'name = number' lines that a run printed."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(log)}

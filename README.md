@@ -1,0 +1,69 @@
+# Isslo
+
+Isslo is an integer-N clock generator IP for a processor core on ASAP7. It multiplies a 250 MHz reference
+by N = 10 to 20 to give 2.5 to 5.0 GHz in 250 MHz steps, from a 0.7 V supply (+-5%) over -40 to 125 C.
+Its oscillator is a range-programmable ring: eight three-stage slices share their three stage nodes, and
+the number of enabled slices (the band) sets the frequency range, so ring power follows the slice count
+and the generator sheds power when the core slows down. This is a pre-layout design on predictive models.
+
+```
+ ref ──►┌─────┐ up ┌──────┐ vctrl ┌──────────┐ tap ┌────────┐
+        │ pfd │───►│ pump │──┬───►│   vco    │────►│ buffer │──► clk_out (20 um M6, 50 fF)
+ div ──►│     │ dn │      │  │    │ 8 slices │  │  │ en gate│
+  ▲     └─────┘───►└──────┘  │    └──────────┘  │  └────────┘
+  │          bias ─►┘  filter (R, C1, C2, taps) │
+  └──────────────── divider (TSPC, 8 to 31) ◄───┘
+ control logic (band_en, ratio, icp_code, pump_en, preset, clk_en): not built yet
+```
+
+## Results
+
+Figures from `make` (the typical-corner characterisation and lock) and from `signoff run` at the other
+corners. Every figure below is from the schematic with transistors, except where the column says model or
+estimate; no block is laid out on this kit.
+
+RESULTS_TABLE
+
+The whole loop from preset codes would take over 30 minutes a corner (doc/runtime.md), so lock is shown by
+two runs, as the specification allows. The settling run keeps the detector, pump, bias and filter as
+transistors around an oscillator and divider fitted to the transistor oscillator at the same corner, and
+starts from the closing tap with a phase error. The second pair of runs starts the whole transistor deck
+in lock, once with the reference leading the divider by 40 ps and once lagging, and shows one divider edge
+in every reference cycle, N ring edges in every divider period, and the leading run pulled earlier with a
+lower vctrl. `locked` is 1 only if both pass.
+
+Rows not yet met, and every part of the specification not built yet, are listed with their reason in
+signoff/pending, which CI prints.
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make          # Python venv, then the typical-corner characterisation and lock, ending with the results table
+make test     # what CI runs: the project's tests, then signoff run signoff/isslo.toml
+```
+
+The project needs these tools on the PATH: ngspice with OSDI (45 or later), the ASAP7 kit under
+$PDK_ROOT, python3 with venv, and `signoff`, the sign-off command of this machine. `signoff run` is the
+project's sign-off: its last line is the verdict, and only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs the Debian
+packages it uses and calls `make test`.
+
+Longer sweeps are make targets whose results are recorded by hand: `make seeds` runs the pump's mismatch
+over 50 seeds.
+
+## Layout
+
+| Folder | Content |
+|---|---|
+| spice/ | one block a file (vco, buffer, divider, pfd, pump, bias, filter), the top isslo.sp, and common.sp with the junction rule and the control window |
+| benches/ | the block benches: ngspice decks (pfd, divider) and command benches (vco, pump, jitter) |
+| model/ | the loop script (loop.py, benches model and loop), the oscillator measurement, the measurement code and the ngspice runner |
+| signoff/ | isslo.toml, the locked isslo.limits.toml and the pending list |
+| tests/ | tests of the measurement code and the loop's decisions; cases/ holds their inputs, faults/ the planted circuit fault |
+| doc/ | design review table, design failure notes, run time of the transistor jobs |
+
+## History of runs
+
+HISTORY

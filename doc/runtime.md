@@ -1,0 +1,33 @@
+# Run time of the transistor jobs
+
+We measured the cost of a time point on the two transistor decks of the loop bench at tt, with the
+pump's full count of unit instances (about 100 in each of its four groups). The figures come from
+ngspice's own statistics (`rusage`) in the loop bench run `signoff sim signoff/isslo.toml loop --corner tt`
+(schematic, every block as transistors), printed as `settling_ms_per_point`, `whole_ms_per_point` and the
+points per nanosecond beside them. The machine was running five other single-thread jobs at the time, so
+the figures are about 1.5 times those of an idle machine.
+
+| Deck | Devices evaluated | Points per ns | ms per point | CPU per simulated ns |
+|---|---|---|---|---|
+| settling run: transistor PFD, pump, bias and filter, fitted oscillator and divider | about 600 | 103 | 15.8 | 1.6 s |
+| whole deck: every block as transistors, ring at 5.0 GHz | about 1000 | 254 | 38.9 | 9.9 s |
+
+Matrix loading takes over 90% of the time, so the KLU solver gave nothing (43 s against 35 s for the same
+4 ns of the whole deck). The settling run's step is capped at 10 ps and the whole deck's at 4 ps. The
+detector stalls ngspice with "timestep too small" at a 20 ps cap, and the ring needs 50 steps a cycle.
+
+## Extrapolated jobs
+
+| Job | Simulated time | CPU at the rates above | Fits 30 min a corner |
+|---|---|---|---|
+| whole transistor loop from preset codes with a phase error | about 400 ns (the settling run locks after 192 ns at tt) | 66 min | no |
+| settling run with fitted oscillator and divider | 340 ns | 9 min | yes |
+| whole deck started in lock, free run and ten reference cycles, twice | 24 ns + 2 x 62 ns | 4 + 2 x 10 min | yes, with the two runs side by side |
+| phase-step response on the whole deck, 60 reference cycles after the step | about 260 ns | 43 min | no |
+| ratio-step response on the whole deck, 60 reference cycles after the step | about 260 ns | 43 min | no |
+
+The whole loop from preset would take over 30 minutes a corner, so lock is shown by the two runs that the
+specification allows in its place. The loop bench runs the settling run beside the whole-deck runs, three
+single-thread ngspice jobs at most, and took 20.6 minutes of wall time at tt. The two step responses will
+need the same treatment when the model lands: their window shrinks to the 60 reference cycles after the
+step on the fitted settling deck, with the whole deck kept for the ten cycles after the step.
