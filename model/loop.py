@@ -270,7 +270,7 @@ def transistor_runs(band, voltage, free, vdd):
         text, wave = run_whole(f"whole_{name}", f"whole transistor deck in lock, reference {name}s the divider",
                                whole_deck(band, voltage, delay, enable, stop))
         ref_edges = edges_of(wave, "v(ref)", level, after=enable)
-        div_edges = edges_of(wave, "v(xtop.div)", level, after=enable - REFERENCE_PERIOD / 2)
+        div_edges = edges_of(wave, "v(xtop.div)", level, after=enable)
         ring_edges = edges_of(wave, "v(xtop.tap)", level, after=enable - REFERENCE_PERIOD)
         return text, wave, ref_edges, div_edges, ring_edges
 
@@ -294,13 +294,16 @@ def counts_right(ref_edges, div_edges, ring_edges, ratio=RATIO, cycles=LOCK_CYCL
 
 
 def correction(lead_div_edges, lag_div_edges, lead_vctrl, lag_vctrl, cycles=LOCK_CYCLES):
-    """Divider edges of the run whose reference leads, less those of the run whose reference lags. Both runs
-    are equal until the pump is enabled, so a correction of the right sign pulls the first run's edges
-    earlier and its vctrl lower (the oscillator gain is negative)."""
-    shared = min(len(lead_div_edges), len(lag_div_edges), cycles + 1)
-    if shared < 2:
-        raise measure.MeasureError(f"{shared} divider edges shared by the two runs")
-    difference = np.asarray(lead_div_edges[:shared]) - np.asarray(lag_div_edges[:shared])
+    """Each divider edge of the run whose reference leads, less the nearest one of the run whose reference
+    lags. Both runs are equal until the pump is enabled, so a correction of the right sign pulls the first
+    run's edges earlier and its vctrl lower (the oscillator gain is negative)."""
+    lead = measure.edge_list(lead_div_edges, "leading run's divider edges")[:cycles + 1]
+    lag = measure.edge_list(lag_div_edges, "lagging run's divider edges")
+    if len(lead) < 2 or len(lag) < 2:
+        raise measure.MeasureError(f"{len(lead)} and {len(lag)} divider edges in the two runs")
+    difference = -measure.nearest_errors(lead, lag)
+    if np.max(np.abs(difference)) >= REFERENCE_PERIOD / 2:
+        raise measure.MeasureError("the two runs' divider edges are more than half a period apart")
     right_sign = difference[-1] < difference[0] and difference[-1] < 0 and lead_vctrl < lag_vctrl
     return bool(right_sign), difference
 

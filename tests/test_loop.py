@@ -93,6 +93,13 @@ def test_vctrl_moving_the_wrong_way_fails_the_sign():
     assert not loop.correction(drifting(-0.5e-12), drifting(+0.5e-12), 0.380, 0.379)[0]
 
 
+def test_correction_pairs_nearest_edges_when_one_run_has_an_extra_one():
+    lead, lag = drifting(-0.5e-12), drifting(+0.5e-12)
+    right, difference = loop.correction(lead, np.concatenate(([lag[0] - PERIOD], lag)), 0.378, 0.379)
+    assert right
+    assert difference[-1] == pytest.approx(-100e-12)
+
+
 def test_correction_needs_shared_edges():
     with pytest.raises(MeasureError):
         loop.correction(np.array([1e-9]), np.array([1e-9]), 0.3, 0.4)

@@ -22,7 +22,26 @@ Figures from `make` (the typical-corner characterisation and lock) and from `sig
 corners. Every figure below is from the schematic with transistors, except where the column says model or
 estimate; no block is laid out on this kit.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_hot | ff_cold | Run, source |
+|---|---|---|---|---|---|
+| locked (settling run and whole deck) | 1 | 1 | 0 | not finished | loop, transistors with fitted oscillator and divider, then transistors alone |
+| static phase error | 80 ps | 15.5 ps | not settled | not finished | loop, settling run, transistor detector, pump, bias and filter |
+| whole deck: divider edges per reference cycle, ring edges per divider period | 1, N | 1, 20 | 1, 20 | | loop, transistors alone |
+| whole deck: lead minus lag divider edge after ten cycles | below 0 | -70.7 ps | -80.9 ps | | loop, transistors alone |
+| band coverage margin | 5% | 23.5% (90 nm ring) | 16.95% | 9.79% | vco, transistors |
+| band used at 5.0 GHz, Kvco there | | 7, -14.9 GHz/V | 8, -18.2 GHz/V | 5, -11.0 GHz/V | loop, transistors |
+| ring power at 5.0 GHz | | 3.24 mW | 2.52 mW | 4.55 mW | vco, transistors |
+| pump current at code 16 | | 20.2 uA | 16.7 uA | 25.0 uA | pump, transistors |
+| pump mismatch, seed 1 | 5% | 2.96% | 3.67% | 3.01% | pump, transistors |
+| pump current over the window | 90% | 96.2% | 93.0% | 97.6% | pump, transistors |
+| UP and DN overlap | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
+| dead zone | | 40.3 ps | | | pfd, transistors |
+| divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors |
+| period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 9.56 ps | 10.45 ps | 7.32 ps | jitter, transistors |
+
+The ss_hot and ff_cold columns of the pfd and vco rows came from block runs made while the pump or the
+ring was still changing; CI reruns them on the final blocks. Rows for bandwidth, phase margin, relock,
+random jitter, reference spur, power, model agreement, logic, bring-up and flow have no figure yet.
 
 The whole loop from preset codes would take over 30 minutes a corner (doc/runtime.md), so lock is shown by
 two runs, as the specification allows. The settling run keeps the detector, pump, bias and filter as
@@ -66,4 +85,14 @@ over 50 seeds.
 
 ## History of runs
 
-HISTORY
+| Run | Blocks | Result |
+|---|---|---|
+| settling deck, tt | ideal detector (XSPICE flip-flops), ideal pump and filter, stand-in linear oscillator (-12 GHz/V) | stalled at the first divider edge ("timestep too small") at every step cap tried |
+| settling deck, tt, 60 reference cycles | transistor detector, pump, bias and filter, stand-in linear oscillator | pulled in from 1 ns of phase error after one cycle slip; 141 ps and falling at 240 ns; 17 ms a point |
+| loop, tt | all transistors, oscillator fitted to the transistor ring | settling run stalled at 442 ns; the whole deck had no operating point |
+| loop, tt | the same, plain inverter drivers, whole deck from initial conditions | locked: 15.5 ps static phase error, counts and correction right; 20.6 minutes |
+| loop, ss_hot | the same | whole deck right; settling run not settled in 80 cycles (420 ps) |
+| loop, ff_cold | the same | settling run stalled at 3.7 ns at a 10 ps step; a 5 ps retry was added |
+
+The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
+detector never ran (doc/failures.md).

@@ -44,4 +44,92 @@ decks outside the project, kept only as these notes.
   closing tap should move towards the lock point of the chosen band, which the calibration can set. Run:
   loop at ss_hot.
 
-BLOCK_NOTES
+## Oscillator
+
+- **The tuner made the ring faster.** Symptom: at ss_hot band 8 rose from 5.63 to 6.15 GHz towards the top
+  of the window. Cause: a tuner strong against a 1 pF capacitor holds the capacitor near vctrl - Vt, so it
+  acts as a resistor to a fixed level and the node swing shrank to 0.16 to 0.47 V; a weak tuner did the same
+  more gently. Fix: a strong tuner (1000 fins, slvt) into a moderate capacitor (600 fF), so the capacitor
+  follows the node within a stage delay; every band now falls monotonically over the window. Run: ring
+  experiments at ss_hot and tt.
+- **The slow bands stalled ngspice.** Symptom: "timestep too small" on the enable drivers in band 1 at tt
+  and band 2 at ff_cold for steps above about 5 to 7 ps. Cause: not found in the OSDI model; raising every
+  floating rail's capacitance hides it. Fix: the oscillator runs cap the step at 5 ps and add 0.01 fF from
+  every node to ground (cshunt), a fifteenth of the wire estimate. Run: vco at tt and ff_cold.
+- **Too few edges near the tuner onset.** Symptom: the measured run at ss_hot, band 1, ended after 17 edges.
+  Cause: near the onset the capacitors charge slowly, so the period grew from 1.01 to 1.46 ns over the first
+  ten cycles. Fix: 12 settling cycles, 10 measured, a longer run, and a point fails if its two halves differ
+  by more than 0.5% in period. Run: vco at ss_hot.
+- **Band 8 over 10 GHz at ff_cold.** Symptom: 10.4 GHz with a 90 nm ring inverter. Fix: 92 nm, which gives
+  10.03 GHz (0.3% over the budget, not a row; the divider divides at it). Run: vco at ff_cold.
+- **The bench overran 30 minutes at ss_hot.** Cause: band 1 runs at 0.28 to 0.65 GHz there, and a 5 ps step
+  makes each point cost 50 to 100 s. Fix: the bench's limit is 90 minutes. Run: vco at ss_hot.
+
+## Divider
+
+- **Ratio 20 divided by 16.** Cause: with the clock PMOS on the supply side of the first-stage pull-up, a
+  floating node shared charge with a precharged stack node. Fix: clock PMOS next to the first-stage node and
+  clock NMOS next to the output in all twelve flip-flops. Run: divider experiment at tt, 10 GHz.
+- **No operating point.** Cause: TSPC dynamic nodes have no DC path. Fix: the bench ramps the divider rail
+  from 0 V in 50 ps, which also starts each run from a real power-up state. Run: divider experiment at tt.
+- **Counts lost between runs.** Symptom: ratio_20_measured = 0 (failed safe). Cause: a `let` vector lives in
+  the plot of one transient. Fix: bench-wide values are kept with `set`. Run: divider at tt.
+- **Exact integer comparison.** Symptom: ratio_errors = 1 at ss_hot although every ratio read right (failed
+  safe). Cause: a mean times a count is not an exact integer. Fix: the count is rounded before the
+  comparison. Run: divider at ss_hot.
+
+## Detector
+
+- **NOR gating passed no pulse below 20 ps.** Cause: qb fell 6 to 12 ps after q rose, and every picosecond
+  of that lag is cut from the output pulse. Fix: AND gating through a NAND and an inverter, with qb driven
+  from the set edge by its own path. Run: pfd experiment at tt.
+- **A stacked pull-up on q made a 10 ps dead zone.** Fix: q is pulled up by one PMOS on setb, and setb is a
+  NAND3 with reset_n so nothing fights during the reset. Run: pfd experiments at tt, ss and ff.
+- **Race against dead zone.** Symptom: with a 3-fin pull-up on q, UP and DN rose to 20 to 30 mV together at
+  zero error; with 1 fin the dead zone exceeded 10 ps a side. Fix: a 2-fin pull-up, so q and qb cross half
+  supply within 1.5 ps at every corner and the outputs stay under 5 mV. Run: pfd experiments at tt, ss, ff.
+- **A long step made the charge wrong by more than the signal.** Symptom: +1.4 fC at +10 ps with a 5 ps step
+  against about -0.2 fC expected. Cause: trap errors in the pump current during the quiet part of the cycle.
+  Fix: the bench keeps a 1 ps step over the whole run. Run: pfd experiment at tt.
+- **The pump sets the dead zone.** Symptom: net charge flat from -20 to +10 ps, dead_zone_ps 85 at tt and
+  90 at ss_hot with the first pump, 40 ps at tt with the revised one, against a 10 ps budget. Cause: the
+  pump's current builds over about 50 ps after UP rises, and since UP and DN must never overlap, a minimum
+  on-time is ruled out. Fix: open (the pump's switch turn-on). Run: pfd at tt and ss_hot.
+
+## Pump and bias
+
+- **Start-up latch.** Symptom: Icp 33 uA and the codes had no effect (tt). Cause: the kick device held the
+  follower's drain low. Fix: the kick lifts the loop node and a 5 Mohm pull-down keeps it on only until the
+  master conducts. Run: pump at tt.
+- **Bias mismatch collapsed Icp.** Symptom: seed 1 moved Icp by -44% and mismatch_pct rose to 5.8%. Cause: a
+  single-device copy of the Vgs reference. Fix: no single device in the current path, a 4-unit sense group and
+  degenerated mirrors; seed 1 gives 3.0%. Run: pump at tt, seed 1.
+- **Icp x R did not track.** Symptom: -12% at ss_hot, +7% at ff_cold. Fix: the sense group runs at 1.45 uA a
+  fin, where Vgs is flat over the corners; tracking is now within 0.7%. Run: pump at each corner.
+- **Precharge levels off by 40 to 70 mV.** Symptom: 20 ps pulses gave up to 25 ps of extra DN charge. Fix:
+  4-fin steering devices and no pass gate in the DN path; a 20 ps pulse on UP or DN now delivers charge
+  within 5 ps of the other. Run: pump experiment at tt.
+- **No operating point at ff_cold.** Symptom: gmin stepping printed "singular matrix" at internal device
+  nodes, and a deck starting in power-down did not converge. Fix: the pump bench ramps the supply under
+  uic and reads its figures once settled to 0.1%, and the runner no longer treats the stepping warning as
+  an error. Run: pump at ff_cold.
+- **Mismatch spread over budget.** Symptom: sigma 2.7% over 50 seeds at tt against the 2% budget (seed 1
+  passes the row at 3.0%). Cause: the window edges leave 0.2 to 0.25 V, so the groups match like gm/Id 5.4
+  to 7, not 5. Fix: open; about 155 units a group would reach 2% at the cost of 220 more instances in every
+  transistor job. Run: pump bench with `--seeds 50` at tt.
+
+## Filter and buffer
+
+- **Tap steps too slow.** Symptom: 30 to 40 ns to settle to 2 mV at tt, against 20 ns. Cause: the R current
+  between taps loaded the string, and C1 on the closing tap moved every tap. Fix: R opens during preset and
+  C1 has its own hold string; steps now settle to 1 mV in 11 ns (tt), 18 ns (ss_hot). Run: filter
+  experiment at each corner.
+- **String leakage into vctrl.** Symptom: 28 nA at ss_hot with the string off, 5.6 ps of static phase error.
+  Fix: header and footer with matched leakage (pmos_rvt and nmos_lvt, 40 nm); the worst is now 4 nA.
+  Run: filter experiment at ss_hot and at ff, 125 C.
+- **Period jitter over 8 ps.** Symptom: period_pp misses 8 ps at every corner run so far. Cause: the tap
+  itself carries it; the ring's supply sensitivity (df/f)/(dV/V) is 2.2 to 2.3 against 1.5, while the
+  buffer adds under 0.1 ps. Fix: open; a light starving bias on the header is the first remedy. Run: jitter
+  at tt and ss_hot.
+- **The jitter bench overran 30 minutes.** Cause: a no-ripple reference run as well as the ripple run.
+  Fix: the ripple run alone, with shorter oscillator runs. Run: jitter at tt.
