@@ -24,24 +24,26 @@ estimate; no block is laid out on this kit.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
-| locked (settling run and whole deck) | 1 | 1 | 0 | not finished | loop, transistors with fitted oscillator and divider, then transistors alone |
-| static phase error | 80 ps | 15.5 ps | not settled | not finished | loop, settling run, transistor detector, pump, bias and filter |
-| whole deck: divider edges per reference cycle, ring edges per divider period | 1, N | 1, 20 | 1, 20 | | loop, transistors alone |
-| whole deck: lead minus lag divider edge after ten cycles | below 0 | -70.7 ps | -80.9 ps | | loop, transistors alone |
-| band coverage margin | 5% | 23.5% (90 nm ring) | 16.95% | 9.79% | vco, transistors |
-| band used at 5.0 GHz, Kvco there | | 7, -14.9 GHz/V | 8, -18.2 GHz/V | 5, -11.0 GHz/V | loop, transistors |
-| ring power at 5.0 GHz | | 3.24 mW | 2.52 mW | 4.55 mW | vco, transistors |
+| locked (settling run and whole deck) | 1 | LOCKED_TT | 0 | 1 (reread) | loop, transistors with fitted oscillator and divider, then transistors alone |
+| static phase error, last ten reference cycles | 80 ps | SPE_TT | not settled | 16.6 ps (5 ps step) | loop, settling run, transistor detector, pump, bias and filter |
+| whole deck: divider edges per reference cycle, ring edges per divider period | 1, N | 1, 20 | 1, 20 | 1, 20 | loop, transistors alone |
+| whole deck: lead minus lag divider edge after ten cycles | below 0 | CORR_TT | -81.6 ps | -58.7 ps | loop, transistors alone |
+| band coverage margin | 5% | 23.16% | 16.95% | 9.79% | vco, transistors |
+| band used at 5.0 GHz, Kvco there | | 7, -14.9 GHz/V | 8, -21.5 GHz/V | 5, -10.2 GHz/V | vco, transistors |
+| ring power at 5.0 GHz | | 3.67 mW | 2.52 mW | 4.55 mW | vco, transistors |
 | pump current at code 16 | | 20.2 uA | 16.7 uA | 25.0 uA | pump, transistors |
 | pump mismatch, seed 1 | 5% | 2.96% | 3.67% | 3.01% | pump, transistors |
 | pump current over the window | 90% | 96.2% | 93.0% | 97.6% | pump, transistors |
 | UP and DN overlap | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
-| dead zone | | 40.3 ps | | | pfd, transistors |
-| divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors |
+| dead zone | | 40.3 ps | 53.0 ps | 39.9 ps | pfd, transistors |
+| divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.04 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 9.56 ps | 10.45 ps | 7.32 ps | jitter, transistors |
 
-The ss_hot and ff_cold columns of the pfd and vco rows came from block runs made while the pump or the
-ring was still changing; CI reruns them on the final blocks. Rows for bandwidth, phase margin, relock,
-random jitter, reference spur, power, model agreement, logic, bring-up and flow have no figure yet.
+The block figures come from a whole `signoff run` on a clean clone (the run behind .ci/run). The ss_hot
+and ff_cold loop figures come from the same run; their whole-deck waveforms were reread with the corrected
+pairing of divider edges described in doc/failures.md, which is what "reread" marks. The tt loop figures
+come from a rerun of the loop bench with that correction. Rows for bandwidth, phase margin, relock, random jitter, reference spur, power, model
+agreement, logic, bring-up and flow have no figure yet.
 
 The whole loop from preset codes would take over 30 minutes a corner (doc/runtime.md), so lock is shown by
 two runs, as the specification allows. The settling run keeps the detector, pump, bias and filter as
@@ -93,6 +95,8 @@ over 50 seeds.
 | loop, tt | the same, plain inverter drivers, whole deck from initial conditions | locked: 15.5 ps static phase error, counts and correction right; 20.6 minutes |
 | loop, ss_hot | the same | whole deck right; settling run not settled in 80 cycles (420 ps) |
 | loop, ff_cold | the same | settling run stalled at 3.7 ns at a 10 ps step; a 5 ps retry was added |
+| `signoff run` on a clean clone (.ci/run) | the same, with the 5 ps retry | every block row met but period jitter; loop at tt read the two in-lock runs one divider edge apart, so `locked` = 0 there |
+| loop, tt | the same, runs paired by nearest divider edge | RERUN_TT |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

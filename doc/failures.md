@@ -37,6 +37,13 @@ decks outside the project, kept only as these notes.
   machine. Cause: about 600 devices at 16 to 44 ms a point, 100 points a nanosecond. Fix: the preset phase
   error was cut from 1 ns to 200 ps and the run to 80 reference cycles, and the settling run runs beside
   the whole-deck runs. Run: loop at tt.
+- **The two in-lock runs were compared one edge apart.** Symptom: in the clean-clone sign-off run at tt,
+  lead minus lag read +4001 ps and `locked` fell to 0, although both runs counted right. Cause: the window
+  of divider edges started exactly on a divider edge, so small step differences between the runs put that
+  edge in one list and not the other. Fix: the window starts mid-cycle at the pump's enable, and the runs
+  are paired by nearest divider edge, failing if any pair lies half a period apart; a test covers a run
+  with one extra edge. Rereading that run's waveforms gives -76.8 ps at tt and -81.6 ps at ss_hot. Run:
+  `signoff run` on a clean clone, loop at tt and ss_hot.
 - **ss_hot does not settle in 80 reference cycles.** Symptom: phase error 420 ps with 111 ps of spread over
   the last ten cycles. Cause: the closing tap sits 44 mV from band 8's lock point at ss_hot (16% in
   frequency), and after the cycle slips the error decays with the zero's time constant (R C1, about 140 ns
