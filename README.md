@@ -24,10 +24,10 @@ estimate; no block is laid out on this kit.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
-| locked (settling run and whole deck) | 1 | LOCKED_TT | 0 | 1 (reread) | loop, transistors with fitted oscillator and divider, then transistors alone |
-| static phase error, last ten reference cycles | 80 ps | SPE_TT | not settled | 16.6 ps (5 ps step) | loop, settling run, transistor detector, pump, bias and filter |
+| locked (settling run and whole deck) | 1 | 1 | 0 | 1 (reread) | loop, transistors with fitted oscillator and divider, then transistors alone |
+| static phase error, last ten reference cycles | 80 ps | 15.5 ps | not settled | 16.6 ps (5 ps step) | loop, settling run, transistor detector, pump, bias and filter |
 | whole deck: divider edges per reference cycle, ring edges per divider period | 1, N | 1, 20 | 1, 20 | 1, 20 | loop, transistors alone |
-| whole deck: lead minus lag divider edge after ten cycles | below 0 | CORR_TT | -81.6 ps | -58.7 ps | loop, transistors alone |
+| whole deck: lead minus lag divider edge after ten cycles | below 0 | -76.8 ps | -81.6 ps | -58.7 ps | loop, transistors alone |
 | band coverage margin | 5% | 23.16% | 16.95% | 9.79% | vco, transistors |
 | band used at 5.0 GHz, Kvco there | | 7, -14.9 GHz/V | 8, -21.5 GHz/V | 5, -10.2 GHz/V | vco, transistors |
 | ring power at 5.0 GHz | | 3.67 mW | 2.52 mW | 4.55 mW | vco, transistors |
@@ -96,7 +96,7 @@ over 50 seeds.
 | loop, ss_hot | the same | whole deck right; settling run not settled in 80 cycles (420 ps) |
 | loop, ff_cold | the same | settling run stalled at 3.7 ns at a 10 ps step; a 5 ps retry was added |
 | `signoff run` on a clean clone (.ci/run) | the same, with the 5 ps retry | every block row met but period jitter; loop at tt read the two in-lock runs one divider edge apart, so `locked` = 0 there |
-| loop, tt | the same, runs paired by nearest divider edge | RERUN_TT |
+| loop, tt | the same, runs paired by nearest divider edge | locked: 15.5 ps static phase error, counts right, -76.8 ps; lock_typical met |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).
