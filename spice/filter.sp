@@ -28,11 +28,11 @@ Cw_sel1b sel1b vss {wire_ff*1f}
 * TAP DECODE
 * Code 3 selects the closing tap, like code 2.
 Nfastb_pa fastb preset_en vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; static select, speed not needed
-Nfastb_pb fastb sel1b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nfastb_pc fastb sel0b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nfastb_pb fastb sel1b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; sized with the first device of its gate
+Nfastb_pc fastb sel0b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; sized with the first device of its gate
 Nfastb_na fastb preset_en fast_s1 vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; 3 fins offsets the three-high stack
-Nfastb_nb fast_s1 sel1b fast_s2 vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
-Nfastb_nc fast_s2 sel0b vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
+Nfastb_nb fast_s1 sel1b fast_s2 vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; sized with the first device of its gate
+Nfastb_nc fast_s2 sel0b vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; sized with the first device of its gate
 Cw_fastb fastb vss {wire_ff*1f}
 Cw_fast_s1 fast_s1 vss {wire_ff*1f}
 Cw_fast_s2 fast_s2 vss {wire_ff*1f}
@@ -41,11 +41,11 @@ Nfast_n fast fastb vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)}
 Cw_fast fast vss {wire_ff*1f}
 
 Nslowb_pa slowb preset_en vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; static select, speed not needed
-Nslowb_pb slowb sel1b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nslowb_pc slowb preset_sel0 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nslowb_pb slowb sel1b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; sized with the first device of its gate
+Nslowb_pc slowb preset_sel0 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; sized with the first device of its gate
 Nslowb_na slowb preset_en slow_s1 vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; 3 fins offsets the three-high stack
-Nslowb_nb slow_s1 sel1b slow_s2 vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
-Nslowb_nc slow_s2 preset_sel0 vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
+Nslowb_nb slow_s1 sel1b slow_s2 vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; sized with the first device of its gate
+Nslowb_nc slow_s2 preset_sel0 vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; sized with the first device of its gate
 Cw_slowb slowb vss {wire_ff*1f}
 Cw_slow_s1 slow_s1 vss {wire_ff*1f}
 Cw_slow_s2 slow_s2 vss {wire_ff*1f}
@@ -54,9 +54,9 @@ Nslow_n slow slowb vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)}
 Cw_slow slow vss {wire_ff*1f}
 
 Nclosb_pa closeb preset_en vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; static select, speed not needed
-Nclosb_pb closeb preset_sel1 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nclosb_na closeb preset_en close_s vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nclosb_nb close_s preset_sel1 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Nclosb_pb closeb preset_sel1 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; sized with the first device of its gate
+Nclosb_na closeb preset_en close_s vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; sized with the first device of its gate
+Nclosb_nb close_s preset_sel1 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; sized with the first device of its gate
 Cw_closeb closeb vss {wire_ff*1f}
 Cw_close_s close_s vss {wire_ff*1f}
 Nclose_p close closeb vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; drives one 24-fin switch gate
