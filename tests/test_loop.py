@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import loop
+from model import transistor_loop as loop
 from model.measure import MeasureError
 
 PERIOD = loop.REFERENCE_PERIOD
