@@ -1,8 +1,8 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
-BENCHES := vco divider pump pfd jitter model loop
+BENCHES := vco divider pump pfd filter jitter logic model loop
 
-.PHONY: all main test unit signoff seeds clean
+.PHONY: all main test unit build logic rtl rtl-check reset signoff seeds sweeps vco-full divider-full params clean
 
 all: main
 
@@ -12,13 +12,35 @@ all: main
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# BUILD
+build: logic rtl-check
+
+logic:
+	tb/build.sh models isslo
+
+# CONTROL LOGIC
+# rtl stays phony, since the folder rtl/ exists.
+rtl: .venv/ready
+	bash rdl/generate.sh
+
+rtl-check: .venv/ready
+	bash rdl/generate.sh build/rdl
+	diff build/rdl/rtl/isslo_regs.sv rtl/isslo_regs.sv
+	diff build/rdl/sw/include/isslo_regs.h sw/include/isslo_regs.h
+	diff build/rdl/doc/registers.md doc/registers.md
+	verilator --lint-only -Wall --top-module isslo_ctrl rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; synth -top isslo_ctrl"
+
+reset:
+	bash tb/reset_test.sh
+
 # MAIN JOB
-main: .venv/ready
+main: .venv/ready build
 	signoff sim signoff/isslo.toml $(BENCHES) --corner $(CORNER) -j 8 --out build/main
 	@cat build/main/spec/table.md
 
 # CI
-test: unit signoff
+test: unit build signoff
 
 unit: .venv/ready
 	$(PYTHON) -m pytest -q tests
@@ -28,8 +50,40 @@ signoff: .venv/ready
 	signoff run signoff/isslo.toml
 
 # LONGER SWEEPS
+# Each writes its table to doc/sweeps/, headed by the command and run folder that made it.
+SWEEP_CORNERS := tt ss_hot ff_cold
+
+sweeps: vco-full divider-full seeds
+
+vco-full: .venv/ready
+	mkdir -p doc/sweeps
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim signoff/isslo.toml vco_full --corner $$corner --out build/sweeps/vco_$$corner || exit 1; \
+	  cp build/sweeps/vco_$$corner/spec/vco_full/$$corner/vco_full.csv doc/sweeps/vco_full_$$corner.csv; \
+	done
+
+divider-full: .venv/ready
+	mkdir -p doc/sweeps
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim signoff/isslo.toml divider_full --corner $$corner --out build/sweeps/divider_$$corner || exit 1; \
+	  { echo "# signoff sim signoff/isslo.toml divider_full --corner $$corner, run folder build/sweeps/divider_$$corner"; \
+	    cat build/sweeps/divider_$$corner/spec/values.csv; } > doc/sweeps/divider_full_$$corner.csv; \
+	done
+
+# The logic bench's parameter files, remade by the model bench at each corner.
+PARAMS_CORNERS := tt ss_hot
+
+params: .venv/ready logic
+	for corner in $(PARAMS_CORNERS); do \
+	  signoff sim signoff/isslo.toml model --corner $$corner --out build/params/$$corner && \
+	  cp build/params/$$corner/spec/model/$$corner/params_$$corner.txt tests/cases/ || exit 1; \
+	done
+
 seeds: .venv/ready
+	mkdir -p doc/sweeps
 	signoff sim signoff/isslo.toml pump_seeds --corner tt --out build/seeds
+	{ echo "# signoff sim signoff/isslo.toml pump_seeds --corner tt, run folder build/seeds"; \
+	  cat build/seeds/spec/values.csv; } > doc/sweeps/pump_seeds_tt.csv
 
 clean:
 	rm -rf build

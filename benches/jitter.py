@@ -1,5 +1,7 @@
 import os
+import resource
 import sys
+import time
 
 import numpy as np
 
@@ -27,6 +29,11 @@ LOAD_FF = 50
 
 def log(text):
     print(f"# {text}", flush=True)
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def setting(name, default, unit):
@@ -92,7 +99,7 @@ def tap_load():
 def deck(band, vctrl, ripple_mv, ripple_mhz, cycles, period, wave_file):
     """vco, buffer, divider and filter, with the preset released and the filter started at vctrl."""
     controls = {f"band_en{bit}": int(bit < band) for bit in range(8)}
-    controls.update({"preset_en": 0, "preset_sel0": 0, "preset_sel1": 1})
+    controls.update({"preset_en": 0, "preset_sel0": 0, "preset_sel1": 1, "hold_sel0": 0, "hold_sel1": 1})
     step = period / STEPS_PER_CYCLE
     lines = [
         "* SUPPLIES",
@@ -102,7 +109,7 @@ def deck(band, vctrl, ripple_mv, ripple_mhz, cycles, period, wave_file):
         "* OSCILLATOR AND FILTER",
         *static_controls(controls),
         "xvco vdd_osc 0 vctrl " + " ".join(f"band_en{bit}" for bit in range(8)) + " tap vco",
-        "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 filter",
+        "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
         "Cw_vctrl vctrl 0 {wire_ff*1f}",
         "",
         tap_load(),
@@ -179,6 +186,7 @@ def figures(wave, vdd, start):
 
 
 def main():
+    started = time.monotonic()
     vdd = spice.corner_value("vdd")
     low, high = 0.25, vdd - 0.2
     target = setting("fout_ghz", 5.0, "GHz") * 1e9
@@ -187,19 +195,22 @@ def main():
     log(f"corner {spice.corner()}, window {low:.3f} to {high:.3f} V, target {target / 1e9:.2f} GHz")
 
     # BAND
+    # Band 8's ends predict the others. Its middle points are measured only if it is a candidate, beside the
+    # other candidate's whole fit.
     load = tap_load()
     window = list(np.linspace(low, high, FIT_POINTS))
-    top = oscillator.frequency_table([8], window, load=load, cycles=FIT_CYCLES, settle=FIT_SETTLE, name="band")
-    fmin, fmax = oscillator.band_range(top, 8, low, high)
+    ends = oscillator.frequency_table([8], [low, high], load=load, cycles=FIT_CYCLES, settle=FIT_SETTLE, name="band")
+    fmin, fmax = oscillator.band_range(ends, 8, low, high)
     predicted = oscillator.margins({band: (fmin * band / 8, fmax * band / 8) for band in BANDS}, target)
     candidates = sorted(BANDS, key=lambda band: -predicted[band])[:CANDIDATES]
     log(f"band 8 spans {fmin / 1e9:.3f} to {fmax / 1e9:.3f} GHz, so bands {candidates} are the likeliest")
 
-    rows = list(top) if 8 in candidates else []
-    measured = [band for band in candidates if band != 8]
-    if measured:
-        rows += oscillator.frequency_table(measured, window, load=load, cycles=FIT_CYCLES, settle=FIT_SETTLE,
-                                           name="fit")
+    plan = {band: window for band in candidates if band != 8}
+    if 8 in candidates:
+        plan[8] = window[1:-1]
+    rows = oscillator.sweep(plan, load=load, cycles=FIT_CYCLES, settle=FIT_SETTLE, name="fit")
+    if 8 in candidates:
+        rows += ends
     ranges = {band: oscillator.band_range(rows, band, low, high) for band in candidates}
     band, margin = oscillator.best_band(ranges, target)
     if margin <= 0:
@@ -210,6 +221,7 @@ def main():
     vctrl = oscillator.vctrl_for(rows, band, target, low, high)
     kvco = oscillator.kvco(rows, band, vctrl)
     log(f"vctrl {vctrl:.4f} V for {target / 1e9:.3f} GHz, kvco {kvco / 1e9:.2f} GHz/V")
+    log(f"fits: {cpu_minutes():.1f} CPU minutes, {(time.monotonic() - started) / 60:.1f} minutes of wall time")
     period = 1 / target
     start = SETTLE_CYCLES * period
     cycles = SETTLE_CYCLES + MEASURE_CYCLES + 2
@@ -239,6 +251,7 @@ def main():
     print(f"fall_ps = {ripple['fall_ps']:.2f}")
     print(f"slew_ps = {max(ripple['rise_ps'], ripple['fall_ps']):.2f}")
     print(f"vctrl_pp_mv = {ripple['vctrl_pp_mv']:.3f}")
+    log(f"ngspice: {cpu_minutes():.1f} CPU minutes, {(time.monotonic() - started) / 60:.1f} minutes of wall time")
     return 0
 
 

@@ -2,6 +2,7 @@ import argparse
 import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -59,20 +60,22 @@ EDGE = 20e-12
 SUPPLY = ["Vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})".format(RAMP=RAMP), ""]
 
 
-def transient(name, title, body, stop, probes, max_step=50e-12):
+def transient(name, title, body, stop, probes, max_step=50e-12, folder=None):
     """Run body from power-up to stop and return the probed columns."""
+    folder = folder or spice.work_folder()
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
                f"tran 5p {stop:g} 0 {max_step:g} uic", f"wrdata {name}.txt {' '.join(probes)}", ".endc"]
-    spice.run(name, title, "\n".join(body + control))
-    return measure.read_wrdata(spice.work_folder() / f"{name}.txt")
+    spice.run(name, title, "\n".join(body + control), folder=folder)
+    return measure.read_wrdata(Path(folder) / f"{name}.txt")
 
 
-def sample(columns, probe, time):
-    """The probe at time, which must have settled to 0.1% (or 10 pA, 0.1 mV) over the preceding CHECK_BEFORE."""
+def sample(columns, probe, time, floor=None):
+    """The probe at time, which must have settled to 0.1% (or 10 pA, 0.1 mV, or the floor given) over the
+    preceding CHECK_BEFORE."""
     trace = columns[probe]
     now = np.interp(time, columns["time"], trace)
     before = np.interp(time - CHECK_BEFORE, columns["time"], trace)
-    floor = 10e-12 if probe.startswith("i(") else 1e-4
+    floor = floor or (10e-12 if probe.startswith("i(") else 1e-4)
     if abs(now - before) > max(1e-3 * abs(now), floor):
         raise spice.SimulationError(f"{probe} had not settled at {time * 1e9:g} ns ({before:.6g} then {now:.6g})")
     return now
@@ -85,7 +88,7 @@ def current(columns, name):
 
 # WINDOW
 
-STEP = 6e-9  # the pump bias node settles with a time constant near 1 ns
+STEP = 8e-9  # the bias and idle nodes settle with time constants near 1 ns
 
 
 def window():
@@ -102,26 +105,31 @@ def window():
         "",
         *stage("up", "hold", up=True),
         *stage("dn", "hold", dn=True),
+        *stage("idle", "hold"),
         *stage("up31", "hold", up=True, code=31),
         *stage("dn31", "hold", dn=True, code=31),
     ]
-    copies = ("up", "dn", "up31", "dn31")
+    copies = ("up", "dn", "idle", "up31", "dn31")
     probes = ["v(hold)"] + [f"i(vm_{copy})" for copy in copies]
     for copy, unit, drain, source in GROUPS.values():
         probes += [f"v(x{copy}_pump.{drain})", f"v(x{copy}_pump.{source})", f"@n.x{copy}_pump.{unit}[vdssat]"]
     columns = transient("window", "pump window: UP and DN current over the control window", body,
                         SETTLED + POINTS * STEP, probes)
 
+    # The idle current only corrects the switched currents, so it needs to settle to 0.1% of them.
+    floor = 1e-3 * abs(sample(columns, "i(vm_up)", SETTLED))
+
     def at(probe, time):
-        return sample(columns, probe, time)
+        return sample(columns, probe, time, floor if probe == "i(vm_idle)" else None)
 
     ends = [SETTLED + (index + 1) * STEP for index in range(POINTS)]
     held = np.array([at("v(hold)", time) for time in ends])
     sweep = {copy: np.array([at(f"i(vm_{copy})", time) for time in ends]) for copy in copies}
     middle = {copy: at(f"i(vm_{copy})", SETTLED) for copy in copies}
 
-    up, dn = -sweep["up"], sweep["dn"]  # UP sinks current from out
-    up_mid, dn_mid = -middle["up"], middle["dn"]
+    # UP sinks current from out. The idle copy carries the offset, which is no part of either switched current.
+    up, dn = -(sweep["up"] - sweep["idle"]), sweep["dn"] - sweep["idle"]
+    up_mid, dn_mid = -(middle["up"] - middle["idle"]), middle["dn"] - middle["idle"]
     if min(up_mid, dn_mid) <= 0 or min(up.min(), dn.min()) <= 0:
         raise spice.SimulationError("UP or DN current has the wrong sign: check the pump's polarity")
 
@@ -132,6 +140,8 @@ def window():
         figures[f"dn_ua_{index}"] = dn[index] * 1e6
     figures["up_mid_ua"] = up_mid * 1e6
     figures["dn_mid_ua"] = dn_mid * 1e6
+    figures["idle_mid_na"] = middle["idle"] * 1e9
+    figures["offset_min_pct"] = 100 * min(np.abs(sweep["idle"]) / ((up + dn) / 2))
     figures["window_current_min_pct"] = 100 * min(up.min() / up_mid, dn.min() / dn_mid)
     # the top trim code, where the degeneration takes the most headroom
     figures["window_current_min_code31_pct"] = 100 * min((-sweep["up31"]).min() / -middle["up31"],
@@ -146,19 +156,36 @@ def window():
 
 # TRIM CODES
 
-def codes():
-    """UP current at mid-rail for the ends of the code range and around the nominal code."""
-    chosen = (0, NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1, 31)
+def icp_table(folder, codes):
+    """{code: Icp in A} at mid-rail, the mean of the UP and DN currents, from a deck run in folder. The offset
+    adds to one and takes from the other, so it drops out of the mean."""
+    codes = sorted(set(int(code) for code in codes))
+    if not codes or codes[0] < 0 or codes[-1] > 31:
+        raise spice.SimulationError(f"trim codes must lie in 0..31, not {codes}")
     body = SUPPLY + ["Vhold hold 0 {vdd/2}", ""]
-    for code in chosen:
-        body += stage(f"code{code}", "hold", up=True, code=code)
-    columns = transient("codes", "pump codes: UP current against the trim code", body, SETTLED,
-                        [f"i(vm_code{code})" for code in chosen], max_step=100e-12)
-    icp = {code: -sample(columns, f"i(vm_code{code})", SETTLED) * 1e6 for code in chosen}
+    for code in codes:
+        body += stage(f"up{code}", "hold", up=True, code=code)
+        body += stage(f"dn{code}", "hold", dn=True, code=code)
+    probes = [f"i(vm_{side}{code})" for code in codes for side in ("up", "dn")]
+    columns = transient("codes", "pump codes: UP and DN current against the trim code", body, SETTLED, probes,
+                        max_step=100e-12, folder=folder)
+    table = {}
+    for code in codes:
+        up = -sample(columns, f"i(vm_up{code})", SETTLED)
+        dn = sample(columns, f"i(vm_dn{code})", SETTLED)
+        if min(up, dn) <= 0:
+            raise spice.SimulationError(f"code {code}: UP {up:.3g} A and DN {dn:.3g} A")
+        table[code] = (up + dn) / 2
+    return table
+
+
+def codes():
+    """Icp at the ends of the code range and around the nominal code."""
+    icp = icp_table(spice.work_folder(), (0, NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1, 31))
     return {
-        "icp_code0_ua": icp[0],
-        "icp_code16_ua": icp[NOMINAL_CODE],
-        "icp_code31_ua": icp[31],
+        "icp_code0_ua": icp[0] * 1e6,
+        "icp_code16_ua": icp[NOMINAL_CODE] * 1e6,
+        "icp_code31_ua": icp[31] * 1e6,
         "icp_step_code16_pct": 100 * (icp[NOMINAL_CODE + 1] - icp[NOMINAL_CODE - 1]) / 2 / icp[NOMINAL_CODE],
     }
 
@@ -259,8 +286,12 @@ def pulses(up_mid, dn_mid):
     columns = transient("pulses", "pump pulses: charge of a 20 ps UP and DN pulse", body,
                         PULSE_STARTS[1] + PULSE_WINDOW, ["i(vm_pulse)"], max_step=5e-12)
     time, flow = columns["time"], columns["i(vm_pulse)"]
-    up = -measure.net_charge(time, flow, PULSE_STARTS[0] - 0.1e-9, PULSE_STARTS[0] + PULSE_WINDOW)
-    dn = measure.net_charge(time, flow, PULSE_STARTS[1] - 0.1e-9, PULSE_STARTS[1] + PULSE_WINDOW)
+    quiet = average(time, flow, PULSE_STARTS[0] - 0.6e-9, PULSE_STARTS[0] - 0.1e-9)  # the offset
+
+    def charge(start):
+        return measure.net_charge(time, flow, start - 0.1e-9, start + PULSE_WINDOW) - quiet * (PULSE_WINDOW + 0.1e-9)
+
+    up, dn = -charge(PULSE_STARTS[0]), charge(PULSE_STARTS[1])
     return {"pulse20_up_fc": up * 1e15, "pulse20_dn_fc": dn * 1e15,
             "pulse20_up_ps": up / up_mid * 1e12, "pulse20_dn_ps": dn / dn_mid * 1e12}
 
@@ -322,7 +353,8 @@ def mismatch(seed, sigma, check=True):
     body = SUPPLY + [f'.include "{netlist}"', "Vhold hold 0 {vdd/2}", ""]
     body += stage("up", "hold", up=True, pump="pump_mismatch", bias="bias_mismatch")
     body += stage("dn", "hold", dn=True, pump="pump_mismatch", bias="bias_mismatch")
-    names = ["up", "dn"]
+    body += stage("idle", "hold", pump="pump_mismatch", bias="bias_mismatch")
+    names = ["up", "dn", "idle"]
     if check:
         body += [f'.include "{shifted_netlist(sigma)}"']
         body += stage("nominal", "hold", up=True)
@@ -330,8 +362,9 @@ def mismatch(seed, sigma, check=True):
         names += ["nominal", "shifted"]
     columns = transient(f"mismatch_seed{seed}", f"pump mismatch: seed {seed}, {sigma * 1e3:g} mV sigma", body,
                         SETTLED, [f"i(vm_{name})" for name in names], max_step=100e-12)
-    found = {name: sample(columns, f"i(vm_{name})", SETTLED) for name in names}
-    up, dn = -found["up"], found["dn"]
+    floor = 1e-3 * abs(sample(columns, "i(vm_up)", SETTLED))  # as in window()
+    found = {name: sample(columns, f"i(vm_{name})", SETTLED, floor if name == "idle" else None) for name in names}
+    up, dn = -(found["up"] - found["idle"]), found["dn"] - found["idle"]
     signed = 100 * (up - dn) / ((up + dn) / 2)
     figures = {"mismatch_pct": abs(signed), "mismatch_signed_pct": signed, "mismatch_up_ua": up * 1e6,
                "mismatch_dn_ua": dn * 1e6}

@@ -1,4 +1,7 @@
+import os
+import resource
 import sys
+import time
 
 import numpy as np
 
@@ -28,18 +31,60 @@ def tuner_onset(voltages, frequencies):
     return v0 + (limit - f0) / (f1 - f0) * (v1 - v0)
 
 
-def main():
+def outside(rows, band):
+    """True when every point of the band runs below LOW_HZ and falls with vctrl, so it cannot hold any frequency
+    of the range."""
+    _, frequencies = oscillator.band_curve(rows, band)
+    return bool(np.all(frequencies < LOW_HZ) and np.all(np.diff(frequencies) < 0))
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def sweep(low, window):
+    """Every band's fast end first. A band whose fast end runs below LOW_HZ cannot hold any frequency of the
+    range, so its slow end is enough; should it not run slower, the whole window is measured after all."""
+    rows = oscillator.sweep({**{band: [low] for band in BANDS[:-1]}, 8: window + ONSET_POINTS})
+    fast = {row["band"]: row["frequency"] for row in rows if row["vctrl"] == round(low, 4)}
+    slow = [band for band in BANDS[:-1] if fast[band] < LOW_HZ]
+    plan = {band: window[1:] for band in BANDS[:-1] if band not in slow}
+    plan.update({band: window[-1:] for band in slow})
+    rows += oscillator.sweep(plan, name="rest", guesses=fast)
+    rest = [band for band in slow if not outside(rows, band)]
+    if rest:
+        log(f"bands {rest} measured over the whole window")
+        rows += oscillator.sweep({band: window[1:-1] for band in rest}, name="fill", guesses=fast)
+    return rows
+
+
+def full_sweep(window):
+    """Every band over the whole window with the full settling count, written to vco_full.csv."""
+    rows = oscillator.sweep({band: window + (ONSET_POINTS if band == 8 else []) for band in BANDS}, quick=False)
+    folder = spice.work_folder()
+    fields = ["band", "vctrl", "frequency", "current", "power", "ring_swing"]
+    lines = [f"# signoff sim signoff/isslo.toml vco_full --corner {spice.corner()}, run folder "
+             f"{os.path.relpath(folder, spice.ROOT)}", ",".join(fields)]
+    lines += [",".join(f"{row[field]:.6g}" for field in fields) for row in rows]
+    (folder / "vco_full.csv").write_text("\n".join(lines) + "\n")
+    return rows
+
+
+def main(full=False):
+    started = time.monotonic()
     low, high = oscillator.window()
     window = list(np.linspace(low, high, WINDOW_POINTS))
-    log(f"corner {spice.corner()}, window {low:.3f} to {high:.3f} V, decks osc_b1.sp to osc_b8.sp in this folder")
+    log(f"corner {spice.corner()}, window {low:.3f} to {high:.3f} V, decks *_b*.sp in this folder")
 
     # SWEEP
-    rows = []
+    rows = full_sweep(window) if full else sweep(low, window)
     for band in BANDS:
-        points = window + (ONSET_POINTS if band == 8 else [])
-        rows += oscillator.frequency_table([band], points)
         fmin, fmax = oscillator.band_range(rows, band, low, high)
-        log(f"band {band}: {fmin / 1e9:.3f} to {fmax / 1e9:.3f} GHz (osc_b{band}.log)")
+        count = sum(1 for row in rows if row["band"] == band and low - 1e-9 <= row["vctrl"] <= high + 1e-9)
+        log(f"band {band}: {fmin / 1e9:.3f} to {fmax / 1e9:.3f} GHz at {count} points (*_b{band}*.log)")
+    log(f"ngspice: {cpu_minutes():.1f} CPU minutes, {(time.monotonic() - started) / 60:.1f} minutes of wall time, "
+        f"at most {oscillator.JOBS} runs side by side")
     inside = [row for row in rows if low - 1e-9 <= row["vctrl"] <= high + 1e-9]
 
     # RANGES
@@ -97,7 +142,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(full="--full" in sys.argv[1:])
     except (spice.SimulationError, oscillator.OscillatorError, ValueError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

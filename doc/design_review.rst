@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and worked from the
 specification and the plan alone. Findings R1 to R9 came from the first reading and S1 to S5 from a
-second one. Each row keeps the failing case, its severity, the fix or the reason for none, and the test or
+second one. D1 to D10 came from a reading of the first transistor loop and from one crossing run on its
+blocks. Each row keeps the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
 stands in signoff/pending.
 
@@ -22,8 +23,8 @@ stands in signoff/pending.
      - blocker
      - Bandwidth is the -3 dB point of theta_out / (N theta_ref). Nominal loop Icp 20 uA, R 3.3 kohm,
        C1 30 pF, C2 1.9 pF at about -12 GHz/V (crossover 6.0 MHz, closed loop 9.1 MHz, 62 deg).
-     - The filter and bias carry these values. model.bw_* and the known-answer test of the bandwidth
-       function come with the model (pending).
+     - The filter and bias carry these values. model.bw_min_mhz, bw_max_mhz and pm_min_deg at every
+       corner; known-answer tests of the bandwidth and margin functions in tests/test_analysis.py.
    * - R2
      - A control window to 0.15 V from each rail starves the pump at ss_hot (65 to 85% of its current) and
        tunes nothing below the tuner's threshold.
@@ -51,20 +52,22 @@ stands in signoff/pending.
      - blocker
      - Preset taps at the fast end, the slow end and the closing point. Fail rules on the fast-end count,
        a zero count and a 4 us timer.
-     - The filter carries the three taps (its experiment figures are in doc/failures.md). The fail rules
-       and logic.low_supply_fail_bit come with the logic (pending).
+     - The filter carries the three taps. Logic bench cases low_supply, band8_fast_end_4g7 and
+       divider_stuck_low; logic.low_supply_fail_bit.
    * - R6
      - A fixed per-band code cannot hold the gain, because |Kvco|/f moves by the tuning ratio across a band
        and the tuner onset moves with the corner.
      - serious
      - The trim is a measurement: the chosen band is counted at both end taps and icp_code holds
        Icp x |Kvco| / N constant.
-     - Logic and model benches (pending). The loop bench prints the fitted gain at lock at each corner.
+     - The model bench prints the band, code, Kvco and bandwidth of every ratio at every corner; logic
+       bench case ss_hot_ratio_11.
    * - R7
      - 32-cycle counts and a nearest-band search break the 2 us relock, and the count was compared with N.
      - serious
      - 16 reference cycles with the divider at 8 (target 2N), band 8 counted once to predict the band.
-     - Relock rows and the logic bench (pending).
+     - relock_up and relock_down, with the search time printed apart; the logic bench checks the band
+       against the table's most-margin band at every ratio.
    * - R8
      - Frequency follows slice count, so adjacent bands overlap with 5% margin only if the tuning ratio
        exceeds 1.1025 (k+1)/k for the lowest band used; a fast corner puts 2.5 GHz in band 2.
@@ -77,37 +80,117 @@ stands in signoff/pending.
      - serious
      - Milliseconds per time point measured first. Runs started in lock take vctrl from a fine fit of the
        oscillator in the whole deck itself, and the correction is read as the difference of two runs.
-     - doc/runtime.md; the loop bench prints its time per point. The planted model fault (gain 30% off)
-       comes with the model (pending).
+     - doc/runtime.md; the loop bench prints its time per point. The planted circuit fault
+       tests/faults/bias_code_reversed.patch must move bandwidth_max. The agreement rows come later
+       (pending).
    * - S1
      - During a band search the ring can run at up to 10 GHz, and the buffer had no enable, so the core
        would see twice its maximum clock for at least one count.
      - serious
      - The buffer has a glitch-free gate (en latched while the clock is low). The logic must stop clk_out
        before it changes band or preset and restart it after lock.
-     - The gate is in spice/buffer.sp. The logic-bench assertion is pending with the logic.
+     - The gate is in spice/buffer.sp. Logic bench assertion clk_en_low_across_changes in every case.
    * - S2
      - A supply that drifts within its range after lock takes the loop out of its band, and only a ratio
        write or a loss of reference restarts the search.
      - serious
      - Loss of lock must restart the search, with the fail timer running again.
-     - Logic bench case moving the supply from 0.735 to 0.665 V after lock (pending with the logic).
+     - Logic bench cases supply_drift (0.735 to 0.665 V after lock) and supply_drop_out_of_band.
    * - S3
      - With band 8's top at 4.97 GHz and N = 20, the count reads 40, fail stays clear and four matching
        windows set lock on an unlocked loop.
      - serious
      - Fail is set when band 8's fast-end count is 2N or less (42 counts at N = 20 for a good part).
-     - Logic bench with band 8 at 4.97 GHz (pending with the logic).
+     - Logic bench case band8_top_4g97.
    * - S4
      - A 10 ps dead zone lets the ring's phase wander over +-10 ps inside the noise band, 5.8 ps rms against
        5 ps, while the linear estimate assumes full detector gain.
      - serious
      - Use the measured charge against phase error, averaged over the jitter at the lock point, as the
        detector gain in the noise and bandwidth figures.
-     - The pfd deck prints the charge at every phase error. The noise and bandwidth figures that must use
-       it are pending.
+     - The pfd bench prints the charge at every phase error and the slope at the lock point, which the
+       bandwidth figures use. The noise figure that must use it is pending.
    * - S5
      - pump_en reached no circuit, so the pump moved the preset vctrl during every count.
      - serious
      - The pump has a pump_en port that holds both switches off.
      - The pump bench prints the output current with pump_en low and DN or UP high, and its release.
+       Logic bench assertion pump_en_low_during_counts in every case.
+   * - D1
+     - The detector and pump passed under half of Icp x error within 20 ps of zero on either side (40, 53
+       and 40 ps of dead zone at tt, ss_hot and ff_cold), and the settling run locked at 15.5 ps, inside
+       that zone, so the loop had almost no gain at its lock point.
+     - blocker
+     - One matched sink unit (1% of Icp, scaled by the code, off with pump_en) stands in the pump, so the
+       loop locks on a DN pulse of about 55 ps, where the charge follows the pulse width. Gating stays.
+     - pfd bench: lock_point_ps and slope_pct (row pfd_slope, 75 to 100% of Icp) at every corner and at the
+       crossing; static_phase_error at every corner; the model bench takes the detector gain from the
+       measured slope.
+   * - D2
+     - At ss_hot the fixed closing tap lay 16% in frequency from band 8's lock point, and the settling run
+       stopped after a fixed 80 reference cycles, unsettled at 420 ps.
+     - serious
+     - The logic picks the tap nearest the lock point. The settling run starts from the band, icp_code
+       and tap that the RTL picks on the model fitted at that corner, and runs until ten consecutive
+       reference cycles lie within tolerance, with a cap counted in cycles.
+     - lock_corners and static_phase_error at tt, ss_hot and ff_cold. The nearest tap still lies 43 mV
+       from band 8's lock point at ss_hot (doc/failures.md).
+   * - D3
+     - A clean-clone run of .ci/run took 98 minutes on 8 cores, of which the vco bench took 39 to 66 minutes
+       a corner and the one fault reran the 1 ps pfd deck at every corner.
+     - serious
+     - Bands that cannot hold the range are swept at their ends, oscillator points settle early when
+       they agree, the divider reads every ratio in three short decks, the detector's sweep runs as
+       three short decks, and the full sweeps are make targets writing to doc/sweeps/.
+     - Each bench's wall time per corner in the README's run table, from signoff's report.
+   * - D4
+     - The ring's supply sensitivity is 2.2 to 2.3, so 7 mV of 200 MHz ripple gives 9.6 and 10.5 ps of
+       period jitter at tt and ss_hot.
+     - serious
+     - A light starving bias whose gate-source voltage does not follow vdd_osc (see D9).
+     - Not built yet: period_jitter stays in signoff/pending.
+   * - D5
+     - Count windows bounded by the rising edge of clk_ref meet each divider edge within about 40 ps at
+       lock, so skew or drift reads 17 and 15, restarts the search and can set fail on a good part.
+     - serious
+     - Windows open and close on the falling edge of clk_ref, 2 ns from every divider edge at lock.
+     - isslo_window counts on the falling edge of clk_ref; logic bench case divider_edge_sweep (the edge
+       swept +-100 ps across the reference edge at lock) and the planted fault
+       tests/faults/logic_rising_edge_window.patch.
+   * - D6
+     - C1 held the fixed closing tap while only C2 stepped between taps, so at release vctrl returned to
+       within 6% of the closing tap whatever tap was chosen.
+     - serious
+     - C1 is charged to the chosen tap during the last count on its own string and switch (hold_sel).
+     - filter bench: release_error_max_mv at every corner (row filter_release, 2 mV); the settling run
+       starts from the RTL's tap on both capacitors.
+   * - D7
+     - The nominal loop gives 6.0 MHz crossover and 9.1 MHz bandwidth only with a detector slope of 1; a
+       slope of 0.7 gives 5 to 5.7 MHz.
+     - serious
+     - Slope bounded to 75 to 100% of Icp, and the loop analysis takes the measured slope.
+     - pfd_slope at every corner; bandwidth_min and bandwidth_max from the measured slope and the
+       measured Icp at each picked code.
+   * - D8
+     - A ratio write always restarted the search, so a ratio step of one showed a search, not a loop
+       response.
+     - serious
+     - A ratio change inside the current band's counted range writes the divider with the loop closed.
+     - Logic bench case in_band_step (15 to 16 and back, no search). The agreement rows come with the
+       step responses, later work (pending).
+   * - D9
+     - A PMOS header biased from a fixed ground-referenced level keeps the whole ripple in its Vsg, so the
+       supply sensitivity rises instead of falling.
+     - serious
+     - Starve the NMOS footers from a ground-referenced bias, or bias the headers from a diode on vdd_osc
+       decoupled to vdd_osc.
+     - Not built yet, with D4.
+   * - D10
+     - At ff, 125 C and 0.665 V with passives at 1.2, the pump and detector inverted for narrow pulses (a
+       20 ps pulse gave charge of the wrong sign) and the pump's mismatch at seed 1 was 5.2%.
+     - blocker
+     - One matched sink unit (1% of Icp, scaled by the code, off with pump_en) stands in the pump, so the
+       loop locks on a DN pulse of about 55 ps, where the charge follows the pulse width. Gating stays.0
+     - pfd bench: lock_point_ps and slope_pct (row pfd_slope, 75 to 100% of Icp) at every corner and at the
+       crossing; static_phase_error at every corner; the model bench takes the detector gain from the
+       measured slope.0

@@ -1,10 +1,96 @@
 import sys
 
-from model import measure, spice, transistor_loop
+from model import analysis, calibration, measure, oscillator, params as parameter_file, spice, transistor_loop
+
+COVERAGE_RATIOS = (10, 20)
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def analyse(result):
+    """Print the loop figures of every ratio that the logic locked, the relock times and the checks against the
+    coverage analysis. Returns the rows, one a ratio."""
+    params, sweep, table = result["params"], result["sweep"], result["table"]
+
+    # DETECTOR
+    lock_phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
+    icp_nominal = params["icp_code"][analysis.NOMINAL_CODE]
+    show("pfd_lock_phase_ps", lock_phase * 1e12)
+    show("pfd_slope_pct", -100 * slope / icp_nominal)
+    show("icp_code16_ua", icp_nominal * 1e6)
+    show("osc_supply_sens", params["osc_supply_sens"])
+
+    # RATIOS
+    failed = sorted(ratio for ratio, pick in sweep["picks"].items() if pick["fail"])
+    rows = []
+    for ratio in analysis.RATIOS:
+        pick = sweep["picks"][ratio]
+        if pick["fail"]:
+            log(f"ratio {ratio}: the logic set fail")
+            continue
+        row = analysis.analyse_ratio(params, pick, lock_phase, slope)
+        rows.append(row)
+        measured = all(entry["measured"] for entry in table if entry["band"] == row["band"])
+        log(f"ratio {ratio}: band {row['band']}, icp_code {row['icp_code']}, Kvco {row['kvco'] / 1e9:.2f} GHz/V "
+            f"({'measured curve' if measured else 'band 8 shape'}), "
+            f"Icp {row['icp'] * 1e6:.2f} uA, crossover {row['crossover'] / 1e6:.2f} MHz, "
+            f"bandwidth {row['bandwidth'] / 1e6:.2f} MHz, margin {row['phase_margin']:.1f} deg, "
+            f"vctrl {row['vctrl']:.4f} V (logic bench {pick['vctrl']:.4f} V)")
+    if rows:
+        narrowest = analysis.worst(rows, "bandwidth")
+        widest = analysis.worst(rows, "bandwidth", lowest=False)
+        flattest = analysis.worst(rows, "phase_margin")
+        show("bw_min_mhz", narrowest["bandwidth"] / 1e6)
+        show("bw_max_mhz", widest["bandwidth"] / 1e6)
+        show("pm_min_deg", flattest["phase_margin"])
+        log(f"narrowest at ratio {narrowest['ratio']}, widest at {widest['ratio']}, "
+            f"least margin at {flattest['ratio']}")
+
+    # RELOCK
+    for direction in ("up", "down"):
+        fields = sweep["relock"][direction]
+        show(f"relock_{direction}_us", analysis.relock_us(fields))
+        show(f"search_{direction}_us", fields["search_us"])
+        if fields["fail"]:
+            failed.append(f"relock {direction}")
+
+    # PUMP WINDOW AT THE CODES PICKED
+    codes = sorted({row["icp_code"] for row in rows})
+    for code, share in calibration.window_currents(sorted({codes[0], codes[-1]}) if codes else []).items():
+        if share is None:
+            log(f"pump current over the window at code {code}: not measured, since the pump bench measures "
+                f"codes {' and '.join(map(str, calibration.WINDOW_FIGURES))} only")
+        else:
+            show(f"window_current_code{code}_pct", share)
+
+    # BANDS AGAINST COVERAGE
+    ranges = {band: oscillator.band_range(table, band) for band in sorted({row["band"] for row in table})}
+    agree = True
+    for ratio in COVERAGE_RATIOS:
+        band = sweep["picks"][ratio]["band"]
+        best, margin = oscillator.best_band(ranges, ratio * analysis.REFERENCE_HZ)
+        show(f"band_n{ratio}", band)
+        show(f"coverage_band_n{ratio}", best)
+        agree &= band == best
+    show("bands_agree", int(agree))
+
+    if failed:
+        raise calibration.CalibrationError(f"the logic set fail at {', '.join(map(str, failed))}")
+    return rows
 
 
 def main(mode):
-    return transistor_loop.main(mode)
+    result = calibration.calibrate()
+    analyse(result)
+    if mode == "loop":
+        return transistor_loop.main_loop(result)
+    return 0
 
 
 if __name__ == "__main__":
@@ -12,5 +98,6 @@ if __name__ == "__main__":
         sys.exit("usage: loop.py model|loop")
     try:
         sys.exit(main(sys.argv[1]))
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, oscillator.OscillatorError, parameter_file.ParamsError,
+            analysis.AnalysisError, calibration.CalibrationError) as error:
         sys.exit(f"loop: {error}")

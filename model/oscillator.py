@@ -1,5 +1,6 @@
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -12,9 +13,23 @@ SETTLE_CYCLES = 12
 MEASURE_CYCLES = 10
 SETTLED_TOLERANCE = 0.005      # the two halves of the measured cycles agree on the period this closely
 STEPS_PER_CYCLE = 50
+JOBS = 3                       # ngspice runs side by side
+DECK_POINTS = 9                # a band with more points is split into more decks
+LEAST_DECK_POINTS = 3          # nor is a band split into decks of fewer points
+
+# Away from the tuner onset the period settles to 0.02% within five cycles, so every point first runs with a
+# short settling count and a short run. Each point after the first in a deck skips the estimating run and takes
+# its period from the previous point's early cycles, grown as the last two points grew. A result stands only if
+# the halves of the measured cycles agree ten times closer than usual; otherwise, or if the run ends too soon,
+# the point runs again with the full count and its own estimate.
+SHORT_SETTLE_CYCLES = 4
+SHORT_SETTLED_TOLERANCE = 0.0005
+SHORT_STRETCH = 1.2
+FIRST_GROWTH = 1.3
 
 # The estimating run lasts ESTIMATE_PERIODS of the previous point, so it still sees four rising edges when the
-# next point runs twice as slow. The first point starts from a guess near band 8's speed at ff_cold.
+# next point runs twice as slow. The first point starts from a guess near band 8's speed at ff_cold, or from the
+# caller's, and runs twice as long unless its deck starts at the fast end of the first sweep from that guess.
 FIRST_GUESS_HZ_PER_SLICE = 1.2e9
 ESTIMATE_PERIODS = 10
 ESTIMATE_STEPS_PER_CYCLE = 25
@@ -77,13 +92,22 @@ def point_file(name, vctrl):
     return f"{name}_{vctrl:.4f}"
 
 
-def deck(name, band, vctrl_values, load, settle, cycles):
-    """One band over every control voltage in one ngspice start. Each point runs twice: a coarse run that
-    estimates the period, then the measured run with STEPS_PER_CYCLE output steps a cycle and no internal step
-    above MAX_STEP."""
+def chunks(voltages, count):
+    """The voltages dealt into count decks in turn, so that each deck starts near the fast end and steps by
+    no more than count points."""
+    return [voltages[start::count] for start in range(min(count, len(voltages)))]
+
+
+def deck(name, band, vctrl_values, load, settle, cycles, first_periods=ESTIMATE_PERIODS, chain=False,
+         guess_hz=None):
+    """One band over the given control voltages in one ngspice start, writing point_file(name, vctrl) for each.
+    Each point runs twice: a coarse run that estimates the period, then the measured run with STEPS_PER_CYCLE
+    output steps a cycle and no internal step above MAX_STEP. With chain, the control voltages must rise, and
+    every point after the first skips the estimate: its step comes from the previous point's early period, which
+    is shorter, and its run from that period grown as the last two points grew."""
     ports = " ".join(f"band_en{k}" for k in range(SLICES))
     level = "{vdd/2}"
-    estimate = 1 / (FIRST_GUESS_HZ_PER_SLICE * band)
+    estimate = 1 / (guess_hz or FIRST_GUESS_HZ_PER_SLICE * band)
     lines = [
         f".param vctrl_set = {vctrl_values[0]:.4f}",
         "",
@@ -103,36 +127,66 @@ def deck(name, band, vctrl_values, load, settle, cycles):
         "set wr_singlescale",
         "set wr_vecnames",
         f"let period = {estimate:.6e}",
+        f"let periods = {first_periods}",
+        "set chained = 0",
         f"foreach point {' '.join(f'{value:.4f}' for value in vctrl_values)}",
         "  alterparam vctrl_set = $point",
         "  reset",
-        f"  let step = period/{ESTIMATE_STEPS_PER_CYCLE}",
-        f"  let stop = period*{ESTIMATE_PERIODS}",
-        "  let most = step",
-        f"  if step > {MAX_STEP:.1e}",
-        f"    let most = {MAX_STEP:.1e}",
+        "  if $chained eq 0",
+        f"    let step = period/{ESTIMATE_STEPS_PER_CYCLE}",
+        "    let stop = period*periods",
+        f"    let periods = {ESTIMATE_PERIODS}",
+        "    let most = step",
+        f"    if step > {MAX_STEP:.1e}",
+        f"      let most = {MAX_STEP:.1e}",
+        "    end",
+        "    tran $&step $&stop 0 $&most",
+        f"    meas tran first when v(tap)={level} rise=2",
+        f"    meas tran last when v(tap)={level} rise=4",
+        "    let period = (last - first)/2",
+        "    let span = period",
+        "  else",
+        "    let period = $previous",
+        "    let span = $guess",
         "  end",
-        "  tran $&step $&stop 0 $&most",
-        f"  meas tran first when v(tap)={level} rise=2",
-        f"  meas tran last when v(tap)={level} rise=4",
-        "  let period = (last - first)/2",
         f"  let step = period/{STEPS_PER_CYCLE}",
-        f"  let stop = period*{math.ceil(STRETCH * (settle + cycles)) + 3}",
+        f"  let stop = span*{run_periods(settle, cycles, chain)}",
         "  let most = step",
         f"  if step > {MAX_STEP:.1e}",
         f"    let most = {MAX_STEP:.1e}",
         "  end",
         "  tran $&step $&stop 0 $&most",
         f"  wrdata {name}_$point v(tap) i(vosc) v(xvco.n1)",
-        "end",
-        ".endc",
     ]
+    if chain:
+        # Rising edges 3 to settle + 3 are inside even a run that ends too soon for the measurement.
+        lines += [
+            f"  meas tran first when v(tap)={level} rise=3",
+            f"  meas tran last when v(tap)={level} rise={settle + 3}",
+            f"  let early = (last - first)/{settle}",
+            f"  let growth = {FIRST_GROWTH}",
+            "  if $chained ne 0",
+            "    let growth = early/$previous",
+            "  end",
+            "  let next = early*growth",
+            '  set previous = "$&early"',
+            '  set guess = "$&next"',
+            "  set chained = 1",
+        ]
+    lines += ["end", ".endc"]
     return "\n".join(lines)
+
+
+def run_periods(settle, cycles, chain):
+    """Length of the measured run in estimated periods."""
+    if chain:
+        return math.ceil(SHORT_STRETCH * (settle + cycles)) + 2
+    return math.ceil(STRETCH * (settle + cycles)) + 3
 
 
 # MEASUREMENT
 
-def measure_point(path, band, vctrl, vdd, settle, cycles):
+def measure_point(path, band, vctrl, vdd, settle, cycles, tolerance=SETTLED_TOLERANCE):
     wave = measure.read_wrdata(path)
     time = wave["time"]
     edges = measure.crossings(time, wave["v(tap)"], vdd / 2, "rise")
@@ -142,7 +196,7 @@ def measure_point(path, band, vctrl, vdd, settle, cycles):
     start, stop = window[0], window[-1]
     half = cycles // 2
     early, late = np.mean(np.diff(window[:half + 1])), np.mean(np.diff(window[-half - 1:]))
-    if abs(late - early) > SETTLED_TOLERANCE * early:
+    if abs(late - early) > tolerance * early:
         raise OscillatorError(f"{path}: the period still moves from {early * 1e12:.1f} to {late * 1e12:.1f} ps "
                               f"after {settle} cycles")
 
@@ -160,27 +214,103 @@ def measure_point(path, band, vctrl, vdd, settle, cycles):
     }
 
 
+def deck_cost(band, count):
+    """Rough cost of a deck in measured steps: below about 4 GHz the step cap, not the period, sets the step."""
+    period = 1 / (FIRST_GUESS_HZ_PER_SLICE * band)
+    return count * max(1.0, period / (STEPS_PER_CYCLE * MAX_STEP))
+
+
+def run_decks(jobs, runs, tolerate=False):
+    """Runs (name, title, text) ngspice decks, at most jobs at a time, in the order given, and returns the names of
+    those that failed. Unless tolerate, any failed run raises."""
+    def attempt(name, title, text):
+        try:
+            spice.run(name, title, text)
+        except spice.SimulationError:
+            if not tolerate:
+                raise
+            return name
+        return None
+
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        futures = [pool.submit(attempt, *run) for run in runs]
+        return [name for name in (future.result() for future in futures) if name]
+
+
+def sweep(plan, load=None, cycles=MEASURE_CYCLES, settle=SETTLE_CYCLES, name="osc", jobs=JOBS, quick=True,
+          guesses=None):
+    """Rows as frequency_table gives them for every band and control voltages of plan, {band: voltages}. The
+    decks run side by side, the costliest first. Without quick, every point runs with the full settling count.
+    guesses, {band: Hz}, bounds each band's frequency from above for its first estimate."""
+    vdd = spice.corner_value("vdd")
+    folder = spice.work_folder()
+    load = load or DEFAULT_LOAD
+    plan = {band: sorted({round(float(value), 4) for value in voltages}) for band, voltages in plan.items()}
+    for band, voltages in plan.items():
+        if band not in range(1, SLICES + 1):
+            raise OscillatorError(f"band {band} is outside 1 to {SLICES}")
+        if not voltages:
+            raise OscillatorError(f"no control voltages for band {band}")
+    short = min(settle, SHORT_SETTLE_CYCLES) if quick else settle
+
+    def runs(points, label, settling, chain):
+        found = []
+        for band in sorted(points):
+            prefix = f"{name}_b{band}"
+            count = max(math.ceil(jobs / len(points)), math.ceil(len(points[band]) / DECK_POINTS))
+            groups = chunks(points[band], min(count, max(1, len(points[band]) // LEAST_DECK_POINTS)))
+            guess = (guesses or {}).get(band)
+            for index, voltages in enumerate(groups):
+                for value in voltages:
+                    (folder / point_file(prefix, value)).unlink(missing_ok=True)
+                run_name = prefix + label + (f"_{index + 1}" if len(groups) > 1 else "")
+                title = (f"oscillator: band {band}, vctrl {', '.join(f'{value:.4f}' for value in voltages)} V, "
+                         f"{settling} settling cycles")
+                first = ESTIMATE_PERIODS if index == 0 and not guess and not label else 2 * ESTIMATE_PERIODS
+                text = deck(prefix, band, voltages, load, settling, cycles, first, chain, guess)
+                found.append((deck_cost(band, len(voltages)), run_name, title, text))
+                members[run_name] = (band, voltages)
+        return [run[1:] for run in sorted(found, key=lambda run: -run[0])]
+
+    # SHORT SETTLING
+    members = {}
+    failed = run_decks(jobs, runs(plan, "", short, short < settle), tolerate=short < settle)
+    rows, again = {}, {}
+    for run_name in failed:
+        band, voltages = members[run_name]
+        again.setdefault(band, []).extend(voltages)
+    for band, voltages in plan.items():
+        for value in voltages:
+            if value in again.get(band, []):
+                continue
+            path = folder / point_file(f"{name}_b{band}", value)
+            try:
+                rows[band, value] = measure_point(path, band, value, vdd, short, cycles,
+                                                  SHORT_SETTLED_TOLERANCE if short < settle else SETTLED_TOLERANCE)
+            except OscillatorError:
+                if short == settle:
+                    raise
+                again.setdefault(band, []).append(value)
+
+    # FULL SETTLING
+    if again:
+        again = {band: sorted(voltages) for band, voltages in again.items()}
+        run_decks(jobs, runs(again, "_full", settle, False))
+        for band, voltages in again.items():
+            for value in voltages:
+                path = folder / point_file(f"{name}_b{band}", value)
+                rows[band, value] = measure_point(path, band, value, vdd, settle, cycles)
+    return [rows[key] for key in sorted(rows)]
+
+
 def frequency_table(bands, vctrl_values, load=None, cycles=MEASURE_CYCLES, settle=SETTLE_CYCLES, name="osc"):
     """Rows of band, vctrl (V), frequency (Hz), current (A) and power (W) of vdd_osc, and ring_swing (share of
     the supply), for every band (enabled slice count) and control voltage. The tap is loaded by `load`, SPICE
     text on nets tap, vdd and 0."""
-    vdd = spice.corner_value("vdd")
-    folder = spice.work_folder()
-    voltages = sorted({round(float(value), 4) for value in vctrl_values})
+    voltages = list(vctrl_values)
     if not voltages:
         raise OscillatorError("no control voltages")
-    rows = []
-    for band in bands:
-        if band not in range(1, SLICES + 1):
-            raise OscillatorError(f"band {band} is outside 1 to {SLICES}")
-        run_name = f"{name}_b{band}"
-        for value in voltages:
-            (folder / point_file(run_name, value)).unlink(missing_ok=True)
-        spice.run(run_name, f"oscillator: band {band}, vctrl {voltages[0]:.3f} to {voltages[-1]:.3f} V",
-                  deck(run_name, band, voltages, load or DEFAULT_LOAD, settle, cycles))
-        for value in voltages:
-            rows.append(measure_point(folder / point_file(run_name, value), band, value, vdd, settle, cycles))
-    return rows
+    return sweep({band: voltages for band in bands}, load, cycles, settle, name)
 
 
 # FITS

@@ -1,33 +1,36 @@
 import re
-import sys
+import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
-from model import measure, oscillator, spice
+from model import analysis, measure, oscillator, spice
 
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 RATIO = 20                      # lock figures at 5.0 GHz
-ICP_CODE = 16                   # nominal 20 uA before trim
-CLOSING_TAP = 2
 
 # SETTLING RUN
-RELEASE = 20e-9                 # preset held, then released with the pump enabled
+RELEASE = 8e-9                  # preset released and pump enabled mid-way between reference edges
 START_PHASE = 0.05              # divider phase at t = 0, in reference cycles: 200 ps of phase error
-SETTLING_CYCLES = 80
+FIRST_CYCLES = 40               # reference cycles after release before the first reading
+SEGMENT_CYCLES = 5              # cycles added between readings
+CAP_CYCLES = 250                # 1 us, 27 minutes of one ngspice thread at 16 ms a point
 LOCK_CYCLES = 10
-LOCK_TOLERANCE = 10e-12
+LOCK_TOLERANCE = 10e-12         # spread of the phase error over LOCK_CYCLES
 # The detector's latches stall ngspice at a 20 ps step, and at ff_cold sometimes at 10 ps.
 SETTLING_STEPS = (10e-12, 5e-12)
 
 # TRANSISTOR RUNS
 START_CYCLES = 4                # divider cycles before the pump is enabled
 SETTLE_TIME = 10e-9             # the tuners' coupling moves vctrl when the ring starts; read no edge before
-PHASE_OFFSET = 40e-12           # the reference leads or lags the divider by this at enable
+PHASE_OFFSET = 40e-12           # the reference leads or lags the lock point by this at enable
 FREQUENCY_TOLERANCE = 2e-3      # the fine fit must put the whole deck this close to N x 250 MHz
 FIT_ITERATIONS = 3
 OSC_POINTS = 9
+FIT_DEGREES = (6, 5, 4, 3)
 FILTER_NODES = ["vctrl", "xfilt.zero", "xfilt.c1top"]
 RING_KICK = "v(xtop.xvco.n1)=0"
 
@@ -45,17 +48,22 @@ def log(text):
     print(f"# {text}", flush=True)
 
 
+def figure(name, value, run):
+    """One figure line, with the run that made it after the value."""
+    print(f"{name} = {value}  # {run}", flush=True)
+
+
 def bits(code, width, name):
     return {f"{name}{bit}": (code >> bit) & 1 for bit in range(width)}
 
 
-def static_controls(levels, prefix=""):
+def static_controls(levels):
     """Each control net from a DC source through an inverter, so the block sees a real driver."""
     lines = []
     for net, level in levels.items():
         source = "0" if level else "{vdd}"
         lines.append(f"Vsrc_{net} src_{net} 0 {source}")
-        lines.append(f"Xdrv_{net} vdd 0 src_{net} {prefix}{net} driver")
+        lines.append(f"Xdrv_{net} vdd 0 src_{net} {net} driver")
     return "\n".join(lines)
 
 
@@ -74,31 +82,64 @@ def reference(delay):
             f"Xdrv_ref2 vdd 0 refb ref driver")
 
 
+# PICKS
+
+@dataclass(frozen=True)
+class Pick:
+    """The codes that the logic closes the loop with at one ratio."""
+    band: int
+    icp_code: int
+    tap: int
+    lock_phase: float | None = None     # detector's zero-charge phase error, s, when the calibration knows it
+
+    def __post_init__(self):
+        if self.band not in range(1, 9) or self.icp_code not in range(32) or self.tap not in range(4):
+            raise spice.SimulationError(f"band {self.band}, icp_code {self.icp_code} and tap {self.tap} "
+                                        f"are not codes the loop takes")
+
+
+def pick_of(calibration, ratio):
+    """The Pick at one ratio from the result of model.calibration.calibrate. The lock point is the detector
+    table's zero crossing when the result holds the table."""
+    try:
+        line = calibration["picks"][ratio]
+        pick = Pick(int(line["band"]), int(line["icp_code"]), int(line["tap"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise spice.SimulationError(f"the calibration holds no whole pick at ratio {ratio}: {error!r}") from None
+    params = calibration.get("params") or {}
+    if "pfd_phase" in params and "pfd_charge" in params:
+        lock_phase, _ = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
+        pick = Pick(pick.band, pick.icp_code, pick.tap, float(lock_phase))
+    return pick
+
+
+def band_rows(calibration, band):
+    """The calibration's transistor rows of one band when it measured every point of it, else None."""
+    rows = [row for row in calibration.get("table") or [] if row["band"] == band and row.get("measured", True)]
+    return rows if len(rows) == OSC_POINTS else None
+
+
 # OSCILLATOR
 
-def choose_band(table, target):
-    """The band whose range holds the target with the most margin, as the calibration keeps it."""
-    ranges = {band: oscillator.band_range(table, band) for band in sorted({row["band"] for row in table})}
-    band, margin = oscillator.best_band(ranges, target)
-    if margin <= 0:
-        raise spice.SimulationError(f"no band holds {target / 1e9:.3f} GHz")
-    return band, margin
-
-
-def scaled_table(table):
-    """Every band's range from band 8's, in proportion to its slice count."""
-    return [{**row, "band": band, "frequency": row["frequency"] * band / 8}
-            for row in table if row["band"] == 8 for band in range(1, 9)]
+def polynomial(rows, band):
+    """The polynomial through one band's points for the fitted oscillator of the settling run, and its worst
+    error as a share of frequency. At ss_hot a cubic misses band 8's curve by 2% and its slope at lock by
+    15%, so the degree is the highest up to FIT_DEGREES[0] that falls monotonically over the points."""
+    voltages, frequencies = oscillator.band_curve(rows, band)
+    span = np.linspace(voltages[0], voltages[-1], 401)
+    for degree in FIT_DEGREES:
+        coefficients = np.polyfit(voltages, frequencies, degree)
+        if np.all(np.polyval(np.polyder(coefficients), span) < 0):
+            residual = np.max(np.abs(np.polyval(coefficients, voltages) - frequencies) / frequencies)
+            return coefficients, residual
+    raise spice.SimulationError(f"no polynomial of degree {FIT_DEGREES[-1]} to {FIT_DEGREES[0]} falls "
+                                f"monotonically through band {band}'s points")
 
 
 def fine_fit(band, low, high):
-    """The band's transistor curve at OSC_POINTS control voltages, and a cubic through it for the fitted
-    oscillator of the settling run."""
+    """The band's transistor curve at OSC_POINTS control voltages, and its polynomial."""
     rows = oscillator.frequency_table([band], list(np.linspace(low, high, OSC_POINTS)), name="fine")
-    voltages, frequencies = oscillator.band_curve(rows, band)
-    coefficients = np.polyfit(voltages, frequencies, 3)
-    residual = np.max(np.abs(np.polyval(coefficients, voltages) - frequencies) / frequencies)
-    return rows, coefficients, residual
+    return (rows, *polynomial(rows, band))
 
 
 # BEHAVIOURAL OSCILLATOR AND DIVIDER
@@ -106,11 +147,12 @@ def fine_fit(band, low, high):
 def behavioural_feedback(coefficients, low, high, ratio):
     """The divided clock as the sine of an integrated phase. The phase node counts divider cycles, so it
     stays well inside ngspice's tolerances over the run."""
-    c3, c2, c1, c0 = coefficients
     x = f"min(max(v(vctrl), {low:.6f}), {high:.6f})"
-    frequency = f"({c0:.9e} + {c1:.9e}*{x} + {c2:.9e}*{x}*{x} + {c3:.9e}*{x}*{x}*{x})"
+    frequency = f"{coefficients[0]:.9e}"
+    for coefficient in coefficients[1:]:
+        frequency = f"({frequency})*{x} + {coefficient:.9e}"
     return "\n".join([
-        f"Bphase 0 phase I = 1e-9*{frequency}/{ratio}",
+        f"Bphase 0 phase I = 1e-9*({frequency})/{ratio}",
         "Cphase phase 0 1n",
         "Bdiv divraw 0 V = {vdd}/2*(1 + tanh(20*sin(2*pi*v(phase))))",
         "Xdrv_div1 vdd 0 divraw divb driver",
@@ -119,12 +161,154 @@ def behavioural_feedback(coefficients, low, high, ratio):
     ])
 
 
-def settling_run(coefficients, low, high, band, start_phase, max_step):
-    """Transistor PFD, pump, bias and filter around the fitted oscillator and divider, from the closing
-    tap with a phase error."""
-    controls = {"pd": 0, **bits(ICP_CODE, 5, "icp_code"), **bits(CLOSING_TAP, 2, "preset_sel")}
-    stop = SETTLING_CYCLES * REFERENCE_PERIOD
-    body = "\n".join([
+# NGSPICE SESSION
+
+class Session:
+    """ngspice in pipe mode, so that a transient can pause at a time, be read, and resume. Its whole output
+    goes to NAME.log, never to the bench's output."""
+
+    MARK = "end of command"
+
+    def __init__(self, name, title, body):
+        folder = spice.work_folder()
+        self.name = name
+        self.log_path = folder / f"{name}.log"
+        (folder / f"{name}.sp").write_text(f"{title}\n{spice.preamble()}{body}\n.end\n")
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def __enter__(self):
+        self.command("set noaskquit")
+        return self
+
+    def __exit__(self, kind, value, trace):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        if kind is not None and self.process.poll() is None:
+            self.process.kill()
+        self.log.write(self.process.stdout.read())
+        self.process.wait()
+        self.log.close()
+        return False
+
+    def command(self, text):
+        """The output of one command. An error line raises, as in a batch run."""
+        try:
+            self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise spice.SimulationError(f"{self.name}: ngspice has ended (see {self.log_path})") from None
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        else:
+            self.log.write("".join(lines))
+            raise spice.SimulationError(f"{self.name}: ngspice ended during '{text}' (see {self.log_path})")
+        output = "".join(lines)
+        self.log.write(output)
+        self.log.flush()
+        found = spice.errors(output)
+        if found:
+            raise spice.SimulationError(f"{self.name}: {'; '.join(found[:3])} (see {self.log_path})")
+        return output
+
+
+# SETTLING DECISION
+
+def cycle_errors(ref_edges, div_edges, end):
+    """Phase error (nearest divider edge minus reference edge) and divider edge count of every reference
+    cycle that the record holds whole. A cycle spans half a period either side of its reference edge."""
+    ref_edges = measure.edge_list(ref_edges, "reference edges")
+    div_edges = measure.edge_list(div_edges, "divider edges")
+    if len(div_edges) == 0:
+        raise measure.MeasureError("no divider edges")
+    half = REFERENCE_PERIOD / 2
+    whole = ref_edges[ref_edges + half <= end]
+    counts = np.array([measure.count_edges(div_edges, edge - half, edge + half) for edge in whole], dtype=int)
+    errors = measure.nearest_errors(whole, div_edges) if len(whole) else np.zeros(0)
+    return errors, counts
+
+
+def first_settled(errors, counts, cycles=LOCK_CYCLES, tolerance=LOCK_TOLERANCE):
+    """Index of the first of `cycles` consecutive reference cycles that each hold one divider edge and whose
+    phase errors span at most the tolerance, or None. The errors need not lie near zero."""
+    errors = measure.series(errors, "phase errors")
+    counts = measure.series(counts, "divider edge counts")
+    if len(errors) != len(counts):
+        raise measure.MeasureError(f"{len(errors)} phase errors and {len(counts)} edge counts")
+    if cycles < 1:
+        raise measure.MeasureError(f"cycles must be at least 1, not {cycles}")
+    if not tolerance >= 0:
+        raise measure.MeasureError(f"tolerance must be zero or more, not {tolerance}")
+    for start in range(len(errors) - cycles + 1):
+        window = slice(start, start + cycles)
+        if np.all(counts[window] == 1) and measure.peak_to_peak(errors[window]) <= tolerance:
+            return start
+    return None
+
+
+def next_reading(settled_start, cycles_read, cap=CAP_CYCLES, segment=SEGMENT_CYCLES):
+    """Reference cycles after release at which to read again, or None when the run is over: settled, or at
+    the cap."""
+    if cycles_read < 0 or segment < 1 or cap < 1:
+        raise measure.MeasureError(f"cycles read {cycles_read}, segment {segment} and cap {cap}")
+    if settled_start is not None or cycles_read >= cap:
+        return None
+    return min(cycles_read + segment, cap)
+
+
+@dataclass
+class Settling:
+    name: str
+    errors: np.ndarray
+    counts: np.ndarray
+    start: int | None           # first cycle of the settled window, None if the cap came first
+    text: str
+    max_step: float
+    seconds: float
+    reading: float = 0.0        # of the seconds, those spent writing and reading the record between segments
+
+    @property
+    def window(self):
+        """The settled cycles, or the last LOCK_CYCLES read when the run did not settle."""
+        if self.start is None:
+            return slice(max(len(self.errors) - LOCK_CYCLES, 0), len(self.errors))
+        return slice(self.start, self.start + LOCK_CYCLES)
+
+    @property
+    def mean(self):
+        return float(np.mean(self.errors[self.window]))
+
+    @property
+    def spread(self):
+        return measure.peak_to_peak(self.errors[self.window])
+
+
+# SETTLING RUN
+
+def release_time(cycles):
+    return RELEASE + cycles * REFERENCE_PERIOD
+
+
+def reading_time(cycles):
+    """A stop a quarter period after the last of `cycles` whole reference cycles, which holds that cycle's
+    divider edge even when the edge is late."""
+    return release_time(cycles) + REFERENCE_PERIOD / 4
+
+
+def settling_deck(pick, coefficients, low, high, start_phase):
+    """Transistor PFD, pump, bias and filter around the fitted oscillator and divider. The operating point is
+    solved with the preset on, so vctrl sits on the picked tap and C1 on the same tap through its own
+    string and switch, as the last count leaves them."""
+    controls = {"pd": 0, **bits(pick.icp_code, 5, "icp_code"), **bits(pick.tap, 2, "preset_sel"),
+                **bits(pick.tap, 2, "hold_sel")}
+    return "\n".join([
         DRIVER,
         "",
         "* SUPPLY AND REFERENCE",
@@ -140,24 +324,65 @@ def settling_run(coefficients, low, high, band, start_phase, max_step):
         "xpfd vdd 0 ref div up dn pfd",
         "xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias",
         "xpump vdd 0 up dn iref pump_en vctrl pump",
-        "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 filter",
+        "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
         "Cw_vctrl vctrl 0 {wire_ff*1f}",
         "",
-        f"* FITTED OSCILLATOR (band {band}) AND DIVIDER",
+        f"* FITTED OSCILLATOR (band {pick.band}) AND DIVIDER",
         behavioural_feedback(coefficients, low, high, RATIO),
-        f".ic v(phase)={start_phase} " + " ".join(f"v({node})={(low + high) / 2:.4f}" for node in FILTER_NODES),
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(ref) v(div) v(vctrl) v(up) v(dn)",
-        f"tran 2p {stop:.6e} 0 {max_step:.3e}",
-        "rusage all",
-        "wrdata settling.dat v(ref) v(div) v(vctrl)",
-        ".endc",
+        f".ic v(phase)={start_phase}",
     ])
-    return spice.run("settling", "loop settling run: transistor detector, pump, bias and filter, fitted oscillator",
-                     body)
+
+
+def read_settling(name, vdd):
+    wave = measure.read_wrdata(spice.work_folder() / f"{name}.dat")
+    level = vdd / 2
+    ref_edges = measure.crossings(wave["time"], wave["v(ref)"], level, "rise")
+    div_edges = measure.crossings(wave["time"], wave["v(div)"], level, "rise")
+    return cycle_errors(ref_edges[ref_edges > RELEASE], div_edges, wave["time"][-1])
+
+
+def settling_run(pick, coefficients, low, high, vdd, max_step):
+    """The settling run, read every SEGMENT_CYCLES reference cycles and stopped at the first ten settled
+    cycles or at CAP_CYCLES."""
+    began = time.monotonic()
+    reading = 0.0
+    name = f"settling_{max_step * 1e12:.0f}ps"
+    title = "loop settling run: transistor detector, pump, bias and filter, fitted oscillator"
+    with Session(name, title, settling_deck(pick, coefficients, low, high, START_PHASE)) as session:
+        for setting in ("set wr_singlescale", "set wr_vecnames", "save v(ref) v(div) v(vctrl)"):
+            session.command(setting)
+        session.command(f"stop when time > {reading_time(FIRST_CYCLES):.6e}")
+        session.command(f"tran 2p {reading_time(CAP_CYCLES + 1):.6e} 0 {max_step:.3e}")
+        while True:
+            paused = time.monotonic()
+            session.command(f"wrdata {name}.dat v(ref) v(div) v(vctrl)")
+            errors, counts = read_settling(name, vdd)
+            start = first_settled(errors, counts)
+            reading += time.monotonic() - paused
+            log(f"settling run: {len(errors)} cycles after release, "
+                f"{'settled from cycle ' + str(start) if start is not None else 'not settled'}, "
+                f"{(time.monotonic() - began) / 60:.1f} min")
+            target = next_reading(start, len(errors))
+            if target is None:
+                break
+            session.command("delete all")
+            session.command(f"stop when time > {reading_time(target):.6e}")
+            session.command("resume")
+        text = session.command("rusage all")
+    return Settling(name, errors, counts, start, text, max_step, time.monotonic() - began, reading)
+
+
+def settle(pick, coefficients, low, high, vdd):
+    """The settling run at the usual step, and once more at half of it if ngspice stalls."""
+    for max_step in SETTLING_STEPS:
+        try:
+            return settling_run(pick, coefficients, low, high, vdd, max_step)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step == SETTLING_STEPS[-1]:
+                raise
+            # The log names no ngspice message, because sign-off reads such words in a bench's output as a
+            # failed run.
+            log(f"settling run stalled at a {max_step * 1e12:.0f} ps step; run again at a shorter one")
 
 
 # WHOLE TRANSISTOR DECK
@@ -173,20 +398,21 @@ def clock_load():
     return "\n".join(lines)
 
 
-def whole_deck(band, vctrl, reference_delay, pump_enable, stop):
+def whole_deck(pick, vctrl, reference_delay, pump_enable, stop):
     """The top with every block as transistors, vctrl and C1 set to the lock point, the ring kicked. The
     operating point of the whole deck does not converge, so the run starts from these values (uic) and the
     bias settles within the first divider cycles."""
-    controls = {"pd": 0, "preset_en": 0, "clk_en": 1, **bits(ICP_CODE, 5, "icp_code"),
-                **bits(CLOSING_TAP, 2, "preset_sel"), **bits(RATIO, 5, "ratio")}
-    controls.update({f"band_en{slice_}": int(slice_ < band) for slice_ in range(8)})
+    controls = {"pd": 0, "preset_en": 0, "clk_en": 1, **bits(pick.icp_code, 5, "icp_code"),
+                **bits(pick.tap, 2, "preset_sel"), **bits(pick.tap, 2, "hold_sel"), **bits(RATIO, 5, "ratio")}
+    controls.update({f"band_en{slice_}": int(slice_ < pick.band) for slice_ in range(8)})
     if pump_enable is None:
         controls["pump_en"] = 0
         pump = ""
     else:
         pump = stepped_control("pump_en", 0, 1, pump_enable)
     ports = " ".join(["vdd vdd_osc 0 ref", *[f"band_en{k}" for k in range(8)], *[f"ratio{k}" for k in range(5)],
-                      *[f"icp_code{k}" for k in range(5)], "pump_en preset_en preset_sel0 preset_sel1 pd clk_en clk_out"])
+                      *[f"icp_code{k}" for k in range(5)],
+                      "pump_en preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 pd clk_en clk_out"])
     initial = " ".join(f"v(xtop.{node})={vctrl:.6f}" for node in FILTER_NODES)
     return "\n".join([
         DRIVER,
@@ -236,27 +462,35 @@ def edges_of(wave, name, level, after=0.0):
     return edges[edges > after]
 
 
-def lock_in_whole_deck(band, rows, target, vdd):
+def lock_in_whole_deck(pick, rows, target, vdd):
     """Run A: the whole deck with the pump off, to put the ring on N x 250 MHz by a fine fit in place."""
-    voltage = oscillator.vctrl_for(rows, band, target)
-    slope = oscillator.kvco(rows, band, voltage)
+    voltage = oscillator.vctrl_for(rows, pick.band, target)
+    slope = oscillator.kvco(rows, pick.band, voltage)
     stop = (START_CYCLES + 2) * REFERENCE_PERIOD
     for attempt in range(FIT_ITERATIONS):
         text, wave = run_whole(f"whole_free{attempt}", "whole transistor deck, pump off: ring frequency in place",
-                               whole_deck(band, voltage, REFERENCE_PERIOD / 2, None, stop))
+                               whole_deck(pick, voltage, REFERENCE_PERIOD / 2, None, stop))
         ring = edges_of(wave, "v(xtop.tap)", vdd / 2, after=SETTLE_TIME)
         frequency = measure.mean_frequency(ring)
         error = (frequency - target) / target
-        log(f"run A{attempt}: vctrl {voltage:.5f} V gives {frequency / 1e9:.5f} GHz ({1e6 * error:.0f} ppm)")
+        log(f"run A{attempt} (whole_free{attempt}.log): vctrl {voltage:.5f} V gives {frequency / 1e9:.5f} GHz "
+            f"({1e6 * error:.0f} ppm)")
         if abs(error) <= FREQUENCY_TOLERANCE:
-            return voltage, wave, text
+            return voltage, wave, text, attempt
         voltage += (target - frequency) / slope
     raise spice.SimulationError(f"the whole deck stays {1e6 * error:.0f} ppm off {target / 1e9:.2f} GHz")
 
 
-def transistor_runs(band, voltage, free, vdd):
-    """Runs B and C: ten reference cycles with the pump on, the reference leading and then lagging the divider
-    by PHASE_OFFSET. Both start in lock from the same state, so their difference is the loop's own correction."""
+def reference_delay(divider_edge, lock_phase, offset):
+    """Delay of the reference source that puts its edges lock_phase plus offset ahead of the divider's. The
+    phase error is the divider edge less the reference edge, so the reference moves the other way."""
+    return (divider_edge - lock_phase - offset) % REFERENCE_PERIOD
+
+
+def transistor_runs(pick, voltage, free, vdd, lock_phase):
+    """Runs B and C: ten reference cycles with the pump on, the reference leading and then lagging the lock
+    point by PHASE_OFFSET. Both start in lock from the same state, so their difference is the loop's own
+    correction."""
     level = vdd / 2
     divider = edges_of(free, "v(xtop.div)", level)
     if len(divider) < START_CYCLES + 2:
@@ -266,9 +500,9 @@ def transistor_runs(band, voltage, free, vdd):
     stop = enable + (LOCK_CYCLES + 0.75) * REFERENCE_PERIOD
 
     def run(name, offset):
-        delay = (first + offset) % REFERENCE_PERIOD
-        text, wave = run_whole(f"whole_{name}", f"whole transistor deck in lock, reference {name}s the divider",
-                               whole_deck(band, voltage, delay, enable, stop))
+        delay = reference_delay(first, lock_phase, offset)
+        text, wave = run_whole(f"whole_{name}", f"whole transistor deck in lock, reference {name}s the lock point",
+                               whole_deck(pick, voltage, delay, enable, stop))
         ref_edges = edges_of(wave, "v(ref)", level, after=enable)
         div_edges = edges_of(wave, "v(xtop.div)", level, after=enable)
         ring_edges = edges_of(wave, "v(xtop.tap)", level, after=enable - REFERENCE_PERIOD)
@@ -276,8 +510,8 @@ def transistor_runs(band, voltage, free, vdd):
 
     # The two runs are independent ngspice jobs of one thread each.
     with ThreadPoolExecutor(2) as pool:
-        lead = pool.submit(run, "lead", -PHASE_OFFSET)
-        lag = pool.submit(run, "lag", PHASE_OFFSET)
+        lead = pool.submit(run, "lead", PHASE_OFFSET)
+        lag = pool.submit(run, "lag", -PHASE_OFFSET)
         return enable, {"lead": lead.result(), "lag": lag.result()}
 
 
@@ -308,86 +542,38 @@ def correction(lead_div_edges, lag_div_edges, lead_vctrl, lag_vctrl, cycles=LOCK
     return bool(right_sign), difference
 
 
-def settle(coefficients, low, high, band):
-    """The settling run at the usual step, and once more at half of it if ngspice stalls."""
-    for max_step in SETTLING_STEPS:
-        try:
-            text = settling_run(coefficients, low, high, band, START_PHASE, max_step)
-            print(f"settling_max_step_ps = {max_step * 1e12:.0f}")
-            return text
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or max_step == SETTLING_STEPS[-1]:
-                raise
-            # The log names no ngspice message, because sign-off reads such words in a bench's output as a
-            # failed run.
-            log(f"settling run stalled at a {max_step * 1e12:.0f} ps step; run again at a shorter one")
+# BENCH
+
+def report_settling(outcome):
+    run = f"settling run, {outcome.max_step * 1e12:.0f} ps step ({outcome.name}.log)"
+    for index, (error, count) in enumerate(zip(outcome.errors, outcome.counts)):
+        log(f"settling run, reference cycle {index}: phase error {error * 1e12:.2f} ps, {count} divider edge(s)")
+    points, analysis = run_statistics(outcome.text)
+    simulated = release_time(len(outcome.errors))
+    settled = outcome.start is not None
+    figure("settling_locked", int(settled), run)
+    figure("settling_cycles_run", len(outcome.errors), run)
+    if settled:
+        figure("settling_lock_time_us", f"{(outcome.start + LOCK_CYCLES) * REFERENCE_PERIOD * 1e6:.3f}", run)
+    figure("settling_phase_error_ps", f"{outcome.mean * 1e12:.3f}", run)
+    figure("settling_phase_spread_ps", f"{outcome.spread * 1e12:.3f}", run)
+    figure("settling_ms_per_point", f"{1e3 * analysis / points:.3f}", run)
+    figure("settling_points_per_ns", f"{points / (simulated * 1e9):.1f}", run)
+    figure("settling_wall_min", f"{outcome.seconds / 60:.1f}", run)
+    figure("settling_reading_s", f"{outcome.reading:.1f}", run)
+    if settled:
+        figure("static_phase_error_ps", f"{abs(outcome.mean) * 1e12:.3f}", run + ", ten settled cycles")
+    return settled
 
 
-def read_settling(vdd):
-    wave = measure.read_wrdata(spice.work_folder() / "settling.dat")
-    level = vdd / 2
-    ref_edges = edges_of(wave, "v(ref)", level, after=RELEASE)
-    div_edges = edges_of(wave, "v(div)", level)
-    return ref_edges, div_edges
-
-
-def main(mode):
-    corner = spice.corner()
-    vdd = spice.corner_value("vdd")
-    low, high = oscillator.window()
-    target = RATIO * REFERENCE_HZ
-    log(f"corner {corner}, window {low:.3f} to {high:.3f} V, target {target / 1e9:.2f} GHz")
-
-    # BAND
-    # Frequency follows slice count, so band 8 predicts the band, as the calibration's first count does.
-    table = oscillator.frequency_table([8], [low, high])
-    predicted, _ = choose_band(scaled_table(table), target)
-    neighbours = [band for band in (predicted - 1, predicted, predicted + 1) if 1 <= band <= 7]
-    table += oscillator.frequency_table(neighbours, [low, high])
-    band, margin = choose_band(table, target)
-    print(f"osc_band_predicted = {predicted}")
-    print(f"osc_band = {band}")
-    print(f"osc_band_margin_pct = {100 * margin:.2f}")
-
-    # FINE FIT
-    rows, coefficients, residual = fine_fit(band, low, high)
-    lock_voltage = oscillator.vctrl_for(rows, band, target)
-    print(f"osc_cubic_residual_pct = {100 * residual:.3f}")
-    print(f"osc_lock_vctrl_v = {lock_voltage:.4f}")
-    print(f"osc_kvco_ghz_per_v = {oscillator.kvco(rows, band, lock_voltage) / 1e9:.3f}")
-    if mode == "model":
-        return 0
-
-    # The settling run and the whole-deck runs share nothing, so they run side by side.
-    with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settle, coefficients, low, high, band)
-        whole = pool.submit(lock_in_whole_deck, band, rows, target, vdd)
-        voltage, free, free_text = whole.result()
-        enable, results = transistor_runs(band, voltage, free, vdd)
-        text = settling.result()
-
-    # SETTLING RUN
-    ref_edges, div_edges = read_settling(vdd)
-    errors = measure.nearest_errors(ref_edges, div_edges)
-    for index, error in enumerate(errors):
-        log(f"settling run, reference cycle {index}: phase error {error * 1e12:.2f} ps")
-    settling_locked, mean_error, spread = measure.lock_decision(ref_edges, div_edges, LOCK_CYCLES, LOCK_TOLERANCE)
-    settled = measure.settled_index(errors[:-1], LOCK_TOLERANCE) if settling_locked else len(errors)
-    points, analysis = run_statistics(text)
-    print(f"settling_locked = {int(settling_locked)}")
-    print(f"settling_lock_time_us = {(RELEASE + settled * REFERENCE_PERIOD) * 1e6:.3f}")
-    print(f"settling_phase_error_ps = {mean_error * 1e12:.3f}")
-    print(f"settling_phase_spread_ps = {spread * 1e12:.3f}")
-    print(f"settling_ms_per_point = {1e3 * analysis / points:.3f}")
-    print(f"settling_points_per_ns = {points / (SETTLING_CYCLES * REFERENCE_PERIOD * 1e9):.1f}")
-    if settling_locked:
-        print(f"static_phase_error_ps = {abs(mean_error) * 1e12:.3f}")
-
-    # TRANSISTORS ALONE, STARTED IN LOCK
+def report_whole(voltage, free_text, attempt, results, lock_phase):
+    free_run = f"whole deck, pump off (whole_free{attempt}.log)"
+    runs = "whole deck in lock (whole_lead.log, whole_lag.log)"
     points, analysis = run_statistics(free_text)
-    print(f"whole_vctrl_v = {voltage:.5f}")
-    print(f"whole_ms_per_point = {1e3 * analysis / points:.3f}")
-    print(f"whole_points_per_ns = {points / ((START_CYCLES + 2) * REFERENCE_PERIOD * 1e9):.1f}")
+    figure("whole_vctrl_v", f"{voltage:.5f}", free_run)
+    figure("whole_ms_per_point", f"{1e3 * analysis / points:.3f}", free_run)
+    figure("whole_points_per_ns", f"{points / ((START_CYCLES + 2) * REFERENCE_PERIOD * 1e9):.1f}", free_run)
+    log(f"whole runs start {lock_phase * 1e12:.2f} ps plus and minus {PHASE_OFFSET * 1e12:.0f} ps")
     counts_ok = True
     for name, (text, wave, ref_edges, div_edges, ring_edges) in results.items():
         right, per_reference, per_divider = counts_right(ref_edges, div_edges, ring_edges)
@@ -401,9 +587,47 @@ def main(mode):
     vctrl_lag = results["lag"][1]["v(xtop.vctrl)"][-1]
     sign_ok, difference = correction(results["lead"][3], results["lag"][3], vctrl_lead, vctrl_lag)
     log("whole runs: lead minus lag divider edge, ps: " + " ".join(f"{value * 1e12:.2f}" for value in difference))
-    print(f"whole_counts_ok = {int(counts_ok)}")
-    print(f"whole_correction_ps = {difference[-1] * 1e12:.2f}")
-    print(f"whole_vctrl_split_mv = {(vctrl_lag - vctrl_lead) * 1e3:.3f}")
-    print(f"whole_sign_ok = {int(sign_ok)}")
-    print(f"locked = {int(settling_locked and counts_ok and sign_ok)}")
+    figure("whole_counts_ok", int(counts_ok), runs)
+    figure("whole_correction_ps", f"{difference[-1] * 1e12:.2f}", runs)
+    figure("whole_vctrl_split_mv", f"{(vctrl_lag - vctrl_lead) * 1e3:.3f}", runs)
+    figure("whole_sign_ok", int(sign_ok), runs)
+    return counts_ok and sign_ok
+
+
+def main_loop(calibration):
+    """The settling run and the whole-deck runs from the calibration's picks at ratio 20."""
+    corner = spice.corner()
+    vdd = spice.corner_value("vdd")
+    low, high = oscillator.window()
+    target = RATIO * REFERENCE_HZ
+    pick = pick_of(calibration, RATIO)
+    log(f"corner {corner}, window {low:.3f} to {high:.3f} V, target {target / 1e9:.2f} GHz")
+    log(f"picks at ratio {RATIO}: band {pick.band}, icp_code {pick.icp_code}, tap {pick.tap}")
+
+    # FINE FIT
+    rows = band_rows(calibration, pick.band)
+    if rows is None:
+        fit_run = f"band {pick.band} at {OSC_POINTS} points (fine_b{pick.band}.log)"
+        rows, coefficients, residual = fine_fit(pick.band, low, high)
+    else:
+        fit_run = f"band {pick.band} at {OSC_POINTS} points, calibration's table (osc_b{pick.band}*.log)"
+        coefficients, residual = polynomial(rows, pick.band)
+    lock_voltage = oscillator.vctrl_for(rows, pick.band, target)
+    figure("osc_fit_residual_pct", f"{100 * residual:.3f}", fit_run)
+    figure("osc_lock_vctrl_v", f"{lock_voltage:.4f}", fit_run)
+    figure("osc_kvco_ghz_per_v", f"{oscillator.kvco(rows, pick.band, lock_voltage) / 1e9:.3f}", fit_run)
+
+    # The whole deck needs the lock point, so without the calibration's it waits for the settling run.
+    with ThreadPoolExecutor(1) as pool:
+        settling = pool.submit(settle, pick, coefficients, low, high, vdd)
+        voltage, free, free_text, attempt = lock_in_whole_deck(pick, rows, target, vdd)
+        lock_phase = pick.lock_phase
+        if lock_phase is None:
+            lock_phase = settling.result().mean
+        enable, results = transistor_runs(pick, voltage, free, vdd, lock_phase)
+        outcome = settling.result()
+
+    settled = report_settling(outcome)
+    whole_ok = report_whole(voltage, free_text, attempt, results, lock_phase)
+    figure("locked", int(settled and whole_ok), "settling run and whole deck in lock")
     return 0

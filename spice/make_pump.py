@@ -19,6 +19,9 @@ NMOS_OHMS = 7.5e3
 PMOS_OHMS = 5.0e3
 MASTER_OHMS = 26e3  # 50 mV at the 1.94 uA master current, which leaves the DAC headroom at code 31
 REFERENCE_OHMS = 156.5e3  # sets Icp = 20 uA at code 16, tt
+FOLLOWER_UNITS = 8  # feed of the idle follower's tail, 8% of Icp
+IDLE_FF = 100  # holds the idle node through a pulse while the follower catches up
+SOURCE_NODE_FF = 8  # slows the DN turn-on, see SOURCE (DN)
 
 
 def junctions(fins):
@@ -65,8 +68,8 @@ def pump():
               *inverter("invup", "up_off", "up_on", 2),
               *nand("nanddn", "dn", "pump_en", "dn_off", "dn_stack"),
               *inverter("invdn", "dn_off", "dn_on", 2),
-              "* The DN switch takes the NAND output directly. Its PMOS is faster than the UP NMOS, so with one",
-              "* gate less a 20 ps pulse on either input delivers charge within 5 ps of the other at tt.",
+              "* The DN switch takes the NAND output directly, so it turns on one inverter before its steering device",
+              "* turns off. The UP switch turns on one inverter after.",
               *wire("up_off", "up_stack", "up_on", "dn_off", "dn_stack", "dn_on"), ""]
 
     lines += ["* INPUT DIODE",
@@ -79,12 +82,12 @@ def pump():
               *units("sink", MATCHED_UNITS, "sink_node", "iref", "sink_tail", "nmos_lvt",
                      "matched unit, 200 nA near weak inversion for least Vdsat"),
               resistor("sink", "sink_tail", "vss", NMOS_OHMS),
+              "* While UP is off the sink current is steered from the idle node, which the follower holds near the",
+              "* output's level. The switch node then waits close to its conducting level at every corner and",
+              "* supply, and shares little charge with out when UP turns on.",
               device("swup", "out", "up_on", "sink_node", "nmos_slvt", "20n", 4,
                      "slvt turns on early from a 0.35 V overdrive"),
-              "* While UP is off the sink current is steered from vdd, which precharges the switch node to about",
-              "* its level in conduction at mid-rail, so the node gives or takes little charge when UP rises.",
-              device("stup", "vdd", "up_off", "sink_node", "nmos_lvt", "20n", 4,
-                     "Vgs at 20 uA sets the node to its conducting level"),
+              device("stup", "idle", "up_off", "sink_node", "nmos_slvt", "20n", 4, "same as the switch"),
               *wire("sink_tail", "sink_node"), ""]
 
     lines += ["* NMOS FEED",
@@ -105,10 +108,41 @@ def pump():
               resistor("src", "vdd", "src_tail", PMOS_OHMS),
               device("swdn", "out", "dn_off", "source_node", "pmos_slvt", "20n", 8,
                      "10 mV drop at the window's high edge"),
-              "* While DN is off the source current is steered to vss, which precharges the switch node the same way.",
-              device("stdn", "vss", "dn_on", "source_node", "pmos_lvt", "20n", 4,
-                     "Vsg at 20 uA sets the node to its conducting level"),
+              device("stdn", "idle", "dn_on", "source_node", "pmos_slvt", "20n", 8, "same as the switch"),
+              "* The loop locks on a DN pulse of about 60 ps. The added capacitance makes the DN current settle over",
+              "* about 50 ps, so that pulse ends a few percent short of full current and the detector's slope stays",
+              "* below Icp at every corner, whatever the UP to DN mismatch.",
+              f"Csource source_node vss {{{SOURCE_NODE_FF:g}f*cscale}}",
               *wire("src_tail", "source_node"), ""]
+
+    lines += ["* LOCK-POINT OFFSET",
+              "* One sink unit draws 1% of Icp from out whenever the pump is enabled, so the loop locks with a",
+              "* DN pulse of 55 to 65 ps, where the charge follows the pulse width.",
+              *units("offset", 1, "offset_node", "iref", "offset_tail", "nmos_lvt", "one matched sink unit"),
+              resistor("offset", "offset_tail", "vss", NMOS_OHMS * MATCHED_UNITS),
+              device("swoffset", "out", "pump_en", "offset_node", "nmos_lvt", "20n", 1, "carries only 200 nA"),
+              *wire("offset_node", "offset_tail"), ""]
+
+    lines += ["* IDLE FOLLOWER",
+              "* While both switches are off the sink and source currents meet at the idle node and cancel but",
+              "* for their mismatch, which the follower carries. Its tail exceeds Icp, so it also carries the whole",
+              "* current of the idle side while the other side pulses.",
+              *units("fbias", FOLLOWER_UNITS, "follow_bias", "pdiode", "fbias_tail", "pmos_lvt",
+                     "matched unit, so the follower current scales with Icp"),
+              resistor("fbias", "vdd", "fbias_tail", PMOS_OHMS * MATCHED_UNITS / FOLLOWER_UNITS),
+              device("fdiode", "follow_bias", "follow_bias", "vss", "nmos_lvt", "20n", 1, "mirror input"),
+              device("ftail", "follow_tail", "follow_bias", "vss", "nmos_lvt", "20n", 16,
+                     "1.3 Icp, so a held UP or DN pulse never slews the idle node; undegenerated for headroom"),
+              device("fin", "follow_mirror", "out", "follow_tail", "nmos_slvt", "20n", 8,
+                     "weak inversion for most gm; slvt leaves the tail 60 mV at the window's low edge"),
+              "* The feedback device has twice the input's fins, which sets idle about 20 mV below out. The switch",
+              "* nodes then wait slightly low, which cancels the charge that the DN steering device injects as it",
+              "* turns off, so the DN current rises without overshoot.",
+              device("ffb", "idle", "idle", "follow_tail", "nmos_slvt", "20n", 16, "twice the input, see above"),
+              device("fload_in", "follow_mirror", "follow_mirror", "vdd", "pmos_lvt", "20n", 8, "mirror load"),
+              device("fload", "idle", "follow_mirror", "vdd", "pmos_lvt", "20n", 8, "mirror load"),
+              f"Cidle idle vss {{{IDLE_FF:g}f*cscale}}",
+              *wire("idle", "follow_bias", "fbias_tail", "follow_tail", "follow_mirror"), ""]
 
     return lines + [".ends pump", ""]
 

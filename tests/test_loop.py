@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -5,38 +7,6 @@ from model import transistor_loop as loop
 from model.measure import MeasureError
 
 PERIOD = loop.REFERENCE_PERIOD
-
-
-# BAND CHOICE
-
-def table(ranges):
-    rows = []
-    for band, (low, high) in ranges.items():
-        rows += [{"band": band, "vctrl": 0.25, "frequency": high}, {"band": band, "vctrl": 0.5, "frequency": low}]
-    return rows
-
-
-def test_band_with_most_margin_wins_in_either_order():
-    ranges = {6: (3.2e9, 6.2e9), 7: (3.6e9, 7.1e9)}
-    assert loop.choose_band(table(ranges), 5e9)[0] == 7
-    swapped = {6: (3.6e9, 7.1e9), 7: (3.2e9, 6.2e9)}
-    assert loop.choose_band(table(swapped), 5e9)[0] == 6
-
-
-def test_band_margin_is_the_nearer_edge():
-    band, margin = loop.choose_band(table({7: (4.0e9, 7.0e9)}), 5e9)
-    assert margin == pytest.approx(0.2)
-
-
-def test_no_band_holding_the_target_fails():
-    with pytest.raises(Exception, match="no band"):
-        loop.choose_band(table({3: (1.5e9, 2.6e9)}), 5e9)
-
-
-def test_band_prediction_scales_band_8_by_slice_count():
-    rows = loop.scaled_table(table({8: (4.0e9, 8.0e9)}))
-    band4 = sorted(row["frequency"] for row in rows if row["band"] == 4)
-    assert band4 == pytest.approx([2.0e9, 4.0e9])
 
 
 # EDGE COUNTS
@@ -111,3 +81,248 @@ def test_code_bits_are_least_significant_first():
     assert loop.bits(16, 5, "icp_code") == {"icp_code0": 0, "icp_code1": 0, "icp_code2": 0, "icp_code3": 0,
                                            "icp_code4": 1}
     assert loop.bits(20, 5, "ratio")["ratio2"] == 1 and loop.bits(20, 5, "ratio")["ratio4"] == 1
+
+
+# SETTLED DETECTION
+
+def decaying(offset=40e-12, start=400e-12, cycles=60, constant=6.0):
+    """Phase errors falling from start to a lock point at offset, one divider edge a cycle."""
+    errors = offset + (start - offset) * np.exp(-np.arange(cycles) / constant)
+    return errors, np.ones(cycles, int)
+
+
+def test_settled_from_the_first_ten_cycles_within_tolerance():
+    errors, counts = decaying()
+    start = loop.first_settled(errors, counts)
+    spans = [np.ptp(errors[index:index + 10]) for index in range(len(errors) - 9)]
+    assert start == next(index for index, span in enumerate(spans) if span <= 10e-12)
+    assert np.ptp(errors[start - 1:start + 9]) > 10e-12
+
+
+def test_settling_is_judged_by_spread_not_by_nearness_to_zero():
+    errors = np.full(12, 70e-12) + np.linspace(-4e-12, 4e-12, 12)
+    assert loop.first_settled(errors, np.ones(12, int)) == 0
+
+
+def test_nine_quiet_cycles_are_not_settled():
+    errors = np.concatenate(([300e-12], np.full(9, 40e-12)))
+    assert loop.first_settled(errors, np.ones(10, int)) is None
+    assert loop.first_settled(np.append(errors, 41e-12), np.ones(11, int)) == 1
+
+
+def test_one_outlier_breaks_the_window_first_or_last():
+    quiet = np.full(10, 40e-12)
+    for index in (0, 9):
+        errors = quiet.copy()
+        errors[index] = 55e-12
+        assert loop.first_settled(errors, np.ones(10, int)) is None
+    assert loop.first_settled(np.full(10, 40e-12) + np.array([0, 10e-12] * 5), np.ones(10, int)) == 0
+
+
+def test_a_cycle_without_one_divider_edge_breaks_the_window():
+    errors, counts = np.full(15, 40e-12), np.ones(15, int)
+    counts[7] = 2
+    assert loop.first_settled(errors, counts) is None
+    counts[7] = 0
+    assert loop.first_settled(errors, counts) is None
+    counts[4] = 0
+    counts[7] = 1
+    assert loop.first_settled(errors, counts) == 5
+
+
+def test_settled_detection_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        loop.first_settled(np.full(10, 40e-12), np.ones(9, int))
+    with pytest.raises(MeasureError):
+        loop.first_settled(np.array([40e-12] * 9 + [np.nan]), np.ones(10, int))
+    with pytest.raises(MeasureError):
+        loop.first_settled(["40p"] * 10, np.ones(10, int))
+    with pytest.raises(MeasureError):
+        loop.first_settled(np.full(10, 40e-12), np.ones(10, int), tolerance=-1e-12)
+
+
+# READINGS AND CAP
+
+def test_reading_goes_on_by_a_segment_until_the_cap():
+    assert loop.next_reading(None, 40, cap=250, segment=5) == 45
+    assert loop.next_reading(None, 248, cap=250, segment=5) == 250
+    assert loop.next_reading(None, 250, cap=250, segment=5) is None
+    assert loop.next_reading(None, 251, cap=250, segment=5) is None
+
+
+def test_reading_stops_once_settled():
+    assert loop.next_reading(3, 40, cap=250, segment=5) is None
+    assert loop.next_reading(0, 10, cap=250, segment=5) is None
+
+
+def test_reading_refuses_garbled_counts():
+    with pytest.raises(MeasureError):
+        loop.next_reading(None, -1)
+    with pytest.raises(MeasureError):
+        loop.next_reading(None, 10, segment=0)
+
+
+def test_capped_run_reports_its_last_ten_cycles():
+    errors = np.linspace(500e-12, 100e-12, 30)
+    outcome = loop.Settling("settling_10ps", errors, np.ones(30, int), None, "", 10e-12, 1.0)
+    assert outcome.mean == pytest.approx(np.mean(errors[-10:]))
+    settled = loop.Settling("settling_10ps", errors, np.ones(30, int), 5, "", 10e-12, 1.0)
+    assert settled.mean == pytest.approx(np.mean(errors[5:15]))
+    assert settled.spread == pytest.approx(errors[5] - errors[14])
+
+
+# CYCLE ERRORS
+
+def test_cycle_errors_of_a_lagging_divider():
+    ref = np.arange(1, 13) * PERIOD
+    errors, counts = loop.cycle_errors(ref, ref + 40e-12, end=ref[-1] + PERIOD / 2)
+    assert errors == pytest.approx(np.full(12, 40e-12))
+    assert set(counts) == {1}
+
+
+def test_cycle_errors_of_a_leading_divider_are_negative():
+    ref = np.arange(1, 13) * PERIOD
+    errors, _ = loop.cycle_errors(ref, ref - 25e-12, end=ref[-1] + PERIOD)
+    assert errors == pytest.approx(np.full(12, -25e-12))
+
+
+def test_cycle_errors_leave_out_a_cycle_the_record_cuts():
+    ref = np.arange(1, 13) * PERIOD
+    errors, counts = loop.cycle_errors(ref, ref + 40e-12, end=ref[-1] + PERIOD / 4)
+    assert len(errors) == len(counts) == 11
+
+
+def test_cycle_errors_count_a_missing_and_a_doubled_divider_edge():
+    ref = np.arange(1, 13) * PERIOD
+    div = np.delete(ref + 40e-12, 3)
+    div = np.sort(np.append(div, ref[6] + PERIOD / 4))
+    _, counts = loop.cycle_errors(ref, div, end=ref[-1] + PERIOD)
+    assert counts[3] == 0 and counts[6] == 2 and counts.sum() == 12
+
+
+def test_cycle_errors_refuse_garbled_edges():
+    ref = np.arange(1, 13) * PERIOD
+    with pytest.raises(MeasureError):
+        loop.cycle_errors(ref, np.array([]), end=ref[-1])
+    with pytest.raises(MeasureError):
+        loop.cycle_errors(ref[::-1], ref, end=ref[-1])
+
+
+# PICKS
+
+def calibration(band=8, icp_code=11, tap=2, **extra):
+    return {"picks": {20: {"band": band, "icp_code": icp_code, "tap": tap, "vctrl": 0.31}}, **extra}
+
+
+def test_pick_reads_the_calibration():
+    pick = loop.pick_of(calibration(), 20)
+    assert (pick.band, pick.icp_code, pick.tap, pick.lock_phase) == (8, 11, 2, None)
+
+
+def test_pick_takes_the_lock_point_from_the_detector_table():
+    phases = [-60e-12, -20e-12, 0.0, 20e-12, 60e-12, 100e-12]
+    charges = [-2e-16 * (phase - 40e-12) / 20e-12 for phase in phases]
+    pick = loop.pick_of(calibration(params={"pfd_phase": phases, "pfd_charge": charges}), 20)
+    assert pick.lock_phase == pytest.approx(40e-12, abs=0.5e-12)
+
+
+def test_pick_refuses_a_missing_ratio_or_a_code_out_of_range():
+    with pytest.raises(Exception, match="no whole pick"):
+        loop.pick_of(calibration(), 10)
+    with pytest.raises(Exception, match="no whole pick"):
+        loop.pick_of({"picks": {20: {"band": 8, "tap": 2}}}, 20)
+    with pytest.raises(Exception, match="not codes"):
+        loop.pick_of(calibration(band=9), 20)
+    with pytest.raises(Exception, match="not codes"):
+        loop.pick_of(calibration(icp_code=32), 20)
+
+
+def test_band_rows_only_when_every_point_was_measured():
+    rows = [{"band": 8, "vctrl": 0.25 + 0.025 * k, "frequency": 6e9 - 1e8 * k, "measured": True} for k in range(9)]
+    assert loop.band_rows({"table": rows}, 8) == rows
+    assert loop.band_rows({"table": rows}, 7) is None
+    rows[4] = {**rows[4], "measured": False}
+    assert loop.band_rows({"table": rows}, 8) is None
+
+
+# WHOLE-DECK START
+
+def test_leading_reference_comes_earlier_than_the_divider():
+    edge = 10 * PERIOD + 1.0e-9
+    lead = loop.reference_delay(edge, 40e-12, 40e-12)
+    lag = loop.reference_delay(edge, 40e-12, -40e-12)
+    assert (edge - lead) % PERIOD == pytest.approx(80e-12)
+    assert lag == pytest.approx(edge % PERIOD)
+    assert lag - lead == pytest.approx(80e-12)
+
+
+# FITTED OSCILLATOR
+
+def ring_rows(frequencies, band=8):
+    voltages = np.linspace(0.25, 0.465, len(frequencies))
+    return [{"band": band, "vctrl": voltage, "frequency": frequency} for voltage, frequency in zip(voltages, frequencies)]
+
+
+def test_polynomial_follows_a_falling_ring_curve_in_either_order():
+    frequencies = [5.8475e9, 5.5985e9, 5.1808e9, 4.606e9, 4.0321e9, 3.5946e9, 3.2683e9, 3.0126e9, 2.8017e9]
+    for rows in (ring_rows(frequencies), ring_rows(frequencies)[::-1]):
+        coefficients, residual = loop.polynomial(rows, 8)
+        assert len(coefficients) == 7
+        assert residual < 0.003
+
+
+def test_polynomial_of_a_straight_line_is_exact():
+    coefficients, residual = loop.polynomial(ring_rows(list(np.linspace(6e9, 3e9, 9))), 8)
+    assert residual < 1e-9
+    assert np.polyval(coefficients, 0.3575) == pytest.approx(4.5e9)
+
+
+def test_polynomial_refuses_a_rising_curve():
+    with pytest.raises(Exception, match="monotonically"):
+        loop.polynomial(ring_rows(list(np.linspace(3e9, 6e9, 9))), 8)
+
+
+def test_behavioural_frequency_is_the_polynomial():
+    text = loop.behavioural_feedback(np.array([2.0, -3.0, 5.0]), 0.25, 0.465, 20)
+    expression = text.splitlines()[0].split("I = ", 1)[1]
+    x = 0.3
+    value = eval(expression.replace("min(max(v(vctrl), 0.250000), 0.465000)", str(x)))
+    assert value == pytest.approx(1e-9 * (2 * x * x - 3 * x + 5) / 20)
+
+
+# NGSPICE SESSION
+
+@pytest.fixture
+def bench_folder(tmp_path, monkeypatch):
+    for name in ("header", "netlist"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+RC_DECK = "V1 in 0 pulse(0 1 1n 10p 10p 2n 4n)\nR1 in out 1k\nC1 out 0 1p"
+
+
+def last_time(session):
+    text = session.command("print time[length(time)-1]")
+    return float(re.search(r"=\s*(\S+)", text)[1])
+
+
+def test_session_pauses_and_resumes_one_transient(bench_folder):
+    with loop.Session("pipe", "pipe test", RC_DECK) as session:
+        session.command("stop when time > 20n")
+        session.command("tran 1p 100n 0 10p")
+        assert last_time(session) == pytest.approx(20e-9, rel=1e-3)
+        session.command("delete all")
+        session.command("stop when time > 40n")
+        session.command("resume")
+        assert last_time(session) == pytest.approx(40e-9, rel=1e-3)
+    assert "pause requested" in (bench_folder / "pipe.log").read_text()
+
+
+def test_session_raises_on_an_ngspice_error(bench_folder):
+    with pytest.raises(Exception, match="no such command"):
+        with loop.Session("pipe", "pipe test", RC_DECK) as session:
+            session.command("nonsense 1 2 3")

@@ -1,6 +1,11 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
 import pytest
 
-from model import oscillator
+from model import measure, oscillator
 
 
 def rows_of(band, voltages, frequencies):
@@ -70,3 +75,158 @@ def test_band_range_and_single_point_band():
     assert oscillator.band_range(rows, 3, high=0.4) == (2.6e9, 3.4e9)
     with pytest.raises(oscillator.OscillatorError):
         oscillator.band_curve(rows_of(4, [0.25], [3e9]), 4)
+
+
+# POINT MEASUREMENT
+
+VDD = 0.7
+
+
+def write_wave(path, periods, current=1e-3, steps=50):
+    """A ring tap of the given periods in turn, as wrdata writes it, drawing a constant current."""
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    time = np.concatenate([np.linspace(start, stop, steps, endpoint=False) for start, stop in zip(edges[:-1], edges[1:])])
+    time = np.append(time, edges[-1])
+    phase = np.interp(time, edges, np.arange(len(edges)))
+    tap = VDD / 2 * (1 - np.cos(2 * np.pi * phase))
+    lines = ["time v(tap) i(vosc) v(xvco.n1)"]
+    lines += [f"{t:.12e} {v:.9e} {-current:.9e} {VDD - v:.9e}" for t, v in zip(time, tap)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_point_known_answer(tmp_path):
+    # Edges sit a quarter of a cycle after each phase step, so the measured window holds whole periods.
+    path = write_wave(tmp_path / "point", [200e-12] * 30, current=2e-3)
+    row = oscillator.measure_point(path, 8, 0.3, VDD, 4, 10)
+    assert row["frequency"] == pytest.approx(5e9, rel=1e-6)
+    assert row["current"] == pytest.approx(2e-3, rel=1e-6)
+    assert row["power"] == pytest.approx(1.4e-3, rel=1e-6)
+    assert row["ring_swing"] == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("drift", [+1, -1])
+def test_short_settling_catches_drift_either_way(tmp_path, drift):
+    # A 0.2% drift over the measured cycles passes the usual check and fails the short-settling one.
+    periods = [200e-12 * (1 + drift * 2e-4 * k) for k in range(30)]
+    path = write_wave(tmp_path / "point", periods)
+    oscillator.measure_point(path, 8, 0.3, VDD, 4, 10)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.measure_point(path, 8, 0.3, VDD, 4, 10, oscillator.SHORT_SETTLED_TOLERANCE)
+
+
+def test_point_with_too_few_edges_fails(tmp_path):
+    path = write_wave(tmp_path / "point", [200e-12] * 12)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.measure_point(path, 8, 0.3, VDD, 4, 10)
+
+
+def test_missing_or_garbled_point_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        oscillator.measure_point(tmp_path / "absent", 8, 0.3, VDD, 4, 10)
+    path = write_wave(tmp_path / "point", [200e-12] * 30)
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        oscillator.measure_point(path, 8, 0.3, VDD, 4, 10)
+
+
+# SWEEP
+
+def test_chunks_deal_in_turn():
+    assert oscillator.chunks([1, 2, 3, 4, 5, 6, 7], 3) == [[1, 4, 7], [2, 5], [3, 6]]
+    assert oscillator.chunks([1, 2], 3) == [[1], [2]]
+
+
+def fake_runs(monkeypatch, tmp_path, drifting):
+    """spice.run stand-in that writes each point of a deck: a settled ring, or for the points in drifting one
+    that still drifts by 0.2% over a short run and has settled by the full settling count."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    decks = []
+
+    def run(name, title, body):
+        decks.append(name)
+        band = int(re.search(r"_b(\d)", name).group(1))
+        prefix = re.search(r"wrdata (\S+)_\$point", body).group(1)
+        points = re.search(r"^foreach point (.*)$", body, re.MULTILINE).group(1).split()
+        for point in points:
+            period = 1 / (0.6e9 * band * (1 - float(point)))
+            drift = 2e-4 if (band, float(point)) in drifting and "_full" not in name else 0.0
+            write_wave(tmp_path / f"{prefix}_{point}", [period * (1 + drift * k) for k in range(40)])
+        return ""
+
+    monkeypatch.setattr(oscillator.spice, "run", run)
+    return decks
+
+
+def test_sweep_reruns_only_unsettled_points(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, {(2, 0.4)})
+    rows = oscillator.sweep({2: [0.3, 0.4, 0.5], 7: [0.3]})
+    assert [(row["band"], row["vctrl"]) for row in rows] == [(2, 0.3), (2, 0.4), (2, 0.5), (7, 0.3)]
+    assert rows[1]["frequency"] == pytest.approx(0.6e9 * 2 * 0.6, rel=1e-6)
+    assert [name for name in decks if "_full" in name] == ["osc_b2_full"]
+
+
+def test_frequency_table_splits_one_band_into_decks(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, set())
+    rows = oscillator.frequency_table([8], [0.25 + 0.03125 * k for k in range(9)])
+    assert len(rows) == 9
+    assert sorted(decks) == ["osc_b8_1", "osc_b8_2", "osc_b8_3"]
+
+
+def test_sweep_without_voltages_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, set())
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.sweep({3: []})
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.sweep({9: [0.3]})
+
+
+# BANDS OUTSIDE THE RANGE
+
+def vco_bench():
+    spec = importlib.util.spec_from_file_location("vco_bench", Path(__file__).resolve().parents[1] / "benches" / "vco.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_outside_band_known_answers():
+    bench = vco_bench()
+    assert bench.outside(rows_of(1, [0.25, 0.375, 0.5], [2.4e9, 1.6e9, 1.1e9]), 1)
+    assert not bench.outside(rows_of(1, [0.25, 0.375, 0.5], [2.6e9, 1.6e9, 1.1e9]), 1)
+    assert not bench.outside(rows_of(1, [0.25, 0.375, 0.5], [1.1e9, 1.6e9, 2.4e9]), 1)
+    assert not bench.outside(rows_of(1, [0.25, 0.375, 0.5], [2.4e9, 2.45e9, 1.1e9]), 1)
+
+
+def test_failed_short_deck_reruns_its_points(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, set())
+    written = oscillator.spice.run
+
+    def run(name, title, body):
+        if name.startswith("osc_b3") and "_full" not in name:
+            raise oscillator.spice.SimulationError(f"{name}.sp: timestep too small")
+        return written(name, title, body)
+
+    monkeypatch.setattr(oscillator.spice, "run", run)
+    rows = oscillator.sweep({3: [0.3, 0.4], 6: [0.3, 0.4]})
+    assert len(rows) == 4
+    assert [name for name in decks if "_full" in name] == ["osc_b3_full"]
+
+
+def test_failed_full_deck_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, set())
+
+    def run(name, title, body):
+        raise oscillator.spice.SimulationError(f"{name}.sp: timestep too small")
+
+    monkeypatch.setattr(oscillator.spice, "run", run)
+    with pytest.raises(oscillator.spice.SimulationError):
+        oscillator.sweep({3: [0.3, 0.4]}, quick=False)
+
+
+def test_run_lengths():
+    assert oscillator.run_periods(4, 10, True) == 19
+    assert oscillator.run_periods(12, 10, False) == 32

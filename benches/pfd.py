@@ -1,0 +1,276 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import measure, spice
+
+PS = 1e-12
+PERIOD = 4e-9  # reference period of the product
+NOMINAL_CODE = 16
+CODE_BITS = 5
+
+# PHASE ERRORS
+# t_div - t_ref, positive when the reference leads. The 5 ps grid from -70 to -25 ps holds the lock point
+# that the offset sink sets, with room for its spread over the corners.
+SWEEP_PS = (-50, -20, -10, -5, -2, -1, 0, 1, 2, 5, 10, 20, 50)
+LOCK_REGION_PS = (-70, -65, -60, -55, -45, -40, -35, -30, -25)
+HOLD = 400e-12  # UP or DN held this long to read the pump current
+SLOPE_SPAN = 5e-12
+LABELS = {value: (f"m{-value}" if value < 0 else f"p{value}" if value > 0 else "0")
+          for value in SWEEP_PS + LOCK_REGION_PS}
+
+# DECKS
+# Each deck is short and the decks run side by side. A deck settles for one cycle at its first phase error,
+# so that every measured cycle follows a pulse as it does in lock, and then steps through its own phase
+# errors, one a cycle. The bench cycle is shorter than the reference period,
+# so each cycle's charge is read as the pulse's charge above the quiet current plus the quiet current
+# over a whole reference period.
+CYCLE = 1.5e-9
+FIRST_EDGE = 0.5e-9
+QUIET = (0.35e-9, 0.7e-9)  # after the first edge, where the pump carries only its offset
+JOBS = int(os.environ.get("PFD_JOBS", 3))  # decks at once; PFD_JOBS lowers it on a busy machine
+EDGE = 20e-12
+
+
+def groups():
+    """Phase errors of each deck, the held cycles last, since a long hold moves the idle node for a while."""
+    errors = sorted(SWEEP_PS + LOCK_REGION_PS)
+    decks = [errors[index::3] for index in range(3)]
+    decks = [[value * PS for value in deck] for deck in decks]
+    decks[0] += [HOLD, -HOLD]
+    return decks
+
+
+# DRIVE
+
+def drivers(code):
+    """Static controls through kit inverters, so each source carries the inverse level."""
+    lines = ["Vset_high high_in 0 0", "Vset_low low_in 0 {vdd}",
+             "Xpd_drive 0 vdd low_in pd INVx1_ASAP7_75t_R",
+             "Xen_drive 0 vdd high_in pump_en INVx1_ASAP7_75t_R"]
+    for bit in range(CODE_BITS):
+        level = "high_in" if code >> bit & 1 else "low_in"
+        lines.append(f"Xcode{bit}_drive 0 vdd {level} icp_code{bit} INVx1_ASAP7_75t_R")
+    return lines
+
+
+def clocks(errors):
+    """Reference edges at FIRST_EDGE + k CYCLE; the divider's edge k + 1 lags the reference by errors[k], and
+    edge 0 by errors[0]. The divider's pulse is a quarter cycle wide, so a held cycle never runs into the next
+    edge."""
+    high = CYCLE / 2 - EDGE
+    reference = f"Vref ref_in 0 pulse({{vdd}} 0 {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {high:g} {CYCLE:g})"
+    points = [(0.0, 1)]
+    for cycle, error in enumerate([errors[0]] + list(errors)):
+        fall = FIRST_EDGE + cycle * CYCLE + error
+        points += [(fall, 1), (fall + EDGE, 0), (fall + CYCLE / 4, 0), (fall + CYCLE / 4 + EDGE, 1)]
+    shape = " ".join(f"{time:.6g} {'{vdd}' if level else '0'}" for time, level in points)
+    return [reference, f"Vdiv div_in 0 pwl({shape})",
+            "Xref_drive 0 vdd ref_in ref INVx2_ASAP7_75t_R",
+            "Xdiv_drive 0 vdd div_in div INVx2_ASAP7_75t_R"]
+
+
+def stop_time(errors):
+    return FIRST_EDGE + len(errors) * CYCLE + CYCLE / 2 + 20e-12
+
+
+def deck(errors, code):
+    stop = stop_time(errors)
+    body = [
+        "* A 1 Tohm shunt on every node keeps a FinFET's internal node from floating while gmin stepping",
+        "* finds the operating point.",
+        ".options rshunt=1e12",
+        "Vsup vdd 0 {vdd}",
+        *clocks(errors),
+        *drivers(code),
+        "Xpfd vdd 0 ref div up dn pfd",
+        "Xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias",
+        "Xpump vdd 0 up dn iref pump_en out pump",
+        "Cw_ref ref 0 {wire_ff*1f}",
+        "Cw_div div 0 {wire_ff*1f}",
+        "Cw_up up 0 {wire_ff*1f}",
+        "Cw_dn dn 0 {wire_ff*1f}",
+        "Cw_iref iref 0 {wire_ff*1f}",
+        "Vhold out 0 {vdd/2}",
+        "",
+        "* A fixed 1 ps step makes the trapezoidal ringing in the held node's current alternate from one point",
+        "* to the next, so it cancels in the integral. A 5 ps step once put 1.4 fC of error into one cycle.",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(up) v(dn) i(vhold)",
+        f"tran 1p {stop:g} 0 1p",
+        "wrdata {name}.txt v(up) v(dn) i(vhold)",
+        ".endc",
+    ]
+    return stop, body
+
+
+def simulate(folder, code):
+    """Run every deck in folder and return [(errors, columns)] in deck order."""
+    folder = Path(folder)
+
+    def one(index, errors):
+        name = f"pfd_code{code}_deck{index}"
+        stop, body = deck(errors, code)
+        text = "\n".join(body).replace("{name}", name)
+        spice.run(name, f"pfd: charge against phase error, deck {index}", text, folder=folder)
+        columns = measure.read_wrdata(folder / f"{name}.txt")
+        if columns["time"][-1] < stop - 1e-12:
+            raise spice.SimulationError(f"{name} stopped at {columns['time'][-1]:g} s")
+        return errors, columns
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(lambda item: one(*item), enumerate(groups())))
+
+
+# MEASURES
+
+def cycle_charges(time, current, errors):
+    """Charge into the held node for each phase-error cycle, scaled to one reference period, and the quiet
+    current."""
+    quiet = measure.net_charge(time, current, FIRST_EDGE + QUIET[0], FIRST_EDGE + QUIET[1]) / (QUIET[1] - QUIET[0])
+    charges = []
+    for cycle in range(1, len(errors) + 1):
+        start = FIRST_EDGE + cycle * CYCLE - CYCLE / 2
+        pulse = measure.net_charge(time, current, start, start + CYCLE) - quiet * CYCLE
+        charges.append(pulse + quiet * PERIOD)
+    return np.array(charges), quiet
+
+
+def held_current(time, current, cycle, error, quiet):
+    """Mean current over the last half of a held pulse, above the quiet current."""
+    edge = FIRST_EDGE + cycle * CYCLE
+    start, stop = (edge + HOLD / 2, edge + HOLD - 50e-12) if error > 0 else (edge - HOLD / 2, edge - 50e-12)
+    return measure.net_charge(time, current, start, stop) / (stop - start) - quiet
+
+
+def lock_point(phases, charges):
+    """Phase error at which the charge per cycle crosses zero from positive to negative, interpolated. The
+    loop settles only there, since a later divider edge must give less charge."""
+    phases = measure.edge_list(phases, "phases")
+    charges = measure.series(charges, "charges")
+    if len(phases) != len(charges) or len(phases) < 2:
+        raise measure.MeasureError(f"{len(phases)} phases and {len(charges)} charges")
+    if np.any(np.diff(phases) <= 0):
+        raise measure.MeasureError("the phases repeat")
+    index = np.flatnonzero((charges[:-1] > 0) & (charges[1:] <= 0))
+    if len(index) != 1:
+        raise measure.MeasureError(f"the charge falls through zero {len(index)} times, so the lock point is not unique")
+    k = index[0]
+    return float(phases[k] + (phases[k + 1] - phases[k]) * charges[k] / (charges[k] - charges[k + 1]))
+
+
+def slope(phases, charges, at, span=SLOPE_SPAN):
+    """Charge lost per second of phase error over at +- span, from the table read linearly."""
+    phases = measure.edge_list(phases, "phases")
+    charges = measure.series(charges, "charges")
+    if len(phases) != len(charges):
+        raise measure.MeasureError(f"{len(phases)} phases and {len(charges)} charges")
+    if at - span < phases[0] or at + span > phases[-1]:
+        raise measure.MeasureError(f"{at:g} +- {span:g} s leaves the table [{phases[0]:g}, {phases[-1]:g}]")
+    low, high = np.interp([at - span, at + span], phases, charges)
+    return float((low - high) / (2 * span))
+
+
+def dead_zone(phases, charges, icp):
+    """Span, summed over both sides, within which the charge counted from zero error has the wrong sign or
+    less than half of Icp |error|. Each side ends where this first holds for every larger error."""
+    phases = measure.edge_list(phases, "phases")
+    charges = measure.series(charges, "charges")
+    zero = np.flatnonzero(phases == 0)
+    if len(zero) != 1:
+        raise measure.MeasureError("the table has no zero phase error")
+    shortfall = -np.sign(phases) * (charges - charges[zero[0]]) - 0.5 * icp * np.abs(phases)
+    total = 0.0
+    for side in (phases < 0, phases > 0):
+        order = np.argsort(np.abs(phases[side]))
+        errors, short = np.abs(phases[side])[order], shortfall[side][order]
+        failing = np.flatnonzero(short < 0)
+        if not len(failing):
+            continue
+        last = failing[-1]
+        if last == len(errors) - 1:
+            total += errors[last]
+        else:
+            inner, outer = errors[last], errors[last + 1]
+            total += inner + (outer - inner) * short[last] / (short[last] - short[last + 1])
+    return float(total)
+
+
+# MAIN
+
+def measured(folder, code=NOMINAL_CODE):
+    """Phase errors, charges per reference cycle, quiet current, UP and DN current and longest overlap."""
+    phases, charges, overlaps, peaks = [], [], [], []
+    icp_up = icp_dn = quiet_current = None  # from the deck that holds UP and DN
+    for errors, columns in simulate(folder, code):
+        time, current = columns["time"], columns["i(vhold)"]
+        sweep = [error for error in errors if abs(error) < HOLD]
+        found, quiet = cycle_charges(time, current, errors)
+        phases += sweep
+        charges += list(found[:len(sweep)])
+        for cycle, error in enumerate(errors, start=1):
+            if error >= HOLD:
+                icp_up = -held_current(time, current, cycle, error, quiet)
+            elif error <= -HOLD:
+                icp_dn = held_current(time, current, cycle, error, quiet)
+                quiet_current = quiet
+        after = time >= FIRST_EDGE + CYCLE / 2
+        half = spice.corner_value("vdd") / 2
+        overlaps.append(measure.overlap(time[after], columns["v(up)"][after], columns["v(dn)"][after], half))
+        lowest = np.minimum(columns["v(up)"][after], columns["v(dn)"][after])
+        peaks.append(float(np.max(lowest)))
+    order = np.argsort(phases)
+    return {"phases": np.array(phases)[order], "charges": np.array(charges)[order], "quiet": quiet_current,
+            "icp_up": icp_up, "icp_dn": icp_dn, "overlap": max(overlaps), "overlap_peak": max(peaks)}
+
+
+def charge_table(folder, code=NOMINAL_CODE):
+    """(phase errors in s, t_div - t_ref; net charge per reference cycle into vctrl in C, offset included)
+    at the given trim code, from the bench's own decks run in folder."""
+    found = measured(folder, code)
+    return found["phases"], found["charges"]
+
+
+def figures(found):
+    phases, charges = found["phases"], found["charges"]
+    icp = (found["icp_up"] + found["icp_dn"]) / 2
+    if min(found["icp_up"], found["icp_dn"]) <= 0:
+        raise measure.MeasureError("a held UP or DN pulse moved the wrong charge: check the pump's polarity")
+    result = {"icp_up_ua": found["icp_up"] * 1e6, "icp_dn_ua": found["icp_dn"] * 1e6,
+              "offset_na": found["quiet"] * 1e9, "offset_ps": -found["quiet"] * PERIOD / icp / PS}
+    for phase, charge in zip(phases, charges):
+        result[f"charge_{LABELS[round(phase / PS)]}_fc"] = charge * 1e15
+
+    # MONOTONIC
+    # Runt pulses inside the dead zone couple a little charge of either sign through the switch gates, so
+    # a rise below Icp x 0.01 ps counts as flat.
+    steps = np.diff(charges)
+    result["charge_monotonic"] = int(np.all(steps <= 0.01 * icp * PS))
+    result["charge_step_max_fc"] = float(np.max(steps)) * 1e15
+
+    sweep = np.isin(np.round(phases / PS), SWEEP_PS)
+    result["dead_zone_ps"] = dead_zone(phases[sweep], charges[sweep], icp) / PS
+    lock = lock_point(phases, charges)
+    result["lock_point_ps"] = lock / PS
+    result["slope_pct"] = 100 * slope(phases, charges, lock) / icp
+    result["overlap_peak_mv"] = found["overlap_peak"] * 1e3
+    result["overlap_ps"] = found["overlap"] / PS
+    return result
+
+
+def main():
+    for name, value in figures(measured(spice.work_folder())).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"pfd bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

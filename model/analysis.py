@@ -1,0 +1,229 @@
+import re
+from math import pi, sqrt
+
+import control
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+REFERENCE_HZ = 250e6
+RATIOS = range(10, 21)
+NOMINAL_CODE = 16
+SLOPE_SPAN = 5e-12             # detector slope read over +-5 ps around the lock point
+
+
+class AnalysisError(ValueError):
+    pass
+
+
+# LOOP
+
+def open_loop(detector_gain, kvco_hz_per_v, ratio, r, c1, c2):
+    """Open-loop gain theta_div / theta_error with detector_gain in A/rad and the oscillator gain in Hz/V. Both
+    gains are negative in this loop (UP sinks, and a higher vctrl slows the ring), so their product is not."""
+    s = control.tf("s")
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    return detector_gain * impedance * 2 * pi * kvco_hz_per_v / s / ratio
+
+
+def closed_loop(gain):
+    """theta_out / (N theta_ref)."""
+    return control.feedback(gain, 1)
+
+
+def bandwidth_hz(gain, points_per_decade=200):
+    """-3 dB frequency of the closed loop, past any peaking. control.bandwidth reads its answer off a grid and
+    gives 2.056 fn for the textbook 2.058 fn, so the crossing is solved for here."""
+    closed = closed_loop(gain)
+    poles = closed.poles()
+    if not np.all(np.real(poles) < 0):
+        raise AnalysisError("the closed loop is unstable")
+    level = abs(closed(0)) / sqrt(2)
+    corners = np.abs(np.concatenate([poles, closed.zeros()]))
+    corners = corners[corners > 0]
+    decades = np.log10([corners.min() / 1e3, corners.max() * 1e3])
+    grid = np.logspace(*decades, int(points_per_decade * (decades[1] - decades[0])))
+    below = np.flatnonzero(np.abs(closed(1j * grid)) < level)
+    if len(below) == 0 or below[0] == 0:
+        raise AnalysisError("the closed loop has no -3 dB frequency")
+    start, stop = grid[below[0] - 1], grid[below[0]]
+    omega = brentq(lambda w: abs(closed(1j * w)) - level, start, stop, xtol=1e-12 * stop, rtol=1e-12)
+    return omega / (2 * pi)
+
+
+def margins(gain):
+    """(phase margin in degrees, crossover frequency in Hz) of the open loop."""
+    _, phase_margin, _, crossover = control.margin(gain)
+    if not np.isfinite(phase_margin) or not np.isfinite(crossover) or crossover <= 0:
+        raise AnalysisError("the open loop has no unity-gain crossover")
+    return float(phase_margin), float(crossover) / (2 * pi)
+
+
+def second_order_bandwidth(natural_hz, damping):
+    """-3 dB frequency of (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)."""
+    spread = 1 + 2 * damping ** 2
+    return natural_hz * sqrt(spread + sqrt(spread ** 2 + 1))
+
+
+# DETECTOR
+
+def downward_crossings(phases, charges):
+    """Phase errors where the net charge falls through zero, by linear interpolation, and every inner point of
+    exactly zero charge. Only these can hold the loop, because a net charge that falls with the phase error
+    pulls the divider back."""
+    found = []
+    for (p0, q0), (p1, q1) in zip(zip(phases, charges), zip(phases[1:], charges[1:])):
+        if q0 > 0 > q1:
+            found.append(p0 + q0 / (q0 - q1) * (p1 - p0))
+        elif q1 == 0 and p1 < phases[-1]:
+            found.append(p1)
+    return found
+
+
+def charge_slope(phases, charges, phase):
+    """dQ/d(phase error) in A over +-SLOPE_SPAN around phase, from the table by linear interpolation."""
+    if phase - SLOPE_SPAN < phases[0] or phase + SLOPE_SPAN > phases[-1]:
+        raise AnalysisError(f"the lock point {phase * 1e12:.1f} ps lies within {SLOPE_SPAN * 1e12:.0f} ps of the "
+                            "table's end")
+    upper, lower = np.interp([phase + SLOPE_SPAN, phase - SLOPE_SPAN], phases, charges)
+    return (upper - lower) / (2 * SLOPE_SPAN)
+
+
+def lock_point(phases, charges):
+    """(phase error, charge slope in A) where the detector and pump rest at lock. Where the table crosses zero
+    more than once, the shallowest crossing is kept, since the loop can rest at any of them."""
+    phases = np.asarray(phases, float)
+    charges = np.asarray(charges, float)
+    if len(phases) != len(charges) or len(phases) < 3 or np.any(np.diff(phases) <= 0):
+        raise AnalysisError("the charge table needs ascending phase errors and one charge each")
+    crossings = downward_crossings(phases, charges)
+    if not crossings:
+        raise AnalysisError("the net charge never falls through zero, so the loop has no lock point")
+    points = [(phase, charge_slope(phases, charges, phase)) for phase in crossings]
+    phase, slope = max(points, key=lambda point: (point[1], point[0]))
+    if slope >= 0:
+        raise AnalysisError(f"the net charge does not fall over +-{SLOPE_SPAN * 1e12:.0f} ps around the lock point "
+                            f"at {phase * 1e12:.1f} ps, so the loop has no gain there")
+    return phase, slope
+
+
+# OSCILLATOR
+
+def band_curve(params, band):
+    return np.asarray(params["osc_vctrl"]), np.asarray(params["osc_band"][band])
+
+
+def lock_vctrl(params, band, target):
+    """Control voltage of one band at the target frequency, on the monotone fit of the table."""
+    voltages, frequencies = band_curve(params, band)
+    curve = PchipInterpolator(voltages, frequencies)
+    if not min(frequencies) <= target <= max(frequencies):
+        raise AnalysisError(f"band {band} does not reach {target / 1e9:.3f} GHz over the table")
+    return float(brentq(lambda voltage: curve(voltage) - target, voltages[0], voltages[-1], xtol=1e-7))
+
+
+def kvco(params, band, vctrl):
+    voltages, frequencies = band_curve(params, band)
+    return float(PchipInterpolator(voltages, frequencies).derivative()(vctrl))
+
+
+# RATIOS
+
+def analyse_ratio(params, pick, lock_phase, slope):
+    """Loop figures of one ratio from the band and code that the logic picked. slope is the charge slope in A
+    at code 16; the pump scales it by its current at the picked code."""
+    ratio, band, code = pick["ratio"], pick["band"], pick["icp_code"]
+    if not 0 <= code < len(params["icp_code"]):
+        raise AnalysisError(f"ratio {ratio}: icp_code {code} is outside the table")
+    if band not in params["osc_band"]:
+        raise AnalysisError(f"ratio {ratio}: band {band} is not in the table")
+    target = ratio * REFERENCE_HZ
+    vctrl = lock_vctrl(params, band, target)
+    oscillator_gain = kvco(params, band, vctrl)
+    icp = params["icp_code"][code]
+    scaled_slope = slope * icp / params["icp_code"][NOMINAL_CODE]
+    r, c1, c2 = params["filter"]
+    gain = open_loop(scaled_slope / (2 * pi), oscillator_gain, ratio, r, c1, c2)
+    if scaled_slope * oscillator_gain <= 0:
+        raise AnalysisError(f"ratio {ratio}: detector and oscillator gains of one sign give positive feedback")
+    phase_margin, crossover = margins(gain)
+    return {
+        "ratio": ratio,
+        "band": band,
+        "icp_code": code,
+        "vctrl": vctrl,
+        "kvco": oscillator_gain,
+        "icp": icp,
+        "detector_slope": scaled_slope,
+        "lock_phase": lock_phase,
+        "crossover": crossover,
+        "bandwidth": bandwidth_hz(gain),
+        "phase_margin": phase_margin,
+    }
+
+
+def worst(rows, key, lowest=True):
+    """The row with the lowest (or highest) value of key; equal values go to the lower ratio, so the answer
+    does not depend on the order of rows."""
+    if not rows:
+        raise AnalysisError("no rows to judge")
+    sign = 1 if lowest else -1
+    return min(rows, key=lambda row: (sign * row[key], row["ratio"]))
+
+
+# LOGIC BENCH OUTPUT
+
+FIELD = re.compile(r"(\w+)=(\S+)")
+SWEEP_FIELDS = {"ratio": int, "band": int, "icp_code": int, "tap": int, "fail": int, "lock_us": float,
+                "search_us": float, "vctrl": float}
+RELOCK_FIELDS = {"direction": str, "lock_us": float, "search_us": float, "settle_us": float, "fail": int}
+
+
+class SweepError(ValueError):
+    pass
+
+
+def fields_of(line, kinds):
+    found = dict(FIELD.findall(line))
+    if set(found) != set(kinds):
+        raise SweepError(f"{line!r}: fields {sorted(found)} where {sorted(kinds)} are expected")
+    try:
+        return {name: kind(found[name]) for name, kind in kinds.items()}
+    except ValueError:
+        raise SweepError(f"{line!r}: a field is not a number") from None
+
+
+def parse_sweep(text):
+    """{"picks": {ratio: fields}, "relock": {"up": fields, "down": fields}} from the logic bench's sweep. Any
+    error line, a missing or repeated ratio or direction, or a line of another form fails."""
+    picks, relock = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "error":
+            raise SweepError(f"the logic bench printed {line.strip()!r}")
+        if words[0] == "sweep":
+            fields = fields_of(line, SWEEP_FIELDS)
+            if fields["ratio"] in picks:
+                raise SweepError(f"ratio {fields['ratio']} printed twice")
+            picks[fields["ratio"]] = fields
+        elif words[0] == "relock":
+            fields = fields_of(line, RELOCK_FIELDS)
+            if fields["direction"] not in ("up", "down") or fields["direction"] in relock:
+                raise SweepError(f"{line.strip()!r}: unknown or repeated direction")
+            relock[fields["direction"]] = fields
+    missing = sorted(set(RATIOS) - set(picks))
+    if missing:
+        raise SweepError(f"no sweep line for ratios {missing}")
+    extra = sorted(set(picks) - set(RATIOS))
+    if extra:
+        raise SweepError(f"sweep lines for ratios {extra} outside {RATIOS.start} to {RATIOS.stop - 1}")
+    if set(relock) != {"up", "down"}:
+        raise SweepError(f"relock lines for {sorted(relock)} where up and down are expected")
+    return {"picks": picks, "relock": relock}
+
+
+def relock_us(fields):
+    """The relock figure: the later of the lock flag and the output's settling."""
+    return max(fields["lock_us"], fields["settle_us"])

@@ -1,0 +1,349 @@
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from benches import filter as filter_bench
+from benches import pfd as pfd_bench
+from benches import pump as pump_bench
+from model import analysis, oscillator, params as parameter_file, spice
+
+REFERENCE_HZ = 250e6
+LOW_HZ, HIGH_HZ = 2.5e9, 5.0e9
+BANDS = range(1, 9)
+OSC_POINTS = 9
+NOMINAL_CODE = 16
+CODES = 32
+JOBS = 3                        # ngspice runs side by side, each of one deck at a time
+SUPPLY_STEP = 0.02              # ring supply moved by +-2% for its sensitivity
+FILTER_NOMINAL = (3.3e3, 30e-12, 1.9e-12)
+LOGIC_BENCH = spice.ROOT / "build" / "logic" / "Vtb_isslo"
+PARAMS_NAME = "params_{corner}.txt"
+
+
+class CalibrationError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+# OSCILLATOR
+# Band 8 and the bands that hold 2.5 and 5.0 GHz are measured at every point of the table. The other bands
+# that could reach 2.5 GHz are measured at the window's ends and middle, which fixes their ranges and so the
+# band that the logic keeps, and take band 8's shape in between. A band whose top, scaled from band 8 by slice
+# count, lies below REACH x 2.5 GHz cannot hold any ratio, so it is scaled from band 8 and not simulated: at
+# 5 ps steps band 1 alone costs more than band 8 in full.
+
+REACH = 0.8
+
+
+def window_points(low, high):
+    return [round(float(value), 4) for value in np.linspace(low, high, OSC_POINTS)]
+
+
+def scaled_ranges(rows):
+    """Every band's range from band 8's in proportion to its slice count, as the logic's first count predicts."""
+    fmin, fmax = oscillator.band_range(rows, 8)
+    return {band: (fmin * band / 8, fmax * band / 8) for band in BANDS}
+
+
+def measured_ranges(rows):
+    return {band: oscillator.band_range(rows, band) for band in sorted({row["band"] for row in rows})}
+
+
+def fill_band(rows, band, voltages):
+    """Rows of one band measured at a few of the voltages, with band 8's shape between each pair of them."""
+    v8, f8 = oscillator.band_curve(rows, 8)
+    shape = np.interp(voltages, v8, f8)
+    anchors = {row["vctrl"]: row["frequency"] for row in rows if row["band"] == band}
+    known = [index for index, voltage in enumerate(voltages) if voltage in anchors]
+    frequencies = []
+    for index, voltage in enumerate(voltages):
+        right = min(max(1, np.searchsorted(known, index)), len(known) - 1)
+        a, b = known[right - 1], known[right]
+        share = (shape[index] - shape[a]) / (shape[b] - shape[a])
+        frequencies.append(anchors[voltages[a]] + (anchors[voltages[b]] - anchors[voltages[a]]) * share)
+    return [{"band": band, "vctrl": voltage, "frequency": float(frequency), "measured": voltage in anchors}
+            for voltage, frequency in zip(voltages, frequencies)]
+
+
+def scale_band(rows, band):
+    """Rows of one band from band 8's in proportion to its slice count."""
+    return [{"band": band, "vctrl": row["vctrl"], "frequency": row["frequency"] * band / 8, "measured": False}
+            for row in sorted(rows, key=lambda row: row["vctrl"]) if row["band"] == 8]
+
+
+def run_band(band, points, name, quick=True):
+    rows = oscillator.sweep({band: points}, name=name, jobs=1, quick=quick)
+    log(f"band {band}: {len(points)} points measured ({name}_b{band}*.log)")
+    return rows
+
+
+def plan_bands(rows):
+    """(bands to measure in full, at the ends, not at all) from band 8's rows."""
+    predicted = scaled_ranges(rows)
+    full = {8} | {oscillator.best_band(predicted, target)[0] for target in (LOW_HZ, HIGH_HZ)}
+    far = {band for band in BANDS if predicted[band][1] < REACH * LOW_HZ} - full
+    return sorted(full), sorted(set(BANDS) - full - far), sorted(far)
+
+
+def submit_bands(pool, voltages, plan):
+    full, ends, _ = plan
+    jobs = [pool.submit(run_band, band, voltages, "osc") for band in full if band != 8]
+    return jobs + [pool.submit(run_band, band, end_points(voltages), "osc_ends", False) for band in ends]
+
+
+def end_points(voltages):
+    """The window's ends and its middle. Each point's period estimate lasts ten periods of the point before,
+    which sees too few edges when the next point runs over 2.5 times slower, as band 3 does across the whole
+    window at ss_hot; the middle point halves the step. Quick settling chains a guess that runs short there,
+    so these points settle in full."""
+    return [voltages[0], voltages[len(voltages) // 2], voltages[-1]]
+
+
+def collect_bands(pool, voltages, rows, plan, jobs):
+    """(rows of every band at every point, bands measured in full, bands scaled from band 8)."""
+    full, _, far = plan
+    full = set(full)
+    for job in jobs:
+        rows += job.result()
+
+    # A band whose measured range differs from the prediction gets its inner points now.
+    chosen = {oscillator.best_band(measured_ranges(rows), target)[0] for target in (LOW_HZ, HIGH_HZ)}
+    for band in sorted(chosen - full):
+        log(f"band {band} holds an end of the range against the prediction from band 8")
+        inner = [voltage for voltage in voltages if voltage not in end_points(voltages)]
+        rows += pool.submit(run_band, band, inner, "osc_inner").result()
+        full.add(band)
+
+    table = []
+    for band in BANDS:
+        if band in full:
+            table += [{**row, "measured": True} for row in sorted(rows, key=lambda row: row["vctrl"])
+                      if row["band"] == band]
+        elif band in far:
+            table += scale_band(rows, band)
+        else:
+            table += fill_band(rows, band, voltages)
+    return table, sorted(full), far
+
+
+def supply_sensitivity(band, vctrl):
+    """(df/f)/(dV/V) of the ring at one band and control voltage, from vdd_osc moved by +-SUPPLY_STEP."""
+    vdd = spice.corner_value("vdd")
+    folder = spice.work_folder()
+    vctrl = round(vctrl, 4)
+    frequencies = []
+    for sign, label in ((1, "high"), (-1, "low")):
+        name = f"osc_supply_{label}"
+        deck = oscillator.deck(name, band, [vctrl], oscillator.DEFAULT_LOAD, oscillator.SETTLE_CYCLES,
+                               oscillator.MEASURE_CYCLES)
+        supply = "Vosc vdd_osc 0 {vdd}"
+        if supply not in deck:
+            raise CalibrationError("the oscillator deck has no ring supply line to move")
+        deck = deck.replace(supply, f"Vosc vdd_osc 0 {{vdd*{1 + sign * SUPPLY_STEP}}}")
+        spice.run(name, f"oscillator: band {band} at vctrl {vctrl:.4f} V, ring supply {label}", deck)
+        row = oscillator.measure_point(folder / oscillator.point_file(name, vctrl), band, vctrl, vdd,
+                                       oscillator.SETTLE_CYCLES, oscillator.MEASURE_CYCLES)
+        frequencies.append(row["frequency"])
+    high, low = frequencies
+    return relative_sensitivity(low, high, SUPPLY_STEP), (low, high)
+
+
+def relative_sensitivity(low, high, step):
+    """(df/f)/(dV/V) from the frequencies at supplies (1 - step) and (1 + step) times nominal."""
+    return (high - low) / ((high + low) / 2) / (2 * step)
+
+
+# PUMP
+# The trim is a current DAC whose step varies by under 1% over the codes, so every fourth code is measured and
+# the codes between are interpolated: a deck of all 32 codes costs over three times as long.
+
+MEASURED_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+
+
+def pump_currents():
+    """Icp in A at every code, at mid-rail, from the pump bench's deck at MEASURED_CODES."""
+    found = pump_bench.icp_table(spice.work_folder(), list(MEASURED_CODES))
+    measured = [float(found[code]) for code in MEASURED_CODES]
+    return list(np.interp(range(CODES), MEASURED_CODES, measured))
+
+
+# The pump bench measures its current over the window at codes 16 and 31 only.
+WINDOW_FIGURES = {NOMINAL_CODE: "window_current_min_pct", 31: "window_current_min_code31_pct"}
+
+
+def window_currents(codes):
+    """{code: least UP or DN current over the window as a share of mid-rail, or None where the pump bench does
+    not measure it}."""
+    found = {code: None for code in codes}
+    if set(codes) & set(WINDOW_FIGURES):
+        figures = pump_bench.window()
+        found.update({code: figures[WINDOW_FIGURES[code]] for code in codes if code in WINDOW_FIGURES})
+    return found
+
+
+# DETECTOR
+
+def detector_charge(code=NOMINAL_CODE):
+    """(phase errors, net charge per reference cycle) at one code, from the pfd bench's decks. They run one at a
+    time here, because the calibration keeps its own JOBS runs going."""
+    pfd_bench.JOBS = 1
+    phases, charges = pfd_bench.charge_table(spice.work_folder(), code=code)
+    return [float(phase) for phase in phases], [float(charge) for charge in charges]
+
+
+# FILTER
+
+def filter_values():
+    """R, C1 and C2 at this corner: the ideal passives scaled by rscale and cscale."""
+    r, c1, c2 = FILTER_NOMINAL
+    rscale, cscale = spice.corner_value("rscale"), spice.corner_value("cscale")
+    return r * rscale, c1 * cscale, c2 * cscale
+
+
+def filter_taps():
+    """(fast, slow, close) preset voltages from the filter bench's deck."""
+    found = filter_bench.tap_voltages(spice.work_folder())
+    return tuple(float(found[tap]) for tap in ("fast", "slow", "close"))
+
+
+# LOGIC BENCH
+
+def run_logic(params_file):
+    """The logic bench's sweep on a parameter file, parsed. Its whole output goes to sweep.log beside the file."""
+    if not LOGIC_BENCH.is_file():
+        raise CalibrationError(f"{LOGIC_BENCH} is missing: run make logic")
+    done = subprocess.run([str(LOGIC_BENCH), f"+params={params_file}", "+case=sweep"], cwd=params_file.parent,
+                          capture_output=True, text=True)
+    (params_file.parent / "sweep.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CalibrationError(f"the logic bench exited with {done.returncode} (see sweep.log)")
+    try:
+        return analysis.parse_sweep(done.stdout)
+    except analysis.SweepError as error:
+        raise CalibrationError(f"logic bench: {error}") from None
+
+
+# CALIBRATION
+
+def run_folder():
+    folder = spice.work_folder().resolve()
+    try:
+        return folder.relative_to(spice.ROOT)
+    except ValueError:
+        return folder
+
+
+def measure_blocks():
+    """Every block at this corner: (params, oscillator table, notes on how each block was measured)."""
+    corner = spice.corner() or "unnamed"
+    vdd = spice.corner_value("vdd")
+    low, high = oscillator.window(name="control_window")
+    log(f"corner {corner}, window {low:.3f} to {high:.3f} V")
+    voltages = window_points(low, high)
+    with ThreadPoolExecutor(JOBS) as pool:
+        # The detector run is the longest, so it starts first.
+        charge = pool.submit(detector_charge)
+        band8 = pool.submit(run_band, 8, voltages, "osc").result()
+        plan = plan_bands(band8)
+        jobs = submit_bands(pool, voltages, plan)
+        taps = pool.submit(filter_taps)
+        currents = pool.submit(pump_currents)
+        table, full, far = collect_bands(pool, voltages, band8, plan, jobs)
+        ranges = {band: oscillator.band_range(table, band) for band in BANDS}
+        band_5g, _ = oscillator.best_band(ranges, HIGH_HZ)
+        vctrl_5g = oscillator.vctrl_for(table, band_5g, HIGH_HZ)
+        sensitivity, supply_frequencies = pool.submit(supply_sensitivity, band_5g, vctrl_5g).result()
+        phases, charges = charge.result()
+        tap_voltages = taps.result()
+        icp = currents.result()
+
+    params = {
+        "corner": corner,
+        "vdd": vdd,
+        "window": (low, high),
+        "taps": tap_voltages,
+        "osc_vctrl": voltages,
+        "osc_band": {band: [row["frequency"] for row in sorted(table, key=lambda row: row["vctrl"])
+                            if row["band"] == band] for band in BANDS},
+        "osc_supply_sens": sensitivity,
+        "icp_code": icp,
+        "pfd_phase": phases,
+        "pfd_charge": charges,
+        "filter": filter_values(),
+    }
+    notes = {
+        "full_bands": full,
+        "scaled_bands": far,
+        "supply": (band_5g, vctrl_5g, supply_frequencies),
+        "sources": {"detector": "benches/pfd.py charge_table", "filter taps": "benches/filter.py tap_voltages",
+                    "pump": f"benches/pump.py icp_table at codes {' '.join(map(str, MEASURED_CODES))}, linear "
+                            "between"},
+    }
+    return params, table, notes
+
+
+def write_params(params, notes):
+    folder = spice.work_folder()
+    path = folder / PARAMS_NAME.format(corner=params["corner"])
+    band, vctrl, _ = notes["supply"]
+    ends = [band for band in BANDS if band not in notes["full_bands"] + notes["scaled_bands"]]
+    comments = [
+        f"model/loop.py model at corner {params['corner']}, run {run_folder()}",
+        "transistor blocks from the signed-off netlist; ideal R, C1 and C2 scaled by rscale and cscale",
+        f"bands {' '.join(map(str, notes['full_bands']))} measured at every point; bands "
+        f"{' '.join(map(str, ends))} at the window's ends and middle with band 8's shape between; bands "
+        f"{' '.join(map(str, notes['scaled_bands'])) or 'none'} scaled from band 8 by slice count, since they "
+        f"reach under {REACH * LOW_HZ / 1e9:.1f} GHz",
+        f"supply sensitivity of band {band} at {vctrl:.4f} V, vdd_osc +-{100 * SUPPLY_STEP:.0f}%",
+        *[f"{block}: {source}" for block, source in notes["sources"].items()],
+    ]
+    return parameter_file.write(path, params, comments)
+
+
+def summarise(params, notes, path):
+    log(f"parameter file {path.name}")
+    for band in BANDS:
+        frequencies = params["osc_band"][band]
+        if band in notes["full_bands"]:
+            kind = "measured"
+        elif band in notes["scaled_bands"]:
+            kind = "scaled from band 8 by slice count"
+        else:
+            kind = "ends and middle measured, band 8's shape"
+        log(f"band {band}: {min(frequencies) / 1e9:.3f} to {max(frequencies) / 1e9:.3f} GHz ({kind})")
+    band, vctrl, (low, high) = notes["supply"]
+    log(f"ring supply sensitivity {params['osc_supply_sens']:.3f} (band {band} at {vctrl:.4f} V: "
+        f"{low / 1e9:.4f} and {high / 1e9:.4f} GHz)")
+    log("pump current at codes 0, 16 and 31: " + ", ".join(f"{params['icp_code'][code] * 1e6:.2f}"
+                                                           for code in (0, NOMINAL_CODE, CODES - 1)) + " uA")
+    log("taps: " + ", ".join(f"{value:.4f}" for value in params["taps"]) + " V (fast, slow, close)")
+    log("net charge per cycle, fC: " + ", ".join(f"{phase * 1e12:g} ps {charge * 1e15:.3f}" for phase, charge in
+                                                 zip(params["pfd_phase"], params["pfd_charge"])))
+
+
+def calibrate(ratios=(20,)):
+    """Measure every block at this corner in $SIGNOFF_DIR, write the parameter file there, run the logic bench's
+    sweep on it and return
+      params       the parameter file as a dict (model/params.py)
+      params_file  its path
+      picks        {ratio: {"band", "icp_code", "tap", "vctrl"}} for the ratios asked for, as the logic picked
+      table        oscillator rows (band, vctrl, frequency, measured) of every band at every table point
+      window       (low, high) control window in V
+      sweep        the logic bench's whole sweep (analysis.parse_sweep)
+      notes        which bands were measured in full and where each block's figures came from"""
+    params, table, notes = measure_blocks()
+    path = write_params(params, notes)
+    summarise(params, notes, path)
+    sweep = run_logic(path)
+    picks = {}
+    for ratio in ratios:
+        if ratio not in sweep["picks"]:
+            raise CalibrationError(f"the sweep has no ratio {ratio}")
+        line = sweep["picks"][ratio]
+        picks[ratio] = {key: line[key] for key in ("band", "icp_code", "tap", "vctrl")}
+    return {"params": params, "params_file": path, "picks": picks, "table": table, "window": params["window"],
+            "sweep": sweep, "notes": notes}

@@ -1,0 +1,481 @@
+// Start-up, calibration and relock sequence of the loop.
+module isslo_sequencer (
+  input  logic        clk_ref,
+  input  logic        rst_n,
+  input  logic        restart_n,   // low from a loss of reference until two edges after it returns
+
+  // REGISTERS
+  input  logic        enable,
+  input  logic [4:0]  ratio_setting,
+  input  logic        ratio_write,
+  input  logic [4:0]  nominal_code,
+  input  logic [4:0]  base,
+  input  logic [4:0]  nominal_ratio,
+  input  logic [15:0] nominal_gain,
+  input  logic [9:0]  span,
+  input  logic [7:0]  close_position,
+  input  logic        curve,
+  input  logic [7:0]  slow_fraction,
+  input  logic [3:0]  settle,
+  input  logic [4:0]  hold,
+  input  logic [15:0] timeout,
+
+  // WINDOWS
+  output logic        window_run,
+  input  logic        window_ending,
+  input  logic        window_done,
+  input  logic [7:0]  window_count,
+  output logic        lock_clear,
+  input  logic        window_locked,
+  input  logic        window_lost,
+
+  // LOOP
+  output logic [3:0]  band,
+  output logic [4:0]  ratio,
+  output logic [4:0]  icp_code,
+  output logic        pump_en,
+  output logic        preset_en,
+  output logic [1:0]  preset_sel,
+  output logic [1:0]  hold_sel,
+  output logic        clk_en,
+  output logic        lock,
+  output logic        fail,
+
+  // STATUS
+  output logic [3:0]  state_code,
+  output logic [7:0]  last_count,
+  output logic        cause_slow,
+  output logic        cause_zero,
+  output logic        cause_timeout,
+  output logic        cause_range,
+  output logic [7:0]  kept_fast,
+  output logic [7:0]  kept_slow,
+  output logic [7:0]  band8_count
+);
+
+  typedef enum logic [3:0] {
+    StateIdle    = 4'd0,
+    StateStop    = 4'd1,
+    StateSettle  = 4'd2,
+    StateCount   = 4'd3,
+    StateClose   = 4'd4,
+    StateAcquire = 4'd5,
+    StateLocked  = 4'd6,
+    StateFail    = 4'd7
+  } state_t;
+
+  typedef enum logic [2:0] {
+    StepBand8,
+    StepFast,
+    StepSlow,
+    StepOtherFast,
+    StepOtherSlow
+  } step_t;
+
+  localparam logic [1:0] TapFast = 2'd0;
+  localparam logic [1:0] TapSlow = 2'd1;
+
+  // A window opens half a cycle into the count state on samples two cycles old, so with a wait of
+  // settle + 1 it starts settle + 0.5 cycles after the step.
+  localparam logic [4:0] SettleExtra = 5'd1;
+
+  state_t      state;
+  step_t       step;
+  logic [4:0]  timer;
+  logic [15:0] fail_timer;
+  logic        written;
+  logic        closing_first;
+  logic        step_pending;
+  logic        switched;
+  logic        trim_start;
+  logic        trim_busy;
+  logic        pump_request;
+  logic        clock_request;
+  logic        lock_request;
+
+  // Band measured first (a) and its neighbour (b)
+  logic [3:0] band_a;
+  logic [7:0] fast_a;
+  logic [7:0] slow_a;
+  logic [7:0] fast_b;
+  logic [7:0] slow_b;
+
+  // TARGET
+  logic [5:0] target;
+  logic       ratio_valid;
+  logic       in_band;
+
+  assign target      = {ratio_setting, 1'b0};
+  assign ratio_valid = ratio_setting >= 5'd10 && ratio_setting <= 5'd20;
+  assign in_band     = ratio_valid && 8'(target) > kept_slow && 8'(target) < kept_fast;
+
+  // BAND SEARCH
+  logic [7:0] slow_now;
+  logic [7:0] other_slow_now;
+  logic [3:0] predicted;
+  logic       step_up;
+  logic       step_down;
+  logic       other_better;
+
+  assign slow_now       = step == StepSlow ? window_count : slow_a;
+  assign other_slow_now = step == StepOtherSlow ? window_count : slow_b;
+
+  isslo_band_search u_band_search (
+    .target       (target),
+    .band8        (window_count),
+    .slow_fraction(slow_fraction),
+    .band         (band_a),
+    .fast         (fast_a),
+    .slow         (slow_now),
+    .other_fast   (fast_b),
+    .other_slow   (other_slow_now),
+    .predicted    (predicted),
+    .step_up      (step_up),
+    .step_down    (step_down),
+    .other_better (other_better)
+  );
+
+  // CLOSING TAP
+  // C1 is charged during the last count, before that count is known, so the tap it is charged to is
+  // estimated from the fast-end count and the expected tuning ratio. Closing waits for the hold time only
+  // when the final choice differs.
+  logic [7:0] estimate_fast;
+  logic [7:0] estimate_slow;
+  logic [1:0] estimate_tap;
+  logic [1:0] closing_tap;
+
+  assign estimate_fast = step == StepSlow ? band8_count : window_count;
+  assign estimate_slow = 8'(16'(estimate_fast * slow_fraction) >> 8);
+
+  isslo_tap_select u_estimate_tap (
+    .target(target),
+    .fast  (estimate_fast),
+    .slow  (estimate_slow),
+    .close (close_position),
+    .curve (curve),
+    .tap   (estimate_tap)
+  );
+
+  isslo_tap_select u_closing_tap (
+    .target(target),
+    .fast  (kept_fast),
+    .slow  (kept_slow),
+    .close (close_position),
+    .curve (curve),
+    .tap   (closing_tap)
+  );
+
+  // PUMP TRIM
+  isslo_pump_trim u_pump_trim (
+    .clk_ref      (clk_ref),
+    .rst_n        (rst_n),
+    .start        (trim_start),
+    .ratio        (ratio_setting),
+    .target       (target),
+    .fast         (kept_fast),
+    .slow         (kept_slow),
+    .curve        (curve),
+    .nominal_code (nominal_code),
+    .base         (base),
+    .nominal_ratio(nominal_ratio),
+    .nominal_gain (nominal_gain),
+    .span         (span),
+    .code         (icp_code),
+    .busy         (trim_busy)
+  );
+
+  // SEQUENCE
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= StateIdle;
+      step          <= StepBand8;
+      timer         <= '0;
+      fail_timer    <= '0;
+      written       <= 1'b0;
+      closing_first <= 1'b0;
+      step_pending  <= 1'b0;
+      switched      <= 1'b0;
+      trim_start    <= 1'b0;
+      band          <= 4'd8;
+      ratio         <= 5'd8;
+      pump_request  <= 1'b0;
+      preset_en     <= 1'b0;
+      preset_sel    <= TapFast;
+      hold_sel      <= TapFast;
+      clock_request <= 1'b0;
+      lock_request  <= 1'b0;
+      fail          <= 1'b0;
+      cause_slow    <= 1'b0;
+      cause_zero    <= 1'b0;
+      cause_timeout <= 1'b0;
+      cause_range   <= 1'b0;
+      last_count    <= '0;
+      band_a        <= 4'd8;
+      fast_a        <= '0;
+      slow_a        <= '0;
+      fast_b        <= '0;
+      slow_b        <= '0;
+      kept_fast     <= '0;
+      kept_slow     <= '0;
+      band8_count   <= '0;
+    end else begin
+      // The ratio register takes the new value on the edge that ends the write, so it is read one cycle on.
+      written       <= ratio_write;
+      trim_start    <= 1'b0;
+      closing_first <= 1'b0;
+      step_pending  <= 1'b0;
+      if (window_done) last_count <= window_count;
+
+      case (state)
+        StateIdle: ;
+
+        // Output stopped one cycle before the loop moves
+        StateStop: begin
+          if (!ratio_valid) begin
+            fail          <= 1'b1;
+            cause_range   <= 1'b1;
+            state         <= StateFail;
+            pump_request  <= 1'b0;
+            preset_en     <= 1'b1;
+            preset_sel    <= TapSlow;
+            hold_sel      <= TapSlow;
+            clock_request <= 1'b0;
+            lock_request  <= 1'b0;
+          end else begin
+            pump_request <= 1'b0;
+            band         <= 4'd8;
+            ratio        <= 5'd8;
+            preset_en    <= 1'b1;
+            preset_sel   <= TapFast;
+            hold_sel     <= TapFast;
+            step         <= StepBand8;
+            timer        <= 5'(settle) + SettleExtra;
+            state        <= StateSettle;
+          end
+        end
+
+        StateSettle: begin
+          if (timer == 5'd0) state <= StateCount;
+          else timer <= timer - 1'b1;
+        end
+
+        // After a fast-end count the slow-end tap follows whatever the count, so the tap steps as soon as the
+        // last sample is taken and the wait after the count is shortened by the three cycles gained.
+        StateCount: begin
+          if (window_ending && (step == StepFast || step == StepOtherFast)) begin
+            preset_sel <= TapSlow;
+            switched   <= 1'b1;
+          end
+
+          if (window_done) begin
+            switched <= 1'b0;
+            timer    <= switched ? (settle > 4'd2 ? 5'(settle - 4'd2) : 5'd0) : 5'(settle) + SettleExtra;
+            state    <= StateSettle;
+
+            if (window_count == 8'd0) begin
+              fail          <= 1'b1;
+              cause_zero    <= 1'b1;
+              state         <= StateFail;
+              pump_request  <= 1'b0;
+              preset_en     <= 1'b1;
+              preset_sel    <= TapSlow;
+              hold_sel      <= TapSlow;
+              clock_request <= 1'b0;
+              lock_request  <= 1'b0;
+            end else begin
+              case (step)
+                StepBand8: begin
+                  band8_count <= window_count;
+                  if (window_count <= 8'(target)) begin
+                    fail          <= 1'b1;
+                    cause_slow    <= 1'b1;
+                    state         <= StateFail;
+                    pump_request  <= 1'b0;
+                    preset_en     <= 1'b1;
+                    preset_sel    <= TapSlow;
+                    hold_sel      <= TapSlow;
+                    clock_request <= 1'b0;
+                    lock_request  <= 1'b0;
+                  end else if (predicted == 4'd8) begin
+                    // Band 8 at the fast end is already counted
+                    band_a     <= 4'd8;
+                    fast_a     <= window_count;
+                    preset_sel <= TapSlow;
+                    hold_sel   <= estimate_tap;
+                    step       <= StepSlow;
+                  end else begin
+                    band_a <= predicted;
+                    band   <= predicted;
+                    step   <= StepFast;
+                  end
+                end
+
+                StepFast: begin
+                  fast_a     <= window_count;
+                  preset_sel <= TapSlow;
+                  hold_sel   <= estimate_tap;
+                  step       <= StepSlow;
+                end
+
+                StepSlow: begin
+                  slow_a <= window_count;
+                  if (step_up || step_down) begin
+                    band       <= step_up ? band_a + 4'd1 : band_a - 4'd1;
+                    preset_sel <= TapFast;
+                    if (step_up && band_a == 4'd7) begin
+                      fast_b     <= band8_count;
+                      preset_sel <= TapSlow;
+                      hold_sel   <= estimate_tap;
+                      step       <= StepOtherSlow;
+                    end else begin
+                      step <= StepOtherFast;
+                    end
+                  end else begin
+                    kept_fast     <= fast_a;
+                    kept_slow     <= window_count;
+                    closing_first <= 1'b1;
+                    state         <= StateClose;
+                  end
+                end
+
+                StepOtherFast: begin
+                  fast_b     <= window_count;
+                  preset_sel <= TapSlow;
+                  hold_sel   <= estimate_tap;
+                  step       <= StepOtherSlow;
+                end
+
+                default: begin
+                  slow_b <= window_count;
+                  if (other_better) begin
+                    kept_fast <= fast_b;
+                    kept_slow <= window_count;
+                  end else begin
+                    band      <= band_a;
+                    kept_fast <= fast_a;
+                    kept_slow <= slow_a;
+                  end
+                  closing_first <= 1'b1;
+                  state         <= StateClose;
+                end
+              endcase
+            end
+          end
+        end
+
+        StateClose: begin
+          if (closing_first) begin
+            ratio      <= ratio_setting;
+            preset_sel <= closing_tap;
+            hold_sel   <= closing_tap;
+            timer      <= closing_tap == hold_sel ? 5'(settle) : hold;
+            trim_start <= 1'b1;
+          end else if (timer != 5'd0) begin
+            timer <= timer - 1'b1;
+          end else if (!trim_busy && !trim_start) begin
+            preset_en    <= 1'b0;
+            pump_request <= 1'b1;
+            fail_timer   <= '0;
+            state        <= StateAcquire;
+          end
+        end
+
+        StateAcquire: begin
+          fail_timer <= fail_timer + 1'b1;
+          if (step_pending) begin
+            ratio      <= ratio_setting;
+            trim_start <= 1'b1;
+          end else if (window_locked) begin
+            lock_request  <= 1'b1;
+            clock_request <= 1'b1;
+            state         <= StateLocked;
+          end else if (fail_timer >= timeout) begin
+            fail          <= 1'b1;
+            cause_timeout <= 1'b1;
+            state         <= StateFail;
+            pump_request  <= 1'b0;
+            preset_en     <= 1'b1;
+            preset_sel    <= TapSlow;
+            hold_sel      <= TapSlow;
+            clock_request <= 1'b0;
+            lock_request  <= 1'b0;
+          end
+        end
+
+        StateLocked: begin
+          if (window_lost) begin
+            lock_request  <= 1'b0;
+            clock_request <= 1'b0;
+            pump_request  <= 1'b0;
+            state         <= StateStop;
+          end
+        end
+
+        // Left preset at the slow-end tap with the pump and output off until the next write
+        StateFail: ;
+
+        default: state <= StateIdle;
+      endcase
+
+      // CONTROL WRITES
+      // A write that keeps the target inside the counted range of the band in use moves the divider with the
+      // loop closed, a cycle after the output stops when the rate rises, since the step overshoots.
+      if (!enable) begin
+        state         <= StateIdle;
+        band          <= 4'd8;
+        ratio         <= 5'd8;
+        pump_request  <= 1'b0;
+        preset_en     <= 1'b0;
+        preset_sel    <= TapFast;
+        hold_sel      <= TapFast;
+        clock_request <= 1'b0;
+        lock_request  <= 1'b0;
+        fail          <= 1'b0;
+        cause_slow    <= 1'b0;
+        cause_zero    <= 1'b0;
+        cause_timeout <= 1'b0;
+        cause_range   <= 1'b0;
+      end else if (!restart_n) begin
+        state         <= StateIdle;
+        pump_request  <= 1'b0;
+        clock_request <= 1'b0;
+        lock_request  <= 1'b0;
+        fail          <= 1'b0;
+        cause_slow    <= 1'b0;
+        cause_zero    <= 1'b0;
+        cause_timeout <= 1'b0;
+        cause_range   <= 1'b0;
+      end else if (state == StateIdle || written) begin
+        if (written && (state == StateAcquire || state == StateLocked) && in_band) begin
+          lock_request <= 1'b0;
+          fail_timer   <= '0;
+          step_pending <= 1'b1;
+          state        <= StateAcquire;
+          if (ratio_setting > ratio) clock_request <= 1'b0;
+        end else begin
+          pump_request  <= 1'b0;
+          clock_request <= 1'b0;
+          lock_request  <= 1'b0;
+          fail          <= 1'b0;
+          cause_slow    <= 1'b0;
+          cause_zero    <= 1'b0;
+          cause_timeout <= 1'b0;
+          cause_range   <= 1'b0;
+          state         <= StateStop;
+        end
+      end
+    end
+  end
+
+  // OUTPUTS
+  // A lost reference drops these at once and leaves band, ratio and taps where they were, so the output is
+  // stopped before anything else moves.
+  assign pump_en    = pump_request && restart_n;
+  assign clk_en     = clock_request && restart_n;
+  assign lock       = lock_request && restart_n;
+  assign window_run = state == StateCount || state == StateAcquire || state == StateLocked;
+  assign lock_clear = !(state == StateAcquire || state == StateLocked) || (written && in_band)
+                      || step_pending;
+  assign state_code = state;
+
+endmodule

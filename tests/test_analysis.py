@@ -1,0 +1,355 @@
+from math import atan, degrees, pi, sqrt
+
+import control
+import pytest
+
+from model import analysis, calibration
+
+NOMINAL = {"r": 3.3e3, "c1": 30e-12, "c2": 1.9e-12}
+ICP = 20e-6
+KVCO = -12e9
+
+
+def second_order(natural_hz, damping, scale=1.0):
+    """Open loop wn^2 (1 + 2 zeta s / wn) / s^2, times scale."""
+    s = control.tf("s")
+    wn = 2 * pi * natural_hz
+    return scale * wn ** 2 * (1 + 2 * damping * s / wn) / s ** 2
+
+
+def nominal(scale=1.0, ratio=20):
+    # UP sinks, so the detector gain is negative like the oscillator gain.
+    return analysis.open_loop(-scale * ICP / (2 * pi), KVCO, ratio, **NOMINAL)
+
+
+# BANDWIDTH
+
+def test_second_order_bandwidth_is_2_058_fn():
+    assert analysis.bandwidth_hz(second_order(1e6, 1 / sqrt(2))) == pytest.approx(2.058e6, rel=1e-3)
+    assert analysis.second_order_bandwidth(1e6, 1 / sqrt(2)) == pytest.approx(2.058e6, rel=1e-3)
+
+
+def test_doubled_gain_raises_natural_frequency_and_damping_by_root_two():
+    # wn and zeta both grow by sqrt(2): zeta 0.707 becomes 1.
+    doubled = analysis.bandwidth_hz(second_order(1e6, 1 / sqrt(2), scale=2))
+    assert doubled == pytest.approx(analysis.second_order_bandwidth(sqrt(2) * 1e6, 1.0), rel=1e-3)
+    assert doubled == pytest.approx(3.511e6, rel=1e-3)
+
+
+def test_nominal_loop():
+    gain = nominal()
+    margin, crossover = analysis.margins(gain)
+    assert analysis.bandwidth_hz(gain) == pytest.approx(9.1e6, rel=0.01)
+    assert crossover == pytest.approx(6.0e6, rel=0.01)
+    assert margin == pytest.approx(62.5, abs=0.5)
+
+
+def test_nominal_loop_gain_tolerance():
+    # x0.67 and x1.6 stay within 6 to 15 MHz, x2 does not.
+    assert 6e6 < analysis.bandwidth_hz(nominal(0.67)) < analysis.bandwidth_hz(nominal(1.6)) < 15e6
+    assert analysis.bandwidth_hz(nominal(2.0)) > 15e6
+
+
+def test_loop_sized_on_crossover_gives_13_7_mhz():
+    # The nominal loop moved up in frequency until it crosses at 9.1 MHz: capacitors x k and Icp / k.
+    k = analysis.margins(nominal())[1] / 9.1e6
+    gain = analysis.open_loop(-ICP / k / (2 * pi), KVCO, 20, NOMINAL["r"], NOMINAL["c1"] * k, NOMINAL["c2"] * k)
+    assert analysis.margins(gain)[1] == pytest.approx(9.1e6, rel=1e-3)
+    assert analysis.bandwidth_hz(gain) == pytest.approx(13.7e6, rel=0.01)
+
+
+# PHASE MARGIN
+
+def test_phase_margin_of_second_order_loop():
+    # Crossover at wn sqrt(2 zeta^2 + sqrt(4 zeta^4 + 1)), margin atan(2 zeta wc / wn).
+    damping = 1 / sqrt(2)
+    ratio = sqrt(2 * damping ** 2 + sqrt(4 * damping ** 4 + 1))
+    margin, crossover = analysis.margins(second_order(1e6, damping))
+    assert crossover == pytest.approx(ratio * 1e6, rel=1e-3)
+    assert margin == pytest.approx(degrees(atan(2 * damping * ratio)), abs=0.05)
+
+
+def test_phase_margin_with_zero_and_pole_four_times_from_crossover():
+    # Zero at wc / 4 and pole at 4 wc give atan(4) - atan(1/4) = 61.93 deg at wc.
+    s = control.tf("s")
+    wc = 2 * pi * 6e6
+    shape = (1 + 4 * s / wc) / (s ** 2 * (1 + s / (4 * wc)))
+    gain = shape / abs(shape(1j * wc))
+    margin, crossover = analysis.margins(gain)
+    assert crossover == pytest.approx(6e6, rel=1e-4)
+    assert margin == pytest.approx(degrees(atan(4) - atan(0.25)), abs=0.01)
+
+
+def test_unstable_loop_fails():
+    s = control.tf("s")
+    with pytest.raises(analysis.AnalysisError):
+        analysis.bandwidth_hz(-1e12 / s ** 2)
+
+
+# DETECTOR
+
+def ideal_table(offset_phase, slope=-20e-6):
+    phases = [p * 1e-12 for p in (-60, -40, -20, -10, -5, 0, 5, 10, 20, 40, 60)]
+    return phases, [slope * (phase - offset_phase) for phase in phases]
+
+
+def test_lock_point_of_a_linear_table():
+    phases, charges = ideal_table(40e-12)
+    phase, slope = analysis.lock_point(phases, charges)
+    assert phase == pytest.approx(40e-12, abs=1e-15)
+    assert slope == pytest.approx(-20e-6, rel=1e-9)
+
+
+def test_slope_reads_plus_minus_five_ps():
+    # 20 uA outside +-10 ps and 10 uA inside: over +-5 ps around 0 only the inner slope counts.
+    phases = [p * 1e-12 for p in (-30, -10, 0, 10, 30)]
+    charges = [0.2e-15 + 0.4e-15, 0.1e-15, 0.0, -0.1e-15, -0.1e-15 - 0.4e-15]
+    assert analysis.lock_point(phases, charges) == pytest.approx((0.0, -10e-6))
+
+
+def test_shallowest_of_two_crossings_wins_on_either_side():
+    phases = [p * 1e-12 for p in (-30, -20, -10, 0, 10, 20, 30)]
+    charges = [q * 1e-15 for q in (0.6, 0.2, -0.2, 0.03, 0.01, -0.01, -0.4)]
+    assert analysis.lock_point(phases, charges) == pytest.approx((15e-12, -2e-6))
+    mirrored = [-charge for charge in reversed(charges)]
+    assert analysis.lock_point(phases, mirrored) == pytest.approx((-15e-12, -2e-6))
+
+
+def test_table_without_crossing_fails():
+    phases, charges = ideal_table(100e-12)
+    with pytest.raises(analysis.AnalysisError, match="never falls through zero"):
+        analysis.lock_point(phases, charges)
+
+
+def test_lock_point_near_the_table_end_fails():
+    phases, charges = ideal_table(58e-12)
+    with pytest.raises(analysis.AnalysisError, match="end"):
+        analysis.lock_point(phases, charges)
+
+
+# RATIOS
+
+def params_of(slope_ratio=1.0, kvco=KVCO):
+    voltages = [0.25 + 0.03125 * k for k in range(9)]
+    band8 = [8e9 + kvco * (v - 0.25) for v in voltages]
+    phases, charges = ideal_table(40e-12, slope=-slope_ratio * ICP)
+    return {"osc_vctrl": voltages, "osc_band": {8: band8}, "icp_code": [ICP * code / 16 for code in range(32)],
+            "pfd_phase": phases, "pfd_charge": charges, "filter": tuple(NOMINAL.values()), "osc_supply_sens": 1.4}
+
+
+def test_nominal_ratio_from_the_table():
+    params = params_of()
+    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
+    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+    assert row["vctrl"] == pytest.approx(0.5, abs=1e-6)
+    assert row["kvco"] == pytest.approx(KVCO, rel=1e-6)
+    assert row["bandwidth"] == pytest.approx(9.05e6, rel=0.01)
+    assert row["phase_margin"] == pytest.approx(62.5, abs=0.5)
+
+
+def test_detector_gain_comes_from_the_charge_slope():
+    # A slope of 75% of Icp gives the same loop as Icp at 75% with an ideal detector.
+    params = params_of(slope_ratio=0.75)
+    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
+    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+    assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(0.75)), rel=1e-6)
+
+
+def test_code_scales_the_detector_gain():
+    params = params_of()
+    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
+    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 24}, phase, slope)
+    assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(1.5)), rel=1e-6)
+
+
+def test_positive_feedback_fails():
+    params = params_of(kvco=12e9)
+    params["osc_band"][8] = [4e9 + 12e9 * (v - 0.25) for v in params["osc_vctrl"]]
+    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
+    with pytest.raises(analysis.AnalysisError, match="positive feedback"):
+        analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+
+
+def test_worst_is_the_same_in_either_order():
+    rows = [{"ratio": 10, "bandwidth": 7e6}, {"ratio": 15, "bandwidth": 6.5e6}, {"ratio": 20, "bandwidth": 6.5e6},
+            {"ratio": 12, "bandwidth": 14e6}]
+    for order in (rows, rows[::-1]):
+        assert analysis.worst(order, "bandwidth")["ratio"] == 15
+        assert analysis.worst(order, "bandwidth", lowest=False)["ratio"] == 12
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(analysis.AnalysisError):
+        analysis.worst([], "bandwidth")
+
+
+# LOGIC BENCH OUTPUT
+
+def sweep_text(skip=None, extra=""):
+    lines = []
+    for ratio in analysis.RATIOS:
+        if ratio != skip:
+            lines.append(f"sweep ratio={ratio} band={ratio // 3} icp_code=16 tap=2 fail=0 lock_us=1.234 "
+                         f"search_us=0.384 vctrl=0.3512")
+    lines.append("relock direction=up lock_us=1.412 search_us=0.384 settle_us=1.5 fail=0")
+    lines.append("relock direction=down lock_us=1.3 search_us=0.320 settle_us=1.1 fail=0")
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_sweep_parses_every_ratio_and_both_relocks():
+    found = analysis.parse_sweep(sweep_text())
+    assert sorted(found["picks"]) == list(analysis.RATIOS)
+    assert found["picks"][20] == {"ratio": 20, "band": 6, "icp_code": 16, "tap": 2, "fail": 0, "lock_us": 1.234,
+                                  "search_us": 0.384, "vctrl": 0.3512}
+    assert analysis.relock_us(found["relock"]["up"]) == 1.5
+    assert analysis.relock_us(found["relock"]["down"]) == 1.3
+
+
+@pytest.mark.parametrize("text", [
+    sweep_text(skip=15),
+    sweep_text(extra="error the model did not lock at ratio 12\n"),
+    sweep_text().replace("relock direction=down", "relock direction=sideways"),
+    sweep_text().replace("relock direction=down lock_us=1.3 search_us=0.320 settle_us=1.1 fail=0\n", ""),
+    sweep_text().replace("vctrl=0.3512", "vctrl=nan0.35", 1),
+    sweep_text().replace(" tap=2", "", 1),
+    sweep_text(extra="sweep ratio=20 band=6 icp_code=16 tap=2 fail=0 lock_us=1 search_us=0.3 vctrl=0.35\n"),
+    "",
+])
+def test_garbled_sweep_fails(text):
+    with pytest.raises(analysis.SweepError):
+        analysis.parse_sweep(text)
+
+
+# CALIBRATION
+
+def band8_rows():
+    voltages = [0.25 + 0.03125 * k for k in range(9)]
+    return voltages, [{"band": 8, "vctrl": v, "frequency": 8e9 - 8e9 * (v - 0.25) ** 0.5} for v in voltages]
+
+
+def test_band_between_its_ends_takes_band_8s_shape():
+    voltages, rows = band8_rows()
+    rows += [{"band": 4, "vctrl": voltages[0], "frequency": 3.9e9},
+             {"band": 4, "vctrl": voltages[-1], "frequency": 2.0e9}]
+    filled = calibration.fill_band(rows, 4, voltages)
+    assert [row["measured"] for row in filled] == [True] + [False] * 7 + [True]
+    band8 = [row["frequency"] for row in rows if row["band"] == 8]
+    for row, f8 in zip(filled, band8):
+        share = (f8 - band8[0]) / (band8[-1] - band8[0])
+        assert row["frequency"] == pytest.approx(3.9e9 + (2.0e9 - 3.9e9) * share, rel=1e-12)
+
+
+def test_band_with_a_middle_point_takes_band_8s_shape_on_each_side():
+    voltages, rows = band8_rows()
+    rows += [{"band": 4, "vctrl": voltages[0], "frequency": 3.9e9},
+             {"band": 4, "vctrl": voltages[4], "frequency": 2.6e9},
+             {"band": 4, "vctrl": voltages[-1], "frequency": 2.0e9}]
+    filled = calibration.fill_band(rows, 4, voltages)
+    assert [row["measured"] for row in filled] == [True] + [False] * 3 + [True] + [False] * 3 + [True]
+    band8 = [row["frequency"] for row in rows if row["band"] == 8]
+    for index in (2, 6):
+        low, high = (0, 4) if index < 4 else (4, 8)
+        ends = {0: 3.9e9, 4: 2.6e9, 8: 2.0e9}
+        share = (band8[index] - band8[low]) / (band8[high] - band8[low])
+        assert filled[index]["frequency"] == pytest.approx(ends[low] + (ends[high] - ends[low]) * share, rel=1e-12)
+
+
+def test_band_prediction_scales_band_8_by_slice_count():
+    _, rows = band8_rows()
+    ranges = calibration.scaled_ranges(rows)
+    assert ranges[4] == pytest.approx((4e9 / 2, 8e9 / 2))
+    assert ranges[8] == pytest.approx((4e9, 8e9))
+
+
+def test_supply_sensitivity_known_answer():
+    # 4.4% of frequency over 4% of supply.
+    assert calibration.relative_sensitivity(4.89e9, 5.11e9, 0.02) == pytest.approx(1.1)
+    assert calibration.relative_sensitivity(5.11e9, 4.89e9, 0.02) == pytest.approx(-1.1)
+
+
+def test_flat_lock_point_fails():
+    # No charge from -20 to 20 ps, so the loop can rest at 0 ps with no gain.
+    phases = [p * 1e-12 for p in (-30, -20, -10, 0, 10, 20, 30)]
+    charges = [q * 1e-15 for q in (0.4, 0.0, 0.0, 0.0, 0.0, 0.0, -0.4)]
+    with pytest.raises(analysis.AnalysisError):
+        analysis.lock_point(phases, charges)
+
+
+def test_band_plan():
+    # Band k spans k/2 to k GHz: 2.5 GHz in band 3, 5.0 GHz in band 7, and band 1 tops out at 1 GHz.
+    rows = [{"band": 8, "vctrl": 0.25, "frequency": 8e9}, {"band": 8, "vctrl": 0.5, "frequency": 4e9}]
+    assert calibration.plan_bands(rows) == ([3, 7, 8], [2, 4, 5, 6], [1])
+
+
+# MODEL BENCH FIGURES
+
+def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
+    from model import loop
+
+    voltages = [0.25 + 0.03125 * k for k in range(9)]
+    table = [{"band": band, "vctrl": v, "frequency": band / 8 * (8e9 - 16e9 * (v - 0.25)), "measured": True}
+             for band in range(1, 9) for v in voltages]
+    params = params_of()
+    params["osc_band"] = {band: [row["frequency"] for row in table if row["band"] == band] for band in range(1, 9)}
+    sweep = analysis.parse_sweep(sweep_text())
+    for ratio, pick in sweep["picks"].items():
+        ranges = {band: (min(f), max(f)) for band, f in params["osc_band"].items()}
+        pick["band"] = max(ranges, key=lambda band: min(ratio * 250e6 - ranges[band][0],
+                                                        ranges[band][1] - ratio * 250e6))
+        pick["icp_code"] = 12
+    monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
+    rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
+
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["bw_min_mhz"]) == pytest.approx(min(row["bandwidth"] for row in rows) / 1e6, rel=1e-3)
+    assert float(printed["bw_max_mhz"]) == pytest.approx(max(row["bandwidth"] for row in rows) / 1e6, rel=1e-3)
+    assert float(printed["pm_min_deg"]) == pytest.approx(min(row["phase_margin"] for row in rows), rel=1e-3)
+    assert float(printed["relock_up_us"]) == 1.5
+    assert float(printed["search_down_us"]) == 0.32
+    assert printed["bands_agree"] == "1"
+    assert float(printed["pfd_slope_pct"]) == pytest.approx(100)
+
+
+def test_pump_codes_between_measured_ones_are_interpolated(monkeypatch):
+    def icp_table(folder, codes):
+        assert list(codes) == list(calibration.MEASURED_CODES)
+        return {code: 10.6e-6 + 0.6e-6 * code + (0.1e-6 if code == 4 else 0.0) for code in codes}
+
+    monkeypatch.setattr(calibration.pump_bench, "icp_table", icp_table)
+    monkeypatch.setattr(calibration.spice, "work_folder", lambda: None)
+    currents = calibration.pump_currents()
+    assert len(currents) == 32
+    assert currents[16] == pytest.approx(20.2e-6)
+    assert currents[4] == pytest.approx(13.1e-6)
+    assert currents[2] == pytest.approx(10.6e-6 + 1.2e-6 + 0.05e-6)
+    assert currents[30] == pytest.approx(10.6e-6 + 18e-6)
+
+
+# LOGIC BENCH RUN
+
+def fake_bench(tmp_path, text, status=0):
+    path = tmp_path / "Vtb_isslo"
+    (tmp_path / "printed.txt").write_text(text)
+    path.write_text(f"#!/bin/sh\ncat {tmp_path / 'printed.txt'}\nexit {status}\n")
+    path.chmod(0o755)
+    return path
+
+
+def test_logic_bench_sweep_is_read(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibration, "LOGIC_BENCH", fake_bench(tmp_path, sweep_text()))
+    found = calibration.run_logic(tmp_path / "params_tt.txt")
+    assert found["picks"][10]["band"] == 3
+    assert (tmp_path / "sweep.log").read_text() == sweep_text()
+
+
+@pytest.mark.parametrize("text, status", [(sweep_text(), 1), (sweep_text(skip=20), 0), ("", 0)])
+def test_failing_logic_bench_fails(tmp_path, monkeypatch, text, status):
+    monkeypatch.setattr(calibration, "LOGIC_BENCH", fake_bench(tmp_path, text, status))
+    with pytest.raises(calibration.CalibrationError):
+        calibration.run_logic(tmp_path / "params_tt.txt")
+
+
+def test_missing_logic_bench_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibration, "LOGIC_BENCH", tmp_path / "Vtb_isslo")
+    with pytest.raises(calibration.CalibrationError, match="make logic"):
+        calibration.run_logic(tmp_path / "params_tt.txt")

@@ -45,11 +45,34 @@ decks outside the project, kept only as these notes.
   with one extra edge. Rereading that run's waveforms gives -76.8 ps at tt and -81.6 ps at ss_hot. Run:
   `signoff run` on a clean clone, loop at tt and ss_hot.
 - **ss_hot does not settle in 80 reference cycles.** Symptom: phase error 420 ps with 111 ps of spread over
-  the last ten cycles. Cause: the closing tap sits 44 mV from band 8's lock point at ss_hot (16% in
-  frequency), and after the cycle slips the error decays with the zero's time constant (R C1, about 140 ns
-  at ss_hot), so it needs about 800 ns. Fix: open. A longer run costs about 30 minutes a corner; the
-  closing tap should move towards the lock point of the chosen band, which the calibration can set. Run:
-  loop at ss_hot.
+  the last ten cycles. Cause: the closing tap sat 44 mV from band 8's lock point at ss_hot (16% in
+  frequency), and C1 held that tap whatever tap C2 had, so after the cycle slips the error decayed with
+  R C1 (about 140 ns). Fix, in part: C1 is charged to the chosen tap (hold select), and the settling run
+  starts from the RTL's band, code and tap and runs until ten consecutive cycles lie within 10 ps, with a
+  cap of 250 reference cycles. The nearest tap still lies 43 mV above the lock point at ss_hot, so the
+  run needs about 150 cycles there (0.64 us, 48 minutes on a loaded machine). A tap within about 10 mV of
+  the lock point would remove the tail and is still open. Run: loop at ss_hot (build/settle/ss_hot_1).
+- **The static phase error is read on the tail at ss_hot.** Symptom: 65.1 ps while still falling about
+  1 ps a cycle towards about 15 ps. Cause: a 10 ps spread over ten cycles admits about 40 ps of a 37-cycle
+  tail. Fix: open, with the tap above. Run: loop at ss_hot (build/settle/ss_hot_1).
+- **The cubic oscillator fit was wrong at lock.** Symptom: 2.1% off over band 8 at ss_hot, not monotonic,
+  gain at lock -18.4 against -21.5 GHz/V. Fix: the highest polynomial up to degree 6 that falls steadily
+  across the band (0.13 to 0.15%). Run: loop at ss_hot.
+- **A 20 ps step no longer stalls at ss_hot but saves nothing.** Symptom: a 40 ns settling deck ran at a
+  20 ps cap. Cause: about twice the iterations a point, 3.05 against 2.6 s of CPU a simulated ns. Fix:
+  the cap stays at 10 ps with the 5 ps retry, which ff_cold still needs. Run: settling deck at ss_hot,
+  experiment; loop at ff_cold.
+- **The whole deck starts early and drifts.** Symptom: it starts about 24 ps earlier than asked, and both
+  runs drift the same way once the pump is enabled (tt lead from 35.9 to -112.7 ps). Cause: not isolated.
+  The judged figure, lead minus lag, is unaffected. Run: loop at tt and ff_cold.
+- **The model bench ran over 30 minutes.** Symptom: sign-off stopped the tt run at its 30-minute limit.
+  Cause: every band measured (band 1 at 5 ps steps took 5.5 minutes for two points), 32 pump codes and a
+  48 ns detector deck at 1 ps. Fix: the bands far below 2.5 GHz are scaled from band 8 by slice count,
+  the bands between are measured at three points with band 8's shape, the pump at nine codes, and the
+  detector decks run side by side. Run: model at tt.
+- **Bandwidth 4.5 to 6.2 MHz at tt.** Symptom: the loop analysis found the lock point at -10 ps, the edge of
+  a +-10 ps flat zone, with a slope of 41% of Icp. Cause: the pump had no offset yet. Fix: the offset unit
+  (D1), which gives a slope of 94% and 7.05 to 9.93 MHz. Run: model at tt.
 
 ## Oscillator
 
@@ -70,7 +93,18 @@ decks outside the project, kept only as these notes.
 - **Band 8 over 10 GHz at ff_cold.** Symptom: 10.4 GHz with a 90 nm ring inverter. Fix: 92 nm, which gives
   10.03 GHz (0.3% over the budget, not a row; the divider divides at it). Run: vco at ff_cold.
 - **The bench overran 30 minutes at ss_hot.** Cause: band 1 runs at 0.28 to 0.65 GHz there, and a 5 ps step
-  makes each point cost 50 to 100 s. Fix: the bench's limit is 90 minutes. Run: vco at ss_hot.
+  makes each point cost 50 to 100 s. Fix: a band whose fast end runs below 2.5 GHz is measured at its two
+  ends only, points settle over 4 cycles when their halves agree within 0.05%, and decks run three side
+  by side; 17 to 25 minutes of CPU a corner, 40 minutes allowed. Run: vco at every corner.
+- **Longer steps still stall band 1.** Symptom: band 1 at tt, 0.25 V, stopped with "timestep too small"
+  near 1.08 ns for no cap or a cap of 10 or 15 ps. Cause: not found. A 0.1 fF shunt removes the stall but
+  moves band 1 by 0.32%. Fix: the 5 ps cap stays. Run: vco experiments at tt.
+- **A lone slow-end point lost its estimate.** Symptom: "meas ... rise=4 failed" on band 1's slow end.
+  Cause: the estimate ran over ten periods of the 1.2 GHz guess, which held only four real periods. Fix:
+  such decks estimate over 20 periods from the band's measured fast end. Run: vco at tt.
+- **Band 3's ends failed in the model bench at ss_hot.** Symptom: "meas ... out of interval". Cause: a lone
+  rerun started from band 8's speed scaled by slice count. Fix: ends and middle, in full settling. Run:
+  model at ss_hot.
 
 ## Divider
 
@@ -84,6 +118,10 @@ decks outside the project, kept only as these notes.
 - **Exact integer comparison.** Symptom: ratio_errors = 1 at ss_hot although every ratio read right (failed
   safe). Cause: a mean times a count is not an exact integer. Fix: the count is rounded before the
   comparison. Run: divider at ss_hot.
+
+- **Power-up takes two divider periods.** Symptom: ratio 20 at tt read 15, 12, then 20 in every later
+  period. Fix: the bench reads two periods after four, each ratio from its own power-up, three decks side
+  by side. Run: divider experiment at tt.
 
 ## Detector
 
@@ -129,14 +167,50 @@ decks outside the project, kept only as these notes.
 
 - **Tap steps too slow.** Symptom: 30 to 40 ns to settle to 2 mV at tt, against 20 ns. Cause: the R current
   between taps loaded the string, and C1 on the closing tap moved every tap. Fix: R opens during preset and
-  C1 has its own hold string; steps now settle to 1 mV in 11 ns (tt), 18 ns (ss_hot). Run: filter
-  experiment at each corner.
+  C1 has its own hold string; C2 now settles to 1 mV in 11 ns (tt), 17 ns (ss_hot) and 22 ns (ss, -40 C).
+  Run: filter at each corner.
 - **String leakage into vctrl.** Symptom: 28 nA at ss_hot with the string off, 5.6 ps of static phase error.
-  Fix: header and footer with matched leakage (pmos_rvt and nmos_lvt, 40 nm); the worst is now 4 nA.
-  Run: filter experiment at ss_hot and at ff, 125 C.
+  Fix: header and footer with matched leakage, later always-on keepers (below); the worst is now 4.8 nA.
+  Run: filter at ss_hot and at ff, 125 C.
+- **C1 kicked at release.** Symptom: vctrl 1.2 to 1.5 mV above the chosen tap 20 ns after release at tt.
+  Cause: the footers opened with preset_en while the switches were still on, so each string pulled its
+  taps and C1 towards vdd. Fix: the strings turn off three and four gate delays after preset_en falls;
+  0.03 to 0.07 mV at tt. Run: filter at tt.
+- **Hold string leakage.** Symptom: 14.5 nA into vctrl at ss_hot and 18 nA at ff, 125 C, 0.665 V with the
+  hold string at a sixth of the impedance; a wider footer moved the imbalance to the other corner. Cause:
+  a floating string settles where header and footer leakage balance and drives the difference through the
+  open switches. Fix: always-on 30 kohm keepers, rvt switches, lvt header and footer; 2.9 nA at ss_hot,
+  4.8 nA at the ff crossing. Run: filter at ss_hot and at ff, 125 C, 0.665 V.
+- **Fast tap below the window.** Symptom: 243 mV at ss_hot, under the 0.25 V low end. Cause: the tap
+  fractions moved with the header and footer drops. Fix: resistor-defined taps at 0.380, 0.537 and 0.695
+  of vdd; 2.4 mV of margin at ss_hot, 1.7 mV at the ff crossing. Run: filter at ss_hot.
+- **Filter bench power-up stall.** Symptom: "timestep too small" in the bias start-up while the supply
+  ramped. Fix: the ramp is a 60-point PWL over 30 ns, each point a breakpoint. Run: filter at tt and
+  ff_cold.
 - **Period jitter over 8 ps.** Symptom: period_pp misses 8 ps at every corner run so far. Cause: the tap
   itself carries it; the ring's supply sensitivity (df/f)/(dV/V) is 2.2 to 2.3 against 1.5, while the
   buffer adds under 0.1 ps. Fix: open; a light starving bias on the header is the first remedy. Run: jitter
   at tt and ss_hot.
 - **The jitter bench overran 30 minutes.** Cause: a no-ripple reference run as well as the ripple run.
   Fix: the ripple run alone, with shorter oscillator runs. Run: jitter at tt.
+
+## Control logic
+
+- **Trim from the chord of the end counts.** Symptom: loop gain x1.1 to x1.62 over the ratios on the first
+  tt table. Cause: the tuning curve is near square law, so the chord underestimates |Kvco| at lock. Fix:
+  the gain is taken from a square-law fit through the two end counts (TAPS.curve); x0.94 to x1.19 after.
+  Run: logic bench on the tt table.
+- **Pump code taken as proportional to current.** Symptom: loop gain x1.02 to x1.53 on the fitted tt table.
+  Cause: the bias keeps 17 DAC units on, so Icp follows code + 17. Fix: PUMP.base in the trim; x0.85 to
+  x1.15 after. Run: logic bench on the tt table.
+- **Margin comparison truncated.** Symptom: the neighbour-margin comparison was wrong in 23,815 of 50,000
+  random cases. Cause: 8-bit products sized to 8 bits inside a comparison. Fix: 16-bit casts. Run: Icarus
+  reference check of isslo_band_search.
+- **Band change while the output was still enabled.** Symptom: on a lost reference, band, ratio and presets
+  changed in the same time step as clk_en fell (case reference_gap_10us). Cause: an asynchronous reset of
+  the whole sequencer. Fix: a restart only gates pump_en, clk_en and lock, and the search changes the rest
+  after the output has stopped. Run: logic bench on the tt table.
+- **A loop off frequency kept its lock flag.** Symptom: with the supply at 0.604 V, band 7 no longer reached
+  5.0 GHz, the ring ran at 4.857 GHz and no search started (case supply_drop_out_of_band). Cause: counts
+  of 15 and 16 by turns never miss twice in a row. Fix: the edges gained or lost since lock are summed,
+  and two of either is a loss of lock. Run: logic bench on the measured tt table.
