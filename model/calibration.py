@@ -171,6 +171,17 @@ def pump_currents():
     return list(np.interp(range(CODES), MEASURED_CODES, measured))
 
 
+def picked_currents(codes):
+    """{code: Icp in A} measured at each code that the logic picked, in a folder of its own. A fault in the DAC
+    can bend the table between the measured codes, so the loop figures never rest on an interpolated code."""
+    if not codes:
+        return {}
+    folder = spice.work_folder() / "picked_codes"
+    folder.mkdir(exist_ok=True)
+    found = pump_bench.icp_table(folder, list(codes))
+    return {int(code): float(found[code]) for code in codes}
+
+
 # The pump bench measures its current over the window at codes 16 and 31 only.
 WINDOW_FIGURES = {NOMINAL_CODE: "window_current_min_pct", 31: "window_current_min_code31_pct"}
 

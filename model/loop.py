@@ -26,6 +26,13 @@ def analyse(result):
     show("icp_code16_ua", icp_nominal * 1e6)
     show("osc_supply_sens", params["osc_supply_sens"])
 
+    # PUMP CURRENT AT THE CODES PICKED
+    picked = sorted({pick["icp_code"] for pick in sweep["picks"].values() if not pick["fail"]})
+    exact = calibration.picked_currents(picked)
+    for code, current in exact.items():
+        log(f"icp_code {code}: {current * 1e6:.3f} uA measured, {params['icp_code'][code] * 1e6:.3f} uA in the table")
+    params = {**params, "icp_code": [exact.get(code, current) for code, current in enumerate(params["icp_code"])]}
+
     # RATIOS
     failed = sorted(ratio for ratio, pick in sweep["picks"].items() if pick["fail"])
     rows = []

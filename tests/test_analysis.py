@@ -298,6 +298,7 @@ def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
                                                         ranges[band][1] - ratio * 250e6))
         pick["icp_code"] = 12
     monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
+    monkeypatch.setattr(calibration, "picked_currents", lambda codes: {code: params["icp_code"][code] for code in codes})
     rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
 
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
@@ -308,6 +309,34 @@ def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
     assert float(printed["search_down_us"]) == 0.32
     assert printed["bands_agree"] == "1"
     assert float(printed["pfd_slope_pct"]) == pytest.approx(100)
+
+
+def test_loop_figures_use_the_current_measured_at_each_picked_code(monkeypatch, capsys):
+    from model import loop
+
+    voltages = [0.25 + 0.03125 * k for k in range(9)]
+    table = [{"band": band, "vctrl": v, "frequency": band / 8 * (8e9 - 16e9 * (v - 0.25)), "measured": True}
+             for band in range(1, 9) for v in voltages]
+    params = params_of()
+    params["osc_band"] = {band: [row["frequency"] for row in table if row["band"] == band] for band in range(1, 9)}
+    sweep = analysis.parse_sweep(sweep_text())
+    for ratio, pick in sweep["picks"].items():
+        ranges = {band: (min(f), max(f)) for band, f in params["osc_band"].items()}
+        pick["band"] = max(ranges, key=lambda band: min(ratio * 250e6 - ranges[band][0],
+                                                        ranges[band][1] - ratio * 250e6))
+        pick["icp_code"] = 12
+    monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
+
+    def analysed(scale):
+        monkeypatch.setattr(calibration, "picked_currents",
+                            lambda codes: {code: scale * params["icp_code"][code] for code in codes})
+        return {row["ratio"]: row for row in loop.analyse({"params": params, "sweep": sweep, "table": table})}
+
+    table_rows, doubled_rows = analysed(1.0), analysed(2.0)
+    capsys.readouterr()
+    for ratio, row in doubled_rows.items():
+        assert row["icp"] == pytest.approx(2 * table_rows[ratio]["icp"])
+        assert row["bandwidth"] > 1.3 * table_rows[ratio]["bandwidth"]
 
 
 def test_pump_codes_between_measured_ones_are_interpolated(monkeypatch):

@@ -13,8 +13,16 @@ and the generator sheds power when the core slows down. This is a pre-layout des
   ▲     └─────┘───►└──────┘  │    └──────────┘  │  └────────┘
   │          bias ─►┘  filter (R, C1, C2, taps) │
   └──────────────── divider (TSPC, 8 to 31) ◄───┘
- control logic (band_en, ratio, icp_code, pump_en, preset, clk_en): not built yet
+ isslo_ctrl (SystemVerilog, APB registers): band search, gain trim, tap choice, lock and fail
+   ──► band_en, ratio, icp_code, pump_en, preset_en, preset_sel, hold_sel, pd, clk_en; lock, fail
 ```
+
+The loop calibrates itself. After a ratio write the control logic counts divider edges over 16 reference
+cycles with the divider at 8, first in band 8 and then in the predicted band at both end taps of the
+control window. It keeps the band whose range holds N x 250 MHz with the most margin, sets the pump code so
+that Icp x |Kvco| / N stays constant, presets vctrl and C1 to the tap nearest the lock point, and releases
+the loop. A constant offset current of 1% of Icp places the lock point about 55 ps from zero, where the
+detector's charge follows the phase error.
 
 ## Results
 
@@ -61,29 +69,42 @@ signoff/pending, which CI prints.
 Two commands do all the set-up on a fresh machine:
 
 ```
-make          # Python venv, then the typical-corner characterisation and lock, ending with the results table
-make test     # what CI runs: the project's tests, then signoff run signoff/isslo.toml
+make          # Python venv, the logic build, then the typical-corner characterisation, ending with the results table
+make test     # what CI runs: the project's tests, the logic build and checks, then signoff run signoff/isslo.toml
 ```
 
 The project needs these tools on the PATH: ngspice with OSDI (45 or later), the ASAP7 kit under
-$PDK_ROOT, python3 with venv, and `signoff`, the sign-off command of this machine. `signoff run` is the
-project's sign-off: its last line is the verdict, and only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs the Debian
-packages it uses and calls `make test`.
+$PDK_ROOT, Verilator 5 with timing support, Icarus Verilog, Yosys with read_slang, python3 with venv, and
+`signoff`, the sign-off command of this machine. `signoff run` is the project's sign-off: its last line is
+the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list. .ci/run installs the Debian packages it uses and calls `make test`.
 
-Longer sweeps are make targets whose results are recorded by hand: `make seeds` runs the pump's mismatch
-over 50 seeds.
+The register map has one source, rdl/isslo.rdl. PeakRDL-cheader writes sw/include/isslo_regs.h and
+PeakRDL-markdown writes doc/registers.md. The register block rtl/isslo_regs.sv is written from the same
+source by rdl/regblock.py (systemrdl-compiler), not by PeakRDL-regblock, because Icarus 13 cannot read
+PeakRDL-regblock's output (unpacked structs and variable lifetimes). `make rtl` remakes all three, and
+`make test` checks that the committed copies match.
+
+Longer sweeps are make targets that write their tables to doc/sweeps/, each headed by the command and run
+folder that made it, and the tables are committed: `make vco-full` (every band at nine points),
+`make divider-full` (ratios 8 to 31 at length), `make seeds` (the pump's mismatch over 50 seeds) and
+`make params` (the logic bench's parameter files in tests/cases/, from the model bench at tt and
+ss_hot). None of these tables has been made yet.
 
 ## Layout
 
 | Folder | Content |
 |---|---|
 | spice/ | one block a file (vco, buffer, divider, pfd, pump, bias, filter), the top isslo.sp, and common.sp with the junction rule and the control window |
-| benches/ | the block benches: ngspice decks (pfd, divider) and command benches (vco, pump, jitter) |
-| model/ | the loop script (loop.py, benches model and loop), the oscillator measurement, the measurement code and the ngspice runner |
+| benches/ | the block benches, command benches driving short ngspice decks (vco, divider, pfd, pump, filter, jitter), and the full divider deck |
+| rdl/ | the register map and the register block's generator |
+| rtl/ | isslo_ctrl, one module a file |
+| model/ | the loop script (loop.py, benches model and loop), calibration and loop analysis, the transistor loop runs, the oscillator measurement, the measurement code and the ngspice runner; rnm/ holds the real-number models |
+| tb/ | the Verilator logic bench, the open-loop model checks and the Icarus reset test |
+| sw/ | the generated C register header |
 | signoff/ | isslo.toml, the locked isslo.limits.toml and the pending list |
-| tests/ | tests of the measurement code and the loop's decisions; cases/ holds their inputs, faults/ the planted circuit fault |
-| doc/ | design review table, design failure notes, run time of the transistor jobs |
+| tests/ | tests of the measurement code, the analysis and the loop's decisions; cases/ holds their inputs and the logic bench's parameter files, faults/ the planted faults |
+| doc/ | design review table, design failure notes, register table, run time of the transistor jobs |
 
 ## History of runs
 
