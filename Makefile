@@ -47,7 +47,7 @@ unit: .venv/ready
 
 signoff: .venv/ready
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	signoff run signoff/isslo.toml
+	signoff run -j 24 signoff/isslo.toml
 
 # LONGER SWEEPS
 # Each writes its table to doc/sweeps/, headed by the command and run folder that made it.

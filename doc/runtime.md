@@ -31,3 +31,23 @@ specification allows in its place. The loop bench runs the settling run beside t
 single-thread ngspice jobs at most, and took 20.6 minutes of wall time at tt. The two step responses will
 need the same treatment when the model lands: their window shrinks to the 60 reference cycles after the
 step on the fitted settling deck, with the whole deck kept for the ten cycles after the step.
+
+## Loop bench with calibration
+
+The loop bench now calibrates first, as the model bench does (blocks measured, the logic's sweep on the
+fitted models), and then runs the settling run from the band, code and tap that the logic picked, beside
+the two whole-deck runs. The settling run pauses every five reference cycles from the 40th after release
+and goes on only until ten consecutive cycles lie within 10 ps, with a cap of 250 cycles. The figures
+below come from loop runs at each corner with the picks made in the loop script itself, before the
+calibration was joined to it, on a machine running 10 to 13 other single-thread jobs.
+
+| Corner | Settling run | Points per ns | ms per point | Cycles to settle | Wall time |
+|---|---|---|---|---|---|
+| tt | transistor detector, pump, bias and filter, fitted oscillator and divider | 104 | 41 | 59 | 20.8 min |
+| ss_hot | the same | 104 | 40 | 151 | 47.7 min |
+| ff_cold | the same, at a 5 ps step after a stall at 10 ps | 204 | 29 | 65 | 30.5 min |
+
+The whole deck costs 86 ms a point (254 points a ns) on the same machine. At ss_hot the settling run is
+over the 30 minutes that the specification allows a transistor run, because the nearest tap lies 43 mV
+from band 8's lock point there (doc/failures.md).
+
