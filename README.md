@@ -26,43 +26,71 @@ detector's charge follows the phase error.
 
 ## Results
 
-Figures from `make` (the typical-corner characterisation and lock) and from `signoff run` at the other
-corners. Every figure below is from the schematic with transistors, except where the column says model or
-estimate; no block is laid out on this kit.
+Every figure is from the schematic with transistors, except where the column says model; no block is laid
+out on this kit. The runs are `signoff sim signoff/isslo.toml BENCH --corner CORNER` on this design, named
+by bench and corner, and the model figures come from the model bench, which measures the transistor blocks
+at that corner, fits the real-number models and runs the control logic on them.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
-| locked (settling run and whole deck) | 1 | 1 | 0 | 1 (reread) | loop, transistors with fitted oscillator and divider, then transistors alone |
-| static phase error, last ten reference cycles | 80 ps | 15.5 ps | not settled | 16.6 ps (5 ps step) | loop, settling run, transistor detector, pump, bias and filter |
-| whole deck: divider edges per reference cycle, ring edges per divider period | 1, N | 1, 20 | 1, 20 | 1, 20 | loop, transistors alone |
-| whole deck: lead minus lag divider edge after ten cycles | below 0 | -76.8 ps | -81.6 ps | -58.7 ps | loop, transistors alone |
-| band coverage margin | 5% | 23.16% | 16.95% | 9.79% | vco, transistors |
-| band used at 5.0 GHz, Kvco there | | 7, -14.9 GHz/V | 8, -21.5 GHz/V | 5, -10.2 GHz/V | vco, transistors |
+| locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; picks made in the loop script |
+| static phase error, last ten reference cycles | 80 ps | 20.3 ps | 65.1 ps | 14.0 ps | the same settling runs |
+| band coverage margin | 5% | 23.17% | 16.95% | 9.79% | vco, transistors |
+| band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.48 GHz/V | 5, -10.21 GHz/V | vco, transistors |
 | ring power at 5.0 GHz | | 3.67 mW | 2.52 mW | 4.55 mW | vco, transistors |
-| pump current at code 16 | | 20.2 uA | 16.7 uA | 25.0 uA | pump, transistors |
-| pump mismatch, seed 1 | 5% | 2.96% | 3.67% | 3.01% | pump, transistors |
+| pump mismatch, seed 1 | 5% | 3.54% | 4.27% | 3.62% | pump, transistors |
 | pump current over the window | 90% | 96.2% | 93.0% | 97.6% | pump, transistors |
 | UP and DN overlap | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
-| dead zone | | 40.3 ps | 53.0 ps | 39.9 ps | pfd, transistors |
+| lock point (reference lagging) | | -55.8 ps | -58.9 ps | -51.2 ps | pfd, transistors |
+| detector slope at the lock point, share of Icp | 75 to 100% | 94.6% | 89.6% | 98.5% | pfd, transistors |
+| vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.11 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.04 GHz) |
-| period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 9.56 ps | 10.45 ps | 7.32 ps | jitter, transistors |
+| period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 9.57 ps | 10.45 ps | 7.32 ps | jitter, transistors |
+| closed-loop bandwidth over every ratio | 6 to 15 MHz | 7.05 to 9.93 MHz | 8.28 to 12.83 MHz | not run yet | model |
+| least phase margin | 50 deg | 61.3 deg | 59.1 deg | not run yet | model |
+| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.66, 0.86 us | 0.90, 0.76 us | not run yet | model (search 0.32 to 0.49 us of it) |
+| logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt |
 
-The block figures come from a whole `signoff run` on a clean clone (the run behind .ci/run). The ss_hot
-and ff_cold loop figures come from the same run; their whole-deck waveforms were reread with the corrected
-pairing of divider edges described in doc/failures.md, which is what "reread" marks. The tt loop figures
-come from a rerun of the loop bench with that correction. Rows for bandwidth, phase margin, relock, random jitter, reference spur, power, model
-agreement, logic, bring-up and flow have no figure yet.
+At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detector's overlap is 0 ps,
+its slope 92.3% and the pump's window current 96.5%, but the pump's mismatch at seed 1 is 6.08% against
+5% (pfd and pump at that crossing). The detector and pump no longer invert narrow pulses there.
+
+The loop figures above come from loop runs made while the calibration was being joined to the loop
+script and while the pump's offset was being added. Their readings (14 to 65 ps) do not show the
+offset's 50 to 60 ps, and with it the ss_hot reading, taken on the tail of a slow settling, moves towards
+the 80 ps limit (doc/failures.md). The loop bench in `signoff run` now takes its band, code and tap
+from the control logic on the models fitted at the same corner.
 
 The whole loop from preset codes would take over 30 minutes a corner (doc/runtime.md), so lock is shown by
 two runs, as the specification allows. The settling run keeps the detector, pump, bias and filter as
 transistors around an oscillator and divider fitted to the transistor oscillator at the same corner, and
-starts from the closing tap with a phase error. The second pair of runs starts the whole transistor deck
-in lock, once with the reference leading the divider by 40 ps and once lagging, and shows one divider edge
-in every reference cycle, N ring edges in every divider period, and the leading run pulled earlier with a
-lower vctrl. `locked` is 1 only if both pass.
+starts from the band, code and tap that the control logic picks, with vctrl and C1 preset to that tap. It
+runs until ten consecutive reference cycles lie within 10 ps, up to 250 cycles. The second pair of runs
+starts the whole transistor deck at the lock point, once with the reference leading by 40 ps and once
+lagging, and shows one divider edge in every reference cycle, N ring edges in every divider period, and the
+leading run pulled earlier with a lower vctrl. `locked` is 1 only if both pass.
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reason in
 signoff/pending, which CI prints.
+
+## Run time
+
+`signoff run` starts every bench at every corner at once (`-j 24` on 8 cores), because it reaches the
+loop bench late in the limits file and the loop at ss_hot is the longest job. The last whole run on a
+clean clone was still running after 50 minutes, with the calibration of the model and loop benches not yet
+finished, so CI takes over the 60 minutes aimed at this round. The per-bench times below are CPU minutes
+from runs on a shared machine, named in doc/runtime.md and doc/failures.md.
+
+| Bench | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| vco | 16.9 | 24.9 | 17.2 | vco at each corner, CPU |
+| divider | 15.7 | 15.8 | 17.0 | divider at each corner, CPU |
+| jitter | 13.8 | 15.1 | | jitter at tt and ss_hot, CPU |
+| pfd | 13.5 to 14 | | 13.5 to 14 | pfd at tt and ff_cold, CPU of three decks |
+| filter | 5.3 | 5.3 | 3.7 | filter at each corner, wall with two decks side by side |
+| model | 16.5 | 18.5 | | model at tt and ss_hot, wall |
+| loop, settling run | 20.8 | 47.7 | 30.5 | loop at each corner, wall (doc/runtime.md) |
+| logic | 1.5 | | | logic, wall from a clean build |
 
 ## Set-up
 
@@ -118,6 +146,9 @@ ss_hot). None of these tables has been made yet.
 | loop, ff_cold | the same | settling run stalled at 3.7 ns at a 10 ps step; a 5 ps retry was added |
 | `signoff run` on a clean clone (.ci/run) | the same, with the 5 ps retry | every block row met but period jitter; loop at tt read the two in-lock runs one divider edge apart, so `locked` = 0 there |
 | loop, tt | the same, runs paired by nearest divider edge | locked: 15.5 ps static phase error, counts right, -76.8 ps; lock_typical met |
+| loop, every corner | hold select, picks made in the loop script, pump while its offset was being added | locked at every corner: 20.3, 65.1 and 14.0 ps at tt, ss_hot and ff_cold; ss_hot needs 151 cycles (47.7 minutes) |
+| model, tt and ss_hot | blocks measured, logic on the fitted models, loop analysis | bandwidth, margin and relock met at both |
+| logic bench | RTL on the real-number models, tt table | every case passes; an off-frequency loop holding its lock flag was found and mended |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

@@ -70,6 +70,12 @@ decks outside the project, kept only as these notes.
   48 ns detector deck at 1 ps. Fix: the bands far below 2.5 GHz are scaled from band 8 by slice count,
   the bands between are measured at three points with band 8's shape, the pump at nine codes, and the
   detector decks run side by side. Run: model at tt.
+- **The model bench did not see a reversed pump code.** Symptom: with the bias's code bits in reverse order
+  (the planted fault tests/faults/bias_code_reversed.patch), the model bench at tt still gave 6.38 to
+  9.59 MHz. Cause: Icp was measured at every fourth code and interpolated, and codes 0, 4 and 31 read
+  alike in either bit order, so the codes that the logic picked (1 to 7) kept their table values. Fix:
+  the codes that the logic picked are measured again and the loop figures use them; the same fault then
+  gives 17.52 MHz, over the 15 MHz limit. Run: model at tt, on a copy with the fault applied.
 - **Bandwidth 4.5 to 6.2 MHz at tt.** Symptom: the loop analysis found the lock point at -10 ps, the edge of
   a +-10 ps flat zone, with a slope of 41% of Icp. Cause: the pump had no offset yet. Fix: the offset unit
   (D1), which gives a slope of 94% and 7.05 to 9.93 MHz. Run: model at tt.
