@@ -199,9 +199,8 @@ def window_currents(codes):
 # DETECTOR
 
 def detector_charge(code=NOMINAL_CODE):
-    """(phase errors, net charge per reference cycle) at one code, from the pfd bench's decks. They run one at a
-    time here, because the calibration keeps its own JOBS runs going."""
-    pfd_bench.JOBS = 1
+    """(phase errors, net charge per reference cycle) at one code, from the pfd bench's decks, run side by side
+    as in that bench, since they are the longest part of the calibration."""
     phases, charges = pfd_bench.charge_table(spice.work_folder(), code=code)
     return [float(phase) for phase in phases], [float(charge) for charge in charges]
 
