@@ -283,9 +283,9 @@ def test_band_plan():
 
 # MODEL BENCH FIGURES
 
-def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
-    from model import loop
-
+def linear_bands():
+    """A table of eight bands in proportion to slice count, and a sweep that keeps the band with the most
+    margin at every ratio, all at code 12."""
     voltages = [0.25 + 0.03125 * k for k in range(9)]
     table = [{"band": band, "vctrl": v, "frequency": band / 8 * (8e9 - 16e9 * (v - 0.25)), "measured": True}
              for band in range(1, 9) for v in voltages]
@@ -297,6 +297,13 @@ def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
         pick["band"] = max(ranges, key=lambda band: min(ratio * 250e6 - ranges[band][0],
                                                         ranges[band][1] - ratio * 250e6))
         pick["icp_code"] = 12
+    return table, params, sweep
+
+
+def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
+    from model import loop
+
+    table, params, sweep = linear_bands()
     monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
     monkeypatch.setattr(calibration, "picked_currents", lambda codes: {code: params["icp_code"][code] for code in codes})
     rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
@@ -314,17 +321,7 @@ def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
 def test_loop_figures_use_the_current_measured_at_each_picked_code(monkeypatch, capsys):
     from model import loop
 
-    voltages = [0.25 + 0.03125 * k for k in range(9)]
-    table = [{"band": band, "vctrl": v, "frequency": band / 8 * (8e9 - 16e9 * (v - 0.25)), "measured": True}
-             for band in range(1, 9) for v in voltages]
-    params = params_of()
-    params["osc_band"] = {band: [row["frequency"] for row in table if row["band"] == band] for band in range(1, 9)}
-    sweep = analysis.parse_sweep(sweep_text())
-    for ratio, pick in sweep["picks"].items():
-        ranges = {band: (min(f), max(f)) for band, f in params["osc_band"].items()}
-        pick["band"] = max(ranges, key=lambda band: min(ratio * 250e6 - ranges[band][0],
-                                                        ranges[band][1] - ratio * 250e6))
-        pick["icp_code"] = 12
+    table, params, sweep = linear_bands()
     monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
 
     def analysed(scale):
