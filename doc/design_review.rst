@@ -133,8 +133,9 @@ stands in signoff/pending.
      - The logic picks the tap nearest the lock point. The settling run starts from the band, icp_code
        and tap that the RTL picks on the model fitted at that corner, and runs until ten consecutive
        reference cycles lie within tolerance, with a cap counted in cycles.
-     - lock_corners and static_phase_error at tt, ss_hot and ff_cold. The nearest tap still lies 43 mV
-       from band 8's lock point at ss_hot (doc/failures.md).
+     - lock_corners and static_phase_error at tt, ss_hot and ff_cold. At ss_hot the logic picks the
+       fast-end tap, 61 mV from band 8's lock point, so the settling run slips cycles first
+       (doc/failures.md).
    * - D3
      - A clean-clone run of .ci/run took 98 minutes on 8 cores, of which the vco bench took 39 to 66 minutes
        a corner and the one fault reran the 1 ps pfd deck at every corner.

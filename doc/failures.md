@@ -220,3 +220,9 @@ decks outside the project, kept only as these notes.
   5.0 GHz, the ring ran at 4.857 GHz and no search started (case supply_drop_out_of_band). Cause: counts
   of 15 and 16 by turns never miss twice in a row. Fix: the edges gained or lost since lock are summed,
   and two of either is a loss of lock. Run: logic bench on the measured tt table.
+- **The farther tap picked at ss_hot.** Symptom: at N = 20 the logic picked the fast-end tap, 61 mV below
+  band 8's lock point, while the closing tap lies 43 mV above it; the settling run slipped cycles until
+  cycle 62. Cause: the square-law estimate of the lock point from the two end counts is off near the fast
+  end. Fix: open; a finer closing tap would also cover it. Run: loop at ss_hot in the clean-clone sign-off
+  run.
+
