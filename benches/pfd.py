@@ -255,17 +255,26 @@ def figures(found):
 
     sweep = np.isin(np.round(phases / PS), SWEEP_PS)
     result["dead_zone_ps"] = dead_zone(phases[sweep], charges[sweep], icp) / PS
-    lock = lock_point(phases, charges)
-    result["lock_point_ps"] = lock / PS
-    result["slope_pct"] = 100 * slope(phases, charges, lock) / icp
     result["overlap_peak_mv"] = found["overlap_peak"] * 1e3
     result["overlap_ps"] = found["overlap"] / PS
-    return result
+    # A detector with no single zero crossing has no lock point and no slope there. Those two lines are
+    # then left out, so their rows fail for want of a value, while the overlap and the rest still print.
+    missing = None
+    try:
+        lock = lock_point(phases, charges)
+        result["lock_point_ps"] = lock / PS
+        result["slope_pct"] = 100 * slope(phases, charges, lock) / icp
+    except measure.MeasureError as error:
+        missing = f"no lock point or slope: {error}"
+    return result, missing
 
 
 def main():
-    for name, value in figures(measured(spice.work_folder())).items():
+    result, missing = figures(measured(spice.work_folder()))
+    for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if missing:
+        print(f"# {missing}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,10 @@
+import fcntl
+import hashlib
+import os
+import pickle
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -239,8 +244,8 @@ def run_logic(params_file):
 
 # CALIBRATION
 
-def run_folder():
-    folder = spice.work_folder().resolve()
+def run_folder(folder=None):
+    folder = Path(folder or spice.work_folder()).resolve()
     try:
         return folder.relative_to(spice.ROOT)
     except ValueError:
@@ -302,7 +307,8 @@ def write_params(params, notes):
     band, vctrl, _ = notes["supply"]
     ends = [band for band in BANDS if band not in notes["full_bands"] + notes["scaled_bands"]]
     comments = [
-        f"model/loop.py model at corner {params['corner']}, run {run_folder()}",
+        f"model/loop.py at corner {params['corner']}, run {run_folder()}, blocks measured in "
+        f"{run_folder(notes['measured_in'])}",
         "transistor blocks from the signed-off netlist; ideal R, C1 and C2 scaled by rscale and cscale",
         f"bands {' '.join(map(str, notes['full_bands']))} measured at every point; bands "
         f"{' '.join(map(str, ends))} at the window's ends and middle with band 8's shape between; bands "
@@ -335,6 +341,60 @@ def summarise(params, notes, path):
                                                  zip(params["pfd_phase"], params["pfd_charge"])))
 
 
+# SHARED BLOCK MEASUREMENTS
+# The model and loop benches measure the same blocks at the same corner. The first of the two to start
+# measures them in a folder beside both run folders, under a lock; the other waits on the lock and reads
+# the result. The folder's name holds a hash of the corner's header, the netlist, the corner's settings and
+# the sources that make the measurement, so a changed input never reads an older result. The folder lies
+# inside the sign-off run's own tree, which every sign-off run empties first.
+
+SOURCES = ("model/*.py", "benches/*.py", "spice/*.sp")
+BLOCKS_FILE = "blocks.pickle"
+
+
+def measurement_key():
+    digest = hashlib.sha256()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        digest.update(spice.environment_file(name).read_bytes())
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            digest.update(f"{name}={os.environ[name]}\n".encode())
+    for pattern in SOURCES:
+        for path in sorted(spice.ROOT.glob(pattern)):
+            digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def shared_blocks_folder():
+    own = spice.work_folder().resolve()
+    folder = own.parents[1] / "calibration" / f"{spice.corner() or 'unnamed'}_{measurement_key()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def shared_blocks():
+    """measure_blocks() run once for the model and loop benches at this corner; see SHARED BLOCK
+    MEASUREMENTS."""
+    folder = shared_blocks_folder()
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stored = folder / BLOCKS_FILE
+        if stored.is_file():
+            with open(stored, "rb") as stream:
+                params, table, notes = pickle.load(stream)
+            log(f"blocks read from {folder.name}, measured there by the other bench at this corner")
+        else:
+            log(f"blocks measured in {folder.name}, shared with the other bench at this corner")
+            with spice.shared_folder(folder):
+                params, table, notes = measure_blocks()
+            partial = folder / (BLOCKS_FILE + ".part")
+            with open(partial, "wb") as stream:
+                pickle.dump((params, table, notes), stream)
+            partial.rename(stored)
+    notes = {**notes, "measured_in": folder}
+    return params, table, notes
+
+
 def calibrate(ratios=(20,)):
     """Measure every block at this corner in $SIGNOFF_DIR, write the parameter file there, run the logic bench's
     sweep on it and return
@@ -345,7 +405,7 @@ def calibrate(ratios=(20,)):
       window       (low, high) control window in V
       sweep        the logic bench's whole sweep (analysis.parse_sweep)
       notes        which bands were measured in full and where each block's figures came from"""
-    params, table, notes = measure_blocks()
+    params, table, notes = shared_blocks()
     path = write_params(params, notes)
     summarise(params, notes, path)
     sweep = run_logic(path)

@@ -26,7 +26,32 @@ def environment_file(name):
     return Path(value)
 
 
+# A folder that stands in for $SIGNOFF_DIR while a step shared by two benches runs (model/calibration.py).
+_shared_folder = None
+
+
+class shared_folder:
+    """Runs made inside `with shared_folder(path):` go to path in place of the bench's own folder."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+
+    def __enter__(self):
+        global _shared_folder
+        if _shared_folder is not None:
+            raise SimulationError("a shared folder is already in use")
+        _shared_folder = self.path
+        return self.path
+
+    def __exit__(self, kind, value, trace):
+        global _shared_folder
+        _shared_folder = None
+        return False
+
+
 def work_folder():
+    if _shared_folder is not None:
+        return _shared_folder
     value = os.environ.get("SIGNOFF_DIR")
     if not value or not Path(value).is_dir():
         raise SimulationError("SIGNOFF_DIR is not set to a folder: run this bench through signoff")

@@ -20,8 +20,9 @@ SEGMENT_CYCLES = 5              # cycles added between readings
 CAP_CYCLES = 250                # 1 us, 27 minutes of one ngspice thread at 16 ms a point
 LOCK_CYCLES = 10
 LOCK_TOLERANCE = 10e-12         # spread of the phase error over LOCK_CYCLES
-# The detector's latches stall ngspice at a 20 ps step, and at ff_cold sometimes at 10 ps.
-SETTLING_STEPS = (10e-12, 5e-12)
+# The detector's latches stall ngspice at a 20 ps step. At ff_cold the reference driver's inner node stalls
+# it at 10 ps within the first two reference cycles, and an 8 ps step ran on past 60 ns.
+SETTLING_STEPS = (10e-12, 8e-12, 5e-12)
 
 # TRANSISTOR RUNS
 START_CYCLES = 4                # divider cycles before the pump is enabled
@@ -221,6 +222,13 @@ class Session:
 
 # SETTLING DECISION
 
+def cycle_means(time, value, ref_edges):
+    """Mean of a waveform over each reference cycle (half a period either side of its edge)."""
+    half = REFERENCE_PERIOD / 2
+    return np.array([measure.net_charge(time, value, edge - half, edge + half) / REFERENCE_PERIOD
+                     for edge in measure.edge_list(ref_edges, "reference edges")])
+
+
 def cycle_errors(ref_edges, div_edges, end):
     """Phase error (nearest divider edge minus reference edge) and divider edge count of every reference
     cycle that the record holds whole. A cycle spans half a period either side of its reference edge."""
@@ -235,20 +243,34 @@ def cycle_errors(ref_edges, div_edges, end):
     return errors, counts
 
 
-def first_settled(errors, counts, cycles=LOCK_CYCLES, tolerance=LOCK_TOLERANCE):
-    """Index of the first of `cycles` consecutive reference cycles that each hold one divider edge and whose
-    phase errors span at most the tolerance, or None. The errors need not lie near zero."""
+def vctrl_tolerance(kvco, frequency, cycles=LOCK_CYCLES, tolerance=LOCK_TOLERANCE):
+    """Spread of the per-cycle mean vctrl over `cycles` reference cycles that would move the divider's
+    phase by `tolerance` over as many cycles again, for an oscillator of gain kvco (Hz/V) at frequency (Hz).
+    A loop still on its slow tail can pass the turning point of its phase error with a small spread, while
+    vctrl, and so the frequency, is still moving; this bound tells the two apart."""
+    if not kvco or not np.isfinite(kvco) or not frequency > 0:
+        raise measure.MeasureError(f"oscillator gain {kvco} Hz/V and frequency {frequency} Hz")
+    return tolerance * frequency / (abs(kvco) * cycles * REFERENCE_PERIOD)
+
+
+def first_settled(errors, counts, vctrl, vctrl_spread, cycles=LOCK_CYCLES, tolerance=LOCK_TOLERANCE):
+    """Index of the first of `cycles` consecutive reference cycles that each hold one divider edge, whose
+    phase errors span at most the tolerance and whose per-cycle mean vctrl spans at most vctrl_spread, or
+    None. The errors need not lie near zero."""
     errors = measure.series(errors, "phase errors")
     counts = measure.series(counts, "divider edge counts")
-    if len(errors) != len(counts):
-        raise measure.MeasureError(f"{len(errors)} phase errors and {len(counts)} edge counts")
+    vctrl = measure.series(vctrl, "per-cycle vctrl")
+    if not len(errors) == len(counts) == len(vctrl):
+        raise measure.MeasureError(f"{len(errors)} phase errors, {len(counts)} edge counts and {len(vctrl)} "
+                                   f"vctrl means")
     if cycles < 1:
         raise measure.MeasureError(f"cycles must be at least 1, not {cycles}")
-    if not tolerance >= 0:
-        raise measure.MeasureError(f"tolerance must be zero or more, not {tolerance}")
+    if not tolerance >= 0 or not vctrl_spread >= 0:
+        raise measure.MeasureError(f"tolerances must be zero or more, not {tolerance} and {vctrl_spread}")
     for start in range(len(errors) - cycles + 1):
         window = slice(start, start + cycles)
-        if np.all(counts[window] == 1) and measure.peak_to_peak(errors[window]) <= tolerance:
+        if (np.all(counts[window] == 1) and measure.peak_to_peak(errors[window]) <= tolerance
+                and measure.peak_to_peak(vctrl[window]) <= vctrl_spread):
             return start
     return None
 
@@ -273,6 +295,8 @@ class Settling:
     max_step: float
     seconds: float
     reading: float = 0.0        # of the seconds, those spent writing and reading the record between segments
+    vctrl: np.ndarray | None = None     # per-cycle mean vctrl, V
+    vctrl_spread: float = 0.0   # the most that vctrl may span over a settled window, V
 
     @property
     def window(self):
@@ -288,6 +312,10 @@ class Settling:
     @property
     def spread(self):
         return measure.peak_to_peak(self.errors[self.window])
+
+    @property
+    def vctrl_span(self):
+        return measure.peak_to_peak(self.vctrl[self.window])
 
 
 # SETTLING RUN
@@ -338,10 +366,12 @@ def read_settling(name, vdd):
     level = vdd / 2
     ref_edges = measure.crossings(wave["time"], wave["v(ref)"], level, "rise")
     div_edges = measure.crossings(wave["time"], wave["v(div)"], level, "rise")
-    return cycle_errors(ref_edges[ref_edges > RELEASE], div_edges, wave["time"][-1])
+    errors, counts = cycle_errors(ref_edges[ref_edges > RELEASE], div_edges, wave["time"][-1])
+    vctrl = cycle_means(wave["time"], wave["v(vctrl)"], ref_edges[ref_edges > RELEASE][:len(errors)])
+    return errors, counts, vctrl
 
 
-def settling_run(pick, coefficients, low, high, vdd, max_step):
+def settling_run(pick, coefficients, low, high, vdd, max_step, vctrl_spread):
     """The settling run, read every SEGMENT_CYCLES reference cycles and stopped at the first ten settled
     cycles or at CAP_CYCLES."""
     began = time.monotonic()
@@ -356,8 +386,8 @@ def settling_run(pick, coefficients, low, high, vdd, max_step):
         while True:
             paused = time.monotonic()
             session.command(f"wrdata {name}.dat v(ref) v(div) v(vctrl)")
-            errors, counts = read_settling(name, vdd)
-            start = first_settled(errors, counts)
+            errors, counts, vctrl = read_settling(name, vdd)
+            start = first_settled(errors, counts, vctrl, vctrl_spread)
             reading += time.monotonic() - paused
             log(f"settling run: {len(errors)} cycles after release, "
                 f"{'settled from cycle ' + str(start) if start is not None else 'not settled'}, "
@@ -369,14 +399,15 @@ def settling_run(pick, coefficients, low, high, vdd, max_step):
             session.command(f"stop when time > {reading_time(target):.6e}")
             session.command("resume")
         text = session.command("rusage all")
-    return Settling(name, errors, counts, start, text, max_step, time.monotonic() - began, reading)
+    return Settling(name, errors, counts, start, text, max_step, time.monotonic() - began, reading, vctrl,
+                    vctrl_spread)
 
 
-def settle(pick, coefficients, low, high, vdd):
+def settle(pick, coefficients, low, high, vdd, vctrl_spread):
     """The settling run at the usual step, and once more at half of it if ngspice stalls."""
     for max_step in SETTLING_STEPS:
         try:
-            return settling_run(pick, coefficients, low, high, vdd, max_step)
+            return settling_run(pick, coefficients, low, high, vdd, max_step, vctrl_spread)
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or max_step == SETTLING_STEPS[-1]:
                 raise
@@ -557,6 +588,8 @@ def report_settling(outcome):
         figure("settling_lock_time_us", f"{(outcome.start + LOCK_CYCLES) * REFERENCE_PERIOD * 1e6:.3f}", run)
     figure("settling_phase_error_ps", f"{outcome.mean * 1e12:.3f}", run)
     figure("settling_phase_spread_ps", f"{outcome.spread * 1e12:.3f}", run)
+    figure("settling_vctrl_span_uv", f"{outcome.vctrl_span * 1e6:.2f}", run)
+    figure("settling_vctrl_bound_uv", f"{outcome.vctrl_spread * 1e6:.2f}", run)
     figure("settling_ms_per_point", f"{1e3 * analysis / points:.3f}", run)
     figure("settling_points_per_ns", f"{points / (simulated * 1e9):.1f}", run)
     figure("settling_wall_min", f"{outcome.seconds / 60:.1f}", run)
@@ -610,16 +643,18 @@ def main_loop(calibration):
         fit_run = f"band {pick.band} at {OSC_POINTS} points (fine_b{pick.band}.log)"
         rows, coefficients, residual = fine_fit(pick.band, low, high)
     else:
-        fit_run = f"band {pick.band} at {OSC_POINTS} points, calibration's table (osc_b{pick.band}*.log)"
+        fit_run = f"band {pick.band} at {OSC_POINTS} points, calibration's table (osc_b{pick.band}*.log in the calibration folder)"
         coefficients, residual = polynomial(rows, pick.band)
     lock_voltage = oscillator.vctrl_for(rows, pick.band, target)
     figure("osc_fit_residual_pct", f"{100 * residual:.3f}", fit_run)
     figure("osc_lock_vctrl_v", f"{lock_voltage:.4f}", fit_run)
-    figure("osc_kvco_ghz_per_v", f"{oscillator.kvco(rows, pick.band, lock_voltage) / 1e9:.3f}", fit_run)
+    kvco = oscillator.kvco(rows, pick.band, lock_voltage)
+    figure("osc_kvco_ghz_per_v", f"{kvco / 1e9:.3f}", fit_run)
+    vctrl_spread = vctrl_tolerance(kvco, target)
 
     # The whole deck needs the lock point, so without the calibration's it waits for the settling run.
     with ThreadPoolExecutor(1) as pool:
-        settling = pool.submit(settle, pick, coefficients, low, high, vdd)
+        settling = pool.submit(settle, pick, coefficients, low, high, vdd, vctrl_spread)
         voltage, free, free_text, attempt = lock_in_whole_deck(pick, rows, target, vdd)
         lock_phase = pick.lock_phase
         if lock_phase is None:

@@ -85,6 +85,15 @@ def test_code_bits_are_least_significant_first():
 
 # SETTLED DETECTION
 
+STEADY = 84e-6      # vctrl bound at tt: 10 ps x 5 GHz / (14.9 GHz/V x 40 ns)
+
+
+def settled(errors, counts, vctrl=None, **options):
+    """first_settled with vctrl held still unless given."""
+    if vctrl is None:
+        vctrl = np.full(len(errors), 0.38)
+    return loop.first_settled(errors, counts, vctrl, STEADY, **options)
+
 def decaying(offset=40e-12, start=400e-12, cycles=60, constant=6.0):
     """Phase errors falling from start to a lock point at offset, one divider edge a cycle."""
     errors = offset + (start - offset) * np.exp(-np.arange(cycles) / constant)
@@ -93,7 +102,7 @@ def decaying(offset=40e-12, start=400e-12, cycles=60, constant=6.0):
 
 def test_settled_from_the_first_ten_cycles_within_tolerance():
     errors, counts = decaying()
-    start = loop.first_settled(errors, counts)
+    start = settled(errors, counts)
     spans = [np.ptp(errors[index:index + 10]) for index in range(len(errors) - 9)]
     assert start == next(index for index, span in enumerate(spans) if span <= 10e-12)
     assert np.ptp(errors[start - 1:start + 9]) > 10e-12
@@ -101,13 +110,13 @@ def test_settled_from_the_first_ten_cycles_within_tolerance():
 
 def test_settling_is_judged_by_spread_not_by_nearness_to_zero():
     errors = np.full(12, 70e-12) + np.linspace(-4e-12, 4e-12, 12)
-    assert loop.first_settled(errors, np.ones(12, int)) == 0
+    assert settled(errors, np.ones(12, int)) == 0
 
 
 def test_nine_quiet_cycles_are_not_settled():
     errors = np.concatenate(([300e-12], np.full(9, 40e-12)))
-    assert loop.first_settled(errors, np.ones(10, int)) is None
-    assert loop.first_settled(np.append(errors, 41e-12), np.ones(11, int)) == 1
+    assert settled(errors, np.ones(10, int)) is None
+    assert settled(np.append(errors, 41e-12), np.ones(11, int)) == 1
 
 
 def test_one_outlier_breaks_the_window_first_or_last():
@@ -115,30 +124,71 @@ def test_one_outlier_breaks_the_window_first_or_last():
     for index in (0, 9):
         errors = quiet.copy()
         errors[index] = 55e-12
-        assert loop.first_settled(errors, np.ones(10, int)) is None
-    assert loop.first_settled(np.full(10, 40e-12) + np.array([0, 10e-12] * 5), np.ones(10, int)) == 0
+        assert settled(errors, np.ones(10, int)) is None
+    assert settled(np.full(10, 40e-12) + np.array([0, 10e-12] * 5), np.ones(10, int)) == 0
 
 
 def test_a_cycle_without_one_divider_edge_breaks_the_window():
     errors, counts = np.full(15, 40e-12), np.ones(15, int)
     counts[7] = 2
-    assert loop.first_settled(errors, counts) is None
+    assert settled(errors, counts) is None
     counts[7] = 0
-    assert loop.first_settled(errors, counts) is None
+    assert settled(errors, counts) is None
     counts[4] = 0
     counts[7] = 1
-    assert loop.first_settled(errors, counts) == 5
+    assert settled(errors, counts) == 5
+
+
+def test_vctrl_bound_of_the_tt_loop():
+    assert loop.vctrl_tolerance(-14.86e9, 5e9) == pytest.approx(84.1e-6, rel=1e-3)
+    assert loop.vctrl_tolerance(14.86e9, 5e9) == loop.vctrl_tolerance(-14.86e9, 5e9)
+    assert loop.vctrl_tolerance(-2 * 14.86e9, 5e9) == pytest.approx(42.05e-6, rel=1e-3)
+
+
+def test_vctrl_bound_refuses_no_gain():
+    for kvco in (0.0, float("nan")):
+        with pytest.raises(MeasureError):
+            loop.vctrl_tolerance(kvco, 5e9)
+
+
+def test_phase_at_its_turning_point_with_vctrl_moving_is_not_settled():
+    # The tt run of the clean-clone sign-off: the phase error turned near +14 ps while vctrl still fell
+    # about 0.3 mV over ten cycles on its way to the lock point.
+    errors = 14e-12 + 0.02e-12 * (np.arange(20) - 10) ** 2
+    falling = 0.3805 - 30e-6 * np.arange(20)
+    assert np.ptp(errors[5:15]) <= 10e-12
+    assert settled(errors, np.ones(20, int), falling) is None
+    assert settled(errors, np.ones(20, int), np.full(20, 0.3805)) == 0
+
+
+def test_vctrl_span_at_the_bound_in_both_orders():
+    errors = np.full(10, 56e-12)
+    for ramp in (np.linspace(0, 1, 10), np.linspace(1, 0, 10)):
+        assert settled(errors, np.ones(10, int), 0.38 + STEADY * ramp) == 0
+        assert settled(errors, np.ones(10, int), 0.38 + 1.1 * STEADY * ramp) is None
+
+
+def test_cycle_means_of_a_known_wave():
+    ref = 8e-9 + PERIOD * np.arange(1, 4)
+    time = np.linspace(0, 30e-9, 30001)
+    value = 0.3 + 0.01 * (time > ref[1] + PERIOD / 2) + 0.005 * np.sin(2 * np.pi * time / PERIOD)
+    means = loop.cycle_means(time, value, ref)
+    assert means == pytest.approx([0.3, 0.3, 0.31], abs=1e-5)
 
 
 def test_settled_detection_refuses_garbled_input():
     with pytest.raises(MeasureError):
-        loop.first_settled(np.full(10, 40e-12), np.ones(9, int))
+        settled(np.full(10, 40e-12), np.ones(9, int))
     with pytest.raises(MeasureError):
-        loop.first_settled(np.array([40e-12] * 9 + [np.nan]), np.ones(10, int))
+        settled(np.array([40e-12] * 9 + [np.nan]), np.ones(10, int))
     with pytest.raises(MeasureError):
-        loop.first_settled(["40p"] * 10, np.ones(10, int))
+        settled(["40p"] * 10, np.ones(10, int))
     with pytest.raises(MeasureError):
-        loop.first_settled(np.full(10, 40e-12), np.ones(10, int), tolerance=-1e-12)
+        settled(np.full(10, 40e-12), np.ones(10, int), tolerance=-1e-12)
+    with pytest.raises(MeasureError):
+        settled(np.full(10, 40e-12), np.ones(10, int), np.full(9, 0.38))
+    with pytest.raises(MeasureError):
+        settled(np.full(10, 40e-12), np.ones(10, int), np.array([0.38] * 9 + [np.nan]))
 
 
 # READINGS AND CAP

@@ -136,3 +136,27 @@ def test_table_without_zero_error_fails():
     phases = np.array([-10, -5, 5, 10]) * PS
     with pytest.raises(MeasureError, match="zero"):
         pfd.dead_zone(phases, -ICP * phases, ICP)
+
+
+# FIGURES
+
+def found_of(charges_of):
+    phases = np.array(sorted(pfd.SWEEP_PS + pfd.LOCK_REGION_PS)) * PS
+    return {"phases": phases, "charges": charges_of(phases), "quiet": -0.01 * ICP, "icp_up": ICP,
+            "icp_dn": ICP, "overlap": 3 * PS, "overlap_peak": 0.2}
+
+
+def test_figures_of_a_linear_detector():
+    result, missing = pfd.figures(found_of(lambda phases: -ICP * phases - OFFSET))
+    assert missing is None
+    assert result["lock_point_ps"] == pytest.approx(-40, abs=0.5)
+    assert result["slope_pct"] == pytest.approx(100, abs=1)
+    assert result["overlap_ps"] == pytest.approx(3)
+
+
+def test_figures_without_a_crossing_keep_the_overlap():
+    result, missing = pfd.figures(found_of(lambda phases: -ICP * np.abs(phases) - OFFSET))
+    assert "lock_point_ps" not in result and "slope_pct" not in result
+    assert "zero" in missing
+    assert result["overlap_ps"] == pytest.approx(3)
+    assert result["overlap_peak_mv"] == pytest.approx(200)
