@@ -110,6 +110,16 @@ def deck(errors, code):
 
 
 def simulate(folder, code):
+    """Every deck at one code, run once a corner for the pfd bench and the loop's calibration, which both
+    need them (model/spice.py, STEPS SHARED BY BENCHES): [(errors, columns)] in deck order. folder names
+    where the caller works; the decks run in the shared step's folder."""
+    result, shared, _ = spice.once(f"pfd_code{code}", lambda where: run_decks(where, code))
+    note = Path(folder) / f"pfd_code{code}_decks.txt"
+    note.write_text(f"the detector decks at code {code} ran in {shared}\n")
+    return result
+
+
+def run_decks(folder, code):
     """Run every deck in folder and return [(errors, columns)] in deck order."""
     folder = Path(folder)
 

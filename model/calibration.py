@@ -1,7 +1,3 @@
-import fcntl
-import hashlib
-import os
-import pickle
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -342,57 +338,21 @@ def summarise(params, notes, path):
 
 
 # SHARED BLOCK MEASUREMENTS
-# The model and loop benches measure the same blocks at the same corner. The first of the two to start
-# measures them in a folder beside both run folders, under a lock; the other waits on the lock and reads
-# the result. The folder's name holds a hash of the corner's header, the netlist, the corner's settings and
-# the sources that make the measurement, so a changed input never reads an older result. The folder lies
-# inside the sign-off run's own tree, which every sign-off run empties first.
-
-SOURCES = ("model/*.py", "benches/*.py", "spice/*.sp")
-BLOCKS_FILE = "blocks.pickle"
-
-
-def measurement_key():
-    digest = hashlib.sha256()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        digest.update(spice.environment_file(name).read_bytes())
-    for name in sorted(os.environ):
-        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            digest.update(f"{name}={os.environ[name]}\n".encode())
-    for pattern in SOURCES:
-        for path in sorted(spice.ROOT.glob(pattern)):
-            digest.update(path.name.encode() + b"\0" + path.read_bytes())
-    return digest.hexdigest()[:16]
-
-
-def shared_blocks_folder():
-    own = spice.work_folder().resolve()
-    folder = own.parents[1] / "calibration" / f"{spice.corner() or 'unnamed'}_{measurement_key()}"
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
-
+# The model and loop benches measure the same blocks at the same corner, so the first of the two measures
+# them and the other reads the result (model/spice.py, STEPS SHARED BY BENCHES).
 
 def shared_blocks():
-    """measure_blocks() run once for the model and loop benches at this corner; see SHARED BLOCK
-    MEASUREMENTS."""
-    folder = shared_blocks_folder()
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        stored = folder / BLOCKS_FILE
-        if stored.is_file():
-            with open(stored, "rb") as stream:
-                params, table, notes = pickle.load(stream)
-            log(f"blocks read from {folder.name}, measured there by the other bench at this corner")
-        else:
-            log(f"blocks measured in {folder.name}, shared with the other bench at this corner")
-            with spice.shared_folder(folder):
-                params, table, notes = measure_blocks()
-            partial = folder / (BLOCKS_FILE + ".part")
-            with open(partial, "wb") as stream:
-                pickle.dump((params, table, notes), stream)
-            partial.rename(stored)
-    notes = {**notes, "measured_in": folder}
-    return params, table, notes
+    """measure_blocks() run once for the model and loop benches at this corner."""
+    def compute(folder):
+        with spice.shared_folder(folder):
+            return measure_blocks()
+
+    (params, table, notes), folder, ran = spice.once("blocks", compute)
+    if ran:
+        log(f"blocks measured in {folder.name}, shared with the other bench at this corner")
+    else:
+        log(f"blocks read from {folder.name}, measured there by the other bench at this corner")
+    return params, table, {**notes, "measured_in": folder}
 
 
 def calibrate(ratios=(20,)):

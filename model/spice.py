@@ -1,4 +1,7 @@
+import fcntl
+import hashlib
 import os
+import pickle
 import re
 import subprocess
 from pathlib import Path
@@ -103,3 +106,56 @@ def run(name, title, body, top=False, folder=None):
 def values(log):
     """{name: last value} of the 'name = number' lines that a run printed."""
     return {name.lower(): float(number) for name, number in VALUE.findall(log)}
+
+
+# STEPS SHARED BY BENCHES
+# Some benches run the same decks at the same corner: the model and loop benches measure every block, and
+# the loop's calibration runs the pfd bench's decks. The first bench to reach such a step runs it in a
+# folder beside the benches' run folders, under a lock; the others wait on the lock and read its result.
+# The folder's name holds a hash of the corner's header, the netlist, the corner's settings and the sources
+# that make the step, so a changed input never reads an older result. The folder lies inside the sign-off
+# run's own tree, which every sign-off run empties first.
+
+SOURCES = ("model/*.py", "benches/*.py", "spice/*.sp")
+RESULT_FILE = "result.pickle"
+
+
+def step_key():
+    digest = hashlib.sha256()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        digest.update(environment_file(name).read_bytes())
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            digest.update(f"{name}={os.environ[name]}\n".encode())
+    for pattern in SOURCES:
+        for path in sorted(ROOT.glob(pattern)):
+            digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def step_folder(name):
+    """The folder of a shared step at this corner: beside the bench folders of this sign-off run."""
+    own = Path(os.environ.get("SIGNOFF_DIR") or "").resolve()
+    if not os.environ.get("SIGNOFF_DIR") or not own.is_dir():
+        raise SimulationError("SIGNOFF_DIR is not set to a folder: run this bench through signoff")
+    folder = own.parents[1] / "shared" / f"{name}_{corner() or 'unnamed'}_{step_key()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def once(name, compute):
+    """compute(folder) run once for every bench of this sign-off run at this corner; see STEPS SHARED BY
+    BENCHES. Returns (result, folder, True if this call ran it)."""
+    folder = step_folder(name)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stored = folder / RESULT_FILE
+        if stored.is_file():
+            with open(stored, "rb") as stream:
+                return pickle.load(stream), folder, False
+        result = compute(folder)
+        partial = folder / (RESULT_FILE + ".part")
+        with open(partial, "wb") as stream:
+            pickle.dump(result, stream)
+        partial.rename(stored)
+        return result, folder, True

@@ -558,6 +558,14 @@ def counts_right(ref_edges, div_edges, ring_edges, ratio=RATIO, cycles=LOCK_CYCL
     return right, per_reference, per_divider
 
 
+def last_cycle_mean(wave, name):
+    """Mean of a waveform over the record's last reference period. The pump's pulses through R put tens of
+    mV of ripple on vctrl, so its last point alone can show either run the higher: at ff_cold the last
+    points read 9 uV the wrong way round while the last cycle's means stood 0.63 mV apart the right way."""
+    time = measure.series(wave["time"], "time")
+    return measure.net_charge(time, wave[name], time[-1] - REFERENCE_PERIOD, time[-1]) / REFERENCE_PERIOD
+
+
 def correction(lead_div_edges, lag_div_edges, lead_vctrl, lag_vctrl, cycles=LOCK_CYCLES):
     """Each divider edge of the run whose reference leads, less the nearest one of the run whose reference
     lags. Both runs are equal until the pump is enabled, so a correction of the right sign pulls the first
@@ -616,8 +624,8 @@ def report_whole(voltage, free_text, attempt, results, lock_phase):
                 f"{per_reference[index]} divider edge(s)")
         log(f"whole run ({name}): ring edges per divider period {per_divider}")
         counts_ok &= right
-    vctrl_lead = results["lead"][1]["v(xtop.vctrl)"][-1]
-    vctrl_lag = results["lag"][1]["v(xtop.vctrl)"][-1]
+    vctrl_lead = last_cycle_mean(results["lead"][1], "v(xtop.vctrl)")
+    vctrl_lag = last_cycle_mean(results["lag"][1], "v(xtop.vctrl)")
     sign_ok, difference = correction(results["lead"][3], results["lag"][3], vctrl_lead, vctrl_lag)
     log("whole runs: lead minus lag divider edge, ps: " + " ".join(f"{value * 1e12:.2f}" for value in difference))
     figure("whole_counts_ok", int(counts_ok), runs)

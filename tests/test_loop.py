@@ -70,6 +70,37 @@ def test_correction_pairs_nearest_edges_when_one_run_has_an_extra_one():
     assert difference[-1] == pytest.approx(-100e-12)
 
 
+def rippled(mean, spike_at):
+    """vctrl over two reference periods: a level with one pump pulse's 40 mV spike through R."""
+    time = np.linspace(0, 2 * PERIOD, 8001)
+    value = np.full_like(time, mean)
+    value[(time > spike_at) & (time < spike_at + 50e-12)] += 0.04
+    return {"time": time, "v(xtop.vctrl)": value}
+
+
+def test_last_cycle_mean_of_a_level_with_a_spike():
+    wave = rippled(0.400, 1.5 * PERIOD)
+    assert loop.last_cycle_mean(wave, "v(xtop.vctrl)") == pytest.approx(0.400 + 0.04 * 50e-12 / PERIOD, rel=1e-4)
+
+
+def test_last_cycle_mean_orders_runs_that_the_last_point_does_not():
+    # The leading run ends on a spike, the lagging one between spikes, as at ff_cold.
+    lead, lag = rippled(0.3990, 2 * PERIOD - 20e-12), rippled(0.3996, 1.5 * PERIOD)
+    assert lead["v(xtop.vctrl)"][-1] > lag["v(xtop.vctrl)"][-1]
+    assert loop.last_cycle_mean(lead, "v(xtop.vctrl)") < loop.last_cycle_mean(lag, "v(xtop.vctrl)")
+    assert loop.last_cycle_mean(lag, "v(xtop.vctrl)") > loop.last_cycle_mean(lead, "v(xtop.vctrl)")
+
+
+def test_last_cycle_mean_refuses_a_short_or_garbled_record():
+    wave = rippled(0.4, 1.5 * PERIOD)
+    with pytest.raises(MeasureError):
+        loop.last_cycle_mean({"time": wave["time"][:100], "v(xtop.vctrl)": wave["v(xtop.vctrl)"][:100]},
+                             "v(xtop.vctrl)")
+    wave["v(xtop.vctrl)"][-5] = np.nan
+    with pytest.raises(MeasureError):
+        loop.last_cycle_mean(wave, "v(xtop.vctrl)")
+
+
 def test_correction_needs_shared_edges():
     with pytest.raises(MeasureError):
         loop.correction(np.array([1e-9]), np.array([1e-9]), 0.3, 0.4)

@@ -79,6 +79,29 @@ decks outside the project, kept only as these notes.
 - **Bandwidth 4.5 to 6.2 MHz at tt.** Symptom: the loop analysis found the lock point at -10 ps, the edge of
   a +-10 ps flat zone, with a slope of 41% of Icp. Cause: the pump had no offset yet. Fix: the offset unit
   (D1), which gives a slope of 94% and 7.05 to 9.93 MHz. Run: model at tt.
+- **Settled at the turning point of the phase error.** Symptom: in the clean-clone sign-off run (the
+  landing CI) the settling run read 15.9 ps at tt and 97.6 ps at ss_hot, while the detector and pump alone,
+  at code 7 with out held at the tt lock voltage and a 4 ns cycle, put the lock point at -59 ps. Cause: at
+  +16 ps they take 0.95 fC a cycle out of vctrl, so the loop was still moving; ten cycles within 10 ps
+  admit the flat top of a phase error that is turning while vctrl, and with it the frequency, still
+  drifts on the R C1 tail. The filter adds under 1 nA at either corner (a 1.5 us run with vctrl held), so
+  no leakage explains the reading. Fix: a settled window also needs the per-cycle mean of vctrl to span at
+  most the change that would move the phase by 10 ps over ten more cycles (84 uV at tt); a test replays
+  the tt turn. Run: loop at tt and ss_hot in the landing CI; the detector decks at tt and ss_hot and the
+  filter runs, experiments.
+- **The settling run stalls at ff_cold at a 10 ps step.** Symptom: "timestep too small" on the reference
+  driver's inner node 2 to 4 ns into the run, also with 50 ps or 10 ps source edges, a smooth source, a
+  1 fF load on that node, gear integration, lvt drivers or one driver. Cause: not isolated; it follows the
+  first driver of the ideal reference source. Fix: an 8 ps step before the 5 ps one (8 ps ran past 60 ns).
+  Run: settling deck at ff_cold, experiments.
+- **The planted gating fault was not caught.** Symptom: the landing CI read no pfd_overlap at all from the
+  copy with tests/faults/pfd_xnor_gating.patch, because the pfd bench stopped when the charge had no zero
+  crossing. Fix: the bench prints the overlap and the other figures and leaves out only the lock point and
+  slope, whose rows then fail for want of a value. Run: landing CI, faults.
+- **CI took 105 minutes.** Symptom: the landing CI ran 6336 s, 5785 s of it in the spec rows. Cause: the
+  model and loop benches each measured every block at every corner, and every bench ran at the same
+  priority as the loop's single-thread settling run. Fix: the first of the two benches at a corner
+  measures the blocks and the other reads them, and every other bench runs under nice. Run: landing CI.
 
 ## Oscillator
 
