@@ -17,12 +17,16 @@ RELEASE = 8e-9                  # preset released and pump enabled mid-way betwe
 START_PHASE = 0.05              # divider phase at t = 0, in reference cycles: 200 ps of phase error
 FIRST_CYCLES = 40               # reference cycles after release before the first reading
 SEGMENT_CYCLES = 5              # cycles added between readings
-CAP_CYCLES = 250                # 1 us, 27 minutes of one ngspice thread at 16 ms a point
+CAP_CYCLES = 300                # 1.2 us; ss_hot settles near cycle 225, about 35 minutes of one ngspice thread
 LOCK_CYCLES = 10
 LOCK_TOLERANCE = 10e-12         # spread of the phase error over LOCK_CYCLES
-# The detector's latches stall ngspice at a 20 ps step. At ff_cold the reference driver's inner node stalls
-# it at 10 ps within the first two reference cycles, and an 8 ps step ran on past 60 ns.
-SETTLING_STEPS = (10e-12, 8e-12, 5e-12)
+# The mean phase error of the settled window may differ from that of the LOCK_CYCLES before it by this
+# much. On the R C1 tail of about 30 cycles at ss_hot it leaves under 9 ps to go; the spread alone
+# admitted a window still 31 ps from the end of that tail.
+DRIFT_TOLERANCE = 2.5e-12
+# The detector's latches stall ngspice at a 20 ps step, and at ff_cold the drivers' outputs stall it at
+# 10 ps and at 8 ps (doc/failures.md).
+SETTLING_STEPS = (10e-12, 5e-12)
 
 # TRANSISTOR RUNS
 START_CYCLES = 4                # divider cycles before the pump is enabled
@@ -253,10 +257,12 @@ def vctrl_tolerance(kvco, frequency, cycles=LOCK_CYCLES, tolerance=LOCK_TOLERANC
     return tolerance * frequency / (abs(kvco) * cycles * REFERENCE_PERIOD)
 
 
-def first_settled(errors, counts, vctrl, vctrl_spread, cycles=LOCK_CYCLES, tolerance=LOCK_TOLERANCE):
+def first_settled(errors, counts, vctrl, vctrl_spread, cycles=LOCK_CYCLES, tolerance=LOCK_TOLERANCE,
+                  drift=DRIFT_TOLERANCE):
     """Index of the first of `cycles` consecutive reference cycles that each hold one divider edge, whose
-    phase errors span at most the tolerance and whose per-cycle mean vctrl spans at most vctrl_spread, or
-    None. The errors need not lie near zero."""
+    phase errors span at most the tolerance, whose mean lies within drift of the mean of the `cycles`
+    cycles before them, and whose per-cycle mean vctrl spans at most vctrl_spread, or None. The errors need
+    not lie near zero."""
     errors = measure.series(errors, "phase errors")
     counts = measure.series(counts, "divider edge counts")
     vctrl = measure.series(vctrl, "per-cycle vctrl")
@@ -265,11 +271,13 @@ def first_settled(errors, counts, vctrl, vctrl_spread, cycles=LOCK_CYCLES, toler
                                    f"vctrl means")
     if cycles < 1:
         raise measure.MeasureError(f"cycles must be at least 1, not {cycles}")
-    if not tolerance >= 0 or not vctrl_spread >= 0:
-        raise measure.MeasureError(f"tolerances must be zero or more, not {tolerance} and {vctrl_spread}")
-    for start in range(len(errors) - cycles + 1):
-        window = slice(start, start + cycles)
-        if (np.all(counts[window] == 1) and measure.peak_to_peak(errors[window]) <= tolerance
+    if not tolerance >= 0 or not vctrl_spread >= 0 or not drift >= 0:
+        raise measure.MeasureError(f"tolerances must be zero or more, not {tolerance}, {drift} and "
+                                   f"{vctrl_spread}")
+    for start in range(cycles, len(errors) - cycles + 1):
+        window, before = slice(start, start + cycles), slice(start - cycles, start)
+        if (np.all(counts[before.start:window.stop] == 1) and measure.peak_to_peak(errors[window]) <= tolerance
+                and abs(np.mean(errors[window]) - np.mean(errors[before])) <= drift
                 and measure.peak_to_peak(vctrl[window]) <= vctrl_spread):
             return start
     return None

@@ -125,49 +125,76 @@ def settled(errors, counts, vctrl=None, **options):
         vctrl = np.full(len(errors), 0.38)
     return loop.first_settled(errors, counts, vctrl, STEADY, **options)
 
+
 def decaying(offset=40e-12, start=400e-12, cycles=60, constant=6.0):
     """Phase errors falling from start to a lock point at offset, one divider edge a cycle."""
     errors = offset + (start - offset) * np.exp(-np.arange(cycles) / constant)
     return errors, np.ones(cycles, int)
 
 
-def test_settled_from_the_first_ten_cycles_within_tolerance():
+def expected_start(errors, spread=10e-12, drift=2.5e-12):
+    """The first window by the rule written out: spread, and mean against the ten cycles before."""
+    for start in range(10, len(errors) - 9):
+        window, before = errors[start:start + 10], errors[start - 10:start]
+        if np.ptp(window) <= spread and abs(window.mean() - before.mean()) <= drift:
+            return start
+    return None
+
+
+def test_settled_from_the_first_window_by_spread_and_drift():
     errors, counts = decaying()
     start = settled(errors, counts)
-    spans = [np.ptp(errors[index:index + 10]) for index in range(len(errors) - 9)]
-    assert start == next(index for index, span in enumerate(spans) if span <= 10e-12)
-    assert np.ptp(errors[start - 1:start + 9]) > 10e-12
+    assert start == expected_start(errors) is not None
+    assert start > 10
+
+
+def test_a_slow_tail_settles_by_its_drift_not_by_its_spread():
+    # The ss_hot tail of the landing CI, fitted: -256 ps decaying with 30 cycles to a lock point at -66 ps.
+    errors = -66.4e-12 - 256.5e-12 * np.exp(-np.arange(200) / 29.7)
+    counts = np.ones(200, int)
+    by_spread = next(k for k in range(10, 191) if np.ptp(errors[k:k + 10]) <= 10e-12)
+    start = settled(errors, counts)
+    assert start == expected_start(errors)
+    assert start > by_spread + 20
+    assert abs(np.mean(errors[start:start + 10]) + 66.4e-12) < 9e-12
+    assert abs(np.mean(errors[by_spread:by_spread + 10]) + 66.4e-12) > 25e-12
 
 
 def test_settling_is_judged_by_spread_not_by_nearness_to_zero():
-    errors = np.full(12, 70e-12) + np.linspace(-4e-12, 4e-12, 12)
-    assert settled(errors, np.ones(12, int)) == 0
+    errors = np.full(22, 70e-12) + np.array([-4e-12, 4e-12] * 11)
+    assert settled(errors, np.ones(22, int)) == 10
 
 
-def test_nine_quiet_cycles_are_not_settled():
-    errors = np.concatenate(([300e-12], np.full(9, 40e-12)))
-    assert settled(errors, np.ones(10, int)) is None
-    assert settled(np.append(errors, 41e-12), np.ones(11, int)) == 1
+def test_the_first_window_needs_ten_cycles_before_it():
+    errors = np.concatenate(([300e-12], np.full(19, 40e-12)))
+    assert settled(errors, np.ones(20, int)) is None
+    assert settled(np.append(errors, 40e-12), np.ones(21, int)) == 11
 
 
 def test_one_outlier_breaks_the_window_first_or_last():
-    quiet = np.full(10, 40e-12)
-    for index in (0, 9):
+    quiet = np.full(20, 40e-12)
+    for index in (10, 19):
         errors = quiet.copy()
         errors[index] = 55e-12
-        assert settled(errors, np.ones(10, int)) is None
-    assert settled(np.full(10, 40e-12) + np.array([0, 10e-12] * 5), np.ones(10, int)) == 0
+        assert settled(errors, np.ones(20, int)) is None
+    assert settled(np.full(20, 40e-12) + np.array([0, 10e-12] * 10), np.ones(20, int)) == 10
 
 
-def test_a_cycle_without_one_divider_edge_breaks_the_window():
-    errors, counts = np.full(15, 40e-12), np.ones(15, int)
-    counts[7] = 2
+def test_drift_at_the_bound_in_both_orders():
+    for sign in (1, -1):
+        for step, expected in ((2.4e-12, 10), (2.6e-12, None)):
+            errors = np.concatenate((np.full(10, 50e-12), np.full(10, 50e-12 + sign * step)))
+            assert settled(errors, np.ones(20, int)) == expected
+
+
+def test_a_cycle_without_one_divider_edge_breaks_both_windows():
+    errors, counts = np.full(40, 40e-12), np.ones(40, int)
+    counts[12] = 2
+    assert settled(errors, counts) == 23
+    counts[12] = 0
+    assert settled(errors, counts) == 23
+    counts[30] = 0
     assert settled(errors, counts) is None
-    counts[7] = 0
-    assert settled(errors, counts) is None
-    counts[4] = 0
-    counts[7] = 1
-    assert settled(errors, counts) == 5
 
 
 def test_vctrl_bound_of_the_tt_loop():
@@ -183,20 +210,21 @@ def test_vctrl_bound_refuses_no_gain():
 
 
 def test_phase_at_its_turning_point_with_vctrl_moving_is_not_settled():
-    # The tt run of the clean-clone sign-off: the phase error turned near +14 ps while vctrl still fell
-    # about 0.3 mV over ten cycles on its way to the lock point.
-    errors = 14e-12 + 0.02e-12 * (np.arange(20) - 10) ** 2
-    falling = 0.3805 - 30e-6 * np.arange(20)
-    assert np.ptp(errors[5:15]) <= 10e-12
-    assert settled(errors, np.ones(20, int), falling) is None
-    assert settled(errors, np.ones(20, int), np.full(20, 0.3805)) == 0
+    # The tt run of the landing CI: the phase error turned near +14 ps while vctrl still fell about
+    # 0.3 mV over ten cycles on its way to the lock point.
+    errors = 14e-12 + 0.02e-12 * (np.arange(30) - 20) ** 2
+    falling = 0.3805 - 30e-6 * np.arange(30)
+    assert np.ptp(errors[15:25]) <= 10e-12
+    assert settled(errors, np.ones(30, int), falling) is None
+    assert settled(errors, np.ones(30, int), np.full(30, 0.3805)) is not None
 
 
 def test_vctrl_span_at_the_bound_in_both_orders():
-    errors = np.full(10, 56e-12)
+    errors = np.full(20, 56e-12)
     for ramp in (np.linspace(0, 1, 10), np.linspace(1, 0, 10)):
-        assert settled(errors, np.ones(10, int), 0.38 + STEADY * ramp) == 0
-        assert settled(errors, np.ones(10, int), 0.38 + 1.1 * STEADY * ramp) is None
+        for scale, expected in ((1.0, 10), (1.1, None)):
+            vctrl = np.concatenate((np.full(10, 0.38), 0.38 + scale * STEADY * ramp))
+            assert settled(errors, np.ones(20, int), vctrl) == expected
 
 
 def test_cycle_means_of_a_known_wave():
@@ -209,17 +237,19 @@ def test_cycle_means_of_a_known_wave():
 
 def test_settled_detection_refuses_garbled_input():
     with pytest.raises(MeasureError):
-        settled(np.full(10, 40e-12), np.ones(9, int))
+        settled(np.full(20, 40e-12), np.ones(19, int))
     with pytest.raises(MeasureError):
-        settled(np.array([40e-12] * 9 + [np.nan]), np.ones(10, int))
+        settled(np.array([40e-12] * 19 + [np.nan]), np.ones(20, int))
     with pytest.raises(MeasureError):
-        settled(["40p"] * 10, np.ones(10, int))
+        settled(["40p"] * 20, np.ones(20, int))
     with pytest.raises(MeasureError):
-        settled(np.full(10, 40e-12), np.ones(10, int), tolerance=-1e-12)
+        settled(np.full(20, 40e-12), np.ones(20, int), tolerance=-1e-12)
     with pytest.raises(MeasureError):
-        settled(np.full(10, 40e-12), np.ones(10, int), np.full(9, 0.38))
+        settled(np.full(20, 40e-12), np.ones(20, int), drift=-1e-12)
     with pytest.raises(MeasureError):
-        settled(np.full(10, 40e-12), np.ones(10, int), np.array([0.38] * 9 + [np.nan]))
+        settled(np.full(20, 40e-12), np.ones(20, int), np.full(19, 0.38))
+    with pytest.raises(MeasureError):
+        settled(np.full(20, 40e-12), np.ones(20, int), np.array([0.38] * 19 + [np.nan]))
 
 
 # READINGS AND CAP

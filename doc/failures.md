@@ -89,11 +89,20 @@ decks outside the project, kept only as these notes.
   most the change that would move the phase by 10 ps over ten more cycles (84 uV at tt); a test replays
   the tt turn. Run: loop at tt and ss_hot in the landing CI; the detector decks at tt and ss_hot and the
   filter runs, experiments.
+- **Settled on the R C1 tail at ss_hot.** Symptom: with the vctrl bound the ss_hot run still settled from
+  cycle 208 at -97.6 ps, 9.7 ps of spread, vctrl within 18 uV. Cause: near the end of the tail the phase
+  still moves about 1 ps a cycle while the frequency error behind it is 40 uV of vctrl; a fit of cycles
+  150 to 219 gives a 30-cycle tail ending at -66 ps. Fix: the settled window's mean must also lie within
+  2.5 ps of the ten cycles before it, which the fit reaches near cycle 256 at about -73 ps; the cap is
+  raised from 250 to 300 cycles. Run: loop at ss_hot, `signoff sim` with a 500-cycle cap, and the fit.
 - **The settling run stalls at ff_cold at a 10 ps step.** Symptom: "timestep too small" on the reference
   driver's inner node 2 to 4 ns into the run, also with 50 ps or 10 ps source edges, a smooth source, a
   1 fF load on that node, gear integration, lvt drivers or one driver. Cause: not isolated; it follows the
-  first driver of the ideal reference source. Fix: an 8 ps step before the 5 ps one (8 ps ran past 60 ns).
-  Run: settling deck at ff_cold, experiments.
+  first driver of the ideal reference source; with that source on the detector directly, or the static
+  controls as ideal sources, the stall moves to another driver's output (pd, preset_en), and series gate
+  resistors, abstol 1e-10 and chgtol 1e-16 did not remove it either. An 8 ps step ran to 68 ns and stalled
+  on the preset_en source. Fix: none yet; the run goes on at 5 ps, as before. Run: settling deck at
+  ff_cold, experiments.
 - **The planted gating fault was not caught.** Symptom: the landing CI read no pfd_overlap at all from the
   copy with tests/faults/pfd_xnor_gating.patch, because the pfd bench stopped when the charge had no zero
   crossing. Fix: the bench prints the overlap and the other figures and leaves out only the lock point and
