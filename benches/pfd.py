@@ -33,6 +33,7 @@ FIRST_EDGE = 0.5e-9
 QUIET = (0.35e-9, 0.7e-9)  # after the first edge, where the pump carries only its offset
 JOBS = int(os.environ.get("PFD_JOBS", 3))  # decks at once; PFD_JOBS lowers it on a busy machine
 EDGE = 20e-12
+CELLS = ("pfd", "pump", "bias", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R")  # what the decks instantiate
 
 
 def groups():
@@ -113,7 +114,7 @@ def simulate(folder, code):
     """Every deck at one code, run once a corner for the pfd bench and the loop's calibration, which both
     need them (model/spice.py, STEPS SHARED BY BENCHES): [(errors, columns)] in deck order. folder names
     where the caller works; the decks run in the shared step's folder."""
-    result, shared, _ = spice.once(f"pfd_code{code}", lambda where: run_decks(where, code))
+    result, shared, _ = spice.once(f"pfd_code{code}", lambda where: run_decks(where, code), cells=CELLS)
     note = Path(folder) / f"pfd_code{code}_decks.txt"
     note.write_text(f"the detector decks at code {code} ran in {shared}\n")
     return result

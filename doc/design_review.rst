@@ -132,10 +132,12 @@ stands in signoff/pending.
      - serious
      - The logic picks the tap nearest the lock point. The settling run starts from the band, icp_code
        and tap that the RTL picks on the model fitted at that corner, and runs until ten consecutive
-       reference cycles lie within tolerance, with a cap counted in cycles.
-     - lock_corners and static_phase_error at tt, ss_hot and ff_cold. At ss_hot the logic picks the
-       fast-end tap, 61 mV from band 8's lock point, so the settling run slips cycles first
-       (doc/failures.md).
+       reference cycles are settled, with a cap of 300 cycles: within 10 ps, within 2.5 ps of the ten
+       cycles before, and vctrl still to within the change that would move the phase 10 ps over ten more
+       cycles. The spread alone had read the loop at a turning point (tt) and on the R C1 tail (ss_hot).
+     - lock_corners and static_phase_error at tt, ss_hot and ff_cold; tests replay the tt turn and the
+       fitted ss_hot tail. At ss_hot the logic picks the fast-end tap, 61 mV from band 8's lock point, so
+       the settling run slips cycles first and takes about 260 cycles (doc/failures.md).
    * - D3
      - A clean-clone run of .ci/run took 98 minutes on 8 cores, of which the vco bench took 39 to 66 minutes
        a corner and the one fault reran the 1 ps pfd deck at every corner.
@@ -143,7 +145,9 @@ stands in signoff/pending.
      - Bands that cannot hold the range are swept at their ends, oscillator points settle early when
        they agree, the divider reads every ratio in three short decks, the detector's sweep runs as
        three short decks, and the full sweeps are make targets writing to doc/sweeps/.
-     - Each bench's wall time per corner in the README's run table, from signoff's report.
+     - Each bench's wall time per corner in the README's run table, from signoff's report. The model and
+       loop benches share one block calibration a corner and the pfd bench's decks, and every other
+       bench runs under nice, so the loop's settling run keeps its core.
    * - D4
      - The ring's supply sensitivity is 2.2 to 2.3, so 7 mV of 200 MHz ripple gives 9.6 and 10.5 ps of
        period jitter at tt and ss_hot.

@@ -120,10 +120,57 @@ SOURCES = ("model/*.py", "benches/*.py", "spice/*.sp")
 RESULT_FILE = "result.pickle"
 
 
-def step_key():
+def subckt_blocks(text):
+    """{name: the lines of its .subckt block, comments and blank lines left out}, names in lower case."""
+    blocks, name, lines = {}, None, []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        words = stripped.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None or len(words) < 2:
+                raise SimulationError(f"a .subckt line inside another block or without a name: {stripped}")
+            name, lines = words[1].lower(), []
+        if name is not None:
+            lines.append(stripped)
+        if keyword == ".ends":
+            if name is None:
+                raise SimulationError(f"an .ends line outside a block: {stripped}")
+            blocks[name] = lines
+            name = None
+    if name is not None:
+        raise SimulationError(f"the block {name} has no .ends")
+    return blocks
+
+
+def netlist_text(text, cells=None):
+    """The blocks of the named cells and of every block that they instantiate, in a fixed order, or every
+    block when cells is None. A bench's netlist names its bench in a comment and holds only the cells that
+    it lists, so two benches share a step when the blocks that the step uses are the same."""
+    blocks = subckt_blocks(text)
+    if cells is None:
+        names = set(blocks)
+    else:
+        names, waiting = set(), [cell.lower() for cell in cells]
+        while waiting:
+            cell = waiting.pop()
+            if cell in names:
+                continue
+            if cell not in blocks:
+                raise SimulationError(f"the netlist holds no cell {cell}")
+            names.add(cell)
+            for line in blocks[cell][1:]:
+                if line[0] in "xX":
+                    waiting += [word.lower() for word in line.split()[1:] if word.lower() in blocks]
+    return "\n".join(line for name in sorted(names) for line in blocks[name])
+
+
+def step_key(cells=None):
     digest = hashlib.sha256()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        digest.update(environment_file(name).read_bytes())
+    digest.update(environment_file("SIGNOFF_HEADER").read_bytes())
+    digest.update(netlist_text(environment_file("SIGNOFF_NETLIST").read_text(), cells).encode())
     for name in sorted(os.environ):
         if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             digest.update(f"{name}={os.environ[name]}\n".encode())
@@ -133,20 +180,21 @@ def step_key():
     return digest.hexdigest()[:16]
 
 
-def step_folder(name):
+def step_folder(name, cells=None):
     """The folder of a shared step at this corner: beside the bench folders of this sign-off run."""
     own = Path(os.environ.get("SIGNOFF_DIR") or "").resolve()
     if not os.environ.get("SIGNOFF_DIR") or not own.is_dir():
         raise SimulationError("SIGNOFF_DIR is not set to a folder: run this bench through signoff")
-    folder = own.parents[1] / "shared" / f"{name}_{corner() or 'unnamed'}_{step_key()}"
+    folder = own.parents[1] / "shared" / f"{name}_{corner() or 'unnamed'}_{step_key(cells)}"
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
 
-def once(name, compute):
+def once(name, compute, cells=None):
     """compute(folder) run once for every bench of this sign-off run at this corner; see STEPS SHARED BY
-    BENCHES. Returns (result, folder, True if this call ran it)."""
-    folder = step_folder(name)
+    BENCHES. cells names the cells that the step simulates (every cell of the netlist when None). Returns
+    (result, folder, True if this call ran it)."""
+    folder = step_folder(name, cells)
     with open(folder / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         stored = folder / RESULT_FILE

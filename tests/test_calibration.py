@@ -8,7 +8,7 @@ def corner(tmp_path, monkeypatch):
     """Two bench folders of one sign-off run at one corner, with a header and a netlist."""
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* tt\n")
-    netlist.write_text(".subckt pump a b\n.ends\n")
+    netlist.write_text("* The cells of bench model\n.subckt pump a b\n.ends\n")
     folders = {}
     for bench in ("model", "loop"):
         folders[bench] = tmp_path / "spec" / bench / "tt"
@@ -26,10 +26,14 @@ def corner(tmp_path, monkeypatch):
     return folders, netlist, calls
 
 
-def test_second_bench_reads_the_first_ones_blocks(corner, monkeypatch):
-    folders, _, calls = corner
+def test_second_bench_reads_the_first_ones_blocks(corner, monkeypatch, tmp_path):
+    folders, netlist, calls = corner
     results = []
     for bench in ("model", "loop"):
+        # Each bench's netlist names its bench in its first line.
+        own = tmp_path / f"cells_{bench}.spice"
+        own.write_text(netlist.read_text().replace("bench model", f"bench {bench}"))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(own))
         monkeypatch.setenv("SIGNOFF_DIR", str(folders[bench]))
         results.append(calibration.shared_blocks())
     assert len(calls) == 1
@@ -42,7 +46,7 @@ def test_a_changed_netlist_is_measured_again(corner, monkeypatch):
     folders, netlist, calls = corner
     monkeypatch.setenv("SIGNOFF_DIR", str(folders["model"]))
     calibration.shared_blocks()
-    netlist.write_text(".subckt pump a b c\n.ends\n")
+    netlist.write_text("* The cells of bench loop\n.subckt pump a b c\n.ends\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(folders["loop"]))
     calibration.shared_blocks()
     assert len(calls) == 2 and calls[0] != calls[1]
@@ -89,8 +93,14 @@ def test_detector_decks_run_once_for_two_benches(corner, monkeypatch):
         return [([0.0], {"time": [0.0, 1.0]})]
 
     monkeypatch.setattr(pfd, "run_decks", run_decks)
+    cells = "".join(f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n" for cell in pfd.CELLS)
+    # The pfd bench's netlist holds its own cells; the loop bench's holds the filter as well.
+    for bench, extra in (("model", ""), ("loop", ".subckt filter a b\nR1 a b 3.3k\n.ends filter\n")):
+        (folders[bench] / "cells.spice").write_text(f"* The cells of bench {bench}\n{extra}{cells}")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folders["model"] / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(folders["model"]))
     first = pfd.simulate(folders["model"], 16)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folders["loop"] / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(folders["loop"]))
     second = pfd.simulate(folders["loop"], 16)
     other_code = pfd.simulate(folders["loop"], 7)
@@ -103,3 +113,44 @@ def test_shared_step_needs_a_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.once("blocks", lambda folder: None)
+
+
+# NETLIST KEY
+
+CELLS = """* pfd
+.subckt pfd vdd vss ref div up dn
+Xinv vdd vss ref refb inv
+.ends pfd
+
+* inv
+.subckt inv vdd vss a y
+Np y a vdd vdd pmos_rvt l=20n nfin=2
+.ends inv
+"""
+FILTER = """* filter
+.subckt filter vdd vss vctrl
+Rzero vctrl zero 3.3k
+.ends filter
+"""
+
+
+def test_netlist_text_leaves_out_comments_and_other_cells():
+    pfd_bench = "* The cells of bench pfd\n" + CELLS
+    loop_bench = "* The cells of bench loop\n" + FILTER + CELLS
+    assert spice.netlist_text(pfd_bench, ["pfd"]) == spice.netlist_text(loop_bench, ["pfd"])
+    assert spice.netlist_text(pfd_bench) != spice.netlist_text(loop_bench)
+    assert "Np y a" in spice.netlist_text(pfd_bench, ["pfd"])   # the instantiated cell comes along
+
+
+def test_netlist_text_sees_a_changed_device():
+    changed = CELLS.replace("nfin=2", "nfin=3")
+    assert spice.netlist_text(CELLS, ["pfd"]) != spice.netlist_text(changed, ["pfd"])
+
+
+def test_netlist_text_refuses_a_missing_cell_or_an_open_block():
+    with pytest.raises(spice.SimulationError):
+        spice.netlist_text(CELLS, ["pump"])
+    with pytest.raises(spice.SimulationError):
+        spice.netlist_text(CELLS.replace(".ends inv", ""), ["pfd"])
+    with pytest.raises(spice.SimulationError):
+        spice.netlist_text(".ends pfd\n")

@@ -58,20 +58,22 @@ At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detec
 its slope 92.3% and the pump's window current 96.5%, but the pump's mismatch at seed 1 is 6.08% against
 5% (pfd and pump at that crossing). The detector and pump no longer invert narrow pulses there.
 
-The loop figures above come from loop runs made while the calibration was being joined to the loop
-script and while the pump's offset was being added. Their readings (14 to 65 ps) do not show the
-offset's 50 to 60 ps, and with it the ss_hot reading, taken on the tail of a slow settling, moves towards
-the 80 ps limit (doc/failures.md). The loop bench in `signoff run` now takes its band, code and tap
-from the control logic on the models fitted at the same corner.
-
 The whole loop from preset codes would take over 30 minutes a corner (doc/runtime.md), so lock is shown by
 two runs, as the specification allows. The settling run keeps the detector, pump, bias and filter as
 transistors around an oscillator and divider fitted to the transistor oscillator at the same corner, and
-starts from the band, code and tap that the control logic picks, with vctrl and C1 preset to that tap. It
-runs until ten consecutive reference cycles lie within 10 ps, up to 250 cycles. The second pair of runs
+starts from the band, code and tap that the control logic picks on the models fitted at that corner, with
+vctrl and C1 preset to that tap. It is settled at the first ten consecutive reference cycles that each
+hold one divider edge, whose phase errors lie within 10 ps, whose mean lies within 2.5 ps of the ten
+cycles before them, and over which the per-cycle mean of vctrl moves no more than would shift the phase
+by 10 ps over ten more cycles (84 uV at tt); the run stops there or at 300 cycles. The second pair of runs
 starts the whole transistor deck at the lock point, once with the reference leading by 40 ps and once
 lagging, and shows one divider edge in every reference cycle, N ring edges in every divider period, and the
-leading run pulled earlier with a lower vctrl. `locked` is 1 only if both pass.
+leading run pulled earlier with a lower vctrl over its last cycle. `locked` is 1 only if both pass.
+
+The earlier rule, ten cycles within 10 ps alone, read the loop while it was still moving: at tt at the
+turning point of the phase error (15.9 ps) and at ss_hot on the R C1 tail (97.6 ps), against a lock
+point near -59 ps from the detector and pump alone (doc/failures.md). The ss_hot run takes about 260
+cycles, because the tap that the logic picks there lies 61 mV from band 8's lock point.
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reason in
 signoff/pending, which CI prints.
