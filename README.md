@@ -27,14 +27,15 @@ detector's charge follows the phase error.
 ## Results
 
 Every figure is from the schematic with transistors, except where the column says model; no block is laid
-out on this kit. The block and model figures come from the last whole `signoff run` on a clean clone, named by
-bench and corner, and the model figures come from the model bench, which measures the transistor blocks
-at that corner, fits the real-number models and runs the control logic on them.
+out on this kit. Every figure comes from the last whole `.ci/run` on a clean clone (SIGNOFF OPEN, 68.5
+minutes), named by bench and corner. The model figures come from the model bench, which measures the
+transistor blocks at that corner, fits the real-number models and runs the control logic on them.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
-| locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; picks made in the loop script |
-| static phase error, last ten reference cycles | 80 ps | 20.3 ps | 65.1 ps | 14.0 ps | the same settling runs |
+| locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; band, code and tap from the control logic |
+| static phase error, ten settled reference cycles | 80 ps | 61.4 ps | 67.8 ps | 56.0 ps | the same settling runs, settled after 120, 280 and 120 cycles |
+| correction of the in-lock runs after ten cycles, lead less lag | negative | -72.4 ps | -65.4 ps | -68.4 ps | loop, whole transistor deck |
 | band coverage margin | 5% | 23.17% | 16.95% | 9.79% | vco, transistors |
 | band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.48 GHz/V | 5, -10.21 GHz/V | vco, transistors |
 | ring power at 5.0 GHz | | 3.67 mW | 2.52 mW | 4.55 mW | vco, transistors |
@@ -45,7 +46,7 @@ at that corner, fits the real-number models and runs the control logic on them.
 | detector slope at the lock point, share of Icp | 75 to 100% | 94.6% | 89.6% | 98.5% | pfd, transistors |
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.11 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.04 GHz) |
-| period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 9.57 ps | 10.45 ps | 7.32 ps | jitter, transistors |
+| period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 9.57 ps | 10.45 ps | 7.34 ps | jitter, transistors |
 | closed-loop bandwidth over every ratio | 6 to 15 MHz | 7.05 to 9.93 MHz | 7.87 to 12.23 MHz | 7.28 to 9.35 MHz | model |
 | least phase margin | 50 deg | 61.3 deg | 59.6 deg | 56.2 deg | model |
 | relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.66, 0.86 us | 0.90, 0.76 us | 0.66, 0.82 us | model (search 0.25 to 0.49 us of it) |
@@ -81,22 +82,26 @@ signoff/pending, which CI prints.
 ## Run time
 
 `signoff run` starts every bench at every corner at once (`-j 24` on 8 cores), because it reaches the
-loop bench late in the limits file and the loop at ss_hot is the longest job. In the last whole run on a
-clean clone the model and loop benches finished their calibration after about 58 minutes, and the loop's
-settling runs only then began, so CI takes well over the 60 minutes aimed at this round (an estimate of
-about 100 minutes, since that run was not seen to its end). The per-bench times below are CPU minutes
-from runs on a shared machine, named in doc/runtime.md and doc/failures.md.
+loop bench late in the limits file and the loop at ss_hot is the longest job. The model and loop benches
+share one block calibration a corner, and the calibration reads the pfd bench's detector decks, so each
+is simulated once a corner; the other benches run under nice. The last whole `.ci/run` on a clean clone
+took 68.5 minutes (492 CPU minutes): 2 minutes of tests and builds, 61.7 minutes of rows and 4.8 minutes
+of faults. That is over the 60 minutes aimed at and under the 120-minute limit. The rows are bound by CPU
+rather than by the loop: 492 CPU minutes on 8 cores take 61.5 minutes however they are ordered.
 
-| Bench | tt | ss_hot | ff_cold | Run |
+Wall minutes from that run, start to end of each job with every job sharing the 8 cores:
+
+| Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| vco | 16.9 | 24.9 | 17.2 | vco at each corner, CPU |
-| divider | 15.7 | 15.8 | 17.0 | divider at each corner, CPU |
-| jitter | 13.8 | 15.1 | | jitter at tt and ss_hot, CPU |
-| pfd | 13.5 to 14 | | 13.5 to 14 | pfd at tt and ff_cold, CPU of three decks |
-| filter | 5.3 | 5.3 | 3.7 | filter at each corner, wall with two decks side by side |
-| model | 16.5 | 18.5 | | model at tt and ss_hot, wall |
-| loop, settling run | 20.8 | 47.7 | 30.5 | loop at each corner, wall (doc/runtime.md) |
-| logic | 1.5 | | | logic, wall from a clean build |
+| loop | 47.6 | 61.7 | 58.7 | calibration shared with model; settling 34.6, 48.9, 37.8 min (ff_cold at 5 ps) |
+| model | 12.8 | 12.8 | 20.5 | measured the blocks for both benches |
+| vco | 52.2 | 56.4 | 53.5 | under nice |
+| jitter | 58.0 | 58.8 | 58.2 | under nice |
+| divider | 51.4 | 51.1 | 51.8 | under nice |
+| pump | 53.7 | 53.4 | 54.1 | under nice; seed 1 5.3, 5.2, 5.8; crossing 44.9 and seed 1 there 3.8 |
+| pfd | 9.4 | 9.4 | 9.6 | decks shared with the calibration; crossing 7.4 |
+| filter | 36.7 | 36.8 | 36.0 | under nice |
+| logic | 2.4 | | | no corner |
 
 ## Set-up
 

@@ -108,9 +108,13 @@ decks outside the project, kept only as these notes.
   crossing. Fix: the bench prints the overlap and the other figures and leaves out only the lock point and
   slope, whose rows then fail for want of a value. Run: landing CI, faults.
 - **CI took 105 minutes.** Symptom: the landing CI ran 6336 s, 5785 s of it in the spec rows. Cause: the
-  model and loop benches each measured every block at every corner, and every bench ran at the same
-  priority as the loop's single-thread settling run. Fix: the first of the two benches at a corner
-  measures the blocks and the other reads them, and every other bench runs under nice. Run: landing CI.
+  model and loop benches each measured every block at every corner, the calibration ran the pfd bench's
+  decks again, and every bench ran at the same priority as the loop's single-thread settling run. Fix:
+  those steps run once a corner and are read by the other bench (model/spice.py), and every other bench
+  runs under nice. A first try keyed the shared steps on each bench's netlist file, which names its bench
+  in its first line, so nothing was shared; the key is now the cell blocks that a step simulates. The
+  clean-clone `.ci/run` then took 68.5 minutes with the longer settling runs that the new settled rule
+  needs; the rows are bound by their 492 CPU minutes. Run: landing CI, then `.ci/run` on a clean clone.
 
 ## Oscillator
 

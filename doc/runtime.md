@@ -51,3 +51,22 @@ The whole deck costs 86 ms a point (254 points a ns) on the same machine. At ss_
 over the 30 minutes that the specification allows a transistor run, because the nearest tap lies 43 mV
 from band 8's lock point there (doc/failures.md).
 
+
+## Sign-off run with shared calibration
+
+The last whole `.ci/run` on a clean clone took 68.5 minutes on 8 cores and 492 CPU minutes. The model
+and loop benches now share one block calibration a corner, which also reads the pfd bench's decks
+instead of running them again; every bench but those two and the pfd bench runs under nice. With every
+job started at once, the settling runs shared the cores with the rest, at 40, 24.7 and 22.6 ms a point
+(tt, ss_hot, and ff_cold at a 5 ps step), against 16 ms on an idle machine.
+
+| Corner | Cycles to settle | Static phase error | Settling run | Loop bench, wall |
+|---|---|---|---|---|
+| tt | 120 | 61.4 ps | 34.6 min | 47.6 min |
+| ss_hot | 280 | 67.8 ps | 48.9 min | 61.7 min |
+| ff_cold | 120, at 5 ps | 56.0 ps | 37.8 min | 58.7 min |
+
+The settled rule now asks for the window's mean to lie within 2.5 ps of the ten cycles before it and for
+vctrl to be still (README), so the runs are longer than the ten-cycle spread alone allowed: ss_hot runs
+280 of its 300-cycle cap, because the fast-end tap that the logic picks there lies 61 mV from the lock
+point and the R C1 tail takes about 30 cycles to fall by e.
