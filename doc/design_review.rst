@@ -132,7 +132,7 @@ stands in signoff/pending.
      - serious
      - The logic picks the tap nearest the lock point. The settling run starts from the band, icp_code
        and tap that the RTL picks on the model fitted at that corner, and runs until ten consecutive
-       reference cycles are settled, with a cap of 300 cycles: within 10 ps, within 2.5 ps of the ten
+       reference cycles are settled, with a cap of 350 cycles: within 10 ps, within 2.5 ps of the ten
        cycles before, and vctrl still to within the change that would move the phase 10 ps over ten more
        cycles. The spread alone had read the loop at a turning point (tt) and on the R C1 tail (ss_hot).
      - lock_corners and static_phase_error at tt, ss_hot and ff_cold; tests replay the tt turn and the

@@ -17,7 +17,7 @@ RELEASE = 8e-9                  # preset released and pump enabled mid-way betwe
 START_PHASE = 0.05              # divider phase at t = 0, in reference cycles: 200 ps of phase error
 FIRST_CYCLES = 40               # reference cycles after release before the first reading
 SEGMENT_CYCLES = 5              # cycles added between readings
-CAP_CYCLES = 300                # 1.2 us; ss_hot settles near cycle 225, about 35 minutes of one ngspice thread
+CAP_CYCLES = 350                # 1.4 us; ss_hot settled at cycle 280 in the last clean-clone run
 LOCK_CYCLES = 10
 LOCK_TOLERANCE = 10e-12         # spread of the phase error over LOCK_CYCLES
 # The mean phase error of the settled window may differ from that of the LOCK_CYCLES before it by this

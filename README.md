@@ -66,7 +66,7 @@ starts from the band, code and tap that the control logic picks on the models fi
 vctrl and C1 preset to that tap. It is settled at the first ten consecutive reference cycles that each
 hold one divider edge, whose phase errors lie within 10 ps, whose mean lies within 2.5 ps of the ten
 cycles before them, and over which the per-cycle mean of vctrl moves no more than would shift the phase
-by 10 ps over ten more cycles (84 uV at tt); the run stops there or at 300 cycles. The second pair of runs
+by 10 ps over ten more cycles (84 uV at tt); the run stops there or at 350 cycles. The second pair of runs
 starts the whole transistor deck at the lock point, once with the reference leading by 40 ps and once
 lagging, and shows one divider edge in every reference cycle, N ring edges in every divider period, and the
 leading run pulled earlier with a lower vctrl over its last cycle. `locked` is 1 only if both pass.

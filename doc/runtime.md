@@ -68,5 +68,5 @@ job started at once, the settling runs shared the cores with the rest, at 40, 24
 
 The settled rule now asks for the window's mean to lie within 2.5 ps of the ten cycles before it and for
 vctrl to be still (README), so the runs are longer than the ten-cycle spread alone allowed: ss_hot runs
-280 of its 300-cycle cap, because the fast-end tap that the logic picks there lies 61 mV from the lock
+280 cycles (the cap was 300 in that run and is now 350), because the fast-end tap that the logic picks there lies 61 mV from the lock
 point and the R C1 tail takes about 30 cycles to fall by e.
