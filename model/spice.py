@@ -112,7 +112,8 @@ def values(log):
 # Some benches run the same decks at the same corner: the model and loop benches measure every block, and
 # the loop's calibration runs the pfd bench's decks. The first bench to reach such a step runs it in a
 # folder beside the benches' run folders, under a lock; the others wait on the lock and read its result.
-# The folder's name holds a hash of the corner's header, the netlist, the corner's settings and the sources
+# The folder's name holds a hash of the corner's header, the netlist's blocks that the step simulates (each
+# bench's netlist file names its bench and holds only its own cells), the corner's settings and the sources
 # that make the step, so a changed input never reads an older result. The folder lies inside the sign-off
 # run's own tree, which every sign-off run empties first.
 

@@ -94,7 +94,8 @@ decks outside the project, kept only as these notes.
   still moves about 1 ps a cycle while the frequency error behind it is 40 uV of vctrl; a fit of cycles
   150 to 219 gives a 30-cycle tail ending at -66 ps. Fix: the settled window's mean must also lie within
   2.5 ps of the ten cycles before it, which the fit reaches near cycle 256 at about -73 ps; the cap is
-  raised from 250 to 300 cycles, and to 350 once ss_hot settled at cycle 280 in the clean-clone run.
+  raised from 250 to 300 cycles. In the clean-clone run ss_hot settled when read at cycle 280, at
+  -67.8 ps, so the cap is now 350.
   Run: loop at ss_hot, `signoff sim` with a 500-cycle cap, and the fit.
 - **The settling run stalls at ff_cold at a 10 ps step.** Symptom: "timestep too small" on the reference
   driver's inner node 2 to 4 ns into the run, also with 50 ps or 10 ps source edges, a smooth source, a
