@@ -43,7 +43,7 @@ transistor blocks at that corner, fits the real-number models and runs the contr
 | pump current over the window | 90% | 96.2% | 93.0% | 97.6% | pump, transistors |
 | UP and DN overlap | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
 | lock point (reference lagging) | | -55.8 ps | -58.9 ps | -51.2 ps | pfd, transistors |
-| detector slope at the lock point, share of Icp | 75 to 100% | 94.6% | 89.6% | 98.5% | pfd, transistors |
+| detector slope at the lock point, share of Icp | 75 to 100% | 94.6% | 89.6% | 98.8% | pfd, transistors |
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.11 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.04 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 9.57 ps | 10.45 ps | 7.34 ps | jitter, transistors |
