@@ -27,8 +27,8 @@ detector's charge follows the phase error.
 ## Results
 
 Every figure is from the schematic with transistors, except where the column says model; no block is laid
-out on this kit. Every figure comes from the last whole `.ci/run` on a clean clone (SIGNOFF OPEN, 68.5
-minutes), named by bench and corner. The model figures come from the model bench, which measures the
+out on this kit. Every figure comes from the last whole `.ci/run`s on clean clones (SIGNOFF OPEN, 68.5 and
+80.9 minutes, the same figures in both), named by bench and corner. The model figures come from the model bench, which measures the
 transistor blocks at that corner, fits the real-number models and runs the control logic on them.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
@@ -84,12 +84,14 @@ signoff/pending, which CI prints.
 `signoff run` starts every bench at every corner at once (`-j 24` on 8 cores), because it reaches the
 loop bench late in the limits file and the loop at ss_hot is the longest job. The model and loop benches
 share one block calibration a corner, and the calibration reads the pfd bench's detector decks, so each
-is simulated once a corner; the other benches run under nice. The last whole `.ci/run` on a clean clone
-took 68.5 minutes (492 CPU minutes): 2 minutes of tests and builds, 61.7 minutes of rows and 4.8 minutes
-of faults. That is over the 60 minutes aimed at and under the 120-minute limit. The rows are bound by CPU
-rather than by the loop: 492 CPU minutes on 8 cores take 61.5 minutes however they are ordered.
+is simulated once a corner; the other benches run under nice. Two whole `.ci/run`s on clean clones, of
+commits that differ only in the settling run's cap, which neither reached, took 68.5 minutes (492 CPU
+minutes: 2 of tests and builds, 61.7 of rows, 4.8 of faults) and 80.9 minutes (576 CPU minutes: 72.4 of
+rows, 6.7 of faults) with the same figures. Both are over the 60 minutes aimed at and under the
+120-minute limit. The rows are bound by CPU rather than by the loop: 492 CPU minutes on 8 cores take
+61.5 minutes however they are ordered.
 
-Wall minutes from that run, start to end of each job with every job sharing the 8 cores:
+Wall minutes from the first of those runs, start to end of each job with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|

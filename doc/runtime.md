@@ -54,7 +54,9 @@ from band 8's lock point there (doc/failures.md).
 
 ## Sign-off run with shared calibration
 
-The last whole `.ci/run` on a clean clone took 68.5 minutes on 8 cores and 492 CPU minutes. The model
+A whole `.ci/run` on a clean clone took 68.5 minutes on 8 cores and 492 CPU minutes, and a second one, of
+a commit that differs only in the settling run's cap, 80.9 minutes and 576 CPU minutes with the same
+figures, so the machine's speed varied by about 15% between them. The table is from the first. The model
 and loop benches now share one block calibration a corner, which also reads the pfd bench's decks
 instead of running them again; every bench but those two and the pfd bench runs under nice. With every
 job started at once, the settling runs shared the cores with the rest, at 40, 24.7 and 22.6 ms a point
