@@ -56,7 +56,7 @@ At ff_cold the band that the logic keeps at N = 10 is not the one with the most 
 coverage analysis of the same table (model bench, ff_cold); the loop still meets every model row there.
 
 At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detector's overlap is 0 ps,
-its slope 92.3% and the pump's window current 96.5%, but the pump's mismatch at seed 1 is 6.08% against
+its slope 92.2% and the pump's window current 96.5%, but the pump's mismatch at seed 1 is 6.08% against
 5% (pfd and pump at that crossing). The detector and pump no longer invert narrow pulses there.
 
 The whole loop from preset codes would take over 30 minutes a corner (doc/runtime.md), so lock is shown by
