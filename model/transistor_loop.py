@@ -571,7 +571,7 @@ def last_cycle_mean(wave, name):
     mV of ripple on vctrl, so its last point alone can show either run the higher: at ff_cold the last
     points read 9 uV the wrong way round while the last cycle's means stood 0.63 mV apart the right way."""
     time = measure.series(wave["time"], "time")
-    return measure.net_charge(time, wave[name], time[-1] - REFERENCE_PERIOD, time[-1]) / REFERENCE_PERIOD
+    return float(cycle_means(time, wave[name], [time[-1] - REFERENCE_PERIOD / 2])[0])
 
 
 def correction(lead_div_edges, lag_div_edges, lead_vctrl, lag_vctrl, cycles=LOCK_CYCLES):
@@ -659,7 +659,8 @@ def main_loop(calibration):
         fit_run = f"band {pick.band} at {OSC_POINTS} points (fine_b{pick.band}.log)"
         rows, coefficients, residual = fine_fit(pick.band, low, high)
     else:
-        fit_run = f"band {pick.band} at {OSC_POINTS} points, calibration's table (osc_b{pick.band}*.log in the calibration folder)"
+        fit_run = (f"band {pick.band} at {OSC_POINTS} points, calibration's table "
+                   f"(osc_b{pick.band}*.log in the calibration folder)")
         coefficients, residual = polynomial(rows, pick.band)
     lock_voltage = oscillator.vctrl_for(rows, pick.band, target)
     figure("osc_fit_residual_pct", f"{100 * residual:.3f}", fit_run)
