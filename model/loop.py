@@ -94,9 +94,9 @@ def analyse(result):
 
 def main(mode):
     result = calibration.calibrate()
-    analyse(result)
     if mode == "loop":
         return transistor_loop.main_loop(result)
+    analyse(result)
     return 0
 
 

@@ -4,6 +4,7 @@ import os
 import pickle
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,10 +77,72 @@ def corner_value(name):
 def preamble(top=False):
     """Models, corner parameters and the blocks, then the top if asked for. The netlist comes first so its
     definitions win."""
-    lines = [f'.include "{environment_file("SIGNOFF_HEADER")}"', f'.include "{environment_file("SIGNOFF_NETLIST")}"']
+    lines = [f'.include "{environment_file("SIGNOFF_HEADER")}"', f'.include "{merged_netlist()}"']
     if top:
         lines.append(f'.include "{ROOT / "spice" / "isslo.sp"}"')
     return "\n".join(lines) + "\n"
+
+
+# PARALLEL UNITS
+# The pump and bias match their groups with up to 100 unit devices on the same four nets. For a run without
+# mismatch such a group is one device of multiplicity m, which the kit's BSIM-CMG model scales exactly, so the
+# decks include the signed-off netlist with each group merged and run about three times faster. Runs with
+# mismatch draw an offset for every unit and build their own cells from the signed-off netlist.
+
+MERGED_NAME = "cells_merged.spice"
+_merge_lock = threading.Lock()
+
+
+def merge_parallel(text):
+    """The netlist with the devices of each block that share their nets, model and parameters merged into the
+    first of them, with m their total multiplicity. Only plain one-line devices (name, four nets, model and
+    key=value settings, no comment) take part."""
+    lines = text.splitlines()
+    out, entries, block = [], [], {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword in (".subckt", ".ends"):
+            block = {}
+        following = lines[index + 1].lstrip()[:1] if index + 1 < len(lines) else ""
+        settings = words[6:]
+        plain = (keyword[:1] == "n" and len(words) >= 6 and following != "+" and not any(mark in line for mark in ";$")
+                 and all(word.count("=") == 1 for word in settings)
+                 and all(word.split("=")[1].isdigit() for word in settings if word.lower().startswith("m=")))
+        if not plain:
+            out.append(line)
+            continue
+        count, kept = 1, []
+        for word in settings:
+            name, value = word.split("=")
+            if name.lower() == "m":
+                count = int(value)
+            else:
+                kept.append(word)
+        key = (tuple(word.lower() for word in words[1:6]), tuple(word.lower() for word in kept))
+        if key in block:
+            block[key]["count"] += count
+            continue
+        block[key] = {"line": len(out), "count": count, "words": words[:6] + kept}
+        entries.append(block[key])
+        out.append(line)
+    for entry in entries:
+        if entry["count"] > 1:
+            out[entry["line"]] = " ".join(entry["words"] + [f"m={entry['count']}"])
+    return "\n".join(out) + "\n"
+
+
+def merged_netlist():
+    """The path of the signed-off netlist with its parallel units merged, written once a bench beside it."""
+    source = environment_file("SIGNOFF_NETLIST")
+    path = source.with_name(MERGED_NAME)
+    with _merge_lock:
+        text = merge_parallel(source.read_text())
+        if not path.is_file() or path.read_text() != text:
+            partial = path.with_name(MERGED_NAME + f".{os.getpid()}")
+            partial.write_text(text)
+            partial.rename(path)
+    return path
 
 
 def errors(log):

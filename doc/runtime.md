@@ -1,6 +1,6 @@
 # Run time of the transistor jobs
 
-We measured the cost of a time point on the two transistor decks of the loop bench at tt, with the
+The cost of a time point was measured on the two transistor decks of the loop bench at tt, with the
 pump's full count of unit instances (about 100 in each of its four groups). The figures come from
 ngspice's own statistics (`rusage`) in the loop bench run `signoff sim signoff/isslo.toml loop --corner tt`
 (schematic, every block as transistors), printed as `settling_ms_per_point`, `whole_ms_per_point` and the
