@@ -194,8 +194,9 @@ stands in signoff/pending.
      - At ff, 125 C and 0.665 V with passives at 1.2, the pump and detector inverted for narrow pulses (a
        20 ps pulse gave charge of the wrong sign) and the pump's mismatch at seed 1 was 5.2%.
      - blocker
-     - One matched sink unit (1% of Icp, scaled by the code, off with pump_en) stands in the pump, so the
-       loop locks on a DN pulse of about 55 ps, where the charge follows the pulse width. Gating stays.0
-     - pfd bench: lock_point_ps and slope_pct (row pfd_slope, 75 to 100% of Icp) at every corner and at the
-       crossing; static_phase_error at every corner; the model bench takes the detector gain from the
-       measured slope.0
+     - While a switch is off its current is steered from an idle node that a follower holds near the
+       output, so a narrow pulse starts from the output's level. A five-device transconductor takes the
+       diode's height above the output out of the DN current, which left DN 1.8% above UP at this
+       crossing (doc/failures.md, three attempts).
+     - Rows pfd_overlap_crossing, pfd_slope_crossing, pump_mismatch_crossing and
+       pump_compliance_crossing on the ff_cold corner at 125 C, 0.665 V and passives at 1.2.

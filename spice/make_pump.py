@@ -22,6 +22,7 @@ REFERENCE_OHMS = 156.5e3  # sets Icp = 20 uA at code 16, tt
 FOLLOWER_UNITS = 8  # feed of the idle follower's tail, 8% of Icp
 IDLE_FF = 100  # holds the idle node through a pulse while the follower catches up
 SOURCE_NODE_FF = 8  # slows the DN turn-on, see SOURCE (DN)
+LEVEL_LOAD_OHMS = 200e3  # 50 mV at the load current, which cuts the load's share of the mismatch
 
 
 def junctions(fins):
@@ -143,6 +144,23 @@ def pump():
               device("fload", "idle", "follow_mirror", "vdd", "pmos_lvt", "20n", 8, "mirror load"),
               f"Cidle idle vss {{{IDLE_FF:g}f*cscale}}",
               *wire("idle", "follow_bias", "fbias_tail", "follow_tail", "follow_mirror"), ""]
+
+    lines += ["* DIODE LEVEL CORRECTION",
+              "* The feed and the source each run at a higher Vds than their diode, by about the height of pdiode",
+              "* above out. With ff devices at 125 C and 0.665 V that height is 73 mV and DN would run 1.8% above UP.",
+              "* This transconductor draws from pdiode about 0.2 Icp per volt of that height, up to 2% of Icp, which",
+              "* lowers the DN current by as much.",
+              device("level_tail", "level_tail", "follow_bias", "vss", "nmos_lvt", "100n", 1,
+                     "2% of Icp from the 20n follower diode, which sets the gain"),
+              device("level_sense", "level_load", "pdiode", "level_tail", "nmos_slvt", "20n", 2,
+                     "slvt leaves the tail its headroom at mid-rail"),
+              device("level_out", "pdiode", "out", "level_tail", "nmos_slvt", "20n", 2, "same as its partner"),
+              device("level_diode", "level_load", "level_load", "level_diode_tail", "pmos_lvt", "20n", 1,
+                     "mirror load"),
+              device("level_copy", "pdiode", "level_load", "level_copy_tail", "pmos_lvt", "20n", 1, "mirror load"),
+              resistor("level_diode", "vdd", "level_diode_tail", LEVEL_LOAD_OHMS),
+              resistor("level_copy", "vdd", "level_copy_tail", LEVEL_LOAD_OHMS),
+              *wire("level_tail", "level_load", "level_diode_tail", "level_copy_tail"), ""]
 
     return lines + [".ends pump", ""]
 

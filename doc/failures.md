@@ -206,6 +206,23 @@ decks outside the project, kept only as these notes.
   passes the row at 3.0%). Cause: the window edges leave 0.2 to 0.25 V, so the groups match like gm/Id 5.4
   to 7, not 5. Fix: open; about 155 units a group would reach 2% at the cost of 220 more instances in every
   transistor job. Run: pump bench with `--seeds 50` at tt.
+- **Mismatch at the ff crossing, attempt 1.** Symptom: seed 1 gave 6.08% at ff, 125 C, 0.665 V with
+  passives at 1.2, against 5%, and DN ran 1.8% above UP there before any mismatch. The idle-node steering
+  that stopped narrow pulses inverting at this crossing (D10) left this part alone. Run: pump at the
+  crossing in the clean-clone runs of .ci/run.
+- **Mismatch at the ff crossing, attempt 2.** Cause: the feed and the source run 98 mV and 51 mV above
+  their diodes' Vds, because pdiode stands 73 mV above out when thresholds are low, and their output
+  conductance turns that into DN current. Fix tried: the PMOS diode, source and follower feed at l = 200 nm,
+  which gave 5.17% and cut the window current at ss_hot to 90.8% (300 nm: 4.52% and 88.9%). Not kept,
+  because the DN high edge at ss_hot has no headroom to spare. Run: pump experiment at the crossing and at
+  ss_hot.
+- **Mismatch at the ff crossing, attempt 3.** Fix: a five-device transconductor draws from pdiode about
+  0.2 Icp per volt of its height above out, up to 2% of Icp. The systematic part is now 0.1 to 0.7% at
+  every corner, and seed 1 gives 2.32% at the crossing. The five new devices also move the bias's draws
+  under seed 1; with the old devices' draws kept, the change alone gives 3.81%. Over seeds 1 to 20 at the
+  crossing the mean moved from -3.25% to -1.47% and the sigma stayed at 3.2%, so the spread over budget
+  above still stands. Run: pump at tt, ss_hot, ff_cold and the crossing, seed 1 and without; pfd at tt
+  and the crossing; 20 seeds at the crossing from an experiment deck.
 
 ## Filter and buffer
 
