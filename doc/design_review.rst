@@ -133,11 +133,13 @@ stands in signoff/pending.
      - The logic picks the tap nearest the lock point. The settling run starts from the band, icp_code
        and tap that the RTL picks on the model fitted at that corner, and runs until ten consecutive
        reference cycles are settled, with a cap of 350 cycles: within 10 ps, within 2.5 ps of the ten
-       cycles before, and vctrl still to within the change that would move the phase 10 ps over ten more
-       cycles. The spread alone had read the loop at a turning point (tt) and on the R C1 tail (ss_hot).
+       cycles before, no more than 5 ps of straight-line trend across them, and vctrl still to within the
+       change that would move the phase 10 ps over ten more cycles. The spread alone had read the loop at a turning point (tt) and on the R C1 tail (ss_hot).
      - lock_corners and static_phase_error at tt, ss_hot and ff_cold; tests replay the tt turn and the
-       fitted ss_hot tail. At ss_hot the logic picks the fast-end tap, 61 mV from band 8's lock point, so
-       the settling run slips cycles first and takes about 260 cycles (doc/failures.md).
+       fitted ss_hot tail. At ss_hot the logic picks the fast-end tap, 61 mV from band 8's lock point,
+       because the square law through the end counts puts the lock point at about 15% of the span where
+       it lies at 29%, so the settling run slips cycles first and takes about 260 cycles (doc/failures.md,
+       listed as tap_choice_ss_hot).
    * - D3
      - A clean-clone run of .ci/run took 98 minutes on 8 cores, of which the vco bench took 39 to 66 minutes
        a corner and the one fault reran the 1 ps pfd deck at every corner.

@@ -24,6 +24,11 @@ LOCK_TOLERANCE = 10e-12         # spread of the phase error over LOCK_CYCLES
 # much. On the R C1 tail of about 30 cycles at ss_hot it leaves under 9 ps to go; the spread alone
 # admitted a window still 31 ps from the end of that tail.
 DRIFT_TOLERANCE = 2.5e-12
+# The straight line through the window's phase errors may move by this much across it. It rejects a window
+# on a turning point, whose mean the two sides of the turn hold near that of the window before, as at
+# ff_cold with the level-corrected pump (doc/failures.md). It is twice the drift, because a cycle-to-cycle
+# ripple as wide as the spread allows reads as 3 ps of trend.
+TREND_TOLERANCE = 5e-12
 # The detector's latches stall ngspice at a 20 ps step, and at ff_cold the drivers' outputs stall it at
 # 10 ps and at 8 ps (doc/failures.md).
 SETTLING_STEPS = (10e-12, 5e-12)
@@ -258,11 +263,11 @@ def vctrl_tolerance(kvco, frequency, cycles=LOCK_CYCLES, tolerance=LOCK_TOLERANC
 
 
 def first_settled(errors, counts, vctrl, vctrl_spread, cycles=LOCK_CYCLES, tolerance=LOCK_TOLERANCE,
-                  drift=DRIFT_TOLERANCE):
+                  drift=DRIFT_TOLERANCE, trend_limit=TREND_TOLERANCE):
     """Index of the first of `cycles` consecutive reference cycles that each hold one divider edge, whose
     phase errors span at most the tolerance, whose mean lies within drift of the mean of the `cycles`
-    cycles before them, and whose per-cycle mean vctrl spans at most vctrl_spread, or None. The errors need
-    not lie near zero."""
+    cycles before them, whose least-squares line moves by at most trend_limit across them, and whose
+    per-cycle mean vctrl spans at most vctrl_spread, or None. The errors need not lie near zero."""
     errors = measure.series(errors, "phase errors")
     counts = measure.series(counts, "divider edge counts")
     vctrl = measure.series(vctrl, "per-cycle vctrl")
@@ -271,16 +276,26 @@ def first_settled(errors, counts, vctrl, vctrl_spread, cycles=LOCK_CYCLES, toler
                                    f"vctrl means")
     if cycles < 1:
         raise measure.MeasureError(f"cycles must be at least 1, not {cycles}")
-    if not tolerance >= 0 or not vctrl_spread >= 0 or not drift >= 0:
-        raise measure.MeasureError(f"tolerances must be zero or more, not {tolerance}, {drift} and "
-                                   f"{vctrl_spread}")
+    if not tolerance >= 0 or not vctrl_spread >= 0 or not drift >= 0 or not trend_limit >= 0:
+        raise measure.MeasureError(f"tolerances must be zero or more, not {tolerance}, {drift}, {trend_limit} "
+                                   f"and {vctrl_spread}")
     for start in range(cycles, len(errors) - cycles + 1):
         window, before = slice(start, start + cycles), slice(start - cycles, start)
         if (np.all(counts[before.start:window.stop] == 1) and measure.peak_to_peak(errors[window]) <= tolerance
                 and abs(np.mean(errors[window]) - np.mean(errors[before])) <= drift
+                and abs(trend(errors[window])) * cycles <= trend_limit
                 and measure.peak_to_peak(vctrl[window]) <= vctrl_spread):
             return start
     return None
+
+
+def trend(values):
+    """Least-squares slope of values against their index, per step; 0 for a single value."""
+    values = measure.series(values, "values")
+    if len(values) < 2:
+        return 0.0
+    index = np.arange(len(values))
+    return float(np.polyfit(index, values, 1)[0])
 
 
 def next_reading(settled_start, cycles_read, cap=CAP_CYCLES, segment=SEGMENT_CYCLES):

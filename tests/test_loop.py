@@ -132,11 +132,12 @@ def decaying(offset=40e-12, start=400e-12, cycles=60, constant=6.0):
     return errors, np.ones(cycles, int)
 
 
-def expected_start(errors, spread=10e-12, drift=2.5e-12):
-    """The first window by the rule written out: spread, and mean against the ten cycles before."""
+def expected_start(errors, spread=10e-12, drift=2.5e-12, trend=5e-12):
+    """The first window by the rule written out: spread, mean against the ten cycles before, and trend."""
     for start in range(10, len(errors) - 9):
         window, before = errors[start:start + 10], errors[start - 10:start]
-        if np.ptp(window) <= spread and abs(window.mean() - before.mean()) <= drift:
+        slope = np.polyfit(np.arange(10), window, 1)[0]
+        if np.ptp(window) <= spread and abs(window.mean() - before.mean()) <= drift and abs(10 * slope) <= trend:
             return start
     return None
 
@@ -219,6 +220,38 @@ def test_phase_at_its_turning_point_with_vctrl_moving_is_not_settled():
     assert settled(errors, np.ones(30, int), np.full(30, 0.3805)) is not None
 
 
+def test_phase_at_its_turning_point_is_not_settled_by_its_mean():
+    # The ff_cold run of a clean-clone CI with the level-corrected pump, cycles 55 to 84: the phase error
+    # turned near -17 ps on its way to a lock point near -51 ps, with vctrl within its bound, so the window
+    # from cycle 71 matched the mean of the ten before it and its trend was 10 ps.
+    errors = 1e-12 * np.array([
+        -61.36, -54.41, -47.29, -41.60, -36.57, -32.11, -28.87, -25.80, -22.95, -21.30,
+        -19.86, -18.47, -17.53, -16.96, -16.75, -16.91, -17.37, -17.98, -18.85, -19.85,
+        -20.80, -21.64, -22.59, -24.27, -25.64, -26.63, -28.36, -30.23, -31.37, -32.93])
+    counts = np.ones(len(errors), int)
+    by_mean = [k for k in range(10, 21) if np.ptp(errors[k:k + 10]) <= 10e-12
+               and abs(errors[k:k + 10].mean() - errors[k - 10:k].mean()) <= 2.5e-12]
+    assert 16 in by_mean
+    assert settled(errors, counts) is None
+    assert expected_start(errors) is None
+
+
+def test_trend_at_the_bound_in_both_orders():
+    for sign in (1, -1):
+        for slope, expected in ((0.49e-12, 10), (0.51e-12, None)):
+            window = 50e-12 + sign * slope * (np.arange(10) - 4.5)
+            errors = np.concatenate((np.full(10, 50e-12), window))
+            assert settled(errors, np.ones(20, int)) == expected
+
+
+def test_trend_known_answers():
+    assert loop.trend(2.0 * np.arange(5) + 1.0) == pytest.approx(2.0)
+    assert loop.trend(np.array([3.0, 1.0])) == pytest.approx(-2.0)
+    assert loop.trend(np.array([7.0])) == 0.0
+    with pytest.raises(MeasureError):
+        loop.trend(np.array([1.0, np.nan]))
+
+
 def test_vctrl_span_at_the_bound_in_both_orders():
     errors = np.full(20, 56e-12)
     for ramp in (np.linspace(0, 1, 10), np.linspace(1, 0, 10)):
@@ -246,6 +279,8 @@ def test_settled_detection_refuses_garbled_input():
         settled(np.full(20, 40e-12), np.ones(20, int), tolerance=-1e-12)
     with pytest.raises(MeasureError):
         settled(np.full(20, 40e-12), np.ones(20, int), drift=-1e-12)
+    with pytest.raises(MeasureError):
+        settled(np.full(20, 40e-12), np.ones(20, int), trend_limit=-1e-12)
     with pytest.raises(MeasureError):
         settled(np.full(20, 40e-12), np.ones(20, int), np.full(19, 0.38))
     with pytest.raises(MeasureError):

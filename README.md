@@ -65,15 +65,17 @@ transistors around an oscillator and divider fitted to the transistor oscillator
 starts from the band, code and tap that the control logic picks on the models fitted at that corner, with
 vctrl and C1 preset to that tap. It is settled at the first ten consecutive reference cycles that each
 hold one divider edge, whose phase errors lie within 10 ps, whose mean lies within 2.5 ps of the ten
-cycles before them, and over which the per-cycle mean of vctrl moves no more than would shift the phase
-by 10 ps over ten more cycles (84 uV at tt); the run stops there or at 350 cycles. The second pair of runs
+cycles before them, whose straight-line trend moves by at most 5 ps across them, and over which the
+per-cycle mean of vctrl moves no more than would shift the phase by 10 ps over ten more cycles (84 uV at
+tt); the run stops there or at 350 cycles. The second pair of runs
 starts the whole transistor deck at the lock point, once with the reference leading by 40 ps and once
 lagging, and shows one divider edge in every reference cycle, N ring edges in every divider period, and the
 leading run pulled earlier with a lower vctrl over its last cycle. `locked` is 1 only if both pass.
 
 The earlier rule, ten cycles within 10 ps alone, read the loop while it was still moving: at tt at the
 turning point of the phase error (15.9 ps) and at ss_hot on the R C1 tail (97.6 ps), against a lock
-point near -59 ps from the detector and pump alone (doc/failures.md). The ss_hot run takes about 260
+point near -59 ps from the detector and pump alone (doc/failures.md). The trend was added when the mean
+alone let a turning point through at ff_cold (21.6 ps, on the way to about -51 ps). The ss_hot run takes about 260
 cycles, because the tap that the logic picks there lies 61 mV from band 8's lock point.
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reason in

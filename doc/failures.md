@@ -55,6 +55,17 @@ decks outside the project, kept only as these notes.
 - **The static phase error is read on the tail at ss_hot.** Symptom: 65.1 ps while still falling about
   1 ps a cycle towards about 15 ps. Cause: a 10 ps spread over ten cycles admits about 40 ps of a 37-cycle
   tail. Fix: open, with the tap above. Run: loop at ss_hot (build/settle/ss_hot_1).
+- **The settled window still lies on the tail at ss_hot.** Symptom: with the level-corrected pump the
+  static phase error read 77.4 ps, settled from cycle 246, against 67.8 ps from cycle 266 before, while the
+  detector and pump alone lock at -59.9 ps. Cause: the tail from the far tap falls about 1.8 ps over ten
+  cycles by then, inside the 2.5 ps drift allowed, so the reading depends on where the tail first slows
+  that far. Fix: open, with the tap choice (tap_choice_ss_hot). Run: loop, model and pfd at ss_hot.
+- **A turning point read as settled at ff_cold.** Symptom: with the level-corrected pump the ff_cold run
+  settled from cycle 71 at 21.6 ps, while the phase error was still falling by about 1 ps a cycle towards
+  the lock point near -51 ps. Cause: the error had turned near -17 ps, so the window's mean matched that
+  of the ten cycles before it, and vctrl moved 117 uV against a bound of 122 uV. Fix: the straight line
+  through the window's errors may move by at most 5 ps across it (TREND_TOLERANCE); a test replays those
+  30 cycles. Run: `.ci/run` on a clean clone, loop at ff_cold.
 - **The cubic oscillator fit was wrong at lock.** Symptom: 2.1% off over band 8 at ss_hot, not monotonic,
   gain at lock -18.4 against -21.5 GHz/V. Fix: the highest polynomial up to degree 6 that falls steadily
   across the band (0.13 to 0.15%). Run: loop at ss_hot.

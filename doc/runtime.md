@@ -72,3 +72,31 @@ The settled rule now asks for the window's mean to lie within 2.5 ps of the ten 
 vctrl to be still (README), so the runs are longer than the ten-cycle spread alone allowed: ss_hot runs
 280 cycles (the cap was 300 in that run and is now 350), because the fast-end tap that the logic picks there lies 61 mV from the lock
 point and the R C1 tail takes about 30 cycles to fall by e.
+
+## Merged parallel units
+
+The pump and bias match their groups with unit devices, up to 100 of them on the same four nets, so that
+the mismatch rows draw an offset for every unit. A deck without mismatch gains nothing from them, so
+every deck now includes the signed-off netlist with each such group merged into its first device, with m
+set to the count (model/spice.py). The kit's BSIM-CMG model scales exactly by m: four units and one unit of
+m = 4 draw the same current through a transient to one part in a million (tests/test_spice.py), and the
+pfd bench at tt gives the same charges within 0.02 aF and the same lock point within 0.001 ps either way.
+The loop's netlist falls from 984 devices to 455 and the settling deck from about 760 to 230. The pump
+bench's mismatch runs build their own cells from the signed-off netlist, with an offset on each unit, so
+they are never merged. The loop bench also leaves the model figures, and the pump runs at the picked
+codes that they need, to the model bench.
+
+Runs of the loop, model and pfd benches together, `signoff sim signoff/isslo.toml loop model pfd --corner C
+-j 3`, with four to eight other single-thread jobs on the machine, and the pump as it was before its level
+correction:
+
+| Corner | Netlist | CPU minutes | Wall minutes | Settling run | Static phase error |
+|---|---|---|---|---|---|
+| tt | units | 117 | 43.7 | 33.5 min | 61.38 ps |
+| tt | merged | 48 | 21.5 | 7.5 min | 61.36 ps |
+| ss_hot | merged | 52 | 22.1 | 16.1 min | 67.83 ps |
+| ff_cold | merged | 61 | 25.8 | 13.9 min, at 5 ps | 56.03 ps |
+
+Two other cuts were tried and dropped. The divider's ratio decks at 25 steps a cycle stalled with
+"timestep too small" in the first ratio. Scaling the slow bands' slow ends from band 8 in the vco bench
+saved 3.4 of 25.6 CPU minutes at ss_hot and put band 2's slow end at 0.80 GHz against 0.60 GHz measured.
