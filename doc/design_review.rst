@@ -147,9 +147,11 @@ stands in signoff/pending.
      - Bands that cannot hold the range are swept at their ends, oscillator points settle early when
        they agree, the divider reads every ratio in three short decks, the detector's sweep runs as
        three short decks, and the full sweeps are make targets writing to doc/sweeps/.
-     - Each bench's wall time per corner in the README's run table, from signoff's report. The model and
-       loop benches share one block calibration a corner and the pfd bench's decks, and every other
-       bench runs under nice, so the loop's settling run keeps its core.
+     - Each bench's wall time per corner in the README's run table, from the clean-clone run. The model
+       and loop benches share one block calibration a corner and the pfd bench's decks, every other
+       bench runs under nice, and decks without mismatch merge the pump's and bias's parallel units into
+       devices of multiplicity m (tests/test_spice.py checks the kit's model scales exactly). The last
+       clean-clone `.ci/run` took 46.6 minutes.
    * - D4
      - The ring's supply sensitivity is 2.2 to 2.3, so 7 mV of 200 MHz ripple gives 9.6 and 10.5 ps of
        period jitter at tt and ss_hot.

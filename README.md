@@ -27,28 +27,28 @@ detector's charge follows the phase error.
 ## Results
 
 Every figure is from the schematic with transistors, except where the column says model; no block is laid
-out on this kit. Every figure comes from the last whole `.ci/run`s on clean clones (SIGNOFF OPEN, 68.5 and
-80.9 minutes, the same figures in both), named by bench and corner. The model figures come from the model bench, which measures the
+out on this kit. Every figure comes from the last whole `.ci/run` on a clean clone (SIGNOFF OPEN, 46.6
+minutes), named by bench and corner. The model figures come from the model bench, which measures the
 transistor blocks at that corner, fits the real-number models and runs the control logic on them.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; band, code and tap from the control logic |
-| static phase error, ten settled reference cycles | 80 ps | 61.4 ps | 67.8 ps | 56.0 ps | the same settling runs, settled after 120, 280 and 120 cycles |
-| correction of the in-lock runs after ten cycles, lead less lag | negative | -72.4 ps | -65.4 ps | -68.4 ps | loop, whole transistor deck |
+| static phase error, ten settled reference cycles | 80 ps | 62.7 ps | 77.4 ps | 55.0 ps | the same settling runs, settled after 120, 260 and 120 cycles |
+| correction of the in-lock runs after ten cycles, lead less lag | negative | -72.4 ps | -64.0 ps | -69.5 ps | loop, whole transistor deck |
 | band coverage margin | 5% | 23.17% | 16.95% | 9.79% | vco, transistors |
 | band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.48 GHz/V | 5, -10.21 GHz/V | vco, transistors |
 | ring power at 5.0 GHz | | 3.67 mW | 2.52 mW | 4.55 mW | vco, transistors |
-| pump mismatch, seed 1 | 5% | 3.54% | 4.27% | 3.62% | pump, transistors |
-| pump current over the window | 90% | 96.2% | 93.0% | 97.6% | pump, transistors |
+| pump mismatch, seed 1 | 5% | 2.66% | 2.07% | 3.63% | pump, transistors |
+| pump current over the window | 90% | 97.7% | 95.1% | 97.6% | pump, transistors |
 | UP and DN overlap | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
-| lock point (reference lagging) | | -55.8 ps | -58.9 ps | -51.2 ps | pfd, transistors |
-| detector slope at the lock point, share of Icp | 75 to 100% | 94.6% | 89.6% | 98.8% | pfd, transistors |
+| lock point (reference lagging) | | -55.6 ps | -59.9 ps | -50.5 ps | pfd, transistors |
+| detector slope at the lock point, share of Icp | 75 to 100% | 94.7% | 88.8% | 99.5% | pfd, transistors |
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.11 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.04 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 9.57 ps | 10.45 ps | 7.34 ps | jitter, transistors |
-| closed-loop bandwidth over every ratio | 6 to 15 MHz | 7.05 to 9.93 MHz | 7.87 to 12.23 MHz | 7.28 to 9.35 MHz | model |
-| least phase margin | 50 deg | 61.3 deg | 59.6 deg | 56.2 deg | model |
+| closed-loop bandwidth over every ratio | 6 to 15 MHz | 7.01 to 9.87 MHz | 7.73 to 12.02 MHz | 7.32 to 9.48 MHz | model |
+| least phase margin | 50 deg | 61.3 deg | 59.8 deg | 56.3 deg | model |
 | relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.66, 0.86 us | 0.90, 0.76 us | 0.66, 0.82 us | model (search 0.25 to 0.49 us of it) |
 | logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt |
 
@@ -56,8 +56,9 @@ At ff_cold the band that the logic keeps at N = 10 is not the one with the most 
 coverage analysis of the same table (model bench, ff_cold); the loop still meets every model row there.
 
 At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detector's overlap is 0 ps,
-its slope 92.2% and the pump's window current 96.5%, but the pump's mismatch at seed 1 is 6.08% against
-5% (pfd and pump at that crossing). The detector and pump no longer invert narrow pulses there.
+its slope 90.5% and the pump's window current 98.2%, and the pump's mismatch at seed 1 is 2.32% (pfd and
+pump at that crossing). The detector and pump no longer invert narrow pulses there, and a five-device
+transconductor in the pump takes out the DN excess that the low thresholds cause at that crossing.
 
 The whole loop from preset codes would take over 30 minutes a corner (doc/runtime.md), so lock is shown by
 two runs, as the specification allows. The settling run keeps the detector, pump, bias and filter as
@@ -75,8 +76,10 @@ leading run pulled earlier with a lower vctrl over its last cycle. `locked` is 1
 The earlier rule, ten cycles within 10 ps alone, read the loop while it was still moving: at tt at the
 turning point of the phase error (15.9 ps) and at ss_hot on the R C1 tail (97.6 ps), against a lock
 point near -59 ps from the detector and pump alone (doc/failures.md). The trend was added when the mean
-alone let a turning point through at ff_cold (21.6 ps, on the way to about -51 ps). The ss_hot run takes about 260
-cycles, because the tap that the logic picks there lies 61 mV from band 8's lock point.
+alone let a turning point through at ff_cold (21.6 ps, on the way to about -51 ps). The ss_hot run takes
+about 260 cycles, and its settled window (77.4 ps) still lies on the R C1 tail above the detector's lock
+point of -59.9 ps, because the tap that the logic picks there lies 61 mV from band 8's lock point (listed
+in signoff/pending as tap_choice_ss_hot).
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reason in
 signoff/pending, which CI prints.
@@ -84,28 +87,27 @@ signoff/pending, which CI prints.
 ## Run time
 
 `signoff run` starts every bench at every corner at once (`-j 24` on 8 cores), because it reaches the
-loop bench late in the limits file and the loop at ss_hot is the longest job. The model and loop benches
-share one block calibration a corner, and the calibration reads the pfd bench's detector decks, so each
-is simulated once a corner; the other benches run under nice. Two whole `.ci/run`s on clean clones, of
-commits that differ only in the settling run's cap, which neither reached, took 68.5 minutes (492 CPU
-minutes: 2 of tests and builds, 61.7 of rows, 4.8 of faults) and 80.9 minutes (576 CPU minutes: 72.4 of
-rows, 6.7 of faults) with the same figures. Both are over the 60 minutes aimed at and under the
-120-minute limit. The rows are bound by CPU rather than by the loop: 492 CPU minutes on 8 cores take
-61.5 minutes however they are ordered.
+loop bench late in the limits file. The model and loop benches share one block calibration a corner, and
+the calibration reads the pfd bench's detector decks, so each is simulated once a corner; every other
+bench runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
+four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md); this
+cut the loop, model and pfd benches at tt from 117 to 48 CPU minutes. The last whole `.ci/run` on a clean
+clone took 46.6 minutes and 328 CPU minutes (spec rows 42.6 minutes, faults 2.1), against 60 minutes
+aimed at and a 120-minute limit.
 
-Wall minutes from the first of those runs, start to end of each job with every job sharing the 8 cores:
+Wall minutes of each job in that run, start to end, with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 47.6 | 61.7 | 58.7 | calibration shared with model; settling 34.6, 48.9, 37.8 min (ff_cold at 5 ps) |
-| model | 12.8 | 12.8 | 20.5 | measured the blocks for both benches |
-| vco | 52.2 | 56.4 | 53.5 | under nice |
-| jitter | 58.0 | 58.8 | 58.2 | under nice |
-| divider | 51.4 | 51.1 | 51.8 | under nice |
-| pump | 53.7 | 53.4 | 54.1 | under nice; seed 1 5.3, 5.2, 5.8; crossing 44.9 and seed 1 there 3.8 |
-| pfd | 9.4 | 9.4 | 9.6 | decks shared with the calibration; crossing 7.4 |
-| filter | 36.7 | 36.8 | 36.0 | under nice |
-| logic | 2.4 | | | no corner |
+| loop | 26.4 | 27.4 | 27.9 | calibration shared with model; settling 15.3 (at 5 ps), 18.9, 16.4 (at 5 ps) |
+| model | 8.0 | 8.6 | 11.6 | measured the blocks for both benches |
+| vco | 36.4 | 40.0 | 37.1 | under nice |
+| jitter | 41.8 | 42.6 | 41.3 | under nice |
+| divider | 35.8 | 35.6 | 35.9 | under nice |
+| pump | 14.8 | 14.7 | 15.5 | under nice; seed 1 3.4, 3.8, 3.6; crossing 14.6 and seed 1 there 4.0 |
+| pfd | 2.4 | 2.4 | 2.4 | decks shared with the calibration; crossing 2.7 |
+| filter | 12.9 | 12.9 | 13.6 | under nice |
+| logic | 1.6 | | | no corner |
 
 ## Set-up
 

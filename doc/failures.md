@@ -114,8 +114,9 @@ decks outside the project, kept only as these notes.
   first driver of the ideal reference source; with that source on the detector directly, or the static
   controls as ideal sources, the stall moves to another driver's output (pd, preset_en), and series gate
   resistors, abstol 1e-10 and chgtol 1e-16 did not remove it either. An 8 ps step ran to 68 ns and stalled
-  on the preset_en source. Fix: none yet; the run goes on at 5 ps, as before. Run: settling deck at
-  ff_cold, experiments.
+  on the preset_en source. Fix: none yet; the run goes on at 5 ps, as before. Since the pump's level
+  correction the tt run stalls the same way at 214 ns (node refb) and goes on at 5 ps too. Run: settling
+  deck at ff_cold, experiments; loop at tt in a clean-clone `.ci/run`.
 - **The planted gating fault was not caught.** Symptom: the landing CI read no pfd_overlap at all from the
   copy with tests/faults/pfd_xnor_gating.patch, because the pfd bench stopped when the charge had no zero
   crossing. Fix: the bench prints the overlap and the other figures and leaves out only the lock point and

@@ -97,6 +97,11 @@ correction:
 | ss_hot | merged | 52 | 22.1 | 16.1 min | 67.83 ps |
 | ff_cold | merged | 61 | 25.8 | 13.9 min, at 5 ps | 56.03 ps |
 
+The last whole `.ci/run` on a clean clone, with the merge and the pump's level correction, took 46.6
+minutes and 328 CPU minutes, against 68.5 minutes and 492 CPU minutes in the first run of the section
+above. Its loop bench ran 26.4, 27.4 and 27.9 minutes (tt, ss_hot, ff_cold), and the jitter bench, under
+nice, was the last job to finish at 42.6 minutes.
+
 Two other cuts were tried and dropped. The divider's ratio decks at 25 steps a cycle stalled with
 "timestep too small" in the first ratio. Scaling the slow bands' slow ends from band 8 in the vco bench
 saved 3.4 of 25.6 CPU minutes at ss_hot and put band 2's slow end at 0.80 GHz against 0.60 GHz measured.
