@@ -133,7 +133,8 @@ def merge_parallel(text):
 
 
 def merged_netlist():
-    """The path of the signed-off netlist with its parallel units merged, written once a bench beside it."""
+    """The path of the signed-off netlist with its parallel units merged, in a file beside it that is
+    rewritten only when its text would change."""
     source = environment_file("SIGNOFF_NETLIST")
     path = source.with_name(MERGED_NAME)
     with _merge_lock:
