@@ -10,13 +10,13 @@ Vctrl vctrl 0 {window_lo}
 * BAND 8
 Vband band_src 0 0
 Xband 0 vdd_osc band_src band_en INVx2_ASAP7_75t_R
-Cw_band_en band_en 0 {wire_ff*1f}
+Cw_band_en band_en 0 {wire_ff*wire_scale*1f}
 
 * OSCILLATOR
 Xvco vdd_osc 0 vctrl band_en band_en band_en band_en band_en band_en band_en band_en tap vco
 Xbuffer_in 0 vdd tap buffer_in INVx2_ASAP7_75t_R
-Cw_tap tap 0 {wire_ff*1f}
-Cw_buffer_in buffer_in 0 {wire_ff*1f}
+Cw_tap tap 0 {wire_ff*wire_scale*1f}
+Cw_buffer_in buffer_in 0 {wire_ff*wire_scale*1f}
 .ic v(xvco.n1)=0 v(xvco.n2)={vdd}
 
 * RATIO
@@ -31,19 +31,19 @@ Xratio1 0 vdd ratio1_src ratio1 INVx1_ASAP7_75t_R
 Xratio2 0 vdd ratio2_src ratio2 INVx1_ASAP7_75t_R
 Xratio3 0 vdd ratio3_src ratio3 INVx1_ASAP7_75t_R
 Xratio4 0 vdd ratio4_src ratio4 INVx1_ASAP7_75t_R
-Cw_ratio0 ratio0 0 {wire_ff*1f}
-Cw_ratio1 ratio1 0 {wire_ff*1f}
-Cw_ratio2 ratio2 0 {wire_ff*1f}
-Cw_ratio3 ratio3 0 {wire_ff*1f}
-Cw_ratio4 ratio4 0 {wire_ff*1f}
+Cw_ratio0 ratio0 0 {wire_ff*wire_scale*1f}
+Cw_ratio1 ratio1 0 {wire_ff*wire_scale*1f}
+Cw_ratio2 ratio2 0 {wire_ff*wire_scale*1f}
+Cw_ratio3 ratio3 0 {wire_ff*wire_scale*1f}
+Cw_ratio4 ratio4 0 {wire_ff*wire_scale*1f}
 
 * DIVIDER AND DETECTOR INPUTS
 Xdiv vdd 0 tap ratio0 ratio1 ratio2 ratio3 ratio4 div divider
 Xpfd_div 0 vdd div pfd_div INVx2_ASAP7_75t_R
 Xcount_div 0 vdd div count_div INVx1_ASAP7_75t_R
-Cw_div div 0 {wire_ff*1f}
-Cw_pfd_div pfd_div 0 {wire_ff*1f}
-Cw_count_div count_div 0 {wire_ff*1f}
+Cw_div div 0 {wire_ff*wire_scale*1f}
+Cw_pfd_div pfd_div 0 {wire_ff*wire_scale*1f}
+Cw_count_div count_div 0 {wire_ff*wire_scale*1f}
 
 .control
 set noaskquit

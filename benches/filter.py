@@ -112,7 +112,7 @@ def settled_mean(time, signal, stop, span, floor, relative=0.0):
 DRIVER = """.subckt driver vdd vss in out
 Np out in vdd vdd pmos_rvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; as INVx1
 Nn out in vss vss nmos_rvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; as INVx1
-Cw out vss {wire_ff*1f}
+Cw out vss {wire_ff*wire_scale*1f}
 .ends driver"""
 
 
@@ -141,13 +141,13 @@ def pump(name, out):
     codes = " ".join(f"icp_code{bit}" for bit in range(5))
     return [f"X{name}_bias vdd 0 pd {codes} {name}_iref bias",
             f"X{name}_pump vdd 0 up dn {name}_iref pump_en {out} pump",
-            f"Cw_{name}_iref {name}_iref 0 {{wire_ff*1f}}"]
+            f"Cw_{name}_iref {name}_iref 0 {{wire_ff*wire_scale*1f}}"]
 
 
 def oscillator(name, vctrl):
     """The oscillator with every band off, so its tuner gates load vctrl."""
     bands = " ".join(f"band_en{band}" for band in range(BANDS))
-    return [f"X{name}_vco vdd 0 {vctrl} {bands} {name}_tap vco", f"Cw_{name}_tap {name}_tap 0 {{wire_ff*1f}}"]
+    return [f"X{name}_vco vdd 0 {vctrl} {bands} {name}_tap vco", f"Cw_{name}_tap {name}_tap 0 {{wire_ff*wire_scale*1f}}"]
 
 
 def constants(bands=True):
@@ -193,7 +193,7 @@ def release_copy(tap):
     lines += driver(f"{tap}_preset_en", switched(True, False, RELEASE))
     lines += [f"X{tap}_filter vdd 0 {tap}_vctrl {tap}_preset_en {tap}_preset_sel0 {tap}_preset_sel1 "
               f"{tap}_hold_sel0 {tap}_hold_sel1 filter",
-              f"Cw_{tap}_vctrl {tap}_vctrl 0 {{wire_ff*1f}}"]
+              f"Cw_{tap}_vctrl {tap}_vctrl 0 {{wire_ff*wire_scale*1f}}"]
     return lines + pump(tap, f"{tap}_vctrl") + oscillator(tap, f"{tap}_vctrl") + [""]
 
 
@@ -310,7 +310,7 @@ def tap_voltages(folder):
         for net, level in {"preset_en": True, **bits("preset_sel", code, 2), **bits("hold_sel", code, 2)}.items():
             body += driver(f"{tap}_{net}", level)
         body += [f"X{tap}_filter vdd 0 {tap}_vctrl {tap}_preset_en {tap}_preset_sel0 {tap}_preset_sel1 "
-                 f"{tap}_hold_sel0 {tap}_hold_sel1 filter", f"Cw_{tap}_vctrl {tap}_vctrl 0 {{wire_ff*1f}}", ""]
+                 f"{tap}_hold_sel0 {tap}_hold_sel1 filter", f"Cw_{tap}_vctrl {tap}_vctrl 0 {{wire_ff*wire_scale*1f}}", ""]
     columns = transient("filter_taps", "filter taps: vctrl preset to each tap", body, stop,
                         [f"v({tap}_vctrl)" for tap in TAPS], max_step=200e-12, folder=folder)
     return {tap: settled_value(columns["time"], columns[f"v({tap}_vctrl)"], stop, 10e-9, 1e-4) for tap in TAPS}

@@ -67,7 +67,7 @@ def tap_load():
         "* BUFFER ON THE TAP",
         *static_controls({"clk_en": 1}),
         "xbuf vdd 0 tap clk_en clk_out buffer",
-        "Cw_tap tap 0 {wire_ff*1f}",
+        "Cw_tap tap 0 {wire_ff*wire_scale*1f}",
         "",
         "* DIVIDER ON THE TAP",
         "* The divider's rail ramps up from 0 V, because its TSPC loops have no operating point to solve",
@@ -75,7 +75,7 @@ def tap_load():
         "Vdiv vdd_div 0 pwl(0 0 50p {vdd})",
         *static_controls(ratio, "vdd_div"),
         "xdiv vdd_div 0 tap ratio0 ratio1 ratio2 ratio3 ratio4 div divider",
-        "Cw_div div 0 {wire_ff*1f}",
+        "Cw_div div 0 {wire_ff*wire_scale*1f}",
         "",
         "* OUTPUT WIRE AND LOAD",
     ]
@@ -83,7 +83,7 @@ def tap_load():
     for index in range(1, WIRE_SECTIONS + 1):
         node = "load" if index == WIRE_SECTIONS else f"wire{index}"
         lines.append(f"Rwire{index} {previous} {node} {section_ohm:g}")
-        lines.append(f"Cwire{index} {node} 0 {section_ff:g}f")
+        lines.append(f"Cwire{index} {node} 0 {{{section_ff * 1e-15:g}*wire_scale}}")
         previous = node
     lines.append(f"Cload load 0 {LOAD_FF}f")
     lines += [
@@ -110,7 +110,7 @@ def deck(band, vctrl, ripple_mv, ripple_mhz, cycles, period, wave_file):
         *static_controls(controls),
         "xvco vdd_osc 0 vctrl " + " ".join(f"band_en{bit}" for bit in range(8)) + " tap vco",
         "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
-        "Cw_vctrl vctrl 0 {wire_ff*1f}",
+        "Cw_vctrl vctrl 0 {wire_ff*wire_scale*1f}",
         "",
         tap_load(),
         "* START IN LOCK",

@@ -46,8 +46,8 @@ SHUNT_F = 1e-17
 DEFAULT_LOAD = """* BUFFER AND DIVIDER INPUTS
 Xload_buffer 0 vdd tap load_buffer INVx2_ASAP7_75t_R
 Xload_divider 0 vdd tap load_divider INVx2_ASAP7_75t_R
-Cw_load_buffer load_buffer 0 {wire_ff*1f}
-Cw_load_divider load_divider 0 {wire_ff*1f}
+Cw_load_buffer load_buffer 0 {wire_ff*wire_scale*1f}
+Cw_load_divider load_divider 0 {wire_ff*wire_scale*1f}
 """
 
 
@@ -84,7 +84,7 @@ def band_controls(band):
         enabled = slice_index < band
         lines.append(f"Vsrc_en{slice_index} src_en{slice_index} 0 {'0' if enabled else '{vdd}'}")
         lines.append(f"Xdrv_en{slice_index} 0 vdd src_en{slice_index} band_en{slice_index} INVx2_ASAP7_75t_R")
-        lines.append(f"Cw_src_en{slice_index} band_en{slice_index} 0 {{wire_ff*1f}}")
+        lines.append(f"Cw_src_en{slice_index} band_en{slice_index} 0 {{wire_ff*wire_scale*1f}}")
     return lines
 
 

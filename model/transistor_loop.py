@@ -50,7 +50,7 @@ RING_KICK = "v(xtop.xvco.n1)=0"
 DRIVER = """.subckt driver vdd vss in out
 Np out in vdd vdd pmos_rvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
 Nn out in vss vss nmos_rvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}
-Cw out vss {wire_ff*1f}
+Cw out vss {wire_ff*wire_scale*1f}
 .ends driver"""
 
 
@@ -167,7 +167,7 @@ def behavioural_feedback(coefficients, low, high, ratio):
         "Bdiv divraw 0 V = {vdd}/2*(1 + tanh(20*sin(2*pi*v(phase))))",
         "Xdrv_div1 vdd 0 divraw divb driver",
         "Xdrv_div2 vdd 0 divb div driver",
-        "Cw_div div 0 {wire_ff*1f}",
+        "Cw_div div 0 {wire_ff*wire_scale*1f}",
     ])
 
 
@@ -376,7 +376,7 @@ def settling_deck(pick, coefficients, low, high, start_phase):
         "xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias",
         "xpump vdd 0 up dn iref pump_en vctrl pump",
         "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
-        "Cw_vctrl vctrl 0 {wire_ff*1f}",
+        "Cw_vctrl vctrl 0 {wire_ff*wire_scale*1f}",
         "",
         f"* FITTED OSCILLATOR (band {pick.band}) AND DIVIDER",
         behavioural_feedback(coefficients, low, high, RATIO),
@@ -446,7 +446,7 @@ def clock_load():
     lines, node = [], "clk_out"
     for section in range(1, 5):
         lines.append(f"Rwire{section} {node} wire{section} {11.9 * 20 / 4:.3f}")
-        lines.append(f"Cwire{section} wire{section} 0 {0.176 * 20 / 4:.3f}f")
+        lines.append(f"Cwire{section} wire{section} 0 {{{0.176e-15 * 20 / 4:.4g}*wire_scale}}")
         node = f"wire{section}"
     lines.append(f"Cload {node} 0 50f")
     return "\n".join(lines)

@@ -9,3 +9,9 @@
 * at ss_hot, and the oscillator bench sweeps the same span.
 .param window_lo = 0.25
 .param window_hi = {vdd - 0.2}
+
+* LAYOUT STAND-IN
+* Nothing analog is drawn on this kit, so every wire capacitance, the output wire's included, is
+* multiplied by wire_scale. It is 2 for sign-off; the supply-ripple study also runs 1, the schematic's
+* own estimate, on a copy of the project.
+.param wire_scale = 2

@@ -8,8 +8,8 @@ Cone c1top vss {30p*cscale}
 Ctwo vctrl vss {1.9p*cscale}
 Nser_n zero enb c1top vss nmos_lvt l=20n nfin=96 asej={jarea(96)} adej={jarea(96)} psej={jperim(96)} pdej={jperim(96)} ; 87 ohm as a pair at mid-window, tt
 Nser_p zero enp c1top vdd pmos_lvt l=20n nfin=96 asej={jarea(96)} adej={jarea(96)} psej={jperim(96)} pdej={jperim(96)} ; pair keeps Ron flat over the window
-Cw_zero zero vss {wire_ff*1f}
-Cw_c1top c1top vss {wire_ff*1f}
+Cw_zero zero vss {wire_ff*wire_scale*1f}
+Cw_c1top c1top vss {wire_ff*wire_scale*1f}
 
 * CONTROL INVERTERS
 Nenb_p enb preset_en vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; drives the 96-fin switch gate
@@ -24,12 +24,12 @@ Nh0b_p hsel0b hold_sel0 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jare
 Nh0b_n hsel0b hold_sel0 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; two small gates
 Nh1b_p hsel1b hold_sel1 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; two small gates
 Nh1b_n hsel1b hold_sel1 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; two small gates
-Cw_enb enb vss {wire_ff*1f}
-Cw_enp enp vss {wire_ff*1f}
-Cw_sel0b sel0b vss {wire_ff*1f}
-Cw_sel1b sel1b vss {wire_ff*1f}
-Cw_hsel0b hsel0b vss {wire_ff*1f}
-Cw_hsel1b hsel1b vss {wire_ff*1f}
+Cw_enb enb vss {wire_ff*wire_scale*1f}
+Cw_enp enp vss {wire_ff*wire_scale*1f}
+Cw_sel0b sel0b vss {wire_ff*wire_scale*1f}
+Cw_sel1b sel1b vss {wire_ff*wire_scale*1f}
+Cw_hsel0b hsel0b vss {wire_ff*wire_scale*1f}
+Cw_hsel1b hsel1b vss {wire_ff*wire_scale*1f}
 
 * TAP DECODE
 * Code 3 selects the closing tap, like code 2.
@@ -39,12 +39,12 @@ Nfastb_pc fastb sel0b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(
 Nfastb_na fastb preset_en fast_s1 vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; 3 fins offsets the three-high stack
 Nfastb_nb fast_s1 sel1b fast_s2 vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; sized with the first device of its gate
 Nfastb_nc fast_s2 sel0b vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; sized with the first device of its gate
-Cw_fastb fastb vss {wire_ff*1f}
-Cw_fast_s1 fast_s1 vss {wire_ff*1f}
-Cw_fast_s2 fast_s2 vss {wire_ff*1f}
+Cw_fastb fastb vss {wire_ff*wire_scale*1f}
+Cw_fast_s1 fast_s1 vss {wire_ff*wire_scale*1f}
+Cw_fast_s2 fast_s2 vss {wire_ff*wire_scale*1f}
 Nfast_p fast fastb vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; drives one 24-fin switch gate
 Nfast_n fast fastb vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; drives one 24-fin switch gate
-Cw_fast fast vss {wire_ff*1f}
+Cw_fast fast vss {wire_ff*wire_scale*1f}
 
 Nslowb_pa slowb preset_en vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; static select, speed not needed
 Nslowb_pb slowb sel1b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; sized with the first device of its gate
@@ -52,22 +52,22 @@ Nslowb_pc slowb preset_sel0 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={
 Nslowb_na slowb preset_en slow_s1 vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; 3 fins offsets the three-high stack
 Nslowb_nb slow_s1 sel1b slow_s2 vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; sized with the first device of its gate
 Nslowb_nc slow_s2 preset_sel0 vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; sized with the first device of its gate
-Cw_slowb slowb vss {wire_ff*1f}
-Cw_slow_s1 slow_s1 vss {wire_ff*1f}
-Cw_slow_s2 slow_s2 vss {wire_ff*1f}
+Cw_slowb slowb vss {wire_ff*wire_scale*1f}
+Cw_slow_s1 slow_s1 vss {wire_ff*wire_scale*1f}
+Cw_slow_s2 slow_s2 vss {wire_ff*wire_scale*1f}
 Nslow_p slow slowb vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; drives one 24-fin switch gate
 Nslow_n slow slowb vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; drives one 24-fin switch gate
-Cw_slow slow vss {wire_ff*1f}
+Cw_slow slow vss {wire_ff*wire_scale*1f}
 
 Ncloseb_pa closeb preset_en vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; static select, speed not needed
 Ncloseb_pb closeb preset_sel1 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; sized with the first device of its gate
 Ncloseb_na closeb preset_en close_s vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; sized with the first device of its gate
 Ncloseb_nb close_s preset_sel1 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; sized with the first device of its gate
-Cw_closeb closeb vss {wire_ff*1f}
-Cw_close_s close_s vss {wire_ff*1f}
+Cw_closeb closeb vss {wire_ff*wire_scale*1f}
+Cw_close_s close_s vss {wire_ff*wire_scale*1f}
 Nclose_p close closeb vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; drives one 24-fin switch gate
 Nclose_n close closeb vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; drives one 24-fin switch gate
-Cw_close close vss {wire_ff*1f}
+Cw_close close vss {wire_ff*wire_scale*1f}
 
 * HOLD DECODE
 Nhold_fastb_pa hold_fastb preset_en vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; drives a 240-fin switch gate
@@ -76,12 +76,12 @@ Nhold_fastb_pc hold_fastb hsel0b vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} a
 Nhold_fastb_na hold_fastb preset_en hold_fast_s1 vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} ; wider for the three-high stack
 Nhold_fastb_nb hold_fast_s1 hsel1b hold_fast_s2 vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} ; sized with the first device of its gate
 Nhold_fastb_nc hold_fast_s2 hsel0b vss vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} ; sized with the first device of its gate
-Cw_hold_fastb hold_fastb vss {wire_ff*1f}
-Cw_hold_fast_s1 hold_fast_s1 vss {wire_ff*1f}
-Cw_hold_fast_s2 hold_fast_s2 vss {wire_ff*1f}
+Cw_hold_fastb hold_fastb vss {wire_ff*wire_scale*1f}
+Cw_hold_fast_s1 hold_fast_s1 vss {wire_ff*wire_scale*1f}
+Cw_hold_fast_s2 hold_fast_s2 vss {wire_ff*wire_scale*1f}
 Nhold_fast_p hold_fast hold_fastb vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} ; drives a 240-fin switch gate
 Nhold_fast_n hold_fast hold_fastb vss vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} ; drives a 240-fin switch gate
-Cw_hold_fast hold_fast vss {wire_ff*1f}
+Cw_hold_fast hold_fast vss {wire_ff*wire_scale*1f}
 
 Nhold_slowb_pa hold_slowb preset_en vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; drives a 240-fin switch gate
 Nhold_slowb_pb hold_slowb hsel1b vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; sized with the first device of its gate
@@ -89,22 +89,22 @@ Nhold_slowb_pc hold_slowb hold_sel0 vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)
 Nhold_slowb_na hold_slowb preset_en hold_slow_s1 vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} ; wider for the three-high stack
 Nhold_slowb_nb hold_slow_s1 hsel1b hold_slow_s2 vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} ; sized with the first device of its gate
 Nhold_slowb_nc hold_slow_s2 hold_sel0 vss vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} ; sized with the first device of its gate
-Cw_hold_slowb hold_slowb vss {wire_ff*1f}
-Cw_hold_slow_s1 hold_slow_s1 vss {wire_ff*1f}
-Cw_hold_slow_s2 hold_slow_s2 vss {wire_ff*1f}
+Cw_hold_slowb hold_slowb vss {wire_ff*wire_scale*1f}
+Cw_hold_slow_s1 hold_slow_s1 vss {wire_ff*wire_scale*1f}
+Cw_hold_slow_s2 hold_slow_s2 vss {wire_ff*wire_scale*1f}
 Nhold_slow_p hold_slow hold_slowb vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} ; drives a 240-fin switch gate
 Nhold_slow_n hold_slow hold_slowb vss vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} ; drives a 240-fin switch gate
-Cw_hold_slow hold_slow vss {wire_ff*1f}
+Cw_hold_slow hold_slow vss {wire_ff*wire_scale*1f}
 
 Nhold_closeb_pa hold_closeb preset_en vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; drives a 240-fin switch gate
 Nhold_closeb_pb hold_closeb hold_sel1 vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; sized with the first device of its gate
 Nhold_closeb_na hold_closeb preset_en hold_close_s vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; sized with the first device of its gate
 Nhold_closeb_nb hold_close_s hold_sel1 vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; sized with the first device of its gate
-Cw_hold_closeb hold_closeb vss {wire_ff*1f}
-Cw_hold_close_s hold_close_s vss {wire_ff*1f}
+Cw_hold_closeb hold_closeb vss {wire_ff*wire_scale*1f}
+Cw_hold_close_s hold_close_s vss {wire_ff*wire_scale*1f}
 Nhold_close_p hold_close hold_closeb vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} ; drives a 240-fin switch gate
 Nhold_close_n hold_close hold_closeb vss vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} ; drives a 240-fin switch gate
-Cw_hold_close hold_close vss {wire_ff*1f}
+Cw_hold_close hold_close vss {wire_ff*wire_scale*1f}
 
 * STRING ENABLE
 * The strings turn off three and four gate delays after preset_en falls, once every tap switch is open.
@@ -118,10 +118,10 @@ Nstrb_p string_enb string2 vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={j
 Nstrb_n string_enb string2 vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; drives both headers
 Nstr_p string_en string_enb vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; drives both footers
 Nstr_n string_en string_enb vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; drives both footers
-Cw_string1 string1 vss {wire_ff*1f}
-Cw_string2 string2 vss {wire_ff*1f}
-Cw_string_enb string_enb vss {wire_ff*1f}
-Cw_string_en string_en vss {wire_ff*1f}
+Cw_string1 string1 vss {wire_ff*wire_scale*1f}
+Cw_string2 string2 vss {wire_ff*wire_scale*1f}
+Cw_string_enb string_enb vss {wire_ff*wire_scale*1f}
+Cw_string_en string_en vss {wire_ff*wire_scale*1f}
 
 * TAP STRING
 * The taps are fractions of vdd (0.380, 0.537 and 0.695), set by the resistors, since header and footer
@@ -133,11 +133,11 @@ Rupper tslow tclose {472.5*rscale}
 Rlower tclose tfast {472.5*rscale}
 Rbottom tfast bot {1065*rscale}
 Nfoot bot string_en vss vss nmos_lvt l=20n nfin=72 asej={jarea(72)} adej={jarea(72)} psej={jperim(72)} pdej={jperim(72)} ; drops 2.4% of vdd at tt, 2.8% at ss_hot
-Cw_top top vss {wire_ff*1f}
-Cw_tslow tslow vss {wire_ff*1f}
-Cw_tclose tclose vss {wire_ff*1f}
-Cw_tfast tfast vss {wire_ff*1f}
-Cw_bot bot vss {wire_ff*1f}
+Cw_top top vss {wire_ff*wire_scale*1f}
+Cw_tslow tslow vss {wire_ff*wire_scale*1f}
+Cw_tclose tclose vss {wire_ff*wire_scale*1f}
+Cw_tfast tfast vss {wire_ff*wire_scale*1f}
+Cw_bot bot vss {wire_ff*wire_scale*1f}
 
 * HOLD STRING
 * The tap string at a sixth of its impedance, so that the taps match and C1 settles within one count.
@@ -147,11 +147,11 @@ Rhold_upper hold_tslow hold_tclose {472.5*rscale/6}
 Rhold_lower hold_tclose hold_tfast {472.5*rscale/6}
 Rhold_bottom hold_tfast hold_bot {1065*rscale/6}
 Nfoot_hold hold_bot string_en vss vss nmos_lvt l=20n nfin=432 asej={jarea(432)} adej={jarea(432)} psej={jperim(432)} pdej={jperim(432)} ; 6 x Nfoot
-Cw_hold_top hold_top vss {wire_ff*1f}
-Cw_hold_tslow hold_tslow vss {wire_ff*1f}
-Cw_hold_tclose hold_tclose vss {wire_ff*1f}
-Cw_hold_tfast hold_tfast vss {wire_ff*1f}
-Cw_hold_bot hold_bot vss {wire_ff*1f}
+Cw_hold_top hold_top vss {wire_ff*wire_scale*1f}
+Cw_hold_tslow hold_tslow vss {wire_ff*wire_scale*1f}
+Cw_hold_tclose hold_tclose vss {wire_ff*wire_scale*1f}
+Cw_hold_tfast hold_tfast vss {wire_ff*wire_scale*1f}
+Cw_hold_bot hold_bot vss {wire_ff*wire_scale*1f}
 
 * KEEPERS
 * The keepers are always on (about 23 uA each) at ten times the tap string's impedance, with its fractions

@@ -16,10 +16,10 @@ xpump vdd vss up dn iref pump_en vctrl pump
 xfilt vdd vss vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter
 
 * WIRES
-Cw_tap tap vss {wire_ff*1f}
-Cw_div div vss {wire_ff*1f}
-Cw_up up vss {wire_ff*1f}
-Cw_dn dn vss {wire_ff*1f}
-Cw_iref iref vss {wire_ff*1f}
-Cw_vctrl vctrl vss {wire_ff*1f}
+Cw_tap tap vss {wire_ff*wire_scale*1f}
+Cw_div div vss {wire_ff*wire_scale*1f}
+Cw_up up vss {wire_ff*wire_scale*1f}
+Cw_dn dn vss {wire_ff*wire_scale*1f}
+Cw_iref iref vss {wire_ff*wire_scale*1f}
+Cw_vctrl vctrl vss {wire_ff*wire_scale*1f}
 .ends isslo

@@ -39,7 +39,7 @@ def resistor(name, a, b, ohms):
 
 
 def wire(*nets):
-    return [f"Cw_{net} {net} vss {{wire_ff*1f}}" for net in nets]
+    return [f"Cw_{net} {net} vss {{wire_ff*wire_scale*1f}}" for net in nets]
 
 
 def units(prefix, count, drain, gate, source, model, reason, length="100n"):

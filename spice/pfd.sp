@@ -9,10 +9,10 @@ Nref_armb_p1 ref_armb   reset_n  vdd        vdd pmos_lvt  l=20n nfin=1 asej={jar
 Nref_armb_p2 ref_armb   ref_arm  vdd        vdd pmos_lvt  l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; as above
 Nref_armb_n1 ref_armb   ref_arm  ref_armb_s vss nmos_lvt  l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; as above
 Nref_armb_n2 ref_armb_s reset_n  vss        vss nmos_lvt  l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; as above
-Cw_ref_arm    ref_arm    vss {wire_ff*1f}
-Cw_ref_armb   ref_armb   vss {wire_ff*1f}
-Cw_ref_arm_s  ref_arm_s  vss {wire_ff*1f}
-Cw_ref_armb_s ref_armb_s vss {wire_ff*1f}
+Cw_ref_arm    ref_arm    vss {wire_ff*wire_scale*1f}
+Cw_ref_armb   ref_armb   vss {wire_ff*wire_scale*1f}
+Cw_ref_arm_s  ref_arm_s  vss {wire_ff*wire_scale*1f}
+Cw_ref_armb_s ref_armb_s vss {wire_ff*wire_scale*1f}
 
 * REFERENCE SET
 * reset_n also forces setb high, so q is never pulled both ways while the detector clears.
@@ -24,10 +24,10 @@ Nref_setb_n2 ref_setb_s ref_arm  ref_setb_u vss nmos_slvt l=20n nfin=3 asej={jar
 Nref_setb_n3 ref_setb_u reset_n  vss        vss nmos_lvt  l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; as above
 Nref_set_p   ref_set    ref_setb vdd        vdd pmos_slvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; sets the qb fall time
 Nref_set_n   ref_set    ref_setb vss        vss nmos_slvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; as above
-Cw_ref_setb   ref_setb   vss {wire_ff*1f}
-Cw_ref_setb_s ref_setb_s vss {wire_ff*1f}
-Cw_ref_setb_u ref_setb_u vss {wire_ff*1f}
-Cw_ref_set    ref_set    vss {wire_ff*1f}
+Cw_ref_setb   ref_setb   vss {wire_ff*wire_scale*1f}
+Cw_ref_setb_s ref_setb_s vss {wire_ff*wire_scale*1f}
+Cw_ref_setb_u ref_setb_u vss {wire_ff*wire_scale*1f}
+Cw_ref_set    ref_set    vss {wire_ff*wire_scale*1f}
 
 * REFERENCE STATE LATCH
 * On a set qb falls through a fast inverter and NOR while q rises through one small PMOS. The two edges
@@ -43,11 +43,11 @@ Nref_qb_p1 ref_qb_t ref_set  vdd      vdd pmos_lvt  l=20n nfin=1 asej={jarea(1)}
 Nref_qb_p2 ref_qb   ref_q    ref_qb_t vdd pmos_lvt  l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; as above
 Nref_qb_n1 ref_qb   ref_set  vss      vss nmos_slvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; qb falls ahead of q
 Nref_qb_n2 ref_qb   ref_q    vss      vss nmos_lvt  l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; holds the state only
-Cw_ref_q    ref_q    vss {wire_ff*1f}
-Cw_ref_q_t  ref_q_t  vss {wire_ff*1f}
-Cw_ref_q_s  ref_q_s  vss {wire_ff*1f}
-Cw_ref_qb   ref_qb   vss {wire_ff*1f}
-Cw_ref_qb_t ref_qb_t vss {wire_ff*1f}
+Cw_ref_q    ref_q    vss {wire_ff*wire_scale*1f}
+Cw_ref_q_t  ref_q_t  vss {wire_ff*wire_scale*1f}
+Cw_ref_q_s  ref_q_s  vss {wire_ff*wire_scale*1f}
+Cw_ref_qb   ref_qb   vss {wire_ff*wire_scale*1f}
+Cw_ref_qb_t ref_qb_t vss {wire_ff*wire_scale*1f}
 
 * DIVIDER ARMING LATCH
 Ndiv_arm_p1  div_arm    div      vdd        vdd pmos_lvt  l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; as the reference side
@@ -58,10 +58,10 @@ Ndiv_armb_p1 div_armb   reset_n  vdd        vdd pmos_lvt  l=20n nfin=1 asej={jar
 Ndiv_armb_p2 div_armb   div_arm  vdd        vdd pmos_lvt  l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; as the reference side
 Ndiv_armb_n1 div_armb   div_arm  div_armb_s vss nmos_lvt  l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; as the reference side
 Ndiv_armb_n2 div_armb_s reset_n  vss        vss nmos_lvt  l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; as the reference side
-Cw_div_arm    div_arm    vss {wire_ff*1f}
-Cw_div_armb   div_armb   vss {wire_ff*1f}
-Cw_div_arm_s  div_arm_s  vss {wire_ff*1f}
-Cw_div_armb_s div_armb_s vss {wire_ff*1f}
+Cw_div_arm    div_arm    vss {wire_ff*wire_scale*1f}
+Cw_div_armb   div_armb   vss {wire_ff*wire_scale*1f}
+Cw_div_arm_s  div_arm_s  vss {wire_ff*wire_scale*1f}
+Cw_div_armb_s div_armb_s vss {wire_ff*wire_scale*1f}
 
 * DIVIDER SET
 Ndiv_setb_p1 div_setb   div      vdd        vdd pmos_slvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; as the reference side
@@ -72,10 +72,10 @@ Ndiv_setb_n2 div_setb_s div_arm  div_setb_u vss nmos_slvt l=20n nfin=3 asej={jar
 Ndiv_setb_n3 div_setb_u reset_n  vss        vss nmos_lvt  l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; as the reference side
 Ndiv_set_p   div_set    div_setb vdd        vdd pmos_slvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; as the reference side
 Ndiv_set_n   div_set    div_setb vss        vss nmos_slvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; as the reference side
-Cw_div_setb   div_setb   vss {wire_ff*1f}
-Cw_div_setb_s div_setb_s vss {wire_ff*1f}
-Cw_div_setb_u div_setb_u vss {wire_ff*1f}
-Cw_div_set    div_set    vss {wire_ff*1f}
+Cw_div_setb   div_setb   vss {wire_ff*wire_scale*1f}
+Cw_div_setb_s div_setb_s vss {wire_ff*wire_scale*1f}
+Cw_div_setb_u div_setb_u vss {wire_ff*wire_scale*1f}
+Cw_div_set    div_set    vss {wire_ff*wire_scale*1f}
 
 * DIVIDER STATE LATCH
 Ndiv_q_p1  div_q    div_setb vdd      vdd pmos_lvt  l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; as the reference side
@@ -88,11 +88,11 @@ Ndiv_qb_p1 div_qb_t div_set  vdd      vdd pmos_lvt  l=20n nfin=1 asej={jarea(1)}
 Ndiv_qb_p2 div_qb   div_q    div_qb_t vdd pmos_lvt  l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; as the reference side
 Ndiv_qb_n1 div_qb   div_set  vss      vss nmos_slvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; as the reference side
 Ndiv_qb_n2 div_qb   div_q    vss      vss nmos_lvt  l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; as the reference side
-Cw_div_q    div_q    vss {wire_ff*1f}
-Cw_div_q_t  div_q_t  vss {wire_ff*1f}
-Cw_div_q_s  div_q_s  vss {wire_ff*1f}
-Cw_div_qb   div_qb   vss {wire_ff*1f}
-Cw_div_qb_t div_qb_t vss {wire_ff*1f}
+Cw_div_q    div_q    vss {wire_ff*wire_scale*1f}
+Cw_div_q_t  div_q_t  vss {wire_ff*wire_scale*1f}
+Cw_div_q_s  div_q_s  vss {wire_ff*wire_scale*1f}
+Cw_div_qb   div_qb   vss {wire_ff*wire_scale*1f}
+Cw_div_qb_t div_qb_t vss {wire_ff*wire_scale*1f}
 
 * OUTPUT GATING
 * UP = ref_q and div_qb, DN = div_q and ref_qb. The lagging edge ends the leading output through its own
@@ -109,10 +109,10 @@ Ndng_n1 dn_b div_q  dn_s vss nmos_slvt l=20n nfin=2 asej={jarea(2)} adej={jarea(
 Ndng_n2 dn_s ref_qb vss  vss nmos_slvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; as the up gate
 Ndn_p   dn   dn_b   vdd  vdd pmos_slvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; as the up gate
 Ndn_n   dn   dn_b   vss  vss nmos_slvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; as the up gate
-Cw_up_b up_b vss {wire_ff*1f}
-Cw_up_s up_s vss {wire_ff*1f}
-Cw_dn_b dn_b vss {wire_ff*1f}
-Cw_dn_s dn_s vss {wire_ff*1f}
+Cw_up_b up_b vss {wire_ff*wire_scale*1f}
+Cw_up_s up_s vss {wire_ff*wire_scale*1f}
+Cw_dn_b dn_b vss {wire_ff*wire_scale*1f}
+Cw_dn_s dn_s vss {wire_ff*wire_scale*1f}
 
 * RESET
 Nboth_p1   both_t  ref_qb vdd    vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} ; one inverter load
@@ -127,10 +127,10 @@ Nreset_n_p reset_n delay2 vdd    vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej=
 Nreset_n_n reset_n delay2 vss    vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; as above
 Nreset_p   reset   reset_n vdd   vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; six fins of gate load
 Nreset_n   reset   reset_n vss   vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; as above
-Cw_both    both    vss {wire_ff*1f}
-Cw_both_t  both_t  vss {wire_ff*1f}
-Cw_delay1  delay1  vss {wire_ff*1f}
-Cw_delay2  delay2  vss {wire_ff*1f}
-Cw_reset_n reset_n vss {wire_ff*1f}
-Cw_reset   reset   vss {wire_ff*1f}
+Cw_both    both    vss {wire_ff*wire_scale*1f}
+Cw_both_t  both_t  vss {wire_ff*wire_scale*1f}
+Cw_delay1  delay1  vss {wire_ff*wire_scale*1f}
+Cw_delay2  delay2  vss {wire_ff*wire_scale*1f}
+Cw_reset_n reset_n vss {wire_ff*wire_scale*1f}
+Cw_reset   reset   vss {wire_ff*wire_scale*1f}
 .ends pfd
