@@ -2,7 +2,8 @@ PYTHON := .venv/bin/python
 CORNER ?= tt
 BENCHES := vco divider pump pfd filter jitter logic model loop
 
-.PHONY: all main test unit build logic rtl rtl-check reset signoff seeds sweeps vco-full divider-full params clean
+.PHONY: all main test unit build logic rtl rtl-check reset signoff seeds sweeps vco-full divider-full params clean \
+	study study-doc crossings crossings-doc plots tuning-plot lock-plot
 
 all: main
 
@@ -69,6 +70,57 @@ divider-full: .venv/ready
 	  { echo "# signoff sim signoff/isslo.toml divider_full --corner $$corner, run folder build/sweeps/divider_$$corner"; \
 	    cat build/sweeps/divider_$$corner/spec/values.csv; } > doc/sweeps/divider_full_$$corner.csv; \
 	done
+
+# SUPPLY-RIPPLE STUDY AND CROSSINGS
+# Runs go to copies of the tree, so that an edit made meanwhile cannot reach one scale only. The copy for
+# wire_scale 1 has its one line of spice/common.sp changed, because that .param overrides --at. signoff sim
+# exits 1 on a missed row, which is a result here. The table steps fail on a run without values; the
+# crossings table marks a point that signoff reports as not measured, and fails once it is written.
+STUDY := build/study
+STUDY_BENCHES := vco divider pump pfd filter jitter
+STUDY_JOBS := 2
+STUDY_DOC = $(PYTHON) -m model.study ripple $(STUDY) --benches "$(STUDY_BENCHES)" --out doc/supply_ripple_study.md
+CROSSINGS_DOC = $(PYTHON) -m model.study crossings $(STUDY) --benches "$(STUDY_BENCHES)" --out doc/crossings.md
+copy-tree = rm -rf $(1) && mkdir -p $(1) && rsync -a --exclude /build --exclude /.venv --exclude __pycache__ ./ $(1)/ && ln -s $(CURDIR)/.venv $(1)/.venv
+
+study: .venv/ready
+	$(call copy-tree,$(STUDY)/wire1)
+	$(call copy-tree,$(STUDY)/wire2)
+	sed -i 's/^\.param wire_scale = 2$$/.param wire_scale = 1/' $(STUDY)/wire1/spice/common.sp
+	grep -q '^\.param wire_scale = 1$$' $(STUDY)/wire1/spice/common.sp
+	mkdir -p $(STUDY)/runs
+	$(PYTHON) -m model.study commands $(STUDY) --kind ripple --benches "$(STUDY_BENCHES)" \
+	  | xargs -d '\n' -n 1 -P $(STUDY_JOBS) bash -c || true
+	$(STUDY_DOC)
+
+study-doc: .venv/ready
+	$(STUDY_DOC)
+
+crossings: .venv/ready
+	$(call copy-tree,$(STUDY)/cross)
+	mkdir -p $(STUDY)/runs
+	$(PYTHON) -m model.study commands $(STUDY) --kind crossings --benches "$(STUDY_BENCHES)" \
+	  | xargs -d '\n' -n 1 -P $(STUDY_JOBS) bash -c || true
+	$(CROSSINGS_DOC)
+
+crossings-doc: .venv/ready
+	$(CROSSINGS_DOC)
+
+# PLOTS
+# VCO_RUNS are run folders of the vco or vco_full bench, LOOP_RUN one of the loop bench. Both default to the
+# last sign-off run, and the plots name the folder they were made from.
+VCO_RUNS := build/signoff/isslo
+LOOP_RUN := build/signoff/isslo
+
+plots: tuning-plot lock-plot
+
+tuning-plot: .venv/ready
+	mkdir -p doc/plots
+	$(PYTHON) -m model.plots tuning $(VCO_RUNS) --out doc/plots/tuning.png
+
+lock-plot: .venv/ready
+	mkdir -p doc/plots
+	$(PYTHON) -m model.plots lock $(LOOP_RUN) --corner $(CORNER) --out doc/plots/lock_$(CORNER).png
 
 # The logic bench's parameter files, remade by the model bench at each corner.
 PARAMS_CORNERS := tt ss_hot

@@ -59,15 +59,20 @@ def sweep(low, window):
     return rows
 
 
+def write_points(rows, bench, name):
+    """Every measured point as a table in the run folder, for the tuning plots."""
+    folder = spice.work_folder()
+    fields = ["band", "vctrl", "frequency", "current", "power", "ring_swing"]
+    lines = [f"# signoff sim signoff/isslo.toml {bench} --corner {spice.corner()}, run folder "
+             f"{os.path.relpath(folder, spice.ROOT)}", ",".join(fields)]
+    lines += [",".join(f"{row[field]:.6g}" for field in fields) for row in sorted(rows, key=lambda row: (row["band"], row["vctrl"]))]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
 def full_sweep(window):
     """Every band over the whole window with the full settling count, written to vco_full.csv."""
     rows = oscillator.sweep({band: window + (ONSET_POINTS if band == 8 else []) for band in BANDS}, quick=False)
-    folder = spice.work_folder()
-    fields = ["band", "vctrl", "frequency", "current", "power", "ring_swing"]
-    lines = [f"# signoff sim signoff/isslo.toml vco_full --corner {spice.corner()}, run folder "
-             f"{os.path.relpath(folder, spice.ROOT)}", ",".join(fields)]
-    lines += [",".join(f"{row[field]:.6g}" for field in fields) for row in rows]
-    (folder / "vco_full.csv").write_text("\n".join(lines) + "\n")
+    write_points(rows, "vco_full", "vco_full.csv")
     return rows
 
 
@@ -78,7 +83,11 @@ def main(full=False):
     log(f"corner {spice.corner()}, window {low:.3f} to {high:.3f} V, decks *_b*.sp in this folder")
 
     # SWEEP
-    rows = full_sweep(window) if full else sweep(low, window)
+    if full:
+        rows = full_sweep(window)
+    else:
+        rows = sweep(low, window)
+        write_points(rows, "vco", "vco_points.csv")
     for band in BANDS:
         fmin, fmax = oscillator.band_range(rows, band, low, high)
         count = sum(1 for row in rows if row["band"] == band and low - 1e-9 <= row["vctrl"] <= high + 1e-9)

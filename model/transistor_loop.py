@@ -1,12 +1,14 @@
 import re
+import resource
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
-from model import analysis, measure, oscillator, spice
+from model import agreement, analysis, lock_figures, measure, oscillator, spice
 
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -43,6 +45,23 @@ OSC_POINTS = 9
 FIT_DEGREES = (6, 5, 4, 3)
 FILTER_NODES = ["vctrl", "xfilt.zero", "xfilt.c1top"]
 RING_KICK = "v(xtop.xvco.n1)=0"
+JOBS = 3                        # ngspice runs side by side: the settling run and two others
+
+# STEP RESPONSES
+PHASE_STEP = PHASE_OFFSET       # every reference edge from the step on comes this much earlier
+RATIO_BEFORE = 19               # ratio step of one, 19 to 20, in the band picked at 20
+SETTLING_STEP_CYCLES = 60
+WHOLE_STEP_CYCLES = 10
+BASELINE_CYCLES = 10
+RATIO_SWITCH_EDGE = 12          # divider edge of the settling deck from which the ratio is 20
+
+# LOCKED FIGURES
+POWER_CORNERS = ("tt",)
+SPUR_CORNERS = ("ss_hot",)
+LOW_RATIO = 10                  # 2.5 GHz for the power ratio
+LOW_RATE_CYCLES = 4             # reference cycles read for power at 2.5 GHz
+SPUR_RUN_CYCLES = 10            # reference cycles after enable in the run at the lock point
+SPUR_CYCLES = 8                 # the last of them, read for the spur
 
 
 # The kit's cells carry sub-ohm resistors on attofarad nodes, which stall the long runs, so the drivers are
@@ -67,29 +86,41 @@ def bits(code, width, name):
     return {f"{name}{bit}": (code >> bit) & 1 for bit in range(width)}
 
 
-def static_controls(levels):
+def static_controls(levels, supply="vdd"):
     """Each control net from a DC source through an inverter, so the block sees a real driver."""
     lines = []
     for net, level in levels.items():
         source = "0" if level else "{vdd}"
         lines.append(f"Vsrc_{net} src_{net} 0 {source}")
-        lines.append(f"Xdrv_{net} vdd 0 src_{net} {net} driver")
+        lines.append(f"Xdrv_{net} {supply} 0 src_{net} {net} driver")
     return "\n".join(lines)
 
 
-def stepped_control(net, before, after, at):
+def stepped_control(net, before, after, at, supply="vdd"):
     """A control that changes level once, through an inverter."""
     low, high = ("{vdd}", "0") if not before else ("0", "{vdd}")
     return (f"Vsrc_{net} src_{net} 0 pwl(0 {low} {at:.6e} {low} {at + 20e-12:.6e} {high})\n"
-            f"Xdrv_{net} vdd 0 src_{net} {net} driver")
+            f"Xdrv_{net} {supply} 0 src_{net} {net} driver")
 
 
-def reference(delay):
-    """250 MHz with 20 ps edges, sharpened by two inverters."""
+def reference_pulse(delay):
     width = REFERENCE_PERIOD / 2 - 20e-12
-    return (f"Vsrc_ref src_ref 0 pulse(0 {{vdd}} {delay:.6e} 20p 20p {width:.6e} {REFERENCE_PERIOD:.6e})\n"
-            f"Xdrv_ref1 vdd 0 src_ref refb driver\n"
-            f"Xdrv_ref2 vdd 0 refb ref driver")
+    return f"pulse(0 {{vdd}} {delay:.6e} 20p 20p {width:.6e} {REFERENCE_PERIOD:.6e})"
+
+
+def reference(delay, supply="vdd", stepped=False):
+    """250 MHz with 20 ps edges, sharpened by two inverters. A stepped reference switches to a second source
+    PHASE_STEP earlier when the session sets step_sel high."""
+    drivers = f"Xdrv_ref1 {supply} 0 src_ref refb driver\nXdrv_ref2 {supply} 0 refb ref driver"
+    if not stepped:
+        return f"Vsrc_ref src_ref 0 {reference_pulse(delay)}\n{drivers}"
+    return "\n".join([
+        f"Vsrc_ref_before ref_before 0 {reference_pulse(delay)}",
+        f"Vsrc_ref_after ref_after 0 {reference_pulse(delay - PHASE_STEP)}",
+        "Vstep_sel step_sel 0 dc 0",
+        "Bsrc_ref src_ref 0 V = v(step_sel) > 0.5 ? v(ref_after) : v(ref_before)",
+        drivers,
+    ])
 
 
 # PICKS
@@ -109,12 +140,15 @@ class Pick:
 
 
 def pick_of(calibration, ratio):
-    """The Pick at one ratio from the result of model.calibration.calibrate. The lock point is the detector
-    table's zero crossing when the result holds the table."""
+    """The Pick at one ratio from the result of model.calibration.calibrate, from its picks or else from the
+    logic's whole sweep. The lock point is the detector table's zero crossing when the result holds the
+    table."""
     try:
-        line = calibration["picks"][ratio]
+        line = (calibration.get("picks") or {}).get(ratio) or calibration["sweep"]["picks"][ratio]
+        if line.get("fail"):
+            raise ValueError("the logic set fail")
         pick = Pick(int(line["band"]), int(line["icp_code"]), int(line["tap"]))
-    except (KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise spice.SimulationError(f"the calibration holds no whole pick at ratio {ratio}: {error!r}") from None
     params = calibration.get("params") or {}
     if "pfd_phase" in params and "pfd_charge" in params:
@@ -309,6 +343,16 @@ def next_reading(settled_start, cycles_read, cap=CAP_CYCLES, segment=SEGMENT_CYC
 
 
 @dataclass
+class StepRun:
+    """A step response of one run: phase error less the locked one, per reference cycle."""
+    name: str
+    response: np.ndarray
+    locked: float               # phase error before the step, s
+    text: str                   # the run's log or its time-point statistics
+    seconds: float
+
+
+@dataclass
 class Settling:
     name: str
     errors: np.ndarray
@@ -320,6 +364,7 @@ class Settling:
     reading: float = 0.0        # of the seconds, those spent writing and reading the record between segments
     vctrl: np.ndarray | None = None     # per-cycle mean vctrl, V
     vctrl_spread: float = 0.0   # the most that vctrl may span over a settled window, V
+    phase_step: "StepRun | None" = None
 
     @property
     def window(self):
@@ -364,7 +409,7 @@ def settling_deck(pick, coefficients, low, high, start_phase):
         "",
         "* SUPPLY AND REFERENCE",
         "Vdd vdd 0 {vdd}",
-        reference(REFERENCE_PERIOD / 2),
+        reference(REFERENCE_PERIOD / 2, stepped=True),
         "",
         "* CONTROLS",
         static_controls(controls),
@@ -405,7 +450,7 @@ def settling_run(pick, coefficients, low, high, vdd, max_step, vctrl_spread):
         for setting in ("set wr_singlescale", "set wr_vecnames", "save v(ref) v(div) v(vctrl)"):
             session.command(setting)
         session.command(f"stop when time > {reading_time(FIRST_CYCLES):.6e}")
-        session.command(f"tran 2p {reading_time(CAP_CYCLES + 1):.6e} 0 {max_step:.3e}")
+        session.command(f"tran 2p {reading_time(CAP_CYCLES + SETTLING_STEP_CYCLES + 1):.6e} 0 {max_step:.3e}")
         while True:
             paused = time.monotonic()
             session.command(f"wrdata {name}.dat v(ref) v(div) v(vctrl)")
@@ -422,8 +467,34 @@ def settling_run(pick, coefficients, low, high, vdd, max_step, vctrl_spread):
             session.command(f"stop when time > {reading_time(target):.6e}")
             session.command("resume")
         text = session.command("rusage all")
-    return Settling(name, errors, counts, start, text, max_step, time.monotonic() - began, reading, vctrl,
-                    vctrl_spread)
+        seconds = time.monotonic() - began
+        step = None if start is None else settling_phase_step(session, name, vdd, len(errors))
+    return Settling(name, errors, counts, start, text, max_step, seconds, reading, vctrl, vctrl_spread, step)
+
+
+def settling_phase_step(session, name, vdd, cycles_read):
+    """The phase step on the settled run, read over SETTLING_STEP_CYCLES reference cycles. It is applied at
+    the last pause, a quarter period after the reference's falling edge, where both reference sources are
+    low; the detector takes rising edges only, so this is the step mid-way between two reference edges."""
+    began = time.monotonic()
+    step = reading_time(cycles_read)
+    session.command("alter vstep_sel dc=1")
+    session.command("delete all")
+    session.command(f"stop when time > {reading_time(cycles_read + SETTLING_STEP_CYCLES):.6e}")
+    session.command("resume")
+    session.command(f"wrdata {name}.dat v(ref) v(div) v(vctrl)")
+    text = session.command("rusage all")
+    ref_edges, div_edges = settling_edges(name, vdd)
+    locked = lock_figures.baseline(ref_edges, div_edges, step, BASELINE_CYCLES)
+    response = lock_figures.step_response(ref_edges, div_edges, step, SETTLING_STEP_CYCLES, locked)
+    return StepRun(name, response, locked, text, time.monotonic() - began)
+
+
+def settling_edges(name, vdd):
+    wave = measure.read_wrdata(spice.work_folder() / f"{name}.dat")
+    ref_edges = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+    div_edges = measure.crossings(wave["time"], wave["v(div)"], vdd / 2, "rise")
+    return ref_edges, div_edges
 
 
 def settle(pick, coefficients, low, high, vdd, vctrl_spread):
@@ -439,6 +510,84 @@ def settle(pick, coefficients, low, high, vdd, vctrl_spread):
             log(f"settling run stalled at a {max_step * 1e12:.0f} ps step; run again at a shorter one")
 
 
+def polynomial_vctrl(coefficients, low, high, target):
+    """The control voltage at which the fitted oscillator runs at target."""
+    curve = lambda voltage: float(np.polyval(coefficients, voltage)) - target
+    if curve(low) * curve(high) > 0:
+        raise spice.SimulationError(f"the fitted oscillator does not reach {target / 1e9:.3f} GHz over the window")
+    return float(brentq(curve, low, high, xtol=1e-7))
+
+
+def ratio_step_deck(pick, coefficients, low, high, voltage, lock_phase, max_step, name):
+    """The settling deck started in lock at RATIO_BEFORE, vctrl and C1 on the fitted oscillator's voltage for
+    that rate and the divider at the lock point. The ratio is RATIO from divider edge RATIO_SWITCH_EDGE on,
+    as a divider that takes a new ratio at the start of its next output period does when the ratio bits
+    change mid-way before that edge."""
+    controls = {"pd": 0, "preset_en": 0, "pump_en": 1, **bits(pick.icp_code, 5, "icp_code"),
+                **bits(pick.tap, 2, "preset_sel"), **bits(pick.tap, 2, "hold_sel")}
+    start_phase = 0.5 - lock_phase / REFERENCE_PERIOD
+    ratio = f"(v(phase) >= {RATIO_SWITCH_EDGE} ? {RATIO} : {RATIO_BEFORE})"
+    initial = " ".join(f"v({node})={voltage:.6f}" for node in FILTER_NODES)
+    stop = ratio_step_time() + (SETTLING_STEP_CYCLES + 0.75) * REFERENCE_PERIOD
+    return "\n".join([
+        DRIVER,
+        "",
+        "* SUPPLY AND REFERENCE",
+        "Vdd vdd 0 {vdd}",
+        reference(REFERENCE_PERIOD / 2),
+        "",
+        "* CONTROLS",
+        static_controls(controls),
+        "",
+        "* TRANSISTOR BLOCKS",
+        "xpfd vdd 0 ref div up dn pfd",
+        "xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias",
+        "xpump vdd 0 up dn iref pump_en vctrl pump",
+        "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
+        "Cw_vctrl vctrl 0 {wire_ff*wire_scale*1f}",
+        "",
+        f"* FITTED OSCILLATOR (band {pick.band}) AND DIVIDER",
+        behavioural_feedback(coefficients, low, high, ratio),
+        f".ic v(phase)={start_phase:.6f} {initial}",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(ref) v(div) v(vctrl)",
+        f"tran 2p {stop:.6e} 0 {max_step:.3e}",
+        "rusage all",
+        f"wrdata {name}.dat v(ref) v(div) v(vctrl)",
+        ".endc",
+    ])
+
+
+def ratio_step_time():
+    """Mid-way before the reference edge that divider edge RATIO_SWITCH_EDGE meets in lock."""
+    return (RATIO_SWITCH_EDGE - 1) * REFERENCE_PERIOD
+
+
+def settling_ratio_step(pick, coefficients, low, high, vdd, lock_phase):
+    """The ratio step on the settling deck, at the usual step and once more at half of it if ngspice
+    stalls. The locked error is the mean over the BASELINE_CYCLES before the step."""
+    began = time.monotonic()
+    voltage = polynomial_vctrl(coefficients, low, high, RATIO_BEFORE * REFERENCE_HZ)
+    for max_step in SETTLING_STEPS:
+        name = f"settling_ratio_{max_step * 1e12:.0f}ps"
+        try:
+            text = spice.run(name, "settling deck in lock at ratio 19: ratio step to 20",
+                             ratio_step_deck(pick, coefficients, low, high, voltage, lock_phase, max_step, name))
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step == SETTLING_STEPS[-1]:
+                raise
+            log(f"settling deck's ratio step stalled at a {max_step * 1e12:.0f} ps step; run again at a shorter one")
+    ref_edges, div_edges = settling_edges(name, vdd)
+    step = ratio_step_time()
+    locked = lock_figures.baseline(ref_edges, div_edges, step, BASELINE_CYCLES)
+    response = lock_figures.step_response(ref_edges, div_edges, step, SETTLING_STEP_CYCLES, locked)
+    return StepRun(name, response, locked, text, time.monotonic() - began)
+
+
 # WHOLE TRANSISTOR DECK
 
 def clock_load():
@@ -452,18 +601,24 @@ def clock_load():
     return "\n".join(lines)
 
 
-def whole_deck(pick, vctrl, reference_delay, pump_enable, stop):
+def whole_deck(pick, vctrl, reference_delay, pump_enable, stop, ratio=RATIO, ratio_after=None):
     """The top with every block as transistors, vctrl and C1 set to the lock point, the ring kicked. The
     operating point of the whole deck does not converge, so the run starts from these values (uic) and the
-    bias settles within the first divider cycles."""
+    bias settles within the first divider cycles. With ratio_after, the ratio bits change to it when the
+    pump is enabled. The drivers of the reference and controls sit on vdd_drv, so that vdd and vdd_osc
+    carry the clock generator's own current."""
     controls = {"pd": 0, "preset_en": 0, "clk_en": 1, **bits(pick.icp_code, 5, "icp_code"),
-                **bits(pick.tap, 2, "preset_sel"), **bits(pick.tap, 2, "hold_sel"), **bits(RATIO, 5, "ratio")}
+                **bits(pick.tap, 2, "preset_sel"), **bits(pick.tap, 2, "hold_sel"), **bits(ratio, 5, "ratio")}
     controls.update({f"band_en{slice_}": int(slice_ < pick.band) for slice_ in range(8)})
+    stepped = []
     if pump_enable is None:
         controls["pump_en"] = 0
-        pump = ""
     else:
-        pump = stepped_control("pump_en", 0, 1, pump_enable)
+        stepped.append(stepped_control("pump_en", 0, 1, pump_enable, "vdd_drv"))
+    if ratio_after is not None:
+        for net, level in bits(ratio_after, 5, "ratio").items():
+            if level != controls[net]:
+                stepped.append(stepped_control(net, controls.pop(net), level, pump_enable, "vdd_drv"))
     ports = " ".join(["vdd vdd_osc 0 ref", *[f"band_en{k}" for k in range(8)], *[f"ratio{k}" for k in range(5)],
                       *[f"icp_code{k}" for k in range(5)],
                       "pump_en preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 pd clk_en clk_out"])
@@ -474,11 +629,12 @@ def whole_deck(pick, vctrl, reference_delay, pump_enable, stop):
         "* SUPPLIES AND REFERENCE",
         "Vdd vdd 0 {vdd}",
         "Vosc vdd_osc 0 {vdd}",
-        reference(reference_delay),
+        "Vdrv vdd_drv 0 {vdd}",
+        reference(reference_delay, "vdd_drv"),
         "",
         "* CONTROLS",
-        static_controls(controls),
-        pump,
+        static_controls(controls, "vdd_drv"),
+        *stepped,
         "",
         "* CLOCK GENERATOR AND ITS LOAD",
         f"Xtop {ports} isslo",
@@ -488,10 +644,10 @@ def whole_deck(pick, vctrl, reference_delay, pump_enable, stop):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(ref) v(xtop.div) v(xtop.tap) v(xtop.vctrl) v(xtop.up) v(xtop.dn)",
+        "save v(ref) v(xtop.div) v(xtop.tap) v(xtop.vctrl) v(xtop.up) v(xtop.dn) v(clk_out) i(vdd) i(vosc)",
         f"tran 1p {stop:.6e} 0 4p uic",
         "rusage all",
-        "wrdata whole.dat v(ref) v(xtop.div) v(xtop.tap) v(xtop.vctrl)",
+        "wrdata whole.dat v(ref) v(xtop.div) v(xtop.tap) v(xtop.vctrl) v(clk_out) i(vdd) i(vosc)",
         ".endc",
     ])
 
@@ -516,21 +672,37 @@ def edges_of(wave, name, level, after=0.0):
     return edges[edges > after]
 
 
-def lock_in_whole_deck(pick, rows, target, vdd):
+@dataclass
+class FreeRun:
+    """The whole deck with the pump off, its ring fitted to ratio x 250 MHz."""
+    pick: Pick
+    ratio: int
+    voltage: float
+    wave: dict
+    text: str
+    name: str
+    cpu: float = 0.0            # analysis time of every attempt, s
+
+
+def lock_in_whole_deck(pick, rows, target, vdd, ratio=RATIO, voltage=None, name="whole_free"):
     """Run A: the whole deck with the pump off, to put the ring on N x 250 MHz by a fine fit in place."""
-    voltage = oscillator.vctrl_for(rows, pick.band, target)
+    if voltage is None:
+        voltage = oscillator.vctrl_for(rows, pick.band, target)
     slope = oscillator.kvco(rows, pick.band, voltage)
     stop = (START_CYCLES + 2) * REFERENCE_PERIOD
+    cpu = 0.0
     for attempt in range(FIT_ITERATIONS):
-        text, wave = run_whole(f"whole_free{attempt}", "whole transistor deck, pump off: ring frequency in place",
-                               whole_deck(pick, voltage, REFERENCE_PERIOD / 2, None, stop))
+        run = f"{name}{attempt}"
+        text, wave = run_whole(run, f"whole transistor deck at ratio {ratio}, pump off: ring frequency in place",
+                               whole_deck(pick, voltage, REFERENCE_PERIOD / 2, None, stop, ratio))
+        cpu += run_statistics(text)[1]
         ring = edges_of(wave, "v(xtop.tap)", vdd / 2, after=SETTLE_TIME)
         frequency = measure.mean_frequency(ring)
         error = (frequency - target) / target
-        log(f"run A{attempt} (whole_free{attempt}.log): vctrl {voltage:.5f} V gives {frequency / 1e9:.5f} GHz "
+        log(f"run A{attempt} ({run}.log): vctrl {voltage:.5f} V gives {frequency / 1e9:.5f} GHz "
             f"({1e6 * error:.0f} ppm)")
         if abs(error) <= FREQUENCY_TOLERANCE:
-            return voltage, wave, text, attempt
+            return FreeRun(pick, ratio, voltage, wave, text, run, cpu)
         voltage += (target - frequency) / slope
     raise spice.SimulationError(f"the whole deck stays {1e6 * error:.0f} ppm off {target / 1e9:.2f} GHz")
 
@@ -541,32 +713,92 @@ def reference_delay(divider_edge, lock_phase, offset):
     return (divider_edge - lock_phase - offset) % REFERENCE_PERIOD
 
 
-def transistor_runs(pick, voltage, free, vdd, lock_phase):
+def reference_lag(free, vdd):
+    """Time from the start of the reference source's rise to ref's edge: the half of its 20 ps rise and its two
+    inverters. The free run's source starts its rises at REFERENCE_PERIOD / 2 and every period after."""
+    edges = edges_of(free.wave, "v(ref)", vdd / 2)
+    if len(edges) < 2:
+        raise spice.SimulationError(f"only {len(edges)} reference edges in the free run {free.name}")
+    lags = (edges - REFERENCE_PERIOD / 2) % REFERENCE_PERIOD
+    if np.ptp(lags) > 2e-12 or np.max(lags) > REFERENCE_PERIOD / 4:
+        raise spice.SimulationError(f"the reference edges of {free.name} do not follow their source")
+    return float(np.mean(lags))
+
+
+def pump_enable(free, vdd):
+    """(pump enable, first divider edge after it) of runs that repeat the free run until the enable."""
+    divider = edges_of(free.wave, "v(xtop.div)", vdd / 2)
+    if len(divider) < START_CYCLES + 2:
+        raise spice.SimulationError(f"only {len(divider)} divider edges in the free run {free.name}")
+    return divider[START_CYCLES] + REFERENCE_PERIOD / 2, divider[START_CYCLES + 1]
+
+
+def locked_run(name, title, free, vdd, lock_phase, offset, cycles, ratio_after=None):
+    """The free run again with the pump enabled mid-way between two divider edges and the reference offset
+    from the lock point, for `cycles` reference cycles after the enable."""
+    enable, first = pump_enable(free, vdd)
+    stop = enable + (cycles + 0.75) * REFERENCE_PERIOD
+    delay = reference_delay(first - reference_lag(free, vdd), lock_phase, offset)
+    text, wave = run_whole(name, title, whole_deck(free.pick, free.voltage, delay, enable, stop, free.ratio,
+                                                   ratio_after))
+    level = vdd / 2
+    ref_edges = edges_of(wave, "v(ref)", level, after=enable)
+    div_edges = edges_of(wave, "v(xtop.div)", level, after=enable)
+    ring_edges = edges_of(wave, "v(xtop.tap)", level, after=enable - REFERENCE_PERIOD)
+    return text, wave, ref_edges, div_edges, ring_edges
+
+
+def lead_and_lag(pool, free, vdd, lock_phase):
     """Runs B and C: ten reference cycles with the pump on, the reference leading and then lagging the lock
     point by PHASE_OFFSET. Both start in lock from the same state, so their difference is the loop's own
     correction."""
-    level = vdd / 2
-    divider = edges_of(free, "v(xtop.div)", level)
-    if len(divider) < START_CYCLES + 2:
-        raise spice.SimulationError(f"only {len(divider)} divider edges in the free run")
-    enable = divider[START_CYCLES] + REFERENCE_PERIOD / 2
-    first = divider[START_CYCLES + 1]
-    stop = enable + (LOCK_CYCLES + 0.75) * REFERENCE_PERIOD
+    return {name: pool.submit(locked_run, f"whole_{name}", f"whole transistor deck in lock, reference {name}s the "
+                              f"lock point", free, vdd, lock_phase, offset, LOCK_CYCLES)
+            for name, offset in (("lead", PHASE_OFFSET), ("lag", -PHASE_OFFSET))}
 
-    def run(name, offset):
-        delay = reference_delay(first, lock_phase, offset)
-        text, wave = run_whole(f"whole_{name}", f"whole transistor deck in lock, reference {name}s the lock point",
-                               whole_deck(pick, voltage, delay, enable, stop))
-        ref_edges = edges_of(wave, "v(ref)", level, after=enable)
-        div_edges = edges_of(wave, "v(xtop.div)", level, after=enable)
-        ring_edges = edges_of(wave, "v(xtop.tap)", level, after=enable - REFERENCE_PERIOD)
-        return text, wave, ref_edges, div_edges, ring_edges
 
-    # The two runs are independent ngspice jobs of one thread each.
-    with ThreadPoolExecutor(2) as pool:
-        lead = pool.submit(run, "lead", PHASE_OFFSET)
-        lag = pool.submit(run, "lag", -PHASE_OFFSET)
-        return enable, {"lead": lead.result(), "lag": lag.result()}
+def whole_ratio_step(free20, rows, vdd, lock_phase):
+    """The whole deck in lock at RATIO_BEFORE in the band picked at RATIO, the ratio bits set to RATIO when
+    the pump is enabled, which is mid-way between two reference edges. The run starts at the step, so the
+    locked error is the detector table's lock point. The ring's fit starts from the table's voltage moved
+    by the offset that the fit at RATIO found."""
+    pick = free20.pick
+    target = RATIO_BEFORE * REFERENCE_HZ
+    offset = free20.voltage - oscillator.vctrl_for(rows, pick.band, RATIO * REFERENCE_HZ)
+    voltage = oscillator.vctrl_for(rows, pick.band, target) + offset
+    free = lock_in_whole_deck(pick, rows, target, vdd, RATIO_BEFORE, voltage, f"whole_free_n{RATIO_BEFORE}_")
+    began = time.monotonic()
+    name = "whole_ratio_step"
+    text, wave, ref_edges, div_edges, _ = locked_run(name, f"whole transistor deck in lock at ratio {RATIO_BEFORE}: "
+                                                     f"ratio step to {RATIO}", free, vdd, lock_phase, 0.0,
+                                                     WHOLE_STEP_CYCLES, RATIO)
+    enable, _ = pump_enable(free, vdd)
+    response = lock_figures.step_response(ref_edges, div_edges, enable, WHOLE_STEP_CYCLES, lock_phase)
+    return free, StepRun(name, response, lock_phase, text, time.monotonic() - began)
+
+
+def low_rate_run(calibration, vdd, lock_phase):
+    """The whole deck locked at LOW_RATIO with the logic's picks there, at the lock point, for power."""
+    pick = pick_of(calibration, LOW_RATIO)
+    rows = band_rows(calibration, pick.band)
+    if rows is None:
+        rows = fine_fit(pick.band, *oscillator.window())[0]
+    free = lock_in_whole_deck(pick, rows, LOW_RATIO * REFERENCE_HZ, vdd, LOW_RATIO, None,
+                              f"whole_free_n{LOW_RATIO}_")
+    name = f"whole_lock_n{LOW_RATIO}"
+    text, wave, *_ = locked_run(name, f"whole transistor deck locked at ratio {LOW_RATIO}, reference at the lock "
+                                f"point", free, vdd, lock_phase, 0.0, LOW_RATE_CYCLES)
+    enable, _ = pump_enable(free, vdd)
+    return free, name, text, wave, enable
+
+
+def spur_run(free20, vdd, lock_phase):
+    """The whole deck at RATIO with the reference at the lock point, SPUR_RUN_CYCLES after the enable."""
+    name = "whole_lock"
+    text, wave, *_ = locked_run(name, "whole transistor deck locked at the lock point", free20, vdd, lock_phase, 0.0,
+                                SPUR_RUN_CYCLES)
+    enable, _ = pump_enable(free20, vdd)
+    return name, text, wave, enable
 
 
 def counts_right(ref_edges, div_edges, ring_edges, ratio=RATIO, cycles=LOCK_CYCLES):
@@ -630,11 +862,11 @@ def report_settling(outcome):
     return settled
 
 
-def report_whole(voltage, free_text, attempt, results, lock_phase):
-    free_run = f"whole deck, pump off (whole_free{attempt}.log)"
+def report_whole(free, results, lock_phase):
+    free_run = f"whole deck, pump off ({free.name}.log)"
     runs = "whole deck in lock (whole_lead.log, whole_lag.log)"
-    points, analysis = run_statistics(free_text)
-    figure("whole_vctrl_v", f"{voltage:.5f}", free_run)
+    points, analysis = run_statistics(free.text)
+    figure("whole_vctrl_v", f"{free.voltage:.5f}", free_run)
     figure("whole_ms_per_point", f"{1e3 * analysis / points:.3f}", free_run)
     figure("whole_points_per_ns", f"{points / ((START_CYCLES + 2) * REFERENCE_PERIOD * 1e9):.1f}", free_run)
     log(f"whole runs start {lock_phase * 1e12:.2f} ps plus and minus {PHASE_OFFSET * 1e12:.0f} ps")
@@ -658,8 +890,89 @@ def report_whole(voltage, free_text, attempt, results, lock_phase):
     return counts_ok and sign_ok
 
 
+def run_cost(name, text, seconds=None, before=None):
+    """Log one run's time points and CPU, less those of the statistics before when the run continues a
+    session, and return its CPU seconds."""
+    points, analysis = run_statistics(text)
+    if before is not None:
+        points, analysis = points - run_statistics(before)[0], analysis - run_statistics(before)[1]
+    wall = f", {seconds / 60:.1f} min wall" if seconds is not None else ""
+    log(f"{name}: {points} points, {1e3 * analysis / points:.3f} ms per point, {analysis / 60:.2f} CPU min{wall}")
+    return analysis
+
+
+def report_steps(step, settling, whole, calibration, pick, whole_run):
+    """Both responses of one step against the model's, and the larger of the two errors as the row figure."""
+    for index, value in enumerate(settling.response):
+        log(f"{step} step, settling deck, cycle {index}: {value * 1e12:.2f} ps")
+    for index, value in enumerate(whole.response):
+        log(f"{step} step, whole deck, cycle {index}: {value * 1e12:.2f} ps")
+    log(f"{step} step: locked error {settling.locked * 1e12:.2f} ps on the settling deck ({settling.name}.log); "
+        f"whole deck ({whole_run}) from the lock point, {whole.locked * 1e12:.2f} ps")
+    try:
+        model = agreement.model_response(calibration["params_file"], step, SETTLING_STEP_CYCLES, pick.band,
+                                         pick.icp_code, pick.tap, spice.work_folder() / f"model_{step}_step.log")
+        for index, value in enumerate(model):
+            log(f"{step} step, model (model_{step}_step.log), cycle {index}: {value * 1e12:.2f} ps")
+        settling_pct = agreement.step_error_pct(settling.response, model[:len(settling.response)])
+        whole_pct = agreement.step_error_pct(whole.response, model[:len(whole.response)])
+    except agreement.AgreementError as error:
+        log(f"{step} step: the model comparison failed: {error}")
+        return
+    figure(f"{step}_step_settling_pct", f"{settling_pct:.2f}", f"settling deck ({settling.name}.log) against the "
+           f"model, {len(settling.response)} cycles")
+    figure(f"{step}_step_whole_pct", f"{whole_pct:.2f}", f"whole deck ({whole_run}) against the model, "
+           f"{len(whole.response)} cycles")
+    figure(f"{step}_step_error_pct", f"{lock_figures.larger(settling_pct, whole_pct):.2f}",
+           "the larger of the settling deck's and the whole deck's")
+
+
+def lead_power(results, enable, vdd):
+    """(ring rail, the rest) at RATIO: the mean of the lead and lag runs over their LOCK_CYCLES after the
+    enable. The two start 40 ps either side of the lock point, so their pump pulses average out."""
+    shares = [supply_powers(results[name][1], enable, LOCK_CYCLES, vdd) for name in ("lead", "lag")]
+    return tuple(float(np.mean(values)) for values in zip(*shares))
+
+
+def supply_powers(wave, start, cycles, vdd):
+    ring = lock_figures.supply_power(wave["time"], wave["i(vosc)"], vdd, start, cycles)
+    rest = lock_figures.supply_power(wave["time"], wave["i(vdd)"], vdd, start, cycles)
+    return ring, rest
+
+
+def report_power(high, low, low_run):
+    runs = {"5g": "whole deck in lock at ratio 20 (whole_lead.log, whole_lag.log, their mean)",
+            "2g5": f"whole deck in lock at ratio {LOW_RATIO} ({low_run}.log)"}
+    for label, (ring, rest) in (("5g", high), ("2g5", low)):
+        figure(f"power_{label}_ring_mw", f"{ring * 1e3:.4f}", runs[label] + ", vdd_osc")
+        figure(f"power_{label}_rest_mw", f"{rest * 1e3:.4f}", runs[label] + ", vdd")
+        figure(f"power_{label}_mw", f"{(ring + rest) * 1e3:.4f}", runs[label])
+    figure("power_ratio_pct", f"{lock_figures.power_ratio_pct(sum(low), sum(high)):.2f}",
+           "power at 2.5 GHz over power at 5.0 GHz, whole deck in lock")
+
+
+def report_spur(name, wave, enable, kvco, vdd):
+    """The spur from the output's edges over the last SPUR_CYCLES reference cycles of the run at the lock
+    point, with the spur that vctrl's ripple and Kvco give beside it."""
+    start = enable + (SPUR_RUN_CYCLES - SPUR_CYCLES) * REFERENCE_PERIOD
+    stop = start + SPUR_CYCLES * REFERENCE_PERIOD
+    edges = edges_of(wave, "v(clk_out)", vdd / 2, after=start)
+    edges = edges[edges < stop]
+    run = f"whole deck locked at the lock point ({name}.log), last {SPUR_CYCLES} reference cycles"
+    time, vctrl = wave["time"], wave["v(xtop.vctrl)"]
+    from_edges = lock_figures.spur_from_edges(edges, RATIO)
+    from_vctrl = lock_figures.spur_from_control(time, vctrl, start, SPUR_CYCLES, kvco)
+    ripple = lock_figures.control_ripple(time, vctrl, start, SPUR_CYCLES)
+    figure("ref_spur_dbc", f"{from_edges:.2f}", run + ", output edges")
+    figure("ref_spur_vctrl_dbc", f"{from_vctrl:.2f}", run + f", vctrl ripple times Kvco {kvco / 1e9:.2f} GHz/V")
+    figure("spur_vctrl_ripple_uv", f"{ripple * 1e6:.2f}", run)
+
+
 def main_loop(calibration):
-    """The settling run and the whole-deck runs from the calibration's picks at ratio 20."""
+    """The settling run and the whole-deck runs from the calibration's picks at ratio 20, the step responses
+    on both decks, and the power and spur at the corners that judge them."""
+    began = time.monotonic()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     corner = spice.corner()
     vdd = spice.corner_value("vdd")
     low, high = oscillator.window()
@@ -684,17 +997,115 @@ def main_loop(calibration):
     figure("osc_kvco_ghz_per_v", f"{kvco / 1e9:.3f}", fit_run)
     vctrl_spread = vctrl_tolerance(kvco, target)
 
-    # The whole deck needs the lock point, so without the calibration's it waits for the settling run.
-    with ThreadPoolExecutor(1) as pool:
+    # RUNS
+    # The settling run holds one thread throughout. The settling deck's ratio step, which needs only the
+    # lock point, fills the third while the whole deck's ring is fitted; the other whole-deck runs queue
+    # behind, so no more than JOBS ngspice runs are ever live.
+    failures = []
+    pool = ThreadPoolExecutor(JOBS)
+    try:
         settling = pool.submit(settle, pick, coefficients, low, high, vdd, vctrl_spread)
-        voltage, free, free_text, attempt = lock_in_whole_deck(pick, rows, target, vdd)
-        lock_phase = pick.lock_phase
-        if lock_phase is None:
-            lock_phase = settling.result().mean
-        enable, results = transistor_runs(pick, voltage, free, vdd, lock_phase)
+        ratio_settling = None
+        if pick.lock_phase is not None:
+            ratio_settling = pool.submit(settling_ratio_step, pick, coefficients, low, high, vdd, pick.lock_phase)
+        free = pool.submit(lock_in_whole_deck, pick, rows, target, vdd).result()
+        lock_phase = pick.lock_phase if pick.lock_phase is not None else settling.result().mean
+        if ratio_settling is None:
+            ratio_settling = pool.submit(settling_ratio_step, pick, coefficients, low, high, vdd, lock_phase)
+        results = lead_and_lag(pool, free, vdd, lock_phase)
+        ratio_whole = pool.submit(whole_ratio_step, free, rows, vdd, lock_phase)
+        low_rate = pool.submit(low_rate_run, calibration, vdd, lock_phase) if corner in POWER_CORNERS else None
+        spur = pool.submit(spur_run, free, vdd, lock_phase) if corner in SPUR_CORNERS else None
+        results = {name: job.result() for name, job in results.items()}
         outcome = settling.result()
 
+        def finished(job, what):
+            try:
+                return job.result()
+            except (spice.SimulationError, measure.MeasureError, oscillator.OscillatorError) as error:
+                log(f"{what} failed: {error}")
+                failures.append(what)
+                return None
+
+        ratio_settling = finished(ratio_settling, "settling deck's ratio step")
+        ratio_whole = finished(ratio_whole, "whole deck's ratio step")
+        low_rate = finished(low_rate, "run at 2.5 GHz") if low_rate else None
+        spur = finished(spur, "run at the lock point") if spur else None
+    except BaseException:
+        # Runs still queued would only delay the failure.
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
+    pool.shutdown()
+
     settled = report_settling(outcome)
-    whole_ok = report_whole(voltage, free_text, attempt, results, lock_phase)
+    whole_ok = report_whole(free, results, lock_phase)
     figure("locked", int(settled and whole_ok), "settling run and whole deck in lock")
+    enable, _ = pump_enable(free, vdd)
+    costs = []
+
+    # STEP RESPONSES
+    # The whole deck is not yet still at the pump's enable: vctrl relaxes from the kick that the ring's start
+    # gives it through the tuners, and every run from that start drifts alike (at ss_hot the run at the lock
+    # point drifts by -136 ps over ten cycles, the mean of the lead and lag runs by -135 ps). So the locked
+    # phase error that a whole-deck response is read against is that drift, cycle by cycle, not a constant.
+    # The lead and lag runs are the phase step: from one state, every reference edge comes PHASE_OFFSET (equal
+    # to PHASE_STEP) before or after the lock point from the enable on, and half their difference is the
+    # response. The ratio step, whose run starts from the same state at RATIO_BEFORE, is read against the mean
+    # of the two.
+    try:
+        errors = {name: lock_figures.cycle_errors_after(results[name][2], results[name][3], enable, WHOLE_STEP_CYCLES)
+                  for name in ("lead", "lag")}
+        shared = (errors["lead"] + errors["lag"]) / 2
+        log("whole deck, mean of the lead and lag runs less the lock point, ps: "
+            + " ".join(f"{(value - lock_phase) * 1e12:.2f}" for value in shared))
+        phase_whole = StepRun("whole_lead", lock_figures.paired_step_response(errors["lead"], errors["lag"]),
+                              lock_phase, results["lead"][0], 0.0)
+        if outcome.phase_step is None:
+            log("phase step: the settling run did not settle, so no step was applied")
+        else:
+            costs.append(run_cost(f"{outcome.name}, phase step", outcome.phase_step.text, outcome.phase_step.seconds,
+                                  outcome.text))
+            report_steps("phase", outcome.phase_step, phase_whole, calibration, pick,
+                         "whole_lead.log less whole_lag.log, halved")
+        if ratio_settling and ratio_whole:
+            free19, ratio_whole = ratio_whole
+            costs.append(run_cost(ratio_settling.name, ratio_settling.text, ratio_settling.seconds))
+            run_cost(free19.name, free19.text)
+            costs.append(free19.cpu)
+            costs.append(run_cost(ratio_whole.name, ratio_whole.text, ratio_whole.seconds))
+            log("ratio step, whole deck less the lock point, ps: "
+                + " ".join(f"{value * 1e12:.2f}" for value in ratio_whole.response))
+            ratio_whole.response = ratio_whole.response + lock_phase - shared
+            report_steps("ratio", ratio_settling, ratio_whole, calibration, pick,
+                         f"{ratio_whole.name}.log less the mean of whole_lead.log and whole_lag.log")
+    except measure.MeasureError as error:
+        log(f"step responses failed: {error}")
+        failures.append("step responses")
+
+    # POWER AND SPUR
+    try:
+        if low_rate:
+            free10, low_name, low_text, low_wave, low_enable = low_rate
+            run_cost(free10.name, free10.text)
+            costs.append(free10.cpu)
+            costs.append(run_cost(low_name, low_text))
+            report_power(lead_power(results, enable, vdd), supply_powers(low_wave, low_enable, LOW_RATE_CYCLES, vdd),
+                         low_name)
+        if spur:
+            spur_name, spur_text, spur_wave, spur_enable = spur
+            costs.append(run_cost(spur_name, spur_text))
+            report_spur(spur_name, spur_wave, spur_enable, kvco, vdd)
+    except measure.MeasureError as error:
+        log(f"power or spur failed: {error}")
+        failures.append("power or spur")
+
+    # COST
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime - children.ru_utime - children.ru_stime
+    figure("loop_wall_min", f"{(time.monotonic() - began) / 60:.1f}", "settling run and whole-deck runs")
+    figure("loop_cpu_min", f"{cpu / 60:.1f}", "every ngspice run after the calibration")
+    figure("added_runs_cpu_min", f"{sum(costs) / 60:.1f}", "analysis time of the step, power and spur runs")
+    if failures:
+        log(f"failed: {', '.join(failures)}")
+        return 1
     return 0

@@ -22,7 +22,11 @@ build() {
 }
 
 # TARGETS
+# Benches of several corners can start a build at once, so one build runs at a time and the others then find
+# the models up to date.
 mkdir -p build/logic
+exec 9> build/logic/build.lock
+flock 9
 pids=""
 for target in ${@:-models isslo}; do
   case $target in

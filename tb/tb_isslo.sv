@@ -17,11 +17,21 @@ module tb_isslo;
   logic reference_stopped;
   real  vdd;
   real  frequency_scale;
+  real  reference_advance;                      // ps taken off the next low half, once
 
-  initial clk_ref = 1'b0;
+  initial begin
+    clk_ref = 1'b0;
+    reference_advance = 0.0;
+  end
 
   always begin
-    #(ReferencePeriod / 2.0);
+    real half;
+    half = ReferencePeriod / 2.0;
+    if (clk_ref == 1'b0 && reference_advance != 0.0) begin
+      half -= reference_advance;
+      reference_advance = 0.0;
+    end
+    #(half);
     clk_ref = reference_stopped ? 1'b0 : ~clk_ref;
   end
 
@@ -54,6 +64,13 @@ module tb_isslo;
   );
 
   // MODELS
+  // A ratio step reaches the divider without the logic, which keeps its band and pump code through it.
+  logic       ratio_forced;
+  logic [4:0] forced_ratio;
+  logic [4:0] divider_ratio;
+
+  assign divider_ratio = ratio_forced ? forced_ratio : ratio;
+
   logic ring;
   logic divider_out;
   logic up;
@@ -68,7 +85,7 @@ module tb_isslo;
   real  phase_error;
 
   rnm_oscillator oscillator (.band_en, .vctrl, .vdd, .frequency_scale, .ring, .frequency);
-  rnm_divider divider (.ring, .ratio, .clk_div(divider_out));
+  rnm_divider divider (.ring, .ratio(divider_ratio), .clk_div(divider_out));
   rnm_detector_pump detector (.clk_ref, .clk_div(divider_out), .icp_code, .pump_en, .pd, .up, .dn, .current,
                               .correction, .correction_strobe, .phase_error);
   rnm_filter filter (.current, .correction, .correction_strobe, .preset_en, .preset_sel, .hold_sel, .vdd,
@@ -171,7 +188,8 @@ module tb_isslo;
   end
 
   // With clk_en high the ring must never run 2% above the selected rate, or above the previous one while
-  // an in-band step down settles.
+  // an in-band step down settles. The step cases drive the divider from the bench, so the logic does not
+  // hold the rate there and the check is left out while the ratio is forced.
   int previous_ratio;
   int overspeed_checks;
 
@@ -181,7 +199,7 @@ module tb_isslo;
   end
 
   always @(posedge ring) begin
-    if (clk_en) begin
+    if (clk_en && !ratio_forced) begin
       overspeed_checks++;
       if (frequency > 1.02 * TargetStep * (target_ratio > previous_ratio ? target_ratio : previous_ratio))
         check_failed("clk_out_within_rate", $sformatf("ring at %0.3f GHz with clk_en high", frequency * 1.0e-9));
@@ -396,6 +414,8 @@ module tb_isslo;
     reference_stopped = 1'b0;
     divider_stuck = 1'b0;
     divider_skew = 0.0;
+    ratio_forced = 1'b0;
+    forced_ratio = '0;
     vdd = supply > 0.0 ? supply : rnm_parameters::vdd_nominal;
     frequency_scale = scale;
     discharge = 1'b1;
@@ -853,10 +873,123 @@ module tb_isslo;
              (last_unsettled_time - write_time) / Microsecond, fail);
   endtask
 
+  // STEP RESPONSES FOR THE AGREEMENT ROWS
+  // Both steps reach the reference or the divider straight from the bench, as in the transistor decks, so
+  // the logic keeps ratio 20 and its band, pump code and tap throughout. An in-band write of 19 would trim
+  // the pump for 19, which the decks do not do.
+  //
+  // The divider model has no reset, so the count that the last run left sets the phase of its first edges
+  // against the reference, and the count quantisation of the search can end a pump code or two apart. When
+  // a pick is given, the case starts from divider counts 0 to 19 of a period of 20 in turn until the logic
+  // lands on it. These cover every number of ring edges to the first divider edge that a run can leave.
+  //
+  // The loop settles for 500 reference cycles at each ratio. Its slowest mode decays by 1/e in about 10
+  // cycles with the tt table and 30 with the ss_hot one, so the transients have fallen below a femtosecond
+  // when the ten cycles before the step are read. They must agree within 0.1 ps.
+  localparam real PhaseStep = 40.0;             // ps
+  localparam int  StartCounts = 20;
+  localparam int  SettleCycles = 500;
+  localparam int  CyclesBefore = 10;
+  localparam real SteadySpread = 0.1;           // ps
+
+  task automatic step_failed(string message);
+    $display("error %s", message);
+    $fatal(1, "error the step response stopped");
+  endtask
+
+  task automatic step_response(string step, int cycles, int wanted_band, int wanted_code, int wanted_tap);
+    bit         locked;
+    bit         found;
+    int         start;
+    int         band;
+    int         falls;
+    int         searches;
+    int         checks_failed;
+    logic [4:0] code;
+    logic [1:0] tap;
+    string      picks;
+    realtime    reference_edge;
+    real        error;
+    real        lowest;
+    real        highest;
+
+    // LOCK AT RATIO 20
+    found = 1'b0;
+    picks = "";
+    start = 0;
+    while (!found) begin
+      if (start == StartCounts)
+        step_failed($sformatf("no start locks at ratio 20 with band %0d, icp_code %0d and tap %0d (picks%s)",
+                              wanted_band, wanted_code, wanted_tap, picks));
+      cold_start();
+      divider.period = 20;
+      divider.count = start;
+      write_ratio(20);
+      wait_lock_or_fail(10.0, locked);
+      if (!locked) step_failed($sformatf("no lock at ratio 20 within 10 us from divider count %0d (fail %0d)",
+                                         start, fail));
+      band = $countones(band_en);
+      code = icp_code;
+      tap = preset_sel;
+      picks = {picks, $sformatf(" %0d/%0d/%0d", band, code, tap)};   // band/code/tap
+      found = wanted_band < 0 || (band == wanted_band && int'(code) == wanted_code && int'(tap) == wanted_tap);
+      if (!found) start++;
+    end
+    falls = lock_falls;
+    searches = presets;
+    checks_failed = failures;
+
+    // RATIO 19
+    if (step == "ratio") begin
+      repeat (SettleCycles) @(posedge clk_ref);
+      @(negedge clk_ref);
+      forced_ratio = 5'd19;
+      ratio_forced = 1'b1;
+    end
+
+    repeat (SettleCycles) @(posedge clk_ref);
+    if (lock_falls != falls || presets != searches || !lock || fail)
+      step_failed($sformatf("the logic left its lock at ratio %0d", divider_ratio));
+    $display("step name=%s ratio=%0d band=%0d icp_code=%0d tap=%0d start_count=%0d settle_cycles=%0d", step,
+             divider_ratio, band, code, tap, start, SettleCycles);
+
+    // STEP
+    // The phase error of cycle k is read at the falling edge after reference edge k, from the last edge of
+    // the divider, so it must lie within half a period of that reference edge.
+    lowest = 1.0e9;
+    highest = -1.0e9;
+    for (int k = -CyclesBefore; k < cycles; k++) begin
+      @(posedge clk_ref);
+      reference_edge = $realtime;
+      if (k == -1 && step == "phase") reference_advance = PhaseStep;
+      @(negedge clk_ref);
+      error = last_divider_edge - reference_edge;
+      if (error > ReferencePeriod / 2.0 || error < -ReferencePeriod / 2.0)
+        step_failed($sformatf("cycle %0d: no divider edge within half a period of the reference edge", k));
+      if (lock_falls != falls || presets != searches || !lock || fail || $countones(band_en) != band
+          || icp_code != code || preset_sel != tap || hold_sel != tap)
+        step_failed($sformatf("cycle %0d: the logic left its lock, band %0d, icp_code %0d or tap %0d", k, band,
+                              code, tap));
+      if (failures != checks_failed) step_failed($sformatf("cycle %0d: a bench assertion failed", k));
+      if (k < 0) begin
+        if (error < lowest) lowest = error;
+        if (error > highest) highest = error;
+      end
+      if (k == -1 && highest - lowest > SteadySpread)
+        step_failed($sformatf("the phase error spreads over %0.3f ps before the step", highest - lowest));
+      if (k == -1 && step == "ratio") forced_ratio = 5'd20;
+      $display("cycle=%0d phase_error=%0.6e", k, error * 1.0e-12);
+    end
+  endtask
+
   // MAIN
   initial begin
     string name;
     int    slash;
+    int    step_cycles;
+    int    wanted_band;
+    int    wanted_code;
+    int    wanted_tap;
 
     $c("Verilated::threadContextp()->quiet(true);");
     failures = 0;
@@ -866,6 +999,8 @@ module tb_isslo;
     reference_stopped = 1'b0;
     divider_stuck = 1'b0;
     divider_skew = 0.0;
+    ratio_forced = 1'b0;
+    forced_ratio = '0;
     discharge = 1'b0;
     vdd = 0.0;
     frequency_scale = 1.0;
@@ -881,7 +1016,15 @@ module tb_isslo;
     if (!$value$plusargs("case=%s", name)) $fatal(1, "error no +case=NAME given");
     trace = $test$plusargs("trace");
 
-    if (name == "sweep") begin
+    if (name == "phase_step" || name == "ratio_step") begin
+      if (!$value$plusargs("cycles=%d", step_cycles)) step_cycles = 60;
+      if (step_cycles < 1 || step_cycles > 1000)
+        step_failed($sformatf("+cycles=%0d lies outside 1 to 1000", step_cycles));
+      if (!$value$plusargs("band=%d", wanted_band)) wanted_band = -1;
+      if (!$value$plusargs("icp_code=%d", wanted_code)) wanted_code = -1;
+      if (!$value$plusargs("tap=%d", wanted_tap)) wanted_tap = -1;
+      step_response(name.substr(0, name.len() - 6), step_cycles, wanted_band, wanted_code, wanted_tap);
+    end else if (name == "sweep") begin
       foreach (sweep_ratios[k]) sweep_ratio(sweep_ratios[k]);
       sweep_relock("up", 10, 20);
       sweep_relock("down", 20, 10);

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from model import transistor_loop as loop
+from model import measure, transistor_loop as loop
 from model.measure import MeasureError
 
 PERIOD = loop.REFERENCE_PERIOD
@@ -472,3 +472,117 @@ def test_session_raises_on_an_ngspice_error(bench_folder):
     with pytest.raises(Exception, match="no such command"):
         with loop.Session("pipe", "pipe test", RC_DECK) as session:
             session.command("nonsense 1 2 3")
+
+
+def test_session_reference_steps_forty_picoseconds_earlier(bench_folder):
+    sources = "\n".join(line for line in loop.reference(2e-9, stepped=True).splitlines()
+                        if not line.startswith("Xdrv"))
+    deck = f".param vdd=0.7\n{sources}\nRload src_ref 0 1k"
+    with loop.Session("reference", "stepped reference", deck) as session:
+        session.command("stop when time > 7e-9")
+        session.command("tran 1p 20n 0 5p")
+        session.command("alter vstep_sel dc=1")
+        session.command("delete all")
+        session.command("resume")
+        session.command("wrdata reference.dat v(src_ref)")
+    data = np.loadtxt(bench_folder / "reference.dat")
+    rises = measure_rises(data[:, 0], data[:, 1], 0.35)
+    assert rises[:2] == pytest.approx([2e-9 + 10e-12, 6e-9 + 10e-12], abs=0.5e-12)
+    assert rises[2:4] == pytest.approx([10e-9 - 30e-12, 14e-9 - 30e-12], abs=0.5e-12)
+
+
+def measure_rises(time, value, level):
+    return list(measure.crossings(time, value, level, "rise"))
+
+
+def test_behavioural_divider_takes_the_new_ratio_from_its_switch_edge(bench_folder):
+    ratio = "(v(phase) >= 3 ? 20 : 19)"
+    lines = loop.behavioural_feedback(np.array([0.0, 5e9]), 0.25, 0.465, ratio).splitlines()[:2]
+    deck = "\n".join(["Vctrl vctrl 0 0.3", *lines, ".ic v(phase)=0"])
+    with loop.Session("divider", "ratio switch", deck) as session:
+        session.command("tran 1p 30n 0 5p")
+        session.command("wrdata divider.dat v(phase)")
+    data = np.loadtxt(bench_folder / "divider.dat")
+    switch = 3 * 19 / 5e9
+    assert np.interp(switch / 2, data[:, 0], data[:, 1]) == pytest.approx(1.5, abs=1e-3)
+    assert data[-1, 1] == pytest.approx(3 + (data[-1, 0] - switch) * 5e9 / 20, abs=2e-3)
+
+
+# LOCKED RUNS
+
+def whole_text(**options):
+    pick = loop.Pick(7, 12, 2)
+    return loop.whole_deck(pick, 0.38, 1e-9, 20e-9, 60e-9, **options)
+
+
+def test_whole_deck_drivers_sit_on_their_own_supply():
+    text = whole_text()
+    drivers = [line for line in text.splitlines() if line.startswith("Xdrv")]
+    assert drivers and all(line.split()[1] == "vdd_drv" for line in drivers)
+    assert "Vdrv vdd_drv 0 {vdd}" in text
+    assert re.search(r"^Xtop vdd vdd_osc 0 ref ", text, re.MULTILINE)
+    assert "i(vdd) i(vosc)" in text
+
+
+def test_ratio_step_changes_only_the_bits_that_differ():
+    text = whole_text(ratio=19, ratio_after=20)
+    stepped = set(re.findall(r"^Vsrc_(\w+) \S+ 0 pwl", text, re.MULTILINE))
+    static = dict(re.findall(r"^Vsrc_(ratio\d) \S+ 0 (\S+)$", text, re.MULTILINE))
+    assert stepped == {"pump_en", "ratio0", "ratio1", "ratio2"}
+    assert static == {"ratio3": "{vdd}", "ratio4": "0"}
+    assert re.search(r"^Vsrc_ratio0 \S+ 0 pwl\(0 0 2\.000000e-08 0 ", text, re.MULTILINE)
+    assert re.search(r"^Vsrc_ratio2 \S+ 0 pwl\(0 \{vdd\} 2\.000000e-08 \{vdd\} ", text, re.MULTILINE)
+
+
+def test_pick_falls_back_to_the_logic_sweep():
+    sweep = {"picks": {10: {"band": 4, "icp_code": 20, "tap": 1, "vctrl": 0.3, "fail": 0},
+                       11: {"band": 4, "icp_code": 20, "tap": 1, "vctrl": 0.3, "fail": 1}}}
+    pick = loop.pick_of(calibration(sweep=sweep), 10)
+    assert (pick.band, pick.icp_code, pick.tap) == (4, 20, 1)
+    assert loop.pick_of(calibration(sweep=sweep), 20).band == 8
+    with pytest.raises(Exception, match="no whole pick"):
+        loop.pick_of(calibration(sweep=sweep), 11)
+
+
+def test_polynomial_vctrl_of_a_falling_line():
+    coefficients = np.polyfit([0.25, 0.5], [6e9, 3e9], 1)
+    assert loop.polynomial_vctrl(coefficients, 0.25, 0.5, 4.75e9) == pytest.approx(0.25 + 1.25 / 12, abs=1e-6)
+    with pytest.raises(Exception, match="does not reach"):
+        loop.polynomial_vctrl(coefficients, 0.25, 0.5, 7e9)
+
+
+def supply_wave(ring, rest, cycles=12):
+    time = np.linspace(0, cycles * PERIOD, 2001)
+    return {"time": time, "i(vosc)": np.full_like(time, -ring), "i(vdd)": np.full_like(time, -rest)}
+
+
+def test_power_at_twenty_is_the_mean_of_lead_and_lag_in_either_order():
+    for first, second in ((4e-3, 6e-3), (6e-3, 4e-3)):
+        results = {"lead": (None, supply_wave(first, 2e-3)), "lag": (None, supply_wave(second, 3e-3))}
+        ring, rest = loop.lead_power(results, PERIOD, 0.7)
+        assert ring == pytest.approx(0.7 * 5e-3)
+        assert rest == pytest.approx(0.7 * 2.5e-3)
+
+
+def test_power_refuses_a_run_too_short():
+    results = {"lead": (None, supply_wave(4e-3, 2e-3, cycles=5)), "lag": (None, supply_wave(4e-3, 2e-3))}
+    with pytest.raises(MeasureError):
+        loop.lead_power(results, PERIOD, 0.7)
+
+
+def free_run_with_reference(lag, jitter=0.0):
+    time = np.linspace(0, 6 * PERIOD, 60001)
+    rises = PERIOD / 2 + np.arange(6) * PERIOD + lag + jitter * np.arange(6)
+    ref = np.zeros_like(time)
+    for rise in rises:
+        ref += 0.7 * ((time >= rise) & (time < rise + PERIOD / 2))
+    return loop.FreeRun(loop.Pick(7, 12, 2), 20, 0.38, {"time": time, "v(ref)": ref}, "", "whole_free0")
+
+
+def test_reference_lag_of_the_drivers():
+    assert loop.reference_lag(free_run_with_reference(34e-12), 0.7) == pytest.approx(34e-12, abs=0.2e-12)
+
+
+def test_reference_lag_refuses_edges_that_wander():
+    with pytest.raises(Exception, match="do not follow"):
+        loop.reference_lag(free_run_with_reference(34e-12, jitter=3e-12), 0.7)

@@ -230,3 +230,49 @@ def test_failed_full_deck_fails(monkeypatch, tmp_path):
 def test_run_lengths():
     assert oscillator.run_periods(4, 10, True) == 19
     assert oscillator.run_periods(12, 10, False) == 32
+
+
+# RING NETLIST
+
+RING_NETLIST = Path(__file__).resolve().parents[1] / "spice" / "vco.sp"
+
+
+def subckt_lines(text, name):
+    """The device lines of one .subckt block, comments left out."""
+    found, inside = [], False
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == name
+        elif words[0].lower() == ".ends":
+            if inside:
+                return found
+        elif inside:
+            found.append(line)
+    raise ValueError(f"no complete .subckt {name}")
+
+
+def test_ring_instances_eight_slices_in_band_order():
+    instances = [line.split() for line in subckt_lines(RING_NETLIST.read_text(), "vco") if line[0] in "xX"]
+    assert [words[-1] for words in instances] == ["vco_slice"] * 8
+    assert [words[6] for words in instances] == [f"band_en{bit}" for bit in range(8)]
+    assert not any(word.lower().startswith("m=") for words in instances for word in words)
+
+
+def test_slice_devices_carry_junctions_and_reasons():
+    devices = [line for line in subckt_lines(RING_NETLIST.read_text(), "vco_slice") if line[0] in "nN"]
+    assert len(devices) == 14
+    for line in devices:
+        fins = re.search(r"nfin=(\d+)", line).group(1)
+        for key, rule in (("asej", "jarea"), ("adej", "jarea"), ("psej", "jperim"), ("pdej", "jperim")):
+            assert f"{key}={{{rule}({fins})}}" in line
+        assert line.split(";", 1)[1].strip()
+
+
+def test_missing_or_open_block_fails():
+    with pytest.raises(ValueError):
+        subckt_lines(RING_NETLIST.read_text(), "nokit")
+    with pytest.raises(ValueError):
+        subckt_lines(".subckt vco_slice a b\nN1 a b b b nmos_lvt l=20n nfin=2\n", "vco_slice")
