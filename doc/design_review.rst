@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and worked from the
 specification and the plan alone. Findings R1 to R9 came from the first reading and S1 to S5 from a
 second one. D1 to D10 came from a reading of the first transistor loop and from one crossing run on its
-blocks. Each row keeps the failing case, its severity, the fix or the reason for none, and the test or
+blocks, and D11 to D17 from the layout step (doubled wire loads, the crossings and the loop's own
+figures). Each row keeps the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
 stands in signoff/pending.
 
@@ -140,7 +141,7 @@ stands in signoff/pending.
      - lock_corners and static_phase_error at tt, ss_hot and ff_cold; tests replay the tt and ff_cold
        turns and the fitted ss_hot tail. At ss_hot the logic picks the fast-end tap, 61 mV from band 8's lock point,
        because the square law through the end counts puts the lock point at about 15% of the span where
-       it lies at 29%, so the settling run slips cycles first and takes about 260 cycles (doc/failures.md,
+       it lies at 29%, so the settling run slips cycles first and takes about 270 cycles (doc/failures.md,
        listed as tap_choice_ss_hot).
    * - D3
      - A clean-clone run of .ci/run took 98 minutes on 8 cores, of which the vco bench took 39 to 66 minutes
@@ -153,13 +154,17 @@ stands in signoff/pending.
        and loop benches share one block calibration a corner and the pfd bench's decks, every other
        bench runs under nice, and decks without mismatch merge the pump's and bias's parallel units into
        devices of multiplicity m (tests/test_spice.py checks the kit's model scales exactly). The last
-       clean-clone `.ci/run` took 46.6 minutes.
+       clean-clone `.ci/run` took 51.9 minutes at wire_scale 2.
    * - D4
      - The ring's supply sensitivity is 2.2 to 2.3, so 7 mV of 200 MHz ripple gives 9.6 and 10.5 ps of
        period jitter at tt and ss_hot.
      - serious
-     - A light starving bias whose gate-source voltage does not follow vdd_osc (see D9).
-     - Not built yet: period_jitter stays in signoff/pending.
+     - A light starving bias whose gate-source voltage does not follow vdd_osc (see D9). Three attempts
+       are recorded in doc/failures.md: footers starved from band_en through a diode gave 1.83 and
+       8.66 ps at tt but reversed the tuning at ss_hot; headers at an ideal fixed drop gave 1.44 at a
+       5 to 15% cost in power per slice. Open.
+     - jitter bench: supply_sensitivity beside period_pp_ps at every corner; period_jitter stays in
+       signoff/pending (2.24, 2.32 and 1.82 at wire_scale 2).
    * - D5
      - Count windows bounded by the rising edge of clk_ref meet each divider edge within about 40 ps at
        lock, so skew or drift reads 17 and 15, restarts the search and can set fail on a good part.
@@ -187,15 +192,16 @@ stands in signoff/pending.
        response.
      - serious
      - A ratio change inside the current band's counted range writes the divider with the loop closed.
-     - Logic bench case in_band_step (15 to 16 and back, no search). The agreement rows come with the
-       step responses, later work (pending).
+     - Logic bench case in_band_step (15 to 16 and back, no search); rows agree_phase_step and
+       agree_ratio_step at every corner.
    * - D9
      - A PMOS header biased from a fixed ground-referenced level keeps the whole ripple in its Vsg, so the
        supply sensitivity rises instead of falling.
      - serious
      - Starve the NMOS footers from a ground-referenced bias, or bias the headers from a diode on vdd_osc
        decoupled to vdd_osc.
-     - Not built yet, with D4.
+     - D4's quick ring decks confirm it with lvt inverters (footers at a fixed 0.35 V gave 1.98);
+       the header bias from a diode is not built yet.
    * - D10
      - At ff, 125 C and 0.665 V with passives at 1.2, the pump and detector inverted for narrow pulses (a
        20 ps pulse gave charge of the wrong sign) and the pump's mismatch at seed 1 was 5.2%.
@@ -206,3 +212,57 @@ stands in signoff/pending.
        crossing (doc/failures.md, three attempts).
      - Rows pfd_overlap_crossing, pfd_slope_crossing, pump_mismatch_crossing and
        pump_compliance_crossing on the ff_cold corner at 125 C, 0.665 V and passives at 1.2.
+   * - D11
+     - The whole transistor deck is not still when the pump is enabled: vctrl relaxes from the kick that
+       the ring's start gives it through the tuners, so every run drifts by about -74 ps (tt) to -135 ps
+       (ss_hot) over ten cycles. Read against a constant lock point, the whole-deck phase step differed
+       from the model by 114% at tt and the ratio step by 19.4% at ss_hot.
+     - serious
+     - The phase step is read as half the difference of the lead and lag runs, which share the drift, and
+       the ratio step against their mean, which assumes the same drift at N = 19. Starting C1 and the zero
+       node at the level after the kick is open (whole_deck_start_drift in signoff/pending).
+     - Rows agree_phase_step and agree_ratio_step; tests of the paired response in
+       tests/test_lock_figures.py.
+   * - D12
+     - The whole deck placed its reference without the delay of the reference's two inverters, so the
+       lead and lag runs started about 24 ps short of their 40 ps offsets.
+     - minor
+     - The reference's lag is measured in the free run and taken off; the lead run now starts within
+       1 ps of its offset.
+     - tests/test_loop.py (reference lag); the loop bench logs each run's first phase error.
+   * - D13
+     - The model's pick at ratio 20 depended on the count that the divider model was left at, which has
+       no reset: codes 5 to 7 at tt from different starts, moving the ratio-step figure by up to 9.3%.
+     - serious
+     - The step cases try divider start counts 0 to 19 until the logic lands on the pick that the
+       calibration made, and print the start used.
+     - tests/test_agreement.py runs both step cases on the committed tt table.
+   * - D14
+     - An in-band write of ratio 19 retrims the pump (code 8 against the code of ratio 20 at tt), while
+       the transistor decks keep the codes of ratio 20, so the model and the transistors would differ by
+       a gain step, not by their models.
+     - serious
+     - The ratio step moves the divider's input from the bench, 20 to 19 and back, with the logic at
+       ratio 20. The overspeed assertion is left out while the bench forces the ratio, since the logic
+       does not hold the rate then (at ff_cold the step's overshoot reached 5.104 GHz).
+     - agree_ratio_step at every corner; in_band_step still covers the logic's own step.
+   * - D15
+     - Doubled wire loads take the detector's slope at ff_cold from 99.49 to 99.93%, 0.07% inside its
+       bound of 100%.
+     - minor
+     - None yet; every other row moved by under 0.01 of its unit (doc/supply_ripple_study.md).
+     - pfd_slope at ff_cold in CI.
+   * - D16
+     - At the crossings the pfd deck finds no operating point at ss and -40 C (1 Tohm shunts), the slope
+       reads 100.014% and the pump's window current 88.2% at ss with passives at 0.8 (Icp 27.4 uA), and
+       the pump's window run does not settle at ss and -40 C and at ff with passives at 1.2.
+     - serious
+     - Open. The crossings are listed under corner_crossings until each is mended and kept as a row.
+     - make crossings (doc/crossings.md).
+   * - D17
+     - The reference spur is read while D11's drift is still being pulled in, so its pump pulses are
+       larger than in a settled lock.
+     - minor
+     - The output's phase is read against a quadratic grid over the last eight cycles, and the spur from
+       vctrl's ripple times Kvco is printed beside it (within 0.5 dB at ss_hot); the figure errs high.
+     - ref_spur at ss_hot; tests with a known sideband in tests/test_lock_figures.py.

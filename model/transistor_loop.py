@@ -1050,8 +1050,8 @@ def main_loop(calibration):
     # phase error that a whole-deck response is read against is that drift, cycle by cycle, not a constant.
     # The lead and lag runs are the phase step: from one state, every reference edge comes PHASE_OFFSET (equal
     # to PHASE_STEP) before or after the lock point from the enable on, and half their difference is the
-    # response. The ratio step, whose run starts from the same state at RATIO_BEFORE, is read against the mean
-    # of the two.
+    # response. The ratio step's run starts the same way from its own free run at RATIO_BEFORE, and is read
+    # against the mean of the two, which assumes that the drift there is the same as at RATIO.
     try:
         errors = {name: lock_figures.cycle_errors_after(results[name][2], results[name][3], enable, WHOLE_STEP_CYCLES)
                   for name in ("lead", "lag")}

@@ -5,6 +5,8 @@ by N = 10 to 20 to give 2.5 to 5.0 GHz in 250 MHz steps, from a 0.7 V supply (+-
 Its oscillator is a range-programmable ring: eight three-stage slices share their three stage nodes, and
 the number of enabled slices (the band) sets the frequency range, so ring power follows the slice count
 and the generator sheds power when the core slows down. This is a pre-layout design on predictive models.
+Nothing analog is drawn on this kit, so the schematic is judged with doubled wire loads as its layout
+stand-in: wire_scale = 2 in spice/common.sp multiplies every wire capacitance, the output wire's included.
 
 ```
  ref ──►┌─────┐ up ┌──────┐ vctrl ┌──────────┐ tap ┌────────┐
@@ -26,37 +28,42 @@ detector's charge follows the phase error.
 
 ## Results
 
-Every figure is from the schematic with transistors, except where the column says model; no block is laid
-out on this kit. Every figure comes from the last whole `.ci/run` on a clean clone (SIGNOFF OPEN, 46.6
-minutes), named by bench and corner. The model figures come from the model bench, which measures the
+Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
+the column says model; no block is laid out on this kit. Every figure comes from the last whole `.ci/run` on a clean clone (SIGNOFF OPEN, 51.9
+minutes, at wire_scale 2), named by bench and corner. The model figures come from the model bench, which measures the
 transistor blocks at that corner, fits the real-number models and runs the control logic on them.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; band, code and tap from the control logic |
-| static phase error, ten settled reference cycles | 80 ps | 62.7 ps | 77.4 ps | 55.0 ps | the same settling runs, settled after 120, 260 and 120 cycles |
-| correction of the in-lock runs after ten cycles, lead less lag | negative | -72.4 ps | -64.0 ps | -69.5 ps | loop, whole transistor deck |
-| band coverage margin | 5% | 23.17% | 16.95% | 9.79% | vco, transistors |
-| band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.48 GHz/V | 5, -10.21 GHz/V | vco, transistors |
+| static phase error, ten settled reference cycles | 80 ps | 61.7 ps | 71.2 ps | 55.0 ps | the same settling runs, settled from cycles 111, 256 and 111 |
+| correction of the in-lock runs after ten cycles, lead less lag | negative | -69.4 ps | -66.2 ps | -69.6 ps | loop, whole transistor deck |
+| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -44.79 dBc | | loop, whole transistor deck at the lock point; -45.27 dBc from vctrl's ripple and Kvco |
+| power locked at 5.0 GHz, ring and rest | 12 mW | 3.99 mW (3.67, 0.32) | | | loop, whole transistor deck, band 7 |
+| power locked at 2.5 GHz, share of that at 5.0 GHz | 65% | 45.7% (1.82 mW) | | | loop, whole transistor deck at N = 10 |
+| model against transistors, phase step | 20% | 9.17% | 8.79% | 4.64% | loop: settling deck 60 cycles (this figure) and whole deck 10 cycles (3.95, 5.28, 1.11%) against the model |
+| model against transistors, ratio step 19 to 20 | 20% | 6.15% | 4.77% | 2.01% | loop: settling deck 60 cycles (6.15, 3.87, 2.01%) and whole deck 10 cycles (0.78, 4.77, 1.87%) against the model |
+| band coverage margin | 5% | 23.25% | 16.90% | 9.90% | vco, transistors |
+| band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.44 GHz/V | 5, -10.21 GHz/V | vco, transistors |
 | ring power at 5.0 GHz | | 3.67 mW | 2.52 mW | 4.55 mW | vco, transistors |
 | pump mismatch, seed 1 | 5% | 2.66% | 2.07% | 3.63% | pump, transistors |
 | pump current over the window | 90% | 97.7% | 95.1% | 97.6% | pump, transistors |
 | UP and DN overlap | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
-| lock point (reference lagging) | | -55.6 ps | -59.9 ps | -50.5 ps | pfd, transistors |
-| detector slope at the lock point, share of Icp | 75 to 100% | 94.7% | 88.8% | 99.5% | pfd, transistors |
-| vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.11 mV | filter, transistors |
+| lock point (reference lagging) | | -55.6 ps | -59.8 ps | -50.5 ps | pfd, transistors |
+| detector slope at the lock point, share of Icp | 75 to 100% | 95.5% | 90.2% | 99.93% | pfd, transistors |
+| vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.04 GHz) |
-| period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 9.57 ps | 10.45 ps | 7.34 ps | jitter, transistors |
-| closed-loop bandwidth over every ratio | 6 to 15 MHz | 7.01 to 9.87 MHz | 7.73 to 12.02 MHz | 7.32 to 9.48 MHz | model |
-| least phase margin | 50 deg | 61.3 deg | 59.8 deg | 56.3 deg | model |
-| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.66, 0.86 us | 0.90, 0.76 us | 0.66, 0.82 us | model (search 0.25 to 0.49 us of it) |
+| period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 9.58 ps | 10.45 ps | 7.34 ps | jitter, transistors; supply sensitivity 2.24, 2.32, 1.82 |
+| closed-loop bandwidth over every ratio | 6 to 15 MHz | 7.05 to 9.95 MHz | 7.85 to 12.22 MHz | 7.35 to 9.54 MHz | model |
+| least phase margin | 50 deg | 61.3 deg | 59.6 deg | 56.4 deg | model |
+| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.66, 0.86 us | 0.90, 0.97 us | 0.66, 0.82 us | model (search 0.25 to 0.49 us of it) |
 | logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt |
 
 At ff_cold the band that the logic keeps at N = 10 is not the one with the most margin in the
 coverage analysis of the same table (model bench, ff_cold); the loop still meets every model row there.
 
 At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detector's overlap is 0 ps,
-its slope 90.5% and the pump's window current 98.2%, and the pump's mismatch at seed 1 is 2.32% (pfd and
+its slope 90.8% and the pump's window current 98.2%, and the pump's mismatch at seed 1 is 2.32% (pfd and
 pump at that crossing). The detector and pump no longer invert narrow pulses there, and a five-device
 transconductor in the pump takes out the DN excess that the low thresholds cause at that crossing.
 
@@ -77,9 +84,37 @@ The earlier rule, ten cycles within 10 ps alone, read the loop while it was stil
 turning point of the phase error (15.9 ps) and at ss_hot on the R C1 tail (97.6 ps), against a lock
 point near -59 ps from the detector and pump alone (doc/failures.md). The trend was added when the mean
 alone let a turning point through at ff_cold (21.6 ps, on the way to about -51 ps). The ss_hot run takes
-about 260 cycles, and its settled window (77.4 ps) still lies on the R C1 tail above the detector's lock
-point of -59.9 ps, because the tap that the logic picks there lies 61 mV from band 8's lock point (listed
+about 270 cycles, and its settled window (71.2 ps) still lies on the R C1 tail above the detector's lock
+point of -59.8 ps, because the tap that the logic picks there lies 61 mV from band 8's lock point (listed
 in signoff/pending as tap_choice_ss_hot).
+
+## Locked figures and agreement
+
+The reference spur is read at ss_hot on the whole transistor deck locked at 5.0 GHz, in a run that starts
+with the reference at the detector's lock point. Over the last 8 of its 10 reference cycles, each rising
+clk_out edge less a smooth grid fitted through the edges gives the output's phase deviation, and its
+250 MHz component of peak beta radians gives the spur as 20 log10(beta/2). The spur from vctrl's 250 MHz
+component times the measured Kvco over the same cycles is printed beside it (ref_spur_vctrl_dbc).
+
+Power is read at tt from the supply currents of the whole transistor deck in lock, averaged over whole
+reference cycles. It counts vdd_osc (the ring) and vdd (the buffer with its wire and 50 fF load, the
+divider, detector, pump, bias and filter); the deck's reference and control drivers have a supply of their
+own. At 5.0 GHz it is the mean of the lead and lag runs over their ten cycles, and at 2.5 GHz it comes from
+a run locked at N = 10 with the band, code and tap that the logic picks there.
+
+The rows agree_phase_step and agree_ratio_step compare the loop's response to a step on transistors with
+the response of the real-number model fitted at the same corner. A response is the phase error t_div -
+t_ref of every reference cycle from the first reference edge after the step, less the locked phase error
+before it. The phase step moves every reference edge from the step on 40 ps earlier, and the ratio step
+changes the divider from 19 to 20; both are applied mid-way between reference edges, with the band, pump
+code and tap that the logic picks at ratio 20 held through the step. The figure is the largest difference
+between the two responses over the cycles of the transistor run, as a percentage of the largest magnitude
+of the transistor response. Each row takes the larger of two figures, one from the settling deck over 60
+cycles after the step and one from the whole transistor deck over 10. The whole deck is still drifting
+when its pump is enabled (D11 in doc/design_review.rst), so its phase step is half the difference of the
+lead and lag runs and its ratio step is read against their mean, which assumes the same drift at N = 19.
+The model's responses come from the logic bench (`build/logic/Vtb_isslo +case=phase_step` or
+`+case=ratio_step`) through model/agreement.py.
 
 Rows not yet met, and every part of the specification not built yet, are listed with their reason in
 signoff/pending, which CI prints.
@@ -92,22 +127,23 @@ the calibration reads the pfd bench's detector decks, so each is simulated once 
 bench runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
 four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md); this
 cut the loop, model and pfd benches at tt from 117 to 48 CPU minutes. The last whole `.ci/run` on a clean
-clone took 46.6 minutes and 328 CPU minutes (spec rows 42.6 minutes, faults 2.1), against 60 minutes
-aimed at and a 120-minute limit.
+clone, at wire_scale 2 and with the spur, power and step runs in the loop bench, took 51.9 minutes and
+370 CPU minutes (spec rows 47.8 minutes, faults 2.0), against 60 minutes aimed at and a 120-minute
+limit.
 
 Wall minutes of each job in that run, start to end, with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 26.4 | 27.4 | 27.9 | calibration shared with model; settling 15.3 (at 5 ps), 18.9, 16.4 (at 5 ps) |
-| model | 8.0 | 8.6 | 11.6 | measured the blocks for both benches |
-| vco | 36.4 | 40.0 | 37.1 | under nice |
-| jitter | 41.8 | 42.6 | 41.3 | under nice |
-| divider | 35.8 | 35.6 | 35.9 | under nice |
-| pump | 14.8 | 14.7 | 15.5 | under nice; seed 1 3.4, 3.8, 3.6; crossing 14.6 and seed 1 there 4.0 |
-| pfd | 2.4 | 2.4 | 2.4 | decks shared with the calibration; crossing 2.7 |
-| filter | 12.9 | 12.9 | 13.6 | under nice |
-| logic | 1.6 | | | no corner |
+| loop | 34.3 | 35.7 | 40.5 | calibration shared with model; settling 9.8, 21.7, 17.1 (at 5 ps); step, power and spur runs 33.5, 28.5, 30.1 CPU minutes |
+| model | 7.1 | 7.8 | 10.9 | measured the blocks for both benches |
+| vco | 42.3 | 44.9 | 42.8 | under nice |
+| jitter | 46.8 | 47.8 | 46.8 | under nice |
+| divider | 41.6 | 41.2 | 42.0 | under nice |
+| pump | 16.0 | 16.7 | 17.0 | under nice; seed 1 3.9, 3.5, 3.3; crossing 16.7 and seed 1 there 3.5 |
+| pfd | 2.3 | 2.2 | 2.1 | decks shared with the calibration; crossing 2.7 |
+| filter | 14.2 | 14.8 | 15.5 | under nice |
+| logic | 1.7 | | | no corner |
 
 ## Set-up
 
@@ -136,20 +172,29 @@ folder that made it, and the tables are committed: `make vco-full` (every band a
 `make params` (the logic bench's parameter files in tests/cases/, from the model bench at tt and
 ss_hot). None of these tables has been made yet.
 
+The supply-ripple study, `make study`, runs the block benches and the jitter bench at wire_scale 1 and 2 at
+every corner on copies of the tree, the jitter bench at 3.5, 7 and 14 mV of ripple, and writes
+[doc/supply_ripple_study.md](doc/supply_ripple_study.md) with every row's figure and margin at both scales.
+`make crossings` runs each block's bench once at the crossings that the specification's ranges allow and
+writes [doc/crossings.md](doc/crossings.md). Both are partial so far (the vco and jitter benches have not
+run in them), and both are listed in signoff/pending. `make plots` draws the tuning curves and the tt lock
+transient from a sign-off run folder into doc/plots/. The committed tuning curves (doc/plots/tuning.png) and
+tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run of the results table (schematic).
+
 ## Layout
 
 | Folder | Content |
 |---|---|
-| spice/ | one block a file (vco, buffer, divider, pfd, pump, bias, filter), the top isslo.sp, and common.sp with the junction rule and the control window |
+| spice/ | one block a file (vco, buffer, divider, pfd, pump, bias, filter), the top isslo.sp, and common.sp with the junction rule, the control window and wire_scale |
 | benches/ | the block benches, command benches driving short ngspice decks (vco, divider, pfd, pump, filter, jitter), and the full divider deck |
 | rdl/ | the register map and the register block's generator |
 | rtl/ | isslo_ctrl, one module a file |
-| model/ | the loop script (loop.py, benches model and loop), calibration and loop analysis, the transistor loop runs, the oscillator measurement, the measurement code and the ngspice runner; rnm/ holds the real-number models |
+| model/ | the loop script (loop.py, benches model and loop), calibration and loop analysis, the transistor loop runs and their spur, power and step figures, the model's step responses, the oscillator measurement, the measurement code, the ngspice runner, and the study and plot scripts; rnm/ holds the real-number models |
 | tb/ | the Verilator logic bench, the open-loop model checks and the Icarus reset test |
 | sw/ | the generated C register header |
 | signoff/ | isslo.toml, the locked isslo.limits.toml and the pending list |
 | tests/ | tests of the measurement code, the analysis and the loop's decisions; cases/ holds their inputs and the logic bench's parameter files, faults/ the planted faults |
-| doc/ | design review table, design failure notes, register table, run time of the transistor jobs |
+| doc/ | design review table, design failure notes, register table, run time of the transistor jobs, the supply-ripple study, the crossings and the plots |
 
 ## History of runs
 
@@ -166,6 +211,7 @@ ss_hot). None of these tables has been made yet.
 | loop, every corner | hold select, picks made in the loop script, pump while its offset was being added | locked at every corner: 20.3, 65.1 and 14.0 ps at tt, ss_hot and ff_cold; ss_hot needs 151 cycles (47.7 minutes) |
 | model, tt and ss_hot | blocks measured, logic on the fitted models, loop analysis | bandwidth, margin and relock met at both |
 | logic bench | RTL on the real-number models, tt table | every case passes; an off-frequency loop holding its lock flag was found and mended |
+| `signoff run` on a clean clone (.ci/run) | every block as transistors at wire_scale 2, with the spur, power and step runs | SIGNOFF OPEN in 51.9 minutes; every row met but period jitter; spur -44.79 dBc, power 3.99 mW and 45.7%, step agreement within 9.2% |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

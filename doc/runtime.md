@@ -105,3 +105,14 @@ nice, was the last job to finish at 42.6 minutes.
 Two other cuts were tried and dropped. The divider's ratio decks at 25 steps a cycle stalled with
 "timestep too small" in the first ratio. Scaling the slow bands' slow ends from band 8 in the vco bench
 saved 3.4 of 25.6 CPU minutes at ss_hot and put band 2's slow end at 0.80 GHz against 0.60 GHz measured.
+
+## Doubled wire loads and the loop's own figures
+
+From the layout step on, every bench runs at wire_scale 2, and the loop bench adds the runs of the
+reference spur (ss_hot), the power at 5.0 and 2.5 GHz (tt) and the phase and ratio steps (every corner).
+The phase step on the settling deck continues the settling session for 60 cycles, the ratio step runs a
+second settling deck from N = 19, and the whole deck adds a free run and a ten-cycle run at N = 19, one at
+the lock point at ss_hot and a free and a locked run at N = 10 at tt, never more than three ngspice runs at
+a time. In the clean-clone run of that commit these runs took 33.5, 28.5 and 30.1 CPU minutes (tt, ss_hot,
+ff_cold), the loop bench 34.3, 35.7 and 40.5 minutes of wall time, and the whole `.ci/run` 51.9 minutes and
+370 CPU minutes, with the jitter bench, under nice, last at 47.8 minutes.
