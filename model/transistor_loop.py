@@ -388,6 +388,16 @@ class Settling:
 
 # SETTLING RUN
 
+SETTLING_BLOCKS = "\n".join([
+    "* TRANSISTOR BLOCKS",
+    "xpfd vdd 0 ref div up dn pfd",
+    "xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias",
+    "xpump vdd 0 up dn iref pump_en vctrl pump",
+    "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
+    "Cw_vctrl vctrl 0 {wire_ff*wire_scale*1f}",
+])
+
+
 def release_time(cycles):
     return RELEASE + cycles * REFERENCE_PERIOD
 
@@ -416,12 +426,7 @@ def settling_deck(pick, coefficients, low, high, start_phase):
         stepped_control("preset_en", 1, 0, RELEASE),
         stepped_control("pump_en", 0, 1, RELEASE),
         "",
-        "* TRANSISTOR BLOCKS",
-        "xpfd vdd 0 ref div up dn pfd",
-        "xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias",
-        "xpump vdd 0 up dn iref pump_en vctrl pump",
-        "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
-        "Cw_vctrl vctrl 0 {wire_ff*wire_scale*1f}",
+        SETTLING_BLOCKS,
         "",
         f"* FITTED OSCILLATOR (band {pick.band}) AND DIVIDER",
         behavioural_feedback(coefficients, low, high, RATIO),
@@ -539,12 +544,7 @@ def ratio_step_deck(pick, coefficients, low, high, voltage, lock_phase, max_step
         "* CONTROLS",
         static_controls(controls),
         "",
-        "* TRANSISTOR BLOCKS",
-        "xpfd vdd 0 ref div up dn pfd",
-        "xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias",
-        "xpump vdd 0 up dn iref pump_en vctrl pump",
-        "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
-        "Cw_vctrl vctrl 0 {wire_ff*wire_scale*1f}",
+        SETTLING_BLOCKS,
         "",
         f"* FITTED OSCILLATOR (band {pick.band}) AND DIVIDER",
         behavioural_feedback(coefficients, low, high, ratio),
