@@ -223,8 +223,10 @@ class Run:
     def command(self, study):
         setting = "PFD_JOBS=1 " if self.bench == "pfd" else ""
         conditions = "".join(f" --at {name}={value}" for name, value in self.at)
+        # The points of a swept condition run side by side, so a ripple sweep takes the time of one point.
+        jobs = max(len(value.split(",")) for _, value in self.at) if self.at else 1
         return (f"cd {study}/{self.tree} && {setting}signoff sim {CONFIG} {self.bench} --corner {self.corner}"
-                f"{conditions} -j 1 --out ../runs/{self.name} > ../runs/{self.name}.out 2>&1")
+                f"{conditions} -j {jobs} --out ../runs/{self.name} > ../runs/{self.name}.out 2>&1")
 
 
 def ripple_runs(benches):
