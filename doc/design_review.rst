@@ -250,14 +250,16 @@ stands in signoff/pending.
      - Doubled wire loads take the detector's slope at ff_cold from 99.49 to 99.93%, 0.07% inside its
        bound of 100%.
      - minor
-     - None yet; every other row moved by under 0.01 of its unit (doc/supply_ripple_study.md).
+     - None yet; the slope moved by up to 1.3 points at ss_hot, the other rows by less (doc/supply_ripple_study.md).
      - pfd_slope at ff_cold in CI.
    * - D16
      - At the crossings the pfd deck finds no operating point at ss and -40 C (1 Tohm shunts), the slope
        reads 100.014% and the pump's window current 88.2% at ss with passives at 0.8 (Icp 27.4 uA), and
-       the pump's window run does not settle at ss and -40 C and at ff with passives at 1.2.
+       the pump's window run does not settle at ss and -40 C and at ff with passives at 1.2. Period jitter
+       reads 13.3, 8.4 and 9.5 ps at ss and -40 C, ss with passives at 0.8 and ff with passives at 1.2.
      - serious
-     - Open. The crossings are listed under corner_crossings until each is mended and kept as a row.
+     - Open. The crossings are listed under corner_crossings until each is mended and kept as a row; the
+       jitter crossings follow D4.
      - make crossings (doc/crossings.md).
    * - D17
      - The reference spur is read while D11's drift is still being pulled in, so its pump pulses are

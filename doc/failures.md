@@ -173,6 +173,10 @@ decks outside the project, kept only as these notes.
   rscale 1.2 the diodes carry 5.5 uA a slice, the footers cannot pull the nodes low within a stage delay,
   and the tuner capacitors park and load the nodes like resistors. Fix: the full-on footers stay. Run: vco
   at ss_hot on a copy of the ring.
+- **Period jitter over 8 ps at three crossings.** Symptom: 13.32 ps at ss devices and -40 C, 8.39 ps at ss
+  with passives at 0.8, 9.46 ps at ff with passives at 1.2 (7 mV of ripple). Cause: the ring's supply
+  sensitivity, as at the sign-off corners. Fix: open with D4. Run: jitter at those crossings on a copy of
+  the project (make crossings).
 - **Headers at a fixed drop and deeper footer starving (D4, attempts 2 and 3).** Symptom: with an ideal
   header gate at vdd_osc - 0.55 V and slvt inverters, the sensitivity fell to 1.44 at tt and 0.78 to 1.42
   at ss_hot with monotonic bands, but power per slice rose 5 to 15%; footers from 45 kohm gave 1.67 at
