@@ -165,7 +165,7 @@ def constants(bands=True):
 # takes a long step up the ramp, which stalled it in the bias start-up ("timestep too small") at tt and ff_cold.
 
 RAMP_POINTS = " ".join(f"{RAMP * step / RAMP_STEPS:g} {{vdd*{step / RAMP_STEPS:.6g}}}" for step in range(RAMP_STEPS + 1))
-SUPPLY = [DRIVER, "", f"Vdd vdd 0 pwl({RAMP_POINTS})", ""]
+SUPPLY = [DRIVER, "", f"Vdd vdd 0 pwl({RAMP_POINTS})", "Vosc vdd_osc 0 {vdd}", ""]
 
 
 def transient(name, title, body, stop, probes, max_step, folder=None):
@@ -191,7 +191,7 @@ def release_copy(tap):
         level = switched(bool(start >> bit & 1), bool(code >> bit & 1), COUNT_START)
         lines += driver(f"{tap}_preset_sel{bit}", level) + driver(f"{tap}_hold_sel{bit}", level)
     lines += driver(f"{tap}_preset_en", switched(True, False, RELEASE))
-    lines += [f"X{tap}_filter vdd 0 {tap}_vctrl {tap}_preset_en {tap}_preset_sel0 {tap}_preset_sel1 "
+    lines += [f"X{tap}_filter vdd vdd_osc 0 {tap}_vctrl {tap}_preset_en {tap}_preset_sel0 {tap}_preset_sel1 "
               f"{tap}_hold_sel0 {tap}_hold_sel1 filter",
               f"Cw_{tap}_vctrl {tap}_vctrl 0 {{wire_ff*wire_scale*1f}}"]
     return lines + pump(tap, f"{tap}_vctrl") + oscillator(tap, f"{tap}_vctrl") + [""]
@@ -271,7 +271,7 @@ def leakage():
         for block in BLOCKS:
             body.append(f"Vm_{level}_{block} {level}_held {level}_{block} 0")
             probes.append(f"i(vm_{level}_{block})")
-        body += [f"X{level}_filter vdd 0 {level}_filter preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
+        body += [f"X{level}_filter vdd vdd_osc 0 {level}_filter preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
                  *pump(level, f"{level}_pump"),
                  f".ic v(x{level}_filter.c1top)={value} v(x{level}_filter.zero)={value}", ""]
     columns = transient("leakage", "filter leakage: current into vctrl with preset_en low", body, LEAK_RUN,
@@ -309,7 +309,7 @@ def tap_voltages(folder):
         body += [f"* {tap.upper()} TAP"]
         for net, level in {"preset_en": True, **bits("preset_sel", code, 2), **bits("hold_sel", code, 2)}.items():
             body += driver(f"{tap}_{net}", level)
-        body += [f"X{tap}_filter vdd 0 {tap}_vctrl {tap}_preset_en {tap}_preset_sel0 {tap}_preset_sel1 "
+        body += [f"X{tap}_filter vdd vdd_osc 0 {tap}_vctrl {tap}_preset_en {tap}_preset_sel0 {tap}_preset_sel1 "
                  f"{tap}_hold_sel0 {tap}_hold_sel1 filter", f"Cw_{tap}_vctrl {tap}_vctrl 0 {{wire_ff*wire_scale*1f}}", ""]
     columns = transient("filter_taps", "filter taps: vctrl preset to each tap", body, stop,
                         [f"v({tap}_vctrl)" for tap in TAPS], max_step=200e-12, folder=folder)

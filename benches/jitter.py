@@ -109,7 +109,7 @@ def deck(band, vctrl, ripple_mv, ripple_mhz, cycles, period, wave_file):
         "* OSCILLATOR AND FILTER",
         *static_controls(controls),
         "xvco vdd_osc 0 vctrl " + " ".join(f"band_en{bit}" for bit in range(8)) + " tap vco",
-        "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
+        "xfilt vdd vdd_osc 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
         "Cw_vctrl vctrl 0 {wire_ff*wire_scale*1f}",
         "",
         tap_load(),
@@ -135,8 +135,14 @@ def simulate(name, title, band, vctrl, ripple_mv, ripple_mhz, cycles, period):
 
 # FIGURES
 
-def figures(wave, vdd, start):
-    time, load = wave["time"], wave["v(load)"]
+def column(wave, name):
+    if name not in wave:
+        raise measure.MeasureError(f"the run wrote no {name}")
+    return wave[name]
+
+
+def figures(wave, vdd, start, kvco):
+    time, load = column(wave, "time"), column(wave, "v(load)")
     rises = measure.crossings(time, load, vdd / 2, "rise")
     falls = measure.crossings(time, load, vdd / 2, "fall")
     rises = rises[rises >= start]
@@ -161,18 +167,30 @@ def figures(wave, vdd, start):
                   for edge in fall_start[(fall_start >= start) & (fall_start < stop)]]
 
     # The tap's own periods show what the buffer adds. The period against the rail at mid-cycle gives the
-    # oscillator's supply sensitivity, (df/f)/(dV/V).
-    tap_rises = measure.crossings(time, wave["v(tap)"], vdd / 2, "rise")
+    # oscillator's supply sensitivity, (df/f)/(dV/V), with vctrl riding on the filter's capacitors.
+    tap_rises = measure.crossings(time, column(wave, "v(tap)"), vdd / 2, "rise")
     tap_rises = tap_rises[tap_rises >= start][:MEASURE_CYCLES + 1]
-    rail = np.interp((rises[:-1] + rises[1:]) / 2, time, wave["v(vdd_osc)"])
+    rail = np.interp((rises[:-1] + rises[1:]) / 2, time, column(wave, "v(vdd_osc)"))
     if np.ptp(rail) <= 0:
         raise measure.MeasureError("the oscillator rail does not move, so the supply sensitivity is unknown")
-    slope = np.polyfit(rail, periods, 1)[0]
+    sensitivity = -np.polyfit(rail, periods, 1)[0] / float(np.mean(periods)) * vdd
 
-    vctrl = wave["v(vctrl)"][(time >= start) & (time <= stop)]
+    # RING ALONE
+    # vctrl is averaged over each period, because the tuner kicks it at the ring's own rate. The share of
+    # the rail that reaches vctrl, times the tuning gain, is taken back out to give the ring's own figure.
+    vctrl_wave = column(wave, "v(vctrl)")
+    vctrl_means = np.array([measure.net_charge(time, vctrl_wave, begin, end) / (end - begin)
+                            for begin, end in zip(rises[:-1], rises[1:])])
+    follow = np.polyfit(rail, vctrl_means, 1)[0]
+    frequency = 1 / float(np.mean(periods))
+    ring_sensitivity = sensitivity - follow * kvco * vdd / frequency
+
+    vctrl = vctrl_wave[(time >= start) & (time <= stop)]
     return {
         "tap_period_pp_ps": measure.peak_to_peak(measure.periods(tap_rises)) * 1e12,
-        "supply_sensitivity": -slope / float(np.mean(periods)) * vdd,
+        "supply_sensitivity": sensitivity,
+        "vctrl_follow": follow,
+        "ring_supply_sensitivity": ring_sensitivity,
         "period_pp_ps": measure.peak_to_peak(periods) * 1e12,
         "period_mean_ps": float(np.mean(periods)) * 1e12,
         "frequency_ghz": 1e-9 / float(np.mean(periods)),
@@ -229,7 +247,7 @@ def main():
     # RIPPLE RUN
     ripple = figures(simulate("ripple", f"jitter: band {band}, vctrl {vctrl:.4f} V, {ripple_mv:g} mV at "
                               f"{ripple_mhz:g} MHz on vdd_osc", band, vctrl, ripple_mv, ripple_mhz, cycles,
-                              period), vdd, start)
+                              period), vdd, start, kvco)
     if abs(ripple["frequency_ghz"] * 1e9 - target) / target > FREQUENCY_TOLERANCE:
         raise spice.SimulationError(f"the ripple run runs at {ripple['frequency_ghz']:.4f} GHz, not "
                                     f"{target / 1e9:.3f} GHz")
@@ -245,6 +263,8 @@ def main():
     print(f"period_pp_ps = {ripple['period_pp_ps']:.3f}")
     print(f"tap_period_pp_ps = {ripple['tap_period_pp_ps']:.3f}")
     print(f"supply_sensitivity = {ripple['supply_sensitivity']:.3f}")
+    print(f"vctrl_follow = {ripple['vctrl_follow']:.3f}")
+    print(f"ring_supply_sensitivity = {ripple['ring_supply_sensitivity']:.3f}")
     print(f"duty_pct = {ripple['duty_pct']:.2f}")
     print(f"duty_pp_pct = {ripple['duty_pp_pct']:.2f}")
     print(f"rise_ps = {ripple['rise_ps']:.2f}")

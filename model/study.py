@@ -13,7 +13,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 SCALES = (1, 2)
 BENCHES = ("vco", "divider", "pump", "pfd", "filter", "jitter")
 RIPPLES_MV = (3.5, 7, 14)
-RIPPLE_FIGURES = ("supply_sensitivity", "period_pp_ps")
+RIPPLE_FIGURES = ("supply_sensitivity", "ring_supply_sensitivity", "period_pp_ps")
 BLOCKS = {"vco": "vco", "jitter": "buffer", "divider": "divider", "pfd": "pfd", "pump": "pump and bias",
           "filter": "filter"}
 
@@ -305,7 +305,8 @@ def ripple_summary(study, runs, rows):
 
 
 def jitter_table(study, runs, rows):
-    """Supply sensitivity and period jitter of every ripple amplitude at both scales."""
+    """Supply sensitivity, with the filter and of the ring alone, and period jitter of every ripple amplitude at
+    both scales."""
     found = {}
     for run in runs:
         if run.bench != "jitter":
@@ -319,17 +320,18 @@ def jitter_table(study, runs, rows):
             found[run.corner, ripple, run.tree] = figures
     row = next(row for row in rows.values() if row.figure == "jitter.period_pp_ps")
     lines = ["| Corner | Ripple (mV) | Supply sensitivity, scale 1 | Supply sensitivity, scale 2 | "
+             "Ring alone, scale 1 | Ring alone, scale 2 | "
              "Period jitter, scale 1 (ps) | Period jitter, scale 2 (ps) | Margin, scale 2 (ps) |",
-             "|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         for ripple in RIPPLES_MV:
             try:
-                (sensitivity_1, jitter_1), (sensitivity_2, jitter_2) = (found[corner, ripple, f"wire{scale}"]
-                                                                        for scale in SCALES)
+                (sensitivity_1, ring_1, jitter_1), (sensitivity_2, ring_2, jitter_2) = (
+                    found[corner, ripple, f"wire{scale}"] for scale in SCALES)
             except KeyError:
                 raise StudyError(f"no jitter point at {corner}, {ripple:g} mV") from None
             lines.append(f"| {corner} | {ripple:g} | {show(sensitivity_1)} | {show(sensitivity_2)} | "
-                         f"{show(jitter_1)} | {show(jitter_2)} | {show_margin(row, jitter_2)} |")
+                         f"{show(ring_1)} | {show(ring_2)} | {show(jitter_1)} | {show(jitter_2)} | {show_margin(row, jitter_2)} |")
     return lines
 
 
@@ -421,7 +423,10 @@ def ripple_document(study, benches, rows, trees=True):
             "## Ripple",
             "",
             "The jitter bench runs at 3.5, 7 and 14 mV of 200 MHz ripple on the oscillator rail. The row "
-            "period_jitter is judged at 7 mV, and the other two amplitudes show how far its margin reaches.",
+            "period_jitter is judged at 7 mV, and the other two amplitudes show how far its margin reaches. "
+            "The supply sensitivity is that of the oscillator with vctrl on the filter, whose capacitors return "
+            "to the oscillator rail. The ring alone is the same run with the share of the ripple that reaches "
+            "vctrl, times the tuning gain, taken back out.",
             "",
             *jitter_table(study, runs, rows),
         ]

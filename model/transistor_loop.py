@@ -393,7 +393,7 @@ SETTLING_BLOCKS = "\n".join([
     "xpfd vdd 0 ref div up dn pfd",
     "xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias",
     "xpump vdd 0 up dn iref pump_en vctrl pump",
-    "xfilt vdd 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
+    "xfilt vdd vdd_osc 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
     "Cw_vctrl vctrl 0 {wire_ff*wire_scale*1f}",
 ])
 
@@ -419,6 +419,7 @@ def settling_deck(pick, coefficients, low, high, start_phase):
         "",
         "* SUPPLY AND REFERENCE",
         "Vdd vdd 0 {vdd}",
+        "Vosc vdd_osc 0 {vdd}",
         reference(REFERENCE_PERIOD / 2, stepped=True),
         "",
         "* CONTROLS",

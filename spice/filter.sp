@@ -1,11 +1,13 @@
-.subckt filter vdd vss vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1
+.subckt filter vdd vdd_osc vss vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1
 
 * LOOP FILTER
 * The zero resistor reaches C1 through a switch that opens during preset, so the taps never carry the
 * resistor current and vctrl steps between taps on C2 alone. The switch adds 2 to 3% to R over the window.
+* C1 and C2 return to the ring's rail, not to ground. Ripple on vdd_osc then moves vctrl with it, and the
+* negative tuning gain takes back most of what the rail adds to the ring's speed.
 Rzero vctrl zero {3.3k*rscale}
-Cone c1top vss {30p*cscale}
-Ctwo vctrl vss {1.9p*cscale}
+Cone c1top vdd_osc {30p*cscale}
+Ctwo vctrl vdd_osc {1.9p*cscale}
 Nser_n zero enb c1top vss nmos_lvt l=20n nfin=96 asej={jarea(96)} adej={jarea(96)} psej={jperim(96)} pdej={jperim(96)} ; 87 ohm as a pair at mid-window, tt
 Nser_p zero enp c1top vdd pmos_lvt l=20n nfin=96 asej={jarea(96)} adej={jarea(96)} psej={jperim(96)} pdej={jperim(96)} ; pair keeps Ron flat over the window
 Cw_zero zero vss {wire_ff*wire_scale*1f}

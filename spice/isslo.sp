@@ -13,7 +13,7 @@ xpfd vdd vss ref div up dn pfd
 * PUMP AND FILTER
 xbias vdd vss pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias
 xpump vdd vss up dn iref pump_en vctrl pump
-xfilt vdd vss vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter
+xfilt vdd vdd_osc vss vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter
 
 * WIRES
 Cw_tap tap vss {wire_ff*wire_scale*1f}

@@ -33,7 +33,8 @@ def jitter_runs(root, sensitivity, skip=None):
                 where = f"{corner} fout_ghz=5.0 ripple_mhz=200 ripple_mv={ripple:g}"
                 jitter = ripple * scale / 2
                 lines.append(f"period_jitter,{where},{jitter},ps,schematic")
-                logs[where] = f"# a log line\nperiod_pp_ps = {jitter}\nsupply_sensitivity = {sensitivity * scale}\n"
+                logs[where] = (f"# a log line\nperiod_pp_ps = {jitter}\nsupply_sensitivity = {sensitivity * scale}\n"
+                               f"ring_supply_sensitivity = {2 * sensitivity * scale}\n")
                 if (scale, corner, ripple) == skip:
                     logs[where] = f"period_pp_ps = {jitter}\n"
             write_run(root / "runs" / f"ws{scale}_jitter_{corner}", lines, logs)
@@ -178,9 +179,9 @@ def test_scales_with_different_points_fail(tmp_path, rows):
 def test_jitter_table(tmp_path, rows):
     jitter_runs(tmp_path, sensitivity=1.2)
     lines = study.jitter_table(tmp_path, study.ripple_runs(["jitter"]), rows)
-    assert table_cells(lines, "ss_hot", "7") == ["ss_hot", "7", "1.2", "2.4", "3.5", "7", "1"]
-    assert table_cells(lines, "tt", "14")[5:] == ["14", "-6 (missed)"]
-    assert table_cells(lines, "ff_cold", "3.5")[4] == "1.75"
+    assert table_cells(lines, "ss_hot", "7") == ["ss_hot", "7", "1.2", "2.4", "2.4", "4.8", "3.5", "7", "1"]
+    assert table_cells(lines, "tt", "14")[7:] == ["14", "-6 (missed)"]
+    assert table_cells(lines, "ff_cold", "3.5")[6] == "1.75"
 
 
 def test_jitter_table_without_sensitivity_fails(tmp_path, rows):
