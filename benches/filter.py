@@ -165,7 +165,9 @@ def constants(bands=True):
 # takes a long step up the ramp, which stalled it in the bias start-up ("timestep too small") at tt and ff_cold.
 
 RAMP_POINTS = " ".join(f"{RAMP * step / RAMP_STEPS:g} {{vdd*{step / RAMP_STEPS:.6g}}}" for step in range(RAMP_STEPS + 1))
-SUPPLY = [DRIVER, "", f"Vdd vdd 0 pwl({RAMP_POINTS})", "Vosc vdd_osc 0 {vdd}", ""]
+# Every deck here starts with uic, so the filter's rail takes an .ic as well, or C1 and C2 would start
+# charged to their nodes less 0 V and jump by vdd on the first step.
+SUPPLY = [DRIVER, "", f"Vdd vdd 0 pwl({RAMP_POINTS})", "Vosc vdd_osc 0 {vdd}", ".ic v(vdd_osc)={vdd}", ""]
 
 
 def transient(name, title, body, stop, probes, max_step, folder=None):

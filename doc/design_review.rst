@@ -159,12 +159,15 @@ stands in signoff/pending.
      - The ring's supply sensitivity is 2.2 to 2.3, so 7 mV of 200 MHz ripple gives 9.6 and 10.5 ps of
        period jitter at tt and ss_hot.
      - serious
-     - A light starving bias whose gate-source voltage does not follow vdd_osc (see D9). Three attempts
-       are recorded in doc/failures.md: footers starved from band_en through a diode gave 1.83 and
-       8.66 ps at tt but reversed the tuning at ss_hot; headers at an ideal fixed drop gave 1.44 at a
-       5 to 15% cost in power per slice. Open.
-     - jitter bench: supply_sensitivity beside period_pp_ps at every corner; period_jitter stays in
-       signoff/pending (2.24, 2.32 and 1.82 at wire_scale 2).
+     - C1 and C2 return to vdd_osc instead of ground, so vctrl carries the rail's ripple and the
+       negative tuning gain (-10 to -20 GHz/V at the lock point) takes back what the rail adds to the
+       ring's speed (about +16 GHz/V). The ring is unchanged. Three starving attempts came first
+       (doc/failures.md): footers starved from band_en through a diode gave 1.83 and 8.66 ps at tt but
+       reversed the tuning at ss_hot, and headers at an ideal fixed drop gave 1.44 at a 5 to 15% cost in
+       power per slice.
+     - jitter bench at every corner: supply_sensitivity (0.29, -0.44 and 0.45 with the filter),
+       vctrl_follow and ring_supply_sensitivity beside period_pp_ps (1.88, 2.70 and 2.17 ps at
+       wire_scale 2); make study at 3.5, 7 and 14 mV.
    * - D5
      - Count windows bounded by the rising edge of clk_ref meet each divider edge within about 40 ps at
        lock, so skew or drift reads 17 and 15, restarts the search and can set fail on a good part.
@@ -200,8 +203,9 @@ stands in signoff/pending.
      - serious
      - Starve the NMOS footers from a ground-referenced bias, or bias the headers from a diode on vdd_osc
        decoupled to vdd_osc.
-     - D4's quick ring decks confirm it with lvt inverters (footers at a fixed 0.35 V gave 1.98);
-       the header bias from a diode is not built yet.
+     - D4's quick ring decks confirm it with lvt inverters (footers at a fixed 0.35 V gave 1.98). No
+       starving bias was built, because D4's filter on the ring's rail meets the row with the ring's
+       full-on headers and footers.
    * - D10
      - At ff, 125 C and 0.665 V with passives at 1.2, the pump and detector inverted for narrow pulses (a
        20 ps pulse gave charge of the wrong sign) and the pump's mismatch at seed 1 was 5.2%.

@@ -45,6 +45,7 @@ OSC_POINTS = 9
 FIT_DEGREES = (6, 5, 4, 3)
 FILTER_NODES = ["vctrl", "xfilt.zero", "xfilt.c1top"]
 RING_KICK = "v(xtop.xvco.n1)=0"
+FILTER_RAIL = "v(vdd_osc)={vdd}"      # so that uic starts C1 and C2 at vctrl less vdd
 JOBS = 3                        # ngspice runs side by side: the settling run and two others
 
 # STEP RESPONSES
@@ -390,6 +391,8 @@ class Settling:
 
 SETTLING_BLOCKS = "\n".join([
     "* TRANSISTOR BLOCKS",
+    "* The filter's capacitors return to the ring's rail, which carries no ring in these decks.",
+    "Vosc vdd_osc 0 {vdd}",
     "xpfd vdd 0 ref div up dn pfd",
     "xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias",
     "xpump vdd 0 up dn iref pump_en vctrl pump",
@@ -419,7 +422,6 @@ def settling_deck(pick, coefficients, low, high, start_phase):
         "",
         "* SUPPLY AND REFERENCE",
         "Vdd vdd 0 {vdd}",
-        "Vosc vdd_osc 0 {vdd}",
         reference(REFERENCE_PERIOD / 2, stepped=True),
         "",
         "* CONTROLS",
@@ -640,7 +642,7 @@ def whole_deck(pick, vctrl, reference_delay, pump_enable, stop, ratio=RATIO, rat
         "* CLOCK GENERATOR AND ITS LOAD",
         f"Xtop {ports} isslo",
         clock_load(),
-        f".ic {initial} {RING_KICK}",
+        f".ic {initial} {FILTER_RAIL} {RING_KICK}",
         "",
         ".control",
         "set wr_singlescale",

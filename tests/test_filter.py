@@ -194,3 +194,10 @@ def test_leakage_figures_sign_and_worst():
     assert figures["filter_leakage_na"] == pytest.approx(4.0)
     assert figures["pump_leakage_na"] == pytest.approx(1.0)
     assert figures["leakage_na"] == pytest.approx(3.0)
+
+
+# SUPPLY
+
+def test_decks_start_the_filter_rail_at_vdd():
+    assert "Vosc vdd_osc 0 {vdd}" in bench.SUPPLY
+    assert ".ic v(vdd_osc)={vdd}" in bench.SUPPLY

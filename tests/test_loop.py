@@ -524,6 +524,23 @@ def test_whole_deck_drivers_sit_on_their_own_supply():
     assert "i(vdd) i(vosc)" in text
 
 
+def test_whole_deck_starts_the_filter_rail_at_vdd():
+    initial = next(line for line in whole_text().splitlines() if line.startswith(".ic "))
+    assert "v(vdd_osc)={vdd}" in initial.split()
+    assert "Vosc vdd_osc 0 {vdd}" in whole_text()
+
+
+@pytest.mark.parametrize("deck", ["settling", "ratio_step"])
+def test_settling_decks_drive_the_filter_rail(deck):
+    pick, coefficients = loop.Pick(7, 12, 2), np.array([0.0, 5e9])
+    if deck == "settling":
+        text = loop.settling_deck(pick, coefficients, 0.25, 0.465, 0.05)
+    else:
+        text = loop.ratio_step_deck(pick, coefficients, 0.25, 0.465, 0.38, -55e-12, 10e-12, "step")
+    assert re.search(r"^xfilt vdd vdd_osc 0 vctrl ", text, re.MULTILINE)
+    assert len(re.findall(r"^Vosc vdd_osc 0 \{vdd\}$", text, re.MULTILINE)) == 1
+
+
 def test_ratio_step_changes_only_the_bits_that_differ():
     text = whole_text(ratio=19, ratio_after=20)
     stepped = set(re.findall(r"^Vsrc_(\w+) \S+ 0 pwl", text, re.MULTILINE))

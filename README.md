@@ -26,6 +26,11 @@ that Icp x |Kvco| / N stays constant, presets vctrl and C1 to the tap nearest th
 the loop. A constant offset current of 1% of Icp places the lock point about 55 ps from zero, where the
 detector's charge follows the phase error.
 
+The loop filter's capacitors return to the ring's rail, vdd_osc, rather than to ground. Ripple on that rail
+then moves vctrl with it, and because the tuning gain is negative, the tuners take back most of the speed
+that the rail adds to the ring. The ring alone has a supply sensitivity, (df/f)/(dV/V), of about 2.2, and
+with its filter that falls to within +-0.5 at the sign-off corners.
+
 ## Results
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where

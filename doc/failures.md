@@ -184,6 +184,13 @@ decks outside the project, kept only as these notes.
   level was ideal, not a circuit. Fix: not built; the next step is the header bias as a PMOS diode on
   vdd_osc decoupled to it, fed by a ground-referenced sink, with fewer inverter fins to hold power. Run:
   single-band ring decks at tt and ss_hot (quick decks, not the benches).
+- **Filter returned to the ring's rail (D4, attempt 4).** Symptom: as attempt 1. Cause: the ring's own
+  sensitivity, 2.2 to 2.3, is about +16 GHz/V at 5.0 GHz, while the tuning gain at the lock point is -10 to
+  -20 GHz/V, so the two cancel if vctrl moves with the rail. Fix: C1 and C2 return to vdd_osc instead of
+  ground. vctrl then carries 0.97 of the ripple at tt, and the oscillator with its filter reads 0.29, -0.44
+  and 0.45 (tt, ss_hot, ff_cold), giving 1.88, 2.70 and 2.17 ps. The ring is unchanged, so coverage and
+  power per slice stay as they were, and the ring alone still reads 2.25 at tt. Run: jitter at each corner
+  on the work tree of commit a24f286.
 
 ## Divider
 
