@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 specification and the plan alone. Findings R1 to R9 came from the first reading and S1 to S5 from a
 second one. D1 to D10 came from a reading of the first transistor loop and from one crossing run on its
 blocks, and D11 to D17 from the layout step (doubled wire loads, the crossings and the loop's own
-figures). Each row keeps the failing case, its severity, the fix or the reason for none, and the test or
+figures). F1 to F4 came from a review of the loop filter returned to the ring's rail (D4), which ends the
+plan's rule that vdd_osc feeds the ring alone. Each row keeps the failing case, its severity, the fix or the
+reason for none, and the test or
 run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
 stands in signoff/pending.
 
@@ -272,3 +274,36 @@ stands in signoff/pending.
      - The output's phase is read against a quadratic grid over the last eight cycles, and the spur from
        vctrl's ripple times Kvco is printed beside it (within 0.5 dB at ss_hot); the figure errs high.
      - ref_spur at ss_hot; tests with a known sideband in tests/test_lock_figures.py.
+   * - F1
+     - The ratio-step settling deck had no source on vdd_osc once the filter's capacitors returned to it,
+       so C1 and C2 sat in series on a floating node and vctrl saw a few fF to ground.
+     - blocker
+     - The source on vdd_osc is part of the settling decks' transistor blocks, which both decks share.
+     - tests/test_loop.py checks both settling decks; agree_ratio_step at every corner.
+   * - F2
+     - The whole transistor deck starts with uic, which puts 0 V on every node without an .ic, vdd_osc
+       included. C1 and C2 then started at vctrl rather than vctrl less vdd, and the first step lifted
+       vctrl by about 0.7 V (1.08 V at tt for 0.381 V asked), beyond the fine fit's reach. The filter
+       bench's uic decks had the same start.
+     - blocker
+     - The whole deck and every filter bench deck put vdd_osc at vdd in their .ic.
+     - tests/test_loop.py and tests/test_filter.py; the loop bench's free runs at every corner.
+   * - F3
+     - The real-number filter still returns its capacitors to ground while the oscillator model applies
+       the ring's own supply sensitivity, so a supply move at lock shifts the model's frequency 5 to 8
+       times as far as the transistors' (the logic bench's 70 mV ramp lags 0.30 to 0.48 ns in the model,
+       0.04 to 0.09 ns by estimate on transistors).
+     - minor
+     - None yet. The model errs on the harsh side and its lock point is unchanged, so every case still
+       holds, but the supply cases no longer show the product's own loop (model_supply_reference in
+       signoff/pending).
+     - Logic bench cases supply_drift and supply_drop.
+   * - F4
+     - The cancellation depends on the tuning gain at the lock point. An in-band step can lock 5.0 GHz at
+       a lower gain than the jitter bench's point (band 7 at ss_hot from N = 14, band 5 at tt from
+       N = 16, -8.8 to -12.5 GHz/V), where the estimate is 0.51 to 1.05 and 2.8 to 5.3 ps.
+     - minor
+     - None needed: the estimate stays within the 1.5 of the budget and within 8 ps. In the vco bench's
+       tables every band that can hold 5.0 GHz has 7.5 to 23 GHz/V there, and the sensitivity stays
+       within 1.5 from about 5.3 to 24 GHz/V at all three corners.
+     - jitter bench at the band the logic picks at N = 20; not run at the in-band points.
