@@ -218,6 +218,8 @@ tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run of the r
 | model, tt and ss_hot | blocks measured, logic on the fitted models, loop analysis | bandwidth, margin and relock met at both |
 | logic bench | RTL on the real-number models, tt table | every case passes; an off-frequency loop holding its lock flag was found and mended |
 | `signoff run` on a clean clone (.ci/run) | every block as transistors at wire_scale 2, with the spur, power and step runs | SIGNOFF OPEN in 51.9 minutes; every row met but period jitter; spur -44.79 dBc, power 3.99 mW and 45.7%, step agreement within 9.2% |
+| jitter, every corner | filter capacitors on vdd_osc instead of ground, ring unchanged | 1.88, 2.70 and 2.17 ps at tt, ss_hot and ff_cold; supply sensitivity with the filter 0.29, -0.44 and 0.45, ring alone 2.25 at tt |
+| loop, tt | the same, with vdd_osc at vdd from the start of the whole deck | locked at 61.7 ps, correction -69.4 ps, power 3.99 mW and 45.7%, step agreement 9.21 and 6.15%, as before the change |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

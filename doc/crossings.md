@@ -15,7 +15,7 @@ Blocks and benches: vco (vco), divider (divider), pump and bias (pump), pfd (pfd
 
 ## Figures
 
-Of the 48 points, 34 are met. Missed: pump_compliance at ss_hot cscale=0.8 rscale=0.8, pump_compliance_crossing at ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665, pfd_slope at ss_hot cscale=0.8 rscale=0.8, pfd_slope_crossing at ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665, period_jitter at ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 temp=-40.0, period_jitter at ss_hot cscale=0.8 fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 rscale=0.8, period_jitter at ff_cold cscale=1.2 fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 rscale=1.2. Not measured, because the run failed: pump_compliance at ss_hot temp=-40.0, pump_compliance_crossing at ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665, pump_compliance at ff_cold cscale=1.2 rscale=1.2, pfd_overlap at ss_hot temp=-40.0, pfd_overlap_crossing at ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665, pfd_slope at ss_hot temp=-40.0, pfd_slope_crossing at ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665.
+Of the 48 points, 37 are met. Missed: pump_compliance at ss_hot cscale=0.8 rscale=0.8, pump_compliance_crossing at ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665, pfd_slope at ss_hot cscale=0.8 rscale=0.8, pfd_slope_crossing at ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665. Not measured, because the run failed: pump_compliance at ss_hot temp=-40.0, pump_compliance_crossing at ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665, pump_compliance at ff_cold cscale=1.2 rscale=1.2, pfd_overlap at ss_hot temp=-40.0, pfd_overlap_crossing at ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665, pfd_slope at ss_hot temp=-40.0, pfd_slope_crossing at ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665.
 
 | Block | Crossing | Row | Corner and conditions | Value | Limit | Margin | Run |
 |---|---|---|---|---|---|---|---|
@@ -59,18 +59,18 @@ Of the 48 points, 34 are met. Missed: pump_compliance at ss_hot cscale=0.8 rscal
 | pfd | ff devices, passives at 1.2 | pfd_slope | ff_cold cscale=1.2 rscale=1.2 | 95.528 | at least 75, at most 100 % | 4.4717 | cross_pfd_ff_passives_high |
 | pfd | ff devices, passives at 1.2 | pfd_overlap_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125 vdd=0.665 | 0 | at most 0 ps | 0 | cross_pfd_ff_passives_high |
 | pfd | ff devices, passives at 1.2 | pfd_slope_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125 vdd=0.665 | 90.844 | at least 75, at most 100 % | 9.156 | cross_pfd_ff_passives_high |
-| filter | ss devices at -40 C | filter_release | ss_hot temp=-40.0 | 0.35378 | at most 2 mV | 1.6462 | cross_filter_ss_cold |
+| filter | ss devices at -40 C | filter_release | ss_hot temp=-40.0 | 0.35386 | at most 2 mV | 1.6461 | cross_filter_ss_cold |
 | filter | ff devices at 125 C and 0.665 V | filter_release | ff_cold temp=125.0 vdd=0.665 | 0.088679 | at most 2 mV | 1.9113 | cross_filter_ff_hot_low |
 | filter | ss devices, passives at 0.8 | filter_release | ss_hot cscale=0.8 rscale=0.8 | 0.38434 | at most 2 mV | 1.6157 | cross_filter_ss_passives_low |
 | filter | ff devices, passives at 1.2 | filter_release | ff_cold cscale=1.2 rscale=1.2 | 0.23104 | at most 2 mV | 1.769 | cross_filter_ff_passives_high |
-| buffer | ss devices at -40 C | period_jitter | ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 temp=-40.0 | 13.324 | at most 8 ps | -5.324 (missed) | cross_jitter_ss_cold |
-| buffer | ff devices at 125 C and 0.665 V | period_jitter | ff_cold fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 temp=125.0 vdd=0.665 | 7.926 | at most 8 ps | 0.074 | cross_jitter_ff_hot_low |
-| buffer | ss devices, passives at 0.8 | period_jitter | ss_hot cscale=0.8 fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 rscale=0.8 | 8.391 | at most 8 ps | -0.391 (missed) | cross_jitter_ss_passives_low |
-| buffer | ff devices, passives at 1.2 | period_jitter | ff_cold cscale=1.2 fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 rscale=1.2 | 9.461 | at most 8 ps | -1.461 (missed) | cross_jitter_ff_passives_high |
+| buffer | ss devices at -40 C | period_jitter | ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 temp=-40.0 | 1.499 | at most 8 ps | 6.501 | cross_jitter_ss_cold |
+| buffer | ff devices at 125 C and 0.665 V | period_jitter | ff_cold fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 temp=125.0 vdd=0.665 | 1.491 | at most 8 ps | 6.509 | cross_jitter_ff_hot_low |
+| buffer | ss devices, passives at 0.8 | period_jitter | ss_hot cscale=0.8 fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 rscale=0.8 | 0.661 | at most 8 ps | 7.339 | cross_jitter_ss_passives_low |
+| buffer | ff devices, passives at 1.2 | period_jitter | ff_cold cscale=1.2 fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 rscale=1.2 | 1.621 | at most 8 ps | 6.379 | cross_jitter_ff_passives_high |
 
 ## Runs
 
-The runs use a copy of the work tree. build/study/cross is a copy of commit 2ec3378 without changes.
+The runs use a copy of the work tree. build/study/cross is a copy of commit b5a730f without changes.
 
 | Run folder | Command |
 |---|---|

@@ -8,22 +8,22 @@ Blocks and benches: vco (vco), divider (divider), pump and bias (pump), pfd (pfd
 
 ## Margins
 
-At wire_scale 2, 5 of the 42 points are missed: period_jitter at tt fout_ghz=5.0 ripple_mhz=200 ripple_mv=14.0, period_jitter at tt fout_ghz=5.0 ripple_mhz=200 ripple_mv=7.0, period_jitter at ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=14.0, period_jitter at ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=7.0, period_jitter at ff_cold fout_ghz=5.0 ripple_mhz=200 ripple_mv=14.0.
+Every one of the 42 points is met at wire_scale 2.
 
 | Row | Corner and conditions | Limit | Value, scale 1 | Margin, scale 1 | Value, scale 2 | Margin, scale 2 | Margin moved |
 |---|---|---|---|---|---|---|---|
 | band_coverage | tt | at least 5 % | 23.17 | 18.17 | 23.25 | 18.25 | +0.08 |
 | band_coverage | ss_hot | at least 5 % | 16.95 | 11.95 | 16.9 | 11.9 | -0.05 |
 | band_coverage | ff_cold | at least 5 % | 9.79 | 4.79 | 9.9 | 4.9 | +0.11 |
-| period_jitter | tt fout_ghz=5.0 ripple_mhz=200 ripple_mv=14.0 | at most 8 ps | 18.584 | -10.584 (missed) | 18.596 | -10.596 (missed) | -0.012 |
-| period_jitter | tt fout_ghz=5.0 ripple_mhz=200 ripple_mv=3.5 | at most 8 ps | 5.072 | 2.928 | 5.075 | 2.925 | -0.003 |
-| period_jitter | tt fout_ghz=5.0 ripple_mhz=200 ripple_mv=7.0 | at most 8 ps | 9.567 | -1.567 (missed) | 9.583 | -1.583 (missed) | -0.016 |
-| period_jitter | ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=14.0 | at most 8 ps | 20.382 | -12.382 (missed) | 20.374 | -12.374 (missed) | +0.008 |
-| period_jitter | ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=3.5 | at most 8 ps | 5.503 | 2.497 | 5.492 | 2.508 | +0.011 |
-| period_jitter | ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=7.0 | at most 8 ps | 10.453 | -2.453 (missed) | 10.445 | -2.445 (missed) | +0.008 |
-| period_jitter | ff_cold fout_ghz=5.0 ripple_mhz=200 ripple_mv=14.0 | at most 8 ps | 14.306 | -6.306 (missed) | 14.321 | -6.321 (missed) | -0.015 |
-| period_jitter | ff_cold fout_ghz=5.0 ripple_mhz=200 ripple_mv=3.5 | at most 8 ps | 3.844 | 4.156 | 3.852 | 4.148 | -0.008 |
-| period_jitter | ff_cold fout_ghz=5.0 ripple_mhz=200 ripple_mv=7.0 | at most 8 ps | 7.335 | 0.665 | 7.342 | 0.658 | -0.007 |
+| period_jitter | tt fout_ghz=5.0 ripple_mhz=200 ripple_mv=14.0 | at most 8 ps | 3.085 | 4.915 | 3.098 | 4.902 | -0.013 |
+| period_jitter | tt fout_ghz=5.0 ripple_mhz=200 ripple_mv=3.5 | at most 8 ps | 1.268 | 6.732 | 1.265 | 6.735 | +0.003 |
+| period_jitter | tt fout_ghz=5.0 ripple_mhz=200 ripple_mv=7.0 | at most 8 ps | 1.873 | 6.127 | 1.88 | 6.12 | -0.007 |
+| period_jitter | ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=14.0 | at most 8 ps | 4.509 | 3.491 | 4.485 | 3.515 | +0.024 |
+| period_jitter | ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=3.5 | at most 8 ps | 1.782 | 6.218 | 1.779 | 6.221 | +0.003 |
+| period_jitter | ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=7.0 | at most 8 ps | 2.708 | 5.292 | 2.697 | 5.303 | +0.011 |
+| period_jitter | ff_cold fout_ghz=5.0 ripple_mhz=200 ripple_mv=14.0 | at most 8 ps | 3.938 | 4.062 | 3.949 | 4.051 | -0.011 |
+| period_jitter | ff_cold fout_ghz=5.0 ripple_mhz=200 ripple_mv=3.5 | at most 8 ps | 1.276 | 6.724 | 1.283 | 6.717 | -0.007 |
+| period_jitter | ff_cold fout_ghz=5.0 ripple_mhz=200 ripple_mv=7.0 | at most 8 ps | 2.156 | 5.844 | 2.172 | 5.828 | -0.016 |
 | pump_mismatch | tt mismatch_seed=1 sigma_mv=20 | at most 5 % | 2.6591 | 2.3409 | 2.659 | 2.341 | +0.0001 |
 | pump_mismatch | ss_hot mismatch_seed=1 sigma_mv=20 | at most 5 % | 2.0711 | 2.9289 | 2.0709 | 2.9291 | +0.00023 |
 | pump_mismatch | ff_cold mismatch_seed=1 sigma_mv=20 | at most 5 % | 3.6277 | 1.3723 | 3.6275 | 1.3725 | +0.00013 |
@@ -36,9 +36,9 @@ At wire_scale 2, 5 of the 42 points are missed: period_jitter at tt fout_ghz=5.0
 | divider_ratios | tt | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | divider_ratios | ss_hot | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | divider_ratios | ff_cold | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| filter_release | tt | at most 2 mV | 0.066908 | 1.9331 | 0.067181 | 1.9328 | -0.0002721 |
+| filter_release | tt | at most 2 mV | 0.066907 | 1.9331 | 0.067178 | 1.9328 | -0.0002714 |
 | filter_release | ss_hot | at most 2 mV | 0.13738 | 1.8626 | 0.13694 | 1.8631 | +0.000445 |
-| filter_release | ff_cold | at most 2 mV | 0.1076 | 1.8924 | 0.11513 | 1.8849 | -0.007531 |
+| filter_release | ff_cold | at most 2 mV | 0.1076 | 1.8924 | 0.11513 | 1.8849 | -0.007532 |
 | pfd_slope | tt | at least 75, at most 100 % | 94.737 | 5.2629 | 95.469 | 4.5306 | -0.7323 |
 | pfd_slope | ss_hot | at least 75, at most 100 % | 88.826 | 11.174 | 90.159 | 9.8408 | -1.333 |
 | pfd_slope | ff_cold | at least 75, at most 100 % | 99.488 | 0.5122 | 99.927 | 0.0735 | -0.4387 |
@@ -57,23 +57,23 @@ At wire_scale 2, 5 of the 42 points are missed: period_jitter at tt fout_ghz=5.0
 
 ## Ripple
 
-The jitter bench runs at 3.5, 7 and 14 mV of 200 MHz ripple on the oscillator rail. The row period_jitter is judged at 7 mV, and the other two amplitudes show how far its margin reaches.
+The jitter bench runs at 3.5, 7 and 14 mV of 200 MHz ripple on the oscillator rail. The row period_jitter is judged at 7 mV, and the other two amplitudes show how far its margin reaches. The supply sensitivity is that of the oscillator with vctrl on the filter, whose capacitors return to the oscillator rail. The ring alone is the same run with the share of the ripple that reaches vctrl, times the tuning gain, taken back out.
 
-| Corner | Ripple (mV) | Supply sensitivity, scale 1 | Supply sensitivity, scale 2 | Period jitter, scale 1 (ps) | Period jitter, scale 2 (ps) | Margin, scale 2 (ps) |
-|---|---|---|---|---|---|---|
-| tt | 3.5 | 2.224 | 2.225 | 5.072 | 5.075 | 2.925 |
-| tt | 7 | 2.236 | 2.236 | 9.567 | 9.583 | -1.583 (missed) |
-| tt | 14 | 2.242 | 2.243 | 18.584 | 18.596 | -10.596 (missed) |
-| ss_hot | 3.5 | 2.312 | 2.311 | 5.503 | 5.492 | 2.508 |
-| ss_hot | 7 | 2.321 | 2.319 | 10.453 | 10.445 | -2.445 (missed) |
-| ss_hot | 14 | 2.327 | 2.325 | 20.382 | 20.374 | -12.374 (missed) |
-| ff_cold | 3.5 | 1.808 | 1.81 | 3.844 | 3.852 | 4.148 |
-| ff_cold | 7 | 1.82 | 1.821 | 7.335 | 7.342 | 0.658 |
-| ff_cold | 14 | 1.826 | 1.828 | 14.306 | 14.321 | -6.321 (missed) |
+| Corner | Ripple (mV) | Supply sensitivity, scale 1 | Supply sensitivity, scale 2 | Ring alone, scale 1 | Ring alone, scale 2 | Period jitter, scale 1 (ps) | Period jitter, scale 2 (ps) | Margin, scale 2 (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.5 | 0.274 | 0.275 | 2.248 | 2.249 | 1.268 | 1.265 | 6.735 |
+| tt | 7 | 0.285 | 0.286 | 2.248 | 2.249 | 1.873 | 1.88 | 6.12 |
+| tt | 14 | 0.291 | 0.291 | 2.247 | 2.249 | 3.085 | 3.098 | 4.902 |
+| ss_hot | 3.5 | -0.456 | -0.453 | 2.215 | 2.211 | 1.782 | 1.779 | 6.221 |
+| ss_hot | 7 | -0.447 | -0.444 | 2.217 | 2.213 | 2.708 | 2.697 | 5.303 |
+| ss_hot | 14 | -0.437 | -0.435 | 2.224 | 2.22 | 4.509 | 4.485 | 3.515 |
+| ff_cold | 3.5 | 0.438 | 0.439 | 1.877 | 1.879 | 1.276 | 1.283 | 6.717 |
+| ff_cold | 7 | 0.449 | 0.45 | 1.877 | 1.879 | 2.156 | 2.172 | 5.828 |
+| ff_cold | 14 | 0.454 | 0.455 | 1.877 | 1.879 | 3.938 | 3.949 | 4.051 |
 
 ## Runs
 
-Both scales ran on copies of the work tree made together. build/study/wire1 is a copy of commit 2ec3378 with spice/common.sp changed. build/study/wire2 is a copy of commit 2ec3378 without changes.
+Both scales ran on copies of the work tree made together. build/study/wire1 is a copy of commit b5a730f with spice/common.sp changed. build/study/wire2 is a copy of commit b5a730f without changes.
 
 | Run folder | Command |
 |---|---|
