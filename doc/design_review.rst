@@ -262,10 +262,10 @@ stands in signoff/pending.
      - At the crossings the pfd deck finds no operating point at ss and -40 C (1 Tohm shunts), the slope
        reads 100.014% and the pump's window current 88.2% at ss with passives at 0.8 (Icp 27.4 uA), and
        the pump's window run does not settle at ss and -40 C and at ff with passives at 1.2. Period jitter
-       reads 13.3, 8.4 and 9.5 ps at ss and -40 C, ss with passives at 0.8 and ff with passives at 1.2.
+       read 13.3, 8.4 and 9.5 ps at ss and -40 C, ss with passives at 0.8 and ff with passives at 1.2.
      - serious
-     - Open. The crossings are listed under corner_crossings until each is mended and kept as a row; the
-       jitter crossings follow D4.
+     - Open. The crossings are listed under corner_crossings until each is mended and kept as a row. The
+       jitter crossings were mended with D4 and read 1.50, 1.49, 0.66 and 1.62 ps.
      - make crossings (doc/crossings.md).
    * - D17
      - The reference spur is read while D11's drift is still being pulled in, so its pump pulses are

@@ -331,7 +331,8 @@ def jitter_table(study, runs, rows):
             except KeyError:
                 raise StudyError(f"no jitter point at {corner}, {ripple:g} mV") from None
             lines.append(f"| {corner} | {ripple:g} | {show(sensitivity_1)} | {show(sensitivity_2)} | "
-                         f"{show(ring_1)} | {show(ring_2)} | {show(jitter_1)} | {show(jitter_2)} | {show_margin(row, jitter_2)} |")
+                         f"{show(ring_1)} | {show(ring_2)} | {show(jitter_1)} | {show(jitter_2)} | "
+                         f"{show_margin(row, jitter_2)} |")
     return lines
 
 

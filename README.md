@@ -181,9 +181,11 @@ The supply-ripple study, `make study`, runs the block benches and the jitter ben
 every corner on copies of the tree, the jitter bench at 3.5, 7 and 14 mV of ripple, and writes
 [doc/supply_ripple_study.md](doc/supply_ripple_study.md) with every row's figure and margin at both scales.
 `make crossings` runs each block's bench once at the crossings that the specification's ranges allow and
-writes [doc/crossings.md](doc/crossings.md). Every bench has run in both. Doubling the wire loads moved the
-detector's slope by up to 1.3 percentage points (ss_hot) and every other margin by less, and the ripple
-table shows period jitter within 8 ps at 3.5 mV at every corner. The crossings that break a row are listed in signoff/pending under corner_crossings. `make plots` draws the tuning curves and the tt lock
+writes [doc/crossings.md](doc/crossings.md). Every bench has run in both, on copies of commit b5a730f.
+Doubling the wire loads moved the detector's slope by up to 1.3 percentage points (ss_hot) and every other
+margin by less. Period jitter stays within 8 ps at every corner up to 14 mV of ripple (4.49 ps at ss_hot),
+and at the four crossings it reads 1.62 ps at most. The crossings that break a row are listed in
+signoff/pending under corner_crossings. `make plots` draws the tuning curves and the tt lock
 transient from a sign-off run folder into doc/plots/. The committed tuning curves (doc/plots/tuning.png) and
 tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run of the results table (schematic).
 

@@ -175,8 +175,9 @@ decks outside the project, kept only as these notes.
   at ss_hot on a copy of the ring.
 - **Period jitter over 8 ps at three crossings.** Symptom: 13.32 ps at ss devices and -40 C, 8.39 ps at ss
   with passives at 0.8, 9.46 ps at ff with passives at 1.2 (7 mV of ripple). Cause: the ring's supply
-  sensitivity, as at the sign-off corners. Fix: open with D4. Run: jitter at those crossings on a copy of
-  the project (make crossings).
+  sensitivity, as at the sign-off corners. Fix: the filter on the ring's rail (D4, attempt 4), after which
+  the four crossings read 1.50, 1.49, 0.66 and 1.62 ps. Run: jitter at those crossings on a copy of the
+  project (make crossings, before and after the change).
 - **Headers at a fixed drop and deeper footer starving (D4, attempts 2 and 3).** Symptom: with an ideal
   header gate at vdd_osc - 0.55 V and slvt inverters, the sensitivity fell to 1.44 at tt and 0.78 to 1.42
   at ss_hot with monotonic bands, but power per slice rose 5 to 15%; footers from 45 kohm gave 1.67 at
