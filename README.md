@@ -28,26 +28,28 @@ detector's charge follows the phase error.
 
 The loop filter's capacitors return to the ring's rail, vdd_osc, rather than to ground. Ripple on that rail
 then moves vctrl with it, and because the tuning gain is negative, the tuners take back most of the speed
-that the rail adds to the ring. The ring alone has a supply sensitivity, (df/f)/(dV/V), of about 2.2, and
-with its filter that falls to within +-0.5 at the sign-off corners.
+that the rail adds to the ring. The ring alone has a supply sensitivity, (df/f)/(dV/V), of 1.9 to 2.25,
+and with its filter it reads 0.29, -0.44 and 0.45 at the jitter bench's lock points (tt, ss_hot, ff_cold).
+Because the cancellation follows the tuning gain, a lock point of lower gain keeps less of it (F4 in
+doc/design_review.rst).
 
 ## Results
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
-the column says model; no block is laid out on this kit. Every figure comes from the last whole `.ci/run` on a clean clone (SIGNOFF OPEN, 51.9
-minutes, at wire_scale 2), named by bench and corner. The model figures come from the model bench, which measures the
+the column says model; no block is laid out on this kit. Every figure comes from the last whole `.ci/run`
+on a clean clone (commit 129c721, SIGNOFF OPEN, 26.8 minutes, at wire_scale 2), named by bench and corner. The model figures come from the model bench, which measures the
 transistor blocks at that corner, fits the real-number models and runs the control logic on them.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; band, code and tap from the control logic |
 | static phase error, ten settled reference cycles | 80 ps | 61.7 ps | 71.2 ps | 55.0 ps | the same settling runs, settled from cycles 111, 256 and 111 |
-| correction of the in-lock runs after ten cycles, lead less lag | negative | -69.4 ps | -66.2 ps | -69.6 ps | loop, whole transistor deck |
-| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -44.79 dBc | | loop, whole transistor deck at the lock point; -45.27 dBc from vctrl's ripple and Kvco |
+| correction of the in-lock runs after ten cycles, lead less lag | negative | -69.4 ps | -66.2 ps | -69.3 ps | loop, whole transistor deck |
+| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -44.87 dBc | | loop, whole transistor deck at the lock point; -45.24 dBc from vctrl's ripple and Kvco |
 | power locked at 5.0 GHz, ring and rest | 12 mW | 3.99 mW (3.67, 0.32) | | | loop, whole transistor deck, band 7 |
 | power locked at 2.5 GHz, share of that at 5.0 GHz | 65% | 45.7% (1.82 mW) | | | loop, whole transistor deck at N = 10 |
-| model against transistors, phase step | 20% | 9.17% | 8.79% | 4.64% | loop: settling deck 60 cycles (this figure) and whole deck 10 cycles (3.95, 5.28, 1.11%) against the model |
-| model against transistors, ratio step 19 to 20 | 20% | 6.15% | 4.77% | 2.01% | loop: settling deck 60 cycles (6.15, 3.87, 2.01%) and whole deck 10 cycles (0.78, 4.77, 1.87%) against the model |
+| model against transistors, phase step | 20% | 9.21% | 8.79% | 4.66% | loop: settling deck 60 cycles (this figure) and whole deck 10 cycles (3.95, 5.27, 1.12%) against the model |
+| model against transistors, ratio step 19 to 20 | 20% | 6.15% | 4.76% | 2.01% | loop: settling deck 60 cycles (6.15, 3.87, 2.01%) and whole deck 10 cycles (0.79, 4.76, 1.88%) against the model |
 | band coverage margin | 5% | 23.25% | 16.90% | 9.90% | vco, transistors |
 | band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.44 GHz/V | 5, -10.21 GHz/V | vco, transistors |
 | ring power at 5.0 GHz | | 3.67 mW | 2.52 mW | 4.55 mW | vco, transistors |
@@ -58,7 +60,7 @@ transistor blocks at that corner, fits the real-number models and runs the contr
 | detector slope at the lock point, share of Icp | 75 to 100% | 95.5% | 90.2% | 99.93% | pfd, transistors |
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.04 GHz) |
-| period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 9.58 ps | 10.45 ps | 7.34 ps | jitter, transistors; supply sensitivity 2.24, 2.32, 1.82 |
+| period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | jitter, transistors with the filter on vdd_osc; supply sensitivity 0.29, -0.44, 0.45 (ring alone 2.25, 2.21, 1.88) |
 | closed-loop bandwidth over every ratio | 6 to 15 MHz | 7.05 to 9.95 MHz | 7.85 to 12.22 MHz | 7.35 to 9.54 MHz | model |
 | least phase margin | 50 deg | 61.3 deg | 59.6 deg | 56.4 deg | model |
 | relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.66, 0.86 us | 0.90, 0.97 us | 0.66, 0.82 us | model (search 0.25 to 0.49 us of it) |
@@ -132,23 +134,24 @@ the calibration reads the pfd bench's detector decks, so each is simulated once 
 bench runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
 four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md); this
 cut the loop, model and pfd benches at tt from 117 to 48 CPU minutes. The last whole `.ci/run` on a clean
-clone, at wire_scale 2 and with the spur, power and step runs in the loop bench, took 51.9 minutes and
-370 CPU minutes (spec rows 47.8 minutes, faults 2.0), against 60 minutes aimed at and a 120-minute
-limit.
+clone (commit 129c721, at wire_scale 2) took 26.8 minutes and 191 CPU minutes (spec rows 24.6 minutes,
+faults 1.0), against 60 minutes aimed at and a 120-minute limit. The clean-clone run before it, at commit 7a11231,
+took 51.9 minutes and 370 CPU minutes for decks of the same length, so the machine's speed differed by
+about a factor of 2 between the two runs.
 
 Wall minutes of each job in that run, start to end, with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 34.3 | 35.7 | 40.5 | calibration shared with model; settling 9.8, 21.7, 17.1 (at 5 ps); step, power and spur runs 33.5, 28.5, 30.1 CPU minutes |
-| model | 7.1 | 7.8 | 10.9 | measured the blocks for both benches |
-| vco | 42.3 | 44.9 | 42.8 | under nice |
-| jitter | 46.8 | 47.8 | 46.8 | under nice |
-| divider | 41.6 | 41.2 | 42.0 | under nice |
-| pump | 16.0 | 16.7 | 17.0 | under nice; seed 1 3.9, 3.5, 3.3; crossing 16.7 and seed 1 there 3.5 |
-| pfd | 2.3 | 2.2 | 2.1 | decks shared with the calibration; crossing 2.7 |
-| filter | 14.2 | 14.8 | 15.5 | under nice |
-| logic | 1.7 | | | no corner |
+| loop | 18.8 | 18.7 | 20.6 | calibration shared with model; settling 5.5, 11.7, 9.7 (at 5 ps) |
+| model | 3.2 | 3.5 | 5.6 | measured the blocks for both benches |
+| vco | 21.9 | 23.3 | 22.2 | under nice |
+| jitter | 24.3 | 24.5 | 24.3 | under nice |
+| divider | 21.9 | 21.8 | 22.0 | under nice |
+| pump | 9.9 | 9.4 | 9.8 | under nice; seed 1 2.2, 2.0, 2.0; crossing 9.9 and seed 1 there 2.1 |
+| pfd | 1.0 | 1.1 | 1.0 | decks shared with the calibration; crossing 1.0 |
+| filter | 8.6 | 9.0 | 9.4 | under nice |
+| logic | 1.2 | | | no corner |
 
 ## Set-up
 
@@ -222,6 +225,7 @@ tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run of the r
 | `signoff run` on a clean clone (.ci/run) | every block as transistors at wire_scale 2, with the spur, power and step runs | SIGNOFF OPEN in 51.9 minutes; every row met but period jitter; spur -44.79 dBc, power 3.99 mW and 45.7%, step agreement within 9.2% |
 | jitter, every corner | filter capacitors on vdd_osc instead of ground, ring unchanged | 1.88, 2.70 and 2.17 ps at tt, ss_hot and ff_cold; supply sensitivity with the filter 0.29, -0.44 and 0.45, ring alone 2.25 at tt |
 | loop, tt | the same, with vdd_osc at vdd from the start of the whole deck | locked at 61.7 ps, correction -69.4 ps, power 3.99 mW and 45.7%, step agreement 9.21 and 6.15%, as before the change |
+| `signoff run` on a clean clone (.ci/run), commit 129c721 | every block as transistors at wire_scale 2, filter on vdd_osc | SIGNOFF OPEN in 26.8 minutes; every built row met, period jitter 1.88, 2.70 and 2.17 ps; spur -44.87 dBc, power 3.99 mW and 45.7%, step agreement within 9.3% |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

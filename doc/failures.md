@@ -191,7 +191,7 @@ decks outside the project, kept only as these notes.
   ground. vctrl then carries 0.97 of the ripple at tt, and the oscillator with its filter reads 0.29, -0.44
   and 0.45 (tt, ss_hot, ff_cold), giving 1.88, 2.70 and 2.17 ps. The ring is unchanged, so coverage and
   power per slice stay as they were, and the ring alone still reads 2.25 at tt. Run: jitter at each corner
-  on the work tree of commit a24f286.
+  on the work tree of commit a24f286, and the clean-clone run of .ci/run at 129c721.
 
 ## Divider
 
