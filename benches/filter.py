@@ -212,22 +212,16 @@ def release():
     return release_figures(columns)
 
 
-def column(columns, name):
-    if name not in columns:
-        raise measure.MeasureError(f"the run wrote no {name}")
-    return columns[name]
-
-
 def release_figures(columns):
     """Figures of the release run from its columns: each tap's vctrl, C1 and string taps."""
-    time = column(columns, "time")
+    time = measure.column(columns, "time")
     before = RELEASE - EDGE
     figures, errors, settles, offsets, counts, steps = {}, {}, {}, {}, {}, {}
     for tap in TAPS:
-        vctrl = column(columns, f"v({tap}_vctrl)")
-        voltage = value_at(time, column(columns, f"v(x{tap}_filter.t{tap})"), before)
-        hold = value_at(time, column(columns, f"v(x{tap}_filter.hold_t{tap})"), before)
-        settle = settle_time(time, column(columns, f"v(x{tap}_filter.c1top)"), hold, COUNT_START, before,
+        vctrl = measure.column(columns, f"v({tap}_vctrl)")
+        voltage = value_at(time, measure.column(columns, f"v(x{tap}_filter.t{tap})"), before)
+        hold = value_at(time, measure.column(columns, f"v(x{tap}_filter.hold_t{tap})"), before)
+        settle = settle_time(time, measure.column(columns, f"v(x{tap}_filter.c1top)"), hold, COUNT_START, before,
                              SETTLE_TOLERANCE)
         step = settle_time(time, vctrl, voltage, COUNT_START, before, SETTLE_TOLERANCE)
 
@@ -247,8 +241,8 @@ def release_figures(columns):
     figures["c1_settle_ns"] = worst(settles)[1] * 1e9
     figures["c1_settled"] = int(all(settles[tap] < COUNT for tap in TAPS))
     figures["c2_settle_ns"] = worst(steps)[1] * 1e9
-    window_low = value_at(time, column(columns, "v(window_low)"), before)
-    window_high = value_at(time, column(columns, "v(window_high)"), before)
+    window_low = value_at(time, measure.column(columns, "v(window_low)"), before)
+    window_high = value_at(time, measure.column(columns, "v(window_high)"), before)
     figures["tap_window_margin_mv"] = 1e3 * min(figures["tap_fast_v"] - window_low,
                                                 window_high - figures["tap_slow_v"])
     return figures
@@ -273,7 +267,8 @@ def leakage():
         for block in BLOCKS:
             body.append(f"Vm_{level}_{block} {level}_held {level}_{block} 0")
             probes.append(f"i(vm_{level}_{block})")
-        body += [f"X{level}_filter vdd vdd_osc 0 {level}_filter preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
+        body += [f"X{level}_filter vdd vdd_osc 0 {level}_filter preset_en preset_sel0 preset_sel1 hold_sel0 "
+                 "hold_sel1 filter",
                  *pump(level, f"{level}_pump"),
                  f".ic v(x{level}_filter.c1top)={value} v(x{level}_filter.zero)={value}", ""]
     columns = transient("leakage", "filter leakage: current into vctrl with preset_en low", body, LEAK_RUN,
@@ -284,11 +279,11 @@ def leakage():
 def leakage_figures(columns):
     """Each block's current into vctrl at each held level, nA, and the worst totals. The meter's current flows
     from the held node into the block, so the current into vctrl is its negative."""
-    time = column(columns, "time")
+    time = measure.column(columns, "time")
     figures, totals = {}, {}
     magnitudes = {block: {} for block in BLOCKS}
     for level in LEVELS:
-        currents = {block: -settled_mean(time, column(columns, f"i(vm_{level}_{block})"), LEAK_RUN, LEAK_SPAN,
+        currents = {block: -settled_mean(time, measure.column(columns, f"i(vm_{level}_{block})"), LEAK_RUN, LEAK_SPAN,
                                          LEAK_FLOOR, relative=0.01) for block in BLOCKS}
         for block, current in currents.items():
             figures[f"{block}_leakage_{level}_na"] = current * 1e9
@@ -312,7 +307,8 @@ def tap_voltages(folder):
         for net, level in {"preset_en": True, **bits("preset_sel", code, 2), **bits("hold_sel", code, 2)}.items():
             body += driver(f"{tap}_{net}", level)
         body += [f"X{tap}_filter vdd vdd_osc 0 {tap}_vctrl {tap}_preset_en {tap}_preset_sel0 {tap}_preset_sel1 "
-                 f"{tap}_hold_sel0 {tap}_hold_sel1 filter", f"Cw_{tap}_vctrl {tap}_vctrl 0 {{wire_ff*wire_scale*1f}}", ""]
+                 f"{tap}_hold_sel0 {tap}_hold_sel1 filter",
+                 f"Cw_{tap}_vctrl {tap}_vctrl 0 {{wire_ff*wire_scale*1f}}", ""]
     columns = transient("filter_taps", "filter taps: vctrl preset to each tap", body, stop,
                         [f"v({tap}_vctrl)" for tap in TAPS], max_step=200e-12, folder=folder)
     return {tap: settled_value(columns["time"], columns[f"v({tap}_vctrl)"], stop, 10e-9, 1e-4) for tap in TAPS}

@@ -135,14 +135,8 @@ def simulate(name, title, band, vctrl, ripple_mv, ripple_mhz, cycles, period):
 
 # FIGURES
 
-def column(wave, name):
-    if name not in wave:
-        raise measure.MeasureError(f"the run wrote no {name}")
-    return wave[name]
-
-
 def figures(wave, vdd, start, kvco):
-    time, load = column(wave, "time"), column(wave, "v(load)")
+    time, load = measure.column(wave, "time"), measure.column(wave, "v(load)")
     rises = measure.crossings(time, load, vdd / 2, "rise")
     falls = measure.crossings(time, load, vdd / 2, "fall")
     rises = rises[rises >= start]
@@ -168,9 +162,9 @@ def figures(wave, vdd, start, kvco):
 
     # The tap's own periods show what the buffer adds. The period against the rail at mid-cycle gives the
     # oscillator's supply sensitivity, (df/f)/(dV/V), with vctrl riding on the filter's capacitors.
-    tap_rises = measure.crossings(time, column(wave, "v(tap)"), vdd / 2, "rise")
+    tap_rises = measure.crossings(time, measure.column(wave, "v(tap)"), vdd / 2, "rise")
     tap_rises = tap_rises[tap_rises >= start][:MEASURE_CYCLES + 1]
-    rail = np.interp((rises[:-1] + rises[1:]) / 2, time, column(wave, "v(vdd_osc)"))
+    rail = np.interp((rises[:-1] + rises[1:]) / 2, time, measure.column(wave, "v(vdd_osc)"))
     if np.ptp(rail) <= 0:
         raise measure.MeasureError("the oscillator rail does not move, so the supply sensitivity is unknown")
     sensitivity = -np.polyfit(rail, periods, 1)[0] / float(np.mean(periods)) * vdd
@@ -178,7 +172,7 @@ def figures(wave, vdd, start, kvco):
     # RING ALONE
     # vctrl is averaged over each period, because the tuner kicks it at the ring's own rate. The share of
     # the rail that reaches vctrl, times the tuning gain, is taken back out to give the ring's own figure.
-    vctrl_wave = column(wave, "v(vctrl)")
+    vctrl_wave = measure.column(wave, "v(vctrl)")
     vctrl_means = np.array([measure.net_charge(time, vctrl_wave, begin, end) / (end - begin)
                             for begin, end in zip(rises[:-1], rises[1:])])
     follow = np.polyfit(rail, vctrl_means, 1)[0]

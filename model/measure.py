@@ -96,6 +96,13 @@ def read_wrdata(path):
     return columns
 
 
+def column(columns, name):
+    """One vector of a run's columns, failing when the run did not write it."""
+    if name not in columns:
+        raise MeasureError(f"the run wrote no {name}")
+    return columns[name]
+
+
 # EDGES
 
 def crossings(time, signal, level, edge):

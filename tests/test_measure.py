@@ -54,6 +54,13 @@ def test_read_wrdata_rejects(name):
 
 # CROSSINGS
 
+def test_column_picks_and_rejects():
+    columns = {"time": np.array([0.0, 1.0]), "v(out)": np.array([0.1, 0.2])}
+    assert measure.column(columns, "v(out)")[1] == 0.2
+    with pytest.raises(MeasureError, match="v\\(in\\)"):
+        measure.column(columns, "v(in)")
+
+
 def test_crossings_rise_and_fall_on_short_duty():
     time, signal = clock(400 * PS, 100 * PS, 3)
     rises = measure.crossings(time, signal, 0.5, "rise")
