@@ -291,8 +291,8 @@ stands in signoff/pending.
    * - F3
      - The real-number filter still returns its capacitors to ground while the oscillator model applies
        the ring's own supply sensitivity, so a supply move at lock shifts the model's frequency 5 to 8
-       times as far as the transistors' (the logic bench's 70 mV ramp lags 0.30 to 0.48 ns in the model,
-       0.04 to 0.09 ns by estimate on transistors).
+       times as far as the transistors'. By arithmetic, not simulation, the logic bench's 70 mV ramp leaves
+       a lag of 0.30 to 0.48 ns in the model against 0.04 to 0.09 ns on transistors.
      - minor
      - None yet. The model errs on the harsh side and its lock point is unchanged, so every case still
        holds, but the supply cases no longer show the product's own loop (model_supply_reference in
