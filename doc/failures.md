@@ -129,6 +129,13 @@ decks outside the project, kept only as these notes.
   in its first line, so nothing was shared; the key is now the cell blocks that a step simulates. The
   clean-clone `.ci/run` then took 68.5 minutes with the longer settling runs that the new settled rule
   needs; the rows are bound by their 492 CPU minutes. Run: landing CI, then `.ci/run` on a clean clone.
+- **The filter's new rail was missing or at 0 V in three decks.** Symptom: found by reading, once C1 and C2
+  returned to vdd_osc, before the loop bench ran. The ratio-step settling deck had no source on vdd_osc,
+  and the whole deck and the filter bench's decks start with uic, which put vdd_osc at 0 V at the start,
+  so the first step would have lifted vctrl by about 0.7 V. The filter bench at tt had run once so and
+  read the same figures, because its runs wait for C1 to settle. Fix: the source sits in the settling decks'
+  shared block list, and those uic decks set v(vdd_osc) to vdd in their .ic (F1 and F2 in
+  doc/design_review.rst). Run: loop and filter at tt on commit b5a730f, then the clean-clone runs.
 
 ## Oscillator
 
