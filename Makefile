@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt
 BENCHES := vco divider pump pfd filter jitter logic model loop
 
-.PHONY: all main test unit build logic rtl rtl-check reset signoff seeds sweeps vco-full divider-full params clean \
+.PHONY: all main test unit build logic bringup rtl rtl-check reset signoff seeds sweeps vco-full divider-full params clean \
 	study study-doc crossings crossings-doc plots tuning-plot lock-plot
 
 all: main
@@ -34,6 +34,11 @@ rtl-check: .venv/ready
 
 reset:
 	bash tb/reset_test.sh
+
+# C BRING-UP
+# The driver in sw/ runs the control logic around the models fitted at tt, as the bringup bench does.
+bringup: .venv/ready
+	SIGNOFF_DIR=build/bringup/run $(PYTHON) benches/bringup.py
 
 # MAIN JOB
 main: .venv/ready build
