@@ -197,12 +197,12 @@ tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run of the r
 | Folder | Content |
 |---|---|
 | spice/ | one block a file (vco, buffer, divider, pfd, pump, bias, filter), the top isslo.sp, and common.sp with the junction rule, the control window and wire_scale |
-| benches/ | the block benches, command benches driving short ngspice decks (vco, divider, pfd, pump, filter, jitter), and the full divider deck |
+| benches/ | the block benches, command benches driving short ngspice decks (vco, divider, pfd, pump, filter, jitter), the full divider deck, and the bring-up bench |
 | rdl/ | the register map and the register block's generator |
 | rtl/ | isslo_ctrl, one module a file |
 | model/ | the loop script (loop.py, benches model and loop), calibration and loop analysis, the transistor loop runs and their spur, power and step figures, the model's step responses, the oscillator measurement, the measurement code, the ngspice runner, and the study and plot scripts; rnm/ holds the real-number models |
-| tb/ | the Verilator logic bench, the open-loop model checks and the Icarus reset test |
-| sw/ | the generated C register header |
+| tb/ | the Verilator logic bench, the open-loop model checks, the Icarus reset test and the bring-up bench with its DPI link |
+| sw/ | the C driver and bring-up program ([doc/bringup.md](doc/bringup.md)) and the generated C register header |
 | signoff/ | isslo.toml, the locked isslo.limits.toml and the pending list |
 | tests/ | tests of the measurement code, the analysis and the loop's decisions; cases/ holds their inputs and the logic bench's parameter files, faults/ the planted faults |
 | doc/ | design review table, design failure notes, register table, run time of the transistor jobs, the supply-ripple study, the crossings and the plots |
