@@ -5,13 +5,23 @@ import time
 
 import numpy as np
 
-from model import oscillator, spice
+from model import measure, oscillator, spice
 
 BANDS = list(range(1, 9))
 WINDOW_POINTS = 9
 ONSET_POINTS = [0.0, 0.05, 0.10, 0.15, 0.20]   # band 8 below the window, tuner off at 0 V
 ONSET_DROP = 0.02                              # the tuner has set in once band 8 runs 2% below its 0 V speed
 LOW_HZ, HIGH_HZ = 2.5e9, 5.0e9
+
+# A coarser step reads the tuners' displacement current (about 2 mA peak to peak) as nA of false mean.
+LEAK_STEP = 0.5e-12
+LEAK_SETTLE_CYCLES = 6
+LEAK_CYCLES = 7                # in each of the two spans that must agree
+LEAK_FLOOR = 1e-9
+LEAK_STRETCH = 1.05            # the run's length over the periods it needs, at the target frequency
+REFERENCE_PERIOD = 4e-9
+# The lowest pump current, code 0 of the DAC: 17 of the 49 units that give the nominal 20 uA at tt.
+ICP_LOWEST = 20e-6 * 17 / 49
 
 
 def log(text):
@@ -36,6 +46,96 @@ def outside(rows, band):
     of the range."""
     _, frequencies = oscillator.band_curve(rows, band)
     return bool(np.all(frequencies < LOW_HZ) and np.all(np.diff(frequencies) < 0))
+
+
+# TUNER LEAKAGE
+# vctrl is held by a source at the lock point, and a meter reads the current into the oscillator's vctrl pin on
+# a running ring. Whole periods after the ring has settled cancel the tuners' displacement current, and the
+# mean of what remains is the gate leakage that the loop must make up.
+
+def leakage_deck(name, band, vctrl, frequency):
+    ports = " ".join(f"band_en{k}" for k in range(oscillator.SLICES))
+    stop = LEAK_STRETCH * (LEAK_SETTLE_CYCLES + 2 * LEAK_CYCLES + 1) / frequency
+    return "\n".join([
+        "* SUPPLIES AND CONTROLS",
+        "Vosc vdd_osc 0 {vdd}",
+        "Vdrv vdd 0 {vdd}",
+        f"Vctrl held 0 {vctrl:.6f}",
+        "Vmeter held vctrl 0",
+        *oscillator.band_controls(band),
+        "",
+        "* OSCILLATOR AND LOAD",
+        f"Xvco vdd_osc 0 vctrl {ports} tap vco",
+        oscillator.DEFAULT_LOAD,
+        ".ic v(xvco.n1)=0 v(xvco.n2)={vdd}",
+        f".options cshunt={oscillator.SHUNT_F:.0e}",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(tap) i(vmeter)",
+        f"tran {LEAK_STEP:.3g} {stop:.6g} 0 {LEAK_STEP:.3g}",
+        "rusage all",
+        f"wrdata {name}.txt v(tap) i(vmeter)",
+        ".endc",
+    ])
+
+
+def period_mean(times, current, edges, settle=LEAK_SETTLE_CYCLES, cycles=LEAK_CYCLES, floor=LEAK_FLOOR):
+    """Mean of the current over 2 x cycles whole periods from edge number settle on. The means of the two halves
+    must agree within floor, or the ring has not settled."""
+    edges = measure.edge_list(edges)
+    if len(edges) < settle + 2 * cycles + 1:
+        raise measure.MeasureError(f"{len(edges)} rising edges where {settle + 2 * cycles + 1} are needed")
+    start, middle, stop = edges[settle], edges[settle + cycles], edges[settle + 2 * cycles]
+    first = measure.net_charge(times, current, start, middle) / (middle - start)
+    second = measure.net_charge(times, current, middle, stop) / (stop - middle)
+    if abs(second - first) > floor:
+        raise measure.MeasureError(f"the mean current moves from {first * 1e9:.3f} to {second * 1e9:.3f} nA "
+                                   f"after {settle} periods")
+    return measure.net_charge(times, current, start, stop) / (stop - start)
+
+
+def tuner_current(path, vdd):
+    """Current that the tuners draw from vctrl (A) in the run written to path. The meter's current flows from
+    the held source into the pin, so it is the current drawn."""
+    columns = measure.read_wrdata(path)
+    times = measure.column(columns, "time")
+    edges = measure.crossings(times, measure.column(columns, "v(tap)"), vdd / 2, "rise")
+    return period_mean(times, measure.column(columns, "i(vmeter)"), edges)
+
+
+def leakage_figures(currents):
+    """Worst magnitude over the lock points {name: A} in nA, its sign, and the lock-point shift it gives at
+    the lowest pump current in ps."""
+    values = [currents[name] for name in sorted(currents)]
+    worst = measure.worst(values)
+    return {
+        "tuner_leakage_na": abs(worst) * 1e9,
+        "tuner_leakage_signed_na": worst * 1e9,
+        "tuner_leakage_shift_ps": abs(worst) / ICP_LOWEST * REFERENCE_PERIOD * 1e12,
+    }
+
+
+def tuner_leakage(points):
+    """Figures of leakage_figures for the lock points {name: (band, vctrl, frequency)}, one deck each."""
+    if not points:
+        raise oscillator.OscillatorError("no lock points")
+    started, used = time.monotonic(), cpu_minutes()
+    runs = [(f"leak_{name}", f"tuner leakage: band {band} at vctrl {vctrl:.4f} V, {frequency / 1e9:.2f} GHz",
+             leakage_deck(f"leak_{name}", band, vctrl, frequency)) for name, (band, vctrl, frequency) in points.items()]
+    for name in points:
+        (spice.work_folder() / f"leak_{name}.txt").unlink(missing_ok=True)
+    oscillator.run_decks(len(runs), runs)
+    vdd = spice.corner_value("vdd")
+    currents = {}
+    for name, (band, vctrl, frequency) in points.items():
+        currents[name] = tuner_current(spice.work_folder() / f"leak_{name}.txt", vdd)
+        log(f"tuner current at {name}: {currents[name] * 1e9:+.3f} nA drawn from vctrl, band {band} at "
+            f"{vctrl:.4f} V (leak_{name}.log)")
+    log(f"tuner leakage decks: {cpu_minutes() - used:.2f} CPU minutes, {(time.monotonic() - started) / 60:.2f} "
+        f"minutes of wall time")
+    return leakage_figures(currents)
 
 
 def cpu_minutes():
@@ -147,6 +247,13 @@ def main(full=False):
     voltages, _ = oscillator.band_curve(inside, band_5g)
     powers = [row["power"] for row in sorted(inside, key=lambda row: row["vctrl"]) if row["band"] == band_5g]
     print(f"power_5g_mw = {1e3 * np.interp(vctrl_5g, voltages, powers):.3f}")
+
+    # LEAKAGE
+    band_2g5, _ = oscillator.best_band(ranges, LOW_HZ)
+    points = {"5g": (band_5g, vctrl_5g, HIGH_HZ),
+              "2g5": (band_2g5, oscillator.vctrl_for(inside, band_2g5, LOW_HZ), LOW_HZ)}
+    for name, value in tuner_leakage(points).items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
