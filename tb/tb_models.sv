@@ -234,6 +234,16 @@ module tb_models;
                 (rnm_parameters::filter_c1 * v1 + rnm_parameters::filter_c2 * v0 + 10.0e-15) / total_c, 1.0e-6);
     release current_drive;
 
+    // SUPPLY STEP
+    v0 = vctrl;
+    v1 = hold_voltage;
+    vdd = rnm_parameters::vdd_nominal - 0.035;
+    #1000;
+    refresh();
+    expect_near("vctrl after a 35 mV supply drop, V", vctrl, v0 - 0.035, 1.0e-6);
+    expect_near("C1 after a 35 mV supply drop, V", hold_voltage, v1 - 0.035, 1.0e-6);
+    vdd = rnm_parameters::vdd_nominal;
+
     $display("model_failures = %0d", failures);
     $finish;
   end
