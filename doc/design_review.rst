@@ -289,15 +289,16 @@ stands in signoff/pending.
      - The whole deck and every filter bench deck put vdd_osc at vdd in their .ic.
      - tests/test_loop.py and tests/test_filter.py; the loop bench's free runs at every corner.
    * - F3
-     - The real-number filter still returns its capacitors to ground while the oscillator model applies
-       the ring's own supply sensitivity, so a supply move at lock shifts the model's frequency 5 to 8
-       times as far as the transistors'. By arithmetic, not simulation, the logic bench's 70 mV ramp leaves
+     - The real-number filter returned its capacitors to ground while the oscillator model applies
+       the ring's own supply sensitivity, so a supply move at lock shifted the model's frequency 5 to 8
+       times as far as the transistors'. By arithmetic, not simulation, the logic bench's 70 mV ramp left
        a lag of 0.30 to 0.48 ns in the model against 0.04 to 0.09 ns on transistors.
      - minor
-     - None yet. The model errs on the harsh side and its lock point is unchanged, so every case still
-       holds, but the supply cases no longer show the product's own loop (model_supply_reference in
-       signoff/pending).
-     - Logic bench cases supply_drift and supply_drop.
+     - The real-number filter returns C1 and C2 to its supply input, which the benches drive with the
+       ring's supply, so a supply step moves vctrl and C1 with it. The logic bench still reads 0 failures,
+       with supply_drift and supply_drop passing (logic bench on the models fitted at tt).
+     - Model check of a 35 mV supply drop on vctrl and C1 in tb/tb_models.sv; logic bench cases
+       supply_drift and supply_drop.
    * - F4
      - The cancellation depends on the tuning gain at the lock point. An in-band step can lock 5.0 GHz at
        a lower gain than the jitter bench's point (band 7 at ss_hot from N = 14, band 5 at tt from
