@@ -8,7 +8,7 @@ from scipy.optimize import brentq
 
 REFERENCE_HZ = 250e6
 RATIOS = range(10, 21)
-NOMINAL_CODE = 16
+NOMINAL_CODE = 32
 SLOPE_SPAN = 5e-12             # detector slope read over +-5 ps around the lock point
 
 
@@ -131,7 +131,7 @@ def kvco(params, band, vctrl):
 
 def analyse_ratio(params, pick, lock_phase, slope):
     """Loop figures of one ratio from the band and code that the logic picked. slope is the charge slope in A
-    at code 16; the pump scales it by its current at the picked code."""
+    at the nominal code; the pump scales it by its current at the picked code."""
     ratio, band, code = pick["ratio"], pick["band"], pick["icp_code"]
     if not 0 <= code < len(params["icp_code"]):
         raise AnalysisError(f"ratio {ratio}: icp_code {code} is outside the table")

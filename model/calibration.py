@@ -13,8 +13,9 @@ REFERENCE_HZ = 250e6
 LOW_HZ, HIGH_HZ = 2.5e9, 5.0e9
 BANDS = range(1, 9)
 OSC_POINTS = 9
-NOMINAL_CODE = 16
-CODES = 32
+NOMINAL_CODE = 32
+CODES = 64
+CODE_BITS = 6
 JOBS = 3                        # ngspice runs side by side, each of one deck at a time
 SUPPLY_STEP = 0.02              # ring supply moved by +-2% for its sensitivity
 FILTER_NOMINAL = (3.3e3, 30e-12, 1.9e-12)
@@ -159,10 +160,32 @@ def relative_sensitivity(low, high, step):
 
 
 # PUMP
-# The trim is a current DAC whose step varies by under 1% over the codes, so every fourth code is measured and
-# the codes between are interpolated: a deck of all 32 codes costs over three times as long.
+# The trim is a current DAC whose step varies by under 1% over the codes, so every eighth code is measured and
+# the codes between are interpolated: a deck of all 64 codes costs about seven times as long.
 
-MEASURED_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+MEASURED_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+
+
+def bias_code_ports(text):
+    """The pump code ports (icp_code0, icp_code1, ...) of the bias cell in a netlist, in port order."""
+    blocks = spice.subckt_blocks(text)
+    if "bias" not in blocks:
+        raise CalibrationError("the netlist holds no bias cell")
+    header = []
+    for line in blocks["bias"]:
+        if header and not line.startswith("+"):
+            break
+        header += line.lstrip("+").split()
+    return [port for port in header[2:] if port.lower().startswith("icp_code")]
+
+
+def check_bias_code(text):
+    """Fail unless the bias cell takes the whole pump code, icp_code0 to icp_code5."""
+    ports = bias_code_ports(text)
+    wanted = [f"icp_code{bit}" for bit in range(CODE_BITS)]
+    if [port.lower() for port in ports] != wanted:
+        raise CalibrationError(f"the bias cell takes the pump code as {' '.join(ports) or 'no ports'}, where the "
+                               f"logic drives {CODE_BITS} bits, {wanted[0]} to {wanted[-1]}")
 
 
 def pump_currents():
@@ -252,6 +275,7 @@ def measure_blocks():
     """Every block at this corner: (params, oscillator table, notes on how each block was measured)."""
     corner = spice.corner() or "unnamed"
     vdd = spice.corner_value("vdd")
+    check_bias_code(spice.environment_file("SIGNOFF_NETLIST").read_text())
     low, high = oscillator.window(name="control_window")
     log(f"corner {corner}, window {low:.3f} to {high:.3f} V")
     voltages = window_points(low, high)
@@ -330,7 +354,7 @@ def summarise(params, notes, path):
     band, vctrl, (low, high) = notes["supply"]
     log(f"ring supply sensitivity {params['osc_supply_sens']:.3f} (band {band} at {vctrl:.4f} V: "
         f"{low / 1e9:.4f} and {high / 1e9:.4f} GHz)")
-    log("pump current at codes 0, 16 and 31: " + ", ".join(f"{params['icp_code'][code] * 1e6:.2f}"
+    log(f"pump current at codes 0, {NOMINAL_CODE} and {CODES - 1}: " + ", ".join(f"{params['icp_code'][code] * 1e6:.2f}"
                                                            for code in (0, NOMINAL_CODE, CODES - 1)) + " uA")
     log("taps: " + ", ".join(f"{value:.4f}" for value in params["taps"]) + " V (fast, slow, close)")
     log("net charge per cycle, fC: " + ", ".join(f"{phase * 1e12:g} ps {charge * 1e15:.3f}" for phase, charge in

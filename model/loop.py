@@ -23,7 +23,7 @@ def analyse(result):
     icp_nominal = params["icp_code"][analysis.NOMINAL_CODE]
     show("pfd_lock_phase_ps", lock_phase * 1e12)
     show("pfd_slope_pct", -100 * slope / icp_nominal)
-    show("icp_code16_ua", icp_nominal * 1e6)
+    show(f"icp_code{analysis.NOMINAL_CODE}_ua", icp_nominal * 1e6)
     show("osc_supply_sens", params["osc_supply_sens"])
 
     # PUMP CURRENT AT THE CODES PICKED

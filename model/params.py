@@ -2,7 +2,7 @@ import math
 from pathlib import Path
 
 BANDS = 8
-CODES = 32
+CODES = 64
 OSC_POINTS = 9
 
 # Keys in file order, each with the count of values it takes (None: one or more).

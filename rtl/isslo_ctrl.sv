@@ -17,7 +17,7 @@ module isslo_ctrl (
   // LOOP
   output logic [7:0]  band_en,     // thermometer, band k enables band_en[k-1:0]
   output logic [4:0]  ratio,
-  output logic [4:0]  icp_code,
+  output logic [5:0]  icp_code,
   output logic        pump_en,
   output logic        preset_en,
   output logic [1:0]  preset_sel,
@@ -62,7 +62,7 @@ module isslo_ctrl (
   logic        enable;
   logic [4:0]  ratio_setting;
   logic        ratio_write;
-  logic [4:0]  nominal_code;
+  logic [5:0]  nominal_code;
   logic [4:0]  base;
   logic [4:0]  nominal_ratio;
   logic [15:0] nominal_gain;

@@ -8,12 +8,12 @@ module isslo_pump_trim (
   input  logic [7:0]  fast,            // band counts at the two end taps
   input  logic [7:0]  slow,
   input  logic        curve,           // 1: square law between the taps, 0: straight line
-  input  logic [4:0]  nominal_code,
+  input  logic [5:0]  nominal_code,
   input  logic [4:0]  base,            // DAC units on at code 0
   input  logic [4:0]  nominal_ratio,
   input  logic [15:0] nominal_gain,    // MHz/V
   input  logic [9:0]  span,            // mV between the end taps
-  output logic [4:0]  code,
+  output logic [5:0]  code,
   output logic        busy
 );
 
@@ -56,12 +56,12 @@ module isslo_pump_trim (
   logic [23:0] radicand;
   logic [23:0] root;
   logic [23:0] root_bit;
-  logic [10:0] code_ratio;
+  logic [11:0] code_ratio;
   logic [25:0] gain_span;
-  logic [40:0] remainder;
-  logic [40:0] divisor;
+  logic [43:0] remainder;
+  logic [43:0] divisor;
   logic [11:0] slope;
-  logic [5:0]  quotient;
+  logic [7:0]  quotient;
   logic [2:0]  step;
   logic        overflow;
 
@@ -91,8 +91,8 @@ module isslo_pump_trim (
 
   // DIVIDE STEP
   // Two quotient bits against the divisor shifted to them
-  logic [40:0] remainder_half;
-  logic [40:0] remainder_next;
+  logic [43:0] remainder_half;
+  logic [43:0] remainder_next;
   logic        high_bit;
   logic        low_bit;
 
@@ -105,7 +105,7 @@ module isslo_pump_trim (
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      code       <= 5'd16;
+      code       <= 6'd32;
       phase      <= PhaseIdle;
       radicand   <= '0;
       root       <= '0;
@@ -120,7 +120,7 @@ module isslo_pump_trim (
       overflow   <= 1'b0;
     end else if (start) begin
       // A start while busy begins again, so the code always follows the last request
-      code_ratio <= (11'(nominal_code) + 11'(base)) * 11'(ratio);
+      code_ratio <= (12'(nominal_code) + 12'(base)) * 12'(ratio);
       gain_span  <= nominal_gain * span;
       radicand   <= 24'(difference) * 24'(above) << 8;
       root       <= '0;
@@ -147,15 +147,15 @@ module isslo_pump_trim (
         end
 
         PhaseLoad: begin
-          divisor   <= 41'(nominal_ratio) * 41'(slope) * 41'(CountToMhzMv);
-          remainder <= 41'(code_ratio) * 41'(gain_span) << 3;
+          divisor   <= 44'(nominal_ratio) * 44'(slope) * 44'(CountToMhzMv);
+          remainder <= 44'(code_ratio) * 44'(gain_span) << 3;
           phase     <= PhaseAlign;
         end
 
         PhaseAlign: begin
           remainder <= remainder + (divisor >> 1);
-          divisor   <= divisor << 5;
-          overflow  <= remainder + (divisor >> 1) >= divisor << 6;
+          divisor   <= divisor << 7;
+          overflow  <= remainder + (divisor >> 1) >= divisor << 8;
           quotient  <= '0;
           step      <= 3'd0;
           phase     <= PhaseDivide;
@@ -164,17 +164,17 @@ module isslo_pump_trim (
         PhaseDivide: begin
           remainder <= remainder_next;
           divisor   <= divisor >> 2;
-          quotient  <= {quotient[3:0], high_bit, low_bit};
+          quotient  <= {quotient[5:0], high_bit, low_bit};
           step      <= step + 3'd1;
-          if (step == 3'd2) phase <= PhaseDone;
+          if (step == 3'd3) phase <= PhaseDone;
         end
 
-        // A code above 31, a flat band included, takes the top code. Below 0, or at 0 with no base
+        // A code above 63, a flat band included, takes the top code. Below 0, or at 0 with no base
         // current, it takes the lowest code that passes current.
         PhaseDone: begin
-          if (overflow || quotient > 6'(base) + 6'd31) code <= 5'd31;
-          else if (quotient > 6'(base)) code <= 5'(quotient - 6'(base));
-          else code <= base == 5'd0 ? 5'd1 : 5'd0;
+          if (overflow || quotient > 8'(base) + 8'd63) code <= 6'd63;
+          else if (quotient > 8'(base)) code <= 6'(quotient - 8'(base));
+          else code <= base == 5'd0 ? 6'd1 : 6'd0;
           phase <= PhaseIdle;
         end
 

@@ -23,7 +23,7 @@ module isslo_regs (
   input  logic        status_fail,
   input  logic [3:0]  status_state,
   input  logic [3:0]  status_band,
-  input  logic [4:0]  status_icp_code,
+  input  logic [5:0]  status_icp_code,
   input  logic [7:0]  status_count,
 
   // FAIL_CAUSE
@@ -38,7 +38,7 @@ module isslo_regs (
   input  logic [7:0]  counts_band8,
 
   // TRIM
-  output logic [4:0]  trim_code,
+  output logic [5:0]  trim_code,
   output logic [4:0]  trim_ratio,
   output logic [15:0] trim_gain,
 
@@ -101,7 +101,7 @@ module isslo_regs (
     if (!rst_n) begin
       ctrl_enable <= 1'd0;
       ctrl_ratio <= 5'd20;
-      trim_code <= 5'd16;
+      trim_code <= 6'd32;
       trim_ratio <= 5'd20;
       trim_gain <= 16'd12000;
       taps_span <= 10'd250;
@@ -119,7 +119,7 @@ module isslo_regs (
           ctrl_ratio <= pwdata[12:8];
         end
         AddressTrim: begin
-          trim_code <= pwdata[4:0];
+          trim_code <= pwdata[5:0];
           trim_ratio <= pwdata[12:8];
           trim_gain <= pwdata[31:16];
         end
@@ -158,7 +158,7 @@ module isslo_regs (
           prdata[1:1] = status_fail;
           prdata[7:4] = status_state;
           prdata[11:8] = status_band;
-          prdata[20:16] = status_icp_code;
+          prdata[21:16] = status_icp_code;
           prdata[31:24] = status_count;
         end
         AddressFailCause: begin
@@ -173,7 +173,7 @@ module isslo_regs (
           prdata[23:16] = counts_band8;
         end
         AddressTrim: begin
-          prdata[4:0] = trim_code;
+          prdata[5:0] = trim_code;
           prdata[12:8] = trim_ratio;
           prdata[31:16] = trim_gain;
         end

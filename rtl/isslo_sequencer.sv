@@ -8,7 +8,7 @@ module isslo_sequencer (
   input  logic        enable,
   input  logic [4:0]  ratio_setting,
   input  logic        ratio_write,
-  input  logic [4:0]  nominal_code,
+  input  logic [5:0]  nominal_code,
   input  logic [4:0]  base,
   input  logic [4:0]  nominal_ratio,
   input  logic [15:0] nominal_gain,
@@ -32,7 +32,7 @@ module isslo_sequencer (
   // LOOP
   output logic [3:0]  band,
   output logic [4:0]  ratio,
-  output logic [4:0]  icp_code,
+  output logic [5:0]  icp_code,
   output logic        pump_en,
   output logic        preset_en,
   output logic [1:0]  preset_sel,

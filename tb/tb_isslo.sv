@@ -46,7 +46,7 @@ module tb_isslo;
   logic        pslverr;
   logic [7:0]  band_en;
   logic [4:0]  ratio;
-  logic [4:0]  icp_code;
+  logic [5:0]  icp_code;
   logic        pump_en;
   logic        preset_en;
   logic [1:0]  preset_sel;
@@ -378,13 +378,13 @@ module tb_isslo;
     return 0.5 * (low + high);
   endfunction
 
-  // Loop gain against code 16 at 12 GHz/V and N = 20
+  // Loop gain against code 32 at 12 GHz/V and N = 20
   function automatic real loop_gain_ratio(int band, int code, int ratio_value, real voltage);
     real step = 2.0e-3;
     real kvco = (tap_frequency_at(band, voltage + step) - tap_frequency_at(band, voltage - step)) / (2.0 * step);
     if (kvco < 0.0) kvco = -kvco;
     return rnm_parameters::pump_current(code) * kvco / ratio_value
-           / (rnm_parameters::pump_current(16) * 12.0e9 / 20.0);
+           / (rnm_parameters::pump_current(rnm_parameters::NominalCode) * 12.0e9 / 20.0);
   endfunction
 
   function automatic real tap_frequency_at(int band, real voltage);
@@ -696,7 +696,7 @@ module tb_isslo;
     int  searches;
     real base;
     cold_start();
-    base = ReferencePeriod - lock_phase(16) * 1.0e12 - 100.0;
+    base = ReferencePeriod - lock_phase(rnm_parameters::NominalCode) * 1.0e12 - 100.0;
     divider_skew = base;
     write_ratio(20);
     expect_lock("lock", 10.0);
@@ -905,7 +905,7 @@ module tb_isslo;
     int         falls;
     int         searches;
     int         checks_failed;
-    logic [4:0] code;
+    logic [5:0] code;
     logic [1:0] tap;
     string      picks;
     realtime    reference_edge;

@@ -4,7 +4,7 @@ module tb_models;
 
   logic [7:0] band_en;
   logic [4:0] ratio;
-  logic [4:0] icp_code;
+  logic [5:0] icp_code;
   logic       clk_ref;
   logic       clk_div_drive;
   logic       pump_en;
@@ -113,7 +113,7 @@ module tb_models;
     failures = 0;
     band_en = '0;
     ratio = 5'd20;
-    icp_code = 5'd16;
+    icp_code = 6'd32;
     clk_ref = 1'b0;
     clk_div_drive = 1'b0;
     pump_en = 1'b1;
@@ -178,31 +178,31 @@ module tb_models;
 
     // DETECTOR AND PUMP
     one_cycle(100.0, charge);
-    expect_near("charge, reference leading by 100 ps, C", charge, rnm_parameters::detector_charge(16, 100.0e-12),
+    expect_near("charge, reference leading by 100 ps, C", charge, rnm_parameters::detector_charge(32, 100.0e-12),
                 1.0e-18);
     if (!(charge < 0.0)) begin
       failures++;
       $display("model check reference leading lowers vctrl FAIL");
     end
     one_cycle(-100.0, charge);
-    expect_near("charge, divider leading by 100 ps, C", charge, rnm_parameters::detector_charge(16, -100.0e-12),
+    expect_near("charge, divider leading by 100 ps, C", charge, rnm_parameters::detector_charge(32, -100.0e-12),
                 1.0e-18);
     if (!(charge > 0.0)) begin
       failures++;
       $display("model check divider leading raises vctrl FAIL");
     end
-    icp_code = 5'd8;
+    icp_code = 6'd16;
     one_cycle(1000.0, charge);
-    expect_near("charge off the table at code 8, C", charge,
-                rnm_parameters::pfd_charge[rnm_parameters::pfd_points - 1] * rnm_parameters::icp[8]
-                / rnm_parameters::icp[16]
-                - rnm_parameters::icp[8] * (1.0e-9 - rnm_parameters::pfd_phase[rnm_parameters::pfd_points - 1]),
+    expect_near("charge off the table at code 16, C", charge,
+                rnm_parameters::pfd_charge[rnm_parameters::pfd_points - 1] * rnm_parameters::icp[16]
+                / rnm_parameters::icp[32]
+                - rnm_parameters::icp[16] * (1.0e-9 - rnm_parameters::pfd_phase[rnm_parameters::pfd_points - 1]),
                 1.0e-18);
     pump_en = 1'b0;
     one_cycle(300.0, charge);
     expect_near("charge with the pump disabled, C", charge, 0.0, 1.0e-21);
     pump_en = 1'b1;
-    icp_code = 5'd16;
+    icp_code = 6'd32;
 
     // FILTER
     preset_sel = 2'd1;

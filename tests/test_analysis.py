@@ -133,14 +133,14 @@ def params_of(slope_ratio=1.0, kvco=KVCO):
     voltages = [0.25 + 0.03125 * k for k in range(9)]
     band8 = [8e9 + kvco * (v - 0.25) for v in voltages]
     phases, charges = ideal_table(40e-12, slope=-slope_ratio * ICP)
-    return {"osc_vctrl": voltages, "osc_band": {8: band8}, "icp_code": [ICP * code / 16 for code in range(32)],
+    return {"osc_vctrl": voltages, "osc_band": {8: band8}, "icp_code": [ICP * code / 32 for code in range(64)],
             "pfd_phase": phases, "pfd_charge": charges, "filter": tuple(NOMINAL.values()), "osc_supply_sens": 1.4}
 
 
 def test_nominal_ratio_from_the_table():
     params = params_of()
     phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 32}, phase, slope)
     assert row["vctrl"] == pytest.approx(0.5, abs=1e-6)
     assert row["kvco"] == pytest.approx(KVCO, rel=1e-6)
     assert row["bandwidth"] == pytest.approx(9.05e6, rel=0.01)
@@ -151,14 +151,14 @@ def test_detector_gain_comes_from_the_charge_slope():
     # A slope of 75% of Icp gives the same loop as Icp at 75% with an ideal detector.
     params = params_of(slope_ratio=0.75)
     phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 32}, phase, slope)
     assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(0.75)), rel=1e-6)
 
 
 def test_code_scales_the_detector_gain():
     params = params_of()
     phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 24}, phase, slope)
+    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 48}, phase, slope)
     assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(1.5)), rel=1e-6)
 
 
@@ -167,7 +167,7 @@ def test_positive_feedback_fails():
     params["osc_band"][8] = [4e9 + 12e9 * (v - 0.25) for v in params["osc_vctrl"]]
     phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
     with pytest.raises(analysis.AnalysisError, match="positive feedback"):
-        analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+        analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 32}, phase, slope)
 
 
 def test_worst_is_the_same_in_either_order():
@@ -285,7 +285,7 @@ def test_band_plan():
 
 def linear_bands():
     """A table of eight bands in proportion to slice count, and a sweep that keeps the band with the most
-    margin at every ratio, all at code 12."""
+    margin at every ratio, all at code 24."""
     voltages = [0.25 + 0.03125 * k for k in range(9)]
     table = [{"band": band, "vctrl": v, "frequency": band / 8 * (8e9 - 16e9 * (v - 0.25)), "measured": True}
              for band in range(1, 9) for v in voltages]
@@ -296,7 +296,7 @@ def linear_bands():
         ranges = {band: (min(f), max(f)) for band, f in params["osc_band"].items()}
         pick["band"] = max(ranges, key=lambda band: min(ratio * 250e6 - ranges[band][0],
                                                         ranges[band][1] - ratio * 250e6))
-        pick["icp_code"] = 12
+        pick["icp_code"] = 24
     return table, params, sweep
 
 
@@ -339,16 +339,16 @@ def test_loop_figures_use_the_current_measured_at_each_picked_code(monkeypatch, 
 def test_pump_codes_between_measured_ones_are_interpolated(monkeypatch):
     def icp_table(folder, codes):
         assert list(codes) == list(calibration.MEASURED_CODES)
-        return {code: 10.6e-6 + 0.6e-6 * code + (0.1e-6 if code == 4 else 0.0) for code in codes}
+        return {code: 10.6e-6 + 0.3e-6 * code + (0.1e-6 if code == 8 else 0.0) for code in codes}
 
     monkeypatch.setattr(calibration.pump_bench, "icp_table", icp_table)
     monkeypatch.setattr(calibration.spice, "work_folder", lambda: None)
     currents = calibration.pump_currents()
-    assert len(currents) == 32
-    assert currents[16] == pytest.approx(20.2e-6)
-    assert currents[4] == pytest.approx(13.1e-6)
-    assert currents[2] == pytest.approx(10.6e-6 + 1.2e-6 + 0.05e-6)
-    assert currents[30] == pytest.approx(10.6e-6 + 18e-6)
+    assert len(currents) == 64
+    assert currents[32] == pytest.approx(20.2e-6)
+    assert currents[8] == pytest.approx(13.1e-6)
+    assert currents[4] == pytest.approx(10.6e-6 + 1.2e-6 + 0.05e-6)
+    assert currents[60] == pytest.approx(10.6e-6 + 18e-6)
 
 
 # LOGIC BENCH RUN

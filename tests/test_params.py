@@ -17,7 +17,7 @@ def example():
         "osc_vctrl": voltages,
         "osc_band": {band: [band * (1e9 - 1.5e9 * (v - 0.25)) for v in voltages] for band in range(1, 9)},
         "osc_supply_sens": 2.25,
-        "icp_code": [1.25e-6 * code for code in range(32)],
+        "icp_code": [1.25e-6 * code for code in range(64)],
         "pfd_phase": [-50e-12, 0.0, 40e-12, 50e-12],
         "pfd_charge": [1.8e-15, 0.8e-15, 0.0, -0.2e-15],
         "filter": (3.3e3, 30e-12, 1.9e-12),

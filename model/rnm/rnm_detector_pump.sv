@@ -3,7 +3,7 @@
 module rnm_detector_pump (
   input  logic       clk_ref,
   input  logic       clk_div,
-  input  logic [4:0] icp_code,
+  input  logic [5:0] icp_code,
   input  logic       pump_en,
   input  logic       pd,
   output logic       up,

@@ -4,8 +4,8 @@ package rnm_parameters;
 
   localparam int Bands = 8;
   localparam int OscPoints = 9;
-  localparam int Codes = 32;
-  localparam int NominalCode = 16;
+  localparam int Codes = 64;
+  localparam int NominalCode = 32;
   localparam int MaxPhasePoints = 64;
 
   string corner;

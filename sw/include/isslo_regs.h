@@ -33,9 +33,9 @@ extern "C" {
 #define ISSLO_REGS__STATUS__BAND_bm 0xf00
 #define ISSLO_REGS__STATUS__BAND_bp 8
 #define ISSLO_REGS__STATUS__BAND_bw 4
-#define ISSLO_REGS__STATUS__ICP_CODE_bm 0x1f0000
+#define ISSLO_REGS__STATUS__ICP_CODE_bm 0x3f0000
 #define ISSLO_REGS__STATUS__ICP_CODE_bp 16
-#define ISSLO_REGS__STATUS__ICP_CODE_bw 5
+#define ISSLO_REGS__STATUS__ICP_CODE_bw 6
 #define ISSLO_REGS__STATUS__COUNT_bm 0xff000000
 #define ISSLO_REGS__STATUS__COUNT_bp 24
 #define ISSLO_REGS__STATUS__COUNT_bw 8
@@ -66,10 +66,10 @@ extern "C" {
 #define ISSLO_REGS__COUNTS__BAND8_bw 8
 
 // reg - isslo_regs::trim
-#define ISSLO_REGS__TRIM__CODE_bm 0x1f
+#define ISSLO_REGS__TRIM__CODE_bm 0x3f
 #define ISSLO_REGS__TRIM__CODE_bp 0
-#define ISSLO_REGS__TRIM__CODE_bw 5
-#define ISSLO_REGS__TRIM__CODE_reset 0x10
+#define ISSLO_REGS__TRIM__CODE_bw 6
+#define ISSLO_REGS__TRIM__CODE_reset 0x20
 #define ISSLO_REGS__TRIM__RATIO_bm 0x1f00
 #define ISSLO_REGS__TRIM__RATIO_bp 8
 #define ISSLO_REGS__TRIM__RATIO_bw 5

@@ -59,7 +59,7 @@ divider with the loop closed when the new target lies inside the band in use, an
 |  1  |   fail   |   r  |  —  |   Fail   |
 | 7:4 |   state  |   r  |  —  |   State  |
 | 11:8|   band   |   r  |  —  |   Band   |
-|20:16| icp_code |   r  |  —  | Pump code|
+|21:16| icp_code |   r  |  —  | Pump code|
 |31:24|   count  |   r  |  —  |Last count|
 
 #### lock field
@@ -81,7 +81,7 @@ Cleared by the next write to ctrl and by the restart after a lost reference.</p>
 
 #### icp_code field
 
-<p>Pump current code driven to the bias.</p>
+<p>Pump current code driven to the bias, 0 to 63.</p>
 
 #### count field
 
@@ -147,7 +147,7 @@ the divider at 8. One count is 125 MHz of oscillator frequency.</p>
 
 | Bits|Identifier|Access| Reset|     Name    |
 |-----|----------|------|------|-------------|
-| 4:0 |   code   |  rw  | 0x10 | Nominal code|
+| 5:0 |   code   |  rw  | 0x20 | Nominal code|
 | 12:8|   ratio  |  rw  | 0x14 |Nominal ratio|
 |31:16|   gain   |  rw  |0x2EE0| Nominal gain|
 
