@@ -715,6 +715,42 @@ module tb_isslo;
                 "lock lost while the divider edge crossed the reference edge");
   endtask
 
+  // One rising edge of the divider is hidden from the logic, as a glitch would swallow it, so one window
+  // counts 15. The loop itself does not see it.
+  task automatic hide_divider_edge();
+    @(negedge divider_out);
+    divider_stuck = 1'b1;
+    @(negedge divider_out);
+    divider_stuck = 1'b0;
+  endtask
+
+  // Two isolated one-edge slips, far enough apart for the first to be forgotten, keep lock. Two slips
+  // close together, with good windows between them, must end it and start a search.
+  task automatic case_slips(real apart_us, bit keep);
+    int falls;
+    int searches;
+    cold_start();
+    write_ratio(20);
+    expect_lock("lock_before", 10.0);
+    falls = lock_falls;
+    searches = presets;
+    hide_divider_edge();
+    #(apart_us * Microsecond);
+    hide_divider_edge();
+    repeat (40) @(posedge clk_ref);
+    $display("  two slips %0.1f us apart: lock %0s, search %0s", apart_us, lock_falls == falls ? "held" : "lost",
+             presets > searches ? "started" : "not started");
+    if (keep) begin
+      expect_true("lock_holds", lock_falls == falls && lock && presets == searches,
+                  "lock lost on two slips far apart");
+    end else begin
+      expect_true("lock_lost", lock_falls > falls && presets > searches,
+                  "lock held on two slips close together");
+      expect_lock("relock", 12.0);
+    end
+    expect_true("fail_clear", !fail, "fail set");
+  endtask
+
   // A step up, during which clk_en must stay low until lock, then the step back down.
   task automatic case_in_band_step();
     int band;
@@ -785,6 +821,8 @@ module tb_isslo;
       "reference_gap_10us": case_reference_gap(10.0 * Microsecond);
       "write_during_search": case_write_during_search();
       "divider_edge_sweep": case_divider_edge_sweep();
+      "slips_far_apart": case_slips(20.0, 1'b1);
+      "slips_close_together": case_slips(2.0, 1'b0);
       "in_band_step": case_in_band_step();
       "out_of_range_ratio": case_out_of_range_ratio();
       "power_down": case_power_down();
@@ -802,7 +840,8 @@ module tb_isslo;
                            "ratio_17", "ratio_18", "ratio_19", "ratio_20", "low_supply", "band8_top_4g97",
                            "band8_fast_end_4g7", "divider_stuck_low", "ss_hot_ratio_11", "ss_hot_ratio_20",
                            "supply_drift", "supply_drop_out_of_band", "reference_gap_one_cycle",
-                           "reference_gap_10us", "write_during_search", "divider_edge_sweep", "in_band_step",
+                           "reference_gap_10us", "write_during_search", "divider_edge_sweep", "slips_far_apart",
+                           "slips_close_together", "in_band_step",
                            "out_of_range_ratio", "power_down"};
 
   // SWEEP FOR THE MODEL BENCH
