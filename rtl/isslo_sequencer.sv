@@ -92,6 +92,7 @@ module isslo_sequencer (
   logic        pump_request;
   logic        clock_request;
   logic        lock_request;
+  logic        stepped;       // acquiring after an in-band step, with no search since
 
   // Band measured first (a) and its neighbour (b)
   logic [3:0] band_a;
@@ -204,6 +205,7 @@ module isslo_sequencer (
       hold_sel      <= TapFast;
       clock_request <= 1'b0;
       lock_request  <= 1'b0;
+      stepped       <= 1'b0;
       fail          <= 1'b0;
       cause_slow    <= 1'b0;
       cause_zero    <= 1'b0;
@@ -231,6 +233,7 @@ module isslo_sequencer (
 
         // Output stopped one cycle before the loop moves
         StateStop: begin
+          stepped <= 1'b0;
           if (!ratio_valid) begin
             fail          <= 1'b1;
             cause_range   <= 1'b1;
@@ -389,6 +392,13 @@ module isslo_sequencer (
             lock_request  <= 1'b1;
             clock_request <= 1'b1;
             state         <= StateLocked;
+          end else if (fail_timer >= timeout && stepped) begin
+            // The counts of the band in use can be stale after a supply or temperature drift, so an
+            // in-band step that does not lock searches again rather than failing.
+            pump_request  <= 1'b0;
+            clock_request <= 1'b0;
+            lock_request  <= 1'b0;
+            state         <= StateStop;
           end else if (fail_timer >= timeout) begin
             fail          <= 1'b1;
             cause_timeout <= 1'b1;
@@ -450,6 +460,7 @@ module isslo_sequencer (
           lock_request <= 1'b0;
           fail_timer   <= '0;
           step_pending <= 1'b1;
+          stepped      <= 1'b1;
           state        <= StateAcquire;
           if (ratio_setting > ratio) clock_request <= 1'b0;
         end else begin

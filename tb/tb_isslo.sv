@@ -254,7 +254,12 @@ module tb_isslo;
     target_ratio = 20;
   end
 
+  int      fail_rises;
+
+  initial fail_rises = 0;
+
   always @(posedge lock) lock_time = $realtime;
+  always @(posedge fail) fail_rises++;
   always @(negedge lock) lock_falls++;
   always @(posedge preset_en) presets++;
   always @(negedge preset_en) begin
@@ -751,6 +756,36 @@ module tb_isslo;
     expect_true("fail_clear", !fail, "fail set");
   endtask
 
+  // Lock at 0.735 V, then the supply falls to 0.665 V over 2 us, which leaves the counts of the band in use
+  // stale. The new target still lies inside them, so the logic steps in band first. When the band no longer
+  // reaches the target, that acquisition must give way to a search, and fail must stay clear. A loop railed
+  // within the lock detector's 1.6% of the target can show lock for a while before its slips end it, so
+  // lock is judged 8 us after the write, past the acquisition's bound and the search.
+  task automatic case_stale_counts(int from, int to);
+    int  band;
+    int  searches;
+    int  fails;
+    cold_start(0.735);
+    write_ratio(from);
+    expect_lock("lock_before", 10.0);
+    band = $countones(band_en);
+    for (int k = 1; k <= 200; k++) begin
+      vdd = 0.735 + (0.665 - 0.735) * k / 200.0;
+      #(10000.0);
+    end
+    #(Microsecond);
+    searches = presets;
+    fails = fail_rises;
+    write_ratio(to);
+    #(8.0 * Microsecond);
+    expect_lock("lock", 4.0);
+    $display("  %0s table, ratio %0d to %0d at 0.665 V: band %0d to %0d, %0s, fail %0s", rnm_parameters::corner,
+             from, to, band, $countones(band_en), presets > searches ? "searched" : "no search",
+             fail_rises > fails ? "set" : "clear");
+    expect_true("fail_clear", fail_rises == fails && !fail, "fail set on a part that locks");
+    expect_band_holds_target("band_holds_target");
+  endtask
+
   // A step up, during which clk_en must stay low until lock, then the step back down.
   task automatic case_in_band_step();
     int band;
@@ -824,6 +859,8 @@ module tb_isslo;
       "slips_far_apart": case_slips(20.0, 1'b1);
       "slips_close_together": case_slips(2.0, 1'b0);
       "in_band_step": case_in_band_step();
+      "stale_counts_15_to_20": case_stale_counts(15, 20);
+      "stale_counts_12_to_16": case_stale_counts(12, 16);
       "out_of_range_ratio": case_out_of_range_ratio();
       "power_down": case_power_down();
       default: $fatal(1, "error unknown case %s", name);
@@ -841,7 +878,8 @@ module tb_isslo;
                            "band8_fast_end_4g7", "divider_stuck_low", "ss_hot_ratio_11", "ss_hot_ratio_20",
                            "supply_drift", "supply_drop_out_of_band", "reference_gap_one_cycle",
                            "reference_gap_10us", "write_during_search", "divider_edge_sweep", "slips_far_apart",
-                           "slips_close_together", "in_band_step",
+                           "slips_close_together", "in_band_step", "stale_counts_15_to_20",
+                           "stale_counts_12_to_16",
                            "out_of_range_ratio", "power_down"};
 
   // SWEEP FOR THE MODEL BENCH

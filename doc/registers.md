@@ -112,7 +112,8 @@ Cleared by the next write to ctrl and by the restart after a lost reference.</p>
 
 #### timeout field
 
-<p>No lock within the lock timeout after the pump was enabled.</p>
+<p>No lock within the lock timeout after a search. An in-band step that does not lock
+within it starts a search instead.</p>
 
 #### range field
 
