@@ -68,7 +68,6 @@ module isslo_ctrl (
   logic [15:0] nominal_gain;
   logic [9:0]  span;
   logic [7:0]  close_position;
-  logic        curve;
   logic [7:0]  slow_fraction;
   logic [3:0]  settle;
   logic [4:0]  hold;
@@ -82,6 +81,7 @@ module isslo_ctrl (
   logic        cause_range;
   logic [7:0]  kept_fast;
   logic [7:0]  kept_slow;
+  logic [7:0]  kept_close;
   logic [7:0]  band8_count;
 
   isslo_regs u_regs (
@@ -111,11 +111,11 @@ module isslo_ctrl (
     .counts_fast        (kept_fast),
     .counts_slow        (kept_slow),
     .counts_band8       (band8_count),
+    .counts_close       (kept_close),
     .trim_code          (nominal_code),
     .trim_ratio         (nominal_ratio),
     .trim_gain          (nominal_gain),
     .taps_span          (span),
-    .taps_curve         (curve),
     .taps_close         (close_position),
     .taps_slow_fraction (slow_fraction),
     .timing_settle      (settle),
@@ -197,7 +197,6 @@ module isslo_ctrl (
     .nominal_gain  (nominal_gain),
     .span          (span),
     .close_position(close_position),
-    .curve         (curve),
     .slow_fraction (slow_fraction),
     .settle        (settle),
     .hold          (hold),
@@ -227,6 +226,7 @@ module isslo_ctrl (
     .cause_range   (cause_range),
     .kept_fast     (kept_fast),
     .kept_slow     (kept_slow),
+    .kept_close    (kept_close),
     .band8_count   (band8_count)
   );
 

@@ -36,6 +36,7 @@ module isslo_regs (
   input  logic [7:0]  counts_fast,
   input  logic [7:0]  counts_slow,
   input  logic [7:0]  counts_band8,
+  input  logic [7:0]  counts_close,
 
   // TRIM
   output logic [5:0]  trim_code,
@@ -44,7 +45,6 @@ module isslo_regs (
 
   // TAPS
   output logic [9:0]  taps_span,
-  output logic        taps_curve,
   output logic [7:0]  taps_close,
   output logic [7:0]  taps_slow_fraction,
 
@@ -105,7 +105,6 @@ module isslo_regs (
       trim_ratio <= 5'd20;
       trim_gain <= 16'd12000;
       taps_span <= 10'd250;
-      taps_curve <= 1'd1;
       taps_close <= 8'd128;
       taps_slow_fraction <= 8'd150;
       timing_settle <= 4'd2;
@@ -125,7 +124,6 @@ module isslo_regs (
         end
         AddressTaps: begin
           taps_span <= pwdata[9:0];
-          taps_curve <= pwdata[12:12];
           taps_close <= pwdata[23:16];
           taps_slow_fraction <= pwdata[31:24];
         end
@@ -171,6 +169,7 @@ module isslo_regs (
           prdata[7:0] = counts_fast;
           prdata[15:8] = counts_slow;
           prdata[23:16] = counts_band8;
+          prdata[31:24] = counts_close;
         end
         AddressTrim: begin
           prdata[5:0] = trim_code;
@@ -179,7 +178,6 @@ module isslo_regs (
         end
         AddressTaps: begin
           prdata[9:0] = taps_span;
-          prdata[12:12] = taps_curve;
           prdata[23:16] = taps_close;
           prdata[31:24] = taps_slow_fraction;
         end

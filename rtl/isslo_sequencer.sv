@@ -14,7 +14,6 @@ module isslo_sequencer (
   input  logic [15:0] nominal_gain,
   input  logic [9:0]  span,
   input  logic [7:0]  close_position,
-  input  logic        curve,
   input  logic [7:0]  slow_fraction,
   input  logic [3:0]  settle,
   input  logic [4:0]  hold,
@@ -50,6 +49,7 @@ module isslo_sequencer (
   output logic        cause_range,
   output logic [7:0]  kept_fast,
   output logic [7:0]  kept_slow,
+  output logic [7:0]  kept_close,
   output logic [7:0]  band8_count
 );
 
@@ -69,11 +69,13 @@ module isslo_sequencer (
     StepFast,
     StepSlow,
     StepOtherFast,
-    StepOtherSlow
+    StepOtherSlow,
+    StepClose
   } step_t;
 
-  localparam logic [1:0] TapFast = 2'd0;
-  localparam logic [1:0] TapSlow = 2'd1;
+  localparam logic [1:0] TapFast  = 2'd0;
+  localparam logic [1:0] TapSlow  = 2'd1;
+  localparam logic [1:0] TapClose = 2'd2;
 
   // A window opens half a cycle into the count state on samples two cycles old, so with a wait of
   // settle + 1 it starts settle + 0.5 cycles after the step.
@@ -108,7 +110,14 @@ module isslo_sequencer (
 
   assign target      = {ratio_setting, 1'b0};
   assign ratio_valid = ratio_setting >= 5'd10 && ratio_setting <= 5'd20;
-  assign in_band     = ratio_valid && 8'(target) > kept_slow && 8'(target) < kept_fast;
+  // The parabola through the three counts holds the gain best away from the ends of the counted range, so
+  // a step in band needs the target an eighth of that range inside either end count.
+  logic [7:0] kept_range;
+
+  assign kept_range = kept_fast - kept_slow;
+  assign in_band    = ratio_valid && kept_fast > kept_slow && 8'(target) > kept_slow && 8'(target) < kept_fast
+                      && 11'({8'(target) - kept_slow, 3'd0}) > 11'(kept_range)
+                      && 11'({kept_fast - 8'(target), 3'd0}) > 11'(kept_range);
 
   // BAND SEARCH
   logic [7:0] slow_now;
@@ -138,22 +147,42 @@ module isslo_sequencer (
 
   // CLOSING TAP
   // C1 is charged during the last count, before that count is known, so the tap it is charged to is
-  // estimated from the fast-end count and the expected tuning ratio. Closing waits for the hold time only
-  // when the final choice differs.
-  logic [7:0] estimate_fast;
-  logic [7:0] estimate_slow;
-  logic [1:0] estimate_tap;
-  logic [1:0] closing_tap;
+  // estimated from the counts already taken. A slow-end count not yet taken follows from the expected
+  // tuning ratio, and the closing-tap count from a square law, f = slow + (fast - slow)(1 - x)^2. Closing
+  // waits for the hold time only when the final choice differs.
+  logic [7:0]  estimate_fast;
+  logic [7:0]  estimate_slow;
+  logic [7:0]  estimate_middle;
+  logic [15:0] estimate_share;
+  logic [1:0]  estimate_tap;
+  logic [1:0]  closing_tap;
 
-  assign estimate_fast = step == StepSlow ? band8_count : window_count;
-  assign estimate_slow = 8'(16'(estimate_fast * slow_fraction) >> 8);
+  always_comb begin
+    estimate_fast = window_count;
+    estimate_slow = 8'(16'(window_count * slow_fraction) >> 8);
+    if (step == StepSlow && (step_up || step_down)) begin
+      estimate_fast = band8_count;
+      estimate_slow = 8'(16'(band8_count * slow_fraction) >> 8);
+    end else if (step == StepSlow) begin
+      estimate_fast = fast_a;
+      estimate_slow = window_count;
+    end else if (step == StepOtherSlow) begin
+      estimate_fast = other_better ? fast_b : fast_a;
+      estimate_slow = other_better ? window_count : slow_a;
+    end
+  end
+
+  assign estimate_share  = (16'd256 - 16'(close_position)) * (16'd256 - 16'(close_position));
+  assign estimate_middle = estimate_fast > estimate_slow
+                           ? estimate_slow + 8'(24'(estimate_fast - estimate_slow) * 24'(estimate_share) >> 16)
+                           : estimate_slow;
 
   isslo_tap_select u_estimate_tap (
     .target(target),
     .fast  (estimate_fast),
     .slow  (estimate_slow),
+    .middle(estimate_middle),
     .close (close_position),
-    .curve (curve),
     .tap   (estimate_tap)
   );
 
@@ -161,8 +190,8 @@ module isslo_sequencer (
     .target(target),
     .fast  (kept_fast),
     .slow  (kept_slow),
+    .middle(kept_close),
     .close (close_position),
-    .curve (curve),
     .tap   (closing_tap)
   );
 
@@ -175,7 +204,8 @@ module isslo_sequencer (
     .target       (target),
     .fast         (kept_fast),
     .slow         (kept_slow),
-    .curve        (curve),
+    .middle       (kept_close),
+    .close        (close_position),
     .nominal_code (nominal_code),
     .base         (base),
     .nominal_ratio(nominal_ratio),
@@ -219,6 +249,7 @@ module isslo_sequencer (
       slow_b        <= '0;
       kept_fast     <= '0;
       kept_slow     <= '0;
+      kept_close    <= '0;
       band8_count   <= '0;
     end else begin
       // The ratio register takes the new value on the edge that ends the write, so it is read one cycle on.
@@ -334,10 +365,11 @@ module isslo_sequencer (
                       step <= StepOtherFast;
                     end
                   end else begin
-                    kept_fast     <= fast_a;
-                    kept_slow     <= window_count;
-                    closing_first <= 1'b1;
-                    state         <= StateClose;
+                    kept_fast  <= fast_a;
+                    kept_slow  <= window_count;
+                    preset_sel <= TapClose;
+                    hold_sel   <= estimate_tap;
+                    step       <= StepClose;
                   end
                 end
 
@@ -348,7 +380,7 @@ module isslo_sequencer (
                   step       <= StepOtherSlow;
                 end
 
-                default: begin
+                StepOtherSlow: begin
                   slow_b <= window_count;
                   if (other_better) begin
                     kept_fast <= fast_b;
@@ -358,6 +390,13 @@ module isslo_sequencer (
                     kept_fast <= fast_a;
                     kept_slow <= slow_a;
                   end
+                  preset_sel <= TapClose;
+                  hold_sel   <= estimate_tap;
+                  step       <= StepClose;
+                end
+
+                default: begin
+                  kept_close    <= window_count;
                   closing_first <= 1'b1;
                   state         <= StateClose;
                 end

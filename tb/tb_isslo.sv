@@ -777,10 +777,13 @@ module tb_isslo;
     searches = presets;
     fails = fail_rises;
     write_ratio(to);
-    #(8.0 * Microsecond);
+    #(Microsecond);
+    expect_true("stepped_in_band", presets == searches && $countones(band_en) == band,
+                "the write searched at once, so the stale counts were not tried");
+    #(7.0 * Microsecond);
     expect_lock("lock", 4.0);
     $display("  %0s table, ratio %0d to %0d at 0.665 V: band %0d to %0d, %0s, fail %0s", rnm_parameters::corner,
-             from, to, band, $countones(band_en), presets > searches ? "searched" : "no search",
+             from, to, band, $countones(band_en), presets > searches ? "searched after the step in band" : "no search",
              fail_rises > fails ? "set" : "clear");
     expect_true("fail_clear", fail_rises == fails && !fail, "fail set on a part that locks");
     expect_band_holds_target("band_holds_target");

@@ -64,6 +64,9 @@ extern "C" {
 #define ISSLO_REGS__COUNTS__BAND8_bm 0xff0000
 #define ISSLO_REGS__COUNTS__BAND8_bp 16
 #define ISSLO_REGS__COUNTS__BAND8_bw 8
+#define ISSLO_REGS__COUNTS__CLOSE_bm 0xff000000
+#define ISSLO_REGS__COUNTS__CLOSE_bp 24
+#define ISSLO_REGS__COUNTS__CLOSE_bw 8
 
 // reg - isslo_regs::trim
 #define ISSLO_REGS__TRIM__CODE_bm 0x3f
@@ -84,10 +87,6 @@ extern "C" {
 #define ISSLO_REGS__TAPS__SPAN_bp 0
 #define ISSLO_REGS__TAPS__SPAN_bw 10
 #define ISSLO_REGS__TAPS__SPAN_reset 0xfa
-#define ISSLO_REGS__TAPS__CURVE_bm 0x1000
-#define ISSLO_REGS__TAPS__CURVE_bp 12
-#define ISSLO_REGS__TAPS__CURVE_bw 1
-#define ISSLO_REGS__TAPS__CURVE_reset 0x1
 #define ISSLO_REGS__TAPS__CLOSE_bm 0xff0000
 #define ISSLO_REGS__TAPS__CLOSE_bp 16
 #define ISSLO_REGS__TAPS__CLOSE_bw 8

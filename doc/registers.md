@@ -125,14 +125,16 @@ within it starts a search instead.</p>
 - Base Offset: 0xC
 - Size: 0x4
 
-<p>Counts of the band in use at its two end taps, in divider edges over 16 reference cycles with
-the divider at 8. One count is 125 MHz of oscillator frequency.</p>
+<p>Counts of the band in use at its three taps, in divider edges over 16 reference cycles with
+the divider at 8. One count is 125 MHz of oscillator frequency. The parabola through the
+three sets the gain and the closing tap.</p>
 
-| Bits|Identifier|Access|Reset|  Name  |
-|-----|----------|------|-----|--------|
-| 7:0 |   fast   |   r  |  —  |Fast end|
-| 15:8|   slow   |   r  |  —  |Slow end|
-|23:16|   band8  |   r  |  —  | Band 8 |
+| Bits|Identifier|Access|Reset|    Name   |
+|-----|----------|------|-----|-----------|
+| 7:0 |   fast   |   r  |  —  |  Fast end |
+| 15:8|   slow   |   r  |  —  |  Slow end |
+|23:16|   band8  |   r  |  —  |   Band 8  |
+|31:24|   close  |   r  |  —  |Closing tap|
 
 #### band8 field
 
@@ -165,7 +167,6 @@ the divider at 8. One count is 125 MHz of oscillator frequency.</p>
 | Bits|  Identifier |Access|Reset|     Name    |
 |-----|-------------|------|-----|-------------|
 | 9:0 |     span    |  rw  | 0xFA|     Span    |
-|  12 |    curve    |  rw  | 0x1 |    Curve    |
 |23:16|    close    |  rw  | 0x80| Closing tap |
 |31:24|slow_fraction|  rw  | 0x96|Slow fraction|
 
@@ -173,20 +174,15 @@ the divider at 8. One count is 125 MHz of oscillator frequency.</p>
 
 <p>Slow-end tap minus fast-end tap, mV.</p>
 
-#### curve field
-
-<p>Shape of the tuning curve between the end taps, used for the gain and the closing tap. 1
-takes a square law, f = f_slow + (f_fast - f_slow)(1 - x)^2 with x the position from the
-fast-end tap, and 0 a straight line.</p>
-
 #### close field
 
-<p>Position of the closing tap from the fast end to the slow end, in 1/256 of the span.</p>
+<p>Position of the closing tap from the fast end to the slow end, in 1/256 of the span, 1 to
+255.</p>
 
 #### slow_fraction field
 
 <p>Expected slow-end count as a share of the fast-end count, in 1/256. It predicts the band
-from the band 8 count, and the closing tap while the slow end is counted.</p>
+from the band 8 count, and the tap that C1 is charged to while the slow end is counted.</p>
 
 ### timing register
 
