@@ -921,6 +921,44 @@ module tb_isslo;
              (release_time - write_time) / Microsecond, vctrl);
   endtask
 
+  // From a cold-start lock at one ratio, a write of another. A step that the logic takes in band prints the
+  // state it settles in, and one that searches prints only that it searched, since its state is that of a
+  // cold start at the new ratio.
+  task automatic sweep_step(int from, int to);
+    bit locked;
+    bit settled;
+    int searches;
+    cold_start();
+    write_ratio(from);
+    wait_lock_or_fail(10.0, locked);
+    if (locked) wait_settled(10.0, settled);
+    if (!locked || !settled) begin
+      sweep_errors++;
+      $display("error step from=%0d to=%0d: no settled lock at ratio %0d before the step", from, to, from);
+      return;
+    end
+    searches = presets;
+    write_ratio(to);
+    repeat (8) @(posedge clk_ref);
+    if (presets > searches) begin
+      $display("step from=%0d to=%0d searched=1", from, to);
+      return;
+    end
+    wait_lock_or_fail(10.0, locked);
+    if (locked) wait_settled(10.0, settled);
+    if (!locked || !settled) begin
+      sweep_errors++;
+      $display("error step from=%0d to=%0d fail=%0d: no settled lock within 10 us", from, to, fail);
+      return;
+    end
+    if (presets > searches) begin
+      $display("step from=%0d to=%0d searched=1", from, to);
+      return;
+    end
+    $display("step from=%0d to=%0d band=%0d icp_code=%0d tap=%0d fail=%0d lock_us=%0.3f vctrl=%0.4f", from, to,
+             $countones(band_en), icp_code, released_tap, fail, (lock_time - write_time) / Microsecond, vctrl);
+  endtask
+
   task automatic sweep_relock(string direction, int from, int to);
     bit locked;
     bit settled;
@@ -1106,6 +1144,8 @@ module tb_isslo;
       step_response(name.substr(0, name.len() - 6), step_cycles, wanted_band, wanted_code, wanted_tap);
     end else if (name == "sweep") begin
       foreach (sweep_ratios[k]) sweep_ratio(sweep_ratios[k]);
+      foreach (sweep_ratios[k])
+        foreach (sweep_ratios[j]) if (j != k) sweep_step(sweep_ratios[k], sweep_ratios[j]);
       sweep_relock("up", 10, 20);
       sweep_relock("down", 20, 10);
       if (sweep_errors > 0) $fatal(1, "error %0d sweep lines could not be produced", sweep_errors);
