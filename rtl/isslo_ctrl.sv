@@ -67,7 +67,6 @@ module isslo_ctrl (
   logic [4:0]  nominal_ratio;
   logic [15:0] nominal_gain;
   logic [9:0]  span;
-  logic [7:0]  close_position;
   logic [7:0]  slow_fraction;
   logic [3:0]  settle;
   logic [4:0]  hold;
@@ -116,7 +115,6 @@ module isslo_ctrl (
     .trim_ratio         (nominal_ratio),
     .trim_gain          (nominal_gain),
     .taps_span          (span),
-    .taps_close         (close_position),
     .taps_slow_fraction (slow_fraction),
     .timing_settle      (settle),
     .timing_hold        (hold),
@@ -196,7 +194,6 @@ module isslo_ctrl (
     .nominal_ratio (nominal_ratio),
     .nominal_gain  (nominal_gain),
     .span          (span),
-    .close_position(close_position),
     .slow_fraction (slow_fraction),
     .settle        (settle),
     .hold          (hold),

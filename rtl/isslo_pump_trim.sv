@@ -8,7 +8,6 @@ module isslo_pump_trim (
   input  logic [7:0]  fast,            // band counts at the fast-end, slow-end and closing taps
   input  logic [7:0]  slow,
   input  logic [7:0]  middle,
-  input  logic [7:0]  close,           // closing tap position from the fast end, 1/256 of the span
   input  logic [5:0]  nominal_code,
   input  logic [4:0]  base,            // DAC units on at code 0
   input  logic [4:0]  nominal_ratio,
@@ -18,25 +17,19 @@ module isslo_pump_trim (
   output logic        busy
 );
 
-  // With x the position from the fast-end tap and c = close / 256 that of the closing tap, the parabola
-  // through the three counts, f(x) = fast + b x + a x^2, has the slope sqrt(b^2 - 4 a (fast - target)) at
-  // the target. With P = 256 - close, D = fast - slow and q = c (1 - c),
-  //   A = 256 (fast - middle) - close D = 256 a q
-  //   B = close P D + 256 A             = -65536 b q
-  //   R = B^2 - 1024 close P A (fast - target)
-  // and the slope is sqrt(R) / (close P) counts per span. One count is 125 MHz and the pump current follows
-  // code + base, so
-  //   code = (nominal_code + base) ratio nominal_gain span close P / (nominal_ratio x 125000 x sqrt(R)) - base.
-  // A parabola that turns over before the target (R not positive) takes the straight line, sqrt(R) = D close P.
-  localparam int unsigned CountToMhzMv = 125000;
+  // The parabola of isslo_parabola has the slope sqrt(b^2 - 4 a (fast - target)) counts per span at the
+  // target, and its root is taken of R = 256 (b^2 - 4 a (fast - target)) for four more bits. One count is
+  // 125 MHz and the pump current follows code + base, so
+  //   code = 16 (nominal_code + base) ratio nominal_gain span / (nominal_ratio x 125000 x sqrt(R)) - base.
+  // A parabola that turns over before the target (R not positive) takes the straight line, sqrt(R) = 16 D.
+  localparam logic [21:0] CountToMhzMv = 22'd125000;
 
   // OPERANDS
   logic               tunes;
   logic [7:0]         difference;
   logic [7:0]         gap;              // fast - target, the target held inside the counted range
-  logic [14:0]        weight;           // close P
-  logic signed [18:0] bend;             // A
-  logic signed [27:0] tilt;             // B
+  logic signed [10:0] curve;
+  logic signed [10:0] lean;
 
   assign tunes      = fast > slow;
   assign difference = fast - slow;
@@ -47,9 +40,13 @@ module isslo_pump_trim (
     else gap = fast - 8'(target);
   end
 
-  assign weight = 15'(close) * (15'd256 - 15'(close));
-  assign bend   = 19'sd256 * (19'(signed'({1'b0, fast})) - 19'(signed'({1'b0, middle})))
-                  - 19'(signed'({1'b0, close})) * 19'(signed'({1'b0, difference}));
+  isslo_parabola u_parabola (
+    .fast  (fast),
+    .slow  (slow),
+    .middle(middle),
+    .curve (curve),
+    .lean  (lean)
+  );
 
   // SEQUENCE
   // Square root one bit a cycle, then restoring division two bits a cycle. Half the divisor is added to the
@@ -57,7 +54,6 @@ module isslo_pump_trim (
   typedef enum logic [2:0] {
     PhaseIdle,
     PhaseRadicand,
-    PhaseCheck,
     PhaseRoot,
     PhaseLoad,
     PhaseAlign,
@@ -66,41 +62,41 @@ module isslo_pump_trim (
   } phase_t;
 
   phase_t             phase;
-  logic signed [55:0] radicand;
-  logic [55:0]        root;
-  logic [55:0]        root_bit;
+  logic signed [22:0] lean_squared;
+  logic signed [22:0] bow;              // 4 a (fast - target)
+  logic [7:0]         held_difference;
+  logic [31:0]        radicand;
+  logic [31:0]        root;
+  logic [31:0]        root_bit;
   logic [11:0]        code_ratio;
   logic [25:0]        gain_span;
-  logic [63:0]        remainder;
-  logic [63:0]        divisor;
+  logic [47:0]        remainder;
+  logic [47:0]        divisor;
   logic [7:0]         quotient;
   logic [2:0]         step;
   logic               overflow;
-  logic [14:0]        held_weight;
-  logic [7:0]         held_gap;
-  logic [7:0]         held_difference;
-  logic signed [18:0] held_bend;
+  logic signed [22:0] spread;
 
-  assign tilt = 28'(weight) * 28'(difference) + 28'sd256 * 28'(bend);
+  assign spread = lean_squared - bow;
 
   // ROOT STEP
-  logic [55:0] radicand_next;
-  logic [55:0] root_next;
+  logic [31:0] radicand_next;
+  logic [31:0] root_next;
 
   always_comb begin
-    if (56'(radicand) >= root + root_bit) begin
-      radicand_next = 56'(radicand) - (root + root_bit);
+    if (radicand >= root + root_bit) begin
+      radicand_next = radicand - (root + root_bit);
       root_next     = (root >> 1) + root_bit;
     end else begin
-      radicand_next = 56'(radicand);
+      radicand_next = radicand;
       root_next     = root >> 1;
     end
   end
 
   // DIVIDE STEP
   // Two quotient bits against the divisor shifted to them
-  logic [63:0] remainder_half;
-  logic [63:0] remainder_next;
+  logic [47:0] remainder_half;
+  logic [47:0] remainder_next;
   logic        high_bit;
   logic        low_bit;
 
@@ -115,6 +111,9 @@ module isslo_pump_trim (
     if (!rst_n) begin
       code            <= 6'd32;
       phase           <= PhaseIdle;
+      lean_squared    <= '0;
+      bow             <= '0;
+      held_difference <= '0;
       radicand        <= '0;
       root            <= '0;
       root_bit        <= '0;
@@ -125,19 +124,13 @@ module isslo_pump_trim (
       quotient        <= '0;
       step            <= '0;
       overflow        <= 1'b0;
-      held_weight     <= '0;
-      held_gap        <= '0;
-      held_difference <= '0;
-      held_bend       <= '0;
     end else if (start) begin
       // A start while busy begins again, so the code always follows the last request
       code_ratio      <= (12'(nominal_code) + 12'(base)) * 12'(ratio);
       gain_span       <= nominal_gain * span;
-      held_weight     <= weight;
-      held_gap        <= gap;
+      lean_squared    <= lean * lean;
+      bow             <= (23'(curve) <<< 2) * $signed({15'd0, gap});
       held_difference <= difference;
-      held_bend       <= bend;
-      radicand        <= 56'(tilt) * 56'(tilt);
       phase           <= PhaseRadicand;
       if (!tunes) begin
         code  <= nominal_code;
@@ -148,31 +141,26 @@ module isslo_pump_trim (
         PhaseIdle: ;
 
         PhaseRadicand: begin
-          radicand <= radicand - 56'sd1024 * 56'(held_weight) * 56'(held_bend) * 56'(held_gap);
+          radicand <= {1'b0, 23'(spread), 8'd0};
           root     <= '0;
-          root_bit <= 56'd1 << 54;
-          phase    <= PhaseCheck;
-        end
-
-        PhaseCheck: begin
-          if (radicand <= 0) begin
-            root  <= 56'(held_difference) * 56'(held_weight);
+          root_bit <= 32'd1 << 30;
+          phase    <= PhaseRoot;
+          if (spread <= 0) begin
+            root  <= {20'd0, held_difference, 4'd0};
             phase <= PhaseLoad;
-          end else begin
-            phase <= PhaseRoot;
           end
         end
 
         PhaseRoot: begin
-          radicand <= signed'(radicand_next);
+          radicand <= radicand_next;
           root     <= root_next;
           root_bit <= root_bit >> 2;
-          if (root_bit == 56'd1) phase <= PhaseLoad;
+          if (root_bit == 32'd1) phase <= PhaseLoad;
         end
 
         PhaseLoad: begin
-          divisor   <= 64'(nominal_ratio) * 64'(CountToMhzMv) * 64'(root);
-          remainder <= 64'(code_ratio) * 64'(gain_span) * 64'(held_weight);
+          divisor   <= 48'(nominal_ratio) * 48'(CountToMhzMv) * 48'(root[15:0]);
+          remainder <= 48'(code_ratio) * 48'(gain_span) << 4;
           phase     <= PhaseAlign;
         end
 

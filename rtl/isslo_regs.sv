@@ -45,7 +45,6 @@ module isslo_regs (
 
   // TAPS
   output logic [9:0]  taps_span,
-  output logic [7:0]  taps_close,
   output logic [7:0]  taps_slow_fraction,
 
   // TIMING
@@ -105,7 +104,6 @@ module isslo_regs (
       trim_ratio <= 5'd20;
       trim_gain <= 16'd12000;
       taps_span <= 10'd250;
-      taps_close <= 8'd128;
       taps_slow_fraction <= 8'd150;
       timing_settle <= 4'd2;
       timing_hold <= 5'd16;
@@ -124,7 +122,6 @@ module isslo_regs (
         end
         AddressTaps: begin
           taps_span <= pwdata[9:0];
-          taps_close <= pwdata[23:16];
           taps_slow_fraction <= pwdata[31:24];
         end
         AddressTiming: begin
@@ -178,7 +175,6 @@ module isslo_regs (
         end
         AddressTaps: begin
           prdata[9:0] = taps_span;
-          prdata[23:16] = taps_close;
           prdata[31:24] = taps_slow_fraction;
         end
         AddressTiming: begin

@@ -13,7 +13,6 @@ module isslo_sequencer (
   input  logic [4:0]  nominal_ratio,
   input  logic [15:0] nominal_gain,
   input  logic [9:0]  span,
-  input  logic [7:0]  close_position,
   input  logic [7:0]  slow_fraction,
   input  logic [3:0]  settle,
   input  logic [4:0]  hold,
@@ -148,12 +147,12 @@ module isslo_sequencer (
   // CLOSING TAP
   // C1 is charged during the last count, before that count is known, so the tap it is charged to is
   // estimated from the counts already taken. A slow-end count not yet taken follows from the expected
-  // tuning ratio, and the closing-tap count from a square law, f = slow + (fast - slow)(1 - x)^2. Closing
+  // tuning ratio, and the closing-tap count from a square law, f = slow + (fast - slow)(1 - x)^2, which is
+  // slow + (fast - slow) / 4 at the closing tap, halfway between the end taps. Closing
   // waits for the hold time only when the final choice differs.
   logic [7:0]  estimate_fast;
   logic [7:0]  estimate_slow;
   logic [7:0]  estimate_middle;
-  logic [15:0] estimate_share;
   logic [1:0]  estimate_tap;
   logic [1:0]  closing_tap;
 
@@ -172,17 +171,14 @@ module isslo_sequencer (
     end
   end
 
-  assign estimate_share  = (16'd256 - 16'(close_position)) * (16'd256 - 16'(close_position));
-  assign estimate_middle = estimate_fast > estimate_slow
-                           ? estimate_slow + 8'(24'(estimate_fast - estimate_slow) * 24'(estimate_share) >> 16)
-                           : estimate_slow;
+  assign estimate_middle = estimate_fast > estimate_slow ? estimate_slow + ((estimate_fast - estimate_slow) >> 2)
+                                                          : estimate_slow;
 
   isslo_tap_select u_estimate_tap (
     .target(target),
     .fast  (estimate_fast),
     .slow  (estimate_slow),
     .middle(estimate_middle),
-    .close (close_position),
     .tap   (estimate_tap)
   );
 
@@ -191,7 +187,6 @@ module isslo_sequencer (
     .fast  (kept_fast),
     .slow  (kept_slow),
     .middle(kept_close),
-    .close (close_position),
     .tap   (closing_tap)
   );
 
@@ -205,7 +200,6 @@ module isslo_sequencer (
     .fast         (kept_fast),
     .slow         (kept_slow),
     .middle       (kept_close),
-    .close        (close_position),
     .nominal_code (nominal_code),
     .base         (base),
     .nominal_ratio(nominal_ratio),

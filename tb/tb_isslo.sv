@@ -405,10 +405,9 @@ module tb_isslo;
     if (error != "") $fatal(1, "error %s", error);
   endtask
 
-  // The tap span and closing tap are written from the table, as bring-up would write them.
+  // The tap span is written from the table, as bring-up would write it.
   task automatic cold_start(real supply = 0.0, real scale = 1.0);
     real         span;
-    real         close;
     logic [31:0] taps;
     rst_n = 1'b0;
     psel = 1'b0;
@@ -429,11 +428,8 @@ module tb_isslo;
     rst_n = 1'b1;
     repeat (4) @(posedge clk_ref);
     span = 1.0e3 * (rnm_parameters::tap_voltage[1] - rnm_parameters::tap_voltage[0]);
-    close = 256.0 * (rnm_parameters::tap_voltage[2] - rnm_parameters::tap_voltage[0])
-          / (rnm_parameters::tap_voltage[1] - rnm_parameters::tap_voltage[0]);
     apb_read(TapsAddress, taps);
     taps[9:0] = 10'(int'(span));
-    taps[23:16] = 8'(int'(close));
     apb_write(TapsAddress, taps);
     lock_falls = 0;
     presets = 0;

@@ -87,10 +87,6 @@ extern "C" {
 #define ISSLO_REGS__TAPS__SPAN_bp 0
 #define ISSLO_REGS__TAPS__SPAN_bw 10
 #define ISSLO_REGS__TAPS__SPAN_reset 0xfa
-#define ISSLO_REGS__TAPS__CLOSE_bm 0xff0000
-#define ISSLO_REGS__TAPS__CLOSE_bp 16
-#define ISSLO_REGS__TAPS__CLOSE_bw 8
-#define ISSLO_REGS__TAPS__CLOSE_reset 0x80
 #define ISSLO_REGS__TAPS__SLOW_FRACTION_bm 0xff000000
 #define ISSLO_REGS__TAPS__SLOW_FRACTION_bp 24
 #define ISSLO_REGS__TAPS__SLOW_FRACTION_bw 8

@@ -167,17 +167,11 @@ three sets the gain and the closing tap.</p>
 | Bits|  Identifier |Access|Reset|     Name    |
 |-----|-------------|------|-----|-------------|
 | 9:0 |     span    |  rw  | 0xFA|     Span    |
-|23:16|    close    |  rw  | 0x80| Closing tap |
 |31:24|slow_fraction|  rw  | 0x96|Slow fraction|
 
 #### span field
 
 <p>Slow-end tap minus fast-end tap, mV.</p>
-
-#### close field
-
-<p>Position of the closing tap from the fast end to the slow end, in 1/256 of the span, 1 to
-255.</p>
 
 #### slow_fraction field
 
