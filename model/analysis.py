@@ -9,6 +9,12 @@ from scipy.optimize import brentq
 REFERENCE_HZ = 250e6
 RATIOS = range(10, 21)
 NOMINAL_CODE = 32
+CODES = 64
+
+# Reset values of the trim and pump DAC registers, which the logic bench keeps
+TRIM_RATIO = 20
+TRIM_GAIN = 12e9                # Hz/V
+DAC_BASE = 17
 SLOPE_SPAN = 5e-12             # detector slope read over +-5 ps around the lock point
 
 
@@ -163,12 +169,72 @@ def analyse_ratio(params, pick, lock_phase, slope):
 
 
 def worst(rows, key, lowest=True):
-    """The row with the lowest (or highest) value of key; equal values go to the lower ratio, so the answer
-    does not depend on the order of rows."""
+    """The row with the lowest (or highest) value of key; equal values go to the row of lower order (its ratio,
+    or for a state its ratio and the ratio it came from), so the answer does not depend on the order of rows."""
     if not rows:
         raise AnalysisError("no rows to judge")
     sign = 1 if lowest else -1
-    return min(rows, key=lambda row: (sign * row[key], row["ratio"]))
+    return min(rows, key=lambda row: (sign * row[key], row.get("order", (row["ratio"],))))
+
+
+# STATES
+# Every state the logic leaves the loop in: a cold start at each ratio, and each step from a cold start that
+# the logic takes in band, without a search. A step that searched ends in the cold-start state of its ratio.
+
+def states(sweep):
+    """[{"name", "ratio", "from", "band", "icp_code", "vctrl", "order"}] of every state in a parsed sweep that
+    did not set fail, cold starts first."""
+    found = []
+    for ratio, pick in sorted(sweep["picks"].items()):
+        if not pick["fail"]:
+            found.append({"name": f"cold start at {ratio}", "ratio": ratio, "from": None, "band": pick["band"],
+                          "icp_code": pick["icp_code"], "vctrl": pick["vctrl"], "order": (ratio, 0)})
+    for (start, ratio), step in sorted(sweep["steps"].items()):
+        if not step.get("searched") and not step["fail"]:
+            found.append({"name": f"step {start} to {ratio}", "ratio": ratio, "from": start, "band": step["band"],
+                          "icp_code": step["icp_code"], "vctrl": step["vctrl"], "order": (ratio, start)})
+    return found
+
+
+def failed_states(sweep):
+    """Names of the cold starts and unsearched steps that set fail."""
+    names = [f"ratio {ratio}" for ratio, pick in sorted(sweep["picks"].items()) if pick["fail"]]
+    return names + [f"step {start} to {ratio}" for (start, ratio), step in sorted(sweep["steps"].items())
+                    if not step.get("searched") and step["fail"]]
+
+
+def analyse_state(params, state, lock_phase, slope):
+    """analyse_ratio of one state, with its name, the ratio it came from and its order."""
+    row = analyse_ratio(params, state, lock_phase, slope)
+    return {**row, "name": state["name"], "from": state["from"], "order": state["order"]}
+
+
+def code_figures(rows):
+    """{"states_judged", "code_lowest", "code_highest", "clamped_picks", "code_headroom"} over the states."""
+    if not rows:
+        raise AnalysisError("no states to judge")
+    codes = [row["icp_code"] for row in rows]
+    lowest, highest = min(codes), max(codes)
+    return {
+        "states_judged": len(rows),
+        "code_lowest": lowest,
+        "code_highest": highest,
+        "clamped_picks": sum(code in (0, CODES - 1) for code in codes),
+        "code_headroom": min(lowest, CODES - 1 - highest),
+    }
+
+
+def trim_gain(code, ratio, nominal_code=NOMINAL_CODE):
+    """|Kvco| in Hz/V that the logic's estimate must have read to pick code at ratio: the trim sets
+    (code + base) |Kvco| / N to (nominal code + base) x TRIM_GAIN / TRIM_RATIO."""
+    return TRIM_GAIN * (nominal_code + DAC_BASE) * ratio / (TRIM_RATIO * (code + DAC_BASE))
+
+
+def estimate_errors(rows):
+    """{state name: the gain the picked code implies over the table's |Kvco| at the lock point, less one} for
+    every state whose code is not clamped. The code's rounding adds up to half a DAC step."""
+    return {row["name"]: trim_gain(row["icp_code"], row["ratio"]) / abs(row["kvco"]) - 1 for row in rows
+            if 0 < row["icp_code"] < CODES - 1}
 
 
 # LOGIC BENCH OUTPUT
@@ -176,6 +242,9 @@ def worst(rows, key, lowest=True):
 FIELD = re.compile(r"(\w+)=(\S+)")
 SWEEP_FIELDS = {"ratio": int, "band": int, "icp_code": int, "tap": int, "fail": int, "lock_us": float,
                 "search_us": float, "vctrl": float}
+STEP_FIELDS = {"from": int, "to": int, "band": int, "icp_code": int, "tap": int, "fail": int, "lock_us": float,
+               "vctrl": float}
+SEARCHED_FIELDS = {"from": int, "to": int, "searched": int}
 RELOCK_FIELDS = {"direction": str, "lock_us": float, "search_us": float, "settle_us": float, "fail": int}
 
 
@@ -193,10 +262,20 @@ def fields_of(line, kinds):
         raise SweepError(f"{line!r}: a field is not a number") from None
 
 
+def step_fields(line):
+    """The fields of a step line, of either form."""
+    names = set(dict(FIELD.findall(line)))
+    fields = fields_of(line, SEARCHED_FIELDS if names == set(SEARCHED_FIELDS) else STEP_FIELDS)
+    if fields.get("searched", 1) != 1:
+        raise SweepError(f"{line!r}: searched must be 1")
+    return fields
+
+
 def parse_sweep(text):
-    """{"picks": {ratio: fields}, "relock": {"up": fields, "down": fields}} from the logic bench's sweep. Any
-    error line, a missing or repeated ratio or direction, or a line of another form fails."""
-    picks, relock = {}, {}
+    """{"picks": {ratio: fields}, "steps": {(from, to): fields}, "relock": {"up": fields, "down": fields}}
+    from the logic bench's sweep. Any error line, a missing or repeated ratio, step or direction, or a line of
+    another form fails."""
+    picks, relock, steps = {}, {}, {}
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -208,6 +287,12 @@ def parse_sweep(text):
             if fields["ratio"] in picks:
                 raise SweepError(f"ratio {fields['ratio']} printed twice")
             picks[fields["ratio"]] = fields
+        elif words[0] == "step":
+            fields = step_fields(line)
+            pair = (fields["from"], fields["to"])
+            if pair in steps:
+                raise SweepError(f"step from {pair[0]} to {pair[1]} printed twice")
+            steps[pair] = fields
         elif words[0] == "relock":
             fields = fields_of(line, RELOCK_FIELDS)
             if fields["direction"] not in ("up", "down") or fields["direction"] in relock:
@@ -221,7 +306,13 @@ def parse_sweep(text):
         raise SweepError(f"sweep lines for ratios {extra} outside {RATIOS.start} to {RATIOS.stop - 1}")
     if set(relock) != {"up", "down"}:
         raise SweepError(f"relock lines for {sorted(relock)} where up and down are expected")
-    return {"picks": picks, "relock": relock}
+    pairs = {(start, ratio) for start in RATIOS for ratio in RATIOS if start != ratio}
+    missing, extra = sorted(pairs - set(steps)), sorted(set(steps) - pairs)
+    if missing:
+        raise SweepError(f"no step line from {missing[0][0]} to {missing[0][1]} ({len(missing)} steps missing)")
+    if extra:
+        raise SweepError(f"a step line from {extra[0][0]} to {extra[0][1]}, which is not a step between two ratios")
+    return {"picks": picks, "steps": steps, "relock": relock}
 
 
 def relock_us(fields):

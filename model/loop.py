@@ -13,9 +13,45 @@ def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def judge_states(params, sweep, lock_phase, slope, table=None):
+    """Loop figures of every state the logic reached (analysis.states), printed one a line and as the worst
+    over them. Returns the rows."""
+    rows = []
+    for state in analysis.states(sweep):
+        row = analysis.analyse_state(params, state, lock_phase, slope)
+        rows.append(row)
+        band = row["band"]
+        source = ""
+        if table is not None:
+            measured = all(entry["measured"] for entry in table if entry["band"] == band)
+            source = f" ({'measured curve' if measured else 'band 8 shape'})"
+        log(f"{row['name']}: band {band}, icp_code {row['icp_code']}, Kvco {row['kvco'] / 1e9:.2f} GHz/V{source}, "
+            f"Icp {row['icp'] * 1e6:.2f} uA, crossover {row['crossover'] / 1e6:.2f} MHz, "
+            f"bandwidth {row['bandwidth'] / 1e6:.2f} MHz, margin {row['phase_margin']:.1f} deg, "
+            f"vctrl {row['vctrl']:.4f} V (logic bench {state['vctrl']:.4f} V)")
+    if not rows:
+        raise analysis.AnalysisError("the logic reached no state without fail")
+    narrowest = analysis.worst(rows, "bandwidth")
+    widest = analysis.worst(rows, "bandwidth", lowest=False)
+    flattest = analysis.worst(rows, "phase_margin")
+    show("bw_min_mhz", narrowest["bandwidth"] / 1e6)
+    show("bw_max_mhz", widest["bandwidth"] / 1e6)
+    show("pm_min_deg", flattest["phase_margin"])
+    log(f"narrowest: {narrowest['name']}, widest: {widest['name']}, least margin: {flattest['name']}")
+    for name, value in analysis.code_figures(rows).items():
+        print(f"{name} = {value}", flush=True)
+    errors = analysis.estimate_errors(rows)
+    if errors:
+        low, high = min(errors, key=errors.get), max(errors, key=errors.get)
+        show("gain_estimate_error_min_pct", 100 * errors[low])
+        show("gain_estimate_error_max_pct", 100 * errors[high])
+        log(f"gain estimate against the table at the lock point: lowest at {low}, highest at {high}")
+    return rows
+
+
 def analyse(result):
-    """Print the loop figures of every ratio that the logic locked, the relock times and the checks against the
-    coverage analysis. Returns the rows, one a ratio."""
+    """Print the loop figures of every state that the logic reached, the relock times and the checks against
+    the coverage analysis. Returns the rows, one a state."""
     params, sweep, table = result["params"], result["sweep"], result["table"]
 
     # DETECTOR
@@ -27,37 +63,17 @@ def analyse(result):
     show("osc_supply_sens", params["osc_supply_sens"])
 
     # PUMP CURRENT AT THE CODES PICKED
-    picked = sorted({pick["icp_code"] for pick in sweep["picks"].values() if not pick["fail"]})
+    picked = sorted({state["icp_code"] for state in analysis.states(sweep)})
     exact = calibration.picked_currents(picked)
     for code, current in exact.items():
         log(f"icp_code {code}: {current * 1e6:.3f} uA measured, {params['icp_code'][code] * 1e6:.3f} uA in the table")
     params = {**params, "icp_code": [exact.get(code, current) for code, current in enumerate(params["icp_code"])]}
 
-    # RATIOS
-    failed = sorted(ratio for ratio, pick in sweep["picks"].items() if pick["fail"])
-    rows = []
-    for ratio in analysis.RATIOS:
-        pick = sweep["picks"][ratio]
-        if pick["fail"]:
-            log(f"ratio {ratio}: the logic set fail")
-            continue
-        row = analysis.analyse_ratio(params, pick, lock_phase, slope)
-        rows.append(row)
-        measured = all(entry["measured"] for entry in table if entry["band"] == row["band"])
-        log(f"ratio {ratio}: band {row['band']}, icp_code {row['icp_code']}, Kvco {row['kvco'] / 1e9:.2f} GHz/V "
-            f"({'measured curve' if measured else 'band 8 shape'}), "
-            f"Icp {row['icp'] * 1e6:.2f} uA, crossover {row['crossover'] / 1e6:.2f} MHz, "
-            f"bandwidth {row['bandwidth'] / 1e6:.2f} MHz, margin {row['phase_margin']:.1f} deg, "
-            f"vctrl {row['vctrl']:.4f} V (logic bench {pick['vctrl']:.4f} V)")
-    if rows:
-        narrowest = analysis.worst(rows, "bandwidth")
-        widest = analysis.worst(rows, "bandwidth", lowest=False)
-        flattest = analysis.worst(rows, "phase_margin")
-        show("bw_min_mhz", narrowest["bandwidth"] / 1e6)
-        show("bw_max_mhz", widest["bandwidth"] / 1e6)
-        show("pm_min_deg", flattest["phase_margin"])
-        log(f"narrowest at ratio {narrowest['ratio']}, widest at {widest['ratio']}, "
-            f"least margin at {flattest['ratio']}")
+    # STATES
+    failed = analysis.failed_states(sweep)
+    for name in failed:
+        log(f"{name}: the logic set fail")
+    rows = judge_states(params, sweep, lock_phase, slope, table)
 
     # RELOCK
     for direction in ("up", "down"):
@@ -69,7 +85,7 @@ def analyse(result):
 
     # PUMP WINDOW AT THE CODES PICKED
     codes = sorted({row["icp_code"] for row in rows})
-    for code, share in calibration.window_currents(sorted({codes[0], codes[-1]}) if codes else []).items():
+    for code, share in calibration.window_currents(sorted({codes[0], codes[-1]})).items():
         if share is None:
             log(f"pump current over the window at code {code}: not measured, since the pump bench measures "
                 f"codes {' and '.join(map(str, calibration.WINDOW_FIGURES))} only")

@@ -185,12 +185,29 @@ def test_worst_of_nothing_fails():
 
 # LOGIC BENCH OUTPUT
 
-def sweep_text(skip=None, extra=""):
+def step_lines(skip=None, reverse=False):
+    """A step of one ratio up or down from each cold start is taken in band at code 20, every other step
+    searches."""
+    lines = []
+    pairs = [(start, ratio) for start in analysis.RATIOS for ratio in analysis.RATIOS if start != ratio]
+    for start, ratio in pairs[::-1] if reverse else pairs:
+        if (start, ratio) == skip:
+            continue
+        if abs(start - ratio) == 1:
+            lines.append(f"step from={start} to={ratio} band={start // 3} icp_code=20 tap=2 fail=0 lock_us=0.3 "
+                         f"vctrl=0.3412")
+        else:
+            lines.append(f"step from={start} to={ratio} searched=1")
+    return lines
+
+
+def sweep_text(skip=None, extra="", skip_step=None):
     lines = []
     for ratio in analysis.RATIOS:
         if ratio != skip:
             lines.append(f"sweep ratio={ratio} band={ratio // 3} icp_code=16 tap=2 fail=0 lock_us=1.234 "
                          f"search_us=0.384 vctrl=0.3512")
+    lines += step_lines(skip_step)
     lines.append("relock direction=up lock_us=1.412 search_us=0.384 settle_us=1.5 fail=0")
     lines.append("relock direction=down lock_us=1.3 search_us=0.320 settle_us=1.1 fail=0")
     return "\n".join(lines) + "\n" + extra
@@ -203,6 +220,18 @@ def test_sweep_parses_every_ratio_and_both_relocks():
                                   "search_us": 0.384, "vctrl": 0.3512}
     assert analysis.relock_us(found["relock"]["up"]) == 1.5
     assert analysis.relock_us(found["relock"]["down"]) == 1.3
+    assert len(found["steps"]) == 110
+    assert found["steps"][(14, 15)] == {"from": 14, "to": 15, "band": 4, "icp_code": 20, "tap": 2, "fail": 0,
+                                        "lock_us": 0.3, "vctrl": 0.3412}
+    assert found["steps"][(14, 16)] == {"from": 14, "to": 16, "searched": 1}
+
+
+def test_states_are_cold_starts_and_steps_without_a_search():
+    found = analysis.states(analysis.parse_sweep(sweep_text()))
+    assert len(found) == 11 + 20
+    assert [state["name"] for state in found[:2]] == ["cold start at 10", "cold start at 11"]
+    step = next(state for state in found if state["name"] == "step 14 to 15")
+    assert (step["ratio"], step["from"], step["band"], step["icp_code"]) == (15, 14, 4, 20)
 
 
 @pytest.mark.parametrize("text", [
@@ -213,6 +242,15 @@ def test_sweep_parses_every_ratio_and_both_relocks():
     sweep_text().replace("vctrl=0.3512", "vctrl=nan0.35", 1),
     sweep_text().replace(" tap=2", "", 1),
     sweep_text(extra="sweep ratio=20 band=6 icp_code=16 tap=2 fail=0 lock_us=1 search_us=0.3 vctrl=0.35\n"),
+    sweep_text(skip_step=(12, 13)),
+    sweep_text(skip_step=(20, 10)),
+    sweep_text(extra="step from=14 to=16 searched=1\n"),
+    sweep_text(extra="step from=14 to=14 searched=1\n"),
+    sweep_text().replace("step from=14 to=16 searched=1", "step from=14 to=16 searched=0"),
+    sweep_text().replace("step from=14 to=16 searched=1", "step from=14 to=16"),
+    sweep_text().replace("step from=14 to=15 band=4 icp_code=20", "step from=14 to=15 band=4 icp_code=2x0"),
+    sweep_text().replace("step from=14 to=15 band=4 icp_code=20 tap=2", "step from=14 to=15 band=4 icp_code=20"),
+    sweep_text().replace("step from=14 to=15 band=4", "step from=14 to=15 searched=1 band=4"),
     "",
 ])
 def test_garbled_sweep_fails(text):
@@ -297,6 +335,10 @@ def linear_bands():
         pick["band"] = max(ranges, key=lambda band: min(ratio * 250e6 - ranges[band][0],
                                                         ranges[band][1] - ratio * 250e6))
         pick["icp_code"] = 24
+    for (start, _), step in sweep["steps"].items():
+        if not step.get("searched"):
+            step["band"] = sweep["picks"][start]["band"]
+            step["icp_code"] = 24
     return table, params, sweep
 
 
@@ -379,3 +421,69 @@ def test_missing_logic_bench_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(calibration, "LOGIC_BENCH", tmp_path / "Vtb_isslo")
     with pytest.raises(calibration.CalibrationError, match="make logic"):
         calibration.run_logic(tmp_path / "params_tt.txt")
+
+
+# STATES
+
+def test_worst_state_is_the_same_in_either_order():
+    rows = [{"ratio": 15, "order": (15, 14), "bandwidth": 6.5e6}, {"ratio": 15, "order": (15, 0), "bandwidth": 6.5e6},
+            {"ratio": 16, "order": (16, 15), "bandwidth": 14e6}, {"ratio": 16, "order": (16, 0), "bandwidth": 9e6}]
+    for order in (rows, rows[::-1]):
+        assert analysis.worst(order, "bandwidth")["order"] == (15, 0)
+        assert analysis.worst(order, "bandwidth", lowest=False)["order"] == (16, 15)
+
+
+def judged(monkeypatch, capsys, codes, reverse=False):
+    """The model bench's printed figures on the linear table, with the in-band steps given other codes."""
+    from model import loop
+
+    table, params, sweep = linear_bands()
+    if reverse:
+        sweep["steps"] = dict(reversed(list(sweep["steps"].items())))
+        sweep["picks"] = dict(reversed(list(sweep["picks"].items())))
+    for pair, code in codes.items():
+        sweep["steps"][pair]["icp_code"] = code
+    monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
+    monkeypatch.setattr(calibration, "picked_currents", lambda codes: {code: params["icp_code"][code] for code in codes})
+    rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    return rows, printed
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_model_bench_judges_every_state(monkeypatch, capsys, reverse):
+    rows, printed = judged(monkeypatch, capsys, {(14, 15): 40, (17, 16): 10}, reverse)
+    by_name = {row["name"]: row for row in rows}
+    assert int(printed["states_judged"]) == 31
+    assert float(printed["bw_max_mhz"]) == pytest.approx(by_name["step 14 to 15"]["bandwidth"] / 1e6, rel=1e-3)
+    assert float(printed["bw_min_mhz"]) == pytest.approx(by_name["step 17 to 16"]["bandwidth"] / 1e6, rel=1e-3)
+    assert float(printed["pm_min_deg"]) == pytest.approx(min(row["phase_margin"] for row in rows), rel=1e-3)
+    assert by_name["step 14 to 15"]["bandwidth"] > 1.3 * by_name["cold start at 15"]["bandwidth"]
+    assert (printed["code_lowest"], printed["code_highest"]) == ("10", "40")
+    assert (printed["clamped_picks"], printed["code_headroom"]) == ("0", "10")
+
+
+@pytest.mark.parametrize("codes, clamped, headroom", [({(14, 15): 63}, "1", "0"), ({(14, 15): 61, (15, 14): 62}, "0", "1")])
+def test_clamped_picks_are_counted(monkeypatch, capsys, codes, clamped, headroom):
+    _, printed = judged(monkeypatch, capsys, codes)
+    assert (printed["clamped_picks"], printed["code_headroom"]) == (clamped, headroom)
+
+
+def test_estimate_error_from_the_picked_code():
+    # Code 32 at ratio 20 reads the nominal gain, so a table gain of 10 GHz/V is a 20% overestimate, and
+    # code 15 at ratio 10 reads 12 x 49 / 32 / 2 = 9.1875 GHz/V.
+    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -10e9},
+            {"name": "b", "icp_code": 15, "ratio": 10, "kvco": -9.1875e9},
+            {"name": "c", "icp_code": 63, "ratio": 20, "kvco": -10e9}]
+    errors = analysis.estimate_errors(rows)
+    assert errors == {"a": pytest.approx(0.2), "b": pytest.approx(0.0, abs=1e-12)}
+
+
+def test_code_figures_count_both_ends():
+    rows = [{"icp_code": code} for code in (0, 5, 30, 63, 63)]
+    assert analysis.code_figures(rows) == {"states_judged": 5, "code_lowest": 0, "code_highest": 63,
+                                           "clamped_picks": 3, "code_headroom": 0}
+    assert analysis.code_figures(rows[1:3])["code_headroom"] == 5
+    assert analysis.code_figures(rows[2:0:-1])["code_headroom"] == 5
+    with pytest.raises(analysis.AnalysisError):
+        analysis.code_figures([])
