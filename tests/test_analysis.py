@@ -3,7 +3,7 @@ from math import atan, degrees, pi, sqrt
 import control
 import pytest
 
-from model import analysis, calibration
+from model import analysis, calibration, params as parameter_file
 
 NOMINAL = {"r": 3.3e3, "c1": 30e-12, "c2": 1.9e-12}
 ICP = 20e-6
@@ -487,3 +487,33 @@ def test_code_figures_count_both_ends():
     assert analysis.code_figures(rows[2:0:-1])["code_headroom"] == 5
     with pytest.raises(analysis.AnalysisError):
         analysis.code_figures([])
+
+
+# HAND-RUN SWEEP
+
+def test_states_script_prints_the_figures(tmp_path, capsys):
+    from model import states
+
+    _, params, _ = linear_bands()
+    params.update({"corner": "tt", "vdd": 0.7, "window": (0.25, 0.5), "taps": (0.25, 0.5, 0.375)})
+    params_file = parameter_file.write(tmp_path / "params.txt", params, ["test generator, corner tt"])
+    sweep_file = tmp_path / "sweep.log"
+    sweep_file.write_text(sweep_text().replace("icp_code=16", "icp_code=24").replace("icp_code=20", "icp_code=30"))
+    assert states.main([str(params_file), str(sweep_file)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert (printed["states_judged"], printed["code_lowest"], printed["code_highest"]) == ("31", "24", "30")
+    assert float(printed["relock_up_us"]) == 1.5
+
+
+def test_states_script_fails_on_a_garbled_sweep(tmp_path):
+    from model import states
+
+    _, params, _ = linear_bands()
+    params.update({"corner": "tt", "vdd": 0.7, "window": (0.25, 0.5), "taps": (0.25, 0.5, 0.375)})
+    params_file = parameter_file.write(tmp_path / "params.txt", params, ["test generator, corner tt"])
+    sweep_file = tmp_path / "sweep.log"
+    sweep_file.write_text(sweep_text(skip_step=(11, 12)))
+    with pytest.raises(SystemExit, match="no step line from 11 to 12"):
+        states.main([str(params_file), str(sweep_file)])
+    with pytest.raises(SystemExit, match="no such file"):
+        states.main([str(params_file), str(tmp_path / "missing.log")])
