@@ -21,9 +21,12 @@ stand-in: wire_scale = 2 in spice/common.sp multiplies every wire capacitance, t
 
 The loop calibrates itself. After a ratio write the control logic counts divider edges over 16 reference
 cycles with the divider at 8, first in band 8 and then in the predicted band at both end taps of the
-control window. It keeps the band whose range holds N x 250 MHz with the most margin, sets the pump code so
-that Icp x |Kvco| / N stays constant, presets vctrl and C1 to the tap nearest the lock point, and releases
-the loop. A constant offset current of 1% of Icp places the lock point about 55 ps from zero, where the
+control window. It keeps the band whose range holds N x 250 MHz with the most margin and counts that band
+once more at the closing tap. The parabola through the three counts gives |Kvco| at the lock point, from
+which the pump code (0 to 63) is set so that Icp x |Kvco| / N stays constant, and the tap nearest the lock
+point, to which vctrl and C1 are preset before the loop is released. A ratio write whose target lies well
+inside the counted range moves the divider with the loop closed and retrims the pump, and falls back to a
+search if it does not lock within the timeout. A constant offset current of 1% of Icp places the lock point about 55 ps from zero, where the
 detector's charge follows the phase error.
 
 The loop filter's capacitors return to the ring's rail, vdd_osc, rather than to ground. Ripple on that rail

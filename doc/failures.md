@@ -345,8 +345,10 @@ decks outside the project, kept only as these notes.
 - **The farther tap picked at ss_hot.** Symptom: at N = 20 the logic picked the fast-end tap, 61 mV below
   band 8's lock point, while the closing tap lies 43 mV above it; the settling run slipped cycles until
   cycle 62. Cause: the square-law estimate of the lock point from the two end counts is off near the fast
-  end. Fix: open; a finer closing tap would also cover it. Run: loop at ss_hot in the clean-clone sign-off
-  run.
+  end. Fix: open; a finer closing tap would also cover it. The parabola through three counts (below) does
+  not mend it: on the ss_hot table it puts band 8's lock point for N = 20 at 0.22 of the span, where the
+  table has it at 0.29, and the logic still presets the fast-end tap. Run: loop at ss_hot in the
+  clean-clone sign-off run; logic sweep on tests/cases/params_ss_hot.txt (model).
 - **The model's pick depended on the run before it.** Symptom: a cold start of the model at tt picked
   icp_code 6 where the calibration's sweep picked 7 (band 7, tap 2); codes 5 against 7 move the ratio-step
   figure by 9.3%. Cause: the divider model has no reset, so the count that the last run left sets the phase
@@ -361,3 +363,36 @@ decks outside the project, kept only as these notes.
   "clk_out_within_rate: ring at 5.104 GHz with clk_en high". Cause: the bench forces the divider, so the
   logic cannot hold clk_en low through the rise as it does on its own in-band step. Fix: the check is left
   out while the bench forces the ratio; it still holds in every self-checking case. Run: loop at ff_cold.
+- **Stale counts set fail on a good part.** Symptom: locked at N = 15 with the supply at 0.735 V, the supply
+  fell to 0.665 V and a write of 20 set fail instead of locking on the tt table (band 5 kept), and the same
+  on the ss_hot table (band 6); from 12 to 16 as well on the tt table. Cause: 2N still lay inside the
+  counts taken at 0.735 V, so the logic stepped in band, the band no longer reached the target and the
+  acquisition timeout set fail with no way back to the search. Fix: an acquisition after an in-band step
+  that does not lock within the timeout starts a search, and only a search's acquisition can set fail. All
+  four cases then lock after a search in bands 7, 8, 6 and 8 with fail clear. On the ss_hot table from 12
+  to 16 the railed loop, 1% slow, shows lock for 0.64 us before its slips end it, which the lock detector's
+  1.6% bound allows, so the cases judge lock 8 us after the write. Run: logic bench, cases
+  stale_counts_15_to_20 and stale_counts_12_to_16 on the tt and ss_hot tables (model).
+- **Two glitches far apart stopped the clock.** Symptom: one divider edge hidden from the logic, then
+  another 20 us later, ended the lock and started a search. Cause: the sum of edges gained or lost since
+  lock never decayed. Fix: 256 good windows in a row (16.4 us) clear the sum; two slips 2 us apart still end
+  the lock. Run: logic bench, cases slips_far_apart and slips_close_together on the tt table.
+- **Steps in band left the loop outside its bandwidth.** Symptom: with the square law through the two end
+  counts, the states that the logic reaches by a step in band had bandwidths of 5.13 to 9.98 MHz on the tt
+  table and 3.48 to 12.37 MHz on the ss_hot table (both converted to the six-bit DAC), and the code picked
+  implied |Kvco| 14% under to 79% over the table's at the lock point (tt), 31% under to 165% over (ss_hot).
+  Cause: the tuning curve is S-shaped, flat near the fast-end tap and steepest between it and the closing
+  tap, so a square law through the end counts is far off away from the taps, and worst towards the fast
+  end. Fix: a third count at the closing tap and the parabola through the three counts, for the gain and
+  the tap, and a step in band only when the target lies an eighth of the counted range inside either end
+  count. After: 7.07 to 12.25 MHz and at least 61.3 degrees (tt), 7.25 to 13.56 MHz and at least 58.4
+  degrees (ss_hot), over 63 and 78 states. The estimate still reads |Kvco| 30% under to 24% over (tt) and
+  38% under to 19% over (ss_hot), outside the 10% of the gain-fit budget, because no parabola through
+  three counts follows the slope's peak between the fast-end and closing taps; open. Run: logic sweep and
+  model/states.py on tests/cases/params_tt.txt and params_ss_hot.txt, before and after (model).
+- **The first three-count trim did not synthesise.** Symptom: yosys synth of isslo_ctrl ran for over 12
+  minutes in ABC and was stopped, against 6.5 s before. Cause: a closing tap at any position made the
+  parabola's terms 28 to 56 bits wide, with products of that width in the trim and in both tap choices.
+  Fix: the closing tap is taken at mid-span, where the filter's string places it (0.500 of the span on the
+  tt and ss_hot tables), which leaves 11-bit terms; synthesis takes 8 s. Run: yosys step of make rtl-check,
+  by hand.
