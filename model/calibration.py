@@ -206,8 +206,8 @@ def picked_currents(codes):
     return {int(code): float(found[code]) for code in codes}
 
 
-# The pump bench measures its current over the window at codes 16 and 31 only.
-WINDOW_FIGURES = {NOMINAL_CODE: "window_current_min_pct", 31: "window_current_min_code31_pct"}
+# The pump bench measures its current over the window at its own nominal code and at code 31 only.
+WINDOW_FIGURES = {pump_bench.NOMINAL_CODE: "window_current_min_pct", 31: "window_current_min_code31_pct"}
 
 
 def window_currents(codes):
