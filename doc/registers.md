@@ -32,7 +32,9 @@ clocked by the reference.</p>
 - Size: 0x4
 
 <p>Every write to this register counts as a ratio write. It restarts the search, or moves the
-divider with the loop closed when the new target lies inside the band in use, and clears fail.</p>
+divider with the loop closed when the new target lies an eighth of the counted range inside
+both end counts of the band in use, and clears fail. A move that does not lock within the
+lock timeout starts the search.</p>
 
 |Bits|Identifier|Access|Reset| Name |
 |----|----------|------|-----|------|
