@@ -148,8 +148,8 @@ module isslo_sequencer (
   // C1 is charged during the last count, before that count is known, so the tap it is charged to is
   // estimated from the counts already taken. A slow-end count not yet taken follows from the expected
   // tuning ratio, and the closing-tap count from a square law, f = slow + (fast - slow)(1 - x)^2, which is
-  // slow + (fast - slow) / 4 at the closing tap, halfway between the end taps. Closing
-  // waits for the hold time only when the final choice differs.
+  // slow + (fast - slow) / 4 at the closing tap, halfway between the end taps. Closing waits for the hold
+  // time only when the final choice differs.
   logic [7:0]  estimate_fast;
   logic [7:0]  estimate_slow;
   logic [7:0]  estimate_middle;
