@@ -17,7 +17,7 @@ module isslo_ctrl (
   // LOOP
   output logic [7:0]  band_en,     // thermometer, band k enables band_en[k-1:0]
   output logic [4:0]  ratio,
-  output logic [4:0]  icp_code,
+  output logic [5:0]  icp_code,
   output logic        pump_en,
   output logic        preset_en,
   output logic [1:0]  preset_sel,
@@ -62,13 +62,11 @@ module isslo_ctrl (
   logic        enable;
   logic [4:0]  ratio_setting;
   logic        ratio_write;
-  logic [4:0]  nominal_code;
+  logic [5:0]  nominal_code;
   logic [4:0]  base;
   logic [4:0]  nominal_ratio;
   logic [15:0] nominal_gain;
   logic [9:0]  span;
-  logic [7:0]  close_position;
-  logic        curve;
   logic [7:0]  slow_fraction;
   logic [3:0]  settle;
   logic [4:0]  hold;
@@ -82,6 +80,7 @@ module isslo_ctrl (
   logic        cause_range;
   logic [7:0]  kept_fast;
   logic [7:0]  kept_slow;
+  logic [7:0]  kept_close;
   logic [7:0]  band8_count;
 
   isslo_regs u_regs (
@@ -111,12 +110,11 @@ module isslo_ctrl (
     .counts_fast        (kept_fast),
     .counts_slow        (kept_slow),
     .counts_band8       (band8_count),
+    .counts_close       (kept_close),
     .trim_code          (nominal_code),
     .trim_ratio         (nominal_ratio),
     .trim_gain          (nominal_gain),
     .taps_span          (span),
-    .taps_curve         (curve),
-    .taps_close         (close_position),
     .taps_slow_fraction (slow_fraction),
     .timing_settle      (settle),
     .timing_hold        (hold),
@@ -196,8 +194,6 @@ module isslo_ctrl (
     .nominal_ratio (nominal_ratio),
     .nominal_gain  (nominal_gain),
     .span          (span),
-    .close_position(close_position),
-    .curve         (curve),
     .slow_fraction (slow_fraction),
     .settle        (settle),
     .hold          (hold),
@@ -227,6 +223,7 @@ module isslo_ctrl (
     .cause_range   (cause_range),
     .kept_fast     (kept_fast),
     .kept_slow     (kept_slow),
+    .kept_close    (kept_close),
     .band8_count   (band8_count)
   );
 

@@ -5,94 +5,98 @@ module isslo_pump_trim (
   input  logic        start,
   input  logic [4:0]  ratio,
   input  logic [5:0]  target,          // 2N
-  input  logic [7:0]  fast,            // band counts at the two end taps
+  input  logic [7:0]  fast,            // band counts at the fast-end, slow-end and closing taps
   input  logic [7:0]  slow,
-  input  logic        curve,           // 1: square law between the taps, 0: straight line
-  input  logic [4:0]  nominal_code,
+  input  logic [7:0]  middle,
+  input  logic [5:0]  nominal_code,
   input  logic [4:0]  base,            // DAC units on at code 0
   input  logic [4:0]  nominal_ratio,
   input  logic [15:0] nominal_gain,    // MHz/V
   input  logic [9:0]  span,            // mV between the end taps
-  output logic [4:0]  code,
+  output logic [5:0]  code,
   output logic        busy
 );
 
-  // With x the position from the fast-end tap, the square law f = slow + (fast - slow)(1 - x)^2 gives a
-  // gain at the target of 2 sqrt((fast - slow)(target - slow)) counts per span, the straight line
-  // (fast - slow). Eight times that gain is
-  //   slope = sqrt(256 (fast - slow)(target - slow))   or   8 (fast - slow),
-  // and one count is 125 MHz. The pump current follows code + base, so
-  //   code = 8 (nominal_code + base) ratio nominal_gain span / (nominal_ratio x 125000 x slope) - base.
-  localparam int unsigned CountToMhzMv = 125000;
+  // The parabola of isslo_parabola has the slope sqrt(b^2 - 4 a (fast - target)) counts per span at the
+  // target, and its root is taken of R = 256 (b^2 - 4 a (fast - target)) for four more bits. One count is
+  // 125 MHz and the pump current follows code + base, so
+  //   code = 16 (nominal_code + base) ratio nominal_gain span / (nominal_ratio x 125000 x sqrt(R)) - base.
+  // A parabola that turns over before the target (R not positive) takes the straight line, sqrt(R) = 16 D.
+  localparam logic [21:0] CountToMhzMv = 22'd125000;
 
   // OPERANDS
-  logic [7:0] difference;
-  logic [7:0] above;
-  logic       tunes;
+  logic               tunes;
+  logic [7:0]         difference;
+  logic [7:0]         gap;              // fast - target, the target held inside the counted range
+  logic signed [10:0] curve;
+  logic signed [10:0] lean;
 
   assign tunes      = fast > slow;
   assign difference = fast - slow;
 
   always_comb begin
-    if ({2'b00, target} <= slow) above = '0;
-    else if ({2'b00, target} >= fast) above = difference;
-    else above = 8'(target) - slow;
+    if ({2'b00, target} <= slow) gap = difference;
+    else if ({2'b00, target} >= fast) gap = '0;
+    else gap = fast - 8'(target);
   end
 
+  isslo_parabola u_parabola (
+    .fast  (fast),
+    .slow  (slow),
+    .middle(middle),
+    .curve (curve),
+    .lean  (lean)
+  );
+
   // SEQUENCE
-  // Square root, then restoring division, two bits a cycle each. Half the divisor is added to the dividend
-  // so the code rounds.
+  // Square root one bit a cycle, then restoring division two bits a cycle. Half the divisor is added to the
+  // dividend so the code rounds.
   typedef enum logic [2:0] {
     PhaseIdle,
+    PhaseRadicand,
     PhaseRoot,
-    PhaseSet,
     PhaseLoad,
     PhaseAlign,
     PhaseDivide,
     PhaseDone
   } phase_t;
 
-  phase_t      phase;
-  logic [23:0] radicand;
-  logic [23:0] root;
-  logic [23:0] root_bit;
-  logic [10:0] code_ratio;
-  logic [25:0] gain_span;
-  logic [40:0] remainder;
-  logic [40:0] divisor;
-  logic [11:0] slope;
-  logic [5:0]  quotient;
-  logic [2:0]  step;
-  logic        overflow;
+  phase_t             phase;
+  logic signed [22:0] lean_squared;
+  logic signed [22:0] bow;              // 4 a (fast - target)
+  logic [7:0]         held_difference;
+  logic [31:0]        radicand;
+  logic [31:0]        root;
+  logic [31:0]        root_bit;
+  logic [11:0]        code_ratio;
+  logic [25:0]        gain_span;
+  logic [47:0]        remainder;
+  logic [47:0]        divisor;
+  logic [7:0]         quotient;
+  logic [2:0]         step;
+  logic               overflow;
+  logic signed [22:0] spread;
+
+  assign spread = lean_squared - bow;
 
   // ROOT STEP
-  // Two iterations of the bitwise square root
-  logic [23:0] radicand_half;
-  logic [23:0] root_half;
-  logic [23:0] radicand_next;
-  logic [23:0] root_next;
+  logic [31:0] radicand_next;
+  logic [31:0] root_next;
 
   always_comb begin
     if (radicand >= root + root_bit) begin
-      radicand_half = radicand - (root + root_bit);
-      root_half     = (root >> 1) + root_bit;
+      radicand_next = radicand - (root + root_bit);
+      root_next     = (root >> 1) + root_bit;
     end else begin
-      radicand_half = radicand;
-      root_half     = root >> 1;
-    end
-    if (radicand_half >= root_half + (root_bit >> 2)) begin
-      radicand_next = radicand_half - (root_half + (root_bit >> 2));
-      root_next     = (root_half >> 1) + (root_bit >> 2);
-    end else begin
-      radicand_next = radicand_half;
-      root_next     = root_half >> 1;
+      radicand_next = radicand;
+      root_next     = root >> 1;
     end
   end
 
   // DIVIDE STEP
   // Two quotient bits against the divisor shifted to them
-  logic [40:0] remainder_half;
-  logic [40:0] remainder_next;
+  logic [47:0] remainder_half;
+  logic [47:0] remainder_next;
   logic        high_bit;
   logic        low_bit;
 
@@ -105,57 +109,65 @@ module isslo_pump_trim (
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      code       <= 5'd16;
-      phase      <= PhaseIdle;
-      radicand   <= '0;
-      root       <= '0;
-      root_bit   <= '0;
-      code_ratio <= '0;
-      gain_span  <= '0;
-      remainder  <= '0;
-      divisor    <= '0;
-      slope      <= '0;
-      quotient   <= '0;
-      step       <= '0;
-      overflow   <= 1'b0;
+      code            <= 6'd32;
+      phase           <= PhaseIdle;
+      lean_squared    <= '0;
+      bow             <= '0;
+      held_difference <= '0;
+      radicand        <= '0;
+      root            <= '0;
+      root_bit        <= '0;
+      code_ratio      <= '0;
+      gain_span       <= '0;
+      remainder       <= '0;
+      divisor         <= '0;
+      quotient        <= '0;
+      step            <= '0;
+      overflow        <= 1'b0;
     end else if (start) begin
       // A start while busy begins again, so the code always follows the last request
-      code_ratio <= (11'(nominal_code) + 11'(base)) * 11'(ratio);
-      gain_span  <= nominal_gain * span;
-      radicand   <= 24'(difference) * 24'(above) << 8;
-      root       <= '0;
-      root_bit   <= 24'd1 << 22;
-      phase      <= PhaseRoot;
+      code_ratio      <= (12'(nominal_code) + 12'(base)) * 12'(ratio);
+      gain_span       <= nominal_gain * span;
+      lean_squared    <= lean * lean;
+      bow             <= (23'(curve) <<< 2) * $signed({15'd0, gap});
+      held_difference <= difference;
+      phase           <= PhaseRadicand;
+      if (!tunes) begin
+        code  <= nominal_code;
+        phase <= PhaseIdle;
+      end
     end else begin
       case (phase)
         PhaseIdle: ;
 
-        PhaseRoot: begin
-          radicand <= radicand_next;
-          root     <= root_next;
-          root_bit <= root_bit >> 4;
-          if (root_bit == 24'd4) phase <= PhaseSet;
-        end
-
-        PhaseSet: begin
-          slope <= curve ? root[11:0] : {1'b0, difference, 3'd0};
-          phase <= PhaseLoad;
-          if (!tunes) begin
-            code  <= nominal_code;
-            phase <= PhaseIdle;
+        PhaseRadicand: begin
+          radicand <= {1'b0, 23'(spread), 8'd0};
+          root     <= '0;
+          root_bit <= 32'd1 << 30;
+          phase    <= PhaseRoot;
+          if (spread <= 0) begin
+            root  <= {20'd0, held_difference, 4'd0};
+            phase <= PhaseLoad;
           end
         end
 
+        PhaseRoot: begin
+          radicand <= radicand_next;
+          root     <= root_next;
+          root_bit <= root_bit >> 2;
+          if (root_bit == 32'd1) phase <= PhaseLoad;
+        end
+
         PhaseLoad: begin
-          divisor   <= 41'(nominal_ratio) * 41'(slope) * 41'(CountToMhzMv);
-          remainder <= 41'(code_ratio) * 41'(gain_span) << 3;
+          divisor   <= 48'(nominal_ratio) * 48'(CountToMhzMv) * 48'(root[15:0]);
+          remainder <= 48'(code_ratio) * 48'(gain_span) << 4;
           phase     <= PhaseAlign;
         end
 
         PhaseAlign: begin
           remainder <= remainder + (divisor >> 1);
-          divisor   <= divisor << 5;
-          overflow  <= remainder + (divisor >> 1) >= divisor << 6;
+          divisor   <= divisor << 7;
+          overflow  <= remainder + (divisor >> 1) >= divisor << 8;
           quotient  <= '0;
           step      <= 3'd0;
           phase     <= PhaseDivide;
@@ -164,17 +176,17 @@ module isslo_pump_trim (
         PhaseDivide: begin
           remainder <= remainder_next;
           divisor   <= divisor >> 2;
-          quotient  <= {quotient[3:0], high_bit, low_bit};
+          quotient  <= {quotient[5:0], high_bit, low_bit};
           step      <= step + 3'd1;
-          if (step == 3'd2) phase <= PhaseDone;
+          if (step == 3'd3) phase <= PhaseDone;
         end
 
-        // A code above 31, a flat band included, takes the top code. Below 0, or at 0 with no base
-        // current, it takes the lowest code that passes current.
+        // A code above 63 takes the top code. Below 0, or at 0 with no base current, it takes the lowest
+        // code that passes current.
         PhaseDone: begin
-          if (overflow || quotient > 6'(base) + 6'd31) code <= 5'd31;
-          else if (quotient > 6'(base)) code <= 5'(quotient - 6'(base));
-          else code <= base == 5'd0 ? 5'd1 : 5'd0;
+          if (overflow || quotient > 8'(base) + 8'd63) code <= 6'd63;
+          else if (quotient > 8'(base)) code <= 6'(quotient - 8'(base));
+          else code <= base == 5'd0 ? 6'd1 : 6'd0;
           phase <= PhaseIdle;
         end
 

@@ -23,7 +23,7 @@ module isslo_regs (
   input  logic        status_fail,
   input  logic [3:0]  status_state,
   input  logic [3:0]  status_band,
-  input  logic [4:0]  status_icp_code,
+  input  logic [5:0]  status_icp_code,
   input  logic [7:0]  status_count,
 
   // FAIL_CAUSE
@@ -36,16 +36,15 @@ module isslo_regs (
   input  logic [7:0]  counts_fast,
   input  logic [7:0]  counts_slow,
   input  logic [7:0]  counts_band8,
+  input  logic [7:0]  counts_close,
 
   // TRIM
-  output logic [4:0]  trim_code,
+  output logic [5:0]  trim_code,
   output logic [4:0]  trim_ratio,
   output logic [15:0] trim_gain,
 
   // TAPS
   output logic [9:0]  taps_span,
-  output logic        taps_curve,
-  output logic [7:0]  taps_close,
   output logic [7:0]  taps_slow_fraction,
 
   // TIMING
@@ -101,12 +100,10 @@ module isslo_regs (
     if (!rst_n) begin
       ctrl_enable <= 1'd0;
       ctrl_ratio <= 5'd20;
-      trim_code <= 5'd16;
+      trim_code <= 6'd32;
       trim_ratio <= 5'd20;
       trim_gain <= 16'd12000;
       taps_span <= 10'd250;
-      taps_curve <= 1'd1;
-      taps_close <= 8'd128;
       taps_slow_fraction <= 8'd150;
       timing_settle <= 4'd2;
       timing_hold <= 5'd16;
@@ -119,14 +116,12 @@ module isslo_regs (
           ctrl_ratio <= pwdata[12:8];
         end
         AddressTrim: begin
-          trim_code <= pwdata[4:0];
+          trim_code <= pwdata[5:0];
           trim_ratio <= pwdata[12:8];
           trim_gain <= pwdata[31:16];
         end
         AddressTaps: begin
           taps_span <= pwdata[9:0];
-          taps_curve <= pwdata[12:12];
-          taps_close <= pwdata[23:16];
           taps_slow_fraction <= pwdata[31:24];
         end
         AddressTiming: begin
@@ -158,7 +153,7 @@ module isslo_regs (
           prdata[1:1] = status_fail;
           prdata[7:4] = status_state;
           prdata[11:8] = status_band;
-          prdata[20:16] = status_icp_code;
+          prdata[21:16] = status_icp_code;
           prdata[31:24] = status_count;
         end
         AddressFailCause: begin
@@ -171,16 +166,15 @@ module isslo_regs (
           prdata[7:0] = counts_fast;
           prdata[15:8] = counts_slow;
           prdata[23:16] = counts_band8;
+          prdata[31:24] = counts_close;
         end
         AddressTrim: begin
-          prdata[4:0] = trim_code;
+          prdata[5:0] = trim_code;
           prdata[12:8] = trim_ratio;
           prdata[31:16] = trim_gain;
         end
         AddressTaps: begin
           prdata[9:0] = taps_span;
-          prdata[12:12] = taps_curve;
-          prdata[23:16] = taps_close;
           prdata[31:24] = taps_slow_fraction;
         end
         AddressTiming: begin

@@ -46,7 +46,7 @@ module tb_isslo;
   logic        pslverr;
   logic [7:0]  band_en;
   logic [4:0]  ratio;
-  logic [4:0]  icp_code;
+  logic [5:0]  icp_code;
   logic        pump_en;
   logic        preset_en;
   logic [1:0]  preset_sel;
@@ -254,7 +254,12 @@ module tb_isslo;
     target_ratio = 20;
   end
 
+  int      fail_rises;
+
+  initial fail_rises = 0;
+
   always @(posedge lock) lock_time = $realtime;
+  always @(posedge fail) fail_rises++;
   always @(negedge lock) lock_falls++;
   always @(posedge preset_en) presets++;
   always @(negedge preset_en) begin
@@ -378,13 +383,13 @@ module tb_isslo;
     return 0.5 * (low + high);
   endfunction
 
-  // Loop gain against code 16 at 12 GHz/V and N = 20
+  // Loop gain against code 32 at 12 GHz/V and N = 20
   function automatic real loop_gain_ratio(int band, int code, int ratio_value, real voltage);
     real step = 2.0e-3;
     real kvco = (tap_frequency_at(band, voltage + step) - tap_frequency_at(band, voltage - step)) / (2.0 * step);
     if (kvco < 0.0) kvco = -kvco;
     return rnm_parameters::pump_current(code) * kvco / ratio_value
-           / (rnm_parameters::pump_current(16) * 12.0e9 / 20.0);
+           / (rnm_parameters::pump_current(rnm_parameters::NominalCode) * 12.0e9 / 20.0);
   endfunction
 
   function automatic real tap_frequency_at(int band, real voltage);
@@ -400,10 +405,9 @@ module tb_isslo;
     if (error != "") $fatal(1, "error %s", error);
   endtask
 
-  // The tap span and closing tap are written from the table, as bring-up would write them.
+  // The tap span is written from the table, as bring-up would write it.
   task automatic cold_start(real supply = 0.0, real scale = 1.0);
     real         span;
-    real         close;
     logic [31:0] taps;
     rst_n = 1'b0;
     psel = 1'b0;
@@ -424,11 +428,8 @@ module tb_isslo;
     rst_n = 1'b1;
     repeat (4) @(posedge clk_ref);
     span = 1.0e3 * (rnm_parameters::tap_voltage[1] - rnm_parameters::tap_voltage[0]);
-    close = 256.0 * (rnm_parameters::tap_voltage[2] - rnm_parameters::tap_voltage[0])
-          / (rnm_parameters::tap_voltage[1] - rnm_parameters::tap_voltage[0]);
     apb_read(TapsAddress, taps);
     taps[9:0] = 10'(int'(span));
-    taps[23:16] = 8'(int'(close));
     apb_write(TapsAddress, taps);
     lock_falls = 0;
     presets = 0;
@@ -696,7 +697,7 @@ module tb_isslo;
     int  searches;
     real base;
     cold_start();
-    base = ReferencePeriod - lock_phase(16) * 1.0e12 - 100.0;
+    base = ReferencePeriod - lock_phase(rnm_parameters::NominalCode) * 1.0e12 - 100.0;
     divider_skew = base;
     write_ratio(20);
     expect_lock("lock", 10.0);
@@ -713,6 +714,75 @@ module tb_isslo;
     end
     expect_true("lock_holds", lock_falls == falls && lock && !fail && presets == searches,
                 "lock lost while the divider edge crossed the reference edge");
+  endtask
+
+  // One rising edge of the divider is hidden from the logic, as a glitch would swallow it, so one window
+  // counts 15. The loop itself does not see it.
+  task automatic hide_divider_edge();
+    @(negedge divider_out);
+    divider_stuck = 1'b1;
+    @(negedge divider_out);
+    divider_stuck = 1'b0;
+  endtask
+
+  // Two isolated one-edge slips, far enough apart for the first to be forgotten, keep lock. Two slips
+  // close together, with good windows between them, must end it and start a search.
+  task automatic case_slips(real apart_us, bit keep);
+    int falls;
+    int searches;
+    cold_start();
+    write_ratio(20);
+    expect_lock("lock_before", 10.0);
+    falls = lock_falls;
+    searches = presets;
+    hide_divider_edge();
+    #(apart_us * Microsecond);
+    hide_divider_edge();
+    repeat (40) @(posedge clk_ref);
+    $display("  two slips %0.1f us apart: lock %0s, search %0s", apart_us, lock_falls == falls ? "held" : "lost",
+             presets > searches ? "started" : "not started");
+    if (keep) begin
+      expect_true("lock_holds", lock_falls == falls && lock && presets == searches,
+                  "lock lost on two slips far apart");
+    end else begin
+      expect_true("lock_lost", lock_falls > falls && presets > searches,
+                  "lock held on two slips close together");
+      expect_lock("relock", 12.0);
+    end
+    expect_true("fail_clear", !fail, "fail set");
+  endtask
+
+  // Lock at 0.735 V, then the supply falls to 0.665 V over 2 us, which leaves the counts of the band in use
+  // stale. The new target still lies inside them, so the logic steps in band first. When the band no longer
+  // reaches the target, that acquisition must give way to a search, and fail must stay clear. A loop railed
+  // within the lock detector's 1.6% of the target can show lock for a while before its slips end it, so
+  // lock is judged 8 us after the write, past the acquisition's bound and the search.
+  task automatic case_stale_counts(int from, int to);
+    int  band;
+    int  searches;
+    int  fails;
+    cold_start(0.735);
+    write_ratio(from);
+    expect_lock("lock_before", 10.0);
+    band = $countones(band_en);
+    for (int k = 1; k <= 200; k++) begin
+      vdd = 0.735 + (0.665 - 0.735) * k / 200.0;
+      #(10000.0);
+    end
+    #(Microsecond);
+    searches = presets;
+    fails = fail_rises;
+    write_ratio(to);
+    #(Microsecond);
+    expect_true("stepped_in_band", presets == searches && $countones(band_en) == band,
+                "the write searched at once, so the stale counts were not tried");
+    #(7.0 * Microsecond);
+    expect_lock("lock", 4.0);
+    $display("  %0s table, ratio %0d to %0d at 0.665 V: band %0d to %0d, %0s, fail %0s", rnm_parameters::corner,
+             from, to, band, $countones(band_en), presets > searches ? "searched after the step in band" : "no search",
+             fail_rises > fails ? "set" : "clear");
+    expect_true("fail_clear", fail_rises == fails && !fail, "fail set on a part that locks");
+    expect_band_holds_target("band_holds_target");
   endtask
 
   // A step up, during which clk_en must stay low until lock, then the step back down.
@@ -785,7 +855,11 @@ module tb_isslo;
       "reference_gap_10us": case_reference_gap(10.0 * Microsecond);
       "write_during_search": case_write_during_search();
       "divider_edge_sweep": case_divider_edge_sweep();
+      "slips_far_apart": case_slips(20.0, 1'b1);
+      "slips_close_together": case_slips(2.0, 1'b0);
       "in_band_step": case_in_band_step();
+      "stale_counts_15_to_20": case_stale_counts(15, 20);
+      "stale_counts_12_to_16": case_stale_counts(12, 16);
       "out_of_range_ratio": case_out_of_range_ratio();
       "power_down": case_power_down();
       default: $fatal(1, "error unknown case %s", name);
@@ -802,7 +876,9 @@ module tb_isslo;
                            "ratio_17", "ratio_18", "ratio_19", "ratio_20", "low_supply", "band8_top_4g97",
                            "band8_fast_end_4g7", "divider_stuck_low", "ss_hot_ratio_11", "ss_hot_ratio_20",
                            "supply_drift", "supply_drop_out_of_band", "reference_gap_one_cycle",
-                           "reference_gap_10us", "write_during_search", "divider_edge_sweep", "in_band_step",
+                           "reference_gap_10us", "write_during_search", "divider_edge_sweep", "slips_far_apart",
+                           "slips_close_together", "in_band_step", "stale_counts_15_to_20",
+                           "stale_counts_12_to_16",
                            "out_of_range_ratio", "power_down"};
 
   // SWEEP FOR THE MODEL BENCH
@@ -839,6 +915,44 @@ module tb_isslo;
     $display("sweep ratio=%0d band=%0d icp_code=%0d tap=%0d fail=%0d lock_us=%0.3f search_us=%0.3f vctrl=%0.4f",
              value, $countones(band_en), icp_code, released_tap, fail, (lock_time - write_time) / Microsecond,
              (release_time - write_time) / Microsecond, vctrl);
+  endtask
+
+  // From a cold-start lock at one ratio, a write of another. A step that the logic takes in band prints the
+  // state it settles in, and one that searches prints only that it searched, since its state is that of a
+  // cold start at the new ratio.
+  task automatic sweep_step(int from, int to);
+    bit locked;
+    bit settled;
+    int searches;
+    cold_start();
+    write_ratio(from);
+    wait_lock_or_fail(10.0, locked);
+    if (locked) wait_settled(10.0, settled);
+    if (!locked || !settled) begin
+      sweep_errors++;
+      $display("error step from=%0d to=%0d: no settled lock at ratio %0d before the step", from, to, from);
+      return;
+    end
+    searches = presets;
+    write_ratio(to);
+    repeat (8) @(posedge clk_ref);
+    if (presets > searches) begin
+      $display("step from=%0d to=%0d searched=1", from, to);
+      return;
+    end
+    wait_lock_or_fail(10.0, locked);
+    if (locked) wait_settled(10.0, settled);
+    if (!locked || !settled) begin
+      sweep_errors++;
+      $display("error step from=%0d to=%0d fail=%0d: no settled lock within 10 us", from, to, fail);
+      return;
+    end
+    if (presets > searches) begin
+      $display("step from=%0d to=%0d searched=1", from, to);
+      return;
+    end
+    $display("step from=%0d to=%0d band=%0d icp_code=%0d tap=%0d fail=%0d lock_us=%0.3f vctrl=%0.4f", from, to,
+             $countones(band_en), icp_code, released_tap, fail, (lock_time - write_time) / Microsecond, vctrl);
   endtask
 
   task automatic sweep_relock(string direction, int from, int to);
@@ -905,7 +1019,7 @@ module tb_isslo;
     int         falls;
     int         searches;
     int         checks_failed;
-    logic [4:0] code;
+    logic [5:0] code;
     logic [1:0] tap;
     string      picks;
     realtime    reference_edge;
@@ -1026,6 +1140,8 @@ module tb_isslo;
       step_response(name.substr(0, name.len() - 6), step_cycles, wanted_band, wanted_code, wanted_tap);
     end else if (name == "sweep") begin
       foreach (sweep_ratios[k]) sweep_ratio(sweep_ratios[k]);
+      foreach (sweep_ratios[k])
+        foreach (sweep_ratios[j]) if (j != k) sweep_step(sweep_ratios[k], sweep_ratios[j]);
       sweep_relock("up", 10, 20);
       sweep_relock("down", 20, 10);
       if (sweep_errors > 0) $fatal(1, "error %0d sweep lines could not be produced", sweep_errors);

@@ -3,7 +3,7 @@ from math import atan, degrees, pi, sqrt
 import control
 import pytest
 
-from model import analysis, calibration
+from model import analysis, calibration, params as parameter_file
 
 NOMINAL = {"r": 3.3e3, "c1": 30e-12, "c2": 1.9e-12}
 ICP = 20e-6
@@ -133,14 +133,14 @@ def params_of(slope_ratio=1.0, kvco=KVCO):
     voltages = [0.25 + 0.03125 * k for k in range(9)]
     band8 = [8e9 + kvco * (v - 0.25) for v in voltages]
     phases, charges = ideal_table(40e-12, slope=-slope_ratio * ICP)
-    return {"osc_vctrl": voltages, "osc_band": {8: band8}, "icp_code": [ICP * code / 16 for code in range(32)],
+    return {"osc_vctrl": voltages, "osc_band": {8: band8}, "icp_code": [ICP * code / 32 for code in range(64)],
             "pfd_phase": phases, "pfd_charge": charges, "filter": tuple(NOMINAL.values()), "osc_supply_sens": 1.4}
 
 
 def test_nominal_ratio_from_the_table():
     params = params_of()
     phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 32}, phase, slope)
     assert row["vctrl"] == pytest.approx(0.5, abs=1e-6)
     assert row["kvco"] == pytest.approx(KVCO, rel=1e-6)
     assert row["bandwidth"] == pytest.approx(9.05e6, rel=0.01)
@@ -151,14 +151,14 @@ def test_detector_gain_comes_from_the_charge_slope():
     # A slope of 75% of Icp gives the same loop as Icp at 75% with an ideal detector.
     params = params_of(slope_ratio=0.75)
     phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 32}, phase, slope)
     assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(0.75)), rel=1e-6)
 
 
 def test_code_scales_the_detector_gain():
     params = params_of()
     phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 24}, phase, slope)
+    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 48}, phase, slope)
     assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(1.5)), rel=1e-6)
 
 
@@ -167,7 +167,7 @@ def test_positive_feedback_fails():
     params["osc_band"][8] = [4e9 + 12e9 * (v - 0.25) for v in params["osc_vctrl"]]
     phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
     with pytest.raises(analysis.AnalysisError, match="positive feedback"):
-        analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+        analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 32}, phase, slope)
 
 
 def test_worst_is_the_same_in_either_order():
@@ -185,12 +185,29 @@ def test_worst_of_nothing_fails():
 
 # LOGIC BENCH OUTPUT
 
-def sweep_text(skip=None, extra=""):
+def step_lines(skip=None, reverse=False):
+    """A step of one ratio up or down from each cold start is taken in band at code 20, every other step
+    searches."""
+    lines = []
+    pairs = [(start, ratio) for start in analysis.RATIOS for ratio in analysis.RATIOS if start != ratio]
+    for start, ratio in pairs[::-1] if reverse else pairs:
+        if (start, ratio) == skip:
+            continue
+        if abs(start - ratio) == 1:
+            lines.append(f"step from={start} to={ratio} band={start // 3} icp_code=20 tap=2 fail=0 lock_us=0.3 "
+                         f"vctrl=0.3412")
+        else:
+            lines.append(f"step from={start} to={ratio} searched=1")
+    return lines
+
+
+def sweep_text(skip=None, extra="", skip_step=None):
     lines = []
     for ratio in analysis.RATIOS:
         if ratio != skip:
             lines.append(f"sweep ratio={ratio} band={ratio // 3} icp_code=16 tap=2 fail=0 lock_us=1.234 "
                          f"search_us=0.384 vctrl=0.3512")
+    lines += step_lines(skip_step)
     lines.append("relock direction=up lock_us=1.412 search_us=0.384 settle_us=1.5 fail=0")
     lines.append("relock direction=down lock_us=1.3 search_us=0.320 settle_us=1.1 fail=0")
     return "\n".join(lines) + "\n" + extra
@@ -203,6 +220,18 @@ def test_sweep_parses_every_ratio_and_both_relocks():
                                   "search_us": 0.384, "vctrl": 0.3512}
     assert analysis.relock_us(found["relock"]["up"]) == 1.5
     assert analysis.relock_us(found["relock"]["down"]) == 1.3
+    assert len(found["steps"]) == 110
+    assert found["steps"][(14, 15)] == {"from": 14, "to": 15, "band": 4, "icp_code": 20, "tap": 2, "fail": 0,
+                                        "lock_us": 0.3, "vctrl": 0.3412}
+    assert found["steps"][(14, 16)] == {"from": 14, "to": 16, "searched": 1}
+
+
+def test_states_are_cold_starts_and_steps_without_a_search():
+    found = analysis.states(analysis.parse_sweep(sweep_text()))
+    assert len(found) == 11 + 20
+    assert [state["name"] for state in found[:2]] == ["cold start at 10", "cold start at 11"]
+    step = next(state for state in found if state["name"] == "step 14 to 15")
+    assert (step["ratio"], step["from"], step["band"], step["icp_code"]) == (15, 14, 4, 20)
 
 
 @pytest.mark.parametrize("text", [
@@ -213,6 +242,15 @@ def test_sweep_parses_every_ratio_and_both_relocks():
     sweep_text().replace("vctrl=0.3512", "vctrl=nan0.35", 1),
     sweep_text().replace(" tap=2", "", 1),
     sweep_text(extra="sweep ratio=20 band=6 icp_code=16 tap=2 fail=0 lock_us=1 search_us=0.3 vctrl=0.35\n"),
+    sweep_text(skip_step=(12, 13)),
+    sweep_text(skip_step=(20, 10)),
+    sweep_text(extra="step from=14 to=16 searched=1\n"),
+    sweep_text(extra="step from=14 to=14 searched=1\n"),
+    sweep_text().replace("step from=14 to=16 searched=1", "step from=14 to=16 searched=0"),
+    sweep_text().replace("step from=14 to=16 searched=1", "step from=14 to=16"),
+    sweep_text().replace("step from=14 to=15 band=4 icp_code=20", "step from=14 to=15 band=4 icp_code=2x0"),
+    sweep_text().replace("step from=14 to=15 band=4 icp_code=20 tap=2", "step from=14 to=15 band=4 icp_code=20"),
+    sweep_text().replace("step from=14 to=15 band=4", "step from=14 to=15 searched=1 band=4"),
     "",
 ])
 def test_garbled_sweep_fails(text):
@@ -285,7 +323,7 @@ def test_band_plan():
 
 def linear_bands():
     """A table of eight bands in proportion to slice count, and a sweep that keeps the band with the most
-    margin at every ratio, all at code 12."""
+    margin at every ratio, all at code 24."""
     voltages = [0.25 + 0.03125 * k for k in range(9)]
     table = [{"band": band, "vctrl": v, "frequency": band / 8 * (8e9 - 16e9 * (v - 0.25)), "measured": True}
              for band in range(1, 9) for v in voltages]
@@ -296,7 +334,11 @@ def linear_bands():
         ranges = {band: (min(f), max(f)) for band, f in params["osc_band"].items()}
         pick["band"] = max(ranges, key=lambda band: min(ratio * 250e6 - ranges[band][0],
                                                         ranges[band][1] - ratio * 250e6))
-        pick["icp_code"] = 12
+        pick["icp_code"] = 24
+    for (start, _), step in sweep["steps"].items():
+        if not step.get("searched"):
+            step["band"] = sweep["picks"][start]["band"]
+            step["icp_code"] = 24
     return table, params, sweep
 
 
@@ -339,16 +381,16 @@ def test_loop_figures_use_the_current_measured_at_each_picked_code(monkeypatch, 
 def test_pump_codes_between_measured_ones_are_interpolated(monkeypatch):
     def icp_table(folder, codes):
         assert list(codes) == list(calibration.MEASURED_CODES)
-        return {code: 10.6e-6 + 0.6e-6 * code + (0.1e-6 if code == 4 else 0.0) for code in codes}
+        return {code: 10.6e-6 + 0.3e-6 * code + (0.1e-6 if code == 8 else 0.0) for code in codes}
 
     monkeypatch.setattr(calibration.pump_bench, "icp_table", icp_table)
     monkeypatch.setattr(calibration.spice, "work_folder", lambda: None)
     currents = calibration.pump_currents()
-    assert len(currents) == 32
-    assert currents[16] == pytest.approx(20.2e-6)
-    assert currents[4] == pytest.approx(13.1e-6)
-    assert currents[2] == pytest.approx(10.6e-6 + 1.2e-6 + 0.05e-6)
-    assert currents[30] == pytest.approx(10.6e-6 + 18e-6)
+    assert len(currents) == 64
+    assert currents[32] == pytest.approx(20.2e-6)
+    assert currents[8] == pytest.approx(13.1e-6)
+    assert currents[4] == pytest.approx(10.6e-6 + 1.2e-6 + 0.05e-6)
+    assert currents[60] == pytest.approx(10.6e-6 + 18e-6)
 
 
 # LOGIC BENCH RUN
@@ -379,3 +421,99 @@ def test_missing_logic_bench_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(calibration, "LOGIC_BENCH", tmp_path / "Vtb_isslo")
     with pytest.raises(calibration.CalibrationError, match="make logic"):
         calibration.run_logic(tmp_path / "params_tt.txt")
+
+
+# STATES
+
+def test_worst_state_is_the_same_in_either_order():
+    rows = [{"ratio": 15, "order": (15, 14), "bandwidth": 6.5e6}, {"ratio": 15, "order": (15, 0), "bandwidth": 6.5e6},
+            {"ratio": 16, "order": (16, 15), "bandwidth": 14e6}, {"ratio": 16, "order": (16, 0), "bandwidth": 9e6}]
+    for order in (rows, rows[::-1]):
+        assert analysis.worst(order, "bandwidth")["order"] == (15, 0)
+        assert analysis.worst(order, "bandwidth", lowest=False)["order"] == (16, 15)
+
+
+def judged(monkeypatch, capsys, codes, reverse=False):
+    """The model bench's printed figures on the linear table, with the in-band steps given other codes."""
+    from model import loop
+
+    table, params, sweep = linear_bands()
+    if reverse:
+        sweep["steps"] = dict(reversed(list(sweep["steps"].items())))
+        sweep["picks"] = dict(reversed(list(sweep["picks"].items())))
+    for pair, code in codes.items():
+        sweep["steps"][pair]["icp_code"] = code
+    monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
+    monkeypatch.setattr(calibration, "picked_currents", lambda codes: {code: params["icp_code"][code] for code in codes})
+    rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    return rows, printed
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_model_bench_judges_every_state(monkeypatch, capsys, reverse):
+    rows, printed = judged(monkeypatch, capsys, {(14, 15): 40, (17, 16): 10}, reverse)
+    by_name = {row["name"]: row for row in rows}
+    assert int(printed["states_judged"]) == 31
+    assert float(printed["bw_max_mhz"]) == pytest.approx(by_name["step 14 to 15"]["bandwidth"] / 1e6, rel=1e-3)
+    assert float(printed["bw_min_mhz"]) == pytest.approx(by_name["step 17 to 16"]["bandwidth"] / 1e6, rel=1e-3)
+    assert float(printed["pm_min_deg"]) == pytest.approx(min(row["phase_margin"] for row in rows), rel=1e-3)
+    assert by_name["step 14 to 15"]["bandwidth"] > 1.3 * by_name["cold start at 15"]["bandwidth"]
+    assert (printed["code_lowest"], printed["code_highest"]) == ("10", "40")
+    assert (printed["clamped_picks"], printed["code_headroom"]) == ("0", "10")
+
+
+@pytest.mark.parametrize("codes, clamped, headroom", [({(14, 15): 63}, "1", "0"), ({(14, 15): 61, (15, 14): 62}, "0", "1")])
+def test_clamped_picks_are_counted(monkeypatch, capsys, codes, clamped, headroom):
+    _, printed = judged(monkeypatch, capsys, codes)
+    assert (printed["clamped_picks"], printed["code_headroom"]) == (clamped, headroom)
+
+
+def test_estimate_error_from_the_picked_code():
+    # Code 32 at ratio 20 reads the nominal gain, so a table gain of 10 GHz/V is a 20% overestimate, and
+    # code 15 at ratio 10 reads 12 x 49 / 32 / 2 = 9.1875 GHz/V.
+    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -10e9},
+            {"name": "b", "icp_code": 15, "ratio": 10, "kvco": -9.1875e9},
+            {"name": "c", "icp_code": 63, "ratio": 20, "kvco": -10e9}]
+    errors = analysis.estimate_errors(rows)
+    assert errors == {"a": pytest.approx(0.2), "b": pytest.approx(0.0, abs=1e-12)}
+
+
+def test_code_figures_count_both_ends():
+    rows = [{"icp_code": code} for code in (0, 5, 30, 63, 63)]
+    assert analysis.code_figures(rows) == {"states_judged": 5, "code_lowest": 0, "code_highest": 63,
+                                           "clamped_picks": 3, "code_headroom": 0}
+    assert analysis.code_figures(rows[1:3])["code_headroom"] == 5
+    assert analysis.code_figures(rows[2:0:-1])["code_headroom"] == 5
+    with pytest.raises(analysis.AnalysisError):
+        analysis.code_figures([])
+
+
+# HAND-RUN SWEEP
+
+def test_states_script_prints_the_figures(tmp_path, capsys):
+    from model import states
+
+    _, params, _ = linear_bands()
+    params.update({"corner": "tt", "vdd": 0.7, "window": (0.25, 0.5), "taps": (0.25, 0.5, 0.375)})
+    params_file = parameter_file.write(tmp_path / "params.txt", params, ["test generator, corner tt"])
+    sweep_file = tmp_path / "sweep.log"
+    sweep_file.write_text(sweep_text().replace("icp_code=16", "icp_code=24").replace("icp_code=20", "icp_code=30"))
+    assert states.main([str(params_file), str(sweep_file)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert (printed["states_judged"], printed["code_lowest"], printed["code_highest"]) == ("31", "24", "30")
+    assert float(printed["relock_up_us"]) == 1.5
+
+
+def test_states_script_fails_on_a_garbled_sweep(tmp_path):
+    from model import states
+
+    _, params, _ = linear_bands()
+    params.update({"corner": "tt", "vdd": 0.7, "window": (0.25, 0.5), "taps": (0.25, 0.5, 0.375)})
+    params_file = parameter_file.write(tmp_path / "params.txt", params, ["test generator, corner tt"])
+    sweep_file = tmp_path / "sweep.log"
+    sweep_file.write_text(sweep_text(skip_step=(11, 12)))
+    with pytest.raises(SystemExit, match="no step line from 11 to 12"):
+        states.main([str(params_file), str(sweep_file)])
+    with pytest.raises(SystemExit, match="no such file"):
+        states.main([str(params_file), str(tmp_path / "missing.log")])

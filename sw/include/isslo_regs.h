@@ -33,9 +33,9 @@ extern "C" {
 #define ISSLO_REGS__STATUS__BAND_bm 0xf00
 #define ISSLO_REGS__STATUS__BAND_bp 8
 #define ISSLO_REGS__STATUS__BAND_bw 4
-#define ISSLO_REGS__STATUS__ICP_CODE_bm 0x1f0000
+#define ISSLO_REGS__STATUS__ICP_CODE_bm 0x3f0000
 #define ISSLO_REGS__STATUS__ICP_CODE_bp 16
-#define ISSLO_REGS__STATUS__ICP_CODE_bw 5
+#define ISSLO_REGS__STATUS__ICP_CODE_bw 6
 #define ISSLO_REGS__STATUS__COUNT_bm 0xff000000
 #define ISSLO_REGS__STATUS__COUNT_bp 24
 #define ISSLO_REGS__STATUS__COUNT_bw 8
@@ -64,12 +64,15 @@ extern "C" {
 #define ISSLO_REGS__COUNTS__BAND8_bm 0xff0000
 #define ISSLO_REGS__COUNTS__BAND8_bp 16
 #define ISSLO_REGS__COUNTS__BAND8_bw 8
+#define ISSLO_REGS__COUNTS__CLOSE_bm 0xff000000
+#define ISSLO_REGS__COUNTS__CLOSE_bp 24
+#define ISSLO_REGS__COUNTS__CLOSE_bw 8
 
 // reg - isslo_regs::trim
-#define ISSLO_REGS__TRIM__CODE_bm 0x1f
+#define ISSLO_REGS__TRIM__CODE_bm 0x3f
 #define ISSLO_REGS__TRIM__CODE_bp 0
-#define ISSLO_REGS__TRIM__CODE_bw 5
-#define ISSLO_REGS__TRIM__CODE_reset 0x10
+#define ISSLO_REGS__TRIM__CODE_bw 6
+#define ISSLO_REGS__TRIM__CODE_reset 0x20
 #define ISSLO_REGS__TRIM__RATIO_bm 0x1f00
 #define ISSLO_REGS__TRIM__RATIO_bp 8
 #define ISSLO_REGS__TRIM__RATIO_bw 5
@@ -84,14 +87,6 @@ extern "C" {
 #define ISSLO_REGS__TAPS__SPAN_bp 0
 #define ISSLO_REGS__TAPS__SPAN_bw 10
 #define ISSLO_REGS__TAPS__SPAN_reset 0xfa
-#define ISSLO_REGS__TAPS__CURVE_bm 0x1000
-#define ISSLO_REGS__TAPS__CURVE_bp 12
-#define ISSLO_REGS__TAPS__CURVE_bw 1
-#define ISSLO_REGS__TAPS__CURVE_reset 0x1
-#define ISSLO_REGS__TAPS__CLOSE_bm 0xff0000
-#define ISSLO_REGS__TAPS__CLOSE_bp 16
-#define ISSLO_REGS__TAPS__CLOSE_bw 8
-#define ISSLO_REGS__TAPS__CLOSE_reset 0x80
 #define ISSLO_REGS__TAPS__SLOW_FRACTION_bm 0xff000000
 #define ISSLO_REGS__TAPS__SLOW_FRACTION_bp 24
 #define ISSLO_REGS__TAPS__SLOW_FRACTION_bw 8

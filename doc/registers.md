@@ -32,7 +32,9 @@ clocked by the reference.</p>
 - Size: 0x4
 
 <p>Every write to this register counts as a ratio write. It restarts the search, or moves the
-divider with the loop closed when the new target lies inside the band in use, and clears fail.</p>
+divider with the loop closed when the new target lies an eighth of the counted range inside
+both end counts of the band in use, and clears fail. A move that does not lock within the
+lock timeout starts the search.</p>
 
 |Bits|Identifier|Access|Reset| Name |
 |----|----------|------|-----|------|
@@ -59,7 +61,7 @@ divider with the loop closed when the new target lies inside the band in use, an
 |  1  |   fail   |   r  |  —  |   Fail   |
 | 7:4 |   state  |   r  |  —  |   State  |
 | 11:8|   band   |   r  |  —  |   Band   |
-|20:16| icp_code |   r  |  —  | Pump code|
+|21:16| icp_code |   r  |  —  | Pump code|
 |31:24|   count  |   r  |  —  |Last count|
 
 #### lock field
@@ -81,7 +83,7 @@ Cleared by the next write to ctrl and by the restart after a lost reference.</p>
 
 #### icp_code field
 
-<p>Pump current code driven to the bias.</p>
+<p>Pump current code driven to the bias, 0 to 63.</p>
 
 #### count field
 
@@ -112,7 +114,8 @@ Cleared by the next write to ctrl and by the restart after a lost reference.</p>
 
 #### timeout field
 
-<p>No lock within the lock timeout after the pump was enabled.</p>
+<p>No lock within the lock timeout after a search. An in-band step that does not lock
+within it starts a search instead.</p>
 
 #### range field
 
@@ -124,14 +127,16 @@ Cleared by the next write to ctrl and by the restart after a lost reference.</p>
 - Base Offset: 0xC
 - Size: 0x4
 
-<p>Counts of the band in use at its two end taps, in divider edges over 16 reference cycles with
-the divider at 8. One count is 125 MHz of oscillator frequency.</p>
+<p>Counts of the band in use at its three taps, in divider edges over 16 reference cycles with
+the divider at 8. One count is 125 MHz of oscillator frequency. The parabola through the
+three sets the gain and the closing tap.</p>
 
-| Bits|Identifier|Access|Reset|  Name  |
-|-----|----------|------|-----|--------|
-| 7:0 |   fast   |   r  |  —  |Fast end|
-| 15:8|   slow   |   r  |  —  |Slow end|
-|23:16|   band8  |   r  |  —  | Band 8 |
+| Bits|Identifier|Access|Reset|    Name   |
+|-----|----------|------|-----|-----------|
+| 7:0 |   fast   |   r  |  —  |  Fast end |
+| 15:8|   slow   |   r  |  —  |  Slow end |
+|23:16|   band8  |   r  |  —  |   Band 8  |
+|31:24|   close  |   r  |  —  |Closing tap|
 
 #### band8 field
 
@@ -147,7 +152,7 @@ the divider at 8. One count is 125 MHz of oscillator frequency.</p>
 
 | Bits|Identifier|Access| Reset|     Name    |
 |-----|----------|------|------|-------------|
-| 4:0 |   code   |  rw  | 0x10 | Nominal code|
+| 5:0 |   code   |  rw  | 0x20 | Nominal code|
 | 12:8|   ratio  |  rw  | 0x14 |Nominal ratio|
 |31:16|   gain   |  rw  |0x2EE0| Nominal gain|
 
@@ -164,28 +169,16 @@ the divider at 8. One count is 125 MHz of oscillator frequency.</p>
 | Bits|  Identifier |Access|Reset|     Name    |
 |-----|-------------|------|-----|-------------|
 | 9:0 |     span    |  rw  | 0xFA|     Span    |
-|  12 |    curve    |  rw  | 0x1 |    Curve    |
-|23:16|    close    |  rw  | 0x80| Closing tap |
 |31:24|slow_fraction|  rw  | 0x96|Slow fraction|
 
 #### span field
 
 <p>Slow-end tap minus fast-end tap, mV.</p>
 
-#### curve field
-
-<p>Shape of the tuning curve between the end taps, used for the gain and the closing tap. 1
-takes a square law, f = f_slow + (f_fast - f_slow)(1 - x)^2 with x the position from the
-fast-end tap, and 0 a straight line.</p>
-
-#### close field
-
-<p>Position of the closing tap from the fast end to the slow end, in 1/256 of the span.</p>
-
 #### slow_fraction field
 
 <p>Expected slow-end count as a share of the fast-end count, in 1/256. It predicts the band
-from the band 8 count, and the closing tap while the slow end is counted.</p>
+from the band 8 count, and the tap that C1 is charged to while the slow end is counted.</p>
 
 ### timing register
 
