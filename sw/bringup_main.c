@@ -72,7 +72,7 @@ static bool report(const char *label, struct isslo *device, unsigned ratio, int 
     return pass;
 }
 
-int bringup_main(unsigned span_mv, unsigned close_position)
+int bringup_main(unsigned span_mv)
 {
     struct isslo device;
     struct isslo_config config = {
@@ -81,7 +81,6 @@ int bringup_main(unsigned span_mv, unsigned close_position)
         .bus = NULL,
         .lock_polls = LOCK_POLLS,
         .span_mv = span_mv,
-        .close_position = close_position,
     };
     bool passed[ISSLO_RATIO_MAX + 1];
     unsigned ratios_locked = 0;

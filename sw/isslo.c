@@ -42,16 +42,14 @@ static int write_ctrl(struct isslo *device, bool enable, unsigned ratio)
 }
 
 // INITIALISATION
-// The taps register carries the board's tap span and closing tap, which the search needs before the
-// first ratio write. Every other calibration constant keeps its reset value.
+// The taps register carries the board's tap span, which the search needs before the first ratio write. Every other calibration constant keeps its reset value.
 int isslo_init(struct isslo *device, const struct isslo_config *config)
 {
     uint32_t taps;
 
     if (device == NULL || config == NULL || config->read == NULL || config->write == NULL)
         return ISSLO_ERROR_ARGUMENT;
-    if (config->lock_polls == 0 || config->span_mv == 0 || !FIELD_FITS(TAPS, SPAN, config->span_mv)
-        || !FIELD_FITS(TAPS, CLOSE, config->close_position))
+    if (config->lock_polls == 0 || config->span_mv == 0 || !FIELD_FITS(TAPS, SPAN, config->span_mv))
         return ISSLO_ERROR_ARGUMENT;
 
     device->read = config->read;
@@ -64,8 +62,8 @@ int isslo_init(struct isslo *device, const struct isslo_config *config)
     write_register(device, OFFSET(ctrl), FIELD_PUT(CTRL, ENABLE, 0u) | FIELD_PUT(CTRL, RATIO, ISSLO_RATIO_MAX));
 
     taps = read_register(device, OFFSET(taps));
-    taps &= ~(FIELD_MASK(TAPS, SPAN) | FIELD_MASK(TAPS, CLOSE));
-    taps |= FIELD_PUT(TAPS, SPAN, config->span_mv) | FIELD_PUT(TAPS, CLOSE, config->close_position);
+    taps &= ~FIELD_MASK(TAPS, SPAN);
+    taps |= FIELD_PUT(TAPS, SPAN, config->span_mv);
     write_register(device, OFFSET(taps), taps);
     if (read_register(device, OFFSET(taps)) != taps)
         return ISSLO_ERROR_NO_RESPONSE;

@@ -38,7 +38,6 @@ struct isslo_config {
     void *bus;                  // handed back to both hooks
     unsigned lock_polls;        // status reads before a lock wait gives up
     unsigned span_mv;           // slow-end tap minus fast-end tap, from characterisation
-    unsigned close_position;    // closing tap from the fast end, in 1/256 of the span
 };
 
 struct isslo {

@@ -27,7 +27,6 @@ static sem_t request_ready;
 static sem_t answer_ready;
 static pthread_t program;
 static unsigned program_span_mv;
-static unsigned program_close_position;
 
 static void wait_for(sem_t *semaphore)
 {
@@ -73,7 +72,7 @@ static void *run_program(void *unused)
     int code;
 
     (void)unused;
-    code = bringup_main(program_span_mv, program_close_position);
+    code = bringup_main(program_span_mv);
     exchange.kind = REQUEST_DONE;
     exchange.first = (uint32_t)code;
     exchange.second = 0;
@@ -82,12 +81,11 @@ static void *run_program(void *unused)
 }
 
 // DPI
-int bringup_start(int span_mv, int close_position)
+int bringup_start(int span_mv)
 {
-    if (span_mv < 0 || close_position < 0)
+    if (span_mv < 0)
         return 1;
     program_span_mv = (unsigned)span_mv;
-    program_close_position = (unsigned)close_position;
     if (sem_init(&request_ready, 0, 0) != 0 || sem_init(&answer_ready, 0, 0) != 0)
         return 1;
     if (pthread_create(&program, NULL, run_program, NULL) != 0)

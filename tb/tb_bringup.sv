@@ -12,7 +12,7 @@ module tb_bringup;
   localparam int RequestRingKhz = 4;
   localparam int RequestDone = 5;
 
-  import "DPI-C" function int bringup_start(input int span_mv, input int close_position);
+  import "DPI-C" function int bringup_start(input int span_mv);
   import "DPI-C" function int bringup_request(output int first, output int second);
   import "DPI-C" function void bringup_answer(input int value);
 
@@ -174,7 +174,6 @@ module tb_bringup;
     string       parameter_file;
     string       error;
     int          span_mv;
-    int          close_position;
     int          kind;
     int          first;
     int          second;
@@ -205,11 +204,9 @@ module tb_bringup;
     rst_n = 1'b1;
     repeat (4) @(posedge clk_ref);
 
-    // The board's tap constants: the span between the end taps and the closing tap's place in it
+    // The board's tap span between the end taps
     span_mv = int'(1.0e3 * (rnm_parameters::tap_voltage[1] - rnm_parameters::tap_voltage[0]));
-    close_position = int'(256.0 * (rnm_parameters::tap_voltage[2] - rnm_parameters::tap_voltage[0])
-                          / (rnm_parameters::tap_voltage[1] - rnm_parameters::tap_voltage[0]));
-    if (bringup_start(span_mv, close_position) != 0) $fatal(1, "error the bring-up program did not start");
+    if (bringup_start(span_mv) != 0) $fatal(1, "error the bring-up program did not start");
 
     // REQUESTS
     forever begin

@@ -9,7 +9,7 @@ sw/include/isslo_regs.h. It needs nothing else but a C11 compiler that accepts t
 
 | Function | Does |
 |---|---|
-| `isslo_init` | takes the hooks, the poll limit and the board's tap constants, leaves the generator disabled and writes the span and closing tap into the taps register |
+| `isslo_init` | takes the hooks, the poll limit and the board's tap span, leaves the generator disabled and writes the span into the taps register |
 | `isslo_set_ratio` | checks N against 10 to 20, writes enable and N to ctrl, and waits until the lock of the previous setting has cleared |
 | `isslo_wait_lock` | reads status until lock or fail, at most the configured number of reads |
 | `isslo_read_status` | lock, fail, sequencer state, band, pump code, last window count and the fail cause |
@@ -38,7 +38,7 @@ The bringup bench (benches/bringup.py, no corner) builds the driver and the prog
 gcc at -O2 and links them into a Verilator build of tb/tb_bringup.sv, which closes isslo_ctrl around the
 real-number models with the committed tt parameter file. The program runs on its own thread. Each register
 access or bench action becomes one request to the simulation (tb/bringup_dpi.c), and the program waits
-for the answer, so the two sides never run at once. The bench writes the tap span and closing tap from the
+for the answer, so the two sides never run at once. The bench writes the tap span from the
 parameter file as a board would from characterisation and keeps every other register at its reset value.
 
 The program locks N = 10, steps up by one to 20 and back down to 10 (21 steps), and after each step reads
