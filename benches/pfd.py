@@ -110,16 +110,6 @@ def deck(errors, code):
     return stop, body
 
 
-def simulate(folder, code):
-    """Every deck at one code, run once a corner for the pfd bench and the loop's calibration, which both
-    need them (model/spice.py, STEPS SHARED BY BENCHES): [(errors, columns)] in deck order. folder names
-    where the caller works; the decks run in the shared step's folder."""
-    result, shared, _ = spice.once(f"pfd_code{code}", lambda where: run_decks(where, code), cells=CELLS)
-    note = Path(folder) / f"pfd_code{code}_decks.txt"
-    note.write_text(f"the detector decks at code {code} ran in {shared}\n")
-    return result
-
-
 def run_decks(folder, code):
     """Run every deck in folder and return [(errors, columns)] in deck order."""
     folder = Path(folder)
@@ -218,7 +208,7 @@ def measured(folder, code=NOMINAL_CODE):
     """Phase errors, charges per reference cycle, quiet current, UP and DN current and longest overlap."""
     phases, charges, overlaps, peaks = [], [], [], []
     icp_up = icp_dn = quiet_current = None  # from the deck that holds UP and DN
-    for errors, columns in simulate(folder, code):
+    for errors, columns in run_decks(folder, code):
         time, current = columns["time"], columns["i(vhold)"]
         sweep = [error for error in errors if abs(error) < HOLD]
         found, quiet = cycle_charges(time, current, errors)

@@ -303,8 +303,7 @@ def write_params(params, notes):
     band, vctrl, _ = notes["supply"]
     ends = [band for band in BANDS if band not in notes["full_bands"] + notes["scaled_bands"]]
     comments = [
-        f"model/loop.py at corner {params['corner']}, run {run_folder()}, blocks measured in "
-        f"{run_folder(notes['measured_in'])}",
+        f"model/loop.py at corner {params['corner']}, run {run_folder()}",
         "transistor blocks from the signed-off netlist; ideal R, C1 and C2 scaled by rscale and cscale",
         f"bands {' '.join(map(str, notes['full_bands']))} measured at every point; bands "
         f"{' '.join(map(str, ends))} at the window's ends and middle with band 8's shape between; bands "
@@ -337,24 +336,6 @@ def summarise(params, notes, path):
                                                  zip(params["pfd_phase"], params["pfd_charge"])))
 
 
-# SHARED BLOCK MEASUREMENTS
-# The model and loop benches measure the same blocks at the same corner, so the first of the two measures
-# them and the other reads the result (model/spice.py, STEPS SHARED BY BENCHES).
-
-def shared_blocks():
-    """measure_blocks() run once for the model and loop benches at this corner."""
-    def compute(folder):
-        with spice.shared_folder(folder):
-            return measure_blocks()
-
-    (params, table, notes), folder, ran = spice.once("blocks", compute)
-    if ran:
-        log(f"blocks measured in {folder.name}, shared with the other bench at this corner")
-    else:
-        log(f"blocks read from {folder.name}, measured there by the other bench at this corner")
-    return params, table, {**notes, "measured_in": folder}
-
-
 def calibrate(ratios=(20,)):
     """Measure every block at this corner in $SIGNOFF_DIR, write the parameter file there, run the logic bench's
     sweep on it and return
@@ -365,7 +346,7 @@ def calibrate(ratios=(20,)):
       window       (low, high) control window in V
       sweep        the logic bench's whole sweep (analysis.parse_sweep)
       notes        which bands were measured in full and where each block's figures came from"""
-    params, table, notes = shared_blocks()
+    params, table, notes = measure_blocks()
     path = write_params(params, notes)
     summarise(params, notes, path)
     sweep = run_logic(path)

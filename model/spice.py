@@ -1,7 +1,4 @@
-import fcntl
-import hashlib
 import os
-import pickle
 import re
 import subprocess
 import threading
@@ -30,32 +27,7 @@ def environment_file(name):
     return Path(value)
 
 
-# A folder that stands in for $SIGNOFF_DIR while a step shared by two benches runs (model/calibration.py).
-_shared_folder = None
-
-
-class shared_folder:
-    """Runs made inside `with shared_folder(path):` go to path in place of the bench's own folder."""
-
-    def __init__(self, path):
-        self.path = Path(path)
-
-    def __enter__(self):
-        global _shared_folder
-        if _shared_folder is not None:
-            raise SimulationError("a shared folder is already in use")
-        _shared_folder = self.path
-        return self.path
-
-    def __exit__(self, kind, value, trace):
-        global _shared_folder
-        _shared_folder = None
-        return False
-
-
 def work_folder():
-    if _shared_folder is not None:
-        return _shared_folder
     value = os.environ.get("SIGNOFF_DIR")
     if not value or not Path(value).is_dir():
         raise SimulationError("SIGNOFF_DIR is not set to a folder: run this bench through signoff")
@@ -170,105 +142,3 @@ def run(name, title, body, top=False, folder=None):
 def values(log):
     """{name: last value} of the 'name = number' lines that a run printed."""
     return {name.lower(): float(number) for name, number in VALUE.findall(log)}
-
-
-# STEPS SHARED BY BENCHES
-# Some benches run the same decks at the same corner: the model and loop benches measure every block, and
-# the loop's calibration runs the pfd bench's decks. The first bench to reach such a step runs it in a
-# folder beside the benches' run folders, under a lock; the others wait on the lock and read its result.
-# The folder's name holds a hash of the corner's header, the netlist's blocks that the step simulates (each
-# bench's netlist file names its bench and holds only its own cells), the corner's settings and the sources
-# that make the step, so a changed input never reads an older result. The folder lies inside the sign-off
-# run's own tree, which every sign-off run empties first.
-
-SOURCES = ("model/*.py", "benches/*.py", "spice/*.sp")
-RESULT_FILE = "result.pickle"
-
-
-def subckt_blocks(text):
-    """{name: the lines of its .subckt block, comments and blank lines left out}, names in lower case."""
-    blocks, name, lines = {}, None, []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        words = stripped.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if name is not None or len(words) < 2:
-                raise SimulationError(f"a .subckt line inside another block or without a name: {stripped}")
-            name, lines = words[1].lower(), []
-        if name is not None:
-            lines.append(stripped)
-        if keyword == ".ends":
-            if name is None:
-                raise SimulationError(f"an .ends line outside a block: {stripped}")
-            blocks[name] = lines
-            name = None
-    if name is not None:
-        raise SimulationError(f"the block {name} has no .ends")
-    return blocks
-
-
-def netlist_text(text, cells=None):
-    """The blocks of the named cells and of every block that they instantiate, in a fixed order, or every
-    block when cells is None. A bench's netlist names its bench in a comment and holds only the cells that
-    it lists, so two benches share a step when the blocks that the step uses are the same."""
-    blocks = subckt_blocks(text)
-    if cells is None:
-        names = set(blocks)
-    else:
-        names, waiting = set(), [cell.lower() for cell in cells]
-        while waiting:
-            cell = waiting.pop()
-            if cell in names:
-                continue
-            if cell not in blocks:
-                raise SimulationError(f"the netlist holds no cell {cell}")
-            names.add(cell)
-            for line in blocks[cell][1:]:
-                if line[0] in "xX":
-                    waiting += [word.lower() for word in line.split()[1:] if word.lower() in blocks]
-    return "\n".join(line for name in sorted(names) for line in blocks[name])
-
-
-def step_key(cells=None):
-    digest = hashlib.sha256()
-    digest.update(environment_file("SIGNOFF_HEADER").read_bytes())
-    digest.update(netlist_text(environment_file("SIGNOFF_NETLIST").read_text(), cells).encode())
-    for name in sorted(os.environ):
-        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            digest.update(f"{name}={os.environ[name]}\n".encode())
-    for pattern in SOURCES:
-        for path in sorted(ROOT.glob(pattern)):
-            digest.update(path.name.encode() + b"\0" + path.read_bytes())
-    return digest.hexdigest()[:16]
-
-
-def step_folder(name, cells=None):
-    """The folder of a shared step at this corner: beside the bench folders of this sign-off run."""
-    own = Path(os.environ.get("SIGNOFF_DIR") or "").resolve()
-    if not os.environ.get("SIGNOFF_DIR") or not own.is_dir():
-        raise SimulationError("SIGNOFF_DIR is not set to a folder: run this bench through signoff")
-    folder = own.parents[1] / "shared" / f"{name}_{corner() or 'unnamed'}_{step_key(cells)}"
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
-
-
-def once(name, compute, cells=None):
-    """compute(folder) run once for every bench of this sign-off run at this corner; see STEPS SHARED BY
-    BENCHES. cells names the cells that the step simulates (every cell of the netlist when None). Returns
-    (result, folder, True if this call ran it)."""
-    folder = step_folder(name, cells)
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        stored = folder / RESULT_FILE
-        if stored.is_file():
-            with open(stored, "rb") as stream:
-                return pickle.load(stream), folder, False
-        result = compute(folder)
-        partial = folder / (RESULT_FILE + ".part")
-        with open(partial, "wb") as stream:
-            pickle.dump(result, stream)
-        partial.rename(stored)
-        return result, folder, True

@@ -129,9 +129,9 @@ signoff/pending, which CI prints.
 ## Run time
 
 `signoff run` starts every bench at every corner at once (`-j 24` on 8 cores), because it reaches the
-loop bench late in the limits file. The model and loop benches share one block calibration a corner, and
-the calibration reads the pfd bench's detector decks, so each is simulated once a corner; every other
-bench runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
+loop bench late in the limits file. Every bench simulates all that it prints in its own folder: the model
+and loop benches each run their own block calibration, detector decks included, and every bench but the
+loop bench runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
 four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md); this
 cut the loop, model and pfd benches at tt from 117 to 48 CPU minutes. The last whole `.ci/run` on a clean
 clone (commit 129c721, at wire_scale 2) took 26.8 minutes and 191 CPU minutes (spec rows 24.6 minutes,

@@ -128,7 +128,9 @@ decks outside the project, kept only as these notes.
   runs under nice. A first try keyed the shared steps on each bench's netlist file, which names its bench
   in its first line, so nothing was shared; the key is now the cell blocks that a step simulates. The
   clean-clone `.ci/run` then took 68.5 minutes with the longer settling runs that the new settled rule
-  needs; the rows are bound by their 492 CPU minutes. Run: landing CI, then `.ci/run` on a clean clone.
+  needs; the rows are bound by their 492 CPU minutes. Run: landing CI, then `.ci/run` on a clean clone. The
+  sharing was removed later, since every bench must simulate what it prints, and the time was won back by
+  shorter decks (doc/runtime.md).
 - **The filter's new rail was missing or at 0 V in three decks.** Symptom: found by reading, once C1 and C2
   returned to vdd_osc, before the loop bench ran. The ratio-step settling deck had no source on vdd_osc,
   and the whole deck and the filter bench's decks start with uic, which put vdd_osc at 0 V at the start,
