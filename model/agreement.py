@@ -4,11 +4,16 @@ from numbers import Integral
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC_BENCH = ROOT / "build" / "logic" / "Vtb_isslo"
 
 STEP_RATIOS = {"phase": 20, "ratio": 19}     # ratio the loop is locked at before the step
+GAIN_RANGE = (0.4, 2.5)                       # loop gains searched, as ratios to the model's
+GAIN_POINTS = 15                              # log-spaced gains of the first pass
+GAIN_TOLERANCE = 1e-3                         # of the log of the gain, in the second pass
+SCALED_LINES = ("icp_code", "pfd_charge")     # parameter lines whose values set the loop gain
 CYCLES_BEFORE = 10
 HEADER_FIELDS = {"name": str, "ratio": int, "band": int, "icp_code": int, "tap": int, "start_count": int,
                  "settle_cycles": int}
@@ -168,3 +173,80 @@ def step_error_pct(transistor, model):
     if peak == 0.0:
         raise AgreementError("the transistor response is zero at every cycle")
     return float(100.0 * np.max(np.abs(transistor - model)) / peak)
+
+
+# GAIN FIT
+# The row's figure is bounded by the transistor response's peak, which for the phase step is the imposed
+# step of cycle 0, so a loop gain 30% off either way still reads under 20%. The loop gain that best fits the
+# transistor response is printed beside it. The model's family is its own response run again with the pump's
+# current and the detector's charge table times one factor, which scales the loop gain and leaves the lock
+# point where it was; the logic never reads either, so it keeps its picks.
+
+def scaled_params(params_file, gain, path):
+    """A copy of the parameter file at path, with the pump's currents and every charge table times gain."""
+    if not gain > 0:
+        raise AgreementError(f"a loop gain of {gain!r}")
+    source = Path(params_file)
+    if not source.is_file():
+        raise AgreementError(f"{source}: no parameter file")
+    lines, found = [], set()
+    for line in source.read_text().splitlines():
+        words = line.split()
+        key = next((name for name in SCALED_LINES if words and words[0].startswith(name)), None)
+        if key is not None:
+            try:
+                values = [float(word) * gain for word in words[1:]]
+            except ValueError:
+                raise AgreementError(f"{source}: {words[0]} holds a value that is not a number") from None
+            if not values:
+                raise AgreementError(f"{source}: {words[0]} holds no values")
+            line = " ".join([words[0], *(f"{value:.9e}" for value in values)])
+            found.add(key)
+        lines.append(line)
+    missing = sorted(set(SCALED_LINES) - found)
+    if missing:
+        raise AgreementError(f"{source}: no {' or '.join(missing)} line to scale")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def model_family(params_file, step, cycles, band, icp_code, tap, folder):
+    """A function of the loop gain, as a ratio to the model's, that returns the model's response at that gain.
+    Each run leaves its parameter file and log in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def response(gain):
+        name = f"{step}_gain{gain:.5f}"
+        path = scaled_params(params_file, gain, folder / f"params_{name}.txt")
+        return model_response(path, step, cycles, band, icp_code, tap, folder / f"model_{name}.log")
+
+    return response
+
+
+def fit_gain(transistor, family, low=GAIN_RANGE[0], high=GAIN_RANGE[1], points=GAIN_POINTS):
+    """(loop gain, rms misfit in s) of the family's response that fits the transistor response best in the
+    least-squares sense, over the transistor's cycles. The gains are searched on a log scale from low to
+    high, first on a grid and then between the grid points beside the best; a best at either end fails."""
+    transistor = response_of(transistor, "transistor")
+    if not np.any(transistor):
+        raise AgreementError("the transistor response is zero at every cycle")
+    if not 0 < low < 1 < high or points < 3:
+        raise AgreementError(f"gains {low!r} to {high!r} in {points!r} points do not hold 1 inside")
+
+    def misfit(log_gain):
+        model = response_of(family(math.exp(log_gain)), "model")
+        if model.size < transistor.size:
+            raise AgreementError(f"{transistor.size} transistor cycles against {model.size} model cycles")
+        return float(np.mean((transistor - model[:transistor.size]) ** 2))
+
+    grid = np.linspace(math.log(low), math.log(high), points)
+    costs = [misfit(value) for value in grid]
+    best = int(np.argmin(costs))
+    if best in (0, points - 1):
+        raise AgreementError(f"the best fit lies at x{math.exp(grid[best]):.2f}, an end of the gains searched")
+    found = minimize_scalar(misfit, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
+                            options={"xatol": GAIN_TOLERANCE})
+    if not found.success:
+        raise AgreementError(f"the gain fit did not converge: {found.message}")
+    return float(math.exp(found.x)), float(math.sqrt(found.fun))

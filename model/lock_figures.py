@@ -143,3 +143,11 @@ def larger(first, second):
     """The larger of two error figures; a missing or NaN one fails."""
     values = measure.series([first, second], "error figures")
     return float(np.max(values))
+
+
+def farther_gain(first, second):
+    """Of two loop-gain ratios, the one farther from 1 on a log scale; a missing, NaN or non-positive one fails."""
+    values = measure.series([first, second], "loop-gain ratios")
+    if np.any(values <= 0):
+        raise measure.MeasureError(f"loop-gain ratios {first} and {second}")
+    return float(values[np.argmax(np.abs(np.log(values)))])

@@ -929,6 +929,23 @@ def report_steps(step, settling, whole, calibration, pick, whole_run):
     figure(f"{step}_step_error_pct", f"{lock_figures.larger(settling_pct, whole_pct):.2f}",
            "the larger of the settling deck's and the whole deck's")
 
+    # LOOP GAIN
+    family = agreement.model_family(calibration["params_file"], step, SETTLING_STEP_CYCLES, pick.band, pick.icp_code,
+                                    pick.tap, spice.work_folder() / "gain_fit")
+    gains = {}
+    for deck, response, run in (("settling", settling.response, f"settling deck ({settling.name}.log)"),
+                                ("whole", whole.response, f"whole deck ({whole_run})")):
+        try:
+            gains[deck], misfit = agreement.fit_gain(response, family)
+        except agreement.AgreementError as error:
+            log(f"{step} step, {deck} deck: the gain fit failed: {error}")
+            continue
+        figure(f"{step}_step_{deck}_gain_ratio", f"{gains[deck]:.3f}", f"{run}, the model's loop gain fitted to "
+               f"{len(response)} cycles, {misfit * 1e12:.2f} ps rms left")
+    if len(gains) == 2:
+        figure(f"{step}_step_gain_ratio", f"{lock_figures.farther_gain(*gains.values()):.3f}",
+               "the settling deck's or the whole deck's, whichever lies farther from 1")
+
 
 def lead_power(results, enable, vdd):
     """(ring rail, the rest) at RATIO: the mean of the lead and lag runs over their LOCK_CYCLES after the

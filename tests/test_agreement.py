@@ -146,3 +146,91 @@ def test_pick_the_logic_never_makes_fails():
 def test_bad_runs_fail(arguments):
     with pytest.raises(AgreementError):
         agreement.model_response(*arguments)
+
+
+# GAIN FIT
+# A third-order loop with 60 degrees of margin: the zero at a quarter of the crossover, the pole at four
+# times it. Its phase error after a phase step is the step through 1 / (1 + L), and after a ratio step a
+# ramp through the same.
+
+CROSSOVER = 2 * np.pi * 6e6
+PERIOD = 4e-9
+
+
+def third_order_response(step, gain, cycles=60):
+    import control
+    s = control.tf("s")
+    zero, pole = CROSSOVER / 4, 4 * CROSSOVER
+    shape = (1 + s / zero) / (s ** 2 * (1 + s / pole))
+    loop = shape / abs(control.evalfr(shape, 1j * CROSSOVER))
+    error = 1 / (1 + gain * loop)
+    if step == "ratio":
+        error = error / s
+    times = PERIOD * np.arange(cycles)
+    _, response = control.step_response(error, T=times)
+    scale = 40 * PS if step == "phase" else 200 * PS / PERIOD
+    return scale * np.asarray(response)
+
+
+@pytest.mark.parametrize("step", ["phase", "ratio"])
+@pytest.mark.parametrize("gain", [0.7, 1.3])
+def test_fit_returns_the_loop_gain_of_the_transistor_response(step, gain):
+    family = lambda value: third_order_response(step, value)
+    found, misfit = agreement.fit_gain(third_order_response(step, gain), family)
+    assert found == pytest.approx(gain, abs=0.02)
+    assert misfit < 0.1 * PS
+
+
+def test_fit_reads_the_gain_over_the_transistor_cycles_only():
+    family = lambda value: third_order_response("phase", value)
+    found, _ = agreement.fit_gain(third_order_response("phase", 0.7, cycles=10), family)
+    assert found == pytest.approx(0.7, abs=0.02)
+
+
+@pytest.mark.parametrize("transistor, family", [
+    (None, lambda value: third_order_response("phase", value)),
+    ([40 * PS, float("nan"), 0.0], lambda value: third_order_response("phase", value)),
+    ([0.0, 0.0, 0.0], lambda value: third_order_response("phase", value)),
+    (third_order_response("phase", 0.7), lambda value: None),
+    (third_order_response("phase", 0.7), lambda value: ["x"] * 60),
+    (third_order_response("phase", 0.7), lambda value: third_order_response("phase", value, cycles=30)),
+    (third_order_response("phase", 5.0), lambda value: third_order_response("phase", value)),
+])
+def test_bad_gain_fits_fail(transistor, family):
+    with pytest.raises(AgreementError):
+        agreement.fit_gain(transistor, family)
+
+
+def test_scaled_parameter_file_scales_the_pump_and_detector_only(tmp_path):
+    source = CASES / "params_tt.txt"
+    path = agreement.scaled_params(source, 2.0, tmp_path / "scaled.txt")
+    lines = {line.split()[0]: line.split()[1:] for line in path.read_text().splitlines() if line.strip()}
+    original = {line.split()[0]: line.split()[1:] for line in source.read_text().splitlines() if line.strip()}
+    for key in ("icp_code", "pfd_charge"):
+        assert np.allclose(np.array(lines[key], float), 2 * np.array(original[key], float))
+    for key in ("pfd_phase", "osc_band", "taps", "filter"):
+        assert lines[key] == original[key]
+
+
+@pytest.mark.parametrize("text", [
+    "corner tt\nicp_code 1e-5 2e-5\n",
+    "corner tt\npfd_charge 1e-16\n",
+    "corner tt\nicp_code 1e-5 x\npfd_charge 1e-16\n",
+    "corner tt\nicp_code\npfd_charge 1e-16\n",
+])
+def test_scaled_parameter_file_needs_both_lines_in_numbers(tmp_path, text):
+    source = tmp_path / "params.txt"
+    source.write_text(text)
+    with pytest.raises(AgreementError):
+        agreement.scaled_params(source, 2.0, tmp_path / "scaled.txt")
+    with pytest.raises(AgreementError):
+        agreement.scaled_params(CASES / "params_tt.txt", 0.0, tmp_path / "scaled.txt")
+
+
+def test_model_family_at_unit_gain_is_the_model(tmp_path):
+    family = agreement.model_family(CASES / "params_tt.txt", "phase", 20, *PICK, tmp_path)
+    model = agreement.model_response(CASES / "params_tt.txt", "phase", 20, *PICK)
+    assert np.allclose(family(1.0), model, atol=0.01 * PS)
+    faster = family(1.5)
+    assert abs(faster[3]) < abs(model[3])
+    assert (tmp_path / "model_phase_gain1.50000.log").is_file()

@@ -170,6 +170,16 @@ def test_step_response_needs_enough_cycles():
         lock_figures.step_response(ref, div, 12 * PERIOD, 5, float("nan"))
 
 
+def test_farther_gain_in_both_orders():
+    assert lock_figures.farther_gain(0.7, 1.3) == 0.7        # 0.7 lies farther from 1 than 1.3 on a log scale
+    assert lock_figures.farther_gain(1.3, 0.7) == 0.7
+    assert lock_figures.farther_gain(1.5, 0.8) == 1.5
+    assert lock_figures.farther_gain(0.8, 1.5) == 1.5
+    for bad in (float("nan"), 0.0, -1.0, None):
+        with pytest.raises(MeasureError):
+            lock_figures.farther_gain(1.1, bad)
+
+
 def test_larger_in_both_orders():
     assert lock_figures.larger(12.0, 7.0) == 12.0
     assert lock_figures.larger(7.0, 12.0) == 12.0

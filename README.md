@@ -123,6 +123,14 @@ lead and lag runs and its ratio step is read against their mean, which assumes t
 The model's responses come from the logic bench (`build/logic/Vtb_isslo +case=phase_step` or
 `+case=ratio_step`) through model/agreement.py.
 
+The largest difference is bounded by the response's peak, which for the phase step is the imposed 40 ps of
+cycle 0, so a model whose loop gain is 30% off either way still reads under 20%. Beside each row's figure
+the loop bench therefore prints the loop gain that best fits each transistor response, as a ratio to the
+model's (phase_step_gain_ratio and ratio_step_gain_ratio, the deck farther from 1 on a log scale). The
+fit runs the model's step case again with the pump's current and the detector's charge table scaled by
+one factor, which scales the loop gain and leaves the lock point and the logic's picks alone, and picks
+the factor of least squared difference over the transistor cycles.
+
 Rows not yet met, and every part of the specification not built yet, are listed with their reason in
 signoff/pending, which CI prints.
 
