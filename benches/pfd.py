@@ -36,12 +36,13 @@ EDGE = 20e-12
 CELLS = ("pfd", "pump", "bias", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R")  # what the decks instantiate
 
 
-def groups():
+def groups(errors_ps=SWEEP_PS + LOCK_REGION_PS, hold=True):
     """Phase errors of each deck, the held cycles last, since a long hold moves the idle node for a while."""
-    errors = sorted(SWEEP_PS + LOCK_REGION_PS)
+    errors = sorted(errors_ps)
     decks = [errors[index::3] for index in range(3)]
     decks = [[value * PS for value in deck] for deck in decks]
-    decks[0] += [HOLD, -HOLD]
+    if hold:
+        decks[0] += [HOLD, -HOLD]
     return decks
 
 
@@ -110,8 +111,9 @@ def deck(errors, code):
     return stop, body
 
 
-def run_decks(folder, code):
-    """Run every deck in folder and return [(errors, columns)] in deck order."""
+def run_decks(folder, code, decks=None):
+    """Run every deck in folder, those of groups() unless others are given, and return [(errors, columns)] in
+    deck order."""
     folder = Path(folder)
 
     def one(index, errors):
@@ -125,7 +127,7 @@ def run_decks(folder, code):
         return errors, columns
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        return list(pool.map(lambda item: one(*item), enumerate(groups())))
+        return list(pool.map(lambda item: one(*item), enumerate(decks or groups())))
 
 
 # MEASURES
@@ -204,11 +206,12 @@ def dead_zone(phases, charges, icp):
 
 # MAIN
 
-def measured(folder, code=NOMINAL_CODE):
-    """Phase errors, charges per reference cycle, quiet current, UP and DN current and longest overlap."""
+def measured(folder, code=NOMINAL_CODE, decks=None):
+    """Phase errors, charges per reference cycle, quiet current, UP and DN current and longest overlap. Decks
+    without the held cycles leave the currents and the quiet current at None."""
     phases, charges, overlaps, peaks = [], [], [], []
     icp_up = icp_dn = quiet_current = None  # from the deck that holds UP and DN
-    for errors, columns in run_decks(folder, code):
+    for errors, columns in run_decks(folder, code, decks):
         time, current = columns["time"], columns["i(vhold)"]
         sweep = [error for error in errors if abs(error) < HOLD]
         found, quiet = cycle_charges(time, current, errors)
@@ -230,10 +233,10 @@ def measured(folder, code=NOMINAL_CODE):
             "icp_up": icp_up, "icp_dn": icp_dn, "overlap": max(overlaps), "overlap_peak": max(peaks)}
 
 
-def charge_table(folder, code=NOMINAL_CODE):
+def charge_table(folder, code=NOMINAL_CODE, decks=None):
     """(phase errors in s, t_div - t_ref; net charge per reference cycle into vctrl in C, offset included)
-    at the given trim code, from the bench's own decks run in folder."""
-    found = measured(folder, code)
+    at the given trim code, from the bench's own decks, or the decks given, run in folder."""
+    found = measured(folder, code, decks)
     return found["phases"], found["charges"]
 
 

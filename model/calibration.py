@@ -198,11 +198,19 @@ def window_currents(codes):
 
 
 # DETECTOR
+# The loop needs the charge table only, so the calibration's decks leave out the pfd bench's held cycles,
+# which read the pump's current, and its points inside +-10 ps, which read the dead zone. There the charge
+# is flat (-0.809 fC at every point from -10 to 10 ps at tt), so the model reads it between -10, 0 and 10 ps
+# as well, and the decks cost about a third less.
+
+DETECTOR_PS = tuple(value for value in pfd_bench.SWEEP_PS + pfd_bench.LOCK_REGION_PS if not 0 < abs(value) < 10)
+
 
 def detector_charge(code=NOMINAL_CODE):
-    """(phase errors, net charge per reference cycle) at one code, from the pfd bench's decks, run side by side
-    as in that bench, since they are the longest part of the calibration."""
-    phases, charges = pfd_bench.charge_table(spice.work_folder(), code=code)
+    """(phase errors, net charge per reference cycle) at one code, from the pfd bench's decks at DETECTOR_PS,
+    run side by side as in that bench."""
+    decks = pfd_bench.groups(DETECTOR_PS, hold=False)
+    phases, charges = pfd_bench.charge_table(spice.work_folder(), code=code, decks=decks)
     return [float(phase) for phase in phases], [float(charge) for charge in charges]
 
 
@@ -290,7 +298,8 @@ def measure_blocks():
         "full_bands": full,
         "scaled_bands": far,
         "supply": (band_5g, vctrl_5g, supply_frequencies),
-        "sources": {"detector": "benches/pfd.py charge_table", "filter taps": "benches/filter.py tap_voltages",
+        "sources": {"detector": "benches/pfd.py charge_table without held cycles or points inside +-10 ps",
+                    "filter taps": "benches/filter.py tap_voltages",
                     "pump": f"benches/pump.py icp_table at codes {' '.join(map(str, MEASURED_CODES))}, linear "
                             "between"},
     }

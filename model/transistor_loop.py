@@ -780,13 +780,18 @@ def whole_ratio_step(free20, rows, vdd, lock_phase):
     return free, StepRun(name, response, lock_phase, text, time.monotonic() - began)
 
 
-def low_rate_run(calibration, vdd, lock_phase):
-    """The whole deck locked at LOW_RATIO with the logic's picks there, at the lock point, for power."""
+def low_rate_run(calibration, vdd, lock_phase, free20, rows20):
+    """The whole deck locked at LOW_RATIO with the logic's picks there, at the lock point, for power. The
+    ring's fit starts from the table's voltage moved by the offset that the fit at RATIO found, since the
+    whole deck runs slower than the oscillator bench's at one vctrl by about the same voltage in every band
+    (2.5 mV in band 7 and 2.6 mV in band 3 at tt), not by the same share of frequency."""
     pick = pick_of(calibration, LOW_RATIO)
     rows = band_rows(calibration, pick.band)
     if rows is None:
         rows = fine_fit(pick.band, *oscillator.window())[0]
-    free = lock_in_whole_deck(pick, rows, LOW_RATIO * REFERENCE_HZ, vdd, LOW_RATIO, None,
+    offset = free20.voltage - oscillator.vctrl_for(rows20, free20.pick.band, RATIO * REFERENCE_HZ)
+    voltage = oscillator.vctrl_for(rows, pick.band, LOW_RATIO * REFERENCE_HZ) + offset
+    free = lock_in_whole_deck(pick, rows, LOW_RATIO * REFERENCE_HZ, vdd, LOW_RATIO, voltage,
                               f"whole_free_n{LOW_RATIO}_")
     name = f"whole_lock_n{LOW_RATIO}"
     text, wave, *_ = locked_run(name, f"whole transistor deck locked at ratio {LOW_RATIO}, reference at the lock "
@@ -1034,7 +1039,8 @@ def main_loop(calibration):
             ratio_settling = pool.submit(settling_ratio_step, pick, coefficients, low, high, vdd, lock_phase)
         results = lead_and_lag(pool, free, vdd, lock_phase)
         ratio_whole = pool.submit(whole_ratio_step, free, rows, vdd, lock_phase)
-        low_rate = pool.submit(low_rate_run, calibration, vdd, lock_phase) if corner in POWER_CORNERS else None
+        low_rate = (pool.submit(low_rate_run, calibration, vdd, lock_phase, free, rows) if corner in POWER_CORNERS
+                    else None)
         spur = pool.submit(spur_run, free, vdd, lock_phase) if corner in SPUR_CORNERS else None
         results = {name: job.result() for name, job in results.items()}
         outcome = settling.result()

@@ -160,3 +160,20 @@ def test_figures_without_a_crossing_keep_the_overlap():
     assert "zero" in missing
     assert result["overlap_ps"] == pytest.approx(3)
     assert result["overlap_peak_mv"] == pytest.approx(200)
+
+
+# DECKS
+
+def test_bench_decks_hold_every_point_and_the_held_cycles():
+    decks = pfd.groups()
+    errors = sorted(error for deck in decks for error in deck if abs(error) < pfd.HOLD)
+    assert np.allclose(errors, np.array(sorted(pfd.SWEEP_PS + pfd.LOCK_REGION_PS)) * PS)
+    assert decks[0][-2:] == [pfd.HOLD, -pfd.HOLD]
+
+
+def test_calibration_decks_skip_the_dead_zone_points_and_the_holds():
+    from model import calibration
+    decks = pfd.groups(calibration.DETECTOR_PS, hold=False)
+    errors = sorted(error / PS for deck in decks for error in deck)
+    assert np.allclose(errors, [-70, -65, -60, -55, -50, -45, -40, -35, -30, -25, -20, -10, 0, 10, 20, 50])
+    assert len(decks) == 3 and max(len(deck) for deck in decks) == 6
