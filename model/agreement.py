@@ -225,9 +225,12 @@ def model_family(params_file, step, cycles, band, icp_code, tap, folder):
 
 
 def fit_gain(transistor, family, low=GAIN_RANGE[0], high=GAIN_RANGE[1], points=GAIN_POINTS):
-    """(loop gain, rms misfit in s) of the family's response that fits the transistor response best in the
-    least-squares sense, over the transistor's cycles. The gains are searched on a log scale from low to
-    high, first on a grid and then between the grid points beside the best; a best at either end fails."""
+    """(loop gain, rms misfit in s, {gain: reason} of the grid gains skipped) of the family's response that
+    fits the transistor response best in the least-squares sense, over the transistor's cycles. The gains
+    are searched on a log scale from low to high, first on a grid and then between the grid points beside
+    the best. At low gains the model's ratio step runs over half a period and its logic leaves lock, so a
+    grid gain whose response fails is skipped; the best must lie inside the grid with both neighbours
+    run."""
     transistor = response_of(transistor, "transistor")
     if not np.any(transistor):
         raise AgreementError("the transistor response is zero at every cycle")
@@ -241,12 +244,23 @@ def fit_gain(transistor, family, low=GAIN_RANGE[0], high=GAIN_RANGE[1], points=G
         return float(np.mean((transistor - model[:transistor.size]) ** 2))
 
     grid = np.linspace(math.log(low), math.log(high), points)
-    costs = [misfit(value) for value in grid]
+    costs, skipped = [], {}
+    for value in grid:
+        try:
+            costs.append(misfit(value))
+        except AgreementError as error:
+            costs.append(math.inf)
+            skipped[math.exp(value)] = str(error)
     best = int(np.argmin(costs))
+    if not math.isfinite(costs[best]):
+        raise AgreementError(f"no gain gave a response: {next(iter(skipped.values()))}")
     if best in (0, points - 1):
         raise AgreementError(f"the best fit lies at x{math.exp(grid[best]):.2f}, an end of the gains searched")
+    if not math.isfinite(costs[best - 1]) or not math.isfinite(costs[best + 1]):
+        raise AgreementError(f"the best fit at x{math.exp(grid[best]):.2f} lies beside a gain whose response "
+                             f"failed: {next(iter(skipped.values()))}")
     found = minimize_scalar(misfit, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
                             options={"xatol": GAIN_TOLERANCE})
     if not found.success:
         raise AgreementError(f"the gain fit did not converge: {found.message}")
-    return float(math.exp(found.x)), float(math.sqrt(found.fun))
+    return float(math.exp(found.x)), float(math.sqrt(found.fun)), skipped

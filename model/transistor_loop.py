@@ -941,10 +941,13 @@ def report_steps(step, settling, whole, calibration, pick, whole_run):
     for deck, response, run in (("settling", settling.response, f"settling deck ({settling.name}.log)"),
                                 ("whole", whole.response, f"whole deck ({whole_run})")):
         try:
-            gains[deck], misfit = agreement.fit_gain(response, family)
+            gains[deck], misfit, skipped = agreement.fit_gain(response, family)
         except agreement.AgreementError as error:
             log(f"{step} step, {deck} deck: the gain fit failed: {error}")
             continue
+        if skipped:
+            log(f"{step} step, {deck} deck: the model's response failed at gains "
+                + ", ".join(f"x{gain:.2f}" for gain in skipped) + f", skipped ({next(iter(skipped.values()))})")
         figure(f"{step}_step_{deck}_gain_ratio", f"{gains[deck]:.3f}", f"{run}, the model's loop gain fitted to "
                f"{len(response)} cycles, {misfit * 1e12:.2f} ps rms left")
     if len(gains) == 2:

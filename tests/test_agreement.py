@@ -176,15 +176,36 @@ def third_order_response(step, gain, cycles=60):
 @pytest.mark.parametrize("gain", [0.7, 1.3])
 def test_fit_returns_the_loop_gain_of_the_transistor_response(step, gain):
     family = lambda value: third_order_response(step, value)
-    found, misfit = agreement.fit_gain(third_order_response(step, gain), family)
+    found, misfit, skipped = agreement.fit_gain(third_order_response(step, gain), family)
     assert found == pytest.approx(gain, abs=0.02)
-    assert misfit < 0.1 * PS
+    assert misfit < 0.1 * PS and not skipped
 
 
 def test_fit_reads_the_gain_over_the_transistor_cycles_only():
     family = lambda value: third_order_response("phase", value)
-    found, _ = agreement.fit_gain(third_order_response("phase", 0.7, cycles=10), family)
+    found, _, _ = agreement.fit_gain(third_order_response("phase", 0.7, cycles=10), family)
     assert found == pytest.approx(0.7, abs=0.02)
+
+
+def failing_below(limit):
+    """The third-order family whose ratio step fails below a gain, as the model's does when its logic
+    leaves lock."""
+    def family(value):
+        if value < limit:
+            raise AgreementError("the logic left its lock")
+        return third_order_response("ratio", value)
+    return family
+
+
+def test_fit_skips_gains_whose_response_fails():
+    found, _, skipped = agreement.fit_gain(third_order_response("ratio", 1.3), failing_below(0.55))
+    assert found == pytest.approx(1.3, abs=0.02)
+    assert skipped and max(skipped) < 0.55
+
+
+def test_fit_beside_a_failed_gain_fails():
+    with pytest.raises(AgreementError, match="beside"):
+        agreement.fit_gain(third_order_response("ratio", 0.7), failing_below(0.66))
 
 
 @pytest.mark.parametrize("transistor, family", [
