@@ -52,7 +52,7 @@ over the 30 minutes that the specification allows a transistor run, because the 
 from band 8's lock point there (doc/failures.md).
 
 
-## Sign-off run with shared calibration
+## Sign-off run with shared calibration (since removed)
 
 A whole `.ci/run` on a clean clone took 68.5 minutes on 8 cores and 492 CPU minutes, and a second one, of
 a commit that differs only in the settling run's cap, 80.9 minutes and 576 CPU minutes with the same
@@ -116,3 +116,60 @@ the lock point at ss_hot and a free and a locked run at N = 10 at tt, never more
 a time. In the clean-clone run of that commit these runs took 33.5, 28.5 and 30.1 CPU minutes (tt, ss_hot,
 ff_cold), the loop bench 34.3, 35.7 and 40.5 minutes of wall time, and the whole `.ci/run` 51.9 minutes and
 370 CPU minutes, with the jitter bench, under nice, last at 47.8 minutes.
+
+## Benches without shared steps
+
+Every bench now simulates all that it prints in its own folder. The model and loop benches each run the
+whole calibration, detector decks included, and no bench reads a file that another wrote, so the sharing
+of the section above is gone and the model and pfd benches run under nice like the rest. Two cuts win
+back part of the time without moving a figure:
+
+- The calibration's detector decks leave out the pfd bench's held cycles and its points inside +-10 ps,
+  where the charge is flat (-0.809 fC at every point from -10 to 10 ps at tt). The three decks simulate
+  26.3 ns in place of 42.8 ns at the fixed 1 ps step, but each still solves its operating point, so they
+  cost 60.5 s of CPU in place of 77.7 s at tt (the decks of both runs below, run again one at a time on a
+  machine with five other jobs).
+- The whole deck's ring fit at N = 10 starts from the control offset that the fit at N = 20 found, as the
+  ratio step's fit at N = 19 already did. At tt the two offsets are -2.5 mV (band 7) and -2.6 mV (band 3),
+  so the first free run at N = 10 lands within 1058 ppm and the second free run (6085 points, about 1.3
+  CPU minutes) is saved.
+
+Each bench alone at tt, schematic, `signoff sim signoff/isslo.toml BENCH --corner tt`, with 5 to 10 other
+single-thread jobs on the 8 cores. CPU is that of every process that the bench started (`/usr/bin/time`),
+so it includes the calibration.
+
+| Bench | Commit | Wall minutes | CPU minutes | Note |
+|---|---|---|---|---|
+| model | 627669e, shared steps in place | 1.7 | 4.7 | measured its own blocks, since it ran alone |
+| model | 3542031 | 2.7 | 4.9 | under nice |
+| loop | 627669e, shared steps in place | 12.3 | 26.2 | five whole-deck free runs; loop_cpu_min 21.3 |
+| loop | 3542031 | 11.6 | 27.0 | four whole-deck free runs; loop_cpu_min 22.4 |
+| model, bias_code_reversed fault | 3542031 with the patch | 2.0 | 4.6 | bandwidth_max 17.49 MHz, missed |
+
+The figures of both loop runs agree to the last digit printed. CPU time per point rose by up to 13% between
+them with the machine's load (whole deck 13.1 against 14.8 ms per point in the same free run), which hides
+the cuts in the totals. The loop bench's own cost is dominated by runs that the cuts do not touch: the
+settling run and its phase step (3.3 min), the lead and lag runs (about 3.3 min each), the ratio steps on
+both decks (1.9 and 3.1 min) and the run locked at N = 10 (1.6 min). None of them is shortened, since the
+specification sets the ten cycles of the whole-deck runs and the settled rule sets the settling run's
+length.
+
+The gain fit beside the agreement figures runs the logic bench's step case about 25 times a response, four
+responses a corner, at about 0.35 s each, so it adds under a minute of CPU a corner.
+
+### Projected sign-off run
+
+The last clean-clone run with shared steps (commit 129c721, README) took 26.8 minutes and 191 CPU minutes,
+with one calibration a corner for both benches. The changes add, by estimate from the runs above:
+
+| Change | CPU minutes |
+|---|---|
+| the loop bench's own calibration, three corners (ff_cold costs about 1.7 times tt) | +18 |
+| the bias_code_reversed fault, the model bench at three corners | +18 |
+| the detector at codes 0, 32 and 63: two more codes in each of the nine calibrations and in the pfd bench's four runs | +28 |
+| the calibration's shorter detector decks, three codes in nine calibrations | -8 |
+| one free run fewer at N = 10, tt | -1 |
+
+That is about 246 CPU minutes, or about 35 minutes of wall time for the spec rows at the last run's rate.
+The fault's three model benches run after the rows, 2 to 6 minutes each, so the whole run should take 37
+to 53 minutes on 8 cores, under the 60 minutes aimed at. This is an estimate: no whole run was made.
