@@ -164,7 +164,7 @@ with one calibration a corner for both benches. The changes add, by estimate fro
 
 | Change | CPU minutes |
 |---|---|
-| the loop bench's own calibration, three corners (ff_cold costs about 1.7 times tt) | +18 |
+| the loop bench's own calibration, three corners (ff_cold took 1.7 times as long as tt in the last run) | +18 |
 | the bias_code_reversed fault, the model bench at three corners | +18 |
 | the detector at codes 0, 32 and 63: two more codes in each of the nine calibrations and in the pfd bench's four runs | +28 |
 | the calibration's shorter detector decks, three codes in nine calibrations | -8 |
