@@ -145,8 +145,10 @@ so it includes the calibration.
 | loop | 627669e, shared steps in place | 12.3 | 26.2 | five whole-deck free runs; loop_cpu_min 21.3 |
 | loop | 3542031 | 11.6 | 27.0 | four whole-deck free runs; loop_cpu_min 22.4 |
 | model, bias_code_reversed fault | 3542031 with the patch | 2.0 | 4.6 | bandwidth_max 17.49 MHz, missed |
+| model | d6064b9 | 2.0 | 4.9 | under nice |
+| loop | d6064b9 | 11.8 | 27.9 | with the gain fit; loop_cpu_min 22.8 |
 
-The figures of both loop runs agree to the last digit printed. CPU time per point rose by up to 13% between
+The figures of the loop runs agree to the last digit printed. CPU time per point rose by up to 13% between
 them with the machine's load (whole deck 13.1 against 14.8 ms per point in the same free run), which hides
 the cuts in the totals. The loop bench's own cost is dominated by runs that the cuts do not touch: the
 settling run and its phase step (3.3 min), the lead and lag runs (about 3.3 min each), the ratio steps on
