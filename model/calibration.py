@@ -221,11 +221,19 @@ def window_currents(codes):
 
 
 # DETECTOR
+# The loop needs the charge table only, so the calibration's decks leave out the pfd bench's held cycles,
+# which read the pump's current, and its points inside +-10 ps, which read the dead zone. There the charge
+# is flat (-0.809 fC at every point from -10 to 10 ps at tt), so the model reads it between -10, 0 and 10 ps
+# as well, and the decks cost about a third less.
+
+DETECTOR_PS = tuple(value for value in pfd_bench.SWEEP_PS + pfd_bench.LOCK_REGION_PS if not 0 < abs(value) < 10)
+
 
 def detector_charge(code=NOMINAL_CODE):
-    """(phase errors, net charge per reference cycle) at one code, from the pfd bench's decks, run side by side
-    as in that bench, since they are the longest part of the calibration."""
-    phases, charges = pfd_bench.charge_table(spice.work_folder(), code=code)
+    """(phase errors, net charge per reference cycle) at one code, from the pfd bench's decks at DETECTOR_PS,
+    run side by side as in that bench."""
+    decks = pfd_bench.groups(DETECTOR_PS, hold=False)
+    phases, charges = pfd_bench.charge_table(spice.work_folder(), code=code, decks=decks)
     return [float(phase) for phase in phases], [float(charge) for charge in charges]
 
 
@@ -314,7 +322,8 @@ def measure_blocks():
         "full_bands": full,
         "scaled_bands": far,
         "supply": (band_5g, vctrl_5g, supply_frequencies),
-        "sources": {"detector": "benches/pfd.py charge_table", "filter taps": "benches/filter.py tap_voltages",
+        "sources": {"detector": "benches/pfd.py charge_table without held cycles or points inside +-10 ps",
+                    "filter taps": "benches/filter.py tap_voltages",
                     "pump": f"benches/pump.py icp_table at codes {' '.join(map(str, MEASURED_CODES))}, linear "
                             "between"},
     }
@@ -327,8 +336,7 @@ def write_params(params, notes):
     band, vctrl, _ = notes["supply"]
     ends = [band for band in BANDS if band not in notes["full_bands"] + notes["scaled_bands"]]
     comments = [
-        f"model/loop.py at corner {params['corner']}, run {run_folder()}, blocks measured in "
-        f"{run_folder(notes['measured_in'])}",
+        f"model/loop.py at corner {params['corner']}, run {run_folder()}",
         "transistor blocks from the signed-off netlist; ideal R, C1 and C2 scaled by rscale and cscale",
         f"bands {' '.join(map(str, notes['full_bands']))} measured at every point; bands "
         f"{' '.join(map(str, ends))} at the window's ends and middle with band 8's shape between; bands "
@@ -361,24 +369,6 @@ def summarise(params, notes, path):
                                                  zip(params["pfd_phase"], params["pfd_charge"])))
 
 
-# SHARED BLOCK MEASUREMENTS
-# The model and loop benches measure the same blocks at the same corner, so the first of the two measures
-# them and the other reads the result (model/spice.py, STEPS SHARED BY BENCHES).
-
-def shared_blocks():
-    """measure_blocks() run once for the model and loop benches at this corner."""
-    def compute(folder):
-        with spice.shared_folder(folder):
-            return measure_blocks()
-
-    (params, table, notes), folder, ran = spice.once("blocks", compute)
-    if ran:
-        log(f"blocks measured in {folder.name}, shared with the other bench at this corner")
-    else:
-        log(f"blocks read from {folder.name}, measured there by the other bench at this corner")
-    return params, table, {**notes, "measured_in": folder}
-
-
 def calibrate(ratios=(20,)):
     """Measure every block at this corner in $SIGNOFF_DIR, write the parameter file there, run the logic bench's
     sweep on it and return
@@ -389,7 +379,7 @@ def calibrate(ratios=(20,)):
       window       (low, high) control window in V
       sweep        the logic bench's whole sweep (analysis.parse_sweep)
       notes        which bands were measured in full and where each block's figures came from"""
-    params, table, notes = shared_blocks()
+    params, table, notes = measure_blocks()
     path = write_params(params, notes)
     summarise(params, notes, path)
     sweep = run_logic(path)

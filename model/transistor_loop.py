@@ -780,13 +780,18 @@ def whole_ratio_step(free20, rows, vdd, lock_phase):
     return free, StepRun(name, response, lock_phase, text, time.monotonic() - began)
 
 
-def low_rate_run(calibration, vdd, lock_phase):
-    """The whole deck locked at LOW_RATIO with the logic's picks there, at the lock point, for power."""
+def low_rate_run(calibration, vdd, lock_phase, free20, rows20):
+    """The whole deck locked at LOW_RATIO with the logic's picks there, at the lock point, for power. The
+    ring's fit starts from the table's voltage moved by the offset that the fit at RATIO found, since the
+    whole deck runs slower than the oscillator bench's at one vctrl by about the same voltage in every band
+    (2.5 mV in band 7 and 2.6 mV in band 3 at tt), not by the same share of frequency."""
     pick = pick_of(calibration, LOW_RATIO)
     rows = band_rows(calibration, pick.band)
     if rows is None:
         rows = fine_fit(pick.band, *oscillator.window())[0]
-    free = lock_in_whole_deck(pick, rows, LOW_RATIO * REFERENCE_HZ, vdd, LOW_RATIO, None,
+    offset = free20.voltage - oscillator.vctrl_for(rows20, free20.pick.band, RATIO * REFERENCE_HZ)
+    voltage = oscillator.vctrl_for(rows, pick.band, LOW_RATIO * REFERENCE_HZ) + offset
+    free = lock_in_whole_deck(pick, rows, LOW_RATIO * REFERENCE_HZ, vdd, LOW_RATIO, voltage,
                               f"whole_free_n{LOW_RATIO}_")
     name = f"whole_lock_n{LOW_RATIO}"
     text, wave, *_ = locked_run(name, f"whole transistor deck locked at ratio {LOW_RATIO}, reference at the lock "
@@ -929,6 +934,26 @@ def report_steps(step, settling, whole, calibration, pick, whole_run):
     figure(f"{step}_step_error_pct", f"{lock_figures.larger(settling_pct, whole_pct):.2f}",
            "the larger of the settling deck's and the whole deck's")
 
+    # LOOP GAIN
+    family = agreement.model_family(calibration["params_file"], step, SETTLING_STEP_CYCLES, pick.band, pick.icp_code,
+                                    pick.tap, spice.work_folder() / "gain_fit")
+    gains = {}
+    for deck, response, run in (("settling", settling.response, f"settling deck ({settling.name}.log)"),
+                                ("whole", whole.response, f"whole deck ({whole_run})")):
+        try:
+            gains[deck], misfit, skipped = agreement.fit_gain(response, family)
+        except agreement.AgreementError as error:
+            log(f"{step} step, {deck} deck: the gain fit failed: {error}")
+            continue
+        if skipped:
+            log(f"{step} step, {deck} deck: the model's response failed at gains "
+                + ", ".join(f"x{gain:.2f}" for gain in skipped) + f", skipped ({next(iter(skipped.values()))})")
+        figure(f"{step}_step_{deck}_gain_ratio", f"{gains[deck]:.3f}", f"{run}, the model's loop gain fitted to "
+               f"{len(response)} cycles, {misfit * 1e12:.2f} ps rms left")
+    if len(gains) == 2:
+        figure(f"{step}_step_gain_ratio", f"{lock_figures.farther_gain(*gains.values()):.3f}",
+               "the settling deck's or the whole deck's, whichever lies farther from 1")
+
 
 def lead_power(results, enable, vdd):
     """(ring rail, the rest) at RATIO: the mean of the lead and lag runs over their LOCK_CYCLES after the
@@ -1017,7 +1042,8 @@ def main_loop(calibration):
             ratio_settling = pool.submit(settling_ratio_step, pick, coefficients, low, high, vdd, lock_phase)
         results = lead_and_lag(pool, free, vdd, lock_phase)
         ratio_whole = pool.submit(whole_ratio_step, free, rows, vdd, lock_phase)
-        low_rate = pool.submit(low_rate_run, calibration, vdd, lock_phase) if corner in POWER_CORNERS else None
+        low_rate = (pool.submit(low_rate_run, calibration, vdd, lock_phase, free, rows) if corner in POWER_CORNERS
+                    else None)
         spur = pool.submit(spur_run, free, vdd, lock_phase) if corner in SPUR_CORNERS else None
         results = {name: job.result() for name, job in results.items()}
         outcome = settling.result()

@@ -126,15 +126,23 @@ lead and lag runs and its ratio step is read against their mean, which assumes t
 The model's responses come from the logic bench (`build/logic/Vtb_isslo +case=phase_step` or
 `+case=ratio_step`) through model/agreement.py.
 
+The largest difference is bounded by the response's peak, which for the phase step is the imposed 40 ps of
+cycle 0, so a model whose loop gain is 30% off either way still reads under 20%. Beside each row's figure
+the loop bench therefore prints the loop gain that best fits each transistor response, as a ratio to the
+model's (phase_step_gain_ratio and ratio_step_gain_ratio, the deck farther from 1 on a log scale). The
+fit runs the model's step case again with the pump's current and the detector's charge table scaled by
+one factor, which scales the loop gain and leaves the lock point and the logic's picks alone, and picks
+the factor of least squared difference over the transistor cycles.
+
 Rows not yet met, and every part of the specification not built yet, are listed with their reason in
 signoff/pending, which CI prints.
 
 ## Run time
 
 `signoff run` starts every bench at every corner at once (`-j 24` on 8 cores), because it reaches the
-loop bench late in the limits file. The model and loop benches share one block calibration a corner, and
-the calibration reads the pfd bench's detector decks, so each is simulated once a corner; every other
-bench runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
+loop bench late in the limits file. Every bench simulates all that it prints in its own folder: the model
+and loop benches each run their own block calibration, detector decks included, and every bench but the
+loop bench runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
 four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md); this
 cut the loop, model and pfd benches at tt from 117 to 48 CPU minutes. The last whole `.ci/run` on a clean
 clone (commit 129c721, at wire_scale 2) took 26.8 minutes and 191 CPU minutes (spec rows 24.6 minutes,
