@@ -1,0 +1,25 @@
+#!/bin/bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${1:-${SIGNOFF_DIR:-$root/build/flow}}
+mkdir -p "$work" && work=$(cd "$work" && pwd)
+cores=${FLOW_CORES:-2}
+: "${FLOW_HOME:?the OpenROAD flow scripts are not installed}"
+
+# COPY
+# The flow reads a copy, so that an edit made during a run cannot reach part of it.
+rm -rf "$work/source" "$work/logs" "$work/objects" "$work/reports" "$work/results"
+mkdir -p "$work/source/rtl"
+cp "$root"/rtl/*.sv "$work/source/rtl/"
+cp "$root/flow/config.mk" "$root/flow/constraint.sdc" "$root/flow/corners.tcl" "$work/source/"
+
+# FLOW
+start=$(date +%s)
+make -C "$FLOW_HOME" DESIGN_CONFIG="$work/source/config.mk" SOURCE_DIR="$work/source" \
+  WORK_HOME="$work" NUM_CORES="$cores" > "$work/flow.log" 2>&1 \
+  || { tail -n 40 "$work/flow.log"; echo "error: the flow stopped, see $work/flow.log"; exit 1; }
+echo "# flow wall time $(( $(date +%s) - start )) s, $cores cores, run folder $work"
+
+# FIGURES
+"$root/.venv/bin/python" "$root/flow/figures.py" "$work"
