@@ -3,7 +3,8 @@ CORNER ?= tt
 BENCHES := vco divider pump pfd filter jitter logic model loop
 
 .PHONY: all main test unit build logic rtl rtl-check reset signoff seeds sweeps vco-full divider-full params clean \
-	study study-doc crossings crossings-doc plots tuning-plot lock-plot
+	study study-doc crossings crossings-doc plots tuning-plot lock-plot \
+	flow flow-plot
 
 all: main
 
@@ -34,6 +35,19 @@ rtl-check: .venv/ready
 
 reset:
 	bash tb/reset_test.sh
+
+# LAYOUT
+# The stock OpenROAD flow runs on a copy of rtl/ in FLOW_RUN. flow-plot draws the routed layout of a run,
+# make flow's own by default, with the klayout module of the EDA Python.
+FLOW_RUN := build/flow
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+flow: .venv/ready
+	bash flow/run.sh $(FLOW_RUN)
+
+flow-plot:
+	mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) flow/plot.py $(FLOW_RUN) --out doc/plots/ctrl_layout.png
 
 # MAIN JOB
 main: .venv/ready build
