@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := vco divider pump pfd filter jitter logic model loop
 
 .PHONY: all main test unit build logic bringup rtl rtl-check reset signoff seeds sweeps vco-full divider-full params clean \
-	study study-doc crossings crossings-doc plots tuning-plot lock-plot
+	study study-doc crossings crossings-doc plots tuning-plot lock-plot flow flow-plot
 
 all: main
 
@@ -39,6 +39,19 @@ reset:
 # The driver in sw/ runs the control logic around the models fitted at tt, as the bringup bench does.
 bringup: .venv/ready
 	SIGNOFF_DIR=build/bringup/run $(PYTHON) benches/bringup.py
+
+# LAYOUT
+# The stock OpenROAD flow runs on a copy of rtl/ in FLOW_RUN. flow-plot draws the routed layout of a run,
+# make flow's own by default, with the klayout module of the EDA Python.
+FLOW_RUN := build/flow
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+flow: .venv/ready
+	bash flow/run.sh $(FLOW_RUN)
+
+flow-plot:
+	mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) flow/plot.py $(FLOW_RUN) --out doc/plots/ctrl_layout.png
 
 # MAIN JOB
 main: .venv/ready build
