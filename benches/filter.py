@@ -7,7 +7,7 @@ from model import measure, spice
 
 TAPS = {"fast": 0, "slow": 1, "close": 2}  # preset_sel and hold_sel codes
 START = {"fast": "slow", "slow": "fast", "close": "fast"}  # the farthest tap, preset before the count
-ICP_CODE = 16
+ICP_CODE = 32
 BANDS = 8
 
 RAMP = 30e-9
@@ -138,7 +138,7 @@ def bits(prefix, code, width):
 
 def pump(name, out):
     """The pump with pump_en low and its bias. The shared controls come from constants()."""
-    codes = " ".join(f"icp_code{bit}" for bit in range(5))
+    codes = " ".join(f"icp_code{bit}" for bit in range(6))
     return [f"X{name}_bias vdd 0 pd {codes} {name}_iref bias",
             f"X{name}_pump vdd 0 up dn {name}_iref pump_en {out} pump",
             f"Cw_{name}_iref {name}_iref 0 {{wire_ff*wire_scale*1f}}"]
@@ -151,7 +151,7 @@ def oscillator(name, vctrl):
 
 
 def constants(bands=True):
-    levels = {"pd": False, "up": False, "dn": False, "pump_en": False, **bits("icp_code", ICP_CODE, 5)}
+    levels = {"pd": False, "up": False, "dn": False, "pump_en": False, **bits("icp_code", ICP_CODE, 6)}
     if bands:
         levels.update({f"band_en{band}": False for band in range(BANDS)})
     lines = ["* SHARED CONTROLS"]

@@ -9,8 +9,8 @@ from model import measure, spice
 
 PS = 1e-12
 PERIOD = 4e-9  # reference period of the product
-NOMINAL_CODE = 16
-CODE_BITS = 5
+NOMINAL_CODE = 32
+CODE_BITS = 6
 
 # PHASE ERRORS
 # t_div - t_ref, positive when the reference leads. The 5 ps grid from -70 to -25 ps holds the lock point
@@ -88,7 +88,7 @@ def deck(errors, code):
         *clocks(errors),
         *drivers(code),
         "Xpfd vdd 0 ref div up dn pfd",
-        "Xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias",
+        "Xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 icp_code5 iref bias",
         "Xpump vdd 0 up dn iref pump_en out pump",
         "Cw_ref ref 0 {wire_ff*wire_scale*1f}",
         "Cw_div div 0 {wire_ff*wire_scale*1f}",

@@ -15,8 +15,8 @@ GROUPS = {  # group: (pump copy, first unit, drain net, source net)
     "pdiode": ("dn", "npdio001", "pdiode", "pdio_tail"),
     "source": ("dn", "nsrc001", "source_node", "src_tail"),
 }
-CODE_BITS = 5
-NOMINAL_CODE = 16
+CODE_BITS = 6
+NOMINAL_CODE = 32
 
 
 # DRIVE

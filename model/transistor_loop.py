@@ -13,6 +13,7 @@ from model import agreement, analysis, lock_figures, measure, oscillator, spice
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 RATIO = 20                      # lock figures at 5.0 GHz
+CODE_BITS = 6                   # pump trim
 
 # SETTLING RUN
 RELEASE = 8e-9                  # preset released and pump enabled mid-way between reference edges
@@ -135,7 +136,7 @@ class Pick:
     lock_phase: float | None = None     # detector's zero-charge phase error, s, when the calibration knows it
 
     def __post_init__(self):
-        if self.band not in range(1, 9) or self.icp_code not in range(32) or self.tap not in range(4):
+        if self.band not in range(1, 9) or self.icp_code not in range(2 ** CODE_BITS) or self.tap not in range(4):
             raise spice.SimulationError(f"band {self.band}, icp_code {self.icp_code} and tap {self.tap} "
                                         f"are not codes the loop takes")
 
@@ -394,7 +395,7 @@ SETTLING_BLOCKS = "\n".join([
     "* The filter's capacitors return to the ring's rail, which carries no ring in these decks.",
     "Vosc vdd_osc 0 {vdd}",
     "xpfd vdd 0 ref div up dn pfd",
-    "xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias",
+    "xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 icp_code5 iref bias",
     "xpump vdd 0 up dn iref pump_en vctrl pump",
     "xfilt vdd vdd_osc 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
     "Cw_vctrl vctrl 0 {wire_ff*wire_scale*1f}",
@@ -415,7 +416,7 @@ def settling_deck(pick, coefficients, low, high, start_phase):
     """Transistor PFD, pump, bias and filter around the fitted oscillator and divider. The operating point is
     solved with the preset on, so vctrl sits on the picked tap and C1 on the same tap through its own
     string and switch, as the last count leaves them."""
-    controls = {"pd": 0, **bits(pick.icp_code, 5, "icp_code"), **bits(pick.tap, 2, "preset_sel"),
+    controls = {"pd": 0, **bits(pick.icp_code, CODE_BITS, "icp_code"), **bits(pick.tap, 2, "preset_sel"),
                 **bits(pick.tap, 2, "hold_sel")}
     return "\n".join([
         DRIVER,
@@ -531,7 +532,7 @@ def ratio_step_deck(pick, coefficients, low, high, voltage, lock_phase, max_step
     that rate and the divider at the lock point. The ratio is RATIO from divider edge RATIO_SWITCH_EDGE on,
     as a divider that takes a new ratio at the start of its next output period does when the ratio bits
     change mid-way before that edge."""
-    controls = {"pd": 0, "preset_en": 0, "pump_en": 1, **bits(pick.icp_code, 5, "icp_code"),
+    controls = {"pd": 0, "preset_en": 0, "pump_en": 1, **bits(pick.icp_code, CODE_BITS, "icp_code"),
                 **bits(pick.tap, 2, "preset_sel"), **bits(pick.tap, 2, "hold_sel")}
     start_phase = 0.5 - lock_phase / REFERENCE_PERIOD
     ratio = f"(v(phase) >= {RATIO_SWITCH_EDGE} ? {RATIO} : {RATIO_BEFORE})"
@@ -610,7 +611,7 @@ def whole_deck(pick, vctrl, reference_delay, pump_enable, stop, ratio=RATIO, rat
     bias settles within the first divider cycles. With ratio_after, the ratio bits change to it when the
     pump is enabled. The drivers of the reference and controls sit on vdd_drv, so that vdd and vdd_osc
     carry the clock generator's own current."""
-    controls = {"pd": 0, "preset_en": 0, "clk_en": 1, **bits(pick.icp_code, 5, "icp_code"),
+    controls = {"pd": 0, "preset_en": 0, "clk_en": 1, **bits(pick.icp_code, CODE_BITS, "icp_code"),
                 **bits(pick.tap, 2, "preset_sel"), **bits(pick.tap, 2, "hold_sel"), **bits(ratio, 5, "ratio")}
     controls.update({f"band_en{slice_}": int(slice_ < pick.band) for slice_ in range(8)})
     stepped = []
@@ -623,7 +624,7 @@ def whole_deck(pick, vctrl, reference_delay, pump_enable, stop, ratio=RATIO, rat
             if level != controls[net]:
                 stepped.append(stepped_control(net, controls.pop(net), level, pump_enable, "vdd_drv"))
     ports = " ".join(["vdd vdd_osc 0 ref", *[f"band_en{k}" for k in range(8)], *[f"ratio{k}" for k in range(5)],
-                      *[f"icp_code{k}" for k in range(5)],
+                      *[f"icp_code{k}" for k in range(CODE_BITS)],
                       "pump_en preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 pd clk_en clk_out"])
     initial = " ".join(f"v(xtop.{node})={vctrl:.6f}" for node in FILTER_NODES)
     return "\n".join([

@@ -1,5 +1,5 @@
 .subckt isslo vdd vdd_osc vss ref band_en0 band_en1 band_en2 band_en3 band_en4 band_en5 band_en6 band_en7
-+ ratio0 ratio1 ratio2 ratio3 ratio4 icp_code0 icp_code1 icp_code2 icp_code3 icp_code4
++ ratio0 ratio1 ratio2 ratio3 ratio4 icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 icp_code5
 + pump_en preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 pd clk_en clk_out
 
 * OSCILLATOR AND OUTPUT
@@ -11,7 +11,7 @@ xdiv vdd vss tap ratio0 ratio1 ratio2 ratio3 ratio4 div divider
 xpfd vdd vss ref div up dn pfd
 
 * PUMP AND FILTER
-xbias vdd vss pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 iref bias
+xbias vdd vss pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 icp_code5 iref bias
 xpump vdd vss up dn iref pump_en vctrl pump
 xfilt vdd vdd_osc vss vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter
 
