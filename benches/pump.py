@@ -9,7 +9,7 @@ import numpy as np
 from model import measure, spice
 
 POINTS = 9
-GROUPS = {  # group: (pump copy, first unit, drain net, source net)
+GROUPS = {  # group: (pump side, first unit, drain net, source net)
     "sink": ("up", "nsink001", "sink_node", "sink_tail"),
     "feed": ("up", "nfeed001", "pdiode", "feed_tail"),
     "pdiode": ("dn", "npdio001", "pdiode", "pdio_tail"),
@@ -17,6 +17,9 @@ GROUPS = {  # group: (pump copy, first unit, drain net, source net)
 }
 CODE_BITS = 6
 NOMINAL_CODE = 32
+WINDOW_CODES = (0, NOMINAL_CODE, 63)  # the DAC's ends and middle
+TABLE_CODES = (0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
+BASE_UNITS = 17  # DAC units always on, so Icp follows BASE_UNITS + code
 
 
 # DRIVE
@@ -88,11 +91,12 @@ def current(columns, name):
 
 # WINDOW
 
-STEP = 8e-9  # the bias and idle nodes settle with time constants near 1 ns
+STEP = 16e-9  # the level correction settles with time constants near 3 ns
 
 
 def window():
-    """UP and DN current over the window, at mid-rail and Vds - Vdsat of each group at both edges."""
+    """UP and DN current over the window at the DAC's ends and middle, at mid-rail, and Vds - Vdsat of each
+    group at both edges at the nominal and the top code."""
     shape = ["0 {mid_fraction}", f"{SETTLED:g} {{mid_fraction}}"]
     for index in range(POINTS):
         shape += [f"{SETTLED + index * STEP + EDGE:g} {index / (POINTS - 1):g}",
@@ -103,55 +107,72 @@ def window():
         f"Vfraction fraction 0 pwl({' '.join(shape)})",
         "Bhold hold 0 v = {window_lo} + v(fraction)*({window_hi} - {window_lo})",
         "",
-        *stage("up", "hold", up=True),
-        *stage("dn", "hold", dn=True),
-        *stage("idle", "hold"),
-        *stage("up31", "hold", up=True, code=31),
-        *stage("dn31", "hold", dn=True, code=31),
     ]
-    copies = ("up", "dn", "idle", "up31", "dn31")
+    copies = []
+    for code in WINDOW_CODES:
+        for side in ("up", "dn", "idle"):
+            body += stage(f"{side}{code}", "hold", up=side == "up", dn=side == "dn", code=code)
+            copies.append(f"{side}{code}")
+    top = WINDOW_CODES[-1]
     probes = ["v(hold)"] + [f"i(vm_{copy})" for copy in copies]
-    for copy, unit, drain, source in GROUPS.values():
-        probes += [f"v(x{copy}_pump.{drain})", f"v(x{copy}_pump.{source})", f"@n.x{copy}_pump.{unit}[vdssat]"]
+    for code in (NOMINAL_CODE, top):
+        for side, unit, drain, source in GROUPS.values():
+            copy = f"x{side}{code}_pump"
+            probes += [f"v({copy}.{drain})", f"v({copy}.{source})", f"@n.{copy}.{unit}[vdssat]"]
     columns = transient("window", "pump window: UP and DN current over the control window", body,
                         SETTLED + POINTS * STEP, probes)
 
-    # The idle current only corrects the switched currents, so it needs to settle to 0.1% of them.
-    floor = 1e-3 * abs(sample(columns, "i(vm_up)", SETTLED))
-
-    def at(probe, time):
-        return sample(columns, probe, time, floor if probe == "i(vm_idle)" else None)
-
     ends = [SETTLED + (index + 1) * STEP for index in range(POINTS)]
-    held = np.array([at("v(hold)", time) for time in ends])
-    sweep = {copy: np.array([at(f"i(vm_{copy})", time) for time in ends]) for copy in copies}
-    middle = {copy: at(f"i(vm_{copy})", SETTLED) for copy in copies}
+    held = np.array([sample(columns, "v(hold)", time) for time in ends])
+    figures = {f"out_v_{index}": held[index] for index in range(POINTS)}
+    shares = {}
+    for code in WINDOW_CODES:
+        # The idle current only corrects the switched currents, so it needs to settle to 0.1% of them.
+        floor = 1e-3 * abs(sample(columns, f"i(vm_up{code})", SETTLED))
 
-    # UP sinks current from out. The idle copy carries the offset, which is no part of either switched current.
-    up, dn = -(sweep["up"] - sweep["idle"]), sweep["dn"] - sweep["idle"]
-    up_mid, dn_mid = -(middle["up"] - middle["idle"]), middle["dn"] - middle["idle"]
-    if min(up_mid, dn_mid) <= 0 or min(up.min(), dn.min()) <= 0:
-        raise spice.SimulationError("UP or DN current has the wrong sign: check the pump's polarity")
+        def at(probe, time):
+            return sample(columns, probe, time, floor if probe.startswith("i(vm_idle") else None)
 
-    figures = {}
-    for index in range(POINTS):
-        figures[f"out_v_{index}"] = held[index]
-        figures[f"up_ua_{index}"] = up[index] * 1e6
-        figures[f"dn_ua_{index}"] = dn[index] * 1e6
-    figures["up_mid_ua"] = up_mid * 1e6
-    figures["dn_mid_ua"] = dn_mid * 1e6
-    figures["idle_mid_na"] = middle["idle"] * 1e9
-    figures["offset_min_pct"] = 100 * min(np.abs(sweep["idle"]) / ((up + dn) / 2))
-    figures["window_current_min_pct"] = 100 * min(up.min() / up_mid, dn.min() / dn_mid)
-    # the top trim code, where the degeneration takes the most headroom
-    figures["window_current_min_code31_pct"] = 100 * min((-sweep["up31"]).min() / -middle["up31"],
-                                                        sweep["dn31"].min() / middle["dn31"])
-    figures["mismatch_nominal_pct"] = 100 * abs(up_mid - dn_mid) / ((up_mid + dn_mid) / 2)
-    for group, (copy, unit, drain, source) in GROUPS.items():
-        for edge, time in (("lo", ends[0]), ("hi", ends[-1])):
-            vds = abs(at(f"v(x{copy}_pump.{drain})", time) - at(f"v(x{copy}_pump.{source})", time))
-            figures[f"vdsat_margin_{group}_{edge}_mv"] = 1000 * (vds - abs(at(f"@n.x{copy}_pump.{unit}[vdssat]", time)))
+        sweep = {side: np.array([at(f"i(vm_{side}{code})", time) for time in ends]) for side in ("up", "dn", "idle")}
+        middle = {side: at(f"i(vm_{side}{code})", SETTLED) for side in ("up", "dn", "idle")}
+
+        # UP sinks current from out. The idle copy carries the offset, which is no part of either switched current.
+        up, dn = -(sweep["up"] - sweep["idle"]), sweep["dn"] - sweep["idle"]
+        up_mid, dn_mid = -(middle["up"] - middle["idle"]), middle["dn"] - middle["idle"]
+        if min(up_mid, dn_mid) <= 0 or min(up.min(), dn.min()) <= 0:
+            raise spice.SimulationError(f"code {code}: UP or DN current has the wrong sign: check the pump's polarity")
+        shares[code] = 100 * min(up.min() / up_mid, dn.min() / dn_mid)
+        if code == NOMINAL_CODE:
+            for index in range(POINTS):
+                figures[f"up_ua_{index}"] = up[index] * 1e6
+                figures[f"dn_ua_{index}"] = dn[index] * 1e6
+            figures["up_mid_ua"] = up_mid * 1e6
+            figures["dn_mid_ua"] = dn_mid * 1e6
+            figures["idle_mid_na"] = middle["idle"] * 1e9
+            figures["offset_min_pct"] = 100 * min(np.abs(sweep["idle"]) / ((up + dn) / 2))
+            figures["mismatch_nominal_pct"] = 100 * abs(up_mid - dn_mid) / ((up_mid + dn_mid) / 2)
+        else:
+            figures[f"mismatch_code{code}_pct"] = 100 * abs(up_mid - dn_mid) / ((up_mid + dn_mid) / 2)
+    for code in WINDOW_CODES:
+        figures[f"window_current_min_code{code}_pct"] = shares[code]
+    figures["window_current_min_pct"] = window_worst(shares)
+
+    for code in (NOMINAL_CODE, top):
+        for group, (side, unit, drain, source) in GROUPS.items():
+            copy = f"x{side}{code}_pump"
+            for edge, time in (("lo", ends[0]), ("hi", ends[-1])):
+                vds = abs(sample(columns, f"v({copy}.{drain})", time) - sample(columns, f"v({copy}.{source})", time))
+                margin = 1000 * (vds - abs(sample(columns, f"@n.{copy}.{unit}[vdssat]", time)))
+                suffix = "" if code == NOMINAL_CODE else f"_code{code}"
+                figures[f"vdsat_margin_{group}_{edge}{suffix}_mv"] = margin
     return figures
+
+
+def window_worst(shares):
+    """The least window current over the codes, {code: % of its mid-rail current}."""
+    if not shares:
+        raise spice.SimulationError("no code's window current was measured")
+    return min(shares.values())
 
 
 # TRIM CODES
@@ -160,8 +181,8 @@ def icp_table(folder, codes):
     """{code: Icp in A} at mid-rail, the mean of the UP and DN currents, from a deck run in folder. The offset
     adds to one and takes from the other, so it drops out of the mean."""
     codes = sorted(set(int(code) for code in codes))
-    if not codes or codes[0] < 0 or codes[-1] > 31:
-        raise spice.SimulationError(f"trim codes must lie in 0..31, not {codes}")
+    if not codes or codes[0] < 0 or codes[-1] >= 2 ** CODE_BITS:
+        raise spice.SimulationError(f"trim codes must lie in 0..{2 ** CODE_BITS - 1}, not {codes}")
     body = SUPPLY + ["Vhold hold 0 {vdd/2}", ""]
     for code in codes:
         body += stage(f"up{code}", "hold", up=True, code=code)
@@ -180,14 +201,36 @@ def icp_table(folder, codes):
 
 
 def codes():
-    """Icp at the ends of the code range and around the nominal code."""
-    icp = icp_table(spice.work_folder(), (0, NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1, 31))
-    return {
-        "icp_code0_ua": icp[0] * 1e6,
-        "icp_code16_ua": icp[NOMINAL_CODE] * 1e6,
-        "icp_code31_ua": icp[31] * 1e6,
-        "icp_step_code16_pct": 100 * (icp[NOMINAL_CODE + 1] - icp[NOMINAL_CODE - 1]) / 2 / icp[NOMINAL_CODE],
-    }
+    """Icp at the codes that the calibration measures, the step around the nominal code, and the largest
+    departure from a current that follows BASE_UNITS + code."""
+    icp = icp_table(spice.work_folder(), TABLE_CODES)
+    figures = {f"icp_code{code}_ua": icp[code] * 1e6 for code in TABLE_CODES}
+    figures["icp_step_code32_pct"] = 100 * (icp[NOMINAL_CODE + 1] - icp[NOMINAL_CODE - 1]) / 2 / icp[NOMINAL_CODE]
+    figures["icp_linearity_pct"] = linearity(icp)
+    figures["icp_top_step_pct"] = top_step(icp)
+    return figures
+
+
+def top_step(icp, low=56, high=63, around=(24, 40)):
+    """Step per code between low and high as a share of the step per code across the codes around, in %.
+    A DAC out of headroom at its top reads well under 100."""
+    missing = {low, high, *around} - set(icp)
+    if missing:
+        raise spice.SimulationError(f"the table lacks codes {sorted(missing)}")
+    step = (icp[high] - icp[low]) / (high - low)
+    middle = (icp[around[1]] - icp[around[0]]) / (around[1] - around[0])
+    if middle <= 0:
+        raise spice.SimulationError("Icp does not rise with the code around the nominal code")
+    return 100 * step / middle
+
+
+def linearity(icp):
+    """Largest departure of {code: Icp} from Icp at the nominal code scaled by (BASE_UNITS + code), in % of
+    the ideal current."""
+    if NOMINAL_CODE not in icp:
+        raise spice.SimulationError(f"the table lacks the nominal code {NOMINAL_CODE}")
+    unit = icp[NOMINAL_CODE] / (BASE_UNITS + NOMINAL_CODE)
+    return max(100 * abs(current / (unit * (BASE_UNITS + code)) - 1) for code, current in icp.items())
 
 
 # ENABLE AND POWER-UP

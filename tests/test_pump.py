@@ -55,3 +55,55 @@ def test_a_device_with_its_own_offset_fails():
 def test_a_netlist_without_the_bias_fails():
     with pytest.raises(SimulationError):
         bench.cells(CELLS.split(".subckt bias")[0])
+
+
+# TRIM CODES
+
+def ideal_table(unit=0.4e-6, offset=0.0, codes=bench.TABLE_CODES):
+    return {code: offset + unit * (bench.BASE_UNITS + code) for code in codes}
+
+
+def test_a_current_that_follows_the_units_is_linear():
+    icp = ideal_table()
+    assert bench.linearity(icp) == pytest.approx(0, abs=1e-9)
+    assert bench.top_step(icp) == pytest.approx(100)
+
+
+def test_linearity_reads_a_bent_top():
+    icp = ideal_table()
+    icp[63] *= 0.9
+    assert bench.linearity(icp) == pytest.approx(10)
+    # code 63 now reads 28.8 uA, under code 56 at 29.2 uA
+    assert bench.top_step(icp) == pytest.approx(100 * (0.9 * 32e-6 - 29.2e-6) / 7 / 0.4e-6)
+
+
+def test_a_table_on_a_base_of_one_unit_too_many_is_not_linear():
+    # 18 + code units, read against 17 + code: code 0 is 1/17 high
+    icp = {code: 0.4e-6 * (18 + code) for code in bench.TABLE_CODES}
+    icp = {code: current * 49 / 50 for code, current in icp.items()}
+    assert bench.linearity(icp) == pytest.approx(100 * (18 / 50 * 49 / 17 - 1), rel=1e-6)
+
+
+def test_a_table_without_the_nominal_code_fails():
+    icp = ideal_table(codes=(0, 63))
+    with pytest.raises(SimulationError):
+        bench.linearity(icp)
+    with pytest.raises(SimulationError):
+        bench.top_step(icp)
+
+
+# WINDOW
+
+def test_window_figure_is_the_least_code_in_both_orders():
+    assert bench.window_worst({0: 98.0, 32: 97.0, 63: 91.0}) == 91.0
+    assert bench.window_worst({63: 98.0, 32: 97.0, 0: 91.0}) == 91.0
+
+
+def test_window_figure_of_no_code_fails():
+    with pytest.raises(SimulationError):
+        bench.window_worst({})
+
+
+def test_window_codes_are_the_dac_ends_and_middle():
+    assert bench.WINDOW_CODES == (0, 32, 63)
+    assert set(bench.WINDOW_CODES) <= set(bench.TABLE_CODES)
