@@ -25,6 +25,7 @@ FOLLOWER_UNITS = 16  # feed of the idle follower's tail, 8% of Icp
 IDLE_FF = 100  # holds the idle node through a pulse while the follower catches up
 SOURCE_NODE_FF = 8  # slows the DN turn-on, see SOURCE (DN)
 LEVEL_LOAD_OHMS = 200e3  # 50 mV at the load current, which cuts the load's share of the mismatch
+LEVEL_PAIR_UNITS = 4  # devices on each side of the level correction's pair
 
 
 UNIT = "DAC unit, 81 nA"
@@ -157,9 +158,12 @@ def pump():
               "* lowers the DN current by as much.",
               device("level_tail", "level_tail", "follow_bias", "vss", "nmos_lvt", "100n", 1,
                      "2% of Icp from the 20n follower diode, which sets the gain"),
-              device("level_sense", "level_load", "pdiode", "level_tail", "nmos_slvt", "20n", 2,
-                     "slvt leaves the tail its headroom at mid-rail"),
-              device("level_out", "pdiode", "out", "level_tail", "nmos_slvt", "20n", 2, "same as its partner"),
+              "* Each side of the pair is four devices, which halves its offset, since that offset reaches DN",
+              "* through the whole correction range.",
+              *[device(f"level_sense{index}", "level_load", "pdiode", "level_tail", "nmos_slvt", "20n", 2,
+                       "slvt leaves the tail its headroom at mid-rail") for index in range(1, LEVEL_PAIR_UNITS + 1)],
+              *[device(f"level_out{index}", "pdiode", "out", "level_tail", "nmos_slvt", "20n", 2, "same as its partner")
+                for index in range(1, LEVEL_PAIR_UNITS + 1)],
               device("level_diode", "level_load", "level_load", "level_diode_tail", "pmos_lvt", "20n", 1,
                      "mirror load"),
               device("level_copy", "pdiode", "level_load", "level_copy_tail", "pmos_lvt", "20n", 1, "mirror load"),
