@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,14 +10,16 @@ from model import measure, spice
 
 PS = 1e-12
 PERIOD = 4e-9  # reference period of the product
-NOMINAL_CODE = 32
 CODE_BITS = 6
+NOMINAL_CODE = 32
+CODES = (0, NOMINAL_CODE, 63)  # the DAC's ends and middle
+SLOPE_RANGE = (75, 100)  # % of Icp
 
 # PHASE ERRORS
-# t_div - t_ref, positive when the reference leads. The 5 ps grid from -70 to -25 ps holds the lock point
-# that the offset sink sets, with room for its spread over the corners.
+# t_div - t_ref, positive when the reference leads. The 5 ps grid from -100 to -25 ps holds the lock point
+# that the offset sink sets, with room for its spread over the codes and corners.
 SWEEP_PS = (-50, -20, -10, -5, -2, -1, 0, 1, 2, 5, 10, 20, 50)
-LOCK_REGION_PS = (-70, -65, -60, -55, -45, -40, -35, -30, -25)
+LOCK_REGION_PS = (-100, -95, -90, -85, -80, -75, -70, -65, -60, -55, -45, -40, -35, -30, -25)
 HOLD = 400e-12  # UP or DN held this long to read the pump current
 SLOPE_SPAN = 5e-12
 LABELS = {value: (f"m{-value}" if value < 0 else f"p{value}" if value > 0 else "0")
@@ -78,17 +81,17 @@ def stop_time(errors):
     return FIRST_EDGE + len(errors) * CYCLE + CYCLE / 2 + 20e-12
 
 
-def deck(errors, code):
+def deck(errors, code, shunt=1e12):
     stop = stop_time(errors)
     body = [
-        "* A 1 Tohm shunt on every node keeps a FinFET's internal node from floating while gmin stepping",
-        "* finds the operating point.",
-        ".options rshunt=1e12",
+        "* A shunt on every node keeps a FinFET's internal node from floating while gmin stepping finds the",
+        "* operating point.",
+        f".options rshunt={shunt:g} itl1={OP_ITERATIONS}",
         "Vsup vdd 0 {vdd}",
         *clocks(errors),
         *drivers(code),
         "Xpfd vdd 0 ref div up dn pfd",
-        "Xbias vdd 0 pd icp_code0 icp_code1 icp_code2 icp_code3 icp_code4 icp_code5 iref bias",
+        f"Xbias vdd 0 pd {' '.join(f'icp_code{bit}' for bit in range(CODE_BITS))} iref bias",
         "Xpump vdd 0 up dn iref pump_en out pump",
         "Cw_ref ref 0 {wire_ff*wire_scale*1f}",
         "Cw_div div 0 {wire_ff*wire_scale*1f}",
@@ -110,25 +113,70 @@ def deck(errors, code):
     return stop, body
 
 
-def simulate(folder, code):
-    """Every deck at one code, run once a corner for the pfd bench and the loop's calibration, which both
-    need them (model/spice.py, STEPS SHARED BY BENCHES): [(errors, columns)] in deck order. folder names
-    where the caller works; the decks run in the shared step's folder."""
-    result, shared, _ = spice.once(f"pfd_code{code}", lambda where: run_decks(where, code), cells=CELLS)
-    note = Path(folder) / f"pfd_code{code}_decks.txt"
-    note.write_text(f"the detector decks at code {code} ran in {shared}\n")
-    return result
+# OPERATING POINT
+# At ss devices and -40 C gmin and source stepping found no operating point with 1 Tohm shunts, though the
+# detector has one there. Each deck is therefore solved first with 10 Gohm shunts, and the node voltages of
+# that solution seed the operating point of the unchanged deck as .nodeset lines. The devices' internal nodes
+# take no nodeset, so Newton needs more than the default 100 iterations to finish from that start there.
+
+START_SHUNT = 1e10
+OP_ITERATIONS = 2000
+OP_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def node_voltages(text):
+    """{node: V} from ngspice's 'print all' of an operating point. Branch currents and device-internal nodes
+    (names with #) are left out."""
+    found = {}
+    for line in text.splitlines():
+        match = OP_LINE.match(line)
+        if not match or "#" in match.group(1):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise spice.SimulationError(f"operating point line {line.strip()!r} holds no number") from None
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"operating point line {line.strip()!r} is not finite")
+        found[match.group(1).lower()] = value
+    if not found:
+        raise spice.SimulationError("the operating point printed no node voltage")
+    return found
+
+
+def nodesets(voltages):
+    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+
+
+def with_control(body, control):
+    start, end = body.index(".control"), body.index(".endc")
+    return body[:start] + control + body[end + 1:]
+
+
+def start_point(folder, name, errors, code):
+    """Node voltages of the deck solved with START_SHUNT on every node."""
+    _, body = deck(errors, code, START_SHUNT)
+    body = with_control(body, [".control", "op", f"print all > {name}_op.txt", ".endc"])
+    spice.run(f"{name}_op", f"pfd: operating point of deck {name} with {START_SHUNT:g} ohm shunts", "\n".join(body),
+              folder=folder)
+    path = Path(folder) / f"{name}_op.txt"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} is missing")
+    return node_voltages(path.read_text(errors="replace"))
 
 
 def run_decks(folder, code):
-    """Run every deck in folder and return [(errors, columns)] in deck order."""
+    """Run every deck at one code in folder and return [(errors, columns)] in deck order."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
 
     def one(index, errors):
         name = f"pfd_code{code}_deck{index}"
+        seeds = nodesets(start_point(folder, name, errors, code))
         stop, body = deck(errors, code)
-        text = "\n".join(body).replace("{name}", name)
-        spice.run(name, f"pfd: charge against phase error, deck {index}", text, folder=folder)
+        end = body.index(".control")
+        text = "\n".join(body[:end] + seeds + body[end:]).replace("{name}", name)
+        spice.run(name, f"pfd: charge against phase error at code {code}, deck {index}", text, folder=folder)
         columns = measure.read_wrdata(folder / f"{name}.txt")
         if columns["time"][-1] < stop - 1e-12:
             raise spice.SimulationError(f"{name} stopped at {columns['time'][-1]:g} s")
@@ -215,10 +263,11 @@ def dead_zone(phases, charges, icp):
 # MAIN
 
 def measured(folder, code=NOMINAL_CODE):
-    """Phase errors, charges per reference cycle, quiet current, UP and DN current and longest overlap."""
+    """Phase errors, charges per reference cycle, quiet current, UP and DN current and longest overlap at one
+    code, from decks run in folder."""
     phases, charges, overlaps, peaks = [], [], [], []
     icp_up = icp_dn = quiet_current = None  # from the deck that holds UP and DN
-    for errors, columns in simulate(folder, code):
+    for errors, columns in run_decks(folder, code):
         time, current = columns["time"], columns["i(vhold)"]
         sweep = [error for error in errors if abs(error) < HOLD]
         found, quiet = cycle_charges(time, current, errors)
@@ -242,12 +291,13 @@ def measured(folder, code=NOMINAL_CODE):
 
 def charge_table(folder, code=NOMINAL_CODE):
     """(phase errors in s, t_div - t_ref; net charge per reference cycle into vctrl in C, offset included)
-    at the given trim code, from the bench's own decks run in folder."""
+    at the given trim code, from decks run in folder."""
     found = measured(folder, code)
     return found["phases"], found["charges"]
 
 
 def figures(found):
+    """Figures of one code and the reason the lock point and slope are missing, or None."""
     phases, charges = found["phases"], found["charges"]
     icp = (found["icp_up"] + found["icp_dn"]) / 2
     if min(found["icp_up"], found["icp_dn"]) <= 0:
@@ -268,8 +318,9 @@ def figures(found):
     result["dead_zone_ps"] = dead_zone(phases[sweep], charges[sweep], icp) / PS
     result["overlap_peak_mv"] = found["overlap_peak"] * 1e3
     result["overlap_ps"] = found["overlap"] / PS
-    # A detector with no single zero crossing has no lock point and no slope there. Those two lines are
-    # then left out, so their rows fail for want of a value, while the overlap and the rest still print.
+    # A detector with no single zero crossing inside the grid has no lock point and no slope there. Those two
+    # lines are then left out, so their rows fail for want of a value, while the overlap and the rest still
+    # print.
     missing = None
     try:
         lock = lock_point(phases, charges)
@@ -280,12 +331,56 @@ def figures(found):
     return result, missing
 
 
+def slope_margin(value):
+    """Distance of a slope in % of Icp inside SLOPE_RANGE, negative outside it."""
+    return min(value - SLOPE_RANGE[0], SLOPE_RANGE[1] - value)
+
+
+def worst_slope(slopes):
+    """(code, slope) of {code: slope in %} that lies farthest outside SLOPE_RANGE or nearest its edges; a tie
+    goes to the lower code."""
+    if not slopes:
+        raise measure.MeasureError("no code has a slope")
+    code = min(slopes, key=lambda code: (slope_margin(slopes[code]), code))
+    return code, slopes[code]
+
+
+UNITS = ("pct", "ps", "ua", "na", "mv", "fc")
+
+
+def coded(name, code):
+    """A figure's name with its code placed before the unit: slope_pct at code 0 is slope_code0_pct."""
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}_code{code}_{unit}" if unit in UNITS else f"{name}_code{code}"
+
+
+def combined(results):
+    """The bench's figures over {code: (figures, missing)}: each code's figures with its code in the name,
+    then the worst over the codes. The slope and lock point are left out if any code lacks them."""
+    shown, notes = {}, []
+    for code, (result, missing) in results.items():
+        shown.update({coded(name, code): value for name, value in result.items()})
+        if missing:
+            notes.append(f"code {code}: {missing}")
+    shown["overlap_ps"] = max(result["overlap_ps"] for result, _ in results.values())
+    shown["dead_zone_ps"] = max(result["dead_zone_ps"] for result, _ in results.values())
+    if not notes:
+        code, value = worst_slope({code: result["slope_pct"] for code, (result, _) in results.items()})
+        shown["slope_pct"] = value
+        shown["slope_worst_code"] = code
+        locks = {code: result["lock_point_ps"] for code, (result, _) in results.items()}
+        shown["lock_point_ps"] = min(locks.values())
+    return shown, notes
+
+
 def main():
-    result, missing = figures(measured(spice.work_folder()))
-    for name, value in result.items():
+    folder = spice.work_folder()
+    results = {code: figures(measured(folder / f"code{code}", code)) for code in CODES}
+    shown, notes = combined(results)
+    for name, value in shown.items():
         print(f"{name} = {value:.6g}")
-    if missing:
-        print(f"# {missing}")
+    for note in notes:
+        print(f"# {note}")
 
 
 if __name__ == "__main__":

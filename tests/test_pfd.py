@@ -3,6 +3,7 @@ import pytest
 
 from benches import pfd
 from model.measure import MeasureError
+from model.spice import SimulationError
 
 PS = 1e-12
 ICP = 20e-6
@@ -160,3 +161,88 @@ def test_figures_without_a_crossing_keep_the_overlap():
     assert "zero" in missing
     assert result["overlap_ps"] == pytest.approx(3)
     assert result["overlap_peak_mv"] == pytest.approx(200)
+
+
+# CODES
+
+def test_worst_slope_is_the_one_nearest_an_edge_in_both_orders():
+    assert pfd.worst_slope({0: 80.0, 32: 90.0, 63: 98.0}) == (63, 98.0)
+    assert pfd.worst_slope({0: 98.0, 32: 90.0, 63: 80.0}) == (0, 98.0)
+    assert pfd.worst_slope({0: 77.0, 32: 90.0, 63: 98.0}) == (0, 77.0)
+
+
+def test_worst_slope_outside_the_range_wins_in_both_orders():
+    assert pfd.worst_slope({0: 74.0, 63: 101.5}) == (63, 101.5)
+    assert pfd.worst_slope({0: 101.5, 63: 74.0}) == (0, 101.5)
+    assert pfd.worst_slope({0: 99.0, 63: 100.2}) == (63, 100.2)
+    assert pfd.worst_slope({0: 100.2, 63: 99.0}) == (0, 100.2)
+
+
+def test_worst_slope_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        pfd.worst_slope({})
+
+
+def coded_result(slope, lock, overlap, dead):
+    return {"slope_pct": slope, "lock_point_ps": lock, "overlap_ps": overlap, "dead_zone_ps": dead}
+
+
+def test_combined_takes_the_worst_of_each_code_in_both_orders():
+    results = {0: (coded_result(82.0, -80.0, 0.0, 70.0), None), 32: (coded_result(95.0, -60.0, 2.0, 45.0), None),
+               63: (coded_result(99.5, -50.0, 0.0, 30.0), None)}
+    for order in (results, dict(reversed(list(results.items())))):
+        shown, notes = pfd.combined(order)
+        assert notes == []
+        assert shown["slope_pct"] == 99.5 and shown["slope_worst_code"] == 63
+        assert shown["overlap_ps"] == 2.0 and shown["dead_zone_ps"] == 70.0
+        assert shown["lock_point_ps"] == -80.0
+        assert shown["slope_code0_pct"] == 82.0 and shown["lock_point_code32_ps"] == -60.0
+
+
+def test_combined_leaves_out_the_slope_when_one_code_has_no_lock_point():
+    missing = {"overlap_ps": 0.0, "dead_zone_ps": 90.0}
+    results = {0: (missing, "no lock point or slope: the charge falls through zero 0 times"),
+               32: (coded_result(95.0, -60.0, 0.0, 45.0), None)}
+    shown, notes = pfd.combined(results)
+    assert "slope_pct" not in shown and "lock_point_ps" not in shown
+    assert shown["dead_zone_ps"] == 90.0
+    assert notes and notes[0].startswith("code 0")
+
+
+def test_a_lock_point_past_the_grid_is_not_found():
+    # the charge is still positive at the grid's most negative phase error
+    phases = np.array(sorted(pfd.SWEEP_PS + pfd.LOCK_REGION_PS)) * PS
+    charges = -ICP * (phases - (min(pfd.LOCK_REGION_PS) - 5) * PS)
+    with pytest.raises(MeasureError, match="0 times"):
+        pfd.lock_point(phases, charges)
+
+
+def test_grid_holds_the_slope_span_at_its_ends():
+    assert min(pfd.LOCK_REGION_PS) <= -100 and max(pfd.LOCK_REGION_PS) >= -25
+
+
+# OPERATING POINT
+
+def test_node_voltages_skip_branches_and_internal_nodes():
+    text = "div = 1.13e-07\nn.xbias.nbase01#di = 6.48e-01\nvsup#branch = -2.1e-05\nxbias.master = 4.5e-01\n"
+    assert pfd.node_voltages(text) == {"div": pytest.approx(1.13e-07), "xbias.master": pytest.approx(0.45)}
+    assert pfd.nodesets({"xbias.master": 0.45}) == [".nodeset v(xbias.master)=0.45"]
+
+
+@pytest.mark.parametrize("text", ["", "no. of data rows : 1\n", "div = nan\n", "div = 0.7v0\n"])
+def test_a_garbled_operating_point_fails(text):
+    with pytest.raises(SimulationError):
+        pfd.node_voltages(text)
+
+
+def test_the_start_keeps_the_deck_but_its_shunt():
+    _, start = pfd.deck([0.0], 32, pfd.START_SHUNT)
+    _, body = pfd.deck([0.0], 32)
+    assert [line for line in start if "rshunt" not in line] == [line for line in body if "rshunt" not in line]
+    assert ".options rshunt=1e+10 itl1=2000" in start and ".options rshunt=1e+12 itl1=2000" in body
+
+
+def test_code_bits_reach_the_bias():
+    lines = pfd.drivers(63)
+    assert sum("high_in icp_code" in line for line in lines) == 6
+    assert sum("high_in icp_code" in line for line in pfd.drivers(32)) == 1

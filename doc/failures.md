@@ -235,11 +235,15 @@ decks outside the project, kept only as these notes.
   pump's current builds over about 50 ps after UP rises, and since UP and DN must never overlap, a minimum
   on-time is ruled out. Fix: open (the pump's switch turn-on). Run: pfd at tt and ss_hot.
 
-- **No operating point at ss devices and -40 C.** Symptom: the pfd bench at that crossing stops in its
+- **No operating point at ss devices and -40 C.** Symptom: the pfd bench at that crossing stopped in its
   first deck with "timestep too small" after gmin and source stepping, every node NaN. Cause: the detector
-  alone has no solution there with its 1 Tohm shunts; it solves with 10 Gohm or less, and the driver, bias
-  and pump each solve alone. Fix: open (listed under corner_crossings). Run: pfd at ss_hot with temp -40 on
-  a copy of the project.
+  has an operating point there, but Newton does not reach it with 1 Tohm shunts within the default 100
+  iterations, from the default start or through the stepping. An earlier note read this as no operating
+  point at all. Fix: every detector deck is first solved with 10 Gohm shunts, whose node voltages seed the
+  unchanged deck as nodesets, and the operating point may take up to 2000 iterations; the devices' internal
+  nodes take no nodeset, and with the nodesets alone code 32 still failed. The unchanged decks then converge
+  without stepping, and the crossing reads 77.7% of slope (code 0), 0 ps of overlap and the lock point at
+  -90.3 ps (code 0). Run: pfd at ss_hot with temp -40 (build/pfd_ss_cold_a failed, build/pfd_ss_cold_b).
 - **Charge slope over 100% at ss devices with passives at 0.8.** Symptom: pfd_slope 100.014% (75 to 100).
   Icp rises to 27.8 and 27.1 uA (UP, DN) from 17.0 uA, since it follows 1/R. Cause: not isolated. Fix:
   open (listed). Run: pfd at ss_hot with rscale and cscale 0.8 on a copy of the project.
