@@ -8,7 +8,8 @@ from scipy.optimize import brentq
 
 REFERENCE_HZ = 250e6
 RATIOS = range(10, 21)
-NOMINAL_CODE = 16
+NOMINAL_CODE = 32
+DETECTOR_CODES = (0, 32, 63)  # codes of the measured charge tables
 SLOPE_SPAN = 5e-12             # detector slope read over +-5 ps around the lock point
 
 
@@ -107,6 +108,33 @@ def lock_point(phases, charges):
     return phase, slope
 
 
+def detector_table(params, code):
+    """Net charge per reference cycle at each of params["pfd_phase"] at one trim code. Each of the two measured
+    tables around the code is divided by Icp at its own code, the two are interpolated linearly in code, and
+    the result is scaled by Icp at the code. At a measured code this is that code's table."""
+    if not DETECTOR_CODES[0] <= code <= DETECTOR_CODES[-1]:
+        raise AnalysisError(f"icp_code {code} lies outside the detector's tables ({DETECTOR_CODES[0]} to "
+                            f"{DETECTOR_CODES[-1]})")
+    currents = params["icp_code"]
+    if not 0 <= code < len(currents):
+        raise AnalysisError(f"icp_code {code} is outside the pump table")
+    above = next(index for index, measured in enumerate(DETECTOR_CODES) if measured >= code)
+    low, high = DETECTOR_CODES[max(above - 1, 0)], DETECTOR_CODES[max(above, 1)]
+    share = (code - low) / (high - low)
+    tables = []
+    for measured in (low, high):
+        charges = np.asarray(params[f"pfd_charge_code{measured}"], float)
+        if len(charges) != len(params["pfd_phase"]) or currents[measured] <= 0:
+            raise AnalysisError(f"the charge table at code {measured} does not fit pfd_phase or its Icp")
+        tables.append(charges / currents[measured])
+    return currents[code] * ((1 - share) * tables[0] + share * tables[1])
+
+
+def lock_point_at(params, code):
+    """(phase error, charge slope in A) at one trim code, from detector_table()."""
+    return lock_point(params["pfd_phase"], detector_table(params, code))
+
+
 # OSCILLATOR
 
 def band_curve(params, band):
@@ -129,22 +157,22 @@ def kvco(params, band, vctrl):
 
 # RATIOS
 
-def analyse_ratio(params, pick, lock_phase, slope):
-    """Loop figures of one ratio from the band and code that the logic picked. slope is the charge slope in A
-    at code 16; the pump scales it by its current at the picked code."""
+def analyse_ratio(params, pick):
+    """Loop figures of one ratio from the band and code that the logic picked. The detector's lock point and
+    charge slope are read at the picked code (lock_point_at)."""
     ratio, band, code = pick["ratio"], pick["band"], pick["icp_code"]
     if not 0 <= code < len(params["icp_code"]):
         raise AnalysisError(f"ratio {ratio}: icp_code {code} is outside the table")
     if band not in params["osc_band"]:
         raise AnalysisError(f"ratio {ratio}: band {band} is not in the table")
+    lock_phase, slope = lock_point_at(params, code)
     target = ratio * REFERENCE_HZ
     vctrl = lock_vctrl(params, band, target)
     oscillator_gain = kvco(params, band, vctrl)
     icp = params["icp_code"][code]
-    scaled_slope = slope * icp / params["icp_code"][NOMINAL_CODE]
     r, c1, c2 = params["filter"]
-    gain = open_loop(scaled_slope / (2 * pi), oscillator_gain, ratio, r, c1, c2)
-    if scaled_slope * oscillator_gain <= 0:
+    gain = open_loop(slope / (2 * pi), oscillator_gain, ratio, r, c1, c2)
+    if slope * oscillator_gain <= 0:
         raise AnalysisError(f"ratio {ratio}: detector and oscillator gains of one sign give positive feedback")
     phase_margin, crossover = margins(gain)
     return {
@@ -154,7 +182,7 @@ def analyse_ratio(params, pick, lock_phase, slope):
         "vctrl": vctrl,
         "kvco": oscillator_gain,
         "icp": icp,
-        "detector_slope": scaled_slope,
+        "detector_slope": slope,
         "lock_phase": lock_phase,
         "crossover": crossover,
         "bandwidth": bandwidth_hz(gain),

@@ -13,8 +13,8 @@ REFERENCE_HZ = 250e6
 LOW_HZ, HIGH_HZ = 2.5e9, 5.0e9
 BANDS = range(1, 9)
 OSC_POINTS = 9
-NOMINAL_CODE = 16
-CODES = 32
+NOMINAL_CODE = 32
+CODES = 64
 JOBS = 3                        # ngspice runs side by side, each of one deck at a time
 SUPPLY_STEP = 0.02              # ring supply moved by +-2% for its sensitivity
 FILTER_NOMINAL = (3.3e3, 30e-12, 1.9e-12)
@@ -159,10 +159,10 @@ def relative_sensitivity(low, high, step):
 
 
 # PUMP
-# The trim is a current DAC whose step varies by under 1% over the codes, so every fourth code is measured and
-# the codes between are interpolated: a deck of all 32 codes costs over three times as long.
+# The trim is a current DAC whose step varies by a few percent at most over the codes, so every eighth code is
+# measured and the codes between are interpolated: a deck of all 64 codes costs about seven times as long.
 
-MEASURED_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+MEASURED_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 
 def pump_currents():
@@ -183,27 +183,24 @@ def picked_currents(codes):
     return {int(code): float(found[code]) for code in codes}
 
 
-# The pump bench measures its current over the window at codes 16 and 31 only.
-WINDOW_FIGURES = {NOMINAL_CODE: "window_current_min_pct", 31: "window_current_min_code31_pct"}
-
-
-def window_currents(codes):
-    """{code: least UP or DN current over the window as a share of mid-rail, or None where the pump bench does
-    not measure it}."""
-    found = {code: None for code in codes}
-    if set(codes) & set(WINDOW_FIGURES):
-        figures = pump_bench.window()
-        found.update({code: figures[WINDOW_FIGURES[code]] for code in codes if code in WINDOW_FIGURES})
-    return found
-
-
 # DETECTOR
+# The loop takes the detector's table at the code that the trim picks, interpolated between the tables at the
+# DAC's ends and middle (model/analysis.py, detector_table).
 
-def detector_charge(code=NOMINAL_CODE):
-    """(phase errors, net charge per reference cycle) at one code, from the pfd bench's decks, run side by side
-    as in that bench, since they are the longest part of the calibration."""
-    phases, charges = pfd_bench.charge_table(spice.work_folder(), code=code)
-    return [float(phase) for phase in phases], [float(charge) for charge in charges]
+DETECTOR_CODES = parameter_file.DETECTOR_CODES
+
+
+def detector_charge():
+    """(phase errors, {code: net charge per reference cycle}) at DETECTOR_CODES, from the pfd bench's decks run
+    in a folder of their own. Every code has the same grid of phase errors."""
+    phases, tables = None, {}
+    for code in DETECTOR_CODES:
+        found, charges = pfd_bench.charge_table(spice.work_folder() / "detector" / f"code{code}", code=code)
+        found = [float(phase) for phase in found]
+        if phases is not None and found != phases:
+            raise CalibrationError(f"the detector's table at code {code} has another grid of phase errors")
+        phases, tables[code] = found, [float(charge) for charge in charges]
+    return phases, tables
 
 
 # FILTER
@@ -283,14 +280,15 @@ def measure_blocks():
         "osc_supply_sens": sensitivity,
         "icp_code": icp,
         "pfd_phase": phases,
-        "pfd_charge": charges,
+        **{f"pfd_charge_code{code}": charges[code] for code in DETECTOR_CODES},
         "filter": filter_values(),
     }
     notes = {
         "full_bands": full,
         "scaled_bands": far,
         "supply": (band_5g, vctrl_5g, supply_frequencies),
-        "sources": {"detector": "benches/pfd.py charge_table", "filter taps": "benches/filter.py tap_voltages",
+        "sources": {"detector": f"benches/pfd.py charge_table at codes {' '.join(map(str, DETECTOR_CODES))}",
+                    "filter taps": "benches/filter.py tap_voltages",
                     "pump": f"benches/pump.py icp_table at codes {' '.join(map(str, MEASURED_CODES))}, linear "
                             "between"},
     }
@@ -330,11 +328,13 @@ def summarise(params, notes, path):
     band, vctrl, (low, high) = notes["supply"]
     log(f"ring supply sensitivity {params['osc_supply_sens']:.3f} (band {band} at {vctrl:.4f} V: "
         f"{low / 1e9:.4f} and {high / 1e9:.4f} GHz)")
-    log("pump current at codes 0, 16 and 31: " + ", ".join(f"{params['icp_code'][code] * 1e6:.2f}"
-                                                           for code in (0, NOMINAL_CODE, CODES - 1)) + " uA")
+    log(f"pump current at codes {', '.join(map(str, DETECTOR_CODES))}: "
+        + ", ".join(f"{params['icp_code'][code] * 1e6:.2f}" for code in DETECTOR_CODES) + " uA")
     log("taps: " + ", ".join(f"{value:.4f}" for value in params["taps"]) + " V (fast, slow, close)")
-    log("net charge per cycle, fC: " + ", ".join(f"{phase * 1e12:g} ps {charge * 1e15:.3f}" for phase, charge in
-                                                 zip(params["pfd_phase"], params["pfd_charge"])))
+    for code in DETECTOR_CODES:
+        log(f"net charge per cycle at code {code}, fC: "
+            + ", ".join(f"{phase * 1e12:g} ps {charge * 1e15:.3f}"
+                        for phase, charge in zip(params["pfd_phase"], params[f"pfd_charge_code{code}"])))
 
 
 # SHARED BLOCK MEASUREMENTS

@@ -18,12 +18,12 @@ def analyse(result):
     coverage analysis. Returns the rows, one a ratio."""
     params, sweep, table = result["params"], result["sweep"], result["table"]
 
-    # DETECTOR
-    lock_phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    icp_nominal = params["icp_code"][analysis.NOMINAL_CODE]
-    show("pfd_lock_phase_ps", lock_phase * 1e12)
-    show("pfd_slope_pct", -100 * slope / icp_nominal)
-    show("icp_code16_ua", icp_nominal * 1e6)
+    # DETECTOR AT THE MEASURED CODES
+    for code in analysis.DETECTOR_CODES:
+        lock_phase, slope = analysis.lock_point_at(params, code)
+        show(f"pfd_lock_phase_code{code}_ps", lock_phase * 1e12)
+        show(f"pfd_slope_code{code}_pct", -100 * slope / params["icp_code"][code])
+        show(f"icp_code{code}_ua", params["icp_code"][code] * 1e6)
     show("osc_supply_sens", params["osc_supply_sens"])
 
     # PUMP CURRENT AT THE CODES PICKED
@@ -41,12 +41,13 @@ def analyse(result):
         if pick["fail"]:
             log(f"ratio {ratio}: the logic set fail")
             continue
-        row = analysis.analyse_ratio(params, pick, lock_phase, slope)
+        row = analysis.analyse_ratio(params, pick)
         rows.append(row)
         measured = all(entry["measured"] for entry in table if entry["band"] == row["band"])
         log(f"ratio {ratio}: band {row['band']}, icp_code {row['icp_code']}, Kvco {row['kvco'] / 1e9:.2f} GHz/V "
             f"({'measured curve' if measured else 'band 8 shape'}), "
-            f"Icp {row['icp'] * 1e6:.2f} uA, crossover {row['crossover'] / 1e6:.2f} MHz, "
+            f"Icp {row['icp'] * 1e6:.2f} uA, lock point {row['lock_phase'] * 1e12:.1f} ps, detector slope "
+            f"{-100 * row['detector_slope'] / row['icp']:.1f}% of Icp, crossover {row['crossover'] / 1e6:.2f} MHz, "
             f"bandwidth {row['bandwidth'] / 1e6:.2f} MHz, margin {row['phase_margin']:.1f} deg, "
             f"vctrl {row['vctrl']:.4f} V (logic bench {pick['vctrl']:.4f} V)")
     if rows:
@@ -66,15 +67,6 @@ def analyse(result):
         show(f"search_{direction}_us", fields["search_us"])
         if fields["fail"]:
             failed.append(f"relock {direction}")
-
-    # PUMP WINDOW AT THE CODES PICKED
-    codes = sorted({row["icp_code"] for row in rows})
-    for code, share in calibration.window_currents(sorted({codes[0], codes[-1]}) if codes else []).items():
-        if share is None:
-            log(f"pump current over the window at code {code}: not measured, since the pump bench measures "
-                f"codes {' and '.join(map(str, calibration.WINDOW_FIGURES))} only")
-        else:
-            show(f"window_current_code{code}_pct", share)
 
     # BANDS AGAINST COVERAGE
     ranges = {band: oscillator.band_range(table, band) for band in sorted({row["band"] for row in table})}

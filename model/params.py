@@ -2,14 +2,17 @@ import math
 from pathlib import Path
 
 BANDS = 8
-CODES = 32
+CODES = 64
 OSC_POINTS = 9
+DETECTOR_CODES = (0, 32, 63)  # codes of the detector's charge tables
+CHARGE_KEYS = tuple(f"pfd_charge_code{code}" for code in DETECTOR_CODES)
 
 # Keys in file order, each with the count of values it takes (None: one or more).
 KEYS = ("corner", "vdd", "window", "taps", "osc_vctrl", "osc_band", "osc_supply_sens", "icp_code", "pfd_phase",
-        "pfd_charge", "filter")
+        *CHARGE_KEYS, "filter")
 COUNTS = {"corner": 1, "vdd": 1, "window": 2, "taps": 3, "osc_vctrl": OSC_POINTS, "osc_band": OSC_POINTS + 1,
-          "osc_supply_sens": 1, "icp_code": CODES, "pfd_phase": None, "pfd_charge": None, "filter": 3}
+          "osc_supply_sens": 1, "icp_code": CODES, "pfd_phase": None, **{key: None for key in CHARGE_KEYS},
+          "filter": 3}
 
 
 class ParamsError(ValueError):
@@ -47,8 +50,11 @@ def check(params):
     low, high = params["window"]
     if not low < high:
         raise ParamsError("window must run from low to high")
-    if len(params["pfd_phase"]) != len(params["pfd_charge"]) or len(params["pfd_phase"]) < 2:
-        raise ParamsError("pfd_phase and pfd_charge need equal counts of at least 2")
+    if len(params["pfd_phase"]) < 2:
+        raise ParamsError("pfd_phase needs at least 2 points")
+    for key in CHARGE_KEYS:
+        if len(params[key]) != len(params["pfd_phase"]):
+            raise ParamsError(f"{key} has {len(params[key])} values where pfd_phase has {len(params['pfd_phase'])}")
     if any(b <= a for a, b in zip(params["pfd_phase"], params["pfd_phase"][1:])):
         raise ParamsError("pfd_phase must ascend")
     if min(params["filter"]) <= 0 or min(params["icp_code"]) < 0:
@@ -69,7 +75,7 @@ def write(path, params, comments):
     for band in range(1, BANDS + 1):
         lines.append(f"osc_band {band} " + " ".join(number(value) for value in params["osc_band"][band]))
     lines.append(f"osc_supply_sens {number(params['osc_supply_sens'])}")
-    for key in ("icp_code", "pfd_phase", "pfd_charge", "filter"):
+    for key in ("icp_code", "pfd_phase", *CHARGE_KEYS, "filter"):
         lines.append(f"{key} " + " ".join(number(value) for value in params[key]))
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")

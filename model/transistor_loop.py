@@ -143,8 +143,8 @@ class Pick:
 
 def pick_of(calibration, ratio):
     """The Pick at one ratio from the result of model.calibration.calibrate, from its picks or else from the
-    logic's whole sweep. The lock point is the detector table's zero crossing when the result holds the
-    table."""
+    logic's whole sweep. The lock point is the zero crossing of the detector's table at the picked code when
+    the result holds the tables."""
     try:
         line = (calibration.get("picks") or {}).get(ratio) or calibration["sweep"]["picks"][ratio]
         if line.get("fail"):
@@ -153,8 +153,8 @@ def pick_of(calibration, ratio):
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise spice.SimulationError(f"the calibration holds no whole pick at ratio {ratio}: {error!r}") from None
     params = calibration.get("params") or {}
-    if "pfd_phase" in params and "pfd_charge" in params:
-        lock_phase, _ = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
+    if "pfd_phase" in params and all(f"pfd_charge_code{code}" in params for code in analysis.DETECTOR_CODES):
+        lock_phase, _ = analysis.lock_point_at(params, pick.icp_code)
         pick = Pick(pick.band, pick.icp_code, pick.tap, float(lock_phase))
     return pick
 

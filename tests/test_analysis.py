@@ -130,44 +130,80 @@ def test_lock_point_near_the_table_end_fails():
 # RATIOS
 
 def params_of(slope_ratio=1.0, kvco=KVCO):
+    """Icp follows 17 + code, 20 uA at code 32, and the detector's tables are one ideal table scaled by Icp."""
     voltages = [0.25 + 0.03125 * k for k in range(9)]
     band8 = [8e9 + kvco * (v - 0.25) for v in voltages]
+    currents = [ICP * (17 + code) / 49 for code in range(64)]
     phases, charges = ideal_table(40e-12, slope=-slope_ratio * ICP)
-    return {"osc_vctrl": voltages, "osc_band": {8: band8}, "icp_code": [ICP * code / 16 for code in range(32)],
-            "pfd_phase": phases, "pfd_charge": charges, "filter": tuple(NOMINAL.values()), "osc_supply_sens": 1.4}
+    tables = {f"pfd_charge_code{code}": [charge * currents[code] / ICP for charge in charges] for code in (0, 32, 63)}
+    return {"osc_vctrl": voltages, "osc_band": {8: band8}, "icp_code": currents, "pfd_phase": phases, **tables,
+            "filter": tuple(NOMINAL.values()), "osc_supply_sens": 1.4}
 
 
 def test_nominal_ratio_from_the_table():
-    params = params_of()
-    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+    row = analysis.analyse_ratio(params_of(), {"ratio": 20, "band": 8, "icp_code": 32})
     assert row["vctrl"] == pytest.approx(0.5, abs=1e-6)
     assert row["kvco"] == pytest.approx(KVCO, rel=1e-6)
+    assert row["lock_phase"] == pytest.approx(40e-12, abs=1e-15)
     assert row["bandwidth"] == pytest.approx(9.05e6, rel=0.01)
     assert row["phase_margin"] == pytest.approx(62.5, abs=0.5)
 
 
 def test_detector_gain_comes_from_the_charge_slope():
     # A slope of 75% of Icp gives the same loop as Icp at 75% with an ideal detector.
-    params = params_of(slope_ratio=0.75)
-    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+    row = analysis.analyse_ratio(params_of(slope_ratio=0.75), {"ratio": 20, "band": 8, "icp_code": 32})
     assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(0.75)), rel=1e-6)
 
 
 def test_code_scales_the_detector_gain():
+    # code 41.5 would be 1.5 x nominal; code 56 gives 73/49
+    row = analysis.analyse_ratio(params_of(), {"ratio": 20, "band": 8, "icp_code": 56})
+    assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(73 / 49)), rel=1e-6)
+
+
+def test_table_at_a_measured_code_is_that_table():
     params = params_of()
-    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 24}, phase, slope)
-    assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(1.5)), rel=1e-6)
+    for code in analysis.DETECTOR_CODES:
+        assert list(analysis.detector_table(params, code)) == pytest.approx(params[f"pfd_charge_code{code}"])
+
+
+def test_tables_are_interpolated_in_code_on_either_side_of_the_middle():
+    params = params_of()
+    phases = params["pfd_phase"]
+    # lock points 60 ps at code 0, 40 ps at 32 and 30 ps at 63, each table with its code's slope
+    for code, lock in ((0, 60e-12), (32, 40e-12), (63, 30e-12)):
+        params[f"pfd_charge_code{code}"] = [-params["icp_code"][code] * (phase - lock) for phase in phases]
+    phase, slope = analysis.lock_point_at(params, 16)
+    assert phase == pytest.approx(50e-12, abs=1e-15)
+    assert slope == pytest.approx(-params["icp_code"][16], rel=1e-9)
+    assert analysis.lock_point_at(params, 47)[0] == pytest.approx(35.16e-12, abs=0.01e-12)
+    assert analysis.lock_point_at(params, 63)[0] == pytest.approx(30e-12, abs=1e-15)
+
+
+def test_interpolation_follows_the_current_at_the_code():
+    # A table whose share of Icp is the same at every code keeps that share at any code between.
+    params = params_of(slope_ratio=0.9)
+    for code in (5, 32, 40, 63):
+        _, slope = analysis.lock_point_at(params, code)
+        assert -slope / params["icp_code"][code] == pytest.approx(0.9, rel=1e-9)
+
+
+def test_a_code_outside_the_tables_or_a_short_table_fails():
+    params = params_of()
+    with pytest.raises(analysis.AnalysisError):
+        analysis.detector_table(params, 64)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.detector_table(params, -1)
+    params["pfd_charge_code63"] = params["pfd_charge_code63"][:-1]
+    with pytest.raises(analysis.AnalysisError):
+        analysis.detector_table(params, 50)
 
 
 def test_positive_feedback_fails():
     params = params_of(kvco=12e9)
     params["osc_band"][8] = [4e9 + 12e9 * (v - 0.25) for v in params["osc_vctrl"]]
-    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
     with pytest.raises(analysis.AnalysisError, match="positive feedback"):
-        analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 16}, phase, slope)
+        analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 32})
 
 
 def test_worst_is_the_same_in_either_order():
@@ -285,7 +321,7 @@ def test_band_plan():
 
 def linear_bands():
     """A table of eight bands in proportion to slice count, and a sweep that keeps the band with the most
-    margin at every ratio, all at code 12."""
+    margin at every ratio, all at code 24."""
     voltages = [0.25 + 0.03125 * k for k in range(9)]
     table = [{"band": band, "vctrl": v, "frequency": band / 8 * (8e9 - 16e9 * (v - 0.25)), "measured": True}
              for band in range(1, 9) for v in voltages]
@@ -296,7 +332,7 @@ def linear_bands():
         ranges = {band: (min(f), max(f)) for band, f in params["osc_band"].items()}
         pick["band"] = max(ranges, key=lambda band: min(ratio * 250e6 - ranges[band][0],
                                                         ranges[band][1] - ratio * 250e6))
-        pick["icp_code"] = 12
+        pick["icp_code"] = 24
     return table, params, sweep
 
 
@@ -304,7 +340,6 @@ def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
     from model import loop
 
     table, params, sweep = linear_bands()
-    monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
     monkeypatch.setattr(calibration, "picked_currents", lambda codes: {code: params["icp_code"][code] for code in codes})
     rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
 
@@ -315,14 +350,15 @@ def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
     assert float(printed["relock_up_us"]) == 1.5
     assert float(printed["search_down_us"]) == 0.32
     assert printed["bands_agree"] == "1"
-    assert float(printed["pfd_slope_pct"]) == pytest.approx(100)
+    for code in (0, 32, 63):
+        assert float(printed[f"pfd_slope_code{code}_pct"]) == pytest.approx(100)
+        assert float(printed[f"pfd_lock_phase_code{code}_ps"]) == pytest.approx(40)
 
 
 def test_loop_figures_use_the_current_measured_at_each_picked_code(monkeypatch, capsys):
     from model import loop
 
     table, params, sweep = linear_bands()
-    monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
 
     def analysed(scale):
         monkeypatch.setattr(calibration, "picked_currents",
@@ -339,16 +375,17 @@ def test_loop_figures_use_the_current_measured_at_each_picked_code(monkeypatch, 
 def test_pump_codes_between_measured_ones_are_interpolated(monkeypatch):
     def icp_table(folder, codes):
         assert list(codes) == list(calibration.MEASURED_CODES)
-        return {code: 10.6e-6 + 0.6e-6 * code + (0.1e-6 if code == 4 else 0.0) for code in codes}
+        return {code: 7e-6 + 0.4e-6 * code + (0.1e-6 if code == 8 else 0.0) for code in codes}
 
     monkeypatch.setattr(calibration.pump_bench, "icp_table", icp_table)
     monkeypatch.setattr(calibration.spice, "work_folder", lambda: None)
     currents = calibration.pump_currents()
-    assert len(currents) == 32
-    assert currents[16] == pytest.approx(20.2e-6)
-    assert currents[4] == pytest.approx(13.1e-6)
-    assert currents[2] == pytest.approx(10.6e-6 + 1.2e-6 + 0.05e-6)
-    assert currents[30] == pytest.approx(10.6e-6 + 18e-6)
+    assert len(currents) == 64
+    assert currents[32] == pytest.approx(19.8e-6)
+    assert currents[8] == pytest.approx(10.3e-6)
+    assert currents[4] == pytest.approx(7e-6 + 1.6e-6 + 0.05e-6)
+    assert currents[60] == pytest.approx(7e-6 + 24e-6)
+    assert currents[63] == pytest.approx(7e-6 + 25.2e-6)
 
 
 # LOGIC BENCH RUN

@@ -83,30 +83,33 @@ def test_a_changed_corner_setting_is_measured_again(corner, monkeypatch):
     assert len(calls) == 2
 
 
-def test_detector_decks_run_once_for_two_benches(corner, monkeypatch):
+def test_detector_tables_come_from_own_decks_at_three_codes(tmp_path, monkeypatch):
     from benches import pfd
-    folders, _, _ = corner
     runs = []
 
-    def run_decks(folder, code):
+    def charge_table(folder, code):
         runs.append((folder, code))
-        return [([0.0], {"time": [0.0, 1.0]})]
+        return [-10e-12, 0.0, 10e-12], [code * 1e-16, 0.0, -code * 1e-16]
 
-    monkeypatch.setattr(pfd, "run_decks", run_decks)
-    cells = "".join(f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n" for cell in pfd.CELLS)
-    # The pfd bench's netlist holds its own cells; the loop bench's holds the filter as well.
-    for bench, extra in (("model", ""), ("loop", ".subckt filter a b\nR1 a b 3.3k\n.ends filter\n")):
-        (folders[bench] / "cells.spice").write_text(f"* The cells of bench {bench}\n{extra}{cells}")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(folders["model"] / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folders["model"]))
-    first = pfd.simulate(folders["model"], 16)
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(folders["loop"] / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folders["loop"]))
-    second = pfd.simulate(folders["loop"], 16)
-    other_code = pfd.simulate(folders["loop"], 7)
-    assert [code for _, code in runs] == [16, 7]
-    assert first == second == other_code
-    assert "ran in" in (folders["loop"] / "pfd_code16_decks.txt").read_text()
+    monkeypatch.setattr(pfd, "charge_table", charge_table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    phases, tables = calibration.detector_charge()
+    assert [code for _, code in runs] == [0, 32, 63]
+    assert [folder for folder, _ in runs] == [tmp_path / "detector" / f"code{code}" for code in (0, 32, 63)]
+    assert phases == [-10e-12, 0.0, 10e-12]
+    assert tables[63] == [63e-16, 0.0, -63e-16]
+
+
+def test_detector_tables_on_other_grids_fail(tmp_path, monkeypatch):
+    from benches import pfd
+
+    def charge_table(folder, code):
+        return ([-10e-12, 0.0, 10e-12] if code != 63 else [-10e-12, 0.0, 20e-12]), [1e-16, 0.0, -1e-16]
+
+    monkeypatch.setattr(pfd, "charge_table", charge_table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(calibration.CalibrationError, match="code 63"):
+        calibration.detector_charge()
 
 
 def test_shared_step_needs_a_run_folder(monkeypatch):

@@ -365,11 +365,15 @@ def test_pick_reads_the_calibration():
     assert (pick.band, pick.icp_code, pick.tap, pick.lock_phase) == (8, 11, 2, None)
 
 
-def test_pick_takes_the_lock_point_from_the_detector_table():
+def test_pick_takes_the_lock_point_from_the_detector_table_at_its_code():
     phases = [-60e-12, -20e-12, 0.0, 20e-12, 60e-12, 100e-12]
-    charges = [-2e-16 * (phase - 40e-12) / 20e-12 for phase in phases]
-    pick = loop.pick_of(calibration(params={"pfd_phase": phases, "pfd_charge": charges}), 20)
-    assert pick.lock_phase == pytest.approx(40e-12, abs=0.5e-12)
+    params = {"pfd_phase": phases, "icp_code": [1e-5] * 64}
+    for code, lock in ((0, 40e-12), (32, 0.0), (63, -20e-12)):
+        params[f"pfd_charge_code{code}"] = [-2e-16 * (phase - lock) / 20e-12 for phase in phases]
+    # code 16 lies halfway between the tables at 0 and 32
+    pick = loop.pick_of(calibration(icp_code=16, params=params), 20)
+    assert pick.lock_phase == pytest.approx(20e-12, abs=0.5e-12)
+    assert loop.pick_of(calibration(icp_code=63, params=params), 20).lock_phase == pytest.approx(-20e-12, abs=0.5e-12)
 
 
 def test_pick_refuses_a_missing_ratio_or_a_code_out_of_range():
@@ -380,7 +384,7 @@ def test_pick_refuses_a_missing_ratio_or_a_code_out_of_range():
     with pytest.raises(Exception, match="not codes"):
         loop.pick_of(calibration(band=9), 20)
     with pytest.raises(Exception, match="not codes"):
-        loop.pick_of(calibration(icp_code=32), 20)
+        loop.pick_of(calibration(icp_code=64), 20)
 
 
 def test_band_rows_only_when_every_point_was_measured():

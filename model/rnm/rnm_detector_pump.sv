@@ -1,9 +1,9 @@
-// Tri-state phase detector and charge pump whose net charge per reference cycle follows the measured table.
+// Tri-state phase detector and charge pump whose net charge per reference cycle follows the measured tables.
 `timescale 1ps/1fs
 module rnm_detector_pump (
   input  logic       clk_ref,
   input  logic       clk_div,
-  input  logic [4:0] icp_code,
+  input  logic [5:0] icp_code,
   input  logic       pump_en,
   input  logic       pd,
   output logic       up,

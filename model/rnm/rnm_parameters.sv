@@ -4,8 +4,10 @@ package rnm_parameters;
 
   localparam int Bands = 8;
   localparam int OscPoints = 9;
-  localparam int Codes = 32;
-  localparam int NominalCode = 16;
+  localparam int Codes = 64;
+  localparam int NominalCode = 32;
+  localparam int Tables = 3;
+  localparam int TableCodes[Tables] = '{0, 32, 63};  // codes of the measured charge tables
   localparam int MaxPhasePoints = 64;
 
   string corner;
@@ -19,7 +21,7 @@ package rnm_parameters;
   real   icp[Codes];                          // A
   int    pfd_points;
   real   pfd_phase[MaxPhasePoints];           // s, t_div - t_ref
-  real   pfd_charge[MaxPhasePoints];          // C per reference cycle at the nominal code
+  real   pfd_charge[Tables][MaxPhasePoints];  // C per reference cycle at each of TableCodes
   real   filter_r;
   real   filter_c1;
   real   filter_c2;
@@ -66,9 +68,10 @@ package rnm_parameters;
   // LOADING
   // Returns an empty string on success, otherwise the reason the file cannot be used.
   function automatic string load(string file);
-    string keys[11] = '{"corner", "vdd", "window", "taps", "osc_vctrl", "osc_band", "osc_supply_sens",
-                        "icp_code", "pfd_phase", "pfd_charge", "filter"};
-    int    counts[11] = '{1, 1, 2, 3, OscPoints, OscPoints + 1, 1, Codes, -1, -1, 3};
+    string keys[13] = '{"corner", "vdd", "window", "taps", "osc_vctrl", "osc_band", "osc_supply_sens",
+                        "icp_code", "pfd_phase", "pfd_charge_code0", "pfd_charge_code32", "pfd_charge_code63",
+                        "filter"};
+    int    counts[13] = '{1, 1, 2, 3, OscPoints, OscPoints + 1, 1, Codes, -1, -1, -1, -1, 3};
     int    fd;
     int    line_number;
     int    position;
@@ -135,9 +138,9 @@ package rnm_parameters;
           pfd_points = values.size();
           for (int k = 0; k < values.size() && k < MaxPhasePoints; k++) pfd_phase[k] = values[k];
         end
-        "pfd_charge": begin
-          if (values.size() != pfd_points) error = "pfd_charge and pfd_phase differ in length";
-          for (int k = 0; k < values.size() && k < MaxPhasePoints; k++) pfd_charge[k] = values[k];
+        "pfd_charge_code0", "pfd_charge_code32", "pfd_charge_code63": begin
+          if (values.size() != pfd_points) error = $sformatf("%s and pfd_phase differ in length", words[0]);
+          for (int k = 0; k < values.size() && k < MaxPhasePoints; k++) pfd_charge[key_index - 9][k] = values[k];
         end
         "filter": begin filter_r = values[0]; filter_c1 = values[1]; filter_c2 = values[2]; end
         default: ;
@@ -150,7 +153,7 @@ package rnm_parameters;
     $fclose(fd);
 
     if (line_number == 0) return $sformatf("%s: empty", file);
-    if (position != 10) return $sformatf("%s: ends after %s", file, position < 0 ? "no key" : keys[position]);
+    if (position != 12) return $sformatf("%s: ends after %s", file, position < 0 ? "no key" : keys[position]);
     foreach (band_seen[k]) if (!band_seen[k]) return $sformatf("%s: band %0d missing", file, k + 1);
     return check(file);
   endfunction
@@ -165,7 +168,9 @@ package rnm_parameters;
         return $sformatf("%s: band %0d has a frequency that is not positive", file, b + 1);
     if (window_low >= window_high) return $sformatf("%s: window must run from low to high", file);
     if (vdd_nominal <= 0.0) return $sformatf("%s: vdd must be positive", file);
-    if (icp[NominalCode] <= 0.0) return $sformatf("%s: the nominal pump current must be positive", file);
+    foreach (TableCodes[t])
+      if (icp[TableCodes[t]] <= 0.0)
+        return $sformatf("%s: the pump current at code %0d must be positive", file, TableCodes[t]);
     foreach (icp[k]) if (icp[k] < 0.0) return $sformatf("%s: pump current of code %0d is negative", file, k);
     if (filter_r <= 0.0 || filter_c1 <= 0.0 || filter_c2 <= 0.0)
       return $sformatf("%s: filter values must be positive", file);
@@ -198,20 +203,32 @@ package rnm_parameters;
     return icp[code & (Codes - 1)];
   endfunction
 
-  // Net charge of one reference cycle into vctrl, scaled from the nominal code.
-  function automatic real detector_charge(int code, real phase);
+  // Net charge of one reference cycle into vctrl from one measured table, with Icp at that table's code
+  // beyond its ends.
+  function automatic real table_charge(int index, real phase);
     real current;
-    real scale;
     int  last;
-    current = pump_current(code);
-    scale = current / icp[NominalCode];
+    current = icp[TableCodes[index]];
     last = pfd_points - 1;
-    if (phase <= pfd_phase[0]) return scale * pfd_charge[0] - current * (phase - pfd_phase[0]);
-    if (phase >= pfd_phase[last]) return scale * pfd_charge[last] - current * (phase - pfd_phase[last]);
+    if (phase <= pfd_phase[0]) return pfd_charge[index][0] - current * (phase - pfd_phase[0]);
+    if (phase >= pfd_phase[last]) return pfd_charge[index][last] - current * (phase - pfd_phase[last]);
     for (int k = 1; k <= last; k++)
       if (phase <= pfd_phase[k])
-        return scale * interpolate(phase, pfd_phase[k - 1], pfd_phase[k], pfd_charge[k - 1], pfd_charge[k]);
-    return scale * pfd_charge[last];
+        return interpolate(phase, pfd_phase[k - 1], pfd_phase[k], pfd_charge[index][k - 1], pfd_charge[index][k]);
+    return pfd_charge[index][last];
+  endfunction
+
+  // Net charge of one reference cycle at any code. The two tables around the code, each over Icp at its own
+  // code, are interpolated linearly in code and scaled by Icp at the code (as model/analysis.py does).
+  function automatic real detector_charge(int code, real phase);
+    int  c;
+    int  high;
+    real share;
+    c = code & (Codes - 1);
+    high = c > TableCodes[1] ? 2 : 1;
+    share = real'(c - TableCodes[high - 1]) / real'(TableCodes[high] - TableCodes[high - 1]);
+    return pump_current(c) * ((1.0 - share) * table_charge(high - 1, phase) / icp[TableCodes[high - 1]]
+                              + share * table_charge(high, phase) / icp[TableCodes[high]]);
   endfunction
 
 endpackage
