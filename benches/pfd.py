@@ -16,10 +16,10 @@ CODES = (0, NOMINAL_CODE, 63)  # the DAC's ends and middle
 SLOPE_RANGE = (75, 100)  # % of Icp
 
 # PHASE ERRORS
-# t_div - t_ref, positive when the reference leads. The 5 ps grid from -100 to -25 ps holds the lock point
-# that the offset sink sets, with room for its spread over the codes and corners.
+# t_div - t_ref, positive when the reference leads. The 5 ps grid from -100 to -40 ps holds the lock point
+# that the offset sink sets, -90 to -50 ps over the codes and corners, with room for the slope's span.
 SWEEP_PS = (-50, -20, -10, -5, -2, -1, 0, 1, 2, 5, 10, 20, 50)
-LOCK_REGION_PS = (-100, -95, -90, -85, -80, -75, -70, -65, -60, -55, -45, -40, -35, -30, -25)
+LOCK_REGION_PS = (-100, -95, -90, -85, -80, -75, -70, -65, -60, -55, -45, -40)
 HOLD = 400e-12  # UP or DN held this long to read the pump current
 SLOPE_SPAN = 5e-12
 LABELS = {value: (f"m{-value}" if value < 0 else f"p{value}" if value > 0 else "0")

@@ -217,8 +217,10 @@ def test_a_lock_point_past_the_grid_is_not_found():
         pfd.lock_point(phases, charges)
 
 
-def test_grid_holds_the_slope_span_at_its_ends():
-    assert min(pfd.LOCK_REGION_PS) <= -100 and max(pfd.LOCK_REGION_PS) >= -25
+def test_grid_holds_the_slope_span_around_the_lock_points_met():
+    # lock points from -90.3 ps (code 0, ss devices at -40 C) to -50.1 ps (code 63, ss with passives at 0.8)
+    grid = sorted(pfd.SWEEP_PS + pfd.LOCK_REGION_PS)
+    assert grid[0] <= -90.3 - 5 and all(step <= 5 for step in np.diff([p for p in grid if p <= -40]))
 
 
 # OPERATING POINT
