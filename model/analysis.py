@@ -10,6 +10,7 @@ REFERENCE_HZ = 250e6
 RATIOS = range(10, 21)
 NOMINAL_CODE = 32
 DETECTOR_CODES = (0, 32, 63)  # codes of the measured charge tables
+FINE_STEP = 0.25e-12           # reading of the detector's table between measured codes
 SLOPE_SPAN = 5e-12             # detector slope read over +-5 ps around the lock point
 
 
@@ -108,31 +109,63 @@ def lock_point(phases, charges):
     return phase, slope
 
 
-def detector_table(params, code):
-    """Net charge per reference cycle at each of params["pfd_phase"] at one trim code. Each of the two measured
-    tables around the code is divided by Icp at its own code, the two are interpolated linearly in code, and
-    the result is scaled by Icp at the code. At a measured code this is that code's table."""
+def table_crossing(phases, charges):
+    """Phase error of the first downward zero crossing of a charge table, scanned from its most negative
+    phase error; the real-number detector finds it the same way."""
+    for k in range(len(phases) - 1):
+        if charges[k] > 0 >= charges[k + 1]:
+            return phases[k] + (phases[k + 1] - phases[k]) * charges[k] / (charges[k] - charges[k + 1])
+    raise AnalysisError("a charge table never falls through zero")
+
+
+def table_charge(phases, charges, current, phase):
+    """A table read linearly at phase, and beyond its ends along a slope of -current."""
+    if phase <= phases[0]:
+        return charges[0] - current * (phase - phases[0])
+    if phase >= phases[-1]:
+        return charges[-1] - current * (phase - phases[-1])
+    return float(np.interp(phase, phases, charges))
+
+
+def detector_table(params, code, at=None):
+    """Net charge per reference cycle at one trim code, at the phase errors at (params["pfd_phase"] unless
+    given). The two measured tables
+    around the code are each divided by Icp at their own code and shifted so that their zero crossings meet
+    at the crossing interpolated linearly in code; the two are then interpolated linearly in code and scaled
+    by Icp at the code. The turn-on loss moves the crossing with Icp, so the shift keeps each table's shape
+    around the lock point. At a measured code this is that code's table."""
     if not DETECTOR_CODES[0] <= code <= DETECTOR_CODES[-1]:
         raise AnalysisError(f"icp_code {code} lies outside the detector's tables ({DETECTOR_CODES[0]} to "
                             f"{DETECTOR_CODES[-1]})")
     currents = params["icp_code"]
     if not 0 <= code < len(currents):
         raise AnalysisError(f"icp_code {code} is outside the pump table")
+    phases = np.asarray(params["pfd_phase"], float)
     above = next(index for index, measured in enumerate(DETECTOR_CODES) if measured >= code)
     low, high = DETECTOR_CODES[max(above - 1, 0)], DETECTOR_CODES[max(above, 1)]
     share = (code - low) / (high - low)
-    tables = []
+    tables, crossings = [], []
     for measured in (low, high):
         charges = np.asarray(params[f"pfd_charge_code{measured}"], float)
-        if len(charges) != len(params["pfd_phase"]) or currents[measured] <= 0:
+        if len(charges) != len(phases) or currents[measured] <= 0:
             raise AnalysisError(f"the charge table at code {measured} does not fit pfd_phase or its Icp")
-        tables.append(charges / currents[measured])
-    return currents[code] * ((1 - share) * tables[0] + share * tables[1])
+        tables.append(charges)
+        crossings.append(table_crossing(phases, charges))
+    crossing = (1 - share) * crossings[0] + share * crossings[1]
+    mixed = []
+    for phase in phases if at is None else at:
+        parts = [table_charge(phases, charges, currents[measured], phase + own - crossing) / currents[measured]
+                 for charges, measured, own in zip(tables, (low, high), crossings)]
+        mixed.append(currents[code] * ((1 - share) * parts[0] + share * parts[1]))
+    return np.array(mixed)
 
 
 def lock_point_at(params, code):
-    """(phase error, charge slope in A) at one trim code, from detector_table()."""
-    return lock_point(params["pfd_phase"], detector_table(params, code))
+    """(phase error, charge slope in A) at one trim code, from detector_table() read every FINE_STEP, as the
+    real-number detector reads it at any phase error."""
+    phases = params["pfd_phase"]
+    fine = np.linspace(phases[0], phases[-1], int(round((phases[-1] - phases[0]) / FINE_STEP)) + 1)
+    return lock_point(fine, detector_table(params, code, fine))
 
 
 # OSCILLATOR

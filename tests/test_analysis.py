@@ -180,6 +180,37 @@ def test_tables_are_interpolated_in_code_on_either_side_of_the_middle():
     assert analysis.lock_point_at(params, 63)[0] == pytest.approx(30e-12, abs=1e-15)
 
 
+def test_interpolation_keeps_the_shape_around_the_lock_point():
+    # Each table falls at Icp up to 10 ps past its crossing and at 0.2 Icp beyond, like a dead zone that
+    # moves with the code. Plain interpolation at code 16 would mix the steep part of one table with the
+    # flat part of the other; aligned at their crossings, the slope stays Icp.
+    params = params_of()
+    phases = [p * 1e-12 for p in range(-120, 41, 5)]
+    params["pfd_phase"] = phases
+    for code, lock in ((0, -80e-12), (32, -60e-12), (63, -50e-12)):
+        knee = lock + 10e-12
+        params[f"pfd_charge_code{code}"] = [
+            -params["icp_code"][code] * ((phase - lock) if phase <= knee else 10e-12 + 0.2 * (phase - knee))
+            for phase in phases]
+    phase, slope = analysis.lock_point_at(params, 16)
+    assert phase == pytest.approx(-70e-12, abs=1e-15)
+    assert -slope / params["icp_code"][16] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_table_crossing_is_the_first_from_the_left():
+    phases = [-30e-12, -20e-12, -10e-12, 0.0, 10e-12]
+    assert analysis.table_crossing(phases, [2.0, -1.0, 1.0, -1.0, -2.0]) == pytest.approx(-30e-12 + 10e-12 * 2 / 3)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.table_crossing(phases, [-1.0, -2.0, -3.0, -4.0, -5.0])
+
+
+def test_table_charge_runs_on_at_icp_past_its_ends():
+    phases, charges = [-10e-12, 0.0, 10e-12], [1e-16, 0.0, -1e-16]
+    assert analysis.table_charge(phases, charges, 20e-6, -20e-12) == pytest.approx(1e-16 + 20e-6 * 10e-12)
+    assert analysis.table_charge(phases, charges, 20e-6, 15e-12) == pytest.approx(-1e-16 - 20e-6 * 5e-12)
+    assert analysis.table_charge(phases, charges, 20e-6, 5e-12) == pytest.approx(-0.5e-16)
+
+
 def test_interpolation_follows_the_current_at_the_code():
     # A table whose share of Icp is the same at every code keeps that share at any code between.
     params = params_of(slope_ratio=0.9)

@@ -22,6 +22,7 @@ package rnm_parameters;
   int    pfd_points;
   real   pfd_phase[MaxPhasePoints];           // s, t_div - t_ref
   real   pfd_charge[Tables][MaxPhasePoints];  // C per reference cycle at each of TableCodes
+  real   pfd_crossing[Tables];                // s, first downward zero crossing of each table
   real   filter_r;
   real   filter_c1;
   real   filter_c2;
@@ -174,7 +175,22 @@ package rnm_parameters;
     foreach (icp[k]) if (icp[k] < 0.0) return $sformatf("%s: pump current of code %0d is negative", file, k);
     if (filter_r <= 0.0 || filter_c1 <= 0.0 || filter_c2 <= 0.0)
       return $sformatf("%s: filter values must be positive", file);
+    foreach (TableCodes[t])
+      if (!table_crossing(t, pfd_crossing[t]))
+        return $sformatf("%s: the charge table at code %0d never falls through zero", file, TableCodes[t]);
     return "";
+  endfunction
+
+  // First downward zero crossing of a table, scanned from its most negative phase error (as model/analysis.py).
+  function automatic bit table_crossing(int index, output real crossing);
+    crossing = 0.0;
+    for (int k = 0; k < pfd_points - 1; k++)
+      if (pfd_charge[index][k] > 0.0 && pfd_charge[index][k + 1] <= 0.0) begin
+        crossing = pfd_phase[k] + (pfd_phase[k + 1] - pfd_phase[k]) * pfd_charge[index][k]
+                   / (pfd_charge[index][k] - pfd_charge[index][k + 1]);
+        return 1;
+      end
+    return 0;
   endfunction
 
   // LOOK-UPS
@@ -219,16 +235,22 @@ package rnm_parameters;
   endfunction
 
   // Net charge of one reference cycle at any code. The two tables around the code, each over Icp at its own
-  // code, are interpolated linearly in code and scaled by Icp at the code (as model/analysis.py does).
+  // code and shifted so that their crossings meet at the crossing interpolated in code, are interpolated
+  // linearly in code and scaled by Icp at the code (as model/analysis.py does).
   function automatic real detector_charge(int code, real phase);
     int  c;
+    int  low;
     int  high;
     real share;
+    real crossing;
     c = code & (Codes - 1);
     high = c > TableCodes[1] ? 2 : 1;
-    share = real'(c - TableCodes[high - 1]) / real'(TableCodes[high] - TableCodes[high - 1]);
-    return pump_current(c) * ((1.0 - share) * table_charge(high - 1, phase) / icp[TableCodes[high - 1]]
-                              + share * table_charge(high, phase) / icp[TableCodes[high]]);
+    low = high - 1;
+    share = real'(c - TableCodes[low]) / real'(TableCodes[high] - TableCodes[low]);
+    crossing = (1.0 - share) * pfd_crossing[low] + share * pfd_crossing[high];
+    return pump_current(c)
+           * ((1.0 - share) * table_charge(low, phase + pfd_crossing[low] - crossing) / icp[TableCodes[low]]
+              + share * table_charge(high, phase + pfd_crossing[high] - crossing) / icp[TableCodes[high]]);
   endfunction
 
 endpackage
