@@ -116,7 +116,7 @@ def pump():
               device("swdn", "out", "dn_off", "source_node", "pmos_slvt", "20n", 8,
                      "10 mV drop at the window's high edge"),
               device("stdn", "idle", "dn_on", "source_node", "pmos_slvt", "20n", 8, "same as the switch"),
-              "* The loop locks on a DN pulse of about 60 ps. The added capacitance makes the DN current settle over",
+              "* The loop locks on a DN pulse of 50 to 90 ps. The added capacitance makes the DN current settle over",
               "* about 50 ps, so that pulse ends a few percent short of full current and the detector's slope stays",
               "* below Icp at every corner, whatever the UP to DN mismatch.",
               f"Csource source_node vss {{{SOURCE_NODE_FF:g}f*cscale}}",
@@ -124,7 +124,7 @@ def pump():
 
     lines += ["* LOCK-POINT OFFSET",
               "* Two sink units draw 1% of Icp from out whenever the pump is enabled, so the loop locks with a",
-              "* DN pulse of 55 to 65 ps, where the charge follows the pulse width.",
+              "* DN pulse of 50 to 90 ps over the codes, where the charge follows the pulse width.",
               *units("offset", OFFSET_UNITS, "offset_node", "iref", "offset_tail", "nmos_lvt", "matched sink unit"),
               resistor("offset", "offset_tail", "vss", NMOS_OHMS * MATCHED_UNITS / OFFSET_UNITS),
               device("swoffset", "out", "pump_en", "offset_node", "nmos_lvt", "20n", 1, "carries 1% of Icp"),

@@ -53,11 +53,11 @@ transistor blocks at that corner, fits the real-number models and runs the contr
 | band coverage margin | 5% | 23.25% | 16.90% | 9.90% | vco, transistors |
 | band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.44 GHz/V | 5, -10.21 GHz/V | vco, transistors |
 | ring power at 5.0 GHz | | 3.67 mW | 2.52 mW | 4.55 mW | vco, transistors |
-| pump mismatch, seed 1 | 5% | 2.66% | 2.07% | 3.63% | pump, transistors |
-| pump current over the window | 90% | 97.7% | 95.1% | 97.6% | pump, transistors |
+| pump mismatch, seed 1 | 5% | 2.79% | 1.16% | 3.28% | pump, transistors, code 32 |
+| pump current over the window, least of codes 0, 32 and 63 | 90% | 96.9% | 93.6% | 97.7% | pump, transistors; code 63 is the least at every corner |
 | UP and DN overlap | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
-| lock point (reference lagging) | | -55.6 ps | -59.8 ps | -50.5 ps | pfd, transistors |
-| detector slope at the lock point, share of Icp | 75 to 100% | 95.5% | 90.2% | 99.93% | pfd, transistors |
+| lock point (reference lagging) at codes 0, 32, 63 | | -83.5, -61.3, -54.8 ps | -84.5, -63.5, -56.7 ps | -70.3, -56.3, -51.2 ps | pfd, transistors |
+| detector slope at the lock point, share of Icp at codes 0, 32, 63 | 75 to 100% | 82.3, 87.9, 93.5% | 78.1, 81.2, 88.8% | 88.7, 94.5, 98.3% | pfd, transistors |
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.04 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | jitter, transistors with the filter on vdd_osc; supply sensitivity 0.29, -0.44, 0.45 (ring alone 2.25, 2.21, 1.88) |
@@ -70,8 +70,8 @@ At ff_cold the band that the logic keeps at N = 10 is not the one with the most 
 coverage analysis of the same table (model bench, ff_cold); the loop still meets every model row there.
 
 At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detector's overlap is 0 ps,
-its slope 90.8% and the pump's window current 98.2%, and the pump's mismatch at seed 1 is 2.32% (pfd and
-pump at that crossing). The detector and pump no longer invert narrow pulses there, and a five-device
+its slope 78.9, 83.4 and 87.5% at codes 0, 32 and 63, the pump's window current 97.7% and the pump's
+mismatch at seed 1 0.80% (pfd and pump at that crossing, with the ff_cold runs). The detector and pump no longer invert narrow pulses there, and a five-device
 transconductor in the pump takes out the DN excess that the low thresholds cause at that crossing.
 
 The whole loop from preset codes would take over 30 minutes a corner (doc/runtime.md), so lock is shown by

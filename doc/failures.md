@@ -244,9 +244,19 @@ decks outside the project, kept only as these notes.
   nodes take no nodeset, and with the nodesets alone code 32 still failed. The unchanged decks then converge
   without stepping, and the crossing reads 77.7% of slope (code 0), 0 ps of overlap and the lock point at
   -90.3 ps (code 0). Run: pfd at ss_hot with temp -40 (build/pfd_ss_cold_a failed, build/pfd_ss_cold_b).
-- **Charge slope over 100% at ss devices with passives at 0.8.** Symptom: pfd_slope 100.014% (75 to 100).
-  Icp rises to 27.8 and 27.1 uA (UP, DN) from 17.0 uA, since it follows 1/R. Cause: not isolated. Fix:
-  open (listed). Run: pfd at ss_hot with rscale and cscale 0.8 on a copy of the project.
+- **Charge slope over 100% at ss devices with passives at 0.8.** Symptom: pfd_slope 100.014% (75 to 100) at
+  code 16 of the five-bit DAC, with Icp at 27.8 and 27.1 uA (UP, DN) from 17.0 uA, since it follows 1/R. On
+  the six-bit DAC code 63 reads 101.94% there (44.5 and 44.1 uA), code 32 91.95% and code 0 78.76%. Cause:
+  not isolated. Fix: open (listed). Run: pfd at ss_hot with rscale and cscale 0.8 and temp 125, vdd 0.665
+  (the same conditions, build/pfd_ss_plow_a).
+- **The detector's slope dipped between the measured codes in the model.** Symptom: with the three tables
+  interpolated in code as they stand, the model's slope at code 8 at ss_hot read 73.5% of Icp, against
+  80.4% and 82.9% at codes 0 and 32 (model analysis of the ss_hot parameter file). Cause: the turn-on loss
+  moves the lock point by 21 ps between those codes, so the mix took the steep part of one table and the
+  part of the other that bends into its dead zone. Fix: each table is shifted so that its zero crossing
+  lies at the crossing interpolated in code before the two are mixed, in model/analysis.py and
+  rnm_parameters.sv alike (the two agree to seven digits on that file); code 8 then reads 81.0%.
+  Run: model at ss_hot (the parameter file in tests/cases), analysis and a Verilator check, experiments.
 
 ## Pump and bias
 
@@ -287,9 +297,27 @@ decks outside the project, kept only as these notes.
   above still stands. Run: pump at tt, ss_hot, ff_cold and the crossing, seed 1 and without; pfd at tt
   and the crossing; 20 seeds at the crossing from an experiment deck.
 
-- **Window current under 90% at ss devices with passives at 0.8.** Symptom: pump_compliance 88.22%. Cause:
-  Icp at code 16 is 27.4 uA there against about 17 uA at ss_hot, which leaves less headroom across the
-  window. Fix: open (listed). Run: pump at ss_hot with rscale and cscale 0.8 on a copy of the project.
+- **The six-bit DAC ran out of headroom at code 63.** Symptom: with the DAC widened and its unit resized
+  alone, code 63 gave 30.8 uA against the 32.7 uA that 80 units call for at tt, and the window current at
+  code 63 read 83.0%. Cause: the groups' degeneration, 0.15 V (NMOS) at 20 uA, grows to 0.245 V at code 63,
+  and the pump's input diode carries the same drop, which lifts iref into the DAC's headroom. Fix: the
+  group resistors carry 0.09 V (NMOS) and 0.06 V (PMOS) at 20 uA, and each matched group has 200 units (the
+  input diode 40) to hold the mismatch. Code 63 then follows 17 + code within 1.2% at tt, and the window
+  current at code 63 reads 96.9%, 93.6% and 97.7% (tt, ss_hot, ff_cold). Run: pump at tt (build/pump_tt_a,
+  then build/pump_tt_final and the other corners' final runs).
+- **The window run did not settle with 200-unit groups.** Symptom: "i(vm_dn32) had not settled at 23 ns" at
+  tt. Cause: the level correction settles with a time constant near 3 ns after each window step, now that
+  pdiode carries twice the gates. Fix: 16 ns a window step. Run: pump at tt (build/pump_tt_b).
+- **Mismatch at ff_cold over 5% with the 200-unit groups.** Symptom: seed 1 gave 5.13% at ff_cold (4.19% at
+  tt). Cause: the draws on the matched groups alone give 4.05% and those on the level correction alone
+  1.51%, since the offset of its single pair reaches DN through the whole correction range. Fix: each side
+  of the pair is four devices; seed 1 then gives 2.79%, 1.16% and 3.28% (tt, ss_hot, ff_cold). Run: pump at
+  ff_cold (build/pump_ff_cold_c), the split draws from an experiment deck, then build/mm_ff_cold.
+- **Window current under 90% at ss devices with passives at 0.8.** Symptom: pump_compliance 88.22% at code 16
+  of the five-bit DAC. Cause: Icp at that code is 27.4 uA there against about 17 uA at ss_hot, which leaves
+  less headroom across the window. With the lower degeneration of the six-bit DAC the nominal code 32 reads
+  96.1% there, but code 63 (43.9 uA) reads 84.3%, with the sink and source about 120 mV short of Vdsat at
+  the window's edges. Fix: open (listed). Run: pump at ss_hot with rscale and cscale 0.8 (build/pump_ss_plow_a).
 - **The window run did not settle at two crossings.** Symptom: "i(vm_dn) had not settled at 23 ns" at ss
   devices and -40 C, and the same on i(vm_dn31) at ff devices with passives at 1.2, so pump_compliance is
   not measured there (mismatch 3.79% and 2.91%, met). Cause: a slower settle, not isolated; the bench is
