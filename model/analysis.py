@@ -15,6 +15,8 @@ CODES = 64
 TRIM_RATIO = 20
 TRIM_GAIN = 12e9                # Hz/V
 DAC_BASE = 17
+DETECTOR_CODES = (0, 32, 63)  # codes of the measured charge tables
+FINE_STEP = 0.25e-12           # reading of the detector's table between measured codes
 SLOPE_SPAN = 5e-12             # detector slope read over +-5 ps around the lock point
 
 
@@ -113,6 +115,65 @@ def lock_point(phases, charges):
     return phase, slope
 
 
+def table_crossing(phases, charges):
+    """Phase error of the first downward zero crossing of a charge table, scanned from its most negative
+    phase error; the real-number detector finds it the same way."""
+    for k in range(len(phases) - 1):
+        if charges[k] > 0 >= charges[k + 1]:
+            return phases[k] + (phases[k + 1] - phases[k]) * charges[k] / (charges[k] - charges[k + 1])
+    raise AnalysisError("a charge table never falls through zero")
+
+
+def table_charge(phases, charges, current, phase):
+    """A table read linearly at phase, and beyond its ends along a slope of -current."""
+    if phase <= phases[0]:
+        return charges[0] - current * (phase - phases[0])
+    if phase >= phases[-1]:
+        return charges[-1] - current * (phase - phases[-1])
+    return float(np.interp(phase, phases, charges))
+
+
+def detector_table(params, code, at=None):
+    """Net charge per reference cycle at one trim code, at the phase errors at (params["pfd_phase"] unless
+    given). The two measured tables
+    around the code are each divided by Icp at their own code and shifted so that their zero crossings meet
+    at the crossing interpolated linearly in code; the two are then interpolated linearly in code and scaled
+    by Icp at the code. The turn-on loss moves the crossing with Icp, so the shift keeps each table's shape
+    around the lock point. At a measured code this is that code's table."""
+    if not DETECTOR_CODES[0] <= code <= DETECTOR_CODES[-1]:
+        raise AnalysisError(f"icp_code {code} lies outside the detector's tables ({DETECTOR_CODES[0]} to "
+                            f"{DETECTOR_CODES[-1]})")
+    currents = params["icp_code"]
+    if not 0 <= code < len(currents):
+        raise AnalysisError(f"icp_code {code} is outside the pump table")
+    phases = np.asarray(params["pfd_phase"], float)
+    above = next(index for index, measured in enumerate(DETECTOR_CODES) if measured >= code)
+    low, high = DETECTOR_CODES[max(above - 1, 0)], DETECTOR_CODES[max(above, 1)]
+    share = (code - low) / (high - low)
+    tables, crossings = [], []
+    for measured in (low, high):
+        charges = np.asarray(params[f"pfd_charge_code{measured}"], float)
+        if len(charges) != len(phases) or currents[measured] <= 0:
+            raise AnalysisError(f"the charge table at code {measured} does not fit pfd_phase or its Icp")
+        tables.append(charges)
+        crossings.append(table_crossing(phases, charges))
+    crossing = (1 - share) * crossings[0] + share * crossings[1]
+    mixed = []
+    for phase in phases if at is None else at:
+        parts = [table_charge(phases, charges, currents[measured], phase + own - crossing) / currents[measured]
+                 for charges, measured, own in zip(tables, (low, high), crossings)]
+        mixed.append(currents[code] * ((1 - share) * parts[0] + share * parts[1]))
+    return np.array(mixed)
+
+
+def lock_point_at(params, code):
+    """(phase error, charge slope in A) at one trim code, from detector_table() read every FINE_STEP, as the
+    real-number detector reads it at any phase error."""
+    phases = params["pfd_phase"]
+    fine = np.linspace(phases[0], phases[-1], int(round((phases[-1] - phases[0]) / FINE_STEP)) + 1)
+    return lock_point(fine, detector_table(params, code, fine))
+
+
 # OSCILLATOR
 
 def band_curve(params, band):
@@ -135,22 +196,22 @@ def kvco(params, band, vctrl):
 
 # RATIOS
 
-def analyse_ratio(params, pick, lock_phase, slope):
-    """Loop figures of one ratio from the band and code that the logic picked. slope is the charge slope in A
-    at the nominal code; the pump scales it by its current at the picked code."""
+def analyse_ratio(params, pick):
+    """Loop figures of one ratio from the band and code that the logic picked. The detector's lock point and
+    charge slope are read at the picked code (lock_point_at)."""
     ratio, band, code = pick["ratio"], pick["band"], pick["icp_code"]
     if not 0 <= code < len(params["icp_code"]):
         raise AnalysisError(f"ratio {ratio}: icp_code {code} is outside the table")
     if band not in params["osc_band"]:
         raise AnalysisError(f"ratio {ratio}: band {band} is not in the table")
+    lock_phase, slope = lock_point_at(params, code)
     target = ratio * REFERENCE_HZ
     vctrl = lock_vctrl(params, band, target)
     oscillator_gain = kvco(params, band, vctrl)
     icp = params["icp_code"][code]
-    scaled_slope = slope * icp / params["icp_code"][NOMINAL_CODE]
     r, c1, c2 = params["filter"]
-    gain = open_loop(scaled_slope / (2 * pi), oscillator_gain, ratio, r, c1, c2)
-    if scaled_slope * oscillator_gain <= 0:
+    gain = open_loop(slope / (2 * pi), oscillator_gain, ratio, r, c1, c2)
+    if slope * oscillator_gain <= 0:
         raise AnalysisError(f"ratio {ratio}: detector and oscillator gains of one sign give positive feedback")
     phase_margin, crossover = margins(gain)
     return {
@@ -160,7 +221,7 @@ def analyse_ratio(params, pick, lock_phase, slope):
         "vctrl": vctrl,
         "kvco": oscillator_gain,
         "icp": icp,
-        "detector_slope": scaled_slope,
+        "detector_slope": slope,
         "lock_phase": lock_phase,
         "crossover": crossover,
         "bandwidth": bandwidth_hz(gain),
@@ -203,9 +264,9 @@ def failed_states(sweep):
                     if not step.get("searched") and step["fail"]]
 
 
-def analyse_state(params, state, lock_phase, slope):
+def analyse_state(params, state):
     """analyse_ratio of one state, with its name, the ratio it came from and its order."""
-    row = analyse_ratio(params, state, lock_phase, slope)
+    row = analyse_ratio(params, state)
     return {**row, "name": state["name"], "from": state["from"], "order": state["order"]}
 
 

@@ -13,12 +13,12 @@ def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def judge_states(params, sweep, lock_phase, slope, table=None):
+def judge_states(params, sweep, table=None):
     """Loop figures of every state the logic reached (analysis.states), printed one a line and as the worst
     over them. Returns the rows."""
     rows = []
     for state in analysis.states(sweep):
-        row = analysis.analyse_state(params, state, lock_phase, slope)
+        row = analysis.analyse_state(params, state)
         rows.append(row)
         band = row["band"]
         source = ""
@@ -26,7 +26,8 @@ def judge_states(params, sweep, lock_phase, slope, table=None):
             measured = all(entry["measured"] for entry in table if entry["band"] == band)
             source = f" ({'measured curve' if measured else 'band 8 shape'})"
         log(f"{row['name']}: band {band}, icp_code {row['icp_code']}, Kvco {row['kvco'] / 1e9:.2f} GHz/V{source}, "
-            f"Icp {row['icp'] * 1e6:.2f} uA, crossover {row['crossover'] / 1e6:.2f} MHz, "
+            f"Icp {row['icp'] * 1e6:.2f} uA, lock point {row['lock_phase'] * 1e12:.1f} ps, detector slope "
+            f"{-100 * row['detector_slope'] / row['icp']:.1f}% of Icp, crossover {row['crossover'] / 1e6:.2f} MHz, "
             f"bandwidth {row['bandwidth'] / 1e6:.2f} MHz, margin {row['phase_margin']:.1f} deg, "
             f"vctrl {row['vctrl']:.4f} V (logic bench {state['vctrl']:.4f} V)")
     if not rows:
@@ -54,12 +55,12 @@ def analyse(result):
     the coverage analysis. Returns the rows, one a state."""
     params, sweep, table = result["params"], result["sweep"], result["table"]
 
-    # DETECTOR
-    lock_phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    icp_nominal = params["icp_code"][analysis.NOMINAL_CODE]
-    show("pfd_lock_phase_ps", lock_phase * 1e12)
-    show("pfd_slope_pct", -100 * slope / icp_nominal)
-    show(f"icp_code{analysis.NOMINAL_CODE}_ua", icp_nominal * 1e6)
+    # DETECTOR AT THE MEASURED CODES
+    for code in analysis.DETECTOR_CODES:
+        lock_phase, slope = analysis.lock_point_at(params, code)
+        show(f"pfd_lock_phase_code{code}_ps", lock_phase * 1e12)
+        show(f"pfd_slope_code{code}_pct", -100 * slope / params["icp_code"][code])
+        show(f"icp_code{code}_ua", params["icp_code"][code] * 1e6)
     show("osc_supply_sens", params["osc_supply_sens"])
 
     # PUMP CURRENT AT THE CODES PICKED
@@ -73,7 +74,7 @@ def analyse(result):
     failed = analysis.failed_states(sweep)
     for name in failed:
         log(f"{name}: the logic set fail")
-    rows = judge_states(params, sweep, lock_phase, slope, table)
+    rows = judge_states(params, sweep, table)
 
     # RELOCK
     for direction in ("up", "down"):
@@ -82,15 +83,6 @@ def analyse(result):
         show(f"search_{direction}_us", fields["search_us"])
         if fields["fail"]:
             failed.append(f"relock {direction}")
-
-    # PUMP WINDOW AT THE CODES PICKED
-    codes = sorted({row["icp_code"] for row in rows})
-    for code, share in calibration.window_currents(sorted({codes[0], codes[-1]})).items():
-        if share is None:
-            log(f"pump current over the window at code {code}: not measured, since the pump bench measures "
-                f"codes {' and '.join(map(str, calibration.WINDOW_FIGURES))} only")
-        else:
-            show(f"window_current_code{code}_pct", share)
 
     # BANDS AGAINST COVERAGE
     ranges = {band: oscillator.band_range(table, band) for band in sorted({row["band"] for row in table})}

@@ -21,10 +21,9 @@ def main(arguments=None):
         if not options.sweep.is_file():
             raise analysis.SweepError(f"{options.sweep}: no such file")
         sweep = analysis.parse_sweep(options.sweep.read_text(errors="replace"))
-        lock_phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
         for name in analysis.failed_states(sweep):
             loop.log(f"{name}: the logic set fail")
-        loop.judge_states(params, sweep, lock_phase, slope)
+        loop.judge_states(params, sweep)
         for direction in ("up", "down"):
             loop.show(f"relock_{direction}_us", analysis.relock_us(sweep["relock"][direction]))
     except (parameter_file.ParamsError, analysis.SweepError, analysis.AnalysisError) as error:

@@ -227,7 +227,7 @@ def test_scaled_parameter_file_scales_the_pump_and_detector_only(tmp_path):
     path = agreement.scaled_params(source, 2.0, tmp_path / "scaled.txt")
     lines = {line.split()[0]: line.split()[1:] for line in path.read_text().splitlines() if line.strip()}
     original = {line.split()[0]: line.split()[1:] for line in source.read_text().splitlines() if line.strip()}
-    for key in ("icp_code", "pfd_charge"):
+    for key in ("icp_code", "pfd_charge_code0", "pfd_charge_code32", "pfd_charge_code63"):
         assert np.allclose(np.array(lines[key], float), 2 * np.array(original[key], float))
     for key in ("pfd_phase", "osc_band", "taps", "filter"):
         assert lines[key] == original[key]

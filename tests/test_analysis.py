@@ -130,44 +130,111 @@ def test_lock_point_near_the_table_end_fails():
 # RATIOS
 
 def params_of(slope_ratio=1.0, kvco=KVCO):
+    """Icp follows 17 + code, 20 uA at code 32, and the detector's tables are one ideal table scaled by Icp."""
     voltages = [0.25 + 0.03125 * k for k in range(9)]
     band8 = [8e9 + kvco * (v - 0.25) for v in voltages]
+    currents = [ICP * (17 + code) / 49 for code in range(64)]
     phases, charges = ideal_table(40e-12, slope=-slope_ratio * ICP)
-    return {"osc_vctrl": voltages, "osc_band": {8: band8}, "icp_code": [ICP * code / 32 for code in range(64)],
-            "pfd_phase": phases, "pfd_charge": charges, "filter": tuple(NOMINAL.values()), "osc_supply_sens": 1.4}
+    tables = {f"pfd_charge_code{code}": [charge * currents[code] / ICP for charge in charges] for code in (0, 32, 63)}
+    return {"osc_vctrl": voltages, "osc_band": {8: band8}, "icp_code": currents, "pfd_phase": phases, **tables,
+            "filter": tuple(NOMINAL.values()), "osc_supply_sens": 1.4}
 
 
 def test_nominal_ratio_from_the_table():
-    params = params_of()
-    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 32}, phase, slope)
+    row = analysis.analyse_ratio(params_of(), {"ratio": 20, "band": 8, "icp_code": 32})
     assert row["vctrl"] == pytest.approx(0.5, abs=1e-6)
     assert row["kvco"] == pytest.approx(KVCO, rel=1e-6)
+    assert row["lock_phase"] == pytest.approx(40e-12, abs=1e-15)
     assert row["bandwidth"] == pytest.approx(9.05e6, rel=0.01)
     assert row["phase_margin"] == pytest.approx(62.5, abs=0.5)
 
 
 def test_detector_gain_comes_from_the_charge_slope():
     # A slope of 75% of Icp gives the same loop as Icp at 75% with an ideal detector.
-    params = params_of(slope_ratio=0.75)
-    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 32}, phase, slope)
+    row = analysis.analyse_ratio(params_of(slope_ratio=0.75), {"ratio": 20, "band": 8, "icp_code": 32})
     assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(0.75)), rel=1e-6)
 
 
 def test_code_scales_the_detector_gain():
+    # code 41.5 would be 1.5 x nominal; code 56 gives 73/49
+    row = analysis.analyse_ratio(params_of(), {"ratio": 20, "band": 8, "icp_code": 56})
+    assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(73 / 49)), rel=1e-6)
+
+
+def test_table_at_a_measured_code_is_that_table():
     params = params_of()
-    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
-    row = analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 48}, phase, slope)
-    assert row["bandwidth"] == pytest.approx(analysis.bandwidth_hz(nominal(1.5)), rel=1e-6)
+    for code in analysis.DETECTOR_CODES:
+        assert list(analysis.detector_table(params, code)) == pytest.approx(params[f"pfd_charge_code{code}"])
+
+
+def test_tables_are_interpolated_in_code_on_either_side_of_the_middle():
+    params = params_of()
+    phases = params["pfd_phase"]
+    # lock points 60 ps at code 0, 40 ps at 32 and 30 ps at 63, each table with its code's slope
+    for code, lock in ((0, 60e-12), (32, 40e-12), (63, 30e-12)):
+        params[f"pfd_charge_code{code}"] = [-params["icp_code"][code] * (phase - lock) for phase in phases]
+    phase, slope = analysis.lock_point_at(params, 16)
+    assert phase == pytest.approx(50e-12, abs=1e-15)
+    assert slope == pytest.approx(-params["icp_code"][16], rel=1e-9)
+    assert analysis.lock_point_at(params, 47)[0] == pytest.approx(35.16e-12, abs=0.01e-12)
+    assert analysis.lock_point_at(params, 63)[0] == pytest.approx(30e-12, abs=1e-15)
+
+
+def test_interpolation_keeps_the_shape_around_the_lock_point():
+    # Each table falls at Icp up to 10 ps past its crossing and at 0.2 Icp beyond, like a dead zone that
+    # moves with the code. Plain interpolation at code 16 would mix the steep part of one table with the
+    # flat part of the other; aligned at their crossings, the slope stays Icp.
+    params = params_of()
+    phases = [p * 1e-12 for p in range(-120, 41, 5)]
+    params["pfd_phase"] = phases
+    for code, lock in ((0, -80e-12), (32, -60e-12), (63, -50e-12)):
+        knee = lock + 10e-12
+        params[f"pfd_charge_code{code}"] = [
+            -params["icp_code"][code] * ((phase - lock) if phase <= knee else 10e-12 + 0.2 * (phase - knee))
+            for phase in phases]
+    phase, slope = analysis.lock_point_at(params, 16)
+    assert phase == pytest.approx(-70e-12, abs=1e-15)
+    assert -slope / params["icp_code"][16] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_table_crossing_is_the_first_from_the_left():
+    phases = [-30e-12, -20e-12, -10e-12, 0.0, 10e-12]
+    assert analysis.table_crossing(phases, [2.0, -1.0, 1.0, -1.0, -2.0]) == pytest.approx(-30e-12 + 10e-12 * 2 / 3)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.table_crossing(phases, [-1.0, -2.0, -3.0, -4.0, -5.0])
+
+
+def test_table_charge_runs_on_at_icp_past_its_ends():
+    phases, charges = [-10e-12, 0.0, 10e-12], [1e-16, 0.0, -1e-16]
+    assert analysis.table_charge(phases, charges, 20e-6, -20e-12) == pytest.approx(1e-16 + 20e-6 * 10e-12)
+    assert analysis.table_charge(phases, charges, 20e-6, 15e-12) == pytest.approx(-1e-16 - 20e-6 * 5e-12)
+    assert analysis.table_charge(phases, charges, 20e-6, 5e-12) == pytest.approx(-0.5e-16)
+
+
+def test_interpolation_follows_the_current_at_the_code():
+    # A table whose share of Icp is the same at every code keeps that share at any code between.
+    params = params_of(slope_ratio=0.9)
+    for code in (5, 32, 40, 63):
+        _, slope = analysis.lock_point_at(params, code)
+        assert -slope / params["icp_code"][code] == pytest.approx(0.9, rel=1e-9)
+
+
+def test_a_code_outside_the_tables_or_a_short_table_fails():
+    params = params_of()
+    with pytest.raises(analysis.AnalysisError):
+        analysis.detector_table(params, 64)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.detector_table(params, -1)
+    params["pfd_charge_code63"] = params["pfd_charge_code63"][:-1]
+    with pytest.raises(analysis.AnalysisError):
+        analysis.detector_table(params, 50)
 
 
 def test_positive_feedback_fails():
     params = params_of(kvco=12e9)
     params["osc_band"][8] = [4e9 + 12e9 * (v - 0.25) for v in params["osc_vctrl"]]
-    phase, slope = analysis.lock_point(params["pfd_phase"], params["pfd_charge"])
     with pytest.raises(analysis.AnalysisError, match="positive feedback"):
-        analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 32}, phase, slope)
+        analysis.analyse_ratio(params, {"ratio": 20, "band": 8, "icp_code": 32})
 
 
 def test_worst_is_the_same_in_either_order():
@@ -335,10 +402,6 @@ def linear_bands():
         pick["band"] = max(ranges, key=lambda band: min(ratio * 250e6 - ranges[band][0],
                                                         ranges[band][1] - ratio * 250e6))
         pick["icp_code"] = 24
-    for (start, _), step in sweep["steps"].items():
-        if not step.get("searched"):
-            step["band"] = sweep["picks"][start]["band"]
-            step["icp_code"] = 24
     return table, params, sweep
 
 
@@ -346,7 +409,6 @@ def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
     from model import loop
 
     table, params, sweep = linear_bands()
-    monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
     monkeypatch.setattr(calibration, "picked_currents", lambda codes: {code: params["icp_code"][code] for code in codes})
     rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
 
@@ -357,14 +419,15 @@ def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
     assert float(printed["relock_up_us"]) == 1.5
     assert float(printed["search_down_us"]) == 0.32
     assert printed["bands_agree"] == "1"
-    assert float(printed["pfd_slope_pct"]) == pytest.approx(100)
+    for code in (0, 32, 63):
+        assert float(printed[f"pfd_slope_code{code}_pct"]) == pytest.approx(100)
+        assert float(printed[f"pfd_lock_phase_code{code}_ps"]) == pytest.approx(40)
 
 
 def test_loop_figures_use_the_current_measured_at_each_picked_code(monkeypatch, capsys):
     from model import loop
 
     table, params, sweep = linear_bands()
-    monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
 
     def analysed(scale):
         monkeypatch.setattr(calibration, "picked_currents",
@@ -381,16 +444,17 @@ def test_loop_figures_use_the_current_measured_at_each_picked_code(monkeypatch, 
 def test_pump_codes_between_measured_ones_are_interpolated(monkeypatch):
     def icp_table(folder, codes):
         assert list(codes) == list(calibration.MEASURED_CODES)
-        return {code: 10.6e-6 + 0.3e-6 * code + (0.1e-6 if code == 8 else 0.0) for code in codes}
+        return {code: 7e-6 + 0.4e-6 * code + (0.1e-6 if code == 8 else 0.0) for code in codes}
 
     monkeypatch.setattr(calibration.pump_bench, "icp_table", icp_table)
     monkeypatch.setattr(calibration.spice, "work_folder", lambda: None)
     currents = calibration.pump_currents()
     assert len(currents) == 64
-    assert currents[32] == pytest.approx(20.2e-6)
-    assert currents[8] == pytest.approx(13.1e-6)
-    assert currents[4] == pytest.approx(10.6e-6 + 1.2e-6 + 0.05e-6)
-    assert currents[60] == pytest.approx(10.6e-6 + 18e-6)
+    assert currents[32] == pytest.approx(19.8e-6)
+    assert currents[8] == pytest.approx(10.3e-6)
+    assert currents[4] == pytest.approx(7e-6 + 1.6e-6 + 0.05e-6)
+    assert currents[60] == pytest.approx(7e-6 + 24e-6)
+    assert currents[63] == pytest.approx(7e-6 + 25.2e-6)
 
 
 # LOGIC BENCH RUN
@@ -443,7 +507,6 @@ def judged(monkeypatch, capsys, codes, reverse=False):
         sweep["picks"] = dict(reversed(list(sweep["picks"].items())))
     for pair, code in codes.items():
         sweep["steps"][pair]["icp_code"] = code
-    monkeypatch.setattr(calibration, "window_currents", lambda codes: {code: None for code in codes})
     monkeypatch.setattr(calibration, "picked_currents", lambda codes: {code: params["icp_code"][code] for code in codes})
     rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
@@ -452,15 +515,15 @@ def judged(monkeypatch, capsys, codes, reverse=False):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_model_bench_judges_every_state(monkeypatch, capsys, reverse):
-    rows, printed = judged(monkeypatch, capsys, {(14, 15): 40, (17, 16): 10}, reverse)
+    rows, printed = judged(monkeypatch, capsys, {(14, 15): 60, (17, 16): 10}, reverse)
     by_name = {row["name"]: row for row in rows}
     assert int(printed["states_judged"]) == 31
     assert float(printed["bw_max_mhz"]) == pytest.approx(by_name["step 14 to 15"]["bandwidth"] / 1e6, rel=1e-3)
     assert float(printed["bw_min_mhz"]) == pytest.approx(by_name["step 17 to 16"]["bandwidth"] / 1e6, rel=1e-3)
     assert float(printed["pm_min_deg"]) == pytest.approx(min(row["phase_margin"] for row in rows), rel=1e-3)
     assert by_name["step 14 to 15"]["bandwidth"] > 1.3 * by_name["cold start at 15"]["bandwidth"]
-    assert (printed["code_lowest"], printed["code_highest"]) == ("10", "40")
-    assert (printed["clamped_picks"], printed["code_headroom"]) == ("0", "10")
+    assert (printed["code_lowest"], printed["code_highest"]) == ("10", "60")
+    assert (printed["clamped_picks"], printed["code_headroom"]) == ("0", "3")
 
 
 @pytest.mark.parametrize("codes, clamped, headroom", [({(14, 15): 63}, "1", "0"), ({(14, 15): 61, (15, 14): 62}, "0", "1")])

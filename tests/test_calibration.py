@@ -25,3 +25,35 @@ def test_bias_without_the_whole_code_fails(text):
 def test_bias_in_an_open_block_fails():
     with pytest.raises(spice.SimulationError):
         calibration.check_bias_code(bias_netlist(6).replace(".ends bias", ""))
+
+
+# DETECTOR
+
+def test_detector_tables_come_from_own_decks_at_three_codes(tmp_path, monkeypatch):
+    from benches import pfd
+    runs = []
+
+    def charge_table(folder, code, decks=None):
+        runs.append((folder, code, decks))
+        return [-10e-12, 0.0, 10e-12], [code * 1e-16, 0.0, -code * 1e-16]
+
+    monkeypatch.setattr(pfd, "charge_table", charge_table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    phases, tables = calibration.detector_charge()
+    assert [code for _, code, _ in runs] == [0, 32, 63]
+    assert [folder for folder, _, _ in runs] == [tmp_path / "detector" / f"code{code}" for code in (0, 32, 63)]
+    assert all(pfd.HOLD not in sum(decks, []) for _, _, decks in runs)
+    assert phases == [-10e-12, 0.0, 10e-12]
+    assert tables[63] == [63e-16, 0.0, -63e-16]
+
+
+def test_detector_tables_on_other_grids_fail(tmp_path, monkeypatch):
+    from benches import pfd
+
+    def charge_table(folder, code, decks=None):
+        return ([-10e-12, 0.0, 10e-12] if code != 63 else [-10e-12, 0.0, 20e-12]), [1e-16, 0.0, -1e-16]
+
+    monkeypatch.setattr(pfd, "charge_table", charge_table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(calibration.CalibrationError, match="code 63"):
+        calibration.detector_charge()

@@ -1,4 +1,4 @@
-// Tri-state phase detector and charge pump whose net charge per reference cycle follows the measured table.
+// Tri-state phase detector and charge pump whose net charge per reference cycle follows the measured tables.
 `timescale 1ps/1fs
 module rnm_detector_pump (
   input  logic       clk_ref,

@@ -6,6 +6,8 @@ package rnm_parameters;
   localparam int OscPoints = 9;
   localparam int Codes = 64;
   localparam int NominalCode = 32;
+  localparam int Tables = 3;
+  localparam int TableCodes[Tables] = '{0, 32, 63};  // codes of the measured charge tables
   localparam int MaxPhasePoints = 64;
 
   string corner;
@@ -19,7 +21,8 @@ package rnm_parameters;
   real   icp[Codes];                          // A
   int    pfd_points;
   real   pfd_phase[MaxPhasePoints];           // s, t_div - t_ref
-  real   pfd_charge[MaxPhasePoints];          // C per reference cycle at the nominal code
+  real   pfd_charge[Tables][MaxPhasePoints];  // C per reference cycle at each of TableCodes
+  real   pfd_crossing[Tables];                // s, first downward zero crossing of each table
   real   filter_r;
   real   filter_c1;
   real   filter_c2;
@@ -66,9 +69,10 @@ package rnm_parameters;
   // LOADING
   // Returns an empty string on success, otherwise the reason the file cannot be used.
   function automatic string load(string file);
-    string keys[11] = '{"corner", "vdd", "window", "taps", "osc_vctrl", "osc_band", "osc_supply_sens",
-                        "icp_code", "pfd_phase", "pfd_charge", "filter"};
-    int    counts[11] = '{1, 1, 2, 3, OscPoints, OscPoints + 1, 1, Codes, -1, -1, 3};
+    string keys[13] = '{"corner", "vdd", "window", "taps", "osc_vctrl", "osc_band", "osc_supply_sens",
+                        "icp_code", "pfd_phase", "pfd_charge_code0", "pfd_charge_code32", "pfd_charge_code63",
+                        "filter"};
+    int    counts[13] = '{1, 1, 2, 3, OscPoints, OscPoints + 1, 1, Codes, -1, -1, -1, -1, 3};
     int    fd;
     int    line_number;
     int    position;
@@ -135,9 +139,9 @@ package rnm_parameters;
           pfd_points = values.size();
           for (int k = 0; k < values.size() && k < MaxPhasePoints; k++) pfd_phase[k] = values[k];
         end
-        "pfd_charge": begin
-          if (values.size() != pfd_points) error = "pfd_charge and pfd_phase differ in length";
-          for (int k = 0; k < values.size() && k < MaxPhasePoints; k++) pfd_charge[k] = values[k];
+        "pfd_charge_code0", "pfd_charge_code32", "pfd_charge_code63": begin
+          if (values.size() != pfd_points) error = $sformatf("%s and pfd_phase differ in length", words[0]);
+          for (int k = 0; k < values.size() && k < MaxPhasePoints; k++) pfd_charge[key_index - 9][k] = values[k];
         end
         "filter": begin filter_r = values[0]; filter_c1 = values[1]; filter_c2 = values[2]; end
         default: ;
@@ -150,7 +154,7 @@ package rnm_parameters;
     $fclose(fd);
 
     if (line_number == 0) return $sformatf("%s: empty", file);
-    if (position != 10) return $sformatf("%s: ends after %s", file, position < 0 ? "no key" : keys[position]);
+    if (position != 12) return $sformatf("%s: ends after %s", file, position < 0 ? "no key" : keys[position]);
     foreach (band_seen[k]) if (!band_seen[k]) return $sformatf("%s: band %0d missing", file, k + 1);
     return check(file);
   endfunction
@@ -165,11 +169,28 @@ package rnm_parameters;
         return $sformatf("%s: band %0d has a frequency that is not positive", file, b + 1);
     if (window_low >= window_high) return $sformatf("%s: window must run from low to high", file);
     if (vdd_nominal <= 0.0) return $sformatf("%s: vdd must be positive", file);
-    if (icp[NominalCode] <= 0.0) return $sformatf("%s: the nominal pump current must be positive", file);
+    foreach (TableCodes[t])
+      if (icp[TableCodes[t]] <= 0.0)
+        return $sformatf("%s: the pump current at code %0d must be positive", file, TableCodes[t]);
     foreach (icp[k]) if (icp[k] < 0.0) return $sformatf("%s: pump current of code %0d is negative", file, k);
     if (filter_r <= 0.0 || filter_c1 <= 0.0 || filter_c2 <= 0.0)
       return $sformatf("%s: filter values must be positive", file);
+    foreach (TableCodes[t])
+      if (!table_crossing(t, pfd_crossing[t]))
+        return $sformatf("%s: the charge table at code %0d never falls through zero", file, TableCodes[t]);
     return "";
+  endfunction
+
+  // First downward zero crossing of a table, scanned from its most negative phase error (as model/analysis.py).
+  function automatic bit table_crossing(int index, output real crossing);
+    crossing = 0.0;
+    for (int k = 0; k < pfd_points - 1; k++)
+      if (pfd_charge[index][k] > 0.0 && pfd_charge[index][k + 1] <= 0.0) begin
+        crossing = pfd_phase[k] + (pfd_phase[k + 1] - pfd_phase[k]) * pfd_charge[index][k]
+                   / (pfd_charge[index][k] - pfd_charge[index][k + 1]);
+        return 1;
+      end
+    return 0;
   endfunction
 
   // LOOK-UPS
@@ -198,20 +219,38 @@ package rnm_parameters;
     return icp[code & (Codes - 1)];
   endfunction
 
-  // Net charge of one reference cycle into vctrl, scaled from the nominal code.
-  function automatic real detector_charge(int code, real phase);
+  // Net charge of one reference cycle into vctrl from one measured table, with Icp at that table's code
+  // beyond its ends.
+  function automatic real table_charge(int index, real phase);
     real current;
-    real scale;
     int  last;
-    current = pump_current(code);
-    scale = current / icp[NominalCode];
+    current = icp[TableCodes[index]];
     last = pfd_points - 1;
-    if (phase <= pfd_phase[0]) return scale * pfd_charge[0] - current * (phase - pfd_phase[0]);
-    if (phase >= pfd_phase[last]) return scale * pfd_charge[last] - current * (phase - pfd_phase[last]);
+    if (phase <= pfd_phase[0]) return pfd_charge[index][0] - current * (phase - pfd_phase[0]);
+    if (phase >= pfd_phase[last]) return pfd_charge[index][last] - current * (phase - pfd_phase[last]);
     for (int k = 1; k <= last; k++)
       if (phase <= pfd_phase[k])
-        return scale * interpolate(phase, pfd_phase[k - 1], pfd_phase[k], pfd_charge[k - 1], pfd_charge[k]);
-    return scale * pfd_charge[last];
+        return interpolate(phase, pfd_phase[k - 1], pfd_phase[k], pfd_charge[index][k - 1], pfd_charge[index][k]);
+    return pfd_charge[index][last];
+  endfunction
+
+  // Net charge of one reference cycle at any code. The two tables around the code, each over Icp at its own
+  // code and shifted so that their crossings meet at the crossing interpolated in code, are interpolated
+  // linearly in code and scaled by Icp at the code (as model/analysis.py does).
+  function automatic real detector_charge(int code, real phase);
+    int  c;
+    int  low;
+    int  high;
+    real share;
+    real crossing;
+    c = code & (Codes - 1);
+    high = c > TableCodes[1] ? 2 : 1;
+    low = high - 1;
+    share = real'(c - TableCodes[low]) / real'(TableCodes[high] - TableCodes[low]);
+    crossing = (1.0 - share) * pfd_crossing[low] + share * pfd_crossing[high];
+    return pump_current(c)
+           * ((1.0 - share) * table_charge(low, phase + pfd_crossing[low] - crossing) / icp[TableCodes[low]]
+              + share * table_charge(high, phase + pfd_crossing[high] - crossing) / icp[TableCodes[high]]);
   endfunction
 
 endpackage
