@@ -150,37 +150,49 @@ module isslo_sequencer (
   // tuning ratio, and the closing-tap count from a square law, f = slow + (fast - slow)(1 - x)^2, which is
   // slow + (fast - slow) / 4 at the closing tap, halfway between the end taps. Closing waits for the hold
   // time only when the final choice differs.
-  logic [7:0]  estimate_fast;
-  logic [7:0]  estimate_slow;
-  logic [7:0]  estimate_middle;
+  // The estimate from the count just taken and the one from stored counts are formed side by side and the
+  // band search only picks between them, to keep its products out of series with the tap's cut points.
+  logic [7:0]  live_fast;
+  logic [7:0]  live_slow;
+  logic [7:0]  stored_fast;
+  logic [7:0]  stored_slow;
+  logic [1:0]  live_tap;
+  logic [1:0]  stored_tap;
   logic [1:0]  estimate_tap;
   logic [1:0]  closing_tap;
 
   always_comb begin
-    estimate_fast = window_count;
-    estimate_slow = 8'(16'(window_count * slow_fraction) >> 8);
-    if (step == StepSlow && (step_up || step_down)) begin
-      estimate_fast = band8_count;
-      estimate_slow = 8'(16'(band8_count * slow_fraction) >> 8);
-    end else if (step == StepSlow) begin
-      estimate_fast = fast_a;
-      estimate_slow = window_count;
+    live_fast   = window_count;
+    live_slow   = 8'(16'(window_count * slow_fraction) >> 8);
+    stored_fast = fast_a;
+    stored_slow = slow_a;
+    if (step == StepSlow) begin
+      live_fast   = fast_a;
+      live_slow   = window_count;
+      stored_fast = band8_count;
+      stored_slow = 8'(16'(band8_count * slow_fraction) >> 8);
     end else if (step == StepOtherSlow) begin
-      estimate_fast = other_better ? fast_b : fast_a;
-      estimate_slow = other_better ? window_count : slow_a;
+      live_fast = fast_b;
+      live_slow = window_count;
     end
   end
 
-  assign estimate_middle = estimate_fast > estimate_slow ? estimate_slow + ((estimate_fast - estimate_slow) >> 2)
-                                                          : estimate_slow;
-
-  isslo_tap_select u_estimate_tap (
+  isslo_square_tap u_live_tap (
     .target(target),
-    .fast  (estimate_fast),
-    .slow  (estimate_slow),
-    .middle(estimate_middle),
-    .tap   (estimate_tap)
+    .fast  (live_fast),
+    .slow  (live_slow),
+    .tap   (live_tap)
   );
+
+  isslo_square_tap u_stored_tap (
+    .target(target),
+    .fast  (stored_fast),
+    .slow  (stored_slow),
+    .tap   (stored_tap)
+  );
+
+  assign estimate_tap = (step == StepSlow && (step_up || step_down)) || (step == StepOtherSlow && !other_better)
+                        ? stored_tap : live_tap;
 
   isslo_tap_select u_closing_tap (
     .target(target),

@@ -430,3 +430,14 @@ decks outside the project, kept only as these notes.
   Fix: the closing tap is taken at mid-span, where the filter's string places it (0.500 of the span on the
   tt and ss_hot tables), which leaves 11-bit terms; synthesis takes 8 s. Run: yosys step of make rtl-check,
   by hand.
+- **The closing-tap estimate missed setup in layout.** Symptom: the stock OpenROAD flow closed with -0.856
+  ns of setup slack at the slow corner (-1.04 ns after detailed placement), on the clk_ref path from the
+  sequencer's step register to hold_sel. Cause: the estimated tap chained the band search's products, the
+  multiplexer they steer and the parabola's cut points in one cycle. Fix: the estimate for the count just
+  taken and the one from stored counts are formed side by side, the band search only picks between them,
+  and both use the square law's cut points directly (16 fast - 7 d - 3 r and 16 slow + d - 3 r, with
+  d = fast - slow and r = d mod 4). These give exactly the parabola's choice for a closing-tap count of
+  slow + d / 4, which a script checked by hand over every input, and the logic bench's cases and sweep on
+  the tt and ss_hot tables print the same lines as before. After: setup slack 0.285 ns (slow, on the clk_div
+  counter, with 0.541 ns on clk_ref) and 0.560 ns (fast), hold 0.050 and 0.021 ns, no route violations,
+  16538 cells and 1723.9 um2 against 17287 and 1782.4 um2. Run: flow bench, 912 s on four cores (layout).
