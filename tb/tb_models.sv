@@ -193,7 +193,14 @@ module tb_models;
     end
     icp_code = 6'd16;
     one_cycle(1000.0, charge);
-    expect_near("charge off the table at code 16, C", charge, rnm_parameters::detector_charge(16, 1.0e-9), 1.0e-18);
+    // Code 16 lies halfway between the tables at codes 0 and 32, whose shifts to the shared crossing cancel
+    // in the mean, and past the grid each table runs on at its own Icp.
+    expect_near("charge off the table at code 16, C", charge,
+                rnm_parameters::icp[16]
+                * (0.5 * (rnm_parameters::pfd_charge[0][rnm_parameters::pfd_points - 1] / rnm_parameters::icp[0]
+                          + rnm_parameters::pfd_charge[1][rnm_parameters::pfd_points - 1] / rnm_parameters::icp[32])
+                   - (1.0e-9 - rnm_parameters::pfd_phase[rnm_parameters::pfd_points - 1])),
+                1.0e-18);
     pump_en = 1'b0;
     one_cycle(300.0, charge);
     expect_near("charge with the pump disabled, C", charge, 0.0, 1.0e-21);

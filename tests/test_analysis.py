@@ -533,10 +533,10 @@ def test_clamped_picks_are_counted(monkeypatch, capsys, codes, clamped, headroom
 
 
 def test_estimate_error_from_the_picked_code():
-    # Code 32 at ratio 20 reads the nominal gain, so a table gain of 10 GHz/V is a 20% overestimate, and
-    # code 15 at ratio 10 reads 12 x 49 / 32 / 2 = 9.1875 GHz/V.
-    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -10e9},
-            {"name": "b", "icp_code": 15, "ratio": 10, "kvco": -9.1875e9},
+    # Code 32 at ratio 20 reads the nominal gain, so a table gain of 9.5 GHz/V is a 20% overestimate, and
+    # code 15 at ratio 10 reads 11.4 x 49 / 32 / 2 = 8.728125 GHz/V.
+    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -9.5e9},
+            {"name": "b", "icp_code": 15, "ratio": 10, "kvco": -8.728125e9},
             {"name": "c", "icp_code": 63, "ratio": 20, "kvco": -10e9}]
     errors = analysis.estimate_errors(rows)
     assert errors == {"a": pytest.approx(0.2), "b": pytest.approx(0.0, abs=1e-12)}

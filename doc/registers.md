@@ -154,11 +154,13 @@ three sets the gain and the closing tap.</p>
 |-----|----------|------|------|-------------|
 | 5:0 |   code   |  rw  | 0x20 | Nominal code|
 | 12:8|   ratio  |  rw  | 0x14 |Nominal ratio|
-|31:16|   gain   |  rw  |0x2EE0| Nominal gain|
+|31:16|   gain   |  rw  |0x2C88| Nominal gain|
 
 #### gain field
 
-<p>Oscillator gain magnitude at the nominal code, MHz/V.</p>
+<p>Oscillator gain magnitude at the nominal code, MHz/V. The reset value lies 5% under the
+loop's 12 GHz/V design point, because the parabola through the three counts reads |Kvco|
+low at most lock points on the measured curves.</p>
 
 ### taps register
 
