@@ -92,15 +92,18 @@ def current(columns, name):
 # WINDOW
 
 STEP = 16e-9  # the level correction settles with time constants near 3 ns
+# Code 0 settles slowest: at ss devices and -40 C, and at ff with passives at 1.2, its DN current still
+# moved by 0.2% a nanosecond at 15 ns, so the runs at several codes read their first point later.
+LOW_CODE_SETTLED = 30e-9
 
 
 def window():
     """UP and DN current over the window at the DAC's ends and middle, at mid-rail, and Vds - Vdsat of each
     group at both edges at the nominal and the top code."""
-    shape = ["0 {mid_fraction}", f"{SETTLED:g} {{mid_fraction}}"]
+    shape = ["0 {mid_fraction}", f"{LOW_CODE_SETTLED:g} {{mid_fraction}}"]
     for index in range(POINTS):
-        shape += [f"{SETTLED + index * STEP + EDGE:g} {index / (POINTS - 1):g}",
-                  f"{SETTLED + (index + 1) * STEP:g} {index / (POINTS - 1):g}"]
+        shape += [f"{LOW_CODE_SETTLED + index * STEP + EDGE:g} {index / (POINTS - 1):g}",
+                  f"{LOW_CODE_SETTLED + (index + 1) * STEP:g} {index / (POINTS - 1):g}"]
     body = SUPPLY + [
         "* OUTPUT HELD AT MID-RAIL, THEN STEPPED ACROSS THE WINDOW",
         ".param mid_fraction = {(vdd/2 - window_lo)/(window_hi - window_lo)}",
@@ -120,21 +123,21 @@ def window():
             copy = f"x{side}{code}_pump"
             probes += [f"v({copy}.{drain})", f"v({copy}.{source})", f"@n.{copy}.{unit}[vdssat]"]
     columns = transient("window", "pump window: UP and DN current over the control window", body,
-                        SETTLED + POINTS * STEP, probes)
+                        LOW_CODE_SETTLED + POINTS * STEP, probes)
 
-    ends = [SETTLED + (index + 1) * STEP for index in range(POINTS)]
+    ends = [LOW_CODE_SETTLED + (index + 1) * STEP for index in range(POINTS)]
     held = np.array([sample(columns, "v(hold)", time) for time in ends])
     figures = {f"out_v_{index}": held[index] for index in range(POINTS)}
     shares = {}
     for code in WINDOW_CODES:
         # The idle current only corrects the switched currents, so it needs to settle to 0.1% of them.
-        floor = 1e-3 * abs(sample(columns, f"i(vm_up{code})", SETTLED))
+        floor = 1e-3 * abs(sample(columns, f"i(vm_up{code})", LOW_CODE_SETTLED))
 
         def at(probe, time):
             return sample(columns, probe, time, floor if probe.startswith("i(vm_idle") else None)
 
         sweep = {side: np.array([at(f"i(vm_{side}{code})", time) for time in ends]) for side in ("up", "dn", "idle")}
-        middle = {side: at(f"i(vm_{side}{code})", SETTLED) for side in ("up", "dn", "idle")}
+        middle = {side: at(f"i(vm_{side}{code})", LOW_CODE_SETTLED) for side in ("up", "dn", "idle")}
 
         # UP sinks current from out. The idle copy carries the offset, which is no part of either switched current.
         up, dn = -(sweep["up"] - sweep["idle"]), sweep["dn"] - sweep["idle"]
@@ -188,12 +191,12 @@ def icp_table(folder, codes):
         body += stage(f"up{code}", "hold", up=True, code=code)
         body += stage(f"dn{code}", "hold", dn=True, code=code)
     probes = [f"i(vm_{side}{code})" for code in codes for side in ("up", "dn")]
-    columns = transient("codes", "pump codes: UP and DN current against the trim code", body, SETTLED, probes,
+    columns = transient("codes", "pump codes: UP and DN current against the trim code", body, LOW_CODE_SETTLED, probes,
                         max_step=100e-12, folder=folder)
     table = {}
     for code in codes:
-        up = -sample(columns, f"i(vm_up{code})", SETTLED)
-        dn = sample(columns, f"i(vm_dn{code})", SETTLED)
+        up = -sample(columns, f"i(vm_up{code})", LOW_CODE_SETTLED)
+        dn = sample(columns, f"i(vm_dn{code})", LOW_CODE_SETTLED)
         if min(up, dn) <= 0:
             raise spice.SimulationError(f"code {code}: UP {up:.3g} A and DN {dn:.3g} A")
         table[code] = (up + dn) / 2

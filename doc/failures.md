@@ -319,9 +319,13 @@ decks outside the project, kept only as these notes.
   96.1% there, but code 63 (43.9 uA) reads 84.3%, with the sink and source about 120 mV short of Vdsat at
   the window's edges. Fix: open (listed). Run: pump at ss_hot with rscale and cscale 0.8 (build/pump_ss_plow_a).
 - **The window run did not settle at two crossings.** Symptom: "i(vm_dn) had not settled at 23 ns" at ss
-  devices and -40 C, and the same on i(vm_dn31) at ff devices with passives at 1.2, so pump_compliance is
-  not measured there (mismatch 3.79% and 2.91%, met). Cause: a slower settle, not isolated; the bench is
-  right to stop. Fix: open (listed). Run: pump at those crossings on a copy of the project.
+  devices and -40 C, and the same on i(vm_dn31) at ff devices with passives at 1.2, so pump_compliance was
+  not measured there. With the six-bit DAC and 16 ns window steps, the run at several codes stopped on
+  i(vm_dn0) at 15 ns instead. Cause: at code 0 the DN current still moves by 0.2% a nanosecond at 15 ns at
+  those crossings; the bench is right to stop. Fix: the window run and the run at several codes read their
+  first point at 30 ns. The window current then reads 97.3% (ss, -40 C) and 98.4% (ff, passives at 1.2),
+  mismatch 2.18% and 3.91%. Run: pump at those crossings (build/pump_ss_cold_final3,
+  build/pump_ff_phigh_final3).
 
 ## Filter and buffer
 
