@@ -106,7 +106,7 @@ def test_bad_case_fails(name):
 
 # MODEL RUNS
 
-PICK = (7, 28, 2)    # band, icp_code and tap of the calibration's sweep at ratio 20 with the tt table
+PICK = (7, 25, 2)    # band, icp_code and tap of the calibration's sweep at ratio 20 with the tt table
 
 
 def test_phase_step_starts_at_40_ps_and_decays():
