@@ -6,7 +6,8 @@ specification and the plan alone. Findings R1 to R9 came from the first reading 
 second one. D1 to D10 came from a reading of the first transistor loop and from one crossing run on its
 blocks, and D11 to D17 from the layout step (doubled wire loads, the crossings and the loop's own
 figures). F1 to F4 came from a review of the loop filter returned to the ring's rail (D4), which ends the
-plan's rule that vdd_osc feeds the ring alone. Each row keeps the failing case, its severity, the fix or the
+plan's rule that vdd_osc feeds the ring alone. D18 to D25 came from a reading of the loop at every corner
+(the logic, the model and the corners, from one clean-clone CI run). Each row keeps the failing case, its severity, the fix or the
 reason for none, and the test or
 run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
 stands in signoff/pending.
@@ -308,3 +309,72 @@ stands in signoff/pending.
        tables every band that can hold 5.0 GHz has 7.5 to 23 GHz/V there, and the sensitivity stays
        within 1.5 from about 5.3 to 24 GHz/V at all three corners.
      - jitter bench at the band the logic picks at N = 20; not run at the in-band points.
+   * - D18
+     - A good part reported fail. Locked at N = 15 at 0.735 V on the tt table, with the supply then down to
+       0.665 V, a write of 20 lay inside the stale counts, so no search ran; band 5 no longer reached 5.0 GHz
+       and the acquisition timeout set fail. The same held at ss_hot and from 12 to 16.
+     - blocker
+     - An in-band acquisition that does not lock within the 4 us timeout falls back to a full search, so fail
+       is set only when a search fails.
+     - Logic bench cases stale_counts_15_to_20 and stale_counts_12_to_16, run on both the tt and the ss_hot
+       tables (tb/logic_bench.sh runs every case on both).
+   * - D19
+     - In-band steps left the loop under its bandwidth. The retrim read the gain from a square law through
+       the two end counts, about 2x off the measured slope away from the taps (x0.66 of nominal loop gain from
+       14 to 20 at tt), and the model bench judged cold starts only.
+     - serious
+     - A third count at the closing tap, halfway along the tap string, and the parabola through the three
+       counts set both the pump code and the closing tap. The model bench judges every state the logic
+       reaches: each ratio from a cold start and each step between ratios that the logic takes in band.
+       The parabola still reads |Kvco| 19 to 38% off the table at some lock points (the curve is S-shaped), so
+       the trim's nominal gain sits 5% under the loop's design point and trim_gain_estimate stays in
+       signoff/pending.
+     - bandwidth_min, bandwidth_max and phase_margin over cold starts and in-band steps at every corner
+       (model.states_judged printed beside them); the logic bench's loop_gain_trimmed check on both tables.
+   * - D20
+     - The pump trim clamped: every ratio at ss_hot picked code 0 and N = 10 at ff_cold code 31, because the
+       DAC spanned 0.53 to 1.42 of its code-16 current while the lock points need 0.45 to 1.17 of it.
+     - serious
+     - A six-bit DAC with 17 units always on: code 32 carries the former code-16 current, code 0 is 0.35 of it
+       and code 63 1.63, in steps of 5.9% or less. Matched groups of 200 units at lower degeneration keep
+       the current following 17 + code up to code 63 at every corner.
+     - Project row trim_headroom (model.code_headroom, at least two codes from either end at every corner);
+       the model bench prints the lowest and highest code picked and the clamped picks.
+   * - D21
+     - The detector was judged at code 16, which the trim never picked; at code 0 at ss_hot the lock point lay
+       outside the pfd bench's grid, and at code 31 at ff_cold the slope was 100.96%.
+     - serious
+     - The pfd bench measures lock point, slope, dead zone and overlap at codes 0, 32 and 63 on a grid from
+       -100 ps, and the rows take the worst code. The pump bench reads its window current at the same codes.
+       The model and the loop analysis take the detector table at the picked code, interpolated in code
+       between the three measured tables after aligning their zero crossings.
+     - pfd_slope and pfd_overlap at three codes at every corner and at the crossing rows;
+       window_current_min_pct at three codes; tests of the interpolation in tests/test_analysis.py and a
+       model check in tb/tb_models.sv.
+   * - D22
+     - Benches shared results: the model and loop benches read one block calibration a corner and the pfd
+       bench's detector decks through a pickled result under a lock.
+     - serious
+     - The sharing is removed. The model and loop benches each measure the blocks in their own folders, and
+       the calibration runs its own detector decks, without the held cycles and the points inside +-10 ps.
+     - No bench reads a file that another wrote; CI time in the README's run table.
+   * - D23
+     - The agreement figure could not see a gain error: a model gain of x0.7 or x1.3 read only 18.0% and 13.7%
+       against the 20% limit.
+     - minor
+     - The loop bench prints beside each agreement figure the loop gain that best fits the transistor
+       response, as a ratio to the model's (loop.phase_step_gain_ratio, loop.ratio_step_gain_ratio).
+     - Known-answer tests in tests/test_agreement.py: the fit returns 0.7 and 1.3 within 0.02 on third-order
+       step responses at those gains.
+   * - D24
+     - The lock detector's count of edges gained or lost never decayed, so two isolated slips however far
+       apart dropped lock and stopped clk_out for a search.
+     - minor
+     - The count forgets an isolated slip after 256 good windows.
+     - Logic bench cases slips_far_apart (lock kept) and slips_close_together (lock dropped).
+   * - D25
+     - The pfd deck found no operating point at ss and -40 C, and a failure note said the detector had none.
+     - minor
+     - Every pfd deck starts from the solution of the same deck with 10 Gohm shunts, given as .nodeset lines;
+       the failure note is corrected.
+     - pfd at ss and -40 C in make crossings (doc/crossings.md).

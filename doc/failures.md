@@ -445,3 +445,11 @@ decks outside the project, kept only as these notes.
   the tt and ss_hot tables print the same lines as before. After: setup slack 0.285 ns (slow, on the clk_div
   counter, with 0.541 ns on clk_ref) and 0.560 ns (fast), hold 0.050 and 0.021 ns, no route violations,
   16538 cells and 1723.9 um2 against 17287 and 1782.4 um2. Run: flow bench, 912 s on four cores (layout).
+- **The trimmed loop gain ran high on the measured ss_hot table.** Symptom: with the parameter files measured
+  on the six-bit DAC, the logic bench's loop_gain_trimmed check failed at ss_hot ratio 12 (band 6, code 11,
+  x1.65 of the loop's nominal gain against its x1.6 tolerance); the cold starts read x0.89 to x1.42 at tt
+  and x1.17 to x1.65 at ss_hot. Cause: the parabola through the three counts reads |Kvco| low at most lock
+  points, so the trim sets the current high, and the five-bit DAC's clamp at code 0 had hidden this at
+  ss_hot. Fix: the trim's nominal gain resets to 11.4 GHz/V, 5% under the 12 GHz/V at which the loop was
+  sized, which centres the spread. After: x0.84 to x1.32 (tt) and x1.14 to x1.54 (ss_hot), every case
+  passing. Run: signoff sim signoff/isslo.toml logic (model, tt and ss_hot tables).
