@@ -15,7 +15,7 @@ Blocks and benches: vco (vco), divider (divider), pump and bias (pump), pfd (pfd
 
 ## Figures
 
-Of the 48 points, 37 are met. Missed: pump_compliance at ss_hot cscale=0.8 rscale=0.8, pump_compliance_crossing at ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665, pfd_slope at ss_hot cscale=0.8 rscale=0.8, pfd_slope_crossing at ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665. Not measured, because the run failed: pump_compliance at ss_hot temp=-40.0, pump_compliance_crossing at ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665, pump_compliance at ff_cold cscale=1.2 rscale=1.2, pfd_overlap at ss_hot temp=-40.0, pfd_overlap_crossing at ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665, pfd_slope at ss_hot temp=-40.0, pfd_slope_crossing at ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665.
+Of the 48 points, 44 are met. Missed: pump_compliance at ss_hot cscale=0.8 rscale=0.8, pump_compliance_crossing at ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665, pfd_slope at ss_hot cscale=0.8 rscale=0.8, pfd_slope_crossing at ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665.
 
 | Block | Crossing | Row | Corner and conditions | Value | Limit | Margin | Run |
 |---|---|---|---|---|---|---|---|
@@ -27,41 +27,41 @@ Of the 48 points, 37 are met. Missed: pump_compliance at ss_hot cscale=0.8 rscal
 | divider | ff devices at 125 C and 0.665 V | divider_ratios | ff_cold temp=125.0 vdd=0.665 | 0 | at most 0 | 0 | cross_divider_ff_hot_low |
 | divider | ss devices, passives at 0.8 | divider_ratios | ss_hot cscale=0.8 rscale=0.8 | 0 | at most 0 | 0 | cross_divider_ss_passives_low |
 | divider | ff devices, passives at 1.2 | divider_ratios | ff_cold cscale=1.2 rscale=1.2 | 0 | at most 0 | 0 | cross_divider_ff_passives_high |
-| pump and bias | ss devices at -40 C | pump_mismatch | ss_hot mismatch_seed=1 sigma_mv=20 temp=-40.0 | 3.7891 | at most 5 % | 1.2109 | cross_pump_ss_cold |
-| pump and bias | ss devices at -40 C | pump_mismatch_crossing | ss_hot cscale=1.2 mismatch_seed=1 rscale=1.2 sigma_mv=20 temp=-40.0 vdd=0.665 | 3.7891 | at most 5 % | 1.2109 | cross_pump_ss_cold |
-| pump and bias | ss devices at -40 C | pump_compliance | ss_hot temp=-40.0 | not measured | at least 90 % | pump bench failed: i(vm_dn) had not settled at 23 ns (1.66469e-05 then 1.67054e-05) | cross_pump_ss_cold |
-| pump and bias | ss devices at -40 C | pump_compliance_crossing | ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665 | not measured | at least 90 % | pump bench failed: i(vm_dn) had not settled at 23 ns (1.66469e-05 then 1.67054e-05) | cross_pump_ss_cold |
-| pump and bias | ff devices at 125 C and 0.665 V | pump_mismatch | ff_cold mismatch_seed=1 sigma_mv=20 temp=125.0 vdd=0.665 | 2.1043 | at most 5 % | 2.8957 | cross_pump_ff_hot_low |
-| pump and bias | ff devices at 125 C and 0.665 V | pump_compliance | ff_cold temp=125.0 vdd=0.665 | 96.644 | at least 90 % | 6.6441 | cross_pump_ff_hot_low |
-| pump and bias | ff devices at 125 C and 0.665 V | pump_mismatch_crossing | ff_cold cscale=1.2 mismatch_seed=1 rscale=1.2 sigma_mv=20 temp=125.0 vdd=0.665 | 2.3216 | at most 5 % | 2.6784 | cross_pump_ff_hot_low |
-| pump and bias | ff devices at 125 C and 0.665 V | pump_compliance_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125.0 vdd=0.665 | 98.171 | at least 90 % | 8.1713 | cross_pump_ff_hot_low |
-| pump and bias | ss devices, passives at 0.8 | pump_mismatch | ss_hot cscale=0.8 mismatch_seed=1 rscale=0.8 sigma_mv=20 | 2.6573 | at most 5 % | 2.3427 | cross_pump_ss_passives_low |
-| pump and bias | ss devices, passives at 0.8 | pump_compliance | ss_hot cscale=0.8 rscale=0.8 | 88.222 | at least 90 % | -1.778 (missed) | cross_pump_ss_passives_low |
-| pump and bias | ss devices, passives at 0.8 | pump_mismatch_crossing | ss_hot cscale=0.8 mismatch_seed=1 rscale=0.8 sigma_mv=20 temp=125 vdd=0.665 | 2.6573 | at most 5 % | 2.3427 | cross_pump_ss_passives_low |
-| pump and bias | ss devices, passives at 0.8 | pump_compliance_crossing | ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665 | 88.222 | at least 90 % | -1.778 (missed) | cross_pump_ss_passives_low |
-| pump and bias | ff devices, passives at 1.2 | pump_mismatch | ff_cold cscale=1.2 mismatch_seed=1 rscale=1.2 sigma_mv=20 | 2.9136 | at most 5 % | 2.0864 | cross_pump_ff_passives_high |
-| pump and bias | ff devices, passives at 1.2 | pump_mismatch_crossing | ff_cold cscale=1.2 mismatch_seed=1 rscale=1.2 sigma_mv=20 temp=125 vdd=0.665 | 2.3216 | at most 5 % | 2.6784 | cross_pump_ff_passives_high |
-| pump and bias | ff devices, passives at 1.2 | pump_compliance_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125 vdd=0.665 | 98.171 | at least 90 % | 8.1713 | cross_pump_ff_passives_high |
-| pump and bias | ff devices, passives at 1.2 | pump_compliance | ff_cold cscale=1.2 rscale=1.2 | not measured | at least 90 % | pump bench failed: i(vm_dn31) had not settled at 23 ns (2.13993e-05 then 2.14344e-05) | cross_pump_ff_passives_high |
-| pfd | ss devices at -40 C | pfd_overlap | ss_hot temp=-40.0 | not measured | at most 0 ps | pfd bench failed: pfd_code16_deck0.sp: Error: Transient op failed, timestep too small | cross_pfd_ss_cold |
-| pfd | ss devices at -40 C | pfd_overlap_crossing | ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665 | not measured | at most 0 ps | pfd bench failed: pfd_code16_deck0.sp: Error: Transient op failed, timestep too small | cross_pfd_ss_cold |
-| pfd | ss devices at -40 C | pfd_slope | ss_hot temp=-40.0 | not measured | at least 75, at most 100 % | pfd bench failed: pfd_code16_deck0.sp: Error: Transient op failed, timestep too small | cross_pfd_ss_cold |
-| pfd | ss devices at -40 C | pfd_slope_crossing | ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665 | not measured | at least 75, at most 100 % | pfd bench failed: pfd_code16_deck0.sp: Error: Transient op failed, timestep too small | cross_pfd_ss_cold |
+| pump and bias | ss devices at -40 C | pump_mismatch | ss_hot mismatch_seed=1 sigma_mv=20 temp=-40.0 | 2.1775 | at most 5 % | 2.8225 | cross_pump_ss_cold |
+| pump and bias | ss devices at -40 C | pump_compliance | ss_hot temp=-40.0 | 97.295 | at least 90 % | 7.2953 | cross_pump_ss_cold |
+| pump and bias | ss devices at -40 C | pump_mismatch_crossing | ss_hot cscale=1.2 mismatch_seed=1 rscale=1.2 sigma_mv=20 temp=-40.0 vdd=0.665 | 2.1775 | at most 5 % | 2.8225 | cross_pump_ss_cold |
+| pump and bias | ss devices at -40 C | pump_compliance_crossing | ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665 | 97.295 | at least 90 % | 7.2953 | cross_pump_ss_cold |
+| pump and bias | ff devices at 125 C and 0.665 V | pump_mismatch | ff_cold mismatch_seed=1 sigma_mv=20 temp=125.0 vdd=0.665 | 1.162 | at most 5 % | 3.838 | cross_pump_ff_hot_low |
+| pump and bias | ff devices at 125 C and 0.665 V | pump_compliance | ff_cold temp=125.0 vdd=0.665 | 95.456 | at least 90 % | 5.4556 | cross_pump_ff_hot_low |
+| pump and bias | ff devices at 125 C and 0.665 V | pump_mismatch_crossing | ff_cold cscale=1.2 mismatch_seed=1 rscale=1.2 sigma_mv=20 temp=125.0 vdd=0.665 | 0.80448 | at most 5 % | 4.1955 | cross_pump_ff_hot_low |
+| pump and bias | ff devices at 125 C and 0.665 V | pump_compliance_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125.0 vdd=0.665 | 97.671 | at least 90 % | 7.6708 | cross_pump_ff_hot_low |
+| pump and bias | ss devices, passives at 0.8 | pump_mismatch | ss_hot cscale=0.8 mismatch_seed=1 rscale=0.8 sigma_mv=20 | 1.0657 | at most 5 % | 3.9343 | cross_pump_ss_passives_low |
+| pump and bias | ss devices, passives at 0.8 | pump_compliance | ss_hot cscale=0.8 rscale=0.8 | 84.306 | at least 90 % | -5.6937 (missed) | cross_pump_ss_passives_low |
+| pump and bias | ss devices, passives at 0.8 | pump_mismatch_crossing | ss_hot cscale=0.8 mismatch_seed=1 rscale=0.8 sigma_mv=20 temp=125 vdd=0.665 | 1.0657 | at most 5 % | 3.9343 | cross_pump_ss_passives_low |
+| pump and bias | ss devices, passives at 0.8 | pump_compliance_crossing | ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665 | 84.306 | at least 90 % | -5.6937 (missed) | cross_pump_ss_passives_low |
+| pump and bias | ff devices, passives at 1.2 | pump_mismatch | ff_cold cscale=1.2 mismatch_seed=1 rscale=1.2 sigma_mv=20 | 3.9099 | at most 5 % | 1.0901 | cross_pump_ff_passives_high |
+| pump and bias | ff devices, passives at 1.2 | pump_compliance | ff_cold cscale=1.2 rscale=1.2 | 98.369 | at least 90 % | 8.369 | cross_pump_ff_passives_high |
+| pump and bias | ff devices, passives at 1.2 | pump_mismatch_crossing | ff_cold cscale=1.2 mismatch_seed=1 rscale=1.2 sigma_mv=20 temp=125 vdd=0.665 | 0.80448 | at most 5 % | 4.1955 | cross_pump_ff_passives_high |
+| pump and bias | ff devices, passives at 1.2 | pump_compliance_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125 vdd=0.665 | 97.671 | at least 90 % | 7.6708 | cross_pump_ff_passives_high |
+| pfd | ss devices at -40 C | pfd_overlap | ss_hot temp=-40.0 | 0 | at most 0 ps | 0 | cross_pfd_ss_cold |
+| pfd | ss devices at -40 C | pfd_slope | ss_hot temp=-40.0 | 77.697 | at least 75, at most 100 % | 2.6971 | cross_pfd_ss_cold |
+| pfd | ss devices at -40 C | pfd_overlap_crossing | ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665 | 0 | at most 0 ps | 0 | cross_pfd_ss_cold |
+| pfd | ss devices at -40 C | pfd_slope_crossing | ss_hot cscale=1.2 rscale=1.2 temp=-40.0 vdd=0.665 | 77.697 | at least 75, at most 100 % | 2.6971 | cross_pfd_ss_cold |
 | pfd | ff devices at 125 C and 0.665 V | pfd_overlap | ff_cold temp=125.0 vdd=0.665 | 0 | at most 0 ps | 0 | cross_pfd_ff_hot_low |
-| pfd | ff devices at 125 C and 0.665 V | pfd_slope | ff_cold temp=125.0 vdd=0.665 | 96.921 | at least 75, at most 100 % | 3.0791 | cross_pfd_ff_hot_low |
+| pfd | ff devices at 125 C and 0.665 V | pfd_slope | ff_cold temp=125.0 vdd=0.665 | 94.844 | at least 75, at most 100 % | 5.1561 | cross_pfd_ff_hot_low |
 | pfd | ff devices at 125 C and 0.665 V | pfd_overlap_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125.0 vdd=0.665 | 0 | at most 0 ps | 0 | cross_pfd_ff_hot_low |
-| pfd | ff devices at 125 C and 0.665 V | pfd_slope_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125.0 vdd=0.665 | 90.844 | at least 75, at most 100 % | 9.156 | cross_pfd_ff_hot_low |
+| pfd | ff devices at 125 C and 0.665 V | pfd_slope_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125.0 vdd=0.665 | 78.887 | at least 75, at most 100 % | 3.8866 | cross_pfd_ff_hot_low |
 | pfd | ss devices, passives at 0.8 | pfd_overlap | ss_hot cscale=0.8 rscale=0.8 | 0 | at most 0 ps | 0 | cross_pfd_ss_passives_low |
-| pfd | ss devices, passives at 0.8 | pfd_slope | ss_hot cscale=0.8 rscale=0.8 | 100.01 | at least 75, at most 100 % | -0.014 (missed) | cross_pfd_ss_passives_low |
+| pfd | ss devices, passives at 0.8 | pfd_slope | ss_hot cscale=0.8 rscale=0.8 | 101.94 | at least 75, at most 100 % | -1.94 (missed) | cross_pfd_ss_passives_low |
 | pfd | ss devices, passives at 0.8 | pfd_overlap_crossing | ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665 | 0 | at most 0 ps | 0 | cross_pfd_ss_passives_low |
-| pfd | ss devices, passives at 0.8 | pfd_slope_crossing | ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665 | 100.01 | at least 75, at most 100 % | -0.014 (missed) | cross_pfd_ss_passives_low |
+| pfd | ss devices, passives at 0.8 | pfd_slope_crossing | ss_hot cscale=0.8 rscale=0.8 temp=125 vdd=0.665 | 101.94 | at least 75, at most 100 % | -1.94 (missed) | cross_pfd_ss_passives_low |
 | pfd | ff devices, passives at 1.2 | pfd_overlap | ff_cold cscale=1.2 rscale=1.2 | 0 | at most 0 ps | 0 | cross_pfd_ff_passives_high |
-| pfd | ff devices, passives at 1.2 | pfd_slope | ff_cold cscale=1.2 rscale=1.2 | 95.528 | at least 75, at most 100 % | 4.4717 | cross_pfd_ff_passives_high |
+| pfd | ff devices, passives at 1.2 | pfd_slope | ff_cold cscale=1.2 rscale=1.2 | 92.814 | at least 75, at most 100 % | 7.1857 | cross_pfd_ff_passives_high |
 | pfd | ff devices, passives at 1.2 | pfd_overlap_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125 vdd=0.665 | 0 | at most 0 ps | 0 | cross_pfd_ff_passives_high |
-| pfd | ff devices, passives at 1.2 | pfd_slope_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125 vdd=0.665 | 90.844 | at least 75, at most 100 % | 9.156 | cross_pfd_ff_passives_high |
-| filter | ss devices at -40 C | filter_release | ss_hot temp=-40.0 | 0.35386 | at most 2 mV | 1.6461 | cross_filter_ss_cold |
-| filter | ff devices at 125 C and 0.665 V | filter_release | ff_cold temp=125.0 vdd=0.665 | 0.088679 | at most 2 mV | 1.9113 | cross_filter_ff_hot_low |
-| filter | ss devices, passives at 0.8 | filter_release | ss_hot cscale=0.8 rscale=0.8 | 0.38434 | at most 2 mV | 1.6157 | cross_filter_ss_passives_low |
+| pfd | ff devices, passives at 1.2 | pfd_slope_crossing | ff_cold cscale=1.2 rscale=1.2 temp=125 vdd=0.665 | 78.887 | at least 75, at most 100 % | 3.8866 | cross_pfd_ff_passives_high |
+| filter | ss devices at -40 C | filter_release | ss_hot temp=-40.0 | 0.35385 | at most 2 mV | 1.6461 | cross_filter_ss_cold |
+| filter | ff devices at 125 C and 0.665 V | filter_release | ff_cold temp=125.0 vdd=0.665 | 0.088393 | at most 2 mV | 1.9116 | cross_filter_ff_hot_low |
+| filter | ss devices, passives at 0.8 | filter_release | ss_hot cscale=0.8 rscale=0.8 | 0.38414 | at most 2 mV | 1.6159 | cross_filter_ss_passives_low |
 | filter | ff devices, passives at 1.2 | filter_release | ff_cold cscale=1.2 rscale=1.2 | 0.23104 | at most 2 mV | 1.769 | cross_filter_ff_passives_high |
 | buffer | ss devices at -40 C | period_jitter | ss_hot fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 temp=-40.0 | 1.499 | at most 8 ps | 6.501 | cross_jitter_ss_cold |
 | buffer | ff devices at 125 C and 0.665 V | period_jitter | ff_cold fout_ghz=5.0 ripple_mhz=200 ripple_mv=7 temp=125.0 vdd=0.665 | 1.491 | at most 8 ps | 6.509 | cross_jitter_ff_hot_low |
@@ -70,7 +70,7 @@ Of the 48 points, 37 are met. Missed: pump_compliance at ss_hot cscale=0.8 rscal
 
 ## Runs
 
-The runs use a copy of the work tree. build/study/cross is a copy of commit b5a730f without changes.
+The runs use a copy of the work tree. build/study/cross is a copy of commit d8dc730 without changes.
 
 | Run folder | Command |
 |---|---|
