@@ -174,8 +174,9 @@ make test     # what CI runs: the project's tests, the logic build and checks, t
 ```
 
 The project needs these tools on the PATH: ngspice with OSDI (45 or later), the ASAP7 kit under
-$PDK_ROOT, Verilator 5 with timing support, Icarus Verilog, Yosys with read_slang, python3 with venv, and
-`signoff`, the sign-off command of this machine. `signoff run` is the project's sign-off: its last line is
+$PDK_ROOT, Verilator 5 with timing support, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock
+OpenROAD-flow-scripts under $FLOW_HOME, KLayout's Python module in $PYTHON_EXE (for the layout plot), gcc,
+python3 with venv, and `signoff`, the sign-off command of this machine. `signoff run` is the project's sign-off: its last line is
 the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list. .ci/run installs the Debian packages it uses and calls `make test`.
 
@@ -195,10 +196,12 @@ The supply-ripple study, `make study`, runs the block benches and the jitter ben
 every corner on copies of the tree, the jitter bench at 3.5, 7 and 14 mV of ripple, and writes
 [doc/supply_ripple_study.md](doc/supply_ripple_study.md) with every row's figure and margin at both scales.
 `make crossings` runs each block's bench once at the crossings that the specification's ranges allow and
-writes [doc/crossings.md](doc/crossings.md). Every bench has run in both, on copies of commit b5a730f.
+writes [doc/crossings.md](doc/crossings.md). Every bench has run in the study on copies of commit b5a730f,
+and in the crossings again on a copy of commit d8dc730, after the pump's DAC went to six bits. There all 48
+points are measured and 44 are met.
 Doubling the wire loads moved the detector's slope by up to 1.3 percentage points (ss_hot) and every other
 margin by less. Period jitter stays within 8 ps at every corner up to 14 mV of ripple (4.49 ps at ss_hot),
-and at the four crossings it reads 1.62 ps at most. The crossings that break a row are listed in
+and at the four crossings it reads 1.62 ps at most (b5a730f). The crossings that break a row are listed in
 signoff/pending under corner_crossings. `make plots` draws the tuning curves and the tt lock
 transient from a sign-off run folder into doc/plots/. The committed tuning curves (doc/plots/tuning.png) and
 tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run of the results table (schematic).
@@ -211,6 +214,7 @@ tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run of the r
 | benches/ | the block benches, command benches driving short ngspice decks (vco, divider, pfd, pump, filter, jitter), the full divider deck, and the bring-up bench |
 | rdl/ | the register map and the register block's generator |
 | rtl/ | isslo_ctrl, one module a file |
+| flow/ | the stock OpenROAD flow for isslo_ctrl on asap7 (run.sh, config.mk, constraint.sdc, the per-corner report hook), its figures and the layout plot |
 | model/ | the loop script (loop.py, benches model and loop), calibration and loop analysis, the transistor loop runs and their spur, power and step figures, the model's step responses, the oscillator measurement, the measurement code, the ngspice runner, and the study and plot scripts; rnm/ holds the real-number models |
 | tb/ | the Verilator logic bench, the open-loop model checks, the Icarus reset test and the bring-up bench with its DPI link |
 | sw/ | the C driver and bring-up program ([doc/bringup.md](doc/bringup.md)) and the generated C register header |
