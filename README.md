@@ -39,35 +39,48 @@ doc/design_review.rst).
 ## Results
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
-the column says model; no block is laid out on this kit. Every figure comes from the last whole `.ci/run`
-on a clean clone (commit 129c721, SIGNOFF OPEN, 26.8 minutes, at wire_scale 2), named by bench and corner. The model figures come from the model bench, which measures the
-transistor blocks at that corner, fits the real-number models and runs the control logic on them.
+the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
+Every figure comes from the last whole `.ci/run` on a clean clone (commit 86cd958, 8 cores, at wire_scale
+2), named by bench and corner; that run ended with the phase-step agreement at ff_cold missed and not yet
+listed, which is now listed in signoff/pending. The model figures come from the model bench, which
+measures the transistor blocks at that corner, fits the real-number models and runs the control logic on
+them.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; band, code and tap from the control logic |
-| static phase error, ten settled reference cycles | 80 ps | 61.7 ps | 71.2 ps | 55.0 ps | the same settling runs, settled from cycles 111, 256 and 111 |
-| correction of the in-lock runs after ten cycles, lead less lag | negative | -69.4 ps | -66.2 ps | -69.3 ps | loop, whole transistor deck |
-| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -44.87 dBc | | loop, whole transistor deck at the lock point; -45.24 dBc from vctrl's ripple and Kvco |
-| power locked at 5.0 GHz, ring and rest | 12 mW | 3.99 mW (3.67, 0.32) | | | loop, whole transistor deck, band 7 |
-| power locked at 2.5 GHz, share of that at 5.0 GHz | 65% | 45.7% (1.82 mW) | | | loop, whole transistor deck at N = 10 |
-| model against transistors, phase step | 20% | 9.21% | 8.79% | 4.66% | loop: settling deck 60 cycles (this figure) and whole deck 10 cycles (3.95, 5.27, 1.12%) against the model |
-| model against transistors, ratio step 19 to 20 | 20% | 6.15% | 4.76% | 2.01% | loop: settling deck 60 cycles (6.15, 3.87, 2.01%) and whole deck 10 cycles (0.79, 4.76, 1.88%) against the model |
+| band, pump code and tap picked at N = 20 | | 7, 23, closing | 8, 16, fast end | 5, 38, closing | loop, the logic on the models fitted at that corner |
+| static phase error, ten settled reference cycles | 80 ps | 68.8 ps | 71.2 ps | 44.3 ps | the same settling runs, settled from cycles 107, 234 and 67 |
+| correction of the in-lock runs after ten cycles, lead less lag | negative | -73.8 ps | -77.3 ps | -76.6 ps | loop, whole transistor deck |
+| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -42.63 dBc | | loop, whole transistor deck at the lock point; -42.67 dBc from vctrl's ripple and Kvco |
+| power locked at 5.0 GHz, ring and rest | 12 mW | 4.00 mW (3.67, 0.33) | | | loop, whole transistor deck, band 7 |
+| power locked at 2.5 GHz, share of that at 5.0 GHz | 65% | 45.75% (1.83 mW) | | | loop, whole transistor deck at N = 10 |
+| model against transistors, phase step | 20% | 8.73% | 7.39% | 34.34% (missed, listed) | loop: settling deck 60 cycles (5.93, 6.29, 34.34%) and whole deck 10 cycles (8.73, 7.39, 2.36%) against the model |
+| model against transistors, ratio step 19 to 20 | 20% | 6.71% | 6.22% | 2.14% | loop: settling deck 60 cycles (6.71, 5.20, 2.14%) and whole deck 10 cycles (0.94, 6.22, 1.61%) against the model |
+| loop gain fitted to the transistor response, over the model's, phase and ratio step | | 1.164, 1.056 | 1.108, 1.120 | 0.813, 0.969 | loop, the deck farther from 1 |
 | band coverage margin | 5% | 23.25% | 16.90% | 9.90% | vco, transistors |
 | band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.44 GHz/V | 5, -10.21 GHz/V | vco, transistors |
-| ring power at 5.0 GHz | | 3.67 mW | 2.52 mW | 4.55 mW | vco, transistors |
+| tuner current from vctrl on a running ring, as lock-point shift at code 0 | 5 ps budget | 0.05 nA, 0.03 ps | 0.03 nA, 0.02 ps | 0.22 nA, 0.13 ps | vco, transistors at a 0.5 ps step |
 | pump mismatch, seed 1 | 5% | 2.79% | 1.16% | 3.28% | pump, transistors, code 32 |
 | pump current over the window, least of codes 0, 32 and 63 | 90% | 96.9% | 93.6% | 97.7% | pump, transistors; code 63 is the least at every corner |
-| UP and DN overlap | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
+| UP and DN overlap, worst of codes 0, 32 and 63 | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
 | lock point (reference lagging) at codes 0, 32, 63 | | -83.5, -61.3, -54.8 ps | -84.5, -63.5, -56.7 ps | -70.3, -56.3, -51.2 ps | pfd, transistors |
 | detector slope at the lock point, share of Icp at codes 0, 32, 63 | 75 to 100% | 82.3, 87.9, 93.5% | 78.1, 81.2, 88.8% | 88.7, 94.5, 98.3% | pfd, transistors |
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | filter, transistors |
-| divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.04 GHz) |
+| divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.03 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | jitter, transistors with the filter on vdd_osc; supply sensitivity 0.29, -0.44, 0.45 (ring alone 2.25, 2.21, 1.88) |
-| closed-loop bandwidth over every ratio | 6 to 15 MHz | 7.05 to 9.95 MHz | 7.85 to 12.22 MHz | 7.35 to 9.54 MHz | model |
-| least phase margin | 50 deg | 61.3 deg | 59.6 deg | 56.4 deg | model |
-| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.66, 0.86 us | 0.90, 0.97 us | 0.66, 0.82 us | model (search 0.25 to 0.49 us of it) |
-| logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt |
+| closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz | 6.50 to 10.65 MHz | 6.14 to 11.53 MHz | 6.40 to 10.02 MHz | model, over 63, 78 and 54 states (cold starts and steps in band) |
+| least phase margin over the same states | 50 deg | 60.6 deg | 60.2 deg | 53.8 deg | model |
+| pump codes picked, codes to the nearer end of the DAC | 2 | 11 to 27, 11 | 5 to 16, 5 | 22 to 47, 16 | model, no clamped pick |
+| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.85 us | 0.97, 0.89 us | 0.72, 0.95 us | model (search 0.38 to 0.62 us of it) |
+| logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt and ss_hot |
+| ratios locked by the C bring-up code, recovery after reference loss | 11, 1 | 11, 1 | | | bringup, C driver through Verilator DPI on the RTL and the tt models |
+| route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.287 ns, 0.027 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,535 cells, 1725 um2 |
+
+The parabola through the three counts still reads |Kvco| 29% under to 19% over the fitted table at the
+lock point (tt), 36% under to 21% over (ss_hot) and 17% under to 42% over (ff_cold), against the 10% of
+the gain-fit budget; the bandwidth and margin rows hold over every state, and the estimate is listed in
+signoff/pending as trim_gain_estimate.
 
 At ff_cold the band that the logic keeps at N = 10 is not the one with the most margin in the
 coverage analysis of the same table (model bench, ff_cold); the loop still meets every model row there.
@@ -142,27 +155,33 @@ signoff/pending, which CI prints.
 `signoff run` starts every bench at every corner at once (`-j 24` on 8 cores), because it reaches the
 loop bench late in the limits file. Every bench simulates all that it prints in its own folder: the model
 and loop benches each run their own block calibration, detector decks included, and every bench but the
-loop bench runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
-four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md); this
-cut the loop, model and pfd benches at tt from 117 to 48 CPU minutes. The last whole `.ci/run` on a clean
-clone (commit 129c721, at wire_scale 2) took 26.8 minutes and 191 CPU minutes (spec rows 24.6 minutes,
-faults 1.0), against 60 minutes aimed at and a 120-minute limit. The clean-clone run before it, at commit 7a11231,
-took 51.9 minutes and 370 CPU minutes for decks of the same length, so the machine's speed differed by
-about a factor of 2 between the two runs.
+loop and flow benches runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
+four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md).
+
+The clean-clone `.ci/run` at commit 86cd958 spent 42.1 minutes on the rows. It was stopped 54 minutes in,
+during the layout fault's rerun of the flow, so its total and its fault results are not known; the run of
+the next commit (6d25373, the pending list and these notes only) is the one whose verdict counts, and it
+shared the cores with the end of the first for its first six minutes. The 60-minute aim is not held: with
+the pfd bench at three codes, the loop bench's own calibration and the flow, 24 jobs loaded the 8 cores
+up to 63, the niced jobs (model, jitter, vco, divider) stretched to 36 to 42 minutes of wall time, and the
+faults (the model bench at three corners and a whole flow) come after the rows. The clean-clone run
+before these changes (commit 129c721) took 26.8 minutes.
 
 Wall minutes of each job in that run, start to end, with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 18.8 | 18.7 | 20.6 | calibration shared with model; settling 5.5, 11.7, 9.7 (at 5 ps) |
-| model | 3.2 | 3.5 | 5.6 | measured the blocks for both benches |
-| vco | 21.9 | 23.3 | 22.2 | under nice |
-| jitter | 24.3 | 24.5 | 24.3 | under nice |
-| divider | 21.9 | 21.8 | 22.0 | under nice |
-| pump | 9.9 | 9.4 | 9.8 | under nice; seed 1 2.2, 2.0, 2.0; crossing 9.9 and seed 1 there 2.1 |
-| pfd | 1.0 | 1.1 | 1.0 | decks shared with the calibration; crossing 1.0 |
-| filter | 8.6 | 9.0 | 9.4 | under nice |
-| logic | 1.2 | | | no corner |
+| loop | 27.0 | 30.2 | 32.2 | its own calibration; settling 6.2, 14.0, 8.2 (at 5 ps) |
+| model | 39.0 | 39.1 | 40.5 | under nice; its own calibration and the logic's sweep over every state |
+| vco | 39.2 | 41.1 | 39.4 | under nice; tuner current included |
+| jitter | 41.7 | 42.1 | 41.4 | under nice |
+| divider | 36.7 | 36.4 | 37.2 | under nice |
+| pump | 33.0 | 32.9 | 33.3 | under nice; seed 1 5.2, 5.1, 5.3; crossing 8.9 and seed 1 there 4.3 |
+| pfd | 35.0 | 35.8 | 35.4 | under nice; three codes; crossing 17.3 |
+| filter | 11.6 | 12.6 | 11.4 | under nice |
+| logic | 4.1 | | | no corner; cases on the tt and ss_hot tables |
+| bringup | 2.5 | | | no corner |
+| flow | 27.8 | | | no corner; six threads |
 
 ## Set-up
 
@@ -241,6 +260,10 @@ tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run of the r
 | jitter, every corner | filter capacitors on vdd_osc instead of ground, ring unchanged | 1.88, 2.70 and 2.17 ps at tt, ss_hot and ff_cold; supply sensitivity with the filter 0.29, -0.44 and 0.45, ring alone 2.25 at tt |
 | loop, tt | the same, with vdd_osc at vdd from the start of the whole deck | locked at 61.7 ps, correction -69.4 ps, power 3.99 mW and 45.7%, step agreement 9.21 and 6.15%, as before the change |
 | `signoff run` on a clean clone (.ci/run), commit 129c721 | every block as transistors at wire_scale 2, filter on vdd_osc | SIGNOFF OPEN in 26.8 minutes; every built row met, period jitter 1.88, 2.70 and 2.17 ps; spur -44.87 dBc, power 3.99 mW and 45.7%, step agreement within 9.3% |
+| model, every corner | six-bit pump DAC, detector at codes 0, 32 and 63, a third count, every state judged | bandwidth, margin, relock and trim headroom met at every corner (6.14 to 11.53 MHz, at least 53.8 deg, 5 codes of headroom at ss_hot) |
+| crossings, all benches | six-bit DAC, pfd decks from a seeded operating point | all 48 points measured, 44 met; the pump's window and the detector's slope at code 63 miss at ss with passives at 0.8 |
+| flow | isslo_ctrl through the stock OpenROAD flow on asap7 | -0.856 ns of setup slack on the closing-tap estimate; met at 0.285 ns once the estimate left the band search's path |
+| `signoff run` on a clean clone (.ci/run), commit 86cd958 | the above, with the flow, the C bring-up and five faults | 33 of 35 spec items passed; the phase-step agreement at ff_cold missed (34.34%, a settling run judged settled 10 ps short of its lock point), now listed |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).
