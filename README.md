@@ -223,7 +223,10 @@ margin by less. Period jitter stays within 8 ps at every corner up to 14 mV of r
 and at the four crossings it reads 1.62 ps at most (b5a730f). The crossings that break a row are listed in
 signoff/pending under corner_crossings. `make plots` draws the tuning curves and the tt lock
 transient from a sign-off run folder into doc/plots/. The committed tuning curves (doc/plots/tuning.png) and
-tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run of the results table (schematic).
+tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run at commit 129c721 (schematic); the
+loop's tt figures moved little since (static phase error 61.7 to 68.8 ps), and they were not redrawn. The
+control logic's routed layout (doc/plots/ctrl_layout.png, `make flow-plot`) comes from the flow bench of
+the clean-clone run at commit 86cd958 (layout).
 
 ## Layout
 
