@@ -160,8 +160,10 @@ four nets into one device of multiplicity m, which the kit's model scales exactl
 
 The clean-clone `.ci/run` at commit 86cd958 spent 42.1 minutes on the rows. It was stopped 54 minutes in,
 during the layout fault's rerun of the flow, so its total and its fault results are not known; the run of
-the next commit (6d25373, the pending list and these notes only) is the one whose verdict counts, and it
-shared the cores with the end of the first for its first six minutes. The 60-minute aim is not held: with
+the next commit (6d25373, the pending list and these notes only) shared the cores with the end of the
+first for its first six minutes, read every figure of the results table again unchanged, and reported
+its rows OPEN after 48.2 minutes (33 of 35 items, both misses listed); its faults were still running when
+these notes were written. The 60-minute aim is not held: with
 the pfd bench at three codes, the loop bench's own calibration and the flow, 24 jobs loaded the 8 cores
 up to 63, the niced jobs (model, jitter, vco, divider) stretched to 36 to 42 minutes of wall time, and the
 faults (the model bench at three corners and a whole flow) come after the rows. The clean-clone run
