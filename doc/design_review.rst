@@ -137,12 +137,12 @@ stands in signoff/pending.
      - The logic picks the tap nearest its estimate of the lock point. The settling run starts from the
        band, icp_code and tap that the RTL picks on the model fitted at that corner, and runs until ten
        consecutive reference cycles are settled, with a cap of 350 cycles: within 10 ps, within 2.5 ps of
-       the ten cycles before, no more than 5 ps of straight-line trend across them, and vctrl still to
-       within the change that would move the phase 10 ps over ten more cycles. The spread alone had read
-       the loop at a turning point (tt) and on the R C1 tail (ss_hot), and the mean alone at a turning
-       point (ff_cold).
+       each of the two tens of cycles before, no more than 5 ps of straight-line trend across them, and
+       vctrl still to within the change that would move the phase 10 ps over ten more cycles. The spread
+       alone had read the loop at a turning point (tt) and on the R C1 tail (ss_hot), the mean against one
+       ten alone at a turning point (ff_cold, twice).
      - lock_corners and static_phase_error at tt, ss_hot and ff_cold; tests replay the tt and ff_cold
-       turns and the fitted ss_hot tail. At ss_hot the logic picks the fast-end tap, 61 mV from band 8's lock point,
+       turns, the fitted ss_hot tail and the second ff_cold turn. At ss_hot the logic picks the fast-end tap, 61 mV from band 8's lock point,
        because the square law through the end counts puts the lock point at about 15% of the span where
        it lies at 29%, so the settling run slips cycles first and takes about 270 cycles (doc/failures.md,
        listed as tap_choice_ss_hot).

@@ -24,9 +24,14 @@ CAP_CYCLES = 350                # 1.4 us; ss_hot settled at cycle 280 in the las
 LOCK_CYCLES = 10
 LOCK_TOLERANCE = 10e-12         # spread of the phase error over LOCK_CYCLES
 # The mean phase error of the settled window may differ from that of the LOCK_CYCLES before it by this
-# much. On the R C1 tail of about 30 cycles at ss_hot it leaves under 9 ps to go; the spread alone
-# admitted a window still 31 ps from the end of that tail.
+# much. Against one window before, on the R C1 tail of about 30 cycles at ss_hot, it left under 9 ps to
+# go; the spread alone admitted a window still 31 ps from the end of that tail.
 DRIFT_TOLERANCE = 2.5e-12
+# The settled window's mean must lie within the drift of each of this many windows of LOCK_CYCLES before
+# it. With one, a window on a shallow turning point passed: at ff_cold on the six-bit pump the window from
+# cycle 67 began where the error turned and read -44.3 ps against a -55.3 ps lock point
+# (doc/failures.md). With two, an exponential tail of 30 cycles leaves under 3 ps to go.
+HELD_WINDOWS = 2
 # The straight line through the window's phase errors may move by this much across it. It rejects a window
 # on a turning point, whose mean the two sides of the turn hold near that of the window before, as at
 # ff_cold with the level-corrected pump (doc/failures.md). It is twice the drift, because a cycle-to-cycle
@@ -299,26 +304,29 @@ def vctrl_tolerance(kvco, frequency, cycles=LOCK_CYCLES, tolerance=LOCK_TOLERANC
 
 
 def first_settled(errors, counts, vctrl, vctrl_spread, cycles=LOCK_CYCLES, tolerance=LOCK_TOLERANCE,
-                  drift=DRIFT_TOLERANCE, trend_limit=TREND_TOLERANCE):
+                  drift=DRIFT_TOLERANCE, trend_limit=TREND_TOLERANCE, held=HELD_WINDOWS):
     """Index of the first of `cycles` consecutive reference cycles that each hold one divider edge, whose
-    phase errors span at most the tolerance, whose mean lies within drift of the mean of the `cycles`
-    cycles before them, whose least-squares line moves by at most trend_limit across them, and whose
-    per-cycle mean vctrl spans at most vctrl_spread, or None. The errors need not lie near zero."""
+    phase errors span at most the tolerance, whose mean lies within drift of the mean of each of the
+    `held` runs of `cycles` cycles before them, whose least-squares line moves by at most trend_limit across
+    them, and whose per-cycle mean vctrl spans at most vctrl_spread, or None. The errors need not lie near
+    zero."""
     errors = measure.series(errors, "phase errors")
     counts = measure.series(counts, "divider edge counts")
     vctrl = measure.series(vctrl, "per-cycle vctrl")
     if not len(errors) == len(counts) == len(vctrl):
         raise measure.MeasureError(f"{len(errors)} phase errors, {len(counts)} edge counts and {len(vctrl)} "
                                    f"vctrl means")
-    if cycles < 1:
-        raise measure.MeasureError(f"cycles must be at least 1, not {cycles}")
+    if cycles < 1 or held < 1:
+        raise measure.MeasureError(f"cycles and held windows must be at least 1, not {cycles} and {held}")
     if not tolerance >= 0 or not vctrl_spread >= 0 or not drift >= 0 or not trend_limit >= 0:
         raise measure.MeasureError(f"tolerances must be zero or more, not {tolerance}, {drift}, {trend_limit} "
                                    f"and {vctrl_spread}")
-    for start in range(cycles, len(errors) - cycles + 1):
-        window, before = slice(start, start + cycles), slice(start - cycles, start)
-        if (np.all(counts[before.start:window.stop] == 1) and measure.peak_to_peak(errors[window]) <= tolerance
-                and abs(np.mean(errors[window]) - np.mean(errors[before])) <= drift
+    for start in range(held * cycles, len(errors) - cycles + 1):
+        window = slice(start, start + cycles)
+        means = [np.mean(errors[start - k * cycles:start - (k - 1) * cycles]) for k in range(1, held + 1)]
+        if (np.all(counts[start - held * cycles:window.stop] == 1)
+                and measure.peak_to_peak(errors[window]) <= tolerance
+                and max(abs(np.mean(errors[window]) - mean) for mean in means) <= drift
                 and abs(trend(errors[window])) * cycles <= trend_limit
                 and measure.peak_to_peak(vctrl[window]) <= vctrl_spread):
             return start

@@ -133,11 +133,14 @@ def decaying(offset=40e-12, start=400e-12, cycles=60, constant=6.0):
 
 
 def expected_start(errors, spread=10e-12, drift=2.5e-12, trend=5e-12):
-    """The first window by the rule written out: spread, mean against the ten cycles before, and trend."""
-    for start in range(10, len(errors) - 9):
-        window, before = errors[start:start + 10], errors[start - 10:start]
+    """The first window by the rule written out: spread, mean against each of the two tens of cycles before,
+    and trend."""
+    for start in range(20, len(errors) - 9):
+        window = errors[start:start + 10]
+        first, second = errors[start - 20:start - 10], errors[start - 10:start]
         slope = np.polyfit(np.arange(10), window, 1)[0]
-        if np.ptp(window) <= spread and abs(window.mean() - before.mean()) <= drift and abs(10 * slope) <= trend:
+        if (np.ptp(window) <= spread and abs(window.mean() - first.mean()) <= drift
+                and abs(window.mean() - second.mean()) <= drift and abs(10 * slope) <= trend):
             return start
     return None
 
@@ -157,44 +160,52 @@ def test_a_slow_tail_settles_by_its_drift_not_by_its_spread():
     start = settled(errors, counts)
     assert start == expected_start(errors)
     assert start > by_spread + 20
-    assert abs(np.mean(errors[start:start + 10]) + 66.4e-12) < 9e-12
+    assert abs(np.mean(errors[start:start + 10]) + 66.4e-12) < 3e-12
     assert abs(np.mean(errors[by_spread:by_spread + 10]) + 66.4e-12) > 25e-12
 
 
 def test_settling_is_judged_by_spread_not_by_nearness_to_zero():
-    errors = np.full(22, 70e-12) + np.array([-4e-12, 4e-12] * 11)
-    assert settled(errors, np.ones(22, int)) == 10
+    errors = np.full(32, 70e-12) + np.array([-4e-12, 4e-12] * 16)
+    assert settled(errors, np.ones(32, int)) == 20
 
 
-def test_the_first_window_needs_ten_cycles_before_it():
-    errors = np.concatenate(([300e-12], np.full(19, 40e-12)))
-    assert settled(errors, np.ones(20, int)) is None
-    assert settled(np.append(errors, 40e-12), np.ones(21, int)) == 11
+def test_the_first_window_needs_twenty_cycles_before_it():
+    errors = np.concatenate(([300e-12], np.full(29, 40e-12)))
+    assert settled(errors, np.ones(30, int)) is None
+    assert settled(np.append(errors, 40e-12), np.ones(31, int)) == 21
 
 
 def test_one_outlier_breaks_the_window_first_or_last():
-    quiet = np.full(20, 40e-12)
-    for index in (10, 19):
+    quiet = np.full(30, 40e-12)
+    for index in (20, 29):
         errors = quiet.copy()
         errors[index] = 55e-12
-        assert settled(errors, np.ones(20, int)) is None
-    assert settled(np.full(20, 40e-12) + np.array([0, 10e-12] * 10), np.ones(20, int)) == 10
+        assert settled(errors, np.ones(30, int)) is None
+    assert settled(np.full(30, 40e-12) + np.array([0, 10e-12] * 15), np.ones(30, int)) == 20
 
 
 def test_drift_at_the_bound_in_both_orders():
     for sign in (1, -1):
-        for step, expected in ((2.4e-12, 10), (2.6e-12, None)):
-            errors = np.concatenate((np.full(10, 50e-12), np.full(10, 50e-12 + sign * step)))
-            assert settled(errors, np.ones(20, int)) == expected
+        for step, expected in ((2.4e-12, 20), (2.6e-12, None)):
+            errors = np.concatenate((np.full(20, 50e-12), np.full(10, 50e-12 + sign * step)))
+            assert settled(errors, np.ones(30, int)) == expected
+
+
+def test_drift_against_the_earlier_ten_at_the_bound_in_both_orders():
+    # The ten next before the window match it; the ten before those differ by the step.
+    for sign in (1, -1):
+        for step, expected in ((2.4e-12, 20), (2.6e-12, None)):
+            errors = np.concatenate((np.full(10, 50e-12 + sign * step), np.full(20, 50e-12)))
+            assert settled(errors, np.ones(30, int)) == expected
 
 
 def test_a_cycle_without_one_divider_edge_breaks_both_windows():
-    errors, counts = np.full(40, 40e-12), np.ones(40, int)
+    errors, counts = np.full(50, 40e-12), np.ones(50, int)
     counts[12] = 2
-    assert settled(errors, counts) == 23
+    assert settled(errors, counts) == 33
     counts[12] = 0
-    assert settled(errors, counts) == 23
-    counts[30] = 0
+    assert settled(errors, counts) == 33
+    counts[40] = 0
     assert settled(errors, counts) is None
 
 
@@ -211,13 +222,14 @@ def test_vctrl_bound_refuses_no_gain():
 
 
 def test_phase_at_its_turning_point_with_vctrl_moving_is_not_settled():
-    # The tt run of the landing CI: the phase error turned near +14 ps while vctrl still fell about
-    # 0.3 mV over ten cycles on its way to the lock point.
-    errors = 14e-12 + 0.02e-12 * (np.arange(30) - 20) ** 2
-    falling = 0.3805 - 30e-6 * np.arange(30)
-    assert np.ptp(errors[15:25]) <= 10e-12
-    assert settled(errors, np.ones(30, int), falling) is None
-    assert settled(errors, np.ones(30, int), np.full(30, 0.3805)) is not None
+    # Shaped on the tt run of a landing CI, where the phase error turned near +14 ps while vctrl still fell
+    # about 0.3 mV over ten cycles on its way to the lock point. The turn here is a quarter as sharp, so that
+    # the phase tests alone pass and vctrl's span is what refuses the window.
+    errors = 14e-12 + 0.005e-12 * (np.arange(40) - 25) ** 2
+    falling = 0.3805 - 30e-6 * np.arange(40)
+    assert np.ptp(errors[20:30]) <= 10e-12
+    assert settled(errors, np.ones(40, int), falling) is None
+    assert settled(errors, np.ones(40, int), np.full(40, 0.3805)) is not None
 
 
 def test_phase_at_its_turning_point_is_not_settled_by_its_mean():
@@ -236,12 +248,32 @@ def test_phase_at_its_turning_point_is_not_settled_by_its_mean():
     assert expected_start(errors) is None
 
 
+def test_a_shallow_turning_point_is_not_settled_against_one_ten_alone():
+    # The ff_cold run of a clean-clone CI on the six-bit pump, cycles 47 to 79: the phase error turned near
+    # -42.8 ps on its way to a lock point near -55 ps. Against the ten cycles before it alone, the window
+    # from cycle 67 (here 20) passed every test and read -44.3 ps.
+    errors = 1e-12 * np.array([
+        -102.14, -94.13, -86.81, -80.54, -74.52, -69.38, -65.00, -61.28, -57.64, -54.41,
+        -51.78, -49.84, -47.83, -46.60, -45.59, -44.49, -43.74, -43.25, -42.96, -42.82,
+        -42.81, -42.91, -43.11, -43.42, -43.82, -44.31, -44.92, -45.51, -46.01, -46.46,
+        -46.87, -47.31, -47.81])
+    counts = np.ones(len(errors), int)
+    assert settled(errors, counts, held=1) == 20
+    assert settled(errors, counts) is None
+    assert expected_start(errors) is None
+
+
+def test_held_windows_must_be_at_least_one():
+    with pytest.raises(MeasureError):
+        settled(np.full(30, 40e-12), np.ones(30, int), held=0)
+
+
 def test_trend_at_the_bound_in_both_orders():
     for sign in (1, -1):
-        for slope, expected in ((0.49e-12, 10), (0.51e-12, None)):
+        for slope, expected in ((0.49e-12, 20), (0.51e-12, None)):
             window = 50e-12 + sign * slope * (np.arange(10) - 4.5)
-            errors = np.concatenate((np.full(10, 50e-12), window))
-            assert settled(errors, np.ones(20, int)) == expected
+            errors = np.concatenate((np.full(20, 50e-12), window))
+            assert settled(errors, np.ones(30, int)) == expected
 
 
 def test_trend_known_answers():
@@ -253,11 +285,11 @@ def test_trend_known_answers():
 
 
 def test_vctrl_span_at_the_bound_in_both_orders():
-    errors = np.full(20, 56e-12)
+    errors = np.full(30, 56e-12)
     for ramp in (np.linspace(0, 1, 10), np.linspace(1, 0, 10)):
-        for scale, expected in ((1.0, 10), (1.1, None)):
-            vctrl = np.concatenate((np.full(10, 0.38), 0.38 + scale * STEADY * ramp))
-            assert settled(errors, np.ones(20, int), vctrl) == expected
+        for scale, expected in ((1.0, 20), (1.1, None)):
+            vctrl = np.concatenate((np.full(20, 0.38), 0.38 + scale * STEADY * ramp))
+            assert settled(errors, np.ones(30, int), vctrl) == expected
 
 
 def test_cycle_means_of_a_known_wave():

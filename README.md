@@ -95,8 +95,8 @@ two runs, as the specification allows. The settling run keeps the detector, pump
 transistors around an oscillator and divider fitted to the transistor oscillator at the same corner, and
 starts from the band, code and tap that the control logic picks on the models fitted at that corner, with
 vctrl and C1 preset to that tap. It is settled at the first ten consecutive reference cycles that each
-hold one divider edge, whose phase errors lie within 10 ps, whose mean lies within 2.5 ps of the ten
-cycles before them, whose straight-line trend moves by at most 5 ps across them, and over which the
+hold one divider edge, whose phase errors lie within 10 ps, whose mean lies within 2.5 ps of each of the two
+tens of cycles before them, whose straight-line trend moves by at most 5 ps across them, and over which the
 per-cycle mean of vctrl moves no more than would shift the phase by 10 ps over ten more cycles (84 uV at
 tt); the run stops there or at 350 cycles. The second pair of runs
 starts the whole transistor deck at the lock point, once with the reference leading by 40 ps and once

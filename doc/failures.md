@@ -108,6 +108,17 @@ decks outside the project, kept only as these notes.
   raised from 250 to 300 cycles. In the clean-clone run ss_hot settled when read at cycle 280, at
   -67.8 ps, so the cap is now 350.
   Run: loop at ss_hot, `signoff sim` with a 500-cycle cap, and the fit.
+- **Settled on a shallow turn at ff_cold.** Symptom: in the clean-clone run at 86cd958 the ff_cold settling
+  run (band 5, code 38) was judged settled from cycle 67 of 80 and read 44.3 ps of static phase error,
+  about 10 ps short of the -55.3 ps lock point that the whole deck finds; its phase step then read 34.34%
+  against 20%, with a fitted loop gain 0.813 of the model's, while the whole deck read 2.36%. Cause: the
+  window began where the phase error turned shallowly near -43 ps, so its mean lay within 2.5 ps of the ten
+  cycles before it and its trend stayed under 5 ps, while the R C1 tail still had about 10 ps to go. Fix:
+  the window's mean must lie within 2.5 ps of each of the two tens of cycles before it; a test replays the
+  ff_cold cycles 47 to 79, which one ten passes and two tens do not. After: ff_cold settled from cycle 107
+  at 56.7 ps (phase step 5.3%, gain ratio 1.011 on the settling deck), ss_hot from cycle 248 at 69.8 ps
+  (7.39%), tt from cycle 119 at 67.8 ps (6.74%). Run: loop at ff_cold, ss_hot and tt, `signoff sim` on
+  the working tree after commit 91f878d.
 - **The settling run stalls at ff_cold at a 10 ps step.** Symptom: "timestep too small" on the reference
   driver's inner node 2 to 4 ns into the run, also with 50 ps or 10 ps source edges, a smooth source, a
   1 fF load on that node, gear integration, lvt drivers or one driver. Cause: not isolated; it follows the

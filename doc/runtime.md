@@ -68,7 +68,8 @@ job started at once, the settling runs shared the cores with the rest, at 40, 24
 | ss_hot | 280 | 67.8 ps | 48.9 min | 61.7 min |
 | ff_cold | 120, at 5 ps | 56.0 ps | 37.8 min | 58.7 min |
 
-The settled rule now asks for the window's mean to lie within 2.5 ps of the ten cycles before it and for
+The settled rule asks for the window's mean to lie within 2.5 ps of the ten cycles before it (now of each
+of the two tens before it) and for
 vctrl to be still (README), so the runs are longer than the ten-cycle spread alone allowed: ss_hot runs
 280 cycles (the cap was 300 in that run and is now 350), because the fast-end tap that the logic picks there lies 61 mV from the lock
 point and the R C1 tail takes about 30 cycles to fall by e.
