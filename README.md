@@ -40,9 +40,9 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit 86cd958, 8 cores, at wire_scale
-2), named by bench and corner; that run ended with the phase-step agreement at ff_cold missed and not yet
-listed, which is now listed in signoff/pending. The model figures come from the model bench, which
+Every figure comes from the last whole `.ci/run` on a clean clone (commit 2390ee9, 8 cores, at wire_scale
+2), named by bench and corner. That run ended SIGNOFF OPEN with every built row met and random jitter,
+whose bench is not built yet, on the pending list. The model figures come from the model bench, which
 measures the transistor blocks at that corner, fits the real-number models and runs the control logic on
 them.
 
@@ -50,14 +50,14 @@ them.
 |---|---|---|---|---|---|
 | locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; band, code and tap from the control logic |
 | band, pump code and tap picked at N = 20 | | 7, 23, closing | 8, 16, fast end | 5, 38, closing | loop, the logic on the models fitted at that corner |
-| static phase error, ten settled reference cycles | 80 ps | 68.8 ps | 71.2 ps | 44.3 ps | the same settling runs, settled from cycles 107, 234 and 67 |
+| static phase error, ten settled reference cycles | 80 ps | 67.8 ps | 69.8 ps | 56.7 ps | the same settling runs, settled from cycles 119, 248 and 107 |
 | correction of the in-lock runs after ten cycles, lead less lag | negative | -73.8 ps | -77.3 ps | -76.6 ps | loop, whole transistor deck |
 | reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -42.63 dBc | | loop, whole transistor deck at the lock point; -42.67 dBc from vctrl's ripple and Kvco |
 | power locked at 5.0 GHz, ring and rest | 12 mW | 4.00 mW (3.67, 0.33) | | | loop, whole transistor deck, band 7 |
 | power locked at 2.5 GHz, share of that at 5.0 GHz | 65% | 45.75% (1.83 mW) | | | loop, whole transistor deck at N = 10 |
-| model against transistors, phase step | 20% | 8.73% | 7.39% | 34.34% (missed, listed) | loop: settling deck 60 cycles (5.93, 6.29, 34.34%) and whole deck 10 cycles (8.73, 7.39, 2.36%) against the model |
+| model against transistors, phase step | 20% | 8.73% | 7.39% | 5.30% | loop: settling deck 60 cycles (6.74, 3.81, 5.30%) and whole deck 10 cycles (8.73, 7.39, 2.36%) against the model |
 | model against transistors, ratio step 19 to 20 | 20% | 6.71% | 6.22% | 2.14% | loop: settling deck 60 cycles (6.71, 5.20, 2.14%) and whole deck 10 cycles (0.94, 6.22, 1.61%) against the model |
-| loop gain fitted to the transistor response, over the model's, phase and ratio step | | 1.164, 1.056 | 1.108, 1.120 | 0.813, 0.969 | loop, the deck farther from 1 |
+| loop gain fitted to the transistor response, over the model's, phase and ratio step | | 1.164, 1.056 | 1.108, 1.120 | 1.033, 0.969 | loop, the deck farther from 1 |
 | band coverage margin | 5% | 23.25% | 16.90% | 9.90% | vco, transistors |
 | band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.44 GHz/V | 5, -10.21 GHz/V | vco, transistors |
 | tuner current from vctrl on a running ring, as lock-point shift at code 0 | 5 ps budget | 0.05 nA, 0.03 ps | 0.03 nA, 0.02 ps | 0.22 nA, 0.13 ps | vco, transistors at a 0.5 ps step |
@@ -158,32 +158,26 @@ and loop benches each run their own block calibration, detector decks included, 
 loop and flow benches runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
 four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 86cd958 spent 42.1 minutes on the rows. It was stopped 54 minutes in,
-during the layout fault's rerun of the flow, so its total and its fault results are not known; the run of
-the next commit (6d25373, the pending list and these notes only) shared the cores with the end of the
-first for its first six minutes, read every figure of the results table again unchanged, and reported
-its rows OPEN after 48.2 minutes (33 of 35 items, both misses listed); its faults were still running when
-these notes were written. The 60-minute aim is not held: with
-the pfd bench at three codes, the loop bench's own calibration and the flow, 24 jobs loaded the 8 cores
-up to 63, the niced jobs (model, jitter, vco, divider) stretched to 36 to 42 minutes of wall time, and the
-faults (the model bench at three corners and a whole flow) come after the rows. The clean-clone run
-before these changes (commit 129c721) took 26.8 minutes.
+The clean-clone `.ci/run` at commit 2390ee9 took 52.0 minutes on 8 cores with an empty HOME: 37.2 minutes
+on the rows, 13.1 minutes on the five faults (the model bench at three corners and a whole flow among
+them), and the rest on the packages, the tests and the logic build. The longest jobs are the niced ones
+(jitter, model, vco), which stretch to 35 to 37 minutes of wall time while 24 jobs share the 8 cores.
 
-Wall minutes of each job in that run, start to end, with every job sharing the 8 cores:
+Wall minutes of each job in that run, from its first file to its last, with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 27.0 | 30.2 | 32.2 | its own calibration; settling 6.2, 14.0, 8.2 (at 5 ps) |
-| model | 39.0 | 39.1 | 40.5 | under nice; its own calibration and the logic's sweep over every state |
-| vco | 39.2 | 41.1 | 39.4 | under nice; tuner current included |
-| jitter | 41.7 | 42.1 | 41.4 | under nice |
-| divider | 36.7 | 36.4 | 37.2 | under nice |
-| pump | 33.0 | 32.9 | 33.3 | under nice; seed 1 5.2, 5.1, 5.3; crossing 8.9 and seed 1 there 4.3 |
-| pfd | 35.0 | 35.8 | 35.4 | under nice; three codes; crossing 17.3 |
-| filter | 11.6 | 12.6 | 11.4 | under nice |
-| logic | 4.1 | | | no corner; cases on the tt and ss_hot tables |
-| bringup | 2.5 | | | no corner |
-| flow | 27.8 | | | no corner; six threads |
+| loop | 25.9 | 26.8 | 30.0 | its own calibration; settling 6.1, 13.9, 12.3 (at 5 ps) |
+| model | 34.6 | 34.9 | 36.3 | under nice; its own calibration and the logic's sweep over every state |
+| vco | 34.8 | 36.4 | 35.2 | under nice; tuner current included |
+| jitter | 37.0 | 37.2 | 36.9 | under nice |
+| divider | 33.0 | 32.7 | 33.3 | under nice |
+| pump | 30.5 | 30.4 | 30.5 | under nice; seed 1 4.7, 4.7, 4.8; crossing 8.1 and seed 1 there 3.7 |
+| pfd | 32.2 | 32.4 | 32.1 | under nice; three codes; crossing 14.9 |
+| filter | 10.6 | 11.5 | 9.9 | under nice; started 7 to 18 minutes in, once a job slot was free |
+| logic | 3.7 | | | no corner; cases on the tt and ss_hot tables |
+| bringup | 2.2 | | | no corner |
+| flow | 26.2 | | | no corner; six threads |
 
 ## Set-up
 
@@ -269,6 +263,8 @@ the clean-clone run at commit 86cd958 (layout).
 | crossings, all benches | six-bit DAC, pfd decks from a seeded operating point | all 48 points measured, 44 met; the pump's window and the detector's slope at code 63 miss at ss with passives at 0.8 |
 | flow | isslo_ctrl through the stock OpenROAD flow on asap7 | -0.856 ns of setup slack on the closing-tap estimate; met at 0.285 ns once the estimate left the band search's path |
 | `signoff run` on a clean clone (.ci/run), commit 86cd958 | the above, with the flow, the C bring-up and five faults | 33 of 35 spec items passed; the phase-step agreement at ff_cold missed (34.34%, a settling run judged settled 10 ps short of its lock point), now listed |
+| loop, every corner | a settled window held against each of the two tens of cycles before it | ff_cold settled from cycle 107 at 56.7 ps, phase step 5.30%; tt and ss_hot settled later (119, 248) with their rows met |
+| `signoff run` on a clean clone (.ci/run), commit 2390ee9 | the above | SIGNOFF OPEN in 52.0 minutes; 34 of 35 spec items passed, random jitter not built; five faults caught |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).
