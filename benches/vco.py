@@ -12,6 +12,7 @@ WINDOW_POINTS = 9
 ONSET_POINTS = [0.0, 0.05, 0.10, 0.15, 0.20]   # band 8 below the window, tuner off at 0 V
 ONSET_DROP = 0.02                              # the tuner has set in once band 8 runs 2% below its 0 V speed
 LOW_HZ, HIGH_HZ = 2.5e9, 5.0e9
+POWER_HZ = 4.0e9               # held by three bands or more at every corner
 
 # A coarser step reads the tuners' displacement current (about 2 mA peak to peak) as nA of false mean.
 LEAK_STEP = 0.5e-12
@@ -138,6 +139,41 @@ def tuner_leakage(points):
     return leakage_figures(currents)
 
 
+# POWER AGAINST SLICES AND FREQUENCY
+# Each exponent is the least-squares slope of log power against log slices (bands at POWER_HZ) or against log
+# frequency (one band over its window). Power proportional to the slice count gives 1 and 0.
+
+def power_at(rows, band, frequency):
+    """Ring power (W) of one band at a frequency inside its measured range, linear between points."""
+    points = sorted((row["frequency"], row["power"]) for row in rows if row["band"] == band)
+    frequencies, powers = (np.array(column) for column in zip(*points)) if points else ([], [])
+    if len(points) < 2 or not frequencies[0] <= frequency <= frequencies[-1]:
+        raise oscillator.OscillatorError(f"band {band} does not hold {frequency / 1e9:.3f} GHz")
+    if not np.all(np.isfinite(powers)) or np.any(powers <= 0):
+        raise oscillator.OscillatorError(f"band {band} has a power that is not a positive number")
+    return float(np.interp(frequency, frequencies, powers))
+
+
+def power_figures(rows, frequency=POWER_HZ):
+    """Power of every band of three points or more that holds the frequency, the slice exponent across them
+    and each one's frequency exponent over its own points."""
+    held = {}
+    for band in BANDS:
+        frequencies = [row["frequency"] for row in rows if row["band"] == band]
+        if len(frequencies) >= 3 and min(frequencies) <= frequency <= max(frequencies):
+            held[band] = power_at(rows, band, frequency)
+    if len(held) < 2:
+        raise oscillator.OscillatorError(f"{len(held)} bands hold {frequency / 1e9:.3f} GHz, at least 2 are needed")
+    bands = sorted(held)
+    slice_exponent = np.polyfit(np.log(bands), np.log([held[band] for band in bands]), 1)[0]
+    frequency_exponents = {}
+    for band in bands:
+        points = [(row["frequency"], row["power"]) for row in rows if row["band"] == band]
+        frequencies, powers = zip(*points)
+        frequency_exponents[band] = np.polyfit(np.log(frequencies), np.log(powers), 1)[0]
+    return held, float(slice_exponent), frequency_exponents
+
+
 def cpu_minutes():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
@@ -247,6 +283,12 @@ def main(full=False):
     voltages, _ = oscillator.band_curve(inside, band_5g)
     powers = [row["power"] for row in sorted(inside, key=lambda row: row["vctrl"]) if row["band"] == band_5g]
     print(f"power_5g_mw = {1e3 * np.interp(vctrl_5g, voltages, powers):.3f}")
+    held, slice_exponent, frequency_exponents = power_figures(inside)
+    tag = f"{POWER_HZ / 1e9:g}g".replace(".", "p")
+    for band, power in held.items():
+        print(f"power_{tag}_band{band}_mw = {1e3 * power:.3f}")
+        print(f"power_frequency_exponent_band{band} = {frequency_exponents[band]:.3f}")
+    print(f"power_slice_exponent_{tag} = {slice_exponent:.3f}")
 
     # LEAKAGE
     band_2g5, _ = oscillator.best_band(ranges, LOW_HZ)

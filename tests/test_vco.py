@@ -125,3 +125,58 @@ def test_leakage_deck_meters_vctrl_at_the_fine_step():
     needed = bench.LEAK_SETTLE_CYCLES + 2 * bench.LEAK_CYCLES + 1
     assert float(tran[2]) >= needed / FREQUENCY
     assert "wrdata leak_5g.txt v(tap) i(vmeter)" in text
+
+
+# POWER AGAINST SLICES AND FREQUENCY
+
+def tuning_rows(power):
+    """Bands 3 to 8 falling from 1.1 GHz a slice to 0.55 GHz a slice over nine points, power from power(band, Hz)."""
+    rows = []
+    for band in range(3, 9):
+        for fraction in np.linspace(1.0, 0.5, 9):
+            frequency = 1.1e9 * band * fraction
+            rows.append({"band": band, "vctrl": 0.25 + 0.5 * (1 - fraction), "frequency": frequency,
+                         "power": power(band, frequency)})
+    return rows
+
+
+def test_power_follows_slices_alone():
+    held, slice_exponent, frequency_exponents = bench.power_figures(tuning_rows(lambda band, hz: 0.2e-3 * band))
+    assert sorted(held) == [4, 5, 6, 7]
+    assert held[6] == pytest.approx(1.2e-3)
+    assert slice_exponent == pytest.approx(1.0, abs=1e-9)
+    assert all(value == pytest.approx(0.0, abs=1e-9) for value in frequency_exponents.values())
+
+
+def test_power_follows_frequency_alone():
+    held, slice_exponent, frequency_exponents = bench.power_figures(tuning_rows(lambda band, hz: 0.5e-12 * hz))
+    assert all(power == pytest.approx(2e-3) for power in held.values())
+    assert slice_exponent == pytest.approx(0.0, abs=1e-9)
+    assert all(value == pytest.approx(1.0, abs=1e-9) for value in frequency_exponents.values())
+
+
+def test_power_squared_with_slices_and_falling_with_frequency():
+    held, slice_exponent, frequency_exponents = bench.power_figures(
+        tuning_rows(lambda band, hz: 1e-4 * band ** 2 * (4e9 / hz) ** 0.5))
+    assert slice_exponent == pytest.approx(2.0, abs=0.01)
+    assert all(value == pytest.approx(-0.5, abs=1e-9) for value in frequency_exponents.values())
+
+
+def test_power_at_interpolates_between_points():
+    rows = [{"band": 5, "frequency": 3e9, "power": 1e-3}, {"band": 5, "frequency": 5e9, "power": 2e-3}]
+    assert bench.power_at(rows, 5, 4.5e9) == pytest.approx(1.75e-3)
+
+
+def test_power_fails_where_fewer_than_two_bands_hold_the_frequency():
+    rows = tuning_rows(lambda band, hz: 0.2e-3 * band)
+    with pytest.raises(bench.oscillator.OscillatorError, match="1 bands"):
+        bench.power_figures(rows, frequency=8.6e9)
+    with pytest.raises(bench.oscillator.OscillatorError):
+        bench.power_at(rows, 3, 4e9)
+
+
+def test_power_fails_on_a_garbled_power():
+    rows = tuning_rows(lambda band, hz: 0.2e-3 * band)
+    rows[40]["power"] = float("nan")
+    with pytest.raises(bench.oscillator.OscillatorError, match="not a positive number"):
+        bench.power_figures(rows)
