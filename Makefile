@@ -54,9 +54,15 @@ flow-plot:
 	$(KLAYOUT_PYTHON) flow/plot.py $(FLOW_RUN) --out doc/plots/ctrl_layout.png
 
 # MAIN JOB
+# signoff sim exits 1 on a missed row, and at one corner it reports the rows of other corners (the spur at
+# ss_hot, the crossings at ff_cold) as not measured. Its printed lines and exit code go to build/main.out, and
+# model/main_job.py prints the table of the rows that judge CORNER, failing only on a run that crashed, timed
+# out or printed nothing, or on a row of CORNER that was not measured.
 main: .venv/ready build
-	signoff sim signoff/isslo.toml $(BENCHES) --corner $(CORNER) -j 8 --out build/main
-	@cat build/main/spec/table.md
+	mkdir -p build
+	{ signoff sim signoff/isslo.toml $(BENCHES) --corner $(CORNER) -j 8 --out build/main; \
+	  echo "signoff sim exited with $$?"; } 2>&1 | tee build/main.out
+	@$(PYTHON) -m model.main_job build/main --corner $(CORNER) --benches "$(BENCHES)"
 
 # CI
 test: unit build signoff
