@@ -1,0 +1,204 @@
+# Isslo datasheet
+
+Isslo is an integer-N clock generator for a processor core on ASAP7. It multiplies a 250 MHz reference by
+N = 10 to 20, so the output runs from 2.5 to 5.0 GHz in 250 MHz steps. The oscillator is a three-stage ring
+built from eight slices that share their stage nodes, and the number of enabled slices (the band) sets the
+frequency range. Ring power follows the slice count, so the generator draws less when the core runs slower.
+
+The loop is a charge-pump loop with a passive filter whose capacitors return to the ring's rail (vdd_osc).
+The control logic (isslo_ctrl, APB registers) calibrates it after every ratio write. It searches the band
+with the divider at 8, sets the pump code from the measured tuning gain so that Icp x |Kvco| / N stays
+constant, presets vctrl and C1 to the tap nearest the lock point, and then closes the loop and reports lock.
+
+This is a pre-layout design on predictive models. No analog block is drawn, so every transistor figure
+below is from the schematic with doubled wire loads (wire_scale 2) standing in for layout. The control
+logic alone has been through place and route.
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply, vdd and vdd_osc | 0.665 | 0.7 | 0.735 | V |
+| Junction temperature | -40 | 25 | 125 | C |
+| Reference frequency | | 250 | | MHz |
+| Divide ratio N | 10 | | 20 | |
+| Output frequency | 2.5 | | 5.0 | GHz |
+| Output load, behind 20 um of M6 | | 50 | | fF |
+
+We sign off at three corners. The passives (every ideal resistor and capacitor) move by 20% with the
+transistors, and every local net carries an estimated 0.15 fF of wire, doubled by wire_scale.
+
+| Corner | Process | vdd | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 0.7 V | 25 C | 1.0 |
+| ss_hot | ss | 0.665 V | 125 C | 1.2 |
+| ff_cold | ff | 0.735 V | -40 C | 0.8 |
+
+## Pins
+
+The analog top is the subcircuit isslo in spice/isslo.sp.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | Buffer, divider, detector, pump, bias and filter switches |
+| vdd_osc | supply | Ring oscillator. The filter capacitors return to it |
+| vss | ground | |
+| ref | in | 250 MHz reference |
+| band_en0 to band_en7 | in | Slice enables, thermometer coded. Band k sets band_en0 to band_en(k-1) |
+| ratio0 to ratio4 | in | Divide ratio, 8 to 31 (8 during calibration, N in lock) |
+| icp_code0 to icp_code5 | in | Pump current code, 0 to 63 |
+| pump_en | in | Enables the charge pump |
+| preset_en | in | Connects vctrl to the selected tap and opens the zero resistor's switch |
+| preset_sel0, preset_sel1 | in | Tap for vctrl: 0 fast end, 1 slow end, 2 or 3 closing tap |
+| hold_sel0, hold_sel1 | in | Tap that C1 is charged to during preset, same coding |
+| pd | in | Power-down of the bias, which holds the pump's mirrors off, active high |
+| clk_en | in | Output enable. The buffer latches it while the ring output is low, so clk_out stops low without a runt |
+| clk_out | out | Output clock, 2.5 to 5.0 GHz |
+
+The taps lie at 0.380, 0.537 and 0.695 of vdd (fast end, closing, slow end), which is 266, 376 and 487 mV
+at tt. Note that the divider output (net div) is internal to the analog top, so the control logic's
+clk_div has no port on isslo yet.
+
+The control logic is the module isslo_ctrl. It runs on the reference clock.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk_ref | in | 1 | Reference clock, also the APB clock |
+| rst_n | in | 1 | Reset, active low. It asserts at once and releases on an edge of each clock |
+| clk_div | in | 1 | Divider output |
+| psel, penable, pwrite | in | 1 | APB4 control |
+| paddr | in | 12 | APB address |
+| pwdata | in | 32 | APB write data |
+| prdata | out | 32 | APB read data |
+| pready, pslverr | out | 1 | APB response |
+| band_en | out | 8 | To band_en0 to band_en7 |
+| ratio | out | 5 | To ratio0 to ratio4 |
+| icp_code | out | 6 | To icp_code0 to icp_code5 |
+| pump_en, preset_en, pd, clk_en | out | 1 | To the pins of the same name |
+| preset_sel, hold_sel | out | 2 | To the tap selects |
+| lock | out | 1 | Four consecutive windows counted exactly 16 divider edges |
+| fail | out | 1 | Calibration failed; the loop is left preset with the pump off and the output stopped |
+
+A lost reference restarts the sequence without resetting any flop, so band, ratio and taps hold until the
+reference returns.
+
+## Registers
+
+The register map is generated from the SystemRDL source by PeakRDL-markdown, with every field and reset
+value, in the [Isslo register map](registers.md). In summary:
+
+| Offset | Register | Use |
+|---|---|---|
+| 0x00 | ctrl | enable and ratio N. Every write starts a search or an in-band step, and clears fail |
+| 0x04 | status | lock, fail, sequencer state, band, pump code and the last count |
+| 0x08 | fail_cause | slow, zero count, lock timeout, ratio out of range |
+| 0x0C | counts | counts of the band in use at its three taps and of band 8 |
+| 0x10 | trim | nominal code, ratio and gain that the pump trim holds Icp x \|Kvco\| / N to |
+| 0x14 | taps | tap span and expected slow-end fraction, for the band prediction |
+| 0x18 | timing | settle, hold and lock timeout, in reference cycles |
+| 0x1C | pump | DAC units that stay on at code 0 |
+
+To start the generator, write ctrl with enable set and the ratio, then wait for status.lock (or fail). A
+new ratio is written to ctrl in the same way.
+
+## Specification and results
+
+Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 2390ee9
+(.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF OPEN
+with every built row met. The margin is the distance to the limit at the worst corner, in the row's unit. The
+source says what the figure is drawn from: the schematic (transistors at wire_scale 2), the model
+(real-number models fitted to the transistor blocks at that corner), the RTL, or the layout of the control
+logic.
+
+| Row | Limit | tt | ss_hot | ff_cold | Margin | Bench, source |
+|---|---|---|---|---|---|---|
+| band_coverage | >= 5% | 23.25% | 16.90% | 9.90% | 4.90 points | vco, schematic |
+| period_jitter (5.0 GHz, 7 mV at 200 MHz on vdd_osc) | <= 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | 5.30 ps | jitter, schematic |
+| pump_mismatch (20 mV sigma, seed 1) | <= 5% | 2.79% | 1.16% | 3.28% | 1.72 points | pump, schematic |
+| pump_compliance | >= 90% | 96.9% | 93.6% | 97.7% | 3.6 points | pump, schematic |
+| pfd_overlap | <= 0 ps | 0 ps | 0 ps | 0 ps | at the limit | pfd, schematic |
+| divider_ratios | <= 0 | 0 | 0 | 0 | at the limit | divider, schematic |
+| lock_typical | >= 1 | 1 | | | met | loop, schematic |
+| lock_corners | >= 1 | 1 | 1 | 1 | met | loop, schematic |
+| static_phase_error | <= 80 ps | 67.8 ps | 69.8 ps | 56.7 ps | 10.2 ps | loop, schematic |
+| ref_spur (ss_hot only) | <= -35 dBc | | -42.63 dBc | | 7.63 dB | loop, schematic |
+| ref_spur_stretch (ss_hot only) | <= -42 dBc | | -42.63 dBc | | 0.63 dB | loop, schematic |
+| power_5g (tt only) | <= 12 mW | 4.00 mW | | | 8.00 mW | loop, schematic |
+| power_ratio, 2.5 over 5.0 GHz (tt only) | <= 65% | 45.75% | | | 19.25 points | loop, schematic |
+| agree_phase_step | <= 20% | 8.73% | 7.39% | 5.30% | 11.27 points | loop, schematic against model |
+| agree_ratio_step | <= 20% | 6.71% | 6.22% | 2.14% | 13.29 points | loop, schematic against model |
+| bandwidth_min | >= 6 MHz | 6.50 MHz | 6.14 MHz | 6.40 MHz | 0.14 MHz | model |
+| bandwidth_max | <= 15 MHz | 10.65 MHz | 11.53 MHz | 10.02 MHz | 3.47 MHz | model |
+| phase_margin | >= 50 deg | 60.6 deg | 60.2 deg | 53.8 deg | 3.8 deg | model |
+| relock_up, 2.5 to 5.0 GHz | <= 2 us | 0.72 us | 0.97 us | 0.72 us | 1.03 us | model with the control logic |
+| relock_down, 5.0 to 2.5 GHz | <= 2 us | 0.85 us | 0.89 us | 0.95 us | 1.05 us | model with the control logic |
+| random_jitter (tt only) | <= 5 ps | not yet estimated | | | | noise, estimate (bench not built) |
+| logic_bench | <= 0 | 0 | | | at the limit | logic, RTL on the tt and ss_hot models |
+| logic_low_supply | >= 1 | 1 | | | met | logic, RTL on the models |
+| logic_reset | <= 0 | 0 | | | at the limit | logic, RTL (Icarus reset test) |
+| bringup_ratios | >= 11 | 11 | | | at the limit | bringup, C driver on the RTL and tt models |
+| bringup_ref_loss | >= 1 | 1 | | | met | bringup, C driver on the RTL and tt models |
+| flow_violations | <= 0 | 0 | | | at the limit | flow, layout of the control logic |
+| flow_setup_slack | >= 0 ns | 0.287 ns | | | 0.287 ns | flow, layout, worse of the flow's slow and fast corners |
+| flow_hold_slack | >= 0 ns | 0.027 ns | | | 0.027 ns | flow, layout, worse of the flow's slow and fast corners |
+
+For the counts and flags (overlap, ratio errors, lock, logic and bring-up rows) the limit is the only
+passing value, so "at the limit" and "met" mean the row holds. The logic, bring-up and flow rows run once,
+on no simulator corner, and are listed under tt.
+
+The project adds rows of its own in the same run:
+
+| Row | Limit | tt | ss_hot | ff_cold | Margin | Bench, source |
+|---|---|---|---|---|---|---|
+| filter_release | <= 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | 1.86 mV | filter, schematic |
+| pfd_slope, codes 0, 32, 63 | 75 to 100% | 82.3 to 93.5% | 78.1 to 88.8% | 88.7 to 98.3% | 1.7 points | pfd, schematic |
+| trim_headroom | >= 2 codes | 11 | 5 | 16 | 3 codes | model with the control logic |
+| crossing rows (ff, 125 C, 0.665 V, passives 1.2) | as their rows | | | 0 ps overlap, slope 78.9%, window 97.7%, mismatch 0.80% | overlap at the limit, slope 3.9 points | pfd and pump, schematic |
+
+## Power
+
+The whole generator draws 4.00 mW locked at 5.0 GHz at tt (3.67 mW ring, 0.33 mW the rest) and 1.83 mW
+locked at 2.5 GHz (loop bench, whole transistor deck, run at 2390ee9).
+
+Ring power for each slice count comes from the vco bench at tt alone (`signoff sim signoff/isslo.toml vco
+--corner tt`) at commit 492f592, schematic. The power is that of vdd_osc on a free-running ring. The mean
+is over the control window (0.25 to 0.5 V); bands 1 and 2 never reach 2.5 GHz, so they are measured at the
+two ends of the window only. The power at 4.0 GHz is interpolated along each band's measured curve.
+
+| Band (slices) | Range over the window | Mean ring power | Ring power at 4.0 GHz | Power against frequency, exponent |
+|---|---|---|---|---|
+| 1 | 0.48 to 1.07 GHz | 0.533 mW | | |
+| 2 | 0.99 to 2.25 GHz | 1.059 mW | | |
+| 3 | 1.53 to 3.35 GHz | 1.595 mW | | |
+| 4 | 2.08 to 4.37 GHz | 2.122 mW | 2.165 mW | 0.065 |
+| 5 | 2.64 to 5.33 GHz | 2.643 mW | 2.676 mW | 0.061 |
+| 6 | 3.21 to 6.23 GHz | 3.158 mW | 3.147 mW | 0.056 |
+| 7 | 3.76 to 7.08 GHz | 3.663 mW | 3.606 mW | 0.049 |
+| 8 | 4.32 to 7.89 GHz | 4.160 mW | | |
+
+We test the claim that ring power follows the slice count rather than the frequency by comparing two
+exponents, each the least-squares slope on log scales:
+
+- Against frequency at a fixed slice count, over each band's whole tuning range (about 2:1 in frequency),
+  the exponent is 0.049 to 0.065 for the four bands that hold 4.0 GHz. Power moves by at most 6.2% over any
+  band's window (power_spread_pct).
+- Against slice count at a fixed 4.0 GHz, across bands 4 to 7, the exponent is 0.911, about 0.48 mW a
+  slice.
+
+The slice exponent is 14 times the largest frequency exponent, so at tt the ring's power is set by the
+slice count, nearly in proportion, and hardly by where the band is tuned. A lower frequency saves power
+only when it lets the logic pick a band with fewer slices. This was measured at tt only. A flat power
+within a band is what we expect of the tuners, because a larger vctrl lets each tuning capacitor follow its
+node over more of the swing, so the charge drawn per cycle rises as the ring slows.
+
+## Plots
+
+| Plot | Run, source |
+|---|---|
+| ![Tuning curves](plots/tuning.png) | Tuning curves of every band at tt, ss_hot and ff_cold, vco bench of the clean-clone run at 129c721, schematic |
+| ![Lock transient](plots/lock_tt.png) | Lock transient at tt, loop bench of the clean-clone run at 129c721, schematic |
+| ![Control logic layout](plots/ctrl_layout.png) | Routed control logic, flow bench of the clean-clone run at 86cd958, layout |
+| Phase noise by source (plots/phase_noise.png) | Not yet drawn |
+
+The tuning curves and lock transient were not redrawn after 129c721, so they may differ slightly from the
+figures of the 2390ee9 run above.
