@@ -1,6 +1,6 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
-BENCHES := vco divider pump pfd filter jitter logic bringup flow model loop
+BENCHES := vco divider pump pfd filter jitter logic bringup flow model loop noise
 
 .PHONY: all main test unit build logic bringup rtl rtl-check reset signoff seeds sweeps vco-full divider-full params clean \
 	study study-doc crossings crossings-doc plots tuning-plot lock-plot flow flow-plot

@@ -140,6 +140,26 @@ def lock_plot(folder, corner, out, run=None):
     save(figure, out)
 
 
+# PHASE NOISE
+
+def phase_noise(freqs, sources, out, title):
+    """L(f) of each source at the output and of their sum, in dBc/Hz."""
+    freqs = np.asarray(freqs, float)
+    figure = Figure(figsize=(6.4, 4.2))
+    axes = figure.add_subplot()
+    for name, psd in sources.items():
+        axes.semilogx(freqs, 10 * np.log10(np.asarray(psd) / 2), label=name)
+    axes.semilogx(freqs, 10 * np.log10(sum(np.asarray(psd) for psd in sources.values()) / 2), "k", lw=2,
+                  label="total")
+    axes.axvspan(100e3, 125e6, color="0.9", zorder=0)
+    axes.set_xlabel("offset from 5.0 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out)
+
+
 def save(figure, out):
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)

@@ -40,6 +40,7 @@ WHITE_FREQUENCY = 1e8
 
 OFFSETS = (1e6, 10e6)
 JOBS = 2
+SUPPLIES = ("vosc", "vdd", "vdiv")  # ring, buffer and drivers, divider
 
 
 class NoiseError(ValueError):
@@ -220,7 +221,7 @@ def kick_source(node, times, charge):
 
 def transient_deck(band, vctrl, period, cycles, node, times, charge, wave_file):
     step = period / STEPS_PER_CYCLE
-    saved = " ".join(f"v({name})" for name in NODES + TUNING_NODES)
+    saved = " ".join([f"v({name})" for name in NODES + TUNING_NODES] + [f"i({name})" for name in SUPPLIES])
     return "\n".join([
         f".param vctrl={vctrl:.5f}",
         ring(band),
@@ -287,6 +288,21 @@ def run_transients(folder, band, vctrl, period, jobs):
         return dict(pool.map(one, jobs))
 
 
+def supply_power(wave, rises, vdd):
+    """Mean power from the ring's, the buffer's and the divider's supplies over whole periods between the first
+    and last of rises. A source's current is positive into its plus node, so the power drawn is -V I."""
+    time = measure.column(wave, "time")
+    if len(rises) < 2:
+        raise NoiseError("fewer than two rising edges to average the supply current over")
+    total = 0.0
+    for name in SUPPLIES:
+        current = measure.column(wave, f"i({name})")
+        total += -vdd * measure.net_charge(time, current, rises[0], rises[-1]) / (rises[-1] - rises[0])
+    if not total > 0:
+        raise NoiseError(f"the ring run draws {total:g} W")
+    return float(total)
+
+
 def snapshot_voltages(wave, rises, count):
     """Stage and tuning node voltages at count phases spread evenly over the last whole period."""
     begin, end = rises[-2], rises[-1]
@@ -319,6 +335,7 @@ def ring_phase_noise(band, vctrl, frequency_hz, folder):
     measured = 1 / float(np.mean(np.diff(rises)))
     if abs(measured - frequency_hz) / frequency_hz > 0.01:
         raise NoiseError(f"the ring runs at {measured / 1e9:.4f} GHz, not {frequency_hz / 1e9:.4f} GHz")
+    power = supply_power(reference, rises[-2 - KICK_SPACING * 2:], vdd)
     kick_phases = phases(np.array(times) + KICK_WIDTH / 2, rises)
     settle = READ_CYCLES * period
     reference_edges = crossings(reference, READ_NODE, vdd)
@@ -379,6 +396,7 @@ def ring_phase_noise(band, vctrl, frequency_hz, folder):
         "kicks_by_node": {node: KICKS for node in NODES},
         "charge": CHARGE,
         "snapshots": SNAPSHOTS,
+        "power_w": power,
         "cpu_minutes": (cpu_seconds() - started) / 60,
     }
     for offset in OFFSETS:

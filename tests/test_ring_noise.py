@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import ring_noise
+from model import measure, ring_noise
 from model.ring_noise import NoiseError
 
 FREQS = np.logspace(4, 9, 26)
@@ -170,3 +170,16 @@ def test_kick_source_carries_the_charge():
     assert line.startswith("Ikick 0 n2 pwl(")
     values = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
     assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(2 * 1.5e-15, rel=1e-6)
+
+
+def test_supply_power_of_known_currents_and_its_sign():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = {"time": time, "i(vosc)": np.full(1001, -3e-3), "i(vdd)": np.full(1001, -0.5e-3),
+            "i(vdiv)": np.full(1001, -0.25e-3)}
+    assert ring_noise.supply_power(wave, [0.2e-9, 0.4e-9, 0.8e-9], 0.7) == pytest.approx(0.7 * 3.75e-3, rel=1e-9)
+    wave["i(vosc)"] = -wave["i(vosc)"]
+    with pytest.raises(ring_noise.NoiseError):
+        ring_noise.supply_power(wave, [0.2e-9, 0.8e-9], 0.7)
+    del wave["i(vdiv)"]
+    with pytest.raises(measure.MeasureError):
+        ring_noise.supply_power(wave, [0.2e-9, 0.8e-9], 0.7)

@@ -1,0 +1,231 @@
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from benches import jitter as jitter_bench
+from benches import pfd as pfd_bench
+from model import analysis, calibration, measure, noise, plots, ring_noise, spice
+
+RATIO = 20
+OUTPUT_HZ = RATIO * analysis.REFERENCE_HZ
+PERIOD = 1 / analysis.REFERENCE_HZ
+FREQS = np.logspace(5, 9.5, 46)  # 10 points a decade, past the band so the white floor of each source shows
+WHITE_HZ = 1e9                   # above every flicker corner of the pump and filter, below their poles
+PULSE_CYCLES = 4                 # reference cycles at the lock point to read the UP and DN widths
+CODE_BITS = 6
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+def show(name, value, note=""):
+    print(f"{name} = {value:.4g}" + (f"  # {note}" if note else ""), flush=True)
+
+
+# PULSE WIDTHS AT THE LOCK POINT
+
+def pulse_widths(time_s, up, dn, vdd, cycles):
+    """Mean widths of UP and DN above half the supply over the last `cycles` whole pulses of each. A signal that
+    stays low throughout has width 0; at least one of the two must pulse in every one of those cycles."""
+    widths = []
+    for name, wave in (("UP", up), ("DN", dn)):
+        found = measure.pulse_widths(time_s, wave, vdd / 2)
+        if len(found) == 0 and np.max(wave) < vdd / 2:
+            widths.append(0.0)
+        elif len(found) < cycles:
+            raise measure.MeasureError(f"{name} pulsed {len(found)} times, fewer than {cycles}")
+        else:
+            widths.append(float(np.mean(found[-cycles:])))
+    if max(widths) == 0:
+        raise measure.MeasureError("neither UP nor DN pulsed")
+    return tuple(widths)
+
+
+def lock_pulses(folder, code, lock_phase, vdd):
+    """UP and DN widths of the detector and pump at the lock point and the picked code, from the pfd bench's
+    deck with the pump's output held at half the supply."""
+    decks = [[lock_phase] * (PULSE_CYCLES + 1)]
+    (_, columns), = pfd_bench.run_decks(folder, code, decks)
+    return pulse_widths(columns["time"], columns["v(up)"], columns["v(dn)"], vdd, PULSE_CYCLES)
+
+
+# PUMP AND BIAS
+
+DEVICE = re.compile(r"^([NR]\w*)\s", re.IGNORECASE)
+
+
+def device_names(netlist, subckt, instance):
+    """ngspice's noise vector names of the transistors and resistors of one subcircuit instance."""
+    match = re.search(rf"^\.subckt {subckt} .*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise spice.SimulationError(f"no subcircuit {subckt} in the netlist")
+    names = [DEVICE.match(line) for line in match.group(0).splitlines()]
+    names = [name.group(1).lower() for name in names if name]
+    if not names:
+        raise spice.SimulationError(f"subcircuit {subckt} has no noisy device")
+    return [f"onoise_{name[0]}.{instance}.{name}" for name in names]
+
+
+def pump_deck(code, vctrl, up, dn, name, vectors):
+    """Pump and bias at one code with UP and DN held, the output held at vctrl, and the current into that hold
+    as the noise output."""
+    lines = [
+        ".options rshunt=1e12",
+        "Vsup vdd 0 {vdd} ac 1",
+        *pfd_bench.drivers(code),
+        f"Vup_in up_in 0 {'0' if up else '{vdd}'}",
+        f"Vdn_in dn_in 0 {'0' if dn else '{vdd}'}",
+        "Xup_drive 0 vdd up_in up INVx2_ASAP7_75t_R",
+        "Xdn_drive 0 vdd dn_in dn INVx2_ASAP7_75t_R",
+        f"Xbias vdd 0 pd {' '.join(f'icp_code{bit}' for bit in range(CODE_BITS))} iref bias",
+        "Xpump vdd 0 up dn iref pump_en out pump",
+        "Cw_iref iref 0 {wire_ff*wire_scale*1f}",
+        f"Vhold out 0 {vctrl:.5f}",
+        "Hsense sense 0 Vhold 1",
+        ".control",
+        f"noise v(sense) Vsup dec 10 {FREQS[0]:g} {FREQS[-1]:g} 1",
+        "setplot noise1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt onoise_spectrum {' '.join(vectors)}",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def pump_noise(folder, code, vctrl, widths):
+    """Mean current noise of the pump and bias in lock, A^2/Hz, split into the two blocks. The three states of a
+    reference cycle (both switches off with the offset current flowing, both on for the shorter pulse, one on for
+    the rest of the longer) are each run at their bias point and weighted by their share of the cycle."""
+    netlist = spice.merged_netlist().read_text()
+    pump_vectors = device_names(netlist, "pump", "xpump")
+    bias_vectors = device_names(netlist, "bias", "xbias")
+    up_width, dn_width = widths
+    both = min(up_width, dn_width) / PERIOD
+    one = abs(up_width - dn_width) / PERIOD
+    states = {"idle": ((0, 0), 1 - both - one), "both": ((1, 1), both),
+              "up" if up_width > dn_width else "dn": ((1, 0) if up_width > dn_width else (0, 1), one)}
+    states = {state: entry for state, entry in states.items() if entry[1] > 0}
+    totals = {"pump": 0.0, "bias": 0.0, "drivers": 0.0}
+    for state, ((up, dn), duty) in states.items():
+        name = f"pump_{state}"
+        spice.run(name, f"noise: pump and bias at code {code}, {state}", pump_deck(code, vctrl, up, dn, name,
+                                                                                   pump_vectors + bias_vectors),
+                  folder=folder)
+        columns = measure.read_wrdata(Path(folder) / f"{name}.txt")
+        freqs = columns["frequency"]
+        if len(freqs) != len(FREQS) or not np.allclose(freqs, FREQS, rtol=1e-6):
+            raise spice.SimulationError(f"{name}: the noise run's frequencies are not the bench's grid")
+        parts = {"pump": sum(columns[vector] ** 2 for vector in pump_vectors),
+                 "bias": sum(columns[vector] ** 2 for vector in bias_vectors)}
+        parts["drivers"] = np.clip(columns["onoise_spectrum"] ** 2 - parts["pump"] - parts["bias"], 0, None)
+        white = np.argmin(abs(FREQS - WHITE_HZ))
+        for block, psd in parts.items():
+            totals[block] = totals[block] + noise.switched_psd(psd, psd[white], duty)
+        log(f"pump {state}: duty {duty:.4f}, current noise at 1 MHz {np.sqrt(np.interp(1e6, FREQS, parts['pump'])) * 1e12:.3f} "
+            f"pA/rtHz (pump), {np.sqrt(np.interp(1e6, FREQS, parts['bias'])) * 1e12:.3f} pA/rtHz (bias)")
+    return totals
+
+
+# FILTER
+
+def filter_deck(vctrl, name):
+    """The filter released at the closing tap with vctrl set by 1 Tohm from a source at the lock voltage, and
+    its own noise at vctrl as the output."""
+    controls = {"preset_en": 0, "preset_sel0": 0, "preset_sel1": 1, "hold_sel0": 0, "hold_sel1": 1}
+    lines = [
+        "Vsup vdd 0 {vdd} ac 1",
+        "Vosc vdd_osc 0 {vdd}",
+        *jitter_bench.static_controls(controls),
+        "xfilt vdd vdd_osc 0 vctrl preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
+        "Cw_vctrl vctrl 0 {wire_ff*wire_scale*1f}",
+        "* Sets vctrl's operating point only. Its 4kT/R is 1.7e-32 A^2/Hz, which the filter's capacitors",
+        "* turn into under 1e-22 V^2/Hz at 100 kHz.",
+        f"Vset set 0 {vctrl:.5f}",
+        "Rset set vctrl 1e12",
+        ".control",
+        f"noise v(vctrl) Vsup dec 10 {FREQS[0]:g} {FREQS[-1]:g} 1",
+        "setplot noise1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt onoise_spectrum",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def filter_noise(folder, vctrl):
+    spice.run("filter", "noise: the filter's own noise at vctrl", filter_deck(vctrl, "filter"), folder=folder)
+    columns = measure.read_wrdata(Path(folder) / "filter.txt")
+    if len(columns["frequency"]) != len(FREQS):
+        raise spice.SimulationError("filter: the noise run's frequencies are not the bench's grid")
+    return columns["onoise_spectrum"] ** 2
+
+
+# MAIN
+
+def main():
+    started = time.monotonic()
+    folder = spice.work_folder()
+    vdd = spice.corner_value("vdd")
+    log(f"corner {spice.corner()}, output {OUTPUT_HZ / 1e9:.2f} GHz at ratio {RATIO}")
+
+    # LOOP AT THE PICKED CODE
+    result = calibration.calibrate(ratios=(RATIO,))
+    params, pick = result["params"], dict(result["picks"][RATIO], ratio=RATIO)
+    row = analysis.analyse_ratio(params, pick)
+    r, c1, c2 = params["filter"]
+    detector_gain = row["detector_slope"] / (2 * np.pi)
+    gain = analysis.open_loop(detector_gain, row["kvco"], RATIO, r, c1, c2)
+    loop = noise.loop_gain_at(gain, FREQS)
+    log(f"band {row['band']}, icp_code {row['icp_code']}, Icp {row['icp'] * 1e6:.2f} uA, vctrl {row['vctrl']:.4f} V, "
+        f"Kvco {row['kvco'] / 1e9:.2f} GHz/V, lock point {row['lock_phase'] * 1e12:.1f} ps, detector gain "
+        f"{detector_gain * 1e6:.3f} uA/rad from the charge slope there, bandwidth {row['bandwidth'] / 1e6:.2f} MHz")
+
+    # SOURCES
+    widths = lock_pulses(folder / "pulses", row["icp_code"], row["lock_phase"], vdd)
+    log(f"UP {widths[0] * 1e12:.1f} ps and DN {widths[1] * 1e12:.1f} ps wide at the lock point")
+    pump = pump_noise(folder, row["icp_code"], row["vctrl"], widths)
+    control = filter_noise(folder, row["vctrl"])
+    ring = ring_noise.ring_phase_noise(row["band"], row["vctrl"], OUTPUT_HZ, folder / "ring")
+    ring_phi = np.exp(np.interp(np.log(FREQS), np.log(ring["freqs"]), np.log(ring["s_phi"])))
+
+    # AT THE OUTPUT
+    sources = {
+        "ring": noise.from_oscillator(ring_phi, loop),
+        "pump": noise.from_pump(pump["pump"], loop, RATIO, detector_gain),
+        "bias": noise.from_pump(pump["bias"], loop, RATIO, detector_gain),
+        "pump drivers": noise.from_pump(pump["drivers"], loop, RATIO, detector_gain),
+        "filter": noise.from_control(control, loop, FREQS, row["kvco"]),
+    }
+    total = sum(sources.values())
+    jitter = noise.rms_jitter(FREQS, total, OUTPUT_HZ)
+    log("estimate from device noise (.noise at bias points and the ring's impulse sensitivity); ngspice has no "
+        "periodic noise analysis. The detector's and divider's edge noise is not estimated.")
+    for name, psd in sources.items():
+        share = noise.integrate(FREQS, psd) / noise.integrate(FREQS, total)
+        log(f"{name}: {noise.rms_jitter(FREQS, psd, OUTPUT_HZ) * 1e12:.3f} ps rms alone, {100 * share:.1f}% of the "
+            f"variance, L(1 MHz) {noise.single_sideband_dbc(np.interp(1e6, FREQS, psd)):.1f} dBc/Hz")
+        print(f"share_{name.replace(' ', '_')}_pct = {100 * share:.2f}", flush=True)
+    show("rj_rms_ps", jitter * 1e12, "estimate, 100 kHz to 125 MHz at 5.0 GHz, tt")
+    show("ring_free_l1m_dbc", ring["l_dbc_1mhz"], "free-running ring at 1 MHz offset, estimate")
+    show("closed_l1m_dbc", float(noise.single_sideband_dbc(np.interp(1e6, FREQS, total))), "estimate")
+    power = ring["power_w"]
+    show("power_ring_load_mw", power * 1e3, "ring, buffer and divider of the ring run")
+    show("fom_db", noise.figure_of_merit(jitter, power), "estimate, with the ring run's power")
+    plots.phase_noise(FREQS, sources, folder / "phase_noise.png",
+                      f"tt, band {row['band']}, code {row['icp_code']}, {jitter * 1e12:.2f} ps rms (estimate)")
+    log(f"{(time.monotonic() - started) / 60:.1f} minutes of wall time")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, analysis.AnalysisError, noise.NoiseError,
+            calibration.CalibrationError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)
