@@ -150,6 +150,30 @@ the factor of least squared difference over the transistor cycles.
 Rows not yet met, and every part of the specification not built yet, are listed with their reason in
 signoff/pending, which CI prints.
 
+## Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is an
+estimate from device noise and simulated sensitivities, made by the noise bench at tt. The bench runs its
+own calibration and the logic on the fitted models, which pick band 7 and pump code 23 at N = 20. Each
+source is then found as follows.
+
+- Ring. 24 kicks of 1 fC on each stage node give the impulse sensitivity. The noise currents into each
+  stage node come from .noise at 24 snapshots of the cycle, with every stage and tuning node held at its
+  voltage there. The two combine as cyclostationary noise (Hajimiri and Lee, "A general theory of phase
+  noise in electrical oscillators", IEEE JSSC 1998).
+- Pump and bias. .noise of the current into a source that holds the output at the lock voltage, in each
+  state of the cycle (idle with the offset current flowing, DN on). The states are weighted by the DN
+  width at the lock point, which a short run of the detector and pump measures.
+- Filter. .noise of its own voltage at vctrl with the pump open.
+
+The loop at the picked code shapes each source. The detector gain is the measured charge slope at the lock
+point, and the result is integrated from 100 kHz to 125 MHz at 5.0 GHz. The detector's and divider's own
+edge noise is not yet in the estimate (signoff/pending).
+
+The filter's zero resistor dominates. At 3.3 kohm its 7.4 nV/rtHz, integrated by a |Kvco| of 14.9 GHz/V
+around the loop bandwidth, gives about 1.8 ps alone. That is over its 1 ps design budget but inside the
+5 ps limit. The ring gives 0.9 ps against its 1.5 ps budget.
+
 ## Run time
 
 `signoff run` starts every bench at every corner at once (`-j 24` on 8 cores), because it reaches the
@@ -229,11 +253,11 @@ the clean-clone run at commit 86cd958 (layout).
 | Folder | Content |
 |---|---|
 | spice/ | one block a file (vco, buffer, divider, pfd, pump, bias, filter), the top isslo.sp, and common.sp with the junction rule, the control window and wire_scale |
-| benches/ | the block benches, command benches driving short ngspice decks (vco, divider, pfd, pump, filter, jitter), the full divider deck, and the bring-up bench |
+| benches/ | the block benches, command benches driving short ngspice decks (vco, divider, pfd, pump, filter, jitter, noise), the full divider deck, and the bring-up bench |
 | rdl/ | the register map and the register block's generator |
 | rtl/ | isslo_ctrl, one module a file |
 | flow/ | the stock OpenROAD flow for isslo_ctrl on asap7 (run.sh, config.mk, constraint.sdc, the per-corner report hook), its figures and the layout plot |
-| model/ | the loop script (loop.py, benches model and loop), calibration and loop analysis, the transistor loop runs and their spur, power and step figures, the model's step responses, the oscillator measurement, the measurement code, the ngspice runner, and the study and plot scripts; rnm/ holds the real-number models |
+| model/ | the loop script (loop.py, benches model and loop), calibration and loop analysis, the transistor loop runs and their spur, power and step figures, the model's step responses, the random-jitter budget and the ring's phase-noise estimate, the oscillator measurement, the measurement code, the ngspice runner, and the study and plot scripts; rnm/ holds the real-number models |
 | tb/ | the Verilator logic bench, the open-loop model checks, the Icarus reset test and the bring-up bench with its DPI link |
 | sw/ | the C driver and bring-up program ([doc/bringup.md](doc/bringup.md)) and the generated C register header |
 | signoff/ | isslo.toml, the locked isslo.limits.toml and the pending list |
