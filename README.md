@@ -40,9 +40,9 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit 2390ee9, 8 cores, at wire_scale
-2), named by bench and corner. That run ended SIGNOFF OPEN with every built row met and random jitter,
-whose bench is not built yet, on the pending list. The model figures come from the model bench, which
+Every figure comes from the last whole `.ci/run` on a clean clone (commit 0428cbd, 8 cores, at wire_scale
+2), named by bench and corner. That run ended SIGNOFF PASS with all 35 rows met. Parts that are not built
+yet and design faults still open stay listed in signoff/pending. The model figures come from the model bench, which
 measures the transistor blocks at that corner, fits the real-number models and runs the control logic on
 them.
 
@@ -69,6 +69,9 @@ them.
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.03 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | jitter, transistors with the filter on vdd_osc; supply sensitivity 0.29, -0.44, 0.45 (ring alone 2.25, 2.21, 1.88) |
+| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 2.11 ps | | | noise, estimate from device noise and the ring's impulse sensitivity; filter 77%, ring 20%, pump and bias 3% of the variance; detector and divider edges not included |
+| jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -227.6 dB | | | noise, estimate, with the 3.90 mW of the ring, buffer and divider in its ring run |
+| free-running ring at 1 MHz, locked output at 1 MHz | | -89.1, -100.7 dBc/Hz | | | noise, estimate |
 | closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz | 6.50 to 10.65 MHz | 6.14 to 11.53 MHz | 6.40 to 10.02 MHz | model, over 63, 78 and 54 states (cold starts and steps in band) |
 | least phase margin over the same states | 50 deg | 60.6 deg | 60.2 deg | 53.8 deg | model |
 | pump codes picked, codes to the nearer end of the DAC | 2 | 11 to 27, 11 | 5 to 16, 5 | 22 to 47, 16 | model, no clamped pick |
@@ -182,26 +185,27 @@ and loop benches each run their own block calibration, detector decks included, 
 loop and flow benches runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
 four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 2390ee9 took 52.0 minutes on 8 cores with an empty HOME: 37.2 minutes
-on the rows, 13.1 minutes on the five faults (the model bench at three corners and a whole flow among
+The clean-clone `.ci/run` at commit 0428cbd took 52.7 minutes on 8 cores with an empty HOME: 39.0 minutes
+on the rows, 12.3 minutes on the five faults (the model bench at three corners and a whole flow among
 them), and the rest on the packages, the tests and the logic build. The longest jobs are the niced ones
-(jitter, model, vco), which stretch to 35 to 37 minutes of wall time while 24 jobs share the 8 cores.
+(jitter, model, vco), which stretch to 37 to 39 minutes of wall time while 25 jobs share the 8 cores.
 
 Wall minutes of each job in that run, from its first file to its last, with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 25.9 | 26.8 | 30.0 | its own calibration; settling 6.1, 13.9, 12.3 (at 5 ps) |
-| model | 34.6 | 34.9 | 36.3 | under nice; its own calibration and the logic's sweep over every state |
-| vco | 34.8 | 36.4 | 35.2 | under nice; tuner current included |
-| jitter | 37.0 | 37.2 | 36.9 | under nice |
-| divider | 33.0 | 32.7 | 33.3 | under nice |
-| pump | 30.5 | 30.4 | 30.5 | under nice; seed 1 4.7, 4.7, 4.8; crossing 8.1 and seed 1 there 3.7 |
-| pfd | 32.2 | 32.4 | 32.1 | under nice; three codes; crossing 14.9 |
-| filter | 10.6 | 11.5 | 9.9 | under nice; started 7 to 18 minutes in, once a job slot was free |
-| logic | 3.7 | | | no corner; cases on the tt and ss_hot tables |
-| bringup | 2.2 | | | no corner |
-| flow | 26.2 | | | no corner; six threads |
+| loop | 27.3 | 29.6 | 31.7 | its own calibration; settling 6.9, 15.5, 13.3 (at 5 ps) |
+| model | 36.9 | 37.0 | 38.1 | under nice; its own calibration and the logic's sweep over every state |
+| vco | 37.1 | 38.4 | 37.2 | under nice; tuner current and power against slice count included |
+| jitter | 38.6 | 39.0 | 38.5 | under nice |
+| divider | 35.6 | 35.4 | 35.9 | under nice |
+| pump | 32.7 | 32.4 | 32.9 | under nice; seed 1 5.4, 5.3, 5.5; crossing 6.2 and seed 1 there 3.1 |
+| pfd | 34.9 | 35.2 | 34.9 | under nice; three codes; crossing 10.0 |
+| filter | 11.7 | 8.9 | 8.3 | under nice; started 10 to 24 minutes in, once a job slot was free |
+| noise | 18.8 | | | tt only; its own calibration; started 5 minutes in |
+| logic | 5.0 | | | no corner; cases on the tt and ss_hot tables |
+| bringup | 3.0 | | | no corner |
+| flow | 26.1 | | | no corner; six threads |
 
 ## Set-up
 
@@ -246,7 +250,8 @@ transient from a sign-off run folder into doc/plots/. The committed tuning curve
 tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run at commit 129c721 (schematic); the
 loop's tt figures moved little since (static phase error 61.7 to 68.8 ps), and they were not redrawn. The
 control logic's routed layout (doc/plots/ctrl_layout.png, `make flow-plot`) comes from the flow bench of
-the clean-clone run at commit 86cd958 (layout).
+the clean-clone run at commit 86cd958 (layout). The phase noise by source (doc/plots/phase_noise.png) is drawn
+by the noise bench itself and copied from the clean-clone run at commit 0428cbd (estimate).
 
 ## Layout
 
@@ -289,6 +294,8 @@ the clean-clone run at commit 86cd958 (layout).
 | `signoff run` on a clean clone (.ci/run), commit 86cd958 | the above, with the flow, the C bring-up and five faults | 33 of 35 spec items passed; the phase-step agreement at ff_cold missed (34.34%, a settling run judged settled 10 ps short of its lock point), now listed |
 | loop, every corner | a settled window held against each of the two tens of cycles before it | ff_cold settled from cycle 107 at 56.7 ps, phase step 5.30%; tt and ss_hot settled later (119, 248) with their rows met |
 | `signoff run` on a clean clone (.ci/run), commit 2390ee9 | the above | SIGNOFF OPEN in 52.0 minutes; 34 of 35 spec items passed, random jitter not built; five faults caught |
+| noise, tt | ring by kicks and snapshots, pump, bias and filter by .noise, shaped by the loop at code 23 | 2.11 ps rms (estimate); the filter's zero resistor gives 77% of the variance |
+| `signoff run` on a clean clone (.ci/run), commit 0428cbd | the above, with the noise bench and the main job's corner table | SIGNOFF PASS in 52.7 minutes; 35 of 35 spec items passed; five faults caught |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

@@ -103,9 +103,9 @@ new ratio is written to ctrl in the same way.
 
 ## Specification and results
 
-Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 2390ee9
-(.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF OPEN
-with every built row met. The margin is the distance to the limit at the worst corner, in the row's unit. The
+Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 0428cbd
+(.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF PASS
+with every row met. The margin is the distance to the limit at the worst corner, in the row's unit. The
 source says what the figure is drawn from: the schematic (transistors at wire_scale 2), the model
 (real-number models fitted to the transistor blocks at that corner), the RTL, or the layout of the control
 logic.
@@ -132,7 +132,7 @@ logic.
 | phase_margin | >= 50 deg | 60.6 deg | 60.2 deg | 53.8 deg | 3.8 deg | model |
 | relock_up, 2.5 to 5.0 GHz | <= 2 us | 0.72 us | 0.97 us | 0.72 us | 1.03 us | model with the control logic |
 | relock_down, 5.0 to 2.5 GHz | <= 2 us | 0.85 us | 0.89 us | 0.95 us | 1.05 us | model with the control logic |
-| random_jitter (tt only) | <= 5 ps | not yet estimated | | | | noise, estimate (bench not built) |
+| random_jitter (tt only), 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 2.11 ps | | | 2.89 ps | noise, estimate from device noise; detector and divider edges not included |
 | logic_bench | <= 0 | 0 | | | at the limit | logic, RTL on the tt and ss_hot models |
 | logic_low_supply | >= 1 | 1 | | | met | logic, RTL on the models |
 | logic_reset | <= 0 | 0 | | | at the limit | logic, RTL (Icarus reset test) |
@@ -158,10 +158,10 @@ The project adds rows of its own in the same run:
 ## Power
 
 The whole generator draws 4.00 mW locked at 5.0 GHz at tt (3.67 mW ring, 0.33 mW the rest) and 1.83 mW
-locked at 2.5 GHz (loop bench, whole transistor deck, run at 2390ee9).
+locked at 2.5 GHz (loop bench, whole transistor deck, run at 0428cbd).
 
-Ring power for each slice count comes from the vco bench at tt alone (`signoff sim signoff/isslo.toml vco
---corner tt`) at commit 492f592, schematic. The power is that of vdd_osc on a free-running ring. The mean
+Ring power for each slice count comes from the vco bench at tt in the clean-clone run at commit 0428cbd,
+schematic (the same figures as a run of that bench alone at 492f592). The power is that of vdd_osc on a free-running ring. The mean
 is over the control window (0.25 to 0.5 V); bands 1 and 2 never reach 2.5 GHz, so they are measured at the
 two ends of the window only. The power at 4.0 GHz is interpolated along each band's measured curve.
 
@@ -187,9 +187,30 @@ exponents, each the least-squares slope on log scales:
 
 The slice exponent is 14 times the largest frequency exponent, so at tt the ring's power is set by the
 slice count, nearly in proportion, and hardly by where the band is tuned. A lower frequency saves power
-only when it lets the logic pick a band with fewer slices. This was measured at tt only. A flat power
+only when it lets the logic pick a band with fewer slices. The same run gives a slice exponent at 4.0 GHz
+of 0.938 at ss_hot (bands 6 to 8, frequency exponents 0.026 to 0.038) and 0.880 at ff_cold (bands 3 to 5,
+frequency exponents 0.084 to 0.095). A flat power
 within a band is what we expect of the tuners, because a larger vctrl lets each tuning capacitor follow its
 node over more of the swing, so the charge drawn per cycle rises as the ring slows.
+
+## Random jitter
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis. The noise bench at tt takes
+the device noise from .noise at each block's bias points and the ring's impulse sensitivity from charge
+kicks. The loop at the picked code (band 7, code 23, N = 20) then shapes each source. All figures are from
+the clean-clone run at 0428cbd.
+
+| Source | RMS alone, 100 kHz to 125 MHz | Share of the variance |
+|---|---|---|
+| loop filter (zero resistor) | 1.85 ps | 77.0% |
+| ring | 0.94 ps | 20.1% |
+| pump | 0.32 ps | 2.3% |
+| bias | 0.17 ps | 0.6% |
+| total | 2.11 ps | |
+
+The detector's and divider's own edge noise is not in the estimate yet. The free-running ring reads
+-89.1 dBc/Hz at 1 MHz, and the locked output reads -100.7 dBc/Hz there. With the 3.90 mW of the ring,
+buffer and divider, the figure of merit 10 log10(sigma^2 P / 1 mW) is -227.6 dB.
 
 ## Plots
 
@@ -198,7 +219,7 @@ node over more of the swing, so the charge drawn per cycle rises as the ring slo
 | ![Tuning curves](plots/tuning.png) | Tuning curves of every band at tt, ss_hot and ff_cold, vco bench of the clean-clone run at 129c721, schematic |
 | ![Lock transient](plots/lock_tt.png) | Lock transient at tt, loop bench of the clean-clone run at 129c721, schematic |
 | ![Control logic layout](plots/ctrl_layout.png) | Routed control logic, flow bench of the clean-clone run at 86cd958, layout |
-| Phase noise by source (plots/phase_noise.png) | Not yet drawn |
+| ![Phase noise by source](plots/phase_noise.png) | Phase noise at the output by source at tt, noise bench of the clean-clone run at 0428cbd, estimate |
 
 The tuning curves and lock transient were not redrawn after 129c721, so they may differ slightly from the
-figures of the 2390ee9 run above.
+figures of the 0428cbd run above.
