@@ -7,6 +7,7 @@ import numpy as np
 
 from benches import jitter
 from model import measure, spice
+from model.noise import NoiseError
 
 NODES = ("n1", "n2", "n3")
 TUNING_NODES = ("c1", "c2", "c3")
@@ -41,10 +42,6 @@ WHITE_FREQUENCY = 1e8
 OFFSETS = (1e6, 10e6)
 JOBS = 2
 SUPPLIES = ("vosc", "vdd", "vdiv")  # ring, buffer and drivers, divider
-
-
-class NoiseError(ValueError):
-    pass
 
 
 def cpu_seconds():
