@@ -464,3 +464,19 @@ decks outside the project, kept only as these notes.
   ss_hot. Fix: the trim's nominal gain resets to 11.4 GHz/V, 5% under the 12 GHz/V at which the loop was
   sized, which centres the spread. After: x0.84 to x1.32 (tt) and x1.14 to x1.54 (ss_hot), every case
   passing. Run: signoff sim signoff/isslo.toml logic (model, tt and ss_hot tables).
+
+## Noise
+
+- **The detector's edge-noise deck has no operating point.** Symptom: to estimate the detector's edge
+  noise, a .noise deck held every node of the detector, pump and bias at its voltage from a restarted
+  transient. ngspice stopped with "Transient op failed, timestep too small" and spent 6.5 CPU minutes
+  doing so. The divider's deck, built the same way, ran and read 0.20 ps rms for its output edge at tt.
+  Cause: not isolated. The pump's and bias's mirrors, with both ends of their devices held, are the likely
+  cause. Holding the wiring inside kit cells also put about 1e-20 A^2/Hz onto a node, so that wiring is
+  left to solve. Fix: none yet. The next attempt leaves the pump and bias out of the detector's deck,
+  since up and dn are held anyway. The edge noise of the detector and divider is listed in signoff/pending.
+  Run: kick and snapshot runs at tt, experiments.
+- **An output that never pulses stopped the noise bench.** Symptom: the noise bench's first run stopped at "UP pulsed 0 times".
+  Cause: the detector has no overlap, so at the lock point only DN pulses and UP never passes half the
+  supply. Fix: a signal that stays low has width 0, and only one of the two must pulse. A test covers both
+  orders and the case where neither pulses. Run: pulse deck at tt, code 23, -64 ps.
