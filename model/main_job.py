@@ -1,9 +1,10 @@
 import argparse
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from model import study
 
 CONFIG = "signoff/isslo.toml"
 SIZES = ("area_um2", "width_um", "height_um")
@@ -43,19 +44,9 @@ class Result:
 
 # CONFIGURATION
 
-def load_toml(path):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except FileNotFoundError:
-        raise MainJobError(f"{path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise MainJobError(f"{path}: {error}") from None
-
-
 def read_config(path, root="."):
     """[[spec]] rows and [[corner]] names of the configuration, included files first, as signoff merges them."""
-    settings = load_toml(Path(root) / path)
+    settings = study.load_toml(Path(root) / path)
     includes = settings.get("include", [])
     rows, corners = [], []
     for include in [includes] if isinstance(includes, str) else includes:
@@ -192,7 +183,7 @@ def main(argv=None):
     try:
         rows, corners = read_config(args.config)
         table, verdict, problems = judge(args.folder, args.corner, args.benches.split(), rows, corners)
-    except MainJobError as error:
+    except (MainJobError, study.StudyError) as error:
         print(f"main job: {error}", file=sys.stderr)
         return 1
     text = "\n".join(table) + "\n"

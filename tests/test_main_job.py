@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from model import main_job
+from model import main_job, study
 from model.main_job import MainJobError, Row
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -127,3 +127,8 @@ def test_project_rows_and_their_corners():
     assert not by_name["ref_spur"].judges("tt") and by_name["ref_spur_stretch"].stretch
     assert not by_name["pfd_overlap_crossing"].judges("tt")
     assert by_name["power_5g"].judges("tt") and not by_name["power_5g"].judges("ff_cold")
+
+
+def test_a_missing_configuration_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="missing"):
+        main_job.read_config("none.toml", tmp_path)
