@@ -7,31 +7,32 @@ module isslo_tap_select (
   output logic [1:0] tap      // 0 fast end, 1 slow end, 2 closing
 );
 
-  // The taps at x = 0, 1/2 and 1 split x at 1/4 and 3/4, where the parabola of isslo_parabola gives
-  //   16 f(1/4) = 16 fast + 4 b + a   and   16 f(3/4) = 16 fast + 12 b + 9 a.
-  logic signed [10:0] curve;
-  logic signed [10:0] lean;
-  logic signed [15:0] fast_edge;
-  logic signed [15:0] slow_edge;
-  logic signed [15:0] level;
+  // The taps at x = 0, 1/2 and 1 split x at 1/4 and 3/4. The tuning curve is S-shaped, with its steepest part
+  // between the fast-end and closing taps, so no curve through the three counts places those points well.
+  // Instead each half is cut at a fixed share of its own fall, read off the measured curves of every band at
+  // tt and ss_hot: f(1/4) lies 13/32 of the way from the fast-end count to the closing count (0.37 to 0.56
+  // over the bands), and f(3/4) 19/32 of the way from the closing count to the slow-end count (0.58 to 0.63).
+  localparam logic [4:0] FastCut = 5'd13;
+  localparam logic [4:0] SlowCut = 5'd19;
 
-  isslo_parabola u_parabola (
-    .fast  (fast),
-    .slow  (slow),
-    .middle(middle),
-    .curve (curve),
-    .lean  (lean)
-  );
+  logic [7:0]  level;
+  logic [12:0] fast_share;
+  logic [12:0] fast_cut;
+  logic [12:0] slow_share;
+  logic [12:0] slow_cut;
 
-  assign level     = $signed({6'b000000, target, 4'd0});
-  assign fast_edge = $signed({4'b0000, fast, 4'd0}) - (16'(lean) <<< 2) + 16'(curve);
-  assign slow_edge = $signed({4'b0000, fast, 4'd0}) - 16'(lean) * 16'sd12 + 16'(curve) * 16'sd9;
+  assign level      = 8'(target);
+  assign fast_share = {fast - level, 5'd0};
+  assign fast_cut   = 13'(fast - middle) * 13'(FastCut);
+  assign slow_share = {middle - level, 5'd0};
+  assign slow_cut   = 13'(middle - slow) * 13'(SlowCut);
 
   always_comb begin
     if (fast <= slow) tap = 2'd2;
-    else if (level > fast_edge) tap = 2'd0;
-    else if (level < slow_edge) tap = 2'd1;
-    else tap = 2'd2;
+    else if (level >= fast) tap = 2'd0;
+    else if (level <= slow) tap = 2'd1;
+    else if (level >= middle) tap = fast_share < fast_cut ? 2'd0 : 2'd2;
+    else tap = slow_share > slow_cut ? 2'd1 : 2'd2;
   end
 
 endmodule

@@ -507,6 +507,25 @@ module tb_isslo;
     expect_true(check, gain > 0.67 && gain < 1.6, $sformatf("loop gain x%0.2f of nominal", gain));
   endtask
 
+  // The preset tap is judged against the lock voltage, so a tap within NearTap of the nearest one passes: the
+  // counts place the lock point to about a count, a few millivolts on the steepest curves.
+  localparam real NearTap = 0.005;
+
+  task automatic expect_nearest_tap(string check);
+    real distance[3];
+    real nearest = 1.0;
+    foreach (distance[k]) begin
+      distance[k] = vctrl - rnm_parameters::tap_voltage[k];
+      if (distance[k] < 0.0) distance[k] = -distance[k];
+      if (distance[k] < nearest) nearest = distance[k];
+    end
+    $display("  preset tap %0d at %0.1f mV from the lock point, nearest tap %0.1f mV", released_tap,
+             1.0e3 * distance[released_tap], 1.0e3 * nearest);
+    expect_true(check, distance[released_tap] <= nearest + NearTap,
+                $sformatf("tap %0d preset %0.1f mV from the lock point, %0.1f mV farther than the nearest tap",
+                          released_tap, 1.0e3 * distance[released_tap], 1.0e3 * (distance[released_tap] - nearest)));
+  endtask
+
   // CASES
   task automatic case_ratio(int value);
     cold_start();
@@ -514,6 +533,7 @@ module tb_isslo;
     expect_lock("lock", 10.0);
     expect_band_holds_target("band_holds_target");
     expect_loop_gain("loop_gain_trimmed");
+    expect_nearest_tap("nearest_tap");
     $display("  lock %0.3f us after the write, search %0.3f us", (lock_time - write_time) / Microsecond,
              (release_time - write_time) / Microsecond);
   endtask
@@ -586,6 +606,7 @@ module tb_isslo;
     expect_lock("lock", 10.0);
     expect_band_holds_target("band_holds_target");
     expect_loop_gain("loop_gain_trimmed");
+    expect_nearest_tap("nearest_tap");
     load_table(parameter_file);
   endtask
 

@@ -129,7 +129,8 @@ within it starts a search instead.</p>
 
 <p>Counts of the band in use at its three taps, in divider edges over 16 reference cycles with
 the divider at 8. One count is 125 MHz of oscillator frequency. The parabola through the
-three sets the gain and the closing tap.</p>
+three sets the gain, and the closing tap is chosen from the share of each half's fall at
+which the target lies.</p>
 
 | Bits|Identifier|Access|Reset|    Name   |
 |-----|----------|------|-----|-----------|
