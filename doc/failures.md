@@ -464,6 +464,51 @@ decks outside the project, kept only as these notes.
   ss_hot. Fix: the trim's nominal gain resets to 11.4 GHz/V, 5% under the 12 GHz/V at which the loop was
   sized, which centres the spread. After: x0.84 to x1.32 (tt) and x1.14 to x1.54 (ss_hot), every case
   passing. Run: signoff sim signoff/isslo.toml logic (model, tt and ss_hot tables).
+- **The closing tap from each half's own fall.** Symptom: at ss_hot the logic preset the fast-end tap for
+  N = 20, 59.8 mV from band 8's lock point, where the closing tap lies 43.9 mV from it (the open note on
+  the farther tap above). Cause: the tap was chosen at the parabola's values at a quarter and three
+  quarters of the span, and the curve's steep part between the fast-end and closing taps puts the
+  parabola's quarter point too far down the band. Fix: each half of the span is cut at a fixed share of
+  its own fall. The fast-end tap is kept when the target lies within 13/32 of the way from the fast-end
+  count down to the closing count, and the slow-end tap when it lies beyond 19/32 of the way from the
+  closing count down to the slow-end count. The shares come from the curves of bands 3 to 8 on the tt
+  and ss_hot tables (0.37 to 0.56 and 0.58 to 0.63), and the rule needs no product wider than 13 bits.
+  Every cold start on both tables now presets the tap nearest its lock point, and a new check of the
+  logic bench (nearest_tap, with a 5 mV allowance) fails the old logic on ss_hot_ratio_20, 15.9 mV
+  farther than the nearest tap. The relock from 10 to 20 on the ss_hot table falls from 0.968 to 0.840
+  us. The early estimate of isslo_square_tap is unchanged, so where it differs the close still waits the
+  hold time. The settling run at ss_hot was not run again. Run: logic bench, build/logic1, and the logic
+  sweep with model/states.py on both tables (model).
+- **Gain from the bracketing chord and a shape factor (trim_gain_estimate, attempt 1).** The slope at the
+  target was taken as the chord of the two counts that bracket it, 2 (upper - lower) counts per span,
+  times a factor read from a table of five values a half (in 1/64, linear between) at the target's
+  place between those counts. The factors were fitted by least squares to the curves of the tt and
+  ss_hot tables, with no square root left in the trim. The estimate read |Kvco| 21.7% under to 20.1%
+  over the table at tt and 21.0% under to 14.7% over at ss_hot, against 29.0% under to 19.0% over and
+  36.2% under to 20.8% over with the parabola. Five states at ss_hot picked code 0, so the trim's
+  headroom fell to 0 there (bandwidth 6.43 to 9.44 MHz, margin 61.7 degrees). Not kept. Run: logic sweep
+  with model/states.py on tests/cases/params_tt.txt and params_ss_hot.txt (model).
+- **The same with the nominal gain at 13.0 GHz/V (attempt 2).** Symptom: as attempt 1. Cause: an
+  estimate that no longer reads low leaves no code under the steepest lock points at ss_hot. With the
+  table's |Kvco| read exactly, the trim would need codes down to -2.3 at 11.4 GHz/V and -1.5 at 12 GHz/V
+  (10 and 6 of the 78 states under code 2), so the DAC's floor at ss_hot (6.32 uA at code 0) sits above
+  what an accurate trim needs, and the parabola's low reading has been hiding it. At 13.0 GHz/V the
+  estimate read 21.5% under to 21.3% over (tt) and 21.2% under to 15.9% over (ss_hot), with codes 10
+  to 34 and 2 to 26, bandwidth 7.23 to 10.98 MHz and 7.22 to 10.71 MHz, and margin at least 61.5 and
+  60.8 degrees. Not kept: the over-reading at tt grows from 19.0% to 21.3%, the headroom at ss_hot falls
+  from 5 codes to the row's 2, and ff_cold was not judged. Run: as attempt 1.
+- **A profile over the whole span, and blends (attempt 3).** A shape factor read along the whole span,
+  on the chord of the end counts (nine values), read 23.5% under to 24.8% over (tt) and 23.8% under to
+  12.7% over (ss_hot) at 13.0 GHz/V; three parts of attempt 1 to one of it read 21.5% under to 21.3%
+  over and 19.2% under to 13.5% over. Cause of the limit: the three counts lie at 0, 1/2 and 1 of the
+  span and cannot see the width of the slope's peak. With the tables' exact counts, before rounding to
+  whole counts, attempt 1's estimate still reads 22.8% under to 9.4% over (tt) and 17.4% under to 11.5%
+  over (ss_hot), and the parabola 25.5% under to 10.5% over and 36.1% under to 26.6% over. A count
+  is off by up to one count of 125 MHz, against 7 to 14 counts of fall in a half span, which moves a
+  half's chord by 7 to 14%. The 10% budget needs more than these three 64 ns counts (a count at a quarter of the span,
+  or longer counts), and an accurate estimate needs the DAC's floor lowered at ss_hot first. Open. Run:
+  a model in Python of the trim's integer arithmetic, run on the kept counts that the logic sweep printed
+  through a temporary line of the testbench; on attempt 1 it gave the logic's code in all 141 states.
 
 ## Noise
 
