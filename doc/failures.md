@@ -477,8 +477,12 @@ decks outside the project, kept only as these notes.
   logic bench (nearest_tap, with a 5 mV allowance) fails the old logic on ss_hot_ratio_20, 15.9 mV
   farther than the nearest tap. The relock from 10 to 20 on the ss_hot table falls from 0.968 to 0.840
   us. The early estimate of isslo_square_tap is unchanged, so where it differs the close still waits the
-  hold time. The settling run at ss_hot was not run again. Run: logic bench, build/logic1, and the logic
-  sweep with model/states.py on both tables (model).
+  hold time. In the loop bench at ss_hot the settling run now starts from the closing tap and slips only
+  in reference cycles 3 and 29, where it slipped for about 100 cycles from the fast-end tap. It settles
+  from cycle 238 of 250 at -63.4 ps (spread 0.67 ps), still moving about 0.07 ps a cycle towards the
+  detector table's -73.95 ps at code 16, so the closing tap's 43.9 mV (about 0.9 GHz on band 8) still
+  leaves a slow R C1 tail. Run: logic bench, build/logic1, the logic sweep with model/states.py on both
+  tables (model), and loop at ss_hot, build/loop_ss1 (settling run).
 - **Gain from the bracketing chord and a shape factor (trim_gain_estimate, attempt 1).** The slope at the
   target was taken as the chord of the two counts that bracket it, 2 (upper - lower) counts per span,
   times a factor read from a table of five values a half (in 1/64, linear between) at the target's
@@ -495,8 +499,12 @@ decks outside the project, kept only as these notes.
   what an accurate trim needs, and the parabola's low reading has been hiding it. At 13.0 GHz/V the
   estimate read 21.5% under to 21.3% over (tt) and 21.2% under to 15.9% over (ss_hot), with codes 10
   to 34 and 2 to 26, bandwidth 7.23 to 10.98 MHz and 7.22 to 10.71 MHz, and margin at least 61.5 and
-  60.8 degrees. Not kept: the over-reading at tt grows from 19.0% to 21.3%, the headroom at ss_hot falls
-  from 5 codes to the row's 2, and ff_cold was not judged. Run: as attempt 1.
+  60.8 degrees. On the ff_cold table that the model bench fitted, the same arithmetic on the kept counts of a
+  logic sweep (as in attempt 3) reads 16.1% under to 45.4% over, against 16.8% under to 42.0% over with
+  the parabola, with codes up to 62, one from the top of the DAC (attempt 1 there: 15.8% under to 48.1%
+  over, bandwidth down to 6.11 MHz). The factors fitted at tt and ss_hot do not hold at ff_cold. Not kept: the over-reading at tt grows from 19.0% to 21.3% and
+  at ff_cold from 42.0% to 45.4%, and the headroom falls to the row's 2 codes at ss_hot and to 1 at
+  ff_cold. Run: as attempt 1, and for ff_cold build/model_ff1 and its table (model).
 - **A profile over the whole span, and blends (attempt 3).** A shape factor read along the whole span,
   on the chord of the end counts (nine values), read 23.5% under to 24.8% over (tt) and 23.8% under to
   12.7% over (ss_hot) at 13.0 GHz/V; three parts of attempt 1 to one of it read 21.5% under to 21.3%
