@@ -6,8 +6,9 @@ module isslo_square_tap (
   output logic [1:0] tap      // 0 fast end, 1 slow end, 2 closing
 );
 
-  // With the closing-tap count slow + (fast - slow) / 4, rounded down, the parabola of isslo_tap_select
-  // gives exactly these cut points, in d = fast - slow and r = d mod 4:
+  // With the closing-tap count slow + (fast - slow) / 4, rounded down, the parabola of isslo_parabola through
+  // the three counts has exactly these values at a quarter and three quarters of the span, in d = fast - slow
+  // and r = d mod 4:
   //   16 f(1/4) = 16 fast - 7 d - 3 r   and   16 f(3/4) = 16 slow + d - 3 r.
   // Both sides are kept positive, so no signed arithmetic is needed.
   logic [7:0]  difference;
