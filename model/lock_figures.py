@@ -139,6 +139,17 @@ def paired_step_response(leading, lagging):
     return (leading - lagging) / 2
 
 
+def shared_drift(leading, lagging):
+    """Change of the two runs' mean phase error from their first cycle to their last. Equal and opposite steps
+    cancel in the mean, so what is left is the drift that both runs share."""
+    leading = measure.series(leading, "leading run's phase errors")
+    lagging = measure.series(lagging, "lagging run's phase errors")
+    if len(leading) != len(lagging) or len(leading) < 2:
+        raise measure.MeasureError(f"{len(leading)} and {len(lagging)} phase errors in the two runs")
+    shared = (leading + lagging) / 2
+    return float(shared[-1] - shared[0])
+
+
 def larger(first, second):
     """The larger of two error figures; a missing or NaN one fails."""
     values = measure.series([first, second], "error figures")

@@ -45,8 +45,14 @@ SETTLING_STEPS = (10e-12, 5e-12)
 START_CYCLES = 4                # divider cycles before the pump is enabled
 SETTLE_TIME = 10e-9             # the tuners' coupling moves vctrl when the ring starts; read no edge before
 PHASE_OFFSET = 40e-12           # the reference leads or lags the lock point by this at enable
-FREQUENCY_TOLERANCE = 2e-3      # the fine fit must put the whole deck this close to N x 250 MHz
-FIT_ITERATIONS = 3
+FREQUENCY_TOLERANCE = 5e-4      # the fine fit must put the whole deck this close to N x 250 MHz
+# The ring's frequency over the second half of run A's reading may differ from that over the first by this
+# much. With C1 and vctrl started equal, the ring's start lifts vctrl by about 13 mV at tt through the
+# tuners' gates, and the frequency still rose by 0.34% over the reading while C1 took up that charge, so
+# every locked run drifted (doc/failures.md).
+RELAX_TOLERANCE = 5e-4
+FIT_ITERATIONS = 4
+C1_OVER_C2 = 30 / 1.9           # the filter's C1 over C2
 OSC_POINTS = 9
 FIT_DEGREES = (6, 5, 4, 3)
 FILTER_NODES = ["vctrl", "xfilt.zero", "xfilt.c1top"]
@@ -613,12 +619,13 @@ def clock_load():
     return "\n".join(lines)
 
 
-def whole_deck(pick, vctrl, reference_delay, pump_enable, stop, ratio=RATIO, ratio_after=None):
-    """The top with every block as transistors, vctrl and C1 set to the lock point, the ring kicked. The
-    operating point of the whole deck does not converge, so the run starts from these values (uic) and the
-    bias settles within the first divider cycles. With ratio_after, the ratio bits change to it when the
-    pump is enabled. The drivers of the reference and controls sit on vdd_drv, so that vdd and vdd_osc
-    carry the clock generator's own current."""
+def whole_deck(pick, vctrl, reference_delay, pump_enable, stop, ratio=RATIO, ratio_after=None, kick=0.0):
+    """The top with every block as transistors, C1 and the zero node set to the lock point and vctrl `kick`
+    below it, the ring kicked. The operating point of the whole deck does not converge, so the run starts
+    from these values (uic) and the bias settles within the first divider cycles. The ring's start lifts
+    vctrl by the kick, which leaves the filter at one level. With ratio_after, the ratio bits change to it
+    when the pump is enabled. The drivers of the reference and controls sit on vdd_drv, so that vdd and
+    vdd_osc carry the clock generator's own current."""
     controls = {"pd": 0, "preset_en": 0, "clk_en": 1, **bits(pick.icp_code, CODE_BITS, "icp_code"),
                 **bits(pick.tap, 2, "preset_sel"), **bits(pick.tap, 2, "hold_sel"), **bits(ratio, 5, "ratio")}
     controls.update({f"band_en{slice_}": int(slice_ < pick.band) for slice_ in range(8)})
@@ -634,7 +641,9 @@ def whole_deck(pick, vctrl, reference_delay, pump_enable, stop, ratio=RATIO, rat
     ports = " ".join(["vdd vdd_osc 0 ref", *[f"band_en{k}" for k in range(8)], *[f"ratio{k}" for k in range(5)],
                       *[f"icp_code{k}" for k in range(CODE_BITS)],
                       "pump_en preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 pd clk_en clk_out"])
-    initial = " ".join(f"v(xtop.{node})={vctrl:.6f}" for node in FILTER_NODES)
+    levels = dict.fromkeys(FILTER_NODES, vctrl)
+    levels["vctrl"] = vctrl - kick
+    initial = " ".join(f"v(xtop.{node})={level:.6f}" for node, level in levels.items())
     return "\n".join([
         DRIVER,
         "",
@@ -656,10 +665,12 @@ def whole_deck(pick, vctrl, reference_delay, pump_enable, stop, ratio=RATIO, rat
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(ref) v(xtop.div) v(xtop.tap) v(xtop.vctrl) v(xtop.up) v(xtop.dn) v(clk_out) i(vdd) i(vosc)",
+        "save v(ref) v(xtop.div) v(xtop.tap) v(xtop.vctrl) v(xtop.xfilt.c1top) v(xtop.up) v(xtop.dn) v(clk_out) "
+        "i(vdd) i(vosc)",
         f"tran 1p {stop:.6e} 0 4p uic",
         "rusage all",
-        "wrdata whole.dat v(ref) v(xtop.div) v(xtop.tap) v(xtop.vctrl) v(clk_out) i(vdd) i(vosc)",
+        "wrdata whole.dat v(ref) v(xtop.div) v(xtop.tap) v(xtop.vctrl) v(xtop.xfilt.c1top) v(clk_out) i(vdd) "
+        "i(vosc)",
         ".endc",
     ])
 
@@ -694,10 +705,33 @@ class FreeRun:
     text: str
     name: str
     cpu: float = 0.0            # analysis time of every attempt, s
+    kick: float = 0.0           # vctrl starts this far below C1, V
 
 
-def lock_in_whole_deck(pick, rows, target, vdd, ratio=RATIO, voltage=None, name="whole_free"):
-    """Run A: the whole deck with the pump off, to put the ring on N x 250 MHz by a fine fit in place."""
+def relaxation(edges):
+    """Frequency over the second half of an edge train less that over the first, as a share of the whole
+    train's: how far the ring still moves while it is read."""
+    edges = measure.edge_list(edges, "ring edges")
+    if len(edges) < 5:
+        raise measure.MeasureError(f"{len(edges)} ring edges are too few for a trend")
+    middle = len(edges) // 2
+    return (measure.mean_frequency(edges[middle:]) - measure.mean_frequency(edges[:middle + 1])) \
+        / measure.mean_frequency(edges)
+
+
+def start_kick(voltage, kick, vctrl_end, c1_end):
+    """The step that the ring's start gives vctrl, from a run that started C1 at voltage and vctrl at voltage
+    less kick: the charge that C2 and C1 hold at the end above their start, over C2. Sharing through R moves
+    no charge, so the end need not be settled."""
+    values = measure.series([voltage, kick, vctrl_end, c1_end], "filter levels")
+    voltage, kick, vctrl_end, c1_end = values
+    return float(kick + (vctrl_end - voltage) + C1_OVER_C2 * (c1_end - voltage))
+
+
+def lock_in_whole_deck(pick, rows, target, vdd, ratio=RATIO, voltage=None, name="whole_free", kick=0.0):
+    """Run A: the whole deck with the pump off, to put the ring on N x 250 MHz by a fine fit in place, from a
+    start that does not relax. Each attempt takes the start kick from its own charge, and the next voltage
+    from the mean vctrl over its reading and the frequency there."""
     if voltage is None:
         voltage = oscillator.vctrl_for(rows, pick.band, target)
     slope = oscillator.kvco(rows, pick.band, voltage)
@@ -706,17 +740,24 @@ def lock_in_whole_deck(pick, rows, target, vdd, ratio=RATIO, voltage=None, name=
     for attempt in range(FIT_ITERATIONS):
         run = f"{name}{attempt}"
         text, wave = run_whole(run, f"whole transistor deck at ratio {ratio}, pump off: ring frequency in place",
-                               whole_deck(pick, voltage, REFERENCE_PERIOD / 2, None, stop, ratio))
+                               whole_deck(pick, voltage, REFERENCE_PERIOD / 2, None, stop, ratio, kick=kick))
         cpu += run_statistics(text)[1]
         ring = edges_of(wave, "v(xtop.tap)", vdd / 2, after=SETTLE_TIME)
         frequency = measure.mean_frequency(ring)
         error = (frequency - target) / target
-        log(f"run A{attempt} ({run}.log): vctrl {voltage:.5f} V gives {frequency / 1e9:.5f} GHz "
-            f"({1e6 * error:.0f} ppm)")
-        if abs(error) <= FREQUENCY_TOLERANCE:
-            return FreeRun(pick, ratio, voltage, wave, text, run, cpu)
-        voltage += (target - frequency) / slope
-    raise spice.SimulationError(f"the whole deck stays {1e6 * error:.0f} ppm off {target / 1e9:.2f} GHz")
+        trend_share = relaxation(ring)
+        level = measure.net_charge(wave["time"], wave["v(xtop.vctrl)"], ring[0], ring[-1]) / (ring[-1] - ring[0])
+        kick_next = start_kick(voltage, kick, last_cycle_mean(wave, "v(xtop.vctrl)"),
+                               last_cycle_mean(wave, "v(xtop.xfilt.c1top)"))
+        log(f"run A{attempt} ({run}.log): C1 at {voltage:.5f} V, vctrl {1e3 * kick:.2f} mV below, gives "
+            f"{frequency / 1e9:.5f} GHz ({1e6 * error:.0f} ppm), moving {1e6 * trend_share:.0f} ppm over the "
+            f"reading; start kick {1e3 * kick_next:.2f} mV")
+        if abs(error) <= FREQUENCY_TOLERANCE and abs(trend_share) <= RELAX_TOLERANCE:
+            return FreeRun(pick, ratio, voltage, wave, text, run, cpu, kick)
+        voltage = level + (target - frequency) / slope
+        kick = kick_next
+    raise spice.SimulationError(f"the whole deck stays {1e6 * error:.0f} ppm off {target / 1e9:.2f} GHz, moving "
+                                f"{1e6 * trend_share:.0f} ppm over its reading")
 
 
 def reference_delay(divider_edge, lock_phase, offset):
@@ -752,7 +793,7 @@ def locked_run(name, title, free, vdd, lock_phase, offset, cycles, ratio_after=N
     stop = enable + (cycles + 0.75) * REFERENCE_PERIOD
     delay = reference_delay(first - reference_lag(free, vdd), lock_phase, offset)
     text, wave = run_whole(name, title, whole_deck(free.pick, free.voltage, delay, enable, stop, free.ratio,
-                                                   ratio_after))
+                                                   ratio_after, free.kick))
     level = vdd / 2
     ref_edges = edges_of(wave, "v(ref)", level, after=enable)
     div_edges = edges_of(wave, "v(xtop.div)", level, after=enable)
@@ -778,7 +819,8 @@ def whole_ratio_step(free20, rows, vdd, lock_phase):
     target = RATIO_BEFORE * REFERENCE_HZ
     offset = free20.voltage - oscillator.vctrl_for(rows, pick.band, RATIO * REFERENCE_HZ)
     voltage = oscillator.vctrl_for(rows, pick.band, target) + offset
-    free = lock_in_whole_deck(pick, rows, target, vdd, RATIO_BEFORE, voltage, f"whole_free_n{RATIO_BEFORE}_")
+    free = lock_in_whole_deck(pick, rows, target, vdd, RATIO_BEFORE, voltage, f"whole_free_n{RATIO_BEFORE}_",
+                              free20.kick)
     began = time.monotonic()
     name = "whole_ratio_step"
     text, wave, ref_edges, div_edges, _ = locked_run(name, f"whole transistor deck in lock at ratio {RATIO_BEFORE}: "
@@ -801,7 +843,7 @@ def low_rate_run(calibration, vdd, lock_phase, free20, rows20):
     offset = free20.voltage - oscillator.vctrl_for(rows20, free20.pick.band, RATIO * REFERENCE_HZ)
     voltage = oscillator.vctrl_for(rows, pick.band, LOW_RATIO * REFERENCE_HZ) + offset
     free = lock_in_whole_deck(pick, rows, LOW_RATIO * REFERENCE_HZ, vdd, LOW_RATIO, voltage,
-                              f"whole_free_n{LOW_RATIO}_")
+                              f"whole_free_n{LOW_RATIO}_", free20.kick)
     name = f"whole_lock_n{LOW_RATIO}"
     text, wave, *_ = locked_run(name, f"whole transistor deck locked at ratio {LOW_RATIO}, reference at the lock "
                                 f"point", free, vdd, lock_phase, 0.0, LOW_RATE_CYCLES)
@@ -884,6 +926,7 @@ def report_whole(free, results, lock_phase):
     runs = "whole deck in lock (whole_lead.log, whole_lag.log)"
     points, analysis = run_statistics(free.text)
     figure("whole_vctrl_v", f"{free.voltage:.5f}", free_run)
+    figure("whole_start_kick_mv", f"{free.kick * 1e3:.2f}", free_run + ", vctrl's start below C1")
     figure("whole_ms_per_point", f"{1e3 * analysis / points:.3f}", free_run)
     figure("whole_points_per_ns", f"{points / ((START_CYCLES + 2) * REFERENCE_PERIOD * 1e9):.1f}", free_run)
     log(f"whole runs start {lock_phase * 1e12:.2f} ps plus and minus {PHASE_OFFSET * 1e12:.0f} ps")
@@ -1082,20 +1125,18 @@ def main_loop(calibration):
     costs = []
 
     # STEP RESPONSES
-    # The whole deck is not yet still at the pump's enable: vctrl relaxes from the kick that the ring's start
-    # gives it through the tuners, and every run from that start drifts alike (at ss_hot the run at the lock
-    # point drifts by -136 ps over ten cycles, the mean of the lead and lag runs by -135 ps). So the locked
-    # phase error that a whole-deck response is read against is that drift, cycle by cycle, not a constant.
     # The lead and lag runs are the phase step: from one state, every reference edge comes PHASE_OFFSET (equal
     # to PHASE_STEP) before or after the lock point from the enable on, and half their difference is the
-    # response. The ratio step's run starts the same way from its own free run at RATIO_BEFORE, and is read
-    # against the mean of the two, which assumes that the drift there is the same as at RATIO.
+    # response. The ratio step's run starts at the lock point from its own free run at RATIO_BEFORE.
     try:
         errors = {name: lock_figures.cycle_errors_after(results[name][2], results[name][3], enable, WHOLE_STEP_CYCLES)
                   for name in ("lead", "lag")}
         shared = (errors["lead"] + errors["lag"]) / 2
         log("whole deck, mean of the lead and lag runs less the lock point, ps: "
             + " ".join(f"{(value - lock_phase) * 1e12:.2f}" for value in shared))
+        figure("whole_drift_ps", f"{lock_figures.shared_drift(errors['lead'], errors['lag']) * 1e12:.2f}",
+               f"whole deck in lock (whole_lead.log, whole_lag.log), change of their mean phase error over "
+               f"{WHOLE_STEP_CYCLES} cycles")
         phase_whole = StepRun("whole_lead", lock_figures.paired_step_response(errors["lead"], errors["lag"]),
                               lock_phase, results["lead"][0], 0.0)
         if outcome.phase_step is None:
@@ -1111,11 +1152,8 @@ def main_loop(calibration):
             run_cost(free19.name, free19.text)
             costs.append(free19.cpu)
             costs.append(run_cost(ratio_whole.name, ratio_whole.text, ratio_whole.seconds))
-            log("ratio step, whole deck less the lock point, ps: "
-                + " ".join(f"{value * 1e12:.2f}" for value in ratio_whole.response))
-            ratio_whole.response = ratio_whole.response + lock_phase - shared
             report_steps("ratio", ratio_settling, ratio_whole, calibration, pick,
-                         f"{ratio_whole.name}.log less the mean of whole_lead.log and whole_lag.log")
+                         f"{ratio_whole.name}.log less the lock point")
     except measure.MeasureError as error:
         log(f"step responses failed: {error}")
         failures.append("step responses")

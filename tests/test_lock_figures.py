@@ -201,6 +201,28 @@ def test_paired_step_response_takes_out_what_both_runs_share():
     assert lock_figures.paired_step_response(shared - step, shared + step) == pytest.approx(-step, abs=1e-16)
 
 
+def test_shared_drift_is_the_change_of_the_runs_mean():
+    shared = -55e-12 - 10e-12 * np.arange(10)
+    step = 40e-12 * 0.8 ** np.arange(10)
+    assert lock_figures.shared_drift(shared + step, shared - step) == pytest.approx(-90e-12, abs=1e-16)
+    assert lock_figures.shared_drift(shared - step, shared + step) == pytest.approx(-90e-12, abs=1e-16)
+    assert lock_figures.shared_drift(-shared + step, -shared - step) == pytest.approx(90e-12, abs=1e-16)
+
+
+def test_shared_drift_of_a_still_loop_is_zero():
+    step = 40e-12 * 0.8 ** np.arange(10)
+    assert lock_figures.shared_drift(-60e-12 + step, -60e-12 - step) == pytest.approx(0.0, abs=1e-16)
+
+
+def test_shared_drift_refuses_unequal_short_or_garbled_runs():
+    with pytest.raises(MeasureError):
+        lock_figures.shared_drift(np.zeros(10), np.zeros(9))
+    with pytest.raises(MeasureError):
+        lock_figures.shared_drift([1e-12], [0.0])
+    with pytest.raises(MeasureError):
+        lock_figures.shared_drift([1e-12, np.nan], [0.0, 0.0])
+
+
 def test_paired_step_response_refuses_unequal_or_garbled_runs():
     with pytest.raises(MeasureError):
         lock_figures.paired_step_response(np.zeros(10), np.zeros(9))

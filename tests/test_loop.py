@@ -560,6 +560,61 @@ def test_whole_deck_drivers_sit_on_their_own_supply():
     assert "i(vdd) i(vosc)" in text
 
 
+def test_whole_deck_starts_vctrl_the_kick_below_c1_and_the_zero_node():
+    initial = next(line for line in whole_text(kick=12e-3).splitlines() if line.startswith(".ic ")).split()
+    assert {"v(xtop.vctrl)=0.368000", "v(xtop.xfilt.zero)=0.380000", "v(xtop.xfilt.c1top)=0.380000"} <= set(initial)
+    initial = next(line for line in whole_text().splitlines() if line.startswith(".ic ")).split()
+    assert {"v(xtop.vctrl)=0.380000", "v(xtop.xfilt.zero)=0.380000", "v(xtop.xfilt.c1top)=0.380000"} <= set(initial)
+
+
+def shared_charge(voltage, kick, true_kick, left):
+    """vctrl and C1 after the ring lifts vctrl by true_kick from voltage less kick, with `left` of vctrl's
+    step above the shared level not yet through R."""
+    charge = true_kick - kick
+    level = voltage + charge / (1 + loop.C1_OVER_C2)
+    return level + left, level - left / loop.C1_OVER_C2
+
+
+def test_start_kick_from_a_settled_and_an_unsettled_end():
+    for left in (0.0, 1e-3):
+        vctrl_end, c1_end = shared_charge(0.38, 0.0, 12.5e-3, left)
+        assert loop.start_kick(0.38, 0.0, vctrl_end, c1_end) == pytest.approx(12.5e-3, abs=1e-9)
+
+
+def test_start_kick_from_a_start_that_overshot_or_fell_short():
+    for guess in (20e-3, 5e-3):
+        vctrl_end, c1_end = shared_charge(0.38, guess, 12.5e-3, 0.5e-3)
+        assert loop.start_kick(0.38, guess, vctrl_end, c1_end) == pytest.approx(12.5e-3, abs=1e-9)
+
+
+def test_start_kick_of_a_still_start_is_the_kick_it_had():
+    assert loop.start_kick(0.38, 12.5e-3, 0.38, 0.38) == pytest.approx(12.5e-3, abs=1e-12)
+
+
+def test_start_kick_refuses_a_garbled_level():
+    with pytest.raises(MeasureError):
+        loop.start_kick(0.38, 0.0, np.nan, 0.38)
+
+
+def test_relaxation_of_a_ring_speeding_up_and_slowing_down():
+    count = np.arange(71)
+    for sign in (1, -1):
+        periods = 200e-12 * (1 - sign * 1e-3 * (count[:-1] >= 35))
+        edges = np.concatenate(([0.0], np.cumsum(periods)))
+        assert loop.relaxation(edges) == pytest.approx(sign * 1e-3, rel=0.01)
+
+
+def test_relaxation_of_a_steady_ring_is_zero():
+    assert loop.relaxation(np.arange(70) * 200e-12) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_relaxation_refuses_too_few_or_garbled_edges():
+    with pytest.raises(MeasureError):
+        loop.relaxation(np.arange(4) * 200e-12)
+    with pytest.raises(MeasureError):
+        loop.relaxation([0.0, 2e-10, np.nan, 6e-10, 8e-10, 1e-9])
+
+
 def test_whole_deck_starts_the_filter_rail_at_vdd():
     initial = next(line for line in whole_text().splitlines() if line.startswith(".ic "))
     assert "v(vdd_osc)={vdd}" in initial.split()
