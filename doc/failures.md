@@ -149,6 +149,22 @@ decks outside the project, kept only as these notes.
   read the same figures, because its runs wait for C1 to settle. Fix: the source sits in the settling decks'
   shared block list, and those uic decks set v(vdd_osc) to vdd in their .ic (F1 and F2 in
   doc/design_review.rst). Run: loop and filter at tt on commit b5a730f, then the clean-clone runs.
+- **The whole deck drifted from its start.** Symptom: once the pump was enabled, the mean of the lead and lag
+  runs fell by 65.5 ps over their ten cycles at tt and by 111.3 ps at ss_hot. Cause: the deck started vctrl,
+  the zero node and C1 at one level, and the ring's start lifts vctrl by about 13 mV at tt (10 mV at ss_hot)
+  through the tuners' gates. That charge then moved into C1 through R over about 6 ns, so run A read its
+  frequency while the ring still sped up (0.34% between the two halves of its reading at tt) and fitted a
+  level that the locked runs then left: in the last 2 ns of run A the ring ran at 5.0114 GHz against 4.9997
+  GHz over the reading. Fix: run A takes the kick from the charge that C1 and C2 hold at its end and starts
+  vctrl that far below C1 and the zero node, takes its next level from the mean vctrl over its reading, and
+  accepts a fit within 500 ppm of the target (2000 ppm before) whose frequency moves by at most 500 ppm
+  between the halves of the reading. The loop bench prints the drift as whole_drift_ps: -1.72 ps at tt (kick
+  14.3 mV, second attempt at 105 ppm, moving 15 ppm), 7.19 ps at ss_hot (third attempt at 280 ppm, still
+  moving -208 ppm for a cause not isolated) and -3.96 ps at ff_cold (kick 22.7 mV, second attempt at 323 ppm).
+  The whole deck's ratio step is now read against the lock point, not against the mean of the lead and lag
+  runs. With the drift gone the spur at ss_hot reads -49.56 dBc (-50.06 dBc from vctrl's ripple) against
+  -42.63 dBc read during the drift. Run: loop at tt and ss_hot before (build/loop_tt0, build/loop_ss0) and
+  after (build/loop_tt1, build/loop_ss1), and at ff_cold after (build/loop_ff1).
 
 ## Oscillator
 
