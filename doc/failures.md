@@ -339,6 +339,42 @@ decks outside the project, kept only as these notes.
   first point at 30 ns. The window current then reads 97.3% (ss, -40 C) and 98.4% (ff, passives at 1.2),
   mismatch 2.18% and 3.91%. Run: pump at those crossings (build/pump_ss_cold_final3,
   build/pump_ff_phigh_final3).
+- **Headroom at code 63 at ss devices with passives at 0.8.** Symptom: pump_compliance 84.31% with UP at
+  87.4% at the window's low edge and DN at 84.3% at its high edge, both at code 63 (43.9 uA). Cause: the
+  switches. At mid-rail the 4-fin UP switch drops 122 mV and the 8-fin DN switch 100 mV. At the edges they
+  still drop 87 mV (UP) and 62 mV (DN), which leaves the sink units 28 mV and the source units 48 mV of Vds
+  against a Vdsat of 148 and 169 mV. The group resistors take 0.155 V (NMOS) and 0.09 to 0.11 V (PMOS).
+  That drop is the same at every spread of the passives, since Icp follows 1/R, so the crossing costs
+  headroom only through the switches and units, which carry 1.5 times the current of ss_hot at the same
+  code. Run: pump at ss_hot with rscale and cscale 0.8 (build/pump_x0).
+- **Detector slope over 100% at code 63 at the same crossing.** Symptom: 101.94% at a lock point of
+  -50.1 ps. Over the code-63 table the charge falls by 99.3% of Icp every 5 ps from -100 to -60 ps, then by
+  101.8, 103.0 and 106.9% between -55 and -40 ps. A 300 ps DN pulse from the pump bench's drivers reaches
+  80% of its held current at 50 ps and 90% at 60 ps, so the excess is not the switch current during the
+  pulse. It is charge that grows with the pulse width in some other way, set by the DN switch's size
+  (below). The cause is otherwise not isolated. Run: the pfd bench's three decks at code 63 at that
+  crossing, from a script that calls the bench's own functions (build/exp/base_pfd63), and a pulse deck
+  built from the pump bench's stage (build/exp/base_wave).
+- **Window and slope at that crossing, attempt 1.** Tried: wider switches and steering devices, each
+  inverter that drives them at 4 fins. UP 8 and DN 16 fins gave a window current of 90.74% (UP 93.1% at
+  the low edge, DN 90.7% at the high edge). DN at 24 fins gave 92.70%, but a slope at code 63 of 115.78%,
+  with the lock point at -58.1 ps and a 63.7 ps dead zone. The DN switch alone at 24 fins, with UP at 4,
+  gave 122.83%. The DN switch therefore sets the slope's excess, so DN headroom and slope pull its size in
+  opposite ways, while a wider UP switch lowers the slope a little. Not kept. Run: the window run at codes
+  32 and 63 and the pfd decks at code 63, at the crossing, from the same script (build/exp/a_win, b_win,
+  b_pfd63, d_pfd63).
+- **Window and slope at that crossing, attempt 2.** Tried, on the committed pump: the idle capacitor at
+  200 fF in place of 100 fF gave a slope of 101.38% at code 63. The group resistors at 3.5 kohm (NMOS) and
+  2.2 kohm (PMOS) in place of 4.5 and 3.0 kohm gave 100.44%. Lock points stayed at -50.1 and -50.4 ps.
+  Neither meets 100%. Not kept. Run: the pfd decks at code 63, at the crossing (build/exp/v1_pfd63,
+  v2_pfd63).
+- **Window and slope at that crossing, attempt 3.** Tried: both changes of attempt 2 together. The slope
+  at code 63 reads 99.85% (lock point -50.4 ps, dead zone 56.7 ps) and the window current 88.64%. DN reads
+  88.6% at the high edge and UP 90.9% at the low edge, since the switches still drop 94 mV (UP) and 66 mV
+  (DN) at the edges. Mismatch and the other corners were not run. Not kept. The next step is to keep the
+  DN switch at 8 fins, widen the UP switch, and find the DN side's headroom in its units or its
+  degeneration, with the mismatch at ff_cold checked. Run: the window run at codes 32 and 63 and the pfd
+  decks at code 63, at the crossing (build/exp/c_win, c_pfd63).
 
 ## Filter and buffer
 
