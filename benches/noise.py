@@ -1,13 +1,14 @@
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from benches import jitter as jitter_bench
 from benches import pfd as pfd_bench
-from model import analysis, calibration, measure, noise, plots, ring_noise, spice
+from model import analysis, calibration, edge_noise, measure, noise, plots, ring_noise, spice
 
 RATIO = 20
 OUTPUT_HZ = RATIO * analysis.REFERENCE_HZ
@@ -16,6 +17,7 @@ FREQS = np.logspace(5, 9.5, 46)  # 10 points a decade, past the band so the whit
 WHITE_HZ = 1e9                   # above every flicker corner of the pump and filter, below their poles
 PULSE_CYCLES = 4                 # reference cycles at the lock point to read the UP and DN widths
 CODE_BITS = 6
+JOBS = 2                         # ngspice runs at once while the edge estimate runs beside the others
 
 
 def log(text):
@@ -187,12 +189,26 @@ def main():
         f"{detector_gain * 1e6:.3f} uA/rad from the charge slope there, bandwidth {row['bandwidth'] / 1e6:.2f} MHz")
 
     # SOURCES
-    widths = lock_pulses(folder / "pulses", row["icp_code"], row["lock_phase"], vdd)
-    log(f"UP {widths[0] * 1e12:.1f} ps and DN {widths[1] * 1e12:.1f} ps wide at the lock point")
-    pump = pump_noise(folder, row["icp_code"], row["vctrl"], widths)
-    control = filter_noise(folder, row["vctrl"])
-    ring = ring_noise.ring_phase_noise(row["band"], row["vctrl"], OUTPUT_HZ, folder / "ring")
+    # The edge estimate needs only the code and the lock point, so it runs beside the other sources, with
+    # ngspice capped at JOBS runs for both.
+    spice.limit_jobs(JOBS)
+    with ThreadPoolExecutor(1) as pool:
+        edges = pool.submit(edge_noise.edge_noise, folder / "edge", row["icp_code"], row["lock_phase"])
+        widths = lock_pulses(folder / "pulses", row["icp_code"], row["lock_phase"], vdd)
+        log(f"UP {widths[0] * 1e12:.1f} ps and DN {widths[1] * 1e12:.1f} ps wide at the lock point")
+        pump = pump_noise(folder, row["icp_code"], row["vctrl"], widths)
+        control = filter_noise(folder, row["vctrl"])
+        ring = ring_noise.ring_phase_noise(row["band"], row["vctrl"], OUTPUT_HZ, folder / "ring")
+        edges = edges.result()
     ring_phi = np.exp(np.interp(np.log(FREQS), np.log(ring["freqs"]), np.log(ring["s_phi"])))
+    for name, block in edges.items():
+        nodes = ", ".join(f"{node} {sigma * 1e15:.0f}" for node, sigma in
+                          sorted(block["nodes"].items(), key=lambda item: -item[1])[:4])
+        log(f"{name} edge: {block['sigma_s'] * 1e15:.1f} fs rms a reference cycle from {block['kicks']} kicks, "
+            f"largest nodes (fs) {nodes}")
+        show(f"edge_{name}_fs", block["sigma_s"] * 1e15, "rms a reference cycle, white, estimate")
+    log(f"ring runs: {ring['cpu_minutes']:.1f} CPU minutes")
+    show("edge_cpu_min", spice.cpu_seconds(folder / "edge") / 60, "CPU time of the edge runs")
 
     # AT THE OUTPUT
     sources = {
@@ -202,10 +218,13 @@ def main():
         "pump drivers": noise.from_pump(pump["drivers"], loop, RATIO, detector_gain),
         "filter": noise.from_control(control, loop, FREQS, row["kvco"]),
     }
+    for name in ("detector", "divider"):
+        s_time = np.full(len(FREQS), edge_noise.time_psd([edges[name]["variance"]], analysis.REFERENCE_HZ))
+        sources[name] = noise.from_edge_time(s_time, loop, OUTPUT_HZ)
     total = sum(sources.values())
     jitter = noise.rms_jitter(FREQS, total, OUTPUT_HZ)
-    log("estimate from device noise (.noise at bias points and the ring's impulse sensitivity); ngspice has no "
-        "periodic noise analysis. The detector's and divider's edge noise is not estimated.")
+    log("estimate from device noise (.noise at bias points, and the ring's and edges' impulse sensitivity); "
+        "ngspice has no periodic noise analysis")
     for name, psd in sources.items():
         share = noise.integrate(FREQS, psd) / noise.integrate(FREQS, total)
         log(f"{name}: {noise.rms_jitter(FREQS, psd, OUTPUT_HZ) * 1e12:.3f} ps rms alone, {100 * share:.1f}% of the "
@@ -226,6 +245,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, analysis.AnalysisError, noise.NoiseError,
-            calibration.CalibrationError) as error:
+            calibration.CalibrationError, edge_noise.EdgeNoiseError) as error:
         print(f"noise: {error}", file=sys.stderr)
         sys.exit(1)

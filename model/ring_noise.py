@@ -1,5 +1,4 @@
 import math
-import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -42,11 +41,6 @@ WHITE_FREQUENCY = 1e8
 OFFSETS = (1e6, 10e6)
 JOBS = 2
 SUPPLIES = ("vosc", "vdd", "vdiv")  # ring, buffer and drivers, divider
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # PURE ANALYSIS
@@ -314,7 +308,6 @@ def ring_phase_noise(band, vctrl, frequency_hz, folder):
     device noise at snapshots of its cycle. Runs everything in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    started = cpu_seconds()
     vdd = spice.corner_value("vdd")
     period = 1 / frequency_hz
 
@@ -394,7 +387,7 @@ def ring_phase_noise(band, vctrl, frequency_hz, folder):
         "charge": CHARGE,
         "snapshots": SNAPSHOTS,
         "power_w": power,
-        "cpu_minutes": (cpu_seconds() - started) / 60,
+        "cpu_minutes": spice.cpu_seconds(folder) / 60,
     }
     for offset in OFFSETS:
         level = float(np.interp(np.log(offset), np.log(freqs), np.log(s_phi)))

@@ -1,3 +1,4 @@
+import contextlib
 import os
 import re
 import subprocess
@@ -118,6 +119,26 @@ def merged_netlist():
     return path
 
 
+# JOBS AND CPU TIME
+# A bench that runs two estimates side by side caps its ngspice runs with limit_jobs, and reads the CPU time
+# of the runs in one folder and below it with cpu_seconds.
+
+_slots = None
+_cpu = {}
+_cpu_lock = threading.Lock()
+
+
+def limit_jobs(count):
+    global _slots
+    _slots = threading.BoundedSemaphore(count) if count else None
+
+
+def cpu_seconds(folder):
+    folder = Path(folder).resolve()
+    with _cpu_lock:
+        return sum(seconds for path, seconds in _cpu.items() if path == folder or folder in path.parents)
+
+
 def errors(log):
     return [line.strip() for line in log.splitlines() if ERROR.search(line)]
 
@@ -129,12 +150,16 @@ def run(name, title, body, top=False, folder=None):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(f"{title}\n{preamble(top)}{body}\n.end\n")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    with _slots or contextlib.nullcontext(), open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
+    with _cpu_lock:
+        _cpu[folder.resolve()] = _cpu.get(folder.resolve(), 0.0) + usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     found = errors(text)
-    if done.returncode != 0 or found:
-        shown = "; ".join(found[:3]) or f"exit code {done.returncode}"
+    if code != 0 or found:
+        shown = "; ".join(found[:3]) or f"exit code {code}"
         raise SimulationError(f"{deck.name}: {shown} (see {log})")
     return text
 

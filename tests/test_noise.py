@@ -84,6 +84,28 @@ def test_shaping_far_inside_and_outside_the_loop():
     assert noise.from_edge_time([1e-30], big, 5e9)[0] == pytest.approx(1e-30 * (2 * pi * 5e9) ** 2, rel=1e-5)
 
 
+def test_edge_time_noise_in_band_is_n_squared_reference_phase():
+    # A time error at the detector is 2 pi f_ref S_t of reference phase, multiplied by N in band.
+    big = np.array([1e6 + 0j])
+    ratio, reference, s_time = 20, 250e6, 3e-34
+    expected = ratio ** 2 * (2 * pi * reference) ** 2 * s_time
+    assert noise.from_edge_time([s_time], big, ratio * reference)[0] == pytest.approx(expected, rel=1e-5)
+    assert noise.from_edge_time([s_time], big, 2 * ratio * reference)[0] == pytest.approx(4 * expected, rel=1e-5)
+
+
+def test_edge_time_noise_through_a_first_order_loop():
+    # With G = 2 pi fc / s the closed loop passes fc^2 / (fc^2 + f^2), so the output jitter in seconds is
+    # sqrt(S_t fc (atan(b / fc) - atan(a / fc))) at every output frequency.
+    s = control.tf("s")
+    corner, s_time = 2e6, 3e-34
+    loop = noise.loop_gain_at(2 * pi * corner / s, FREQS)
+    expected = np.sqrt(s_time * corner * (np.arctan(125e6 / corner) - np.arctan(100e3 / corner)))
+    for output in (2.5e9, 5e9):
+        psd = noise.from_edge_time(np.full(46, s_time), loop, output)
+        assert noise.rms_jitter(FREQS, psd, output) == pytest.approx(expected, rel=2e-3)
+    assert noise.from_edge_time([s_time], loop[:1], 5e9)[0] < (2 * pi * 5e9) ** 2 * s_time
+
+
 def test_loop_gain_is_read_in_hertz():
     s = control.tf("s")
     gain = 2 * pi * 1e6 / s

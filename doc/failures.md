@@ -480,3 +480,26 @@ decks outside the project, kept only as these notes.
   Cause: the detector has no overlap, so at the lock point only DN pulses and UP never passes half the
   supply. Fix: a signal that stays low has width 0, and only one of the two must pulse. A test covers both
   orders and the case where neither pulses. Run: pulse deck at tt, code 23, -64 ps.
+- **The detector's noise deck found an operating point once the pump and bias were left out.** Symptom:
+  the deck that held every node of the detector, pump and bias failed every stepping method again and
+  ended in "Transient op started". Cause: not isolated further. The pump and bias are not needed there,
+  since up and dn are held anyway. Fix: the noise deck holds the detector and its wire loads alone, and
+  its operating point is found at once. The kick runs keep the pump as the load of up and dn. Run: kick
+  and snapshot runs at tt, code 23, experiments.
+- **A noise point read the wrong plot.** Symptom: after switching to "setplot previous", every noise point
+  failed with 'RHS "onoise_spectrum" invalid'. Cause: a .noise run at one frequency makes a single plot,
+  with no integrated-noise plot after it, so the previous plot belongs to the point before. Fix: each point
+  reads onoise_spectrum from the plot the run has just made and then destroys it. Run: detector noise deck
+  at tt, experiment.
+- **Kick windows cut short the sensitivity.** Symptom: in the first kick runs (6 kicks from 9 ps ahead of
+  a node's crossing to 6 ps after it) the edge still moved by 80% of its peak shift at the first kick of
+  several detector nodes, and by 60% at the last. Cause: the inputs' edges and the three-high stacks are
+  slow, so a node's charge moves the edge from well before its own crossing until the measured edge has
+  passed. Fix: each window runs from 24 ps ahead of the anchor crossing to 21 ps after it, or to the
+  measured edge, every 4 ps. The detector's DN pulse read 0.367 ps before and 0.375 ps after. Run: kick
+  and snapshot runs at tt, experiments.
+- **The divider's stack node was kicked at the wrong edge.** Symptom: with the shorter windows the
+  first stage's mod_bn gave 0.11 fs, against 91 fs from the longer windows before. Cause: its anchor was
+  its own last fall, which comes at the precharge about 100 ps ahead, while it matters only while the
+  clock edge discharges mod0_b. Fix: mod_bn is anchored on the fall of mod0_b. Run: kick and snapshot runs
+  at tt, experiments.
