@@ -357,12 +357,12 @@ module tb_isslo;
            / rnm_parameters::vdd_nominal) * rnm_parameters::supply_factor(supply);
   endfunction
 
-  // Margin of a band: how far the target lies inside its counted range, as the distance to the nearer end
-  // over the target (0.05 is 5% inside), the measure of the coverage analysis.
+  // Margin of a band: how far the target lies inside its counted range, as the smaller of the two ratios
+  // less one (0.05 is 5% inside).
   function automatic real band_margin(int band, real target);
-    real fast_margin = tap_frequency(band, 0, vdd) - target;
-    real slow_margin = target - tap_frequency(band, 1, vdd);
-    return (fast_margin < slow_margin ? fast_margin : slow_margin) / target;
+    real fast_margin = tap_frequency(band, 0, vdd) / target;
+    real slow_margin = target / tap_frequency(band, 1, vdd);
+    return (fast_margin < slow_margin ? fast_margin : slow_margin) - 1.0;
   endfunction
 
   function automatic int best_band(real target);
@@ -858,7 +858,7 @@ module tb_isslo;
       "slips_far_apart": case_slips(20.0, 1'b1);
       "slips_close_together": case_slips(2.0, 1'b0);
       "in_band_step": case_in_band_step();
-      "stale_counts_16_to_20": case_stale_counts(16, 20);
+      "stale_counts_15_to_20": case_stale_counts(15, 20);
       "stale_counts_12_to_16": case_stale_counts(12, 16);
       "out_of_range_ratio": case_out_of_range_ratio();
       "power_down": case_power_down();
@@ -877,7 +877,7 @@ module tb_isslo;
                            "band8_fast_end_4g7", "divider_stuck_low", "ss_hot_ratio_11", "ss_hot_ratio_20",
                            "supply_drift", "supply_drop_out_of_band", "reference_gap_one_cycle",
                            "reference_gap_10us", "write_during_search", "divider_edge_sweep", "slips_far_apart",
-                           "slips_close_together", "in_band_step", "stale_counts_16_to_20",
+                           "slips_close_together", "in_band_step", "stale_counts_15_to_20",
                            "stale_counts_12_to_16",
                            "out_of_range_ratio", "power_down"};
 

@@ -465,33 +465,30 @@ decks outside the project, kept only as these notes.
   sized, which centres the spread. After: x0.84 to x1.32 (tt) and x1.14 to x1.54 (ss_hot), every case
   passing. Run: signoff sim signoff/isslo.toml logic (model, tt and ss_hot tables).
 - **The logic kept band 3 at N = 10 on the ff_cold table.** Symptom: the model bench at ff_cold printed
-  band_n10 = 3 against coverage_band_n10 = 2 (bands_agree = 0). Over the control window band 2 holds
-  2.5 GHz with 14.52% of margin and band 3 with 6.08%, and at the end taps with 8.37% and 2.45%. Cause: the
-  counts were 78 for band 8, 32 and 19 for band 3 and 21 and 13 for band 2, where the table gives 21.67 at
-  band 2's fast end and 19.51 at band 3's slow end. One count is 5% at N = 10, and the logic compared
-  margins as min(fast / target, target / slow), which read 21/20 = 1.050 for band 2 and 20/19 = 1.053 for
-  band 3. That ratio favours a band limited at its slow end, whereas the coverage analysis and the vco bench
-  take the distance to the nearer end as a share of the frequency. The old logic kept band 3 from two of
-  eight divider start counts, and the sweep hit one of them. Fix: the band search takes min(fast - target,
-  target - slow) in counts for the prediction from band 8, the step to a neighbour and the comparison, and
-  the lower band wins a tie, as in the analysis. The counts above then tie at one count each, and band 2 is
-  kept from all eight start counts. The logic bench's most_margin check now uses the same measure on the
-  table at the taps, with its tolerance of 1/N unchanged. At ff_cold the model rows moved from 6.40 to
-  10.02 MHz and 53.8 degrees to 7.78 to 10.42 MHz and 57.3 degrees, and relock is unchanged (0.724 and
-  0.952 us). Run: model bench at ff_cold before and after, on the same fitted table (build/model_ff1,
-  build/model_ff2); logic ratio cases 10 to 20 from divider start counts 0 to 7 on the tt, ss_hot and
-  ff_cold tables.
-- **Near ties stay with the counts.** Over those 264 starts the band kept matches the coverage analysis in
-  247 (222 before). It differs only where the window's margins lie within one count: tt at N = 14 (band 4
-  24.78% against band 5 24.45%) and N = 17 (band 5 25.28% against band 6 24.58%), where the taps rank the
-  two the other way, and ss_hot at N = 10 from one start count in eight (band 5 33.95% against band 4
-  30.76%, 0.6 count apart at the taps). Every band kept holds its target with more than 20% of margin.
-- **A stale-counts case lost its in-band step.** Symptom: case stale_counts_15_to_20 on the tt table failed
-  its own precondition (the write of 20 searched at once). Cause: at 0.735 V, N = 15 lies within one count of
-  the tie between bands 4 (23.3% at the taps) and 5 (21.4%), so the band kept depends on the divider's
-  phase, and band 4's counts (37 and 19) do not hold 40, so the logic rightly searches. Fix: the case starts
-  from N = 16, where band 5 leads band 4 by 26.3% to 15.6%, and the step to 20 is taken in band on both
-  tables and then gives way to a search with fail clear. Run: logic bench (build/logic1).
+  band_n10 = 3 against coverage_band_n10 = 2 (bands_agree = 0), with every model row met. Over the control
+  window band 2 holds 2.5 GHz with 14.52% of margin and band 3 with 6.08%, and at the end taps with 8.37%
+  and 2.45%. Cause: the counts were 78 for band 8, 32 and 19 for band 3 and 21 and 13 for band 2, where the
+  table gives 21.67 at band 2's fast end and 19.51 at band 3's slow end. One count is 5% at N = 10, and the
+  logic compares margins as min(fast / target, target / slow), which read 21/20 = 1.050 for band 2 and
+  20/19 = 1.053 for band 3. That ratio favours a band limited at its slow end, whereas the coverage analysis
+  and the vco bench take the distance to the nearer end as a share of the frequency. From divider start
+  counts 0 to 7 the logic keeps band 3 from two and band 2 from six, and the sweep hit one of the two. The
+  taps' span is not the cause, since band 2 leads at the taps as over the window. Open.
+  - Attempt 1: the band search took min(fast - target, target - slow) in counts for the prediction from
+    band 8, the step to a neighbour and the comparison, the lower band winning a tie as in the analysis,
+    and the logic bench's most_margin check took the same measure with its 1/N tolerance. At ff_cold the
+    counts above tie at one count each and band 2 was kept from all eight start counts (bands_agree = 1,
+    bandwidth 7.78 to 10.42 MHz, 57.3 degrees, relock 0.724 and 0.952 us). Over ratios 10 to 20 from eight
+    start counts on the tt, ss_hot and ff_cold tables the band kept matched the coverage analysis in 247 of
+    264 starts against 222 before; the rest were ties within one count (tt at N = 14 and 17, ss_hot at
+    N = 10 from one start). The logic, reset, rtl-check and bring-up benches passed and the flow met timing
+    (setup 0.273 ns, hold 0.026 ns, 15334 cells). It was withdrawn because at ss_hot the logic now keeps
+    band 6 at N = 14, and the step in band from 14 to 17 locks at 0.288 V near band 6's fast end, where the
+    trim reads |Kvco| 36% high: icp_code 7, 5.50 MHz against the 6 MHz limit (bandwidth_min missed). The
+    stale-counts case from 15 to 20 on the tt table also lost its in-band step, since at 0.735 V N = 15
+    lies within one count of the tie between bands 4 and 5. Run: model bench at ff_cold before and after
+    (build/model_ff1, build/model_ff2, the same fitted table), model bench at ss_hot (build/model_ss1),
+    logic bench (build/logic1), flow bench (build/flow1).
 
 ## Noise
 
