@@ -594,6 +594,36 @@ decks outside the project, kept only as these notes.
     lies within one count of the tie between bands 4 and 5. Run: model bench at ff_cold before and after
     (build/model_ff1, build/model_ff2, the same fitted table), model bench at ss_hot (build/model_ss1),
     logic bench (build/logic1), flow bench (build/flow1).
+  - Attempt 2: the comparison of the two measured bands keeps its ratios but calls a tie where they differ
+    by less than one count's share, 1/2N, and the lower band then wins, as in the coverage analysis. The
+    prediction and the step to a neighbour are unchanged. At ff_cold the margins 1.053 and 1.050 tie, and
+    band 2 is kept at N = 10 (coverage band 2) and band 5 at N = 20 (coverage band 5), with bandwidth 7.78
+    to 10.42 MHz, 57.3 degrees, code headroom 16 and relock 0.724 and 0.952 us, against band 3, 6.40 MHz
+    and 53.8 degrees before. The tt and ss_hot tables give the same states as before: bands 3 and 7 (tt)
+    and 5 and 8 (ss_hot) at N = 10 and 20, as in the coverage analysis, bandwidth 6.50 to 10.64 MHz and
+    6.14 to 11.53 MHz, margin 60.6 and 60.2 degrees, headroom 11 and 5, relock 0.724 and 0.852 us (tt) and
+    0.840 and 0.888 us (ss_hot). From divider start counts 0 to 7 at every ratio from 10 to 20 on the three
+    tables, the band kept matched the coverage analysis in 224 of 264 starts against 222 before, and in all
+    88 at ff_cold. The rest are at tt N = 14 and 17 and ss_hot N = 12, 14 and 16, unchanged. The logic bench
+    gave 0 failures, rtl-check, reset and the bring-up bench passed, and the five fault patches apply.
+    The flow missed setup by 0.333 ns (hold 0.026 ns, 17738 cells against 15334), on a path from the
+    window count through the margin products, the tie test's two products and other_better into kept_fast
+    in one reference cycle. It was withdrawn. The next step is to register the tie test and decide a cycle
+    later, which was not tried. Run: sweep case of the logic testbench and model/states.py on each table
+    (build/eval/a2), start counts from a copy of the testbench with one added case, not in the tree
+    (build/starts), logic bench (build/logic2), bring-up bench (build/bringup2), flow bench (build/flow2).
+  - Attempt 3: attempt 1's band search, the margin min(fast - target, target - slow) in counts with the lower
+    band winning a tie, with the step in band also needing the target a quarter of the counted range inside
+    the fast-end count (an eighth before), where the trim's gain estimate reads highest. The testbench was
+    left as it is. On the fitted tables the band at N = 10 and 20 matched the coverage analysis on all three
+    (2 and 5 at ff_cold), and every figure was met: bandwidth 6.79 to 10.48 MHz (tt), 6.23 to 11.13 MHz
+    (ss_hot) and 7.78 to 10.42 MHz (ff_cold), margin 61.0, 60.5 and 57.3 degrees, headroom 14, 5 and 16,
+    relock as in attempt 2. The starts matched the coverage analysis in 247 of 264. The logic bench's cases,
+    run on a separate build of this RTL, gave 8 failures. At ss_hot the most_margin check, which ranks by
+    the ratios with a 1/N tolerance, failed at ratios 12, 14 and 16 and in write_during_search (at 12, band 5
+    kept with 31.8% where band 6 has 45.7%), and stale_counts_15_to_20 lost its in-band step on both tables,
+    as did stale_counts_12_to_16 at ss_hot. The flow was not run. It was not adopted. Run: build/eval/a3,
+    build/a3 (cases_tt.log, cases_ss_hot.log), build/starts.
 
 ## Noise
 
