@@ -142,10 +142,11 @@ stands in signoff/pending.
        alone had read the loop at a turning point (tt) and on the R C1 tail (ss_hot), the mean against one
        ten alone at a turning point (ff_cold, twice).
      - lock_corners and static_phase_error at tt, ss_hot and ff_cold; tests replay the tt and ff_cold
-       turns, the fitted ss_hot tail and the second ff_cold turn. At ss_hot the logic picks the fast-end tap, 61 mV from band 8's lock point,
-       because the square law through the end counts puts the lock point at about 15% of the span where
-       it lies at 29%, so the settling run slips cycles first and takes about 270 cycles (doc/failures.md,
-       listed as tap_choice_ss_hot).
+       turns, the fitted ss_hot tail and the second ff_cold turn. The logic now cuts each half of the tap
+       span at a fixed share of its own fall, so every cold start on the tt and ss_hot tables presets the
+       tap nearest its lock point (the logic bench's nearest_tap check, which the parabola's cut points
+       failed at ss_hot N = 20). At ss_hot that is the closing tap, still about 44 mV from band 8's lock
+       point, so the settled window there lies on the R C1 tail (doc/failures.md, Control logic).
    * - D3
      - A clean-clone run of .ci/run took 98 minutes on 8 cores, of which the vco bench took 39 to 66 minutes
        a corner and the one fault reran the 1 ps pfd deck at every corner.
@@ -225,10 +226,12 @@ stands in signoff/pending.
        (ss_hot) over ten cycles. Read against a constant lock point, the whole-deck phase step differed
        from the model by 114% at tt and the ratio step by 19.4% at ss_hot.
      - serious
-     - The phase step is read as half the difference of the lead and lag runs, which share the drift, and
-       the ratio step against their mean, which assumes the same drift at N = 19. Starting C1 and the zero
-       node at the level after the kick is open (whole_deck_start_drift in signoff/pending).
-     - Rows agree_phase_step and agree_ratio_step; tests of the paired response in
+     - Every whole-deck run starts C1 and the zero node at the lock level and vctrl one kick below it,
+       the kick being read from the charge on C1 and C2 at the end of the run that finds the lock level.
+       The runs no longer drift. The phase step is still read as half the difference of the lead and lag
+       runs, and the ratio step against the lock point.
+     - Rows agree_phase_step and agree_ratio_step; the loop bench prints whole_drift_ps and
+       whole_start_kick_mv; tests of the drift, the kick and the start voltages in tests/test_loop.py and
        tests/test_lock_figures.py.
    * - D12
      - The whole deck placed its reference without the delay of the reference's two inverters, so the
@@ -266,14 +269,17 @@ stands in signoff/pending.
        read 13.3, 8.4 and 9.5 ps at ss and -40 C, ss with passives at 0.8 and ff with passives at 1.2.
      - serious
      - Open. The crossings are listed under corner_crossings until each is mended and kept as a row. The
-       jitter crossings were mended with D4 and read 1.50, 1.49, 0.66 and 1.62 ps.
+       jitter crossings were mended with D4 and read 1.50, 1.49, 0.66 and 1.62 ps. Three attempts at the
+       pump and detector at ss with passives at 0.8 found no switch and group sizing that meets both the
+       window current and the slope at code 63 (doc/failures.md, Pump and bias).
      - make crossings (doc/crossings.md).
    * - D17
      - The reference spur is read while D11's drift is still being pulled in, so its pump pulses are
        larger than in a settled lock.
      - minor
      - The output's phase is read against a quadratic grid over the last eight cycles, and the spur from
-       vctrl's ripple times Kvco is printed beside it (within 0.5 dB at ss_hot); the figure errs high.
+       vctrl's ripple times Kvco is printed beside it. With D11 mended the spur run starts without the
+       drift, and the figure no longer errs high.
      - ref_spur at ss_hot; tests with a known sideband in tests/test_lock_figures.py.
    * - F1
      - The ratio-step settling deck had no source on vdd_osc once the filter's capacitors returned to it,
@@ -327,8 +333,10 @@ stands in signoff/pending.
        counts set both the pump code and the closing tap. The model bench judges every state the logic
        reaches: each ratio from a cold start and each step between ratios that the logic takes in band.
        The parabola still reads |Kvco| 19 to 38% off the table at some lock points (the curve is S-shaped), so
-       the trim's nominal gain sits 5% under the loop's design point and trim_gain_estimate stays in
-       signoff/pending.
+       the trim's nominal gain sits 5% under the loop's design point. Three further estimates from the
+       same three counts (a bracketing chord with a fitted shape factor, the same at a higher nominal gain,
+       a profile over the whole span) came no nearer than about 21% (doc/failures.md, Control logic), so
+       trim_gain_estimate stays in signoff/pending.
      - bandwidth_min, bandwidth_max and phase_margin over cold starts and in-band steps at every corner
        (model.states_judged printed beside them); the logic bench's loop_gain_trimmed check on both tables.
    * - D20

@@ -136,9 +136,10 @@ changes the divider from 19 to 20; both are applied mid-way between reference ed
 code and tap that the logic picks at ratio 20 held through the step. The figure is the largest difference
 between the two responses over the cycles of the transistor run, as a percentage of the largest magnitude
 of the transistor response. Each row takes the larger of two figures, one from the settling deck over 60
-cycles after the step and one from the whole transistor deck over 10. The whole deck is still drifting
-when its pump is enabled (D11 in doc/design_review.rst), so its phase step is half the difference of the
-lead and lag runs and its ratio step is read against their mean, which assumes the same drift at N = 19.
+cycles after the step and one from the whole transistor deck over 10. The whole deck starts vctrl below C1
+by the kick that the ring's start gives it through the tuners, so its runs do not drift (whole_drift_ps,
+D11 in doc/design_review.rst). Its phase step is half the difference of the lead and lag runs, and its
+ratio step is read against the lock point.
 The model's responses come from the logic bench (`build/logic/Vtb_isslo +case=phase_step` or
 `+case=ratio_step`) through model/agreement.py.
 
@@ -168,10 +169,14 @@ source is then found as follows.
   state of the cycle (idle with the offset current flowing, DN on). The states are weighted by the DN
   width at the lock point, which a short run of the detector and pump measures.
 - Filter. .noise of its own voltage at vctrl with the pump open.
+- Detector and divider. Small charge kicks at each dynamic node around its switching give the shift of the
+  divider's output edge and of the detector's DN edge, and .noise at the kick times gives each node's
+  white noise current. Their product is an edge variance once a reference cycle, which enters the loop
+  as timing noise at its input (N^2 in band). Only white noise is counted here, read at 1 GHz, so the
+  flicker noise of these two blocks' own devices is not in the estimate.
 
 The loop at the picked code shapes each source. The detector gain is the measured charge slope at the lock
-point, and the result is integrated from 100 kHz to 125 MHz at 5.0 GHz. The detector's and divider's own
-edge noise is not yet in the estimate (signoff/pending).
+point, and the result is integrated from 100 kHz to 125 MHz at 5.0 GHz.
 
 The filter's zero resistor dominates. At 3.3 kohm its 7.4 nV/rtHz, integrated by a |Kvco| of 14.9 GHz/V
 around the loop bandwidth, gives about 1.8 ps alone. That is over its 1 ps design budget but inside the
