@@ -23,8 +23,9 @@ The loop calibrates itself. After a ratio write the control logic counts divider
 cycles with the divider at 8, first in band 8 and then in the predicted band at both end taps of the
 control window. It keeps the band whose range holds N x 250 MHz with the most margin and counts that band
 once more at the closing tap. The parabola through the three counts gives |Kvco| at the lock point, from
-which the pump code (0 to 63) is set so that Icp x |Kvco| / N stays constant, and the tap nearest the lock
-point, to which vctrl and C1 are preset before the loop is released. A ratio write whose target lies well
+which the pump code (0 to 63) is set so that Icp x |Kvco| / N stays constant. The tap nearest the lock
+point, to which vctrl and C1 are preset before the loop is released, is chosen from where the target lies
+within the fall of each half of the span. A ratio write whose target lies well
 inside the counted range moves the divider with the loop closed and retrims the pump, and falls back to a
 search if it does not lock within the timeout. A constant offset current of 1% of Icp places the lock point about 55 ps from zero, where the
 detector's charge follows the phase error.
@@ -40,8 +41,8 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit 0428cbd, 8 cores, at wire_scale
-2), named by bench and corner. That run ended SIGNOFF PASS with all 35 rows met. Parts that are not built
+Every figure comes from the last whole `.ci/run` on a clean clone (commit 6a3d753, 8 cores, at wire_scale
+2), named by bench and corner. That run ended SIGNOFF PASS with all 35 rows met and all 5 faults caught. Parts that are not built
 yet and design faults still open stay listed in signoff/pending. The model figures come from the model bench, which
 measures the transistor blocks at that corner, fits the real-number models and runs the control logic on
 them.
@@ -49,15 +50,16 @@ them.
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; band, code and tap from the control logic |
-| band, pump code and tap picked at N = 20 | | 7, 23, closing | 8, 16, fast end | 5, 38, closing | loop, the logic on the models fitted at that corner |
-| static phase error, ten settled reference cycles | 80 ps | 67.8 ps | 69.8 ps | 56.7 ps | the same settling runs, settled from cycles 119, 248 and 107 |
-| correction of the in-lock runs after ten cycles, lead less lag | negative | -73.8 ps | -77.3 ps | -76.6 ps | loop, whole transistor deck |
-| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -42.63 dBc | | loop, whole transistor deck at the lock point; -42.67 dBc from vctrl's ripple and Kvco |
-| power locked at 5.0 GHz, ring and rest | 12 mW | 4.00 mW (3.67, 0.33) | | | loop, whole transistor deck, band 7 |
+| band, pump code and tap picked at N = 20 | | 7, 23, closing | 8, 16, closing | 5, 38, closing | loop, the logic on the models fitted at that corner |
+| static phase error, ten settled reference cycles | 80 ps | 67.8 ps | 63.4 ps | 56.7 ps | the same settling runs, settled from cycles 119, 238 and 107; at ss_hot on the R C1 tail, short of the detector's own lock point at code 16, 74.0 ps |
+| correction of the in-lock runs after ten cycles, lead less lag | negative | -70.9 ps | -75.0 ps | -77.2 ps | loop, whole transistor deck |
+| drift of the in-lock runs over their ten cycles, mean of lead and lag | | -1.7 ps | 7.2 ps | -4.0 ps | loop, whole transistor deck started vctrl 14.3, 10.0 and 22.7 mV below C1 |
+| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -49.56 dBc | | loop, whole transistor deck at the lock point; -50.06 dBc from vctrl's ripple and Kvco |
+| power locked at 5.0 GHz, ring and rest | 12 mW | 3.99 mW (3.67, 0.33) | | | loop, whole transistor deck, band 7 |
 | power locked at 2.5 GHz, share of that at 5.0 GHz | 65% | 45.75% (1.83 mW) | | | loop, whole transistor deck at N = 10 |
-| model against transistors, phase step | 20% | 8.73% | 7.39% | 5.30% | loop: settling deck 60 cycles (6.74, 3.81, 5.30%) and whole deck 10 cycles (8.73, 7.39, 2.36%) against the model |
-| model against transistors, ratio step 19 to 20 | 20% | 6.71% | 6.22% | 2.14% | loop: settling deck 60 cycles (6.71, 5.20, 2.14%) and whole deck 10 cycles (0.94, 6.22, 1.61%) against the model |
-| loop gain fitted to the transistor response, over the model's, phase and ratio step | | 1.164, 1.056 | 1.108, 1.120 | 1.033, 0.969 | loop, the deck farther from 1 |
+| model against transistors, phase step | 20% | 6.74% | 11.25% | 5.30% | loop: settling deck 60 cycles (6.74, 11.25, 5.30%) and whole deck 10 cycles (4.91, 4.07, 3.73%) against the model |
+| model against transistors, ratio step 19 to 20 | 20% | 6.71% | 5.20% | 2.28% | loop: settling deck 60 cycles (6.71, 5.20, 2.14%) and whole deck 10 cycles (0.95, 3.33, 2.28%) against the model |
+| loop gain fitted to the transistor response, over the model's, phase and ratio step | | 1.099, 1.056 | 1.068, 1.058 | 1.050, 0.956 | loop, the deck farther from 1 |
 | band coverage margin | 5% | 23.25% | 16.90% | 9.90% | vco, transistors |
 | band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.44 GHz/V | 5, -10.21 GHz/V | vco, transistors |
 | tuner current from vctrl on a running ring, as lock-point shift at code 0 | 5 ps budget | 0.05 nA, 0.03 ps | 0.03 nA, 0.02 ps | 0.22 nA, 0.13 ps | vco, transistors at a 0.5 ps step |
@@ -69,24 +71,31 @@ them.
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.03 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | jitter, transistors with the filter on vdd_osc; supply sensitivity 0.29, -0.44, 0.45 (ring alone 2.25, 2.21, 1.88) |
-| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 2.11 ps | | | noise, estimate from device noise and the ring's impulse sensitivity; filter 77%, ring 20%, pump and bias 3% of the variance; detector and divider edges not included |
+| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 2.11 ps | | | noise, estimate from device noise and the impulse sensitivities of the ring and the edges; filter 76.7%, ring 20.0%, pump and bias 2.9%, detector 0.3%, divider 0.1% of the variance |
 | jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -227.6 dB | | | noise, estimate, with the 3.90 mW of the ring, buffer and divider in its ring run |
-| free-running ring at 1 MHz, locked output at 1 MHz | | -89.1, -100.7 dBc/Hz | | | noise, estimate |
+| free-running ring at 1 MHz, locked output at 1 MHz | | -89.1, -100.6 dBc/Hz | | | noise, estimate |
+| white edge noise a reference cycle, detector (DN) and divider output | | 375.6, 227.5 fs rms | | | noise, estimate from charge kicks and .noise at the kick times |
 | closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz | 6.50 to 10.65 MHz | 6.14 to 11.53 MHz | 6.40 to 10.02 MHz | model, over 63, 78 and 54 states (cold starts and steps in band) |
 | least phase margin over the same states | 50 deg | 60.6 deg | 60.2 deg | 53.8 deg | model |
 | pump codes picked, codes to the nearer end of the DAC | 2 | 11 to 27, 11 | 5 to 16, 5 | 22 to 47, 16 | model, no clamped pick |
-| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.85 us | 0.97, 0.89 us | 0.72, 0.95 us | model (search 0.38 to 0.62 us of it) |
+| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.85 us | 0.84, 0.89 us | 0.72, 0.95 us | model (search 0.38 to 0.62 us of it) |
 | logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt and ss_hot |
 | ratios locked by the C bring-up code, recovery after reference loss | 11, 1 | 11, 1 | | | bringup, C driver through Verilator DPI on the RTL and the tt models |
-| route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.287 ns, 0.027 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,535 cells, 1725 um2 |
+| route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.281 ns, 0.024 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,357 cells, 1706 um2 |
 
 The parabola through the three counts still reads |Kvco| 29% under to 19% over the fitted table at the
 lock point (tt), 36% under to 21% over (ss_hot) and 17% under to 42% over (ff_cold), against the 10% of
-the gain-fit budget; the bandwidth and margin rows hold over every state, and the estimate is listed in
-signoff/pending as trim_gain_estimate.
+the gain-fit budget. The bandwidth and margin rows hold over every state. Three other estimates from the
+same counts came no nearer than about 21% (doc/failures.md, Control logic), because three 64 ns counts
+at 0, 1/2 and 1 of the span cannot see the width of the curve's steep part and one count moves a half's
+chord by 7 to 14%. The estimate stays listed in signoff/pending as trim_gain_estimate.
 
-At ff_cold the band that the logic keeps at N = 10 is not the one with the most margin in the
-coverage analysis of the same table (model bench, ff_cold); the loop still meets every model row there.
+At ff_cold the logic keeps band 3 at N = 10, where the coverage analysis of the same table keeps band 2
+(model bench, ff_cold). Band 3 still holds 2.5 GHz with 6.08% over the window, against 14.52% for band
+2, and the loop meets every model row there. The counts (19 at band 3's slow end, 21 at band 2's fast
+end, one count being 5%) rank band 3 first. Of three recorded attempts, a tie within one count going to
+the lower band mends the choice on the tt, ss_hot and ff_cold tables but misses setup by 0.333 ns in the
+flow, so it is not in the RTL, and the item stays listed as band_choice_ff_cold.
 
 At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detector's overlap is 0 ps,
 its slope 78.9, 83.4 and 87.5% at codes 0, 32 and 63, the pump's window current 97.7% and the pump's
@@ -109,10 +118,11 @@ leading run pulled earlier with a lower vctrl over its last cycle. `locked` is 1
 The earlier rule, ten cycles within 10 ps alone, read the loop while it was still moving: at tt at the
 turning point of the phase error (15.9 ps) and at ss_hot on the R C1 tail (97.6 ps), against a lock
 point near -59 ps from the detector and pump alone (doc/failures.md). The trend was added when the mean
-alone let a turning point through at ff_cold (21.6 ps, on the way to about -51 ps). The ss_hot run takes
-about 270 cycles, and its settled window (71.2 ps) still lies on the R C1 tail above the detector's lock
-point of -59.8 ps, because the tap that the logic picks there lies 61 mV from band 8's lock point (listed
-in signoff/pending as tap_choice_ss_hot).
+alone let a turning point through at ff_cold (21.6 ps, on the way to about -51 ps). The logic presets
+the tap nearest the lock point, which at ss_hot is the closing tap, still about 44 mV from band 8's lock
+point. That run settles from cycle 238, and its settled window (63.4 ps) lies on the R C1 tail short of
+the detector's own lock point at code 16 (74.0 ps, from the loop bench's detector decks). Both are inside
+the 80 ps limit.
 
 ## Locked figures and agreement
 
@@ -190,27 +200,31 @@ and loop benches each run their own block calibration, detector decks included, 
 loop and flow benches runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
 four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 0428cbd took 52.7 minutes on 8 cores with an empty HOME: 39.0 minutes
-on the rows, 12.3 minutes on the five faults (the model bench at three corners and a whole flow among
-them), and the rest on the packages, the tests and the logic build. The longest jobs are the niced ones
-(jitter, model, vco), which stretch to 37 to 39 minutes of wall time while 25 jobs share the 8 cores.
+The clean-clone `.ci/run` at commit 6a3d753 took 59.2 minutes on 8 cores with an empty HOME and 437 CPU
+minutes: 43.2 minutes on the rows, 14.3 minutes on the five faults (the model bench at three corners and a
+whole flow among them), and the rest on the packages, the tests and the logic build. That is 6.5 minutes
+and about 30 CPU minutes more than the run at 0428cbd. The detector's and divider's edge runs (6.3 CPU
+minutes) and the whole deck's start from its own kick (run A now needs two to three attempts to meet its
+tighter fit) account for part of it, and the machine's speed varies by about 15% between runs. The
+longest jobs are the niced ones (jitter, model, vco), which stretch to 41 to 43 minutes of wall time while
+25 jobs share the 8 cores, so CI now sits just under its 60-minute aim.
 
 Wall minutes of each job in that run, from its first file to its last, with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 27.3 | 29.6 | 31.7 | its own calibration; settling 6.9, 15.5, 13.3 (at 5 ps) |
-| model | 36.9 | 37.0 | 38.1 | under nice; its own calibration and the logic's sweep over every state |
-| vco | 37.1 | 38.4 | 37.2 | under nice; tuner current and power against slice count included |
-| jitter | 38.6 | 39.0 | 38.5 | under nice |
-| divider | 35.6 | 35.4 | 35.9 | under nice |
-| pump | 32.7 | 32.4 | 32.9 | under nice; seed 1 5.4, 5.3, 5.5; crossing 6.2 and seed 1 there 3.1 |
-| pfd | 34.9 | 35.2 | 34.9 | under nice; three codes; crossing 10.0 |
-| filter | 11.7 | 8.9 | 8.3 | under nice; started 10 to 24 minutes in, once a job slot was free |
-| noise | 18.8 | | | tt only; its own calibration; started 5 minutes in |
+| loop | 33.0 | 36.7 | 37.7 | its own calibration; settling 7.8, 15.8, 14.0 (at 5 ps) |
+| model | 40.8 | 40.7 | 42.2 | under nice; its own calibration and the logic's sweep over every state |
+| vco | 41.0 | 42.3 | 41.2 | under nice; tuner current and power against slice count included |
+| jitter | 42.6 | 43.2 | 42.7 | under nice |
+| divider | 39.5 | 39.1 | 39.7 | under nice |
+| pump | 36.8 | 36.6 | 37.0 | under nice; seed 1 5.8, 5.7, 5.8; crossing 4.7 and seed 1 there 2.6 |
+| pfd | 38.6 | 38.5 | 38.5 | under nice; three codes; crossing 8.3 |
+| filter | 13.1 | 11.2 | 6.2 | under nice; started 11 to 32 minutes in, once a job slot was free |
+| noise | 26.2 | | | tt only; its own calibration and the edge runs; started 6 minutes in |
 | logic | 5.0 | | | no corner; cases on the tt and ss_hot tables |
-| bringup | 3.0 | | | no corner |
-| flow | 26.1 | | | no corner; six threads |
+| bringup | 2.9 | | | no corner |
+| flow | 28.9 | | | no corner; six threads |
 
 ## Set-up
 
@@ -256,7 +270,7 @@ tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run at commi
 loop's tt figures moved little since (static phase error 61.7 to 68.8 ps), and they were not redrawn. The
 control logic's routed layout (doc/plots/ctrl_layout.png, `make flow-plot`) comes from the flow bench of
 the clean-clone run at commit 86cd958 (layout). The phase noise by source (doc/plots/phase_noise.png) is drawn
-by the noise bench itself and copied from the clean-clone run at commit 0428cbd (estimate).
+by the noise bench itself and copied from the clean-clone run at commit 6a3d753 (estimate).
 
 ## Layout
 
@@ -301,6 +315,10 @@ by the noise bench itself and copied from the clean-clone run at commit 0428cbd 
 | `signoff run` on a clean clone (.ci/run), commit 2390ee9 | the above | SIGNOFF OPEN in 52.0 minutes; 34 of 35 spec items passed, random jitter not built; five faults caught |
 | noise, tt | ring by kicks and snapshots, pump, bias and filter by .noise, shaped by the loop at code 23 | 2.11 ps rms (estimate); the filter's zero resistor gives 77% of the variance |
 | `signoff run` on a clean clone (.ci/run), commit 0428cbd | the above, with the noise bench and the main job's corner table | SIGNOFF PASS in 52.7 minutes; 35 of 35 spec items passed; five faults caught |
+| noise, tt | the detector's and divider's edges by kicks and .noise at the kick times | 2.11 ps rms (estimate); the two edges add 0.3% and 0.1% of the variance |
+| loop, every corner | the whole deck started with vctrl one start kick below C1 | drift over ten cycles -1.7, 7.2 and -4.0 ps against -65.5 and -111.3 ps before at tt and ss_hot; spur -49.56 dBc |
+| logic sweep on the tt and ss_hot tables | the closing tap from the share of each half's fall | every cold start presets its nearest tap; three other gain estimates and three band choices at ff_cold recorded, none kept (doc/failures.md) |
+| `signoff run` on a clean clone (.ci/run), commit 6a3d753 | the above | SIGNOFF PASS in 59.2 minutes; 35 of 35 spec items passed; five faults caught |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).
