@@ -7,7 +7,9 @@ second one. D1 to D10 came from a reading of the first transistor loop and from 
 blocks, and D11 to D17 from the layout step (doubled wire loads, the crossings and the loop's own
 figures). F1 to F4 came from a review of the loop filter returned to the ring's rail (D4), which ends the
 plan's rule that vdd_osc feeds the ring alone. D18 to D25 came from a reading of the loop at every corner
-(the logic, the model and the corners, from one clean-clone CI run). Each row keeps the failing case, its severity, the fix or the
+(the logic, the model and the corners, from one clean-clone CI run). D26 to D31 came from a reading of the
+noise estimate, the datasheet and the logic after the calibration repairs; they are open, not yet
+repaired, and each is listed in signoff/pending. Each row keeps the failing case, its severity, the fix or the
 reason for none, and the test or
 run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
 stands in signoff/pending.
@@ -59,11 +61,11 @@ stands in signoff/pending.
      - The filter carries the three taps. Logic bench cases low_supply, band8_fast_end_4g7 and
        divider_stuck_low; logic.low_supply_fail_bit.
    * - R6
-     - A fixed per-band code cannot hold the gain, because |Kvco|/f moves by the tuning ratio across a band
+     - A fixed per-band code cannot hold the gain, because \|Kvco\|/f moves by the tuning ratio across a band
        and the tuner onset moves with the corner.
      - serious
      - The trim is a measurement: the chosen band is counted at both end taps and icp_code holds
-       Icp x |Kvco| / N constant.
+       Icp x \|Kvco\| / N constant.
      - The model bench prints the band, code, Kvco and bandwidth of every ratio at every corner; logic
        bench case ss_hot_ratio_11.
    * - R7
@@ -332,7 +334,7 @@ stands in signoff/pending.
      - A third count at the closing tap, halfway along the tap string, and the parabola through the three
        counts set both the pump code and the closing tap. The model bench judges every state the logic
        reaches: each ratio from a cold start and each step between ratios that the logic takes in band.
-       The parabola still reads |Kvco| 19 to 38% off the table at some lock points (the curve is S-shaped), so
+       The parabola still reads \|Kvco\| 19 to 38% off the table at some lock points (the curve is S-shaped), so
        the trim's nominal gain sits 5% under the loop's design point. Three further estimates from the
        same three counts (a bracketing chord with a fitted shape factor, the same at a higher nominal gain,
        a profile over the whole span) came no nearer than about 21% (doc/failures.md, Control logic), so
@@ -386,3 +388,40 @@ stands in signoff/pending.
      - Every pfd deck starts from the solution of the same deck with 10 Gohm shunts, given as .nodeset lines;
        the failure note is corrected.
      - pfd at ss and -40 C in make crossings (doc/crossings.md).
+   * - D26
+     - The ring's part near DC takes each stage node's total noise as one source, so the flicker of a stage's
+       PMOS and NMOS, each noisy where the node's impulse sensitivity has the other sign, cancels where
+       independent devices add. On this ring it moves the 1 MHz figure by under 1 dB.
+     - minor
+     - Open, not yet repaired: the sum over devices of mean(h x sqrt(S_device))^2 is the repair.
+     - None yet; listed in signoff/pending as review_d26_flicker_per_device.
+   * - D27
+     - The 24 kicks sit on the nominal period, so a ring running off it leaves unchecked gaps in the impulse
+       sensitivity (at tt the largest gap is 0.046 of a cycle against a spacing of 0.042).
+     - minor
+     - Open, not yet repaired: kicks on the measured period, and a failure where a gap exceeds two spacings.
+     - None yet; listed in signoff/pending as review_d27_kick_phases.
+   * - D28
+     - The tuners' channel noise is counted wholly into the stage nodes; most of it circulates through the
+       tuner's own capacitor, so the ring's term is pessimistic by several dB.
+     - serious
+     - Open, not yet repaired: kick the tuning nodes too and weight each tuner's noise by (h_n - h_c)^2.
+     - None yet; listed in signoff/pending as review_d28_tuner_noise.
+   * - D29
+     - The benches write each corner's own tap span into the span register, which firmware cannot know, and
+       the register resets to 250 mV; firmware's one value sets Icp 5% low to 21% high.
+     - serious
+     - Open, not yet repaired: one constant that holds the loop gain at every supply, as the reset value.
+     - None yet; listed in signoff/pending as review_d29_span_register.
+   * - D30
+     - The analog top has no divider output for the control logic.
+     - serious
+     - Open, not yet repaired: a buffered div_out pin that keeps the detector's divider edge.
+     - None yet; listed in signoff/pending as review_d30_divider_pin.
+   * - D31
+     - After a supply fall from 0.735 to 0.665 V an in-band step on stale counts can raise lock on a band
+       that cannot reach the target, or wait the 4 us lock timeout before it searches (relock up to 4.98 us).
+     - blocker
+     - Open, not yet repaired: a step only where the band holds the target now, and a fallback as soon as
+       the windows after a step count short.
+     - None yet; listed in signoff/pending as review_d31_stale_step.

@@ -6,7 +6,8 @@ module isslo_band_search (
   input  logic [3:0] band,            // band measured at both end taps
   input  logic [7:0] fast,
   input  logic [7:0] slow,
-  input  logic [7:0] other_fast,      // its neighbour, when measured
+  input  logic [3:0] other_band,      // its neighbour, when measured
+  input  logic [7:0] other_fast,
   input  logic [7:0] other_slow,
   output logic [3:0] predicted,
   output logic       step_up,
@@ -45,28 +46,44 @@ module isslo_band_search (
   assign step_down = band > 4'd1 && 20'(weighted_target) < 20'(product) * 20'(band - 4'd1);
 
   // MARGIN
-  logic [7:0] numerator;
+  // Two bands whose margins lie within one count of each other tie, and the lower band then wins, as in
+  // the coverage analysis: the lower band's limiting count is moved one count toward more margin (fast + 1
+  // or slow - 1) before the two ratios are compared. One count is 1/2N of the margin at the target.
+  logic       other_lower;
+  logic       fast_limited;
+  logic       other_fast_limited;
+  logic [8:0] numerator;
   logic [7:0] denominator;
-  logic [7:0] other_numerator;
+  logic [8:0] other_numerator;
   logic [7:0] other_denominator;
 
+  assign other_lower        = other_band < band;
+  assign fast_limited       = product < 16'(target_squared);
+  assign other_fast_limited = other_fast * other_slow < 16'(target_squared);
+
   always_comb begin
-    if (product < 16'(target_squared)) begin
-      numerator   = fast;
+    if (fast_limited) begin
+      numerator   = 9'(fast) + 9'(!other_lower);
       denominator = 8'(target);
     end else begin
-      numerator   = 8'(target);
-      denominator = slow;
+      numerator   = 9'(target);
+      denominator = slow - 8'(!other_lower && slow != 8'd0);
     end
-    if (other_fast * other_slow < 16'(target_squared)) begin
-      other_numerator   = other_fast;
+    if (other_fast_limited) begin
+      other_numerator   = 9'(other_fast) + 9'(other_lower);
       other_denominator = 8'(target);
     end else begin
-      other_numerator   = 8'(target);
-      other_denominator = other_slow;
+      other_numerator   = 9'(target);
+      other_denominator = other_slow - 8'(other_lower && other_slow != 8'd0);
     end
   end
 
-  assign other_better = 16'(other_numerator) * 16'(denominator) > 16'(numerator) * 16'(other_denominator);
+  // The lower band also wins an exact tie.
+  logic [16:0] other_side;
+  logic [16:0] this_side;
+
+  assign other_side   = 17'(other_numerator) * 17'(denominator);
+  assign this_side    = 17'(numerator) * 17'(other_denominator);
+  assign other_better = other_lower ? other_side >= this_side : other_side > this_side;
 
 endmodule

@@ -136,6 +136,7 @@ module isslo_sequencer (
     .band         (band_a),
     .fast         (fast_a),
     .slow         (slow_now),
+    .other_band   (band),
     .other_fast   (fast_b),
     .other_slow   (other_slow_now),
     .predicted    (predicted),

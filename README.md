@@ -75,8 +75,8 @@ them.
 | jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -227.6 dB | | | noise, estimate, with the 3.90 mW of the ring, buffer and divider in its ring run |
 | free-running ring at 1 MHz, locked output at 1 MHz | | -89.1, -100.6 dBc/Hz | | | noise, estimate |
 | white edge noise a reference cycle, detector (DN) and divider output | | 375.6, 227.5 fs rms | | | noise, estimate from charge kicks and .noise at the kick times |
-| closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz | 6.50 to 10.65 MHz | 6.14 to 11.53 MHz | 6.40 to 10.02 MHz | model, over 63, 78 and 54 states (cold starts and steps in band) |
-| least phase margin over the same states | 50 deg | 60.6 deg | 60.2 deg | 53.8 deg | model |
+| closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz | 6.50 to 10.65 MHz | 6.14 to 11.53 MHz | 7.78 to 10.42 MHz | model, over 63, 78 and 51 states (cold starts and steps in band) |
+| least phase margin over the same states | 50 deg | 60.6 deg | 60.2 deg | 57.3 deg | model |
 | pump codes picked, codes to the nearer end of the DAC | 2 | 11 to 27, 11 | 5 to 16, 5 | 22 to 47, 16 | model, no clamped pick |
 | relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.85 us | 0.84, 0.89 us | 0.72, 0.95 us | model (search 0.38 to 0.62 us of it) |
 | logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt and ss_hot |
@@ -84,18 +84,26 @@ them.
 | route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.281 ns, 0.024 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,357 cells, 1706 um2 |
 
 The parabola through the three counts still reads |Kvco| 29% under to 19% over the fitted table at the
-lock point (tt), 36% under to 21% over (ss_hot) and 17% under to 42% over (ff_cold), against the 10% of
+lock point (tt), 36% under to 21% over (ss_hot) and 21% under to 12% over (ff_cold), against the 10% of
 the gain-fit budget. The bandwidth and margin rows hold over every state. Three other estimates from the
 same counts came no nearer than about 21% (doc/failures.md, Control logic), because three 64 ns counts
 at 0, 1/2 and 1 of the span cannot see the width of the curve's steep part and one count moves a half's
 chord by 7 to 14%. The estimate stays listed in signoff/pending as trim_gain_estimate.
 
-At ff_cold the logic keeps band 3 at N = 10, where the coverage analysis of the same table keeps band 2
-(model bench, ff_cold). Band 3 still holds 2.5 GHz with 6.08% over the window, against 14.52% for band
-2, and the loop meets every model row there. The counts (19 at band 3's slow end, 21 at band 2's fast
-end, one count being 5%) rank band 3 first. Of three recorded attempts, a tie within one count going to
-the lower band mends the choice on the tt, ss_hot and ff_cold tables but misses setup by 0.333 ns in the
-flow, so it is not in the RTL, and the item stays listed as band_choice_ff_cold.
+At ff_cold the logic once kept band 3 at N = 10, where the coverage analysis of the same table keeps band
+2: the counts (19 at band 3's slow end, 21 at band 2's fast end, one count being 5%) ranked band 3 first.
+The band search now moves the lower band's limiting count one count toward more margin before it compares
+the two measured bands, so two margins within one count tie and the lower band wins, as in the coverage
+analysis, with no products added to the reference cycle's path (doc/failures.md, Control logic, attempt
+4). The model bench at ff_cold keeps band 2 at N = 10 and band 5 at N = 20 (bands_agree = 1), and the tt
+and ss_hot tables give the same states as before.
+
+Six faults of the last design review are open and listed in signoff/pending (D26 to D31 in
+doc/design_review.rst; the datasheet's Known limitations): the analog top has no divider output pin yet,
+the benches write each corner's own tap span into the span register where firmware writes one value, an
+in-band step after a supply fall can lock short or wait the 4 us timeout, and the ring's noise term
+counts the tuners' noise wholly into the stage nodes (pessimistic), takes a stage node's noise as one
+source near DC and does not check its kick phases for gaps.
 
 At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detector's overlap is 0 ps,
 its slope 78.9, 83.4 and 87.5% at codes 0, 32 and 63, the pump's window current 97.7% and the pump's

@@ -127,9 +127,9 @@ logic.
 | power_ratio, 2.5 over 5.0 GHz (tt only) | <= 65% | 45.75% | | | 19.25 points | loop, schematic |
 | agree_phase_step | <= 20% | 6.74% | 11.25% | 5.30% | 8.75 points | loop, schematic against model |
 | agree_ratio_step | <= 20% | 6.71% | 5.20% | 2.28% | 13.29 points | loop, schematic against model |
-| bandwidth_min | >= 6 MHz | 6.50 MHz | 6.14 MHz | 6.40 MHz | 0.14 MHz | model |
-| bandwidth_max | <= 15 MHz | 10.65 MHz | 11.53 MHz | 10.02 MHz | 3.47 MHz | model |
-| phase_margin | >= 50 deg | 60.6 deg | 60.2 deg | 53.8 deg | 3.8 deg | model |
+| bandwidth_min | >= 6 MHz | 6.50 MHz | 6.14 MHz | 7.78 MHz | 0.14 MHz | model |
+| bandwidth_max | <= 15 MHz | 10.65 MHz | 11.53 MHz | 10.42 MHz | 3.47 MHz | model |
+| phase_margin | >= 50 deg | 60.6 deg | 60.2 deg | 57.3 deg | 7.3 deg | model |
 | relock_up, 2.5 to 5.0 GHz | <= 2 us | 0.72 us | 0.84 us | 0.72 us | 1.16 us | model with the control logic |
 | relock_down, 5.0 to 2.5 GHz | <= 2 us | 0.85 us | 0.89 us | 0.95 us | 1.05 us | model with the control logic |
 | random_jitter (tt only), 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 2.11 ps | | | 2.89 ps | noise, estimate from device noise |
@@ -217,6 +217,31 @@ Only the white part of the detector's and divider's edge noise is counted, so th
 noise is not in the estimate. The free-running ring reads -89.1 dBc/Hz at 1 MHz, and the locked output
 reads -100.6 dBc/Hz there. With the 3.90 mW of the ring,
 buffer and divider, the figure of merit 10 log10(sigma^2 P / 1 mW) is -227.6 dB.
+
+## Known limitations
+
+These stand open in signoff/pending, which CI prints, each with its reason and figures.
+
+- Trim gain estimate (trim_gain_estimate). The parabola through the three counts reads |Kvco| at the lock
+  point 29% under to 19% over the fitted table at tt, 36% under to 21% over at ss_hot and 21% under to
+  12% over at ff_cold (model bench), against a 10% budget. The bandwidth and phase-margin rows above hold
+  over every state the logic reaches; three recorded attempts at a better estimate from the same counts
+  came no nearer than about 21%.
+- Crossings (corner_crossings). At ss devices with passives at 0.8, code 63, the pump's window current
+  reads 84.3% and the detector's slope 101.94%, against 90% and 100% (make crossings, copy of commit
+  d8dc730). The trim picks codes 5 to 16 at ss_hot, so code 63 is not reached there.
+- No divider output pin (review_d30_divider_pin). The analog top isslo does not bring clk_div out for
+  isslo_ctrl yet.
+- Span register (review_d29_span_register). The benches write each corner's own tap span into the span
+  register; firmware that writes one value, or keeps the 250 mV reset value, sets Icp about 5% low to 21%
+  high against the design point, so the bandwidth rows above are not yet shown with the value firmware
+  writes.
+- In-band step after a supply fall (review_d31_stale_step). After the supply falls from 0.735 to 0.665 V
+  in lock, a ratio write that steps in band on the old counts can raise lock on a band that cannot reach
+  the target, or relock only after the 4 us lock timeout (up to 4.98 us against 2 us).
+- Noise estimate (review_d26_flicker_per_device, review_d27_kick_phases, review_d28_tuner_noise). The ring's
+  term counts the tuners' channel noise wholly into the stage nodes, which makes it pessimistic by several
+  dB, and takes each stage node's noise as one source near DC; the kick phases are not checked for gaps.
 
 ## Plots
 

@@ -578,7 +578,7 @@ decks outside the project, kept only as these notes.
   20/19 = 1.053 for band 3. That ratio favours a band limited at its slow end, whereas the coverage analysis
   and the vco bench take the distance to the nearer end as a share of the frequency. From divider start
   counts 0 to 7 the logic keeps band 3 from two and band 2 from six, and the sweep hit one of the two. The
-  taps' span is not the cause, since band 2 leads at the taps as over the window. Open.
+  taps' span is not the cause, since band 2 leads at the taps as over the window. Fixed by attempt 4.
   - Attempt 1: the band search took min(fast - target, target - slow) in counts for the prediction from
     band 8, the step to a neighbour and the comparison, the lower band winning a tie as in the analysis,
     and the logic bench's most_margin check took the same measure with its 1/N tolerance. At ff_cold the
@@ -624,6 +624,23 @@ decks outside the project, kept only as these notes.
     kept with 31.8% where band 6 has 45.7%), and stale_counts_15_to_20 lost its in-band step on both tables,
     as did stale_counts_12_to_16 at ss_hot. The flow was not run. It was not adopted. Run: build/eval/a3,
     build/a3 (cases_tt.log, cases_ss_hot.log), build/starts.
+  - Attempt 4, kept: attempt 2's tie within one count, but with no products of its own. The comparison
+    of the two measured bands keeps its ratios, and before the cross-multiplied test the lower band's
+    limiting count is moved one count toward more margin (its fast-end count plus one when it is
+    limited at its fast end, its slow-end count minus one when at its slow end); the lower band also
+    wins an exact tie. The band search now takes the neighbour's band number from the sequencer. The
+    numerators grow to 9 bits and the two products to 17; the prediction from band 8 and the step to
+    a neighbour are unchanged. At ff_cold band 2 is kept at N = 10 and band 5 at N = 20, as in the
+    coverage analysis (bands_agree = 1), over 51 states with bandwidth 7.78 to 10.42 MHz, 57.3 degrees,
+    codes 22 to 47 (headroom 16) and relock 0.724 and 0.952 us. The tt and ss_hot tables give the same
+    states as before the change (bandwidth 6.50 to 10.64 MHz and 6.14 to 11.53 MHz, margin 60.6 and
+    60.2 degrees, headroom 11 and 5). The logic bench gave 0 failures, the bring-up bench locked 11
+    ratios and recovered from reference loss, rtl-check and the 620 unit tests passed, the five fault
+    patches apply, and the flow met timing (0 route violations, setup 0.277 ns, hold 0.027 ns, 16347
+    cells against 16357 before). The sweep over divider start counts 0 to 7 was not rerun for this
+    attempt. Run: sweep case of the logic testbench and model/states.py on the tt and
+    ss_hot tables (build/eval/b1), model bench at ff_cold (build/model_ff0), logic and bring-up benches
+    (build/lb1), flow bench (build/flow_b1, four threads).
 
 ## Noise
 
