@@ -48,7 +48,7 @@ module isslo_band_search (
   // MARGIN
   // Two bands whose margins lie within one count of each other tie, and the lower band then wins, as in
   // the coverage analysis: the lower band's limiting count is moved one count toward more margin (fast + 1
-  // or slow - 1) before the two ratios are compared. One count is 1/2N of the margin at the target.
+  // or slow - 1) before the two ratios are compared. Near the target one count moves a margin by 1/2N.
   logic       other_lower;
   logic       fast_limited;
   logic       other_fast_limited;
