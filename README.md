@@ -41,7 +41,7 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit 6a3d753, 8 cores, at wire_scale
+Every figure comes from the last whole `.ci/run` on a clean clone (commit 8371b64, 8 cores, at wire_scale
 2), named by bench and corner. That run ended SIGNOFF PASS with all 35 rows met and all 5 faults caught. Parts that are not built
 yet and design faults still open stay listed in signoff/pending. The model figures come from the model bench, which
 measures the transistor blocks at that corner, fits the real-number models and runs the control logic on
@@ -81,7 +81,7 @@ them.
 | relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.85 us | 0.84, 0.89 us | 0.72, 0.95 us | model (search 0.38 to 0.62 us of it) |
 | logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt and ss_hot |
 | ratios locked by the C bring-up code, recovery after reference loss | 11, 1 | 11, 1 | | | bringup, C driver through Verilator DPI on the RTL and the tt models |
-| route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.281 ns, 0.024 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,357 cells, 1706 um2 |
+| route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.277 ns, 0.027 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,347 cells, 1700 um2 |
 
 The parabola through the three counts still reads |Kvco| 29% under to 19% over the fitted table at the
 lock point (tt), 36% under to 21% over (ss_hot) and 21% under to 12% over (ff_cold), against the 10% of
@@ -208,31 +208,32 @@ and loop benches each run their own block calibration, detector decks included, 
 loop and flow benches runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
 four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 6a3d753 took 59.2 minutes on 8 cores with an empty HOME and 437 CPU
-minutes: 43.2 minutes on the rows, 14.3 minutes on the five faults (the model bench at three corners and a
-whole flow among them), and the rest on the packages, the tests and the logic build. That is 6.5 minutes
-and about 30 CPU minutes more than the run at 0428cbd. The detector's and divider's edge runs (6.3 CPU
-minutes) and the whole deck's start from its own kick (run A now needs two to three attempts to meet its
-tighter fit) account for part of it, and the machine's speed varies by about 15% between runs. The
-longest jobs are the niced ones (jitter, model, vco), which stretch to 41 to 43 minutes of wall time while
-25 jobs share the 8 cores, so CI now sits just under its 60-minute aim.
+The clean-clone `.ci/run` at commit 8371b64 took 52.0 minutes on 8 cores with an empty HOME and 391 CPU
+minutes: 39.1 minutes on the rows, 11.5 minutes on the five faults (the model bench at three corners and a
+whole flow among them), and the rest on the packages, the tests and the logic build. That is 7.2 minutes
+and about 46 CPU minutes less than the run at 6a3d753, with the same benches and decks. The flow now routes
+on eight threads (26.2 minutes against 28.9 on six among the rows); in the fault stage the flow's fault and
+the model bench's fault each took 11.5 minutes. The rest is the machine's speed, which varies by about 15%
+between runs. The longest jobs are
+the niced ones (jitter, model, vco), which stretch to 37 to 39 minutes of wall time while 25 jobs share the
+8 cores.
 
 Wall minutes of each job in that run, from its first file to its last, with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 33.0 | 36.7 | 37.7 | its own calibration; settling 7.8, 15.8, 14.0 (at 5 ps) |
-| model | 40.8 | 40.7 | 42.2 | under nice; its own calibration and the logic's sweep over every state |
-| vco | 41.0 | 42.3 | 41.2 | under nice; tuner current and power against slice count included |
-| jitter | 42.6 | 43.2 | 42.7 | under nice |
-| divider | 39.5 | 39.1 | 39.7 | under nice |
-| pump | 36.8 | 36.6 | 37.0 | under nice; seed 1 5.8, 5.7, 5.8; crossing 4.7 and seed 1 there 2.6 |
-| pfd | 38.6 | 38.5 | 38.5 | under nice; three codes; crossing 8.3 |
-| filter | 13.1 | 11.2 | 6.2 | under nice; started 11 to 32 minutes in, once a job slot was free |
-| noise | 26.2 | | | tt only; its own calibration and the edge runs; started 6 minutes in |
-| logic | 5.0 | | | no corner; cases on the tt and ss_hot tables |
+| loop | 28.0 | 33.4 | 34.2 | its own calibration; settling 6.6, 14.7, 12.9 (at 5 ps) |
+| model | 36.9 | 37.1 | 38.1 | under nice; its own calibration and the logic's sweep over every state |
+| vco | 37.1 | 38.5 | 37.4 | under nice; tuner current and power against slice count included |
+| jitter | 38.7 | 39.0 | 38.7 | under nice |
+| divider | 35.8 | 35.4 | 36.0 | under nice |
+| pump | 33.3 | 32.9 | 33.4 | under nice; seed 1 4.4, 4.6, 4.8; crossing 4.6 and seed 1 there 2.5 |
+| pfd | 34.8 | 35.1 | 34.9 | under nice; three codes; crossing 9.0 |
+| filter | 11.8 | 10.5 | 6.5 | under nice; started 9 to 28 minutes in, once a job slot was free |
+| noise | 24.0 | | | tt only; its own calibration and the edge runs; started 4 minutes in |
+| logic | 4.5 | | | no corner; cases on the tt and ss_hot tables |
 | bringup | 2.9 | | | no corner |
-| flow | 28.9 | | | no corner; six threads |
+| flow | 26.2 | | | no corner; eight threads |
 
 ## Set-up
 
@@ -278,7 +279,8 @@ tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run at commi
 loop's tt figures moved little since (static phase error 61.7 to 68.8 ps), and they were not redrawn. The
 control logic's routed layout (doc/plots/ctrl_layout.png, `make flow-plot`) comes from the flow bench of
 the clean-clone run at commit 86cd958 (layout). The phase noise by source (doc/plots/phase_noise.png) is drawn
-by the noise bench itself and copied from the clean-clone run at commit 6a3d753 (estimate).
+by the noise bench itself and copied from the clean-clone run at commit 6a3d753; the run at 8371b64 drew
+the same file byte for byte (estimate).
 
 ## Layout
 
@@ -327,6 +329,8 @@ by the noise bench itself and copied from the clean-clone run at commit 6a3d753 
 | loop, every corner | the whole deck started with vctrl one start kick below C1 | drift over ten cycles -1.7, 7.2 and -4.0 ps against -65.5 and -111.3 ps before at tt and ss_hot; spur -49.56 dBc |
 | logic sweep on the tt and ss_hot tables | the closing tap from the share of each half's fall | every cold start presets its nearest tap; three other gain estimates and three band choices at ff_cold recorded, none kept (doc/failures.md) |
 | `signoff run` on a clean clone (.ci/run), commit 6a3d753 | the above | SIGNOFF PASS in 59.2 minutes; 35 of 35 spec items passed; five faults caught |
+| model, ff_cold; logic and bring-up; flow | the band search's tie within one count going to the lower band, its neighbour's band as an input | ff_cold keeps band 2 at N = 10 (bands_agree = 1), 7.78 to 10.42 MHz, 57.3 deg; tt and ss_hot states as before; logic bench 0 failures; setup 0.277 ns |
+| `signoff run` on a clean clone (.ci/run), commit 8371b64 | the above, flow on eight threads | SIGNOFF PASS in 52.0 minutes; 35 of 35 spec items passed; five faults caught |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

@@ -103,7 +103,7 @@ new ratio is written to ctrl in the same way.
 
 ## Specification and results
 
-Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 6a3d753
+Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 8371b64
 (.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF PASS
 with every row met and every planted fault caught. The margin is the distance to the limit at the worst corner, in the row's unit. The
 source says what the figure is drawn from: the schematic (transistors at wire_scale 2), the model
@@ -139,8 +139,8 @@ logic.
 | bringup_ratios | >= 11 | 11 | | | at the limit | bringup, C driver on the RTL and tt models |
 | bringup_ref_loss | >= 1 | 1 | | | met | bringup, C driver on the RTL and tt models |
 | flow_violations | <= 0 | 0 | | | at the limit | flow, layout of the control logic |
-| flow_setup_slack | >= 0 ns | 0.281 ns | | | 0.281 ns | flow, layout, worse of the flow's slow and fast corners |
-| flow_hold_slack | >= 0 ns | 0.024 ns | | | 0.024 ns | flow, layout, worse of the flow's slow and fast corners |
+| flow_setup_slack | >= 0 ns | 0.277 ns | | | 0.277 ns | flow, layout, worse of the flow's slow and fast corners |
+| flow_hold_slack | >= 0 ns | 0.027 ns | | | 0.027 ns | flow, layout, worse of the flow's slow and fast corners |
 
 For the counts and flags (overlap, ratio errors, lock, logic and bring-up rows) the limit is the only
 passing value, so "at the limit" and "met" mean the row holds. At ss_hot the settling run's window lies
@@ -160,10 +160,10 @@ The project adds rows of its own in the same run:
 ## Power
 
 The whole generator draws 3.99 mW locked at 5.0 GHz at tt (3.67 mW ring, 0.33 mW the rest) and 1.83 mW
-locked at 2.5 GHz (loop bench, whole transistor deck, run at 6a3d753).
+locked at 2.5 GHz (loop bench, whole transistor deck, run at 8371b64).
 
-Ring power for each slice count comes from the vco bench at tt in the clean-clone run at commit 6a3d753,
-schematic (the same figures as the runs at 0428cbd and at 492f592). The power is that of vdd_osc on a free-running ring. The mean
+Ring power for each slice count comes from the vco bench at tt in the clean-clone run at commit 8371b64,
+schematic (the same figures as the runs at 6a3d753, 0428cbd and 492f592). The power is that of vdd_osc on a free-running ring. The mean
 is over the control window (0.25 to 0.5 V); bands 1 and 2 never reach 2.5 GHz, so they are measured at the
 two ends of the window only. The power at 4.0 GHz is interpolated along each band's measured curve.
 
@@ -201,7 +201,7 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis. Th
 the device noise from .noise at each block's bias points and the ring's impulse sensitivity from charge
 kicks, and the detector's and divider's edge noise from charge kicks at their dynamic nodes and .noise at
 the kick times. The loop at the picked code (band 7, code 23, N = 20) then shapes each source. All figures
-are from the clean-clone run at 6a3d753.
+are from the clean-clone run at 8371b64 (the same as at 6a3d753).
 
 | Source | RMS alone, 100 kHz to 125 MHz | Share of the variance |
 |---|---|---|
@@ -250,7 +250,7 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
 | ![Tuning curves](plots/tuning.png) | Tuning curves of every band at tt, ss_hot and ff_cold, vco bench of the clean-clone run at 129c721, schematic |
 | ![Lock transient](plots/lock_tt.png) | Lock transient at tt, loop bench of the clean-clone run at 129c721, schematic |
 | ![Control logic layout](plots/ctrl_layout.png) | Routed control logic, flow bench of the clean-clone run at 86cd958, layout |
-| ![Phase noise by source](plots/phase_noise.png) | Phase noise at the output by source at tt, noise bench of the clean-clone run at 6a3d753, estimate |
+| ![Phase noise by source](plots/phase_noise.png) | Phase noise at the output by source at tt, noise bench of the clean-clone run at 6a3d753, drawn byte for byte the same at 8371b64, estimate |
 
 The tuning curves and lock transient were not redrawn after 129c721, so they may differ slightly from the
-figures of the 6a3d753 run above.
+figures of the 8371b64 run above.
