@@ -214,9 +214,8 @@ whole flow among them), and the rest on the packages, the tests and the logic bu
 and about 46 CPU minutes less than the run at 6a3d753, with the same benches and decks. The flow now routes
 on eight threads (26.2 minutes against 28.9 on six among the rows); in the fault stage the flow's fault and
 the model bench's fault each took 11.5 minutes. The rest is the machine's speed, which varies by about 15%
-between runs. The longest jobs are
-the niced ones (jitter, model, vco), which stretch to 37 to 39 minutes of wall time while 25 jobs share the
-8 cores.
+between runs. The longest jobs are the niced ones (jitter, model, vco), which stretch to 37 to 39 minutes
+of wall time while 25 jobs share the 8 cores.
 
 Wall minutes of each job in that run, from its first file to its last, with every job sharing the 8 cores:
 
