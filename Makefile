@@ -155,11 +155,12 @@ params: .venv/ready logic
 	  cp build/params/$$corner/spec/model/$$corner/params_$$corner.txt tests/cases/ || exit 1; \
 	done
 
+# No row judges pump_seeds, so spec/values.csv stays empty and the table is the one that the bench writes. It
+# is kept when a seed fails, with that seed marked, and the target then fails.
 seeds: .venv/ready
 	mkdir -p doc/sweeps
-	signoff sim signoff/isslo.toml pump_seeds --corner tt --out build/seeds
-	{ echo "# signoff sim signoff/isslo.toml pump_seeds --corner tt, run folder build/seeds"; \
-	  cat build/seeds/spec/values.csv; } > doc/sweeps/pump_seeds_tt.csv
+	signoff sim signoff/isslo.toml pump_seeds --corner tt --out build/seeds; status=$$?; \
+	cp build/seeds/spec/pump_seeds/tt/pump_seeds.csv doc/sweeps/pump_seeds_tt.csv && exit $$status
 
 clean:
 	rm -rf build

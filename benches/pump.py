@@ -422,6 +422,58 @@ def mismatch(seed, sigma, check=True):
     return figures
 
 
+# SEEDS
+
+MISMATCH_LIMIT_PCT = 5  # the pump_mismatch row
+
+
+def seed_summary(signed, seeds, limit=MISMATCH_LIMIT_PCT):
+    """Spread of the signed mismatch {seed: %} over seeds 1..seeds, the seed of the largest |mismatch| (the
+    lowest of a tie) and how many seeds lie over limit. Every seed needs a finite value."""
+    expected = range(1, seeds + 1)
+    missing = [seed for seed in expected if seed not in signed or not np.isfinite(signed[seed])]
+    if missing:
+        raise spice.SimulationError(f"no mismatch for seeds {missing}")
+    if set(signed) - set(expected):
+        raise spice.SimulationError(f"seeds {sorted(set(signed) - set(expected))} lie outside 1..{seeds}")
+    if seeds < 2:
+        raise spice.SimulationError("a spread needs two seeds or more")
+    values = np.array([signed[seed] for seed in expected])
+    worst = max(expected, key=lambda seed: (abs(signed[seed]), -seed))
+    return {
+        "mismatch_seeds": seeds,
+        "mismatch_mean_pct": np.mean(values),
+        "mismatch_sigma_pct": np.std(values, ddof=1),
+        "mismatch_abs_sigma_pct": np.std(np.abs(values), ddof=1),
+        "mismatch_max_pct": abs(signed[worst]),
+        "mismatch_worst_seed": worst,
+        "mismatch_over_limit_seeds": int(np.sum(np.abs(values) > limit)),
+    }
+
+
+def seed_table(signed, failures, seeds, header, limit=MISMATCH_LIMIT_PCT):
+    """Lines of the seeds table: a row for every seed, marked pass, miss (over limit) or not measured, and a
+    summary line, or the seeds that kept it from being given."""
+    lines = [header, "seed,mismatch_signed_pct,mismatch_pct,result"]
+    for seed in range(1, seeds + 1):
+        value = signed.get(seed)
+        if value is None or not np.isfinite(value):
+            reason = failures.get(seed, "no value").replace(",", ";").replace("\n", " ")
+            lines.append(f"{seed},,,not measured: {reason}")
+        else:
+            lines.append(f"{seed},{value:.4f},{abs(value):.4f},{'miss' if abs(value) > limit else 'pass'}")
+    try:
+        summary = seed_summary(signed, seeds, limit)
+    except spice.SimulationError as error:
+        lines.append(f"# no summary: {error}")
+    else:
+        lines.append(f"# {seeds} seeds: sigma {summary['mismatch_sigma_pct']:.3f}% (signed), "
+                     f"{summary['mismatch_abs_sigma_pct']:.3f}% (of |mismatch|), mean "
+                     f"{summary['mismatch_mean_pct']:.3f}%, worst seed {summary['mismatch_worst_seed']} at "
+                     f"{summary['mismatch_max_pct']:.3f}%, {summary['mismatch_over_limit_seeds']} over {limit:g}%")
+    return lines
+
+
 # MAIN
 
 def show(figures):
@@ -437,11 +489,20 @@ def main():
 
     if arguments.seeds:
         sigma = float(os.environ.get("SIGNOFF_SIGMA_MV", 20)) / 1000
-        signed = [mismatch(seed, sigma, check=seed == 1)["mismatch_signed_pct"]
-                  for seed in range(1, arguments.seeds + 1)]
-        show({"mismatch_seeds": len(signed), "device_sigma_mv": sigma * 1e3,
-              "mismatch_mean_pct": np.mean(signed), "mismatch_sigma_pct": np.std(signed, ddof=1),
-              "mismatch_max_pct": np.max(np.abs(signed))})
+        signed, failures = {}, {}
+        for seed in range(1, arguments.seeds + 1):
+            try:
+                signed[seed] = mismatch(seed, sigma, check=seed == 1)["mismatch_signed_pct"]
+            except (spice.SimulationError, measure.MeasureError) as error:
+                failures[seed] = str(error)
+                print(f"# seed {seed} not measured: {error}", flush=True)
+                continue
+            show({f"mismatch_seed{seed}_pct": signed[seed]})
+        header = (f"# signoff sim signoff/isslo.toml pump_seeds --corner {spice.corner()}, run folder "
+                  f"{os.path.relpath(spice.work_folder(), spice.ROOT)}")
+        lines = seed_table(signed, failures, arguments.seeds, header)
+        (spice.work_folder() / "pump_seeds.csv").write_text("\n".join(lines) + "\n")
+        show({"device_sigma_mv": sigma * 1e3, **seed_summary(signed, arguments.seeds)})
         return
 
     if os.environ.get("SIGNOFF_MISMATCH_SEED"):

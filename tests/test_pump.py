@@ -107,3 +107,54 @@ def test_window_figure_of_no_code_fails():
 def test_window_codes_are_the_dac_ends_and_middle():
     assert bench.WINDOW_CODES == (0, 32, 63)
     assert set(bench.WINDOW_CODES) <= set(bench.TABLE_CODES)
+
+
+# SEEDS
+
+def test_seed_summary_of_a_known_spread():
+    summary = bench.seed_summary({1: 2.0, 2: -4.0, 3: 6.0, 4: 0.0}, 4)
+    assert summary["mismatch_mean_pct"] == pytest.approx(1.0)
+    assert summary["mismatch_sigma_pct"] == pytest.approx((52 / 3) ** 0.5)
+    assert summary["mismatch_abs_sigma_pct"] == pytest.approx((20 / 3) ** 0.5)
+    assert summary["mismatch_worst_seed"] == 3 and summary["mismatch_max_pct"] == 6.0
+    assert summary["mismatch_over_limit_seeds"] == 1
+
+
+def test_worst_seed_goes_by_magnitude_in_both_orders():
+    first = bench.seed_summary({1: -6.0, 2: 5.5, 3: 5.0}, 3)
+    second = bench.seed_summary({1: 5.5, 2: -6.0, 3: 5.0}, 3)
+    assert (first["mismatch_worst_seed"], first["mismatch_max_pct"]) == (1, 6.0)
+    assert (second["mismatch_worst_seed"], second["mismatch_max_pct"]) == (2, 6.0)
+    assert first["mismatch_over_limit_seeds"] == second["mismatch_over_limit_seeds"] == 2
+
+
+def test_a_tie_names_the_lower_seed():
+    assert bench.seed_summary({1: 3.0, 2: -3.0}, 2)["mismatch_worst_seed"] == 1
+    assert bench.seed_summary({1: -3.0, 2: 3.0}, 2)["mismatch_worst_seed"] == 1
+
+
+@pytest.mark.parametrize("signed", [{1: 1.0, 3: 2.0}, {1: 1.0, 2: float("nan"), 3: 2.0}, {1: 1.0, 2: 2.0}])
+def test_a_seed_without_a_value_fails(signed):
+    with pytest.raises(SimulationError):
+        bench.seed_summary(signed, 3)
+
+
+def test_a_seed_outside_the_run_fails():
+    with pytest.raises(SimulationError):
+        bench.seed_summary({1: 1.0, 2: 2.0, 3: 0.5}, 2)
+
+
+def test_seed_table_keeps_misses_and_failed_seeds():
+    lines = bench.seed_table({1: -5.25, 3: 1.5}, {2: "seed2.sp: timestep too small, (see seed2.log)"}, 3, "# run")
+    assert lines[:2] == ["# run", "seed,mismatch_signed_pct,mismatch_pct,result"]
+    assert lines[2] == "1,-5.2500,5.2500,miss"
+    assert lines[3].startswith("2,,,not measured: seed2.sp: timestep too small; ") and lines[3].count(",") == 3
+    assert lines[4] == "3,1.5000,1.5000,pass"
+    assert lines[5].startswith("# no summary") and "[2]" in lines[5]
+
+
+def test_seed_table_summary_line():
+    lines = bench.seed_table({1: 2.0, 2: -4.0, 3: 6.0, 4: 0.0}, {}, 4, "# run")
+    assert lines[-1] == ("# 4 seeds: sigma 4.163% (signed), 2.582% (of |mismatch|), mean 1.000%, worst seed 3 at "
+                         "6.000%, 1 over 5%")
+    assert [line.split(",")[-1] for line in lines[2:-1]] == ["pass", "pass", "miss", "pass"]

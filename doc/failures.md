@@ -391,6 +391,11 @@ decks outside the project, kept only as these notes.
   DN switch at 8 fins, widen the UP switch, and find the DN side's headroom in its units or its
   degeneration, with the mismatch at ff_cold checked. Run: the window run at codes 32 and 63 and the pfd
   decks at code 63, at the crossing (build/exp/c_win, c_pfd63).
+- **Mismatch spread with the 200-unit groups.** Symptom: sigma 3.07% (signed) over 50 seeds at tt against
+  the 2% budget. The worst seed is 21 at -6.69%, and four seeds lie over 5% (21, 25, 37 and 50), while
+  seed 1 gives 2.79% and passes the row. Cause: not isolated. The spread is wider than the 2.7% noted
+  above, although the matched groups have since doubled to 200 units. Fix: open. Run: `make seeds`
+  (build/seeds).
 
 ## Filter and buffer
 
