@@ -8,8 +8,8 @@ blocks, and D11 to D17 from the layout step (doubled wire loads, the crossings a
 figures). F1 to F4 came from a review of the loop filter returned to the ring's rail (D4), which ends the
 plan's rule that vdd_osc feeds the ring alone. D18 to D25 came from a reading of the loop at every corner
 (the logic, the model and the corners, from one clean-clone CI run). D26 to D31 came from a reading of the
-noise estimate, the datasheet and the logic after the calibration repairs; they are open, not yet
-repaired, and each is listed in signoff/pending. Each row keeps the failing case, its severity, the fix or the
+noise estimate, the datasheet and the logic after the calibration repairs. D29 is repaired, and the
+others are open, not yet repaired, and each is listed in signoff/pending. Each row keeps the failing case, its severity, the fix or the
 reason for none, and the test or
 run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
 stands in signoff/pending.
@@ -411,8 +411,11 @@ stands in signoff/pending.
      - The benches write each corner's own tap span into the span register, which firmware cannot know, and
        the register resets to 250 mV; firmware's one value sets Icp 5% low to 21% high.
      - serious
-     - Open, not yet repaired: one constant that holds the loop gain at every supply, as the reset value.
-     - None yet; listed in signoff/pending as review_d29_span_register.
+     - The span field resets to 221 mV, the span between the end taps at 0.70 V, and neither the benches nor
+       the driver write another value. The trim then holds (code + base) x |Kvco| x vdd / N, so the loop
+       gain follows the DAC unit current over vdd, as the register description states.
+     - Model bench at every corner with the span field at its reset value, which equals the datasheet's
+       tt tap span (487 - 266 mV). The logic bench's loop_gain_trimmed check judges the same product.
    * - D30
      - The analog top has no divider output for the control logic.
      - serious

@@ -15,6 +15,7 @@ CODES = 64
 TRIM_RATIO = 20
 TRIM_GAIN = 11.4e9              # Hz/V
 DAC_BASE = 17
+TAP_SPAN = 0.221               # V, the span field
 DETECTOR_CODES = (0, 32, 63)  # codes of the measured charge tables
 FINE_STEP = 0.25e-12           # reading of the detector's table between measured codes
 SLOPE_SPAN = 5e-12             # detector slope read over +-5 ps around the lock point
@@ -285,16 +286,18 @@ def code_figures(rows):
     }
 
 
-def trim_gain(code, ratio, nominal_code=NOMINAL_CODE):
-    """|Kvco| in Hz/V that the logic's estimate must have read to pick code at ratio: the trim sets
-    (code + base) |Kvco| / N to (nominal code + base) x TRIM_GAIN / TRIM_RATIO."""
-    return TRIM_GAIN * (nominal_code + DAC_BASE) * ratio / (TRIM_RATIO * (code + DAC_BASE))
+def trim_gain(code, ratio, span=TAP_SPAN, nominal_code=NOMINAL_CODE):
+    """|Kvco| in Hz/V that the logic's estimate must have read to pick code at ratio with the end taps span V
+    apart. The trim sets (code + base) |Kvco| / N to (nominal code + base) x TRIM_GAIN / TRIM_RATIO with
+    |Kvco| taken over TAP_SPAN, so a real span wider than that is read as a higher gain."""
+    return TRIM_GAIN * (nominal_code + DAC_BASE) * ratio / (TRIM_RATIO * (code + DAC_BASE)) * TAP_SPAN / span
 
 
-def estimate_errors(rows):
+def estimate_errors(rows, span=TAP_SPAN):
     """{state name: the gain the picked code implies over the table's |Kvco| at the lock point, less one} for
-    every state whose code is not clamped. The code's rounding adds up to half a DAC step."""
-    return {row["name"]: trim_gain(row["icp_code"], row["ratio"]) / abs(row["kvco"]) - 1 for row in rows
+    every state whose code is not clamped, with the end taps span V apart. The code's rounding adds up to half
+    a DAC step."""
+    return {row["name"]: trim_gain(row["icp_code"], row["ratio"], span) / abs(row["kvco"]) - 1 for row in rows
             if 0 < row["icp_code"] < CODES - 1}
 
 

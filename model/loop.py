@@ -41,7 +41,7 @@ def judge_states(params, sweep, table=None):
     log(f"narrowest: {narrowest['name']}, widest: {widest['name']}, least margin: {flattest['name']}")
     for name, value in analysis.code_figures(rows).items():
         print(f"{name} = {value}", flush=True)
-    errors = analysis.estimate_errors(rows)
+    errors = analysis.estimate_errors(rows, params["taps"][1] - params["taps"][0])
     if errors:
         low, high = min(errors, key=errors.get), max(errors, key=errors.get)
         show("gain_estimate_error_min_pct", 100 * errors[low])

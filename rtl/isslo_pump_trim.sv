@@ -12,7 +12,7 @@ module isslo_pump_trim (
   input  logic [4:0]  base,            // DAC units on at code 0
   input  logic [4:0]  nominal_ratio,
   input  logic [15:0] nominal_gain,    // MHz/V
-  input  logic [9:0]  span,            // mV between the end taps
+  input  logic [9:0]  span,            // mV between the end taps at 0.70 V
   output logic [5:0]  code,
   output logic        busy
 );
@@ -22,6 +22,8 @@ module isslo_pump_trim (
   // 125 MHz and the pump current follows code + base, so
   //   code = 16 (nominal_code + base) ratio nominal_gain span / (nominal_ratio x 125000 x sqrt(R)) - base.
   // A parabola that turns over before the target (R not positive) takes the straight line, sqrt(R) = 16 D.
+  // The span stays fixed while the taps follow vdd, so the code holds (code + base) |Kvco| vdd / N rather
+  // than (code + base) |Kvco| / N, and the loop gain follows the DAC unit current over vdd.
   localparam logic [21:0] CountToMhzMv = 22'd125000;
 
   // OPERANDS

@@ -103,7 +103,7 @@ module isslo_regs (
       trim_code <= 6'd32;
       trim_ratio <= 5'd20;
       trim_gain <= 16'd11400;
-      taps_span <= 10'd250;
+      taps_span <= 10'd221;
       taps_slow_fraction <= 8'd150;
       timing_settle <= 4'd2;
       timing_hold <= 5'd16;

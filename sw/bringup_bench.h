@@ -15,6 +15,6 @@ int bench_reference_gap(unsigned cycles);
 uint32_t bench_ring_khz(unsigned settle_cycles, unsigned measure_cycles);
 
 // The bring-up program, run by the bench once the logic is out of reset
-int bringup_main(unsigned span_mv);
+int bringup_main(void);
 
 #endif

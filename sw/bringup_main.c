@@ -72,7 +72,7 @@ static bool report(const char *label, struct isslo *device, unsigned ratio, int 
     return pass;
 }
 
-int bringup_main(unsigned span_mv)
+int bringup_main(void)
 {
     struct isslo device;
     struct isslo_config config = {
@@ -80,7 +80,6 @@ int bringup_main(unsigned span_mv)
         .write = bench_write,
         .bus = NULL,
         .lock_polls = LOCK_POLLS,
-        .span_mv = span_mv,
     };
     bool passed[ISSLO_RATIO_MAX + 1];
     unsigned ratios_locked = 0;

@@ -10,7 +10,6 @@
 #define FIELD_POSITION(reg, field) (ISSLO_REGS__##reg##__##field##_bp)
 #define FIELD_GET(reg, field, value) (((value) & FIELD_MASK(reg, field)) >> FIELD_POSITION(reg, field))
 #define FIELD_PUT(reg, field, value) (((uint32_t)(value) << FIELD_POSITION(reg, field)) & FIELD_MASK(reg, field))
-#define FIELD_FITS(reg, field, value) ((value) <= (FIELD_MASK(reg, field) >> FIELD_POSITION(reg, field)))
 
 // The logic clears lock two reference cycles after a ctrl write. A status read that reaches the block
 // sooner, on a faster bus or through a write buffer, still shows the lock of the previous setting, so
@@ -42,14 +41,15 @@ static int write_ctrl(struct isslo *device, bool enable, unsigned ratio)
 }
 
 // INITIALISATION
-// The taps register carries the board's tap span, which the search needs before the first ratio write. Every other calibration constant keeps its reset value.
+// The span field is written with its reset value, in case earlier software changed it. The trim needs that
+// one value on every part and supply. Every other calibration constant keeps its reset value.
 int isslo_init(struct isslo *device, const struct isslo_config *config)
 {
     uint32_t taps;
 
     if (device == NULL || config == NULL || config->read == NULL || config->write == NULL)
         return ISSLO_ERROR_ARGUMENT;
-    if (config->lock_polls == 0 || config->span_mv == 0 || !FIELD_FITS(TAPS, SPAN, config->span_mv))
+    if (config->lock_polls == 0)
         return ISSLO_ERROR_ARGUMENT;
 
     device->read = config->read;
@@ -63,7 +63,7 @@ int isslo_init(struct isslo *device, const struct isslo_config *config)
 
     taps = read_register(device, OFFSET(taps));
     taps &= ~FIELD_MASK(TAPS, SPAN);
-    taps |= FIELD_PUT(TAPS, SPAN, config->span_mv);
+    taps |= FIELD_PUT(TAPS, SPAN, ISSLO_REGS__TAPS__SPAN_reset);
     write_register(device, OFFSET(taps), taps);
     if (read_register(device, OFFSET(taps)) != taps)
         return ISSLO_ERROR_NO_RESPONSE;

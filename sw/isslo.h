@@ -13,7 +13,7 @@ extern "C" {
 
 enum isslo_result {
     ISSLO_OK = 0,
-    ISSLO_ERROR_ARGUMENT = -1,   // null pointer or a value that does not fit its field
+    ISSLO_ERROR_ARGUMENT = -1,   // null pointer or a zero poll limit
     ISSLO_ERROR_RATIO = -2,      // ratio outside 10 to 20, nothing written
     ISSLO_ERROR_FAIL = -3,       // the logic set fail; isslo_read_status gives the cause
     ISSLO_ERROR_TIMEOUT = -4,    // no lock within the poll limit
@@ -37,7 +37,6 @@ struct isslo_config {
     isslo_write_hook write;
     void *bus;                  // handed back to both hooks
     unsigned lock_polls;        // status reads before a lock wait gives up
-    unsigned span_mv;           // slow-end tap minus fast-end tap, from characterisation
 };
 
 struct isslo {

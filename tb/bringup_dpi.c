@@ -26,7 +26,6 @@ static struct {
 static sem_t request_ready;
 static sem_t answer_ready;
 static pthread_t program;
-static unsigned program_span_mv;
 
 static void wait_for(sem_t *semaphore)
 {
@@ -72,7 +71,7 @@ static void *run_program(void *unused)
     int code;
 
     (void)unused;
-    code = bringup_main(program_span_mv);
+    code = bringup_main();
     exchange.kind = REQUEST_DONE;
     exchange.first = (uint32_t)code;
     exchange.second = 0;
@@ -81,11 +80,8 @@ static void *run_program(void *unused)
 }
 
 // DPI
-int bringup_start(int span_mv)
+int bringup_start(void)
 {
-    if (span_mv < 0)
-        return 1;
-    program_span_mv = (unsigned)span_mv;
     if (sem_init(&request_ready, 0, 0) != 0 || sem_init(&answer_ready, 0, 0) != 0)
         return 1;
     if (pthread_create(&program, NULL, run_program, NULL) != 0)

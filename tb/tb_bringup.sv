@@ -12,7 +12,7 @@ module tb_bringup;
   localparam int RequestRingKhz = 4;
   localparam int RequestDone = 5;
 
-  import "DPI-C" function int bringup_start(input int span_mv);
+  import "DPI-C" function int bringup_start();
   import "DPI-C" function int bringup_request(output int first, output int second);
   import "DPI-C" function void bringup_answer(input int value);
 
@@ -173,7 +173,6 @@ module tb_bringup;
   initial begin
     string       parameter_file;
     string       error;
-    int          span_mv;
     int          kind;
     int          first;
     int          second;
@@ -204,9 +203,7 @@ module tb_bringup;
     rst_n = 1'b1;
     repeat (4) @(posedge clk_ref);
 
-    // The board's tap span between the end taps
-    span_mv = int'(1.0e3 * (rnm_parameters::tap_voltage[1] - rnm_parameters::tap_voltage[0]));
-    if (bringup_start(span_mv) != 0) $fatal(1, "error the bring-up program did not start");
+    if (bringup_start() != 0) $fatal(1, "error the bring-up program did not start");
 
     // REQUESTS
     forever begin

@@ -405,9 +405,10 @@ module tb_isslo;
     if (error != "") $fatal(1, "error %s", error);
   endtask
 
-  // The tap span is written from the table, as bring-up would write it.
+  real register_span;                           // mV, as the trim reads it
+
+  // The taps register keeps its reset value, which is what firmware leaves in it on every part.
   task automatic cold_start(real supply = 0.0, real scale = 1.0);
-    real         span;
     logic [31:0] taps;
     rst_n = 1'b0;
     psel = 1'b0;
@@ -427,10 +428,8 @@ module tb_isslo;
     discharge = 1'b0;
     rst_n = 1'b1;
     repeat (4) @(posedge clk_ref);
-    span = 1.0e3 * (rnm_parameters::tap_voltage[1] - rnm_parameters::tap_voltage[0]);
     apb_read(TapsAddress, taps);
-    taps[9:0] = 10'(int'(span));
-    apb_write(TapsAddress, taps);
+    register_span = real'(taps[9:0]);
     lock_falls = 0;
     presets = 0;
   endtask
@@ -500,11 +499,16 @@ module tb_isslo;
                           100.0 * band_margin(band, target), best, 100.0 * band_margin(best, target)));
   endtask
 
+  // The trim reads |Kvco| over the register's span while the taps follow vdd, so it holds the loop gain
+  // times the real span over the register's span, which is (code + base) x |Kvco| x vdd / N against 0.70 V.
   task automatic expect_loop_gain(string check);
     real gain = loop_gain_ratio($countones(band_en), int'(icp_code), target_ratio, vctrl);
-    $display("  band %0d, icp_code %0d, vctrl %0.4f V, loop gain x%0.2f of nominal", $countones(band_en),
-             icp_code, vctrl, gain);
-    expect_true(check, gain > 0.67 && gain < 1.6, $sformatf("loop gain x%0.2f of nominal", gain));
+    real span = 1.0e3 * (rnm_parameters::tap_voltage[1] - rnm_parameters::tap_voltage[0]) * vdd
+                / rnm_parameters::vdd_nominal;
+    real held = gain * span / register_span;
+    $display("  band %0d, icp_code %0d, vctrl %0.4f V, loop gain x%0.2f of nominal, x%0.2f by the real span of %0.1f mV",
+             $countones(band_en), icp_code, vctrl, gain, held, span);
+    expect_true(check, held > 0.67 && held < 1.6, $sformatf("trimmed gain x%0.2f of nominal", held));
   endtask
 
   // The preset tap is judged against the lock voltage, so a tap within NearTap of the nearest one passes: the

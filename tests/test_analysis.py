@@ -137,7 +137,7 @@ def params_of(slope_ratio=1.0, kvco=KVCO):
     phases, charges = ideal_table(40e-12, slope=-slope_ratio * ICP)
     tables = {f"pfd_charge_code{code}": [charge * currents[code] / ICP for charge in charges] for code in (0, 32, 63)}
     return {"osc_vctrl": voltages, "osc_band": {8: band8}, "icp_code": currents, "pfd_phase": phases, **tables,
-            "filter": tuple(NOMINAL.values()), "osc_supply_sens": 1.4}
+            "filter": tuple(NOMINAL.values()), "osc_supply_sens": 1.4, "taps": (0.265, 0.486, 0.3755)}
 
 
 def test_nominal_ratio_from_the_table():
@@ -540,6 +540,16 @@ def test_estimate_error_from_the_picked_code():
             {"name": "c", "icp_code": 63, "ratio": 20, "kvco": -10e9}]
     errors = analysis.estimate_errors(rows)
     assert errors == {"a": pytest.approx(0.2), "b": pytest.approx(0.0, abs=1e-12)}
+
+
+def test_estimate_error_follows_the_real_tap_span():
+    # Taps 10% wider apart than the span field make the logic read |Kvco| 10% high, so the same code implies
+    # a gain 10% lower, and 10% narrower the other way.
+    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -11.4e9}]
+    wide = analysis.estimate_errors(rows, 1.1 * analysis.TAP_SPAN)
+    narrow = analysis.estimate_errors(rows, analysis.TAP_SPAN / 1.1)
+    assert wide == {"a": pytest.approx(1 / 1.1 - 1)}
+    assert narrow == {"a": pytest.approx(0.1)}
 
 
 def test_code_figures_count_both_ends():

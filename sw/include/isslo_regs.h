@@ -86,7 +86,7 @@ extern "C" {
 #define ISSLO_REGS__TAPS__SPAN_bm 0x3ff
 #define ISSLO_REGS__TAPS__SPAN_bp 0
 #define ISSLO_REGS__TAPS__SPAN_bw 10
-#define ISSLO_REGS__TAPS__SPAN_reset 0xfa
+#define ISSLO_REGS__TAPS__SPAN_reset 0xdd
 #define ISSLO_REGS__TAPS__SLOW_FRACTION_bm 0xff000000
 #define ISSLO_REGS__TAPS__SLOW_FRACTION_bp 24
 #define ISSLO_REGS__TAPS__SLOW_FRACTION_bw 8

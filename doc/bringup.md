@@ -9,7 +9,7 @@ sw/include/isslo_regs.h. It needs nothing else but a C11 compiler that accepts t
 
 | Function | Does |
 |---|---|
-| `isslo_init` | takes the hooks, the poll limit and the board's tap span, leaves the generator disabled and writes the span into the taps register |
+| `isslo_init` | takes the hooks and the poll limit, leaves the generator disabled and writes the span field's reset value back into the taps register |
 | `isslo_set_ratio` | checks N against 10 to 20, writes enable and N to ctrl, and waits until the lock of the previous setting has cleared |
 | `isslo_wait_lock` | reads status until lock or fail, at most the configured number of reads |
 | `isslo_read_status` | lock, fail, sequencer state, band, pump code, last window count and the fail cause |
@@ -20,7 +20,7 @@ Every function returns 0 on success or a negative code:
 
 | Code | Name | Meaning |
 |---|---|---|
-| -1 | `ISSLO_ERROR_ARGUMENT` | a null pointer, or a tap constant too wide for its field |
+| -1 | `ISSLO_ERROR_ARGUMENT` | a null pointer or a zero poll limit |
 | -2 | `ISSLO_ERROR_RATIO` | N outside 10 to 20; nothing was written |
 | -3 | `ISSLO_ERROR_FAIL` | the logic set fail; `isslo_read_status` gives the cause (slow, zero, timeout, range) |
 | -4 | `ISSLO_ERROR_TIMEOUT` | no lock within the poll limit |
@@ -38,8 +38,9 @@ The bringup bench (benches/bringup.py, no corner) builds the driver and the prog
 gcc at -O2 and links them into a Verilator build of tb/tb_bringup.sv, which closes isslo_ctrl around the
 real-number models with the committed tt parameter file. The program runs on its own thread. Each register
 access or bench action becomes one request to the simulation (tb/bringup_dpi.c), and the program waits
-for the answer, so the two sides never run at once. The bench writes the tap span from the
-parameter file as a board would from characterisation and keeps every other register at its reset value.
+for the answer, so the two sides never run at once. Every calibration constant keeps its reset value, as
+on any part in the field. The span field's one value serves every supply, because the trim holds
+(code + base) x |Kvco| x vdd / N (Isslo control registers, taps register).
 
 The program locks N = 10, steps up by one to 20 and back down to 10 (21 steps), and after each step reads
 status and fail cause and asks the bench for the ring frequency averaged over 1 us, after 1 us of
@@ -53,8 +54,8 @@ during the gap and the same checks pass afterwards. Simulated time is capped at 
 | ratios_locked | 11 | 11 | bringup, model (RTL on the models fitted at tt), `signoff sim signoff/isslo.toml bringup --out build/bringup_run` |
 | ref_loss_recovered | 1 | 1 | the same run |
 
-The run simulates 63.4 us and takes 9 s from a clean build. Cold starts lock within 71 status reads (0.85 us), in-band steps within 22, and
-the restart after the gap within 75. The planted fault tests/faults/bringup_ratio_off_by_one.patch writes
+The run simulates 65.1 us and takes 9 s from a clean build. Cold starts lock within 71 status reads (0.85 us), in-band steps within 22, and
+the restart after the gap within 80. The planted fault tests/faults/bringup_ratio_off_by_one.patch writes
 N + 1 and leaves `ratios_locked` at 0: from 10 to 19 the logic locks and reports lock at the wrong rate,
 which only the bench's count of the ring shows, and at 20 it sets fail with the range cause.
 

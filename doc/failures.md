@@ -642,6 +642,24 @@ decks outside the project, kept only as these notes.
     ss_hot tables (build/eval/b1), model bench at ff_cold (build/model_ff0), logic and bring-up benches
     (build/lb1), flow bench (build/flow_b1, four threads).
 
+- **The span register held each corner's own tap span.** Symptom: the benches wrote the span of each
+  corner's table into the taps register (220.6 mV at tt, 207.4 mV at ss_hot, 232.6 mV at ff_cold), while a
+  part in the field gets one value and the register reset to 250 mV. With the reset value the trim set Icp
+  13% high at tt and 21% high at ss_hot. Cause: the trim divides the end-tap counts by the span field to
+  read |Kvco|, and the real span is 0.315 of vdd. Fix: the field resets to 221 mV, the span at 0.70 V and
+  the datasheet's tt span, and neither the testbench, the model bench nor the driver writes another value.
+  The trim then holds (code + base) |Kvco| vdd / N, so the loop gain follows the DAC unit current over vdd.
+  The loop_gain_trimmed check and the model's gain estimate scale by the real span over the field's. At
+  tt the states are unchanged (bandwidth 6.50 to 10.64 MHz, 60.6 degrees, headroom 11). At ss_hot the
+  codes rise by one or two (bandwidth 6.14 to 11.53 MHz before, 6.57 to 12.34 MHz after, margin 60.2 and
+  59.5 degrees, headroom 5 and 6, relock 0.828 and 0.888 us). At ff_cold the codes fall (bandwidth 7.78
+  to 10.42 MHz before, 7.39 to 9.99 MHz after, margin 57.3 and 56.5 degrees, headroom 16 and 19, relock
+  0.724 and 0.952 us). The logic bench gave 0 failures, and the bring-up bench locked 11 ratios and
+  recovered, with a log identical to the one before. Run: sweep case of the logic testbench and
+  model/states.py on the tt and ss_hot tables (build/after), `signoff sim signoff/isslo.toml model --corner
+  ff_cold --out build/model_ff`, `bash tb/logic_bench.sh`, `signoff sim signoff/isslo.toml bringup --corner
+  tt --out build/bringup_d29`.
+
 ## Noise
 
 - **The detector's edge-noise deck has no operating point.** Symptom: to estimate the detector's edge

@@ -149,7 +149,8 @@ which the target lies.</p>
 - Base Offset: 0x10
 - Size: 0x4
 
-<p>The pump code is set so that Icp x |Kvco| / N equals its value at these nominal figures.</p>
+<p>The pump code is set so that (code + base) x |Kvco| x vdd / N equals its value at these nominal
+figures and 0.70 V, the supply at which the span field of the taps register is taken.</p>
 
 | Bits|Identifier|Access| Reset|     Name    |
 |-----|----------|------|------|-------------|
@@ -171,12 +172,16 @@ low at most lock points on the measured curves.</p>
 
 | Bits|  Identifier |Access|Reset|     Name    |
 |-----|-------------|------|-----|-------------|
-| 9:0 |     span    |  rw  | 0xFA|     Span    |
+| 9:0 |     span    |  rw  | 0xDD|     Span    |
 |31:24|slow_fraction|  rw  | 0x96|Slow fraction|
 
 #### span field
 
-<p>Slow-end tap minus fast-end tap, mV.</p>
+<p>Span in mV over which the trim reads |Kvco| from the end-tap counts. The reset value is the
+span between the end taps at 0.70 V, where they lie 0.315 of vdd apart, and it serves every
+part and supply. The real span follows vdd while this value stays fixed, so the trim holds
+(code + base) x |Kvco| x vdd / N at its value at 0.70 V, and the loop gain follows the DAC
+unit current over vdd.</p>
 
 #### slow_fraction field
 
