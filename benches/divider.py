@@ -24,6 +24,10 @@ CLOCK_STOP = 3e-9
 CLOCK_STEP, CLOCK_MOST = 1e-12, 2e-12
 CLOCK_EDGES = (3, 9)
 
+# EDGES
+EDGE_LOW, EDGE_HIGH = 0.2, 0.8  # of vdd
+EDGE_RATIO = 20
+
 
 def log(text):
     print(f"# {text}", flush=True)
@@ -70,7 +74,8 @@ def ratio_deck(name, ratios, clock_period, periods):
     for ratio in ratios:
         lines += [f"alterparam {bit} = {value}" for bit, value in ratio_bits(ratio).items()]
         stop = START + periods * ratio * clock_period
-        lines += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}_{ratio} v(tap) v(div)"]
+        lines += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                  f"wrdata {name}_{ratio} v(tap) v(div) v(clk_div)"]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -121,6 +126,52 @@ def measure_ratio(path, ratio, level, settle, periods):
     return count_ratio(clock_edges, divider_edges, ratio, settle, periods)
 
 
+def transition_times(time, signal, vdd, start):
+    """(slowest rise, slowest fall) of the edges that end after start, 20 to 80% of vdd. Each edge runs from
+    the last crossing of its first level before it reaches the second."""
+    time, signal = measure.waveform(time, signal)
+    slowest = []
+    for edge, first, second in (("rise", EDGE_LOW, EDGE_HIGH), ("fall", EDGE_HIGH, EDGE_LOW)):
+        begins = measure.crossings(time, signal, first * vdd, edge)
+        ends = measure.crossings(time, signal, second * vdd, edge)
+        spans = [end - begins[begins < end][-1] for end in ends[ends > start] if np.any(begins < end)]
+        if not spans:
+            raise measure.MeasureError(f"no whole {edge} after {start * 1e12:.1f} ps")
+        slowest.append(max(spans))
+    return tuple(slowest)
+
+
+def pin_delay(divider_edges, pin_edges, start):
+    """Longest time from a divider edge after start to the next pin edge."""
+    divider_edges = measure.edge_list(divider_edges, "divider edges")
+    pin_edges = measure.edge_list(pin_edges, "pin edges")
+    divider_edges = divider_edges[divider_edges >= start]
+    if len(divider_edges) == 0:
+        raise measure.MeasureError(f"no divider edge after {start * 1e12:.1f} ps")
+    delays = []
+    for edge in divider_edges:
+        later = pin_edges[pin_edges > edge]
+        if len(later) == 0:
+            raise measure.MeasureError(f"no pin edge after the divider edge at {edge * 1e12:.1f} ps")
+        delays.append(later[0] - edge)
+    return max(delays)
+
+
+def measure_edges(path, vdd, settle):
+    """Edges of the detector's input (div) and of the logic's (clk_div) from the settle-th divider edge on:
+    the slowest rise and fall of each and the longest delay from div to clk_div, in s."""
+    wave = measure.read_wrdata(path)
+    time = measure.column(wave, "time")
+    divider, pin = measure.column(wave, "v(div)"), measure.column(wave, "v(clk_div)")
+    divider_edges = measure.crossings(time, divider, vdd / 2, "rise")
+    if len(divider_edges) < settle:
+        raise measure.MeasureError(f"{path}: {len(divider_edges)} divider edges, {settle} needed")
+    start = divider_edges[settle - 1]
+    return {"div": transition_times(time, divider, vdd, start),
+            "clk_div": transition_times(time, pin, vdd, start),
+            "delay": pin_delay(divider_edges, measure.crossings(time, pin, vdd / 2, "rise"), start)}
+
+
 # MAIN
 
 def main():
@@ -153,10 +204,20 @@ def main():
     for ratio in ratios:
         worst, delay = measure_ratio(folder / f"ratio_{ratio}", ratio, level, settle, periods)
         print(f"ratio_{ratio}_measured = {worst}")
-        if ratio == 20:
+        if ratio == EDGE_RATIO:
             print(f"clk_to_div_ps = {delay * 1e12:.3f}" if delay is not None else "# clk_to_div_ps: no divider edge")
         errors += worst != ratio
     print(f"ratio_errors = {errors}")
+
+    # EDGES
+    log(f"edges at ratio {EDGE_RATIO}, {EDGE_LOW:.0%} to {EDGE_HIGH:.0%} of vdd, from divider period {settle} on")
+    edges = measure_edges(folder / f"ratio_{EDGE_RATIO}", vdd, settle)
+    for node in ("div", "clk_div"):
+        rise, fall = edges[node]
+        print(f"{node}_rise_ps = {rise * 1e12:.3f}")
+        print(f"{node}_fall_ps = {fall * 1e12:.3f}")
+    print(f"div_to_clk_div_ps = {edges['delay'] * 1e12:.3f}")
+
     log(f"ngspice: {cpu_minutes():.1f} CPU minutes, {(time.monotonic() - started) / 60:.1f} minutes of wall time, "
         f"at most {JOBS} runs side by side")
     return 0

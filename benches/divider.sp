@@ -37,13 +37,27 @@ Cw_ratio2 ratio2 0 {wire_ff*wire_scale*1f}
 Cw_ratio3 ratio3 0 {wire_ff*wire_scale*1f}
 Cw_ratio4 ratio4 0 {wire_ff*wire_scale*1f}
 
-* DIVIDER AND DETECTOR INPUTS
+* DIVIDER AND DETECTOR INPUT
 Xdiv vdd 0 tap ratio0 ratio1 ratio2 ratio3 ratio4 div divider
 Xpfd_div 0 vdd div pfd_div INVx2_ASAP7_75t_R
-Xcount_div 0 vdd div count_div INVx1_ASAP7_75t_R
 Cw_div div 0 {wire_ff*wire_scale*1f}
 Cw_pfd_div pfd_div 0 {wire_ff*wire_scale*1f}
-Cw_count_div count_div 0 {wire_ff*wire_scale*1f}
+
+* DIVIDER OUTPUT PIN
+* The logic's clock input is an INVx1 at the end of 50 um of M4, the lowest clock layer of the kit's flow,
+* which reaches the middle of the logic's core from the pin. Its 6 fins of gate cover the 4 of the
+* flip-flop clock pin (DFFHQNx1) or clock-tree buffer (BUFx2, BUFx4) that the routed logic puts on clk_div.
+Xdiv_buffer vdd 0 div div_out div_buffer
+Rdiv_wire1 div_out div_wire1 253.750
+Cdiv_wire1 div_wire1 0 {2.3625f*wire_scale}
+Rdiv_wire2 div_wire1 div_wire2 253.750
+Cdiv_wire2 div_wire2 0 {2.3625f*wire_scale}
+Rdiv_wire3 div_wire2 div_wire3 253.750
+Cdiv_wire3 div_wire3 0 {2.3625f*wire_scale}
+Rdiv_wire4 div_wire3 clk_div 253.750
+Cdiv_wire4 clk_div 0 {2.3625f*wire_scale}
+Xlogic_div 0 vdd clk_div logic_div INVx1_ASAP7_75t_R
+Cw_logic_div logic_div 0 {wire_ff*wire_scale*1f}
 
 .control
 set noaskquit

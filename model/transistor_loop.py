@@ -619,6 +619,20 @@ def clock_load():
     return "\n".join(lines)
 
 
+def divider_pin_load():
+    """The logic's clock input at the end of 50 um of M4, the kit flow's lowest clock layer, in four RC sections.
+    An INVx1's 6 fins of gate stand in for the 4 of the flip-flop clock pin or clock-tree buffer that the
+    routed logic puts on clk_div. It is the plain driver of that size on the drivers' supply, because the kit
+    cell stalls long runs and the logic's current is not the clock generator's."""
+    lines, node = [], "div_out"
+    for section in range(1, 5):
+        lines.append(f"Rdiv_wire{section} {node} div_wire{section} {20.3 * 50 / 4:.3f}")
+        lines.append(f"Cdiv_wire{section} div_wire{section} 0 {{{0.189e-15 * 50 / 4:.5g}*wire_scale}}")
+        node = f"div_wire{section}"
+    lines.append(f"Xlogic_div vdd_drv 0 {node} logic_div driver")
+    return "\n".join(lines)
+
+
 def whole_deck(pick, vctrl, reference_delay, pump_enable, stop, ratio=RATIO, ratio_after=None, kick=0.0):
     """The top with every block as transistors, C1 and the zero node set to the lock point and vctrl `kick`
     below it, the ring kicked. The operating point of the whole deck does not converge, so the run starts
@@ -640,7 +654,7 @@ def whole_deck(pick, vctrl, reference_delay, pump_enable, stop, ratio=RATIO, rat
                 stepped.append(stepped_control(net, controls.pop(net), level, pump_enable, "vdd_drv"))
     ports = " ".join(["vdd vdd_osc 0 ref", *[f"band_en{k}" for k in range(8)], *[f"ratio{k}" for k in range(5)],
                       *[f"icp_code{k}" for k in range(CODE_BITS)],
-                      "pump_en preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 pd clk_en clk_out"])
+                      "pump_en preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 pd clk_en clk_out div_out"])
     levels = dict.fromkeys(FILTER_NODES, vctrl)
     levels["vctrl"] = vctrl - kick
     initial = " ".join(f"v(xtop.{node})={level:.6f}" for node, level in levels.items())
@@ -657,9 +671,10 @@ def whole_deck(pick, vctrl, reference_delay, pump_enable, stop, ratio=RATIO, rat
         static_controls(controls, "vdd_drv"),
         *stepped,
         "",
-        "* CLOCK GENERATOR AND ITS LOAD",
+        "* CLOCK GENERATOR AND ITS LOADS",
         f"Xtop {ports} isslo",
         clock_load(),
+        divider_pin_load(),
         f".ic {initial} {FILTER_RAIL} {RING_KICK}",
         "",
         ".control",

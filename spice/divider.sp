@@ -125,7 +125,7 @@ Cw16 ext_n vss {wire_ff*wire_scale*1f}
 * input clock through one flip-flop, so no ripple delay of the later stages reaches it.
 No1 div_b mod0 vdd vdd pmos_rvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} ; fan-out of 2 into the output inverter
 No2 div_b mod0 vss vss nmos_rvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} ; fan-out of 2 into the output inverter
-No3 div div_b vdd vdd pmos_rvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} ; detector and count inputs, about two INVx2 of gate
-No4 div div_b vss vss nmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; detector and count inputs, about two INVx2 of gate
+No3 div div_b vdd vdd pmos_rvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} ; the detector's 7 fins of gate and the pin buffer's 5
+No4 div div_b vss vss nmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} ; the detector's 7 fins of gate and the pin buffer's 5
 Cw17 div_b vss {wire_ff*wire_scale*1f}
 .ends divider

@@ -113,3 +113,96 @@ def test_circuit_without_control_line_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(divider, "CIRCUIT", path)
     with pytest.raises(divider.spice.SimulationError):
         divider.circuit()
+
+
+# EDGES
+
+VDD = 0.7
+
+
+def pulses(shapes, period=1e-9, step=0.5e-12):
+    """One pulse a period, each (rise, fall) of its own, 0 to 100% linear, high for 300 ps at half supply."""
+    time = np.arange(0, period * len(shapes), step)
+    signal = np.zeros_like(time)
+    for index, (rise, fall) in enumerate(shapes):
+        begin = index * period + 200e-12
+        end = begin + 300e-12 + (rise + fall) / 2
+        up = np.clip((time - begin) / rise, 0, 1)
+        down = np.clip((time - end) / fall, 0, 1)
+        signal = np.maximum(signal, VDD * np.minimum(up, 1 - down) * (time < end + fall))
+    return time, signal
+
+
+def test_transition_times_known_answer():
+    time, signal = pulses([(30e-12, 50e-12)] * 3)
+    rise, fall = divider.transition_times(time, signal, VDD, 0)
+    assert rise == pytest.approx(18e-12, abs=0.2e-12)
+    assert fall == pytest.approx(30e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("shapes", [[(20e-12, 60e-12), (40e-12, 30e-12)], [(40e-12, 30e-12), (20e-12, 60e-12)]])
+def test_transition_times_pick_the_slowest_in_either_order(shapes):
+    time, signal = pulses(shapes)
+    rise, fall = divider.transition_times(time, signal, VDD, 0)
+    assert rise == pytest.approx(24e-12, abs=0.2e-12)
+    assert fall == pytest.approx(36e-12, abs=0.2e-12)
+
+
+def test_transition_times_read_after_start():
+    time, signal = pulses([(60e-12, 60e-12), (20e-12, 20e-12)])
+    rise, fall = divider.transition_times(time, signal, VDD, 0.65e-9)
+    assert rise == pytest.approx(12e-12, abs=0.2e-12) and fall == pytest.approx(12e-12, abs=0.2e-12)
+
+
+def test_transition_times_without_a_whole_edge_fail():
+    time, signal = pulses([(30e-12, 30e-12)])
+    with pytest.raises(measure.MeasureError):
+        divider.transition_times(time, signal, VDD, 0.9e-9)
+    with pytest.raises(measure.MeasureError):
+        divider.transition_times(time, 0.4 * signal, VDD, 0)
+    signal[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        divider.transition_times(time, signal, VDD, 0)
+
+
+def test_pin_delay_known_answer_and_longest():
+    edges = np.array([1e-9, 2e-9, 3e-9])
+    assert divider.pin_delay(edges, edges + 25e-12, 0) == pytest.approx(25e-12)
+    assert divider.pin_delay(edges, edges + [20e-12, 35e-12, 25e-12], 0) == pytest.approx(35e-12)
+    assert divider.pin_delay(edges, edges + [35e-12, 20e-12, 25e-12], 0) == pytest.approx(35e-12)
+    assert divider.pin_delay(edges, edges + [35e-12, 20e-12, 25e-12], 1.5e-9) == pytest.approx(25e-12)
+
+
+def test_pin_delay_without_a_pin_edge_fails():
+    edges = np.array([1e-9, 2e-9, 3e-9])
+    with pytest.raises(measure.MeasureError):
+        divider.pin_delay(edges, edges[:2] + 25e-12, 0)
+    with pytest.raises(measure.MeasureError):
+        divider.pin_delay(edges, edges + 25e-12, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        divider.pin_delay(edges[::-1], edges + 25e-12, 0)
+
+
+def write_edges(path, columns):
+    time, divider_wave = pulses([(30e-12, 50e-12)] * 6)
+    waves = {"time": time, "v(tap)": divider_wave, "v(div)": divider_wave,
+             "v(clk_div)": np.interp(time - 40e-12, time, divider_wave)}
+    lines = [" ".join(columns)] + [" ".join(f"{waves[name][k]:.12e}" for name in columns) for k in range(len(time))]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_measure_edges_known_answer(tmp_path):
+    found = divider.measure_edges(write_edges(tmp_path / "ratio_20", ["time", "v(tap)", "v(div)", "v(clk_div)"]),
+                                  VDD, 4)
+    assert found["div"] == (pytest.approx(18e-12, abs=0.2e-12), pytest.approx(30e-12, abs=0.2e-12))
+    assert found["clk_div"] == (pytest.approx(18e-12, abs=0.2e-12), pytest.approx(30e-12, abs=0.2e-12))
+    assert found["delay"] == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_measure_edges_needs_the_pin_and_enough_edges(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        divider.measure_edges(write_edges(tmp_path / "old", ["time", "v(tap)", "v(div)"]), VDD, 4)
+    with pytest.raises(measure.MeasureError):
+        divider.measure_edges(write_edges(tmp_path / "ratio_20", ["time", "v(tap)", "v(div)", "v(clk_div)"]),
+                              VDD, 7)

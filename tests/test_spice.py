@@ -90,3 +90,42 @@ def test_a_multiplicity_that_is_not_a_count_keeps_its_device():
     text = "\n".join([".subckt pump a b c vss", f"N1 a b c vss {UNIT} m={{units}}", f"N2 a b c vss {UNIT} m={{units}}",
                       ".ends"])
     assert devices(spice.merge_parallel(text)) == devices(text)
+
+
+# PINS
+
+def subckt_pins(path, name):
+    """Pins of one subcircuit, its continuation lines joined."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise AssertionError(f"{path} defines no subcircuit {name}")
+
+
+def instances(path, model):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    return [line.split() for line in text.splitlines() if line[:1] in ("x", "X") and line.split()[-1] == model]
+
+
+def test_top_brings_the_divider_out_through_its_own_buffer():
+    top = spice.ROOT / "spice" / "isslo.sp"
+    assert subckt_pins(top, "isslo")[-2:] == ["clk_out", "div_out"]
+    assert subckt_pins(spice.ROOT / "spice" / "div_buffer.sp", "div_buffer") == ["vdd", "vss", "div", "div_out"]
+    (buffer,) = instances(top, "div_buffer")
+    (detector,) = instances(top, "pfd")
+    (divider,) = instances(top, "divider")
+    assert buffer[1:5] == ["vdd", "vss", "div", "div_out"]
+    assert divider[-2] == "div" and detector[4] == "div"
+    assert all("div_out" not in line for line in instances(top, "pfd") + instances(top, "divider"))
+
+
+def test_whole_loop_deck_connects_every_pin_of_the_top():
+    from model import transistor_loop
+    pins = subckt_pins(spice.ROOT / "spice" / "isslo.sp", "isslo")
+    deck = transistor_loop.whole_deck(transistor_loop.Pick(7, 12, 2), 0.38, 1e-9, 20e-9, 60e-9)
+    (top,) = [line.split() for line in deck.splitlines() if line.startswith("Xtop ")]
+    assert top[-1] == "isslo" and len(top) == len(pins) + 2
+    assert [node if node != "0" else "vss" for node in top[1:-1]] == pins
+    assert re.search(r"^Rdiv_wire1 div_out ", deck, re.MULTILINE)

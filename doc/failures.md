@@ -245,6 +245,15 @@ decks outside the project, kept only as these notes.
 - **Power-up takes two divider periods.** Symptom: ratio 20 at tt read 15, 12, then 20 in every later
   period. Fix: the bench reads two periods after four, each ratio from its own power-up, three decks side
   by side. Run: divider experiment at tt.
+- **No divider output pin.** Symptom: the analog top isslo had no pin for the control logic's clk_div, so
+  the IP could not be integrated. Cause: div fed only the detector inside the top, and a pin added on div
+  itself would load the node that the detector samples. Fix: div_out is driven from div through a
+  two-stage buffer of its own (div_buffer), which puts 5 fins of gate on div. The divider and loop benches
+  load the pin with 50 um of M4 and an INVx1. In the divider bench the detector's input edge went from
+  9.7 and 10.1 ps (rise, fall) to 8.5 and 8.8 ps at tt, and from 14.8 and 14.4 ps to 12.8 and 12.6 ps at
+  ss_hot, because the buffer's first stage is lighter than the INVx1 the bench had there for the count
+  input. Run: divider at tt and ss_hot (build/div_tt, build/div_ss_hot, with build/div_tt_before and
+  build/div_ss_hot_before from the commit before), loop at tt (build/loop_tt).
 
 ## Detector
 
