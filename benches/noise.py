@@ -1,4 +1,5 @@
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,7 @@ WHITE_HZ = 1e9                   # above every flicker corner of the pump and fi
 PULSE_CYCLES = 4                 # reference cycles at the lock point to read the UP and DN widths
 CODE_BITS = 6
 JOBS = 2                         # ngspice runs at once while the edge estimate runs beside the others
+LOCK_BLOCKS = ("pfd", "pump", "bias")
 
 
 def log(text):
@@ -26,6 +28,11 @@ def log(text):
 
 def show(name, value, note=""):
     print(f"{name} = {value:.4g}" + (f"  # {note}" if note else ""), flush=True)
+
+
+def on_grid(freqs, psd):
+    """A PSD carried to the bench's grid, interpolated in log-log."""
+    return np.exp(np.interp(np.log(FREQS), np.log(freqs), np.log(psd)))
 
 
 # PULSE WIDTHS AT THE LOCK POINT
@@ -47,12 +54,55 @@ def pulse_widths(time_s, up, dn, vdd, cycles):
     return tuple(widths)
 
 
-def lock_pulses(folder, code, lock_phase, vdd):
-    """UP and DN widths of the detector and pump at the lock point and the picked code, from the pfd bench's
-    deck with the pump's output held at half the supply."""
-    decks = [[lock_phase] * (PULSE_CYCLES + 1)]
-    (_, columns), = pfd_bench.run_decks(folder, code, decks)
-    return pulse_widths(columns["time"], columns["v(up)"], columns["v(dn)"], vdd, PULSE_CYCLES)
+def split_supplies(body, blocks):
+    """The pfd bench's deck with each of blocks on a supply of its own, saved beside the pulses."""
+    lines, sources = [], []
+    for line in body:
+        words = line.split()
+        if words[:3] in ([f"X{block}", "vdd", "0"] for block in blocks):
+            block = words[0][1:]
+            line = " ".join([words[0], f"vdd_{block}", *words[2:]])
+            sources.append(f"Vsup_{block} vdd_{block} 0 {{vdd}}")
+        lines.append(line)
+    if len(sources) != len(blocks):
+        raise spice.SimulationError(f"the pfd deck has {len(sources)} of the blocks {', '.join(blocks)} on vdd")
+    currents = " ".join(f"i(vsup_{block})" for block in blocks)
+    lines = [line.replace("i(vhold)", f"i(vhold) {currents}") if line.startswith(("save ", "wrdata ")) else line
+             for line in lines]
+    end = lines.index(".control")
+    return lines[:end] + sources + lines[end:]
+
+
+def lock_run(folder, code, lock_phase, vdd):
+    """UP and DN widths of the detector and pump at the lock point and the picked code, and the mean power of
+    the detector, pump and bias over the same cycles, from the pfd bench's deck with the pump's output held at
+    half the supply."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    errors = [lock_phase] * (PULSE_CYCLES + 1)
+    name = "lock"
+    seeds = pfd_bench.nodesets(pfd_bench.start_point(folder, name, errors, code))
+    stop, body = pfd_bench.deck(errors, code)
+    body = split_supplies(body, LOCK_BLOCKS)
+    end = body.index(".control")
+    text = "\n".join(body[:end] + seeds + body[end:]).replace("{name}", name)
+    spice.run(name, f"noise: detector, pump and bias in lock at code {code}", text, folder=folder)
+    columns = measure.read_wrdata(folder / f"{name}.txt")
+    time_s = columns["time"]
+    if time_s[-1] < stop - 1e-12:
+        raise spice.SimulationError(f"{name} stopped at {time_s[-1]:g} s")
+    widths = pulse_widths(time_s, columns["v(up)"], columns["v(dn)"], vdd, PULSE_CYCLES)
+
+    # The last PULSE_CYCLES whole reference cycles, as the widths.
+    end_s = pfd_bench.FIRST_EDGE + len(errors) * pfd_bench.CYCLE
+    begin_s = end_s - PULSE_CYCLES * pfd_bench.CYCLE
+    power = {}
+    for block in LOCK_BLOCKS:
+        charge = measure.net_charge(time_s, measure.column(columns, f"i(vsup_{block})"), begin_s, end_s)
+        power[block] = -vdd * charge / (end_s - begin_s)
+        if not power[block] > 0:
+            raise spice.SimulationError(f"the {block} draws {power[block]:g} W in lock")
+    return widths, power
 
 
 # PUMP AND BIAS
@@ -150,6 +200,9 @@ def filter_deck(vctrl, name):
         f"Vset set 0 {vctrl:.5f}",
         "Rset set vctrl 1e12",
         ".control",
+        "op",
+        f"let filter_power = -(vsup#branch + vosc#branch) * {spice.corner_value('vdd'):g}",
+        "print filter_power",
         f"noise v(vctrl) Vsup dec 10 {FREQS[0]:g} {FREQS[-1]:g} 1",
         "setplot noise1",
         "set wr_singlescale",
@@ -161,11 +214,16 @@ def filter_deck(vctrl, name):
 
 
 def filter_noise(folder, vctrl):
-    spice.run("filter", "noise: the filter's own noise at vctrl", filter_deck(vctrl, "filter"), folder=folder)
+    """The filter's own noise voltage at vctrl (V^2/Hz) and the power it draws at its operating point."""
+    log_text = spice.run("filter", "noise: the filter's own noise at vctrl", filter_deck(vctrl, "filter"),
+                         folder=folder)
+    power = spice.values(log_text).get("filter_power")
+    if power is None or power < 0:
+        raise spice.SimulationError(f"filter: the operating point printed a power of {power}")
     columns = measure.read_wrdata(Path(folder) / "filter.txt")
     if len(columns["frequency"]) != len(FREQS):
         raise spice.SimulationError("filter: the noise run's frequencies are not the bench's grid")
-    return columns["onoise_spectrum"] ** 2
+    return columns["onoise_spectrum"] ** 2, power
 
 
 # MAIN
@@ -174,7 +232,8 @@ def main():
     started = time.monotonic()
     folder = spice.work_folder()
     vdd = spice.corner_value("vdd")
-    log(f"corner {spice.corner()}, output {OUTPUT_HZ / 1e9:.2f} GHz at ratio {RATIO}")
+    corner = spice.corner()
+    log(f"corner {corner}, output {OUTPUT_HZ / 1e9:.2f} GHz at ratio {RATIO}")
 
     # LOOP AT THE PICKED CODE
     result = calibration.calibrate(ratios=(RATIO,))
@@ -194,21 +253,29 @@ def main():
     spice.limit_jobs(JOBS)
     with ThreadPoolExecutor(1) as pool:
         edges = pool.submit(edge_noise.edge_noise, folder / "edge", row["icp_code"], row["lock_phase"])
-        widths = lock_pulses(folder / "pulses", row["icp_code"], row["lock_phase"], vdd)
+        widths, lock_power = lock_run(folder / "pulses", row["icp_code"], row["lock_phase"], vdd)
         log(f"UP {widths[0] * 1e12:.1f} ps and DN {widths[1] * 1e12:.1f} ps wide at the lock point")
         pump = pump_noise(folder, row["icp_code"], row["vctrl"], widths)
-        control = filter_noise(folder, row["vctrl"])
+        control, filter_power = filter_noise(folder, row["vctrl"])
         ring = ring_noise.ring_phase_noise(row["band"], row["vctrl"], OUTPUT_HZ, folder / "ring")
         edges = edges.result()
-    ring_phi = np.exp(np.interp(np.log(FREQS), np.log(ring["freqs"]), np.log(ring["s_phi"])))
+    ring_phi = on_grid(ring["freqs"], ring["s_phi"])
     for name, block in edges.items():
         nodes = ", ".join(f"{node} {sigma * 1e15:.0f}" for node, sigma in
                           sorted(block["nodes"].items(), key=lambda item: -item[1])[:4])
         log(f"{name} edge: {block['sigma_s'] * 1e15:.1f} fs rms a reference cycle from {block['kicks']} kicks, "
             f"largest nodes (fs) {nodes}")
         show(f"edge_{name}_fs", block["sigma_s"] * 1e15, "rms a reference cycle, white, estimate")
-    log(f"ring runs: {ring['cpu_minutes']:.1f} CPU minutes")
-    show("edge_cpu_min", spice.cpu_seconds(folder / "edge") / 60, "CPU time of the edge runs")
+
+    # RING
+    log(f"ring at {ring['ring_frequency_hz'] / 1e9:.4f} GHz, kicks on the measured period, largest gap "
+        f"{ring['largest_gap']:.3f} of a cycle against a spacing of {1 / ring['kicks']:.3f}")
+    show("ring_frequency_ghz", ring["ring_frequency_hz"] / 1e9, "free-running, reference run")
+    show("ring_largest_gap", ring["largest_gap"], "of a cycle, between kick phases")
+    if ring["flicker_corner_hz"] is None:
+        log("the ring's phase noise lies within 3 dB of its white part at every offset")
+    else:
+        show("ring_flicker_corner_mhz", ring["flicker_corner_hz"] / 1e6, "per-device sum, estimate")
 
     # AT THE OUTPUT
     sources = {
@@ -230,14 +297,33 @@ def main():
         log(f"{name}: {noise.rms_jitter(FREQS, psd, OUTPUT_HZ) * 1e12:.3f} ps rms alone, {100 * share:.1f}% of the "
             f"variance, L(1 MHz) {noise.single_sideband_dbc(np.interp(1e6, FREQS, psd)):.1f} dBc/Hz")
         print(f"share_{name.replace(' ', '_')}_pct = {100 * share:.2f}", flush=True)
-    show("rj_rms_ps", jitter * 1e12, "estimate, 100 kHz to 125 MHz at 5.0 GHz, tt")
+    ring_total = noise.integrate(FREQS, sources["ring"])
+    for group, s_phi in sorted(ring["s_phi_by_group"].items()):
+        share = noise.integrate(FREQS, noise.from_oscillator(on_grid(ring["freqs"], s_phi), loop)) / ring_total
+        log(f"ring, {group}: {100 * share:.1f}% of the ring's variance")
+        print(f"share_ring_{group.replace(' ', '_')}_pct = {100 * share:.2f}", flush=True)
+    show("rj_rms_ps", jitter * 1e12, f"estimate, 100 kHz to 125 MHz at 5.0 GHz, {corner}")
     show("ring_free_l1m_dbc", ring["l_dbc_1mhz"], "free-running ring at 1 MHz offset, estimate")
     show("closed_l1m_dbc", float(noise.single_sideband_dbc(np.interp(1e6, FREQS, total))), "estimate")
-    power = ring["power_w"]
-    show("power_ring_load_mw", power * 1e3, "ring, buffer and divider of the ring run")
-    show("fom_db", noise.figure_of_merit(jitter, power), "estimate, with the ring run's power")
+
+    # POWER
+    power = {**ring["power_w"], **{("detector" if block == "pfd" else block): watts
+                                   for block, watts in lock_power.items()}, "filter": filter_power}
+    for block, watts in power.items():
+        show(f"power_{block}_mw", watts * 1e3, "ring run" if block in ring["power_w"] else
+             "operating point" if block == "filter" else "lock run")
+    whole = sum(power.values())
+    show("power_total_mw", whole * 1e3, "every block of the generator")
+    show("fom_db", noise.figure_of_merit(jitter, whole), "estimate, with the whole generator's power")
+
+    # CPU
+    show("ring_cpu_min", ring["cpu_minutes"], "CPU time of the ring runs")
+    show("edge_cpu_min", spice.cpu_seconds(folder / "edge") / 60, "CPU time of the edge runs")
+    show("spice_cpu_min", spice.cpu_seconds(folder) / 60, "CPU time of every ngspice run, calibration included")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    show("children_cpu_min", (children.ru_utime + children.ru_stime) / 60, "ngspice and the logic bench")
     plots.phase_noise(FREQS, sources, folder / "phase_noise.png",
-                      f"tt, band {row['band']}, code {row['icp_code']}, {jitter * 1e12:.2f} ps rms (estimate)")
+                      f"{corner}, band {row['band']}, code {row['icp_code']}, {jitter * 1e12:.2f} ps rms (estimate)")
     log(f"{(time.monotonic() - started) / 60:.1f} minutes of wall time")
 
 

@@ -1,4 +1,5 @@
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,31 +17,36 @@ REFERENCE_NODE = "n1"           # its rising mid-rail crossing is phase zero
 READ_NODE = "n3"                # the node whose crossings give each kick's shift
 
 # COUNTS
-# The transient runs set the cost, about 1.4 CPU seconds a cycle at band 7 with the tap's load. Each node
-# takes KICKS kicks spaced KICK_SPACING cycles apart, so the four runs (reference and three nodes) come to
-# 4 x 80 cycles, and the whole estimate to about 8.5 CPU minutes at tt. The ring's amplitude settles within
-# a cycle after a kick, so the shift is read after READ_CYCLES. The noise runs are operating points and
-# cost under a minute, so the snapshot count follows the kick count rather than the time.
-KICKS = 24
-KICK_SPACING = 3
-READ_CYCLES = 1.5
+# The transient runs set the cost, about 1.4 CPU seconds a cycle on an idle machine. Each of the six kicked
+# nodes takes KICKS kicks spaced KICK_SPACING cycles apart, so the seven runs (reference, three stage nodes
+# and three tuning nodes) come to 7 x 32 cycles. The ring's amplitude settles within a cycle after a kick,
+# so the shift is read after READ_CYCLES. At tt, band 8, two cycles apart with the shift read after one
+# gave the ISF within 0.3% rms of three apart read after 1.5, and the ring's phase noise within 0.03%.
+# Every other kick of 24 gave 3.5% less of the ring's variance in the band, 0.15 dB at 1 MHz.
+# The noise runs are operating points and cheap, so the snapshots stay at 24.
+KICKS = 12
+KICK_SPACING = 2
+READ_CYCLES = 1.0
 SNAPSHOTS = 24
 CHARGE = 1e-15                  # C per kick
 KICK_WIDTH = 1e-12
 KICK_EDGE = 0.2e-12
 LINEARITY_KICKS = 2
 LINEARITY_TOLERANCE = 0.05
+PERIOD_CYCLES = 4               # after the settling cycles, to measure the period the kicks are placed on
+MAX_GAP = 2                     # kick spacings that the largest gap between kick phases may span
+TUNING_TOLERANCE = 0.02
 
-NOISE_START = 1e4
+NOISE_START = 1e5
 NOISE_STOP = 5e9
-NOISE_POINTS_PER_DECADE = 10
+NOISE_POINTS_PER_DECADE = 5     # 10 a decade moved the band integral by 0.2%
 # At tt the noise currents lie within 1% of each other from 100 MHz to 1 GHz at every snapshot, while at
 # 10 MHz some snapshots still carry 6% of flicker, so the folded white noise is read at 100 MHz.
 WHITE_FREQUENCY = 1e8
 
 OFFSETS = (1e6, 10e6)
 JOBS = 2
-SUPPLIES = ("vosc", "vdd", "vdiv")  # ring, buffer and drivers, divider
+SUPPLIES = {"ring": "vosc", "buffer": "vdd", "divider": "vdiv"}  # the buffer's rail feeds the static drivers too
 
 
 # PURE ANALYSIS
@@ -96,35 +102,61 @@ def periodic(phase_from, values, phase_to):
     return np.interp(np.mod(phase_to, 1), np.mod(phase_from, 1), values, period=1)
 
 
-def time_psd(freqs, isf, noise, white_frequency):
+def time_psd(freqs, isf, sources, white_frequency):
     """Single-sided PSD of the excess time x (s^2/Hz) from the ISF of each node (s/C, one value a snapshot) and
-    the noise current into it (A^2/Hz single-sided, snapshots by frequencies). Returns the total, the part the
-    ISF's mean passes from near DC ('low') and the white noise folded from the harmonics ('folded'), and the
-    white level alone ('white'), each over freqs."""
+    independent noise sources. Each source is (weights, spectrum): the share of its current that enters each
+    node, and its PSD in A^2/Hz single-sided, snapshots by frequencies. A source sees the weighted sum of the
+    ISFs of its nodes. Returns the total, the part each source's ISF mean passes from near DC ('low'), summed
+    over sources, the white noise folded from the harmonics ('folded'), the white level alone ('white'), each
+    over freqs, and each source's total ('by_source')."""
     freqs = measure.series(freqs, "frequencies")
     if np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0):
         raise NoiseError("frequencies must be positive and increasing")
-    if not isf or set(isf) != set(noise):
-        raise NoiseError("the ISF and the noise must cover the same nodes")
+    if not sources:
+        raise NoiseError("no noise source")
     white_index = int(np.argmin(np.abs(np.log(freqs / white_frequency))))
+    scale = (2 * np.pi * freqs) ** 2
     low = np.zeros(len(freqs))
     folded = 0.0
     white = 0.0
-    for node in isf:
-        h = measure.series(isf[node], f"ISF of {node}")
-        spectrum = np.asarray(noise[node], dtype=float)
+    by_source = {}
+    for name, (weights, spectrum) in sources.items():
+        if not weights or set(weights) - set(isf):
+            raise NoiseError(f"{name} reaches nodes {sorted(weights)} without an ISF")
+        h = sum(weight * measure.series(isf[node], f"ISF of {node}") for node, weight in weights.items())
+        spectrum = np.asarray(spectrum, dtype=float)
         if spectrum.shape != (len(h), len(freqs)):
-            raise NoiseError(f"the noise of {node} has shape {spectrum.shape}, not {(len(h), len(freqs))}")
+            raise NoiseError(f"the noise of {name} has shape {spectrum.shape}, not {(len(h), len(freqs))}")
         if not np.all(np.isfinite(spectrum)) or np.any(spectrum < 0):
-            raise NoiseError(f"the noise of {node} is negative or not finite")
+            raise NoiseError(f"the noise of {name} is negative or not finite")
         weighted = h[:, None] * np.sqrt(spectrum)
-        low += np.mean(weighted, axis=0) ** 2
+        source_low = np.mean(weighted, axis=0) ** 2
         at_white = weighted[:, white_index]
-        folded += float(np.mean(at_white ** 2) - np.mean(at_white) ** 2)
+        source_folded = float(np.mean(at_white ** 2) - np.mean(at_white) ** 2)
+        low += source_low
+        folded += source_folded
         white += float(np.mean(at_white ** 2))
-    scale = (2 * np.pi * freqs) ** 2
+        by_source[name] = (source_low + source_folded) / scale
     return {"total": (low + folded) / scale, "low": low / scale, "folded": folded / scale,
-            "white": white / scale, "white_level": white}
+            "white": white / scale, "white_level": white, "by_source": by_source}
+
+
+def largest_gap(phases):
+    """Largest gap between neighbouring phases (0 to 1) around the circle."""
+    phases = np.sort(np.mod(measure.series(phases, "phases"), 1))
+    if len(phases) < 2:
+        raise NoiseError("at least two phases are needed for a gap")
+    return float(np.max(np.diff(np.concatenate([phases, [phases[0] + 1]]))))
+
+
+def check_gaps(phases, count):
+    """The largest circular gap between the kick phases, which must not exceed MAX_GAP kick spacings of a
+    cycle split into count."""
+    gap = largest_gap(phases)
+    if gap > MAX_GAP / count * (1 + 1e-9):
+        raise NoiseError(f"the kicks leave a gap of {gap:.3f} of a cycle, over {MAX_GAP} spacings of "
+                         f"{1 / count:.3f}")
+    return gap
 
 
 def phase_psd(time_spectrum, frequency):
@@ -150,22 +182,94 @@ def flicker_corner(freqs, total, white):
     return float(np.exp(np.log(freqs[last]) + fraction * np.log(freqs[last + 1] / freqs[last])))
 
 
-def read_noise(path):
-    """Frequencies and the single-sided PSD (A^2/Hz) of a wrdata file of onoise_spectrum taken on a 1 ohm
-    transresistance."""
+def read_noise(path, devices=()):
+    """Frequencies, the single-sided PSD (A^2/Hz) of the total and {device: PSD} of each device's part, from a
+    wrdata file of onoise_spectrum and the devices' vectors taken on a 1 ohm transresistance."""
     try:
         columns = measure.read_wrdata(path)
     except measure.MeasureError as error:
         raise NoiseError(str(error)) from None
     freqs = measure.column(columns, "frequency")
-    if "onoise_spectrum" not in columns:
-        raise NoiseError(f"{path}: no onoise_spectrum column")
-    density = columns["onoise_spectrum"]
     if np.any(freqs <= 0):
         raise NoiseError(f"{path}: a frequency is not positive")
-    if np.any(density < 0):
-        raise NoiseError(f"{path}: a negative noise density")
-    return freqs, density ** 2
+    densities = {}
+    for name in ("onoise_spectrum", *devices):
+        if name not in columns:
+            raise NoiseError(f"{path}: no {name} column")
+        if np.any(columns[name] < 0):
+            raise NoiseError(f"{path}: a negative noise density in {name}")
+        densities[name] = columns[name] ** 2
+    total = densities.pop("onoise_spectrum")
+    return (freqs, total, densities) if devices else (freqs, total)
+
+
+def ring_devices(text, instance="xvco"):
+    """{noise vector: device group} of every transistor of the vco block and its slices, and {noise vector:
+    (stage node, tuning node)} of the tuners, which sit between a stage node and a tuning node."""
+    blocks = spice.subckt_blocks(text)
+    if "vco" not in blocks or "vco_slice" not in blocks:
+        raise spice.SimulationError("the netlist has no vco or vco_slice block")
+    groups, tuners = {}, {}
+    for line in blocks["vco_slice"][1:-1]:
+        words = line.split()
+        if words[0][:1].lower() == "n":
+            name = words[0].lower()
+            group = ("inverters" if re.fullmatch(r"n[pn]\d+", name) else
+                     "headers and footers" if re.fullmatch(r"n[hf]\d+", name) else "other")
+            groups[name] = group
+    devices = {}
+    for line in blocks["vco"][1:-1]:
+        words = line.split()
+        name = words[0].lower()
+        if name.startswith("x") and words[-1].lower() == "vco_slice":
+            devices.update({f"onoise_n.{instance}.{name}.{device}": group for device, group in groups.items()})
+        elif name.startswith("n"):
+            drain, source = words[1].lower(), words[3].lower()
+            pair = {drain, source}
+            stage = pair & set(NODES)
+            tuning = pair & set(TUNING_NODES)
+            vector = f"onoise_n.{instance}.{name}"
+            if stage and tuning:
+                devices[vector] = "tuners"
+                tuners[vector] = (stage.pop(), tuning.pop())
+            else:
+                devices[vector] = "other"
+    if not any(group == "inverters" for group in devices.values()) or len(tuners) != len(TUNING_NODES):
+        raise spice.SimulationError(f"the vco block has {len(tuners)} tuners and no inverter found")
+    return devices, tuners
+
+
+def noise_sources(noise, devices, tuners):
+    """Independent sources for time_psd from the noise at each stage node by device ({node: (total, {device:
+    PSD})}, snapshots by frequencies). A tuner's current leaves its tuning node as it enters the stage node,
+    so it sees the difference of their ISFs. What no listed device accounts for at a node stays there as one
+    source. Returns the sources and the group of each."""
+    sources, groups = {}, {}
+    for node, (total, parts) in noise.items():
+        for device, spectrum in parts.items():
+            if device not in devices:
+                raise NoiseError(f"{device} is not a ring device")
+            name = f"{device}@{node}"
+            weights = {node: 1.0}
+            if device in tuners and tuners[device][0] == node:
+                weights = {node: 1.0, tuners[device][1]: -1.0}
+            sources[name] = (weights, spectrum)
+            groups[name] = devices[device]
+        rest = np.clip(total - sum(parts.values()), 0, None)
+        sources[f"rest@{node}"] = ({node: 1.0}, rest)
+        groups[f"rest@{node}"] = "other"
+    return sources, groups
+
+
+def check_tuning_noise(tuning_total, tuner_noise, tolerance=TUNING_TOLERANCE):
+    """A tuning node's noise must be its tuner's alone, the same current seen from the stage node, within
+    tolerance of the largest value at each frequency."""
+    tuning_total, tuner_noise = np.asarray(tuning_total, float), np.asarray(tuner_noise, float)
+    if tuning_total.shape != tuner_noise.shape:
+        raise NoiseError(f"shapes {tuning_total.shape} and {tuner_noise.shape} differ")
+    scale = np.max(tuning_total, axis=0)
+    if np.any(scale <= 0) or np.any(np.abs(tuning_total - tuner_noise) > tolerance * scale):
+        raise NoiseError("the tuning node's noise is not its tuner's alone")
 
 
 # DECKS
@@ -202,6 +306,8 @@ def ring(band):
 
 def kick_source(node, times, charge):
     """A PWL current into node with one trapezoid of the given charge at each time."""
+    if not len(times):
+        return f"Ikick 0 {node} dc 0"
     level = charge / (KICK_WIDTH - KICK_EDGE)
     points = ["0 0"]
     for start in times:
@@ -212,7 +318,7 @@ def kick_source(node, times, charge):
 
 def transient_deck(band, vctrl, period, cycles, node, times, charge, wave_file):
     step = period / STEPS_PER_CYCLE
-    saved = " ".join([f"v({name})" for name in NODES + TUNING_NODES] + [f"i({name})" for name in SUPPLIES])
+    saved = " ".join([f"v({name})" for name in NODES + TUNING_NODES] + [f"i({name})" for name in SUPPLIES.values()])
     return "\n".join([
         f".param vctrl={vctrl:.5f}",
         ring(band),
@@ -233,23 +339,25 @@ def transient_deck(band, vctrl, period, cycles, node, times, charge, wave_file):
     ])
 
 
-def noise_deck(band, vctrl, snapshots, prefix):
-    """Every stage and tuning node held at each snapshot's voltage, and the noise current into each stage
-    node read as a voltage on a 1 ohm CCVS."""
+def noise_deck(band, vctrl, snapshots, prefix, devices):
+    """Every stage and tuning node held at each snapshot's voltage, and the noise current into each held node
+    read as a voltage on a 1 ohm CCVS, by device at the stage nodes."""
     first = snapshots[0]
+    held = NODES + TUNING_NODES
     lines = [f".param vctrl={vctrl:.5f}", ring(band), "* HELD NODES"]
-    for name in NODES + TUNING_NODES:
+    for name in held:
         lines.append(f"Vhold_{name} {name} 0 dc {first[name]:.6f}")
-    for name in NODES:
+    for name in held:
         lines.append(f"Hprobe_{name} probe_{name} 0 Vhold_{name} 1")
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, snapshot in enumerate(snapshots):
-        for name in NODES + TUNING_NODES:
+        for name in held:
             lines.append(f"alter vhold_{name} dc = {snapshot[name]:.6f}")
-        for name in NODES:
-            lines.append(f"noise v(probe_{name}) vctrl dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}")
+        for name in held:
+            vectors = " ".join(devices) if name in NODES else ""
+            lines.append(f"noise v(probe_{name}) vctrl dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1")
             lines.append("setplot previous")
-            lines.append(f"wrdata {prefix}_{index:02d}_{name}.txt onoise_spectrum")
+            lines.append(f"wrdata {prefix}_{index:02d}_{name}.txt onoise_spectrum {vectors}".rstrip())
             lines.append("destroy all")
     lines.append(".endc")
     return "\n".join(lines)
@@ -280,18 +388,19 @@ def run_transients(folder, band, vctrl, period, jobs):
 
 
 def supply_power(wave, rises, vdd):
-    """Mean power from the ring's, the buffer's and the divider's supplies over whole periods between the first
-    and last of rises. A source's current is positive into its plus node, so the power drawn is -V I."""
+    """Mean power by block from the ring's, the buffer's and the divider's supplies over whole periods between
+    the first and last of rises. A source's current is positive into its plus node, so the power drawn is
+    -V I."""
     time = measure.column(wave, "time")
     if len(rises) < 2:
         raise NoiseError("fewer than two rising edges to average the supply current over")
-    total = 0.0
-    for name in SUPPLIES:
-        current = measure.column(wave, f"i({name})")
-        total += -vdd * measure.net_charge(time, current, rises[0], rises[-1]) / (rises[-1] - rises[0])
-    if not total > 0:
-        raise NoiseError(f"the ring run draws {total:g} W")
-    return float(total)
+    power = {}
+    for block, source in SUPPLIES.items():
+        current = measure.column(wave, f"i({source})")
+        power[block] = -vdd * measure.net_charge(time, current, rises[0], rises[-1]) / (rises[-1] - rises[0])
+        if not power[block] > 0:
+            raise NoiseError(f"the {block} draws {power[block]:g} W in the ring run")
+    return power
 
 
 def snapshot_voltages(wave, rises, count):
@@ -304,33 +413,44 @@ def snapshot_voltages(wave, rises, count):
 
 
 def ring_phase_noise(band, vctrl, frequency_hz, folder):
-    """Phase noise of the free-running ring at frequency_hz, estimated from its ISF by charge kicks and the
+    """Phase noise of the free-running ring near frequency_hz, estimated from its ISF by charge kicks and the
     device noise at snapshots of its cycle. Runs everything in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_value("vdd")
-    period = 1 / frequency_hz
+    nominal = 1 / frequency_hz
+    kicked_nodes = NODES + TUNING_NODES
+
+    # PERIOD
+    first = run_transients(folder, band, vctrl, nominal, [("period", NODES[0], [], 0.0,
+                                                           SETTLE_CYCLES + PERIOD_CYCLES)])
+    rises = crossings(first["period"], REFERENCE_NODE, vdd, "rise")
+    rises = rises[rises > SETTLE_CYCLES * nominal / 2]
+    if len(rises) < 3:
+        raise NoiseError(f"the period run has {len(rises)} rising edges after settling")
+    period = float(np.mean(np.diff(rises)))
+    measured = 1 / period
+    if abs(measured - frequency_hz) / frequency_hz > 0.01:
+        raise NoiseError(f"the ring runs at {measured / 1e9:.4f} GHz, not {frequency_hz / 1e9:.4f} GHz")
 
     # KICKS
-    # Every run carries the same kick times, the reference with zero charge, so all four break their time
+    # Every run carries the same kick times, the reference with zero charge, so all of them break their time
     # steps at the same points and differ only by the kicks.
     cycles = SETTLE_CYCLES + KICKS * KICK_SPACING + 2
     times = [(SETTLE_CYCLES + index * KICK_SPACING + index / KICKS) * period for index in range(KICKS)]
     jobs = [("reference", NODES[0], times, 0.0, cycles)]
-    jobs += [(f"kick_{node}", node, times, CHARGE, cycles) for node in NODES]
+    jobs += [(f"kick_{node}", node, times, CHARGE, cycles) for node in kicked_nodes]
     waves = run_transients(folder, band, vctrl, period, jobs)
     reference = waves["reference"]
     rises = crossings(reference, REFERENCE_NODE, vdd, "rise")
     rises = rises[rises > SETTLE_CYCLES * period / 2]
-    measured = 1 / float(np.mean(np.diff(rises)))
-    if abs(measured - frequency_hz) / frequency_hz > 0.01:
-        raise NoiseError(f"the ring runs at {measured / 1e9:.4f} GHz, not {frequency_hz / 1e9:.4f} GHz")
     power = supply_power(reference, rises[-2 - KICK_SPACING * 2:], vdd)
     kick_phases = phases(np.array(times) + KICK_WIDTH / 2, rises)
+    gap = check_gaps(kick_phases, KICKS)
     settle = READ_CYCLES * period
     reference_edges = crossings(reference, READ_NODE, vdd)
     isf_kicks = {node: isf_from_shifts(reference_edges, crossings(waves[f"kick_{node}"], READ_NODE, vdd), times,
-                                       CHARGE, settle) for node in NODES}
+                                       CHARGE, settle) for node in kicked_nodes}
 
     # LINEARITY
     # The first kicks on n1 again at twice the charge. They fall near n1's rising edge, where its ISF peaks.
@@ -344,29 +464,43 @@ def ring_phase_noise(band, vctrl, frequency_hz, folder):
         raise NoiseError(f"twice the charge gives {linearity} times the shift, so the kicks are not small")
 
     # NOISE AT THE SNAPSHOTS
+    devices, tuners = ring_devices(spice.merged_netlist().read_text())
     snapshots = snapshot_voltages(reference, rises, SNAPSHOTS)
     spice.run("noise", f"ring noise: noise currents at {SNAPSHOTS} snapshots, band {band}",
-              noise_deck(band, vctrl, snapshots, "noise"), folder=folder)
-    noise, freqs = {}, None
-    for node in NODES:
-        rows = []
+              noise_deck(band, vctrl, snapshots, "noise", devices), folder=folder)
+    noise, tuning, freqs = {}, {}, None
+    for node in kicked_nodes:
+        totals, parts = [], {device: [] for device in devices}
         for index in range(SNAPSHOTS):
-            found, density = read_noise(folder / f"noise_{index:02d}_{node}.txt")
+            path = folder / f"noise_{index:02d}_{node}.txt"
+            if node in NODES:
+                found, total, by_device = read_noise(path, devices)
+                for device, density in by_device.items():
+                    parts[device].append(density)
+            else:
+                found, total = read_noise(path)
             if freqs is None:
                 freqs = found
             elif len(found) != len(freqs) or np.any(found != freqs):
-                raise NoiseError(f"noise_{index:02d}_{node}.txt has other frequencies")
-            rows.append(density)
-        noise[node] = np.array(rows)
+                raise NoiseError(f"{path.name} has other frequencies")
+            totals.append(total)
+        if node in NODES:
+            noise[node] = (np.array(totals), {device: np.array(rows) for device, rows in parts.items()})
+        else:
+            tuning[node] = np.array(totals)
+    for device, (stage, node) in tuners.items():
+        check_tuning_noise(tuning[node], noise[stage][1][device])
 
     # COMBINE
     snapshot_phases = np.arange(SNAPSHOTS) / SNAPSHOTS
-    isf = {node: periodic(kick_phases, isf_kicks[node], snapshot_phases) for node in NODES}
-    parts = time_psd(freqs, isf, noise, WHITE_FREQUENCY)
+    isf = {node: periodic(kick_phases, isf_kicks[node], snapshot_phases) for node in kicked_nodes}
+    sources, groups = noise_sources(noise, devices, tuners)
+    parts = time_psd(freqs, isf, sources, WHITE_FREQUENCY)
     s_phi = phase_psd(parts["total"], frequency_hz)
     white = phase_psd(parts["white"], frequency_hz)
-    by_node = {node: phase_psd(time_psd(freqs, {node: isf[node]}, {node: noise[node]}, WHITE_FREQUENCY)["total"],
-                               frequency_hz) for node in NODES}
+    by_group = {}
+    for name, spectrum in parts["by_source"].items():
+        by_group[groups[name]] = by_group.get(groups[name], 0) + phase_psd(spectrum, frequency_hz)
     result = {
         "freqs": freqs,
         "s_phi": s_phi,
@@ -374,16 +508,17 @@ def ring_phase_noise(band, vctrl, frequency_hz, folder):
         "s_phi_flicker": s_phi - white,
         "s_phi_low": phase_psd(parts["low"], frequency_hz),
         "s_phi_folded": phase_psd(parts["folded"], frequency_hz),
-        "s_phi_by_node": by_node,
+        "s_phi_by_group": by_group,
         "c": parts["white_level"] / 2,
         "flicker_corner_hz": flicker_corner(freqs, s_phi, white),
         "frequency_hz": frequency_hz,
         "ring_frequency_hz": measured,
+        "largest_gap": gap,
         "isf_phases": kick_phases,
         "isf": isf_kicks,
         "linearity": linearity,
         "kicks": KICKS,
-        "kicks_by_node": {node: KICKS for node in NODES},
+        "kicks_by_node": {node: KICKS for node in kicked_nodes},
         "charge": CHARGE,
         "snapshots": SNAPSHOTS,
         "power_w": power,

@@ -137,3 +137,16 @@ def test_device_names_of_one_subcircuit():
     assert noise_bench.device_names(netlist, "pump", "xpump") == ["onoise_n.xpump.nup", "onoise_r.xpump.rtail"]
     with pytest.raises(Exception):
         noise_bench.device_names(netlist, "filter", "xfilt")
+
+
+def test_split_supplies_gives_each_block_its_own_rail():
+    body = ["Vsup vdd 0 {vdd}", "Xpfd vdd 0 ref div up dn pfd", "Xbias vdd 0 pd iref bias",
+            "Xpump vdd 0 up dn iref pump_en out pump", ".control", "save v(up) v(dn) i(vhold)",
+            "wrdata {name}.txt v(up) v(dn) i(vhold)", ".endc"]
+    lines = noise_bench.split_supplies(body, ("pfd", "pump", "bias"))
+    assert "Xpfd vdd_pfd 0 ref div up dn pfd" in lines
+    assert "Xpump vdd_pump 0 up dn iref pump_en out pump" in lines
+    assert lines.index("Vsup_bias vdd_bias 0 {vdd}") < lines.index(".control")
+    assert "save v(up) v(dn) i(vhold) i(vsup_pfd) i(vsup_pump) i(vsup_bias)" in lines
+    with pytest.raises(noise_bench.spice.SimulationError):
+        noise_bench.split_supplies([line for line in body if not line.startswith("Xbias")], ("pfd", "pump", "bias"))
