@@ -680,3 +680,22 @@ decks outside the project, kept only as these notes.
   its own last fall, which comes at the precharge about 100 ps ahead, while it matters only while the
   clock edge discharges mod0_b. Fix: mod_bn is anchored on the fall of mod0_b. Run: kick and snapshot runs
   at tt, experiments.
+- **Flicker of a stage's two devices cancelled in the ring's part near DC.** Symptom: the ring's part
+  near DC took each stage node's total noise as one source, so a PMOS noisy where the ISF is positive and
+  an NMOS noisy where it is negative cancelled. Cause: mean(h x sqrt(S)) was formed on the sum of
+  independent devices. Fix: the .noise runs report every ring device at each stage node, and the part near
+  DC is the sum over devices of mean(h x sqrt(S_device))^2. The white part is unchanged. A test with two
+  devices of opposite ISF sign checks the sum. Run: `signoff sim signoff/isslo.toml noise --corner tt --out
+  build/noise_tt`.
+- **Kicks on the nominal period could leave gaps in the ISF.** Symptom: a ring running 1% off its nominal
+  period steps the kick phases 3% short each time, so the kicks cover part of the cycle and a peak in the
+  gap is lost. Cause: kick times came from the nominal period. Fix: a short run measures the period first,
+  the kicks are placed on it, and the bench fails when the largest circular gap between kick phases exceeds
+  two kick spacings. Run: as above.
+- **The tuners' noise was counted wholly into the stage nodes.** Symptom: the ring gave -89.1 dBc/Hz at
+  1 MHz at tt, and the tuners carried most of a stage node's noise. Cause: with c1 to c3 held, the
+  tuner's channel current was read at the stage node only, while in the ring most of it circulates through
+  the tuner's own capacitor. Fix: c1 to c3 are kicked too, and each tuner's noise is weighted by
+  (h_n - h_c)^2. The ISF of a tuning node peaks at about 180 s/C against 210 s/C at its stage node. At tt
+  the free ring now reads -93.7 dBc/Hz at 1 MHz, the ring's share of the variance falls from 20.0% to 8.0%,
+  and the random jitter from 2.11 to 1.97 ps. Run: as above.
