@@ -91,8 +91,10 @@ divider-full: .venv/ready
 	mkdir -p doc/sweeps
 	for corner in $(SWEEP_CORNERS); do \
 	  signoff sim signoff/isslo.toml divider_full --corner $$corner --out build/sweeps/divider_$$corner || exit 1; \
+	  log=build/sweeps/divider_$$corner/spec/divider_full/$$corner/run.log; \
+	  grep -q '^ratio_errors = ' $$log || { echo "error: $$log has no ratio_errors line"; exit 1; }; \
 	  { echo "# signoff sim signoff/isslo.toml divider_full --corner $$corner, run folder build/sweeps/divider_$$corner"; \
-	    cat build/sweeps/divider_$$corner/spec/values.csv; } > doc/sweeps/divider_full_$$corner.csv; \
+	    echo "figure,value"; sed -n 's/^\([a-z_0-9]*\) = \(.*\)$$/\1,\2/p' $$log; } > doc/sweeps/divider_full_$$corner.csv; \
 	done
 
 # SUPPLY-RIPPLE STUDY AND CROSSINGS
