@@ -69,12 +69,17 @@ module isslo_sequencer (
     StepSlow,
     StepOtherFast,
     StepOtherSlow,
-    StepClose
+    StepClose,
+    StepFresh
   } step_t;
 
   localparam logic [1:0] TapFast  = 2'd0;
   localparam logic [1:0] TapSlow  = 2'd1;
   localparam logic [1:0] TapClose = 2'd2;
+
+  // Acquisitions from the closing tap count at most four windows short of 16 on the tt and ss_hot tables,
+  // while a step in band on a loop railed a few percent short counts nearly every window behind.
+  localparam logic [2:0] BehindLimit = 3'd7;
 
   // A window opens half a cycle into the count state on samples two cycles old, so with a wait of
   // settle + 1 it starts settle + 0.5 cycles after the step.
@@ -86,7 +91,7 @@ module isslo_sequencer (
   logic [15:0] fail_timer;
   logic        written;
   logic        closing_first;
-  logic        step_pending;
+  logic        fresh_request;  // an in-band write, counted again before the step
   logic        switched;
   logic        trim_start;
   logic        trim_busy;
@@ -94,6 +99,8 @@ module isslo_sequencer (
   logic        clock_request;
   logic        lock_request;
   logic        stepped;       // acquiring after an in-band step, with no search since
+  logic        rising;        // that step raised the ratio
+  logic [2:0]  behind;        // windows since the release that counted on the far side of 16 from the step
 
   // Band measured first (a) and its neighbour (b)
   logic [3:0] band_a;
@@ -110,13 +117,23 @@ module isslo_sequencer (
   assign target      = {ratio_setting, 1'b0};
   assign ratio_valid = ratio_setting >= 5'd10 && ratio_setting <= 5'd20;
   // The parabola through the three counts holds the gain best away from the ends of the counted range, so
-  // a step in band needs the target an eighth of that range inside either end count.
-  logic [7:0] kept_range;
+  // a step in band needs the target an eighth of that range inside either end count. The kept counts can be
+  // stale after a supply or temperature drift, so the step counts the end it approaches again first and
+  // goes ahead only if the target still lies that far inside with the new count in place.
+  logic       fresh_fast;
+  logic       fresh_slow;
+  logic [7:0] band_fast;
+  logic [7:0] band_slow;
+  logic [7:0] band_range;
 
-  assign kept_range = kept_fast - kept_slow;
-  assign in_band    = ratio_valid && kept_fast > kept_slow && 8'(target) > kept_slow && 8'(target) < kept_fast
-                      && 11'({8'(target) - kept_slow, 3'd0}) > 11'(kept_range)
-                      && 11'({kept_fast - 8'(target), 3'd0}) > 11'(kept_range);
+  assign fresh_fast = state == StateCount && step == StepFresh && preset_sel == TapFast;
+  assign fresh_slow = state == StateCount && step == StepFresh && preset_sel == TapSlow;
+  assign band_fast  = fresh_fast ? window_count : kept_fast;
+  assign band_slow  = fresh_slow ? window_count : kept_slow;
+  assign band_range = band_fast - band_slow;
+  assign in_band    = ratio_valid && band_fast > band_slow && 8'(target) > band_slow && 8'(target) < band_fast
+                      && 11'({8'(target) - band_slow, 3'd0}) > 11'(band_range)
+                      && 11'({band_fast - 8'(target), 3'd0}) > 11'(band_range);
 
   // BAND SEARCH
   logic [7:0] slow_now;
@@ -231,7 +248,7 @@ module isslo_sequencer (
       fail_timer    <= '0;
       written       <= 1'b0;
       closing_first <= 1'b0;
-      step_pending  <= 1'b0;
+      fresh_request <= 1'b0;
       switched      <= 1'b0;
       trim_start    <= 1'b0;
       band          <= 4'd8;
@@ -243,6 +260,8 @@ module isslo_sequencer (
       clock_request <= 1'b0;
       lock_request  <= 1'b0;
       stepped       <= 1'b0;
+      rising        <= 1'b0;
+      behind        <= '0;
       fail          <= 1'b0;
       cause_slow    <= 1'b0;
       cause_zero    <= 1'b0;
@@ -263,7 +282,7 @@ module isslo_sequencer (
       written       <= ratio_write;
       trim_start    <= 1'b0;
       closing_first <= 1'b0;
-      step_pending  <= 1'b0;
+      fresh_request <= 1'b0;
       if (window_done) last_count <= window_count;
 
       case (state)
@@ -271,8 +290,19 @@ module isslo_sequencer (
 
         // Output stopped one cycle before the loop moves
         StateStop: begin
-          stepped <= 1'b0;
-          if (!ratio_valid) begin
+          stepped <= fresh_request;
+          if (fresh_request) begin
+            // C1 is charged to the closing tap of the kept counts during the count, so the close waits the
+            // hold time only when the new count moves that tap.
+            ratio      <= 5'd8;
+            preset_en  <= 1'b1;
+            preset_sel <= ratio_setting > ratio ? TapFast : TapSlow;
+            hold_sel   <= closing_tap;
+            rising     <= ratio_setting > ratio;
+            step       <= StepFresh;
+            timer      <= 5'(settle) + SettleExtra;
+            state      <= StateSettle;
+          end else if (!ratio_valid) begin
             fail          <= 1'b1;
             cause_range   <= 1'b1;
             state         <= StateFail;
@@ -313,7 +343,18 @@ module isslo_sequencer (
             timer    <= switched ? (settle > 4'd2 ? 5'(settle - 4'd2) : 5'd0) : 5'(settle) + SettleExtra;
             state    <= StateSettle;
 
-            if (window_count == 8'd0) begin
+            if (step == StepFresh) begin
+              // The new count also sets the closing tap and the trim. A band that no longer holds the target
+              // is searched again.
+              if (fresh_fast) kept_fast <= window_count;
+              if (fresh_slow) kept_slow <= window_count;
+              if (in_band) begin
+                closing_first <= 1'b1;
+                state         <= StateClose;
+              end else begin
+                state <= StateStop;
+              end
+            end else if (window_count == 8'd0) begin
               fail          <= 1'b1;
               cause_zero    <= 1'b1;
               state         <= StateFail;
@@ -422,25 +463,25 @@ module isslo_sequencer (
           end else if (timer != 5'd0) begin
             timer <= timer - 1'b1;
           end else if (!trim_busy && !trim_start) begin
-            preset_en    <= 1'b0;
-            pump_request <= 1'b1;
-            fail_timer   <= '0;
-            state        <= StateAcquire;
+            preset_en     <= 1'b0;
+            pump_request  <= 1'b1;
+            fail_timer    <= '0;
+            behind        <= '0;
+            state         <= StateAcquire;
           end
         end
 
         StateAcquire: begin
           fail_timer <= fail_timer + 1'b1;
-          if (step_pending) begin
-            ratio      <= ratio_setting;
-            trim_start <= 1'b1;
-          end else if (window_locked) begin
+          if (window_done && (rising ? window_count < 8'd16 : window_count > 8'd16) && behind != BehindLimit)
+            behind <= behind + 1'b1;
+          if (window_locked) begin
             lock_request  <= 1'b1;
             clock_request <= 1'b1;
             state         <= StateLocked;
-          end else if (fail_timer >= timeout && stepped) begin
-            // The counts of the band in use can be stale after a supply or temperature drift, so an
-            // in-band step that does not lock searches again rather than failing.
+          end else if (stepped && (fail_timer >= timeout || behind == BehindLimit)) begin
+            // A step in band that does not lock, or whose windows keep counting behind it, searches again
+            // rather than failing, since the band can have drifted since its counts.
             pump_request  <= 1'b0;
             clock_request <= 1'b0;
             lock_request  <= 1'b0;
@@ -474,8 +515,8 @@ module isslo_sequencer (
       endcase
 
       // CONTROL WRITES
-      // A write that keeps the target inside the counted range of the band in use moves the divider with the
-      // loop closed, a cycle after the output stops when the rate rises, since the step overshoots.
+      // A write that keeps the target inside the counted range of the band in use steps in band, after one
+      // fresh count, and any other write searches.
       if (!enable) begin
         state         <= StateIdle;
         band          <= 4'd8;
@@ -502,24 +543,16 @@ module isslo_sequencer (
         cause_timeout <= 1'b0;
         cause_range   <= 1'b0;
       end else if (state == StateIdle || written) begin
-        if (written && (state == StateAcquire || state == StateLocked) && in_band) begin
-          lock_request <= 1'b0;
-          fail_timer   <= '0;
-          step_pending <= 1'b1;
-          stepped      <= 1'b1;
-          state        <= StateAcquire;
-          if (ratio_setting > ratio) clock_request <= 1'b0;
-        end else begin
-          pump_request  <= 1'b0;
-          clock_request <= 1'b0;
-          lock_request  <= 1'b0;
-          fail          <= 1'b0;
-          cause_slow    <= 1'b0;
-          cause_zero    <= 1'b0;
-          cause_timeout <= 1'b0;
-          cause_range   <= 1'b0;
-          state         <= StateStop;
-        end
+        pump_request  <= 1'b0;
+        clock_request <= 1'b0;
+        lock_request  <= 1'b0;
+        fail          <= 1'b0;
+        cause_slow    <= 1'b0;
+        cause_zero    <= 1'b0;
+        cause_timeout <= 1'b0;
+        cause_range   <= 1'b0;
+        fresh_request <= written && (state == StateAcquire || state == StateLocked) && in_band;
+        state         <= StateStop;
       end
     end
   end
@@ -531,8 +564,7 @@ module isslo_sequencer (
   assign clk_en     = clock_request && restart_n;
   assign lock       = lock_request && restart_n;
   assign window_run = state == StateCount || state == StateAcquire || state == StateLocked;
-  assign lock_clear = !(state == StateAcquire || state == StateLocked) || (written && in_band)
-                      || step_pending;
+  assign lock_clear = !(state == StateAcquire || state == StateLocked);
   assign state_code = state;
 
 endmodule

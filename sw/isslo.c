@@ -71,8 +71,8 @@ int isslo_init(struct isslo *device, const struct isslo_config *config)
 }
 
 // RATIO
-// A write starts the search, or moves the divider with the loop closed when the new rate lies inside the
-// band in use. Either way the output stays stopped until the logic reports lock.
+// A write starts the search, or counts the band in use again and steps in it when the new rate lies inside
+// that band. Either way the output stays stopped until the logic reports lock.
 int isslo_set_ratio(struct isslo *device, unsigned ratio)
 {
     if (device == NULL)

@@ -255,16 +255,62 @@ module tb_isslo;
   end
 
   int      fail_rises;
+  int      lock_rises;
 
-  initial fail_rises = 0;
+  initial begin
+    fail_rises = 0;
+    lock_rises = 0;
+  end
 
   always @(posedge lock) lock_time = $realtime;
+  always @(posedge lock) lock_rises++;
   always @(posedge fail) fail_rises++;
   always @(negedge lock) lock_falls++;
   always @(posedge preset_en) presets++;
   always @(negedge preset_en) begin
     release_time = $realtime;
     released_tap = int'(preset_sel);
+  end
+
+  // SEARCHES
+  // A search counts more than one band or tap with the divider at 8, where a step in band counts one tap of
+  // the band in use before it closes. The band of the first preset after a write shows which one began.
+  int         search_starts;
+  bit         counting;
+  bit         searching;
+  int         counted_band;
+  logic [1:0] counted_tap;
+  bit         watch_preset;
+  int         first_preset_band;
+
+  initial begin
+    search_starts = 0;
+    counting = 1'b0;
+    searching = 1'b0;
+    counted_band = 0;
+    counted_tap = '0;
+    watch_preset = 1'b0;
+    first_preset_band = 0;
+  end
+
+  always @(negedge clk_ref) begin
+    if (rst_n && preset_en && ratio == 5'd8) begin
+      if (counting && !searching && ($countones(band_en) != counted_band || preset_sel != counted_tap)) begin
+        searching = 1'b1;
+        search_starts++;
+      end
+      counting = 1'b1;
+      counted_band = $countones(band_en);
+      counted_tap = preset_sel;
+    end else begin
+      counting = 1'b0;
+      searching = 1'b0;
+    end
+  end
+
+  always @(posedge preset_en) begin
+    if (watch_preset) first_preset_band = $countones(band_en);
+    watch_preset = 1'b0;
   end
 
   // Divider periods
@@ -774,10 +820,9 @@ module tb_isslo;
   endtask
 
   // Lock at 0.735 V, then the supply falls to 0.665 V over 2 us, which leaves the counts of the band in use
-  // stale. The new target still lies inside them, so the logic steps in band first. When the band no longer
-  // reaches the target, that acquisition must give way to a search, and fail must stay clear. A loop railed
-  // within the lock detector's 1.6% of the target can show lock for a while before its slips end it, so
-  // lock is judged 8 us after the write, past the acquisition's bound and the search.
+  // stale. The new target still lies inside them, so the logic counts the band in use again first. When the
+  // band no longer reaches the target, the step must give way to a search, and fail must stay clear. Lock is
+  // judged 8 us after the write, past the acquisition's bound and the search.
   task automatic case_stale_counts(int from, int to);
     int  band;
     int  searches;
@@ -791,19 +836,60 @@ module tb_isslo;
       #(10000.0);
     end
     #(Microsecond);
-    searches = presets;
+    searches = search_starts;
     fails = fail_rises;
+    watch_preset = 1'b1;
     write_ratio(to);
     #(Microsecond);
-    expect_true("stepped_in_band", presets == searches && $countones(band_en) == band,
-                "the write searched at once, so the stale counts were not tried");
+    expect_true("stepped_in_band", first_preset_band == band,
+                "the write searched at once, so the band in use was not counted again");
     #(7.0 * Microsecond);
     expect_lock("lock", 4.0);
     $display("  %0s table, ratio %0d to %0d at 0.665 V: band %0d to %0d, %0s, fail %0s", rnm_parameters::corner,
-             from, to, band, $countones(band_en), presets > searches ? "searched after the step in band" : "no search",
+             from, to, band, $countones(band_en),
+             search_starts > searches ? "searched after the count in band" : "no search",
              fail_rises > fails ? "set" : "clear");
     expect_true("fail_clear", fail_rises == fails && !fail, "fail set on a part that locks");
     expect_band_holds_target("band_holds_target");
+  endtask
+
+  // Lock at 0.735 V, then the supply falls to 0.665 V at 1 mV/us and a write follows whose target still
+  // lies inside the counts taken at 0.735 V. The relock must be the only rise of lock after the write and
+  // come within 2 us of it, with fail clear. Lock is read 8 us after the write, past any fallback.
+  task automatic case_drifted_step(int from, int to);
+    int  band;
+    int  rises;
+    int  fails;
+    int  searches;
+    real relock;
+    cold_start(0.735);
+    write_ratio(from);
+    expect_lock("lock_before", 10.0);
+    band = $countones(band_en);
+    for (int k = 1; k <= 700; k++) begin
+      vdd = 0.735 - 0.0001 * k;
+      #(0.1 * Microsecond);
+    end
+    expect_true("lock_through_drift", lock && $countones(band_en) == band, "lock lost during the drift");
+
+    rises = lock_rises;
+    fails = fail_rises;
+    searches = search_starts;
+    write_ratio(to);
+    #(8.0 * Microsecond);
+    relock = (lock_time - write_time) / Microsecond;
+    $display("  %0s table, %0d to %0d at 0.665 V: band %0d to %0d, %0s, relock %0.3f us, lock rises %0d, fail %0s",
+             rnm_parameters::corner, from, to, band, $countones(band_en),
+             search_starts > searches ? "searched" : "in band", relock, lock_rises - rises,
+             fail_rises > fails ? "set" : "clear");
+    expect_true("single_lock", lock && lock_rises - rises == 1,
+                $sformatf("lock rose %0d times after the write", lock_rises - rises));
+    expect_true("relock_time", lock && relock <= 2.0, $sformatf("relock %0.3f us after the write", relock));
+    expect_true("fail_clear", fail_rises == fails && !fail, "fail set on a part that locks");
+    expect_lock("lock", 1.0);
+    if (search_starts > searches) expect_band_holds_target("band_holds_target");
+    else expect_true("band_holds_target", band_margin($countones(band_en), to * TargetStep) > 0.0,
+                     "the band in use no longer holds the target");
   endtask
 
   // A step up, during which clk_en must stay low until lock, then the step back down.
@@ -818,7 +904,7 @@ module tb_isslo;
     next = band_margin(band, 16 * TargetStep) > 0.05 ? 16 : 14;
     expect_true("step_inside_band", band_margin(band, next * TargetStep) > 0.05,
                 "neither neighbouring ratio lies inside the band in use");
-    searches = presets;
+    searches = search_starts;
     write_ratio(next);
     expect_lock("relock", 6.0);
     $display("  ratio 15 to %0d in band %0d: lock %0.3f us after the write", next, band,
@@ -826,7 +912,7 @@ module tb_isslo;
     write_ratio(15);
     expect_lock("relock_back", 6.0);
     $display("  ratio %0d to 15: lock %0.3f us after the write", next, (lock_time - write_time) / Microsecond);
-    expect_true("no_search", presets == searches && $countones(band_en) == band, "a step searched");
+    expect_true("no_search", search_starts == searches && $countones(band_en) == band, "a step searched");
   endtask
 
   // A ratio outside 10 to 20 sets fail, and the next good write locks.
@@ -881,6 +967,9 @@ module tb_isslo;
       "in_band_step": case_in_band_step();
       "stale_counts_15_to_20": case_stale_counts(15, 20);
       "stale_counts_12_to_16": case_stale_counts(12, 16);
+      "drifted_step_15_to_20": case_drifted_step(15, 20);
+      "drifted_step_12_to_16": case_drifted_step(12, 16);
+      "drifted_step_10_to_12": case_drifted_step(10, 12);
       "out_of_range_ratio": case_out_of_range_ratio();
       "power_down": case_power_down();
       default: $fatal(1, "error unknown case %s", name);
@@ -899,8 +988,8 @@ module tb_isslo;
                            "supply_drift", "supply_drop_out_of_band", "reference_gap_one_cycle",
                            "reference_gap_10us", "write_during_search", "divider_edge_sweep", "slips_far_apart",
                            "slips_close_together", "in_band_step", "stale_counts_15_to_20",
-                           "stale_counts_12_to_16",
-                           "out_of_range_ratio", "power_down"};
+                           "stale_counts_12_to_16", "drifted_step_15_to_20", "drifted_step_12_to_16",
+                           "drifted_step_10_to_12", "out_of_range_ratio", "power_down"};
 
   // SWEEP FOR THE MODEL BENCH
   int sweep_errors;
@@ -954,10 +1043,10 @@ module tb_isslo;
       $display("error step from=%0d to=%0d: no settled lock at ratio %0d before the step", from, to, from);
       return;
     end
-    searches = presets;
+    searches = search_starts;
     write_ratio(to);
     repeat (8) @(posedge clk_ref);
-    if (presets > searches) begin
+    if (search_starts > searches) begin
       $display("step from=%0d to=%0d searched=1", from, to);
       return;
     end
@@ -968,7 +1057,7 @@ module tb_isslo;
       $display("error step from=%0d to=%0d fail=%0d: no settled lock within 10 us", from, to, fail);
       return;
     end
-    if (presets > searches) begin
+    if (search_starts > searches) begin
       $display("step from=%0d to=%0d searched=1", from, to);
       return;
     end

@@ -53,8 +53,8 @@ during the gap and the same checks pass afterwards. Simulated time is capped at 
 | ratios_locked | 11 | 11 | bringup, model (RTL on the models fitted at tt), `signoff sim signoff/isslo.toml bringup --out build/bringup_run` |
 | ref_loss_recovered | 1 | 1 | the same run |
 
-The run simulates 63.4 us and takes 9 s from a clean build. Cold starts lock within 71 status reads (0.85 us), in-band steps within 22, and
-the restart after the gap within 75. The planted fault tests/faults/bringup_ratio_off_by_one.patch writes
+The run simulates 69.7 us. Cold starts lock within 71 status reads (0.85 us), steps that stay in their band within
+60, and the restart after the gap within 79. The planted fault tests/faults/bringup_ratio_off_by_one.patch writes
 N + 1 and leaves `ratios_locked` at 0: from 10 to 19 the logic locks and reports lock at the wrong rate,
 which only the bench's count of the ring shows, and at 20 it sets fail with the range cause.
 

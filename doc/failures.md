@@ -642,6 +642,33 @@ decks outside the project, kept only as these notes.
     ss_hot tables (build/eval/b1), model bench at ff_cold (build/model_ff0), logic and bring-up benches
     (build/lb1), flow bench (build/flow_b1, four threads).
 
+- **A step in band on stale counts locked short or waited for the timeout.** Symptom: locked at 0.735 V,
+  the supply then falling to 0.665 V at 1 mV/us, a write of 12 from 10 on the tt table stayed in band 3,
+  whose fast end now lay 1.2% under 3.0 GHz. Four windows still counted 16, so lock rose on a loop that could
+  not reach the target, fell two slips later, and the search relocked 2.02 us after the write (ss_hot, 12 to
+  16: 2.46 us, lock rose twice). Where the band fell 3 to 7% short (15 to 20 on both tables, 12 to 16 at tt)
+  no window counted 16 and the acquisition waited the whole 4 us timeout before it searched, so relock took
+  4.65 to 4.84 us. Cause: the step trusted counts taken before the drift, and its only way back to the
+  search was the lock timeout. Fix: a write in band first stops the output and counts the end of the band
+  that the step approaches again (the fast-end tap for a higher ratio, the slow-end tap otherwise). The new
+  count replaces the kept one, and the step goes ahead only if the target still lies an eighth of the
+  counted range inside both ends, otherwise the logic searches at once. The step then closes from the tap
+  chosen with the new count, as a search does. An acquisition after a step that counts seven windows behind
+  it (short of 16 when the ratio rose, over 16 when it fell) searches without waiting for the timeout. Cold
+  starts and steps from the closing tap count at most four such windows on the two tables. After: all six
+  cases lock once, with fail clear, 0.816 to 0.980 us after the write at tt and 0.664 to 0.904 us at ss_hot
+  (ss_hot 10 to 12 steps in band 4, the others search after the count). With the new count's check taken
+  out, the 3 to 7% cases fall back after seven windows and relock in 1.45 to 1.83 us, while the 1.2% cases
+  still lock short, so the count is the part that mends those. Steps in band now take 0.47 to 0.54 us
+  against 0.23 us and stop the output also on a lower ratio. The testbench tells a search from this count by
+  a second band or tap counted with the divider at 8, and the stale-counts cases now check that the write
+  counted the band in use before any search. On the logic sweep the model gives 6.79 to 10.48 MHz,
+  61.0 degrees and headroom 11 over 63 states (tt) and 6.14 to 11.56 MHz, 60.2 degrees and headroom 5 over
+  82 states (ss_hot), with relock 0.724 and 0.852 us (tt) and 0.840 and 0.888 us (ss_hot). Run: logic
+  bench, cases drifted_step_15_to_20, drifted_step_12_to_16 and drifted_step_10_to_12 on the tt and ss_hot
+  tables (build/logic), the sweep case with model/states.py on both tables (build/sweep_tt.log,
+  build/sweep_ss_hot.log), bring-up at tt (build/bringup_d31).
+
 ## Noise
 
 - **The detector's edge-noise deck has no operating point.** Symptom: to estimate the detector's edge
