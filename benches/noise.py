@@ -272,10 +272,13 @@ def main():
         f"{ring['largest_gap']:.3f} of a cycle against a spacing of {1 / ring['kicks']:.3f}")
     show("ring_frequency_ghz", ring["ring_frequency_hz"] / 1e9, "free-running, reference run")
     show("ring_largest_gap", ring["largest_gap"], "of a cycle, between kick phases")
-    if ring["flicker_corner_hz"] is None:
-        log("the ring's phase noise lies within 3 dB of its white part at every offset")
+    corner_hz, lowest_hz = ring["flicker_corner_hz"], ring["freqs"][0]
+    if corner_hz is None:
+        log(f"the ring's phase noise has no flicker part at {lowest_hz / 1e3:g} kHz")
     else:
-        show("ring_flicker_corner_mhz", ring["flicker_corner_hz"] / 1e6, "per-device sum, estimate")
+        note = "per-device sum, estimate" + (f", extrapolated below {lowest_hz / 1e3:g} kHz"
+                                             if corner_hz < lowest_hz else "")
+        show("ring_flicker_corner_mhz", corner_hz / 1e6, note)
 
     # AT THE OUTPUT
     sources = {

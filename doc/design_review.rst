@@ -8,10 +8,9 @@ blocks, and D11 to D17 from the layout step (doubled wire loads, the crossings a
 figures). F1 to F4 came from a review of the loop filter returned to the ring's rail (D4), which ends the
 plan's rule that vdd_osc feeds the ring alone. D18 to D25 came from a reading of the loop at every corner
 (the logic, the model and the corners, from one clean-clone CI run). D26 to D31 came from a reading of the
-noise estimate, the datasheet and the logic after the calibration repairs. D29 is repaired, and the
-others are open, not yet repaired, and each is listed in signoff/pending. Each row keeps the failing case, its severity, the fix or the
-reason for none, and the test or
-run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
+noise estimate, the datasheet and the logic after the calibration repairs, and each is repaired; the
+noise bench that covers D26 to D28 does not yet run at ff_cold, which signoff/pending lists. Each row
+keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
 stands in signoff/pending.
 
 .. list-table::
@@ -393,20 +392,29 @@ stands in signoff/pending.
        PMOS and NMOS, each noisy where the node's impulse sensitivity has the other sign, cancels where
        independent devices add. On this ring it moves the 1 MHz figure by under 1 dB.
      - minor
-     - Open, not yet repaired: the sum over devices of mean(h x sqrt(S_device))^2 is the repair.
-     - None yet; listed in signoff/pending as review_d26_flicker_per_device.
+     - The .noise runs report every ring device at each stage node, and the part near DC is the sum over
+       devices of mean(h x sqrt(S_device))^2; the white part is unchanged. On this ring it moved the tt
+       figure by 0.05 dB.
+     - Known-answer test in tests/test_ring_noise.py (two devices of opposite ISF sign give the sum of their
+       squares); the noise bench prints the ring's flicker corner at tt and ss_hot.
    * - D27
      - The 24 kicks sit on the nominal period, so a ring running off it leaves unchecked gaps in the impulse
        sensitivity (at tt the largest gap is 0.046 of a cycle against a spacing of 0.042).
      - minor
-     - Open, not yet repaired: kicks on the measured period, and a failure where a gap exceeds two spacings.
-     - None yet; listed in signoff/pending as review_d27_kick_phases.
+     - A short run measures the ring's period first, the kicks are placed on it, and the bench fails when
+       the largest circular gap between kick phases exceeds two kick spacings.
+     - Unit test of the gap check (fails on a thinned set of phases and on kicks placed 1% off); the noise
+       bench prints the measured frequency and the largest gap.
    * - D28
      - The tuners' channel noise is counted wholly into the stage nodes; most of it circulates through the
        tuner's own capacitor, so the ring's term is pessimistic by several dB.
      - serious
-     - Open, not yet repaired: kick the tuning nodes too and weight each tuner's noise by (h_n - h_c)^2.
-     - None yet; listed in signoff/pending as review_d28_tuner_noise.
+     - The tuning nodes c1 to c3 are kicked too, and each tuner's noise is weighted by (h_n - h_c)^2. At tt
+       the free ring moved from -89.1 to -93.5 dBc/Hz at 1 MHz and the ring's share of the variance from
+       20.0% to 8.3%.
+     - Unit tests of the weighting (equal ISFs give nothing, h_c = 0 gives h_n^2 S); the noise bench prints
+       the ring's share by device group. It runs at tt and ss_hot; at ff_cold its first ring run finds no
+       operating point, listed in signoff/pending.
    * - D29
      - The benches write each corner's own tap span into the span register, which firmware cannot know, and
        the register resets to 250 mV; firmware's one value sets Icp 5% low to 21% high.
@@ -419,12 +427,17 @@ stands in signoff/pending.
    * - D30
      - The analog top has no divider output for the control logic.
      - serious
-     - Open, not yet repaired: a buffered div_out pin that keeps the detector's divider edge.
-     - None yet; listed in signoff/pending as review_d30_divider_pin.
+     - div_out is driven from div through a two-stage buffer of its own (div_buffer) with 5 fins of gate on
+       div, loaded in the benches by 50 um of M4 and an INVx1 for the logic's clock input.
+     - Divider bench (ratios, and the edges at the detector's input and at the logic) and the loop bench's
+       whole deck with the pin loaded; divider_ratios, lock and static phase error at every corner.
    * - D31
      - After a supply fall from 0.735 to 0.665 V an in-band step on stale counts can raise lock on a band
        that cannot reach the target, or wait the 4 us lock timeout before it searches (relock up to 4.98 us).
      - blocker
-     - Open, not yet repaired: a step only where the band holds the target now, and a fallback as soon as
-       the windows after a step count short.
-     - None yet; listed in signoff/pending as review_d31_stale_step.
+     - A write in band first counts the band again at the end the step approaches and steps only if the
+       target still lies an eighth of the counted range inside; otherwise it searches. An acquisition after
+       a step that counts seven windows on the wrong side of the target searches without waiting for the
+       timeout.
+     - Logic bench cases drifted_step_15_to_20, drifted_step_12_to_16 and drifted_step_10_to_12 on the tt and
+       ss_hot tables: lock rises once, fail clear, relock 0.66 to 0.98 us after the write.

@@ -20,6 +20,9 @@ BRIDGE = 15e-12                 # kick spacing between two windows of a dynamic 
 STOP_AFTER = 10e-12             # kick runs end this long after the last measured edge
 MAX_SHIFT = 2e-12               # a larger edge shift means the kick is not small
 JOBS = 2
+SEARCH_AFTER = 90               # clock periods from power-up before the divider edge that is kicked
+SEARCH_PERIODS = 115            # length of the power-up run that finds that edge
+CLOCK_RISE = 100e-12            # first rise of the clock input from power-up
 
 
 class EdgeNoiseError(ValueError):
@@ -112,6 +115,7 @@ class Block:
         self.edges = edges                      # [(node, direction)], the measure is their time difference
         self.noise_circuit = circuit            # what the noise deck holds
         self.seeds = None                       # (code, phase error) of a pfd deck whose start point is solved first
+        self.search = None                      # node whose first rise after SEARCH_AFTER sets the snapshot
 
 
 def divider_block():
@@ -121,17 +125,20 @@ def divider_block():
         "Cw_tap tap 0 {wire_ff*wire_scale*1f}",
         "Xdiv vdd 0 tap ratio0 ratio1 ratio2 ratio3 ratio4 div divider",
         "Xpfd_div 0 vdd div pfd_div INVx2_ASAP7_75t_R",
-        "Xcount_div 0 vdd div count_div INVx1_ASAP7_75t_R",
+        "Xdiv_buffer vdd 0 div div_out div_buffer",
+        "* The pin's wire and the logic's clock input, lumped: the buffer keeps them off div",
+        "Cdiv_out div_out 0 {9.45f*wire_scale + 0.5f}",
         "Cw_div div 0 {wire_ff*wire_scale*1f}",
     ]
     ratio = [f"Vratio{bit} ratio{bit} 0 {vdd if RATIO >> bit & 1 else 0}" for bit in range(5)]
     edge, high = 20e-12, CLOCK_PERIOD / 2 - 20e-12
 
     # The clock input rises at 100 ps in every period and the divider clocks on its fall. The snapshot is
-    # taken 10 ps before a rise, 95 periods in, ahead of the fifth divider edge after power-up at tt.
-    snapshot = 94 * CLOCK_PERIOD + 90e-12
+    # taken 10 ps before the clock rise that starts the first divider edge after SEARCH_AFTER periods. The
+    # count after power-up differs by corner, so that edge is found by a power-up run first (the fifth edge,
+    # 95 periods in, at tt).
     settle = ["Vsup vdd 0 pwl(0 0 50p {vdd})",
-              f"Vclk clk_in 0 pulse(0 {vdd} 100p {edge:g} {edge:g} {high:g} {CLOCK_PERIOD:g})", *ratio]
+              f"Vclk clk_in 0 pulse(0 {vdd} {CLOCK_RISE:g} {edge:g} {edge:g} {high:g} {CLOCK_PERIOD:g})", *ratio]
     restart = ["Vsup vdd 0 {vdd}",
                f"Vclk clk_in 0 pulse(0 {vdd} 10p {edge:g} {edge:g} {high:g} {CLOCK_PERIOD:g})", *ratio]
 
@@ -150,7 +157,37 @@ def divider_block():
         "xdiv.div_b": [("xdiv.div_b", "fall")],
         "div": [("div", "rise")],
     }
-    return Block("divider", circuit, restart, circuit + settle, snapshot, 240e-12, nodes, [("div", "rise")])
+    block = Block("divider", circuit, restart, circuit + settle, None, 240e-12, nodes, [("div", "rise")])
+    block.search = "div"
+    return block
+
+
+def snapshot_before(rises, window):
+    """Snapshot 10 ps ahead of the clock rise that starts the first of rises after SEARCH_AFTER periods."""
+    rises = np.asarray(rises, dtype=float)
+    rises = rises[rises > SEARCH_AFTER * CLOCK_PERIOD]
+    if not len(rises):
+        raise spice.SimulationError(f"no divider edge between {SEARCH_AFTER} and {SEARCH_PERIODS} clock periods")
+    cycle = np.floor((rises[0] - CLOCK_RISE) / CLOCK_PERIOD)
+    snapshot = CLOCK_RISE + cycle * CLOCK_PERIOD - 10e-12
+    delay = rises[0] - snapshot
+
+    # An edge more than a period after its clock would be paired with the next clock rise.
+    if not CLOCK_PERIOD / 2 < delay < window - 20e-12:
+        raise spice.SimulationError(f"the divider edge comes {delay * 1e12:.0f} ps after the snapshot")
+    return float(snapshot)
+
+
+def find_snapshot(block, folder):
+    stop = SEARCH_PERIODS * CLOCK_PERIOD
+    lines = block.settle_body + [".control", "set filetype=ascii",
+                                 f"tran {block.settle_step:g} {stop:g} 0 {block.settle_step:g}",
+                                 f"write {block.name}_search.raw v({block.search})", ".endc"]
+    spice.run(f"{block.name}_search", f"edge noise: {block.name} edges from power-up", "\n".join(lines),
+              folder=folder)
+    wave = read_raw(Path(folder) / f"{block.name}_search.raw")
+    level = spice.corner_value("vdd") / 2
+    return snapshot_before(measure.crossings(wave["time"], wave[f"v({block.search})"], level, "rise"), block.window)
 
 
 def pfd_block(error=-60e-12, code=pfd.NOMINAL_CODE):
@@ -356,6 +393,8 @@ def block_variance(block, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     level = spice.corner_value("vdd") / 2
+    if block.search:
+        block.snapshot_time = find_snapshot(block, folder)
     state = settle(block, folder)
     wave, base = baseline(block, state, folder, level)
     plan = kick_plan(block, wave, level)

@@ -19,12 +19,11 @@ READ_NODE = "n3"                # the node whose crossings give each kick's shif
 # COUNTS
 # The transient runs set the cost, about 1.4 CPU seconds a cycle on an idle machine. Each of the six kicked
 # nodes takes KICKS kicks spaced KICK_SPACING cycles apart, so the seven runs (reference, three stage nodes
-# and three tuning nodes) come to 7 x 32 cycles. The ring's amplitude settles within a cycle after a kick,
-# so the shift is read after READ_CYCLES. At tt, band 8, two cycles apart with the shift read after one
-# gave the ISF within 0.3% rms of three apart read after 1.5, and the ring's phase noise within 0.03%.
-# Every other kick of 24 gave 3.5% less of the ring's variance in the band, 0.15 dB at 1 MHz.
-# The noise runs are operating points and cheap, so the snapshots stay at 24.
-KICKS = 12
+# and three tuning nodes) come to 7 x 56 cycles. The ring's amplitude settles within a cycle after a kick,
+# so the shift is read after READ_CYCLES. At tt the shorter runs, combined by node totals as before, gave
+# -89.07 dBc/Hz at 1 MHz against -89.11 from kicks three cycles apart read after 1.5 with 10 noise points a
+# decade. The noise runs are operating points, so the snapshot count follows the kick count.
+KICKS = 24
 KICK_SPACING = 2
 READ_CYCLES = 1.0
 SNAPSHOTS = 24
@@ -39,7 +38,7 @@ TUNING_TOLERANCE = 0.02
 
 NOISE_START = 1e5
 NOISE_STOP = 5e9
-NOISE_POINTS_PER_DECADE = 5     # 10 a decade moved the band integral by 0.2%
+NOISE_POINTS_PER_DECADE = 5
 # At tt the noise currents lie within 1% of each other from 100 MHz to 1 GHz at every snapshot, while at
 # 10 MHz some snapshots still carry 6% of flicker, so the folded white noise is read at 100 MHz.
 WHITE_FREQUENCY = 1e8
@@ -169,12 +168,16 @@ def dbc(phase_spectrum):
 
 
 def flicker_corner(freqs, total, white):
-    """Lowest offset above which the phase noise lies within 3 dB of its white part, or None when it does
-    everywhere."""
+    """Lowest offset above which the phase noise lies within 3 dB of its white part, or None when there is no
+    flicker part at the lowest offset."""
     excess = np.log(np.asarray(total) / np.asarray(white))
     above = excess > math.log(2)
     if not above.any():
-        return None
+        # A corner below the grid is extrapolated from the lowest offset, where the flicker part's ratio to
+        # the white part is taken to fall as 1/f.
+        if excess[0] <= 0:
+            return None
+        return float(freqs[0] * np.expm1(excess[0]))
     last = int(np.flatnonzero(above)[-1])
     if last == len(freqs) - 1:
         raise NoiseError("the phase noise is over twice its white part at the top frequency")

@@ -152,3 +152,15 @@ def test_deck_nodes_reach_nets_and_instance_nodes():
 def test_detector_block_needs_a_divider_edge_first():
     with pytest.raises(EdgeNoiseError):
         edge_noise.pfd_block(error=10e-12)
+
+
+def test_snapshot_before_the_divider_edge():
+    period = edge_noise.CLOCK_PERIOD
+    rises = [75 * period + 71e-12, 95 * period + 71e-12, 115 * period + 71e-12]
+    assert edge_noise.snapshot_before(rises, 240e-12) == pytest.approx(94 * period + 90e-12, abs=1e-15)
+    later = [96 * period + 71e-12]
+    assert edge_noise.snapshot_before(later, 240e-12) == pytest.approx(95 * period + 90e-12, abs=1e-15)
+    with pytest.raises(SimulationError):
+        edge_noise.snapshot_before([95 * period + 130e-12], 240e-12)
+    with pytest.raises(SimulationError):
+        edge_noise.snapshot_before([75 * period + 71e-12], 240e-12)

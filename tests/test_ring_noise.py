@@ -219,6 +219,13 @@ def test_flicker_corner():
     assert ring_noise.flicker_corner(FREQS, base, base) is None
 
 
+def test_flicker_corner_below_the_grid():
+    base = 1e-30 / FREQS ** 2
+    assert ring_noise.flicker_corner(FREQS, base * (1 + 2e3 / FREQS), base) == pytest.approx(2e3, rel=1e-9)
+    assert ring_noise.flicker_corner(FREQS, base * (1 + 4e3 / FREQS), base) == pytest.approx(4e3, rel=1e-9)
+    assert ring_noise.flicker_corner(FREQS, base * 0.9, base) is None
+
+
 # ISF FROM KICKS
 
 def kicked_run(period, shifts, kick_cycles):

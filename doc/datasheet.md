@@ -54,10 +54,10 @@ The analog top is the subcircuit isslo in spice/isslo.sp.
 | pd | in | Power-down of the bias, which holds the pump's mirrors off, active high |
 | clk_en | in | Output enable. The buffer latches it while the ring output is low, so clk_out stops low without a runt |
 | clk_out | out | Output clock, 2.5 to 5.0 GHz |
+| div_out | out | Divider output for the control logic's clk_div, through a buffer of its own (div_buffer) so the detector's input keeps its edge. Designed for the logic's clock input at the end of 50 um of M4 |
 
 The taps lie at 0.380, 0.537 and 0.695 of vdd (fast end, closing, slow end), which is 266, 376 and 487 mV
-at tt. Note that the divider output (net div) is internal to the analog top, so the control logic's
-clk_div has no port on isslo yet.
+at tt.
 
 The control logic is the module isslo_ctrl. It runs on the reference clock.
 
@@ -65,7 +65,7 @@ The control logic is the module isslo_ctrl. It runs on the reference clock.
 |---|---|---|---|
 | clk_ref | in | 1 | Reference clock, also the APB clock |
 | rst_n | in | 1 | Reset, active low. It asserts at once and releases on an edge of each clock |
-| clk_div | in | 1 | Divider output |
+| clk_div | in | 1 | Divider output, from div_out |
 | psel, penable, pwrite | in | 1 | APB4 control |
 | paddr | in | 12 | APB address |
 | pwdata | in | 32 | APB write data |
@@ -93,8 +93,8 @@ value, in the [Isslo register map](registers.md). In summary:
 | 0x04 | status | lock, fail, sequencer state, band, pump code and the last count |
 | 0x08 | fail_cause | slow, zero count, lock timeout, ratio out of range |
 | 0x0C | counts | counts of the band in use at its three taps and of band 8 |
-| 0x10 | trim | nominal code, ratio and gain that the pump trim holds Icp x \|Kvco\| / N to |
-| 0x14 | taps | tap span and expected slow-end fraction, for the band prediction |
+| 0x10 | trim | nominal code, ratio and gain at which the pump trim holds (code + base) x \|Kvco\| x vdd / N, taken at 0.70 V |
+| 0x14 | taps | tap span at 0.70 V (reset 221 mV, kept on every part) and expected slow-end fraction. The trim holds (code + base) x \|Kvco\| x vdd / N |
 | 0x18 | timing | settle, hold and lock timeout, in reference cycles |
 | 0x1C | pump | DAC units that stay on at code 0 |
 

@@ -739,22 +739,30 @@ decks outside the project, kept only as these notes.
   its own last fall, which comes at the precharge about 100 ps ahead, while it matters only while the
   clock edge discharges mod0_b. Fix: mod_bn is anchored on the fall of mod0_b. Run: kick and snapshot runs
   at tt, experiments.
-- **Flicker of a stage's two devices cancelled in the ring's part near DC.** Symptom: the ring's part
-  near DC took each stage node's total noise as one source, so a PMOS noisy where the ISF is positive and
-  an NMOS noisy where it is negative cancelled. Cause: mean(h x sqrt(S)) was formed on the sum of
-  independent devices. Fix: the .noise runs report every ring device at each stage node, and the part near
-  DC is the sum over devices of mean(h x sqrt(S_device))^2. The white part is unchanged. A test with two
-  devices of opposite ISF sign checks the sum. Run: `signoff sim signoff/isslo.toml noise --corner tt --out
-  build/noise_tt`.
-- **Kicks on the nominal period could leave gaps in the ISF.** Symptom: a ring running 1% off its nominal
-  period steps the kick phases 3% short each time, so the kicks cover part of the cycle and a peak in the
-  gap is lost. Cause: kick times came from the nominal period. Fix: a short run measures the period first,
-  the kicks are placed on it, and the bench fails when the largest circular gap between kick phases exceeds
-  two kick spacings. Run: as above.
-- **The tuners' noise was counted wholly into the stage nodes.** Symptom: the ring gave -89.1 dBc/Hz at
-  1 MHz at tt, and the tuners carried most of a stage node's noise. Cause: with c1 to c3 held, the
-  tuner's channel current was read at the stage node only, while in the ring most of it circulates through
-  the tuner's own capacitor. Fix: c1 to c3 are kicked too, and each tuner's noise is weighted by
-  (h_n - h_c)^2. The ISF of a tuning node peaks at about 180 s/C against 210 s/C at its stage node. At tt
-  the free ring now reads -93.7 dBc/Hz at 1 MHz, the ring's share of the variance falls from 20.0% to 8.0%,
-  and the random jitter from 2.11 to 1.97 ps. Run: as above.
+- **The tuners' noise was counted whole at the stage nodes.** Symptom: the free ring read -89.11 dBc/Hz
+  at 1 MHz and took 20% of the random jitter at tt. Cause: a tuner's channel sits between a stage node and
+  its tuning node, so most of its current circulates through its own capacitor and moves the phase only by
+  the difference of the two nodes' ISFs. Fix: c1 to c3 are kicked as well, and each tuner's noise is
+  weighted by (h_n - h_c)^2. The free ring now reads -93.48 dBc/Hz and 8.3% of the variance. Taking the
+  part near DC per device instead of per node moved the same runs by only 0.05 dB. Run: noise at tt
+  (build/noise_tt).
+- **The figure of merit used a part of the power.** Symptom: FoM -227.6 dB on 3.899 mW, the ring run's
+  ring, buffer and divider alone. Cause: the detector, pump, bias and filter were not simulated for power.
+  Fix: the lock run gives the detector, pump and bias their own supplies, and the filter's operating point
+  gives its draw, for 4.00 mW in all at tt and -228.1 dB. Run: noise at tt (build/noise_tt).
+- **The ring's flicker corner lay below the noise grid.** Symptom: with the per-device sum the phase noise
+  stayed within 3 dB of its white part down to 100 kHz, so no corner was found. Cause: the corner is near
+  50 kHz at tt. Fix: a corner below the grid is extrapolated from the lowest offset on a 1/f ratio of
+  flicker to white noise. Run: noise at tt (build/noise_tt), reread from its files.
+- **The divider's edge was missing from its restart window at ss_hot.** Symptom: the noise bench stopped
+  at "measure edge0 out of interval" in the divider's edge-noise baseline. Cause: the snapshot was fixed
+  95 clock periods after power-up, ahead of the fifth divider edge at tt, but the divider's count after
+  power-up differs by corner, and at ss_hot no edge fell in that cycle. Fix: a power-up run finds the
+  first divider edge after 90 periods, and the snapshot is placed 10 ps ahead of the clock rise before
+  it, which gives the same cycle at tt. Run: noise at ss_hot (build/noise_ss_hot, build/noise_ss_hot_2).
+- **The ring's first run has no operating point at ff_cold.** Symptom: the period run stopped with
+  "Transient op failed, timestep too small, initial timepoint: trouble with node xdrv_band_en0.n_m0_d"
+  after the calibration and the pump's runs had passed, with the edge runs still going. Cause: not
+  isolated. Every ring run uses the same deck, which starts from an operating point with .ic on n1 and
+  n2, and the bench had not been run at ff_cold before. Fix: none yet, so the noise bench has no figures at ff_cold. Run: noise at
+  ff_cold (build/noise_ff_cold).

@@ -31,10 +31,12 @@ clocked by the reference.</p>
 - Base Offset: 0x0
 - Size: 0x4
 
-<p>Every write to this register counts as a ratio write. It restarts the search, or moves the
-divider with the loop closed when the new target lies an eighth of the counted range inside
-both end counts of the band in use, and clears fail. A move that does not lock within the
-lock timeout starts the search.</p>
+<p>Every write to this register counts as a ratio write, and clears fail. When the new target
+lies an eighth of the counted range inside both end counts of the band in use, the band is
+counted again at the end the step approaches, and the loop closes in that band if the target
+still lies that far inside; otherwise the search restarts. A step whose acquisition counts
+seven windows on the wrong side of the target, or does not lock within the lock timeout,
+starts the search.</p>
 
 |Bits|Identifier|Access|Reset| Name |
 |----|----------|------|-----|------|
@@ -114,7 +116,7 @@ Cleared by the next write to ctrl and by the restart after a lost reference.</p>
 
 #### timeout field
 
-<p>No lock within the lock timeout after a search. An in-band step that does not lock
+<p>No lock within the lock timeout after a search. A step in band that does not lock
 within it starts a search instead.</p>
 
 #### range field
