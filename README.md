@@ -15,6 +15,7 @@ stand-in: wire_scale = 2 in spice/common.sp multiplies every wire capacitance, t
   ▲     └─────┘───►└──────┘  │    └──────────┘  │  └────────┘
   │          bias ─►┘  filter (R, C1, C2, taps) │
   └──────────────── divider (TSPC, 8 to 31) ◄───┘
+                        └─► div_buffer ──► div_out ──► clk_div of isslo_ctrl
  isslo_ctrl (SystemVerilog, APB registers): band search, gain trim, tap choice, lock and fail
    ──► band_en, ratio, icp_code, pump_en, preset_en, preset_sel, hold_sel, pd, clk_en; lock, fail
 ```
@@ -23,11 +24,14 @@ The loop calibrates itself. After a ratio write the control logic counts divider
 cycles with the divider at 8, first in band 8 and then in the predicted band at both end taps of the
 control window. It keeps the band whose range holds N x 250 MHz with the most margin and counts that band
 once more at the closing tap. The parabola through the three counts gives |Kvco| at the lock point, from
-which the pump code (0 to 63) is set so that Icp x |Kvco| / N stays constant. The tap nearest the lock
+which the pump code (0 to 63) is set so that (code + base) x |Kvco| x vdd / N stays constant: the span
+register holds one constant, the end-tap span at 0.70 V (221 mV), while the taps follow vdd, so the loop
+gain follows the DAC unit current over vdd and firmware writes nothing per part. The tap nearest the lock
 point, to which vctrl and C1 are preset before the loop is released, is chosen from where the target lies
-within the fall of each half of the span. A ratio write whose target lies well
-inside the counted range moves the divider with the loop closed and retrims the pump, and falls back to a
-search if it does not lock within the timeout. A constant offset current of 1% of Icp places the lock point about 55 ps from zero, where the
+within the fall of each half of the span. A ratio write whose target lies well inside the counted range
+counts the band again at the end the step approaches, and closes in that band if the target still lies
+inside; otherwise, or if the windows after the step keep counting on the wrong side of the target, the
+logic searches. A constant offset current of 1% of Icp places the lock point about 55 ps from zero, where the
 detector's charge follows the phase error.
 
 The loop filter's capacitors return to the ring's rail, vdd_osc, rather than to ground. Ripple on that rail
@@ -41,8 +45,10 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit 8371b64, 8 cores, at wire_scale
-2), named by bench and corner. That run ended SIGNOFF PASS with all 35 rows met and all 5 faults caught. Parts that are not built
+Every figure comes from the last whole `.ci/run` on a clean clone (commit 9fc7539, 8 cores, at wire_scale
+2), named by bench and corner. That run ended SIGNOFF OPEN: 35 of 36 spec items met, the open one being
+the project's random-jitter row at ff_cold, where the noise bench has no figure yet, and all 5 faults
+caught. Parts that are not built
 yet and design faults still open stay listed in signoff/pending. The model figures come from the model bench, which
 measures the transistor blocks at that corner, fits the real-number models and runs the control logic on
 them.
@@ -50,16 +56,16 @@ them.
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; band, code and tap from the control logic |
-| band, pump code and tap picked at N = 20 | | 7, 23, closing | 8, 16, closing | 5, 38, closing | loop, the logic on the models fitted at that corner |
-| static phase error, ten settled reference cycles | 80 ps | 67.8 ps | 63.4 ps | 56.7 ps | the same settling runs, settled from cycles 119, 238 and 107; at ss_hot on the R C1 tail, short of the detector's own lock point at code 16, 74.0 ps |
-| correction of the in-lock runs after ten cycles, lead less lag | negative | -70.9 ps | -75.0 ps | -77.2 ps | loop, whole transistor deck |
-| drift of the in-lock runs over their ten cycles, mean of lead and lag | | -1.7 ps | 7.2 ps | -4.0 ps | loop, whole transistor deck started vctrl 14.3, 10.0 and 22.7 mV below C1 |
-| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -49.56 dBc | | loop, whole transistor deck at the lock point; -50.06 dBc from vctrl's ripple and Kvco |
-| power locked at 5.0 GHz, ring and rest | 12 mW | 3.99 mW (3.67, 0.33) | | | loop, whole transistor deck, band 7 |
-| power locked at 2.5 GHz, share of that at 5.0 GHz | 65% | 45.75% (1.83 mW) | | | loop, whole transistor deck at N = 10 |
-| model against transistors, phase step | 20% | 6.74% | 11.25% | 5.30% | loop: settling deck 60 cycles (6.74, 11.25, 5.30%) and whole deck 10 cycles (4.91, 4.07, 3.73%) against the model |
-| model against transistors, ratio step 19 to 20 | 20% | 6.71% | 5.20% | 2.28% | loop: settling deck 60 cycles (6.71, 5.20, 2.14%) and whole deck 10 cycles (0.95, 3.33, 2.28%) against the model |
-| loop gain fitted to the transistor response, over the model's, phase and ratio step | | 1.099, 1.056 | 1.068, 1.058 | 1.050, 0.956 | loop, the deck farther from 1 |
+| band, pump code and tap picked at N = 20 | | 7, 23, closing | 8, 18, closing | 5, 35, closing | loop, the logic on the models fitted at that corner |
+| static phase error, ten settled reference cycles | 80 ps | 67.8 ps | 62.4 ps | 57.9 ps | the same settling runs, settled from cycles 119, 238 and 111; at ss_hot on the R C1 tail |
+| correction of the in-lock runs after ten cycles, lead less lag | negative | -70.8 ps | -77.6 ps | -75.3 ps | loop, whole transistor deck |
+| drift of the in-lock runs over their ten cycles, mean of lead and lag | | -1.8 ps | 6.9 ps | -4.6 ps | loop, whole transistor deck started vctrl 14.3, 10.0 and 22.7 mV below C1 |
+| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -49.02 dBc | | loop, whole transistor deck at the lock point |
+| power locked at 5.0 GHz, ring and rest | 12 mW | 4.00 mW (3.67, 0.33) | | | loop, whole transistor deck, band 7 |
+| power locked at 2.5 GHz, share of that at 5.0 GHz | 65% | 45.80% (1.83 mW) | | | loop, whole transistor deck at N = 10 |
+| model against transistors, phase step | 20% | 6.74% | 12.36% | 4.44% | loop: settling deck 60 cycles (6.74, 12.36, 4.44%) and whole deck 10 cycles (5.14, 3.84, 3.07%) against the model |
+| model against transistors, ratio step 19 to 20 | 20% | 6.71% | 5.16% | 2.24% | loop: settling deck 60 cycles (6.71, 5.16, 2.15%) and whole deck 10 cycles (0.98, 3.55, 2.24%) against the model |
+| loop gain fitted to the transistor response, over the model's, phase and ratio step | | 1.098, 1.056 | 1.058, 1.059 | 1.048, 0.954 | loop, the deck farther from 1 |
 | band coverage margin | 5% | 23.25% | 16.90% | 9.90% | vco, transistors |
 | band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.44 GHz/V | 5, -10.21 GHz/V | vco, transistors |
 | tuner current from vctrl on a running ring, as lock-point shift at code 0 | 5 ps budget | 0.05 nA, 0.03 ps | 0.03 nA, 0.02 ps | 0.22 nA, 0.13 ps | vco, transistors at a 0.5 ps step |
@@ -71,20 +77,22 @@ them.
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.03 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | jitter, transistors with the filter on vdd_osc; supply sensitivity 0.29, -0.44, 0.45 (ring alone 2.25, 2.21, 1.88) |
-| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 2.11 ps | | | noise, estimate from device noise and the impulse sensitivities of the ring and the edges; filter 76.7%, ring 20.0%, pump and bias 2.9%, detector 0.3%, divider 0.1% of the variance |
-| jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -227.6 dB | | | noise, estimate, with the 3.90 mW of the ring, buffer and divider in its ring run |
-| free-running ring at 1 MHz, locked output at 1 MHz | | -89.1, -100.6 dBc/Hz | | | noise, estimate |
-| white edge noise a reference cycle, detector (DN) and divider output | | 375.6, 227.5 fs rms | | | noise, estimate from charge kicks and .noise at the kick times |
-| closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz | 6.50 to 10.65 MHz | 6.14 to 11.53 MHz | 7.78 to 10.42 MHz | model, over 63, 78 and 51 states (cold starts and steps in band) |
-| least phase margin over the same states | 50 deg | 60.6 deg | 60.2 deg | 57.3 deg | model |
-| pump codes picked, codes to the nearer end of the DAC | 2 | 11 to 27, 11 | 5 to 16, 5 | 22 to 47, 16 | model, no clamped pick |
-| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.85 us | 0.84, 0.89 us | 0.72, 0.95 us | model (search 0.38 to 0.62 us of it) |
+| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 1.97 ps | 3.33 ps | no figure | noise, estimate from device noise and the impulse sensitivities of the ring and the edges; at tt filter 87.9%, ring 8.3%, pump and bias 3.4%, detector 0.3%, divider 0.1% of the variance (ss_hot 84.6, 12.5, 2.5, 0.4, 0.1%); at ff_cold the ring's first run finds no operating point (signoff/pending) |
+| jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -228.1 dB | -225.1 dB | | noise, estimate, with the whole generator's power by block, 4.00 and 2.80 mW |
+| free-running ring at 1 MHz, locked output at 1 MHz | | -93.5, -101.1 dBc/Hz | -86.9, -95.7 dBc/Hz | | noise, estimate |
+| ring's share by device group: inverters, headers and footers, tuners; flicker corner | | 55.3, 21.6, 20.7%; 51 kHz | 47.4, 15.2, 35.6%; 15 kHz | | noise, estimate; the corner extrapolated below the 100 kHz grid |
+| ring frequency at the kicks, largest gap between kick phases (limit 2 spacings of 0.042) | | 5.008 GHz, 0.042 | 5.009 GHz, 0.076 | | noise, reference run of the ring |
+| white edge noise a reference cycle, detector (DN) and divider output | | 375.6, 227.1 fs rms | 630.9, 372.8 fs rms | | noise, estimate from charge kicks and .noise at the kick times |
+| closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz | 6.80 to 10.48 MHz | 6.57 to 12.48 MHz | 7.39 to 10.13 MHz | model, over 63, 82 and 51 states (cold starts and steps in band), span register at its reset value |
+| least phase margin over the same states | 50 deg | 61.0 deg | 59.4 deg | 56.5 deg | model |
+| pump codes picked, codes to the nearer end of the DAC | 2 | 11 to 27, 11 | 6 to 21, 6 | 21 to 44, 19 | model, no clamped pick |
+| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.85 us | 0.83, 0.89 us | 0.72, 0.95 us | model (search 0.38 to 0.62 us of it) |
 | logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt and ss_hot |
 | ratios locked by the C bring-up code, recovery after reference loss | 11, 1 | 11, 1 | | | bringup, C driver through Verilator DPI on the RTL and the tt models |
-| route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.277 ns, 0.027 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,347 cells, 1700 um2 |
+| route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.278 ns, 0.020 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,566 cells, 1729 um2 |
 
-The parabola through the three counts still reads |Kvco| 29% under to 19% over the fitted table at the
-lock point (tt), 36% under to 21% over (ss_hot) and 21% under to 12% over (ff_cold), against the 10% of
+The parabola through the three counts still reads |Kvco| 28% under to 14% over the fitted table at the
+lock point (tt), 37% under to 20% over (ss_hot) and 22% under to 13% over (ff_cold), against the 10% of
 the gain-fit budget. The bandwidth and margin rows hold over every state. Three other estimates from the
 same counts came no nearer than about 21% (doc/failures.md, Control logic), because three 64 ns counts
 at 0, 1/2 and 1 of the span cannot see the width of the curve's steep part and one count moves a half's
@@ -98,12 +106,12 @@ analysis, with no products added to the reference cycle's path (doc/failures.md,
 4). The model bench at ff_cold keeps band 2 at N = 10 and band 5 at N = 20 (bands_agree = 1), and the tt
 and ss_hot tables give the same states as before.
 
-Six faults of the last design review are open and listed in signoff/pending (D26 to D31 in
-doc/design_review.rst; the datasheet's Known limitations): the analog top has no divider output pin yet,
-the benches write each corner's own tap span into the span register where firmware writes one value, an
-in-band step after a supply fall can lock short or wait the 4 us timeout, and the ring's noise term
-counts the tuners' noise wholly into the stage nodes (pessimistic), takes a stage node's noise as one
-source near DC and does not check its kick phases for gaps.
+The six faults of the last design review (D26 to D31 in doc/design_review.rst) are repaired. The analog
+top brings the divider output out as div_out through a buffer of its own. The span register resets to the
+one value that firmware keeps. A step in band counts its band again first, so after a supply drift it
+searches instead of locking short. The noise bench takes the ring's noise device by device, kicks the
+tuning nodes, places its kicks on the measured period and runs at every corner; at ff_cold its first ring
+run finds no operating point yet, which signoff/pending lists.
 
 At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detector's overlap is 0 ps,
 its slope 78.9, 83.4 and 87.5% at codes 0, 32 and 63, the pump's window current 97.7% and the pump's
@@ -131,6 +139,20 @@ the tap nearest the lock point, which at ss_hot is the closing tap, still about 
 point. That run settles from cycle 238, and its settled window (63.4 ps) lies on the R C1 tail short of
 the detector's own lock point at code 16 (74.0 ps, from the loop bench's detector decks). Both are inside
 the 80 ps limit.
+
+## Pins
+
+The analog top is the subcircuit isslo (spice/isslo.sp), and the control logic is isslo_ctrl
+(rtl/isslo_ctrl.sv); doc/datasheet.md has both port lists in full.
+
+| Pin of isslo | Direction | Description |
+|---|---|---|
+| vdd, vdd_osc, vss | supply | logic and analog supply, the ring's supply, ground |
+| ref | in | 250 MHz reference |
+| band_en0 to band_en7, ratio0 to ratio4, icp_code0 to icp_code5 | in | band, divide ratio and pump code from isslo_ctrl |
+| pump_en, preset_en, preset_sel0, preset_sel1, hold_sel0, hold_sel1, pd, clk_en | in | loop controls from isslo_ctrl |
+| clk_out | out | output clock, 2.5 to 5.0 GHz |
+| div_out | out | divider output for isslo_ctrl's clk_div, through its own buffer, designed for 50 um of M4 and an INVx1 |
 
 ## Locked figures and agreement
 
@@ -175,14 +197,19 @@ signoff/pending, which CI prints.
 ## Random jitter
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is an
-estimate from device noise and simulated sensitivities, made by the noise bench at tt. The bench runs its
-own calibration and the logic on the fitted models, which pick band 7 and pump code 23 at N = 20. Each
-source is then found as follows.
+estimate from device noise and simulated sensitivities, made by the noise bench at every corner (the
+specification's row judges tt, a project row of 5 ps every corner). The bench runs its own calibration and
+the logic on the fitted models, which pick the band and pump code at N = 20. Each source is then found as
+follows.
 
-- Ring. 24 kicks of 1 fC on each stage node give the impulse sensitivity. The noise currents into each
-  stage node come from .noise at 24 snapshots of the cycle, with every stage and tuning node held at its
-  voltage there. The two combine as cyclostationary noise (Hajimiri and Lee, "A general theory of phase
-  noise in electrical oscillators", IEEE JSSC 1998).
+- Ring. A short run measures the ring's period, and 24 kicks of 1 fC placed on that period at each stage
+  node and each tuning node (c1 to c3) give the impulse sensitivities; the bench fails where the largest
+  gap between kick phases exceeds two kick spacings. The noise currents come from .noise at 24 snapshots
+  of the cycle, with every stage and tuning node held at its voltage there, read device by device. The
+  two combine as cyclostationary noise (Hajimiri and Lee, "A general theory of phase noise in electrical
+  oscillators", IEEE JSSC 1998): the white part as mean(h^2 S), the part near DC as the sum over devices
+  of mean(h x sqrt(S_device))^2, and each tuner's channel noise, which mostly circulates through its own
+  capacitor, weighted by the difference of the ISFs at its two nodes, (h_n - h_c)^2.
 - Pump and bias. .noise of the current into a source that holds the output at the lock voltage, in each
   state of the cycle (idle with the offset current flowing, DN on). The states are weighted by the DN
   width at the lock point, which a short run of the detector and pump measures.
@@ -208,31 +235,30 @@ and loop benches each run their own block calibration, detector decks included, 
 loop and flow benches runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
 four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 8371b64 took 52.0 minutes on 8 cores with an empty HOME and 391 CPU
-minutes: 39.1 minutes on the rows, 11.5 minutes on the five faults (the model bench at three corners and a
-whole flow among them), and the rest on the packages, the tests and the logic build. That is 7.2 minutes
-and about 46 CPU minutes less than the run at 6a3d753, with the same benches and decks. The flow now routes
-on eight threads (26.2 minutes against 28.9 on six among the rows); in the fault stage the flow's fault and
-the model bench's fault each took 11.5 minutes. The rest is the machine's speed, which varies by about 15%
-between runs. The longest jobs are the niced ones (jitter, model, vco), which stretch to 37 to 39 minutes
-of wall time while 25 jobs share the 8 cores.
+The clean-clone `.ci/run` at commit 9fc7539 took 55.2 minutes on 8 cores with an empty HOME and 417 CPU
+minutes (411.2 user and 5.8 system): 42.5 minutes on the rows, 11.3 minutes on the five faults, and the
+rest on the packages, the tests and the logic build. That is 3.2 minutes and 26 CPU minutes more than the
+run at 8371b64. The noise bench now runs at every corner (about 25 CPU minutes at tt and ss_hot; at
+ff_cold it stops after 7 minutes with no operating point in its first ring run), and the longer in-band
+step of the control logic adds to the logic bench. The longest jobs are the niced ones (jitter, model,
+vco), which stretch to 40 to 43 minutes of wall time while about 28 jobs share the 8 cores.
 
 Wall minutes of each job in that run, from its first file to its last, with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 28.0 | 33.4 | 34.2 | its own calibration; settling 6.6, 14.7, 12.9 (at 5 ps) |
-| model | 36.9 | 37.1 | 38.1 | under nice; its own calibration and the logic's sweep over every state |
-| vco | 37.1 | 38.5 | 37.4 | under nice; tuner current and power against slice count included |
-| jitter | 38.7 | 39.0 | 38.7 | under nice |
-| divider | 35.8 | 35.4 | 36.0 | under nice |
-| pump | 33.3 | 32.9 | 33.4 | under nice; seed 1 4.4, 4.6, 4.8; crossing 4.6 and seed 1 there 2.5 |
-| pfd | 34.8 | 35.1 | 34.9 | under nice; three codes; crossing 9.0 |
-| filter | 11.8 | 10.5 | 6.5 | under nice; started 9 to 28 minutes in, once a job slot was free |
-| noise | 24.0 | | | tt only; its own calibration and the edge runs; started 4 minutes in |
-| logic | 4.5 | | | no corner; cases on the tt and ss_hot tables |
-| bringup | 2.9 | | | no corner |
-| flow | 26.2 | | | no corner; eight threads |
+| loop | 29.8 | 36.7 | 37.1 | its own calibration; settling 6.6, 14.6, 13.5 (at 5 ps) |
+| model | 40.4 | 40.6 | 41.4 | under nice; its own calibration and the logic's sweep over every state |
+| vco | 40.4 | 41.8 | 40.7 | under nice; tuner current and power against slice count included |
+| jitter | 42.1 | 42.5 | 42.1 | under nice |
+| divider | 39.1 | 38.8 | 39.3 | under nice |
+| pump | 36.0 | 35.7 | 36.1 | under nice; seed 1 4.4, 4.3, 4.6; crossing 4.3 and seed 1 there 1.9 |
+| pfd | 38.1 | 38.4 | 38.0 | under nice; three codes; crossing 5.0 |
+| filter | 4.1 | 3.2 | 3.0 | under nice; started once a job slot was free |
+| noise | 30.2 | 24.7 | 7.3 | its own calibration and the edge runs; ff_cold stops at its first ring run |
+| logic | 9.8 | | | no corner; cases on the tt and ss_hot tables |
+| bringup | 2.8 | | | no corner |
+| flow | 28.8 | | | no corner; eight threads |
 
 ## Set-up
 
@@ -278,8 +304,7 @@ tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run at commi
 loop's tt figures moved little since (static phase error 61.7 to 68.8 ps), and they were not redrawn. The
 control logic's routed layout (doc/plots/ctrl_layout.png, `make flow-plot`) comes from the flow bench of
 the clean-clone run at commit 86cd958 (layout). The phase noise by source (doc/plots/phase_noise.png) is drawn
-by the noise bench itself and copied from the clean-clone run at commit 6a3d753; the run at 8371b64 drew
-the same file byte for byte (estimate).
+by the noise bench itself and copied from the clean-clone run at commit 9fc7539 (estimate).
 
 ## Layout
 
@@ -330,6 +355,9 @@ the same file byte for byte (estimate).
 | `signoff run` on a clean clone (.ci/run), commit 6a3d753 | the above | SIGNOFF PASS in 59.2 minutes; 35 of 35 spec items passed; five faults caught |
 | model, ff_cold; logic and bring-up; flow | the band search's tie within one count going to the lower band, its neighbour's band as an input | ff_cold keeps band 2 at N = 10 (bands_agree = 1), 7.78 to 10.42 MHz, 57.3 deg; tt and ss_hot states as before; logic bench 0 failures; setup 0.277 ns |
 | `signoff run` on a clean clone (.ci/run), commit 8371b64 | the above, flow on eight threads | SIGNOFF PASS in 52.0 minutes; 35 of 35 spec items passed; five faults caught |
+| make seeds, make vco-full, make divider-full (doc/sweeps/) | pump mismatch over seeds 1 to 50 at tt; every band over the whole window and the full divider deck at every corner | sigma 3.07%, 4 seeds over 5% (worst seed 21, 6.69%); coverage 23.24, 16.90 and 9.89%; no ratio error at any corner |
+| divider and loop, tt and ss_hot; logic sweep; model, ff_cold; noise, tt and ss_hot | div_out through its own buffer; span register at one reset value; a step in band counted again first; the ring's noise per device with the tuners weighted by their two ISFs | detector's divider edge 8.5 and 8.8 ps at tt; ff_cold 7.39 to 9.99 MHz; six drifted-step cases relock in 0.66 to 0.98 us; random jitter 1.97 ps at tt (estimate) |
+| `signoff run` on a clean clone (.ci/run), commit 9fc7539 | the above, noise bench at every corner | SIGNOFF OPEN in 55.2 minutes; 35 of 36 spec items passed, the noise bench has no figure at ff_cold; five faults caught |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

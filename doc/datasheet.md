@@ -103,9 +103,10 @@ new ratio is written to ctrl in the same way.
 
 ## Specification and results
 
-Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 8371b64
-(.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF PASS
-with every row met and every planted fault caught. The margin is the distance to the limit at the worst corner, in the row's unit. The
+Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 9fc7539
+(.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF OPEN
+with every specification row met and every planted fault caught; the one open item is the project's
+random-jitter row at ff_cold, where the noise bench has no figure yet. The margin is the distance to the limit at the worst corner, in the row's unit. The
 source says what the figure is drawn from: the schematic (transistors at wire_scale 2), the model
 (real-number models fitted to the transistor blocks at that corner), the RTL, or the layout of the control
 logic.
@@ -120,32 +121,31 @@ logic.
 | divider_ratios | <= 0 | 0 | 0 | 0 | at the limit | divider, schematic |
 | lock_typical | >= 1 | 1 | | | met | loop, schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | met | loop, schematic |
-| static_phase_error | <= 80 ps | 67.8 ps | 63.4 ps | 56.7 ps | 12.2 ps | loop, schematic (settling run) |
-| ref_spur (ss_hot only) | <= -35 dBc | | -49.56 dBc | | 14.56 dB | loop, schematic |
-| ref_spur_stretch (ss_hot only) | <= -42 dBc | | -49.56 dBc | | 7.56 dB | loop, schematic |
-| power_5g (tt only) | <= 12 mW | 3.99 mW | | | 8.01 mW | loop, schematic |
-| power_ratio, 2.5 over 5.0 GHz (tt only) | <= 65% | 45.75% | | | 19.25 points | loop, schematic |
-| agree_phase_step | <= 20% | 6.74% | 11.25% | 5.30% | 8.75 points | loop, schematic against model |
-| agree_ratio_step | <= 20% | 6.71% | 5.20% | 2.28% | 13.29 points | loop, schematic against model |
-| bandwidth_min | >= 6 MHz | 6.50 MHz | 6.14 MHz | 7.78 MHz | 0.14 MHz | model |
-| bandwidth_max | <= 15 MHz | 10.65 MHz | 11.53 MHz | 10.42 MHz | 3.47 MHz | model |
-| phase_margin | >= 50 deg | 60.6 deg | 60.2 deg | 57.3 deg | 7.3 deg | model |
-| relock_up, 2.5 to 5.0 GHz | <= 2 us | 0.72 us | 0.84 us | 0.72 us | 1.16 us | model with the control logic |
+| static_phase_error | <= 80 ps | 67.8 ps | 62.4 ps | 57.9 ps | 12.2 ps | loop, schematic (settling run) |
+| ref_spur (ss_hot only) | <= -35 dBc | | -49.02 dBc | | 14.02 dB | loop, schematic |
+| ref_spur_stretch (ss_hot only) | <= -42 dBc | | -49.02 dBc | | 7.02 dB | loop, schematic |
+| power_5g (tt only) | <= 12 mW | 4.00 mW | | | 8.00 mW | loop, schematic |
+| power_ratio, 2.5 over 5.0 GHz (tt only) | <= 65% | 45.80% | | | 19.20 points | loop, schematic |
+| agree_phase_step | <= 20% | 6.74% | 12.36% | 4.44% | 7.64 points | loop, schematic against model |
+| agree_ratio_step | <= 20% | 6.71% | 5.16% | 2.24% | 13.29 points | loop, schematic against model |
+| bandwidth_min | >= 6 MHz | 6.80 MHz | 6.57 MHz | 7.39 MHz | 0.57 MHz | model, span register at its reset value |
+| bandwidth_max | <= 15 MHz | 10.48 MHz | 12.48 MHz | 10.13 MHz | 2.52 MHz | model, span register at its reset value |
+| phase_margin | >= 50 deg | 61.0 deg | 59.4 deg | 56.5 deg | 6.5 deg | model |
+| relock_up, 2.5 to 5.0 GHz | <= 2 us | 0.72 us | 0.83 us | 0.72 us | 1.17 us | model with the control logic |
 | relock_down, 5.0 to 2.5 GHz | <= 2 us | 0.85 us | 0.89 us | 0.95 us | 1.05 us | model with the control logic |
-| random_jitter (tt only), 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 2.11 ps | | | 2.89 ps | noise, estimate from device noise |
+| random_jitter (tt only), 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 1.97 ps | | | 3.03 ps | noise, estimate from device noise |
 | logic_bench | <= 0 | 0 | | | at the limit | logic, RTL on the tt and ss_hot models |
 | logic_low_supply | >= 1 | 1 | | | met | logic, RTL on the models |
 | logic_reset | <= 0 | 0 | | | at the limit | logic, RTL (Icarus reset test) |
 | bringup_ratios | >= 11 | 11 | | | at the limit | bringup, C driver on the RTL and tt models |
 | bringup_ref_loss | >= 1 | 1 | | | met | bringup, C driver on the RTL and tt models |
 | flow_violations | <= 0 | 0 | | | at the limit | flow, layout of the control logic |
-| flow_setup_slack | >= 0 ns | 0.277 ns | | | 0.277 ns | flow, layout, worse of the flow's slow and fast corners |
-| flow_hold_slack | >= 0 ns | 0.027 ns | | | 0.027 ns | flow, layout, worse of the flow's slow and fast corners |
+| flow_setup_slack | >= 0 ns | 0.278 ns | | | 0.278 ns | flow, layout, worse of the flow's slow and fast corners |
+| flow_hold_slack | >= 0 ns | 0.020 ns | | | 0.020 ns | flow, layout, worse of the flow's slow and fast corners |
 
 For the counts and flags (overlap, ratio errors, lock, logic and bring-up rows) the limit is the only
 passing value, so "at the limit" and "met" mean the row holds. At ss_hot the settling run's window lies
-on the R C1 tail of a preset 44 mV from the lock point, short of the detector's own lock point at the
-picked code (74.0 ps), which is also inside the limit. The logic, bring-up and flow rows run once,
+on the R C1 tail of the preset, short of the detector's own lock point at the picked code. The logic, bring-up and flow rows run once,
 on no simulator corner, and are listed under tt.
 
 The project adds rows of its own in the same run:
@@ -154,13 +154,14 @@ The project adds rows of its own in the same run:
 |---|---|---|---|---|---|---|
 | filter_release | <= 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | 1.86 mV | filter, schematic |
 | pfd_slope, codes 0, 32, 63 | 75 to 100% | 82.3 to 93.5% | 78.1 to 88.8% | 88.7 to 98.3% | 1.7 points | pfd, schematic |
-| trim_headroom | >= 2 codes | 11 | 5 | 16 | 3 codes | model with the control logic |
+| trim_headroom | >= 2 codes | 11 | 6 | 19 | 4 codes |
+| random_jitter_corners, 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 1.97 ps | 3.33 ps | no figure | 1.67 ps at ss_hot; open at ff_cold | noise, estimate | model with the control logic |
 | crossing rows (ff, 125 C, 0.665 V, passives 1.2) | as their rows | | | 0 ps overlap, slope 78.9%, window 97.7%, mismatch 0.80% | overlap at the limit, slope 3.9 points | pfd and pump, schematic |
 
 ## Power
 
-The whole generator draws 3.99 mW locked at 5.0 GHz at tt (3.67 mW ring, 0.33 mW the rest) and 1.83 mW
-locked at 2.5 GHz (loop bench, whole transistor deck, run at 8371b64).
+The whole generator draws 4.00 mW locked at 5.0 GHz at tt (3.67 mW ring, 0.33 mW the rest) and 1.83 mW
+locked at 2.5 GHz (loop bench, whole transistor deck, run at 9fc7539).
 
 Ring power for each slice count comes from the vco bench at tt in the clean-clone run at commit 8371b64,
 schematic (the same figures as the runs at 6a3d753, 0428cbd and 492f592). The power is that of vdd_osc on a free-running ring. The mean
@@ -197,51 +198,56 @@ node over more of the swing, so the charge drawn per cycle rises as the ring slo
 
 ## Random jitter
 
-Random jitter is an estimate, because ngspice has no periodic noise analysis. The noise bench at tt takes
-the device noise from .noise at each block's bias points and the ring's impulse sensitivity from charge
-kicks, and the detector's and divider's edge noise from charge kicks at their dynamic nodes and .noise at
-the kick times. The loop at the picked code (band 7, code 23, N = 20) then shapes each source. All figures
-are from the clean-clone run at 8371b64 (the same as at 6a3d753).
+Random jitter is an estimate, because ngspice has no periodic noise analysis. The noise bench at each
+corner takes the device noise from .noise at each block's bias points, read device by device, and the
+impulse sensitivity of the ring's stage and tuning nodes from charge kicks placed on its measured period.
+The detector's and divider's edge noise come from charge kicks at their dynamic nodes and .noise at the
+kick times. The loop at the picked code (N = 20) then shapes each source. All figures are from the
+clean-clone run at 9fc7539.
 
-| Source | RMS alone, 100 kHz to 125 MHz | Share of the variance |
+| Source, share of the variance | tt (band 7, code 23) | ss_hot (band 8, code 18) |
 |---|---|---|
-| loop filter (zero resistor) | 1.85 ps | 76.7% |
-| ring | 0.94 ps | 20.0% |
-| pump | 0.32 ps | 2.3% |
-| bias | 0.17 ps | 0.6% |
-| detector (DN edge, 375.6 fs a reference cycle) | 0.11 ps | 0.3% |
-| divider (output edge, 227.5 fs a reference cycle) | 0.07 ps | 0.1% |
-| total | 2.11 ps | |
+| loop filter (zero resistor) | 87.9% | 84.6% |
+| ring | 8.3% | 12.5% |
+| pump and bias | 3.4% | 2.5% |
+| detector (DN edge) | 0.3% (375.6 fs a reference cycle) | 0.4% (630.9 fs) |
+| divider (output edge) | 0.1% (227.1 fs a reference cycle) | 0.1% (372.8 fs) |
+| total, 100 kHz to 125 MHz | 1.97 ps | 3.33 ps |
+| free-running ring, locked output at 1 MHz | -93.5, -101.1 dBc/Hz | -86.9, -95.7 dBc/Hz |
+| ring by device group: inverters, headers and footers, tuners | 55.3, 21.6, 20.7% | 47.4, 15.2, 35.6% |
+| whole generator's power, figure of merit | 4.00 mW, -228.1 dB | 2.80 mW, -225.1 dB |
 
-Only the white part of the detector's and divider's edge noise is counted, so their own devices' flicker
-noise is not in the estimate. The free-running ring reads -89.1 dBc/Hz at 1 MHz, and the locked output
-reads -100.6 dBc/Hz there. With the 3.90 mW of the ring,
-buffer and divider, the figure of merit 10 log10(sigma^2 P / 1 mW) is -227.6 dB.
+Each tuner's channel noise is weighted by the difference of the impulse sensitivities at its two nodes,
+because most of it circulates through its own capacitor. Only the white part of the detector's and
+divider's edge noise is counted, so their own devices' flicker noise is not in the estimate. At ff_cold
+the ring's first run finds no operating point, so there is no figure there yet (Known limitations).
 
 ## Known limitations
 
 These stand open in signoff/pending, which CI prints, each with its reason and figures.
 
 - Trim gain estimate (trim_gain_estimate). The parabola through the three counts reads |Kvco| at the lock
-  point 29% under to 19% over the fitted table at tt, 36% under to 21% over at ss_hot and 21% under to
-  12% over at ff_cold (model bench), against a 10% budget. The bandwidth and phase-margin rows above hold
+  point 28% under to 14% over the fitted table at tt, 37% under to 20% over at ss_hot and 22% under to
+  13% over at ff_cold (model bench), against a 10% budget. The bandwidth and phase-margin rows above hold
   over every state the logic reaches; three recorded attempts at a better estimate from the same counts
   came no nearer than about 21%.
-- Crossings (corner_crossings). At ss devices with passives at 0.8, code 63, the pump's window current
-  reads 84.3% and the detector's slope 101.94%, against 90% and 100% (make crossings, copy of commit
-  d8dc730). The trim picks codes 5 to 16 at ss_hot, so code 63 is not reached there.
-- No divider output pin (review_d30_divider_pin). The analog top isslo does not bring clk_div out for
-  isslo_ctrl yet.
-- Span register (review_d29_span_register). The benches write each corner's own tap span into the span
-  register; firmware that writes one value, or keeps the 250 mV reset value, sets Icp about 5% low to 21%
-  high against the design point, so the bandwidth rows above are not yet shown with the value firmware
-  writes.
-- In-band step after a supply fall (review_d31_stale_step). After the supply falls from 0.735 to 0.665 V
-  in lock, a ratio write that steps in band on the old counts can raise lock on a band that cannot reach
-  the target, or relock only after the 4 us lock timeout (up to 4.98 us against 2 us).
-- Noise estimate (review_d26_flicker_per_device, review_d27_kick_phases, review_d28_tuner_noise). The ring's
-  term counts the tuners' channel noise wholly into the stage nodes, which makes it pessimistic by several
-  dB, and takes each stage node's noise as one source near DC; the kick phases are not checked for gaps.
+- Crossings (corner_crossings). Four rows of make crossings miss, all at one point (ss
+  devices with passives at 0.8, code 63; doc/crossings.md, copy of commit d8dc730). The trim picks codes
+  6 to 21 at ss_hot, so code 63 is not reached there.
+
+  | Row | Corner and conditions | Value | Limit |
+  |---|---|---|---|
+  | pump_compliance | ss_hot, rscale = cscale = 0.8 | 84.3% | at least 90% |
+  | pump_compliance_crossing | ss_hot, rscale = cscale = 0.8, 125 C, 0.665 V | 84.3% | at least 90% |
+  | pfd_slope | ss_hot, rscale = cscale = 0.8 | 101.94% | 75 to 100% |
+  | pfd_slope_crossing | ss_hot, rscale = cscale = 0.8, 125 C, 0.665 V | 101.94% | 75 to 100% |
+
+- Pump mismatch over seeds (pump_mismatch_seeds). The specification's row judges seed 1 (2.79% at tt).
+  Over seeds 1 to 50 at tt (make seeds, doc/sweeps/pump_seeds_tt.csv) the mismatch has a sigma of 3.07%
+  against the 2% of the mismatch budget, and 4 seeds exceed 5% (seed 21 at 6.69%, 37 at 6.62%, 25 at
+  6.23%, 50 at 5.05%). The cause is not isolated yet.
+- Random jitter at ff_cold (random_jitter_corners). The noise bench runs at tt and ss_hot. At ff_cold its
+  first ring run finds no operating point, so the project row at every corner has no ff_cold figure.
 
 ## Plots
 
@@ -250,7 +256,7 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
 | ![Tuning curves](plots/tuning.png) | Tuning curves of every band at tt, ss_hot and ff_cold, vco bench of the clean-clone run at 129c721, schematic |
 | ![Lock transient](plots/lock_tt.png) | Lock transient at tt, loop bench of the clean-clone run at 129c721, schematic |
 | ![Control logic layout](plots/ctrl_layout.png) | Routed control logic, flow bench of the clean-clone run at 86cd958, layout |
-| ![Phase noise by source](plots/phase_noise.png) | Phase noise at the output by source at tt, noise bench of the clean-clone run at 6a3d753, drawn byte for byte the same at 8371b64, estimate |
+| ![Phase noise by source](plots/phase_noise.png) | Phase noise at the output by source at tt, noise bench of the clean-clone run at 9fc7539, estimate |
 
 The tuning curves and lock transient were not redrawn after 129c721, so they may differ slightly from the
-figures of the 8371b64 run above.
+figures of the 9fc7539 run above.

@@ -663,7 +663,10 @@ decks outside the project, kept only as these notes.
   read |Kvco|, and the real span is 0.315 of vdd. Fix: the field resets to 221 mV, the span at 0.70 V and
   the datasheet's tt span, and neither the testbench, the model bench nor the driver writes another value.
   The trim then holds (code + base) |Kvco| vdd / N, so the loop gain follows the DAC unit current over vdd.
-  The loop_gain_trimmed check and the model's gain estimate scale by the real span over the field's. At
+  The loop_gain_trimmed check and the model's gain estimate scale by the real span over the field's, with
+  the check's bounds of x0.67 to x1.6 unchanged. Note that the plain loop gain of the ss_hot cold start at
+  N = 12 reads x1.65 of nominal, over 1.6, where the held product reads x1.55 (x1.54 before) and the model
+  gives 11.17 MHz, so the bandwidth rows, not this check, judge the loop gain itself. At
   tt the states are unchanged (bandwidth 6.50 to 10.64 MHz, 60.6 degrees, headroom 11). At ss_hot the
   codes rise by one or two (bandwidth 6.14 to 11.53 MHz before, 6.57 to 12.34 MHz after, margin 60.2 and
   59.5 degrees, headroom 5 and 6, relock 0.828 and 0.888 us). At ff_cold the codes fall (bandwidth 7.78
