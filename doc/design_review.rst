@@ -413,7 +413,7 @@ stands in signoff/pending.
        the free ring moved from -89.1 to -93.5 dBc/Hz at 1 MHz and the ring's share of the variance from
        20.0% to 8.3%.
      - Unit tests of the weighting (equal ISFs give nothing, h_c = 0 gives h_n^2 S); the noise bench prints
-       the ring's share by device group. It runs at tt and ss_hot; at ff_cold its first ring run finds no
+       the ring's share by device group. It runs at tt and ss_hot; at ff_cold its ring decks find no
        operating point, listed in signoff/pending.
    * - D29
      - The benches write each corner's own tap span into the span register, which firmware cannot know, and

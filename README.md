@@ -110,8 +110,8 @@ The six faults of the last design review (D26 to D31 in doc/design_review.rst) a
 top brings the divider output out as div_out through a buffer of its own. The span register resets to the
 one value that firmware keeps. A step in band counts its band again first, so after a supply drift it
 searches instead of locking short. The noise bench takes the ring's noise device by device, kicks the
-tuning nodes, places its kicks on the measured period and runs at every corner; at ff_cold its first ring
-run finds no operating point yet, which signoff/pending lists.
+tuning nodes, places its kicks on the measured period and runs at every corner; at ff_cold its ring
+decks find no operating point yet, which signoff/pending lists.
 
 At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detector's overlap is 0 ps,
 its slope 78.9, 83.4 and 87.5% at codes 0, 32 and 63, the pump's window current 97.7% and the pump's

@@ -220,7 +220,7 @@ clean-clone run at 9fc7539.
 Each tuner's channel noise is weighted by the difference of the impulse sensitivities at its two nodes,
 because most of it circulates through its own capacitor. Only the white part of the detector's and
 divider's edge noise is counted, so their own devices' flicker noise is not in the estimate. At ff_cold
-the ring's first run finds no operating point, so there is no figure there yet (Known limitations).
+the ring's decks find no operating point, so there is no figure there yet (Known limitations).
 
 ## Known limitations
 
@@ -247,7 +247,8 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
   against the 2% of the mismatch budget, and 4 seeds exceed 5% (seed 21 at 6.69%, 37 at 6.62%, 25 at
   6.23%, 50 at 5.05%). The cause is not isolated yet.
 - Random jitter at ff_cold (random_jitter_corners). The noise bench runs at tt and ss_hot. At ff_cold its
-  first ring run finds no operating point, so the project row at every corner has no ff_cold figure.
+  ring decks find no operating point (the kick runs do at reltol 1e-4, the snapshot .noise deck does not),
+  so the project row at every corner has no ff_cold figure.
 
 ## Plots
 

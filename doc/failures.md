@@ -767,5 +767,11 @@ decks outside the project, kept only as these notes.
   "Transient op failed, timestep too small, initial timepoint: trouble with node xdrv_band_en0.n_m0_d"
   after the calibration and the pump's runs had passed, with the edge runs still going. Cause: not
   isolated. Every ring run uses the same deck, which starts from an operating point with .ic on n1 and
-  n2, and the bench had not been run at ff_cold before. Fix: none yet, so the noise bench has no figures at ff_cold. Run: noise at
-  ff_cold (build/noise_ff_cold).
+  n2, and the bench had not been run at ff_cold before. Attempt 1: the same deck run by hand finds its
+  operating point with ngspice's default tolerances and with reltol 1e-4, but not with reltol 1e-5, so the
+  ring's transient decks now run at reltol 1e-4 (vntol and abstol kept). The tt and ss_hot figures came out
+  identical (1.971 and 3.329 ps), and at ff_cold the kick runs now finish, but the snapshot .noise deck,
+  with every stage and tuning node held, then finds no operating point either. Fix: none yet, so the
+  noise bench has no figures at ff_cold. Run: noise at ff_cold (build/noise_ff_cold), the period deck by
+  hand at four tolerance settings, then noise at tt, ss_hot and ff_cold (build/n2_tt, build/n2_ss_hot,
+  build/n2_ff_cold).
