@@ -57,9 +57,10 @@ def static_controls(levels, supply="vdd"):
     return lines
 
 
-def tap_load():
+def tap_load(shunt_ohm=1e12):
     """Buffer with its wire and load, and the divider on a rail of its own, on nets tap, vdd and 0. The fit and the
-    jitter runs share it, so the fitted control voltage holds for the jitter run."""
+    jitter runs share it, so the fitted control voltage holds for the jitter run. shunt_ohm goes from every node
+    to ground."""
     section_ohm = WIRE_UM * WIRE_OHM_PER_UM / WIRE_SECTIONS
     section_ff = WIRE_UM * WIRE_FF_PER_UM / WIRE_SECTIONS
     ratio = {f"ratio{bit}": (RATIO >> bit) & 1 for bit in range(5)}
@@ -90,8 +91,8 @@ def tap_load():
         "",
         "* OPERATING POINT",
         "* At ff_cold the first operating point of some bands does not converge with the divider on the tap.",
-        "* 1 Tohm from every node to ground solves it and draws under 1 pA.",
-        ".options rshunt=1e12",
+        "* A shunt from every node to ground solves it: 1 Tohm draws under 1 pA.",
+        f".options rshunt={shunt_ohm:g}",
     ]
     return "\n".join(lines) + "\n"
 

@@ -159,6 +159,10 @@ def divider_block():
     }
     block = Block("divider", circuit, restart, circuit + settle, None, 240e-12, nodes, [("div", "rise")])
     block.search = "div"
+
+    # At 4 ps the power-up run stops at ff_cold with "timestep too small" at the clock driver, always at the
+    # same phase of the divided clock, so the divider's power-up runs take 2 ps.
+    block.settle_step = 2e-12
     return block
 
 

@@ -43,6 +43,10 @@ NOISE_POINTS_PER_DECADE = 5
 # 10 MHz some snapshots still carry 6% of flicker, so the folded white noise is read at 100 MHz.
 WHITE_FREQUENCY = 1e8
 
+# With 1 Tohm the operating point of some snapshots at ff_cold fails every stepping method, singular at the
+# devices' thermal nodes, and 1 Gohm solves all of them. A shunt adds no noise and moves no held node.
+NOISE_SHUNT_OHM = 1e9
+
 OFFSETS = (1e6, 10e6)
 JOBS = 2
 SUPPLIES = {"ring": "vosc", "buffer": "vdd", "divider": "vdiv"}  # the buffer's rail feeds the static drivers too
@@ -287,7 +291,7 @@ def held_vco():
     return "\n".join([f".subckt vco_held {ports}", *lines[1:-1], ".ends vco_held"]) + "\n"
 
 
-def ring(band):
+def ring(band, shunt_ohm=1e12):
     """Supplies, band controls, the ring with vctrl from a DC source, and the tap's load."""
     # vctrl is held by a plain source rather than the filter, which would only take up the tuners' kickback.
     controls = {f"band_en{bit}": int(bit < band) for bit in range(8)}
@@ -303,7 +307,7 @@ def ring(band):
         "xvco vdd_osc 0 vctrl " + " ".join(f"band_en{bit}" for bit in range(8)) + " tap "
         + " ".join(NODES + TUNING_NODES) + " vco_held",
         "",
-        jitter.tap_load(),
+        jitter.tap_load(shunt_ohm),
     ])
 
 
@@ -349,7 +353,7 @@ def noise_deck(band, vctrl, snapshots, prefix, devices):
     read as a voltage on a 1 ohm CCVS, by device at the stage nodes."""
     first = snapshots[0]
     held = NODES + TUNING_NODES
-    lines = [f".param vctrl={vctrl:.5f}", ring(band), "* HELD NODES"]
+    lines = [f".param vctrl={vctrl:.5f}", ring(band, NOISE_SHUNT_OHM), "* HELD NODES"]
     for name in held:
         lines.append(f"Vhold_{name} {name} 0 dc {first[name]:.6f}")
     for name in held:

@@ -286,7 +286,8 @@ Longer sweeps are make targets that write their tables to doc/sweeps/, each head
 folder that made it, and the tables are committed: `make vco-full` (every band at nine points),
 `make divider-full` (ratios 8 to 31 at length), `make seeds` (the pump's mismatch over 50 seeds) and
 `make params` (the logic bench's parameter files in tests/cases/, from the model bench at tt and
-ss_hot). None of these tables has been made yet.
+ss_hot). The tables of `make seeds`, `make vco-full` and `make divider-full` are committed, and their
+figures are in the history of runs below.
 
 The supply-ripple study, `make study`, runs the block benches and the jitter bench at wire_scale 1 and 2 at
 every corner on copies of the tree, the jitter bench at 3.5, 7 and 14 mV of ripple, and writes

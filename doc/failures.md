@@ -775,3 +775,24 @@ decks outside the project, kept only as these notes.
   noise bench has no figures at ff_cold. Run: noise at ff_cold (build/noise_ff_cold), the period deck by
   hand at four tolerance settings, then noise at tt, ss_hot and ff_cold (build/n2_tt, build/n2_ss_hot,
   build/n2_ff_cold).
+- **The snapshot noise deck at ff_cold lost its operating point at some snapshots.** Symptom: with the kick
+  runs mended, the noise deck wrote 13 of its 24 snapshots and stopped with "Transient op failed, timestep
+  too small" after every stepping method had failed, each failure costing about a minute of CPU. Cause:
+  ngspice reported a singular matrix at the devices' thermal nodes (nh3#t, nm1#t) and at an internal drain
+  node, and whether a snapshot solved depended on where the previous analysis had left the solution: at
+  snapshot 13, run alone, the operating point failed for the n1, n3 and c2 probes and solved for the other
+  three with the same held voltages. Tuning options did not help (itl1 = 1000, 50 gmin and source steps).
+  Fix (attempt 2): the noise deck's shunt from every node to ground goes from 1 Tohm to 1 Gohm, and all 144
+  analyses then solve, in 150 s of CPU. The shunt is no noise source: where both decks solved, every noise
+  column agreed within 1e-10. gmin = 1e-15 also solved them, but left a ring load's node 1.3 mV above the
+  supply, so it was not taken. The transient decks keep 1 Tohm. Run: the ff_cold noise deck by hand, alone
+  and at snapshot 13 with five option sets (build/opt), then noise at tt and ff_cold (build/nt1,
+  build/nf1).
+- **The divider's power-up run stopped at ff_cold.** Symptom: with the ring's decks mended, the noise bench
+  at ff_cold stopped in the edge estimate at "Timestep too small; time = 5.458e-09 ... trouble with node
+  xclk_drive.n_m0_d", in the run that finds the divider edge to snapshot. Cause: a numerical one at the
+  4 ps step. Run by hand with other options it stopped at 3.058, 9.458 and 21.458 ns, always 258 ps into a
+  400 ps cycle of the divided clock, and a shunt from every node helped at 1e11 and 1e12 ohm but not at
+  1e9 or 1e13, so no shunt was trusted. Fix: the divider's power-up runs take 2 ps, at which the run
+  finishes with no shunt (1 ps too), for about 40 s of CPU in place of 7. Run: the search deck by hand with
+  thirteen settings (build/opt2), then noise at tt and ff_cold (build/nt2, build/nf2).
