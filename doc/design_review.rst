@@ -9,7 +9,7 @@ figures). F1 to F4 came from a review of the loop filter returned to the ring's 
 plan's rule that vdd_osc feeds the ring alone. D18 to D25 came from a reading of the loop at every corner
 (the logic, the model and the corners, from one clean-clone CI run). D26 to D31 came from a reading of the
 noise estimate, the datasheet and the logic after the calibration repairs, and each is repaired; the
-noise bench that covers D26 to D28 does not yet run at ff_cold, which signoff/pending lists. Each row
+noise bench that covers D26 to D28 runs at every corner. Each row
 keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
 stands in signoff/pending.
 
@@ -396,7 +396,7 @@ stands in signoff/pending.
        devices of mean(h x sqrt(S_device))^2; the white part is unchanged. On this ring it moved the tt
        figure by 0.05 dB.
      - Known-answer test in tests/test_ring_noise.py (two devices of opposite ISF sign give the sum of their
-       squares); the noise bench prints the ring's flicker corner at tt and ss_hot.
+       squares); the noise bench prints the ring's flicker corner at every corner.
    * - D27
      - The 24 kicks sit on the nominal period, so a ring running off it leaves unchecked gaps in the impulse
        sensitivity (at tt the largest gap is 0.046 of a cycle against a spacing of 0.042).
@@ -413,8 +413,7 @@ stands in signoff/pending.
        the free ring moved from -89.1 to -93.5 dBc/Hz at 1 MHz and the ring's share of the variance from
        20.0% to 8.3%.
      - Unit tests of the weighting (equal ISFs give nothing, h_c = 0 gives h_n^2 S); the noise bench prints
-       the ring's share by device group. It runs at tt and ss_hot; at ff_cold its ring decks find no
-       operating point, listed in signoff/pending.
+       the ring's share by device group at every corner (random_jitter_corners).
    * - D29
      - The benches write each corner's own tap span into the span register, which firmware cannot know, and
        the register resets to 250 mV; firmware's one value sets Icp 5% low to 21% high.

@@ -15,6 +15,9 @@ cp "$root"/rtl/*.sv "$work/source/rtl/"
 cp "$root/flow/config.mk" "$root/flow/constraint.sdc" "$root/flow/corners.tcl" "$work/source/"
 
 # FLOW
+# Idle OpenMP threads sleep rather than spin. With other jobs on the cores, spinning took global placement
+# from 86 to 505 s of CPU for the same layout, while detailed routing costs the same either way.
+export OMP_WAIT_POLICY=PASSIVE
 start=$(date +%s)
 make -C "$FLOW_HOME" DESIGN_CONFIG="$work/source/config.mk" SOURCE_DIR="$work/source" \
   WORK_HOME="$work" NUM_CORES="$cores" > "$work/flow.log" 2>&1 \
