@@ -45,11 +45,10 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit 9fc7539, 8 cores, at wire_scale
-2), named by bench and corner. That run ended SIGNOFF OPEN: 35 of 36 spec items met, the open one being
-the project's random-jitter row at ff_cold, where the noise bench has no figure yet, and all 5 faults
-caught. Parts that are not built
-yet and design faults still open stay listed in signoff/pending. The model figures come from the model bench, which
+Every figure comes from the last whole `.ci/run` on a clean clone (commit 15e31cb, 8 cores, at wire_scale
+2), named by bench and corner. That run ended SIGNOFF PASS: 36 of 36 spec items met and all 5 faults
+caught. Figures not yet met outside the rows (the trim's gain estimate, the crossing points and the
+pump's spread over seeds) and CI's run time stay listed in signoff/pending. The model figures come from the model bench, which
 measures the transistor blocks at that corner, fits the real-number models and runs the control logic on
 them.
 
@@ -77,12 +76,12 @@ them.
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.03 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | jitter, transistors with the filter on vdd_osc; supply sensitivity 0.29, -0.44, 0.45 (ring alone 2.25, 2.21, 1.88) |
-| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 1.97 ps | 3.33 ps | no figure | noise, estimate from device noise and the impulse sensitivities of the ring and the edges; at tt filter 87.9%, ring 8.3%, pump and bias 3.4%, detector 0.3%, divider 0.1% of the variance (ss_hot 84.6, 12.5, 2.5, 0.4, 0.1%); at ff_cold the ring's first run finds no operating point (signoff/pending) |
-| jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -228.1 dB | -225.1 dB | | noise, estimate, with the whole generator's power by block, 4.00 and 2.80 mW |
-| free-running ring at 1 MHz, locked output at 1 MHz | | -93.5, -101.1 dBc/Hz | -86.9, -95.7 dBc/Hz | | noise, estimate |
-| ring's share by device group: inverters, headers and footers, tuners; flicker corner | | 55.3, 21.6, 20.7%; 51 kHz | 47.4, 15.2, 35.6%; 15 kHz | | noise, estimate; the corner extrapolated below the 100 kHz grid |
-| ring frequency at the kicks, largest gap between kick phases (limit 2 spacings of 0.042) | | 5.008 GHz, 0.042 | 5.009 GHz, 0.076 | | noise, reference run of the ring |
-| white edge noise a reference cycle, detector (DN) and divider output | | 375.6, 227.1 fs rms | 630.9, 372.8 fs rms | | noise, estimate from charge kicks and .noise at the kick times |
+| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 1.97 ps | 3.33 ps | 1.13 ps | noise, estimate from device noise and the impulse sensitivities of the ring and the edges; at tt filter 87.9%, ring 8.3%, pump and bias 3.4%, detector 0.3%, divider 0.1% of the variance (ss_hot 84.6, 12.5, 2.5, 0.4, 0.1%; ff_cold 82.4, 12.5, 4.6, 0.4, 0.2%) |
+| jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -228.1 dB | -225.1 dB | -232.0 dB | noise, estimate, with the whole generator's power by block, 4.00, 2.80 and 4.96 mW |
+| free-running ring at 1 MHz, locked output at 1 MHz | | -93.5, -101.1 dBc/Hz | -86.9, -95.7 dBc/Hz | -96.3, -108.5 dBc/Hz | noise, estimate |
+| ring's share by device group: inverters, headers and footers, tuners; flicker corner | | 55.3, 21.6, 20.7%; 51 kHz | 47.4, 15.2, 35.6%; 15 kHz | 57.3, 27.9, 12.6%; 90 kHz | noise, estimate; each corner extrapolated below the 100 kHz grid |
+| ring frequency at the kicks, largest gap between kick phases (limit 2 spacings of 0.042) | | 5.008 GHz, 0.042 | 5.009 GHz, 0.076 | 5.010 GHz, 0.042 | noise, reference run of the ring |
+| white edge noise a reference cycle, detector (DN) and divider output | | 375.6, 227.1 fs rms | 630.9, 372.8 fs rms | 233.1, 139.8 fs rms | noise, estimate from charge kicks and .noise at the kick times |
 | closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz | 6.80 to 10.48 MHz | 6.57 to 12.48 MHz | 7.39 to 10.13 MHz | model, over 63, 82 and 51 states (cold starts and steps in band), span register at its reset value |
 | least phase margin over the same states | 50 deg | 61.0 deg | 59.4 deg | 56.5 deg | model |
 | pump codes picked, codes to the nearer end of the DAC | 2 | 11 to 27, 11 | 6 to 21, 6 | 21 to 44, 19 | model, no clamped pick |
@@ -110,8 +109,7 @@ The six faults of the last design review (D26 to D31 in doc/design_review.rst) a
 top brings the divider output out as div_out through a buffer of its own. The span register resets to the
 one value that firmware keeps. A step in band counts its band again first, so after a supply drift it
 searches instead of locking short. The noise bench takes the ring's noise device by device, kicks the
-tuning nodes, places its kicks on the measured period and runs at every corner; at ff_cold its ring
-decks find no operating point yet, which signoff/pending lists.
+tuning nodes, places its kicks on the measured period and runs at every corner.
 
 At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detector's overlap is 0 ps,
 its slope 78.9, 83.4 and 87.5% at codes 0, 32 and 63, the pump's window current 97.7% and the pump's
@@ -136,8 +134,8 @@ turning point of the phase error (15.9 ps) and at ss_hot on the R C1 tail (97.6 
 point near -59 ps from the detector and pump alone (doc/failures.md). The trend was added when the mean
 alone let a turning point through at ff_cold (21.6 ps, on the way to about -51 ps). The logic presets
 the tap nearest the lock point, which at ss_hot is the closing tap, still about 44 mV from band 8's lock
-point. That run settles from cycle 238, and its settled window (63.4 ps) lies on the R C1 tail short of
-the detector's own lock point at code 16 (74.0 ps, from the loop bench's detector decks). Both are inside
+point. That run settles from cycle 238, and its settled window (62.4 ps) lies on the R C1 tail short of
+the detector's own lock point at code 18 (72.6 ps, where the loop bench starts its whole-deck runs). Both are inside
 the 80 ps limit.
 
 ## Pins
@@ -225,7 +223,7 @@ point, and the result is integrated from 100 kHz to 125 MHz at 5.0 GHz.
 
 The filter's zero resistor dominates. At 3.3 kohm its 7.4 nV/rtHz, integrated by a |Kvco| of 14.9 GHz/V
 around the loop bandwidth, gives about 1.8 ps alone. That is over its 1 ps design budget but inside the
-5 ps limit. The ring gives 0.9 ps against its 1.5 ps budget.
+5 ps limit. The ring gives 0.57 ps at tt against its 1.5 ps budget (noise bench, estimate).
 
 ## Run time
 
@@ -235,30 +233,32 @@ and loop benches each run their own block calibration, detector decks included, 
 loop and flow benches runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
 four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 9fc7539 took 55.2 minutes on 8 cores with an empty HOME and 417 CPU
-minutes (411.2 user and 5.8 system): 42.5 minutes on the rows, 11.3 minutes on the five faults, and the
-rest on the packages, the tests and the logic build. That is 3.2 minutes and 26 CPU minutes more than the
-run at 8371b64. The noise bench now runs at every corner (about 25 CPU minutes at tt and ss_hot; at
-ff_cold it stops after 7 minutes with no operating point in its first ring run), and the longer in-band
-step of the control logic adds to the logic bench. The longest jobs are the niced ones (jitter, model,
-vco), which stretch to 40 to 43 minutes of wall time while about 28 jobs share the 8 cores.
+The clean-clone `.ci/run` at commit 15e31cb took 66.2 minutes on 8 cores with an empty HOME and 490 CPU
+minutes (483.5 user and 6.7 system): 50.3 minutes on the rows, 14.4 minutes on the five faults, and the
+rest on the packages, the tests and the logic build. That is over the 60 minutes aimed at and over the
+400 CPU minutes of CI's budget. The run of commit 8244ac4 before it, whose code differs only in the flow's
+OpenMP waiting, took 64.6 minutes and 477 CPU minutes with the same figures, so the machine's speed moves
+either total by a few percent. The rows are bound by CPU: about 381 CPU minutes on 8 cores. Against the
+run at 9fc7539 (55.2 minutes, 417 CPU minutes) the noise bench now finishes at ff_cold (29 CPU minutes
+there, against 7 before it stopped). Each bench writes its wall, user and system seconds to run_time.txt
+in its run folder, and doc/runtime.md tabulates them for this run.
 
-Wall minutes of each job in that run, from its first file to its last, with every job sharing the 8 cores:
+Wall and CPU minutes of each bench in that run, with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 29.8 | 36.7 | 37.1 | its own calibration; settling 6.6, 14.6, 13.5 (at 5 ps) |
-| model | 40.4 | 40.6 | 41.4 | under nice; its own calibration and the logic's sweep over every state |
-| vco | 40.4 | 41.8 | 40.7 | under nice; tuner current and power against slice count included |
-| jitter | 42.1 | 42.5 | 42.1 | under nice |
-| divider | 39.1 | 38.8 | 39.3 | under nice |
-| pump | 36.0 | 35.7 | 36.1 | under nice; seed 1 4.4, 4.3, 4.6; crossing 4.3 and seed 1 there 1.9 |
-| pfd | 38.1 | 38.4 | 38.0 | under nice; three codes; crossing 5.0 |
-| filter | 4.1 | 3.2 | 3.0 | under nice; started once a job slot was free |
-| noise | 30.2 | 24.7 | 7.3 | its own calibration and the edge runs; ff_cold stops at its first ring run |
-| logic | 9.8 | | | no corner; cases on the tt and ss_hot tables |
-| bringup | 2.8 | | | no corner |
-| flow | 28.8 | | | no corner; eight threads |
+| loop | 32.9, 34.9 | 38.7, 40.7 | 39.6, 41.0 | its own calibration, the settling run and the whole-deck runs |
+| noise | 32.3, 28.5 | 27.8, 28.0 | 17.4, 28.9 | its own calibration, the ring's kicks and snapshots, the edge runs |
+| model | 45.1, 9.5 | 45.5, 10.3 | 46.9, 11.2 | under nice; its own calibration and the logic's sweep over every state |
+| vco | 45.3, 8.1 | 47.4, 12.2 | 45.9, 8.8 | under nice |
+| jitter | 48.0, 6.7 | 48.3, 6.6 | 47.8, 6.6 | under nice |
+| divider | 43.1, 6.9 | 42.6, 6.4 | 43.4, 7.1 | under nice |
+| pfd | 41.6, 5.5 | 42.2, 5.7 | 41.3, 5.5 | under nice; the crossing 7.8, 5.7 |
+| pump | 38.6, 1.9 | 38.5, 1.9 | 39.0, 1.9 | under nice; seed 1 about 4.7, 0.3 a corner; crossing 7.1, 2.0 and seed 1 there 2.4, 0.3 |
+| filter | 5.3, 0.6 | 5.1, 0.6 | 4.4, 0.6 | under nice |
+| logic | 9.6, 0.5 | | | no corner |
+| bringup | 2.6, 0.2 | | | no corner |
+| flow | 29.9, 45.1 | | | no corner; eight threads |
 
 ## Set-up
 
@@ -359,6 +359,9 @@ by the noise bench itself and copied from the clean-clone run at commit 9fc7539 
 | make seeds, make vco-full, make divider-full (doc/sweeps/) | pump mismatch over seeds 1 to 50 at tt; every band over the whole window and the full divider deck at every corner | sigma 3.07%, 4 seeds over 5% (worst seed 21, 6.69%); coverage 23.24, 16.90 and 9.89%; no ratio error at any corner |
 | divider and loop, tt and ss_hot; logic sweep; model, ff_cold; noise, tt and ss_hot | div_out through its own buffer; span register at one reset value; a step in band counted again first; the ring's noise per device with the tuners weighted by their two ISFs | detector's divider edge 8.5 and 8.8 ps at tt; ff_cold 7.39 to 9.99 MHz; six drifted-step cases relock in 0.66 to 0.98 us; random jitter 1.97 ps at tt (estimate) |
 | `signoff run` on a clean clone (.ci/run), commit 9fc7539 | the above, noise bench at every corner | SIGNOFF OPEN in 55.2 minutes; 35 of 36 spec items passed, the noise bench has no figure at ff_cold; five faults caught |
+| noise, ff_cold and tt | the snapshot noise deck with 1 Gohm shunts, the divider's power-up runs at 2 ps | ff_cold 1.13 ps (estimate); tt unchanged at 1.97 ps |
+| flow, three at once | OpenMP threads waiting passively, and four threads | the same layout and figures; global placement 86 against 505 s of CPU; four threads 21.9 minutes of wall against 18.5 |
+| `signoff run` on a clean clone (.ci/run), commits 8244ac4 and 15e31cb | the above | SIGNOFF PASS in 64.6 and 66.2 minutes (477 and 490 CPU minutes); 36 of 36 spec items passed; five faults caught |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

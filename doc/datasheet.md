@@ -103,10 +103,9 @@ new ratio is written to ctrl in the same way.
 
 ## Specification and results
 
-Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 9fc7539
-(.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF OPEN
-with every specification row met and every planted fault caught; the one open item is the project's
-random-jitter row at ff_cold, where the noise bench has no figure yet. The margin is the distance to the limit at the worst corner, in the row's unit. The
+Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 15e31cb
+(.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF PASS
+with every specification row and project row met and every planted fault caught. The margin is the distance to the limit at the worst corner, in the row's unit. The
 source says what the figure is drawn from: the schematic (transistors at wire_scale 2), the model
 (real-number models fitted to the transistor blocks at that corner), the RTL, or the layout of the control
 logic.
@@ -154,14 +153,14 @@ The project adds rows of its own in the same run:
 |---|---|---|---|---|---|---|
 | filter_release | <= 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | 1.86 mV | filter, schematic |
 | pfd_slope, codes 0, 32, 63 | 75 to 100% | 82.3 to 93.5% | 78.1 to 88.8% | 88.7 to 98.3% | 1.7 points | pfd, schematic |
-| trim_headroom | >= 2 codes | 11 | 6 | 19 | 4 codes |
-| random_jitter_corners, 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 1.97 ps | 3.33 ps | no figure | 1.67 ps at ss_hot; open at ff_cold | noise, estimate | model with the control logic |
+| trim_headroom | >= 2 codes | 11 | 6 | 19 | 4 codes | model with the control logic |
+| random_jitter_corners, 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 1.97 ps | 3.33 ps | 1.13 ps | 1.67 ps at ss_hot | noise, estimate |
 | crossing rows (ff, 125 C, 0.665 V, passives 1.2) | as their rows | | | 0 ps overlap, slope 78.9%, window 97.7%, mismatch 0.80% | overlap at the limit, slope 3.9 points | pfd and pump, schematic |
 
 ## Power
 
 The whole generator draws 4.00 mW locked at 5.0 GHz at tt (3.67 mW ring, 0.33 mW the rest) and 1.83 mW
-locked at 2.5 GHz (loop bench, whole transistor deck, run at 9fc7539).
+locked at 2.5 GHz (loop bench, whole transistor deck, run at 15e31cb).
 
 Ring power for each slice count comes from the vco bench at tt in the clean-clone run at commit 8371b64,
 schematic (the same figures as the runs at 6a3d753, 0428cbd and 492f592). The power is that of vdd_osc on a free-running ring. The mean
@@ -203,24 +202,25 @@ corner takes the device noise from .noise at each block's bias points, read devi
 impulse sensitivity of the ring's stage and tuning nodes from charge kicks placed on its measured period.
 The detector's and divider's edge noise come from charge kicks at their dynamic nodes and .noise at the
 kick times. The loop at the picked code (N = 20) then shapes each source. All figures are from the
-clean-clone run at 9fc7539.
+clean-clone run at 15e31cb.
 
-| Source, share of the variance | tt (band 7, code 23) | ss_hot (band 8, code 18) |
-|---|---|---|
-| loop filter (zero resistor) | 87.9% | 84.6% |
-| ring | 8.3% | 12.5% |
-| pump and bias | 3.4% | 2.5% |
-| detector (DN edge) | 0.3% (375.6 fs a reference cycle) | 0.4% (630.9 fs) |
-| divider (output edge) | 0.1% (227.1 fs a reference cycle) | 0.1% (372.8 fs) |
-| total, 100 kHz to 125 MHz | 1.97 ps | 3.33 ps |
-| free-running ring, locked output at 1 MHz | -93.5, -101.1 dBc/Hz | -86.9, -95.7 dBc/Hz |
-| ring by device group: inverters, headers and footers, tuners | 55.3, 21.6, 20.7% | 47.4, 15.2, 35.6% |
-| whole generator's power, figure of merit | 4.00 mW, -228.1 dB | 2.80 mW, -225.1 dB |
+| Source, share of the variance | tt (band 7, code 23) | ss_hot (band 8, code 18) | ff_cold (band 5, code 35) |
+|---|---|---|---|
+| loop filter (zero resistor) | 87.9% | 84.6% | 82.4% |
+| ring | 8.3% | 12.5% | 12.5% |
+| pump and bias | 3.4% | 2.5% | 4.6% |
+| detector (DN edge) | 0.3% (375.6 fs a reference cycle) | 0.4% (630.9 fs) | 0.4% (233.1 fs) |
+| divider (output edge) | 0.1% (227.1 fs a reference cycle) | 0.1% (372.8 fs) | 0.2% (139.8 fs) |
+| total, 100 kHz to 125 MHz | 1.97 ps | 3.33 ps | 1.13 ps |
+| free-running ring, locked output at 1 MHz | -93.5, -101.1 dBc/Hz | -86.9, -95.7 dBc/Hz | -96.3, -108.5 dBc/Hz |
+| ring by device group: inverters, headers and footers, tuners | 55.3, 21.6, 20.7% | 47.4, 15.2, 35.6% | 57.3, 27.9, 12.6% |
+| whole generator's power, figure of merit | 4.00 mW, -228.1 dB | 2.80 mW, -225.1 dB | 4.96 mW, -232.0 dB |
 
 Each tuner's channel noise is weighted by the difference of the impulse sensitivities at its two nodes,
 because most of it circulates through its own capacitor. Only the white part of the detector's and
-divider's edge noise is counted, so their own devices' flicker noise is not in the estimate. At ff_cold
-the ring's decks find no operating point, so there is no figure there yet (Known limitations).
+divider's edge noise is counted, so their own devices' flicker noise is not in the estimate. ff_cold has
+the lowest figure, mostly because its tuning gain at the lock point, 10.2 GHz/V against 14.9 at tt, passes
+less of the filter resistor's noise (1.03 ps alone against 1.85 ps at tt).
 
 ## Known limitations
 
@@ -246,9 +246,6 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
   Over seeds 1 to 50 at tt (make seeds, doc/sweeps/pump_seeds_tt.csv) the mismatch has a sigma of 3.07%
   against the 2% of the mismatch budget, and 4 seeds exceed 5% (seed 21 at 6.69%, 37 at 6.62%, 25 at
   6.23%, 50 at 5.05%). The cause is not isolated yet.
-- Random jitter at ff_cold (random_jitter_corners). The noise bench runs at tt and ss_hot. At ff_cold its
-  ring decks find no operating point (the kick runs do at reltol 1e-4, the snapshot .noise deck does not),
-  so the project row at every corner has no ff_cold figure.
 
 ## Plots
 
@@ -260,4 +257,4 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
 | ![Phase noise by source](plots/phase_noise.png) | Phase noise at the output by source at tt, noise bench of the clean-clone run at 9fc7539, estimate |
 
 The tuning curves and lock transient were not redrawn after 129c721, so they may differ slightly from the
-figures of the 9fc7539 run above.
+figures of the 15e31cb run above.

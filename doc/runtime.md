@@ -176,3 +176,42 @@ with one calibration a corner for both benches. The changes add, by estimate fro
 That is about 246 CPU minutes, or about 35 minutes of wall time for the spec rows at the last run's rate.
 The fault's three model benches run after the rows, 2 to 6 minutes each, so the whole run should take 37
 to 53 minutes on 8 cores, under the 60 minutes aimed at. This is an estimate: no whole run was made.
+
+## Clean-clone run with the noise bench at every corner
+
+Each bench now writes its wall, user and system seconds to run_time.txt in its run folder
+(`/usr/bin/time` around its command in signoff/isslo.toml), so a sign-off run gives the cost of every job.
+The table is from the clean-clone `.ci/run` at commit 15e31cb, read from those files: wall minutes, then
+CPU minutes (user and system), with every job sharing the 8 cores.
+
+| Bench | tt | ss_hot | ff_cold | CPU, all corners |
+|---|---|---|---|---|
+| loop | 32.9, 34.9 | 38.7, 40.7 | 39.6, 41.0 | 116.6 |
+| noise | 32.3, 28.5 | 27.8, 28.0 | 17.4, 28.9 | 85.4 |
+| flow (no corner, eight threads) | 29.9, 45.1 | | | 45.1 |
+| model | 45.1, 9.5 | 45.5, 10.3 | 46.9, 11.2 | 31.0 |
+| vco | 45.3, 8.1 | 47.4, 12.2 | 45.9, 8.8 | 29.1 |
+| pfd, with the crossing (7.8, 5.7) | 41.6, 5.5 | 42.2, 5.7 | 41.3, 5.5 | 22.4 |
+| divider | 43.1, 6.9 | 42.6, 6.4 | 43.4, 7.1 | 20.4 |
+| jitter | 48.0, 6.7 | 48.3, 6.6 | 47.8, 6.6 | 19.9 |
+| pump, with seed 1 and the crossing | 38.6, 1.9 | 38.5, 1.9 | 39.0, 1.9 | 9.0 |
+| filter | 5.3, 0.6 | 5.1, 0.6 | 4.4, 0.6 | 1.8 |
+| logic, bringup (no corner) | 9.6, 0.5; 2.6, 0.2 | | | 0.7 |
+| rows, 50.3 minutes of wall | | | | 381.2 |
+| faults: flow | 14.3, 48.6 | | | 48.6 |
+| faults: model (bias_code_reversed) | 13.2, 10.7 | 13.3, 11.4 | 14.3, 12.1 | 34.2 |
+| faults: pfd (pfd_xnor_gating) | 10.8, 6.8 | 10.9, 6.9 | 10.8, 6.8 | 20.5 |
+| faults: logic, bringup | 6.6, 2.4; 0.4, 0.2 | | | 2.6 |
+| faults, 14.4 minutes of wall | | | | 105.8 |
+| whole `.ci/run`, 66.2 minutes of wall | | | | 490.2 |
+
+The run is over the 60 minutes aimed at and the 400 CPU minutes of the budget. The rows are bound by CPU
+(381 CPU minutes over 50.3 minutes is 7.6 cores), so their wall time follows their CPU time, and the niced
+benches, which need 2 to 12 CPU minutes each, finish last because they wait for the loop, noise and flow
+benches. The run of commit 8244ac4, which differs only in the flow's OpenMP waiting, took 64.6 minutes
+and 477 CPU minutes with the same figures: the flow's rows run fell from 52.8 to 45.1 CPU minutes and its
+fault run rose from 43.7 to 48.6, so the machine's speed hides the 7 CPU minutes that three flows side by
+side showed (global placement 86 against 505 s). The three calibrations a corner (loop, model and noise
+benches) and the loop bench's whole-deck runs are the largest costs. A total of 240 CPU minutes, what a
+2-core machine runs within CI's 120 minutes, would need about half of every bench's cost taken out: the
+loop and noise benches alone are 202 CPU minutes, and the flow and its fault 94.
