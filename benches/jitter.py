@@ -25,6 +25,7 @@ WIRE_OHM_PER_UM = 11.9
 WIRE_FF_PER_UM = 0.176
 WIRE_SECTIONS = 4
 LOAD_FF = 50
+SHUNT_OHM = 1e12                 # from every node to ground, for the first operating point
 
 
 def log(text):
@@ -57,7 +58,7 @@ def static_controls(levels, supply="vdd"):
     return lines
 
 
-def tap_load(shunt_ohm=1e12):
+def tap_load(shunt_ohm=SHUNT_OHM):
     """Buffer with its wire and load, and the divider on a rail of its own, on nets tap, vdd and 0. The fit and the
     jitter runs share it, so the fitted control voltage holds for the jitter run. shunt_ohm goes from every node
     to ground."""

@@ -291,7 +291,7 @@ def held_vco():
     return "\n".join([f".subckt vco_held {ports}", *lines[1:-1], ".ends vco_held"]) + "\n"
 
 
-def ring(band, shunt_ohm=1e12):
+def ring(band, shunt_ohm=jitter.SHUNT_OHM):
     """Supplies, band controls, the ring with vctrl from a DC source, and the tap's load."""
     # vctrl is held by a plain source rather than the filter, which would only take up the tuners' kickback.
     controls = {f"band_en{bit}": int(bit < band) for bit in range(8)}

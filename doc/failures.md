@@ -776,8 +776,9 @@ decks outside the project, kept only as these notes.
   hand at four tolerance settings, then noise at tt, ss_hot and ff_cold (build/n2_tt, build/n2_ss_hot,
   build/n2_ff_cold).
 - **The snapshot noise deck at ff_cold lost its operating point at some snapshots.** Symptom: with the kick
-  runs mended, the noise deck wrote 13 of its 24 snapshots and stopped with "Transient op failed, timestep
-  too small" after every stepping method had failed, each failure costing about a minute of CPU. Cause:
+  runs mended, analyses of the noise deck from snapshot 13 on failed with "Transient op failed, timestep
+  too small" after every stepping method, each failure costing about a minute of CPU, and the bench stopped
+  on the first of them. Cause:
   ngspice reported a singular matrix at the devices' thermal nodes (nh3#t, nm1#t) and at an internal drain
   node, and whether a snapshot solved depended on where the previous analysis had left the solution: at
   snapshot 13, run alone, the operating point failed for the n1, n3 and c2 probes and solved for the other
