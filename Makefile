@@ -142,11 +142,11 @@ plots: tuning-plot lock-plot
 
 tuning-plot: .venv/ready
 	mkdir -p doc/plots
-	$(PYTHON) -m model.plots tuning $(VCO_RUNS) --out doc/plots/tuning.png
+	$(PYTHON) -m benches.plots tuning $(VCO_RUNS) --out doc/plots/tuning.png
 
 lock-plot: .venv/ready
 	mkdir -p doc/plots
-	$(PYTHON) -m model.plots lock $(LOOP_RUN) --corner $(CORNER) --out doc/plots/lock_$(CORNER).png
+	$(PYTHON) -m benches.plots lock $(LOOP_RUN) --corner $(CORNER) --out doc/plots/lock_$(CORNER).png
 
 # The logic bench's parameter files, remade by the model bench at each corner.
 PARAMS_CORNERS := tt ss_hot

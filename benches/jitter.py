@@ -5,6 +5,7 @@ import time
 
 import numpy as np
 
+from benches import ring as ring_decks
 from model import measure, oscillator, spice
 
 BANDS = list(range(1, 9))
@@ -213,7 +214,7 @@ def main():
     # other candidate's whole fit.
     load = tap_load()
     window = list(np.linspace(low, high, FIT_POINTS))
-    ends = oscillator.frequency_table([8], [low, high], load=load, cycles=FIT_CYCLES, settle=FIT_SETTLE, name="band")
+    ends = ring_decks.frequency_table([8], [low, high], load=load, cycles=FIT_CYCLES, settle=FIT_SETTLE, name="band")
     fmin, fmax = oscillator.band_range(ends, 8, low, high)
     predicted = oscillator.margins({band: (fmin * band / 8, fmax * band / 8) for band in BANDS}, target)
     candidates = sorted(BANDS, key=lambda band: -predicted[band])[:CANDIDATES]
@@ -222,7 +223,7 @@ def main():
     plan = {band: window for band in candidates if band != 8}
     if 8 in candidates:
         plan[8] = window[1:-1]
-    rows = oscillator.sweep(plan, load=load, cycles=FIT_CYCLES, settle=FIT_SETTLE, name="fit")
+    rows = ring_decks.sweep(plan, load=load, cycles=FIT_CYCLES, settle=FIT_SETTLE, name="fit")
     if 8 in candidates:
         rows += ends
     ranges = {band: oscillator.band_range(rows, band, low, high) for band in candidates}

@@ -7,9 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import calibration, edge_noise, plots, ring_noise
 from benches import jitter as jitter_bench
 from benches import pfd as pfd_bench
-from model import analysis, calibration, edge_noise, measure, noise, plots, ring_noise, spice
+from model import analysis, measure, noise, spice
+from model.edge_noise import EdgeNoiseError, time_psd as edge_time_psd
 
 RATIO = 20
 OUTPUT_HZ = RATIO * analysis.REFERENCE_HZ
@@ -289,7 +291,7 @@ def main():
         "filter": noise.from_control(control, loop, FREQS, row["kvco"]),
     }
     for name in ("detector", "divider"):
-        s_time = np.full(len(FREQS), edge_noise.time_psd([edges[name]["variance"]], analysis.REFERENCE_HZ))
+        s_time = np.full(len(FREQS), edge_time_psd([edges[name]["variance"]], analysis.REFERENCE_HZ))
         sources[name] = noise.from_edge_time(s_time, loop, OUTPUT_HZ)
     total = sum(sources.values())
     jitter = noise.rms_jitter(FREQS, total, OUTPUT_HZ)
@@ -334,6 +336,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, analysis.AnalysisError, noise.NoiseError,
-            calibration.CalibrationError, edge_noise.EdgeNoiseError) as error:
+            calibration.CalibrationError, EdgeNoiseError) as error:
         print(f"noise: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,6 +5,7 @@ import time
 
 import numpy as np
 
+from benches import ring as ring_decks
 from model import measure, oscillator, spice
 
 BANDS = list(range(1, 9))
@@ -55,7 +56,7 @@ def outside(rows, band):
 # mean of what remains is the gate leakage that the loop must make up.
 
 def leakage_deck(name, band, vctrl, frequency):
-    ports = " ".join(f"band_en{k}" for k in range(oscillator.SLICES))
+    ports = " ".join(f"band_en{k}" for k in range(ring_decks.SLICES))
     stop = LEAK_STRETCH * (LEAK_SETTLE_CYCLES + 2 * LEAK_CYCLES + 1) / frequency
     return "\n".join([
         "* SUPPLIES AND CONTROLS",
@@ -63,13 +64,13 @@ def leakage_deck(name, band, vctrl, frequency):
         "Vdrv vdd 0 {vdd}",
         f"Vctrl held 0 {vctrl:.6f}",
         "Vmeter held vctrl 0",
-        *oscillator.band_controls(band),
+        *ring_decks.band_controls(band),
         "",
         "* OSCILLATOR AND LOAD",
         f"Xvco vdd_osc 0 vctrl {ports} tap vco",
-        oscillator.DEFAULT_LOAD,
+        ring_decks.DEFAULT_LOAD,
         ".ic v(xvco.n1)=0 v(xvco.n2)={vdd}",
-        f".options cshunt={oscillator.SHUNT_F:.0e}",
+        f".options cshunt={ring_decks.SHUNT_F:.0e}",
         "",
         ".control",
         "set wr_singlescale",
@@ -127,7 +128,7 @@ def tuner_leakage(points):
              leakage_deck(f"leak_{name}", band, vctrl, frequency)) for name, (band, vctrl, frequency) in points.items()]
     for name in points:
         (spice.work_folder() / f"leak_{name}.txt").unlink(missing_ok=True)
-    oscillator.run_decks(len(runs), runs)
+    ring_decks.run_decks(len(runs), runs)
     vdd = spice.corner_value("vdd")
     currents = {}
     for name, (band, vctrl, frequency) in points.items():
@@ -182,16 +183,16 @@ def cpu_minutes():
 def sweep(low, window):
     """Every band's fast end first. A band whose fast end runs below LOW_HZ cannot hold any frequency of the
     range, so its slow end is enough; should it not run slower, the whole window is measured after all."""
-    rows = oscillator.sweep({**{band: [low] for band in BANDS[:-1]}, 8: window + ONSET_POINTS})
+    rows = ring_decks.sweep({**{band: [low] for band in BANDS[:-1]}, 8: window + ONSET_POINTS})
     fast = {row["band"]: row["frequency"] for row in rows if row["vctrl"] == round(low, 4)}
     slow = [band for band in BANDS[:-1] if fast[band] < LOW_HZ]
     plan = {band: window[1:] for band in BANDS[:-1] if band not in slow}
     plan.update({band: window[-1:] for band in slow})
-    rows += oscillator.sweep(plan, name="rest", guesses=fast)
+    rows += ring_decks.sweep(plan, name="rest", guesses=fast)
     rest = [band for band in slow if not outside(rows, band)]
     if rest:
         log(f"bands {rest} measured over the whole window")
-        rows += oscillator.sweep({band: window[1:-1] for band in rest}, name="fill", guesses=fast)
+        rows += ring_decks.sweep({band: window[1:-1] for band in rest}, name="fill", guesses=fast)
     return rows
 
 
@@ -207,14 +208,14 @@ def write_points(rows, bench, name):
 
 def full_sweep(window):
     """Every band over the whole window with the full settling count, written to vco_full.csv."""
-    rows = oscillator.sweep({band: window + (ONSET_POINTS if band == 8 else []) for band in BANDS}, quick=False)
+    rows = ring_decks.sweep({band: window + (ONSET_POINTS if band == 8 else []) for band in BANDS}, quick=False)
     write_points(rows, "vco_full", "vco_full.csv")
     return rows
 
 
 def main(full=False):
     started = time.monotonic()
-    low, high = oscillator.window()
+    low, high = ring_decks.window()
     window = list(np.linspace(low, high, WINDOW_POINTS))
     log(f"corner {spice.corner()}, window {low:.3f} to {high:.3f} V, decks *_b*.sp in this folder")
 
@@ -229,7 +230,7 @@ def main(full=False):
         count = sum(1 for row in rows if row["band"] == band and low - 1e-9 <= row["vctrl"] <= high + 1e-9)
         log(f"band {band}: {fmin / 1e9:.3f} to {fmax / 1e9:.3f} GHz at {count} points (*_b{band}*.log)")
     log(f"ngspice: {cpu_minutes():.1f} CPU minutes, {(time.monotonic() - started) / 60:.1f} minutes of wall time, "
-        f"at most {oscillator.JOBS} runs side by side")
+        f"at most {ring_decks.JOBS} runs side by side")
     inside = [row for row in rows if low - 1e-9 <= row["vctrl"] <= high + 1e-9]
 
     # RANGES

@@ -1,6 +1,4 @@
-import sys
-
-from model import analysis, calibration, measure, oscillator, params as parameter_file, spice, transistor_loop
+from model import analysis, oscillator
 
 COVERAGE_RATIOS = (10, 20)
 
@@ -50,9 +48,10 @@ def judge_states(params, sweep, table=None):
     return rows
 
 
-def analyse(result):
+def analyse(result, picked_currents):
     """Print the loop figures of every state that the logic reached, the relock times and the checks against
-    the coverage analysis. Returns the rows, one a state."""
+    the coverage analysis. picked_currents(codes) gives {code: Icp in A} measured at the codes that the logic
+    picked. Returns the rows, one a state, and the states where the logic set fail."""
     params, sweep, table = result["params"], result["sweep"], result["table"]
 
     # DETECTOR AT THE MEASURED CODES
@@ -65,7 +64,7 @@ def analyse(result):
 
     # PUMP CURRENT AT THE CODES PICKED
     picked = sorted({state["icp_code"] for state in analysis.states(sweep)})
-    exact = calibration.picked_currents(picked)
+    exact = picked_currents(picked)
     for code, current in exact.items():
         log(f"icp_code {code}: {current * 1e6:.3f} uA measured, {params['icp_code'][code] * 1e6:.3f} uA in the table")
     params = {**params, "icp_code": [exact.get(code, current) for code, current in enumerate(params["icp_code"])]}
@@ -95,24 +94,4 @@ def analyse(result):
         agree &= band == best
     show("bands_agree", int(agree))
 
-    if failed:
-        raise calibration.CalibrationError(f"the logic set fail at {', '.join(map(str, failed))}")
-    return rows
-
-
-def main(mode):
-    result = calibration.calibrate()
-    if mode == "loop":
-        return transistor_loop.main_loop(result)
-    analyse(result)
-    return 0
-
-
-if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        sys.exit("usage: loop.py model|loop")
-    try:
-        sys.exit(main(sys.argv[1]))
-    except (spice.SimulationError, measure.MeasureError, oscillator.OscillatorError, parameter_file.ParamsError,
-            analysis.AnalysisError, calibration.CalibrationError) as error:
-        sys.exit(f"loop: {error}")
+    return rows, failed

@@ -3,7 +3,8 @@ from math import atan, degrees, pi, sqrt
 import control
 import pytest
 
-from model import analysis, calibration, params as parameter_file
+from benches import calibration
+from model import analysis, params as parameter_file
 
 NOMINAL = {"r": 3.3e3, "c1": 30e-12, "c2": 1.9e-12}
 ICP = 20e-6
@@ -409,8 +410,8 @@ def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
     from model import loop
 
     table, params, sweep = linear_bands()
-    monkeypatch.setattr(calibration, "picked_currents", lambda codes: {code: params["icp_code"][code] for code in codes})
-    rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
+    rows, _ = loop.analyse({"params": params, "sweep": sweep, "table": table},
+                           lambda codes: {code: params["icp_code"][code] for code in codes})
 
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["bw_min_mhz"]) == pytest.approx(min(row["bandwidth"] for row in rows) / 1e6, rel=1e-3)
@@ -430,9 +431,9 @@ def test_loop_figures_use_the_current_measured_at_each_picked_code(monkeypatch, 
     table, params, sweep = linear_bands()
 
     def analysed(scale):
-        monkeypatch.setattr(calibration, "picked_currents",
-                            lambda codes: {code: scale * params["icp_code"][code] for code in codes})
-        return {row["ratio"]: row for row in loop.analyse({"params": params, "sweep": sweep, "table": table})}
+        rows, _ = loop.analyse({"params": params, "sweep": sweep, "table": table},
+                               lambda codes: {code: scale * params["icp_code"][code] for code in codes})
+        return {row["ratio"]: row for row in rows}
 
     table_rows, doubled_rows = analysed(1.0), analysed(2.0)
     capsys.readouterr()
@@ -507,8 +508,8 @@ def judged(monkeypatch, capsys, codes, reverse=False):
         sweep["picks"] = dict(reversed(list(sweep["picks"].items())))
     for pair, code in codes.items():
         sweep["steps"][pair]["icp_code"] = code
-    monkeypatch.setattr(calibration, "picked_currents", lambda codes: {code: params["icp_code"][code] for code in codes})
-    rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
+    rows, _ = loop.analyse({"params": params, "sweep": sweep, "table": table},
+                           lambda codes: {code: params["icp_code"][code] for code in codes})
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     return rows, printed
 

@@ -1,6 +1,7 @@
 import pytest
 
-from model import calibration, spice
+from benches import calibration
+from model import spice
 
 
 # PUMP CODE PORTS

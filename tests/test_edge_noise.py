@@ -3,8 +3,10 @@ import pytest
 
 from types import SimpleNamespace
 
+from benches import edge_noise as edge_decks
+from benches.edge_noise import kick_plan
 from model import edge_noise
-from model.edge_noise import EdgeNoiseError, edge_variance, kick_plan, onoise_to_psd, read_raw, time_psd
+from model.edge_noise import EdgeNoiseError, edge_variance, onoise_to_psd, read_raw, time_psd
 from model.spice import SimulationError
 
 PS = 1e-12
@@ -115,9 +117,9 @@ def test_plan_windows_end_at_the_next_measured_edge():
     plan = kick_plan(block([("b", "rise"), ("b", "fall")], {"a": [("a", "fall")]}), pulse_wave(), 0.35)
     times = np.array([at for _, at in plan])
     crossing = 49.75e-12
-    assert times[0] == pytest.approx(crossing - edge_noise.LEAD, abs=1e-15)
-    assert crossing + edge_noise.TAIL - edge_noise.SPACING < times[-1] <= crossing + edge_noise.TAIL + 1e-15
-    assert np.allclose(np.diff(times), edge_noise.SPACING)
+    assert times[0] == pytest.approx(crossing - edge_decks.LEAD, abs=1e-15)
+    assert crossing + edge_decks.TAIL - edge_decks.SPACING < times[-1] <= crossing + edge_decks.TAIL + 1e-15
+    assert np.allclose(np.diff(times), edge_decks.SPACING)
 
 
 def test_plan_bridges_two_windows_and_ignores_edge_order():
@@ -127,8 +129,8 @@ def test_plan_bridges_two_windows_and_ignores_edge_order():
     assert forward == backward
     times = np.array([at for _, at in forward])
     gaps = np.diff(times)
-    assert np.max(gaps) == pytest.approx(edge_noise.BRIDGE, abs=1e-15)
-    assert times[0] == pytest.approx(99.75e-12 - edge_noise.LEAD, abs=1e-15)
+    assert np.max(gaps) == pytest.approx(edge_decks.BRIDGE, abs=1e-15)
+    assert times[0] == pytest.approx(99.75e-12 - edge_decks.LEAD, abs=1e-15)
     assert times[-1] <= 169.75e-12 + 1e-15
     assert np.all((times <= 99.75e-12 + 1e-15) | (times >= 114e-12))
     assert np.any((times > 121e-12) & (times < 144e-12))
@@ -146,21 +148,21 @@ def test_plan_without_a_crossing_fails():
 def test_deck_nodes_reach_nets_and_instance_nodes():
     lines = ["Xpfd vdd 0 ref div up dn pfd", "Cw_dn dn 0 1f"]
     names = ["dn", "xpfd.div_q", "xpump.idle", "iref"]
-    assert edge_noise.deck_nodes(lines, names) == ["dn", "xpfd.div_q"]
+    assert edge_decks.deck_nodes(lines, names) == ["dn", "xpfd.div_q"]
 
 
 def test_detector_block_needs_a_divider_edge_first():
     with pytest.raises(EdgeNoiseError):
-        edge_noise.pfd_block(error=10e-12)
+        edge_decks.pfd_block(error=10e-12)
 
 
 def test_snapshot_before_the_divider_edge():
-    period = edge_noise.CLOCK_PERIOD
+    period = edge_decks.CLOCK_PERIOD
     rises = [75 * period + 71e-12, 95 * period + 71e-12, 115 * period + 71e-12]
-    assert edge_noise.snapshot_before(rises, 240e-12) == pytest.approx(94 * period + 90e-12, abs=1e-15)
+    assert edge_decks.snapshot_before(rises, 240e-12) == pytest.approx(94 * period + 90e-12, abs=1e-15)
     later = [96 * period + 71e-12]
-    assert edge_noise.snapshot_before(later, 240e-12) == pytest.approx(95 * period + 90e-12, abs=1e-15)
+    assert edge_decks.snapshot_before(later, 240e-12) == pytest.approx(95 * period + 90e-12, abs=1e-15)
     with pytest.raises(SimulationError):
-        edge_noise.snapshot_before([95 * period + 130e-12], 240e-12)
+        edge_decks.snapshot_before([95 * period + 130e-12], 240e-12)
     with pytest.raises(SimulationError):
-        edge_noise.snapshot_before([75 * period + 71e-12], 240e-12)
+        edge_decks.snapshot_before([75 * period + 71e-12], 240e-12)

@@ -3,7 +3,8 @@ import re
 import numpy as np
 import pytest
 
-from model import measure, transistor_loop as loop
+from benches import loop
+from model import measure
 from model.measure import MeasureError
 
 PERIOD = loop.REFERENCE_PERIOD

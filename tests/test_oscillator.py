@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import ring as ring_decks
 from model import measure, oscillator
 
 
@@ -98,7 +99,7 @@ def write_wave(path, periods, current=1e-3, steps=50):
 def test_point_known_answer(tmp_path):
     # Edges sit a quarter of a cycle after each phase step, so the measured window holds whole periods.
     path = write_wave(tmp_path / "point", [200e-12] * 30, current=2e-3)
-    row = oscillator.measure_point(path, 8, 0.3, VDD, 4, 10)
+    row = ring_decks.measure_point(path, 8, 0.3, VDD, 4, 10)
     assert row["frequency"] == pytest.approx(5e9, rel=1e-6)
     assert row["current"] == pytest.approx(2e-3, rel=1e-6)
     assert row["power"] == pytest.approx(1.4e-3, rel=1e-6)
@@ -110,33 +111,33 @@ def test_short_settling_catches_drift_either_way(tmp_path, drift):
     # A 0.2% drift over the measured cycles passes the usual check and fails the short-settling one.
     periods = [200e-12 * (1 + drift * 2e-4 * k) for k in range(30)]
     path = write_wave(tmp_path / "point", periods)
-    oscillator.measure_point(path, 8, 0.3, VDD, 4, 10)
+    ring_decks.measure_point(path, 8, 0.3, VDD, 4, 10)
     with pytest.raises(oscillator.OscillatorError):
-        oscillator.measure_point(path, 8, 0.3, VDD, 4, 10, oscillator.SHORT_SETTLED_TOLERANCE)
+        ring_decks.measure_point(path, 8, 0.3, VDD, 4, 10, ring_decks.SHORT_SETTLED_TOLERANCE)
 
 
 def test_point_with_too_few_edges_fails(tmp_path):
     path = write_wave(tmp_path / "point", [200e-12] * 12)
     with pytest.raises(oscillator.OscillatorError):
-        oscillator.measure_point(path, 8, 0.3, VDD, 4, 10)
+        ring_decks.measure_point(path, 8, 0.3, VDD, 4, 10)
 
 
 def test_missing_or_garbled_point_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        oscillator.measure_point(tmp_path / "absent", 8, 0.3, VDD, 4, 10)
+        ring_decks.measure_point(tmp_path / "absent", 8, 0.3, VDD, 4, 10)
     path = write_wave(tmp_path / "point", [200e-12] * 30)
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
-        oscillator.measure_point(path, 8, 0.3, VDD, 4, 10)
+        ring_decks.measure_point(path, 8, 0.3, VDD, 4, 10)
 
 
 # SWEEP
 
 def test_chunks_deal_in_turn():
-    assert oscillator.chunks([1, 2, 3, 4, 5, 6, 7], 3) == [[1, 4, 7], [2, 5], [3, 6]]
-    assert oscillator.chunks([1, 2], 3) == [[1], [2]]
+    assert ring_decks.chunks([1, 2, 3, 4, 5, 6, 7], 3) == [[1, 4, 7], [2, 5], [3, 6]]
+    assert ring_decks.chunks([1, 2], 3) == [[1], [2]]
 
 
 def fake_runs(monkeypatch, tmp_path, drifting):
@@ -157,13 +158,13 @@ def fake_runs(monkeypatch, tmp_path, drifting):
             write_wave(tmp_path / f"{prefix}_{point}", [period * (1 + drift * k) for k in range(40)])
         return ""
 
-    monkeypatch.setattr(oscillator.spice, "run", run)
+    monkeypatch.setattr(ring_decks.spice, "run", run)
     return decks
 
 
 def test_sweep_reruns_only_unsettled_points(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path, {(2, 0.4)})
-    rows = oscillator.sweep({2: [0.3, 0.4, 0.5], 7: [0.3]})
+    rows = ring_decks.sweep({2: [0.3, 0.4, 0.5], 7: [0.3]})
     assert [(row["band"], row["vctrl"]) for row in rows] == [(2, 0.3), (2, 0.4), (2, 0.5), (7, 0.3)]
     assert rows[1]["frequency"] == pytest.approx(0.6e9 * 2 * 0.6, rel=1e-6)
     assert [name for name in decks if "_full" in name] == ["osc_b2_full"]
@@ -171,7 +172,7 @@ def test_sweep_reruns_only_unsettled_points(monkeypatch, tmp_path):
 
 def test_frequency_table_splits_one_band_into_decks(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path, set())
-    rows = oscillator.frequency_table([8], [0.25 + 0.03125 * k for k in range(9)])
+    rows = ring_decks.frequency_table([8], [0.25 + 0.03125 * k for k in range(9)])
     assert len(rows) == 9
     assert sorted(decks) == ["osc_b8_1", "osc_b8_2", "osc_b8_3"]
 
@@ -179,9 +180,9 @@ def test_frequency_table_splits_one_band_into_decks(monkeypatch, tmp_path):
 def test_sweep_without_voltages_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, set())
     with pytest.raises(oscillator.OscillatorError):
-        oscillator.sweep({3: []})
+        ring_decks.sweep({3: []})
     with pytest.raises(oscillator.OscillatorError):
-        oscillator.sweep({9: [0.3]})
+        ring_decks.sweep({9: [0.3]})
 
 
 # BANDS OUTSIDE THE RANGE
@@ -203,15 +204,15 @@ def test_outside_band_known_answers():
 
 def test_failed_short_deck_reruns_its_points(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, tmp_path, set())
-    written = oscillator.spice.run
+    written = ring_decks.spice.run
 
     def run(name, title, body):
         if name.startswith("osc_b3") and "_full" not in name:
-            raise oscillator.spice.SimulationError(f"{name}.sp: timestep too small")
+            raise ring_decks.spice.SimulationError(f"{name}.sp: timestep too small")
         return written(name, title, body)
 
-    monkeypatch.setattr(oscillator.spice, "run", run)
-    rows = oscillator.sweep({3: [0.3, 0.4], 6: [0.3, 0.4]})
+    monkeypatch.setattr(ring_decks.spice, "run", run)
+    rows = ring_decks.sweep({3: [0.3, 0.4], 6: [0.3, 0.4]})
     assert len(rows) == 4
     assert [name for name in decks if "_full" in name] == ["osc_b3_full"]
 
@@ -220,16 +221,16 @@ def test_failed_full_deck_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, set())
 
     def run(name, title, body):
-        raise oscillator.spice.SimulationError(f"{name}.sp: timestep too small")
+        raise ring_decks.spice.SimulationError(f"{name}.sp: timestep too small")
 
-    monkeypatch.setattr(oscillator.spice, "run", run)
-    with pytest.raises(oscillator.spice.SimulationError):
-        oscillator.sweep({3: [0.3, 0.4]}, quick=False)
+    monkeypatch.setattr(ring_decks.spice, "run", run)
+    with pytest.raises(ring_decks.spice.SimulationError):
+        ring_decks.sweep({3: [0.3, 0.4]}, quick=False)
 
 
 def test_run_lengths():
-    assert oscillator.run_periods(4, 10, True) == 19
-    assert oscillator.run_periods(12, 10, False) == 32
+    assert ring_decks.run_periods(4, 10, True) == 19
+    assert ring_decks.run_periods(12, 10, False) == 32
 
 
 # RING NETLIST

@@ -173,7 +173,7 @@ def test_bench_decks_hold_every_point_and_the_held_cycles():
 
 
 def test_calibration_decks_skip_the_dead_zone_points_and_the_holds():
-    from model import calibration
+    from benches import calibration
     decks = pfd.groups(calibration.DETECTOR_PS, hold=False)
     errors = sorted(error / PS for deck in decks for error in deck)
     assert np.allclose(errors, [-100, -95, -90, -85, -80, -75, -70, -65, -60, -55, -50, -45, -40, -20, -10, 0, 10, 20, 50])

@@ -4,12 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import plots, transistor_loop
-from model.plots import PlotError
+from benches import loop as loop_bench, plots
+from benches.plots import PlotError
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
-PERIOD = transistor_loop.REFERENCE_PERIOD
+PERIOD = loop_bench.REFERENCE_PERIOD
 RAMP = 10 * PS
 VDD = 0.7
 
@@ -26,7 +26,7 @@ def square(rises, stop):
     return np.array(times), np.array(levels)
 
 
-def write_settling(path, errors, first=transistor_loop.RELEASE + PERIOD / 2):
+def write_settling(path, errors, first=loop_bench.RELEASE + PERIOD / 2):
     """A settling record whose divider edge lags the reference edge by errors[k] in cycle k after release."""
     ref_rises = [first + k * PERIOD for k in range(len(errors))]
     stop = ref_rises[-1] + PERIOD
@@ -97,7 +97,7 @@ def test_lock_transient_phase_errors(tmp_path):
 
 def test_lock_transient_ignores_cycles_before_release(tmp_path):
     path = tmp_path / "settling_10ps.dat"
-    write_settling(path, [50 * PS, 60 * PS], first=transistor_loop.RELEASE - PERIOD / 2)
+    write_settling(path, [50 * PS, 60 * PS], first=loop_bench.RELEASE - PERIOD / 2)
     found, _, _ = plots.lock_transient(path)
     assert found == pytest.approx([60 * PS], abs=0.01 * PS)
 
@@ -111,10 +111,10 @@ def test_lock_transient_needs_columns(tmp_path):
 
 def test_settling_record_takes_shortest_step(tmp_path):
     place = tmp_path / "spec" / "loop" / "tt"
-    names = [f"settling_{step * 1e12:.0f}ps.dat" for step in transistor_loop.SETTLING_STEPS]
+    names = [f"settling_{step * 1e12:.0f}ps.dat" for step in loop_bench.SETTLING_STEPS]
     for name in names:
         write_settling(place / name, [0.0, 0.0])
-    shortest = names[int(np.argmin(transistor_loop.SETTLING_STEPS))]
+    shortest = names[int(np.argmin(loop_bench.SETTLING_STEPS))]
     assert plots.settling_record(tmp_path, "tt") == place / shortest
     with pytest.raises(PlotError, match="no settling record"):
         plots.settling_record(tmp_path, "ss_hot")

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from benches import ring_noise as ring_decks
 from model import measure, ring_noise, spice
 from model.ring_noise import NoiseError
 
@@ -311,11 +312,11 @@ def test_missing_noise_raises(tmp_path):
 # DECK
 
 def test_kick_source_without_kicks_is_zero():
-    assert ring_noise.kick_source("n1", [], 1e-15) == "Ikick 0 n1 dc 0"
+    assert ring_decks.kick_source("n1", [], 1e-15) == "Ikick 0 n1 dc 0"
 
 
 def test_kick_source_carries_the_charge():
-    line = ring_noise.kick_source("n2", [1e-9, 2e-9], 1.5e-15)
+    line = ring_decks.kick_source("n2", [1e-9, 2e-9], 1.5e-15)
     assert line.startswith("Ikick 0 n2 pwl(")
     values = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
     assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(2 * 1.5e-15, rel=1e-6)
@@ -325,12 +326,12 @@ def test_supply_power_of_known_currents_and_its_sign():
     time = np.linspace(0, 1e-9, 1001)
     wave = {"time": time, "i(vosc)": np.full(1001, -3e-3), "i(vdd)": np.full(1001, -0.5e-3),
             "i(vdiv)": np.full(1001, -0.25e-3)}
-    power = ring_noise.supply_power(wave, [0.2e-9, 0.4e-9, 0.8e-9], 0.7)
+    power = ring_decks.supply_power(wave, [0.2e-9, 0.4e-9, 0.8e-9], 0.7)
     assert power == pytest.approx({"ring": 0.7 * 3e-3, "buffer": 0.7 * 0.5e-3, "divider": 0.7 * 0.25e-3}, rel=1e-9)
     wave["i(vosc)"] = -wave["i(vosc)"]
     with pytest.raises(ring_noise.NoiseError):
-        ring_noise.supply_power(wave, [0.2e-9, 0.8e-9], 0.7)
+        ring_decks.supply_power(wave, [0.2e-9, 0.8e-9], 0.7)
     wave["i(vosc)"] = -wave["i(vosc)"]
     del wave["i(vdiv)"]
     with pytest.raises(measure.MeasureError):
-        ring_noise.supply_power(wave, [0.2e-9, 0.8e-9], 0.7)
+        ring_decks.supply_power(wave, [0.2e-9, 0.8e-9], 0.7)

@@ -122,9 +122,9 @@ def test_top_brings_the_divider_out_through_its_own_buffer():
 
 
 def test_whole_loop_deck_connects_every_pin_of_the_top():
-    from model import transistor_loop
+    from benches import loop as loop_bench
     pins = subckt_pins(spice.ROOT / "spice" / "isslo.sp", "isslo")
-    deck = transistor_loop.whole_deck(transistor_loop.Pick(7, 12, 2), 0.38, 1e-9, 20e-9, 60e-9)
+    deck = loop_bench.whole_deck(loop_bench.Pick(7, 12, 2), 0.38, 1e-9, 20e-9, 60e-9)
     (top,) = [line.split() for line in deck.splitlines() if line.startswith("Xtop ")]
     assert top[-1] == "isslo" and len(top) == len(pins) + 2
     assert [node if node != "0" else "vss" for node in top[1:-1]] == pins

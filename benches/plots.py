@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 from matplotlib.figure import Figure
 
-from model import measure, transistor_loop
+from benches import loop as loop_bench
+from model import measure
 
 BANDS = range(1, 9)
 LOW_GHZ, HIGH_GHZ = 2.5, 5.0
@@ -79,7 +80,7 @@ def settling_record(folder, corner):
     """The settling run's record at a corner. A run that stalls leaves its record and starts again at the
     next, shorter step, so the record of the shortest step is the one that the bench judged."""
     place = Path(folder) / "spec" / "loop" / corner
-    for step in sorted(transistor_loop.SETTLING_STEPS):
+    for step in sorted(loop_bench.SETTLING_STEPS):
         path = place / f"settling_{step * 1e12:.0f}ps.dat"
         if path.is_file():
             return path
@@ -107,7 +108,7 @@ def lock_transient(path):
         level = (np.max(wave["v(ref)"]) + np.min(wave["v(ref)"])) / 2
         ref_edges = measure.crossings(time, wave["v(ref)"], level, "rise")
         div_edges = measure.crossings(time, wave["v(div)"], level, "rise")
-        errors, _ = transistor_loop.cycle_errors(ref_edges[ref_edges > transistor_loop.RELEASE], div_edges,
+        errors, _ = loop_bench.cycle_errors(ref_edges[ref_edges > loop_bench.RELEASE], div_edges,
                                                  time[-1])
     except KeyError as error:
         raise PlotError(f"{path}: no column {error}") from None
@@ -131,7 +132,7 @@ def lock_plot(folder, corner, out, run=None):
     bottom.fill_between(centres * 1e9, low * 1e3, high * 1e3, color="C0", alpha=0.4, linewidth=0)
     bottom.plot(centres * 1e9, low * 1e3, color="C0", linewidth=0.6)
     bottom.plot(centres * 1e9, high * 1e3, color="C0", linewidth=0.6)
-    bottom.axvline(transistor_loop.RELEASE * 1e9, color="grey", linestyle="--", linewidth=0.8)
+    bottom.axvline(loop_bench.RELEASE * 1e9, color="grey", linestyle="--", linewidth=0.8)
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("vctrl (mV)")
     bottom.grid(alpha=0.3)
@@ -168,7 +169,7 @@ def save(figure, out):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m model.plots")
+    parser = argparse.ArgumentParser(prog="python -m benches.plots")
     commands = parser.add_subparsers(dest="plot", required=True)
     tuning = commands.add_parser("tuning", help="tuning curves from vco or vco_full run folders")
     tuning.add_argument("folders", nargs="+")

@@ -7,6 +7,7 @@ import numpy as np
 from benches import filter as filter_bench
 from benches import pfd as pfd_bench
 from benches import pump as pump_bench
+from benches import ring as ring_decks
 from model import analysis, oscillator, params as parameter_file, spice
 
 REFERENCE_HZ = 250e6
@@ -78,7 +79,7 @@ def scale_band(rows, band):
 
 
 def run_band(band, points, name, quick=True):
-    rows = oscillator.sweep({band: points}, name=name, jobs=1, quick=quick)
+    rows = ring_decks.sweep({band: points}, name=name, jobs=1, quick=quick)
     log(f"band {band}: {len(points)} points measured ({name}_b{band}*.log)")
     return rows
 
@@ -140,15 +141,15 @@ def supply_sensitivity(band, vctrl):
     frequencies = []
     for sign, label in ((1, "high"), (-1, "low")):
         name = f"osc_supply_{label}"
-        deck = oscillator.deck(name, band, [vctrl], oscillator.DEFAULT_LOAD, oscillator.SETTLE_CYCLES,
-                               oscillator.MEASURE_CYCLES)
+        deck = ring_decks.deck(name, band, [vctrl], ring_decks.DEFAULT_LOAD, ring_decks.SETTLE_CYCLES,
+                               ring_decks.MEASURE_CYCLES)
         supply = "Vosc vdd_osc 0 {vdd}"
         if supply not in deck:
             raise CalibrationError("the oscillator deck has no ring supply line to move")
         deck = deck.replace(supply, f"Vosc vdd_osc 0 {{vdd*{1 + sign * SUPPLY_STEP}}}")
         spice.run(name, f"oscillator: band {band} at vctrl {vctrl:.4f} V, ring supply {label}", deck)
-        row = oscillator.measure_point(folder / oscillator.point_file(name, vctrl), band, vctrl, vdd,
-                                       oscillator.SETTLE_CYCLES, oscillator.MEASURE_CYCLES)
+        row = ring_decks.measure_point(folder / ring_decks.point_file(name, vctrl), band, vctrl, vdd,
+                                       ring_decks.SETTLE_CYCLES, ring_decks.MEASURE_CYCLES)
         frequencies.append(row["frequency"])
     high, low = frequencies
     return relative_sensitivity(low, high, SUPPLY_STEP), (low, high)
@@ -280,7 +281,7 @@ def measure_blocks():
     corner = spice.corner() or "unnamed"
     vdd = spice.corner_value("vdd")
     check_bias_code(spice.environment_file("SIGNOFF_NETLIST").read_text())
-    low, high = oscillator.window(name="control_window")
+    low, high = ring_decks.window(name="control_window")
     log(f"corner {corner}, window {low:.3f} to {high:.3f} V")
     voltages = window_points(low, high)
     with ThreadPoolExecutor(JOBS) as pool:
@@ -333,7 +334,7 @@ def write_params(params, notes):
     band, vctrl, _ = notes["supply"]
     ends = [band for band in BANDS if band not in notes["full_bands"] + notes["scaled_bands"]]
     comments = [
-        f"model/loop.py at corner {params['corner']}, run {run_folder()}",
+        f"benches/calibration.py at corner {params['corner']}, run {run_folder()}",
         "transistor blocks from the signed-off netlist; ideal R, C1 and C2 scaled by rscale and cscale",
         f"bands {' '.join(map(str, notes['full_bands']))} measured at every point; bands "
         f"{' '.join(map(str, ends))} at the window's ends and middle with band 8's shape between; bands "

@@ -1,6 +1,7 @@
 import re
 import resource
 import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -8,7 +9,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from model import agreement, analysis, lock_figures, measure, oscillator, spice
+from benches import calibration, ring as ring_decks
+from model import agreement, analysis, lock_figures, measure, oscillator, params as parameter_file, spice
 
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -153,7 +155,7 @@ class Pick:
 
 
 def pick_of(calibration, ratio):
-    """The Pick at one ratio from the result of model.calibration.calibrate, from its picks or else from the
+    """The Pick at one ratio from the result of benches/calibration.py, calibrate, from its picks or else from the
     logic's whole sweep. The lock point is the zero crossing of the detector's table at the picked code when
     the result holds the tables."""
     try:
@@ -195,7 +197,7 @@ def polynomial(rows, band):
 
 def fine_fit(band, low, high):
     """The band's transistor curve at OSC_POINTS control voltages, and its polynomial."""
-    rows = oscillator.frequency_table([band], list(np.linspace(low, high, OSC_POINTS)), name="fine")
+    rows = ring_decks.frequency_table([band], list(np.linspace(low, high, OSC_POINTS)), name="fine")
     return (rows, *polynomial(rows, band))
 
 
@@ -854,7 +856,7 @@ def low_rate_run(calibration, vdd, lock_phase, free20, rows20):
     pick = pick_of(calibration, LOW_RATIO)
     rows = band_rows(calibration, pick.band)
     if rows is None:
-        rows = fine_fit(pick.band, *oscillator.window())[0]
+        rows = fine_fit(pick.band, *ring_decks.window())[0]
     offset = free20.voltage - oscillator.vctrl_for(rows20, free20.pick.band, RATIO * REFERENCE_HZ)
     voltage = oscillator.vctrl_for(rows, pick.band, LOW_RATIO * REFERENCE_HZ) + offset
     free = lock_in_whole_deck(pick, rows, LOW_RATIO * REFERENCE_HZ, vdd, LOW_RATIO, voltage,
@@ -1070,7 +1072,7 @@ def main_loop(calibration):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     corner = spice.corner()
     vdd = spice.corner_value("vdd")
-    low, high = oscillator.window()
+    low, high = ring_decks.window()
     target = RATIO * REFERENCE_HZ
     pick = pick_of(calibration, RATIO)
     log(f"corner {corner}, window {low:.3f} to {high:.3f} V, target {target / 1e9:.2f} GHz")
@@ -1200,3 +1202,15 @@ def main_loop(calibration):
         log(f"failed: {', '.join(failures)}")
         return 1
     return 0
+
+
+def main():
+    return main_loop(calibration.calibrate())
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, oscillator.OscillatorError, parameter_file.ParamsError,
+            analysis.AnalysisError, calibration.CalibrationError) as error:
+        sys.exit(f"loop: {error}")

@@ -1,0 +1,19 @@
+import sys
+
+from benches import calibration
+from model import analysis, loop, measure, oscillator, params as parameter_file, spice
+
+
+def main():
+    _, failed = loop.analyse(calibration.calibrate(), calibration.picked_currents)
+    if failed:
+        raise calibration.CalibrationError(f"the logic set fail at {', '.join(map(str, failed))}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, oscillator.OscillatorError, parameter_file.ParamsError,
+            analysis.AnalysisError, calibration.CalibrationError) as error:
+        sys.exit(f"model: {error}")

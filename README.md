@@ -312,11 +312,11 @@ by the noise bench itself and copied from the clean-clone run at commit 9fc7539 
 | Folder | Content |
 |---|---|
 | spice/ | one block a file (vco, buffer, divider, pfd, pump, bias, filter), the top isslo.sp, and common.sp with the junction rule, the control window and wire_scale |
-| benches/ | the block benches, command benches driving short ngspice decks (vco, divider, pfd, pump, filter, jitter, noise), the full divider deck, and the bring-up bench |
+| benches/ | every bench that writes and runs decks: the block benches (vco, divider, pfd, pump, filter, jitter), the loop bench (loop.py: lock, spur, power and step figures of the transistor loop), the model bench (loop_model.py), the noise bench with its ring and edge decks, the block calibration that the model, loop and noise benches run, the ring decks shared by them (ring.py), the full divider deck, the bring-up bench and the plot script |
 | rdl/ | the register map and the register block's generator |
 | rtl/ | isslo_ctrl, one module a file |
 | flow/ | the stock OpenROAD flow for isslo_ctrl on asap7 (run.sh, config.mk, constraint.sdc, the per-corner report hook), its figures and the layout plot |
-| model/ | the loop script (loop.py, benches model and loop), calibration and loop analysis, the transistor loop runs and their spur, power and step figures, the model's step responses, the random-jitter budget and the ring's phase-noise estimate, the oscillator measurement, the measurement code, the ngspice runner, and the study and plot scripts; rnm/ holds the real-number models |
+| model/ | the loop's model: loop analysis and the figures of every state, the model's step responses and gain fit, the oscillator's fits and coverage, the random-jitter budget and the noise arithmetic of the ring and of the edges, the measurement code, the ngspice runner, and the study and main-job scripts; rnm/ holds the real-number models. Nothing here imports from benches/ |
 | tb/ | the Verilator logic bench, the open-loop model checks, the Icarus reset test and the bring-up bench with its DPI link |
 | sw/ | the C driver and bring-up program ([doc/bringup.md](doc/bringup.md)) and the generated C register header |
 | signoff/ | isslo.toml, the locked isslo.limits.toml and the pending list |
