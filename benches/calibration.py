@@ -38,6 +38,9 @@ def log(text):
 # band that the logic keeps, and take band 8's shape in between. A band whose top, scaled from band 8 by slice
 # count, lies below REACH x 2.5 GHz cannot hold any ratio, so it is scaled from band 8 and not simulated: at
 # 5 ps steps band 1 alone costs more than band 8 in full.
+# A bench that reads the loop at 5.0 GHz alone measures only band 8, the band that holds 5.0 GHz and that
+# band's neighbours. The logic picks its band at 20 from those bands' counts alone, so the other bands are
+# scaled from band 8 and the picks at 20 are those of the whole table.
 
 REACH = 0.8
 
@@ -84,11 +87,16 @@ def run_band(band, points, name, quick=True):
     return rows
 
 
-def plan_bands(rows):
-    """(bands to measure in full, at the ends, not at all) from band 8's rows."""
+def plan_bands(rows, targets=(LOW_HZ, HIGH_HZ)):
+    """(bands to measure in full, at the ends, not at all) from band 8's rows, for the output rates in
+    targets. With 2.5 GHz among them every band that could reach it is measured, else only the neighbours of
+    the bands measured in full."""
     predicted = scaled_ranges(rows)
-    full = {8} | {oscillator.best_band(predicted, target)[0] for target in (LOW_HZ, HIGH_HZ)}
-    far = {band for band in BANDS if predicted[band][1] < REACH * LOW_HZ} - full
+    full = {8} | {oscillator.best_band(predicted, target)[0] for target in targets}
+    if LOW_HZ in targets:
+        far = {band for band in BANDS if predicted[band][1] < REACH * LOW_HZ} - full
+    else:
+        far = set(BANDS) - full - {band + step for band in full for step in (-1, 1)}
     return sorted(full), sorted(set(BANDS) - full - far), sorted(far)
 
 
@@ -106,7 +114,7 @@ def end_points(voltages):
     return [voltages[0], voltages[len(voltages) // 2], voltages[-1]]
 
 
-def collect_bands(pool, voltages, rows, plan, jobs):
+def collect_bands(pool, voltages, rows, plan, jobs, targets=(LOW_HZ, HIGH_HZ)):
     """(rows of every band at every point, bands measured in full, bands scaled from band 8)."""
     full, _, far = plan
     full = set(full)
@@ -114,7 +122,7 @@ def collect_bands(pool, voltages, rows, plan, jobs):
         rows += job.result()
 
     # A band whose measured range differs from the prediction gets its inner points now.
-    chosen = {oscillator.best_band(measured_ranges(rows), target)[0] for target in (LOW_HZ, HIGH_HZ)}
+    chosen = {oscillator.best_band(measured_ranges(rows), target)[0] for target in targets}
     for band in sorted(chosen - full):
         log(f"band {band} holds an end of the range against the prediction from band 8")
         inner = [voltage for voltage in voltages if voltage not in end_points(voltages)]
@@ -223,10 +231,12 @@ def detector_charge():
     """(phase errors, {code: net charge per reference cycle}) at DETECTOR_CODES, from the pfd bench's decks at
     DETECTOR_PS run in a folder of their own. Every code has the same grid of phase errors."""
     decks = pfd_bench.groups(DETECTOR_PS, hold=False)
+    folder = spice.work_folder() / "detector"
+    with ThreadPoolExecutor(len(DETECTOR_CODES)) as pool, spice.stop_on_failure():
+        results = list(pool.map(lambda code: pfd_bench.charge_table(folder / f"code{code}", code=code, decks=decks),
+                                DETECTOR_CODES))
     phases, tables = None, {}
-    for code in DETECTOR_CODES:
-        found, charges = pfd_bench.charge_table(spice.work_folder() / "detector" / f"code{code}", code=code,
-                                                decks=decks)
+    for code, (found, charges) in zip(DETECTOR_CODES, results):
         found = [float(phase) for phase in found]
         if phases is not None and found != phases:
             raise CalibrationError(f"the detector's table at code {code} has another grid of phase errors")
@@ -276,23 +286,24 @@ def run_folder(folder=None):
         return folder
 
 
-def measure_blocks():
-    """Every block at this corner: (params, oscillator table, notes on how each block was measured)."""
+def measure_blocks(targets=(LOW_HZ, HIGH_HZ)):
+    """Every block at this corner: (params, oscillator table, notes on how each block was measured), with the
+    ring's bands planned for the output rates in targets."""
     corner = spice.corner() or "unnamed"
     vdd = spice.corner_value("vdd")
     check_bias_code(spice.environment_file("SIGNOFF_NETLIST").read_text())
     low, high = ring_decks.window(name="control_window")
     log(f"corner {corner}, window {low:.3f} to {high:.3f} V")
     voltages = window_points(low, high)
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(JOBS) as pool, spice.stop_on_failure():
         # The detector run is the longest, so it starts first.
         charge = pool.submit(detector_charge)
         band8 = pool.submit(run_band, 8, voltages, "osc").result()
-        plan = plan_bands(band8)
+        plan = plan_bands(band8, targets)
         jobs = submit_bands(pool, voltages, plan)
         taps = pool.submit(filter_taps)
         currents = pool.submit(pump_currents)
-        table, full, far = collect_bands(pool, voltages, band8, plan, jobs)
+        table, full, far = collect_bands(pool, voltages, band8, plan, jobs, targets)
         ranges = {band: oscillator.band_range(table, band) for band in BANDS}
         band_5g, _ = oscillator.best_band(ranges, HIGH_HZ)
         vctrl_5g = oscillator.vctrl_for(table, band_5g, HIGH_HZ)
@@ -316,6 +327,7 @@ def measure_blocks():
         "filter": filter_values(),
     }
     notes = {
+        "targets": targets,
         "full_bands": full,
         "scaled_bands": far,
         "supply": (band_5g, vctrl_5g, supply_frequencies),
@@ -339,7 +351,9 @@ def write_params(params, notes):
         f"bands {' '.join(map(str, notes['full_bands']))} measured at every point; bands "
         f"{' '.join(map(str, ends))} at the window's ends and middle with band 8's shape between; bands "
         f"{' '.join(map(str, notes['scaled_bands'])) or 'none'} scaled from band 8 by slice count, since they "
-        f"reach under {REACH * LOW_HZ / 1e9:.1f} GHz",
+        + (f"reach under {REACH * LOW_HZ / 1e9:.1f} GHz" if LOW_HZ in notes["targets"] else
+           f"are neither needed for {' nor '.join(f'{rate / 1e9:g}' for rate in notes['targets'])} GHz nor "
+           "next to a band that is"),
         f"supply sensitivity of band {band} at {vctrl:.4f} V, vdd_osc +-{100 * SUPPLY_STEP:.0f}%",
         *[f"{block}: {source}" for block, source in notes["sources"].items()],
     ]
@@ -369,7 +383,7 @@ def summarise(params, notes, path):
                         for phase, charge in zip(params["pfd_phase"], params[f"pfd_charge_code{code}"])))
 
 
-def calibrate(ratios=(20,)):
+def calibrate(ratios=(20,), rates=(LOW_HZ, HIGH_HZ)):
     """Measure every block at this corner in $SIGNOFF_DIR, write the parameter file there, run the logic bench's
     sweep on it and return
       params       the parameter file as a dict (model/params.py)
@@ -378,8 +392,9 @@ def calibrate(ratios=(20,)):
       table        oscillator rows (band, vctrl, frequency, measured) of every band at every table point
       window       (low, high) control window in V
       sweep        the logic bench's whole sweep (analysis.parse_sweep)
-      notes        which bands were measured in full and where each block's figures came from"""
-    params, table, notes = measure_blocks()
+      notes        which bands were measured in full and where each block's figures came from
+    The ring's bands are planned for the output rates in rates."""
+    params, table, notes = measure_blocks(rates)
     path = write_params(params, notes)
     summarise(params, notes, path)
     sweep = run_logic(path)

@@ -265,7 +265,7 @@ def kick_runs(block, state, plan, folder, level, stop):
         return spice.values(log)
 
     found = {}
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(JOBS) as pool, spice.stop_on_failure():
         for values in pool.map(lambda item: one(*item), enumerate(parts)):
             found.update(values)
     missing = [kick for kick in range(len(plan)) if f"kick{kick}" not in found]

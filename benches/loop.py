@@ -1130,7 +1130,8 @@ def main_loop(calibration):
         low_rate = finished(low_rate, "run at 2.5 GHz") if low_rate else None
         spur = finished(spur, "run at the lock point") if spur else None
     except BaseException:
-        # Runs still queued would only delay the failure.
+        # Runs still queued or live would only delay the failure.
+        spice.stop_runs()
         pool.shutdown(wait=False, cancel_futures=True)
         raise
     pool.shutdown()
@@ -1205,7 +1206,10 @@ def main_loop(calibration):
 
 
 def main():
-    return main_loop(calibration.calibrate())
+    rates = (RATIO * REFERENCE_HZ,)
+    if spice.corner() in POWER_CORNERS:
+        rates = (LOW_RATIO * REFERENCE_HZ, *rates)
+    return main_loop(calibration.calibrate(rates=rates))
 
 
 if __name__ == "__main__":

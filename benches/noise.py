@@ -238,7 +238,7 @@ def main():
     log(f"corner {corner}, output {OUTPUT_HZ / 1e9:.2f} GHz at ratio {RATIO}")
 
     # LOOP AT THE PICKED CODE
-    result = calibration.calibrate(ratios=(RATIO,))
+    result = calibration.calibrate(ratios=(RATIO,), rates=(OUTPUT_HZ,))
     params, pick = result["params"], dict(result["picks"][RATIO], ratio=RATIO)
     row = analysis.analyse_ratio(params, pick)
     r, c1, c2 = params["filter"]
@@ -253,7 +253,7 @@ def main():
     # The edge estimate needs only the code and the lock point, so it runs beside the other sources, with
     # ngspice capped at JOBS runs for both.
     spice.limit_jobs(JOBS)
-    with ThreadPoolExecutor(1) as pool:
+    with ThreadPoolExecutor(1) as pool, spice.stop_on_failure():
         edges = pool.submit(edge_noise.edge_noise, folder / "edge", row["icp_code"], row["lock_phase"])
         widths, lock_power = lock_run(folder / "pulses", row["icp_code"], row["lock_phase"], vdd)
         log(f"UP {widths[0] * 1e12:.1f} ps and DN {widths[1] * 1e12:.1f} ps wide at the lock point")

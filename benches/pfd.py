@@ -34,7 +34,7 @@ LABELS = {value: (f"m{-value}" if value < 0 else f"p{value}" if value > 0 else "
 CYCLE = 1.5e-9
 FIRST_EDGE = 0.5e-9
 QUIET = (0.35e-9, 0.7e-9)  # after the first edge, where the pump carries only its offset
-JOBS = int(os.environ.get("PFD_JOBS", 3))  # decks at once; PFD_JOBS lowers it on a busy machine
+JOBS = int(os.environ.get("PFD_JOBS", 3))  # decks at once at each code; PFD_JOBS lowers it on a busy machine
 EDGE = 20e-12
 CELLS = ("pfd", "pump", "bias", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R")  # what the decks instantiate
 
@@ -184,7 +184,7 @@ def run_decks(folder, code, decks=None):
             raise spice.SimulationError(f"{name} stopped at {columns['time'][-1]:g} s")
         return errors, columns
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool, spice.stop_on_failure():
         return list(pool.map(lambda item: one(*item), enumerate(decks or groups())))
 
 
@@ -377,7 +377,9 @@ def combined(results):
 
 def main():
     folder = spice.work_folder()
-    results = {code: figures(measured(folder / f"code{code}", code)) for code in CODES}
+    with ThreadPoolExecutor(len(CODES)) as pool, spice.stop_on_failure():
+        found = list(pool.map(lambda code: measured(folder / f"code{code}", code), CODES))
+    results = {code: figures(one) for code, one in zip(CODES, found)}
     shown, notes = combined(results)
     for name, value in shown.items():
         print(f"{name} = {value:.6g}")

@@ -210,20 +210,24 @@ def codes():
     figures = {f"icp_code{code}_ua": icp[code] * 1e6 for code in TABLE_CODES}
     figures["icp_step_code32_pct"] = 100 * (icp[NOMINAL_CODE + 1] - icp[NOMINAL_CODE - 1]) / 2 / icp[NOMINAL_CODE]
     figures["icp_linearity_pct"] = linearity(icp)
-    figures["icp_top_step_pct"] = top_step(icp)
+    top = top_step(icp)
+    if top is None:
+        print("# Icp does not rise with the code around the nominal code, so the top step has no reference")
+    else:
+        figures["icp_top_step_pct"] = top
     return figures
 
 
 def top_step(icp, low=56, high=63, around=(24, 40)):
-    """Step per code between low and high as a share of the step per code across the codes around, in %.
-    A DAC out of headroom at its top reads well under 100."""
+    """Step per code between low and high as a share of the step per code across the codes around, in %, or
+    None where Icp does not rise across them. A DAC out of headroom at its top reads well under 100."""
     missing = {low, high, *around} - set(icp)
     if missing:
         raise spice.SimulationError(f"the table lacks codes {sorted(missing)}")
     step = (icp[high] - icp[low]) / (high - low)
     middle = (icp[around[1]] - icp[around[0]]) / (around[1] - around[0])
     if middle <= 0:
-        raise spice.SimulationError("Icp does not rise with the code around the nominal code")
+        return None
     return 100 * step / middle
 
 

@@ -162,7 +162,7 @@ def run_transients(folder, band, vctrl, period, jobs):
                   deck, folder=folder)
         return name, measure.read_wrdata(Path(folder) / f"{name}.txt")
 
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(JOBS) as pool, spice.stop_on_failure():
         return dict(pool.map(one, jobs))
 
 

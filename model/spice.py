@@ -127,6 +127,28 @@ _slots = None
 _cpu = {}
 _cpu_lock = threading.Lock()
 
+# FAILING FAST
+# A failure that leaves a bench's pool kills every live run and refuses new ones, so that no run goes on
+# only for its bench to fail once it ends.
+_live = set()
+_stopped = threading.Event()
+
+
+def stop_runs():
+    _stopped.set()
+    with _cpu_lock:
+        for process in _live:
+            process.kill()
+
+
+@contextlib.contextmanager
+def stop_on_failure():
+    try:
+        yield
+    except BaseException:
+        stop_runs()
+        raise
+
 
 def limit_jobs(count):
     global _slots
@@ -151,8 +173,18 @@ def run(name, title, body, top=False, folder=None):
     log = folder / f"{name}.log"
     deck.write_text(f"{title}\n{preamble(top)}{body}\n.end\n")
     with _slots or contextlib.nullcontext(), open(log, "w") as stream:
+        if _stopped.is_set():
+            raise SimulationError(f"{deck.name}: not started, since another run of the bench failed")
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
+        with _cpu_lock:
+            _live.add(process)
+            if _stopped.is_set():
+                process.kill()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            with _cpu_lock:
+                _live.discard(process)
         process.returncode = code = os.waitstatus_to_exitcode(status)
     with _cpu_lock:
         _cpu[folder.resolve()] = _cpu.get(folder.resolve(), 0.0) + usage.ru_utime + usage.ru_stime

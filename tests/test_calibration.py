@@ -58,3 +58,14 @@ def test_detector_tables_on_other_grids_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(calibration.CalibrationError, match="code 63"):
         calibration.detector_charge()
+
+
+# BAND PLAN
+
+def test_band_plan_for_5_ghz_alone_measures_the_picked_band_and_its_neighbours():
+    # Band k spans k/2 to k GHz: 5.0 GHz in band 7, whose neighbours are 6 and 8.
+    rows = [{"band": 8, "vctrl": 0.25, "frequency": 8e9}, {"band": 8, "vctrl": 0.5, "frequency": 4e9}]
+    assert calibration.plan_bands(rows, (5e9,)) == ([7, 8], [6], [1, 2, 3, 4, 5])
+    assert calibration.plan_bands(rows, (2.5e9, 5e9)) == ([3, 7, 8], [2, 4, 5, 6], [1])
+    # 2.5 GHz alone: band 3 and band 8 in full, every band that could reach it at its ends
+    assert calibration.plan_bands(rows, (2.5e9,)) == ([3, 8], [2, 4, 5, 6, 7], [1])

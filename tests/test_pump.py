@@ -84,6 +84,18 @@ def test_a_table_on_a_base_of_one_unit_too_many_is_not_linear():
     assert bench.linearity(icp) == pytest.approx(100 * (18 / 50 * 49 / 17 - 1), rel=1e-6)
 
 
+def test_a_dac_with_its_bits_reversed_reads_far_from_its_law():
+    # each code bit drives the switch of the mirrored bit, so code c carries the units of code reverse(c)
+    def reverse(code):
+        return int(f"{code:06b}"[::-1], 2)
+
+    ideal = ideal_table(codes=range(64))
+    icp = {code: ideal[reverse(code)] for code in bench.TABLE_CODES}
+    # worst at code 31, which carries the 17 + 62 units of code 62 against 17 + 31 units of code 32's 17 + 1
+    assert bench.linearity(icp) == pytest.approx(100 * (79 * 49 / (18 * 48) - 1))
+    assert bench.top_step(icp) is None
+
+
 def test_a_table_without_the_nominal_code_fails():
     icp = ideal_table(codes=(0, 63))
     with pytest.raises(SimulationError):

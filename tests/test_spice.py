@@ -1,6 +1,8 @@
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -129,3 +131,44 @@ def test_whole_loop_deck_connects_every_pin_of_the_top():
     assert top[-1] == "isslo" and len(top) == len(pins) + 2
     assert [node if node != "0" else "vss" for node in top[1:-1]] == pins
     assert re.search(r"^Rdiv_wire1 div_out ", deck, re.MULTILINE)
+
+
+def test_a_failure_stops_every_live_run_and_refuses_new_ones(tmp_path, monkeypatch):
+    started = threading.Event()
+    real_popen = subprocess.Popen
+
+    def sleeper(command, **options):
+        process = real_popen(["sleep", "30"], **options)
+        started.set()
+        return process
+
+    monkeypatch.setattr(spice.subprocess, "Popen", sleeper)
+    monkeypatch.setattr(spice, "_stopped", threading.Event())
+    monkeypatch.setattr(spice, "preamble", lambda top=False: "")
+    errors = []
+
+    def long_run():
+        try:
+            spice.run("long", "a run that would take 30 s", "", folder=tmp_path)
+        except spice.SimulationError as error:
+            errors.append(error)
+
+    thread = threading.Thread(target=long_run)
+    began = time.monotonic()
+    thread.start()
+    assert started.wait(5)
+    with pytest.raises(ValueError):
+        with spice.stop_on_failure():
+            raise ValueError("another deck failed")
+    thread.join(10)
+    assert not thread.is_alive() and time.monotonic() - began < 10
+    assert len(errors) == 1
+    with pytest.raises(spice.SimulationError, match="not started"):
+        spice.run("later", "a run after the failure", "", folder=tmp_path)
+
+
+def test_a_block_that_ends_well_stops_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_stopped", threading.Event())
+    with spice.stop_on_failure():
+        pass
+    assert not spice._stopped.is_set()
