@@ -215,3 +215,26 @@ side showed (global placement 86 against 505 s). The three calibrations a corner
 benches) and the loop bench's whole-deck runs are the largest costs. A total of 240 CPU minutes, what a
 2-core machine runs within CI's 120 minutes, would need about half of every bench's cost taken out: the
 loop and noise benches alone are 202 CPU minutes, and the flow and its fault 94.
+
+## Flow stopped after floorplan
+
+The flow now runs in two parts. `flow/run.sh` makes the floorplan target first, and `flow/figures.py
+--floorplan` then reads the worst setup slack of the floorplan report (2_floorplan_final.rpt), the clock
+periods of the SDC that the flow wrote after floorplan (2_floorplan.sdc) and the timer's time unit from the
+stage's metrics. A slack below minus twice the period of the fastest clock means that the slowest path takes
+over three periods. That is a constraint or logic error that no placement or routing recovers, so the run
+stops there. Otherwise make goes on from placement with the same targets as before.
+
+- On a stop the script prints a comment line and the floorplan's slack as setup_slack_ns, and exits with 0.
+  A non-zero exit would make the sign-off count the bench as unable to run, and the fault that is aimed at
+  flow_setup_slack would then not count as caught. With the figure printed, the row is missed and the flow's
+  other rows are not measured, so a stopped flow never passes.
+- A missing or unparsed report, SDC or metrics file ends the run with an error.
+- The flow_period_in_ns fault reads -494.48 ps at floorplan against a 0.8 ps clk_div and stops. It took 1.9
+  minutes and 1.8 CPU minutes by hand on 4 cores, against 14.3 minutes and 48.6 CPU minutes for the whole
+  flow in the clean-clone run above. `signoff sim signoff/isslo.toml flow` on the patched copy reports
+  flow_setup_slack missed at -0.49448 ns.
+- The design reads +304.71 ps at floorplan against 800 ps for clk_div and goes on. Its run on 4 cores gave
+  the figures of the clean-clone run to the last digit (setup slack 0.2782 ns, hold slack 0.0196 ns, no
+  routing violation, 16566 cells, 1728.88 um2) in 20.0 minutes and 40.2 CPU minutes, with 8 to 29 jobs'
+  load on the machine.
