@@ -236,5 +236,5 @@ stops there. Otherwise make goes on from placement with the same targets as befo
   flow_setup_slack missed at -0.49448 ns.
 - The design reads +304.71 ps at floorplan against 800 ps for clk_div and goes on. Its run on 4 cores gave
   the figures of the clean-clone run to the last digit (setup slack 0.2782 ns, hold slack 0.0196 ns, no
-  routing violation, 16566 cells, 1728.88 um2) in 20.0 minutes and 40.2 CPU minutes, with 8 to 29 jobs'
-  load on the machine.
+  routing violation, 16566 cells, 1728.88 um2) in 20.0 minutes and 40.2 CPU minutes, with
+  a load average of 8 to 29 on the machine.
