@@ -13,7 +13,7 @@ NOISE_HZ = 1e9                  # above the flicker corner, below every internal
 KICK_CHARGE = 0.02e-15
 KICK_WIDTH = 1e-12
 STEP = 0.5e-12
-SPACING = 4e-12                 # kick spacing through a switching window
+SPACING = 7.5e-12               # kick spacing through a switching window, LEAD + TAIL in six steps
 LEAD = 24e-12                   # window start ahead of the anchor crossing
 TAIL = 21e-12                   # window end after it, unless the measured edge comes first
 BRIDGE = 15e-12                 # kick spacing between two windows of a dynamic node
@@ -220,7 +220,7 @@ def baseline(block, state, folder, level):
 def kick_plan(block, wave, level):
     """[(node, time)] of every kick. Each anchor crossing opens a window from LEAD ahead of it to TAIL after
     it or to the next measured edge, whichever comes first, kicked every SPACING. Between two windows of one
-    node the kicks are BRIDGE apart."""
+    node the kicks are BRIDGE apart, counted from the first window's last kick."""
     time = wave["time"]
     measured = np.sort(np.concatenate([measure.crossings(time, wave[f"v({node})"], level, direction)
                                        for node, direction in block.edges]))
@@ -238,11 +238,10 @@ def kick_plan(block, wave, level):
             centre = found[-1]
             windows.append((max(centre - LEAD, SPACING), min(centre + TAIL, measured[measured >= centre][0])))
         windows.sort()
-        times = set()
-        for start, stop in windows:
-            times |= {round(value, 15) for value in np.arange(start, stop + SPACING / 2, SPACING)}
-        for (_, first), (second, _) in zip(windows[:-1], windows[1:]):
-            times |= {round(value, 15) for value in np.arange(first + BRIDGE, second, BRIDGE)}
+        kicked = [np.arange(start, stop + SPACING / 2, SPACING) for start, stop in windows]
+        times = {round(value, 15) for window in kicked for value in window}
+        for first, (second, _) in zip(kicked[:-1], windows[1:]):
+            times |= {round(value, 15) for value in np.arange(first[-1] + BRIDGE, second, BRIDGE)}
         plan += [(node, value) for value in sorted(times)]
     return plan
 

@@ -18,14 +18,18 @@ model_failures=$(sed -n 's/^model_failures = \([0-9][0-9]*\)$/\1/p' "$work/model
 grep '^model check' "$work/models.log" | sed 's/: / /'
 
 # CASES
-# Every case runs on the tables fitted at tt and at ss_hot. The low-supply figure is the smaller of the two.
+# Every case runs on the tables fitted at tt and at ss_hot, the two side by side. The low-supply figure is
+# the smaller of the two.
+declare -A runs
+for corner in tt ss_hot; do
+  build/logic/Vtb_isslo +params="$root/tests/cases/params_$corner.txt" +case=all > "$work/cases_$corner.log" 2>&1 &
+  runs[$corner]=$!
+done
 failures=0
 low_supply=1
 for corner in tt ss_hot; do
-  params=$root/tests/cases/params_$corner.txt
   log=$work/cases_$corner.log
-  build/logic/Vtb_isslo +params="$params" +case=all > "$log" 2>&1 \
-    || { cat "$log"; echo "error: the logic cases did not run on the $corner table"; exit 1; }
+  wait "${runs[$corner]}" || { cat "$log"; echo "error: the logic cases did not run on the $corner table"; exit 1; }
   table_failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
   table_low_supply=$(sed -n 's/^low_supply_fail_bit = \([01]\)$/\1/p' "$log")
   [ -n "$table_failures" ] && [ -n "$table_low_supply" ] \

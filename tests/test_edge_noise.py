@@ -132,7 +132,8 @@ def test_plan_bridges_two_windows_and_ignores_edge_order():
     assert np.max(gaps) == pytest.approx(edge_decks.BRIDGE, abs=1e-15)
     assert times[0] == pytest.approx(99.75e-12 - edge_decks.LEAD, abs=1e-15)
     assert times[-1] <= 169.75e-12 + 1e-15
-    assert np.all((times <= 99.75e-12 + 1e-15) | (times >= 114e-12))
+    last = np.max(times[times <= 99.75e-12 + 1e-15])
+    assert np.all((times <= last + 1e-15) | (times >= last + edge_decks.BRIDGE - 1e-15))
     assert np.any((times > 121e-12) & (times < 144e-12))
 
 
