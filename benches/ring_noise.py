@@ -18,14 +18,16 @@ READ_NODE = "n3"                # the node whose crossings give each kick's shif
 # COUNTS
 # The transient runs set the cost, about 1.4 CPU seconds a cycle on an idle machine. Each of the six kicked
 # nodes takes KICKS kicks spaced KICK_SPACING cycles apart, so the seven runs (reference, three stage nodes
-# and three tuning nodes) come to 7 x 56 cycles. The ring's amplitude settles within a cycle after a kick,
+# and three tuning nodes) come to 7 x 40 cycles. The ring's amplitude settles within a cycle after a kick,
 # so the shift is read after READ_CYCLES. At tt the shorter runs, combined by node totals as before, gave
 # -89.07 dBc/Hz at 1 MHz against -89.11 from kicks three cycles apart read after 1.5 with 10 noise points a
-# decade. The noise runs are operating points, so the snapshot count follows the kick count.
-KICKS = 24
+# decade. The noise runs are operating points, so the snapshot count follows the kick count. Sixteen
+# phases a cycle in place of 24 put the free-running ring at -93.64 in place of -93.48 dBc/Hz at 1 MHz and
+# random jitter at 1.968 in place of 1.971 ps at tt, for 6.7 in place of 9.4 CPU minutes of ring runs.
+KICKS = 16
 KICK_SPACING = 2
 READ_CYCLES = 1.0
-SNAPSHOTS = 24
+SNAPSHOTS = 16
 CHARGE = 1e-15                  # C per kick
 KICK_WIDTH = 1e-12
 KICK_EDGE = 0.2e-12
