@@ -135,6 +135,15 @@ module isslo_sequencer (
                       && 11'({8'(target) - band_slow, 3'd0}) > 11'(band_range)
                       && 11'({band_fast - 8'(target), 3'd0}) > 11'(band_range);
 
+  // A fresh count more than one count from the kept one means that the band has moved since its counts. The
+  // closing-tap count and the far end, which the trim and the tap choice also read, have then moved with it,
+  // so the step gives way to a search rather than trim on one fresh count and two stale ones.
+  logic [7:0] kept_end;
+  logic       moved;
+
+  assign kept_end = fresh_fast ? kept_fast : kept_slow;
+  assign moved    = window_count > kept_end + 8'd1 || kept_end > window_count + 8'd1;
+
   // BAND SEARCH
   logic [7:0] slow_now;
   logic [7:0] other_slow_now;
@@ -344,11 +353,11 @@ module isslo_sequencer (
             state    <= StateSettle;
 
             if (step == StepFresh) begin
-              // The new count also sets the closing tap and the trim. A band that no longer holds the target
-              // is searched again.
+              // The new count also sets the closing tap and the trim. A band that no longer holds the target,
+              // or that has moved, is searched again.
               if (fresh_fast) kept_fast <= window_count;
               if (fresh_slow) kept_slow <= window_count;
-              if (in_band) begin
+              if (in_band && !moved) begin
                 closing_first <= 1'b1;
                 state         <= StateClose;
               end else begin

@@ -116,6 +116,8 @@ module tb_isslo;
   int      failures;
   int      low_supply_fail_bit;
 
+  string   case_figures;                        // printed after the verdict of the case
+
   function automatic void check_failed(string check, string message);
     foreach (failed_checks[k]) if (failed_checks[k] == check) return;
     failed_checks.push_back(check);
@@ -346,9 +348,15 @@ module tb_isslo;
   end
 
   // WATCHDOG
+  // Every case and every line of the sweep begins with a cold start, so the limit runs from the last one.
+  realtime cold_start_time;
+
+  initial cold_start_time = 0.0;
+
   always begin
-    #(2000.0 * Microsecond);
-    $fatal(1, "error the bench ran past 2 ms of simulated time");
+    #(10.0 * Microsecond);
+    if ($realtime - cold_start_time > 2000.0 * Microsecond)
+      $fatal(1, "error the bench ran past 2 ms of simulated time since its last cold start");
   end
 
   // BUS
@@ -456,6 +464,7 @@ module tb_isslo;
   // The taps register keeps its reset value, which is what firmware leaves in it on every part.
   task automatic cold_start(real supply = 0.0, real scale = 1.0);
     logic [31:0] taps;
+    cold_start_time = $realtime;
     rst_n = 1'b0;
     psel = 1'b0;
     penable = 1'b0;
@@ -896,6 +905,58 @@ module tb_isslo;
                      "the band in use no longer holds the target");
   endtask
 
+  // Lock at one end of the supply, a drift to the other at 1 mV/us, then a write whose target lies inside
+  // the band in use. The loop must close with its plain gain, Icp x |Kvco| / N against nominal, inside the
+  // loop's tolerance, since the counts that the trim and the tap choice read were taken at the other end.
+  // The relock must be the only rise of lock after the write and come within 2 us, with fail clear.
+  task automatic case_drifted_gain(int from, int to, real start, real finish);
+    int    band;
+    int    rises;
+    int    fails;
+    int    searches;
+    int    steps;
+    real   relock;
+    real   gain;
+    string relock_text;
+    cold_start(start);
+    write_ratio(from);
+    expect_lock("lock_before", 10.0);
+    band = $countones(band_en);
+    steps = int'((start > finish ? start - finish : finish - start) / 0.0001);
+    for (int k = 1; k <= steps; k++) begin
+      vdd = start + (finish - start) * k / steps;
+      #(0.1 * Microsecond);
+    end
+    expect_true("lock_through_drift", lock && $countones(band_en) == band, "lock lost during the drift");
+
+    rises = lock_rises;
+    fails = fail_rises;
+    searches = search_starts;
+    write_ratio(to);
+    #(8.0 * Microsecond);
+    relock = (lock_time - write_time) / Microsecond;
+    relock_text = lock_rises > rises ? $sformatf("relock %0.3f us", relock) : "no relock";
+    expect_true("single_lock", lock && lock_rises - rises == 1,
+                $sformatf("lock rose %0d times after the write", lock_rises - rises));
+    expect_true("relock_time", lock && lock_rises > rises && relock <= 2.0,
+                $sformatf("%0s after the write", relock_text));
+    expect_true("fail_clear", fail_rises == fails && !fail, "fail set on a part that locks");
+    $display("  %0s table, %0d to %0d after %0.3f to %0.3f V: band %0d to %0d, %0s, lock rises %0d",
+             rnm_parameters::corner, from, to, start, finish, band, $countones(band_en),
+             search_starts > searches ? "searched" : "in band", lock_rises - rises);
+    expect_lock("lock", 1.0);
+
+    gain = loop_gain_ratio($countones(band_en), int'(icp_code), to, vctrl);
+    $display("  band %0d, icp_code %0d, vctrl %0.4f V, plain loop gain x%0.2f of nominal", $countones(band_en),
+             icp_code, vctrl, gain);
+    case_figures = $sformatf("gain x%0.2f, %0s, fail %0s", gain, relock_text,
+                             fail_rises > fails || fail ? "set" : "clear");
+    expect_true("plain_loop_gain", gain > 0.67 && gain < 1.6, $sformatf("loop gain x%0.2f of nominal", gain));
+    if (search_starts > searches) expect_band_holds_target("band_holds_target");
+    else expect_true("band_holds_target", band_margin($countones(band_en), to * TargetStep) > 0.0,
+                     "the band in use no longer holds the target");
+  endtask
+
   // A step up, during which clk_en must stay low until lock, then the step back down.
   task automatic case_in_band_step();
     int band;
@@ -950,6 +1011,7 @@ module tb_isslo;
 
   task automatic run_case(string name);
     failed_checks.delete();
+    case_figures = "";
     $display("case %s", name);
     if (name.substr(0, 5) == "ratio_" && name.substr(6, name.len() - 1).atoi() inside {[10:20]}) begin
       case_ratio(name.substr(6, name.len() - 1).atoi());
@@ -974,15 +1036,22 @@ module tb_isslo;
       "drifted_step_15_to_20": case_drifted_step(15, 20);
       "drifted_step_12_to_16": case_drifted_step(12, 16);
       "drifted_step_10_to_12": case_drifted_step(10, 12);
+      "drifted_gain_13_to_14_supply_up": case_drifted_gain(13, 14, 0.665, 0.735);
+      "drifted_gain_13_to_14_supply_down": case_drifted_gain(13, 14, 0.735, 0.665);
+      "drifted_gain_15_to_16_supply_up": case_drifted_gain(15, 16, 0.665, 0.735);
+      "drifted_gain_15_to_16_supply_down": case_drifted_gain(15, 16, 0.735, 0.665);
+      "drifted_gain_18_to_19_supply_up": case_drifted_gain(18, 19, 0.665, 0.735);
+      "drifted_gain_18_to_19_supply_down": case_drifted_gain(18, 19, 0.735, 0.665);
       "out_of_range_ratio": case_out_of_range_ratio();
       "power_down": case_power_down();
       default: $fatal(1, "error unknown case %s", name);
     endcase
+    if (case_figures != "") case_figures = {" (", case_figures, ")"};
     if (failed_checks.size() == 0) begin
-      $display("case %s: pass", name);
+      $display("case %s: pass%s", name, case_figures);
     end else begin
-      missed_cases.push_back(name);
-      $display("case %s: miss", name);
+      missed_cases.push_back({name, case_figures});
+      $display("case %s: miss%s", name, case_figures);
     end
   endtask
 
@@ -993,7 +1062,10 @@ module tb_isslo;
                            "reference_gap_10us", "write_during_search", "divider_edge_sweep", "slips_far_apart",
                            "slips_close_together", "in_band_step", "stale_counts_15_to_20",
                            "stale_counts_12_to_16", "drifted_step_15_to_20", "drifted_step_12_to_16",
-                           "drifted_step_10_to_12", "out_of_range_ratio", "power_down"};
+                           "drifted_step_10_to_12", "drifted_gain_13_to_14_supply_up",
+                           "drifted_gain_13_to_14_supply_down", "drifted_gain_15_to_16_supply_up",
+                           "drifted_gain_15_to_16_supply_down", "drifted_gain_18_to_19_supply_up",
+                           "drifted_gain_18_to_19_supply_down", "out_of_range_ratio", "power_down"};
 
   // SWEEP FOR THE MODEL BENCH
   int sweep_errors;
@@ -1067,6 +1139,77 @@ module tb_isslo;
     end
     $display("step from=%0d to=%0d band=%0d icp_code=%0d tap=%0d fail=%0d lock_us=%0.3f vctrl=%0.4f", from, to,
              $countones(band_en), icp_code, released_tap, fail, (lock_time - write_time) / Microsecond, vctrl);
+  endtask
+
+  // From a cold-start lock at one end of the supply, a move to the other end and a write of another ratio.
+  // The line gives the state the write settles in, whether it stepped in band or searched, since a search
+  // there ends in a state that no cold start at the table's supply reaches. The kept counts are as stale
+  // after a fast move as after a slow one, so the move runs at 20 mV/us to save time. A band that stops
+  // holding the ratio during the move drops lock and searches at any rate, and the write then waits for
+  // that relock (held=0). A lock lost while the band still holds the ratio between its end taps would come
+  // from the rate alone, so it is an error.
+  localparam real DriftRate = 20.0;             // mV/us
+
+  task automatic sweep_drifted_step(int from, int to, real start, real finish);
+    bit locked;
+    bit settled;
+    bit held;
+    int searches;
+    int falls;
+    int band;
+    int steps;
+    cold_start(start);
+    write_ratio(from);
+    wait_lock_or_fail(10.0, locked);
+    if (locked) wait_settled(10.0, settled);
+    if (!locked || !settled) begin
+      sweep_errors++;
+      $display("error drift from=%0d to=%0d vdd_from=%0.3f: no settled lock at ratio %0d before the move", from,
+               to, start, from);
+      return;
+    end
+
+    // MOVE
+    falls = lock_falls;
+    band = $countones(band_en);
+    steps = int'(1.0e3 * (start > finish ? start - finish : finish - start) / DriftRate / 0.1);
+    for (int k = 1; k <= steps; k++) begin
+      vdd = start + (finish - start) * k / steps;
+      #(0.1 * Microsecond);
+    end
+    held = lock_falls == falls && lock;
+    if (!held && band_margin(band, from * TargetStep) > 0.0) begin
+      sweep_errors++;
+      $display("error drift from=%0d to=%0d vdd_from=%0.3f vdd_to=%0.3f: lock lost with band %0d holding the ratio",
+               from, to, start, finish, band);
+      return;
+    end
+    if (!held) begin
+      wait_lock_or_fail(10.0, locked);
+      if (locked) wait_settled(10.0, settled);
+      if (!locked || !settled) begin
+        sweep_errors++;
+        $display("error drift from=%0d to=%0d vdd_from=%0.3f vdd_to=%0.3f fail=%0d: no settled lock after the move",
+                 from, to, start, finish, fail);
+        return;
+      end
+    end
+
+    // WRITE
+    searches = search_starts;
+    write_ratio(to);
+    wait_lock_or_fail(10.0, locked);
+    if (locked) wait_settled(10.0, settled);
+    if (!locked || !settled) begin
+      sweep_errors++;
+      $display("error drift from=%0d to=%0d vdd_from=%0.3f vdd_to=%0.3f fail=%0d: no settled lock within 10 us",
+               from, to, start, finish, fail);
+      return;
+    end
+    $write("drift from=%0d to=%0d vdd_from=%0.3f vdd_to=%0.3f held=%0d searched=%0d ", from, to, start, finish,
+           held, search_starts > searches);
+    $display("band=%0d icp_code=%0d tap=%0d fail=%0d lock_us=%0.3f vctrl=%0.4f", $countones(band_en), icp_code,
+             released_tap, fail, (lock_time - write_time) / Microsecond, vctrl);
   endtask
 
   task automatic sweep_relock(string direction, int from, int to);
@@ -1256,6 +1399,12 @@ module tb_isslo;
       foreach (sweep_ratios[k]) sweep_ratio(sweep_ratios[k]);
       foreach (sweep_ratios[k])
         foreach (sweep_ratios[j]) if (j != k) sweep_step(sweep_ratios[k], sweep_ratios[j]);
+      foreach (sweep_ratios[k])
+        foreach (sweep_ratios[j])
+          if (j != k) begin
+            sweep_drifted_step(sweep_ratios[k], sweep_ratios[j], 0.665, 0.735);
+            sweep_drifted_step(sweep_ratios[k], sweep_ratios[j], 0.735, 0.665);
+          end
       sweep_relock("up", 10, 20);
       sweep_relock("down", 20, 10);
       if (sweep_errors > 0) $fatal(1, "error %0d sweep lines could not be produced", sweep_errors);
