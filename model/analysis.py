@@ -240,35 +240,71 @@ def worst(rows, key, lowest=True):
 
 
 # STATES
-# Every state the logic leaves the loop in: a cold start at each ratio, and each step from a cold start that
-# the logic takes in band, without a search. A step that searched ends in the cold-start state of its ratio.
+# Every state the logic leaves the loop in: a cold start at each ratio, each step from a cold start that the
+# logic takes in band, without a search, and every write after the supply has moved from one end of its range
+# to the other, searched or not. A step that searched at the table's supply ends in the cold-start state of
+# its ratio, but one that searched at the other end of the supply ends in a state of its own.
+
+def drift_name(start, ratio, drift):
+    how = "searched" if drift["searched"] else "in band"
+    return f"step {start} to {ratio} after {drift['vdd_from']:.3f} to {drift['vdd_to']:.3f} V, {how}"
+
 
 def states(sweep):
-    """[{"name", "ratio", "from", "band", "icp_code", "vctrl", "order"}] of every state in a parsed sweep that
-    did not set fail, cold starts first."""
+    """[{"name", "ratio", "from", "band", "icp_code", "vctrl", "vdd", "order"}] of every state in a parsed sweep
+    that did not set fail, cold starts first. vdd is None at the table's supply."""
     found = []
     for ratio, pick in sorted(sweep["picks"].items()):
         if not pick["fail"]:
             found.append({"name": f"cold start at {ratio}", "ratio": ratio, "from": None, "band": pick["band"],
-                          "icp_code": pick["icp_code"], "vctrl": pick["vctrl"], "order": (ratio, 0)})
+                          "icp_code": pick["icp_code"], "vctrl": pick["vctrl"], "vdd": None, "order": (ratio, 0)})
     for (start, ratio), step in sorted(sweep["steps"].items()):
         if not step.get("searched") and not step["fail"]:
             found.append({"name": f"step {start} to {ratio}", "ratio": ratio, "from": start, "band": step["band"],
-                          "icp_code": step["icp_code"], "vctrl": step["vctrl"], "order": (ratio, start)})
+                          "icp_code": step["icp_code"], "vctrl": step["vctrl"], "vdd": None,
+                          "order": (ratio, start)})
+    for (start, ratio, supply), drift in sorted(sweep["drifts"].items()):
+        if not drift["fail"]:
+            found.append({"name": drift_name(start, ratio, drift), "ratio": ratio, "from": start,
+                          "band": drift["band"], "icp_code": drift["icp_code"], "vctrl": drift["vctrl"],
+                          "vdd": drift["vdd_to"], "order": (ratio, start, SUPPLY_ENDS.index(supply) + 1)})
     return found
 
 
 def failed_states(sweep):
-    """Names of the cold starts and unsearched steps that set fail."""
+    """Names of the cold starts, unsearched steps and writes after a supply move that set fail."""
     names = [f"ratio {ratio}" for ratio, pick in sorted(sweep["picks"].items()) if pick["fail"]]
-    return names + [f"step {start} to {ratio}" for (start, ratio), step in sorted(sweep["steps"].items())
-                    if not step.get("searched") and step["fail"]]
+    names += [f"step {start} to {ratio}" for (start, ratio), step in sorted(sweep["steps"].items())
+              if not step.get("searched") and step["fail"]]
+    return names + [drift_name(start, ratio, drift) for (start, ratio, _), drift in sorted(sweep["drifts"].items())
+                    if drift["fail"]]
+
+
+def at_supply(params, vdd):
+    """The table with every band's frequencies scaled to the supply vdd, as the logic bench's oscillator model
+    scales them: by 1 + osc_supply_sens (vdd - table vdd) / table vdd, at the same control voltage."""
+    if "vdd" not in params or params["vdd"] <= 0:
+        raise AnalysisError("the table has no supply to scale from")
+    factor = 1 + params["osc_supply_sens"] * (vdd - params["vdd"]) / params["vdd"]
+    if factor <= 0:
+        raise AnalysisError(f"a supply of {vdd:.3f} V stops every band in the table")
+    return {**params, "osc_band": {band: [factor * frequency for frequency in frequencies]
+                                   for band, frequencies in params["osc_band"].items()}}
 
 
 def analyse_state(params, state):
-    """analyse_ratio of one state, with its name, the ratio it came from and its order."""
-    row = analyse_ratio(params, state)
-    return {**row, "name": state["name"], "from": state["from"], "order": state["order"]}
+    """analyse_ratio of one state, with its name, the ratio it came from and its order. A state at another
+    supply than the table's is judged on the table scaled to it (at_supply); span_scale is its tap span over
+    the table's, since the taps follow vdd."""
+    supply = state.get("vdd")
+    if supply is None:
+        row = analyse_ratio(params, state)
+        span_scale = 1.0
+    else:
+        row = analyse_ratio(at_supply(params, supply), state)
+        span_scale = supply / params["vdd"]
+    return {**row, "name": state["name"], "from": state["from"], "order": state["order"], "vdd": supply,
+            "span_scale": span_scale}
 
 
 def code_figures(rows):
@@ -295,10 +331,10 @@ def trim_gain(code, ratio, span=TAP_SPAN, nominal_code=NOMINAL_CODE):
 
 def estimate_errors(rows, span=TAP_SPAN):
     """{state name: the gain the picked code implies over the table's |Kvco| at the lock point, less one} for
-    every state whose code is not clamped, with the end taps span V apart. The code's rounding adds up to half
-    a DAC step."""
-    return {row["name"]: trim_gain(row["icp_code"], row["ratio"], span) / abs(row["kvco"]) - 1 for row in rows
-            if 0 < row["icp_code"] < CODES - 1}
+    every state whose code is not clamped, with the end taps span V apart at the table's supply (and
+    span x span_scale at a state's own). The code's rounding adds up to half a DAC step."""
+    return {row["name"]: trim_gain(row["icp_code"], row["ratio"], span * row.get("span_scale", 1.0))
+            / abs(row["kvco"]) - 1 for row in rows if 0 < row["icp_code"] < CODES - 1}
 
 
 # LOGIC BENCH OUTPUT
@@ -309,6 +345,9 @@ SWEEP_FIELDS = {"ratio": int, "band": int, "icp_code": int, "tap": int, "fail": 
 STEP_FIELDS = {"from": int, "to": int, "band": int, "icp_code": int, "tap": int, "fail": int, "lock_us": float,
                "vctrl": float}
 SEARCHED_FIELDS = {"from": int, "to": int, "searched": int}
+DRIFT_FIELDS = {"from": int, "to": int, "vdd_from": float, "vdd_to": float, "held": int, "searched": int,
+                "band": int, "icp_code": int, "tap": int, "fail": int, "lock_us": float, "vctrl": float}
+SUPPLY_ENDS = (0.665, 0.735)    # V, the ends of the supply's 5% either side of 0.70 V
 RELOCK_FIELDS = {"direction": str, "lock_us": float, "search_us": float, "settle_us": float, "fail": int}
 
 
@@ -335,11 +374,21 @@ def step_fields(line):
     return fields
 
 
+def drift_fields(line):
+    """The fields of a line for a write after a supply move, which runs from one of SUPPLY_ENDS to the other."""
+    fields = fields_of(line, DRIFT_FIELDS)
+    if {fields["vdd_from"], fields["vdd_to"]} != set(SUPPLY_ENDS):
+        raise SweepError(f"{line!r}: the supply must move from {SUPPLY_ENDS[0]} to {SUPPLY_ENDS[1]} V or back")
+    if fields["held"] not in (0, 1) or fields["searched"] not in (0, 1):
+        raise SweepError(f"{line!r}: held and searched must be 0 or 1")
+    return fields
+
+
 def parse_sweep(text):
-    """{"picks": {ratio: fields}, "steps": {(from, to): fields}, "relock": {"up": fields, "down": fields}}
-    from the logic bench's sweep. Any error line, a missing or repeated ratio, step or direction, or a line of
-    another form fails."""
-    picks, relock, steps = {}, {}, {}
+    """{"picks": {ratio: fields}, "steps": {(from, to): fields}, "drifts": {(from, to, vdd_from): fields},
+    "relock": {"up": fields, "down": fields}} from the logic bench's sweep. Any error line, a missing or
+    repeated ratio, step, step after a supply move or direction, or a line of another form fails."""
+    picks, relock, steps, drifts = {}, {}, {}, {}
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -357,6 +406,12 @@ def parse_sweep(text):
             if pair in steps:
                 raise SweepError(f"step from {pair[0]} to {pair[1]} printed twice")
             steps[pair] = fields
+        elif words[0] == "drift":
+            fields = drift_fields(line)
+            key = (fields["from"], fields["to"], fields["vdd_from"])
+            if key in drifts:
+                raise SweepError(f"step from {key[0]} to {key[1]} after a move from {key[2]} V printed twice")
+            drifts[key] = fields
         elif words[0] == "relock":
             fields = fields_of(line, RELOCK_FIELDS)
             if fields["direction"] not in ("up", "down") or fields["direction"] in relock:
@@ -376,7 +431,14 @@ def parse_sweep(text):
         raise SweepError(f"no step line from {missing[0][0]} to {missing[0][1]} ({len(missing)} steps missing)")
     if extra:
         raise SweepError(f"a step line from {extra[0][0]} to {extra[0][1]}, which is not a step between two ratios")
-    return {"picks": picks, "steps": steps, "relock": relock}
+    moves = {(start, ratio, supply) for start, ratio in pairs for supply in SUPPLY_ENDS}
+    missing, extra = sorted(moves - set(drifts)), sorted(set(drifts) - moves)
+    if missing:
+        raise SweepError(f"no drift line from {missing[0][0]} to {missing[0][1]} after a move from "
+                         f"{missing[0][2]} V ({len(missing)} missing)")
+    if extra:
+        raise SweepError(f"a drift line from {extra[0][0]} to {extra[0][1]}, which is not a step between two ratios")
+    return {"picks": picks, "steps": steps, "drifts": drifts, "relock": relock}
 
 
 def relock_us(fields):

@@ -268,13 +268,36 @@ def step_lines(skip=None, reverse=False):
     return lines
 
 
-def sweep_text(skip=None, extra="", skip_step=None):
+def drift_band(ratio, supply, sensitivity=1.4, table_vdd=0.7):
+    """The band of most margin at the ratio on linear_bands() scaled to the supply, where band k runs from k/2
+    to k GHz at the table's supply."""
+    factor = 1 + sensitivity * (supply - table_vdd) / table_vdd
+    target = ratio * 0.25
+    return max(range(1, 9), key=lambda band: min(target - band / 2 * factor, band * factor - target))
+
+
+def drift_lines(skip=None):
+    """After a supply move either way, a step of one ratio up or down is taken in band at code 26, and every
+    other write searches; each ends in the band of most margin at the new supply."""
+    lines = []
+    pairs = [(start, ratio) for start in analysis.RATIOS for ratio in analysis.RATIOS if start != ratio]
+    for start, ratio in pairs:
+        for supply, other in zip(analysis.SUPPLY_ENDS, analysis.SUPPLY_ENDS[::-1]):
+            if (start, ratio, supply) != skip:
+                lines.append(f"drift from={start} to={ratio} vdd_from={supply:.3f} vdd_to={other:.3f} held=1 "
+                             f"searched={int(abs(start - ratio) != 1)} band={drift_band(ratio, other)} icp_code=26 "
+                             f"tap=2 fail=0 lock_us=0.65 vctrl=0.3611")
+    return lines
+
+
+def sweep_text(skip=None, extra="", skip_step=None, skip_drift=None):
     lines = []
     for ratio in analysis.RATIOS:
         if ratio != skip:
             lines.append(f"sweep ratio={ratio} band={ratio // 3} icp_code=16 tap=2 fail=0 lock_us=1.234 "
                          f"search_us=0.384 vctrl=0.3512")
     lines += step_lines(skip_step)
+    lines += drift_lines(skip_drift)
     lines.append("relock direction=up lock_us=1.412 search_us=0.384 settle_us=1.5 fail=0")
     lines.append("relock direction=down lock_us=1.3 search_us=0.320 settle_us=1.1 fail=0")
     return "\n".join(lines) + "\n" + extra
@@ -293,12 +316,58 @@ def test_sweep_parses_every_ratio_and_both_relocks():
     assert found["steps"][(14, 16)] == {"from": 14, "to": 16, "searched": 1}
 
 
-def test_states_are_cold_starts_and_steps_without_a_search():
+def test_sweep_parses_every_write_after_a_supply_move():
+    found = analysis.parse_sweep(sweep_text())
+    assert len(found["drifts"]) == 220
+    assert found["drifts"][(13, 14, 0.665)] == {"from": 13, "to": 14, "vdd_from": 0.665, "vdd_to": 0.735,
+                                                "held": 1, "searched": 0, "band": 5, "icp_code": 26, "tap": 2,
+                                                "fail": 0, "lock_us": 0.65, "vctrl": 0.3611}
+    assert found["drifts"][(13, 16, 0.735)]["searched"] == 1
+
+
+def test_states_are_cold_starts_steps_without_a_search_and_every_write_after_a_supply_move():
     found = analysis.states(analysis.parse_sweep(sweep_text()))
-    assert len(found) == 11 + 20
+    assert len(found) == 11 + 20 + 220
     assert [state["name"] for state in found[:2]] == ["cold start at 10", "cold start at 11"]
+    drifted = {state["name"]: state for state in found if state["vdd"] is not None}
+    assert len(drifted) == 220
+    moved = drifted["step 13 to 14 after 0.665 to 0.735 V, in band"]
+    assert (moved["ratio"], moved["from"], moved["vdd"], moved["icp_code"]) == (14, 13, 0.735, 26)
+    assert "step 13 to 16 after 0.735 to 0.665 V, searched" in drifted
     step = next(state for state in found if state["name"] == "step 14 to 15")
     assert (step["ratio"], step["from"], step["band"], step["icp_code"]) == (15, 14, 4, 20)
+
+
+def test_a_write_after_a_supply_move_that_set_fail_is_named():
+    line = next(line for line in drift_lines() if line.startswith("drift from=13 to=16 vdd_from=0.735"))
+    sweep = analysis.parse_sweep(sweep_text(skip_drift=(13, 16, 0.735), extra=line.replace("fail=0", "fail=1") + "\n"))
+    assert analysis.failed_states(sweep) == ["step 13 to 16 after 0.735 to 0.665 V, searched"]
+    assert len(analysis.states(sweep)) == 11 + 20 + 219
+
+
+def test_state_at_another_supply_scales_the_table():
+    # At 0.665 V with a sensitivity of 1.4 from 0.70 V the band runs at 0.93 of the table, so 5.0 GHz lies
+    # where the table reads 5.0 / 0.93 GHz, and |Kvco| is 0.93 of the table's.
+    params = {**params_of(), "vdd": 0.7}
+    state = {"name": "moved", "ratio": 20, "from": 19, "band": 8, "icp_code": 32, "vctrl": 0.47, "vdd": 0.665,
+             "order": (20, 19, 2)}
+    row = analysis.analyse_state(params, state)
+    assert row["vctrl"] == pytest.approx(0.25 + (8 - 5 / 0.93) / 12, abs=1e-6)
+    assert row["kvco"] == pytest.approx(0.93 * KVCO, rel=1e-6)
+    assert row["span_scale"] == pytest.approx(0.95)
+    assert row["bandwidth"] == pytest.approx(
+        analysis.bandwidth_hz(analysis.open_loop(-ICP / (2 * pi), 0.93 * KVCO, 20, **NOMINAL)), rel=1e-6)
+    at_table = analysis.analyse_state(params, {**state, "vdd": None})
+    assert at_table["kvco"] == pytest.approx(KVCO, rel=1e-6) and at_table["span_scale"] == 1.0
+
+
+def test_state_at_another_supply_needs_the_table_supply():
+    state = {"name": "moved", "ratio": 20, "from": 19, "band": 8, "icp_code": 32, "vctrl": 0.47, "vdd": 0.665,
+             "order": (20, 19, 2)}
+    with pytest.raises(analysis.AnalysisError, match="no supply"):
+        analysis.analyse_state(params_of(), state)
+    with pytest.raises(analysis.AnalysisError, match="stops every band"):
+        analysis.at_supply({**params_of(), "vdd": 0.7, "osc_supply_sens": 25.0}, 0.665)
 
 
 @pytest.mark.parametrize("text", [
@@ -318,6 +387,17 @@ def test_states_are_cold_starts_and_steps_without_a_search():
     sweep_text().replace("step from=14 to=15 band=4 icp_code=20", "step from=14 to=15 band=4 icp_code=2x0"),
     sweep_text().replace("step from=14 to=15 band=4 icp_code=20 tap=2", "step from=14 to=15 band=4 icp_code=20"),
     sweep_text().replace("step from=14 to=15 band=4", "step from=14 to=15 searched=1 band=4"),
+    sweep_text(skip_drift=(13, 14, 0.665)),
+    sweep_text(skip_drift=(20, 10, 0.735)),
+    sweep_text(extra=drift_lines()[0] + "\n"),
+    sweep_text(extra=drift_lines()[0].replace("from=10 to=11", "from=11 to=11") + "\n"),
+    sweep_text().replace("vdd_from=0.665 vdd_to=0.735", "vdd_from=0.700 vdd_to=0.735", 1),
+    sweep_text().replace("vdd_from=0.665 vdd_to=0.735", "vdd_from=0.665 vdd_to=0.665", 1),
+    sweep_text().replace("held=1", "held=2", 1),
+    sweep_text().replace("held=1 searched=0", "held=1 searched=3", 1),
+    sweep_text().replace(" held=1", "", 1),
+    sweep_text().replace("icp_code=26", "icp_code=2.6", 1),
+    sweep_text().replace("vctrl=0.3611", "vctrl=0.36.11", 1),
     "",
 ])
 def test_garbled_sweep_fails(text):
@@ -390,11 +470,11 @@ def test_band_plan():
 
 def linear_bands():
     """A table of eight bands in proportion to slice count, and a sweep that keeps the band with the most
-    margin at every ratio, all at code 24."""
+    margin at every ratio, its cold starts at code 24."""
     voltages = [0.25 + 0.03125 * k for k in range(9)]
     table = [{"band": band, "vctrl": v, "frequency": band / 8 * (8e9 - 16e9 * (v - 0.25)), "measured": True}
              for band in range(1, 9) for v in voltages]
-    params = params_of()
+    params = {**params_of(), "vdd": 0.7}
     params["osc_band"] = {band: [row["frequency"] for row in table if row["band"] == band] for band in range(1, 9)}
     sweep = analysis.parse_sweep(sweep_text())
     for ratio, pick in sweep["picks"].items():
@@ -517,13 +597,27 @@ def judged(monkeypatch, capsys, codes, reverse=False):
 def test_model_bench_judges_every_state(monkeypatch, capsys, reverse):
     rows, printed = judged(monkeypatch, capsys, {(14, 15): 60, (17, 16): 10}, reverse)
     by_name = {row["name"]: row for row in rows}
-    assert int(printed["states_judged"]) == 31
+    assert int(printed["states_judged"]) == 251
     assert float(printed["bw_max_mhz"]) == pytest.approx(by_name["step 14 to 15"]["bandwidth"] / 1e6, rel=1e-3)
     assert float(printed["bw_min_mhz"]) == pytest.approx(by_name["step 17 to 16"]["bandwidth"] / 1e6, rel=1e-3)
     assert float(printed["pm_min_deg"]) == pytest.approx(min(row["phase_margin"] for row in rows), rel=1e-3)
     assert by_name["step 14 to 15"]["bandwidth"] > 1.3 * by_name["cold start at 15"]["bandwidth"]
     assert (printed["code_lowest"], printed["code_highest"]) == ("10", "60")
     assert (printed["clamped_picks"], printed["code_headroom"]) == ("0", "3")
+
+
+def test_model_bench_judges_the_writes_after_a_supply_move(monkeypatch, capsys):
+    from model import loop
+
+    table, params, sweep = linear_bands()
+    sweep["drifts"][(13, 14, 0.665)]["icp_code"] = 2
+    monkeypatch.setattr(calibration, "picked_currents", lambda codes: {code: params["icp_code"][code] for code in codes})
+    rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    narrowest = min(rows, key=lambda row: row["bandwidth"])
+    assert narrowest["name"] == "step 13 to 14 after 0.665 to 0.735 V, in band"
+    assert float(printed["bw_min_mhz"]) == pytest.approx(narrowest["bandwidth"] / 1e6, rel=1e-3)
+    assert (printed["code_lowest"], printed["code_headroom"]) == ("2", "2")
 
 
 @pytest.mark.parametrize("codes, clamped, headroom", [({(14, 15): 63}, "1", "0"), ({(14, 15): 61, (15, 14): 62}, "0", "1")])
@@ -552,6 +646,12 @@ def test_estimate_error_follows_the_real_tap_span():
     assert narrow == {"a": pytest.approx(0.1)}
 
 
+def test_estimate_error_follows_the_span_at_the_state_supply():
+    # At 0.735 V the taps lie 5% wider apart than at 0.70 V, so the same code implies a gain 5% lower.
+    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -11.4e9, "span_scale": 1.05}]
+    assert analysis.estimate_errors(rows) == {"a": pytest.approx(1 / 1.05 - 1)}
+
+
 def test_code_figures_count_both_ends():
     rows = [{"icp_code": code} for code in (0, 5, 30, 63, 63)]
     assert analysis.code_figures(rows) == {"states_judged": 5, "code_lowest": 0, "code_highest": 63,
@@ -574,7 +674,7 @@ def test_states_script_prints_the_figures(tmp_path, capsys):
     sweep_file.write_text(sweep_text().replace("icp_code=16", "icp_code=24").replace("icp_code=20", "icp_code=30"))
     assert states.main([str(params_file), str(sweep_file)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert (printed["states_judged"], printed["code_lowest"], printed["code_highest"]) == ("31", "24", "30")
+    assert (printed["states_judged"], printed["code_lowest"], printed["code_highest"]) == ("251", "24", "30")
     assert float(printed["relock_up_us"]) == 1.5
 
 
