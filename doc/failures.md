@@ -703,34 +703,36 @@ decks outside the project, kept only as these notes.
   bench, cases drifted_step_15_to_20, drifted_step_12_to_16 and drifted_step_10_to_12 on the tt and ss_hot
   tables (build/logic), the sweep case with model/states.py on both tables (build/sweep_tt.log,
   build/sweep_ss_hot.log), bring-up at tt (build/bringup_d31).
-- **A step in band after a supply drift trimmed on stale counts.** Symptom: locked at 0.665 V on the tt
-  table, the supply then rising to 0.735 V at 1 mV/us, a write of 14 from 13 closed in band 5 with the plain
-  loop gain, Icp x |Kvco| / N against nominal, at x0.65. The same move gave x0.57 from 15 to 16 and x0.60
-  from 18 to 19, and the fall from 0.735 to 0.665 V gave x1.62 from 15 to 16 and x1.76 from 18 to 19,
-  against the loop's x0.67 to x1.6. The ss_hot table stayed inside (x0.71 to x1.24). Cause: the count
-  before the step replaced only the end that the step approaches, while the trim and the tap choice also
-  read the closing-tap count and the far end, both left from the last search. No case saw it, since every
-  drifted-step case searched after its count and the gain check judged the trim's product with the span
-  register. Attempt 1: a step whose fresh count lay more than one count from the kept one counted the
-  closing tap and then the far end again before it closed. The six cases came to x0.82 to x1.25 (tt) and
-  x0.84 to x1.12 (ss_hot) with relock in 0.65 to 0.90 us, but on the ss_hot table a write of 12 from 10
-  after a fall from 0.735 V stayed in band 4 with the target near its fast end, where the three new counts
-  read |Kvco| 67% high. That left code 2 and 4.88 MHz in the model, where a search keeps band 6 at code 11.
-  Fix: such a step searches at once, so after a drift the loop ends where a cold start at the new supply
-  ends. The six cases, run each way, lock once with fail clear at x0.84 to x1.29 (tt) and x0.89 to x1.43
-  (ss_hot), 0.82 to 1.14 us after the write. Steps at a steady supply print the same sweep lines as before,
-  and synthesis gives 16,630 cells against 16,525. The logic sweep now also writes every pair of ratios
-  after a move over the whole supply range, each way, at 20 mV/us (held=0 marks a move that lost lock
-  because the band no longer held the ratio). The model judges those states on the table scaled to the new
-  supply as the oscillator model scales it, and the sweep takes about 70 s instead of 15. With the tables'
-  pump currents, the states give 5.95 to 12.79 MHz, 59.7 degrees and headroom 7 at tt, 6.56 to 12.55 MHz
-  and headroom 0 at ss_hot, and 6.88 to 12.08 MHz and headroom 13 on a CI run's ff_cold table. The tt
-  minimum is a search for 12 at 0.735 V, and the ss_hot headroom comes from four searches for 10 and 11 at
-  0.735 V that pick code 0, so both belong to the trim's estimate and its 1/vdd, not to the step. Run:
-  logic bench, cases drifted_gain_13_to_14, drifted_gain_15_to_16 and drifted_gain_18_to_19 with supply_up
-  and supply_down on the tt and ss_hot tables (build/lb), the sweep case with model/states.py on the tt and
-  ss_hot tables before the fix, with attempt 1 and after, and on the ff_cold table after
-  (build/sweep_*.log), bring-up at tt (build/bringup_d32).
+- **A step in band after a supply drift trimmed on stale counts.** Symptom: locked at 0.665 V on the tt table,
+  the supply then rising to 0.735 V at 1 mV/us, a write of 14 from 13 closed in band 5 with the plain loop
+  gain, Icp x |Kvco| / N against nominal, at x0.65. The same move gave x0.57 from 15 to 16 and x0.60 from 18
+  to 19, and the fall from 0.735 to 0.665 V gave x1.62 from 15 to 16 and x1.76 from 18 to 19, against the
+  loop's x0.67 to x1.6. The ss_hot table stayed inside (x0.71 to x1.24). Cause: the count before the step
+  replaced only the end that the step approaches, while the trim and the tap choice also read the closing-tap
+  count and the far end, both left from the last search. No case saw it, since every drifted-step case
+  searched after its count and the gain check judged the trim's product with the span register. Attempt 1: a
+  step whose fresh count lay more than one count from the kept one counted the closing tap and then the far
+  end again before it closed. The six cases came to x0.82 to x1.25 (tt) and x0.84 to x1.12 (ss_hot) with
+  relock in 0.65 to 0.90 us, but on the ss_hot table a write of 12 from 10 after a fall from 0.735 V stayed in
+  band 4 with the target near its fast end, where the three new counts read |Kvco| 67% high. That left code 2
+  and 4.88 MHz in the model, where a search keeps band 6 at code 11. Fix: such a step searches at once, so
+  after a drift the loop ends where a cold start at the new supply ends. The six cases, run each way, lock
+  once with fail clear at x0.84 to x1.29 (tt) and x0.89 to x1.43 (ss_hot), 0.82 to 1.14 us after the write.
+  Steps at a steady supply print the same sweep lines as before, and synthesis gives 16,630 cells against
+  16,525. The logic sweep now also writes every pair of ratios after a move over the whole supply range, each
+  way, at 20 mV/us (held=0 marks a move that lost lock because the band no longer held the ratio). The model
+  judges those states on the table scaled to the new supply as the oscillator model scales it, and the sweep
+  takes about 70 s instead of 15. With the tables' pump currents, the states give 5.95 to 12.79 MHz, 59.7
+  degrees and headroom 7 at tt, 6.56 to 12.55 MHz and headroom 0 at ss_hot, and 6.88 to 12.08 MHz and headroom
+  13 on a CI run's ff_cold table. The tt minimum is a search for 12 at 0.735 V, and the ss_hot headroom comes
+  from four searches for 10 and 11 at 0.735 V that pick code 0, so both belong to the trim's estimate and its
+  1/vdd, not to the step. The model bench at tt reads 5.958 to 12.8 MHz, 59.71 degrees, relock 0.724 and 0.852
+  us and headroom 7 over 283 states, so its bandwidth row now misses on those searches; it was not run at
+  ss_hot. Run: logic bench, cases drifted_gain_13_to_14, drifted_gain_15_to_16 and drifted_gain_18_to_19 with
+  supply_up and supply_down on the tt and ss_hot tables (build/lb), the sweep case with model/states.py on the
+  tt and ss_hot tables before the fix, with attempt 1 and after, and on the ff_cold table after
+  (build/sweep_*.log), bring-up at tt (build/bringup_d32), `signoff sim signoff/isslo.toml model --corner tt
+  --out build/model_tt`.
 
 ## Noise
 
