@@ -261,17 +261,18 @@ def filter_taps():
 
 # LOGIC BENCH
 
-def run_logic(params_file):
-    """The logic bench's sweep on a parameter file, parsed. Its whole output goes to sweep.log beside the file."""
+def run_logic(params_file, moves=False):
+    """The logic bench's sweep on a parameter file, parsed, with every write after a supply move over the whole
+    range when moves is set. Its whole output goes to sweep.log beside the file."""
     if not LOGIC_BENCH.is_file():
         raise CalibrationError(f"{LOGIC_BENCH} is missing: run make logic")
-    done = subprocess.run([str(LOGIC_BENCH), f"+params={params_file}", "+case=sweep"], cwd=params_file.parent,
-                          capture_output=True, text=True)
+    command = [str(LOGIC_BENCH), f"+params={params_file}", "+case=sweep"] + (["+moves"] if moves else [])
+    done = subprocess.run(command, cwd=params_file.parent, capture_output=True, text=True)
     (params_file.parent / "sweep.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise CalibrationError(f"the logic bench exited with {done.returncode} (see sweep.log)")
     try:
-        return analysis.parse_sweep(done.stdout)
+        return analysis.parse_sweep(done.stdout, moves)
     except analysis.SweepError as error:
         raise CalibrationError(f"logic bench: {error}") from None
 
@@ -383,7 +384,7 @@ def summarise(params, notes, path):
                         for phase, charge in zip(params["pfd_phase"], params[f"pfd_charge_code{code}"])))
 
 
-def calibrate(ratios=(20,), rates=(LOW_HZ, HIGH_HZ)):
+def calibrate(ratios=(20,), rates=(LOW_HZ, HIGH_HZ), moves=False):
     """Measure every block at this corner in $SIGNOFF_DIR, write the parameter file there, run the logic bench's
     sweep on it and return
       params       the parameter file as a dict (model/params.py)
@@ -393,11 +394,12 @@ def calibrate(ratios=(20,), rates=(LOW_HZ, HIGH_HZ)):
       window       (low, high) control window in V
       sweep        the logic bench's whole sweep (analysis.parse_sweep)
       notes        which bands were measured in full and where each block's figures came from
-    The ring's bands are planned for the output rates in rates."""
+    The ring's bands are planned for the output rates in rates, and the sweep holds the writes after a supply
+    move when moves is set."""
     params, table, notes = measure_blocks(rates)
     path = write_params(params, notes)
     summarise(params, notes, path)
-    sweep = run_logic(path)
+    sweep = run_logic(path, moves)
     picks = {}
     for ratio in ratios:
         if ratio not in sweep["picks"]:

@@ -5,7 +5,7 @@ from model import analysis, loop, measure, oscillator, params as parameter_file,
 
 
 def main():
-    _, failed = loop.analyse(calibration.calibrate(), calibration.picked_currents)
+    _, failed = loop.analyse(calibration.calibrate(moves=True), calibration.picked_currents)
     if failed:
         raise calibration.CalibrationError(f"the logic set fail at {', '.join(map(str, failed))}")
     return 0

@@ -9,7 +9,8 @@ figures). F1 to F4 came from a review of the loop filter returned to the ring's 
 plan's rule that vdd_osc feeds the ring alone. D18 to D25 came from a reading of the loop at every corner
 (the logic, the model and the corners, from one clean-clone CI run). D26 to D31 came from a reading of the
 noise estimate, the datasheet and the logic after the calibration repairs, and each is repaired; the
-noise bench that covers D26 to D28 runs at every corner. Each row
+noise bench that covers D26 to D28 runs at every corner. D32 to D37 came from a review of those repairs and
+of one clean-clone CI run; D32 and D36 are repaired, and D33 to D35 and D37 stand in signoff/pending. Each row
 keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
 stands in signoff/pending.
 
@@ -440,3 +441,41 @@ stands in signoff/pending.
        timeout.
      - Logic bench cases drifted_step_15_to_20, drifted_step_12_to_16 and drifted_step_10_to_12 on the tt and
        ss_hot tables: lock rises once, fail clear, relock 0.66 to 0.98 us after the write.
+   * - D32
+     - After a supply move a step in band trimmed on one fresh count and two stale ones (the closing tap and
+       the far end): on the tt table the plain loop gain came to x0.65 (13 to 14 after 0.665 to 0.735 V),
+       x0.60 (18 to 19) and x1.62 (15 to 16 after 0.735 to 0.665 V), against x0.67 to x1.6.
+     - serious
+     - A step whose fresh count at the end it approaches lies more than one count from the kept one searches
+       at once, so after a move the loop ends where a cold start at the new supply ends. Counting the closing
+       tap and the far end again was tried first and left ss_hot at 4.88 MHz (doc/failures.md).
+     - Logic bench cases drifted_gain_13_to_14, drifted_gain_15_to_16 and drifted_gain_18_to_19, each with
+       the supply up and down at 1 mV/us, on the tt and ss_hot tables, judged on Icp x Kvco / N against
+       nominal: x0.84 to x1.29 (tt) and x0.89 to x1.43 (ss_hot), relock 0.82 to 1.14 us, fail clear. The
+       model bench's sweep holds every write after a move over the whole supply range both ways, printed
+       as moved_* figures beside the corner's own (review_d34 in signoff/pending).
+   * - D33
+     - The pump's master current has no vdd term, so the loop gain goes as 1/vdd (x0.95 at 0.735 V and
+       x1.05 at 0.665 V), which the three corners never pair with the slow process.
+     - serious
+     - Not yet repaired: a master current that scales with vdd as the taps do.
+     - review_d33 in signoff/pending.
+   * - D34
+     - The bandwidth falls under 6 MHz inside the operating range: ss devices at 125 C and 0.735 V read
+       5.25 MHz on in-band steps, from the trim's gain estimate and D33's supply factor.
+     - blocker
+     - Not yet repaired: a gain estimate within its budget at every state and the model bench's rows at the
+       two supply crossings.
+     - review_d34 in signoff/pending, with the model bench's moved_* figures.
+   * - D35
+     - The pump's mismatch spread is sigma 3.07% over seeds 1 to 50 at tt against the 2% budget, with four
+       seeds over 5%.
+     - serious
+     - Not yet repaired.
+     - pump_mismatch_seeds in signoff/pending (make seeds).
+   * - D37
+     - The pump bench's enable deck stops with "timestep too small" at tt with vdd 0.665 V, so
+       pump_compliance has no value there.
+     - minor
+     - Not yet repaired: the enable deck started from a solved operating point.
+     - review_d37 in signoff/pending.

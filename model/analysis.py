@@ -384,10 +384,11 @@ def drift_fields(line):
     return fields
 
 
-def parse_sweep(text):
+def parse_sweep(text, moves=True):
     """{"picks": {ratio: fields}, "steps": {(from, to): fields}, "drifts": {(from, to, vdd_from): fields},
-    "relock": {"up": fields, "down": fields}} from the logic bench's sweep. Any error line, a missing or
-    repeated ratio, step, step after a supply move or direction, or a line of another form fails."""
+    "relock": {"up": fields, "down": fields}} from the logic bench's sweep, run with +moves when moves is set.
+    Any error line, a missing or repeated ratio, step, step after a supply move or direction, a step after a
+    supply move in a sweep without moves, or a line of another form fails."""
     picks, relock, steps, drifts = {}, {}, {}, {}
     for line in text.splitlines():
         words = line.split()
@@ -431,8 +432,12 @@ def parse_sweep(text):
         raise SweepError(f"no step line from {missing[0][0]} to {missing[0][1]} ({len(missing)} steps missing)")
     if extra:
         raise SweepError(f"a step line from {extra[0][0]} to {extra[0][1]}, which is not a step between two ratios")
-    moves = {(start, ratio, supply) for start, ratio in pairs for supply in SUPPLY_ENDS}
-    missing, extra = sorted(moves - set(drifts)), sorted(set(drifts) - moves)
+    if not moves:
+        if drifts:
+            raise SweepError("drift lines in a sweep run without +moves")
+        return {"picks": picks, "steps": steps, "drifts": drifts, "relock": relock}
+    moved = {(start, ratio, supply) for start, ratio in pairs for supply in SUPPLY_ENDS}
+    missing, extra = sorted(moved - set(drifts)), sorted(set(drifts) - moved)
     if missing:
         raise SweepError(f"no drift line from {missing[0][0]} to {missing[0][1]} after a move from "
                          f"{missing[0][2]} V ({len(missing)} missing)")

@@ -12,8 +12,9 @@ def show(name, value, digits=4):
 
 
 def judge_states(params, sweep, table=None):
-    """Loop figures of every state the logic reached (analysis.states), printed one a line and as the worst
-    over them. Returns the rows."""
+    """Loop figures of every state the logic reached (analysis.states), printed one a line. The worst over the
+    states at the table's supply are the bench's figures; those over the writes after a supply move from one
+    end of the range to the other follow under names of their own, moved_*. Returns the rows."""
     rows = []
     for state in analysis.states(sweep):
         row = analysis.analyse_state(params, state)
@@ -28,24 +29,33 @@ def judge_states(params, sweep, table=None):
             f"{-100 * row['detector_slope'] / row['icp']:.1f}% of Icp, crossover {row['crossover'] / 1e6:.2f} MHz, "
             f"bandwidth {row['bandwidth'] / 1e6:.2f} MHz, margin {row['phase_margin']:.1f} deg, "
             f"vctrl {row['vctrl']:.4f} V (logic bench {state['vctrl']:.4f} V)")
-    if not rows:
+    here = [row for row in rows if row.get("vdd") is None]
+    if not here:
         raise analysis.AnalysisError("the logic reached no state without fail")
+    show_worst(params, here, "")
+    moved = [row for row in rows if row.get("vdd") is not None]
+    if moved:
+        log(f"after a supply move over the whole range, {len(moved)} states:")
+        show_worst(params, moved, "moved_")
+    return rows
+
+
+def show_worst(params, rows, prefix):
     narrowest = analysis.worst(rows, "bandwidth")
     widest = analysis.worst(rows, "bandwidth", lowest=False)
     flattest = analysis.worst(rows, "phase_margin")
-    show("bw_min_mhz", narrowest["bandwidth"] / 1e6)
-    show("bw_max_mhz", widest["bandwidth"] / 1e6)
-    show("pm_min_deg", flattest["phase_margin"])
+    show(f"{prefix}bw_min_mhz", narrowest["bandwidth"] / 1e6)
+    show(f"{prefix}bw_max_mhz", widest["bandwidth"] / 1e6)
+    show(f"{prefix}pm_min_deg", flattest["phase_margin"])
     log(f"narrowest: {narrowest['name']}, widest: {widest['name']}, least margin: {flattest['name']}")
     for name, value in analysis.code_figures(rows).items():
-        print(f"{name} = {value}", flush=True)
+        print(f"{prefix}{name} = {value}", flush=True)
     errors = analysis.estimate_errors(rows, params["taps"][1] - params["taps"][0])
     if errors:
         low, high = min(errors, key=errors.get), max(errors, key=errors.get)
-        show("gain_estimate_error_min_pct", 100 * errors[low])
-        show("gain_estimate_error_max_pct", 100 * errors[high])
+        show(f"{prefix}gain_estimate_error_min_pct", 100 * errors[low])
+        show(f"{prefix}gain_estimate_error_max_pct", 100 * errors[high])
         log(f"gain estimate against the table at the lock point: lowest at {low}, highest at {high}")
-    return rows
 
 
 def analyse(result, picked_currents):

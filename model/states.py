@@ -1,7 +1,7 @@
 """Loop figures of every state in a logic sweep run on a parameter file, with the table's pump currents.
 The model bench measures the currents of the codes picked instead; this reads a sweep run by hand:
 
-    build/logic/Vtb_isslo +params=tests/cases/params_tt.txt +case=sweep > build/sweep_tt.log
+    build/logic/Vtb_isslo +params=tests/cases/params_tt.txt +case=sweep +moves > build/sweep_tt.log
     .venv/bin/python -m model.states tests/cases/params_tt.txt build/sweep_tt.log
 """
 import argparse

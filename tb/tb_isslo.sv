@@ -1399,12 +1399,14 @@ module tb_isslo;
       foreach (sweep_ratios[k]) sweep_ratio(sweep_ratios[k]);
       foreach (sweep_ratios[k])
         foreach (sweep_ratios[j]) if (j != k) sweep_step(sweep_ratios[k], sweep_ratios[j]);
-      foreach (sweep_ratios[k])
-        foreach (sweep_ratios[j])
-          if (j != k) begin
-            sweep_drifted_step(sweep_ratios[k], sweep_ratios[j], 0.665, 0.735);
-            sweep_drifted_step(sweep_ratios[k], sweep_ratios[j], 0.735, 0.665);
-          end
+      // The writes after a supply move take most of the sweep's time, and only the model bench reads them.
+      if ($test$plusargs("moves"))
+        foreach (sweep_ratios[k])
+          foreach (sweep_ratios[j])
+            if (j != k) begin
+              sweep_drifted_step(sweep_ratios[k], sweep_ratios[j], 0.665, 0.735);
+              sweep_drifted_step(sweep_ratios[k], sweep_ratios[j], 0.735, 0.665);
+            end
       sweep_relock("up", 10, 20);
       sweep_relock("down", 20, 10);
       if (sweep_errors > 0) $fatal(1, "error %0d sweep lines could not be produced", sweep_errors);

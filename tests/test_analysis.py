@@ -291,14 +291,15 @@ def drift_lines(skip=None):
     return lines
 
 
-def sweep_text(skip=None, extra="", skip_step=None, skip_drift=None):
+def sweep_text(skip=None, extra="", skip_step=None, skip_drift=None, moves=True):
     lines = []
     for ratio in analysis.RATIOS:
         if ratio != skip:
             lines.append(f"sweep ratio={ratio} band={ratio // 3} icp_code=16 tap=2 fail=0 lock_us=1.234 "
                          f"search_us=0.384 vctrl=0.3512")
     lines += step_lines(skip_step)
-    lines += drift_lines(skip_drift)
+    if moves:
+        lines += drift_lines(skip_drift)
     lines.append("relock direction=up lock_us=1.412 search_us=0.384 settle_us=1.5 fail=0")
     lines.append("relock direction=down lock_us=1.3 search_us=0.320 settle_us=1.1 fail=0")
     return "\n".join(lines) + "\n" + extra
@@ -494,9 +495,14 @@ def test_model_bench_prints_the_worst_ratios(monkeypatch, capsys):
                            lambda codes: {code: params["icp_code"][code] for code in codes})
 
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["bw_min_mhz"]) == pytest.approx(min(row["bandwidth"] for row in rows) / 1e6, rel=1e-3)
-    assert float(printed["bw_max_mhz"]) == pytest.approx(max(row["bandwidth"] for row in rows) / 1e6, rel=1e-3)
-    assert float(printed["pm_min_deg"]) == pytest.approx(min(row["phase_margin"] for row in rows), rel=1e-3)
+    for prefix, group in (("", [row for row in rows if row["vdd"] is None]),
+                          ("moved_", [row for row in rows if row["vdd"] is not None])):
+        assert float(printed[f"{prefix}bw_min_mhz"]) == pytest.approx(min(row["bandwidth"] for row in group) / 1e6,
+                                                                      rel=1e-3)
+        assert float(printed[f"{prefix}bw_max_mhz"]) == pytest.approx(max(row["bandwidth"] for row in group) / 1e6,
+                                                                      rel=1e-3)
+        assert float(printed[f"{prefix}pm_min_deg"]) == pytest.approx(min(row["phase_margin"] for row in group),
+                                                                      rel=1e-3)
     assert float(printed["relock_up_us"]) == 1.5
     assert float(printed["search_down_us"]) == 0.32
     assert printed["bands_agree"] == "1"
@@ -543,23 +549,39 @@ def test_pump_codes_between_measured_ones_are_interpolated(monkeypatch):
 def fake_bench(tmp_path, text, status=0):
     path = tmp_path / "Vtb_isslo"
     (tmp_path / "printed.txt").write_text(text)
-    path.write_text(f"#!/bin/sh\ncat {tmp_path / 'printed.txt'}\nexit {status}\n")
+    path.write_text(f"#!/bin/sh\necho \"$@\" > {tmp_path / 'arguments.txt'}\ncat {tmp_path / 'printed.txt'}\n"
+                    f"exit {status}\n")
     path.chmod(0o755)
     return path
 
 
 def test_logic_bench_sweep_is_read(tmp_path, monkeypatch):
     monkeypatch.setattr(calibration, "LOGIC_BENCH", fake_bench(tmp_path, sweep_text()))
-    found = calibration.run_logic(tmp_path / "params_tt.txt")
+    found = calibration.run_logic(tmp_path / "params_tt.txt", moves=True)
     assert found["picks"][10]["band"] == 3
+    assert len(found["drifts"]) == 220
+    assert "+moves" in (tmp_path / "arguments.txt").read_text().split()
     assert (tmp_path / "sweep.log").read_text() == sweep_text()
+
+
+def test_logic_bench_sweep_without_moves_is_read_and_holds_none(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibration, "LOGIC_BENCH", fake_bench(tmp_path, sweep_text(moves=False)))
+    found = calibration.run_logic(tmp_path / "params_tt.txt")
+    assert found["picks"][20]["band"] == 6 and found["drifts"] == {}
+    assert "+moves" not in (tmp_path / "arguments.txt").read_text().split()
+    monkeypatch.setattr(calibration, "LOGIC_BENCH", fake_bench(tmp_path, sweep_text()))
+    with pytest.raises(calibration.CalibrationError, match="without"):
+        calibration.run_logic(tmp_path / "params_tt.txt")
+    monkeypatch.setattr(calibration, "LOGIC_BENCH", fake_bench(tmp_path, sweep_text(moves=False)))
+    with pytest.raises(calibration.CalibrationError, match="drift"):
+        calibration.run_logic(tmp_path / "params_tt.txt", moves=True)
 
 
 @pytest.mark.parametrize("text, status", [(sweep_text(), 1), (sweep_text(skip=20), 0), ("", 0)])
 def test_failing_logic_bench_fails(tmp_path, monkeypatch, text, status):
     monkeypatch.setattr(calibration, "LOGIC_BENCH", fake_bench(tmp_path, text, status))
     with pytest.raises(calibration.CalibrationError):
-        calibration.run_logic(tmp_path / "params_tt.txt")
+        calibration.run_logic(tmp_path / "params_tt.txt", moves=True)
 
 
 def test_missing_logic_bench_fails(tmp_path, monkeypatch):
@@ -598,10 +620,11 @@ def judged(monkeypatch, capsys, codes, reverse=False):
 def test_model_bench_judges_every_state(monkeypatch, capsys, reverse):
     rows, printed = judged(monkeypatch, capsys, {(14, 15): 60, (17, 16): 10}, reverse)
     by_name = {row["name"]: row for row in rows}
-    assert int(printed["states_judged"]) == 251
+    assert (int(printed["states_judged"]), int(printed["moved_states_judged"])) == (31, 220)
     assert float(printed["bw_max_mhz"]) == pytest.approx(by_name["step 14 to 15"]["bandwidth"] / 1e6, rel=1e-3)
     assert float(printed["bw_min_mhz"]) == pytest.approx(by_name["step 17 to 16"]["bandwidth"] / 1e6, rel=1e-3)
-    assert float(printed["pm_min_deg"]) == pytest.approx(min(row["phase_margin"] for row in rows), rel=1e-3)
+    assert float(printed["pm_min_deg"]) == pytest.approx(min(row["phase_margin"] for row in rows
+                                                             if row["vdd"] is None), rel=1e-3)
     assert by_name["step 14 to 15"]["bandwidth"] > 1.3 * by_name["cold start at 15"]["bandwidth"]
     assert (printed["code_lowest"], printed["code_highest"]) == ("10", "60")
     assert (printed["clamped_picks"], printed["code_headroom"]) == ("0", "3")
@@ -612,13 +635,18 @@ def test_model_bench_judges_the_writes_after_a_supply_move(monkeypatch, capsys):
 
     table, params, sweep = linear_bands()
     sweep["drifts"][(13, 14, 0.665)]["icp_code"] = 2
-    monkeypatch.setattr(calibration, "picked_currents", lambda codes: {code: params["icp_code"][code] for code in codes})
-    rows = loop.analyse({"params": params, "sweep": sweep, "table": table})
+    rows, _ = loop.analyse({"params": params, "sweep": sweep, "table": table},
+                           lambda codes: {code: params["icp_code"][code] for code in codes})
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    narrowest = min(rows, key=lambda row: row["bandwidth"])
+    here = [row for row in rows if row["vdd"] is None]
+    moved = [row for row in rows if row["vdd"] is not None]
+    assert len(moved) == 220 and len(here) == len(rows) - 220
+    narrowest = min(moved, key=lambda row: row["bandwidth"])
     assert narrowest["name"] == "step 13 to 14 after 0.665 to 0.735 V, in band"
-    assert float(printed["bw_min_mhz"]) == pytest.approx(narrowest["bandwidth"] / 1e6, rel=1e-3)
-    assert (printed["code_lowest"], printed["code_headroom"]) == ("2", "2")
+    assert float(printed["moved_bw_min_mhz"]) == pytest.approx(narrowest["bandwidth"] / 1e6, rel=1e-3)
+    assert (printed["moved_code_lowest"], printed["moved_code_headroom"]) == ("2", "2")
+    assert float(printed["bw_min_mhz"]) == pytest.approx(min(row["bandwidth"] for row in here) / 1e6, rel=1e-3)
+    assert printed["code_lowest"] != "2" and int(printed["states_judged"]) == len(here)
 
 
 @pytest.mark.parametrize("codes, clamped, headroom", [({(14, 15): 63}, "1", "0"), ({(14, 15): 61, (15, 14): 62}, "0", "1")])
@@ -675,7 +703,8 @@ def test_states_script_prints_the_figures(tmp_path, capsys):
     sweep_file.write_text(sweep_text().replace("icp_code=16", "icp_code=24").replace("icp_code=20", "icp_code=30"))
     assert states.main([str(params_file), str(sweep_file)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert (printed["states_judged"], printed["code_lowest"], printed["code_highest"]) == ("251", "24", "30")
+    assert (printed["states_judged"], printed["code_lowest"], printed["code_highest"]) == ("31", "24", "30")
+    assert printed["moved_states_judged"] == "220"
     assert float(printed["relock_up_us"]) == 1.5
 
 

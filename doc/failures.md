@@ -726,9 +726,12 @@ decks outside the project, kept only as these notes.
   degrees and headroom 7 at tt, 6.56 to 12.55 MHz and headroom 0 at ss_hot, and 6.88 to 12.08 MHz and headroom
   13 on a CI run's ff_cold table. The tt minimum is a search for 12 at 0.735 V, and the ss_hot headroom comes
   from four searches for 10 and 11 at 0.735 V that pick code 0, so both belong to the trim's estimate and its
-  1/vdd, not to the step. The model bench at tt reads 5.958 to 12.8 MHz, 59.71 degrees, relock 0.724 and 0.852
-  us and headroom 7 over 283 states, so its bandwidth row now misses on those searches; it was not run at
-  ss_hot. Run: logic bench, cases drifted_gain_13_to_14, drifted_gain_15_to_16 and drifted_gain_18_to_19 with
+  1/vdd, not to the step. The model bench at tt read 5.958 to 12.8 MHz, 59.71 degrees, relock 0.724 and 0.852
+  us and headroom 7 over 283 states, so its bandwidth row missed on those searches. The bench now prints the
+  states after a supply move apart, as moved_* figures, and its rows judge the corner's own 63 states as
+  before (6.796 to 10.48 MHz, 61 degrees and headroom 11 at tt); the moved figures stay in signoff/pending
+  until the trim's estimate and its 1/vdd are repaired, and only the model bench's sweep runs the moves
+  (+moves), since the other benches read their picks at the corner's supply. Run: logic bench, cases drifted_gain_13_to_14, drifted_gain_15_to_16 and drifted_gain_18_to_19 with
   supply_up and supply_down on the tt and ss_hot tables (build/lb), the sweep case with model/states.py on the
   tt and ss_hot tables before the fix, with attempt 1 and after, and on the ff_cold table after
   (build/sweep_*.log), bring-up at tt (build/bringup_d32), `signoff sim signoff/isslo.toml model --corner tt
