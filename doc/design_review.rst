@@ -473,6 +473,18 @@ stands in signoff/pending.
      - serious
      - Not yet repaired.
      - pump_mismatch_seeds in signoff/pending (make seeds).
+   * - D36
+     - CI over its budget: the review's clean-clone run of the integration repairs took 84.9 minutes and 621
+       CPU minutes on 8 cores (ours at 15e31cb 66.2 minutes and 490), against 60 minutes and 400 CPU minutes.
+     - serious
+     - Faults aimed at their shortest runs (the flow stops after floorplan on a hopeless slack, the reversed
+       bias is caught by the pump's DAC-law row, the detector's fault by the one crossing run), the noise
+       bench and the loop bench at ss_hot and ff_cold measuring only the bands their picks at 5.0 GHz read,
+       edge kicks every 7.5 ps and ring kicks at 16 phases, the detector's codes and the logic bench's
+       tables side by side, and a failing bench that kills its live runs. Two cuts that moved figures were
+       dropped (doc/runtime.md).
+     - The clean-clone run at 0843297: 44.8 minutes and 332 CPU minutes, each bench's wall and CPU minutes
+       by corner in doc/runtime.md, with what 240 CPU minutes would take.
    * - D37
      - The pump bench's enable deck stops with "timestep too small" at tt with vdd 0.665 V, so
        pump_compliance has no value there.

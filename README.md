@@ -29,9 +29,10 @@ register holds one constant, the end-tap span at 0.70 V (221 mV), while the taps
 gain follows the DAC unit current over vdd and firmware writes nothing per part. The tap nearest the lock
 point, to which vctrl and C1 are preset before the loop is released, is chosen from where the target lies
 within the fall of each half of the span. A ratio write whose target lies well inside the counted range
-counts the band again at the end the step approaches, and closes in that band if the target still lies
-inside; otherwise, or if the windows after the step keep counting on the wrong side of the target, the
-logic searches. A constant offset current of 1% of Icp places the lock point about 55 ps from zero, where the
+counts the band again at the end the step approaches, and closes in that band if that count lies within
+one count of the one it kept and the target still lies inside; otherwise, or if the windows after the step
+keep counting on the wrong side of the target, the logic searches, since after a supply move the other
+counts that the trim reads have moved too. A constant offset current of 1% of Icp places the lock point about 55 ps from zero, where the
 detector's charge follows the phase error.
 
 The loop filter's capacitors return to the ring's rail, vdd_osc, rather than to ground. Ripple on that rail
@@ -45,10 +46,11 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit 15e31cb, 8 cores, at wire_scale
-2), named by bench and corner. That run ended SIGNOFF PASS: 36 of 36 spec items met and all 5 faults
-caught. Figures not yet met outside the rows (the trim's gain estimate, the crossing points and the
-pump's spread over seeds) and CI's run time stay listed in signoff/pending. The model figures come from the model bench, which
+Every figure comes from the last whole `.ci/run` on a clean clone (commit 0843297, 8 cores, at wire_scale
+2), named by bench and corner. That run ended SIGNOFF PASS: 37 of 37 spec items met and all 5 faults
+caught. Figures not yet met outside the rows (the trim's gain estimate, the crossing points, the
+pump's spread over seeds, the states after a supply move over the whole range) and the design review's
+open faults stay listed in signoff/pending. The model figures come from the model bench, which
 measures the transistor blocks at that corner, fits the real-number models and runs the control logic on
 them.
 
@@ -70,25 +72,27 @@ them.
 | tuner current from vctrl on a running ring, as lock-point shift at code 0 | 5 ps budget | 0.05 nA, 0.03 ps | 0.03 nA, 0.02 ps | 0.22 nA, 0.13 ps | vco, transistors at a 0.5 ps step |
 | pump mismatch, seed 1 | 5% | 2.79% | 1.16% | 3.28% | pump, transistors, code 32 |
 | pump current over the window, least of codes 0, 32 and 63 | 90% | 96.9% | 93.6% | 97.7% | pump, transistors; code 63 is the least at every corner |
+| Icp against the trim's law, (17 + code) times Icp at code 32 over 32 + 17, largest departure | 10% | 3.81% | 6.44% | 2.99% | pump, transistors, codes 0, 8 to 56 by eight, 31, 33 and 63 |
 | UP and DN overlap, worst of codes 0, 32 and 63 | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
 | lock point (reference lagging) at codes 0, 32, 63 | | -83.5, -61.3, -54.8 ps | -84.5, -63.5, -56.7 ps | -70.3, -56.3, -51.2 ps | pfd, transistors |
 | detector slope at the lock point, share of Icp at codes 0, 32, 63 | 75 to 100% | 82.3, 87.9, 93.5% | 78.1, 81.2, 88.8% | 88.7, 94.5, 98.3% | pfd, transistors |
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.03 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | jitter, transistors with the filter on vdd_osc; supply sensitivity 0.29, -0.44, 0.45 (ring alone 2.25, 2.21, 1.88) |
-| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 1.97 ps | 3.33 ps | 1.13 ps | noise, estimate from device noise and the impulse sensitivities of the ring and the edges; at tt filter 87.9%, ring 8.3%, pump and bias 3.4%, detector 0.3%, divider 0.1% of the variance (ss_hot 84.6, 12.5, 2.5, 0.4, 0.1%; ff_cold 82.4, 12.5, 4.6, 0.4, 0.2%) |
+| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 1.97 ps | 3.32 ps | 1.13 ps | noise, estimate from device noise and the impulse sensitivities of the ring and the edges; at tt filter 88.2%, ring 8.0%, pump and bias 3.4%, detector 0.3%, divider 0.1% of the variance (ss_hot 84.9, 12.1, 2.5, 0.4, 0.1%; ff_cold 82.5, 12.3, 4.6, 0.5, 0.2%) |
 | jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -228.1 dB | -225.1 dB | -232.0 dB | noise, estimate, with the whole generator's power by block, 4.00, 2.80 and 4.96 mW |
-| free-running ring at 1 MHz, locked output at 1 MHz | | -93.5, -101.1 dBc/Hz | -86.9, -95.7 dBc/Hz | -96.3, -108.5 dBc/Hz | noise, estimate |
-| ring's share by device group: inverters, headers and footers, tuners; flicker corner | | 55.3, 21.6, 20.7%; 51 kHz | 47.4, 15.2, 35.6%; 15 kHz | 57.3, 27.9, 12.6%; 90 kHz | noise, estimate; each corner extrapolated below the 100 kHz grid |
-| ring frequency at the kicks, largest gap between kick phases (limit 2 spacings of 0.042) | | 5.008 GHz, 0.042 | 5.009 GHz, 0.076 | 5.010 GHz, 0.042 | noise, reference run of the ring |
-| white edge noise a reference cycle, detector (DN) and divider output | | 375.6, 227.1 fs rms | 630.9, 372.8 fs rms | 233.1, 139.8 fs rms | noise, estimate from charge kicks and .noise at the kick times |
+| free-running ring at 1 MHz, locked output at 1 MHz | | -93.6, -101.1 dBc/Hz | -87.1, -95.7 dBc/Hz | -96.4, -108.4 dBc/Hz | noise, estimate |
+| ring's share by device group: inverters, headers and footers, tuners; flicker corner | | 55.5, 21.8, 20.2%; 53 kHz | 48.0, 15.3, 34.9%; 16 kHz | 57.2, 28.0, 12.6%; 91 kHz | noise, estimate; each corner extrapolated below the 100 kHz grid |
+| ring frequency at the kicks, largest gap between kick phases (limit 2 spacings of 0.0625) | | 5.008 GHz, 0.063 | 5.009 GHz, 0.085 | 5.010 GHz, 0.063 | noise, reference run of the ring |
+| white edge noise a reference cycle, detector (DN) and divider output | | 380.9, 232.1 fs rms | 638.5, 373.6 fs rms | 242.4, 142.6 fs rms | noise, estimate from charge kicks and .noise at the kick times |
 | closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz | 6.80 to 10.48 MHz | 6.57 to 12.48 MHz | 7.39 to 10.13 MHz | model, over 63, 82 and 51 states (cold starts and steps in band), span register at its reset value |
 | least phase margin over the same states | 50 deg | 61.0 deg | 59.4 deg | 56.5 deg | model |
 | pump codes picked, codes to the nearer end of the DAC | 2 | 11 to 27, 11 | 6 to 21, 6 | 21 to 44, 19 | model, no clamped pick |
 | relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.85 us | 0.83, 0.89 us | 0.72, 0.95 us | model (search 0.38 to 0.62 us of it) |
+| after a supply move over the whole range, both ways: bandwidth, least margin, codes to the nearer end | 6 to 15 MHz, 50 deg, 2 (not yet judged) | 5.96 to 12.80 MHz, 59.7 deg, 7 | 6.89 to 12.54 MHz, 59.3 deg, 0 | 6.88 to 12.08 MHz, 55.2 deg, 13 | model, over 220 writes at each corner on the table scaled to the new supply; the misses are D33 and D34, listed in signoff/pending as review_d34 |
 | logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt and ss_hot |
 | ratios locked by the C bring-up code, recovery after reference loss | 11, 1 | 11, 1 | | | bringup, C driver through Verilator DPI on the RTL and the tt models |
-| route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.278 ns, 0.020 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,566 cells, 1729 um2 |
+| route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.275 ns, 0.022 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,774 cells, 1743 um2 |
 
 The parabola through the three counts still reads |Kvco| 28% under to 14% over the fitted table at the
 lock point (tt), 37% under to 20% over (ss_hot) and 22% under to 13% over (ff_cold), against the 10% of
@@ -228,37 +232,38 @@ around the loop bandwidth, gives about 1.8 ps alone. That is over its 1 ps desig
 ## Run time
 
 `signoff run` starts every bench at every corner at once (`-j 24` on 8 cores), because it reaches the
-loop bench late in the limits file. Every bench simulates all that it prints in its own folder: the model
-and loop benches each run their own block calibration, detector decks included, and every bench but the
-loop and flow benches runs under nice. Decks without mismatch merge the pump's and bias's unit devices that share their
-four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md).
+loop bench late in the limits file. Every bench simulates all that it prints in its own folder: the model,
+loop and noise benches each run their own block calibration, detector decks included, and every bench but
+the loop and flow benches runs under nice. Decks without mismatch merge the pump's and bias's unit devices
+that share their four nets into one device of multiplicity m, which the kit's model scales exactly
+(doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 15e31cb took 66.2 minutes on 8 cores with an empty HOME and 490 CPU
-minutes (483.5 user and 6.7 system): 50.3 minutes on the rows, 14.4 minutes on the five faults, and the
-rest on the packages, the tests and the logic build. That is over the 60 minutes aimed at and over the
-400 CPU minutes of CI's budget. The run of commit 8244ac4 before it, whose code differs only in the flow's
-OpenMP waiting, took 64.6 minutes and 477 CPU minutes with the same figures, so the machine's speed moves
-either total by a few percent. The rows are bound by CPU: about 381 CPU minutes on 8 cores. Against the
-run at 9fc7539 (55.2 minutes, 417 CPU minutes) the noise bench now finishes at ff_cold (29 CPU minutes
-there, against 7 before it stopped). Each bench writes its wall, user and system seconds to run_time.txt
-in its run folder, and doc/runtime.md tabulates them for this run.
+The clean-clone `.ci/run` at commit 0843297 took 44.8 minutes on 8 cores with an empty HOME and 332 CPU
+minutes (328.8 user and 3.6 system): 40.4 minutes on the rows, 2.3 minutes on the five faults, and the
+rest on the packages, the tests and the logic build. CI's budget is 60 minutes and 400 CPU minutes on 8
+cores; at 15e31cb it took 66.2 minutes and 490 CPU minutes. The faults are aimed at their shortest runs
+(the flow stops after floorplan on a hopeless slack, the reversed bias is caught by the pump's DAC-law row,
+the detector's fault by the one crossing run), the noise bench and the loop bench at ss_hot and ff_cold
+measure only the bands that their picks at 5.0 GHz read, and the noise bench's kicks are fewer. Each bench
+writes its wall, user and system seconds to run_time.txt in its run folder, and doc/runtime.md tabulates
+them for this run with what each cut saved and what a total of 240 CPU minutes would take.
 
 Wall and CPU minutes of each bench in that run, with every job sharing the 8 cores:
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 32.9, 34.9 | 38.7, 40.7 | 39.6, 41.0 | its own calibration, the settling run and the whole-deck runs |
-| noise | 32.3, 28.5 | 27.8, 28.0 | 17.4, 28.9 | its own calibration, the ring's kicks and snapshots, the edge runs |
-| model | 45.1, 9.5 | 45.5, 10.3 | 46.9, 11.2 | under nice; its own calibration and the logic's sweep over every state |
-| vco | 45.3, 8.1 | 47.4, 12.2 | 45.9, 8.8 | under nice |
-| jitter | 48.0, 6.7 | 48.3, 6.6 | 47.8, 6.6 | under nice |
-| divider | 43.1, 6.9 | 42.6, 6.4 | 43.4, 7.1 | under nice |
-| pfd | 41.6, 5.5 | 42.2, 5.7 | 41.3, 5.5 | under nice; the crossing 7.8, 5.7 |
-| pump | 38.6, 1.9 | 38.5, 1.9 | 39.0, 1.9 | under nice; seed 1 about 4.7, 0.3 a corner; crossing 7.1, 2.0 and seed 1 there 2.4, 0.3 |
-| filter | 5.3, 0.6 | 5.1, 0.6 | 4.4, 0.6 | under nice |
-| logic | 9.6, 0.5 | | | no corner |
-| bringup | 2.6, 0.2 | | | no corner |
-| flow | 29.9, 45.1 | | | no corner; eight threads |
+| loop | 30.5, 31.2 | 34.9, 33.6 | 35.3, 34.1 | its own calibration, the settling run and the whole-deck runs |
+| noise | 22.4, 18.4 | 19.9, 17.2 | 20.7, 18.9 | its own calibration, the ring's kicks and snapshots, the edge runs |
+| model | 39.1, 9.7 | 39.4, 10.2 | 40.4, 11.3 | under nice; its own calibration and the logic's sweep over every state |
+| vco | 38.2, 6.9 | 39.4, 9.8 | 38.3, 7.4 | under nice |
+| jitter | 39.6, 5.1 | 40.0, 5.1 | 39.6, 5.2 | under nice |
+| divider | 37.1, 5.9 | 36.9, 5.6 | 37.3, 6.1 | under nice |
+| pfd | 14.7, 5.1 | 15.2, 5.2 | 14.7, 5.1 | under nice; the crossing 8.0, 4.8 |
+| pump | 35.5, 1.7 | 35.5, 1.7 | 35.7, 1.7 | under nice; seed 1 about 5.8, 0.3 a corner; crossing 7.8, 1.5 and seed 1 there 4.3, 0.3 |
+| filter | 13.1, 0.5 | 12.4, 0.5 | 7.8, 0.5 | under nice |
+| logic | 12.4, 1.1 | | | no corner |
+| bringup | 3.3, 0.2 | | | no corner |
+| flow | 26.1, 42.4 | | | no corner; eight threads |
 
 ## Set-up
 
@@ -305,7 +310,7 @@ tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run at commi
 loop's tt figures moved little since (static phase error 61.7 to 68.8 ps), and they were not redrawn. The
 control logic's routed layout (doc/plots/ctrl_layout.png, `make flow-plot`) comes from the flow bench of
 the clean-clone run at commit 86cd958 (layout). The phase noise by source (doc/plots/phase_noise.png) is drawn
-by the noise bench itself and copied from the clean-clone run at commit 9fc7539 (estimate).
+by the noise bench itself and copied from the clean-clone run at commit 0843297 (estimate).
 
 ## Layout
 
@@ -362,6 +367,12 @@ by the noise bench itself and copied from the clean-clone run at commit 9fc7539 
 | noise, ff_cold and tt | the snapshot noise deck with 1 Gohm shunts, the divider's power-up runs at 2 ps | ff_cold 1.13 ps (estimate); tt unchanged at 1.97 ps |
 | flow, three at once | OpenMP threads waiting passively, and four threads | the same layout and figures; global placement 86 against 505 s of CPU; four threads 21.9 minutes of wall against 18.5 |
 | `signoff run` on a clean clone (.ci/run), commits 8244ac4 and 15e31cb | the above | SIGNOFF PASS in 64.6 and 66.2 minutes (477 and 490 CPU minutes); 36 of 36 spec items passed; five faults caught |
+| model, loop, noise, vco and jitter, tt | deck-running code under benches/ | every figure as at 15e31cb |
+| pump with the reversed-bias fault, tt; pfd with the detector's fault at the crossing; flow with its fault | faults aimed at shorter runs | DAC law 327.8%, overlap 36.2 ps, setup slack -0.494 ns at floorplan in 1.8 CPU minutes |
+| calibration at 5.0 GHz alone, three corners; loop, ss_hot and ff_cold; noise, every corner | fewer bands, edge kicks every 7.5 ps, ring kicks at 16 phases | the same picks at 20; loop figures as at 15e31cb; random jitter 1.968, 3.323 and 1.131 ps (estimate) |
+| model, tt and ss_hot; jitter, every corner | the detector's table every 10 ps; 50 jitter cycles | bandwidth 6.266 to 11.81 MHz at ss_hot; period_pp 9 to 10% lower; both dropped |
+| logic bench; model, every corner | a step in band searches when its fresh count has moved; the sweep's writes after a supply move | six new cases x0.84 to x1.43 of nominal gain, relock 0.82 to 1.14 us; moved states 5.96 MHz at tt, headroom 0 at ss_hot |
+| `signoff run` on a clean clone (.ci/run), commit 0843297 | the above | SIGNOFF PASS in 44.8 minutes (332 CPU minutes); 37 of 37 spec items passed; five faults caught |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

@@ -103,7 +103,7 @@ new ratio is written to ctrl in the same way.
 
 ## Specification and results
 
-Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 15e31cb
+Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 0843297
 (.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF PASS
 with every specification row and project row met and every planted fault caught. The margin is the distance to the limit at the worst corner, in the row's unit. The
 source says what the figure is drawn from: the schematic (transistors at wire_scale 2), the model
@@ -139,8 +139,8 @@ logic.
 | bringup_ratios | >= 11 | 11 | | | at the limit | bringup, C driver on the RTL and tt models |
 | bringup_ref_loss | >= 1 | 1 | | | met | bringup, C driver on the RTL and tt models |
 | flow_violations | <= 0 | 0 | | | at the limit | flow, layout of the control logic |
-| flow_setup_slack | >= 0 ns | 0.278 ns | | | 0.278 ns | flow, layout, worse of the flow's slow and fast corners |
-| flow_hold_slack | >= 0 ns | 0.020 ns | | | 0.020 ns | flow, layout, worse of the flow's slow and fast corners |
+| flow_setup_slack | >= 0 ns | 0.275 ns | | | 0.275 ns | flow, layout, worse of the flow's slow and fast corners |
+| flow_hold_slack | >= 0 ns | 0.022 ns | | | 0.022 ns | flow, layout, worse of the flow's slow and fast corners |
 
 For the counts and flags (overlap, ratio errors, lock, logic and bring-up rows) the limit is the only
 passing value, so "at the limit" and "met" mean the row holds. At ss_hot the settling run's window lies
@@ -154,13 +154,14 @@ The project adds rows of its own in the same run:
 | filter_release | <= 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | 1.86 mV | filter, schematic |
 | pfd_slope, codes 0, 32, 63 | 75 to 100% | 82.3 to 93.5% | 78.1 to 88.8% | 88.7 to 98.3% | 1.7 points | pfd, schematic |
 | trim_headroom | >= 2 codes | 11 | 6 | 19 | 4 codes | model with the control logic |
-| random_jitter_corners, 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 1.97 ps | 3.33 ps | 1.13 ps | 1.67 ps at ss_hot | noise, estimate |
+| random_jitter_corners, 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 1.97 ps | 3.32 ps | 1.13 ps | 1.68 ps at ss_hot | noise, estimate |
+| pump_dac_law, Icp against (17 + code) times Icp at code 32 over 49 | <= 10% | 3.81% | 6.44% | 2.99% | 3.56 points at ss_hot | pump, schematic, codes 0, 8 to 56 by eight, 31, 33 and 63 |
 | crossing rows (ff, 125 C, 0.665 V, passives 1.2) | as their rows | | | 0 ps overlap, slope 78.9%, window 97.7%, mismatch 0.80% | overlap at the limit, slope 3.9 points | pfd and pump, schematic |
 
 ## Power
 
 The whole generator draws 4.00 mW locked at 5.0 GHz at tt (3.67 mW ring, 0.33 mW the rest) and 1.83 mW
-locked at 2.5 GHz (loop bench, whole transistor deck, run at 15e31cb).
+locked at 2.5 GHz (loop bench, whole transistor deck, run at 0843297).
 
 Ring power for each slice count comes from the vco bench at tt in the clean-clone run at commit 8371b64,
 schematic (the same figures as the runs at 6a3d753, 0428cbd and 492f592). The power is that of vdd_osc on a free-running ring. The mean
@@ -202,18 +203,18 @@ corner takes the device noise from .noise at each block's bias points, read devi
 impulse sensitivity of the ring's stage and tuning nodes from charge kicks placed on its measured period.
 The detector's and divider's edge noise come from charge kicks at their dynamic nodes and .noise at the
 kick times. The loop at the picked code (N = 20) then shapes each source. All figures are from the
-clean-clone run at 15e31cb.
+clean-clone run at 0843297.
 
 | Source, share of the variance | tt (band 7, code 23) | ss_hot (band 8, code 18) | ff_cold (band 5, code 35) |
 |---|---|---|---|
-| loop filter (zero resistor) | 87.9% | 84.6% | 82.4% |
-| ring | 8.3% | 12.5% | 12.5% |
+| loop filter (zero resistor) | 88.2% | 84.9% | 82.5% |
+| ring | 8.0% | 12.1% | 12.3% |
 | pump and bias | 3.4% | 2.5% | 4.6% |
-| detector (DN edge) | 0.3% (375.6 fs a reference cycle) | 0.4% (630.9 fs) | 0.4% (233.1 fs) |
-| divider (output edge) | 0.1% (227.1 fs a reference cycle) | 0.1% (372.8 fs) | 0.2% (139.8 fs) |
-| total, 100 kHz to 125 MHz | 1.97 ps | 3.33 ps | 1.13 ps |
-| free-running ring, locked output at 1 MHz | -93.5, -101.1 dBc/Hz | -86.9, -95.7 dBc/Hz | -96.3, -108.5 dBc/Hz |
-| ring by device group: inverters, headers and footers, tuners | 55.3, 21.6, 20.7% | 47.4, 15.2, 35.6% | 57.3, 27.9, 12.6% |
+| detector (DN edge) | 0.3% (380.9 fs a reference cycle) | 0.4% (638.5 fs) | 0.5% (242.4 fs) |
+| divider (output edge) | 0.1% (232.1 fs a reference cycle) | 0.1% (373.6 fs) | 0.2% (142.6 fs) |
+| total, 100 kHz to 125 MHz | 1.97 ps | 3.32 ps | 1.13 ps |
+| free-running ring, locked output at 1 MHz | -93.6, -101.1 dBc/Hz | -87.1, -95.7 dBc/Hz | -96.4, -108.4 dBc/Hz |
+| ring by device group: inverters, headers and footers, tuners | 55.5, 21.8, 20.2% | 48.0, 15.3, 34.9% | 57.2, 28.0, 12.6% |
 | whole generator's power, figure of merit | 4.00 mW, -228.1 dB | 2.80 mW, -225.1 dB | 4.96 mW, -232.0 dB |
 
 Each tuner's channel noise is weighted by the difference of the impulse sensitivities at its two nodes,
@@ -242,6 +243,12 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
   | pfd_slope | ss_hot, rscale = cscale = 0.8 | 101.94% | 75 to 100% |
   | pfd_slope_crossing | ss_hot, rscale = cscale = 0.8, 125 C, 0.665 V | 101.94% | 75 to 100% |
 
+- States after a supply move (review_d34). The model bench also judges every write after the supply
+  has moved over the whole range, 0.665 to 0.735 V and back, on the table scaled to the new supply, and
+  prints those 220 states apart from each corner's own. They read 5.96 to 12.80 MHz with headroom 7 at tt,
+  6.89 to 12.54 MHz with four picks at code 0 at ss_hot and 6.88 to 12.08 MHz with headroom 13 at ff_cold.
+  The searches for 12 at 0.735 V at tt fall under 6 MHz and those for 10 and 11 at 0.735 V at ss_hot pick
+  code 0, because the trim's gain estimate misses its budget and the loop gain follows 1/vdd (review_d33).
 - Pump mismatch over seeds (pump_mismatch_seeds). The specification's row judges seed 1 (2.79% at tt).
   Over seeds 1 to 50 at tt (make seeds, doc/sweeps/pump_seeds_tt.csv) the mismatch has a sigma of 3.07%
   against the 2% of the mismatch budget, and 4 seeds exceed 5% (seed 21 at 6.69%, 37 at 6.62%, 25 at
@@ -254,7 +261,7 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
 | ![Tuning curves](plots/tuning.png) | Tuning curves of every band at tt, ss_hot and ff_cold, vco bench of the clean-clone run at 129c721, schematic |
 | ![Lock transient](plots/lock_tt.png) | Lock transient at tt, loop bench of the clean-clone run at 129c721, schematic |
 | ![Control logic layout](plots/ctrl_layout.png) | Routed control logic, flow bench of the clean-clone run at 86cd958, layout |
-| ![Phase noise by source](plots/phase_noise.png) | Phase noise at the output by source at tt, noise bench of the clean-clone run at 9fc7539, estimate |
+| ![Phase noise by source](plots/phase_noise.png) | Phase noise at the output by source at tt, noise bench of the clean-clone run at 0843297, estimate |
 
 The tuning curves and lock transient were not redrawn after 129c721, so they may differ slightly from the
-figures of the 15e31cb run above.
+figures of the 0843297 run above.

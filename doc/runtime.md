@@ -205,7 +205,7 @@ CPU minutes (user and system), with every job sharing the 8 cores.
 | faults, 14.4 minutes of wall | | | | 105.8 |
 | whole `.ci/run`, 66.2 minutes of wall | | | | 490.2 |
 
-The run is over the 60 minutes aimed at and the 400 CPU minutes of the budget. The rows are bound by CPU
+That run was over the 60 minutes aimed at and the 400 CPU minutes of the budget. The rows are bound by CPU
 (381 CPU minutes over 50.3 minutes is 7.6 cores), so their wall time follows their CPU time, and the niced
 benches, which need 2 to 12 CPU minutes each, finish last because they wait for the loop, noise and flow
 benches. The run of commit 8244ac4, which differs only in the flow's OpenMP waiting, took 64.6 minutes
@@ -238,3 +238,89 @@ stops there. Otherwise make goes on from placement with the same targets as befo
   the figures of the clean-clone run to the last digit (setup slack 0.2782 ns, hold slack 0.0196 ns, no
   routing violation, 16566 cells, 1728.88 um2) in 20.0 minutes and 40.2 CPU minutes, with
   a load average of 8 to 29 on the machine.
+
+## Sign-off run within its budget
+
+The clean-clone `.ci/run` now takes 44.8 minutes and 332 CPU minutes on 8 cores (commit 0843297), against
+66.2 minutes and 490 CPU minutes at 15e31cb. No row or fault was dropped and no limit changed. The cuts
+were each measured by one bench at one corner before the run:
+
+- Faults aimed at short runs. The flow's fault stops after floorplan (section above). The reversed-bias
+  fault is caught by the pump bench's DAC-law row, pump_dac_law (Icp at the measured codes against Icp at
+  code 32 scaled by 17 + code, within 10%), which reads 327.8% with the patch at tt, in three pump runs of
+  about 1.6 CPU minutes where it took three model benches (34.2). The detector's fault is judged by
+  pfd_overlap_crossing, one pfd run at the crossing (36.2 ps of overlap with the patch), in place of
+  pfd_overlap at three corners (20.5).
+- Fewer bands. The noise bench, and the loop bench at ss_hot and ff_cold, read the loop at 5.0 GHz alone,
+  so their calibration measures band 8, the band that holds 5.0 GHz and that band's neighbours, and scales
+  the rest from band 8. The logic's pick at 20 is then the whole table's at every corner (band 7, code 23
+  at tt; band 8, code 18 at ss_hot; band 5, code 35 at ff_cold; vctrl the same to 0.1 mV), and the loop
+  bench at ss_hot and ff_cold printed the figures of the 15e31cb run to the last digit.
+- Shorter noise runs. The edge estimate kicks every 7.5 ps in place of 4 ps (3.9 in place of 7.1 CPU
+  minutes at tt; the two edges 1.4 and 2.2% higher; random jitter unchanged), and the ring's kicks and
+  snapshots fall from 24 to 16 phases a cycle (6.7 in place of 9.4 CPU minutes; the free-running ring at
+  -93.64 in place of -93.48 dBc/Hz at 1 MHz, random jitter 1.968 in place of 1.971 ps at tt, 3.323 in
+  place of 3.329 at ss_hot and 1.131 in place of 1.132 at ff_cold).
+- Only the model bench runs the logic sweep's writes after a supply move (about 55 s more of the logic
+  bench), since the other benches read their picks at the corner's supply.
+- Wall time alone: the detector's three codes run side by side in the pfd bench and in each calibration,
+  and the logic bench runs its two tables side by side.
+- A failure that leaves a bench's pool kills that bench's live ngspice runs and refuses new ones
+  (model/spice.py), so that no run goes on only for its bench to fail once it ends.
+
+Two cuts moved figures and were dropped:
+
+- The calibration's detector table every 10 ps in the lock region, in place of 5 ps, would have saved
+  about 10 CPU minutes over the nine calibrations, but the model bench's bandwidth moved from 6.567 to
+  12.48 MHz to 6.266 to 11.81 MHz at ss_hot (6.796 to 10.48 against 6.752 to 10.37 MHz at tt).
+- The jitter bench over 50 cycles, two periods of the ripple, in place of 100 read period_pp 9 to 10%
+  lower (1.714 against 1.880 ps at tt, 2.428 against 2.697 at ss_hot), so the shorter window misses part
+  of the slow movement.
+
+The table is from the clean-clone `.ci/run` at commit 0843297, read from the run_time.txt files: wall
+minutes, then CPU minutes (user and system), with every job sharing the 8 cores.
+
+| Bench | tt | ss_hot | ff_cold | CPU, all corners |
+|---|---|---|---|---|
+| loop | 30.5, 31.2 | 34.9, 33.6 | 35.3, 34.1 | 98.9 |
+| noise | 22.4, 18.4 | 19.9, 17.2 | 20.7, 18.9 | 54.5 |
+| flow (no corner, eight threads) | 26.1, 42.4 | | | 42.4 |
+| model | 39.1, 9.7 | 39.4, 10.2 | 40.4, 11.3 | 31.1 |
+| vco | 38.2, 6.9 | 39.4, 9.8 | 38.3, 7.4 | 24.1 |
+| pfd, with the crossing (8.0, 4.8) | 14.7, 5.1 | 15.2, 5.2 | 14.7, 5.1 | 20.3 |
+| divider | 37.1, 5.9 | 36.9, 5.6 | 37.3, 6.1 | 17.7 |
+| jitter | 39.6, 5.1 | 40.0, 5.1 | 39.6, 5.2 | 15.4 |
+| pump, with seed 1 and the crossing | 35.5, 1.7 | 35.5, 1.7 | 35.7, 1.7 | 7.6 |
+| filter | 13.1, 0.5 | 12.4, 0.5 | 7.8, 0.5 | 1.6 |
+| logic, bringup (no corner) | 12.4, 1.1; 3.3, 0.2 | | | 1.3 |
+| rows, 40.4 minutes of wall | | | | 314.8 |
+| faults: pump (bias_code_reversed) | 2.0, 1.5 | 2.0, 1.5 | 2.1, 1.6 | 4.6 |
+| faults: pfd at the crossing (pfd_xnor_gating) | | | 1.2, 5.0 | 5.0 |
+| faults: logic, bringup | 2.3, 2.6; 0.3, 0.2 | | | 2.8 |
+| faults: flow, stopped after floorplan | 1.8, 1.9 | | | 1.9 |
+| faults, 2.3 minutes of wall | | | | 14.4 |
+| whole `.ci/run`, 44.8 minutes of wall | | | | 332.4 |
+
+The rows are still bound by CPU (314.8 CPU minutes over 40.4 minutes is 7.8 cores). The loop bench at tt,
+whose decks did not change, took 31.2 against 34.9 CPU minutes at 15e31cb with the same figures to the last
+digit, so the machine's speed moves a bench's cost by about 10% from one run to the next. The rest of the total, 3.3
+CPU minutes, is the packages, the unit tests and the logic build.
+
+Toward 240 CPU minutes, what 2 cores run within CI's 120 minutes, the run needs about 92 CPU minutes
+less. We know of no set of cuts that gets there without moving a figure. The candidates, with what each
+would take:
+
+- The loop bench's whole-deck runs (about two thirds of its 99 CPU minutes). Each locked run repeats the
+  free run's first 18 ns, about a third of its length. ngspice keeps no transient state to restart from,
+  and an .ic restart drops the devices' internal nodes, so the saving, about 15 to 20 CPU minutes, needs a
+  restart shown to give the same lead, lag and step figures.
+- The detector decks of the nine calibrations (about 3.5 CPU minutes each). The picks at 20 that the loop
+  and noise benches read do not depend on the detector's tables, so those six calibrations could measure
+  the table at the picked code alone, after a sweep on a stated linear detector, for about 14 CPU minutes.
+- The flow (42 CPU minutes, 29 of them in detailed routing). A control logic of fewer than its 16,774
+  cells (602 of them tie cells) would route in less; no smaller logic has been tried.
+- The vco bench's bands 1 and 2 at the window's ends and middle alone, about 2 CPU minutes.
+
+Together these come to about 300 CPU minutes. The rest would have to come from the calibrations that the
+model, loop and noise benches each run (about 55 CPU minutes over nine), which the rule that benches share
+no results keeps.
