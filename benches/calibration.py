@@ -8,7 +8,7 @@ from benches import filter as filter_bench
 from benches import pfd as pfd_bench
 from benches import pump as pump_bench
 from benches import ring as ring_decks
-from model import analysis, oscillator, params as parameter_file, spice
+from model import analysis, measure, oscillator, params as parameter_file, spice
 
 REFERENCE_HZ = 250e6
 LOW_HZ, HIGH_HZ = 2.5e9, 5.0e9
@@ -26,6 +26,11 @@ PARAMS_NAME = "params_{corner}.txt"
 
 class CalibrationError(RuntimeError):
     pass
+
+
+# Every error that ends a calibration, and so the bench that runs it, with a message of its own
+ERRORS = (spice.SimulationError, measure.MeasureError, oscillator.OscillatorError, parameter_file.ParamsError,
+          analysis.AnalysisError, CalibrationError)
 
 
 def log(text):

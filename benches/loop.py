@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from benches import calibration, ring as ring_decks
-from model import agreement, analysis, lock_figures, measure, oscillator, params as parameter_file, spice
+from model import agreement, analysis, lock_figures, measure, oscillator, spice
 
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -1215,6 +1215,5 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, oscillator.OscillatorError, parameter_file.ParamsError,
-            analysis.AnalysisError, calibration.CalibrationError) as error:
+    except calibration.ERRORS as error:
         sys.exit(f"loop: {error}")

@@ -1,7 +1,7 @@
 import sys
 
 from benches import calibration
-from model import analysis, loop, measure, oscillator, params as parameter_file, spice
+from model import loop
 
 
 def main():
@@ -14,6 +14,5 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, oscillator.OscillatorError, parameter_file.ParamsError,
-            analysis.AnalysisError, calibration.CalibrationError) as error:
+    except calibration.ERRORS as error:
         sys.exit(f"model: {error}")

@@ -335,7 +335,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, analysis.AnalysisError, noise.NoiseError,
-            calibration.CalibrationError, EdgeNoiseError) as error:
+    except (*calibration.ERRORS, noise.NoiseError, EdgeNoiseError) as error:
         print(f"noise: {error}", file=sys.stderr)
         sys.exit(1)

@@ -866,6 +866,36 @@ module tb_isslo;
     expect_band_holds_target("band_holds_target");
   endtask
 
+  // SUPPLY MOVE
+  // vdd moves in steps of 0.1 us at rate mV/us.
+  task automatic move_supply(real start, real finish, real rate);
+    int steps = int'(1.0e3 * (start > finish ? start - finish : finish - start) / rate / 0.1);
+    for (int k = 1; k <= steps; k++) begin
+      vdd = start + (finish - start) * k / steps;
+      #(0.1 * Microsecond);
+    end
+  endtask
+
+  // Lock at from at one supply, move to the other at 1 mV/us with lock held, then write to and wait 8 us,
+  // past any fallback. Returns the band before the write, the counts of lock rises, fail rises and searches
+  // before it, and the relock time after it.
+  task automatic write_after_move(int from, int to, real start, real finish, output int band, output int rises,
+                                  output int fails, output int searches, output real relock);
+    cold_start(start);
+    write_ratio(from);
+    expect_lock("lock_before", 10.0);
+    band = $countones(band_en);
+    move_supply(start, finish, 1.0);
+    expect_true("lock_through_drift", lock && $countones(band_en) == band, "lock lost during the drift");
+
+    rises = lock_rises;
+    fails = fail_rises;
+    searches = search_starts;
+    write_ratio(to);
+    #(8.0 * Microsecond);
+    relock = (lock_time - write_time) / Microsecond;
+  endtask
+
   // Lock at 0.735 V, then the supply falls to 0.665 V at 1 mV/us and a write follows whose target still
   // lies inside the counts taken at 0.735 V. The relock must be the only rise of lock after the write and
   // come within 2 us of it, with fail clear. Lock is read 8 us after the write, past any fallback.
@@ -875,22 +905,7 @@ module tb_isslo;
     int  fails;
     int  searches;
     real relock;
-    cold_start(0.735);
-    write_ratio(from);
-    expect_lock("lock_before", 10.0);
-    band = $countones(band_en);
-    for (int k = 1; k <= 700; k++) begin
-      vdd = 0.735 - 0.0001 * k;
-      #(0.1 * Microsecond);
-    end
-    expect_true("lock_through_drift", lock && $countones(band_en) == band, "lock lost during the drift");
-
-    rises = lock_rises;
-    fails = fail_rises;
-    searches = search_starts;
-    write_ratio(to);
-    #(8.0 * Microsecond);
-    relock = (lock_time - write_time) / Microsecond;
+    write_after_move(from, to, 0.735, 0.665, band, rises, fails, searches, relock);
     $display("  %0s table, %0d to %0d at 0.665 V: band %0d to %0d, %0s, relock %0.3f us, lock rises %0d, fail %0s",
              rnm_parameters::corner, from, to, band, $countones(band_en),
              search_starts > searches ? "searched" : "in band", relock, lock_rises - rises,
@@ -914,27 +929,10 @@ module tb_isslo;
     int    rises;
     int    fails;
     int    searches;
-    int    steps;
     real   relock;
     real   gain;
     string relock_text;
-    cold_start(start);
-    write_ratio(from);
-    expect_lock("lock_before", 10.0);
-    band = $countones(band_en);
-    steps = int'((start > finish ? start - finish : finish - start) / 0.0001);
-    for (int k = 1; k <= steps; k++) begin
-      vdd = start + (finish - start) * k / steps;
-      #(0.1 * Microsecond);
-    end
-    expect_true("lock_through_drift", lock && $countones(band_en) == band, "lock lost during the drift");
-
-    rises = lock_rises;
-    fails = fail_rises;
-    searches = search_starts;
-    write_ratio(to);
-    #(8.0 * Microsecond);
-    relock = (lock_time - write_time) / Microsecond;
+    write_after_move(from, to, start, finish, band, rises, fails, searches, relock);
     relock_text = lock_rises > rises ? $sformatf("relock %0.3f us", relock) : "no relock";
     expect_true("single_lock", lock && lock_rises - rises == 1,
                 $sformatf("lock rose %0d times after the write", lock_rises - rises));
@@ -1157,7 +1155,6 @@ module tb_isslo;
     int searches;
     int falls;
     int band;
-    int steps;
     cold_start(start);
     write_ratio(from);
     wait_lock_or_fail(10.0, locked);
@@ -1172,11 +1169,7 @@ module tb_isslo;
     // MOVE
     falls = lock_falls;
     band = $countones(band_en);
-    steps = int'(1.0e3 * (start > finish ? start - finish : finish - start) / DriftRate / 0.1);
-    for (int k = 1; k <= steps; k++) begin
-      vdd = start + (finish - start) * k / steps;
-      #(0.1 * Microsecond);
-    end
+    move_supply(start, finish, DriftRate);
     held = lock_falls == falls && lock;
     if (!held && band_margin(band, from * TargetStep) > 0.0) begin
       sweep_errors++;
