@@ -166,6 +166,14 @@ decks outside the project, kept only as these notes.
   -42.63 dBc read during the drift. Run: loop at tt and ss_hot before (build/loop_tt0, build/loop_ss0) and
   after (build/loop_tt1, build/loop_ss1), and at ff_cold after (build/loop_ff1).
 
+- **The calibration's detector table every 10 ps moved the bandwidth.** Symptom: with the lock region read
+  every 10 ps in place of 5 ps, to save about 10 CPU minutes over the nine calibrations of a CI run, the
+  model bench's bandwidth went from 6.567 to 12.48 MHz to 6.266 to 11.81 MHz at ss_hot (6.796 to 10.48
+  against 6.752 to 10.37 MHz at tt). Cause: the straight lines between 10 ps points change the slope that
+  the model and the logic's models read at the lock points near the ends of the region. Fix: none, the
+  calibration keeps the 5 ps table. Run: `signoff sim signoff/isslo.toml model` at tt and ss_hot
+  (build/s3_model_*).
+
 ## Oscillator
 
 - **The tuner made the ring faster.** Symptom: at ss_hot band 8 rose from 5.63 to 6.15 GHz towards the top
@@ -228,6 +236,12 @@ decks outside the project, kept only as these notes.
   and 0.45 (tt, ss_hot, ff_cold), giving 1.88, 2.70 and 2.17 ps. The ring is unchanged, so coverage and
   power per slice stay as they were, and the ring alone still reads 2.25 at tt. Run: jitter at each corner
   on the work tree of commit a24f286, and the clean-clone run of .ci/run at 129c721.
+
+- **A shorter jitter window read low.** Symptom: the jitter bench over 50 cycles, two periods of the
+  200 MHz ripple, in place of 100 read period_pp 1.714 against 1.880 ps at tt, 2.428 against 2.697 at ss_hot
+  and 2.108 against 2.172 at ff_cold. Cause: the window misses part of the periods' slower movement, which
+  the 100 cycles after the 30 settling ones still carry. Fix: none, the bench keeps 100 cycles. Run:
+  `signoff sim signoff/isslo.toml jitter` at every corner (build/j_*).
 
 ## Divider
 
