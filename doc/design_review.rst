@@ -483,7 +483,7 @@ stands in signoff/pending.
        edge kicks every 7.5 ps and ring kicks at 16 phases, the detector's codes and the logic bench's
        tables side by side, and a failing bench that kills its live runs. Two cuts that moved figures were
        dropped (doc/runtime.md).
-     - The clean-clone run at 0843297: 44.8 minutes and 332 CPU minutes, each bench's wall and CPU minutes
+     - The clean-clone run at 9ec24d4: 46.0 minutes and 340 CPU minutes, each bench's wall and CPU minutes
        by corner in doc/runtime.md, with what 240 CPU minutes would take.
    * - D37
      - The pump bench's enable deck stops with "timestep too small" at tt with vdd 0.665 V, so

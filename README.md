@@ -46,8 +46,8 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit 0843297, 8 cores, at wire_scale
-2), named by bench and corner. That run ended SIGNOFF PASS: 37 of 37 spec items met and all 5 faults
+Every figure comes from the last whole `.ci/run` on a clean clone (commit 9ec24d4, 8 cores, at wire_scale
+2), named by bench and corner, which printed the same values as the run of 0843297 before it. That run ended SIGNOFF PASS: 37 of 37 spec items met and all 5 faults
 caught. Figures not yet met outside the rows (the trim's gain estimate, the crossing points, the
 pump's spread over seeds, the states after a supply move over the whole range) and the design review's
 open faults stay listed in signoff/pending. The model figures come from the model bench, which
@@ -238,8 +238,8 @@ the loop and flow benches runs under nice. Decks without mismatch merge the pump
 that share their four nets into one device of multiplicity m, which the kit's model scales exactly
 (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 0843297 took 44.8 minutes on 8 cores with an empty HOME and 332 CPU
-minutes (328.8 user and 3.6 system): 40.4 minutes on the rows, 2.3 minutes on the five faults, and the
+The clean-clone `.ci/run` at commit 9ec24d4 took 46.0 minutes on 8 cores with an empty HOME and 340 CPU
+minutes (336.0 user and 3.8 system): 41.4 minutes on the rows, 2.4 minutes on the five faults, and the
 rest on the packages, the tests and the logic build. CI's budget is 60 minutes and 400 CPU minutes on 8
 cores; at 15e31cb it took 66.2 minutes and 490 CPU minutes. The faults are aimed at their shortest runs
 (the flow stops after floorplan on a hopeless slack, the reversed bias is caught by the pump's DAC-law row,
@@ -252,18 +252,18 @@ Wall and CPU minutes of each bench in that run, with every job sharing the 8 cor
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 30.5, 31.2 | 34.9, 33.6 | 35.3, 34.1 | its own calibration, the settling run and the whole-deck runs |
-| noise | 22.4, 18.4 | 19.9, 17.2 | 20.7, 18.9 | its own calibration, the ring's kicks and snapshots, the edge runs |
-| model | 39.1, 9.7 | 39.4, 10.2 | 40.4, 11.3 | under nice; its own calibration and the logic's sweep over every state |
-| vco | 38.2, 6.9 | 39.4, 9.8 | 38.3, 7.4 | under nice |
-| jitter | 39.6, 5.1 | 40.0, 5.1 | 39.6, 5.2 | under nice |
-| divider | 37.1, 5.9 | 36.9, 5.6 | 37.3, 6.1 | under nice |
-| pfd | 14.7, 5.1 | 15.2, 5.2 | 14.7, 5.1 | under nice; the crossing 8.0, 4.8 |
-| pump | 35.5, 1.7 | 35.5, 1.7 | 35.7, 1.7 | under nice; seed 1 about 5.8, 0.3 a corner; crossing 7.8, 1.5 and seed 1 there 4.3, 0.3 |
-| filter | 13.1, 0.5 | 12.4, 0.5 | 7.8, 0.5 | under nice |
-| logic | 12.4, 1.1 | | | no corner |
-| bringup | 3.3, 0.2 | | | no corner |
-| flow | 26.1, 42.4 | | | no corner; eight threads |
+| loop | 30.8, 31.4 | 35.6, 33.9 | 35.2, 34.4 | its own calibration, the settling run and the whole-deck runs |
+| noise | 21.2, 18.1 | 20.2, 17.5 | 21.2, 19.4 | its own calibration, the ring's kicks and snapshots, the edge runs |
+| model | 40.1, 10.2 | 40.2, 10.7 | 41.4, 11.9 | under nice; its own calibration and the logic's sweep over every state |
+| vco | 38.8, 7.3 | 40.3, 10.6 | 39.2, 7.9 | under nice |
+| jitter | 40.6, 5.6 | 40.9, 5.5 | 40.5, 5.5 | under nice |
+| divider | 37.8, 6.1 | 37.4, 5.7 | 37.8, 6.2 | under nice |
+| pfd | 14.6, 5.2 | 15.4, 5.3 | 14.5, 5.1 | under nice; the crossing 8.5, 5.0 |
+| pump | 35.8, 1.7 | 35.7, 1.7 | 36.0, 1.7 | under nice; seed 1 about 6.2, 0.3 a corner; crossing 8.1, 1.7 and seed 1 there 4.6, 0.3 |
+| filter | 12.9, 0.5 | 12.3, 0.5 | 8.9, 0.5 | under nice |
+| logic | 12.0, 1.0 | | | no corner |
+| bringup | 3.2, 0.2 | | | no corner |
+| flow | 26.1, 43.0 | | | no corner; eight threads |
 
 ## Set-up
 
@@ -310,7 +310,7 @@ tt lock transient (doc/plots/lock_tt.png) come from the clean-clone run at commi
 loop's tt figures moved little since (static phase error 61.7 to 68.8 ps), and they were not redrawn. The
 control logic's routed layout (doc/plots/ctrl_layout.png, `make flow-plot`) comes from the flow bench of
 the clean-clone run at commit 86cd958 (layout). The phase noise by source (doc/plots/phase_noise.png) is drawn
-by the noise bench itself and copied from the clean-clone run at commit 0843297 (estimate).
+by the noise bench itself and copied from the clean-clone run at commit 0843297 (estimate), which 9ec24d4 drew again byte for byte.
 
 ## Layout
 
@@ -373,6 +373,7 @@ by the noise bench itself and copied from the clean-clone run at commit 0843297 
 | model, tt and ss_hot; jitter, every corner | the detector's table every 10 ps; 50 jitter cycles | bandwidth 6.266 to 11.81 MHz at ss_hot; period_pp 9 to 10% lower; both dropped |
 | logic bench; model, every corner | a step in band searches when its fresh count has moved; the sweep's writes after a supply move | six new cases x0.84 to x1.43 of nominal gain, relock 0.82 to 1.14 us; moved states 5.96 MHz at tt, headroom 0 at ss_hot |
 | `signoff run` on a clean clone (.ci/run), commit 0843297 | the above | SIGNOFF PASS in 44.8 minutes (332 CPU minutes); 37 of 37 spec items passed; five faults caught |
+| `signoff run` on a clean clone (.ci/run), commit 9ec24d4 | one supply-move task in the testbench, one tuple of calibration errors | SIGNOFF PASS in 46.0 minutes (340 CPU minutes); the same values as 0843297; 37 of 37 spec items passed; five faults caught |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

@@ -103,8 +103,8 @@ new ratio is written to ctrl in the same way.
 
 ## Specification and results
 
-Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 0843297
-(.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF PASS
+Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 9ec24d4
+(.ci/run, which calls `make test`; the run of 0843297 printed the same values), as tabulated in the README under Results. That run ended SIGNOFF PASS
 with every specification row and project row met and every planted fault caught. The margin is the distance to the limit at the worst corner, in the row's unit. The
 source says what the figure is drawn from: the schematic (transistors at wire_scale 2), the model
 (real-number models fitted to the transistor blocks at that corner), the RTL, or the layout of the control
@@ -264,4 +264,4 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
 | ![Phase noise by source](plots/phase_noise.png) | Phase noise at the output by source at tt, noise bench of the clean-clone run at 0843297, estimate |
 
 The tuning curves and lock transient were not redrawn after 129c721, so they may differ slightly from the
-figures of the 0843297 run above.
+figures of the 9ec24d4 run above.

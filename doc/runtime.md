@@ -241,7 +241,7 @@ stops there. Otherwise make goes on from placement with the same targets as befo
 
 ## Sign-off run within its budget
 
-The clean-clone `.ci/run` now takes 44.8 minutes and 332 CPU minutes on 8 cores (commit 0843297), against
+The clean-clone `.ci/run` now takes 46.0 minutes and 340 CPU minutes on 8 cores (commit 9ec24d4), against
 66.2 minutes and 490 CPU minutes at 15e31cb. No row or fault was dropped and no limit changed. The cuts
 were each measured by one bench at one corner before the run:
 
@@ -277,36 +277,38 @@ Two cuts moved figures and were dropped:
   lower (1.714 against 1.880 ps at tt, 2.428 against 2.697 at ss_hot), so the shorter window misses part
   of the slow movement.
 
-The table is from the clean-clone `.ci/run` at commit 0843297, read from the run_time.txt files: wall
-minutes, then CPU minutes (user and system), with every job sharing the 8 cores.
+The table is from the clean-clone `.ci/run` at commit 9ec24d4, read from the run_time.txt files: wall
+minutes, then CPU minutes (user and system), with every job sharing the 8 cores. The run of 0843297 before
+it, whose code differs only in the testbench's and the benches' shared helpers, printed the same values
+and took 44.8 minutes and 332 CPU minutes.
 
 | Bench | tt | ss_hot | ff_cold | CPU, all corners |
 |---|---|---|---|---|
-| loop | 30.5, 31.2 | 34.9, 33.6 | 35.3, 34.1 | 98.9 |
-| noise | 22.4, 18.4 | 19.9, 17.2 | 20.7, 18.9 | 54.5 |
-| flow (no corner, eight threads) | 26.1, 42.4 | | | 42.4 |
-| model | 39.1, 9.7 | 39.4, 10.2 | 40.4, 11.3 | 31.1 |
-| vco | 38.2, 6.9 | 39.4, 9.8 | 38.3, 7.4 | 24.1 |
-| pfd, with the crossing (8.0, 4.8) | 14.7, 5.1 | 15.2, 5.2 | 14.7, 5.1 | 20.3 |
-| divider | 37.1, 5.9 | 36.9, 5.6 | 37.3, 6.1 | 17.7 |
-| jitter | 39.6, 5.1 | 40.0, 5.1 | 39.6, 5.2 | 15.4 |
-| pump, with seed 1 and the crossing | 35.5, 1.7 | 35.5, 1.7 | 35.7, 1.7 | 7.6 |
-| filter | 13.1, 0.5 | 12.4, 0.5 | 7.8, 0.5 | 1.6 |
-| logic, bringup (no corner) | 12.4, 1.1; 3.3, 0.2 | | | 1.3 |
-| rows, 40.4 minutes of wall | | | | 314.8 |
-| faults: pump (bias_code_reversed) | 2.0, 1.5 | 2.0, 1.5 | 2.1, 1.6 | 4.6 |
-| faults: pfd at the crossing (pfd_xnor_gating) | | | 1.2, 5.0 | 5.0 |
+| loop | 30.8, 31.4 | 35.6, 33.9 | 35.2, 34.4 | 99.6 |
+| noise | 21.2, 18.1 | 20.2, 17.5 | 21.2, 19.4 | 55.1 |
+| flow (no corner, eight threads) | 26.1, 43.0 | | | 43.0 |
+| model | 40.1, 10.2 | 40.2, 10.7 | 41.4, 11.9 | 32.8 |
+| vco | 38.8, 7.3 | 40.3, 10.6 | 39.2, 7.9 | 25.7 |
+| pfd, with the crossing (8.5, 5.0) | 14.6, 5.2 | 15.4, 5.3 | 14.5, 5.1 | 20.7 |
+| divider | 37.8, 6.1 | 37.4, 5.7 | 37.8, 6.2 | 18.0 |
+| jitter | 40.6, 5.6 | 40.9, 5.5 | 40.5, 5.5 | 16.6 |
+| pump, with seed 1 and the crossing | 35.8, 1.7 | 35.7, 1.7 | 36.0, 1.7 | 7.8 |
+| filter | 12.9, 0.5 | 12.3, 0.5 | 8.9, 0.5 | 1.6 |
+| logic, bringup (no corner) | 12.0, 1.0; 3.2, 0.2 | | | 1.2 |
+| rows, 41.4 minutes of wall | | | | 322.1 |
+| faults: pump (bias_code_reversed) | 1.9, 1.4 | 1.9, 1.4 | 2.0, 1.4 | 4.3 |
+| faults: pfd at the crossing (pfd_xnor_gating) | | | 1.2, 5.3 | 5.3 |
 | faults: logic, bringup | 2.3, 2.6; 0.3, 0.2 | | | 2.8 |
 | faults: flow, stopped after floorplan | 1.8, 1.9 | | | 1.9 |
-| faults, 2.3 minutes of wall | | | | 14.4 |
-| whole `.ci/run`, 44.8 minutes of wall | | | | 332.4 |
+| faults, 2.4 minutes of wall | | | | 14.3 |
+| whole `.ci/run`, 46.0 minutes of wall | | | | 339.8 |
 
-The rows are still bound by CPU (314.8 CPU minutes over 40.4 minutes is 7.8 cores). The loop bench at tt,
-whose decks did not change, took 31.2 against 34.9 CPU minutes at 15e31cb with the same figures to the last
-digit, so the machine's speed moves a bench's cost by about 10% from one run to the next. The rest of the total, 3.3
+The rows are still bound by CPU (322.1 CPU minutes over 41.4 minutes is 7.8 cores). The loop bench at tt,
+whose decks did not change, took 31.4 against 34.9 CPU minutes at 15e31cb with the same figures to the last
+digit, so the machine's speed moves a bench's cost by about 10% from one run to the next. The rest of the total, 3.4
 CPU minutes, is the packages, the unit tests and the logic build.
 
-Toward 240 CPU minutes, what 2 cores run within CI's 120 minutes, the run needs about 92 CPU minutes
+Toward 240 CPU minutes, what 2 cores run within CI's 120 minutes, the run needs about 100 CPU minutes
 less. We know of no set of cuts that gets there without moving a figure. The candidates, with what each
 would take:
 
