@@ -17,6 +17,7 @@ TRIM_GAIN = 11.4e9              # Hz/V
 DAC_BASE = 17
 TAP_SPAN = 0.221               # V, the span field
 DETECTOR_CODES = (0, 32, 63)  # codes of the measured charge tables
+CHARGE_KEYS = tuple(f"pfd_charge_code{code}" for code in DETECTOR_CODES)
 FINE_STEP = 0.25e-12           # reading of the detector's table between measured codes
 SLOPE_SPAN = 5e-12             # detector slope read over +-5 ps around the lock point
 
@@ -281,15 +282,20 @@ def failed_states(sweep):
 
 
 def at_supply(params, vdd):
-    """The table with every band's frequencies scaled to the supply vdd, as the logic bench's oscillator model
-    scales them: by 1 + osc_supply_sens (vdd - table vdd) / table vdd, at the same control voltage."""
+    """The table scaled to the supply vdd as the logic bench's models scale it: every band's frequencies by
+    1 + osc_supply_sens (vdd - table vdd) / table vdd at the same control voltage, and every pump current and
+    detector charge by vdd / table vdd, since the bias draws its master current from a fraction of vdd."""
     if "vdd" not in params or params["vdd"] <= 0:
         raise AnalysisError("the table has no supply to scale from")
     factor = 1 + params["osc_supply_sens"] * (vdd - params["vdd"]) / params["vdd"]
     if factor <= 0:
         raise AnalysisError(f"a supply of {vdd:.3f} V stops every band in the table")
-    return {**params, "osc_band": {band: [factor * frequency for frequency in frequencies]
-                                   for band, frequencies in params["osc_band"].items()}}
+    pump = vdd / params["vdd"]
+    return {**params,
+            "osc_band": {band: [factor * frequency for frequency in frequencies]
+                         for band, frequencies in params["osc_band"].items()},
+            "icp_code": [pump * current for current in params["icp_code"]],
+            **{key: [pump * charge for charge in params[key]] for key in CHARGE_KEYS}}
 
 
 def analyse_state(params, state):

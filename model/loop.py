@@ -37,7 +37,21 @@ def judge_states(params, sweep, table=None):
     if moved:
         log(f"after a supply move over the whole range, {len(moved)} states:")
         show_worst(params, moved, "moved_")
+    show_estimate(params, rows)
     return rows
+
+
+def show_estimate(params, rows):
+    """The trim's gain estimate against the table at the lock point, worst each way over every state whose
+    code is not clamped."""
+    errors = analysis.estimate_errors(rows, params["taps"][1] - params["taps"][0])
+    if not errors:
+        raise analysis.AnalysisError("every state's code is clamped, so no gain estimate can be judged")
+    low, high = min(errors, key=errors.get), max(errors, key=errors.get)
+    show("gain_estimate_error_min_pct", 100 * errors[low])
+    show("gain_estimate_error_max_pct", 100 * errors[high])
+    log(f"gain estimate against the table at the lock point over {len(errors)} states: lowest at {low}, "
+        f"highest at {high}")
 
 
 def show_worst(params, rows, prefix):
@@ -50,12 +64,6 @@ def show_worst(params, rows, prefix):
     log(f"narrowest: {narrowest['name']}, widest: {widest['name']}, least margin: {flattest['name']}")
     for name, value in analysis.code_figures(rows).items():
         print(f"{prefix}{name} = {value}", flush=True)
-    errors = analysis.estimate_errors(rows, params["taps"][1] - params["taps"][0])
-    if errors:
-        low, high = min(errors, key=errors.get), max(errors, key=errors.get)
-        show(f"{prefix}gain_estimate_error_min_pct", 100 * errors[low])
-        show(f"{prefix}gain_estimate_error_max_pct", 100 * errors[high])
-        log(f"gain estimate against the table at the lock point: lowest at {low}, highest at {high}")
 
 
 def analyse(result, picked_currents):

@@ -113,13 +113,15 @@ module isslo_sequencer (
   logic [5:0] target;
   logic       ratio_valid;
   logic       in_band;
+  logic       in_middle;
 
   assign target      = {ratio_setting, 1'b0};
   assign ratio_valid = ratio_setting >= 5'd10 && ratio_setting <= 5'd20;
-  // The parabola through the three counts holds the gain best away from the ends of the counted range, so
-  // a step in band needs the target an eighth of that range inside either end count. The kept counts can be
-  // stale after a supply or temperature drift, so the step counts the end it approaches again first and
-  // goes ahead only if the target still lies that far inside with the new count in place.
+  // A write whose target lies an eighth of the counted range inside either end count steps in band. The kept
+  // counts can be stale after a supply or temperature drift, so the step counts the end it approaches again
+  // first, and closes only if the target lies in the middle half of the range with the new count in place.
+  // Nearer the ends the parabola through the three counts reads |Kvco| up to 70% high on the steep curves of
+  // ss devices, so such a step searches instead.
   logic       fresh_fast;
   logic       fresh_slow;
   logic [7:0] band_fast;
@@ -134,6 +136,8 @@ module isslo_sequencer (
   assign in_band    = ratio_valid && band_fast > band_slow && 8'(target) > band_slow && 8'(target) < band_fast
                       && 11'({8'(target) - band_slow, 3'd0}) > 11'(band_range)
                       && 11'({band_fast - 8'(target), 3'd0}) > 11'(band_range);
+  assign in_middle  = in_band && 10'({8'(target) - band_slow, 2'd0}) > 10'(band_range)
+                      && 10'({band_fast - 8'(target), 2'd0}) > 10'(band_range);
 
   // A fresh count more than one count from the kept one means that the band has moved since its counts. The
   // closing-tap count and the far end, which the trim and the tap choice also read, have then moved with it,
@@ -357,7 +361,7 @@ module isslo_sequencer (
               // or that has moved, is searched again.
               if (fresh_fast) kept_fast <= window_count;
               if (fresh_slow) kept_slow <= window_count;
-              if (in_band && !moved) begin
+              if (in_middle && !moved) begin
                 closing_first <= 1'b1;
                 state         <= StateClose;
               end else begin

@@ -75,7 +75,7 @@ module tb_bringup;
 
   rnm_oscillator oscillator (.band_en, .vctrl, .vdd, .frequency_scale(1.0), .ring, .frequency);
   rnm_divider divider (.ring, .ratio, .clk_div);
-  rnm_detector_pump detector (.clk_ref, .clk_div, .icp_code, .pump_en, .pd, .up, .dn, .current, .correction,
+  rnm_detector_pump detector (.clk_ref, .clk_div, .icp_code, .pump_en, .pd, .vdd, .up, .dn, .current, .correction,
                               .correction_strobe, .phase_error);
   rnm_filter filter (.current, .correction, .correction_strobe, .preset_en, .preset_sel, .hold_sel, .vdd,
                      .sample(ring), .discharge, .vctrl, .hold_voltage);

@@ -9,7 +9,6 @@ module tb_isslo;
   localparam logic [11:0] CtrlAddress = 12'h000;
   localparam logic [11:0] StatusAddress = 12'h004;
   localparam logic [11:0] FailCauseAddress = 12'h008;
-  localparam logic [11:0] TapsAddress = 12'h014;
 
   // CLOCK, RESET AND SUPPLY
   logic clk_ref;
@@ -86,7 +85,7 @@ module tb_isslo;
 
   rnm_oscillator oscillator (.band_en, .vctrl, .vdd, .frequency_scale, .ring, .frequency);
   rnm_divider divider (.ring, .ratio(divider_ratio), .clk_div(divider_out));
-  rnm_detector_pump detector (.clk_ref, .clk_div(divider_out), .icp_code, .pump_en, .pd, .up, .dn, .current,
+  rnm_detector_pump detector (.clk_ref, .clk_div(divider_out), .icp_code, .pump_en, .pd, .vdd, .up, .dn, .current,
                               .correction, .correction_strobe, .phase_error);
   rnm_filter filter (.current, .correction, .correction_strobe, .preset_en, .preset_sel, .hold_sel, .vdd,
                      .sample(ring), .discharge, .vctrl, .hold_voltage);
@@ -437,12 +436,12 @@ module tb_isslo;
     return 0.5 * (low + high);
   endfunction
 
-  // Loop gain against code 32 at 12 GHz/V and N = 20
+  // Loop gain against code 32 at 12 GHz/V, N = 20 and the table's supply
   function automatic real loop_gain_ratio(int band, int code, int ratio_value, real voltage);
     real step = 2.0e-3;
     real kvco = (tap_frequency_at(band, voltage + step) - tap_frequency_at(band, voltage - step)) / (2.0 * step);
     if (kvco < 0.0) kvco = -kvco;
-    return rnm_parameters::pump_current(code) * kvco / ratio_value
+    return rnm_parameters::pump_current(code) * rnm_parameters::pump_supply_factor(vdd) * kvco / ratio_value
            / (rnm_parameters::pump_current(rnm_parameters::NominalCode) * 12.0e9 / 20.0);
   endfunction
 
@@ -459,11 +458,7 @@ module tb_isslo;
     if (error != "") $fatal(1, "error %s", error);
   endtask
 
-  real register_span;                           // mV, as the trim reads it
-
-  // The taps register keeps its reset value, which is what firmware leaves in it on every part.
   task automatic cold_start(real supply = 0.0, real scale = 1.0);
-    logic [31:0] taps;
     cold_start_time = $realtime;
     rst_n = 1'b0;
     psel = 1'b0;
@@ -483,8 +478,6 @@ module tb_isslo;
     discharge = 1'b0;
     rst_n = 1'b1;
     repeat (4) @(posedge clk_ref);
-    apb_read(TapsAddress, taps);
-    register_span = real'(taps[9:0]);
     lock_falls = 0;
     presets = 0;
   endtask
@@ -554,16 +547,11 @@ module tb_isslo;
                           100.0 * band_margin(band, target), best, 100.0 * band_margin(best, target)));
   endtask
 
-  // The trim reads |Kvco| over the register's span while the taps follow vdd, so it holds the loop gain
-  // times the real span over the register's span, which is (code + base) x |Kvco| x vdd / N against 0.70 V.
   task automatic expect_loop_gain(string check);
     real gain = loop_gain_ratio($countones(band_en), int'(icp_code), target_ratio, vctrl);
-    real span = 1.0e3 * (rnm_parameters::tap_voltage[1] - rnm_parameters::tap_voltage[0]) * vdd
-                / rnm_parameters::vdd_nominal;
-    real held = gain * span / register_span;
-    $display("  band %0d, icp_code %0d, vctrl %0.4f V, loop gain x%0.2f of nominal, x%0.2f by the real span of %0.1f mV",
-             $countones(band_en), icp_code, vctrl, gain, held, span);
-    expect_true(check, held > 0.67 && held < 1.6, $sformatf("trimmed gain x%0.2f of nominal", held));
+    $display("  band %0d, icp_code %0d, vctrl %0.4f V, loop gain x%0.2f of nominal", $countones(band_en), icp_code,
+             vctrl, gain);
+    expect_true(check, gain > 0.67 && gain < 1.6, $sformatf("trimmed gain x%0.2f of nominal", gain));
   endtask
 
   // The preset tap is judged against the lock voltage, so a tap within NearTap of the nearest one passes: the

@@ -32,7 +32,7 @@ module tb_models;
   // MODELS
   rnm_oscillator oscillator (.band_en, .vctrl(vctrl_drive), .vdd, .frequency_scale(1.0), .ring, .frequency);
   rnm_divider divider (.ring, .ratio, .clk_div);
-  rnm_detector_pump detector (.clk_ref, .clk_div(clk_div_drive), .icp_code, .pump_en, .pd(1'b0), .up, .dn,
+  rnm_detector_pump detector (.clk_ref, .clk_div(clk_div_drive), .icp_code, .pump_en, .pd(1'b0), .vdd, .up, .dn,
                               .current, .correction, .correction_strobe, .phase_error);
   rnm_filter filter (.current(current_drive), .correction, .correction_strobe, .preset_en, .preset_sel, .hold_sel,
                      .vdd, .sample, .discharge, .vctrl, .hold_voltage);

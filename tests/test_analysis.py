@@ -4,7 +4,7 @@ import control
 import pytest
 
 from benches import calibration
-from model import analysis, params as parameter_file
+from model import analysis, loop, params as parameter_file
 
 NOMINAL = {"r": 3.3e3, "c1": 30e-12, "c2": 1.9e-12}
 ICP = 20e-6
@@ -349,7 +349,8 @@ def test_a_write_after_a_supply_move_that_set_fail_is_named():
 
 def test_state_at_another_supply_scales_the_table():
     # At 0.665 V with a sensitivity of 1.4 from 0.70 V the band runs at 0.93 of the table, so 5.0 GHz lies
-    # where the table reads 5.0 / 0.93 GHz, and |Kvco| is 0.93 of the table's.
+    # where the table reads 5.0 / 0.93 GHz, and |Kvco| is 0.93 of the table's. The pump current and the
+    # detector's charge follow vdd, 0.95 of the table's.
     params = {**params_of(), "vdd": 0.7}
     state = {"name": "moved", "ratio": 20, "from": 19, "band": 8, "icp_code": 32, "vctrl": 0.47, "vdd": 0.665,
              "order": (20, 19, 2)}
@@ -357,8 +358,12 @@ def test_state_at_another_supply_scales_the_table():
     assert row["vctrl"] == pytest.approx(0.25 + (8 - 5 / 0.93) / 12, abs=1e-6)
     assert row["kvco"] == pytest.approx(0.93 * KVCO, rel=1e-6)
     assert row["span_scale"] == pytest.approx(0.95)
+    assert row["icp"] == pytest.approx(0.95 * ICP, rel=1e-9)
     assert row["bandwidth"] == pytest.approx(
-        analysis.bandwidth_hz(analysis.open_loop(-ICP / (2 * pi), 0.93 * KVCO, 20, **NOMINAL)), rel=1e-6)
+        analysis.bandwidth_hz(analysis.open_loop(-0.95 * ICP / (2 * pi), 0.93 * KVCO, 20, **NOMINAL)), rel=1e-6)
+    higher = analysis.at_supply(params, 0.735)
+    assert higher["icp_code"][32] == pytest.approx(1.05 * params["icp_code"][32], rel=1e-9)
+    assert higher["pfd_charge_code0"][0] == pytest.approx(1.05 * params["pfd_charge_code0"][0], rel=1e-9)
     at_table = analysis.analyse_state(params, {**state, "vdd": None})
     assert at_table["kvco"] == pytest.approx(KVCO, rel=1e-6) and at_table["span_scale"] == 1.0
 
@@ -720,3 +725,23 @@ def test_states_script_fails_on_a_garbled_sweep(tmp_path):
         states.main([str(params_file), str(sweep_file)])
     with pytest.raises(SystemExit, match="no such file"):
         states.main([str(params_file), str(tmp_path / "missing.log")])
+
+
+def estimate_row(name, code, ratio, error):
+    return {"name": name, "icp_code": code, "ratio": ratio,
+            "kvco": -analysis.trim_gain(code, ratio, 0.2) / (1 + error)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_estimate_figures_are_the_worst_each_way_over_every_state(capsys, order):
+    rows = [estimate_row("cold start at 12", 20, 12, -0.25), estimate_row("step 12 to 13", 30, 13, 0.10),
+            estimate_row("clamped", 63, 14, 0.90)][::order]
+    loop.show_estimate({"taps": (0.3, 0.5, 0.4)}, rows)
+    printed = capsys.readouterr().out
+    assert "gain_estimate_error_min_pct = -25\n" in printed
+    assert "gain_estimate_error_max_pct = 10\n" in printed
+
+
+def test_gain_estimate_with_every_code_clamped_fails():
+    with pytest.raises(analysis.AnalysisError, match="clamped"):
+        loop.show_estimate({"taps": (0.3, 0.5, 0.4)}, [estimate_row("clamped", 0, 12, 0.0)])

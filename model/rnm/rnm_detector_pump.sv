@@ -6,6 +6,7 @@ module rnm_detector_pump (
   input  logic [5:0] icp_code,
   input  logic       pump_en,
   input  logic       pd,
+  input  real        vdd,
   output logic       up,
   output logic       dn,
   output real        current,            // into vctrl, A
@@ -34,8 +35,9 @@ module rnm_detector_pump (
     dn = 1'b0;
     phase_error = (divider_time - reference_time) * 1.0e-12;
     if (pump_en && !pd) begin
-      correction = rnm_parameters::detector_charge(int'(icp_code), phase_error)
-                 + rnm_parameters::pump_current(int'(icp_code)) * phase_error;
+      correction = (rnm_parameters::detector_charge(int'(icp_code), phase_error)
+                    + rnm_parameters::pump_current(int'(icp_code)) * phase_error)
+                 * rnm_parameters::pump_supply_factor(vdd);
       correction_strobe = ~correction_strobe;
     end
   endtask
@@ -58,8 +60,10 @@ module rnm_detector_pump (
   end
 
   // PUMP
-  always @(up or dn or pump_en or pd or icp_code) begin
-    if (pump_en && !pd) current = rnm_parameters::pump_current(int'(icp_code)) * (real'(dn) - real'(up));
+  always @(up or dn or pump_en or pd or icp_code or vdd) begin
+    if (pump_en && !pd)
+      current = rnm_parameters::pump_current(int'(icp_code)) * rnm_parameters::pump_supply_factor(vdd)
+              * (real'(dn) - real'(up));
     else current = 0.0;
   end
 

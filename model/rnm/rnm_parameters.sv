@@ -219,6 +219,11 @@ package rnm_parameters;
     return icp[code & (Codes - 1)];
   endfunction
 
+  // The bias sets its master current from a fraction of vdd, so every pump current and charge follows vdd.
+  function automatic real pump_supply_factor(real vdd);
+    return vdd / vdd_nominal;
+  endfunction
+
   // Net charge of one reference cycle into vctrl from one measured table, with Icp at that table's code
   // beyond its ends.
   function automatic real table_charge(int index, real phase);

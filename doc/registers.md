@@ -182,8 +182,9 @@ low at most lock points on the measured curves.</p>
 <p>Span in mV over which the trim reads |Kvco| from the end-tap counts. The reset value is the
 span between the end taps at 0.70 V, where they lie 0.315 of vdd apart, and it serves every
 part and supply. The real span follows vdd while this value stays fixed, so the trim holds
-(code + base) x |Kvco| x vdd / N at its value at 0.70 V, and the loop gain follows the DAC
-unit current over vdd.</p>
+(code + base) x |Kvco| x vdd / N at its value at 0.70 V. The DAC unit current follows vdd
+in the same way, since the bias takes its master current from a fraction of vdd, so the
+trim holds the loop gain Icp x |Kvco| / N at every supply.</p>
 
 #### slow_fraction field
 
