@@ -9,8 +9,11 @@ REFERENCE_UNITS = 40  # pump input diode, common to UP and DN
 OFFSET_UNITS = 2  # lock-point offset, 1% of Icp
 MASTER_UNITS = 24  # bias DAC master diode
 BASE_UNITS = 17  # DAC units always on, so code 32 gives 49 units
-SENSE_UNITS = 4  # reference loop's Vgs group
-COPY_UNITS = 72  # feeds the sense group three times the master current
+TAIL_DIODE_UNITS = 4  # reference loop's amplifier, tail mirror input
+PAIR_UNITS = 8  # each side of the amplifier's input pair, whose offset reaches Icp in full
+LOAD_UNITS = 8
+STRING_SWITCHES = 4
+LOOP_FF = 6  # dominant pole of the reference loop, 70 degrees of margin or more at every corner
 BITS = 6
 
 # DEGENERATION OF A MATCHED GROUP
@@ -20,7 +23,10 @@ BITS = 6
 NMOS_OHMS = 4.5e3
 PMOS_OHMS = 3.0e3
 MASTER_OHMS = 26e3  # 50 mV at the 1.94 uA master current, which leaves the DAC headroom at code 63
-REFERENCE_OHMS = 156.5e3  # sets Icp = 20.3 uA at code 32, tt
+REFERENCE_OHMS = 156.5e3
+STRING_TOP_OHMS = 389.1e3
+STRING_BOTTOM_OHMS = 310.9e3  # 0.444 of vdd at the tap, which sets Icp = 20.3 uA at code 32, tt
+TAIL_FEED_OHMS = 300e3  # about 1.5 uA into the tail mirror
 FOLLOWER_UNITS = 16  # feed of the idle follower's tail, 8% of Icp
 IDLE_FF = 100  # holds the idle node through a pulse while the follower catches up
 SOURCE_NODE_FF = 8  # slows the DN turn-on, see SOURCE (DN)
@@ -192,20 +198,40 @@ def bias():
               resistor("mst", "vdd", "master_tail", MASTER_OHMS),
               *wire("master", "master_tail"), ""]
 
+    lines += ["* REFERENCE STRING",
+              "* The tap is a fixed fraction of vdd. The string and the reference resistor are of the filter's",
+              "* class, so Icp follows vdd as the filter's preset taps do and Icp x R follows the filter resistor.",
+              *units("strsw", STRING_SWITCHES, "string_head", "pd", "vdd", "pmos_rvt",
+                     "rvt for low leakage in power-down, 0.3% of the string", "20n"),
+              resistor("string_top", "string_head", "tap", STRING_TOP_OHMS),
+              resistor("string_bottom", "tap", "vss", STRING_BOTTOM_OHMS),
+              *wire("string_head", "tap"), ""]
+
     lines += ["* REFERENCE LOOP",
-              "* The resistor carries the Vgs of the sense group. At 1.45 uA per fin that Vgs moves by about 1%",
-              "* between tt, ss_hot and ff_cold, so Icp x R follows the filter resistor.",
-              *units("copy", COPY_UNITS, "loop_x", "master", "copy_tail", "pmos_lvt", UNIT),
-              resistor("copy", "vdd", "copy_tail", MASTER_OHMS * MASTER_UNITS / COPY_UNITS),
-              *units("sense", SENSE_UNITS, "loop_x", "loop_r", "vss", "nmos_slvt",
-                     "1.45 uA per fin, where Vgs is flat over the corners", "200n"),
-              device("follow", "master", "loop_x", "loop_r", "nmos_slvt", "20n", 4, "follower, low Vgs for headroom"),
+              "* The amplifier drives the follower's gate until loop_r equals the tap, so the master current is",
+              "* the tap voltage over the reference resistor. Its tail is fed from vdd through a resistor rather",
+              "* than from the master, so the loop has no state without current and starts with the supply.",
+              device("feedsw", "feed_top", "pd", "vdd", "pmos_rvt", "20n", 1, "rvt for low leakage in power-down"),
+              resistor("feed", "feed_top", "ota_bias", TAIL_FEED_OHMS),
+              *units("tdio", TAIL_DIODE_UNITS, "ota_bias", "ota_bias", "vss", "nmos_lvt", "tail mirror input"),
+              *units("tail", 2 * TAIL_DIODE_UNITS, "ota_tail", "ota_bias", "vss", "nmos_lvt",
+                     "twice the input, about 1.5 uA a side"),
+              *units("inp", PAIR_UNITS, "ota_mirror", "tap", "ota_tail", "nmos_slvt",
+                     "slvt leaves the tail 0.08 V or more"),
+              *units("inn", PAIR_UNITS, "loop_x", "loop_r", "ota_tail", "nmos_slvt", "same as its partner"),
+              *units("ldin", LOAD_UNITS, "ota_mirror", "ota_mirror", "vdd", "pmos_lvt", "mirror load"),
+              *units("ldout", LOAD_UNITS, "loop_x", "ota_mirror", "vdd", "pmos_lvt", "mirror load"),
+              f"Cloop loop_x vss {{{LOOP_FF:g}f*cscale}}",
+              device("follow", "master", "loop_x", "loop_r", "nmos_slvt", "20n", 4,
+                     "follower, low Vgs for the amplifier's headroom"),
               resistor("ref", "loop_r", "vss", REFERENCE_OHMS),
-              *wire("copy_tail", "loop_x", "loop_r"), ""]
+              device("pdtail", "ota_bias", "pd", "vss", "nmos_lvt", "20n", 1, "only holds a gate low"),
+              *wire("feed_top", "ota_bias", "ota_tail", "ota_mirror", "loop_x", "loop_r"), ""]
 
     lines += ["* START-UP",
               "* Until the master conducts, a 140 nA pull-down keeps the kick device on, which lifts loop_x and so",
-              "* turns the follower on. pd holds the kick off.",
+              "* turns the follower on. pd holds the kick off. The amplifier would start the loop on its own as",
+              "* well, and the kick brings the current within 1% about 0.5 ns sooner.",
               resistor("down", "start", "start_low", 5e6),
               device("sudown", "start_low", "pd_b", "vss", "nmos_lvt", "20n", 1, "opens the pull-down in power-down"),
               device("susense", "start", "master", "vdd", "pmos_lvt", "20n", 2, "outruns the pull-down in operation"),
