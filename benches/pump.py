@@ -180,9 +180,10 @@ def window_worst(shares):
 
 # TRIM CODES
 
-def icp_table(folder, codes):
-    """{code: Icp in A} at mid-rail, the mean of the UP and DN currents, from a deck run in folder. The offset
-    adds to one and takes from the other, so it drops out of the mean."""
+def icp_table(folder, codes, supply=None, name="codes"):
+    """{code: Icp in A} at mid-rail, the mean of the UP and DN currents, from a deck run in folder, at the
+    corner's vdd or at supply volts. The offset adds to one and takes from the other, so it drops out of the
+    mean."""
     codes = sorted(set(int(code) for code in codes))
     if not codes or codes[0] < 0 or codes[-1] >= 2 ** CODE_BITS:
         raise spice.SimulationError(f"trim codes must lie in 0..{2 ** CODE_BITS - 1}, not {codes}")
@@ -190,9 +191,12 @@ def icp_table(folder, codes):
     for code in codes:
         body += stage(f"up{code}", "hold", up=True, code=code)
         body += stage(f"dn{code}", "hold", dn=True, code=code)
+    title = "pump codes: UP and DN current against the trim code"
+    if supply is not None:
+        body = at_supply(body, supply)
+        title += f" at {supply:g} V"
     probes = [f"i(vm_{side}{code})" for code in codes for side in ("up", "dn")]
-    columns = transient("codes", "pump codes: UP and DN current against the trim code", body, LOW_CODE_SETTLED, probes,
-                        max_step=100e-12, folder=folder)
+    columns = transient(name, title, body, LOW_CODE_SETTLED, probes, max_step=100e-12, folder=folder)
     table = {}
     for code in codes:
         up = -sample(columns, f"i(vm_up{code})", LOW_CODE_SETTLED)
@@ -216,6 +220,54 @@ def codes():
     else:
         figures["icp_top_step_pct"] = top
     return figures
+
+
+# SUPPLY TRACKING
+# The calibration holds (code + base) x |Kvco| x vdd / N, so the loop gain holds only if Icp follows vdd.
+# These decks set their own supplies, the ends of the supply range, whatever vdd the corner gives the bench.
+
+TRACKING_SUPPLIES = (0.665, 0.735)
+
+
+def at_supply(body, volts):
+    """The deck's lines with the supply, the drivers' levels and the held output taken from volts instead of
+    the corner's vdd."""
+    lines = [f".param supply = {volts:g}"]
+    for line in body:
+        line = line.replace("{vdd}", "{supply}").replace("{vdd/2}", "{supply/2}")
+        if "{vdd" in line:
+            raise spice.SimulationError(f"a deck line still reads the corner's vdd: {line}")
+        lines.append(line)
+    return lines
+
+
+def tracking():
+    """Icp at the DAC's ends and middle at both ends of the supply range, and how far Icp / vdd moves between
+    them."""
+    currents = {supply: icp_table(spice.work_folder(), WINDOW_CODES, supply, f"tracking_{supply * 1000:.0f}mv")
+                for supply in TRACKING_SUPPLIES}
+    figures = {f"icp_code{code}_vdd{supply * 1000:.0f}_ua": table[code] * 1e6
+               for supply, table in currents.items() for code in WINDOW_CODES}
+    figures["icp_vdd_tracking_pct"] = vdd_tracking(currents)
+    return figures
+
+
+def vdd_tracking(currents):
+    """Largest |(Icp / vdd at the higher supply) / (Icp / vdd at the lower) - 1| over the codes, in %, from
+    {supply in V: {code: Icp in A}} at exactly two supplies with the same codes."""
+    supplies = list(currents)
+    if len(supplies) != 2 or not all(isinstance(supply, (int, float)) and supply > 0 for supply in supplies):
+        raise spice.SimulationError(f"tracking needs two positive supplies, not {supplies}")
+    (low, low_table), (high, high_table) = sorted(currents.items())
+    if not low_table or set(low_table) != set(high_table):
+        raise spice.SimulationError(f"the codes differ between supplies: {sorted(low_table)} and {sorted(high_table)}")
+    worst = 0.0
+    for code in low_table:
+        pair = (low_table[code], high_table[code])
+        if not all(isinstance(value, (int, float)) and np.isfinite(value) and value > 0 for value in pair):
+            raise spice.SimulationError(f"code {code}: Icp {pair} is not a positive current at both supplies")
+        worst = max(worst, 100 * abs((pair[1] / high) / (pair[0] / low) - 1))
+    return worst
 
 
 def top_step(icp, low=56, high=63, around=(24, 40)):
@@ -277,8 +329,11 @@ def enable(up_mid, dn_mid):
     body += stage("gate", "hold", up=levels(0), dn=levels(1), enable=levels(2))
     body += stage("wake", "hold", up=True, power_down=[(0, False), (SETTLED, False), (SETTLED + EDGE, True),
                                                     (release - EDGE, True), (release, False)])
+    # At 0.665 V a 20 ps step stopped this deck with "timestep too small" inside the UP driver as UP fell 30 ns
+    # into the gate sequence, at tt and at ff devices and -40 C. Neither a start from a solved operating point
+    # nor reltol 1e-4 passed at both, so the deck takes 10 ps steps at twice the run time.
     columns = transient("enable", "pump enable: gating by pump_en and power-up after pd", body, SETTLED + RUN,
-                        ["i(vm_gate)", "i(vm_wake)"], max_step=20e-12)
+                        ["i(vm_gate)", "i(vm_wake)"], max_step=10e-12)
     time = columns["time"]
     gate = columns["i(vm_gate)"]
 
@@ -518,6 +573,7 @@ def main():
     figures = window()
     show(figures)
     show(codes())
+    show(tracking())
     show(pulses(figures["up_mid_ua"] * 1e-6, figures["dn_mid_ua"] * 1e-6))
     show(enable(figures["up_mid_ua"] * 1e-6, figures["dn_mid_ua"] * 1e-6))
 

@@ -121,6 +121,85 @@ def test_window_codes_are_the_dac_ends_and_middle():
     assert set(bench.WINDOW_CODES) <= set(bench.TABLE_CODES)
 
 
+
+# SUPPLY TRACKING
+
+def proportional(low=0.665, high=0.735, unit=0.4e-6):
+    """Icp that follows vdd exactly at the DAC's ends and middle."""
+    return {supply: {code: unit * (bench.BASE_UNITS + code) * supply / 0.7 for code in bench.WINDOW_CODES}
+            for supply in (low, high)}
+
+
+def test_a_current_that_follows_vdd_tracks():
+    assert bench.vdd_tracking(proportional()) == pytest.approx(0, abs=1e-9)
+
+
+def test_tracking_reads_the_worst_code():
+    currents = proportional()
+    currents[0.735][63] *= 1.012
+    currents[0.735][0] *= 0.995
+    assert bench.vdd_tracking(currents) == pytest.approx(1.2)
+
+
+def test_a_current_that_ignores_vdd_reads_the_supply_ratio():
+    # 20.1 and 20.4 uA at code 32, as the Vgs reference gave at tt
+    currents = {0.665: {32: 20.1e-6}, 0.735: {32: 20.4e-6}}
+    assert bench.vdd_tracking(currents) == pytest.approx(100 * (1 - 20.4 / 20.1 * 0.665 / 0.735))
+
+
+def test_a_factor_of_two_is_caught():
+    currents = proportional()
+    currents[0.735] = {code: 2 * value for code, value in currents[0.735].items()}
+    assert bench.vdd_tracking(currents) == pytest.approx(100)
+
+
+def test_tracking_is_the_same_in_both_orders():
+    currents = proportional()
+    currents[0.735][32] *= 1.03
+    reversed_order = {0.735: currents[0.735], 0.665: currents[0.665]}
+    assert bench.vdd_tracking(reversed_order) == bench.vdd_tracking(currents) == pytest.approx(3)
+
+
+@pytest.mark.parametrize("garble", ["missing code", "nan", "zero", "negative", "text", "none", "one supply",
+                                    "zero supply", "supply as text", "no codes"])
+def test_a_missing_or_garbled_current_fails(garble):
+    currents = proportional()
+    if garble == "missing code":
+        del currents[0.735][63]
+    elif garble == "nan":
+        currents[0.665][32] = float("nan")
+    elif garble == "zero":
+        currents[0.735][0] = 0.0
+    elif garble == "negative":
+        currents[0.665][63] = -currents[0.665][63]
+    elif garble == "text":
+        currents[0.735][32] = "20.3e-6"
+    elif garble == "none":
+        currents[0.665][0] = None
+    elif garble == "one supply":
+        del currents[0.735]
+    elif garble == "zero supply":
+        currents = {0.0: currents[0.665], 0.735: currents[0.735]}
+    elif garble == "supply as text":
+        currents = {"0.665": currents[0.665], 0.735: currents[0.735]}
+    elif garble == "no codes":
+        currents = {0.665: {}, 0.735: {}}
+    with pytest.raises(SimulationError):
+        bench.vdd_tracking(currents)
+
+
+def test_a_tracking_deck_takes_its_own_supply():
+    body = bench.SUPPLY + ["Vhold hold 0 {vdd/2}"] + bench.driver("en", True)
+    lines = bench.at_supply(body, 0.665)
+    assert lines[0] == ".param supply = 0.665"
+    assert "{vdd" not in "\n".join(lines)
+    assert lines[1].endswith("{supply})") and lines[3] == "Vhold hold 0 {supply/2}"
+
+
+def test_a_deck_line_left_on_the_corner_supply_fails():
+    with pytest.raises(SimulationError):
+        bench.at_supply(["Bhalf half 0 v={vdd*0.5}"], 0.665)
+
 # SEEDS
 
 def test_seed_summary_of_a_known_spread():
