@@ -419,6 +419,41 @@ decks outside the project, kept only as these notes.
   seed 1 gives 2.79% and passes the row. Cause: not isolated. The spread is wider than the 2.7% noted
   above, although the matched groups have since doubled to 200 units. Fix: open. Run: `make seeds`
   (build/seeds).
+- **Loop gain followed 1/vdd.** Symptom: at tt, Icp at code 32 read 20.11 uA at 0.665 V and 20.39 uA at
+  0.735 V (build/base_tt_v665, build/base_tt_v735), and icp_vdd_tracking_pct on that bias reads 8.28%
+  (build/exp/tr_old_tt_25.0_0.7_1.0), while the trim's span register takes Icp / vdd as fixed. Cause: the reference resistor carried the Vgs of the sense group, which has no vdd term. Fix: a
+  700 kohm string of the filter's resistor class sets a tap at 0.444 of vdd, and a five-transistor amplifier
+  with eight units a side drives the follower until the reference resistor carries the tap voltage. Icp at
+  code 32 stays at 20.26 uA at tt, and icp_vdd_tracking_pct reads 0.98% at tt and 1.01% at ss_hot. Run: pump
+  at tt before and after (build/base_tt, build/new_tt) and at ss_hot (build/new_ss_hot).
+- **Reference loop slow to start with its tail copied from the master.** Symptom: at ss_hot the pump current
+  took about 50 ns to settle after power-up with 50 fF on loop_x, and 15 ns with 15 fF. Cause: the kick turns off once the master
+  carries about a tenth of its current, and the amplifier's tail, a copy of the master current, then grew
+  only as fast as it charged loop_x. Fix: the tail mirror is fed from vdd through its own resistor, so the
+  amplifier runs as soon as the supply does, and settles by 10 ns. Run: experiment decks at ss_hot, the
+  last with 15 fF (build/exp/t_ss_125_0.665_1.2).
+- **Mismatch run not settled at ss_hot.** Symptom: "i(vm_up) had not settled at 15 ns" under seed 1, with
+  15 fF on loop_x and a 450 kohm tail feed. Cause: the loop's unity-gain frequency, 129 MHz at ss_hot, gave a
+  settling time constant of 1.2 to 1.8 ns. Fix: 6 fF and a 300 kohm feed, which give 356 MHz at ss_hot and a
+  phase margin of 70 degrees (ff_cold) to 80 degrees (ss_hot); seed 1 then settles by 11 ns. Run: experiment
+  decks at ss_hot (build/exp/mmt_ss_125.0_1_, build/exp/mmt_ss_125.0_1_b) and the loop-gain decks
+  (build/exp/lg_*).
+- **Bias leakage in power-down.** Symptom: the bias drew 20.4 nA in power-down at tt, against 2.3 nA with the
+  Vgs reference. Cause: with the string's switch at its foot, the tap rose to vdd and held the amplifier's
+  input pair on, which put the off tail's full leakage on the supply. Fix: the switches sit at the top of the
+  string, so the tap falls to vss, and the string and feed switches are rvt. The bias now draws 8.9 nA in
+  power-down at tt, and 323 nA against 352 nA before at ff devices, 125 C and 0.665 V. Run: experiment decks
+  (build/exp/pd_foot_tt, build/exp/pd_new_tt_25.0, build/exp/pd_old_tt_25.0, build/exp/pd_new_ff_125.0,
+  build/exp/pd_old_ff_125.0).
+- **Enable deck stopped at 0.665 V.** Symptom: "timestep too small" at 44.99 ns at tt and 0.665 V, at the
+  internal drain node of the UP driver as UP falls 30 ns into the gate sequence, so pump_compliance had no
+  value there. The new bias passed there but stopped the same way at ff devices, -40 C and 0.665 V. Cause:
+  the solver, not isolated further. The same deck passes with reltol 1e-4 or with a 10 ps step at tt, and
+  moving the DN edge by 5 ps also lets it pass. A start from an operating point solved with 10 Gohm shunts,
+  as the detector bench's decks do, passed at tt but still stopped at ff devices and -40 C, and so did
+  reltol 1e-4. Fix: the enable deck takes 10 ps steps, which doubles its run time to about 15 CPU seconds
+  and passes in every case above. Run: build/base_tt_v665 and build/new_ff_cold, then experiment decks
+  (build/exp/d37_old_0.665, build/exp/ffv, build/exp/en_*).
 
 ## Filter and buffer
 
