@@ -10,7 +10,8 @@ plan's rule that vdd_osc feeds the ring alone. D18 to D25 came from a reading of
 (the logic, the model and the corners, from one clean-clone CI run). D26 to D31 came from a reading of the
 noise estimate, the datasheet and the logic after the calibration repairs, and each is repaired; the
 noise bench that covers D26 to D28 runs at every corner. D32 to D37 came from a review of those repairs and
-of one clean-clone CI run; D32 and D36 are repaired, and D33 to D35 and D37 stand in signoff/pending. Each row
+of one clean-clone CI run; D32, D33, D36 and D37 are repaired, D34 is repaired for the specification's rows
+with the gain estimate and the project's bandwidth target still in signoff/pending, and D35 stands there. Each row
 keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
 stands in signoff/pending.
 
@@ -458,15 +459,27 @@ stands in signoff/pending.
      - The pump's master current has no vdd term, so the loop gain goes as 1/vdd (x0.95 at 0.735 V and
        x1.05 at 0.665 V), which the three corners never pair with the slow process.
      - serious
-     - Not yet repaired: a master current that scales with vdd as the taps do.
-     - review_d33 in signoff/pending.
+     - The bias takes 0.444 of vdd from a string of the filter's resistor class and a five-transistor
+       amplifier forces it across the reference resistor, so Icp follows vdd as the taps do and Icp x R
+       still tracks the filter resistor. Icp at code 32 stays 20.26 uA at tt. The logic bench's models
+       scale the pump with vdd, and its gain checks judge the plain loop gain.
+     - pump.icp_vdd_tracking_pct (row pump_vdd_tracking, at most 2%) at every corner, from the bench's own
+       decks at 0.665 and 0.735 V: 0.98% at tt, 1.01% at ss_hot and 1.09% at ff_cold, against 8.28% with
+       the old bias. Logic bench gain checks, plain loop gain x0.86 to x1.39 in the drifted-gain cases.
    * - D34
      - The bandwidth falls under 6 MHz inside the operating range: ss devices at 125 C and 0.735 V read
        5.25 MHz on in-band steps, from the trim's gain estimate and D33's supply factor.
      - blocker
-     - Not yet repaired: a gain estimate within its budget at every state and the model bench's rows at the
-       two supply crossings.
-     - review_d34 in signoff/pending, with the model bench's moved_* figures.
+     - With D33, the loop gain no longer moves with vdd. A step in band closes only with its target in the
+       middle half of the counted range, where the parabola holds, or else searches; the bandwidth floor at
+       0.735 V rose from 5.25 to 6.60 MHz. The gain estimate itself stays over its budget (42% under to 26%
+       over): three other measurements studied on the fitted tables came no nearer than 14%, and none was
+       built (make gain-study).
+     - The model_crossing bench at ss_hot with 0.735 V and at ff_cold with 0.665 V: bandwidth 6 to 15 MHz,
+       margin 50 degrees and relock 2 us each way (rows *_ss_high_supply and *_ff_low_supply). Rows
+       moved_bandwidth_min, moved_bandwidth_max and moved_phase_margin judge the writes after a supply move
+       at every corner. The project's 7 to 13 MHz and 55 degrees at every corner and crossing, and the gain
+       estimate within 10%, are rows too; those not met stand in signoff/pending with their attempts.
    * - D35
      - The pump's mismatch spread is sigma 3.07% over seeds 1 to 50 at tt against the 2% budget, with four
        seeds over 5%.
@@ -489,5 +502,8 @@ stands in signoff/pending.
      - The pump bench's enable deck stops with "timestep too small" at tt with vdd 0.665 V, so
        pump_compliance has no value there.
      - minor
-     - Not yet repaired: the enable deck started from a solved operating point.
-     - review_d37 in signoff/pending.
+     - A start from a solved operating point passed at tt but the deck then stopped the same way at ff
+       devices, -40 C and 0.665 V, and so did reltol 1e-4. The deck now takes 10 ps steps, which pass at
+       every point run; the cause inside the solver is not isolated (doc/failures.md).
+     - Row pump_compliance_supply_ends: the pump bench at tt with vdd 0.665 and 0.735 V, 97.59% and 96.12%
+       of the mid-rail current.

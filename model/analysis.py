@@ -13,7 +13,7 @@ CODES = 64
 
 # Reset values of the trim and pump DAC registers, which the logic bench keeps
 TRIM_RATIO = 20
-TRIM_GAIN = 11.4e9              # Hz/V
+TRIM_GAIN = 11.1e9              # Hz/V
 DAC_BASE = 17
 TAP_SPAN = 0.221               # V, the span field
 DETECTOR_CODES = (0, 32, 63)  # codes of the measured charge tables

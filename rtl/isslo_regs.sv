@@ -102,7 +102,7 @@ module isslo_regs (
       ctrl_ratio <= 5'd20;
       trim_code <= 6'd32;
       trim_ratio <= 5'd20;
-      trim_gain <= 16'd11400;
+      trim_gain <= 16'd11100;
       taps_span <= 10'd221;
       taps_slow_fraction <= 8'd150;
       timing_settle <= 4'd2;

@@ -106,7 +106,7 @@ def test_bad_case_fails(name):
 
 # MODEL RUNS
 
-PICK = (7, 25, 2)    # band, icp_code and tap of the calibration's sweep at ratio 20 with the tt table
+PICK = (7, 21, 2)    # band, icp_code and tap of the calibration's sweep at ratio 20 with the tt table
 
 
 def test_phase_step_starts_at_40_ps_and_decays():
@@ -127,7 +127,7 @@ def test_ratio_step_makes_the_divider_edge_late():
 
 
 def test_another_start_reaches_another_code():
-    response = agreement.model_response(CASES / "params_tt.txt", "phase", np.int64(5), 7, np.int64(25), 2)
+    response = agreement.model_response(CASES / "params_tt.txt", "phase", np.int64(5), 7, np.int64(24), 2)
     assert response[0] == pytest.approx(40 * PS, abs=1 * PS)
 
 

@@ -661,10 +661,10 @@ def test_clamped_picks_are_counted(monkeypatch, capsys, codes, clamped, headroom
 
 
 def test_estimate_error_from_the_picked_code():
-    # Code 32 at ratio 20 reads the nominal gain, so a table gain of 9.5 GHz/V is a 20% overestimate, and
-    # code 15 at ratio 10 reads 11.4 x 49 / 32 / 2 = 8.728125 GHz/V.
-    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -9.5e9},
-            {"name": "b", "icp_code": 15, "ratio": 10, "kvco": -8.728125e9},
+    # Code 32 at ratio 20 reads the nominal gain, so a table gain of 9.25 GHz/V is a 20% overestimate, and
+    # code 15 at ratio 10 reads 11.1 x 49 / 32 / 2 = 8.4984375 GHz/V.
+    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -9.25e9},
+            {"name": "b", "icp_code": 15, "ratio": 10, "kvco": -8.4984375e9},
             {"name": "c", "icp_code": 63, "ratio": 20, "kvco": -10e9}]
     errors = analysis.estimate_errors(rows)
     assert errors == {"a": pytest.approx(0.2), "b": pytest.approx(0.0, abs=1e-12)}
@@ -673,7 +673,7 @@ def test_estimate_error_from_the_picked_code():
 def test_estimate_error_follows_the_real_tap_span():
     # Taps 10% wider apart than the span field make the logic read |Kvco| 10% high, so the same code implies
     # a gain 10% lower, and 10% narrower the other way.
-    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -11.4e9}]
+    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -11.1e9}]
     wide = analysis.estimate_errors(rows, 1.1 * analysis.TAP_SPAN)
     narrow = analysis.estimate_errors(rows, analysis.TAP_SPAN / 1.1)
     assert wide == {"a": pytest.approx(1 / 1.1 - 1)}
@@ -682,7 +682,7 @@ def test_estimate_error_follows_the_real_tap_span():
 
 def test_estimate_error_follows_the_span_at_the_state_supply():
     # At 0.735 V the taps lie 5% wider apart than at 0.70 V, so the same code implies a gain 5% lower.
-    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -11.4e9, "span_scale": 1.05}]
+    rows = [{"name": "a", "icp_code": 32, "ratio": 20, "kvco": -11.1e9, "span_scale": 1.05}]
     assert analysis.estimate_errors(rows) == {"a": pytest.approx(1 / 1.05 - 1)}
 
 

@@ -80,7 +80,7 @@ extern "C" {
 #define ISSLO_REGS__TRIM__GAIN_bm 0xffff0000
 #define ISSLO_REGS__TRIM__GAIN_bp 16
 #define ISSLO_REGS__TRIM__GAIN_bw 16
-#define ISSLO_REGS__TRIM__GAIN_reset 0x2c88
+#define ISSLO_REGS__TRIM__GAIN_reset 0x2b5c
 
 // reg - isslo_regs::taps
 #define ISSLO_REGS__TAPS__SPAN_bm 0x3ff

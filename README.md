@@ -24,13 +24,16 @@ The loop calibrates itself. After a ratio write the control logic counts divider
 cycles with the divider at 8, first in band 8 and then in the predicted band at both end taps of the
 control window. It keeps the band whose range holds N x 250 MHz with the most margin and counts that band
 once more at the closing tap. The parabola through the three counts gives |Kvco| at the lock point, from
-which the pump code (0 to 63) is set so that (code + base) x |Kvco| x vdd / N stays constant: the span
-register holds one constant, the end-tap span at 0.70 V (221 mV), while the taps follow vdd, so the loop
-gain follows the DAC unit current over vdd and firmware writes nothing per part. The tap nearest the lock
+which the pump code (0 to 63) is set so that (code + base) x |Kvco| x vdd / N stays constant. The span
+register holds one constant, the end-tap span at 0.70 V (221 mV), while the taps follow vdd. The bias sets
+its master current from a fraction of vdd (0.444 of it across the reference resistor), so the DAC unit
+current follows vdd as the taps do, the trim holds the loop gain Icp x |Kvco| / N at every supply, and
+firmware writes nothing per part. The tap nearest the lock
 point, to which vctrl and C1 are preset before the loop is released, is chosen from where the target lies
 within the fall of each half of the span. A ratio write whose target lies well inside the counted range
 counts the band again at the end the step approaches, and closes in that band if that count lies within
-one count of the one it kept and the target still lies inside; otherwise, or if the windows after the step
+one count of the one it kept and the target lies in the middle half of the range, where the parabola
+reads |Kvco| best; otherwise, or if the windows after the step
 keep counting on the wrong side of the target, the logic searches, since after a supply move the other
 counts that the trim reads have moved too. A constant offset current of 1% of Icp places the lock point about 55 ps from zero, where the
 detector's charge follows the phase error.

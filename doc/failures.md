@@ -786,6 +786,45 @@ decks outside the project, kept only as these notes.
   (build/sweep_*.log), bring-up at tt (build/bringup_d32), `signoff sim signoff/isslo.toml model --corner tt
   --out build/model_tt`.
 
+- **The bandwidth fell under 6 MHz at ss devices and 0.735 V (D34).** Symptom: the model bench at ss_hot
+  with vdd 0.735 V read 5.249 to 11.84 MHz, with the gain estimate 42.8% under to 31.8% over the table
+  (build/base/mc_ss735). The narrow states were steps in band whose targets lay near an end of the counted
+  range. Cause: near the ends the parabola through the three counts reads |Kvco| up to 74% high on the
+  steep ss_hot curves (make gain-study, rows of the logic's estimate), and the loop gain also went as 1/vdd
+  (D33). Attempt 1: a write stepped in band only with its target a quarter of the range inside either end.
+  On the ss_hot table that raised the narrowest state from 6.565 to 8.767 MHz and cut the estimate's excess
+  from 19.8% to 4.1%, but the logic bench's stale_counts_15_to_20 and stale_counts_12_to_16 then searched
+  at once instead of counting the band in use again (build/sw/qall_ss_hot.log). Fix: a write still steps
+  when its target lies an eighth inside, and after the fresh count it closes only with the target in the
+  middle half of the range, or else searches. With the bias of D33 the crossing reads 6.596 to 11.87 MHz,
+  59.9 degrees and relock 0.712 and 0.976 us, and ff devices at 0.665 V read 7.531 to 9.698 MHz (build/r2).
+  Run: the logic sweep with model/states.py on the tt and ss_hot tables (build/sw), logic bench, and
+  `signoff sim signoff/isslo.toml model_crossing` at both crossings (build/r1, build/r2).
+- **The gain estimate over budget: other measurements (model study).** The trim's budget is 10%, and the
+  three attempts above on the same three counts came no nearer than about 21%. Three other measurements
+  were studied on the fitted tt and ss_hot tables, each against the table's slope at the lock point over
+  every band and ratio with 20 random window phases (make gain-study, doc/sweeps/gain_study.md). Attempt 1,
+  a fourth tap at a quarter of the span on the spare preset code, read 22.4% under to 102.2% over with a
+  cubic through the four counts and 26.3% under to 38.9% over with the parabola through the three nearest,
+  at 256 ns and worst over both tables. Attempt 2, five taps with the nearest three at 256 ns, read 20.1% under to 25.6% over (tt) and
+  26.3% under to 14.8% over (ss_hot). Attempt 3, nine taps with the nearest three at 512 ns, read 13.7%
+  under to 14.4% over and 9.1% under to 6.9% over, and 10.6% under to 9.8% over at tt even with exact
+  counts. Cause: on the ss_hot table the slope of band 7 runs from 6 to 22 GHz/V and back to 4 within the
+  window, and the table's own slope, a monotone cubic through nine points 31 mV apart, differs from a
+  spline through the same points by up to 13%. None was built. A measurement of the loop's own gain in
+  lock was not tried. Run: make gain-study (model).
+- **Project bandwidth target of 7 MHz.** Symptom: with the middle-half rule and the bias of D33, tt read
+  6.965 to 10.48 MHz and ss devices at 0.735 V 6.596 to 12.37 MHz, under the project's 7 to 13 MHz; every
+  other corner and crossing met it (build/r1). Attempt 1 was that run, with the trim's nominal gain at 11.4
+  GHz/V. Attempt 2 set it to 11.1 GHz/V, which lowers every code, since the code scales with the nominal
+  gain. The narrow states kept their codes (tt 6.965 MHz, a cold start at N = 11 at code 17, and 6.596 MHz
+  at 0.735 V), while the widest fell to 10.17 and 11.87 MHz (build/r2). Attempt 3 set it to 11.7 GHz/V, and
+  the logic bench's cold start at N = 12 on the ss_hot table closed at 1.70 times the nominal loop gain,
+  against the bench's 1.6, because the estimate reads 29% low there (build/r3/lb). Kept: 11.1 GHz/V, where
+  that case reads x1.59. The floor at 0.735 V needs 6% more loop gain than the ss_hot cold start allows, so
+  the target waits on the estimate. Run: model at every corner and model_crossing at both crossings
+  (build/r1, build/r2, build/r3), logic bench (build/r2/lb, build/r3/lb).
+
 ## Noise
 
 - **The detector's edge-noise deck has no operating point.** Symptom: to estimate the detector's edge

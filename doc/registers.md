@@ -158,13 +158,15 @@ figures and 0.70 V, the supply at which the span field of the taps register is t
 |-----|----------|------|------|-------------|
 | 5:0 |   code   |  rw  | 0x20 | Nominal code|
 | 12:8|   ratio  |  rw  | 0x14 |Nominal ratio|
-|31:16|   gain   |  rw  |0x2C88| Nominal gain|
+|31:16|   gain   |  rw  |0x2B5C| Nominal gain|
 
 #### gain field
 
-<p>Oscillator gain magnitude at the nominal code, MHz/V. The reset value lies 5% under the
-loop's 12 GHz/V design point, because the parabola through the three counts reads |Kvco|
-low at most lock points on the measured curves.</p>
+<p>Oscillator gain magnitude at the nominal code, MHz/V. The code, and so the loop gain,
+scales with this value. The reset value lies 7.5% under the loop's 12 GHz/V design point,
+because the parabola through the three counts reads |Kvco| low at most lock points on the
+measured curves. It can rise no further, because a cold start at N = 12 on the ss_hot
+table then closes above 1.6 times the nominal loop gain (1.70 at 11.7 GHz/V).</p>
 
 ### taps register
 
