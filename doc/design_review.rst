@@ -339,7 +339,7 @@ stands in signoff/pending.
        the trim's nominal gain sits 5% under the loop's design point. Three further estimates from the
        same three counts (a bracketing chord with a fitted shape factor, the same at a higher nominal gain,
        a profile over the whole span) came no nearer than about 21% (doc/failures.md, Control logic), so
-       trim_gain_estimate stays in signoff/pending.
+       the estimate's rows, gain_estimate_low and gain_estimate_high, stay in signoff/pending (D34).
      - bandwidth_min, bandwidth_max and phase_margin over cold starts and in-band steps at every corner
        (model.states_judged printed beside them); the logic bench's loop_gain_trimmed check on both tables.
    * - D20
@@ -454,7 +454,7 @@ stands in signoff/pending.
        the supply up and down at 1 mV/us, on the tt and ss_hot tables, judged on Icp x Kvco / N against
        nominal: x0.84 to x1.29 (tt) and x0.89 to x1.43 (ss_hot), relock 0.82 to 1.14 us, fail clear. The
        model bench's sweep holds every write after a move over the whole supply range both ways, printed
-       as moved_* figures beside the corner's own (review_d34 in signoff/pending).
+       as moved_* figures beside the corner's own, which rows judge since D34.
    * - D33
      - The pump's master current has no vdd term, so the loop gain goes as 1/vdd (x0.95 at 0.735 V and
        x1.05 at 0.665 V), which the three corners never pair with the slow process.

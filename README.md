@@ -49,60 +49,77 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit 9ec24d4, 8 cores, at wire_scale
-2), named by bench and corner, which printed the same values as the run of 0843297 before it. That run ended SIGNOFF PASS: 37 of 37 spec items met and all 5 faults
-caught. Figures not yet met outside the rows (the trim's gain estimate, the crossing points, the
-pump's spread over seeds, the states after a supply move over the whole range) and the design review's
-open faults stay listed in signoff/pending. The model figures come from the model bench, which
+Every figure comes from the last whole `.ci/run` on a clean clone (commit b447509, 8 cores, at wire_scale
+2), named by bench and corner. That run ended SIGNOFF OPEN: 60 of 67 spec items met, all 5 faults caught,
+and the seven items that miss (the trim's gain estimate at every corner and crossing, and the project's
+7 MHz bandwidth floor at tt and at ss devices with 0.735 V) are listed in signoff/pending with their best
+figures and attempts. Every row of the specification is met at every corner, and its bandwidth, margin and
+relock rows also at both supply crossings. The pump's spread over seeds, the crossing points of make
+crossings and CI's run time also stand in signoff/pending. The model figures come from the model bench, which
 measures the transistor blocks at that corner, fits the real-number models and runs the control logic on
 them.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Run, source |
 |---|---|---|---|---|---|
 | locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; band, code and tap from the control logic |
-| band, pump code and tap picked at N = 20 | | 7, 23, closing | 8, 18, closing | 5, 35, closing | loop, the logic on the models fitted at that corner |
-| static phase error, ten settled reference cycles | 80 ps | 67.8 ps | 62.4 ps | 57.9 ps | the same settling runs, settled from cycles 119, 238 and 111; at ss_hot on the R C1 tail |
-| correction of the in-lock runs after ten cycles, lead less lag | negative | -70.8 ps | -77.6 ps | -75.3 ps | loop, whole transistor deck |
-| drift of the in-lock runs over their ten cycles, mean of lead and lag | | -1.8 ps | 6.9 ps | -4.6 ps | loop, whole transistor deck started vctrl 14.3, 10.0 and 22.7 mV below C1 |
-| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -49.02 dBc | | loop, whole transistor deck at the lock point |
-| power locked at 5.0 GHz, ring and rest | 12 mW | 4.00 mW (3.67, 0.33) | | | loop, whole transistor deck, band 7 |
-| power locked at 2.5 GHz, share of that at 5.0 GHz | 65% | 45.80% (1.83 mW) | | | loop, whole transistor deck at N = 10 |
-| model against transistors, phase step | 20% | 6.74% | 12.36% | 4.44% | loop: settling deck 60 cycles (6.74, 12.36, 4.44%) and whole deck 10 cycles (5.14, 3.84, 3.07%) against the model |
-| model against transistors, ratio step 19 to 20 | 20% | 6.71% | 5.16% | 2.24% | loop: settling deck 60 cycles (6.71, 5.16, 2.15%) and whole deck 10 cycles (0.98, 3.55, 2.24%) against the model |
-| loop gain fitted to the transistor response, over the model's, phase and ratio step | | 1.098, 1.056 | 1.058, 1.059 | 1.048, 0.954 | loop, the deck farther from 1 |
+| band, pump code and tap picked at N = 20 | | 7, 21, closing | 8, 17, closing | 5, 34, closing | loop, the logic on the models fitted at that corner |
+| static phase error, ten settled reference cycles | 80 ps | 68.3 ps | 63.5 ps | 57.1 ps | the same settling runs, settled from cycles 120, 237 and 109; at ss_hot on the R C1 tail |
+| correction of the in-lock runs after ten cycles, lead less lag | negative | -68.6 ps | -74.7 ps | -76.3 ps | loop, whole transistor deck |
+| drift of the in-lock runs over their ten cycles, mean of lead and lag | | -2.0 ps | 6.8 ps | -5.0 ps | loop, whole transistor deck started vctrl 14.3, 10.0 and 22.7 mV below C1 |
+| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -50.20 dBc | | loop, whole transistor deck at the lock point |
+| power locked at 5.0 GHz, ring and rest | 12 mW | 3.99 mW (3.67, 0.33) | | | loop, whole transistor deck, band 7 |
+| power locked at 2.5 GHz, share of that at 5.0 GHz | 65% | 45.78% (1.83 mW) | | | loop, whole transistor deck at N = 10 |
+| model against transistors, phase step | 20% | 7.57% | 11.24% | 4.96% | loop: settling deck 60 cycles (7.57, 11.24, 4.96%) and whole deck 10 cycles (5.16, 4.13, 3.04%) against the model |
+| model against transistors, ratio step 19 to 20 | 20% | 6.78% | 5.02% | 2.31% | loop: settling deck 60 cycles (6.78, 5.02, 2.15%) and whole deck 10 cycles (0.86, 3.29, 2.31%) against the model |
+| loop gain fitted to the transistor response, over the model's, phase and ratio step | | 1.108, 1.057 | 1.069, 1.058 | 1.050, 0.956 | loop, the deck farther from 1 |
 | band coverage margin | 5% | 23.25% | 16.90% | 9.90% | vco, transistors |
 | band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.44 GHz/V | 5, -10.21 GHz/V | vco, transistors |
 | tuner current from vctrl on a running ring, as lock-point shift at code 0 | 5 ps budget | 0.05 nA, 0.03 ps | 0.03 nA, 0.02 ps | 0.22 nA, 0.13 ps | vco, transistors at a 0.5 ps step |
-| pump mismatch, seed 1 | 5% | 2.79% | 1.16% | 3.28% | pump, transistors, code 32 |
-| pump current over the window, least of codes 0, 32 and 63 | 90% | 96.9% | 93.6% | 97.7% | pump, transistors; code 63 is the least at every corner |
-| Icp against the trim's law, (17 + code) times Icp at code 32 over 32 + 17, largest departure | 10% | 3.81% | 6.44% | 2.99% | pump, transistors, codes 0, 8 to 56 by eight, 31, 33 and 63 |
+| pump mismatch, seed 1 | 5% | 2.87% | 1.09% | 3.18% | pump, transistors, code 32 |
+| pump current over the window, least of codes 0, 32 and 63 | 90% | 96.9% | 94.4% | 97.4% | pump, transistors; code 63 is the least at every corner |
+| Icp against the trim's law, (17 + code) times Icp at code 32 over 32 + 17, largest departure | 10% | 3.81% | 6.51% | 2.86% | pump, transistors, codes 0, 8 to 56 by eight, 31, 33 and 63 |
+| Icp over vdd at 0.735 V against 0.665 V, largest change over codes 0, 32 and 63 | 2% | 0.98% | 1.01% | 1.09% | pump, transistors, the bench's own decks at both supplies; Icp at code 32 is 20.26, 16.48 and 26.44 uA at the corner's supply |
+| pump current over the window at tt with vdd 0.665 and 0.735 V | 90% | 97.6%, 96.1% | | | pump, transistors |
 | UP and DN overlap, worst of codes 0, 32 and 63 | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
-| lock point (reference lagging) at codes 0, 32, 63 | | -83.5, -61.3, -54.8 ps | -84.5, -63.5, -56.7 ps | -70.3, -56.3, -51.2 ps | pfd, transistors |
-| detector slope at the lock point, share of Icp at codes 0, 32, 63 | 75 to 100% | 82.3, 87.9, 93.5% | 78.1, 81.2, 88.8% | 88.7, 94.5, 98.3% | pfd, transistors |
+| lock point (reference lagging) at codes 0, 32, 63 | | -83.5, -61.3, -54.8 ps | -85.3, -64.0, -57.3 ps | -69.3, -55.7, -50.7 ps | pfd, transistors |
+| detector slope at the lock point, share of Icp at codes 0, 32, 63 | 75 to 100% | 82.3, 87.9, 93.5% | 79.4, 80.7, 88.1% | 88.9, 94.9, 98.8% | pfd, transistors |
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.03 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | jitter, transistors with the filter on vdd_osc; supply sensitivity 0.29, -0.44, 0.45 (ring alone 2.25, 2.21, 1.88) |
-| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 1.97 ps | 3.32 ps | 1.13 ps | noise, estimate from device noise and the impulse sensitivities of the ring and the edges; at tt filter 88.2%, ring 8.0%, pump and bias 3.4%, detector 0.3%, divider 0.1% of the variance (ss_hot 84.9, 12.1, 2.5, 0.4, 0.1%; ff_cold 82.5, 12.3, 4.6, 0.5, 0.2%) |
-| jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -228.1 dB | -225.1 dB | -232.0 dB | noise, estimate, with the whole generator's power by block, 4.00, 2.80 and 4.96 mW |
-| free-running ring at 1 MHz, locked output at 1 MHz | | -93.6, -101.1 dBc/Hz | -87.1, -95.7 dBc/Hz | -96.4, -108.4 dBc/Hz | noise, estimate |
+| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 2.02 ps | 3.42 ps | 1.11 ps | noise, estimate from device noise and the impulse sensitivities of the ring and the edges; at tt filter 88.3%, ring 8.0%, pump and bias 3.3%, detector 0.3%, divider 0.1% of the variance (ss_hot 85.2, 12.0, 2.4, 0.3, 0.1%; ff_cold 82.4, 12.3, 4.6, 0.5, 0.2%) |
+| jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -227.9 dB | -224.9 dB | -232.1 dB | noise, estimate, with the whole generator's power by block, 4.00, 2.79 and 4.96 mW |
+| free-running ring at 1 MHz, locked output at 1 MHz | | -93.6, -100.7 dBc/Hz | -87.1, -95.2 dBc/Hz | -96.4, -108.8 dBc/Hz | noise, estimate |
 | ring's share by device group: inverters, headers and footers, tuners; flicker corner | | 55.5, 21.8, 20.2%; 53 kHz | 48.0, 15.3, 34.9%; 16 kHz | 57.2, 28.0, 12.6%; 91 kHz | noise, estimate; each corner extrapolated below the 100 kHz grid |
 | ring frequency at the kicks, largest gap between kick phases (limit 2 spacings of 0.0625) | | 5.008 GHz, 0.063 | 5.009 GHz, 0.085 | 5.010 GHz, 0.063 | noise, reference run of the ring |
 | white edge noise a reference cycle, detector (DN) and divider output | | 380.9, 232.1 fs rms | 638.5, 373.6 fs rms | 242.4, 142.6 fs rms | noise, estimate from charge kicks and .noise at the kick times |
-| closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz | 6.80 to 10.48 MHz | 6.57 to 12.48 MHz | 7.39 to 10.13 MHz | model, over 63, 82 and 51 states (cold starts and steps in band), span register at its reset value |
-| least phase margin over the same states | 50 deg | 61.0 deg | 59.4 deg | 56.5 deg | model |
-| pump codes picked, codes to the nearer end of the DAC | 2 | 11 to 27, 11 | 6 to 21, 6 | 21 to 44, 19 | model, no clamped pick |
-| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.85 us | 0.83, 0.89 us | 0.72, 0.95 us | model (search 0.38 to 0.62 us of it) |
-| after a supply move over the whole range, both ways: bandwidth, least margin, codes to the nearer end | 6 to 15 MHz, 50 deg, 2 (not yet judged) | 5.96 to 12.80 MHz, 59.7 deg, 7 | 6.89 to 12.54 MHz, 59.3 deg, 0 | 6.88 to 12.08 MHz, 55.2 deg, 13 | model, over 220 writes at each corner on the table scaled to the new supply; the misses are D33 and D34, listed in signoff/pending as review_d34 |
+| closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz (project 7 to 13) | 6.97 to 10.17 MHz | 7.30 to 11.72 MHz | 7.62 to 10.36 MHz | model, over 46, 60 and 35 states (cold starts and steps in band), span register at its reset value; the tt floor misses the project's 7 MHz |
+| least phase margin over the same states | 50 deg (project 55) | 61.2 deg | 60.0 deg | 57.0 deg | model |
+| pump codes picked, codes to the nearer end of the DAC | 2 | 11 to 23, 11 | 6 to 17, 6 | 20 to 38, 20 | model, no clamped pick |
+| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.85 us | 0.84, 0.89 us | 0.72, 0.95 us | model (search 0.38 to 0.62 us of it) |
+| after a supply move over the whole range, both ways: bandwidth, least margin, codes to the nearer end | 6 to 15 MHz, 50 deg | 6.04 to 11.84 MHz, 59.9 deg, 6 | 7.12 to 12.90 MHz, 59.0 deg, 0 (4 picks at code 0) | 7.08 to 11.32 MHz, 55.7 deg, 15 | model, over 220 writes at each corner on the table scaled to the new supply |
+| trim's \|Kvco\| estimate against the fitted table at the lock point, every state | 10% | -37.5 to +26.3% | -41.7 to +6.0% | -27.9 to +22.2% | model; over budget, listed in signoff/pending |
 | logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt and ss_hot |
 | ratios locked by the C bring-up code, recovery after reference loss | 11, 1 | 11, 1 | | | bringup, C driver through Verilator DPI on the RTL and the tt models |
-| route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.275 ns, 0.022 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,774 cells, 1743 um2 |
+| route violations, setup slack, hold slack | 0, 0 ns, 0 ns | 0, 0.283 ns, 0.022 ns | | | flow, isslo_ctrl through the stock OpenROAD flow on asap7 (layout); worse of its slow and fast corners; 16,692 cells, 1735 um2 |
 
-The parabola through the three counts still reads |Kvco| 28% under to 14% over the fitted table at the
-lock point (tt), 37% under to 20% over (ss_hot) and 22% under to 13% over (ff_cold), against the 10% of
-the gain-fit budget. The bandwidth and margin rows hold over every state. Three other estimates from the
-same counts came no nearer than about 21% (doc/failures.md, Control logic), because three 64 ns counts
-at 0, 1/2 and 1 of the span cannot see the width of the curve's steep part and one count moves a half's
-chord by 7 to 14%. The estimate stays listed in signoff/pending as trim_gain_estimate.
+At the two supply crossings, where the corners' pairing of process and supply is turned round, the model
+bench (model_crossing, without the supply moves) reads:
+
+| Figure | Limit | ss devices, 125 C, 0.735 V, passives 1.2 | ff devices, -40 C, 0.665 V, passives 0.8 | Run, source |
+|---|---|---|---|---|
+| closed-loop bandwidth over every state | 6 to 15 MHz (project 7 to 13) | 6.60 to 11.87 MHz | 7.53 to 9.70 MHz | model; the ss floor misses the project's 7 MHz |
+| least phase margin | 50 deg (project 55) | 59.9 deg | 56.8 deg | model |
+| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.71, 0.98 us | 0.95, 0.72 us | model |
+| trim's \|Kvco\| estimate against the fitted table | 10% | -42.0 to +6.4% | -17.1 to +12.0% | model; over budget, listed in signoff/pending |
+
+The parabola through the three counts still reads |Kvco| up to 42% under and 26% over the fitted table at
+the lock point, against the 10% of the gain-fit budget. A step in band now closes only with its target in
+the middle half of the counted range, where the parabola holds, and searches otherwise, which took the
+narrowest state at ss devices and 0.735 V from 5.25 to 6.60 MHz. Three other measurements of the slope,
+studied on the fitted tables (a fourth tap, five taps, nine taps with 512 ns counts; doc/sweeps/gain_study.md),
+came no nearer than 14%, since the slope of one band runs from 6 to 22 GHz/V within the window at ss_hot,
+and none was built. The estimate's rows, and the project's 7 MHz floor at tt and at ss devices with
+0.735 V, stay listed in signoff/pending with their attempts (doc/failures.md, Control logic).
 
 At ff_cold the logic once kept band 3 at N = 10, where the coverage analysis of the same table keeps band
 2: the counts (19 at band 3's slow end, 21 at band 2's fast end, one count being 5%) ranked band 3 first.
@@ -141,8 +158,8 @@ turning point of the phase error (15.9 ps) and at ss_hot on the R C1 tail (97.6 
 point near -59 ps from the detector and pump alone (doc/failures.md). The trend was added when the mean
 alone let a turning point through at ff_cold (21.6 ps, on the way to about -51 ps). The logic presets
 the tap nearest the lock point, which at ss_hot is the closing tap, still about 44 mV from band 8's lock
-point. That run settles from cycle 238, and its settled window (62.4 ps) lies on the R C1 tail short of
-the detector's own lock point at code 18 (72.6 ps, where the loop bench starts its whole-deck runs). Both are inside
+point. That run settles from cycle 237, and its settled window (63.5 ps) lies on the R C1 tail short of
+the detector's own lock point at code 17 (74.0 ps, where the loop bench starts its whole-deck runs). Both are inside
 the 80 ps limit.
 
 ## Pins
@@ -241,10 +258,12 @@ the loop and flow benches runs under nice. Decks without mismatch merge the pump
 that share their four nets into one device of multiplicity m, which the kit's model scales exactly
 (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 9ec24d4 took 46.0 minutes on 8 cores with an empty HOME and 340 CPU
-minutes (336.0 user and 3.8 system): 41.4 minutes on the rows, 2.4 minutes on the five faults, and the
-rest on the packages, the tests and the logic build. CI's budget is 60 minutes and 400 CPU minutes on 8
-cores; at 15e31cb it took 66.2 minutes and 490 CPU minutes. The faults are aimed at their shortest runs
+The clean-clone `.ci/run` at commit b447509 took 67.3 minutes on 8 cores with an empty HOME and 503 CPU
+minutes (498.0 user and 4.8 system): 61.1 minutes on the rows, 3.3 minutes on the five faults, and the rest
+on the packages, the tests and the logic build. That is over CI's budget of 60 minutes and 400 CPU minutes
+on 8 cores, and stands in signoff/pending as ci_budget. The run added the model bench at both supply
+crossings and the pump bench at both supply ends, and the machine ran unchanged benches 25 to 29% slower
+than when 9ec24d4 took 46.0 minutes and 340 CPU minutes. The faults are aimed at their shortest runs
 (the flow stops after floorplan on a hopeless slack, the reversed bias is caught by the pump's DAC-law row,
 the detector's fault by the one crossing run), the noise bench and the loop bench at ss_hot and ff_cold
 measure only the bands that their picks at 5.0 GHz read, and the noise bench's kicks are fewer. Each bench
@@ -377,6 +396,10 @@ by the noise bench itself and copied from the clean-clone run at commit 0843297 
 | logic bench; model, every corner | a step in band searches when its fresh count has moved; the sweep's writes after a supply move | six new cases x0.84 to x1.43 of nominal gain, relock 0.82 to 1.14 us; moved states 5.96 MHz at tt, headroom 0 at ss_hot |
 | `signoff run` on a clean clone (.ci/run), commit 0843297 | the above | SIGNOFF PASS in 44.8 minutes (332 CPU minutes); 37 of 37 spec items passed; five faults caught |
 | `signoff run` on a clean clone (.ci/run), commit 9ec24d4 | one supply-move task in the testbench, one tuple of calibration errors | SIGNOFF PASS in 46.0 minutes (340 CPU minutes); the same values as 0843297; 37 of 37 spec items passed; five faults caught |
+| pump, every corner, tt at 0.665 and 0.735 V, the ff crossing; pfd, tt | the bias's master current from 0.444 of vdd across the reference resistor | Icp over vdd within 0.98 to 1.09% between the supply's ends (8.28% before); Icp at code 32 20.26 uA at tt as before; the enable deck at 10 ps steps |
+| model_crossing, ss_hot at 0.735 V | a step in band closing only with its target in the middle half of the counted range | bandwidth floor 5.249 MHz before, 6.596 MHz after; a quarter-inside rule at the write was tried first and made two stale-count cases search at once |
+| model, every corner; model_crossing, both crossings; logic bench | the trim's nominal gain at 11.4, 11.1 and 11.7 GHz/V | 11.1 kept; the tt floor stays 6.965 MHz; at 11.7 the ss_hot cold start at 12 closes at x1.70 |
+| `signoff run` on a clean clone (.ci/run), commit b447509 | the above, with the crossing and target rows | SIGNOFF OPEN in 67.3 minutes (503 CPU minutes, over the 60 and 400 of the budget); 60 of 67 spec items passed, the seven open ones listed; five faults caught |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

@@ -93,8 +93,8 @@ value, in the [Isslo register map](registers.md). In summary:
 | 0x04 | status | lock, fail, sequencer state, band, pump code and the last count |
 | 0x08 | fail_cause | slow, zero count, lock timeout, ratio out of range |
 | 0x0C | counts | counts of the band in use at its three taps and of band 8 |
-| 0x10 | trim | nominal code, ratio and gain at which the pump trim holds (code + base) x \|Kvco\| x vdd / N, taken at 0.70 V |
-| 0x14 | taps | tap span at 0.70 V (reset 221 mV, kept on every part) and expected slow-end fraction. The trim holds (code + base) x \|Kvco\| x vdd / N |
+| 0x10 | trim | nominal code, ratio and gain (reset 11.1 GHz/V) at which the pump trim holds (code + base) x \|Kvco\| x vdd / N, taken at 0.70 V |
+| 0x14 | taps | tap span at 0.70 V (reset 221 mV, kept on every part) and expected slow-end fraction. The taps and the DAC unit current both follow vdd, so the trim holds Icp x \|Kvco\| / N at every supply |
 | 0x18 | timing | settle, hold and lock timeout, in reference cycles |
 | 0x1C | pump | DAC units that stay on at code 0 |
 
@@ -103,9 +103,10 @@ new ratio is written to ctrl in the same way.
 
 ## Specification and results
 
-Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 9ec24d4
-(.ci/run, which calls `make test`; the run of 0843297 printed the same values), as tabulated in the README under Results. That run ended SIGNOFF PASS
-with every specification row and project row met and every planted fault caught. The margin is the distance to the limit at the worst corner, in the row's unit. The
+Every figure in this table comes from the last whole sign-off run on a clean clone, at commit b447509
+(.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF OPEN,
+with every specification row met, every planted fault caught and seven project rows open, each listed in
+signoff/pending (Known limitations below). The margin is the distance to the limit at the worst corner, in the row's unit. The
 source says what the figure is drawn from: the schematic (transistors at wire_scale 2), the model
 (real-number models fitted to the transistor blocks at that corner), the RTL, or the layout of the control
 logic.
@@ -114,32 +115,32 @@ logic.
 |---|---|---|---|---|---|---|
 | band_coverage | >= 5% | 23.25% | 16.90% | 9.90% | 4.90 points | vco, schematic |
 | period_jitter (5.0 GHz, 7 mV at 200 MHz on vdd_osc) | <= 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | 5.30 ps | jitter, schematic |
-| pump_mismatch (20 mV sigma, seed 1) | <= 5% | 2.79% | 1.16% | 3.28% | 1.72 points | pump, schematic |
-| pump_compliance | >= 90% | 96.9% | 93.6% | 97.7% | 3.6 points | pump, schematic |
+| pump_mismatch (20 mV sigma, seed 1) | <= 5% | 2.87% | 1.09% | 3.18% | 1.82 points | pump, schematic |
+| pump_compliance | >= 90% | 96.9% | 94.4% | 97.4% | 4.4 points | pump, schematic |
 | pfd_overlap | <= 0 ps | 0 ps | 0 ps | 0 ps | at the limit | pfd, schematic |
 | divider_ratios | <= 0 | 0 | 0 | 0 | at the limit | divider, schematic |
 | lock_typical | >= 1 | 1 | | | met | loop, schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | met | loop, schematic |
-| static_phase_error | <= 80 ps | 67.8 ps | 62.4 ps | 57.9 ps | 12.2 ps | loop, schematic (settling run) |
-| ref_spur (ss_hot only) | <= -35 dBc | | -49.02 dBc | | 14.02 dB | loop, schematic |
-| ref_spur_stretch (ss_hot only) | <= -42 dBc | | -49.02 dBc | | 7.02 dB | loop, schematic |
-| power_5g (tt only) | <= 12 mW | 4.00 mW | | | 8.00 mW | loop, schematic |
-| power_ratio, 2.5 over 5.0 GHz (tt only) | <= 65% | 45.80% | | | 19.20 points | loop, schematic |
-| agree_phase_step | <= 20% | 6.74% | 12.36% | 4.44% | 7.64 points | loop, schematic against model |
-| agree_ratio_step | <= 20% | 6.71% | 5.16% | 2.24% | 13.29 points | loop, schematic against model |
-| bandwidth_min | >= 6 MHz | 6.80 MHz | 6.57 MHz | 7.39 MHz | 0.57 MHz | model, span register at its reset value |
-| bandwidth_max | <= 15 MHz | 10.48 MHz | 12.48 MHz | 10.13 MHz | 2.52 MHz | model, span register at its reset value |
-| phase_margin | >= 50 deg | 61.0 deg | 59.4 deg | 56.5 deg | 6.5 deg | model |
-| relock_up, 2.5 to 5.0 GHz | <= 2 us | 0.72 us | 0.83 us | 0.72 us | 1.17 us | model with the control logic |
+| static_phase_error | <= 80 ps | 68.3 ps | 63.5 ps | 57.1 ps | 11.7 ps | loop, schematic (settling run) |
+| ref_spur (ss_hot only) | <= -35 dBc | | -50.20 dBc | | 15.20 dB | loop, schematic |
+| ref_spur_stretch (ss_hot only) | <= -42 dBc | | -50.20 dBc | | 8.20 dB | loop, schematic |
+| power_5g (tt only) | <= 12 mW | 3.99 mW | | | 8.01 mW | loop, schematic |
+| power_ratio, 2.5 over 5.0 GHz (tt only) | <= 65% | 45.78% | | | 19.22 points | loop, schematic |
+| agree_phase_step | <= 20% | 7.57% | 11.24% | 4.96% | 8.76 points | loop, schematic against model |
+| agree_ratio_step | <= 20% | 6.78% | 5.02% | 2.31% | 13.22 points | loop, schematic against model |
+| bandwidth_min | >= 6 MHz | 6.97 MHz | 7.30 MHz | 7.62 MHz | 0.97 MHz | model, span register at its reset value |
+| bandwidth_max | <= 15 MHz | 10.17 MHz | 11.72 MHz | 10.36 MHz | 3.28 MHz | model, span register at its reset value |
+| phase_margin | >= 50 deg | 61.2 deg | 60.0 deg | 57.0 deg | 7.0 deg | model |
+| relock_up, 2.5 to 5.0 GHz | <= 2 us | 0.72 us | 0.84 us | 0.72 us | 1.16 us | model with the control logic |
 | relock_down, 5.0 to 2.5 GHz | <= 2 us | 0.85 us | 0.89 us | 0.95 us | 1.05 us | model with the control logic |
-| random_jitter (tt only), 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 1.97 ps | | | 3.03 ps | noise, estimate from device noise |
+| random_jitter (tt only), 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 2.02 ps | | | 2.98 ps | noise, estimate from device noise |
 | logic_bench | <= 0 | 0 | | | at the limit | logic, RTL on the tt and ss_hot models |
 | logic_low_supply | >= 1 | 1 | | | met | logic, RTL on the models |
 | logic_reset | <= 0 | 0 | | | at the limit | logic, RTL (Icarus reset test) |
 | bringup_ratios | >= 11 | 11 | | | at the limit | bringup, C driver on the RTL and tt models |
 | bringup_ref_loss | >= 1 | 1 | | | met | bringup, C driver on the RTL and tt models |
 | flow_violations | <= 0 | 0 | | | at the limit | flow, layout of the control logic |
-| flow_setup_slack | >= 0 ns | 0.275 ns | | | 0.275 ns | flow, layout, worse of the flow's slow and fast corners |
+| flow_setup_slack | >= 0 ns | 0.283 ns | | | 0.283 ns | flow, layout, worse of the flow's slow and fast corners |
 | flow_hold_slack | >= 0 ns | 0.022 ns | | | 0.022 ns | flow, layout, worse of the flow's slow and fast corners |
 
 For the counts and flags (overlap, ratio errors, lock, logic and bring-up rows) the limit is the only
@@ -152,16 +153,43 @@ The project adds rows of its own in the same run:
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench, source |
 |---|---|---|---|---|---|---|
 | filter_release | <= 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | 1.86 mV | filter, schematic |
-| pfd_slope, codes 0, 32, 63 | 75 to 100% | 82.3 to 93.5% | 78.1 to 88.8% | 88.7 to 98.3% | 1.7 points | pfd, schematic |
-| trim_headroom | >= 2 codes | 11 | 6 | 19 | 4 codes | model with the control logic |
-| random_jitter_corners, 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 1.97 ps | 3.32 ps | 1.13 ps | 1.68 ps at ss_hot | noise, estimate |
-| pump_dac_law, Icp against (17 + code) times Icp at code 32 over 49 | <= 10% | 3.81% | 6.44% | 2.99% | 3.56 points at ss_hot | pump, schematic, codes 0, 8 to 56 by eight, 31, 33 and 63 |
-| crossing rows (ff, 125 C, 0.665 V, passives 1.2) | as their rows | | | 0 ps overlap, slope 78.9%, window 97.7%, mismatch 0.80% | overlap at the limit, slope 3.9 points | pfd and pump, schematic |
+| pfd_slope, codes 0, 32, 63 | 75 to 100% | 82.3 to 93.5% | 79.4 to 88.1% | 88.9 to 98.8% | 1.2 points | pfd, schematic |
+| trim_headroom | >= 2 codes | 11 | 6 | 20 | 4 codes | model with the control logic |
+| random_jitter_corners, 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 2.02 ps | 3.42 ps | 1.11 ps | 1.58 ps at ss_hot | noise, estimate |
+| pump_dac_law, Icp against (17 + code) times Icp at code 32 over 49 | <= 10% | 3.81% | 6.51% | 2.86% | 3.49 points at ss_hot | pump, schematic, codes 0, 8 to 56 by eight, 31, 33 and 63 |
+| pump_vdd_tracking, Icp over vdd at 0.735 V against 0.665 V, codes 0, 32, 63 | <= 2% | 0.98% | 1.01% | 1.09% | 0.91 points at ff_cold | pump, schematic, the bench's own decks at both supplies |
+| pump_compliance_supply_ends (tt only, vdd 0.665 and 0.735 V) | >= 90% | 97.6%, 96.1% | | | 6.1 points | pump, schematic |
+| crossing rows (ff, 125 C, 0.665 V, passives 1.2) | as their rows | | | 0 ps overlap, slope 79.3%, window 96.8%, mismatch 0.98% | overlap at the limit, slope 4.3 points | pfd and pump, schematic |
+| target_bandwidth_min, target_bandwidth_max (project target) | 7 to 13 MHz | 6.97 to 10.17 MHz | 7.30 to 11.72 MHz | 7.62 to 10.36 MHz | 0.03 MHz under at tt (open) | model with the control logic |
+| target_phase_margin (project target) | >= 55 deg | 61.2 deg | 60.0 deg | 57.0 deg | 2.0 deg | model with the control logic |
+| gain_estimate_low, gain_estimate_high | -10 to +10% | -37.5 to +26.3% | -41.7 to +6.0% | -27.9 to +22.2% | 31.7 points under (open) | model with the control logic, every state |
+| moved_bandwidth_min, moved_bandwidth_max, after a supply move | 6 to 15 MHz | 6.04 to 11.84 MHz | 7.12 to 12.90 MHz | 7.08 to 11.32 MHz | 0.04 MHz at tt | model with the control logic, 220 writes a corner |
+| moved_phase_margin | >= 50 deg | 59.9 deg | 59.0 deg | 55.7 deg | 5.7 deg | model with the control logic |
+
+## Loop over the supply range
+
+The bias sets the pump's master current from 0.444 of vdd, taken from a resistor string of the filter's
+resistor class and forced across the reference resistor by a five-transistor amplifier. Icp then follows
+vdd as the filter's taps do, so the trim, which reads |Kvco| over the taps with one span register, holds
+Icp x |Kvco| / N at every supply, and Icp x R still tracks the filter resistor. The three corners pair the
+supply's low end with ss devices and its high end with ff devices, so the model bench also runs at the two
+crossings (model_crossing, which leaves out the writes after a supply move that each corner's own run
+already makes). A step in band closes only when its target lies in the middle half of the counted range,
+and searches otherwise. The figures are from the clean-clone run at b447509 (model).
+
+| Row | Limit | ss devices, 125 C, 0.735 V, passives 1.2 | ff devices, -40 C, 0.665 V, passives 0.8 |
+|---|---|---|---|
+| bandwidth_min, bandwidth_max | 6 to 15 MHz | 6.60 to 11.87 MHz | 7.53 to 9.70 MHz |
+| phase_margin | >= 50 deg | 59.9 deg | 56.8 deg |
+| relock_up, relock_down | <= 2 us | 0.71, 0.98 us | 0.95, 0.72 us |
+| target_bandwidth_min, target_bandwidth_max (project) | 7 to 13 MHz | 6.60 to 11.87 MHz (open) | 7.53 to 9.70 MHz |
+| target_phase_margin (project) | >= 55 deg | 59.9 deg | 56.8 deg |
+| gain_estimate_low, gain_estimate_high | -10 to +10% | -42.0 to +6.4% (open) | -17.1 to +12.0% (open) |
 
 ## Power
 
-The whole generator draws 4.00 mW locked at 5.0 GHz at tt (3.67 mW ring, 0.33 mW the rest) and 1.83 mW
-locked at 2.5 GHz (loop bench, whole transistor deck, run at 0843297).
+The whole generator draws 3.99 mW locked at 5.0 GHz at tt (3.67 mW ring, 0.33 mW the rest) and 1.83 mW
+locked at 2.5 GHz (loop bench, whole transistor deck, run at b447509).
 
 Ring power for each slice count comes from the vco bench at tt in the clean-clone run at commit 8371b64,
 schematic (the same figures as the runs at 6a3d753, 0428cbd and 492f592). The power is that of vdd_osc on a free-running ring. The mean
@@ -203,38 +231,45 @@ corner takes the device noise from .noise at each block's bias points, read devi
 impulse sensitivity of the ring's stage and tuning nodes from charge kicks placed on its measured period.
 The detector's and divider's edge noise come from charge kicks at their dynamic nodes and .noise at the
 kick times. The loop at the picked code (N = 20) then shapes each source. All figures are from the
-clean-clone run at 0843297.
+clean-clone run at b447509.
 
-| Source, share of the variance | tt (band 7, code 23) | ss_hot (band 8, code 18) | ff_cold (band 5, code 35) |
+| Source, share of the variance | tt (band 7, code 21) | ss_hot (band 8, code 17) | ff_cold (band 5, code 34) |
 |---|---|---|---|
-| loop filter (zero resistor) | 88.2% | 84.9% | 82.5% |
-| ring | 8.0% | 12.1% | 12.3% |
-| pump and bias | 3.4% | 2.5% | 4.6% |
-| detector (DN edge) | 0.3% (380.9 fs a reference cycle) | 0.4% (638.5 fs) | 0.5% (242.4 fs) |
+| loop filter (zero resistor) | 88.3% | 85.2% | 82.4% |
+| ring | 8.0% | 12.0% | 12.3% |
+| pump and bias | 3.3% | 2.4% | 4.6% |
+| detector (DN edge) | 0.3% (380.9 fs a reference cycle) | 0.3% (638.5 fs) | 0.5% (242.4 fs) |
 | divider (output edge) | 0.1% (232.1 fs a reference cycle) | 0.1% (373.6 fs) | 0.2% (142.6 fs) |
-| total, 100 kHz to 125 MHz | 1.97 ps | 3.32 ps | 1.13 ps |
-| free-running ring, locked output at 1 MHz | -93.6, -101.1 dBc/Hz | -87.1, -95.7 dBc/Hz | -96.4, -108.4 dBc/Hz |
+| total, 100 kHz to 125 MHz | 2.02 ps | 3.42 ps | 1.11 ps |
+| free-running ring, locked output at 1 MHz | -93.6, -100.7 dBc/Hz | -87.1, -95.2 dBc/Hz | -96.4, -108.8 dBc/Hz |
 | ring by device group: inverters, headers and footers, tuners | 55.5, 21.8, 20.2% | 48.0, 15.3, 34.9% | 57.2, 28.0, 12.6% |
-| whole generator's power, figure of merit | 4.00 mW, -228.1 dB | 2.80 mW, -225.1 dB | 4.96 mW, -232.0 dB |
+| whole generator's power, figure of merit | 4.00 mW, -227.9 dB | 2.79 mW, -224.9 dB | 4.96 mW, -232.1 dB |
 
 Each tuner's channel noise is weighted by the difference of the impulse sensitivities at its two nodes,
 because most of it circulates through its own capacitor. Only the white part of the detector's and
 divider's edge noise is counted, so their own devices' flicker noise is not in the estimate. ff_cold has
 the lowest figure, mostly because its tuning gain at the lock point, 10.2 GHz/V against 14.9 at tt, passes
-less of the filter resistor's noise (1.03 ps alone against 1.85 ps at tt).
+less of the filter resistor's noise (1.01 ps alone against 1.90 ps at tt).
 
 ## Known limitations
 
 These stand open in signoff/pending, which CI prints, each with its reason and figures.
 
-- Trim gain estimate (trim_gain_estimate). The parabola through the three counts reads |Kvco| at the lock
-  point 28% under to 14% over the fitted table at tt, 37% under to 20% over at ss_hot and 22% under to
-  13% over at ff_cold (model bench), against a 10% budget. The bandwidth and phase-margin rows above hold
-  over every state the logic reaches; three recorded attempts at a better estimate from the same counts
-  came no nearer than about 21%.
+- Trim gain estimate (gain_estimate_low and gain_estimate_high at every corner and both supply crossings).
+  The parabola through the three counts reads |Kvco| at the lock point 37.5% under to 26.3% over the
+  fitted table at tt, 41.7% under to 6.0% over at ss_hot, 27.9% under to 22.2% over at ff_cold, 42.0%
+  under to 6.4% over at ss devices with 0.735 V and 17.1% under to 12.0% over at ff devices with 0.665 V
+  (model bench), against a 10% budget. The specification's bandwidth and phase-margin rows hold over every
+  state the logic reaches. Three attempts at a better estimate from the same counts came no nearer than
+  about 21%, and three other measurements studied on the fitted tables (a fourth tap, five taps, nine taps
+  with 512 ns counts) no nearer than 14% (doc/sweeps/gain_study.md). None of those was built.
+- Project bandwidth floor (target_bandwidth_min at tt and at ss devices with 0.735 V). The narrowest states
+  read 6.965 and 6.596 MHz against the project's 7 MHz; the specification's 6 MHz holds. Raising the trim's
+  nominal gain far enough lifts a cold start at N = 12 on the ss_hot table over the logic bench's 1.6 times
+  the nominal loop gain, because the estimate reads 29% low there.
 - Crossings (corner_crossings). Four rows of make crossings miss, all at one point (ss
-  devices with passives at 0.8, code 63; doc/crossings.md, copy of commit d8dc730). The trim picks codes
-  6 to 21 at ss_hot, so code 63 is not reached there.
+  devices with passives at 0.8, code 63; doc/crossings.md, copy of commit d8dc730), measured before the
+  bias took its current from vdd. The trim picks codes 6 to 17 at ss_hot, so code 63 is not reached there.
 
   | Row | Corner and conditions | Value | Limit |
   |---|---|---|---|
@@ -243,16 +278,12 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
   | pfd_slope | ss_hot, rscale = cscale = 0.8 | 101.94% | 75 to 100% |
   | pfd_slope_crossing | ss_hot, rscale = cscale = 0.8, 125 C, 0.665 V | 101.94% | 75 to 100% |
 
-- States after a supply move (review_d34). The model bench also judges every write after the supply
-  has moved over the whole range, 0.665 to 0.735 V and back, on the table scaled to the new supply, and
-  prints those 220 states apart from each corner's own. They read 5.96 to 12.80 MHz with headroom 7 at tt,
-  6.89 to 12.54 MHz with four picks at code 0 at ss_hot and 6.88 to 12.08 MHz with headroom 13 at ff_cold.
-  The searches for 12 at 0.735 V at tt fall under 6 MHz and those for 10 and 11 at 0.735 V at ss_hot pick
-  code 0, because the trim's gain estimate misses its budget and the loop gain follows 1/vdd (review_d33).
-- Pump mismatch over seeds (pump_mismatch_seeds). The specification's row judges seed 1 (2.79% at tt).
-  Over seeds 1 to 50 at tt (make seeds, doc/sweeps/pump_seeds_tt.csv) the mismatch has a sigma of 3.07%
-  against the 2% of the mismatch budget, and 4 seeds exceed 5% (seed 21 at 6.69%, 37 at 6.62%, 25 at
-  6.23%, 50 at 5.05%). The cause is not isolated yet.
+- Pump mismatch over seeds (pump_mismatch_seeds). The specification's row judges seed 1 (2.87% at tt).
+  Over seeds 1 to 50 at tt (make seeds, doc/sweeps/pump_seeds_tt.csv, before the bias change) the mismatch
+  has a sigma of 3.07% against the 2% of the mismatch budget, and 4 seeds exceed 5% (seed 21 at 6.69%, 37
+  at 6.62%, 25 at 6.23%, 50 at 5.05%). The cause is not isolated yet.
+- CI's run time (ci_budget). The clean-clone run at b447509 took 67.3 minutes and 503 CPU minutes on 8
+  cores, over the 60 minutes and 400 CPU minutes of the budget (doc/runtime.md).
 
 ## Plots
 
@@ -263,5 +294,6 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
 | ![Control logic layout](plots/ctrl_layout.png) | Routed control logic, flow bench of the clean-clone run at 86cd958, layout |
 | ![Phase noise by source](plots/phase_noise.png) | Phase noise at the output by source at tt, noise bench of the clean-clone run at 0843297, estimate |
 
-The tuning curves and lock transient were not redrawn after 129c721, so they may differ slightly from the
-figures of the 9ec24d4 run above.
+The tuning curves and lock transient were not redrawn after 129c721, and the phase-noise plot not after
+0843297, before the bias took its current from vdd, so they may differ slightly from the figures of the
+b447509 run above.

@@ -326,3 +326,42 @@ would take:
 Together these come to about 300 CPU minutes. The rest would have to come from the calibrations that the
 model, loop and noise benches each run (about 55 CPU minutes over nine), which the rule that benches share
 no results keeps.
+
+## Sign-off run with the supply crossings
+
+The clean-clone `.ci/run` at commit b447509 took 67.3 minutes and 503 CPU minutes on 8 cores (29,882 s user
+and 286 s system), over the 60 minutes and 400 CPU minutes of the budget. It adds the model bench at the
+two supply crossings (model_crossing, 23.4 CPU minutes) and the pump bench at tt with vdd 0.665 and 0.735 V
+(5.1), and the pump bench's own decks grew from 1.7 to 2.7 CPU minutes a corner with the Icp-over-vdd
+figure and the enable deck's 10 ps steps. No cut pays for these yet.
+
+The machine ran slower on the day of this run. Run alone after it, the vco bench at tt took 497.8 s of CPU
+and the jitter bench at tt 380.7 s, against 399.6 and 295.9 s for the same decks in the last session's
+runs of five benches at once (build/mv_vco, build/mv_jitter), so identical work cost 25 to 29% more. The
+benches that did not change read 24 to 38% above the 9ec24d4 table (vco 34.5 against 25.7, divider 24.9
+against 18.0, jitter 21.9 against 16.6, flow 55.2 against 43.0). Scaled by 1.27, this run would have taken
+about 396 CPU minutes and 53 minutes of wall. The loop and noise benches rose by 45 and 49%, more than that
+factor, and we have not found why: the pfd deck at code 32 with its operating-point hints removed ran in
+49 s with the new bias against 90 s with the old one (experiment decks, run side by side).
+
+| Bench | tt | ss_hot | ff_cold | CPU, all corners |
+|---|---|---|---|---|
+| loop | 46.4, 46.2 | 50.9, 49.4 | 51.0, 49.2 | 144.9 |
+| noise | 33.6, 27.5 | 29.1, 26.1 | 30.2, 28.3 | 81.9 |
+| flow (no corner, eight threads) | 36.3, 55.2 | | | 55.2 |
+| model | 59.5, 13.4 | 60.2, 14.2 | 61.1, 15.2 | 42.8 |
+| model_crossing, ss_hot at 0.735 V and ff_cold at 0.665 V | | 13.5, 11.4 | 12.2, 11.9 | 23.4 |
+| vco | 58.0, 9.9 | 60.2, 14.0 | 58.6, 10.6 | 34.5 |
+| pfd, with the crossing (5.5, 6.7) | 21.0, 7.2 | 22.6, 7.4 | 21.1, 7.2 | 28.4 |
+| divider | 55.6, 8.5 | 54.8, 7.9 | 55.7, 8.5 | 24.9 |
+| jitter | 60.5, 7.4 | 60.9, 7.1 | 60.5, 7.4 | 21.9 |
+| pump, with seed 1, the crossing and tt at 0.665 and 0.735 V (2.6, 2.5) | 53.4, 2.7 | 53.8, 2.7 | 54.1, 2.8 | 16.9 |
+| filter | 19.7, 0.7 | 19.9, 0.8 | 11.0, 0.7 | 2.2 |
+| logic, bringup (no corner) | 15.1, 1.4; 4.5, 0.3 | | | 1.7 |
+| rows, 61.1 minutes of wall | | | | 478.5 |
+| faults | | | | 19.3 |
+| whole `.ci/run`, 67.3 minutes of wall | | | | 502.8 |
+
+The cuts listed above toward 240 CPU minutes still stand. The detector decks of the loop's and the noise
+bench's calibrations measured at the picked code alone would pay for the two crossing runs at about the
+last session's speed.
