@@ -24,21 +24,21 @@ class StudyError(ValueError):
 # Each takes the tap positions x (0 at the fast end, 1 at the slow end), the counts there and the target
 # count, and gives the slope -df/dx at the lock point in counts per span.
 
-def parabola_slope(positions, counts, target):
-    """Slope of the parabola through three counts at the root nearest the middle of the counted range."""
-    curve = np.polyfit(positions, counts, 2)
-    roots = np.roots(curve - [0, 0, target])
+def curve_slope(positions, counts, target, degree=2):
+    """Slope of the polynomial of degree through the counts at its root nearest the middle of the counted
+    range, or the chord of the end counts where it never reaches the target."""
+    curve = np.polyfit(positions, counts, degree)
+    roots = np.roots(curve - np.eye(degree + 1)[-1] * target)
     roots = roots[np.isreal(roots)].real
     if not len(roots):
-        return counts[0] - counts[-1]
+        return (counts[0] - counts[-1]) / (positions[-1] - positions[0])
     root = roots[np.argmin(np.abs(roots - 0.5))]
     return -np.polyval(np.polyder(curve), root)
 
 
 def end_taps(positions, counts, target):
     """The logic's estimate: the parabola through the end and closing taps."""
-    pick = [0, len(positions) // 2, len(positions) - 1]
-    return parabola_slope(positions[pick], counts[pick], target)
+    return curve_slope(positions, counts, target)
 
 
 def nearest_three(positions, counts, target):
@@ -46,16 +46,12 @@ def nearest_three(positions, counts, target):
     lock = np.interp(target, counts[::-1], positions[::-1])
     middle = int(np.clip(np.argmin(np.abs(positions - lock)), 1, len(positions) - 2))
     pick = slice(middle - 1, middle + 2)
-    return parabola_slope(positions[pick], counts[pick], target)
+    return curve_slope(positions[pick], counts[pick], target)
 
 
 def cubic_four(positions, counts, target):
     """Cubic through four taps."""
-    curve = np.polyfit(positions, counts, 3)
-    roots = np.roots(curve - [0, 0, 0, target])
-    roots = roots[np.isreal(roots)].real
-    root = roots[np.argmin(np.abs(roots - 0.5))]
-    return -np.polyval(np.polyder(curve), root)
+    return curve_slope(positions, counts, target, 3)
 
 
 # CASES

@@ -120,7 +120,7 @@ module isslo_sequencer (
   // A write whose target lies an eighth of the counted range inside either end count steps in band. The kept
   // counts can be stale after a supply or temperature drift, so the step counts the end it approaches again
   // first, and closes only if the target lies in the middle half of the range with the new count in place.
-  // Nearer the ends the parabola through the three counts reads |Kvco| up to 70% high on the steep curves of
+  // Nearer the ends the parabola through the three counts reads |Kvco| up to 74% high on the steep curves of
   // ss devices, so such a step searches instead.
   logic       fresh_fast;
   logic       fresh_slow;

@@ -9,7 +9,7 @@ def test_parabola_slope_is_exact_on_a_parabola():
     positions = np.array([0, 0.5, 1])
     counts = 40 - 30 * positions + 8 * positions ** 2
     root = (30 - np.sqrt(900 - 320)) / 16
-    assert gain_study.parabola_slope(positions, counts, 30) == pytest.approx(30 - 16 * root, rel=1e-9)
+    assert gain_study.curve_slope(positions, counts, 30) == pytest.approx(30 - 16 * root, rel=1e-9)
 
 
 def test_nearest_three_reads_the_local_slope_of_a_steep_middle():

@@ -121,7 +121,6 @@ def test_window_codes_are_the_dac_ends_and_middle():
     assert set(bench.WINDOW_CODES) <= set(bench.TABLE_CODES)
 
 
-
 # SUPPLY TRACKING
 
 def proportional(low=0.665, high=0.735, unit=0.4e-6):
@@ -199,6 +198,7 @@ def test_a_tracking_deck_takes_its_own_supply():
 def test_a_deck_line_left_on_the_corner_supply_fails():
     with pytest.raises(SimulationError):
         bench.at_supply(["Bhalf half 0 v={vdd*0.5}"], 0.665)
+
 
 # SEEDS
 
