@@ -46,8 +46,12 @@ def device(name, drain, gate, source, model, length, fins, reason):
     return f"N{name} {drain} {gate} {source} {bulk} {model} l={length} nfin={fins} {junctions(fins)} ; {reason}"
 
 
-def resistor(name, a, b, ohms):
-    return f"R{name} {a} {b} {{{ohms:g}*rscale}}"
+def resistor(name, a, b, ohms, reason):
+    return f"R{name} {a} {b} {{{ohms:g}*rscale}} ; {reason}"
+
+
+def capacitor(name, a, b, femtofarads, reason):
+    return f"C{name} {a} {b} {{{femtofarads:g}f*cscale}} ; {reason}"
 
 
 def wire(*nets):
@@ -88,13 +92,14 @@ def pump():
     lines += ["* INPUT DIODE",
               *units("ref", REFERENCE_UNITS, "iref", "iref", "ref_tail", "nmos_lvt",
                      "input unit, same density as the sink"),
-              resistor("ref", "ref_tail", "vss", NMOS_OHMS * MATCHED_UNITS / REFERENCE_UNITS),
+              resistor("ref", "ref_tail", "vss", NMOS_OHMS * MATCHED_UNITS / REFERENCE_UNITS,
+                       "the sink group's drop at its share of the current"),
               *wire("ref_tail"), ""]
 
     lines += ["* SINK (UP)",
               *units("sink", MATCHED_UNITS, "sink_node", "iref", "sink_tail", "nmos_lvt",
                      "matched unit, 100 nA in weak inversion for least Vdsat"),
-              resistor("sink", "sink_tail", "vss", NMOS_OHMS),
+              resistor("sink", "sink_tail", "vss", NMOS_OHMS, "90 mV of degeneration at 20 uA"),
               "* While UP is off the sink current is steered from the idle node, which the follower holds near the",
               "* output's level. The switch node then waits close to its conducting level at every corner and",
               "* supply, and shares little charge with out when UP turns on.",
@@ -106,33 +111,34 @@ def pump():
     lines += ["* NMOS FEED",
               *units("feed", MATCHED_UNITS, "pdiode", "iref", "feed_tail", "nmos_lvt",
                      "matched unit, Vds close to the sink's at mid-rail"),
-              resistor("feed", "feed_tail", "vss", NMOS_OHMS),
+              resistor("feed", "feed_tail", "vss", NMOS_OHMS, "90 mV of degeneration at 20 uA"),
               *wire("feed_tail"), ""]
 
     lines += ["* PMOS DIODE",
               *units("pdio", MATCHED_UNITS, "pdiode", "pdiode", "pdio_tail", "pmos_lvt",
                      "matched unit, same density as the source"),
-              resistor("pdio", "vdd", "pdio_tail", PMOS_OHMS),
+              resistor("pdio", "vdd", "pdio_tail", PMOS_OHMS, "60 mV of degeneration at 20 uA"),
               *wire("pdiode", "pdio_tail"), ""]
 
     lines += ["* SOURCE (DN)",
               *units("src", MATCHED_UNITS, "source_node", "pdiode", "src_tail", "pmos_lvt",
                      "matched unit, 100 nA in weak inversion for least Vdsat"),
-              resistor("src", "vdd", "src_tail", PMOS_OHMS),
+              resistor("src", "vdd", "src_tail", PMOS_OHMS, "60 mV of degeneration at 20 uA"),
               device("swdn", "out", "dn_off", "source_node", "pmos_slvt", "20n", 8,
                      "10 mV drop at the window's high edge"),
               device("stdn", "idle", "dn_on", "source_node", "pmos_slvt", "20n", 8, "same as the switch"),
               "* The loop locks on a DN pulse of 50 to 90 ps. The added capacitance makes the DN current settle over",
               "* about 50 ps, so that pulse ends a few percent short of full current and the detector's slope stays",
               "* below Icp at every corner, whatever the UP to DN mismatch.",
-              f"Csource source_node vss {{{SOURCE_NODE_FF:g}f*cscale}}",
+              capacitor("source", "source_node", "vss", SOURCE_NODE_FF, "slows the DN turn-on"),
               *wire("src_tail", "source_node"), ""]
 
     lines += ["* LOCK-POINT OFFSET",
               "* Two sink units draw 1% of Icp from out whenever the pump is enabled, so the loop locks with a",
               "* DN pulse of 50 to 90 ps over the codes, where the charge follows the pulse width.",
               *units("offset", OFFSET_UNITS, "offset_node", "iref", "offset_tail", "nmos_lvt", "matched sink unit"),
-              resistor("offset", "offset_tail", "vss", NMOS_OHMS * MATCHED_UNITS / OFFSET_UNITS),
+              resistor("offset", "offset_tail", "vss", NMOS_OHMS * MATCHED_UNITS / OFFSET_UNITS,
+                       "the sink group's drop at its share of the current"),
               device("swoffset", "out", "pump_en", "offset_node", "nmos_lvt", "20n", 1, "carries 1% of Icp"),
               *wire("offset_node", "offset_tail"), ""]
 
@@ -142,7 +148,8 @@ def pump():
               "* current of the idle side while the other side pulses.",
               *units("fbias", FOLLOWER_UNITS, "follow_bias", "pdiode", "fbias_tail", "pmos_lvt",
                      "matched unit, so the follower current scales with Icp"),
-              resistor("fbias", "vdd", "fbias_tail", PMOS_OHMS * MATCHED_UNITS / FOLLOWER_UNITS),
+              resistor("fbias", "vdd", "fbias_tail", PMOS_OHMS * MATCHED_UNITS / FOLLOWER_UNITS,
+                       "the source group's drop at its share of the current"),
               device("fdiode", "follow_bias", "follow_bias", "vss", "nmos_lvt", "20n", 1, "mirror input"),
               device("ftail", "follow_tail", "follow_bias", "vss", "nmos_lvt", "20n", 16,
                      "1.3 Icp, so a held UP or DN pulse never slews the idle node; undegenerated for headroom"),
@@ -154,7 +161,7 @@ def pump():
               device("ffb", "idle", "idle", "follow_tail", "nmos_slvt", "20n", 16, "twice the input, see above"),
               device("fload_in", "follow_mirror", "follow_mirror", "vdd", "pmos_lvt", "20n", 8, "mirror load"),
               device("fload", "idle", "follow_mirror", "vdd", "pmos_lvt", "20n", 8, "mirror load"),
-              f"Cidle idle vss {{{IDLE_FF:g}f*cscale}}",
+              capacitor("idle", "idle", "vss", IDLE_FF, "holds the idle node through a pulse"),
               *wire("idle", "follow_bias", "fbias_tail", "follow_tail", "follow_mirror"), ""]
 
     lines += ["* DIODE LEVEL CORRECTION",
@@ -173,8 +180,8 @@ def pump():
               device("level_diode", "level_load", "level_load", "level_diode_tail", "pmos_lvt", "20n", 1,
                      "mirror load"),
               device("level_copy", "pdiode", "level_load", "level_copy_tail", "pmos_lvt", "20n", 1, "mirror load"),
-              resistor("level_diode", "vdd", "level_diode_tail", LEVEL_LOAD_OHMS),
-              resistor("level_copy", "vdd", "level_copy_tail", LEVEL_LOAD_OHMS),
+              resistor("level_diode", "vdd", "level_diode_tail", LEVEL_LOAD_OHMS, "50 mV at the load current"),
+              resistor("level_copy", "vdd", "level_copy_tail", LEVEL_LOAD_OHMS, "50 mV at the load current"),
               *wire("level_tail", "level_load", "level_diode_tail", "level_copy_tail"), ""]
 
     return lines + [".ends pump", ""]
@@ -195,7 +202,7 @@ def bias():
               "* The master diode carries the loop current and is the DAC's reference at once, so no copy of",
               "* a single device stands between the resistor and the pump.",
               *units("mst", MASTER_UNITS, "master", "master", "master_tail", "pmos_lvt", UNIT),
-              resistor("mst", "vdd", "master_tail", MASTER_OHMS),
+              resistor("mst", "vdd", "master_tail", MASTER_OHMS, "50 mV at the master current"),
               *wire("master", "master_tail"), ""]
 
     lines += ["* REFERENCE STRING",
@@ -203,8 +210,8 @@ def bias():
               "* class, so Icp follows vdd as the filter's preset taps do and Icp x R follows the filter resistor.",
               *units("strsw", STRING_SWITCHES, "string_head", "pd", "vdd", "pmos_rvt",
                      "rvt for low leakage in power-down, 0.3% of the string", "20n"),
-              resistor("string_top", "string_head", "tap", STRING_TOP_OHMS),
-              resistor("string_bottom", "tap", "vss", STRING_BOTTOM_OHMS),
+              resistor("string_top", "string_head", "tap", STRING_TOP_OHMS, "tap at 0.444 of vdd, 1 uA in the string"),
+              resistor("string_bottom", "tap", "vss", STRING_BOTTOM_OHMS, "tap at 0.444 of vdd, 1 uA in the string"),
               *wire("string_head", "tap"), ""]
 
     lines += ["* REFERENCE LOOP",
@@ -212,7 +219,7 @@ def bias():
               "* the tap voltage over the reference resistor. Its tail is fed from vdd through a resistor rather",
               "* than from the master, so the loop has no state without current and starts with the supply.",
               device("feedsw", "feed_top", "pd", "vdd", "pmos_rvt", "20n", 1, "rvt for low leakage in power-down"),
-              resistor("feed", "feed_top", "ota_bias", TAIL_FEED_OHMS),
+              resistor("feed", "feed_top", "ota_bias", TAIL_FEED_OHMS, "about 1.5 uA into the tail mirror"),
               *units("tdio", TAIL_DIODE_UNITS, "ota_bias", "ota_bias", "vss", "nmos_lvt", "tail mirror input"),
               *units("tail", 2 * TAIL_DIODE_UNITS, "ota_tail", "ota_bias", "vss", "nmos_lvt",
                      "twice the input, about 1.5 uA a side"),
@@ -221,10 +228,10 @@ def bias():
               *units("inn", PAIR_UNITS, "loop_x", "loop_r", "ota_tail", "nmos_slvt", "same as its partner"),
               *units("ldin", LOAD_UNITS, "ota_mirror", "ota_mirror", "vdd", "pmos_lvt", "mirror load"),
               *units("ldout", LOAD_UNITS, "loop_x", "ota_mirror", "vdd", "pmos_lvt", "mirror load"),
-              f"Cloop loop_x vss {{{LOOP_FF:g}f*cscale}}",
+              capacitor("loop", "loop_x", "vss", LOOP_FF, "dominant pole of the reference loop"),
               device("follow", "master", "loop_x", "loop_r", "nmos_slvt", "20n", 4,
                      "follower, low Vgs for the amplifier's headroom"),
-              resistor("ref", "loop_r", "vss", REFERENCE_OHMS),
+              resistor("ref", "loop_r", "vss", REFERENCE_OHMS, "the tap over it sets Icp = 20.3 uA at code 32, tt"),
               device("pdtail", "ota_bias", "pd", "vss", "nmos_lvt", "20n", 1, "only holds a gate low"),
               *wire("feed_top", "ota_bias", "ota_tail", "ota_mirror", "loop_x", "loop_r"), ""]
 
@@ -232,7 +239,7 @@ def bias():
               "* Until the master conducts, a 140 nA pull-down keeps the kick device on, which lifts loop_x and so",
               "* turns the follower on. pd holds the kick off. The amplifier would start the loop on its own as",
               "* well, and the kick brings the current within 1% about 0.5 ns sooner.",
-              resistor("down", "start", "start_low", 5e6),
+              resistor("down", "start", "start_low", 5e6, "140 nA, which the start sense device outruns"),
               device("sudown", "start_low", "pd_b", "vss", "nmos_lvt", "20n", 1, "opens the pull-down in power-down"),
               device("susense", "start", "master", "vdd", "pmos_lvt", "20n", 2, "outruns the pull-down in operation"),
               device("sukick", "loop_x", "start", "vdd", "pmos_rvt", "20n", 1, "rvt keeps it off in operation"),
@@ -242,7 +249,7 @@ def bias():
     lines += ["* DAC BASE",
               "* 17 units stay on, so the current follows 17 + code: 0.35 to 1.63 of code 32, in steps of 5.9% or less.",
               *units("base", BASE_UNITS, "iref", "master", "base_tail", "pmos_lvt", UNIT),
-              resistor("base", "vdd", "base_tail", MASTER_OHMS * MASTER_UNITS / BASE_UNITS),
+              resistor("base", "vdd", "base_tail", MASTER_OHMS * MASTER_UNITS / BASE_UNITS, "the master's drop"),
               *wire("base_tail"), ""]
 
     for bit in range(BITS):
@@ -251,7 +258,7 @@ def bias():
                   *inverter(f"invcode{bit}", f"icp_code{bit}", f"code{bit}_b"),
                   *units(f"bit{bit}_", count, f"bit{bit}_node", "master", f"bit{bit}_tail", "pmos_lvt",
                          UNIT),
-                  resistor(f"bit{bit}", "vdd", f"bit{bit}_tail", MASTER_OHMS * MASTER_UNITS / count),
+                  resistor(f"bit{bit}", "vdd", f"bit{bit}_tail", MASTER_OHMS * MASTER_UNITS / count, "the master's drop"),
                   device(f"swbit{bit}", "iref", f"code{bit}_b", f"bit{bit}_node", "pmos_lvt", "20n",
                          max(1, count // 16), "drop under 5 mV"),
                   device(f"dump{bit}", "vss", f"icp_code{bit}", f"bit{bit}_node", "pmos_lvt", "20n", 1,

@@ -282,6 +282,12 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
   Over seeds 1 to 50 at tt (make seeds, doc/sweeps/pump_seeds_tt.csv, before the bias change) the mismatch
   has a sigma of 3.07% against the 2% of the mismatch budget, and 4 seeds exceed 5% (seed 21 at 6.69%, 37
   at 6.62%, 25 at 6.23%, 50 at 5.05%). The cause is not isolated yet.
+- Trim headroom after a supply move (moved_trim_headroom). On the ss_hot table four writes after a move
+  to 0.735 V pick pump code 0, where the trim's estimate reads low; their bandwidth stays within 7.12 to
+  12.90 MHz (model, run at b447509).
+- Systematic pump mismatch (pump_mismatch_systematic). With no random draw the pump reads 5.02% UP/DN
+  mismatch at code 0 at ss_hot (1.52% at tt, 0.55% at ff_cold; schematic, run at b447509), against the 2%
+  of the mismatch budget. Codes 32 and 63 read 0.60 to 0.91%.
 - CI's run time (ci_budget). The clean-clone run at b447509 took 67.3 minutes and 503 CPU minutes on 8
   cores, over the 60 minutes and 400 CPU minutes of the budget (doc/runtime.md).
 
