@@ -49,8 +49,8 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit b447509, 8 cores, at wire_scale
-2), named by bench and corner. That run ended SIGNOFF OPEN: 60 of 67 spec items met, all 5 faults caught,
+Every figure comes from the last whole `.ci/run` on a clean clone (commit 8183921, 8 cores, at wire_scale
+2, which printed the same values as the run at b447509), named by bench and corner. That run ended SIGNOFF OPEN: 60 of 67 spec items met, all 5 faults caught,
 and the seven items that miss (the trim's gain estimate at every corner and crossing, and the project's
 7 MHz bandwidth floor at tt and at ss devices with 0.735 V) are listed in signoff/pending with their best
 figures and attempts. Every row of the specification is met at every corner, and its bandwidth, margin and
@@ -258,12 +258,13 @@ the loop and flow benches runs under nice. Decks without mismatch merge the pump
 that share their four nets into one device of multiplicity m, which the kit's model scales exactly
 (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit b447509 took 67.3 minutes on 8 cores with an empty HOME and 503 CPU
-minutes (498.0 user and 4.8 system): 61.1 minutes on the rows, 3.3 minutes on the five faults, and the rest
-on the packages, the tests and the logic build. That is over CI's budget of 60 minutes and 400 CPU minutes
-on 8 cores, and stands in signoff/pending as ci_budget. The run added the model bench at both supply
-crossings and the pump bench at both supply ends, and the machine ran unchanged benches 25 to 29% slower
-than when 9ec24d4 took 46.0 minutes and 340 CPU minutes. The faults are aimed at their shortest runs
+The clean-clone `.ci/run` at commit 8183921 took 58.5 minutes on 8 cores with an empty HOME and 439 CPU
+minutes (434.6 user and 4.2 system): 53.1 minutes on the rows, 2.9 minutes on the five faults, and the rest
+on the packages, the tests and the logic build. CI's budget is 60 minutes and 400 CPU minutes on 8 cores,
+so the CPU time is over it, and stands in signoff/pending as ci_budget. The run of b447509 before it printed
+the same values in 67.3 minutes and 503 CPU minutes on a slower day of the machine. The run added the model
+bench at both supply crossings and the pump bench at both supply ends, against 340 CPU minutes at 9ec24d4.
+The faults are aimed at their shortest runs
 (the flow stops after floorplan on a hopeless slack, the reversed bias is caught by the pump's DAC-law row,
 the detector's fault by the one crossing run), the noise bench and the loop bench at ss_hot and ff_cold
 measure only the bands that their picks at 5.0 GHz read, and the noise bench's kicks are fewer. Each bench
@@ -400,6 +401,7 @@ by the noise bench itself and copied from the clean-clone run at commit 0843297 
 | model_crossing, ss_hot at 0.735 V | a step in band closing only with its target in the middle half of the counted range | bandwidth floor 5.249 MHz before, 6.596 MHz after; a quarter-inside rule at the write was tried first and made two stale-count cases search at once |
 | model, every corner; model_crossing, both crossings; logic bench | the trim's nominal gain at 11.4, 11.1 and 11.7 GHz/V | 11.1 kept; the tt floor stays 6.965 MHz; at 11.7 the ss_hot cold start at 12 closes at x1.70 |
 | `signoff run` on a clean clone (.ci/run), commit b447509 | the above, with the crossing and target rows | SIGNOFF OPEN in 67.3 minutes (503 CPU minutes, over the 60 and 400 of the budget); 60 of 67 spec items passed, the seven open ones listed; five faults caught |
+| `signoff run` on a clean clone (.ci/run), commit 8183921 | reasons beside every resistor and capacitor of the pump and bias, the fault patch taken again | SIGNOFF OPEN in 58.5 minutes (439 CPU minutes, over the 400 of the budget); the same values as b447509; 60 of 67 spec items passed; five faults caught |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

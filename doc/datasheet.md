@@ -103,8 +103,8 @@ new ratio is written to ctrl in the same way.
 
 ## Specification and results
 
-Every figure in this table comes from the last whole sign-off run on a clean clone, at commit b447509
-(.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF OPEN,
+Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 8183921
+(.ci/run, which calls `make test`; the run at b447509 printed the same values), as tabulated in the README under Results. That run ended SIGNOFF OPEN,
 with every specification row met, every planted fault caught and seven project rows open, each listed in
 signoff/pending (Known limitations below). The margin is the distance to the limit at the worst corner, in the row's unit. The
 source says what the figure is drawn from: the schematic (transistors at wire_scale 2), the model
@@ -288,8 +288,8 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
 - Systematic pump mismatch (pump_mismatch_systematic). With no random draw the pump reads 5.02% UP/DN
   mismatch at code 0 at ss_hot (1.52% at tt, 0.55% at ff_cold; schematic, run at b447509), against the 2%
   of the mismatch budget. Codes 32 and 63 read 0.60 to 0.91%.
-- CI's run time (ci_budget). The clean-clone run at b447509 took 67.3 minutes and 503 CPU minutes on 8
-  cores, over the 60 minutes and 400 CPU minutes of the budget (doc/runtime.md).
+- CI's run time (ci_budget). The clean-clone run at 8183921 took 58.5 minutes and 439 CPU minutes on 8
+  cores, over the 400 CPU minutes of the budget (doc/runtime.md).
 
 ## Plots
 

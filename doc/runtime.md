@@ -365,3 +365,26 @@ factor, and we have not found why: the pfd deck at code 32 with its operating-po
 The cuts listed above toward 240 CPU minutes still stand. The detector decks of the loop's and the noise
 bench's calibrations measured at the picked code alone would pay for the two crossing runs at about the
 last session's speed.
+
+The run at 8183921, whose code differs from b447509 only in netlist comments and the gain study's helper,
+printed the same values in 58.5 minutes and 439 CPU minutes (26,078 s user and 255 s system), so the
+machine's speed alone moved the total by 64 CPU minutes between the two. The wall time is within the 60
+minutes, and the CPU time is 39 minutes over the 400. Its table, in the same form:
+
+| Bench | tt | ss_hot | ff_cold | CPU, all corners |
+|---|---|---|---|---|
+| loop | 39.1, 39.7 | 42.3, 41.6 | 42.8, 41.8 | 123.2 |
+| noise | 26.8, 22.0 | 23.5, 20.6 | 24.7, 22.7 | 65.3 |
+| flow (no corner, eight threads) | 29.9, 47.7 | | | 47.7 |
+| model | 51.4, 12.3 | 51.9, 13.1 | 53.1, 14.3 | 39.6 |
+| model_crossing, ss_hot at 0.735 V and ff_cold at 0.665 V | | 12.7, 10.7 | 11.0, 11.6 | 22.4 |
+| vco | 49.7, 8.8 | 52.1, 12.6 | 50.4, 9.4 | 30.8 |
+| pfd, with the crossing (5.5, 6.6) | 18.7, 6.6 | 19.7, 6.7 | 18.6, 6.5 | 26.4 |
+| divider | 47.5, 7.3 | 47.1, 6.9 | 47.9, 7.6 | 21.8 |
+| jitter | 52.4, 6.7 | 52.8, 6.7 | 52.3, 6.7 | 20.1 |
+| pump, with seed 1, the crossing and tt at 0.665 and 0.735 V (2.5, 2.3) | 46.6, 2.5 | 46.3, 2.4 | 46.5, 2.5 | 16.0 |
+| filter | 16.2, 0.6 | 15.8, 0.6 | 9.7, 0.6 | 1.9 |
+| logic, bringup (no corner) | 13.3, 1.2; 3.9, 0.2 | | | 1.4 |
+| rows, 53.1 minutes of wall | | | | 416.6 |
+| faults | | | | 18.0 |
+| whole `.ci/run`, 58.5 minutes of wall | | | | 438.9 |
