@@ -82,8 +82,29 @@ def stop_time(errors):
     return FIRST_EDGE + len(errors) * CYCLE + CYCLE / 2 + 20e-12
 
 
-def deck(errors, code, shunt=1e12):
+def state_loads(vctrl, tap):
+    """The filter on the held node with its controls as in lock (preset off, the state's tap selected), and
+    the divider's output buffer on div with the logic's pin at the end of its wire, as the top wires them.
+    The held node then also carries the filter's leakage."""
+    levels = {"preset_en": 0, "preset_sel0": tap & 1, "preset_sel1": tap >> 1 & 1,
+              "hold_sel0": tap & 1, "hold_sel1": tap >> 1 & 1}
+    lines = [f"X{net}_drive 0 vdd {'high_in' if level else 'low_in'} {net} INVx1_ASAP7_75t_R"
+             for net, level in levels.items()]
+    return lines + [
+        "Xfilt vdd vdd 0 out preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter",
+        "Xdivbuf vdd 0 div div_out div_buffer",
+        "Cdiv_wire div_out 0 {9.45f*wire_scale}",
+        "Xlogic_div 0 vdd div_out logic_div INVx1_ASAP7_75t_R",
+        "Cw_out out 0 {wire_ff*wire_scale*1f}",
+        f"Vhold out 0 {vctrl:.6g}",
+    ]
+
+
+def deck(errors, code, shunt=1e12, state=None):
+    """A deck of phase errors at one code, its node out held at mid-rail, or with state = (vctrl, tap) held
+    at vctrl with the loads of state_loads."""
     stop = stop_time(errors)
+    held = ["Vhold out 0 {vdd/2}"] if state is None else state_loads(*state)
     body = [
         "* A shunt on every node keeps a FinFET's internal node from floating while gmin stepping finds the",
         "* operating point.",
@@ -99,7 +120,7 @@ def deck(errors, code, shunt=1e12):
         "Cw_up up 0 {wire_ff*wire_scale*1f}",
         "Cw_dn dn 0 {wire_ff*wire_scale*1f}",
         "Cw_iref iref 0 {wire_ff*wire_scale*1f}",
-        "Vhold out 0 {vdd/2}",
+        *held,
         "",
         "* A fixed 1 ps step makes the trapezoidal ringing in the held node's current alternate from one point",
         "* to the next, so it cancels in the integral. A 5 ps step once put 1.4 fC of error into one cycle.",
@@ -154,9 +175,9 @@ def with_control(body, control):
     return body[:start] + control + body[end + 1:]
 
 
-def start_point(folder, name, errors, code):
+def start_point(folder, name, errors, code, state=None):
     """Node voltages of the deck solved with START_SHUNT on every node."""
-    _, body = deck(errors, code, START_SHUNT)
+    _, body = deck(errors, code, START_SHUNT, state)
     body = with_control(body, [".control", "op", f"print all > {name}_op.txt", ".endc"])
     spice.run(f"{name}_op", f"pfd: operating point of deck {name} with {START_SHUNT:g} ohm shunts", "\n".join(body),
               folder=folder)
@@ -166,16 +187,16 @@ def start_point(folder, name, errors, code):
     return node_voltages(path.read_text(errors="replace"))
 
 
-def run_decks(folder, code, decks=None):
+def run_decks(folder, code, decks=None, state=None, first=0):
     """Run every deck at one code in folder, those of groups() unless others are given, and return
-    [(errors, columns)] in deck order."""
+    [(errors, columns)] in deck order. The decks are numbered from first; state is as for deck()."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     def one(index, errors):
         name = f"pfd_code{code}_deck{index}"
-        seeds = nodesets(start_point(folder, name, errors, code))
-        stop, body = deck(errors, code)
+        seeds = nodesets(start_point(folder, name, errors, code, state))
+        stop, body = deck(errors, code, state=state)
         end = body.index(".control")
         text = "\n".join(body[:end] + seeds + body[end:]).replace("{name}", name)
         spice.run(name, f"pfd: charge against phase error at code {code}, deck {index}", text, folder=folder)
@@ -185,7 +206,7 @@ def run_decks(folder, code, decks=None):
         return errors, columns
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool, spice.stop_on_failure():
-        return list(pool.map(lambda item: one(*item), enumerate(decks or groups())))
+        return list(pool.map(lambda item: one(*item), enumerate(decks or groups(), start=first)))
 
 
 # MEASURES
@@ -260,6 +281,73 @@ def dead_zone(phases, charges, icp):
             inner, outer = errors[last], errors[last + 1]
             total += inner + (outer - inner) * short[last] / (short[last] - short[last + 1])
     return float(total)
+
+
+# LOCK STATES
+# The lock point at a lock state's own code and control voltage (state_loads). The grid starts with four
+# points 10 ps apart around a guess taken from the tables at mid-rail, two below it, since the turn-on loss
+# grows with vctrl. It grows by STATE_GROWTH points toward the crossing until the charge changes sign inside
+# it. Points 10 ps apart read the crossing within 0.1 ps, since the slope moves by under 1% of Icp a
+# picosecond there. The idle node carries a cycle's pulse into the next ones: the first cycles of a deck
+# read up to 1.6 ps of lock point off at the low codes of ss_hot, so each deck settles for three cycles. A
+# cycle that follows a DN pulse 10 ps longer reads less charge than one repeated at its own error, worth
+# about 0.5 ps of lock point. Every deck runs its errors upward, so that error moves the lock point away
+# from zero.
+
+STATE_STEP = 10e-12
+STATE_BELOW = 2  # grid points below the guess, and one above
+STATE_GROWTH = 2
+STATE_REACH = 200e-12  # no lock point lies farther from zero
+STATE_SETTLE = 2  # cycles at the first error, after the deck's own settling cycle
+
+
+def state_grid(guess, step=STATE_STEP):
+    """Lattice indices of the first grid: phase error = index x step."""
+    centre = round(guess / step)
+    return list(range(centre - STATE_BELOW, centre + 2))
+
+
+def search_lock_point(charges_at, guess, step=STATE_STEP, growth=STATE_GROWTH, reach=STATE_REACH):
+    """(lock point, phases, charges) from charges_at(phases), which returns the net charge per reference cycle
+    at each phase error asked for. The grid starts at state_grid(guess) and grows toward the crossing; a
+    charge that never changes sign within +-reach fails."""
+    def read(indices):
+        phases = [index * step for index in indices]
+        charges = measure.series(charges_at(phases), "charges")
+        if len(charges) != len(phases):
+            raise measure.MeasureError(f"{len(charges)} charges for {len(phases)} phase errors")
+        return dict(zip(indices, charges))
+
+    found = read(state_grid(guess, step))
+    while True:
+        order = sorted(found)
+        charges = np.array([found[index] for index in order])
+        phases = [index * step for index in order]
+        if np.any(charges > 0) and np.any(charges <= 0):
+            return lock_point(phases, charges), phases, charges
+        upward = bool(np.all(charges > 0))
+        more = sorted(order[-1] + index if upward else order[0] - index for index in range(1, growth + 1))
+        more = [index for index in more if abs(index) * step <= reach * (1 + 1e-9)]
+        if not more:
+            raise measure.MeasureError(f"the charge keeps one sign from {phases[0] / PS:.0f} to "
+                                       f"{phases[-1] / PS:.0f} ps")
+        found.update(read(more))
+
+
+def state_lock_point(folder, code, vctrl, tap, guess):
+    """(lock point, phases, charges) at one code with out held at vctrl and the loads of state_loads, from
+    decks run in folder, one for each step of the search. Each deck first repeats its first phase error for
+    STATE_SETTLE cycles, which are not read."""
+    decks_run = []
+
+    def charges_at(phases):
+        errors = [phases[0]] * STATE_SETTLE + list(phases)
+        [(errors, columns)] = run_decks(folder, code, [errors], state=(vctrl, tap), first=len(decks_run))
+        decks_run.append(errors)
+        charges, _ = cycle_charges(columns["time"], columns["i(vhold)"], errors)
+        return list(charges[STATE_SETTLE:])
+
+    return search_lock_point(charges_at, guess)
 
 
 # MAIN

@@ -11,7 +11,8 @@ plan's rule that vdd_osc feeds the ring alone. D18 to D25 came from a reading of
 noise estimate, the datasheet and the logic after the calibration repairs, and each is repaired; the
 noise bench that covers D26 to D28 runs at every corner. D32 to D37 came from a review of those repairs and
 of one clean-clone CI run; D32, D33, D36 and D37 are repaired, D34 is repaired for the specification's rows
-with the gain estimate and the project's bandwidth target still in signoff/pending, and D35 stands there. Each row
+with the gain estimate and the project's bandwidth target still in signoff/pending, and D35 stands there.
+D38 came from lock points measured at the states the logic reaches, and is repaired. Each row
 keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so and the part
 stands in signoff/pending.
 
@@ -507,3 +508,8 @@ stands in signoff/pending.
        every point run; the cause inside the solver is not isolated (doc/failures.md).
      - Row pump_compliance_supply_ends: the pump bench at tt with vdd 0.665 and 0.735 V, 97.59% and 96.12%
        of the mid-rail current.
+   * - D38
+     - At ss_hot, lock states from cold starts and steps in band read up to 85.9 ps of static phase error.
+     - serious
+     - Idle held nearer out; idle 300 fF, source node 10 fF.
+     - static_phase_error_states rows at every corner and supply crossing.

@@ -252,23 +252,25 @@ def drift_name(start, ratio, drift):
 
 
 def states(sweep):
-    """[{"name", "ratio", "from", "band", "icp_code", "vctrl", "vdd", "order"}] of every state in a parsed sweep
-    that did not set fail, cold starts first. vdd is None at the table's supply."""
+    """[{"name", "ratio", "from", "band", "icp_code", "tap", "vctrl", "vdd", "order"}] of every state in a parsed
+    sweep that did not set fail, cold starts first. vdd is None at the table's supply."""
     found = []
     for ratio, pick in sorted(sweep["picks"].items()):
         if not pick["fail"]:
             found.append({"name": f"cold start at {ratio}", "ratio": ratio, "from": None, "band": pick["band"],
-                          "icp_code": pick["icp_code"], "vctrl": pick["vctrl"], "vdd": None, "order": (ratio, 0)})
+                          "icp_code": pick["icp_code"], "tap": pick["tap"], "vctrl": pick["vctrl"], "vdd": None,
+                          "order": (ratio, 0)})
     for (start, ratio), step in sorted(sweep["steps"].items()):
         if not step.get("searched") and not step["fail"]:
             found.append({"name": f"step {start} to {ratio}", "ratio": ratio, "from": start, "band": step["band"],
-                          "icp_code": step["icp_code"], "vctrl": step["vctrl"], "vdd": None,
+                          "icp_code": step["icp_code"], "tap": step["tap"], "vctrl": step["vctrl"], "vdd": None,
                           "order": (ratio, start)})
     for (start, ratio, supply), drift in sorted(sweep["drifts"].items()):
         if not drift["fail"]:
             found.append({"name": drift_name(start, ratio, drift), "ratio": ratio, "from": start,
-                          "band": drift["band"], "icp_code": drift["icp_code"], "vctrl": drift["vctrl"],
-                          "vdd": drift["vdd_to"], "order": (ratio, start, SUPPLY_ENDS.index(supply) + 1)})
+                          "band": drift["band"], "icp_code": drift["icp_code"], "tap": drift["tap"],
+                          "vctrl": drift["vctrl"], "vdd": drift["vdd_to"],
+                          "order": (ratio, start, SUPPLY_ENDS.index(supply) + 1)})
     return found
 
 
@@ -309,8 +311,25 @@ def analyse_state(params, state):
     else:
         row = analyse_ratio(at_supply(params, supply), state)
         span_scale = supply / params["vdd"]
-    return {**row, "name": state["name"], "from": state["from"], "order": state["order"], "vdd": supply,
-            "span_scale": span_scale}
+    return {**row, "name": state["name"], "from": state["from"], "tap": state.get("tap"), "order": state["order"],
+            "vdd": supply, "span_scale": span_scale}
+
+
+def lock_state_front(rows):
+    """The rows at the table's supply that no other row outdoes in both a lower or equal code and a higher or
+    equal lock voltage, one for each such pair, in code order. The turn-on loss of the DN pulse grows as Icp
+    falls and as vctrl rises, so the largest static phase error over the states lies among them."""
+    here = [row for row in rows if row.get("vdd") is None]
+    if not here:
+        raise AnalysisError("no state at the table's supply")
+    front = {}
+    for row in sorted(here, key=lambda row: (row["icp_code"], -row["vctrl"], row.get("order", (row["ratio"],)))):
+        key = (row["icp_code"], row["vctrl"])
+        beaten = any(other["icp_code"] <= row["icp_code"] and other["vctrl"] >= row["vctrl"]
+                     and (other["icp_code"], other["vctrl"]) != key for other in here)
+        if not beaten and key not in front:
+            front[key] = row
+    return list(front.values())
 
 
 def code_figures(rows):

@@ -28,8 +28,8 @@ STRING_TOP_OHMS = 389.1e3
 STRING_BOTTOM_OHMS = 310.9e3  # 0.444 of vdd at the tap, which sets Icp = 20.3 uA at code 32, tt
 TAIL_FEED_OHMS = 300e3  # about 1.5 uA into the tail mirror
 FOLLOWER_UNITS = 16  # feed of the idle follower's tail, 8% of Icp
-IDLE_FF = 100  # holds the idle node through a pulse while the follower catches up
-SOURCE_NODE_FF = 8  # slows the DN turn-on, see SOURCE (DN)
+IDLE_FF = 300  # holds the idle node through a pulse while the follower catches up
+SOURCE_NODE_FF = 10  # slows the DN turn-on, see SOURCE (DN)
 LEVEL_LOAD_OHMS = 200e3  # 50 mV at the load current, which cuts the load's share of the mismatch
 LEVEL_PAIR_UNITS = 4  # devices on each side of the level correction's pair
 
@@ -127,7 +127,7 @@ def pump():
               device("swdn", "out", "dn_off", "source_node", "pmos_slvt", "20n", 8,
                      "10 mV drop at the window's high edge"),
               device("stdn", "idle", "dn_on", "source_node", "pmos_slvt", "20n", 8, "same as the switch"),
-              "* The loop locks on a DN pulse of 50 to 90 ps. The added capacitance makes the DN current settle over",
+              "* The loop locks on a DN pulse of 50 to 80 ps. The added capacitance makes the DN current settle over",
               "* about 50 ps, so that pulse ends a few percent short of full current and the detector's slope stays",
               "* below Icp at every corner, whatever the UP to DN mismatch.",
               capacitor("source", "source_node", "vss", SOURCE_NODE_FF, "slows the DN turn-on"),
@@ -135,7 +135,7 @@ def pump():
 
     lines += ["* LOCK-POINT OFFSET",
               "* Two sink units draw 1% of Icp from out whenever the pump is enabled, so the loop locks with a",
-              "* DN pulse of 50 to 90 ps over the codes, where the charge follows the pulse width.",
+              "* DN pulse of 50 to 80 ps over the codes, where the charge follows the pulse width.",
               *units("offset", OFFSET_UNITS, "offset_node", "iref", "offset_tail", "nmos_lvt", "matched sink unit"),
               resistor("offset", "offset_tail", "vss", NMOS_OHMS * MATCHED_UNITS / OFFSET_UNITS,
                        "the sink group's drop at its share of the current"),
@@ -155,10 +155,11 @@ def pump():
                      "1.3 Icp, so a held UP or DN pulse never slews the idle node; undegenerated for headroom"),
               device("fin", "follow_mirror", "out", "follow_tail", "nmos_slvt", "20n", 8,
                      "weak inversion for most gm; slvt leaves the tail 60 mV at the window's low edge"),
-              "* The feedback device has twice the input's fins, which sets idle about 20 mV below out. The switch",
-              "* nodes then wait slightly low, which cancels the charge that the DN steering device injects as it",
-              "* turns off, so the DN current rises without overshoot.",
-              device("ffb", "idle", "idle", "follow_tail", "nmos_slvt", "20n", 16, "twice the input, see above"),
+              "* The feedback device has 1.75 times the input's fins, which sets idle 12 to 19 mV below out. The",
+              "* switch nodes then wait slightly low, which cancels most of the charge that the DN steering device",
+              "* injects as it turns off. Lower still, the source node must charge up by the difference before DN",
+              "* current reaches out, which costs tens of picoseconds of lock point at low codes and high vctrl.",
+              device("ffb", "idle", "idle", "follow_tail", "nmos_slvt", "20n", 14, "1.75 times the input, see above"),
               device("fload_in", "follow_mirror", "follow_mirror", "vdd", "pmos_lvt", "20n", 8, "mirror load"),
               device("fload", "idle", "follow_mirror", "vdd", "pmos_lvt", "20n", 8, "mirror load"),
               capacitor("idle", "idle", "vss", IDLE_FF, "holds the idle node through a pulse"),

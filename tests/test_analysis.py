@@ -745,3 +745,41 @@ def test_gain_estimate_figures_are_the_worst_each_way_over_every_state(capsys, o
 def test_gain_estimate_with_every_code_clamped_fails():
     with pytest.raises(analysis.AnalysisError, match="clamped"):
         loop.show_estimate({"taps": (0.3, 0.5, 0.4)}, [estimate_row("clamped", 0, 12, 0.0)])
+
+
+# LOCK STATES FOR THE STATIC PHASE ERROR
+
+def lock_row(name, code, vctrl, vdd=None, order=(20, 0)):
+    return {"name": name, "ratio": order[0], "icp_code": code, "vctrl": vctrl, "vdd": vdd, "order": order}
+
+
+def front_names(rows):
+    return [row["name"] for row in analysis.lock_state_front(rows)]
+
+
+def test_front_keeps_states_that_no_lower_code_at_a_higher_vctrl_outdoes():
+    rows = [lock_row("a", 6, 0.330), lock_row("b", 7, 0.346), lock_row("c", 8, 0.329), lock_row("d", 10, 0.370),
+            lock_row("e", 12, 0.356), lock_row("f", 16, 0.374), lock_row("g", 17, 0.324)]
+    assert front_names(rows) == ["a", "b", "d", "f"]
+    assert front_names(rows[::-1]) == ["a", "b", "d", "f"]
+
+
+def test_front_keeps_one_of_equal_states_by_order_in_both_orders():
+    rows = [lock_row("cold start at 12", 9, 0.3526, order=(12, 0)),
+            lock_row("step 13 to 12", 9, 0.3526, order=(12, 13))]
+    assert front_names(rows) == ["cold start at 12"]
+    assert front_names(rows[::-1]) == ["cold start at 12"]
+
+
+def test_front_drops_a_state_beaten_on_one_side_and_equal_on_the_other():
+    rows = [lock_row("low code", 9, 0.35), lock_row("same vctrl, higher code", 11, 0.35),
+            lock_row("same code, lower vctrl", 9, 0.34)]
+    assert front_names(rows) == ["low code"]
+    assert front_names(rows[::-1]) == ["low code"]
+
+
+def test_front_leaves_out_the_writes_after_a_supply_move():
+    rows = [lock_row("here", 10, 0.33), lock_row("moved", 0, 0.45, vdd=0.735)]
+    assert front_names(rows) == ["here"]
+    with pytest.raises(analysis.AnalysisError, match="no state"):
+        analysis.lock_state_front([lock_row("moved", 0, 0.45, vdd=0.735)])

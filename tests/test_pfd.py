@@ -265,3 +265,82 @@ def test_code_bits_reach_the_bias():
     lines = pfd.drivers(63)
     assert sum("high_in icp_code" in line for line in lines) == 6
     assert sum("high_in icp_code" in line for line in pfd.drivers(32)) == 1
+
+
+# LOCK STATES
+
+def linear_charges(lock, gain=0.9, asked=None):
+    """charges_at for a detector whose charge falls by gain x Icp a second through zero at lock."""
+    def charges_at(phases):
+        if asked is not None:
+            asked.append(list(phases))
+        return [-gain * ICP * (phase - lock) for phase in phases]
+    return charges_at
+
+
+def test_state_grid_lies_on_the_lattice_around_the_guess():
+    assert pfd.state_grid(-73.4 * PS) == [-9, -8, -7, -6]
+    assert pfd.state_grid(-76 * PS) == [-10, -9, -8, -7]
+
+
+def test_search_finds_a_lock_point_inside_the_first_grid():
+    asked = []
+    lock, phases, _ = pfd.search_lock_point(linear_charges(-77.3 * PS, asked=asked), -75 * PS)
+    assert lock == pytest.approx(-77.3 * PS, abs=1e-3 * PS)
+    assert len(asked) == 1 and len(phases) == 4
+
+
+def test_search_grows_toward_a_lock_point_below_the_grid():
+    lock, phases, _ = pfd.search_lock_point(linear_charges(-131.2 * PS), -60 * PS)
+    assert lock == pytest.approx(-131.2 * PS, abs=1e-3 * PS)
+    assert -131.2 * PS - phases[0] < pfd.STATE_GROWTH * pfd.STATE_STEP  # stopped once the crossing was inside
+
+
+def test_search_grows_toward_a_lock_point_above_the_grid():
+    lock, phases, _ = pfd.search_lock_point(linear_charges(-18.6 * PS), -90 * PS)
+    assert lock == pytest.approx(-18.6 * PS, abs=1e-3 * PS)
+    assert phases[-1] + 18.6 * PS < pfd.STATE_GROWTH * pfd.STATE_STEP
+
+
+def test_search_reads_the_offset_over_the_slope():
+    # The offset of one sink unit over a reference period against 0.8 and 0.4 of Icp: 50 and 100 ps.
+    def charges_at(gain):
+        return lambda phases: [-gain * ICP * phase - OFFSET for phase in phases]
+    assert pfd.search_lock_point(charges_at(0.8), -60 * PS)[0] == pytest.approx(-50 * PS, abs=1e-3 * PS)
+    assert pfd.search_lock_point(charges_at(0.4), -60 * PS)[0] == pytest.approx(-100 * PS, abs=1e-3 * PS)
+
+
+def test_search_with_the_sign_swapped_fails():
+    with pytest.raises(MeasureError):
+        pfd.search_lock_point(lambda phases: [0.9 * ICP * (phase + 70 * PS) for phase in phases], -70 * PS)
+
+
+def test_search_fails_when_the_charge_keeps_one_sign():
+    with pytest.raises(MeasureError, match="keeps one sign"):
+        pfd.search_lock_point(lambda phases: [1e-15] * len(phases), -70 * PS)
+
+
+def test_search_fails_on_a_garbled_or_short_reply():
+    with pytest.raises(MeasureError, match="NaN"):
+        pfd.search_lock_point(lambda phases: [float("nan")] * len(phases), -70 * PS)
+    with pytest.raises(MeasureError, match="charges for"):
+        pfd.search_lock_point(lambda phases: [1e-15], -70 * PS)
+    with pytest.raises(MeasureError, match="not numeric"):
+        pfd.search_lock_point(lambda phases: ["charge"] * len(phases), -70 * PS)
+
+
+def test_state_deck_holds_vctrl_with_the_filter_off_and_the_tap_selected():
+    _, body = pfd.deck([0.0], 9, state=(0.3704, 2))
+    assert "Vhold out 0 0.3704" in body and "Vhold out 0 {vdd/2}" not in body
+    assert "Xfilt vdd vdd 0 out preset_en preset_sel0 preset_sel1 hold_sel0 hold_sel1 filter" in body
+    assert "Xdivbuf vdd 0 div div_out div_buffer" in body
+    # An input at low_in (vdd) drives its net low through the inverter, and one at high_in drives it high.
+    for net, level in (("preset_en", "low_in"), ("preset_sel0", "low_in"), ("preset_sel1", "high_in"),
+                       ("hold_sel0", "low_in"), ("hold_sel1", "high_in")):
+        assert f"X{net}_drive 0 vdd {level} {net} INVx1_ASAP7_75t_R" in body
+
+
+def test_the_bench_deck_holds_mid_rail_without_the_filter():
+    _, body = pfd.deck([0.0], 32)
+    assert "Vhold out 0 {vdd/2}" in body
+    assert not any(line.startswith(("Xfilt", "Xdivbuf")) for line in body)

@@ -454,6 +454,45 @@ decks outside the project, kept only as these notes.
   reltol 1e-4. Fix: the enable deck takes 10 ps steps, which doubles its run time to about 15 CPU seconds
   and passes in every case above. Run: build/base_tt_v665 and build/new_ff_cold, then experiment decks
   (build/exp/d37_old_0.665, build/exp/ffv, build/exp/en_*).
+- **Static phase error over 80 ps at the lock states of ss_hot.** Symptom: with vctrl held at the lock
+  voltages of the states that cold starts and steps in band reach, the detector, pump, bias and filter
+  locked at -85.9 ps (code 10, 0.370 V), -82.5 ps (code 7, 0.346 V) and -80.7 ps (code 16, 0.374 V) at
+  ss_hot, against 80 ps, while the loop bench at N = 20 read 63.5 ps. Cause: the follower held idle 16 to
+  23 mV below out (vctrl 0.30 to 0.40 V, code 6), so the DN switch node waited 9 mV above out at 0.30 V but
+  5 mV below it at 0.40 V. At turn-on the source current first charged that node, and none reached out
+  until it had, which costs C dV / Icp: tens of picoseconds at the low codes of ss_hot. The offset sink
+  itself was 0.96 to 0.99% of the DN current. Fix: the follower's feedback device at 14 fins in place of
+  16, which holds idle 12 to 19 mV below out, the idle capacitor at 300 fF and the source node's at 10 fF.
+  The same four ss_hot states then read 68.5 to 77.4 ps, the slope at code 63 at ff_cold 99.11% and at code
+  0 at ss_hot 81.09%. Attempts, each with the four states, the slopes at ff_cold (codes 0, 63) and ss_hot
+  (code 0) and the pump bench at ss_hot:
+  1. Feedback device at 14 fins, idle capacitor 400 fF: 73.8 ps at ss_hot, 69.8 and 59.8 ps at the supply
+     crossings, every other row met, but the pump's mismatch at code 0 at ss_hot (pump_mismatch_systematic)
+     rose from 5.02 to 5.54%, over a tenth; left out.
+  2. Feedback device at 14 fins alone: 74.1 ps, slope at code 63 at ff_cold 100.20%; left out.
+  3. Feedback device at 14 fins, idle capacitor 200 fF, source node 10 fF: every state met at every corner
+     and crossing (76.31 ps at ss_hot, 71.63 ps at ss devices with 0.735 V) and mismatch at code 0 at ss_hot
+     5.04%, but moved_bandwidth_min at tt fell from 6.04 to 5.997 MHz, since the detector's slope at the
+     low codes fell by about a point; left out.
+  4. As 3 with the idle capacitor at 300 fF: kept. moved_bandwidth_min at tt 6.056 MHz, mismatch at code 0
+     at ss_hot 5.25%. At the ss crossing with passives at 0.8, attempt 3 read the slope at code 63 at
+     98.31% (97.24% before).
+  Also tried: the DN steering device at 4, 6 and 7 fins (42 to 68 ps, but slopes of 102 to 141% at code 63
+  at ff_cold), the source node at 4 fF (80.4 ps, slope at code 0 at ss_hot 72.9%), the feedback device at
+  12 or 13 fins (55 to 68 ps, slopes of 100.5 to 102.2%), at 15 fins with a 200 fF idle capacitor (81.0 ps,
+  slope at code 0 at ss_hot 74.0%), at 14 fins with the source node at 10 fF and the idle capacitor at
+  100 fF (slope at code 0 at ss_hot 74.8%) and with the idle capacitor at 200 fF and the source node at
+  8 fF (slope at code 63 at ff_cold 99.93%, no margin). Run: experiment decks through the pfd bench's
+  lock-state functions on copies of the tree (exp/base, exp/A to exp/U), the pump, pfd and model benches at
+  every corner and model_crossing at both supply crossings for attempt 3 (build/v_tt, build/v_ss_hot,
+  build/v_ff_cold, build/vx_ss, build/vx_ff), and the model bench at tt and the pump bench at ss_hot for
+  attempt 4 (exp/U).
+- **Lock-state decks read the same state 1.6 ps apart.** Symptom: code 6 at 0.330 V at ss_hot read -67.4 ps
+  from two decks of 20 ps steps with one settling cycle and -69.1 ps from one deck of 10 ps steps. Cause:
+  the idle node carries a pulse into the next cycles, so a deck's first cycles read about 0.01 fC off and a
+  cycle after a pulse 10 ps longer about 0.004 fC low. Fix: every deck settles three cycles at its first
+  error and runs its errors upward, which reads -69.35 ps, about 0.5 ps beyond the -68.6 ps of cycles
+  repeated at their own error. Run: experiment decks (exp/runs/S/hist, spe1, spe2).
 
 ## Filter and buffer
 
