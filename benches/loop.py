@@ -407,6 +407,10 @@ class Settling:
 # SETTLING RUN
 
 SETTLING_BLOCKS = "\n".join([
+    "* Newton may take up to 2000 iterations for the operating point. With 100 the ratio-step deck at ff_cold",
+    "* found none, with singular matrices at the filter's series switch.",
+    ".options itl1=2000",
+    "",
     "* TRANSISTOR BLOCKS",
     "* The filter's capacitors return to the ring's rail, which carries no ring in these decks.",
     "Vosc vdd_osc 0 {vdd}",
