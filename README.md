@@ -35,8 +35,8 @@ counts the band again at the end the step approaches, and closes in that band if
 one count of the one it kept and the target lies in the middle half of the range, where the parabola
 reads |Kvco| best; otherwise, or if the windows after the step
 keep counting on the wrong side of the target, the logic searches, since after a supply move the other
-counts that the trim reads have moved too. A constant offset current of 1% of Icp places the lock point about 55 ps from zero, where the
-detector's charge follows the phase error.
+counts that the trim reads have moved too. A constant offset current of 1% of Icp places the lock point 50 to 77 ps from zero over
+the codes, lock voltages and corners, where the detector's charge follows the phase error.
 
 The loop filter's capacitors return to the ring's rail, vdd_osc, rather than to ground. Ripple on that rail
 then moves vctrl with it, and because the tuning gain is negative, the tuners take back most of the speed
@@ -49,8 +49,8 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit 8183921, 8 cores, at wire_scale
-2, which printed the same values as the run at b447509), named by bench and corner. That run ended SIGNOFF OPEN: 60 of 67 spec items met, all 5 faults caught,
+Every figure comes from the last whole `.ci/run` on a clean clone (commit 4f4511f, 8 cores, at wire_scale
+2), named by bench and corner. That run ended SIGNOFF OPEN: 63 of 70 spec items met, all 5 faults caught,
 and the seven items that miss (the trim's gain estimate at every corner and crossing, and the project's
 7 MHz bandwidth floor at tt and at ss devices with 0.735 V) are listed in signoff/pending with their best
 figures and attempts. Every row of the specification is met at every corner, and its bandwidth, margin and
@@ -63,40 +63,41 @@ them.
 |---|---|---|---|---|---|
 | locked (settling run and whole deck) | 1 | 1 | 1 | 1 | loop, transistors with fitted oscillator and divider, then transistors alone; band, code and tap from the control logic |
 | band, pump code and tap picked at N = 20 | | 7, 21, closing | 8, 17, closing | 5, 34, closing | loop, the logic on the models fitted at that corner |
-| static phase error, ten settled reference cycles | 80 ps | 68.3 ps | 63.5 ps | 57.1 ps | the same settling runs, settled from cycles 120, 237 and 109; at ss_hot on the R C1 tail |
-| correction of the in-lock runs after ten cycles, lead less lag | negative | -68.6 ps | -74.7 ps | -76.3 ps | loop, whole transistor deck |
-| drift of the in-lock runs over their ten cycles, mean of lead and lag | | -2.0 ps | 6.8 ps | -5.0 ps | loop, whole transistor deck started vctrl 14.3, 10.0 and 22.7 mV below C1 |
-| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -50.20 dBc | | loop, whole transistor deck at the lock point |
+| static phase error, ten settled reference cycles, N = 20 at the picks above | 80 ps | 63.2 ps | 56.5 ps | 55.5 ps | the same settling runs, settled from cycles 116, 231 and 111; at ss_hot on the R C1 tail |
+| static phase error at the lock states, worst | 80 ps | 69.3 ps | 77.0 ps | 57.8 ps | model bench: the detector, pump, bias and filter as transistors with vctrl held at each state's lock voltage on the tuning table, at its own code; the states are the cold starts and steps in band that no other state outdoes in both a lower or equal code and a higher or equal lock voltage (5, 6 and 5 states); worst at the cold start at 11 (code 17, 0.386 V), the step 12 to 11 (code 10, 0.370 V) and the cold start at 11 (code 31, 0.444 V) |
+| correction of the in-lock runs after ten cycles, lead less lag | negative | -68.8 ps | -75.9 ps | -78.1 ps | loop, whole transistor deck |
+| drift of the in-lock runs over their ten cycles, mean of lead and lag | | -2.1 ps | 4.4 ps | -4.3 ps | loop, whole transistor deck started vctrl 14.3, 10.0 and 22.7 mV below C1 |
+| reference spur at 5.0 GHz (stretch -42 dBc) | -35 dBc | | -50.26 dBc | | loop, whole transistor deck at the lock point |
 | power locked at 5.0 GHz, ring and rest | 12 mW | 3.99 mW (3.67, 0.33) | | | loop, whole transistor deck, band 7 |
 | power locked at 2.5 GHz, share of that at 5.0 GHz | 65% | 45.78% (1.83 mW) | | | loop, whole transistor deck at N = 10 |
-| model against transistors, phase step | 20% | 7.57% | 11.24% | 4.96% | loop: settling deck 60 cycles (7.57, 11.24, 4.96%) and whole deck 10 cycles (5.16, 4.13, 3.04%) against the model |
-| model against transistors, ratio step 19 to 20 | 20% | 6.78% | 5.02% | 2.31% | loop: settling deck 60 cycles (6.78, 5.02, 2.15%) and whole deck 10 cycles (0.86, 3.29, 2.31%) against the model |
-| loop gain fitted to the transistor response, over the model's, phase and ratio step | | 1.108, 1.057 | 1.069, 1.058 | 1.050, 0.956 | loop, the deck farther from 1 |
+| model against transistors, phase step | 20% | 8.30% | 14.65% | 3.38% | loop: the larger of the settling deck over 60 cycles and the whole deck over 10 cycles against the model |
+| model against transistors, ratio step 19 to 20 | 20% | 6.06% | 3.38% | 2.34% | loop: the larger of the settling deck over 60 cycles and the whole deck over 10 cycles (0.59, 2.36, 2.34%) against the model |
+| loop gain fitted to the transistor response, over the model's, phase and ratio step | | 1.083, 1.051 | 0.978, 1.044 | 1.032, 0.953 | loop, the deck farther from 1 |
 | band coverage margin | 5% | 23.25% | 16.90% | 9.90% | vco, transistors |
 | band used at 5.0 GHz, Kvco there | | 7, -14.86 GHz/V | 8, -21.44 GHz/V | 5, -10.21 GHz/V | vco, transistors |
 | tuner current from vctrl on a running ring, as lock-point shift at code 0 | 5 ps budget | 0.05 nA, 0.03 ps | 0.03 nA, 0.02 ps | 0.22 nA, 0.13 ps | vco, transistors at a 0.5 ps step |
-| pump mismatch, seed 1 | 5% | 2.87% | 1.09% | 3.18% | pump, transistors, code 32 |
+| pump mismatch, seed 1 | 5% | 2.80% | 0.86% | 3.18% | pump, transistors, code 32 |
 | pump current over the window, least of codes 0, 32 and 63 | 90% | 96.9% | 94.4% | 97.4% | pump, transistors; code 63 is the least at every corner |
-| Icp against the trim's law, (17 + code) times Icp at code 32 over 32 + 17, largest departure | 10% | 3.81% | 6.51% | 2.86% | pump, transistors, codes 0, 8 to 56 by eight, 31, 33 and 63 |
-| Icp over vdd at 0.735 V against 0.665 V, largest change over codes 0, 32 and 63 | 2% | 0.98% | 1.01% | 1.09% | pump, transistors, the bench's own decks at both supplies; Icp at code 32 is 20.26, 16.48 and 26.44 uA at the corner's supply |
+| Icp against the trim's law, (17 + code) times Icp at code 32 over 32 + 17, largest departure | 10% | 3.87% | 6.64% | 2.86% | pump, transistors, codes 0, 8 to 56 by eight, 31, 33 and 63 |
+| Icp over vdd at 0.735 V against 0.665 V, largest change over codes 0, 32 and 63 | 2% | 0.91% | 1.01% | 1.08% | pump, transistors, the bench's own decks at both supplies; Icp at code 32 is 20.26, 16.48 and 26.44 uA at the corner's supply |
 | pump current over the window at tt with vdd 0.665 and 0.735 V | 90% | 97.6%, 96.1% | | | pump, transistors |
 | UP and DN overlap, worst of codes 0, 32 and 63 | 0 ps | 0 ps | 0 ps | 0 ps | pfd, transistors |
-| lock point (reference lagging) at codes 0, 32, 63 | | -83.5, -61.3, -54.8 ps | -85.3, -64.0, -57.3 ps | -69.3, -55.7, -50.7 ps | pfd, transistors |
-| detector slope at the lock point, share of Icp at codes 0, 32, 63 | 75 to 100% | 82.3, 87.9, 93.5% | 79.4, 80.7, 88.1% | 88.9, 94.9, 98.8% | pfd, transistors |
+| lock point (reference lagging) at codes 0, 32, 63, vctrl at mid-rail | | -74.3, -59.0, -53.5 ps | -71.1, -60.6, -55.6 ps | -64.3, -54.0, -49.6 ps | pfd, transistors |
+| detector slope at the lock point, share of Icp at codes 0, 32, 63 | 75 to 100% | 83.0, 87.7, 93.5% | 81.1, 82.6, 88.9% | 87.1, 94.8, 99.1% | pfd, transistors |
 | vctrl against the chosen tap 20 ns after release | 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | filter, transistors |
 | divider ratios 10 to 20 dividing wrongly at the fastest clock | 0 | 0 | 0 | 0 | divider, transistors (7.92, 5.90, 10.03 GHz) |
 | period jitter, 7 mV at 200 MHz on the ring supply | 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | jitter, transistors with the filter on vdd_osc; supply sensitivity 0.29, -0.44, 0.45 (ring alone 2.25, 2.21, 1.88) |
-| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 2.02 ps | 3.42 ps | 1.11 ps | noise, estimate from device noise and the impulse sensitivities of the ring and the edges; at tt filter 88.3%, ring 8.0%, pump and bias 3.3%, detector 0.3%, divider 0.1% of the variance (ss_hot 85.2, 12.0, 2.4, 0.3, 0.1%; ff_cold 82.4, 12.3, 4.6, 0.5, 0.2%) |
-| jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -227.9 dB | -224.9 dB | -232.1 dB | noise, estimate, with the whole generator's power by block, 4.00, 2.79 and 4.96 mW |
-| free-running ring at 1 MHz, locked output at 1 MHz | | -93.6, -100.7 dBc/Hz | -87.1, -95.2 dBc/Hz | -96.4, -108.8 dBc/Hz | noise, estimate |
+| random jitter, 100 kHz to 125 MHz at 5.0 GHz | 5 ps rms | 2.02 ps | 3.39 ps | 1.11 ps | noise, estimate from device noise and the impulse sensitivities of the ring and the edges; at tt filter 88.5%, ring 8.0%, pump and bias 3.1%, detector 0.3%, divider 0.1% of the variance (ss_hot 85.3, 12.0, 2.2, 0.4, 0.1%; ff_cold 82.4, 12.3, 4.5, 0.5, 0.2%) |
+| jitter figure of merit, 10 log10(sigma^2 P / 1 mW) | | -227.9 dB | -224.9 dB | -232.2 dB | noise, estimate, with the whole generator's power by block, 4.00, 2.79 and 4.96 mW |
+| free-running ring at 1 MHz, locked output at 1 MHz | | -93.6, -100.7 dBc/Hz | -87.1, -95.3 dBc/Hz | -96.4, -108.8 dBc/Hz | noise, estimate |
 | ring's share by device group: inverters, headers and footers, tuners; flicker corner | | 55.5, 21.8, 20.2%; 53 kHz | 48.0, 15.3, 34.9%; 16 kHz | 57.2, 28.0, 12.6%; 91 kHz | noise, estimate; each corner extrapolated below the 100 kHz grid |
 | ring frequency at the kicks, largest gap between kick phases (limit 2 spacings of 0.0625) | | 5.008 GHz, 0.063 | 5.009 GHz, 0.085 | 5.010 GHz, 0.063 | noise, reference run of the ring |
-| white edge noise a reference cycle, detector (DN) and divider output | | 380.9, 232.1 fs rms | 638.5, 373.6 fs rms | 242.4, 142.6 fs rms | noise, estimate from charge kicks and .noise at the kick times |
-| closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz (project 7 to 13) | 6.97 to 10.17 MHz | 7.30 to 11.72 MHz | 7.62 to 10.36 MHz | model, over 46, 60 and 35 states (cold starts and steps in band), span register at its reset value; the tt floor misses the project's 7 MHz |
-| least phase margin over the same states | 50 deg (project 55) | 61.2 deg | 60.0 deg | 57.0 deg | model |
+| white edge noise a reference cycle, detector (DN) and divider output | | 380.9, 232.1 fs rms | 642.0, 373.6 fs rms | 242.4, 142.6 fs rms | noise, estimate from charge kicks and .noise at the kick times |
+| closed-loop bandwidth over every state the logic reaches | 6 to 15 MHz (project 7 to 13) | 6.98 to 10.20 MHz | 7.40 to 11.87 MHz | 7.64 to 10.39 MHz | model, over 46, 60 and 35 states (cold starts and steps in band), span register at its reset value; the tt floor misses the project's 7 MHz |
+| least phase margin over the same states | 50 deg (project 55) | 61.2 deg | 59.9 deg | 57.0 deg | model |
 | pump codes picked, codes to the nearer end of the DAC | 2 | 11 to 23, 11 | 6 to 17, 6 | 20 to 38, 20 | model, no clamped pick |
 | relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.85 us | 0.84, 0.89 us | 0.72, 0.95 us | model (search 0.38 to 0.62 us of it) |
-| after a supply move over the whole range, both ways: bandwidth, least margin, codes to the nearer end | 6 to 15 MHz, 50 deg | 6.04 to 11.84 MHz, 59.9 deg, 6 | 7.12 to 12.90 MHz, 59.0 deg, 0 (4 picks at code 0) | 7.08 to 11.32 MHz, 55.7 deg, 15 | model, over 220 writes at each corner on the table scaled to the new supply |
+| after a supply move over the whole range, both ways: bandwidth, least margin, codes to the nearer end | 6 to 15 MHz, 50 deg | 6.06 to 11.86 MHz, 59.9 deg, 6 | 7.20 to 13.04 MHz, 58.9 deg, 0 (4 picks at code 0) | 7.08 to 11.36 MHz, 55.7 deg, 15 | model, over 220 writes at each corner on the table scaled to the new supply |
 | trim's \|Kvco\| estimate against the fitted table at the lock point, every state | 10% | -37.5 to +26.3% | -41.7 to +6.0% | -27.9 to +22.2% | model; over budget, listed in signoff/pending |
 | logic bench failures, fail bit at low supply, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic, RTL on the models fitted at tt and ss_hot |
 | ratios locked by the C bring-up code, recovery after reference loss | 11, 1 | 11, 1 | | | bringup, C driver through Verilator DPI on the RTL and the tt models |
@@ -107,15 +108,16 @@ bench (model_crossing, without the supply moves) reads:
 
 | Figure | Limit | ss devices, 125 C, 0.735 V, passives 1.2 | ff devices, -40 C, 0.665 V, passives 0.8 | Run, source |
 |---|---|---|---|---|
-| closed-loop bandwidth over every state | 6 to 15 MHz (project 7 to 13) | 6.60 to 11.87 MHz | 7.53 to 9.70 MHz | model; the ss floor misses the project's 7 MHz |
-| least phase margin | 50 deg (project 55) | 59.9 deg | 56.8 deg | model |
-| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.71, 0.98 us | 0.95, 0.72 us | model |
+| closed-loop bandwidth over every state | 6 to 15 MHz (project 7 to 13) | 6.91 to 12.49 MHz | 7.56 to 9.73 MHz | model; the ss floor misses the project's 7 MHz |
+| least phase margin | 50 deg (project 55) | 59.4 deg | 56.8 deg | model |
+| static phase error at the lock states, worst | 80 ps | 72.9 ps | 60.4 ps | model_crossing: transistor detector, pump, bias and filter at each state's code and lock voltage, over the 7 and 6 states that no other outdoes in both a lower or equal code and a higher or equal lock voltage; worst at the step 18 to 16 (code 15, 0.427 V) and the cold start at 10 (code 29, 0.389 V) |
+| relock 2.5 to 5.0 GHz, 5.0 to 2.5 GHz | 2 us | 0.72, 0.98 us | 0.95, 0.72 us | model |
 | trim's \|Kvco\| estimate against the fitted table | 10% | -42.0 to +6.4% | -17.1 to +12.0% | model; over budget, listed in signoff/pending |
 
 The parabola through the three counts still reads |Kvco| up to 42% under and 26% over the fitted table at
 the lock point, against the 10% of the gain-fit budget. A step in band now closes only with its target in
 the middle half of the counted range, where the parabola holds, and searches otherwise, which took the
-narrowest state at ss devices and 0.735 V from 5.25 to 6.60 MHz. Three other measurements of the slope,
+narrowest state at ss devices and 0.735 V from 5.25 to 6.91 MHz. Three other measurements of the slope,
 studied on the fitted tables (a fourth tap, five taps, nine taps with 512 ns counts; doc/sweeps/gain_study.md),
 came no nearer than 14%, since the slope of one band runs from 6 to 22 GHz/V within the window at ss_hot,
 and none was built. The estimate's rows, and the project's 7 MHz floor at tt and at ss devices with
@@ -136,8 +138,8 @@ searches instead of locking short. The noise bench takes the ring's noise device
 tuning nodes, places its kicks on the measured period and runs at every corner.
 
 At the crossing of ff devices with 125 C, 0.665 V and passives at 1.2, the detector's overlap is 0 ps,
-its slope 78.9, 83.4 and 87.5% at codes 0, 32 and 63, the pump's window current 97.7% and the pump's
-mismatch at seed 1 0.80% (pfd and pump at that crossing, with the ff_cold runs). The detector and pump no longer invert narrow pulses there, and a five-device
+its slope 82.1, 85.3 and 89.1% at codes 0, 32 and 63, the pump's window current 96.8% and the pump's
+mismatch at seed 1 0.79% (pfd and pump at that crossing, with the ff_cold runs). The detector and pump no longer invert narrow pulses there, and a five-device
 transconductor in the pump takes out the DN excess that the low thresholds cause at that crossing.
 
 The whole loop from preset codes would take over 30 minutes a corner (doc/runtime.md), so lock is shown by
@@ -158,9 +160,16 @@ turning point of the phase error (15.9 ps) and at ss_hot on the R C1 tail (97.6 
 point near -59 ps from the detector and pump alone (doc/failures.md). The trend was added when the mean
 alone let a turning point through at ff_cold (21.6 ps, on the way to about -51 ps). The logic presets
 the tap nearest the lock point, which at ss_hot is the closing tap, still about 44 mV from band 8's lock
-point. That run settles from cycle 237, and its settled window (63.5 ps) lies on the R C1 tail short of
-the detector's own lock point at code 17 (74.0 ps, where the loop bench starts its whole-deck runs). Both are inside
-the 80 ps limit.
+point. That run settles from cycle 231, and its settled window (56.5 ps) lies on the R C1 tail short of
+the detector's own lock point at code 17. Both are inside the 80 ps limit.
+
+The loop bench reads the static phase error at N = 20 alone. The lock states that cold starts and steps in
+band reach at other ratios lie at other codes and lock voltages, and the DN pulse loses more charge at
+turn-on as Icp falls and as vctrl rises. The model bench therefore holds vctrl at each state's lock voltage
+and measures the lock point of the transistor detector, pump, bias and filter at the state's code, over
+every state that no other state outdoes in both a lower or equal code and a higher or equal lock voltage
+(static_phase_error_states). The worst of them reads 69.3, 77.0 and 57.8 ps at tt, ss_hot and ff_cold, and
+72.9 and 60.4 ps at the two supply crossings.
 
 ## Pins
 
@@ -258,12 +267,12 @@ the loop and flow benches runs under nice. Decks without mismatch merge the pump
 that share their four nets into one device of multiplicity m, which the kit's model scales exactly
 (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 8183921 took 58.5 minutes on 8 cores with an empty HOME and 439 CPU
-minutes (434.6 user and 4.2 system): 53.1 minutes on the rows, 2.9 minutes on the five faults, and the rest
+The clean-clone `.ci/run` at commit 4f4511f took 67.3 minutes on 8 cores with an empty HOME and 506 CPU
+minutes (501.0 user and 4.7 system): 61.0 minutes on the rows, 3.3 minutes on the five faults, and the rest
 on the packages, the tests and the logic build. CI's budget is 60 minutes and 400 CPU minutes on 8 cores,
-so the CPU time is over it, and stands in signoff/pending as ci_budget. The run of b447509 before it printed
-the same values in 67.3 minutes and 503 CPU minutes on a slower day of the machine. The run added the model
-bench at both supply crossings and the pump bench at both supply ends, against 340 CPU minutes at 9ec24d4.
+so both are over it, and stand in signoff/pending as ci_budget. The lock-state decks of the model benches
+cost 18.2 CPU minutes over the five runs, and unchanged benches ran 4% (vco) to 18% (noise) above
+their CPU time in the run at 8183921 (58.5 minutes, 439 CPU minutes), so no cut pays for the new decks yet.
 The faults are aimed at their shortest runs
 (the flow stops after floorplan on a hopeless slack, the reversed bias is caught by the pump's DAC-law row,
 the detector's fault by the one crossing run), the noise bench and the loop bench at ss_hot and ff_cold
@@ -402,6 +411,9 @@ by the noise bench itself and copied from the clean-clone run at commit 0843297 
 | model, every corner; model_crossing, both crossings; logic bench | the trim's nominal gain at 11.4, 11.1 and 11.7 GHz/V | 11.1 kept; the tt floor stays 6.965 MHz; at 11.7 the ss_hot cold start at 12 closes at x1.70 |
 | `signoff run` on a clean clone (.ci/run), commit b447509 | the above, with the crossing and target rows | SIGNOFF OPEN in 67.3 minutes (503 CPU minutes, over the 60 and 400 of the budget); 60 of 67 spec items passed, the seven open ones listed; five faults caught |
 | `signoff run` on a clean clone (.ci/run), commit 8183921 | reasons beside every resistor and capacitor of the pump and bias, the fault patch taken again | SIGNOFF OPEN in 58.5 minutes (439 CPU minutes, over the 400 of the budget); the same values as b447509; 60 of 67 spec items passed; five faults caught |
+| pfd decks at held lock voltages, ss_hot; pump, ss_hot; pfd, ff_cold and ss_hot | the lock point at the states the logic reaches; the follower's feedback device, the idle and source-node capacitors | 85.9 ps at code 10, 0.370 V before; four attempts, the fourth kept (doc/failures.md, Pump and bias) |
+| `signoff run` on a clean clone (.ci/run), commit 55ed035 | the lock-state rows and the revised pump | SIGNOFF FAIL: the loop bench's ratio-step deck at ff_cold found no operating point |
+| `signoff run` on a clean clone (.ci/run), commit 4f4511f | 2000 Newton iterations for the settling decks' operating point | SIGNOFF OPEN in 67.3 minutes (506 CPU minutes, over the 60 and 400 of the budget); 63 of 70 spec items passed, the seven open ones listed; five faults caught |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

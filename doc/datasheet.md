@@ -103,8 +103,8 @@ new ratio is written to ctrl in the same way.
 
 ## Specification and results
 
-Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 8183921
-(.ci/run, which calls `make test`; the run at b447509 printed the same values), as tabulated in the README under Results. That run ended SIGNOFF OPEN,
+Every figure in this table comes from the last whole sign-off run on a clean clone, at commit 4f4511f
+(.ci/run, which calls `make test`), as tabulated in the README under Results. That run ended SIGNOFF OPEN,
 with every specification row met, every planted fault caught and seven project rows open, each listed in
 signoff/pending (Known limitations below). The margin is the distance to the limit at the worst corner, in the row's unit. The
 source says what the figure is drawn from: the schematic (transistors at wire_scale 2), the model
@@ -115,22 +115,22 @@ logic.
 |---|---|---|---|---|---|---|
 | band_coverage | >= 5% | 23.25% | 16.90% | 9.90% | 4.90 points | vco, schematic |
 | period_jitter (5.0 GHz, 7 mV at 200 MHz on vdd_osc) | <= 8 ps | 1.88 ps | 2.70 ps | 2.17 ps | 5.30 ps | jitter, schematic |
-| pump_mismatch (20 mV sigma, seed 1) | <= 5% | 2.87% | 1.09% | 3.18% | 1.82 points | pump, schematic |
+| pump_mismatch (20 mV sigma, seed 1) | <= 5% | 2.80% | 0.86% | 3.18% | 1.82 points | pump, schematic |
 | pump_compliance | >= 90% | 96.9% | 94.4% | 97.4% | 4.4 points | pump, schematic |
 | pfd_overlap | <= 0 ps | 0 ps | 0 ps | 0 ps | at the limit | pfd, schematic |
 | divider_ratios | <= 0 | 0 | 0 | 0 | at the limit | divider, schematic |
 | lock_typical | >= 1 | 1 | | | met | loop, schematic |
 | lock_corners | >= 1 | 1 | 1 | 1 | met | loop, schematic |
-| static_phase_error | <= 80 ps | 68.3 ps | 63.5 ps | 57.1 ps | 11.7 ps | loop, schematic (settling run) |
-| ref_spur (ss_hot only) | <= -35 dBc | | -50.20 dBc | | 15.20 dB | loop, schematic |
-| ref_spur_stretch (ss_hot only) | <= -42 dBc | | -50.20 dBc | | 8.20 dB | loop, schematic |
+| static_phase_error, N = 20 | <= 80 ps | 63.2 ps | 56.5 ps | 55.5 ps | 16.8 ps | loop, schematic (settling run) |
+| ref_spur (ss_hot only) | <= -35 dBc | | -50.26 dBc | | 15.26 dB | loop, schematic |
+| ref_spur_stretch (ss_hot only) | <= -42 dBc | | -50.26 dBc | | 8.26 dB | loop, schematic |
 | power_5g (tt only) | <= 12 mW | 3.99 mW | | | 8.01 mW | loop, schematic |
 | power_ratio, 2.5 over 5.0 GHz (tt only) | <= 65% | 45.78% | | | 19.22 points | loop, schematic |
-| agree_phase_step | <= 20% | 7.57% | 11.24% | 4.96% | 8.76 points | loop, schematic against model |
-| agree_ratio_step | <= 20% | 6.78% | 5.02% | 2.31% | 13.22 points | loop, schematic against model |
-| bandwidth_min | >= 6 MHz | 6.97 MHz | 7.30 MHz | 7.62 MHz | 0.97 MHz | model, span register at its reset value |
-| bandwidth_max | <= 15 MHz | 10.17 MHz | 11.72 MHz | 10.36 MHz | 3.28 MHz | model, span register at its reset value |
-| phase_margin | >= 50 deg | 61.2 deg | 60.0 deg | 57.0 deg | 7.0 deg | model |
+| agree_phase_step | <= 20% | 8.30% | 14.65% | 3.38% | 5.35 points | loop, schematic against model |
+| agree_ratio_step | <= 20% | 6.06% | 3.38% | 2.34% | 13.94 points | loop, schematic against model |
+| bandwidth_min | >= 6 MHz | 6.98 MHz | 7.40 MHz | 7.64 MHz | 0.98 MHz | model, span register at its reset value |
+| bandwidth_max | <= 15 MHz | 10.20 MHz | 11.87 MHz | 10.39 MHz | 3.13 MHz | model, span register at its reset value |
+| phase_margin | >= 50 deg | 61.2 deg | 59.9 deg | 57.0 deg | 7.0 deg | model |
 | relock_up, 2.5 to 5.0 GHz | <= 2 us | 0.72 us | 0.84 us | 0.72 us | 1.16 us | model with the control logic |
 | relock_down, 5.0 to 2.5 GHz | <= 2 us | 0.85 us | 0.89 us | 0.95 us | 1.05 us | model with the control logic |
 | random_jitter (tt only), 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 2.02 ps | | | 2.98 ps | noise, estimate from device noise |
@@ -153,18 +153,29 @@ The project adds rows of its own in the same run:
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench, source |
 |---|---|---|---|---|---|---|
 | filter_release | <= 2 mV | 0.07 mV | 0.14 mV | 0.12 mV | 1.86 mV | filter, schematic |
-| pfd_slope, codes 0, 32, 63 | 75 to 100% | 82.3 to 93.5% | 79.4 to 88.1% | 88.9 to 98.8% | 1.2 points | pfd, schematic |
+| pfd_slope, codes 0, 32, 63 | 75 to 100% | 83.0 to 93.5% | 81.1 to 88.9% | 87.1 to 99.1% | 0.9 points | pfd, schematic |
+| static_phase_error_states, the lock states of every cold start and step in band (below) | <= 80 ps | 69.3 ps | 77.0 ps | 57.8 ps | 3.0 ps at ss_hot | transistor detector, pump, bias and filter at each state's code and lock voltage; states from the model with the control logic |
 | trim_headroom | >= 2 codes | 11 | 6 | 20 | 4 codes | model with the control logic |
-| random_jitter_corners, 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 2.02 ps | 3.42 ps | 1.11 ps | 1.58 ps at ss_hot | noise, estimate |
-| pump_dac_law, Icp against (17 + code) times Icp at code 32 over 49 | <= 10% | 3.81% | 6.51% | 2.86% | 3.49 points at ss_hot | pump, schematic, codes 0, 8 to 56 by eight, 31, 33 and 63 |
-| pump_vdd_tracking, Icp over vdd at 0.735 V against 0.665 V, codes 0, 32, 63 | <= 2% | 0.98% | 1.01% | 1.09% | 0.91 points at ff_cold | pump, schematic, the bench's own decks at both supplies |
+| random_jitter_corners, 100 kHz to 125 MHz at 5.0 GHz | <= 5 ps | 2.02 ps | 3.39 ps | 1.11 ps | 1.61 ps at ss_hot | noise, estimate |
+| pump_dac_law, Icp against (17 + code) times Icp at code 32 over 49 | <= 10% | 3.87% | 6.64% | 2.86% | 3.36 points at ss_hot | pump, schematic, codes 0, 8 to 56 by eight, 31, 33 and 63 |
+| pump_vdd_tracking, Icp over vdd at 0.735 V against 0.665 V, codes 0, 32, 63 | <= 2% | 0.91% | 1.01% | 1.08% | 0.92 points at ff_cold | pump, schematic, the bench's own decks at both supplies |
 | pump_compliance_supply_ends (tt only, vdd 0.665 and 0.735 V) | >= 90% | 97.6%, 96.1% | | | 6.1 points | pump, schematic |
-| crossing rows (ff, 125 C, 0.665 V, passives 1.2) | as their rows | | | 0 ps overlap, slope 79.3%, window 96.8%, mismatch 0.98% | overlap at the limit, slope 4.3 points | pfd and pump, schematic |
-| target_bandwidth_min, target_bandwidth_max (project target) | 7 to 13 MHz | 6.97 to 10.17 MHz | 7.30 to 11.72 MHz | 7.62 to 10.36 MHz | 0.03 MHz under at tt (open) | model with the control logic |
-| target_phase_margin (project target) | >= 55 deg | 61.2 deg | 60.0 deg | 57.0 deg | 2.0 deg | model with the control logic |
+| crossing rows (ff, 125 C, 0.665 V, passives 1.2) | as their rows | | | 0 ps overlap, slope 82.1%, window 96.8%, mismatch 0.79% | overlap at the limit, slope 7.1 points | pfd and pump, schematic |
+| target_bandwidth_min, target_bandwidth_max (project target) | 7 to 13 MHz | 6.98 to 10.20 MHz | 7.40 to 11.87 MHz | 7.64 to 10.39 MHz | 0.02 MHz under at tt (open) | model with the control logic |
+| target_phase_margin (project target) | >= 55 deg | 61.2 deg | 59.9 deg | 57.0 deg | 2.0 deg | model with the control logic |
 | gain_estimate_low, gain_estimate_high | -10 to +10% | -37.5 to +26.3% | -41.7 to +6.0% | -27.9 to +22.2% | 31.7 points under (open) | model with the control logic, every state |
-| moved_bandwidth_min, moved_bandwidth_max, after a supply move | 6 to 15 MHz | 6.04 to 11.84 MHz | 7.12 to 12.90 MHz | 7.08 to 11.32 MHz | 0.04 MHz at tt | model with the control logic, 220 writes a corner |
-| moved_phase_margin | >= 50 deg | 59.9 deg | 59.0 deg | 55.7 deg | 5.7 deg | model with the control logic |
+| moved_bandwidth_min, moved_bandwidth_max, after a supply move | 6 to 15 MHz | 6.06 to 11.86 MHz | 7.20 to 13.04 MHz | 7.08 to 11.36 MHz | 0.06 MHz at tt | model with the control logic, 220 writes a corner |
+| moved_phase_margin | >= 50 deg | 59.9 deg | 58.9 deg | 55.7 deg | 5.7 deg | model with the control logic |
+
+The specification's static_phase_error is read on the loop bench's settling run at N = 20, with the band,
+code and tap that the logic picks there. Other ratios lock at other pump codes and lock voltages, and the
+DN pulse loses more charge at turn-on as Icp falls and as vctrl rises, so static_phase_error_states covers
+the rest. It takes every cold start (N = 10 to 20) and every step in band that the logic takes without a
+search, keeps those that no other state outdoes in both a lower or equal code and a higher or equal lock
+voltage, and measures the lock point of the transistor detector, pump, bias and filter at each one's code
+with vctrl held at its lock voltage on the tuning table. The worst states are the cold start at 11 at tt
+(code 17, 0.386 V), the step from 12 to 11 at ss_hot (code 10, 0.370 V) and the cold start at 11 at
+ff_cold (code 31, 0.444 V). Writes after a supply move are not among them.
 
 ## Loop over the supply range
 
@@ -175,21 +186,23 @@ Icp x |Kvco| / N at every supply, and Icp x R still tracks the filter resistor. 
 supply's low end with ss devices and its high end with ff devices, so the model bench also runs at the two
 crossings (model_crossing, which leaves out the writes after a supply move that each corner's own run
 already makes). A step in band closes only when its target lies in the middle half of the counted range,
-and searches otherwise. The figures are from the clean-clone run at b447509 (model).
+and searches otherwise. The figures are from the clean-clone run at 4f4511f (model; the static phase error
+from transistor decks at the states the model reaches).
 
 | Row | Limit | ss devices, 125 C, 0.735 V, passives 1.2 | ff devices, -40 C, 0.665 V, passives 0.8 |
 |---|---|---|---|
-| bandwidth_min, bandwidth_max | 6 to 15 MHz | 6.60 to 11.87 MHz | 7.53 to 9.70 MHz |
-| phase_margin | >= 50 deg | 59.9 deg | 56.8 deg |
-| relock_up, relock_down | <= 2 us | 0.71, 0.98 us | 0.95, 0.72 us |
-| target_bandwidth_min, target_bandwidth_max (project) | 7 to 13 MHz | 6.60 to 11.87 MHz (open) | 7.53 to 9.70 MHz |
-| target_phase_margin (project) | >= 55 deg | 59.9 deg | 56.8 deg |
+| bandwidth_min, bandwidth_max | 6 to 15 MHz | 6.91 to 12.49 MHz | 7.56 to 9.73 MHz |
+| phase_margin | >= 50 deg | 59.4 deg | 56.8 deg |
+| relock_up, relock_down | <= 2 us | 0.72, 0.98 us | 0.95, 0.72 us |
+| target_bandwidth_min, target_bandwidth_max (project) | 7 to 13 MHz | 6.91 to 12.49 MHz (open) | 7.56 to 9.73 MHz |
+| target_phase_margin (project) | >= 55 deg | 59.4 deg | 56.8 deg |
 | gain_estimate_low, gain_estimate_high | -10 to +10% | -42.0 to +6.4% (open) | -17.1 to +12.0% (open) |
+| static_phase_error_states | <= 80 ps | 72.9 ps (step 18 to 16, code 15, 0.427 V) | 60.4 ps (cold start at 10, code 29, 0.389 V) |
 
 ## Power
 
 The whole generator draws 3.99 mW locked at 5.0 GHz at tt (3.67 mW ring, 0.33 mW the rest) and 1.83 mW
-locked at 2.5 GHz (loop bench, whole transistor deck, run at b447509).
+locked at 2.5 GHz (loop bench, whole transistor deck, run at 4f4511f).
 
 Ring power for each slice count comes from the vco bench at tt in the clean-clone run at commit 8371b64,
 schematic (the same figures as the runs at 6a3d753, 0428cbd and 492f592). The power is that of vdd_osc on a free-running ring. The mean
@@ -231,19 +244,19 @@ corner takes the device noise from .noise at each block's bias points, read devi
 impulse sensitivity of the ring's stage and tuning nodes from charge kicks placed on its measured period.
 The detector's and divider's edge noise come from charge kicks at their dynamic nodes and .noise at the
 kick times. The loop at the picked code (N = 20) then shapes each source. All figures are from the
-clean-clone run at b447509.
+clean-clone run at 4f4511f.
 
 | Source, share of the variance | tt (band 7, code 21) | ss_hot (band 8, code 17) | ff_cold (band 5, code 34) |
 |---|---|---|---|
-| loop filter (zero resistor) | 88.3% | 85.2% | 82.4% |
+| loop filter (zero resistor) | 88.5% | 85.3% | 82.4% |
 | ring | 8.0% | 12.0% | 12.3% |
-| pump and bias | 3.3% | 2.4% | 4.6% |
-| detector (DN edge) | 0.3% (380.9 fs a reference cycle) | 0.3% (638.5 fs) | 0.5% (242.4 fs) |
+| pump and bias | 3.1% | 2.2% | 4.5% |
+| detector (DN edge) | 0.3% (380.9 fs a reference cycle) | 0.4% (642.0 fs) | 0.5% (242.4 fs) |
 | divider (output edge) | 0.1% (232.1 fs a reference cycle) | 0.1% (373.6 fs) | 0.2% (142.6 fs) |
-| total, 100 kHz to 125 MHz | 2.02 ps | 3.42 ps | 1.11 ps |
-| free-running ring, locked output at 1 MHz | -93.6, -100.7 dBc/Hz | -87.1, -95.2 dBc/Hz | -96.4, -108.8 dBc/Hz |
+| total, 100 kHz to 125 MHz | 2.02 ps | 3.39 ps | 1.11 ps |
+| free-running ring, locked output at 1 MHz | -93.6, -100.7 dBc/Hz | -87.1, -95.3 dBc/Hz | -96.4, -108.8 dBc/Hz |
 | ring by device group: inverters, headers and footers, tuners | 55.5, 21.8, 20.2% | 48.0, 15.3, 34.9% | 57.2, 28.0, 12.6% |
-| whole generator's power, figure of merit | 4.00 mW, -227.9 dB | 2.79 mW, -224.9 dB | 4.96 mW, -232.1 dB |
+| whole generator's power, figure of merit | 4.00 mW, -227.9 dB | 2.79 mW, -224.9 dB | 4.96 mW, -232.2 dB |
 
 Each tuner's channel noise is weighted by the difference of the impulse sensitivities at its two nodes,
 because most of it circulates through its own capacitor. Only the white part of the detector's and
@@ -264,7 +277,7 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
   about 21%, and three other measurements studied on the fitted tables (a fourth tap, five taps, nine taps
   with 512 ns counts) no nearer than 14% (doc/sweeps/gain_study.md). None of those was built.
 - Project bandwidth floor (target_bandwidth_min at tt and at ss devices with 0.735 V). The narrowest states
-  read 6.965 and 6.596 MHz against the project's 7 MHz; the specification's 6 MHz holds. Raising the trim's
+  read 6.982 and 6.907 MHz against the project's 7 MHz (model, run at 4f4511f); the specification's 6 MHz holds. Raising the trim's
   nominal gain far enough lifts a cold start at N = 12 on the ss_hot table over the logic bench's 1.6 times
   the nominal loop gain, because the estimate reads 29% low there.
 - Crossings (corner_crossings). Four rows of make crossings miss, all at one point (ss
@@ -278,18 +291,19 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
   | pfd_slope | ss_hot, rscale = cscale = 0.8 | 101.94% | 75 to 100% |
   | pfd_slope_crossing | ss_hot, rscale = cscale = 0.8, 125 C, 0.665 V | 101.94% | 75 to 100% |
 
-- Pump mismatch over seeds (pump_mismatch_seeds). The specification's row judges seed 1 (2.87% at tt).
-  Over seeds 1 to 50 at tt (make seeds, doc/sweeps/pump_seeds_tt.csv, before the bias change) the mismatch
+- Pump mismatch over seeds (pump_mismatch_seeds). The specification's row judges seed 1 (2.80% at tt).
+  Over seeds 1 to 50 at tt (make seeds, doc/sweeps/pump_seeds_tt.csv, before the bias change and the
+  revised follower, and not run since) the mismatch
   has a sigma of 3.07% against the 2% of the mismatch budget, and 4 seeds exceed 5% (seed 21 at 6.69%, 37
   at 6.62%, 25 at 6.23%, 50 at 5.05%). The cause is not isolated yet.
 - Trim headroom after a supply move (moved_trim_headroom). On the ss_hot table four writes after a move
-  to 0.735 V pick pump code 0, where the trim's estimate reads low; their bandwidth stays within 7.12 to
-  12.90 MHz (model, run at b447509).
-- Systematic pump mismatch (pump_mismatch_systematic). With no random draw the pump reads 5.02% UP/DN
-  mismatch at code 0 at ss_hot (1.52% at tt, 0.55% at ff_cold; schematic, run at b447509), against the 2%
-  of the mismatch budget. Codes 32 and 63 read 0.60 to 0.91%.
-- CI's run time (ci_budget). The clean-clone run at 8183921 took 58.5 minutes and 439 CPU minutes on 8
-  cores, over the 400 CPU minutes of the budget (doc/runtime.md).
+  to 0.735 V pick pump code 0, where the trim's estimate reads low; their bandwidth stays within 7.20 to
+  13.04 MHz (model, run at 4f4511f).
+- Systematic pump mismatch (pump_mismatch_systematic). With no random draw the pump reads 5.25% UP/DN
+  mismatch at code 0 at ss_hot (1.65% at tt, 0.55% at ff_cold; schematic, run at 4f4511f), against the 2%
+  of the mismatch budget. Codes 32 and 63 read 0.18 to 0.91%.
+- CI's run time (ci_budget). The clean-clone run at 4f4511f took 67.3 minutes and 506 CPU minutes on 8
+  cores, over the 60 minutes and 400 CPU minutes of the budget (doc/runtime.md).
 
 ## Plots
 
@@ -301,5 +315,5 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
 | ![Phase noise by source](plots/phase_noise.png) | Phase noise at the output by source at tt, noise bench of the clean-clone run at 0843297, estimate |
 
 The tuning curves and lock transient were not redrawn after 129c721, and the phase-noise plot not after
-0843297, before the bias took its current from vdd, so they may differ slightly from the figures of the
-b447509 run above.
+0843297, before the bias took its current from vdd and before the revised follower, so they may differ
+slightly from the figures of the 4f4511f run above.

@@ -173,6 +173,13 @@ decks outside the project, kept only as these notes.
   the model and the logic's models read at the lock points near the ends of the region. Fix: none, the
   calibration keeps the 5 ps table. Run: `signoff sim signoff/isslo.toml model` at tt and ss_hot
   (build/s3_model_*).
+- **No operating point for the ratio-step deck at ff_cold.** Symptom: on the revised pump (follower
+  feedback device at 14 fins) the loop bench at ff_cold stopped in its settling deck's ratio step: gmin and
+  source stepping failed with singular matrices at the filter's series switch, at 10 and at 5 ps steps, so
+  lock_corners, static_phase_error and both agreement rows had no value there. Cause: Newton did not reach
+  the operating point within its default 100 iterations; the settling run itself converged. Fix: the
+  settling decks allow 2000 iterations, as the detector's decks do, and the same deck then converges at
+  once. Run: clean-clone .ci/run at 55ed035, then the failing deck alone (exp/rs).
 
 ## Oscillator
 

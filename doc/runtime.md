@@ -388,3 +388,33 @@ minutes, and the CPU time is 39 minutes over the 400. Its table, in the same for
 | rows, 53.1 minutes of wall | | | | 416.6 |
 | faults | | | | 18.0 |
 | whole `.ci/run`, 58.5 minutes of wall | | | | 438.9 |
+
+## Sign-off run with the lock-state decks
+
+The clean-clone `.ci/run` at commit 4f4511f took 67.3 minutes and 506 CPU minutes on 8 cores (30,061 s
+user and 281 s system), over both the 60 minutes and the 400 CPU minutes of the budget. It adds the
+lock-state decks of static_phase_error_states to the model bench at every corner and to model_crossing at
+both supply crossings: 187, 226 and 189 CPU seconds at tt, ss_hot and ff_cold (5, 6 and 5 states) and 224
+and 266 at the crossings (6 and 7 states), 18.2 CPU minutes in all. Each state costs one deck of seven
+cycles at a 1 ps step, three of them settling cycles, and a second deck only where the first grid misses
+the crossing. The benches that did not change ran 4% (vco) to 18% (noise) above their CPU time in the run
+at 8183921, and the loop bench 15% above, so the machine's speed moved the total by about 50 CPU minutes
+again. No shorter deck pays for the new decks yet. The table is in the same form as above.
+
+| Bench | tt | ss_hot | ff_cold | CPU, all corners |
+|---|---|---|---|---|
+| loop | 45.1, 45.5 | 49.2, 48.0 | 49.1, 48.5 | 142.0 |
+| noise | 32.1, 25.8 | 27.0, 24.0 | 28.3, 26.7 | 76.5 |
+| model, with its lock-state decks | 59.4, 16.6 | 59.9, 18.1 | 61.0, 18.4 | 53.1 |
+| vco | 55.8, 9.3 | 57.9, 13.1 | 56.2, 9.9 | 32.3 |
+| pfd, with the crossing (5.5, 6.4) | 21.5, 7.4 | 22.4, 7.6 | 21.2, 7.4 | 28.8 |
+| divider | 53.6, 8.0 | 53.0, 7.6 | 53.8, 8.1 | 23.7 |
+| jitter | 58.6, 6.8 | 59.5, 6.8 | 58.5, 6.9 | 20.5 |
+| pump, with seed 1, the crossing and tt at 0.665 and 0.735 V | 52.4, 2.7 | 52.0, 2.6 | 52.5, 2.7 | 16.4 |
+| filter | 18.8, 0.7 | 18.2, 0.7 | 9.8, 0.7 | 2.1 |
+| model_crossing, ss_hot at 0.735 V and ff_cold at 0.665 V | | 15.2, 15.2 | 13.1, 14.9 | 30.1 |
+| flow (no corner, eight threads) | 34.1, 53.5 | | | 53.5 |
+| logic, bringup (no corner) | 15.2, 1.3; 4.2, 0.3 | | | 1.5 |
+| rows, 61.0 minutes of wall | | | | 480.6 |
+| faults | | | | 20.1 |
+| whole `.ci/run`, 67.3 minutes of wall | | | | 505.7 |
