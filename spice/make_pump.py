@@ -28,8 +28,8 @@ STRING_TOP_OHMS = 389.1e3
 STRING_BOTTOM_OHMS = 310.9e3  # 0.444 of vdd at the tap, which sets Icp = 20.3 uA at code 32, tt
 TAIL_FEED_OHMS = 300e3  # about 1.5 uA into the tail mirror
 FOLLOWER_UNITS = 16  # feed of the idle follower's tail, 8% of Icp
-IDLE_FF = 300  # holds the idle node through a pulse while the follower catches up
-SOURCE_NODE_FF = 10  # slows the DN turn-on, see SOURCE (DN)
+IDLE_FF = 300  # holds the idle node through a pulse; 100 fF cost the low codes 1 point of slope
+SOURCE_NODE_FF = 10  # slows the DN turn-on, see SOURCE (DN); 8 fF left code 63 at ff_cold near 100%
 LEVEL_LOAD_OHMS = 200e3  # 50 mV at the load current, which cuts the load's share of the mismatch
 LEVEL_PAIR_UNITS = 4  # devices on each side of the level correction's pair
 
@@ -130,7 +130,8 @@ def pump():
               "* The loop locks on a DN pulse of 50 to 80 ps. The added capacitance makes the DN current settle over",
               "* about 50 ps, so that pulse ends a few percent short of full current and the detector's slope stays",
               "* below Icp at every corner, whatever the UP to DN mismatch.",
-              capacitor("source", "source_node", "vss", SOURCE_NODE_FF, "slows the DN turn-on"),
+              capacitor("source", "source_node", "vss", SOURCE_NODE_FF,
+                        "slows the DN turn-on; keeps code 63 under 100%"),
               *wire("src_tail", "source_node"), ""]
 
     lines += ["* LOCK-POINT OFFSET",
@@ -162,7 +163,7 @@ def pump():
               device("ffb", "idle", "idle", "follow_tail", "nmos_slvt", "20n", 14, "1.75 times the input, see above"),
               device("fload_in", "follow_mirror", "follow_mirror", "vdd", "pmos_lvt", "20n", 8, "mirror load"),
               device("fload", "idle", "follow_mirror", "vdd", "pmos_lvt", "20n", 8, "mirror load"),
-              capacitor("idle", "idle", "vss", IDLE_FF, "holds the idle node through a pulse"),
+              capacitor("idle", "idle", "vss", IDLE_FF, "holds idle through a pulse; more lifts the low-code slope"),
               *wire("idle", "follow_bias", "fbias_tail", "follow_tail", "follow_mirror"), ""]
 
     lines += ["* DIODE LEVEL CORRECTION",
