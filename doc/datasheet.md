@@ -143,6 +143,10 @@ logic.
 | flow_setup_slack | >= 0 ns | 0.283 ns | | | 0.283 ns | flow, layout, worse of the flow's slow and fast corners |
 | flow_hold_slack | >= 0 ns | 0.022 ns | | | 0.022 ns | flow, layout, worse of the flow's slow and fast corners |
 
+The band, pump code and tap are chosen at each write to ctrl and after a loss of lock or of the
+reference, and are held while the temperature moves. The bandwidth and phase-margin figures hold at the
+temperature of the last write, so firmware writes ctrl again after a large change in temperature.
+
 For the counts and flags (overlap, ratio errors, lock, logic and bring-up rows) the limit is the only
 passing value, so "at the limit" and "met" mean the row holds. At ss_hot the settling run's window lies
 on the R C1 tail of the preset, short of the detector's own lock point at the picked code. The logic, bring-up and flow rows run once,

@@ -36,7 +36,10 @@ lies an eighth of the counted range inside both end counts of the band in use, t
 counted again at the end the step approaches, and the loop closes in that band if the target
 still lies that far inside; otherwise the search restarts. A step whose acquisition counts
 seven windows on the wrong side of the target, or does not lock within the lock timeout,
-starts the search.</p>
+starts the search. The band, pump code and tap are chosen at each write to this register and
+after a loss of lock or of the reference, and are held while the temperature moves. The
+bandwidth and phase-margin figures hold at the temperature of the last write, so firmware
+writes ctrl again after a large change in temperature.</p>
 
 |Bits|Identifier|Access|Reset| Name |
 |----|----------|------|-----|------|
