@@ -49,8 +49,8 @@ doc/design_review.rst).
 
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
-Every figure comes from the last whole `.ci/run` on a clean clone (commit 4f4511f, 8 cores, at wire_scale
-2), named by bench and corner. That run ended SIGNOFF OPEN: 63 of 70 spec items met, all 5 faults caught,
+Every figure comes from the whole `.ci/run` on a clean clone at commit 4f4511f (8 cores, at wire_scale
+2), named by bench and corner; the last such run, at 9aea80d, printed the same figures to the last digit. That run ended SIGNOFF OPEN: 63 of 70 spec items met, all 5 faults caught,
 and the seven items that miss (the trim's gain estimate at every corner and crossing, and the project's
 7 MHz bandwidth floor at tt and at ss devices with 0.735 V) are listed in signoff/pending with their best
 figures and attempts. Every row of the specification is met at every corner, and its bandwidth, margin and
@@ -267,13 +267,13 @@ the loop and flow benches runs under nice. Decks without mismatch merge the pump
 that share their four nets into one device of multiplicity m, which the kit's model scales exactly
 (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 4f4511f took 67.3 minutes on 8 cores with an empty HOME and 506 CPU
-minutes (501.0 user and 4.7 system): 61.0 minutes on the rows, 3.3 minutes on the five faults, and the rest
+The clean-clone `.ci/run` at commit 9aea80d took 53.3 minutes on 8 cores with an empty HOME and 401.3 CPU
+minutes (397.3 user and 4.0 system): 48.6 minutes on the rows, 2.4 minutes on the five faults, and the rest
 on the packages, the tests and the logic build. CI's budget is 60 minutes and 400 CPU minutes on 8 cores,
-so both are over it, and stand in signoff/pending as ci_budget. The lock-state decks of the model benches
-cost 18.2 CPU minutes over the five runs, and unchanged benches ran 4% (vco) to 18% (noise) above
-their CPU time in the run at 8183921 (58.5 minutes, 439 CPU minutes), so no cut pays for the new decks yet.
-The faults are aimed at their shortest runs
+so the CPU time is over it and stands in signoff/pending as ci_budget. The same decks took 67.3 minutes
+and 506 CPU minutes in the run at 4f4511f, so the machine's speed alone moves the total by about a fifth,
+and no shorter deck pays yet for the lock-state decks, the model_crossing runs or the pump runs at the
+supply's ends. The faults are aimed at their shortest runs
 (the flow stops after floorplan on a hopeless slack, the reversed bias is caught by the pump's DAC-law row,
 the detector's fault by the one crossing run), the noise bench and the loop bench at ss_hot and ff_cold
 measure only the bands that their picks at 5.0 GHz read, and the noise bench's kicks are fewer. Each bench
@@ -284,18 +284,19 @@ Wall and CPU minutes of each bench in that run, with every job sharing the 8 cor
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 30.8, 31.4 | 35.6, 33.9 | 35.2, 34.4 | its own calibration, the settling run and the whole-deck runs |
-| noise | 21.2, 18.1 | 20.2, 17.5 | 21.2, 19.4 | its own calibration, the ring's kicks and snapshots, the edge runs |
-| model | 40.1, 10.2 | 40.2, 10.7 | 41.4, 11.9 | under nice; its own calibration and the logic's sweep over every state |
-| vco | 38.8, 7.3 | 40.3, 10.6 | 39.2, 7.9 | under nice |
-| jitter | 40.6, 5.6 | 40.9, 5.5 | 40.5, 5.5 | under nice |
-| divider | 37.8, 6.1 | 37.4, 5.7 | 37.8, 6.2 | under nice |
-| pfd | 14.6, 5.2 | 15.4, 5.3 | 14.5, 5.1 | under nice; the crossing 8.5, 5.0 |
-| pump | 35.8, 1.7 | 35.7, 1.7 | 36.0, 1.7 | under nice; seed 1 about 6.2, 0.3 a corner; crossing 8.1, 1.7 and seed 1 there 4.6, 0.3 |
-| filter | 12.9, 0.5 | 12.3, 0.5 | 8.9, 0.5 | under nice |
-| logic | 12.0, 1.0 | | | no corner |
-| bringup | 3.2, 0.2 | | | no corner |
-| flow | 26.1, 43.0 | | | no corner; eight threads |
+| loop | 34.3, 34.5 | 37.0, 36.6 | 38.2, 37.3 | its own calibration, the settling run and the whole-deck runs |
+| noise | 24.6, 20.9 | 20.9, 18.5 | 21.8, 20.7 | its own calibration, the ring's kicks and snapshots, the edge runs |
+| model | 47.3, 13.8 | 47.6, 14.9 | 48.6, 15.2 | under nice; its own calibration, the logic's sweep over every state and the lock-state decks |
+| model_crossing | | 13.5, 13.3 | 11.0, 13.1 | under nice; ss_hot at 0.735 V, ff_cold at 0.665 V |
+| vco | 43.7, 7.4 | 45.6, 10.6 | 44.0, 7.9 | under nice |
+| jitter | 46.3, 5.7 | 46.9, 5.7 | 46.3, 5.8 | under nice |
+| divider | 41.8, 6.4 | 41.5, 6.2 | 42.0, 6.5 | under nice |
+| pfd | 16.8, 5.7 | 17.2, 5.8 | 16.4, 5.6 | under nice; the crossing 4.6, 5.3 |
+| pump | 41.0, 2.2 | 40.9, 2.1 | 41.1, 2.2 | under nice; seed 1 about 6, 0.3 a corner; crossing 6.6, 2.0 and seed 1 there 2.3, 0.3; tt at 0.665 and 0.735 V 12.2, 2.0 and 11.2, 2.0 |
+| filter | 14.7, 0.6 | 13.8, 0.6 | 8.8, 0.6 | under nice |
+| logic | 13.3, 1.2 | | | no corner |
+| bringup | 3.9, 0.2 | | | no corner |
+| flow | 27.6, 42.4 | | | no corner; eight threads |
 
 ## Set-up
 
