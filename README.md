@@ -50,7 +50,7 @@ doc/design_review.rst).
 Every figure is from the schematic with transistors and doubled wire loads (wire_scale 2), except where
 the column says model; no block is laid out on this kit, and the layout figures are the control logic's.
 Every figure comes from the whole `.ci/run` on a clean clone at commit 4f4511f (8 cores, at wire_scale
-2), named by bench and corner; the last such run, at 9aea80d, printed the same figures to the last digit. That run ended SIGNOFF OPEN: 63 of 70 spec items met, all 5 faults caught,
+2), named by bench and corner; the runs at 9aea80d and e9d6961 printed the same figures to the last digit. That run ended SIGNOFF OPEN: 63 of 70 spec items met, all 5 faults caught,
 and the seven items that miss (the trim's gain estimate at every corner and crossing, and the project's
 7 MHz bandwidth floor at tt and at ss devices with 0.735 V) are listed in signoff/pending with their best
 figures and attempts. Every row of the specification is met at every corner, and its bandwidth, margin and
@@ -267,13 +267,13 @@ the loop and flow benches runs under nice. Decks without mismatch merge the pump
 that share their four nets into one device of multiplicity m, which the kit's model scales exactly
 (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit 9aea80d took 53.3 minutes on 8 cores with an empty HOME and 401.3 CPU
-minutes (397.3 user and 4.0 system): 48.6 minutes on the rows, 2.4 minutes on the five faults, and the rest
-on the packages, the tests and the logic build. CI's budget is 60 minutes and 400 CPU minutes on 8 cores,
-so the CPU time is over it and stands in signoff/pending as ci_budget. The same decks took 67.3 minutes
-and 506 CPU minutes in the run at 4f4511f, so the machine's speed alone moves the total by about a fifth,
-and no shorter deck pays yet for the lock-state decks, the model_crossing runs or the pump runs at the
-supply's ends. The faults are aimed at their shortest runs
+The clean-clone `.ci/run` at commit e9d6961 took 51.0 minutes on 8 cores with an empty HOME and 386.0 CPU
+minutes (382.3 user and 3.7 system): 46.7 minutes on the rows, 2.3 minutes on the five faults, and the rest
+on the packages, the tests and the logic build, within CI's budget of 60 minutes and 400 CPU minutes on 8
+cores. The same decks took 53.3 minutes and 401.3 CPU minutes at 9aea80d and 67.3 minutes and 506 CPU
+minutes at 4f4511f, so the machine's speed alone moves the total by about a fifth, and the budget stays
+open in signoff/pending as ci_budget until a shorter deck pays for the lock-state decks, the
+model_crossing runs and the pump runs at the supply's ends. The faults are aimed at their shortest runs
 (the flow stops after floorplan on a hopeless slack, the reversed bias is caught by the pump's DAC-law row,
 the detector's fault by the one crossing run), the noise bench and the loop bench at ss_hot and ff_cold
 measure only the bands that their picks at 5.0 GHz read, and the noise bench's kicks are fewer. Each bench
@@ -284,19 +284,19 @@ Wall and CPU minutes of each bench in that run, with every job sharing the 8 cor
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| loop | 34.3, 34.5 | 37.0, 36.6 | 38.2, 37.3 | its own calibration, the settling run and the whole-deck runs |
-| noise | 24.6, 20.9 | 20.9, 18.5 | 21.8, 20.7 | its own calibration, the ring's kicks and snapshots, the edge runs |
-| model | 47.3, 13.8 | 47.6, 14.9 | 48.6, 15.2 | under nice; its own calibration, the logic's sweep over every state and the lock-state decks |
-| model_crossing | | 13.5, 13.3 | 11.0, 13.1 | under nice; ss_hot at 0.735 V, ff_cold at 0.665 V |
-| vco | 43.7, 7.4 | 45.6, 10.6 | 44.0, 7.9 | under nice |
-| jitter | 46.3, 5.7 | 46.9, 5.7 | 46.3, 5.8 | under nice |
-| divider | 41.8, 6.4 | 41.5, 6.2 | 42.0, 6.5 | under nice |
-| pfd | 16.8, 5.7 | 17.2, 5.8 | 16.4, 5.6 | under nice; the crossing 4.6, 5.3 |
-| pump | 41.0, 2.2 | 40.9, 2.1 | 41.1, 2.2 | under nice; seed 1 about 6, 0.3 a corner; crossing 6.6, 2.0 and seed 1 there 2.3, 0.3; tt at 0.665 and 0.735 V 12.2, 2.0 and 11.2, 2.0 |
-| filter | 14.7, 0.6 | 13.8, 0.6 | 8.8, 0.6 | under nice |
-| logic | 13.3, 1.2 | | | no corner |
-| bringup | 3.9, 0.2 | | | no corner |
-| flow | 27.6, 42.4 | | | no corner; eight threads |
+| loop | 32.6, 32.4 | 36.3, 34.9 | 36.3, 35.4 | its own calibration, the settling run and the whole-deck runs |
+| noise | 23.0, 19.4 | 20.5, 18.1 | 21.4, 20.1 | its own calibration, the ring's kicks and snapshots, the edge runs |
+| model | 45.2, 13.0 | 45.7, 14.4 | 46.7, 14.7 | under nice; its own calibration, the logic's sweep over every state and the lock-state decks |
+| model_crossing | | 13.7, 13.0 | 10.8, 13.0 | under nice; ss_hot at 0.735 V, ff_cold at 0.665 V |
+| vco | 41.9, 7.2 | 43.9, 10.3 | 42.3, 7.7 | under nice |
+| jitter | 44.2, 5.5 | 45.2, 5.6 | 44.4, 5.6 | under nice |
+| divider | 39.9, 6.1 | 39.6, 5.8 | 40.3, 6.3 | under nice |
+| pfd | 15.1, 5.3 | 15.5, 5.3 | 14.9, 5.2 | under nice; the crossing 4.3, 5.2 |
+| pump | 39.2, 2.1 | 39.1, 2.1 | 39.5, 2.1 | under nice; seed 1 about 5.7, 0.3 a corner; crossing 6.6, 2.0 and seed 1 there 2.0, 0.2; tt at 0.665 and 0.735 V 12.5, 2.0 and 11.0, 2.0 |
+| filter | 14.2, 0.6 | 13.4, 0.6 | 8.5, 0.5 | under nice |
+| logic | 12.3, 1.1 | | | no corner |
+| bringup | 3.4, 0.2 | | | no corner |
+| flow | 26.7, 42.0 | | | no corner; eight threads |
 
 ## Set-up
 

@@ -104,8 +104,8 @@ new ratio is written to ctrl in the same way.
 ## Specification and results
 
 Every figure in this table comes from the whole sign-off run on a clean clone at commit 4f4511f
-(.ci/run, which calls `make test`), as tabulated in the README under Results; the last such run, at
-9aea80d, printed the same figures to the last digit. That run ended SIGNOFF OPEN,
+(.ci/run, which calls `make test`), as tabulated in the README under Results; the runs at 9aea80d
+and e9d6961 printed the same figures to the last digit. That run ended SIGNOFF OPEN,
 with every specification row met, every planted fault caught and seven project rows open, each listed in
 signoff/pending (Known limitations below). The margin is the distance to the limit at the worst corner, in the row's unit. The
 source says what the figure is drawn from: the schematic (transistors at wire_scale 2), the model
@@ -307,9 +307,9 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
 - Systematic pump mismatch (pump_mismatch_systematic). With no random draw the pump reads 5.25% UP/DN
   mismatch at code 0 at ss_hot (1.65% at tt, 0.55% at ff_cold; schematic, run at 4f4511f), against the 2%
   of the mismatch budget. Codes 32 and 63 read 0.18 to 0.91%.
-- CI's run time (ci_budget). The clean-clone run at 9aea80d took 53.3 minutes and 401.3 CPU minutes on
-  8 cores, 1.3 CPU minutes over the 400 of the budget; the same decks took 67.3 minutes and 506 CPU
-  minutes at 4f4511f (doc/runtime.md).
+- CI's run time (ci_budget). The clean-clone run at e9d6961 took 51.0 minutes and 386.0 CPU minutes on
+  8 cores, within the budget's 60 and 400, but the same decks took 401.3 CPU minutes at 9aea80d and 506
+  at 4f4511f, so the budget does not hold on every run (doc/runtime.md).
 
 ## Plots
 

@@ -419,33 +419,35 @@ again. No shorter deck pays for the new decks yet. The table is in the same form
 | faults | | | | 20.1 |
 | whole `.ci/run`, 67.3 minutes of wall | | | | 505.7 |
 
-## Sign-off run at 9aea80d
+## Sign-off runs at 9aea80d and e9d6961
 
 The clean-clone `.ci/run` at commit 9aea80d, which differs from 4f4511f only in documents and comments,
 printed the same figures to the last digit in 53.3 minutes and 401.3 CPU minutes on 8 cores (23,841 s
-user and 240 s system): 48.6 minutes of wall on the rows and 2.4 on the faults. The wall time is within
-the 60 minutes; the CPU time is 1.3 minutes over the 400. The same decks cost 104 CPU minutes less than at
-4f4511f (the loop bench 108.4 against 142.0, the noise bench 60.1 against 76.5, the flow 42.4 against
-53.5), so the machine's speed alone moves the total by about a fifth from one run to the next, and a run
-near 400 CPU minutes does not show that the budget holds. The table is in the same form as above.
+user and 240 s system), and the run at e9d6961, which differs from 9aea80d only in documents, printed
+them again in 51.0 minutes and 386.0 CPU minutes (22,937 s user and 224 s system): 46.7 minutes of wall
+on the rows and 2.3 on the faults. The same decks cost 120 CPU minutes less than at 4f4511f (the loop
+bench 102.8 against 142.0, the noise bench 57.6 against 76.5, the flow 42.0 against 53.5), so the
+machine's speed alone moves the total by about a fifth from one run to the next, and a run near 400 CPU
+minutes does not show that the budget holds. The table, from the run at e9d6961, is in the same form as
+above.
 
 | Bench | tt | ss_hot | ff_cold | CPU, all corners |
 |---|---|---|---|---|
-| loop | 34.3, 34.5 | 37.0, 36.6 | 38.2, 37.3 | 108.4 |
-| noise | 24.6, 20.9 | 20.9, 18.5 | 21.8, 20.7 | 60.1 |
-| model, with its lock-state decks | 47.3, 13.8 | 47.6, 14.9 | 48.6, 15.2 | 43.9 |
-| vco | 43.7, 7.4 | 45.6, 10.6 | 44.0, 7.9 | 26.0 |
-| pfd, with the crossing (4.6, 5.3) | 16.8, 5.7 | 17.2, 5.8 | 16.4, 5.6 | 22.5 |
-| divider | 41.8, 6.4 | 41.5, 6.2 | 42.0, 6.5 | 19.1 |
-| jitter | 46.3, 5.7 | 46.9, 5.7 | 46.3, 5.8 | 17.2 |
-| pump, with seed 1, the crossing and tt at 0.665 and 0.735 V | 41.0, 2.2 | 40.9, 2.1 | 41.1, 2.2 | 13.4 |
-| filter | 14.7, 0.6 | 13.8, 0.6 | 8.8, 0.6 | 1.7 |
-| model_crossing, ss_hot at 0.735 V and ff_cold at 0.665 V | | 13.5, 13.3 | 11.0, 13.1 | 26.4 |
-| flow (no corner, eight threads) | 27.6, 42.4 | | | 42.4 |
-| logic, bringup (no corner) | 13.3, 1.2; 3.9, 0.2 | | | 1.4 |
-| rows, 48.6 minutes of wall | | | | 382.4 |
-| faults | | | | 15.3 |
-| whole `.ci/run`, 53.3 minutes of wall | | | | 401.3 |
+| loop | 32.6, 32.4 | 36.3, 34.9 | 36.3, 35.4 | 102.8 |
+| noise | 23.0, 19.4 | 20.5, 18.1 | 21.4, 20.1 | 57.6 |
+| model, with its lock-state decks | 45.2, 13.0 | 45.7, 14.4 | 46.7, 14.7 | 42.1 |
+| vco | 41.9, 7.2 | 43.9, 10.3 | 42.3, 7.7 | 25.3 |
+| pfd, with the crossing (4.3, 5.2) | 15.1, 5.3 | 15.5, 5.3 | 14.9, 5.2 | 21.1 |
+| divider | 39.9, 6.1 | 39.6, 5.8 | 40.3, 6.3 | 18.2 |
+| jitter | 44.2, 5.5 | 45.2, 5.6 | 44.4, 5.6 | 16.7 |
+| pump, with seed 1, the crossing and tt at 0.665 and 0.735 V | 39.2, 2.1 | 39.1, 2.1 | 39.5, 2.1 | 13.2 |
+| filter | 14.2, 0.6 | 13.4, 0.6 | 8.5, 0.5 | 1.6 |
+| model_crossing, ss_hot at 0.735 V and ff_cold at 0.665 V | | 13.7, 13.0 | 10.8, 13.0 | 26.1 |
+| flow (no corner, eight threads) | 26.7, 42.0 | | | 42.0 |
+| logic, bringup (no corner) | 12.3, 1.1; 3.4, 0.2 | | | 1.3 |
+| rows, 46.7 minutes of wall | | | | 367.9 |
+| faults | | | | 14.8 |
+| whole `.ci/run`, 51.0 minutes of wall | | | | 386.0 |
 
-In the pump row, seed 1 takes about 6, 0.3 a corner, the crossing 6.6, 2.0 and seed 1 there 2.3, 0.3, and
-tt at 0.665 and 0.735 V 12.2, 2.0 and 11.2, 2.0.
+In the pump row, seed 1 takes about 5.7, 0.3 a corner, the crossing 6.6, 2.0 and seed 1 there 2.0, 0.2,
+and tt at 0.665 and 0.735 V 12.5, 2.0 and 11.0, 2.0.
