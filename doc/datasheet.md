@@ -308,8 +308,9 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
   mismatch at code 0 at ss_hot (1.65% at tt, 0.55% at ff_cold; schematic, run at 4f4511f), against the 2%
   of the mismatch budget. Codes 32 and 63 read 0.18 to 0.91%.
 - CI's run time (ci_budget). The clean-clone run at e9d6961 took 51.0 minutes and 386.0 CPU minutes on
-  8 cores, within the budget's 60 and 400, but the same decks took 401.3 CPU minutes at 9aea80d and 506
-  at 4f4511f, so the budget does not hold on every run (doc/runtime.md).
+  8 cores, within the budget's 60 and 400, but the same decks took 401.3 CPU minutes at 9aea80d, 506
+  at 4f4511f and 525.6 (69.3 minutes) at cafbbd2, so the budget does not hold on every run
+  (doc/runtime.md).
 
 ## Plots
 
