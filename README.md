@@ -271,15 +271,15 @@ The clean-clone `.ci/run` at commit e9d6961 took 51.0 minutes on 8 cores with an
 minutes (382.3 user and 3.7 system): 46.7 minutes on the rows, 2.3 minutes on the five faults, and the
 rest on the packages, the tests and the logic build, within CI's budget of 60 minutes and 400 CPU minutes
 on 8 cores. The same decks took 53.3 minutes and 401.3 CPU minutes at 9aea80d, 67.3 minutes and 506 CPU
-minutes at 4f4511f and 69.3 minutes and 525.6 CPU minutes at cafbbd2, so the machine's speed alone moves
-the total by about a third, and the budget stays open in signoff/pending as ci_budget until a shorter deck
-pays for the lock-state decks, the model_crossing runs and the pump runs at the supply's ends. The faults
-are aimed at their shortest runs (the flow stops after floorplan on a hopeless slack, the reversed bias is
-caught by the pump's DAC-law row, the detector's fault by the one crossing run), the noise bench and the
-loop bench at ss_hot and ff_cold measure only the bands that their picks at 5.0 GHz read, and the noise
-bench's kicks are fewer. Each bench writes its wall, user and system seconds to run_time.txt in its run
-folder, and doc/runtime.md tabulates them for this run with what each cut saved and what a total of 240
-CPU minutes would take.
+minutes at 4f4511f, 69.3 minutes and 525.6 CPU minutes at cafbbd2 and 80.2 minutes and 597.9 CPU minutes
+at 2b36436, so the machine's speed alone moves the total from run to run, and the budget stays open in
+signoff/pending as ci_budget until a shorter deck pays for the lock-state decks, the model_crossing runs
+and the pump runs at the supply's ends. The faults are aimed at their shortest runs (the flow stops after
+floorplan on a hopeless slack, the reversed bias is caught by the pump's DAC-law row, the detector's fault
+by the one crossing run), the noise bench and the loop bench at ss_hot and ff_cold measure only the bands
+that their picks at 5.0 GHz read, and the noise bench's kicks are fewer. Each bench writes its wall, user
+and system seconds to run_time.txt in its run folder, and doc/runtime.md tabulates them for this run with
+what each cut saved and what a total of 240 CPU minutes would take.
 
 Wall and CPU minutes of each bench in that run, with every job sharing the 8 cores:
 

@@ -309,8 +309,8 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
   of the mismatch budget. Codes 32 and 63 read 0.18 to 0.91%.
 - CI's run time (ci_budget). The clean-clone run at e9d6961 took 51.0 minutes and 386.0 CPU minutes on
   8 cores, within the budget's 60 and 400, but the same decks took 401.3 CPU minutes at 9aea80d, 506
-  at 4f4511f and 525.6 (69.3 minutes) at cafbbd2, so the budget does not hold on every run
-  (doc/runtime.md).
+  at 4f4511f, 525.6 (69.3 minutes) at cafbbd2 and 597.9 (80.2 minutes) at 2b36436, so the budget does
+  not hold on every run (doc/runtime.md).
 
 ## Plots
 

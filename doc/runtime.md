@@ -452,27 +452,29 @@ above.
 In the pump row, seed 1 takes about 5.7, 0.3 a corner, the crossing 6.6, 2.0 and seed 1 there 2.0, 0.2,
 and tt at 0.665 and 0.735 V 12.5, 2.0 and 11.0, 2.0.
 
-## Sign-off run at cafbbd2
+## Sign-off runs at cafbbd2 and 2b36436
 
 The clean-clone `.ci/run` at commit cafbbd2, which differs from e9d6961 only in documents, printed the
 same figures to the last digit in 69.3 minutes and 525.6 CPU minutes on 8 cores (31,241 s user and 293 s
-system): 63.5 minutes of wall on the rows and 3.4 on the faults, over the budget's 60 minutes and 400 CPU
-minutes. Every bench took more CPU than at e9d6961 on the same decks, from a quarter to a half more, so
-the machine's speed, not one deck, moved the total. CPU minutes by bench, all corners, from the run
-folders' run_time.txt:
+system): 63.5 minutes of wall on the rows and 3.4 on the faults. The run at 2b36436, again documents
+only, printed them once more in 80.2 minutes and 597.9 CPU minutes (35,560 s user and 318 s system):
+72.2 minutes on the rows and 3.8 on the faults. Both are over the budget's 60 minutes and 400 CPU
+minutes. Every bench took more CPU than at e9d6961 on the same decks, and the Python tests, which run no
+simulator, took 202 s at 2b36436 against 101 s at cafbbd2, so the machine's speed, not one deck, moved
+the totals. CPU minutes by bench, all corners, from the run folders' run_time.txt:
 
-| Bench | e9d6961 | cafbbd2 |
-|---|---|---|
-| loop | 102.8 | 133.0 |
-| noise | 57.6 | 76.7 |
-| model, with its lock-state decks | 42.1 | 58.1 |
-| flow | 42.0 | 52.7 |
-| model_crossing | 26.1 | 40.0 |
-| vco | 25.3 | 38.1 |
-| pfd, with the crossing | 21.1 | 27.2 |
-| jitter | 16.7 | 26.0 |
-| divider | 18.2 | 25.3 |
-| pump | 13.2 | 19.3 |
-| filter | 1.6 | 2.2 |
-| logic, bringup | 1.3 | 1.4 |
-| whole `.ci/run` | 386.0 | 525.6 |
+| Bench | e9d6961 | cafbbd2 | 2b36436 |
+|---|---|---|---|
+| loop | 102.8 | 133.0 | 161.8 |
+| noise | 57.6 | 76.7 | 87.8 |
+| model, with its lock-state decks | 42.1 | 58.1 | 65.9 |
+| flow | 42.0 | 52.7 | 58.5 |
+| model_crossing | 26.1 | 40.0 | 41.2 |
+| vco | 25.3 | 38.1 | 39.9 |
+| pfd, with the crossing | 21.1 | 27.2 | 32.6 |
+| jitter | 16.7 | 26.0 | 27.9 |
+| divider | 18.2 | 25.3 | 28.1 |
+| pump | 13.2 | 19.3 | 20.5 |
+| filter | 1.6 | 2.2 | 2.5 |
+| logic, bringup | 1.3 | 1.4 | 1.7 |
+| whole `.ci/run` | 386.0 | 525.6 | 597.9 |
