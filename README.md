@@ -267,37 +267,18 @@ the loop and flow benches runs under nice. Decks without mismatch merge the pump
 that share their four nets into one device of multiplicity m, which the kit's model scales exactly
 (doc/runtime.md).
 
-The clean-clone `.ci/run` at commit e9d6961 took 51.0 minutes on 8 cores with an empty HOME and 386.0 CPU
-minutes (382.3 user and 3.7 system): 46.7 minutes on the rows, 2.3 minutes on the five faults, and the
-rest on the packages, the tests and the logic build, within CI's budget of 60 minutes and 400 CPU minutes
-on 8 cores. The same decks took 53.3 minutes and 401.3 CPU minutes at 9aea80d, 67.3 minutes and 506 CPU
-minutes at 4f4511f, 69.3 minutes and 525.6 CPU minutes at cafbbd2 and 80.2 minutes and 597.9 CPU minutes
-at 2b36436, so the machine's speed alone moves the total from run to run, and the budget stays open in
-signoff/pending as ci_budget until a shorter deck pays for the lock-state decks, the model_crossing runs
-and the pump runs at the supply's ends. The faults are aimed at their shortest runs (the flow stops after
-floorplan on a hopeless slack, the reversed bias is caught by the pump's DAC-law row, the detector's fault
-by the one crossing run), the noise bench and the loop bench at ss_hot and ff_cold measure only the bands
-that their picks at 5.0 GHz read, and the noise bench's kicks are fewer. Each bench writes its wall, user
-and system seconds to run_time.txt in its run folder, and doc/runtime.md tabulates them for this run with
-what each cut saved and what a total of 240 CPU minutes would take.
+The faults are aimed at their shortest runs (the flow stops after floorplan on a hopeless slack, the
+reversed bias is caught by the pump's DAC-law row, the detector's fault by the one crossing run), the
+noise bench and the loop bench at ss_hot and ff_cold measure only the bands that their picks at 5.0 GHz
+read, and the noise bench's kicks are fewer. Each bench writes its wall, user and system seconds to
+run_time.txt in its run folder.
 
-Wall and CPU minutes of each bench in that run, with every job sharing the 8 cores:
-
-| Bench | tt | ss_hot | ff_cold | Note |
-|---|---|---|---|---|
-| loop | 32.6, 32.4 | 36.3, 34.9 | 36.3, 35.4 | its own calibration, the settling run and the whole-deck runs |
-| noise | 23.0, 19.4 | 20.5, 18.1 | 21.4, 20.1 | its own calibration, the ring's kicks and snapshots, the edge runs |
-| model | 45.2, 13.0 | 45.7, 14.4 | 46.7, 14.7 | under nice; its own calibration, the logic's sweep over every state and the lock-state decks |
-| model_crossing | | 13.7, 13.0 | 10.8, 13.0 | under nice; ss_hot at 0.735 V, ff_cold at 0.665 V |
-| vco | 41.9, 7.2 | 43.9, 10.3 | 42.3, 7.7 | under nice |
-| jitter | 44.2, 5.5 | 45.2, 5.6 | 44.4, 5.6 | under nice |
-| divider | 39.9, 6.1 | 39.6, 5.8 | 40.3, 6.3 | under nice |
-| pfd | 15.1, 5.3 | 15.5, 5.3 | 14.9, 5.2 | under nice; the crossing 4.3, 5.2 |
-| pump | 39.2, 2.1 | 39.1, 2.1 | 39.5, 2.1 | under nice; seed 1 about 5.7, 0.3 a corner; crossing 6.6, 2.0 and seed 1 there 2.0, 0.2; tt at 0.665 and 0.735 V 12.5, 2.0 and 11.0, 2.0 |
-| filter | 14.2, 0.6 | 13.4, 0.6 | 8.5, 0.5 | under nice |
-| logic | 12.3, 1.1 | | | no corner |
-| bringup | 3.4, 0.2 | | | no corner |
-| flow | 26.7, 42.0 | | | no corner; eight threads |
+CI's budget is 60 minutes and 400 CPU minutes on 8 cores, and it is not met on every run: the same decks
+took 51.0 minutes and 386.0 CPU minutes in the clean-clone `.ci/run` at e9d6961 and 96.6 minutes and
+731.6 CPU minutes at a78270a, as the machine's speed moved every bench. It stays open in signoff/pending
+as ci_budget until shorter decks pay for the lock-state decks, the model_crossing runs and the pump runs
+at the supply's ends. doc/runtime.md gives each run's totals and each bench's wall and CPU minutes by
+corner.
 
 ## Set-up
 

@@ -307,10 +307,9 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
 - Systematic pump mismatch (pump_mismatch_systematic). With no random draw the pump reads 5.25% UP/DN
   mismatch at code 0 at ss_hot (1.65% at tt, 0.55% at ff_cold; schematic, run at 4f4511f), against the 2%
   of the mismatch budget. Codes 32 and 63 read 0.18 to 0.91%.
-- CI's run time (ci_budget). The clean-clone run at e9d6961 took 51.0 minutes and 386.0 CPU minutes on
-  8 cores, within the budget's 60 and 400, but the same decks took 401.3 CPU minutes at 9aea80d, 506
-  at 4f4511f, 525.6 (69.3 minutes) at cafbbd2 and 597.9 (80.2 minutes) at 2b36436, so the budget does
-  not hold on every run (doc/runtime.md).
+- CI's run time (ci_budget). The same decks took 51.0 minutes and 386.0 CPU minutes on 8 cores in the
+  clean-clone run at e9d6961, within the budget's 60 and 400, and 96.6 minutes and 731.6 CPU minutes at
+  a78270a, so the budget does not hold on every run (doc/runtime.md).
 
 ## Plots
 

@@ -427,8 +427,8 @@ user and 240 s system), and the run at e9d6961, which differs from 9aea80d only 
 them again in 51.0 minutes and 386.0 CPU minutes (22,937 s user and 224 s system): 46.7 minutes of wall
 on the rows and 2.3 on the faults. The same decks cost 120 CPU minutes less than at 4f4511f (the loop
 bench 102.8 against 142.0, the noise bench 57.6 against 76.5, the flow 42.0 against 53.5), so the
-machine's speed alone moves the total by about a fifth from one run to the next, and a run near 400 CPU
-minutes does not show that the budget holds. The table, from the run at e9d6961, is in the same form as
+machine's speed alone moves the total, and a run near 400 CPU minutes does not show that the budget
+holds. The table, from the run at e9d6961, is in the same form as
 above.
 
 | Bench | tt | ss_hot | ff_cold | CPU, all corners |
@@ -452,29 +452,54 @@ above.
 In the pump row, seed 1 takes about 5.7, 0.3 a corner, the crossing 6.6, 2.0 and seed 1 there 2.0, 0.2,
 and tt at 0.665 and 0.735 V 12.5, 2.0 and 11.0, 2.0.
 
-## Sign-off runs at cafbbd2 and 2b36436
+## Sign-off runs from cafbbd2 to a78270a
 
-The clean-clone `.ci/run` at commit cafbbd2, which differs from e9d6961 only in documents, printed the
-same figures to the last digit in 69.3 minutes and 525.6 CPU minutes on 8 cores (31,241 s user and 293 s
-system): 63.5 minutes of wall on the rows and 3.4 on the faults. The run at 2b36436, again documents
-only, printed them once more in 80.2 minutes and 597.9 CPU minutes (35,560 s user and 318 s system):
-72.2 minutes on the rows and 3.8 on the faults. Both are over the budget's 60 minutes and 400 CPU
-minutes. Every bench took more CPU than at e9d6961 on the same decks, and the Python tests, which run no
-simulator, took 202 s at 2b36436 against 101 s at cafbbd2, so the machine's speed, not one deck, moved
-the totals. CPU minutes by bench, all corners, from the run folders' run_time.txt:
+The clean-clone `.ci/run` at commits cafbbd2, 2b36436 and a78270a, each differing from e9d6961 only in
+documents, printed the same figures to the last digit, every time over the budget's 60 minutes and 400
+CPU minutes. Every bench took more CPU than at e9d6961 on the same decks, so the machine's speed, not one
+deck, moved the totals. The Python tests, which run no simulator, took 101 s at cafbbd2, 202 s at 2b36436
+and 151 s at a78270a: they show that the speed changes, but not by how much during the benches.
 
-| Bench | e9d6961 | cafbbd2 | 2b36436 |
-|---|---|---|---|
-| loop | 102.8 | 133.0 | 161.8 |
-| noise | 57.6 | 76.7 | 87.8 |
-| model, with its lock-state decks | 42.1 | 58.1 | 65.9 |
-| flow | 42.0 | 52.7 | 58.5 |
-| model_crossing | 26.1 | 40.0 | 41.2 |
-| vco | 25.3 | 38.1 | 39.9 |
-| pfd, with the crossing | 21.1 | 27.2 | 32.6 |
-| jitter | 16.7 | 26.0 | 27.9 |
-| divider | 18.2 | 25.3 | 28.1 |
-| pump | 13.2 | 19.3 | 20.5 |
-| filter | 1.6 | 2.2 | 2.5 |
-| logic, bringup | 1.3 | 1.4 | 1.7 |
-| whole `.ci/run` | 386.0 | 525.6 | 597.9 |
+| Run | Wall, minutes | CPU, minutes (user, system s) | Rows, wall | Faults, wall |
+|---|---|---|---|---|
+| e9d6961 | 51.0 | 386.0 (22,937, 224) | 46.7 | 2.3 |
+| cafbbd2 | 69.3 | 525.6 (31,241, 293) | 63.5 | 3.4 |
+| 2b36436 | 80.2 | 597.9 (35,560, 318) | 72.2 | 3.8 |
+| a78270a | 96.6 | 731.6 (43,554, 341) | 88.7 | 4.2 |
+
+CPU minutes by bench, all corners, user and system, from the run folders' run_time.txt:
+
+| Bench | e9d6961 | cafbbd2 | 2b36436 | a78270a |
+|---|---|---|---|---|
+| loop | 102.8 | 133.0 | 161.8 | 198.3 |
+| noise | 57.6 | 76.7 | 87.8 | 108.2 |
+| model, with its lock-state decks | 42.1 | 58.1 | 65.9 | 78.1 |
+| flow | 42.0 | 52.7 | 58.5 | 86.0 |
+| model_crossing | 26.1 | 40.0 | 41.2 | 47.7 |
+| vco | 25.3 | 38.1 | 39.9 | 48.2 |
+| pfd, with the crossing | 21.1 | 27.2 | 32.6 | 40.3 |
+| jitter | 16.7 | 26.0 | 27.9 | 31.1 |
+| divider | 18.2 | 25.3 | 28.1 | 33.1 |
+| pump | 13.2 | 19.3 | 20.5 | 21.9 |
+| filter | 1.6 | 2.2 | 2.5 | 2.8 |
+| logic, bringup | 1.3 | 1.4 | 1.7 | 2.1 |
+| faults | 14.8 | | | 27.4 |
+| whole `.ci/run` | 386.0 | 525.6 | 597.9 | 731.6 |
+
+Wall and CPU minutes of each bench by corner in the run at a78270a, with every job sharing the 8 cores:
+
+| Bench | tt | ss_hot | ff_cold | Other points |
+|---|---|---|---|---|
+| loop | 60.8, 62.3 | 69.4, 66.5 | 69.1, 69.5 | |
+| noise | 46.9, 37.1 | 39.8, 33.2 | 41.1, 37.9 | |
+| model, with its lock-state decks | 86.0, 24.4 | 87.0, 26.6 | 88.7, 27.1 | |
+| model_crossing | | 26.5, 23.8 at 0.735 V | 18.8, 23.9 at 0.665 V | |
+| vco | 79.9, 13.6 | 84.1, 20.0 | 80.7, 14.6 | |
+| jitter | 84.6, 10.3 | 85.9, 10.4 | 84.2, 10.3 | |
+| divider | 76.1, 11.1 | 75.3, 10.6 | 76.3, 11.4 | |
+| pfd | 30.4, 10.2 | 32.5, 10.5 | 29.8, 10.1 | the crossing 7.4, 9.4 |
+| pump | 72.7, 3.5 | 72.3, 3.4 | 72.9, 3.5 | seed 1 9.5, 0.4 at tt and ss_hot and 9.7, 0.4 at ff_cold; the crossing 11.7, 3.3 and seed 1 there 3.4, 0.4; tt at 0.665 and 0.735 V 23.4, 3.2 and 22.6, 3.2 |
+| filter | 25.3, 0.9 | 24.8, 0.9 | 14.8, 0.9 | |
+| logic | 19.6, 1.8 | | | no corner |
+| bringup | 5.5, 0.3 | | | no corner |
+| flow | 53.8, 86.0 | | | no corner; eight threads |
