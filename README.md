@@ -275,8 +275,10 @@ run_time.txt in its run folder.
 
 CI's budget is 60 minutes and 400 CPU minutes on 8 cores, and it is not met on every run: the same decks
 took 51.0 minutes and 386.0 CPU minutes in the clean-clone `.ci/run` at e9d6961 and 96.6 minutes and
-731.6 CPU minutes at a78270a, as the machine's speed moved every bench. It stays open in signoff/pending
-as ci_budget until shorter decks pay for the lock-state decks, the model_crossing runs and the pump runs
+731.6 CPU minutes at a78270a, as the machine's speed moved every bench. At c90f0f9 the run took 109.4
+minutes and 734.3 CPU minutes, and the flow bench passed its 60-minute time-out, so its three rows and
+the flow's planted fault had no value and that run ended SIGNOFF FAIL (doc/failures.md, Loop). It stays
+open in signoff/pending as ci_budget until shorter decks pay for the lock-state decks, the model_crossing runs and the pump runs
 at the supply's ends. doc/runtime.md gives each run's totals and each bench's wall and CPU minutes by
 corner.
 

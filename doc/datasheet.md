@@ -309,7 +309,8 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
   of the mismatch budget. Codes 32 and 63 read 0.18 to 0.91%.
 - CI's run time (ci_budget). The same decks took 51.0 minutes and 386.0 CPU minutes on 8 cores in the
   clean-clone run at e9d6961, within the budget's 60 and 400, and 96.6 minutes and 731.6 CPU minutes at
-  a78270a, so the budget does not hold on every run (doc/runtime.md).
+  a78270a, so the budget does not hold on every run. At c90f0f9 the flow bench passed its 60-minute
+  time-out in a 109.4-minute run, which then ended SIGNOFF FAIL (doc/runtime.md).
 
 ## Plots
 

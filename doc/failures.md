@@ -142,6 +142,15 @@ decks outside the project, kept only as these notes.
   needs; the rows are bound by their 492 CPU minutes. Run: landing CI, then `.ci/run` on a clean clone. The
   sharing was removed later, since every bench must simulate what it prints, and the time was won back by
   shorter decks (doc/runtime.md).
+- **The flow bench passed its time-out in a clean-clone run.** Symptom: the `.ci/run` at c90f0f9, which
+  changed only documents, took 109.4 minutes and 734.3 CPU minutes and ended SIGNOFF FAIL: the flow bench
+  had not finished after its 60 minutes, in the final report, so flow_violations, flow_setup_slack and
+  flow_hold_slack had no value and the flow_period_in_ns fault could catch nothing. Cause: the machine's
+  speed. Every bench took more CPU than in the run at a78270a on the same decks (the loop bench 220.9
+  against 198.3 minutes), the detailed route took 29.7 minutes of wall against 24.6, and the whole flow
+  had taken 53.8 minutes at a78270a and 26.7 at e9d6961, sharing the 8 cores with every other bench.
+  Fix: none yet; the time-out is kept, and a shorter flow or fewer jobs beside it are open under
+  ci_budget in signoff/pending. Run: clean-clone `.ci/run` at a78270a and at c90f0f9.
 - **The filter's new rail was missing or at 0 V in three decks.** Symptom: found by reading, once C1 and C2
   returned to vdd_osc, before the loop bench ran. The ratio-step settling deck had no source on vdd_osc,
   and the whole deck and the filter bench's decks start with uic, which put vdd_osc at 0 V at the start,

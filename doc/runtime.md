@@ -452,7 +452,7 @@ above.
 In the pump row, seed 1 takes about 5.7, 0.3 a corner, the crossing 6.6, 2.0 and seed 1 there 2.0, 0.2,
 and tt at 0.665 and 0.735 V 12.5, 2.0 and 11.0, 2.0.
 
-## Sign-off runs from cafbbd2 to a78270a
+## Sign-off runs from cafbbd2 to c90f0f9
 
 The clean-clone `.ci/run` at commits cafbbd2, 2b36436 and a78270a, each differing from e9d6961 only in
 documents, printed the same figures to the last digit, every time over the budget's 60 minutes and 400
@@ -460,31 +460,38 @@ CPU minutes. Every bench took more CPU than at e9d6961 on the same decks, so the
 deck, moved the totals. The Python tests, which run no simulator, took 101 s at cafbbd2, 202 s at 2b36436
 and 151 s at a78270a: they show that the speed changes, but not by how much during the benches.
 
+The run at c90f0f9, documents only again, was slower still, and the flow bench, which took 53.8 minutes
+of wall at a78270a, passed its 60-minute time-out in the final report after a detailed route of 29.7
+minutes (24.6 at a78270a). Its three rows and the flow's planted fault then had no value, and the run
+ended SIGNOFF FAIL with the other figures unchanged. The killed flow wrote no run_time.txt, so its column
+below leaves out the flow.
+
 | Run | Wall, minutes | CPU, minutes (user, system s) | Rows, wall | Faults, wall |
 |---|---|---|---|---|
 | e9d6961 | 51.0 | 386.0 (22,937, 224) | 46.7 | 2.3 |
 | cafbbd2 | 69.3 | 525.6 (31,241, 293) | 63.5 | 3.4 |
 | 2b36436 | 80.2 | 597.9 (35,560, 318) | 72.2 | 3.8 |
 | a78270a | 96.6 | 731.6 (43,554, 341) | 88.7 | 4.2 |
+| c90f0f9, the flow timed out | 109.4 | 734.3 (43,842, 219) | 101.3 | 4.4 |
 
 CPU minutes by bench, all corners, user and system, from the run folders' run_time.txt:
 
-| Bench | e9d6961 | cafbbd2 | 2b36436 | a78270a |
-|---|---|---|---|---|
-| loop | 102.8 | 133.0 | 161.8 | 198.3 |
-| noise | 57.6 | 76.7 | 87.8 | 108.2 |
-| model, with its lock-state decks | 42.1 | 58.1 | 65.9 | 78.1 |
-| flow | 42.0 | 52.7 | 58.5 | 86.0 |
-| model_crossing | 26.1 | 40.0 | 41.2 | 47.7 |
-| vco | 25.3 | 38.1 | 39.9 | 48.2 |
-| pfd, with the crossing | 21.1 | 27.2 | 32.6 | 40.3 |
-| jitter | 16.7 | 26.0 | 27.9 | 31.1 |
-| divider | 18.2 | 25.3 | 28.1 | 33.1 |
-| pump | 13.2 | 19.3 | 20.5 | 21.9 |
-| filter | 1.6 | 2.2 | 2.5 | 2.8 |
-| logic, bringup | 1.3 | 1.4 | 1.7 | 2.1 |
-| faults | 14.8 | | | 27.4 |
-| whole `.ci/run` | 386.0 | 525.6 | 597.9 | 731.6 |
+| Bench | e9d6961 | cafbbd2 | 2b36436 | a78270a | c90f0f9 |
+|---|---|---|---|---|---|
+| loop | 102.8 | 133.0 | 161.8 | 198.3 | 220.9 |
+| noise | 57.6 | 76.7 | 87.8 | 108.2 | 128.4 |
+| model, with its lock-state decks | 42.1 | 58.1 | 65.9 | 78.1 | 88.4 |
+| flow | 42.0 | 52.7 | 58.5 | 86.0 | timed out |
+| model_crossing | 26.1 | 40.0 | 41.2 | 47.7 | 54.2 |
+| vco | 25.3 | 38.1 | 39.9 | 48.2 | 56.7 |
+| pfd, with the crossing | 21.1 | 27.2 | 32.6 | 40.3 | 45.2 |
+| jitter | 16.7 | 26.0 | 27.9 | 31.1 | 35.9 |
+| divider | 18.2 | 25.3 | 28.1 | 33.1 | 38.7 |
+| pump | 13.2 | 19.3 | 20.5 | 21.9 | 24.8 |
+| filter | 1.6 | 2.2 | 2.5 | 2.8 | 3.2 |
+| logic, bringup | 1.3 | 1.4 | 1.7 | 2.1 | 2.3 |
+| faults | 14.8 | | | 27.4 | 28.7 |
+| whole `.ci/run` | 386.0 | 525.6 | 597.9 | 731.6 | 734.3 |
 
 Wall and CPU minutes of each bench by corner in the run at a78270a, with every job sharing the 8 cores:
 
