@@ -262,8 +262,10 @@ around the loop bandwidth, gives about 1.8 ps alone. That is over its 1 ps desig
 
 `signoff run` starts every bench at every corner at once (`-j 24` on 8 cores), because it reaches the
 loop bench late in the limits file. Every bench simulates all that it prints in its own folder: the model,
-loop and noise benches each run their own block calibration, detector decks included, and every bench but
-the loop and flow benches runs under nice. Decks without mismatch merge the pump's and bias's unit devices
+loop and noise benches each run their own block calibration, detector decks included. The run is bound by
+CPU, so a bench's priority follows its time limit: the flow and the logic, bring-up and filter benches run
+at the normal priority, the benches with 90 minutes and the loop bench under nice 10, and those with 120
+minutes under nice 15 (signoff/isslo.toml). Decks without mismatch merge the pump's and bias's unit devices
 that share their four nets into one device of multiplicity m, which the kit's model scales exactly
 (doc/runtime.md).
 

@@ -145,12 +145,25 @@ decks outside the project, kept only as these notes.
 - **The flow bench passed its time-out in a clean-clone run.** Symptom: the `.ci/run` at c90f0f9, which
   changed only documents, took 109.4 minutes and 734.3 CPU minutes and ended SIGNOFF FAIL: the flow bench
   had not finished after its 60 minutes, in the final report, so flow_violations, flow_setup_slack and
-  flow_hold_slack had no value and the flow_period_in_ns fault could catch nothing. Cause: the machine's
-  speed. Every bench took more CPU than in the run at a78270a on the same decks (the loop bench 220.9
-  against 198.3 minutes), the detailed route took 29.7 minutes of wall against 24.6, and the whole flow
-  had taken 53.8 minutes at a78270a and 26.7 at e9d6961, sharing the 8 cores with every other bench.
-  Fix: none yet; the time-out is kept, and a shorter flow or fewer jobs beside it are open under
-  ci_budget in signoff/pending. Run: clean-clone `.ci/run` at a78270a and at c90f0f9.
+  flow_hold_slack had no value and the flow_period_in_ns fault could catch nothing. The landing CI of
+  d2d4887, documents only again, ended SIGNOFF FAIL after 113.3 minutes with the same fault message
+  (flow_setup_slack fails without the fault); the part of its output on record does not show the flow's own
+  line. Cause: the machine's speed and the flow's priority. Every bench took more CPU than in the run at
+  a78270a on the same decks (the loop bench 220.9 against 198.3 minutes), the detailed route took 29.7
+  minutes of wall against 24.6, and the whole flow had taken 53.8 minutes at a78270a and 26.7 at e9d6961.
+  Run alone from the same sources (`signoff sim signoff/isslo.toml flow --corner tt -j 1`), the flow
+  finished in 21.0 minutes and 88.6 CPU minutes and met all three rows. Most of its stages run on one
+  thread, and they ran at the normal priority beside the loop and noise benches, up to nine and six ngspice
+  runs; from those counts each such stage could have had under half a core (an estimate: the share was not
+  measured). A flow on two threads in place of eight, stopped after global routing, took about as much CPU
+  there as the flow alone on eight (663 against 595 s, while its synthesis took 149 against 133 s, so the
+  machine ran about 11% slower), so fewer threads win nothing. In the run at c90f0f9 the divider and pump
+  benches, under nice 10, had also ended at 87.6 and 82.8 minutes against their 90, and the logic bench took
+  20.7 minutes against its 30. Fix: a bench's priority now follows its time limit (signoff/isslo.toml): the
+  flow and the logic, bring-up and filter benches at the normal priority, the benches with 90 minutes and
+  the loop bench under nice 10, those with 120 minutes under nice 15. No time-out was raised. Run:
+  clean-clone `.ci/run` at a78270a and at c90f0f9, the landing CI of d2d4887, the flow alone at c90f0f9 and
+  the two-thread flow at d2d4887.
 - **The filter's new rail was missing or at 0 V in three decks.** Symptom: found by reading, once C1 and C2
   returned to vdd_osc, before the loop bench ran. The ratio-step settling deck had no source on vdd_osc,
   and the whole deck and the filter bench's decks start with uic, which put vdd_osc at 0 V at the start,
