@@ -260,12 +260,13 @@ around the loop bandwidth, gives about 1.8 ps alone. That is over its 1 ps desig
 
 ## Run time
 
-`signoff run` starts every bench at every corner at once (`-j 24` on 8 cores), because it reaches the
-loop bench late in the limits file. Every bench simulates all that it prints in its own folder: the model,
-loop and noise benches each run their own block calibration, detector decks included. The run is bound by
-CPU, so a bench's priority follows its time limit: the flow and the logic, bring-up and filter benches run
-at the normal priority, the benches with 90 minutes and the loop bench under nice 10, and those with 120
-minutes under nice 15 (signoff/isslo.toml). Decks without mismatch merge the pump's and bias's unit devices
+`signoff run` runs up to 24 of its 40 jobs at once on 8 cores (`-j 24`), more than there are cores, because
+it reaches the loop bench late in the limits file. Every bench simulates all that it prints in its own
+folder: the model, loop and noise benches each run their own block calibration, detector decks included. The run is bound by
+CPU, so the priorities keep each bench within its time limit and the longest chains ahead: the flow and
+the logic, bring-up and filter benches run at the normal priority, the loop and noise benches under nice 5,
+the other benches with 90 minutes under nice 10, and those with 120 minutes under nice 15
+(signoff/isslo.toml). Decks without mismatch merge the pump's and bias's unit devices
 that share their four nets into one device of multiplicity m, which the kit's model scales exactly
 (doc/runtime.md).
 

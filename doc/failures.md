@@ -159,11 +159,17 @@ decks outside the project, kept only as these notes.
   there as the flow alone on eight (663 against 595 s, while its synthesis took 149 against 133 s, so the
   machine ran about 11% slower), so fewer threads win nothing. In the run at c90f0f9 the divider and pump
   benches, under nice 10, had also ended at 87.6 and 82.8 minutes against their 90, and the logic bench took
-  20.7 minutes against its 30. Fix: a bench's priority now follows its time limit (signoff/isslo.toml): the
-  flow and the logic, bring-up and filter benches at the normal priority, the benches with 90 minutes and
-  the loop bench under nice 10, those with 120 minutes under nice 15. No time-out was raised. Run:
-  clean-clone `.ci/run` at a78270a and at c90f0f9, the landing CI of d2d4887, the flow alone at c90f0f9 and
-  the two-thread flow at d2d4887.
+  20.7 minutes against its 30. Fix: the priorities keep each bench within its time limit and the longest
+  chains ahead (signoff/isslo.toml): the flow and the logic, bring-up and filter benches at the normal
+  priority, the loop and noise benches under nice 5, the other benches with 90 minutes under nice 10, those
+  with 120 minutes under nice 15. A first scheme, at db19b45, put the loop and noise benches under nice 10
+  with the other 90-minute benches: the flow then finished in 35.4 minutes and met its rows with the same
+  figures, and the pfd, divider and pump benches in 18, 45 to 49 and 42 minutes, but 68 minutes after its
+  start the noise bench at tt was still in its ring runs, with about 20 minutes of them left by estimate
+  from the runs so far against the 22 left of its limit, the loop bench in its settling runs and the model
+  benches in their calibration, so that run was stopped. No time-out was raised. Run: clean-clone `.ci/run`
+  at a78270a and at c90f0f9, the landing CI of d2d4887, the flow alone at c90f0f9, the two-thread flow at
+  d2d4887 and the stopped clean-clone `.ci/run` at db19b45.
 - **The filter's new rail was missing or at 0 V in three decks.** Symptom: found by reading, once C1 and C2
   returned to vdd_osc, before the loop bench ran. The ratio-step settling deck had no source on vdd_osc,
   and the whole deck and the filter bench's decks start with uic, which put vdd_osc at 0 V at the start,
