@@ -260,7 +260,7 @@ around the loop bandwidth, gives about 1.8 ps alone. That is over its 1 ps desig
 
 ## Run time
 
-`signoff run` runs up to 24 of its 40 jobs at once on 8 cores (`-j 24`), more than there are cores, because
+`signoff run` runs up to 24 of its 37 jobs at once on 8 cores (`-j 24`), more than there are cores, because
 it reaches the loop bench late in the limits file. Every bench simulates all that it prints in its own
 folder: the model, loop and noise benches each run their own block calibration, detector decks included. The run is bound by
 CPU, so the priorities keep each bench within its time limit and the longest chains ahead: the flow and
@@ -277,13 +277,14 @@ read, and the noise bench's kicks are fewer. Each bench writes its wall, user an
 run_time.txt in its run folder.
 
 CI's budget is 60 minutes and 400 CPU minutes on 8 cores, and it is not met on every run: the same decks
-took 51.0 minutes and 386.0 CPU minutes in the clean-clone `.ci/run` at e9d6961 and 96.6 minutes and
-731.6 CPU minutes at a78270a, as the machine's speed moved every bench. At c90f0f9 the run took 109.4
-minutes and 734.3 CPU minutes, and the flow bench passed its 60-minute time-out, so its three rows and
-the flow's planted fault had no value and that run ended SIGNOFF FAIL (doc/failures.md, Loop). It stays
-open in signoff/pending as ci_budget until shorter decks pay for the lock-state decks, the model_crossing runs and the pump runs
-at the supply's ends. doc/runtime.md gives each run's totals and each bench's wall and CPU minutes by
-corner.
+took 51.0 minutes and 386.0 CPU minutes in the clean-clone `.ci/run` at e9d6961 and 96.6 minutes and 731.6
+CPU minutes at a78270a, as the machine's speed moved every bench. At c90f0f9 the flow bench passed its
+60-minute time-out in a 109.4-minute run, which then ended SIGNOFF FAIL (doc/failures.md, Loop). With the
+priorities above, the run at f893daa ended SIGNOFF OPEN with exit 0 in 109.0 minutes and 809.6 CPU minutes,
+every bench within its time limit and the flow in 42.2 minutes; that is within CI's 120 minutes by 11, and
+over the budget. It stays open in signoff/pending as ci_budget until shorter decks pay for the lock-state
+decks, the model_crossing runs and the pump runs at the supply's ends. doc/runtime.md gives each run's
+totals and each bench's wall and CPU minutes by corner.
 
 ## Set-up
 
@@ -402,6 +403,8 @@ by the noise bench itself and copied from the clean-clone run at commit 0843297 
 | pfd decks at held lock voltages, ss_hot; pump, ss_hot; pfd, ff_cold and ss_hot | the lock point at the states the logic reaches; the follower's feedback device, the idle and source-node capacitors | 85.9 ps at code 10, 0.370 V before; four attempts, the fourth kept (doc/failures.md, Pump and bias) |
 | `signoff run` on a clean clone (.ci/run), commit 55ed035 | the lock-state rows and the revised pump | SIGNOFF FAIL: the loop bench's ratio-step deck at ff_cold found no operating point |
 | `signoff run` on a clean clone (.ci/run), commit 4f4511f | 2000 Newton iterations for the settling decks' operating point | SIGNOFF OPEN in 67.3 minutes (506 CPU minutes, over the 60 and 400 of the budget); 63 of 70 spec items passed, the seven open ones listed; five faults caught |
+| `signoff run` on a clean clone (.ci/run), commit c90f0f9 | documents only | SIGNOFF FAIL in 109.4 minutes (734 CPU minutes): the flow bench passed its 60-minute time-out, so its three rows had no value and its fault caught nothing; every other value as at 4f4511f |
+| `signoff run` on a clean clone (.ci/run), commit f893daa | each bench's priority set by its time limit | SIGNOFF OPEN in 109.0 minutes (810 CPU minutes, over the 60 and 400 of the budget); 63 of 70 spec items passed, the same seven open as at 4f4511f; five faults caught; the flow in 42.2 minutes |
 
 The blocks went from ideal to transistors in one step rather than one at a time, because the ideal
 detector never ran (doc/failures.md).

@@ -167,9 +167,12 @@ decks outside the project, kept only as these notes.
   figures, and the pfd, divider and pump benches in 18, 45 to 49 and 42 minutes, but 68 minutes after its
   start the noise bench at tt was still in its ring runs, with about 20 minutes of them left by estimate
   from the runs so far against the 22 left of its limit, the loop bench in its settling runs and the model
-  benches in their calibration, so that run was stopped. No time-out was raised. Run: clean-clone `.ci/run`
-  at a78270a and at c90f0f9, the landing CI of d2d4887, the flow alone at c90f0f9, the two-thread flow at
-  d2d4887 and the stopped clean-clone `.ci/run` at db19b45.
+  benches in their calibration, so that run was stopped. The clean-clone `.ci/run` at f893daa then ended
+  SIGNOFF OPEN with exit 0 in 109.0 minutes, the flow in 42.2 minutes with its figures, the noise bench in
+  59.2 to 66.8 and every other bench within its limit (doc/runtime.md). No time-out was raised. Run:
+  clean-clone `.ci/run` at a78270a and at c90f0f9, the landing CI of d2d4887, the flow alone at c90f0f9, the
+  two-thread flow at d2d4887 the stopped clean-clone `.ci/run` at db19b45 and the clean-clone `.ci/run` at
+  f893daa.
 - **The filter's new rail was missing or at 0 V in three decks.** Symptom: found by reading, once C1 and C2
   returned to vdd_osc, before the loop bench ran. The ratio-step settling deck had no source on vdd_osc,
   and the whole deck and the filter bench's decks start with uic, which put vdd_osc at 0 V at the start,

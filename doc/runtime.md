@@ -510,3 +510,69 @@ Wall and CPU minutes of each bench by corner in the run at a78270a, with every j
 | logic | 19.6, 1.8 | | | no corner |
 | bringup | 5.5, 0.3 | | | no corner |
 | flow | 53.8, 86.0 | | | no corner; eight threads |
+
+## Sign-off run with priorities by time limit
+
+The clean-clone `.ci/run` at f893daa, whose decks are those of e9d6961, ended SIGNOFF OPEN with exit 0 in
+109.0 minutes and 809.6 CPU minutes on 8 cores (48,201 s user and 373 s system): spec 63 of 70, the seven
+open values the same as in every run since 4f4511f, faults 5 of 5, lock PASS. The rows took 98.9 minutes,
+the faults 4.7 and the Python tests 4.3. The run is over the budget's 60 minutes and 400 CPU minutes, and
+within CI's 120 minutes by 11.
+
+Only the priorities changed (README, Run time): the flow and the logic, bring-up and filter benches at the
+normal priority, the loop and noise benches under nice 5, the pfd, divider and pump benches under nice 10,
+and the model, model_crossing, vco and jitter benches under nice 15. Every bench ended within its time
+limit: the flow in 42.2 minutes against its 60, with the figures of its run alone (no routing violation,
+setup slack 0.2828 ns, hold slack 0.0217 ns), the noise bench in 59.2 to 66.8 against its 90, the divider
+and pump benches in 58.6 to 62.9 and 53.6 to 55.0 against their 90, the loop bench in 81.1 to 85.8 against
+its 150, and the benches with 120 minutes in 89.4 to 98.9. At c90f0f9, with the loop and noise benches
+and the flow at the normal priority and the rest under nice 10, the flow had passed its 60 minutes and the
+divider and pump benches had ended at 87.6 and 82.8.
+
+A first scheme, at db19b45, put the loop and noise benches under nice 10 with the pfd, divider and pump
+benches. In its clean-clone run the flow took 35.4 minutes and the pfd, divider and pump benches 17.8 to
+18.0, 45.3 to 48.6 and 42.2 minutes, but 68 minutes after its start the noise bench at tt was still in its
+ring runs, and the loop bench was in its settling runs, so that run was stopped (doc/failures.md, Loop).
+
+The run's CPU is 75 minutes above that at c90f0f9, whose flow was killed at its time-out, and the benches
+that ran whole in both took about the same (the loop bench 213.8 against 220.9 CPU minutes, the noise bench
+121.5 against 128.4). At this machine speed the rows and faults need about 800 CPU minutes, 100 minutes of
+the 8 cores, so priorities decide which bench ends last but not when the run ends. CPU minutes by bench, all
+corners, user and system, from the run folders' run_time.txt:
+
+| Bench | e9d6961 | a78270a | f893daa |
+|---|---|---|---|
+| loop | 102.8 | 198.3 | 213.8 |
+| noise | 57.6 | 108.2 | 121.5 |
+| flow | 42.0 | 86.0 | 102.5 |
+| model, with its lock-state decks | 42.1 | 78.1 | 86.0 |
+| model_crossing | 26.1 | 47.7 | 51.7 |
+| vco | 25.3 | 48.2 | 50.2 |
+| pfd, with the crossing | 21.1 | 40.3 | 45.3 |
+| divider | 18.2 | 33.1 | 37.9 |
+| jitter | 16.7 | 31.1 | 32.1 |
+| pump | 13.2 | 21.9 | 25.3 |
+| filter | 1.6 | 2.8 | 3.5 |
+| logic, bringup | 1.3 | 2.1 | 2.4 |
+| faults | 14.8 | 27.4 | 28.8 |
+| whole `.ci/run` | 386.0 | 731.6 | 809.6 |
+
+Wall and CPU minutes of each bench by corner in the run at f893daa. A job's wall time counts from its own
+start: signoff runs up to 24 of the 37 jobs at once, so the flow and noise jobs started 7 to 20 minutes
+after the first jobs and the model_crossing jobs 50 and 54 minutes after.
+
+| Bench | Priority | tt | ss_hot | ff_cold | Other points |
+|---|---|---|---|---|---|
+| flow | normal | 42.2, 102.5 | | | no corner; eight threads |
+| logic | normal | 2.0, 2.0 | | | no corner |
+| bringup | normal | 0.5, 0.4 | | | no corner |
+| filter | normal | 2.2, 1.1 | 3.0, 1.2 | 2.7, 1.2 | |
+| loop | nice 5 | 81.1, 67.9 | 85.8, 72.3 | 85.7, 73.7 | |
+| noise | nice 5 | 66.8, 39.9 | 64.5, 38.0 | 59.2, 43.6 | |
+| pfd | nice 10 | 20.3, 11.5 | 21.3, 11.9 | 20.1, 11.5 | the crossing 12.4, 10.5 |
+| divider | nice 10 | 60.1, 12.6 | 58.6, 12.1 | 62.9, 13.1 | |
+| pump | nice 10 | 53.6, 4.0 | 53.7, 4.0 | 55.0, 4.1 | seed 1 7.5, 0.5 at tt, 7.3, 0.5 at ss_hot and 7.6, 0.5 at ff_cold; the crossing 21.0, 3.7 and seed 1 there 3.9, 0.4; tt at 0.665 and 0.735 V 43.5, 3.8 and 43.1, 3.8 |
+| model, with its lock-state decks | nice 15 | 95.8, 26.2 | 97.1, 29.5 | 98.9, 30.3 | |
+| model_crossing | nice 15 | | 46.0, 26.0 at 0.735 V | 42.4, 25.7 at 0.665 V | |
+| vco | nice 15 | 89.4, 14.3 | 93.7, 20.6 | 90.1, 15.3 | |
+| jitter | nice 15 | 94.9, 10.6 | 96.1, 10.9 | 94.5, 10.6 | |
