@@ -262,13 +262,12 @@ around the loop bandwidth, gives about 1.8 ps alone. That is over its 1 ps desig
 
 `signoff run` runs up to 24 of its 37 jobs at once on 8 cores (`-j 24`), more than there are cores, because
 it reaches the loop bench late in the limits file. Every bench simulates all that it prints in its own
-folder: the model, loop and noise benches each run their own block calibration, detector decks included. The run is bound by
-CPU, so the priorities keep each bench within its time limit and the longest chains ahead: the flow and
-the logic, bring-up and filter benches run at the normal priority, the loop and noise benches under nice 5,
-the other benches with 90 minutes under nice 10, and those with 120 minutes under nice 15
-(signoff/isslo.toml). Decks without mismatch merge the pump's and bias's unit devices
-that share their four nets into one device of multiplicity m, which the kit's model scales exactly
-(doc/runtime.md).
+folder: the model, loop and noise benches each run their own block calibration, detector decks included.
+The run is bound by CPU, so the priorities keep each bench within its time limit and the longest chains
+ahead: the flow and the logic, bring-up and filter benches run at the normal priority, the loop and noise
+benches under nice 5, the other benches with 90 minutes under nice 10, and those with 120 minutes under
+nice 15 (signoff/isslo.toml). Decks without mismatch merge the pump's and bias's unit devices that share
+their four nets into one device of multiplicity m, which the kit's model scales exactly (doc/runtime.md).
 
 The faults are aimed at their shortest runs (the flow stops after floorplan on a hopeless slack, the
 reversed bias is caught by the pump's DAC-law row, the detector's fault by the one crossing run), the
@@ -277,14 +276,11 @@ read, and the noise bench's kicks are fewer. Each bench writes its wall, user an
 run_time.txt in its run folder.
 
 CI's budget is 60 minutes and 400 CPU minutes on 8 cores, and it is not met on every run: the same decks
-took 51.0 minutes and 386.0 CPU minutes in the clean-clone `.ci/run` at e9d6961 and 96.6 minutes and 731.6
-CPU minutes at a78270a, as the machine's speed moved every bench. At c90f0f9 the flow bench passed its
-60-minute time-out in a 109.4-minute run, which then ended SIGNOFF FAIL (doc/failures.md, Loop). With the
-priorities above, the run at f893daa ended SIGNOFF OPEN with exit 0 in 109.0 minutes and 809.6 CPU minutes,
-every bench within its time limit and the flow in 42.2 minutes; that is within CI's 120 minutes by 11, and
-over the budget. It stays open in signoff/pending as ci_budget until shorter decks pay for the lock-state
-decks, the model_crossing runs and the pump runs at the supply's ends. doc/runtime.md gives each run's
-totals and each bench's wall and CPU minutes by corner.
+took 51.0 minutes and 386.0 CPU minutes in the clean-clone `.ci/run` at e9d6961 and 109.0 minutes and 809.6
+CPU minutes at f893daa, within CI's 120 minutes by 11, as the machine's speed moved every bench. It stays
+open in signoff/pending as ci_budget until shorter decks pay for the lock-state decks, the model_crossing
+runs and the pump runs at the supply's ends. doc/runtime.md gives each run's totals and each bench's wall
+and CPU minutes by corner.
 
 ## Set-up
 

@@ -308,11 +308,8 @@ These stand open in signoff/pending, which CI prints, each with its reason and f
   mismatch at code 0 at ss_hot (1.65% at tt, 0.55% at ff_cold; schematic, run at 4f4511f), against the 2%
   of the mismatch budget. Codes 32 and 63 read 0.18 to 0.91%.
 - CI's run time (ci_budget). The same decks took 51.0 minutes and 386.0 CPU minutes on 8 cores in the
-  clean-clone run at e9d6961, within the budget's 60 and 400, and 96.6 minutes and 731.6 CPU minutes at
-  a78270a, so the budget does not hold on every run. At c90f0f9 the flow bench passed its 60-minute
-  time-out in a 109.4-minute run, which then ended SIGNOFF FAIL. With each bench's priority set by its
-  time limit, the run at f893daa ended SIGNOFF OPEN in 109.0 minutes and 809.6 CPU minutes, every bench
-  within its limit (doc/runtime.md).
+  clean-clone run at e9d6961, within the budget's 60 and 400, and 109.0 minutes and 809.6 CPU minutes at
+  f893daa, so the budget does not hold on every run (doc/runtime.md).
 
 ## Plots
 

@@ -143,36 +143,23 @@ decks outside the project, kept only as these notes.
   sharing was removed later, since every bench must simulate what it prints, and the time was won back by
   shorter decks (doc/runtime.md).
 - **The flow bench passed its time-out in a clean-clone run.** Symptom: the `.ci/run` at c90f0f9, which
-  changed only documents, took 109.4 minutes and 734.3 CPU minutes and ended SIGNOFF FAIL: the flow bench
-  had not finished after its 60 minutes, in the final report, so flow_violations, flow_setup_slack and
-  flow_hold_slack had no value and the flow_period_in_ns fault could catch nothing. The landing CI of
-  d2d4887, documents only again, ended SIGNOFF FAIL after 113.3 minutes with the same fault message
-  (flow_setup_slack fails without the fault); the part of its output on record does not show the flow's own
-  line. Cause: the machine's speed and the flow's priority. Every bench took more CPU than in the run at
-  a78270a on the same decks (the loop bench 220.9 against 198.3 minutes), the detailed route took 29.7
-  minutes of wall against 24.6, and the whole flow had taken 53.8 minutes at a78270a and 26.7 at e9d6961.
-  Run alone from the same sources (`signoff sim signoff/isslo.toml flow --corner tt -j 1`), the flow
-  finished in 21.0 minutes and 88.6 CPU minutes and met all three rows. Most of its stages run on one
-  thread, and they ran at the normal priority beside the loop and noise benches, up to nine and six ngspice
-  runs; from those counts each such stage could have had under half a core (an estimate: the share was not
-  measured). A flow on two threads in place of eight, stopped after global routing, took about as much CPU
-  there as the flow alone on eight (663 against 595 s, while its synthesis took 149 against 133 s, so the
-  machine ran about 11% slower), so fewer threads win nothing. In the run at c90f0f9 the divider and pump
-  benches, under nice 10, had also ended at 87.6 and 82.8 minutes against their 90, and the logic bench took
-  20.7 minutes against its 30. Fix: the priorities keep each bench within its time limit and the longest
-  chains ahead (signoff/isslo.toml): the flow and the logic, bring-up and filter benches at the normal
-  priority, the loop and noise benches under nice 5, the other benches with 90 minutes under nice 10, those
-  with 120 minutes under nice 15. A first scheme, at db19b45, put the loop and noise benches under nice 10
-  with the other 90-minute benches: the flow then finished in 35.4 minutes and met its rows with the same
-  figures, and the pfd, divider and pump benches in 18, 45 to 49 and 42 minutes, but 68 minutes after its
-  start the noise bench at tt was still in its ring runs, with about 20 minutes of them left by estimate
-  from the runs so far against the 22 left of its limit, the loop bench in its settling runs and the model
-  benches in their calibration, so that run was stopped. The clean-clone `.ci/run` at f893daa then ended
-  SIGNOFF OPEN with exit 0 in 109.0 minutes, the flow in 42.2 minutes with its figures, the noise bench in
-  59.2 to 66.8 and every other bench within its limit (doc/runtime.md). No time-out was raised. Run:
-  clean-clone `.ci/run` at a78270a and at c90f0f9, the landing CI of d2d4887, the flow alone at c90f0f9, the
-  two-thread flow at d2d4887 the stopped clean-clone `.ci/run` at db19b45 and the clean-clone `.ci/run` at
-  f893daa.
+  changed only documents, ended SIGNOFF FAIL after 109.4 minutes: the flow bench had not finished after its
+  60 minutes, so flow_violations, flow_setup_slack and flow_hold_slack had no value and the
+  flow_period_in_ns fault could catch nothing. The landing CI of d2d4887, documents only again, ended
+  SIGNOFF FAIL after 113.3 minutes with the same fault message; the part of its output on record does not
+  show the flow's own line. In the c90f0f9 run the divider and pump benches had also ended within 3 and 8
+  minutes of their 90. Cause: the machine's speed and the flow's priority. Every bench took more CPU than at
+  a78270a on the same decks, and the flow, most of whose stages run on one thread, shared the normal
+  priority with the loop and noise benches, up to nine and six ngspice runs. Run alone (`signoff sim
+  signoff/isslo.toml flow --corner tt -j 1`) it finished in 21.0 minutes and met all three rows. A flow on
+  two threads in place of eight, stopped after global routing, took about as much CPU there (663 against 595
+  s, on a machine about 11% slower), so fewer threads win nothing. Fix: the priorities in signoff/isslo.toml
+  (README, Run time) keep each bench within its time limit and the longest chains ahead. A first scheme, at
+  db19b45, left the noise bench at tt in its ring runs 68 minutes after its start, and that run was stopped;
+  the second, at f893daa, ended every bench within its limit, the flow in 42.2 minutes with its figures
+  (doc/runtime.md). No time-out was raised. Run: clean-clone `.ci/run` at c90f0f9, the landing CI of
+  d2d4887, the flow alone at c90f0f9, the two-thread flow at d2d4887, and the clean-clone `.ci/run` at
+  db19b45 (stopped) and at f893daa.
 - **The filter's new rail was missing or at 0 V in three decks.** Symptom: found by reading, once C1 and C2
   returned to vdd_osc, before the loop bench ran. The ratio-step settling deck had no source on vdd_osc,
   and the whole deck and the filter bench's decks start with uic, which put vdd_osc at 0 V at the start,

@@ -519,15 +519,13 @@ open values the same as in every run since 4f4511f, faults 5 of 5, lock PASS. Th
 the faults 4.7 and the Python tests 4.3. The run is over the budget's 60 minutes and 400 CPU minutes, and
 within CI's 120 minutes by 11.
 
-Only the priorities changed (README, Run time): the flow and the logic, bring-up and filter benches at the
-normal priority, the loop and noise benches under nice 5, the pfd, divider and pump benches under nice 10,
-and the model, model_crossing, vco and jitter benches under nice 15. Every bench ended within its time
-limit: the flow in 42.2 minutes against its 60, with the figures of its run alone (no routing violation,
-setup slack 0.2828 ns, hold slack 0.0217 ns), the noise bench in 59.2 to 66.8 against its 90, the divider
-and pump benches in 58.6 to 62.9 and 53.6 to 55.0 against their 90, the loop bench in 81.1 to 85.8 against
-its 150, and the benches with 120 minutes in 89.4 to 98.9. At c90f0f9, with the loop and noise benches
-and the flow at the normal priority and the rest under nice 10, the flow had passed its 60 minutes and the
-divider and pump benches had ended at 87.6 and 82.8.
+Only the priorities changed (README, Run time; the table below gives each bench's). Every bench ended
+within its time limit: the flow in 42.2 minutes against its 60, with the figures of its run alone (no
+routing violation, setup slack 0.2828 ns, hold slack 0.0217 ns), the noise bench in 59.2 to 66.8 against
+its 90, the divider and pump benches in 58.6 to 62.9 and 53.6 to 55.0 against their 90, the loop bench in
+81.1 to 85.8 against its 150, and the benches with 120 minutes in 89.4 to 98.9. At c90f0f9, with the loop
+and noise benches and the flow at the normal priority and the rest under nice 10, the flow had passed its
+60 minutes and the divider and pump benches had ended at 87.6 and 82.8.
 
 A first scheme, at db19b45, put the loop and noise benches under nice 10 with the pfd, divider and pump
 benches. In its clean-clone run the flow took 35.4 minutes and the pfd, divider and pump benches 17.8 to
